@@ -1,0 +1,47 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/funsync.toml
+RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
+
+.PHONY: all setup test pytest rtl-test lint synth loop bench signoff clean
+
+# MAIN JOB
+all: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+setup:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# TESTS
+test: setup pytest rtl-test
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: lint synth
+	@mkdir -p build/rtl
+	@set -e; for bench in tests/rtl/*_tb.sv; do \
+		name=$$(basename $$bench .sv); \
+		iverilog -g2012 -o build/rtl/$$name $(RTL) model/standin.sv $$bench; \
+		vvp -n build/rtl/$$name | tee build/rtl/$$name.log | tail -n 3; \
+		tail -n 1 build/rtl/$$name.log | grep -qx 'BENCH PASS'; \
+	done
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module funsync_loop $(RTL)
+
+synth:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_loop; synth -top funsync_loop; stat" >/dev/null
+	@grep -A2 "Number of cells" build/rtl/synth.log | head -n 3
+
+# BENCHES AND SIGN-OFF
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,387 @@
+import argparse
+import math
+import subprocess
+import sys
+
+import numpy as np
+
+from funsync import measure
+from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck, static_bits
+
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
+CYCLES = 60                 # reference cycles of the whole-loop run
+T_EN = 1e-9                 # DCO enable edge
+T_REF0 = 8e-9               # first reference rising edge at the source
+START_LAG = 0.40            # planned start phase error, DCO cycles late
+ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
+SETTLE_CYCLES = 10          # cycles that define the settled phase
+LOCK_TOLERANCE = 0.05       # share of a DCO period
+POWER_CYCLES = 20
+
+BAND = bus("BAND", 5)
+FINE = bus("FINE", 8)
+DTC = bus("DTC", 9)
+TDC = bus("TDC", 8)
+VPA = bus("VPA", 5)
+STANDINS = ("dco", "dtc", "snapshot", "tdc", "vpa")
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def ckv_load(corner):
+    """The blocks that CKV drives in the loop, quiet, as the oscillator's load in block runs."""
+    return "\n".join([
+        "Xvpa ckv rst_n q4 q3 q2 q1 q0 div32 vdda 0 vpa",
+        "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
+        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
+        "Xoutbuf ckv out_en ckout vdda 0 outbuf",
+        "Cload ckout 0 150f",
+        "Cw_ckv ckv 0 12f",
+        f"Vrst rst_n 0 {corner.vdd}",
+        "Vfref_dly fref_dly 0 0",
+        f"Vout_en out_en 0 {corner.vdd}",
+    ])
+
+
+# OSCILLATOR PRESETS
+def dco_frequencies(corner, settings, name):
+    """Frequency and first edges of the dco for each (band, fine) setting, with its loop load."""
+    half = corner.vdd / 2
+    sources = []
+    for index, node in enumerate(BAND + FINE):
+        sources.append(f"Vc{index} c_in{index} 0 {{vdd*(1-bit{index})}}")
+        sources.append(f"Xc{index} c_in{index} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
+    params = " ".join(f"bit{index}=0" for index in range(13))
+    control = []
+    for band, fine in settings:
+        word = (band << 8) | fine
+        control += [f"alterparam bit{index}={(word >> (12 - index)) & 1}" for index in range(13)]
+        control += ["reset", "tran 10p 36n",
+                    f"meas tran first when v(ckv)={half} rise=1",
+                    f"meas tran t_a when v(ckv)={half} rise=8",
+                    f"meas tran t_b when v(ckv)={half} rise=28",
+                    "let freq = 20/(t_b - t_a)",
+                    f'echo "setting = {band} {fine}"',
+                    'echo "first = $&first"',
+                    'echo "freq = $&freq"']
+    text = "\n".join([
+        f"* dco presets at {corner.name}",
+        corner.includes(),
+        f".param {params}",
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "Vbias_en bias_en 0 {vdd}",
+        f"Ven en_n 0 pwl(0 {{vdd}} {T_EN:.3e} {{vdd}} {T_EN + 50e-12:.3e} 0)",
+        "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
+        "Xbias bias_en vbn vbp vdda 0 bias",
+        "Xdco vbn " + " ".join(node.lower() for node in BAND + FINE) + " dco_en ckv vdda 0 dco",
+        "\n".join(sources),
+        ckv_load(corner),
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "\n".join(control),
+        ".endc",
+        ".end",
+    ])
+    folder = run_deck(corner, name, text)
+    return echoed(folder, "freq"), echoed(folder, "first")
+
+
+def choose_dco(corner, target):
+    """Band by binary search at mid fine code, then the fine preset and gain from two fine codes."""
+    low, high = 0, 31
+    step = 0
+    while low < high:
+        band = (low + high) // 2
+        (freq,), _ = dco_frequencies(corner, [(band, 128)], f"dco_band_{step}")
+        log(f"band {band}, fine 128: {freq / 1e6:.2f} MHz")
+        if freq > target:
+            low = band + 1          # more coarse capacitance lowers the frequency
+        else:
+            high = band
+        step += 1
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 31]
+    frequencies, _ = dco_frequencies(corner, [(band, 128) for band in candidates], "dco_band_final")
+    band = min(zip(candidates, frequencies), key=lambda pair: abs(pair[1] - target))[0]
+
+    (f_low, f_high), _ = dco_frequencies(corner, [(band, 64), (band, 192)], "dco_fine")
+    kdco = (f_low - f_high) / 128.0
+    if kdco <= 0:
+        raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
+    fine = 64 + (f_low - target) / kdco
+    if not 0 <= fine <= 255:
+        raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
+    (f_check,), (first,) = dco_frequencies(corner, [(band, int(round(fine)))], "dco_check")
+    log(f"band {band}, fine {fine:.2f}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
+    return band, fine, kdco, f_check, first
+
+
+# REFERENCE PATH PRESETS
+def dtc_gain(corner):
+    """Delay of codes 0 and 256 from the reference source, through the loop's driver and load."""
+    half = corner.vdd / 2
+    change = T_REF0 + 9e-9          # while FREF is high, after the first edge
+    lines = []
+    for index, node in enumerate(DTC):
+        bit = (256 >> (8 - index)) & 1
+        level = 0.0 if bit else corner.vdd
+        lines.append(f"Vd{index} d_in{index} 0 pwl(0 {corner.vdd} {change:.4e} {corner.vdd} {change + 50e-12:.4e} {level})")
+        lines.append(f"Xd{index} d_in{index} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
+    text = "\n".join([
+        f"* dtc gain at {corner.name}",
+        corner.includes(),
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        reference_source(),
+        "\n".join(lines),
+        "Xdtc fref " + " ".join(node.lower() for node in DTC) + " fref_dly vdda 0 dtc",
+        "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
+        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
+        "Vckv ckv 0 0",
+        "\n".join(f"Vq{bit} q{bit} 0 0" for bit in range(5)),
+        "Cw_fref_dly fref_dly 0 4f",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 5p {T_REF0 + 1.6 * T_REF:.3e}",
+        f"meas tran d_zero trig v(fref_src) val={half} fall=1 targ v(fref_dly) val={half} rise=1",
+        f"meas tran d_mid trig v(fref_src) val={half} fall=2 targ v(fref_dly) val={half} rise=2",
+        'echo "d_zero = $&d_zero"',
+        'echo "d_mid = $&d_mid"',
+        ".endc",
+        ".end",
+    ])
+    folder = run_deck(corner, "dtc_gain", text)
+    d_zero, = echoed(folder, "d_zero")
+    d_mid, = echoed(folder, "d_mid")
+    lsb = (d_mid - d_zero) / 256.0
+    if lsb <= 0:
+        raise SimulationError(f"dtc delay does not grow with code: {d_zero:.4g} s at 0, {d_mid:.4g} s at 256")
+    log(f"dtc: {d_zero * 1e9:.3f} ns at code 0, lsb {lsb * 1e12:.3f} ps")
+    return d_zero, lsb
+
+
+def reference_source():
+    """FREF from an ideal pulse through a kit inverter; the source falls where FREF should rise."""
+    return "\n".join([
+        f"Vfref fref_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
+        "Xfref_driver fref_src 0 0 vddd vddd fref sky130_fd_sc_hd__clkinv_4",
+        "Cw_fref fref 0 5f",
+    ])
+
+
+def tdc_transfer(corner, d_zero):
+    """TDC reading against the CKV edge position, code 0, with CKV sliding 8 ps a reference cycle."""
+    half = corner.vdd / 2
+    cycles = 60
+    slide = 8e-12
+    t_ckv = (T_REF + slide) / 16
+    # first CKV edge 250 ps after the expected TDC_START, then sliding earlier
+    expected_start = d_zero + 150e-12
+    first = T_REF0 + expected_start + 250e-12 + cycles * slide / 2 - 100e-12
+    phase = first % t_ckv
+    text = "\n".join([
+        f"* tdc transfer at {corner.name}",
+        corner.includes(),
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        reference_source(),
+        static_bits("dc", [node.lower() for node in DTC], 0, corner.vdd),
+        "Xdtc fref " + " ".join(node.lower() for node in DTC) + " fref_dly vdda 0 dtc",
+        f"Vckv ckv_src 0 pulse({{vdd}} 0 {phase - 40e-12:.4e} 80p 80p {t_ckv / 2 - 80e-12:.4e} {t_ckv:.5e})",
+        "Xckv_driver ckv_src 0 0 vdda vdda ckv sky130_fd_sc_hd__clkinv_4",
+        "Cw_ckv ckv 0 12f",
+        f"Vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})",
+        "Xvpa ckv rst_n q4 q3 q2 q1 q0 div32 vdda 0 vpa",
+        "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
+        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
+        "Cw_fref_dly fref_dly 0 4f",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 5p {T_REF0 + (cycles + 0.5) * T_REF:.4e} 0 20p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tdc.txt v(fref_src) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
+        ".endc",
+        ".end",
+    ])
+    folder = run_deck(corner, "tdc_transfer", text, outputs=["tdc.txt"])
+    wave = measure.read_wrdata(folder / "tdc.txt")
+    t = wave["time"]
+    ckv_edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
+    ckvs_edges = measure.crossings(t, wave["v(ckvs)"], half, "rise")
+    ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
+    positions, readings = [], []
+    for k in range(cycles):
+        t_ref = T_REF0 + k * T_REF
+        window = ckvs_edges[(ckvs_edges > t_ref) & (ckvs_edges < t_ref + T_REF)]
+        strobes = ckr_edges[(ckr_edges > t_ref) & (ckr_edges < t_ref + T_REF)]
+        if len(window) != 1 or len(strobes) != 1:
+            raise SimulationError(f"tdc transfer: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
+        source_edge = ckv_edges[ckv_edges <= window[0]][-1]
+        sample = np.searchsorted(t, strobes[0])
+        ones = sum(int(wave[f"v(t{bit})"][sample] > half) for bit in range(8))
+        positions.append(source_edge - t_ref)
+        readings.append(ones)
+    positions = np.array(positions)
+    readings = np.array(readings)
+    inside = (readings > 0) & (readings < 8)
+    if inside.sum() < 4:
+        raise SimulationError(f"tdc transfer: only {inside.sum()} cycles inside the TDC range; readings {readings.tolist()}")
+    slope, offset = np.polyfit(positions[inside], readings[inside], 1)
+    if slope <= 0:
+        raise SimulationError("tdc transfer: the reading does not grow with the CKV edge position")
+    stage = 1.0 / slope
+    # the loop parks where the mean reading is 4, the middle of that code's bin
+    lock_position = (4.5 - offset) / slope
+    log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {lock_position * 1e9:.4f} ns after FREF at code 0")
+    return stage, lock_position
+
+
+# WHOLE LOOP
+def cosim_build(corner, presets):
+    folder = corner.directory / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / "rtl" / name for name in ("funsync_phase.sv", "funsync_filter.sv", "funsync_loop.sv")]
+    sources.append(ROOT / "benches" / "loop" / "funsync_cosim.sv")
+    command = ["iverilog", "-g2012", "-o", str(folder / "funsync_cosim"), "-s", "funsync_cosim"]
+    command += [f"-Pfunsync_cosim.{name}={value}" for name, value in presets.items()]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed on the loop logic:\n" + result.stderr)
+    return folder / "funsync_cosim"
+
+
+def loop_deck(corner, logic, standins):
+    half = corner.vdd / 2
+    stop = T_REF0 + (CYCLES + 0.5) * T_REF
+    standin_files = "\n".join(f".include {ROOT / 'benches' / 'loop' / f'standin_{block}.sp'}" for block in standins)
+    inputs = ["ckr_l", "rst_n_l"] + [f"vpa_l{bit}" for bit in range(4, -1, -1)] + [f"tdc_l{bit}" for bit in range(7, -1, -1)]
+    outputs = [node.lower() + "_d" for node in DTC + BAND + FINE] + ["out_en_d"]
+    to_logic = []
+    for node, name in [("ckr", "ckr"), *[(f"vpa{bit}", f"vpa{bit}") for bit in range(4, -1, -1)],
+                       *[(f"tdc{bit}", f"tdc{bit}") for bit in range(7, -1, -1)]]:
+        to_logic.append(f"X{name}_buffer {node} 0 0 vddd vddd {name}_b sky130_fd_sc_hd__buf_1")
+    from_logic = []
+    for node in DTC + BAND + FINE + ["OUT_EN"]:
+        from_logic.append(f"X{node.lower()}_buffer {node.lower()}_a 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__buf_2")
+    top = ("Xtop fref rst_n bias_en dco_en " + " ".join(node.lower() for node in DTC + BAND + FINE)
+           + " out_en ckr " + " ".join(node.lower() for node in TDC + VPA) + " div32 ckout vdda 0 funsync_top")
+    return "\n".join([
+        f"* funsync whole loop at {corner.name}",
+        corner.includes(),
+        standin_files,
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "Vbias_en bias_en 0 {vdd}",
+        f"Ven en_n 0 pwl(0 {{vdd}} {T_EN:.3e} {{vdd}} {T_EN + 50e-12:.3e} 0)",
+        "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
+        f"Vrst rst_src 0 pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)",
+        "Xrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_2",
+        reference_source(),
+        top,
+        "Cload ckout 0 150f",
+        "\n".join(to_logic),
+        "Ain [" + " ".join(["ckr_b", "rst_n"] + [f"vpa{bit}_b" for bit in range(4, -1, -1)]
+                          + [f"tdc{bit}_b" for bit in range(7, -1, -1)]) + "] [" + " ".join(inputs) + "] to_logic",
+        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        "Alogic [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] logic",
+        f'.model logic d_cosim(simulation="ivlng" sim_args=["{logic.name}"])',
+        "Aout [" + " ".join(outputs) + "] [" + " ".join(node.lower() + "_a" for node in DTC + BAND + FINE + ["OUT_EN"]) + "] from_logic",
+        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)",
+        "\n".join(from_logic),
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 5p {stop:.4e} 0 20p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop.txt v(xtop.ckv) v(fref) v(ckr) i(vdda)",
+        ".endc",
+        ".end",
+    ])
+
+
+def run(standins=()):
+    corner = Corner()
+    target = FCW * F_REF
+    t_dco = 1.0 / target
+
+    band, fine, kdco, f_preset, first_edge = choose_dco(corner, target)
+    d_zero, lsb = dtc_gain(corner)
+    stage, lock_position = tdc_transfer(corner, d_zero)
+
+    # accumulator fraction that puts the settled phase START_LAG ahead of where the DCO starts
+    start_phase = ((first_edge - T_REF0) / t_dco) % 1.0
+    settled_phase = (start_phase - START_LAG) % 1.0
+    fraction = (lock_position / t_dco - settled_phase) % 1.0
+    kp = ALPHA * F_REF / kdco
+    ki = kp * ALPHA / 4
+    presets = {
+        "FCW": int(round(FCW * 2**16)),
+        "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
+        "K_DTC": int(round(t_dco / lsb * 2**7)),
+        "TDC_GAIN": int(round(stage / t_dco * 2**16)),
+        "KP": min(int(round(kp * 2**4)), 2**12 - 1),
+        "KI": min(int(round(ki * 2**8)), 2**16 - 1),
+        "BAND_PRESET": band,
+        "FINE_PRESET": int(round(fine * 2**8)),
+        "OUT_EN_FORCE": 1,
+    }
+    log("presets: " + ", ".join(f"{name} {value}" for name, value in presets.items()))
+    log(f"planned start: DCO phase {start_phase:.3f}, settled phase {settled_phase:.3f}")
+
+    logic = cosim_build(corner, presets)
+    folder = corner.directory / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / logic.name).write_bytes(logic.read_bytes())
+    folder = run_deck(corner, "loop", loop_deck(corner, logic, standins), outputs=["loop.txt"])
+
+    wave = measure.read_wrdata(folder / "loop.txt")
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(xtop.ckv)"], corner.vdd / 2, "rise")
+    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)
+    errors = measure.phase_errors(phases, SETTLE_CYCLES)
+    cycles = measure.lock_cycles(errors, LOCK_TOLERANCE)
+    log("cycle  phase   error (DCO cycles)")
+    for k, (phase, error) in enumerate(zip(phases, errors)):
+        log(f"{k:5d}  {phase:.4f}  {error:+.4f}")
+    start_error = abs(errors[0])
+    if start_error < 0.25:
+        log(f"the run started only {start_error:.3f} DCO cycles from its settled phase, so it shows no lock from a quarter period")
+        cycles = 0
+
+    t1 = T_REF0 + CYCLES * T_REF
+    power = measure.average_power(t, wave["i(vdda)"], corner.vdd, t1 - POWER_CYCLES * T_REF, t1)
+    print(f"lock_cycles = {cycles}")
+    print(f"start_error_cycles = {start_error:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"kdco_khz = {kdco / 1e3:.3f}")
+    print(f"preset_fine = {fine:.2f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m funsync.loop")
+    parser.add_argument("--standin", default="", help="comma-separated blocks replaced by behavioural stand-ins")
+    args = parser.parse_args(argv)
+    standins = [name for name in args.standin.split(",") if name]
+    unknown = set(standins) - set(STANDINS)
+    if unknown:
+        parser.error("no stand-in for " + ", ".join(sorted(unknown)))
+    try:
+        return run(standins)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ngspice writes these for a run that went wrong, even when it exits with 0
+FATAL = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.directory = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        pdk = environ.get("PDK_ROOT", "/opt/pdk")
+        self.std_cells = pathlib.Path(pdk) / STD_CELLS
+        if not self.std_cells.is_file():
+            raise SimulationError(f"kit standard cells not found at {self.std_cells}")
+
+    def includes(self):
+        return "\n".join([
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {self.std_cells}",
+            f".include {ROOT / 'circuits' / 'funsync_top.sp'}",
+        ])
+
+
+def run_deck(corner, name, text, outputs=()):
+    """Run one deck in its own folder and return that folder."""
+    folder = corner.directory / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    fatal = FATAL.search(output)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+    for file_name in outputs:
+        if not (folder / file_name).is_file():
+            raise SimulationError(f"{name}: ngspice wrote no {file_name}; see {log}")
+    return folder
+
+
+def echoed(folder, key):
+    """Values that a deck printed as `key = number` lines, in order."""
+    pattern = re.compile(rf"^{re.escape(key)}\s*=\s*(\S+)", re.M)
+    values = []
+    for match in pattern.finditer((folder / "run.log").read_text(errors="replace")):
+        try:
+            values.append(float(match.group(1)))
+        except ValueError as error:
+            raise SimulationError(f"{folder}: {key} printed as {match.group(1)!r}") from error
+    if not values:
+        raise SimulationError(f"{folder}: the deck printed no {key}")
+    return values
+
+
+def static_bits(prefix, nodes, word, vdd):
+    """Kit inverters holding each node at a bit of word (MSB first), fed from the digital supply."""
+    lines = []
+    width = len(nodes)
+    for index, node in enumerate(nodes):
+        bit = (word >> (width - 1 - index)) & 1
+        lines.append(f"V{prefix}{index} {prefix}_in{index} 0 {0.0 if bit else vdd}")
+        lines.append(f"X{prefix}{index} {prefix}_in{index} 0 0 vddd vddd {node} sky130_fd_sc_hd__inv_2")
+    return "\n".join(lines)
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
