@@ -24,17 +24,19 @@ rtl-test: lint synth
 	@set -e; for bench in tests/rtl/*_tb.sv; do \
 		name=$$(basename $$bench .sv); \
 		iverilog -g2012 -o build/rtl/$$name $(RTL) model/standin.sv $$bench; \
-		vvp -n build/rtl/$$name | tee build/rtl/$$name.log | tail -n 3; \
-		tail -n 1 build/rtl/$$name.log | grep -qx 'BENCH PASS'; \
+		vvp -n build/rtl/$$name > build/rtl/$$name.log; \
+		grep -v '\$$finish' build/rtl/$$name.log | tail -n 1; \
+		grep -qx 'BENCH PASS' build/rtl/$$name.log && ! grep -q 'BENCH FAIL' build/rtl/$$name.log; \
 	done
 
 lint:
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module funsync_loop $(RTL)
+	verilator --lint-only -Wall --top-module funsync_loop $(RTL)
+	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module funsync_cosim $(RTL) benches/loop/funsync_cosim.sv
 
 synth:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_loop; synth -top funsync_loop; stat" >/dev/null
-	@grep -A2 "Number of cells" build/rtl/synth.log | head -n 3
+	@grep -m1 -i "cells" build/rtl/synth.log
 
 # BENCHES AND SIGN-OFF
 bench: setup

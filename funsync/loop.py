@@ -175,59 +175,55 @@ def reference_source():
     ])
 
 
-def tdc_transfer(corner, d_zero):
-    """TDC reading against the CKV edge position, code 0, with CKV sliding 8 ps a reference cycle."""
+def tdc_transfer(corner):
+    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 8 ps later each reference cycle."""
     half = corner.vdd / 2
     cycles = 60
     slide = 8e-12
     t_ckv = (T_REF + slide) / 16
-    # first CKV edge 250 ps after the expected TDC_START, then sliding earlier
-    expected_start = d_zero + 150e-12
-    first = T_REF0 + expected_start + 250e-12 + cycles * slide / 2 - 100e-12
-    phase = first % t_ckv
+    first = T_REF0 + 20e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",
         corner.includes(),
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
-        reference_source(),
-        static_bits("dc", [node.lower() for node in DTC], 0, corner.vdd),
-        "Xdtc fref " + " ".join(node.lower() for node in DTC) + " fref_dly vdda 0 dtc",
-        f"Vckv ckv_src 0 pulse({{vdd}} 0 {phase - 40e-12:.4e} 80p 80p {t_ckv / 2 - 80e-12:.4e} {t_ckv:.5e})",
+        f"Vfref_dly fref_dly_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
+        "Xfref_dly_driver fref_dly_src 0 0 vddd vddd fref_dly sky130_fd_sc_hd__clkinv_2",
+        "Cw_fref_dly fref_dly 0 4f",
+        f"Vckv ckv_src 0 pulse({{vdd}} 0 {first % t_ckv - 40e-12:.4e} 80p 80p {t_ckv / 2 - 80e-12:.4e} {t_ckv:.5e})",
         "Xckv_driver ckv_src 0 0 vdda vdda ckv sky130_fd_sc_hd__clkinv_4",
         "Cw_ckv ckv 0 12f",
-        f"Vrst rst_n 0 pwl(0 0 2n 0 2.05n {{vdd}})",
+        "Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
         "Xvpa ckv rst_n q4 q3 q2 q1 q0 div32 vdda 0 vpa",
         "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
         "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
-        "Cw_fref_dly fref_dly 0 4f",
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran 5p {T_REF0 + (cycles + 0.5) * T_REF:.4e} 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata tdc.txt v(fref_src) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
+        "wrdata tdc.txt v(fref_dly) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
         ".endc",
         ".end",
     ])
     folder = run_deck(corner, "tdc_transfer", text, outputs=["tdc.txt"])
     wave = measure.read_wrdata(folder / "tdc.txt")
     t = wave["time"]
+    starts = measure.crossings(t, wave["v(fref_dly)"], half, "rise")
     ckv_edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
     ckvs_edges = measure.crossings(t, wave["v(ckvs)"], half, "rise")
     ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
     positions, readings = [], []
-    for k in range(cycles):
-        t_ref = T_REF0 + k * T_REF
-        window = ckvs_edges[(ckvs_edges > t_ref) & (ckvs_edges < t_ref + T_REF)]
-        strobes = ckr_edges[(ckr_edges > t_ref) & (ckr_edges < t_ref + T_REF)]
+    for k, start in enumerate(starts[:cycles]):
+        window = ckvs_edges[(ckvs_edges > start) & (ckvs_edges < start + T_REF / 2)]
+        strobes = ckr_edges[(ckr_edges > start) & (ckr_edges < start + T_REF / 2)]
         if len(window) != 1 or len(strobes) != 1:
             raise SimulationError(f"tdc transfer: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
         source_edge = ckv_edges[ckv_edges <= window[0]][-1]
         sample = np.searchsorted(t, strobes[0])
         ones = sum(int(wave[f"v(t{bit})"][sample] > half) for bit in range(8))
-        positions.append(source_edge - t_ref)
+        positions.append(source_edge - start)
         readings.append(ones)
     positions = np.array(positions)
     readings = np.array(readings)
@@ -238,116 +234,171 @@ def tdc_transfer(corner, d_zero):
     if slope <= 0:
         raise SimulationError("tdc transfer: the reading does not grow with the CKV edge position")
     stage = 1.0 / slope
-    # the loop parks where the mean reading is 4, the middle of that code's bin
-    lock_position = (4.5 - offset) / slope
-    log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {lock_position * 1e9:.4f} ns after FREF at code 0")
-    return stage, lock_position
+    # the fitted line is the mean reading, so the loop parks where it crosses 4
+    lock_offset = (4.0 - offset) / slope
+    log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {lock_offset * 1e12:.1f} ps after FREF_DLY")
+    log("tdc readings: " + " ".join(f"{x * 1e12:.0f}:{n}" for x, n in zip(positions, readings)))
+    return stage, lock_offset
 
 
 # WHOLE LOOP
-def cosim_build(corner, presets):
-    folder = corner.directory / "logic"
+def cosim_build(corner, top, presets):
+    folder = corner.directory / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     sources = [ROOT / "rtl" / name for name in ("funsync_phase.sv", "funsync_filter.sv", "funsync_loop.sv")]
-    sources.append(ROOT / "benches" / "loop" / "funsync_cosim.sv")
-    command = ["iverilog", "-g2012", "-o", str(folder / "funsync_cosim"), "-s", "funsync_cosim"]
-    command += [f"-Pfunsync_cosim.{name}={value}" for name, value in presets.items()]
+    sources += [ROOT / "model" / "standin.sv", ROOT / "benches" / "loop" / f"{top}.sv"]
+    command = ["iverilog", "-g2012", "-o", str(folder / top), "-s", top]
+    command += [f"-P{top}.{name}={value}" for name, value in presets.items()]
     command += [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed on the loop logic:\n" + result.stderr)
-    return folder / "funsync_cosim"
+    return top
+
+
+def bridges(corner, logic, inputs, outputs):
+    """Kit buffers into d_cosim, and d_cosim out through kit buffers, so every edge is a real one."""
+    half = corner.vdd / 2
+    lines = []
+    for node in inputs:
+        lines.append(f"X{node}_sense {node} 0 0 vddd vddd {node}_b sky130_fd_sc_hd__buf_1")
+    for node in outputs:
+        lines.append(f"X{node}_drive {node}_a 0 0 vddd vddd {node} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "Ain [" + " ".join(f"{node}_b" for node in inputs) + "] [" + " ".join(f"{node}_l" for node in inputs) + "] to_logic",
+        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        "Alogic [" + " ".join(f"{node}_l" for node in inputs) + "] [" + " ".join(f"{node}_d" for node in outputs) + "] logic",
+        f'.model logic d_cosim(simulation="ivlng" sim_args=["{logic}"])',
+        "Aout [" + " ".join(f"{node}_d" for node in outputs) + "] [" + " ".join(f"{node}_a" for node in outputs) + "] from_logic",
+        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)",
+    ]
+    return "\n".join(lines)
+
+
+def names(nodes):
+    return [node.lower() for node in nodes]
+
+
+def loop_circuit(corner, logic, standins):
+    """The whole loop: funsync_top on transistors, or single cells with stand-ins for development."""
+    codes = names(DTC + BAND + FINE)
+    if not standins:
+        top = ("Xtop fref rst_n bias_en dco_en " + " ".join(codes) + " out_en ckr "
+               + " ".join(names(TDC + VPA)) + " div32 ckout vdda 0 funsync_top")
+        inputs = ["rst_n", "ckr"] + names(VPA + TDC)
+        outputs = ["out_en"] + names(FINE + BAND + DTC)
+        return "\n".join([top, "Cload ckout 0 150f", bridges(corner, logic, inputs, outputs)]), "v(xtop.ckv)"
+
+    counts = [f"q{bit}" for bit in range(4, -1, -1)]
+    cells = ["Xbias bias_en vbn vbp vdda 0 bias", "Xoutbuf ckv out_en ckout vdda 0 outbuf", "Cload ckout 0 150f",
+             "Cw_ckv ckv 0 12f"]
+    if "dco" not in standins:
+        cells.append("Xdco vbn " + " ".join(names(BAND + FINE)) + " dco_en ckv vdda 0 dco")
+    if "vpa" not in standins:
+        cells.append("Xvpa ckv rst_n " + " ".join(counts) + " div32 vdda 0 vpa")
+    if "dtc" not in standins:
+        cells.append("Xdtc fref " + " ".join(names(DTC)) + " fref_dly vdda 0 dtc")
+    if "snapshot" not in standins:
+        cells.append("Xsnapshot fref_dly ckv " + " ".join(counts) + " ckvs ckr " + " ".join(names(VPA))
+                     + " tdc_start vdda 0 snapshot")
+        cells.append("Xtdc tdc_start ckvs " + " ".join(names(TDC)) + " vdda 0 tdc")
+    inputs = ["rst_n", "fref", "ckv", "fref_dly"] + counts + ["ckr"] + names(VPA + TDC)
+    outputs = ["out_en"] + names(FINE + BAND + DTC)
+    # a stand-in's own output drives the analog node that the transistor blocks read
+    driven = [] if "dco" not in standins else ["ckv"]
+    driven += [] if "dtc" not in standins else ["fref_dly"]
+    driven += [] if "vpa" not in standins else counts
+    outputs_all = outputs + ["ckv", "fref_dly"] + counts
+    lines = cells + [bridges(corner, logic, inputs, outputs_all)]
+    # outputs of stand-ins that transistors replace are left on a dummy node
+    for node in ("ckv", "fref_dly", *counts):
+        if node not in driven:
+            lines = [line.replace(f"{node}_a 0 0 vddd vddd {node} ", f"{node}_a 0 0 vddd vddd {node}_unused ")
+                     for line in lines]
+    return "\n".join(lines), "v(ckv)"
 
 
 def loop_deck(corner, logic, standins):
-    half = corner.vdd / 2
     stop = T_REF0 + (CYCLES + 0.5) * T_REF
-    standin_files = "\n".join(f".include {ROOT / 'benches' / 'loop' / f'standin_{block}.sp'}" for block in standins)
-    inputs = ["ckr_l", "rst_n_l"] + [f"vpa_l{bit}" for bit in range(4, -1, -1)] + [f"tdc_l{bit}" for bit in range(7, -1, -1)]
-    outputs = [node.lower() + "_d" for node in DTC + BAND + FINE] + ["out_en_d"]
-    to_logic = []
-    for node, name in [("ckr", "ckr"), *[(f"vpa{bit}", f"vpa{bit}") for bit in range(4, -1, -1)],
-                       *[(f"tdc{bit}", f"tdc{bit}") for bit in range(7, -1, -1)]]:
-        to_logic.append(f"X{name}_buffer {node} 0 0 vddd vddd {name}_b sky130_fd_sc_hd__buf_1")
-    from_logic = []
-    for node in DTC + BAND + FINE + ["OUT_EN"]:
-        from_logic.append(f"X{node.lower()}_buffer {node.lower()}_a 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__buf_2")
-    top = ("Xtop fref rst_n bias_en dco_en " + " ".join(node.lower() for node in DTC + BAND + FINE)
-           + " out_en ckr " + " ".join(node.lower() for node in TDC + VPA) + " div32 ckout vdda 0 funsync_top")
+    circuit, ckv_probe = loop_circuit(corner, logic, standins)
     return "\n".join([
         f"* funsync whole loop at {corner.name}",
         corner.includes(),
-        standin_files,
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "Vbias_en bias_en 0 {vdd}",
         f"Ven en_n 0 pwl(0 {{vdd}} {T_EN:.3e} {{vdd}} {T_EN + 50e-12:.3e} 0)",
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
-        f"Vrst rst_src 0 pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)",
+        "Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)",
         "Xrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_2",
         reference_source(),
-        top,
-        "Cload ckout 0 150f",
-        "\n".join(to_logic),
-        "Ain [" + " ".join(["ckr_b", "rst_n"] + [f"vpa{bit}_b" for bit in range(4, -1, -1)]
-                          + [f"tdc{bit}_b" for bit in range(7, -1, -1)]) + "] [" + " ".join(inputs) + "] to_logic",
-        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
-        "Alogic [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] logic",
-        f'.model logic d_cosim(simulation="ivlng" sim_args=["{logic.name}"])',
-        "Aout [" + " ".join(outputs) + "] [" + " ".join(node.lower() + "_a" for node in DTC + BAND + FINE + ["OUT_EN"]) + "] from_logic",
-        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)",
-        "\n".join(from_logic),
+        circuit,
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran 5p {stop:.4e} 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(xtop.ckv) v(fref) v(ckr) i(vdda)",
+        f"wrdata loop.txt {ckv_probe} v(fref) v(ckr) i(vdda)",
         ".endc",
         ".end",
-    ])
+    ]), ckv_probe
+
+
+def standin_presets(target):
+    """Presets and timing of the behavioural stand-ins (model/standin.sv defaults)."""
+    f0, kband, kdco = 445.0e6, 22.0e6, 0.4e6
+    band = int((target - f0) // kband) - 1
+    fine = (target - f0 - kband * band) / kdco
+    return {"band": band, "fine": fine, "kdco": kdco, "first_edge": 1e-9,
+            "d_zero": 0.5e-9 + 0.1e-9, "lsb": 5e-12, "stage": 25e-12, "lock_offset": 150e-12 + 4.5 * 25e-12}
 
 
 def run(standins=()):
     corner = Corner()
     target = FCW * F_REF
     t_dco = 1.0 / target
+    plan = standin_presets(target)
 
-    band, fine, kdco, f_preset, first_edge = choose_dco(corner, target)
-    d_zero, lsb = dtc_gain(corner)
-    stage, lock_position = tdc_transfer(corner, d_zero)
+    if "dco" not in standins:
+        plan["band"], plan["fine"], plan["kdco"], _, plan["first_edge"] = choose_dco(corner, target)
+    if "dtc" not in standins:
+        plan["d_zero"], plan["lsb"] = dtc_gain(corner)
+    if "snapshot" not in standins:
+        plan["stage"], plan["lock_offset"] = tdc_transfer(corner)
 
     # accumulator fraction that puts the settled phase START_LAG ahead of where the DCO starts
-    start_phase = ((first_edge - T_REF0) / t_dco) % 1.0
+    start_phase = ((plan["first_edge"] - T_REF0) / t_dco) % 1.0
     settled_phase = (start_phase - START_LAG) % 1.0
-    fraction = (lock_position / t_dco - settled_phase) % 1.0
-    kp = ALPHA * F_REF / kdco
+    fraction = ((plan["d_zero"] + plan["lock_offset"]) / t_dco - settled_phase) % 1.0
+    kp = ALPHA * F_REF / plan["kdco"]
     ki = kp * ALPHA / 4
     presets = {
         "FCW": int(round(FCW * 2**16)),
         "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
-        "K_DTC": int(round(t_dco / lsb * 2**7)),
-        "TDC_GAIN": int(round(stage / t_dco * 2**16)),
+        "K_DTC": int(round(t_dco / plan["lsb"] * 2**7)),
+        "TDC_GAIN": int(round(plan["stage"] / t_dco * 2**16)),
         "KP": min(int(round(kp * 2**4)), 2**12 - 1),
         "KI": min(int(round(ki * 2**8)), 2**16 - 1),
-        "BAND_PRESET": band,
-        "FINE_PRESET": int(round(fine * 2**8)),
-        "OUT_EN_FORCE": 1,
+        "BAND_PRESET": plan["band"],
+        "FINE_PRESET": int(round(plan["fine"] * 2**8)),
     }
     log("presets: " + ", ".join(f"{name} {value}" for name, value in presets.items()))
     log(f"planned start: DCO phase {start_phase:.3f}, settled phase {settled_phase:.3f}")
 
-    logic = cosim_build(corner, presets)
-    folder = corner.directory / "loop"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / logic.name).write_bytes(logic.read_bytes())
-    folder = run_deck(corner, "loop", loop_deck(corner, logic, standins), outputs=["loop.txt"])
+    if standins:
+        presets.update({f"STANDIN_{block.upper()}": int(block in standins) for block in ("dco", "dtc", "vpa", "snapshot")})
+        logic = cosim_build(corner, "funsync_mixed_cosim", presets)
+    else:
+        presets["OUT_EN_FORCE"] = 1
+        logic = cosim_build(corner, "funsync_cosim", presets)
+    deck, ckv_probe = loop_deck(corner, logic, standins)
+    folder = run_deck(corner, "loop", deck, outputs=["loop.txt"])
 
     wave = measure.read_wrdata(folder / "loop.txt")
     t = wave["time"]
-    edges = measure.crossings(t, wave["v(xtop.ckv)"], corner.vdd / 2, "rise")
-    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)
+    edges = measure.crossings(t, wave[ckv_probe], corner.vdd / 2, "rise")
+    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)[:CYCLES]
     errors = measure.phase_errors(phases, SETTLE_CYCLES)
     cycles = measure.lock_cycles(errors, LOCK_TOLERANCE)
     log("cycle  phase   error (DCO cycles)")
@@ -363,8 +414,7 @@ def run(standins=()):
     print(f"lock_cycles = {cycles}")
     print(f"start_error_cycles = {start_error:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"kdco_khz = {kdco / 1e3:.3f}")
-    print(f"preset_fine = {fine:.2f}")
+    print(f"kdco_khz = {plan['kdco'] / 1e3:.3f}")
     return 0
 
 

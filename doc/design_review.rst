@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan added the cases at the end of the table. The table keeps each finding, its fix and the test or run that covers it. "Not built yet" means the covering run is not part of the project yet, and the item stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt, FCW 16.25, DCO 50 ps late: the count term rose but the TDC term had the wrong sign, so the phase error came out negative and the filter slowed the DCO further.
+     - Serious
+     - PHE = wrap32(R_int - VPA) + (TDC - 4) * rho / K_DTC, positive when the DCO lags.
+     - ``tests/rtl/phase_tb.sv`` (known lag and lead at FCW 16.25 and 15.7, both terms checked), ``lock_transistors_tt``
+   * - 2
+     - A CKV edge 50 to 150 ps after FREF_DLY refused by the gate but taken by a separate retimer, so CKR raced the TDC and read a stale count.
+     - Serious
+     - CKR is the gate's own decision passed through two CKV flip-flops.
+     - ``snapshot_timing`` (CKV swept over a period in 10 ps steps at 600 and 800 MHz)
+   * - 3
+     - DCO range of 460 to 1050 MHz at tt with a 30% spread missed 800 MHz at the slow corner.
+     - Serious
+     - 450 to 1130 MHz at tt and a corner spread within 25%, with a starving-current trim if wider.
+     - ``band_low``, ``band_high``, ``dco_ceiling`` (``dco`` bench, every corner)
+   * - 4
+     - Band search at the fast corner could land outside the fine range, and an accumulator started anywhere asked the 4 MHz gear for 400 MHz.
+     - Serious
+     - Fine range of three band steps, 16-cycle counts in the last two steps, final choice between neighbours, accumulator loaded from VPA at acquisition, integrator clamped.
+     - Fine range: ``dco`` bench. Load and clamp: ``lock_transistors_tt``. Band search: not built yet (``lock_time``)
+   * - 5
+     - Fast corner, FCW 15.3, DTC gain 20% off: the TDC sat at 0 or 8 while the phase error stayed under the old lock threshold, so LOCK asserted with a -13 dBc spur.
+     - Serious
+     - Lock needs the count to agree and abs(TDC - 4) <= 2 for 64 cycles; loss is TDC at 0 or 8 or a count disagreement for 4 cycles.
+     - Not built yet (``logic_bench``)
+   * - 6
+     - A DTC reset gain taken from tt is 23 to 43% off at the extremes, and lock had to wait for calibration.
+     - Serious
+     - K_REF resets to the geometric middle of the corners, a large sign-LMS step in the 4 MHz gear, lock budget of 12 us.
+     - Not built yet (``lock_time``, ``dtc_settle``)
+   * - 7
+     - At 600 MHz at the slow corner the logic had 13 ns, not 18 ns, for the next DTC code, which needs a multiply.
+     - Serious
+     - DTC_CODE computed a cycle ahead from a registered accumulator, 12 ns maximum delay from CKR in the SDC.
+     - Register-output DTC_CODE: ``tests/rtl/phase_tb.sv``. Timing: not built yet (``setup_slack``)
+   * - 8
+     - One whole-loop run of lock, lock count, gear change and phase step needed about 31 minutes a corner.
+     - Serious
+     - Three whole-loop benches started from presets: ``loop``, ``step`` and ``release``.
+     - ``loop`` run time in its log and in the design notes. ``step`` and ``release``: not built yet
+   * - 9
+     - A 0.1-cycle phase step of 125 to 167 ps saturated the TDC (100 ps a side at tt).
+     - Minor
+     - A 40 ps step.
+     - Not built yet (``model_agreement``)
+   * - 10
+     - Calibration on integer channels random-walks, and on slow fractions the error is tracked out.
+     - Minor
+     - Update only when abs(frac - 0.5) >= 1/4 on a busy fraction, keep K_REF per reference period across hops.
+     - Not built yet (``logic_bench``, ``frac_spur``)
+   * - 11
+     - On reference return the filter took a phase error anywhere in 16 cycles before the monitor flagged it.
+     - Minor
+     - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update.
+     - Not built yet (``logic_bench``)
+   * - 12
+     - The jitter budget omitted the TDC in-band wander and the channel spur (12.7 ps, not 9.6 ps).
+     - Minor
+     - Both in the budget and the noise model, DCO held to 6 ps.
+     - Not built yet (``jitter``)
+   * - 13
+     - The spur row needs a tight INL, and a halved DTC LSB would not move the spur row.
+     - Minor
+     - Calibrate to 0.5%, INL fundamental within 4 ps, planted fault halves the fine-bank MSB capacitor.
+     - Not built yet (``frac_spur`` and its fault)
+   * - 14
+     - CI took about 34 minutes.
+     - Minor
+     - A lean model bench.
+     - CI wall time printed by ``.ci/run``
+   * - 15
+     - Near-integer channel at reset (FCW 12.004, slow or fast corner): calibration never runs, K_REF stays up to 41% off and LOCK still enables the output with a spur near -8 dBc.
+     - Serious
+     - Calibrate after reset on an internal busy FCW with the output gated, then hop to the requested channel, and add a near-integer cold start to the model.
+     - Not built yet (``logic_bench``, ``frac_spur``)
+   * - 16
+     - Lock at -40 C and 1.71 V, then warm to 125 C at 1.89 V: FINE runs out at a fixed band and nothing recovers.
+     - Serious
+     - Bench the DCO's drift at a fixed band over temperature and supply, and step BAND with a matching FINE offset before FINE reaches its end.
+     - Not built yet (DCO drift bench, logic band stepping)
+   * - 17
+     - A channel hop that needs a band search leaves CKOUT on while BAND sweeps, so the converter sees up to 900 MHz.
+     - Serious
+     - Gate the output cleanly before BAND moves and release it at the new lock.
+     - Not built yet (``logic_bench`` hop case)
+   * - 18
+     - Bias and DCO enables undefined: with both rising at reset release the band search decides before the bias settles.
+     - Serious
+     - The top level has separate BIAS_EN and DCO_EN pins for the sequencer, which must hold the DCO and the search until the bias has settled (2 us), and the model must include the bias start.
+     - Pins: ``circuits/funsync_top.sp``. Sequencer and model: not built yet (``lock_time``)

@@ -1,0 +1,69 @@
+// In-loop logic of the Funsync PLL, clocked by CKR.
+module funsync_loop (
+    input  logic        ckr,
+    input  logic        rst_n,
+    input  logic [7:0]  tdc,
+    input  logic [4:0]  vpa,
+    input  logic [20:0] fcw,           // 5.16
+    input  logic [20:0] acc_preset,    // 5.16
+    input  logic [15:0] k_dtc,         // 9.7
+    input  logic [15:0] tdc_gain,      // 0.16
+    input  logic [11:0] kp,            // 8.4, 4 MHz gear
+    input  logic [15:0] ki,            // 8.8, 4 MHz gear
+    input  logic [4:0]  band_preset,
+    input  logic [15:0] fine_preset,   // 8.8
+    input  logic        out_en_force,
+    output logic [8:0]  dtc_code,
+    output logic [4:0]  band,
+    output logic [7:0]  fine,
+    output logic        out_en,
+    output logic [15:0] phe
+);
+
+    logic signed [15:0] phe_now;
+    logic signed [15:0] phe_monitor;
+    logic               phe_valid;
+
+    // PHASE DETECTOR
+    funsync_phase phase (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .tdc         (tdc),
+        .vpa         (vpa),
+        .fcw         (fcw),
+        .acc_preset  (acc_preset),
+        .k_dtc       (k_dtc),
+        .tdc_gain    (tdc_gain),
+        .dtc_code    (dtc_code),
+        .phe         (phe_now),
+        .phe_valid   (phe_valid),
+        .phe_monitor (phe_monitor)
+    );
+
+    // LOOP FILTER
+    funsync_filter filter (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .update      (phe_valid),
+        .phe         (phe_now),
+        .kp          (kp),
+        .ki          (ki),
+        .fine_preset (fine_preset),
+        .fine        (fine)
+    );
+
+    // BAND AND OUTPUT ENABLE
+    logic out_en_q;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            out_en_q <= 1'b0;
+        else
+            out_en_q <= out_en_force;
+    end
+
+    assign band   = band_preset;
+    assign out_en = out_en_q;
+    assign phe    = phe_monitor;
+
+endmodule

@@ -1,0 +1,92 @@
+// Reference accumulator, phase detector and DTC code prediction.
+module funsync_phase (
+    input  logic               ckr,
+    input  logic               rst_n,
+    input  logic        [7:0]  tdc,         // thermometer, ones count 0 to 8
+    input  logic        [4:0]  vpa,
+    input  logic        [20:0] fcw,         // 5.16
+    // The integer part of the preset is unused because the first CKR loads it from VPA.
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        [20:0] acc_preset,  // 5.16
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic        [15:0] k_dtc,       // 9.7, DTC codes per DCO period
+    input  logic        [15:0] tdc_gain,    // 0.16, DCO periods per TDC stage
+    output logic        [8:0]  dtc_code,
+    output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
+    output logic               phe_valid,
+    output logic signed [15:0] phe_monitor
+);
+
+    // DTC CODE FUNCTION
+    // The product of (1 - frac) and K_DTC carries 23 fractional bits before rounding.
+    function automatic logic [8:0] predict_code(input logic [15:0] fraction, input logic [15:0] gain);
+        logic [16:0] remainder;
+        logic [32:0] product;
+        logic [9:0]  rounded;
+        remainder = 17'h10000 - {1'b0, fraction};
+        product   = remainder * gain;
+        rounded   = 10'((product + 33'h400000) >> 23);
+        predict_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+    endfunction
+
+    function automatic logic [3:0] ones(input logic [7:0] code);
+        ones = 4'd0;
+        for (int i = 0; i < 8; i++)
+            ones = ones + {3'd0, code[i]};
+    endfunction
+
+    // STATE
+    logic        aligned;        // first CKR after reset has loaded the integer part
+    logic [4:0]  acc_integer_q;  // integer part of R_k, whose fraction set the DTC code in use
+    logic [20:0] acc_lead;       // R_k+1
+    logic [8:0]  code_q;
+    logic [8:0]  preset_code;
+
+    // START VALUE
+    // Before alignment the integer part comes from VPA so that N_k equals VPA_k.
+    logic [20:0] acc_start;
+    logic [4:0]  acc_integer;
+    logic [20:0] acc_next;
+
+    assign acc_start   = {vpa - 5'd1, acc_preset[15:0]};
+    assign acc_integer = aligned ? acc_integer_q : acc_start[20:16];
+    assign acc_next    = aligned ? acc_lead : acc_start + fcw;
+
+    // PHASE ERROR
+    logic        [4:0]  expected;
+    logic        [4:0]  count_diff;
+    logic signed [4:0]  tdc_offset;
+    logic signed [21:0] tdc_term;
+    logic signed [15:0] phe_tdc;
+
+    assign expected   = acc_integer + 5'd1;
+    assign count_diff = expected - vpa;
+    assign tdc_offset = $signed({1'b0, ones(tdc)}) - 5'sd4;
+    assign tdc_term   = tdc_offset * $signed({1'b0, tdc_gain});
+    assign phe_tdc    = 16'((tdc_term + 22'sd32) >>> 6);
+    assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
+    assign phe_valid  = aligned;
+
+    // REGISTERS
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            aligned       <= 1'b0;
+            acc_integer_q <= '0;
+            acc_lead      <= '0;
+            code_q        <= '0;
+            phe_monitor   <= '0;
+        end else begin
+            aligned       <= 1'b1;
+            acc_integer_q <= acc_next[20:16];
+            acc_lead      <= acc_next + fcw;
+            code_q        <= predict_code(acc_next[15:0], k_dtc);
+            phe_monitor   <= phe;
+        end
+    end
+
+    // OUTPUT
+    // Until the first CKR the code is taken straight from the preset registers.
+    assign preset_code = predict_code(acc_preset[15:0], k_dtc);
+    assign dtc_code    = aligned ? code_q : preset_code;
+
+endmodule

@@ -1,0 +1,46 @@
+# Funsync
+
+Funsync is a fractional-N all-digital PLL on SKY130 that makes a 600 to 800 MHz sampling clock for data converters from a 50 MHz reference, at 1.8 V ±5% from -40 to 125 °C. The frequency control word (FCW) runs from 12 to 16 with 16 fractional bits, a 763 Hz step. The phase detector is a DTC-assisted snapshot TDC with phase prediction: the fractional part of the reference accumulator predicts where the next DCO edge falls, a digital-to-time converter (DTC) delays the reference by that fraction, and a short eight-stage flash TDC sees only the residual. The oscillator is a three-stage current-starved ring with switched-capacitor coarse and fine banks, and the loop filter is a digital proportional-integral filter clocked at the reference.
+
+```
+                 DTC_CODE[8:0]                         TDC[7:0], VPA[4:0], CKR
+            +-----------------------------------------------------------+
+            v                                                           |
+ FREF ---> dtc --FREF_DLY--> snapshot --TDC_START, CKVS--> tdc -----> logic
+                               ^    ^                                   |
+                               |    +-- VPA raw --- vpa <--+            |
+                               |                           |            |
+ bias --VBN--> dco --CKV-------+---------------------------+            |
+                ^   |                                                   |
+                |   +---> outbuf --> CKOUT      OUT_EN <----------------+
+                +---- BAND[4:0], FINE[7:0] -----------------------------+
+```
+
+The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles, positive when the DCO lags. The PI filter drives FINE through a first-order sigma-delta, and the next DTC code is computed a reference cycle ahead.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One hand-written SPICE subcircuit a block, and `funsync_top.sp`, which joins them |
+| `benches/` | ngspice decks of the block benches, and the d_cosim wrapper and stand-ins of the whole-loop run |
+| `rtl/` | The in-loop logic in SystemVerilog |
+| `model/` | Behavioural stand-ins of the analog blocks |
+| `funsync/` | Measurement code, bench post scripts and the whole-loop bench script |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, self-checking logic benches, planted faults |
+| `doc/` | Design notes and the design review table |
+
+## Use
+
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures. `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`.
+
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
+
+## Sign-off
+
+`signoff run signoff/funsync.toml` judges every row of the specification at the tt, slow and fast corners. Only a last line of SIGNOFF PASS is signed off. Until every row is met, the verdict is SIGNOFF OPEN at best, and `signoff/pending` lists each row, cell and fault that is not met or not built yet, with its reason and best figure. CI (`.ci/run`) runs `make test`, the whole sign-off, and prints the pending list.
