@@ -1,0 +1,68 @@
+Design notes
+============
+
+These notes keep the results of each step of the design and every failure met on the way, with its cause and fix. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every circuit figure here is from the schematic.
+
+Closing the loop
+----------------
+
+The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), 60 reference cycles, started about 0.4 DCO cycle late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Transistor blocks
+     - Start error (cycles)
+     - Lock cycles
+     - CPU time
+   * - 0
+     - bias, outbuf (CKV load only)
+     - 0.41
+     - 44
+     - 5.7 min
+   * - 1
+     - bias, outbuf, vpa
+     - 0.42
+     - 44
+     - 13.1 min
+STEPS_TABLE
+
+Failures and fixes
+------------------
+
+Logic and stand-ins
+~~~~~~~~~~~~~~~~~~~
+
+- A second Icarus instance in one ngspice process stops the run ("This VVP simulation has already run and can not be reused"). The logic and every stand-in therefore share one d_cosim wrapper, with a parameter a block that selects the stand-in or the transistor cell's pins.
+- Icarus 13 returns 1 for ``$isunknown`` of a known concatenation. The reset checks test each signal on its own.
+- An asynchronous reset net that starts at 0 gives the registers no edge in Icarus. The benches start reset high and then pull it low.
+- With the TDC saturated, PHE is limited to about 0.08 cycle, so pull-in from a large phase error is slow. A lead of L is acquired as a lag of 1 - L, because the first CKV edge after TDC_START becomes the reference. The whole-loop run therefore starts with a lag of about 0.4 cycle, which the loop pulls in within about ten reference cycles.
+
+vpa
+~~~
+
+- First cut: Q settled 365 ps after CKV at tt and gave 170 errors at 1.5 GHz. The clock buffer had a fanout of about nine and the Q inverter also drove the count logic. Fix: larger low-threshold clock buffers, a separate inverter for the internal logic, low-threshold evaluate and pull-down devices. Q now settles in 215 ps at tt and 284 ps at slow (``vpa`` bench).
+- A precharge PMOS cut to 0.42 um could not precharge within the low phase at 1.5 GHz (30 errors). It went back to 0.84 um.
+- Reset released 0.7 period after a CKV rise left too little recovery time, so the bench releases it just after a falling edge.
+
+outbuf
+~~~~~~
+
+- A single gate latch resolved late when OUT_EN changed near a CKV rise and cut the first pulse to 29% of a period at slow. Fix: a master latch on the CKV falling edge ahead of the gate latch, which gives a late sample the whole low phase. The narrowest pulse is now about 48% at every corner (``outbuf`` bench).
+
+CPU time of the benches
+-----------------------
+
+Single-threaded ngspice at tt on this machine, one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+   * - vpa
+     - 63 s
+   * - outbuf
+     - 27 s
+CPU_TABLE

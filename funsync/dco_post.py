@@ -1,0 +1,108 @@
+import os
+import sys
+
+from funsync.measure import MeasureError
+
+BANDS = 32
+FINE_TOP = 255
+WINDOW = (600e6, 800e6)      # range the band plan must cover
+TARGET = 785e6               # loop preset target
+GAIN_CODES = (112, 144)      # fine codes around 128 for the fine gain
+
+
+def read_sweep(path):
+    """Return ({(band, fine): hertz}, {(band, fine): watts}) from the deck's sweep file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no sweep file, the deck did not run")
+    freqs, powers = {}, {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 4 or words[0] not in ("freq", "power"):
+                raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}")
+            try:
+                band, fine, value = int(words[1]), int(words[2]), float(words[3])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+            # A failed measure leaves a negative or infinite value
+            if not 0 < value < 1e12:
+                raise MeasureError(f"{path}:{number}: {words[0]} of band {band} fine {fine} was not measured")
+            (freqs if words[0] == "freq" else powers)[(band, fine)] = value
+    missing = [(b, f) for b in range(BANDS) for f in (0, FINE_TOP) if (b, f) not in freqs]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} band ends missing, first band {missing[0][0]} fine {missing[0][1]}")
+    return freqs, powers
+
+
+def band_overlaps(freqs):
+    """Overlap of each pair of adjacent bands n and n+1, as a share of their band step.
+
+    Band n spans [f(n, 255), f(n, 0)]. The overlap is the width of the interval shared by bands
+    n and n+1 (negative for a gap) over the band step f(n, 0) - f(n+1, 0). Bands must fall with
+    the code, so a pair whose step is zero or negative counts as -1. Only pairs whose joint
+    span reaches into 600 to 800 MHz are returned, as {n: share}.
+    """
+    shares = {}
+    for band in range(BANDS - 1):
+        high = (freqs[(band, FINE_TOP)], freqs[(band, 0)])
+        low = (freqs[(band + 1, FINE_TOP)], freqs[(band + 1, 0)])
+        if max(high[1], low[1]) < WINDOW[0] or min(high[0], low[0]) > WINDOW[1]:
+            continue
+        step = high[1] - low[1]
+        shared = min(high[1], low[1]) - max(high[0], low[0])
+        shares[band] = shared / step if step > 0 else -1.0
+    if not shares:
+        raise MeasureError("no pair of bands reaches into 600 to 800 MHz")
+    return shares
+
+
+def nearest_band(freqs, target=TARGET, fine=128):
+    runs = {band: f for (band, code), f in freqs.items() if code == fine}
+    if not runs:
+        raise MeasureError(f"no run at fine code {fine}")
+    band = min(runs, key=lambda b: abs(runs[b] - target))
+    return band, runs[band]
+
+
+def fine_gain(freqs, band):
+    """MHz per fine LSB at band, from the runs at the two GAIN_CODES."""
+    low, high = GAIN_CODES
+    if (band, low) not in freqs or (band, high) not in freqs:
+        raise MeasureError(f"band {band} lacks the fine gain runs at codes {low} and {high}")
+    return (freqs[(band, low)] - freqs[(band, high)]) / (high - low) / 1e6
+
+
+def figures(freqs, powers):
+    shares = band_overlaps(freqs)
+    band, f785 = nearest_band(freqs)
+    if (band, 128) not in powers:
+        raise MeasureError(f"no power run at band {band}")
+    return {
+        "fmin_mhz": min(freqs[(b, FINE_TOP)] for b in range(BANDS)) / 1e6,
+        "fmax_mhz": max(freqs[(b, 0)] for b in range(BANDS)) / 1e6,
+        "overlap_pct": 100 * min(shares.values()),
+        "ceiling_mhz": max(freqs.values()) / 1e6,
+        "kdco_fine_mhz": fine_gain(freqs, band),
+        "power_mw": powers[(band, 128)] * 1e3,
+        "band_785": band,
+        "f785_mhz": f785 / 1e6,
+    }
+
+
+def main(argv):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(directory, "dco_sweep.txt")
+    try:
+        values = figures(*read_sweep(path))
+    except MeasureError as error:
+        print(f"dco_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,145 @@
+import pathlib
+
+import pytest
+
+from funsync import dco_post
+from funsync.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "dco"
+MHZ = 1e6
+
+
+def linear_plan(step=20, span=50, top=1000):
+    """Bands falling by step MHz, each spanning span MHz from fine 0 to 255."""
+    freqs = {}
+    for band in range(dco_post.BANDS):
+        freqs[(band, 0)] = (top - step * band) * MHZ
+        freqs[(band, 255)] = (top - step * band - span) * MHZ
+    return freqs
+
+
+def add_presets(freqs, powers, band, f128, f112, f144, watts=1.2e-3):
+    freqs[(band, 128)] = f128 * MHZ
+    freqs[(band, 112)] = f112 * MHZ
+    freqs[(band, 144)] = f144 * MHZ
+    powers[(band, 128)] = watts
+
+
+def write(tmp_path, freqs, powers):
+    path = tmp_path / "dco_sweep.txt"
+    lines = [f"freq {b} {f} {v:.6E}" for (b, f), v in freqs.items()]
+    lines += [f"power {b} {f} {v:.6E}" for (b, f), v in powers.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# KNOWN ANSWERS
+
+def test_linear_plan(tmp_path):
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 10, 785.5, 791.0, 779.0)
+    values = dco_post.figures(*dco_post.read_sweep(write(tmp_path, freqs, powers)))
+    assert values["fmax_mhz"] == pytest.approx(1000)
+    assert values["fmin_mhz"] == pytest.approx(1000 - 20 * 31 - 50)
+    assert values["ceiling_mhz"] == pytest.approx(1000)
+    # Shared width 30 MHz over a 20 MHz step
+    assert values["overlap_pct"] == pytest.approx(150)
+    assert values["kdco_fine_mhz"] == pytest.approx(12 / 32)
+    assert values["power_mw"] == pytest.approx(1.2)
+    assert values["band_785"] == 10
+    assert values["f785_mhz"] == pytest.approx(785.5)
+
+
+def test_ceiling_from_any_code():
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 0, 1210, 1220, 1200)
+    add_presets(freqs, powers, 10, 785, 791, 779)
+    values = dco_post.figures(freqs, powers)
+    assert values["ceiling_mhz"] == pytest.approx(1220)
+    assert values["fmax_mhz"] == pytest.approx(1000)
+
+
+def test_fine_gain_sign():
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 10, 785, 779, 791)
+    assert dco_post.fine_gain(freqs, 10) == pytest.approx(-12 / 32)
+
+
+def test_gap_is_negative():
+    freqs = linear_plan(step=60, span=50, top=900)
+    shares = dco_post.band_overlaps(freqs)
+    assert min(shares.values()) == pytest.approx(-10 / 60)
+
+
+def test_reversed_pair_counts_as_minus_one():
+    freqs = linear_plan()
+    freqs[(10, 0)], freqs[(11, 0)] = freqs[(11, 0)], freqs[(10, 0)]
+    freqs[(10, 255)], freqs[(11, 255)] = freqs[(11, 255)], freqs[(10, 255)]
+    assert min(dco_post.band_overlaps(freqs).values()) == -1.0
+
+
+# WORST PAIR IN BOTH ORDERS
+
+@pytest.mark.parametrize("narrow, narrower", [(8, 12), (12, 8)])
+def test_worst_pair_either_order(narrow, narrower):
+    freqs = linear_plan()
+    # Raising the fine-255 end of a band shrinks its overlap with the band below
+    freqs[(narrow, 255)] += 20 * MHZ
+    freqs[(narrower, 255)] += 25 * MHZ
+    shares = dco_post.band_overlaps(freqs)
+    assert shares[narrow] == pytest.approx(0.5)
+    assert shares[narrower] == pytest.approx(0.25)
+    assert min(shares.values()) == pytest.approx(0.25)
+
+
+def test_pairs_outside_window_ignored():
+    freqs = linear_plan()
+    # Bands 1 and 2 sit near 960 MHz, well above 800 MHz
+    freqs[(1, 255)] += 40 * MHZ
+    shares = dco_post.band_overlaps(freqs)
+    assert 1 not in shares
+    assert min(shares.values()) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("first, second", [(784, 790), (790, 784)])
+def test_nearest_band_either_order(first, second):
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 10, first, 0, 0)
+    add_presets(freqs, powers, 11, second, 0, 0)
+    band, f785 = dco_post.nearest_band(freqs)
+    assert band == (10 if first == 784 else 11)
+    assert f785 == pytest.approx(784 * MHZ)
+
+
+# BAD INPUT
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no sweep file"):
+        dco_post.read_sweep(tmp_path / "absent.txt")
+
+
+def test_garbled_line():
+    with pytest.raises(MeasureError, match="cannot read"):
+        dco_post.read_sweep(CASES / "sweep_garbled.txt")
+
+
+def test_truncated_sweep():
+    with pytest.raises(MeasureError, match="band ends missing"):
+        dco_post.read_sweep(CASES / "sweep_truncated.txt")
+
+
+def test_failed_measure():
+    with pytest.raises(MeasureError, match="not measured"):
+        dco_post.read_sweep(CASES / "sweep_failed_measure.txt")
+
+
+def test_missing_presets(tmp_path):
+    path = write(tmp_path, linear_plan(), {})
+    with pytest.raises(MeasureError, match="fine code 128"):
+        dco_post.figures(*dco_post.read_sweep(path))
+
+
+def test_main_fails_loudly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco_post.main(["dco_post"]) == 1
+    assert "no sweep file" in capsys.readouterr().err
