@@ -26,10 +26,22 @@ The loop was closed first with behavioural stand-ins for every analog block, and
      - 0.42
      - 44
      - 13.1 min
+   * - 2a
+     - bias, outbuf, vpa, dco
+     - 0.01
+     - 0 (runs away)
+     - 19.5 min
 STEPS_TABLE
 
 Failures and fixes
 ------------------
+
+Whole loop
+~~~~~~~~~~
+
+- Step 2a ran away as soon as the transistor DCO replaced its stand-in: the phase lag grew by 0.1 cycle a reference cycle and the loop slipped cycles. The stand-in DCO sped up with FINE, while the real bank adds capacitance with every FINE bit and slows the DCO (as the band rows of the specification assume). The filter therefore raised FINE for a lagging DCO. Fix: the logic feeds the negated phase error to the filter, and the stand-in now slows with BAND and FINE like the circuit.
+- The ``.meas`` result line and an ``echo`` of the same name both matched the script's reader, so the results carry their own names (``result_freq``).
+- Band-search runs of 36 ns did not fit 28 periods of the slowest bands. The runs are now sized from the slowest band at the slow corner (about 340 MHz).
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~

@@ -48,7 +48,7 @@ def ckv_load(corner):
 
 
 # OSCILLATOR PRESETS
-def dco_frequencies(corner, settings, name):
+def dco_frequencies(corner, settings, name, periods=12):
     """Frequency and first edges of the dco for each (band, fine) setting, with its loop load."""
     half = corner.vdd / 2
     sources = []
@@ -60,14 +60,16 @@ def dco_frequencies(corner, settings, name):
     for band, fine in settings:
         word = (band << 8) | fine
         control += [f"alterparam bit{index}={(word >> (12 - index)) & 1}" for index in range(13)]
-        control += ["reset", "tran 10p 36n",
+        # the slowest band at the slow corner is about 340 MHz, and the bias recovers over the first eight periods
+        stop = (periods + 9) / 330e6
+        control += ["reset", f"tran 10p {stop:.3e} 0 20p",
                     f"meas tran first when v(ckv)={half} rise=1",
                     f"meas tran t_a when v(ckv)={half} rise=8",
-                    f"meas tran t_b when v(ckv)={half} rise=28",
-                    "let freq = 20/(t_b - t_a)",
+                    f"meas tran t_b when v(ckv)={half} rise={8 + periods}",
+                    f"let freq = {periods}/(t_b - t_a)",
                     f'echo "setting = {band} {fine}"',
-                    'echo "first = $&first"',
-                    'echo "freq = $&freq"']
+                    'echo "result_first = $&first"',
+                    'echo "result_freq = $&freq"']
     text = "\n".join([
         f"* dco presets at {corner.name}",
         corner.includes(),
@@ -89,7 +91,7 @@ def dco_frequencies(corner, settings, name):
         ".end",
     ])
     folder = run_deck(corner, name, text)
-    return echoed(folder, "freq"), echoed(folder, "first")
+    return echoed(folder, "result_freq"), echoed(folder, "result_first")
 
 
 def choose_dco(corner, target):
@@ -98,7 +100,7 @@ def choose_dco(corner, target):
     step = 0
     while low < high:
         band = (low + high) // 2
-        (freq,), _ = dco_frequencies(corner, [(band, 128)], f"dco_band_{step}")
+        (freq,), _ = dco_frequencies(corner, [(band, 128)], f"dco_band_{step}", periods=4)
         log(f"band {band}, fine 128: {freq / 1e6:.2f} MHz")
         if freq > target:
             low = band + 1          # more coarse capacitance lowers the frequency
@@ -117,8 +119,13 @@ def choose_dco(corner, target):
     if not 0 <= fine <= 255:
         raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
     (f_check,), (first,) = dco_frequencies(corner, [(band, int(round(fine)))], "dco_check")
-    log(f"band {band}, fine {fine:.2f}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
-    return band, fine, kdco, f_check, first
+    log(f"band {band}, fine {round(fine)}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
+    # the fine bank bends between codes 64 and 192, so correct once from the nearby check
+    fine = round(fine) + (f_check - target) / kdco
+    if not 0 <= fine <= 255:
+        raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
+    log(f"fine preset {fine:.2f}")
+    return band, fine, kdco, first
 
 
 # REFERENCE PATH PRESETS
@@ -151,14 +158,14 @@ def dtc_gain(corner):
         f"tran 5p {T_REF0 + 1.6 * T_REF:.3e}",
         f"meas tran d_zero trig v(fref_src) val={half} fall=1 targ v(fref_dly) val={half} rise=1",
         f"meas tran d_mid trig v(fref_src) val={half} fall=2 targ v(fref_dly) val={half} rise=2",
-        'echo "d_zero = $&d_zero"',
-        'echo "d_mid = $&d_mid"',
+        'echo "result_zero = $&d_zero"',
+        'echo "result_mid = $&d_mid"',
         ".endc",
         ".end",
     ])
     folder = run_deck(corner, "dtc_gain", text)
-    d_zero, = echoed(folder, "d_zero")
-    d_mid, = echoed(folder, "d_mid")
+    d_zero, = echoed(folder, "result_zero")
+    d_mid, = echoed(folder, "result_mid")
     lsb = (d_mid - d_zero) / 256.0
     if lsb <= 0:
         raise SimulationError(f"dtc delay does not grow with code: {d_zero:.4g} s at 0, {d_mid:.4g} s at 256")
@@ -347,9 +354,9 @@ def loop_deck(corner, logic, standins):
 
 def standin_presets(target):
     """Presets and timing of the behavioural stand-ins (model/standin.sv defaults)."""
-    f0, kband, kdco = 445.0e6, 22.0e6, 0.4e6
-    band = int((target - f0) // kband) - 1
-    fine = (target - f0 - kband * band) / kdco
+    f0, kband, kdco = 1130.0e6, 22.0e6, 0.4e6
+    band = int((f0 - target) // kband) - 1
+    fine = (f0 - kband * band - target) / kdco
     return {"band": band, "fine": fine, "kdco": kdco, "first_edge": 1e-9,
             "d_zero": 0.5e-9 + 0.1e-9, "lsb": 5e-12, "stage": 25e-12, "lock_offset": 150e-12 + 4.5 * 25e-12}
 
@@ -361,7 +368,7 @@ def run(standins=()):
     plan = standin_presets(target)
 
     if "dco" not in standins:
-        plan["band"], plan["fine"], plan["kdco"], _, plan["first_edge"] = choose_dco(corner, target)
+        plan["band"], plan["fine"], plan["kdco"], plan["first_edge"] = choose_dco(corner, target)
     if "dtc" not in standins:
         plan["d_zero"], plan["lsb"] = dtc_gain(corner)
     if "snapshot" not in standins:

@@ -1,9 +1,9 @@
 `timescale 1ns / 1fs
 
-// DCO, frequency linear in BAND and FINE
+// DCO, frequency falling linearly with BAND and FINE
 module funsync_dco_standin #(
-    parameter real F0         = 445.0e6,   // Hz at band 0, fine 0
-    parameter real KBAND      = 22.0e6,    // Hz per band step
+    parameter real F0         = 1130.0e6,  // Hz at band 0, fine 0
+    parameter real KBAND      = 22.0e6,    // Hz per band step, slower with the code
     parameter real KDCO       = 0.4e6,     // Hz per FINE LSB
     parameter real FIRST_EDGE = 1.0        // ns, time of the first rising edge
 ) (
@@ -14,7 +14,7 @@ module funsync_dco_standin #(
 );
 
     function automatic real half_period();
-        half_period = 0.5e9 / (F0 + KBAND * real'(band) + KDCO * real'(fine));
+        half_period = 0.5e9 / (F0 - KBAND * real'(band) - KDCO * real'(fine));
     endfunction
 
     initial begin
@@ -146,7 +146,7 @@ module funsync_standin_cosim #(
     parameter int  KP          = 1000,
     parameter int  KI          = 2000,
     parameter int  BAND_PRESET = 13,
-    parameter int  FINE_PRESET = 32768,
+    parameter int  FINE_PRESET = 37888,
     parameter real FIRST_EDGE  = 1.0
 ) (
     input  logic [1:0]  din,    // {rst_n, fref}

@@ -21,6 +21,7 @@ module funsync_loop (
 );
 
     logic signed [15:0] phe_now;
+    logic signed [15:0] phe_filter;
     logic signed [15:0] phe_monitor;
     logic               phe_valid;
 
@@ -41,11 +42,14 @@ module funsync_loop (
     );
 
     // LOOP FILTER
+    // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE.
+    assign phe_filter = (phe_now == -16'sd32768) ? 16'sd32767 : -phe_now;
+
     funsync_filter filter (
         .ckr         (ckr),
         .rst_n       (rst_n),
         .update      (phe_valid),
-        .phe         (phe_now),
+        .phe         (phe_filter),
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),

@@ -13,7 +13,7 @@ module funsync_mixed_cosim #(
     parameter int  STANDIN_DTC      = 1,
     parameter int  STANDIN_VPA      = 1,
     parameter int  STANDIN_SNAPSHOT = 1,   // snapshot and tdc together
-    parameter real DCO_F0           = 445.0e6,
+    parameter real DCO_F0           = 1130.0e6,
     parameter real DCO_KBAND        = 22.0e6,
     parameter real DCO_KDCO         = 0.4e6,
     parameter real DCO_FIRST_EDGE   = 1.0,

@@ -14,11 +14,11 @@ module loop_tb;
     localparam int  HELD     = 20;                      // settled cycles required
 
     // STAND-IN BLOCKS
-    localparam real F0    = 445.0e6;
+    localparam real F0    = 1130.0e6;
     localparam real KBAND = 22.0e6;
     localparam real KDCO  = 0.4e6;
     localparam int  BAND  = 13;
-    localparam int  FINE  = 128;
+    localparam int  FINE  = 148;
     localparam real D0    = 0.5;
     localparam real LSB   = 0.005;
     localparam real SETUP = 0.150;
@@ -40,7 +40,7 @@ module loop_tb;
     // DCO START
     // The first CKV edge is placed so that the edge near FREF edge 0 falls LAG periods after the
     // point where the loop parks it (TDC start plus four and a half stages).
-    localparam real TV_START   = 1.0e9 / (F0 + KBAND * BAND + KDCO * FINE);
+    localparam real TV_START   = 1.0e9 / (F0 - KBAND * BAND - KDCO * FINE);
     localparam real PARK       = T0 + D0 + LSB * CODE_START + SETUP + 4.5 * STAGE;
     localparam real TARGET     = PARK + LAG * TV_START;
     localparam real FIRST_EDGE = TARGET - TV_START * $floor(TARGET / TV_START - 1.0);
