@@ -31,6 +31,11 @@ The loop was closed first with behavioural stand-ins for every analog block, and
      - 0.01
      - 0 (runs away)
      - 19.5 min
+   * - 2
+     - bias, outbuf, vpa, dco
+     - 0.44
+     - 31
+     - 18.7 min
 STEPS_TABLE
 
 Failures and fixes
@@ -50,6 +55,28 @@ Logic and stand-ins
 - Icarus 13 returns 1 for ``$isunknown`` of a known concatenation. The reset checks test each signal on its own.
 - An asynchronous reset net that starts at 0 gives the registers no edge in Icarus. The benches start reset high and then pull it low.
 - With the TDC saturated, PHE is limited to about 0.08 cycle, so pull-in from a large phase error is slow. A lead of L is acquired as a lag of 1 - L, because the first CKV edge after TDC_START becomes the reference. The whole-loop run therefore starts with a lag of about 0.4 cycle, which the loop pulls in within about ten reference cycles.
+
+bias and dco
+~~~~~~~~~~~~
+
+- NMOS varactors with source and drain on the control line kept about half their gate capacitance when off, and the ring stuck near 180 MHz. The coarse bank uses MIM units behind minimum switches.
+- A fine bank of MOS capacitors alone cut band 0 from 1126 to 887 MHz and reached only two band steps. Bits 4 to 7 are MIM units behind switches, bits 0 to 3 minimum NMOS gates.
+- The fast-to-slow ratio was 2.2 at band 31 because a ``res_high_po`` bias current moved the wrong way with temperature. The bias uses ``res_xhigh_po``, whose negative temperature coefficient partly cancels the devices', and the inverters were widened. The ratio is now 1.30 to 1.61 over the bank (``dco`` bench).
+- ``m=`` does not scale the kit poly resistor, so the bias was short of current. The resistor is two explicit legs.
+- The bias start-up bench printed -0.1 us because ``>`` in the control language is not element-wise. The 2% test is built from ``abs()``.
+- Frequencies read 0.4% fast while the bias nodes recovered from the start. The dco bench measures from the eleventh rising edge.
+- The ring frequency rises by about 0.8 GHz/V with supply at a fixed code, and about 85% of that remains with the bias held. Inverter drive sets the speed of a lightly starved ring, so only heavier starving or a regulated ring supply would reduce it. This is left open (see the pending list).
+
+snapshot and tdc
+~~~~~~~~~~~~~~~~
+
+- Long-channel inverters made the 150 ps setup chain 500 ps long. Plain inverters give 147 ps at tt.
+- A subcircuit parameter named ``ln`` collided with ngspice's ``ln()`` function, and an internal node ``q`` collided with the port ``Q`` because SPICE ignores case. Both were renamed.
+- Plain 0.84/1.68 um inverters gave 41 ps a stage. Low-threshold NMOS brings the line to about 32 ps, short of the 25 ps aim.
+- Comparing neighbouring taps gave only even codes, because alternate taps cross at different common modes. Comparing each tap against half the supply stalled the comparator for 150 ps. The line is now a true and complement pair joined by weak cross-coupled inverters, and each bit compares the pair.
+- The gate window first mapped to TDC codes 2 to 6, because the TDC start was faster than the CKVS insertion delay plus the comparator aperture. A replica start buffer in the TDC moves the window to code 0, and code 4 sits 130 to 236 ps past it at every corner (``snapshot`` bench).
+- A CKV edge within a few picoseconds of the gate threshold makes the latch decide late, by up to 54 ps at slow. CKR and VPA still agree with the CKVS that was taken, which is what the timing requires.
+- Code widths range from 10 to 60 ps at tt (about 0.7 LSB), because the comparators load the line as they evaluate. This is left for the noise budget.
 
 vpa
 ~~~
@@ -73,6 +100,12 @@ Single-threaded ngspice at tt on this machine, one run each.
 
    * - Bench
      - CPU time
+   * - dco
+     - 135 s
+   * - bias
+     - 3 s
+   * - snapshot
+     - 1343 s
    * - vpa
      - 63 s
    * - outbuf

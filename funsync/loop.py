@@ -183,18 +183,20 @@ def reference_source():
 
 
 def tdc_transfer(corner):
-    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 8 ps later each reference cycle."""
+    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 16 ps later each cycle."""
     half = corner.vdd / 2
-    cycles = 60
-    slide = 8e-12
-    t_ckv = (T_REF + slide) / 16
-    first = T_REF0 + 20e-12
+    # FREF_DLY at 100 MHz halves the run; CKR still rises well inside the high phase
+    period = 10e-9
+    cycles = 26
+    slide = 16e-12
+    t_ckv = (period + slide) / 8
+    first = T_REF0 + 150e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",
         corner.includes(),
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
-        f"Vfref_dly fref_dly_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
+        f"Vfref_dly fref_dly_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
         "Xfref_dly_driver fref_dly_src 0 0 vddd vddd fref_dly sky130_fd_sc_hd__clkinv_2",
         "Cw_fref_dly fref_dly 0 4f",
         f"Vckv ckv_src 0 pulse({{vdd}} 0 {first % t_ckv - 40e-12:.4e} 80p 80p {t_ckv / 2 - 80e-12:.4e} {t_ckv:.5e})",
@@ -207,7 +209,7 @@ def tdc_transfer(corner):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 5p {T_REF0 + (cycles + 0.5) * T_REF:.4e} 0 20p",
+        f"tran 5p {T_REF0 + (cycles + 0.5) * period:.4e} 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata tdc.txt v(fref_dly) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
@@ -223,8 +225,8 @@ def tdc_transfer(corner):
     ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
     positions, readings = [], []
     for k, start in enumerate(starts[:cycles]):
-        window = ckvs_edges[(ckvs_edges > start) & (ckvs_edges < start + T_REF / 2)]
-        strobes = ckr_edges[(ckr_edges > start) & (ckr_edges < start + T_REF / 2)]
+        window = ckvs_edges[(ckvs_edges > start) & (ckvs_edges < start + period / 2)]
+        strobes = ckr_edges[(ckr_edges > start) & (ckr_edges < start + period / 2)]
         if len(window) != 1 or len(strobes) != 1:
             raise SimulationError(f"tdc transfer: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
         source_edge = ckv_edges[ckv_edges <= window[0]][-1]
@@ -409,8 +411,11 @@ def run(standins=()):
     errors = measure.phase_errors(phases, SETTLE_CYCLES)
     cycles = measure.lock_cycles(errors, LOCK_TOLERANCE)
     log("cycle  phase   error (DCO cycles)")
-    for k, (phase, error) in enumerate(zip(phases, errors)):
-        log(f"{k:5d}  {phase:.4f}  {error:+.4f}")
+    with open(corner.directory / "phase.csv", "w") as record:
+        record.write("cycle,phase,error\n")
+        for k, (phase, error) in enumerate(zip(phases, errors)):
+            log(f"{k:5d}  {phase:.4f}  {error:+.4f}")
+            record.write(f"{k},{phase:.5f},{error:+.5f}\n")
     start_error = abs(errors[0])
     if start_error < 0.25:
         log(f"the run started only {start_error:.3f} DCO cycles from its settled phase, so it shows no lock from a quarter period")

@@ -1,0 +1,68 @@
+DTC rising-edge delay over the INL span and the full code
+
+* CODE is 511 from the start and at the reference edge at 40 ns, then counts up from code 0 at
+* 60 ns to code 351 at 7.08 us, which spans one 800 MHz period at every corner. Every CODE bit
+* rises 12 ns after the preceding reference edge and falls 8 ns after it, so units switch on while
+* the first cells already carry the falling edge, and switch off while every delay node is low.
+
+* SUPPLIES
+Vdut vdd_dtc 0 {vdd}
+Vdrv vdd_drv 0 {vdd}
+
+* REFERENCE
+Vref ref_src 0 PULSE({vdd} 0 19.95n 100p 100p 9.9n 20n)
+Xref ref_src 0 0 vdd_drv vdd_drv fref sky130_fd_sc_hd__clkinv_2
+Cw_fref fref 0 2f
+
+* CODE
+* The hold source sits below every counter source and forces all bits high until 48 ns
+Vhold hold 0 PULSE({-vdd} 0 47.95n 100p 100p 1 2)
+VC0 code0_src hold PULSE({vdd} 0 71.95n 100p 100p 15.9n 40n)
+VC1 code1_src hold PULSE({vdd} 0 91.95n 100p 100p 35.9n 80n)
+VC2 code2_src hold PULSE({vdd} 0 131.95n 100p 100p 75.9n 160n)
+VC3 code3_src hold PULSE({vdd} 0 211.95n 100p 100p 155.9n 320n)
+VC4 code4_src hold PULSE({vdd} 0 371.95n 100p 100p 315.9n 640n)
+VC5 code5_src hold PULSE({vdd} 0 691.95n 100p 100p 635.9n 1280n)
+VC6 code6_src hold PULSE({vdd} 0 1331.95n 100p 100p 1275.9n 2560n)
+VC7 code7_src hold PULSE({vdd} 0 2611.95n 100p 100p 2555.9n 5120n)
+VC8 code8_src hold PULSE({vdd} 0 5171.95n 100p 100p 5115.9n 10240n)
+XI0 code0_src 0 0 vdd_drv vdd_drv code0 sky130_fd_sc_hd__inv_1
+XI1 code1_src 0 0 vdd_drv vdd_drv code1 sky130_fd_sc_hd__inv_1
+XI2 code2_src 0 0 vdd_drv vdd_drv code2 sky130_fd_sc_hd__inv_1
+XI3 code3_src 0 0 vdd_drv vdd_drv code3 sky130_fd_sc_hd__inv_1
+XI4 code4_src 0 0 vdd_drv vdd_drv code4 sky130_fd_sc_hd__inv_1
+XI5 code5_src 0 0 vdd_drv vdd_drv code5 sky130_fd_sc_hd__inv_1
+XI6 code6_src 0 0 vdd_drv vdd_drv code6 sky130_fd_sc_hd__inv_1
+XI7 code7_src 0 0 vdd_drv vdd_drv code7 sky130_fd_sc_hd__inv_1
+XI8 code8_src 0 0 vdd_drv vdd_drv code8 sky130_fd_sc_hd__inv_1
+Cw_code0 code0 0 3f
+Cw_code1 code1 0 3f
+Cw_code2 code2 0 3f
+Cw_code3 code3 0 3f
+Cw_code4 code4 0 3f
+Cw_code5 code5 0 3f
+Cw_code6 code6 0 3f
+Cw_code7 code7 0 3f
+Cw_code8 code8 0 3f
+
+* DTC
+Xdut fref code8 code7 code6 code5 code4 code3 code2 code1 code0 fref_dly vdd_dtc 0 dtc
+
+* SNAPSHOT INPUT LOAD
+Xload1 fref_dly 0 0 vdd_drv vdd_drv load1 sky130_fd_sc_hd__inv_2
+Xload2 fref_dly 0 0 vdd_drv vdd_drv load2 sky130_fd_sc_hd__inv_2
+Cw_fref_dly fref_dly 0 2f
+
+* Tighter tolerances, because the default charge tolerance lets the step through the 36-stage chain
+* grow until the code-to-code delay scatters by several picoseconds
+.option reltol=6e-4 chgtol=2e-16
+
+.control
+set num_threads=1
+save v(ref_src) v(fref_dly) v(code0) v(code8) v(vdd_dtc) i(vdut)
+tran 1n 7110n
+set wr_singlescale
+set wr_vecnames
+wrdata dtc_wave.txt v(ref_src) v(fref_dly) v(code0) v(code8) v(vdd_dtc) i(vdut)
+.endc
+.end

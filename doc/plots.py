@@ -1,0 +1,51 @@
+"""Draws the plots in doc/ from bench run folders: python3 doc/plots.py DCO_RUN LOOP_RUN [RUN_NAME]."""
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from funsync.dco_post import BANDS, FINE_TOP, read_sweep
+
+HERE = pathlib.Path(__file__).resolve().parent
+
+
+def tuning(dco_run, label):
+    freqs, _ = read_sweep(pathlib.Path(dco_run) / "dco_sweep.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for band in range(BANDS):
+        axes.plot([0, FINE_TOP], [freqs[(band, 0)] / 1e6, freqs[(band, FINE_TOP)] / 1e6], color="tab:blue", lw=1)
+    axes.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
+    axes.set_xlabel("FINE code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"DCO bands, fine code 0 and 255 ({label})", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "dco_tuning.png")
+
+
+def lock(loop_run, label):
+    with open(pathlib.Path(loop_run) / "phase.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    cycles = [int(row["cycle"]) for row in rows]
+    errors = [float(row["error"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(cycles, errors, marker=".", lw=1)
+    axes.axhspan(-0.05, 0.05, color="tab:green", alpha=0.15, label="5% of a DCO period")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (DCO cycles)")
+    axes.set_title(f"Whole loop on transistors, FCW 15.7 ({label})", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    name = sys.argv[3] if len(sys.argv) > 3 else "schematic, tt"
+    tuning(sys.argv[1], name)
+    lock(sys.argv[2], name)

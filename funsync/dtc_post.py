@@ -1,0 +1,134 @@
+import os
+import sys
+
+import numpy as np
+
+from funsync.measure import MeasureError, average_power, crossings, inl_and_range, read_wrdata
+
+# BENCH SCHEDULE
+PERIOD = 20e-9
+FULL_EDGE = 40e-9  # reference edge that carries the full code
+FULL_CODE = 511
+SWEEP = 352  # codes 0 to 351 follow, one a period
+SPAN = 1.25e-9  # one 800 MHz period
+WAVE_FILE = "dtc_wave.txt"
+TABLE_FILE = "dtc_delays.csv"
+COLUMNS = ("time", "v(ref_src)", "v(fref_dly)", "v(code0)", "v(code8)", "v(vdd_dtc)", "i(vdut)")
+
+
+def reference_edges(t, ref_src, vdd, count=SWEEP + 1):
+    # The kit inverter turns the falling source edge into the FREF rising edge
+    edges = crossings(t, ref_src, vdd / 2, "fall")
+    edges = edges[edges > FULL_EDGE - PERIOD / 4]
+    if len(edges) < count:
+        raise MeasureError(f"found {len(edges)} reference edges from {FULL_EDGE:g} s, the bench needs {count}")
+    edges = edges[:count]
+    if np.any(np.abs(np.diff(edges) - PERIOD) > PERIOD / 100):
+        raise MeasureError("reference edges are not one period apart")
+    return edges
+
+
+def applied_codes(count):
+    return np.concatenate(([FULL_CODE], np.arange(count - 1)))
+
+
+def check_schedule(t, code0, code8, vdd, edges):
+    codes = applied_codes(len(edges))
+    bit0 = np.interp(edges, t, code0) > vdd / 2
+    bit8 = np.interp(edges, t, code8) > vdd / 2
+    if np.any(bit0 != (codes % 2 == 1)) or np.any(bit8 != (codes >= 256)):
+        raise MeasureError("CODE0 or CODE8 at the reference edges does not follow the bench schedule")
+
+
+def code_delays(t, fref_dly, vdd, edges):
+    rises = crossings(t, fref_dly, vdd / 2, "rise")
+    slot = np.searchsorted(rises, edges)
+    delays = np.full(len(edges), np.nan)
+    inside = slot < len(rises)
+    delays[inside] = rises[slot[inside]] - edges[inside]
+    missing = np.flatnonzero(~(delays < PERIOD / 2))
+    if len(missing):
+        raise MeasureError(f"no FREF_DLY rising edge within half a period of reference edge {missing[0]}")
+    return delays
+
+
+def spurious_edges(t, fref_dly, vdd, edges):
+    # Every period must hold exactly one rise and one fall, at each of three levels
+    worst = 0
+    bounds = np.append(edges, edges[-1] + PERIOD)
+    for fraction in (0.2, 0.5, 0.8):
+        counts = []
+        for edge in ("rise", "fall"):
+            times = crossings(t, fref_dly, fraction * vdd, edge)
+            counts.append(np.histogram(times, bins=bounds)[0])
+        extra = sum(int(np.sum(np.abs(count - 1))) for count in counts)
+        worst = max(worst, extra)
+    return worst
+
+
+def inl_fundamental(codes, delays, span=SPAN):
+    reach = np.flatnonzero(delays - delays[0] >= span)
+    if not len(reach):
+        raise MeasureError(f"codes never span {span:g} s")
+    count = int(reach[0]) + 1
+    x, y = codes[:count], delays[:count]
+    residual = y - np.polyval(np.polyfit(x, y, 1), x)
+    phase = np.exp(-2j * np.pi * np.arange(count) / count)
+    return 2 * abs(np.sum(residual * phase)) / count
+
+
+def analyse(data):
+    missing = [name for name in COLUMNS if name not in data]
+    if missing:
+        raise MeasureError(f"wave file lacks {', '.join(missing)}")
+    t = data["time"]
+    vdd = float(np.median(data["v(vdd_dtc)"]))
+    if not 1.5 < vdd < 2.1:
+        raise MeasureError(f"supply reads {vdd:g} V")
+
+    edges = reference_edges(t, data["v(ref_src)"], vdd)
+    check_schedule(t, data["v(code0)"], data["v(code8)"], vdd, edges)
+    measured = code_delays(t, data["v(fref_dly)"], vdd, edges)
+    full, delays = measured[0], measured[1:]
+    codes = np.arange(len(delays))
+
+    inl, _, lsb = inl_and_range(codes, delays, SPAN)
+    power = average_power(t, data["i(vdut)"], data["v(vdd_dtc)"], edges[1], edges[-1] + PERIOD)
+    figures = {
+        "range_ns": (full - delays[0]) * 1e9,
+        "inl_ps": inl * 1e12,
+        "inl_fund_ps": inl_fundamental(codes, delays) * 1e12,
+        "lsb_ps": lsb * 1e12,
+        "d0_ns": delays[0] * 1e9,
+        "step_min_ps": np.min(np.diff(delays)) * 1e12,
+        "glitches": spurious_edges(t, data["v(fref_dly)"], vdd, edges),
+        "power_mw": power * 1e3,
+    }
+    return figures, np.append(delays, full)
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], WAVE_FILE)
+    else:
+        print("dtc_post: give the wave file, or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures, delays = analyse(read_wrdata(path))
+    except MeasureError as error:
+        print(f"dtc_post: {error}", file=sys.stderr)
+        return 1
+
+    table = os.path.join(os.path.dirname(os.path.abspath(path)), TABLE_FILE)
+    codes = np.append(np.arange(len(delays) - 1), FULL_CODE)
+    np.savetxt(table, np.column_stack((codes, delays)), fmt=("%d", "%.6e"),
+               delimiter=",", header="code,delay_s", comments="")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from funsync import dtc_post
+from funsync.measure import MeasureError, read_wrdata
+
+VDD = 1.8
+CURRENT = 0.2e-3
+RAMP = 40e-12
+
+
+# SYNTHETIC BENCH OUTPUT
+
+def schedule():
+    edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(dtc_post.SWEEP + 2)
+    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.applied_codes(dtc_post.SWEEP + 1)))
+    return edges, codes
+
+
+def linear_delay(codes, d0=2.0e-9, lsb=4e-12):
+    return d0 + lsb * np.asarray(codes, dtype=float)
+
+
+def ramp(points, t, start, end, width):
+    points += [(t - width / 2, start), (t + width / 2, end)]
+
+
+def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0, drop=()):
+    edges, codes = schedule()
+    rise_delay = delay(codes)
+    ref, out, bit0, bit8 = [(0.0, VDD)], [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
+    applied = np.roll(codes, shift_codes)
+    for index, (edge, code) in enumerate(zip(edges, codes)):
+        ramp(ref, edge, VDD, 0.0, 100e-12)
+        ramp(ref, edge + dtc_post.PERIOD / 2, 0.0, VDD, 100e-12)
+        if index not in drop:
+            ramp(out, edge + rise_delay[index], 0.0, VDD, RAMP)
+        for start, low in dips:
+            if start == index:
+                ramp(out, edge + 6e-9, VDD, low, RAMP)
+                ramp(out, edge + 6.5e-9, low, VDD, RAMP)
+        if index not in drop:
+            ramp(out, edge + dtc_post.PERIOD / 2 + rise_delay[index] + fall_extra, VDD, 0.0, RAMP)
+        if index:
+            before = edge - dtc_post.PERIOD / 2
+            for points, bit in ((bit0, 0), (bit8, 8)):
+                old = VDD * ((applied[index - 1] >> bit) & 1)
+                new = VDD * ((applied[index] >> bit) & 1)
+                ramp(points, before, old, new, 100e-12)
+    end = edges[-1] + dtc_post.PERIOD
+    signals = [np.array(points + [(end, points[-1][1])]) for points in (ref, out, bit0, bit8)]
+    time = np.unique(np.concatenate([signal[:, 0] for signal in signals]))
+    columns = [time] + [np.interp(time, signal[:, 0], signal[:, 1]) for signal in signals]
+    columns += [np.full_like(time, VDD), np.full_like(time, -CURRENT)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(dtc_post.COLUMNS) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+    return path
+
+
+def figures(path):
+    return dtc_post.analyse(read_wrdata(str(path)))[0]
+
+
+# KNOWN ANSWERS
+
+def test_linear_dtc(tmp_path):
+    result = figures(write_wave(tmp_path / "wave.txt"))
+    assert result["d0_ns"] == pytest.approx(2.0, abs=1e-5)
+    assert result["lsb_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert result["range_ns"] == pytest.approx(511 * 4e-3, abs=1e-5)
+    assert result["inl_ps"] == pytest.approx(0.0, abs=0.01)
+    assert result["step_min_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert result["glitches"] == 0
+    assert result["power_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=1e-6)
+
+
+def test_rising_edge_is_timed(tmp_path):
+    result = figures(write_wave(tmp_path / "wave.txt", fall_extra=0.5e-9))
+    assert result["d0_ns"] == pytest.approx(2.0, abs=1e-5)
+
+
+def test_inl_bump_and_sign(tmp_path):
+    def bumped(codes):
+        delays = linear_delay(codes)
+        delays[np.asarray(codes) == 100] += 3e-12
+        return delays
+
+    result = figures(write_wave(tmp_path / "wave.txt", delay=bumped))
+    assert 2.9 < result["inl_ps"] < 3.0
+    assert result["step_min_ps"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_inl_fundamental_of_a_cosine():
+    # At 4 ps a code the span ends at code 313, so the window holds exactly one period
+    codes = np.arange(352)
+    delays = linear_delay(codes) + 1e-12 * np.cos(2 * np.pi * codes / 314)
+    assert dtc_post.inl_fundamental(codes, delays) == pytest.approx(1e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(100, 200), (200, 100)])
+def test_worst_step_in_both_orders(tmp_path, first, second):
+    def dented(codes):
+        delays = linear_delay(codes)
+        codes = np.asarray(codes)
+        delays[codes == first] -= 5e-12
+        delays[codes == second] -= 7e-12
+        return delays
+
+    assert figures(write_wave(tmp_path / "wave.txt", delay=dented))["step_min_ps"] == pytest.approx(-3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shallow, deep", [(10, 300), (300, 10)])
+def test_glitches_worst_level_in_both_orders(tmp_path, shallow, deep):
+    path = write_wave(tmp_path / "wave.txt", dips=[(shallow, 1.2), (deep, 0.1)])
+    # The shallow dip crosses 80 % only, the deep one all three levels
+    assert figures(path)["glitches"] == 4
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert dtc_post.main(["dtc_post", str(tmp_path / "absent.txt")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(capsys):
+    assert dtc_post.main(["dtc_post", "tests/cases/dtc_garbled.txt"]) == 1
+    assert "not numeric" in capsys.readouterr().err
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="lacks i\\(vdut\\)"):
+        dtc_post.analyse(read_wrdata("tests/cases/dtc_no_current.txt"))
+
+
+def test_truncated_run_fails(tmp_path):
+    data = read_wrdata(str(write_wave(tmp_path / "wave.txt")))
+    keep = data["time"] < 3e-6
+    with pytest.raises(MeasureError, match="reference edges"):
+        dtc_post.analyse({name: values[keep] for name, values in data.items()})
+
+
+def test_missing_output_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no FREF_DLY rising edge"):
+        figures(write_wave(tmp_path / "wave.txt", drop=(50,)))
+
+
+def test_shifted_codes_fail(tmp_path):
+    with pytest.raises(MeasureError, match="schedule"):
+        figures(write_wave(tmp_path / "wave.txt", shift_codes=1))
+
+
+def test_short_span_fails(tmp_path):
+    with pytest.raises(MeasureError, match="never span"):
+        figures(write_wave(tmp_path / "wave.txt", delay=lambda codes: linear_delay(codes, lsb=1e-12)))
