@@ -78,6 +78,17 @@ snapshot and tdc
 - A CKV edge within a few picoseconds of the gate threshold makes the latch decide late, by up to 54 ps at slow. CKR and VPA still agree with the CKVS that was taken, which is what the timing requires.
 - Code widths range from 10 to 60 ps at tt (about 0.7 LSB), because the comparators load the line as they evaluate. This is left for the noise budget.
 
+dtc
+~~~
+
+- A switch from the capacitor plate to ground left unselected plates floating and clamped by the junction, so the delay drifted 1.1 ps over 50 cycles. Each unit is now a grounded MIM joined to the delay node by a transmission gate, so a unit switched off holds its charge.
+- With a 0.42 um PMOS in the gate the unit RC was large at slow and unit steps varied 25% from light to heavy load. A 1 um PMOS brings this to about 10%.
+- One driver a bank let the delay node couple into the gate line, and the largest bank recovered more slowly (a -0.2 LSB step at code 8). Every unit has its own driver behind two buffers.
+- A 1 um cell driver gave a 6 ps LSB at fast, and 2 um gives 4.0 ps.
+- ``tran 10p`` silently capped the step at 10 ps and cost 4 minutes a microsecond. The bench sets its tolerances instead.
+- The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic). The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
+- The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
+
 vpa
 ~~~
 
@@ -104,6 +115,8 @@ Single-threaded ngspice at tt on this machine, one run each.
      - 135 s
    * - bias
      - 3 s
+   * - dtc
+     - 1248 s
    * - snapshot
      - 1343 s
    * - vpa
