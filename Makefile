@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/funsync.toml
 RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
 
-.PHONY: all setup test pytest rtl-test lint synth loop bench signoff clean
+.PHONY: all setup test pytest rtl-test lint synth bench signoff plots clean
 
 # MAIN JOB
 all: setup
@@ -47,3 +47,9 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# PLOTS
+# doc/*.png come from a sign-off run: make plots RUN=build/signoff/funsync/spec NAME="..."
+RUN ?= build/signoff/funsync/spec
+plots: setup
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)/dco/tt $(RUN)/loop/tt "$(NAME)"

@@ -6,7 +6,9 @@ These notes keep the results of each step of the design and every failure met on
 Closing the loop
 ----------------
 
-The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), 60 reference cycles, started about 0.4 DCO cycle late.
+The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), started about 0.4 DCO cycle late, with 60 reference cycles in steps 0 and 1 and 50 after. Step 4 is the ``loop`` bench at tt in a sign-off run of commit 2ffb169 on the schematic. It settled within 5% of a period from cycle 16 and stayed there, with an overshoot of 0.054 cycle after the pull-in (``doc/lock_transient.png``). The start phase was planned at 0.40 cycle from the block runs and measured at 0.403 cycle.
+
+.. image:: lock_transient.png
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +38,17 @@ The loop was closed first with behavioural stand-ins for every analog block, and
      - 0.44
      - 31
      - 18.7 min
-STEPS_TABLE
+   * - 3
+     - bias, outbuf, vpa, dco, snapshot, tdc
+     - 0.43
+     - 31
+     - 39.4 min (machine shared with eight other runs)
+   * - 4
+     - every block (the ``loop`` bench itself)
+     - 0.40
+     - 34
+     - 48 min for the loop and 10 min for the block runs (shared machine)
+
 
 Failures and fixes
 ------------------
@@ -115,6 +127,8 @@ Single-threaded ngspice at tt on this machine, one run each.
      - 135 s
    * - bias
      - 3 s
+   * - loop (block runs and whole loop)
+     - 58 min (shared machine)
    * - dtc
      - 1248 s
    * - snapshot
@@ -123,4 +137,3 @@ Single-threaded ngspice at tt on this machine, one run each.
      - 63 s
    * - outbuf
      - 27 s
-CPU_TABLE

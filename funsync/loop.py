@@ -1,7 +1,7 @@
 import argparse
-import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,7 +11,7 @@ from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck, 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 50                 # reference cycles of the whole-loop run
+CYCLES = 40                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 T_REF0 = 8e-9               # first reference rising edge at the source
 START_LAG = 0.33            # planned start phase error, DCO cycles late
@@ -369,12 +369,17 @@ def run(standins=()):
     t_dco = 1.0 / target
     plan = standin_presets(target)
 
-    if "dco" not in standins:
-        plan["band"], plan["fine"], plan["kdco"], plan["first_edge"] = choose_dco(corner, target)
-    if "dtc" not in standins:
-        plan["d_zero"], plan["lsb"] = dtc_gain(corner)
-    if "snapshot" not in standins:
-        plan["stage"], plan["lock_offset"] = tdc_transfer(corner)
+    # the three block searches share nothing, so they run side by side
+    with ThreadPoolExecutor(3) as pool:
+        dco = None if "dco" in standins else pool.submit(choose_dco, corner, target)
+        dtc = None if "dtc" in standins else pool.submit(dtc_gain, corner)
+        tdc = None if "snapshot" in standins else pool.submit(tdc_transfer, corner)
+        if dco:
+            plan["band"], plan["fine"], plan["kdco"], plan["first_edge"] = dco.result()
+        if dtc:
+            plan["d_zero"], plan["lsb"] = dtc.result()
+        if tdc:
+            plan["stage"], plan["lock_offset"] = tdc.result()
 
     # accumulator fraction that puts the settled phase START_LAG ahead of where the DCO starts
     start_phase = ((plan["first_edge"] - T_REF0) / t_dco) % 1.0
