@@ -58,6 +58,8 @@ Whole loop
 
 - Step 2a ran away as soon as the transistor DCO replaced its stand-in: the phase lag grew by 0.1 cycle a reference cycle and the loop slipped cycles. The stand-in DCO sped up with FINE, while the real bank adds capacitance with every FINE bit and slows the DCO (as the band rows of the specification assume). The filter therefore raised FINE for a lagging DCO. Fix: the logic feeds the negated phase error to the filter, and the stand-in now slows with BAND and FINE like the circuit.
 - The ``.meas`` result line and an ``echo`` of the same name both matched the script's reader, so the results carry their own names (``result_freq``).
+- At the fast corner the loop settled within 5% from cycle 13, but the run started only 0.236 cycle from its settled phase against a planned 0.33, so the bench rightly reported no lock from a quarter period. The start phase is planned from the block runs and lands within about 0.1 cycle of the plan (tt +0.003, slow +0.06, fast -0.09), because the bias and loading differ a little between the block runs and the whole deck. The planned lag is now 0.40 cycle, which keeps every corner above a quarter period.
+- The whole-loop run costs 48 to 63 CPU minutes for 50 reference cycles, the fast corner being the slowest. The bench runs 40 cycles, which still leaves more than 20 settled cycles at every corner, and the three block searches run side by side, to keep CI under an hour.
 - Band-search runs of 36 ns did not fit 28 periods of the slowest bands. The runs are now sized from the slowest band at the slow corner (about 340 MHz).
 
 Logic and stand-ins
