@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from funsync import measure
-from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck, static_bits
+from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF

@@ -76,16 +76,5 @@ def echoed(folder, key):
     return values
 
 
-def static_bits(prefix, nodes, word, vdd):
-    """Kit inverters holding each node at a bit of word (MSB first), fed from the digital supply."""
-    lines = []
-    width = len(nodes)
-    for index, node in enumerate(nodes):
-        bit = (word >> (width - 1 - index)) & 1
-        lines.append(f"V{prefix}{index} {prefix}_in{index} 0 {0.0 if bit else vdd}")
-        lines.append(f"X{prefix}{index} {prefix}_in{index} 0 0 vddd vddd {node} sky130_fd_sc_hd__inv_2")
-    return "\n".join(lines)
-
-
 def bus(name, width):
     return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
