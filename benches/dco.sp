@@ -63,7 +63,6 @@ shell rm -f dco_sweep.txt
 * shell variable, and the plot is destroyed before the next run. The last plot is kept because
 * batch mode reports an empty netlist when no plot is left.
 let period = 0.75e-9
-let length = 1.4e-9
 let best_band = 0
 let best_error = 1e12
 let high_freq = 0
@@ -71,9 +70,9 @@ let period_fine0 = vector(32)
 let period_fine255 = vector(32)
 
 * BAND SWEEP
-* The last period sets the step and length of the next run. The step is period/55 because
-* the next band starts a little above the last fine-255 frequency. The first run has no
-* period yet, so it takes a short step and a length that suits the slow corner.
+* The last period sets the step of the next run, period/55, because the next band starts a
+* little above the last fine-255 frequency. Every run is long enough for the slowest band at
+* the slow corner (about 340 MHz), so a band plan that is out of order still measures.
 let band = 0
 while band < 32
   let bit = band - 2*floor(band/2)
@@ -100,7 +99,7 @@ while band < 32
     destroy all
     reset
     let tmax = period/55
-    let tstop = 1e-9 + 24*length
+    let tstop = 1e-9 + 24/330e6
     tran $&tmax $&tstop 0 $&tmax
     let vth = v(vdd)[0]/2
     let tcycles = -1
@@ -113,7 +112,6 @@ while band < 32
     setplot const
     let freq = $run_freq
     let period = 1/freq
-    let length = period
     if fine = 0
       let high_freq = freq
       let period_fine0[band] = period
