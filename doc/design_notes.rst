@@ -128,7 +128,7 @@ Single-threaded ngspice at tt on this machine, one run each.
    * - Bench
      - CPU time
    * - dco
-     - 135 s
+     - 135 s, measured before every sweep run was lengthened to fit the slowest band (not timed since)
    * - bias
      - 3 s
    * - loop (block runs and whole loop)
