@@ -11,7 +11,7 @@ from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 40                 # reference cycles of the whole-loop run
+CYCLES = 50                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 T_REF0 = 8e-9               # first reference rising edge at the source
 START_LAG = 0.40            # planned start phase error, DCO cycles late

@@ -37,7 +37,7 @@ Every figure below is from the schematic (no block is drawn yet), in a sign-off 
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-At the fast corner that run settled within 5% of a period from cycle 13 to the end, but it started only 0.24 cycle from its settled phase, so it does not show lock from a quarter period and the bench reported 0. The bench now plans a start lag of 0.40 cycle and runs 40 reference cycles.
+At the fast corner that run settled within 5% of a period from cycle 13 to the end, but it started only 0.24 cycle from its settled phase, so it does not show lock from a quarter period and the bench reported 0. The bench now plans a start lag of 0.40 cycle for every corner.
 
 The loop runs on FCW 15.7 (785 MHz), from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.367 MHz per FINE code at tt). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
 
