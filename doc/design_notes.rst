@@ -59,7 +59,7 @@ Whole loop
 - Step 2a ran away as soon as the transistor DCO replaced its stand-in: the phase lag grew by 0.1 cycle a reference cycle and the loop slipped cycles. The stand-in DCO sped up with FINE, while the real bank adds capacitance with every FINE bit and slows the DCO (as the band rows of the specification assume). The filter therefore raised FINE for a lagging DCO. Fix: the logic feeds the negated phase error to the filter, and the stand-in now slows with BAND and FINE like the circuit.
 - The ``.meas`` result line and an ``echo`` of the same name both matched the script's reader, so the results carry their own names (``result_freq``).
 - At the fast corner the loop settled within 5% from cycle 13, but the run started only 0.236 cycle from its settled phase against a planned 0.33, so the bench rightly reported no lock from a quarter period. The start phase is planned from the block runs and lands within about 0.1 cycle of the plan (tt +0.003, slow +0.06, fast -0.09), because the bias and loading differ a little between the block runs and the whole deck. The planned lag is now 0.40 cycle, which keeps every corner above a quarter period.
-- The whole-loop run costs 48 to 63 CPU minutes for 50 reference cycles, the fast corner being the slowest. A 40-cycle run was tried to keep CI under an hour, but at slow the 0.40 plan starts about 0.48 cycle out, the integrator winds up during the saturated pull-in, the phase overshoots by about 0.12 cycle and settles only near cycle 19 (a 22-cycle check run at slow on commit 2c24006). That left about 21 settled cycles of 40, so the bench keeps 50 cycles. The three block searches run side by side.
+- The whole-loop run costs 48 to 63 CPU minutes for 50 reference cycles, the fast corner being the slowest. A 40-cycle run was tried to keep CI under an hour, but at slow the 0.40 plan starts about 0.48 cycle out, the integrator winds up during the saturated pull-in, the phase overshoots by about 0.12 cycle and settles only near cycle 19 (a 22-cycle check run at slow on commit 2c24006). That left about 21 settled cycles of 40, so the bench keeps 50 cycles. The same check at fast started 0.31 cycle out and settled from cycle 14. The three block searches run side by side.
 - Listing the ``loop`` bench first in the configuration does not start it first: the runs follow the order of the locked rows, so the whole-loop runs start after the block benches, about five minutes into a sign-off run. With the fast corner's loop at about 63 minutes, a whole sign-off run is expected to take about 80 minutes on eight cores, over the hour that CI aims at. Shortening the whole-loop run is the next step (fewer time points a cycle, or a shorter pull-in).
 - Band-search runs of 36 ns did not fit 28 periods of the slowest bands. The runs are now sized from the slowest band at the slow corner (about 340 MHz).
 
