@@ -13,18 +13,22 @@ from funsync.dco_post import BANDS, FINE_TOP, read_sweep
 HERE = pathlib.Path(__file__).resolve().parent
 
 
+def finish(figure, axes, x_label, y_label, title, name):
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title, fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / name)
+
+
 def tuning(dco_run, label):
     freqs, _ = read_sweep(pathlib.Path(dco_run) / "dco_sweep.txt")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for band in range(BANDS):
         axes.plot([0, FINE_TOP], [freqs[(band, 0)] / 1e6, freqs[(band, FINE_TOP)] / 1e6], color="tab:blue", lw=1)
     axes.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
-    axes.set_xlabel("FINE code")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"DCO bands at fine codes 0 and 255\n{label}", fontsize=9)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(HERE / "dco_tuning.png")
+    finish(figure, axes, "FINE code", "frequency (MHz)", f"DCO bands at fine codes 0 and 255\n{label}", "dco_tuning.png")
 
 
 def lock(loop_run, label):
@@ -35,12 +39,8 @@ def lock(loop_run, label):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(cycles, errors, marker=".", lw=1)
     axes.axhspan(-0.05, 0.05, color="tab:green", alpha=0.15, label="5% of a DCO period")
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("phase error (DCO cycles)")
-    axes.set_title(f"Whole loop on transistors, FCW 15.7\n{label}", fontsize=9)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(HERE / "lock_transient.png")
+    finish(figure, axes, "reference cycle", "phase error (DCO cycles)", f"Whole loop on transistors, FCW 15.7\n{label}",
+           "lock_transient.png")
 
 
 if __name__ == "__main__":

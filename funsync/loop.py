@@ -94,6 +94,11 @@ def dco_frequencies(corner, settings, name, periods=12):
     return echoed(folder, "result_freq"), echoed(folder, "result_first")
 
 
+def within_fine_range(fine, band, target):
+    if not 0 <= fine <= 255:
+        raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
+
+
 def choose_dco(corner, target):
     """Band by binary search at mid fine code, then the fine preset and gain from two fine codes."""
     low, high = 0, 31
@@ -116,14 +121,12 @@ def choose_dco(corner, target):
     if kdco <= 0:
         raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
     fine = 64 + (f_low - target) / kdco
-    if not 0 <= fine <= 255:
-        raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
+    within_fine_range(fine, band, target)
     (f_check,), (first,) = dco_frequencies(corner, [(band, int(round(fine)))], "dco_check")
     log(f"band {band}, fine {round(fine)}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
     # the fine bank bends between codes 64 and 192, so correct once from the nearby check
     fine = round(fine) + (f_check - target) / kdco
-    if not 0 <= fine <= 255:
-        raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band}'s fine range (fine {fine:.1f})")
+    within_fine_range(fine, band, target)
     log(f"fine preset {fine:.2f}")
     return band, fine, kdco, first
 
