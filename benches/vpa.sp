@@ -30,29 +30,37 @@ Cw_div32 div32 0 10f
 
 Vdrv vdrv 0 {vdd}
 Vsup vdd 0 {vdd}
-Vdut600 vdut600 0 {vdd}
-Vdut800 vdut800 0 {vdd}
-Vdut1500 vdut1500 0 {vdd}
-Xf600 vdut600 vdrv bench_vpa per={1/600e6}
-Xf800 vdut800 vdrv bench_vpa per={1/800e6}
-Xf1500 vdut1500 vdrv bench_vpa per={1/1500e6}
+Vdut vdut 0 {vdd}
+.param freq_mhz=800
+Xrun vdut vdrv bench_vpa per={1e-6/freq_mhz}
 
 .control
 set num_threads=1
-tran 1p 72n 0 10p
-
-* 800 MHz counter power over one whole count
-meas tran idut800 avg i(vdut800) from=20n to=60n
-meas tran vsupply avg v(vdd) from=20n to=60n
-let power = -idut800*vsupply*1e3
-echo power_mw = $&power
-
+option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata vpa.dat v(vdd)
-+ v(xf600.ckv) v(xf600.rst_n) v(xf600.q4) v(xf600.q3) v(xf600.q2) v(xf600.q1) v(xf600.q0) v(xf600.div32)
-+ v(xf800.ckv) v(xf800.rst_n) v(xf800.q4) v(xf800.q3) v(xf800.q2) v(xf800.q1) v(xf800.q0) v(xf800.div32)
-+ v(xf1500.ckv) v(xf1500.rst_n) v(xf1500.q4) v(xf1500.q3) v(xf1500.q2) v(xf1500.q1) v(xf1500.q0) v(xf1500.div32)
+
+* ONE COUNTER A RUN
+* Reset is released after 4.55 periods, so 40 periods leave 34 whole words after it, one more
+* than a whole count and its wrap.
+foreach freq 600 800 1500
+  alterparam freq_mhz = $freq
+  reset
+  let tstop = 1e-9 + 40e-6/$freq
+  tran 1p $&tstop 0 10p
+
+  * 800 MHz counter power over one whole count
+  if $freq = 800
+    meas tran idut avg i(vdut) from=10n to=50n
+    meas tran vsupply avg v(vdd) from=10n to=50n
+    let power = -idut*vsupply*1e3
+    echo power_mw = $&power
+  end
+
+  wrdata vpa_{$freq}.dat v(vdd) v(xrun.ckv) v(xrun.rst_n)
+  + v(xrun.q4) v(xrun.q3) v(xrun.q2) v(xrun.q1) v(xrun.q0) v(xrun.div32)
+end
+rusage all
 .endc
 .end

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,8 @@ BITS = 5
 MODULUS = 2 ** BITS
 BAND = 0.1         # settled within this share of VDD of the rail
 MIN_WORDS = 33     # one whole count and its wrap
+CLOCKS_MHZ = (600, 800, 1500)
+CLOCK_TOLERANCE = 0.01
 
 
 def _at(t, v, time):
@@ -32,8 +35,8 @@ def _settle_time(t, v, target, band, start, end):
     return times[last] + (bound - v0) / (v1 - v0) * (times[last + 1] - times[last])
 
 
-def check_counter(t, vdd, ckv, rst_n, bits, div32):
-    """Check every CKV cycle of one counter. bits holds Q0 first."""
+def check_counter(t, vdd, ckv, rst_n, bits, div32, hertz=None):
+    """Check every CKV cycle of one counter. bits holds Q0 first, hertz is the nominal clock."""
     if len(bits) != BITS:
         raise MeasureError(f"expected {BITS} count bits, got {len(bits)}")
     level = vdd / 2
@@ -44,6 +47,10 @@ def check_counter(t, vdd, ckv, rst_n, bits, div32):
     falls = crossings(t, ckv, level, "fall")
     if len(rises) < 2:
         raise MeasureError(f"CKV has {len(rises)} rising edges, need at least 2")
+    if hertz is not None:
+        clock = (len(rises) - 1) / (rises[-1] - rises[0])
+        if abs(clock / hertz - 1) > CLOCK_TOLERANCE:
+            raise MeasureError(f"CKV runs at {clock / 1e6:.1f} MHz, expected {hertz / 1e6:.1f} MHz")
     releases = crossings(t, rst_n, level, "rise")
     if len(releases) != 1 or rst_n[0] > level:
         raise MeasureError(f"RST_N must start low and rise once, it rises {len(releases)} times")
@@ -78,7 +85,7 @@ def check_counter(t, vdd, ckv, rst_n, bits, div32):
     return {"words": len(words), "errors": errors, "settle": settle}
 
 
-def counters(data):
+def counters(data, hertz=None):
     tags = sorted(name[:-len(".ckv")] for name in data if name.endswith(".ckv") and not name.startswith("v("))
     if not tags:
         raise MeasureError("no counter found: expected vectors named v(TAG.ckv)")
@@ -97,25 +104,48 @@ def counters(data):
         bits = [data[f"{tag}.q{bit}"] for bit in range(BITS)]
         try:
             results[tag] = check_counter(data["time"], vdd, data[f"{tag}.ckv"], data[f"{tag}.rst_n"],
-                                         bits, data[f"{tag}.div32"])
+                                         bits, data[f"{tag}.div32"], hertz)
         except MeasureError as error:
             raise MeasureError(f"counter {tag}: {error}") from None
     return results
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "vpa.dat")
-    else:
-        print("vpa_post: give the wrdata file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
+def clock_of(path):
+    """Nominal clock of a run file named vpa_MHZ.dat, or None for any other name."""
+    match = re.fullmatch(r"vpa_(\d+)\.dat", os.path.basename(path))
+    return int(match.group(1)) * 1e6 if match else None
+
+
+def check_files(paths):
+    """Counters of every run file, each tagged with its clock where the file name gives one."""
+    results = {}
+    for path in paths:
         data = read_wrdata(path)
         if "time" not in data:
             raise MeasureError(f"{path}: no time vector")
-        results = counters(data)
+        hertz = clock_of(path)
+        try:
+            found = counters(data, hertz)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        for tag, result in found.items():
+            name = f"{hertz / 1e6:g} MHz" if hertz and len(found) == 1 else tag
+            if name in results:
+                raise MeasureError(f"{path}: counter {name} appears twice")
+            results[name] = result
+    return results
+
+
+def main(argv):
+    if len(argv) > 1:
+        paths = argv[1:]
+    elif os.environ.get("SIGNOFF_DIR"):
+        paths = [os.path.join(os.environ["SIGNOFF_DIR"], f"vpa_{mhz}.dat") for mhz in CLOCKS_MHZ]
+    else:
+        print("vpa_post: give the wrdata files or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        results = check_files(paths)
     except MeasureError as error:
         print(f"vpa_post: {error}", file=sys.stderr)
         return 1

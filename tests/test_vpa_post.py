@@ -19,18 +19,19 @@ def _ramp(points, time, old, new):
         points += [(time, old), (time + RAMP, new)]
 
 
-def counter(words=40, reset_words=4, delay=100e-12, late=None, wrong=None, skip=None, stuck=None):
+def counter(words=40, reset_words=4, delay=100e-12, late=None, wrong=None, skip=None, stuck=None,
+            period=PERIOD):
     """Ideal counter waveforms. late maps a word to its delay, wrong to a false count."""
     late = late or {}
     wrong = wrong or {}
     start = 1e-9
-    rises = start + PERIOD * np.arange(words + reset_words + 1)
-    release = start + (reset_words - 0.45) * PERIOD
+    rises = start + period * np.arange(words + reset_words + 1)
+    release = start + (reset_words - 0.45) * period
 
     clock = [(0.0, 0.0)]
     for rise in rises:
         _ramp(clock, rise - RAMP / 2, 0.0, VDD)
-        _ramp(clock, rise + PERIOD / 2 - RAMP / 2, VDD, 0.0)
+        _ramp(clock, rise + period / 2 - RAMP / 2, VDD, 0.0)
     reset = [(0.0, 0.0)]
     _ramp(reset, release, 0.0, VDD)
 
@@ -46,16 +47,16 @@ def counter(words=40, reset_words=4, delay=100e-12, late=None, wrong=None, skip=
             _ramp(bits[bit], rise + late.get(word, delay), state[bit], new)
             state[bit] = new
 
-    end = rises[-1] + PERIOD
+    end = rises[-1] + period
     waves = [clock, reset] + bits
     grid = np.unique(np.concatenate([[point[0] for point in wave] for wave in waves] + [[end]]))
     sample = [np.interp(grid, *np.array(wave).T) for wave in waves]
     return grid, sample[0], sample[1], sample[2:]
 
 
-def check(**options):
+def check(hertz=None, **options):
     t, ckv, rst_n, bits = counter(**options)
-    return vpa_post.check_counter(t, VDD, ckv, rst_n, bits, bits[4])
+    return vpa_post.check_counter(t, VDD, ckv, rst_n, bits, bits[4], hertz)
 
 
 def as_data(tags):
@@ -125,12 +126,57 @@ def test_worst_counter_either_order(slow):
 
 # FILES AND BAD INPUT
 
-def test_main_on_case(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "vpa"))
-    assert vpa_post.main(["vpa_post"]) == 0
+def write_run(path, **options):
+    t, ckv, rst_n, bits = counter(**options)
+    names = ["time", "v(vdd)", "v(xrun.ckv)", "v(xrun.rst_n)"] + [f"v(xrun.q{bit})" for bit in range(4, -1, -1)]
+    columns = [t, np.full_like(t, VDD), ckv, rst_n] + bits[::-1] + [bits[4]]
+    names.append("v(xrun.div32)")
+    rows = [" ".join(names)] + [" ".join(f"{value:.7e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_main_on_case(capsys):
+    assert vpa_post.main(["vpa_post", str(CASES / "vpa" / "vpa_1500.dat")]) == 0
     lines = capsys.readouterr().out.splitlines()
+    assert "# 1500 MHz: 44 words, 0 errors, settled 118.0 ps" in lines
     assert "errors = 0" in lines
     assert "settle_ps = 118.0" in lines
+
+
+def test_main_on_three_runs(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "vpa_600.dat", period=1e-6 / 600)
+    write_run(tmp_path / "vpa_800.dat", period=1e-6 / 800, wrong={12: 3})
+    write_run(tmp_path / "vpa_1500.dat", period=1e-6 / 1500, delay=150e-12)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vpa_post.main(["vpa_post"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "# 800 MHz: 44 words, 1 errors, settled 118.0 ps" in lines
+    assert "errors = 1" in lines
+    assert "settle_ps = 168.0" in lines
+
+
+def test_main_needs_every_clock(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "vpa_600.dat", period=1e-6 / 600)
+    write_run(tmp_path / "vpa_1500.dat", period=1e-6 / 1500)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vpa_post.main(["vpa_post"]) == 1
+    assert "vpa_800.dat" in capsys.readouterr().err
+
+
+def test_clock_checked_against_file_name(tmp_path, capsys):
+    path = tmp_path / "vpa_800.dat"
+    write_run(path, period=1e-6 / 1500)
+    assert vpa_post.main(["vpa_post", str(path)]) == 1
+    assert "expected 800.0 MHz" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("hertz, good", [(1.5e9, True), (1.5e9 * 1.02, False), (1.5e9 / 1.02, False)])
+def test_clock_tolerance(hertz, good):
+    if good:
+        assert check(hertz=hertz)["errors"] == 0
+    else:
+        with pytest.raises(MeasureError, match="CKV runs at 1500.0 MHz"):
+            check(hertz=hertz)
 
 
 @pytest.mark.parametrize("name", ["vpa_garbled.dat", "no_such_file.dat"])
