@@ -1,7 +1,5 @@
 dco band plan: every band at fine codes 0 and 255
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
-.param fbit0=0 fbit1=0 fbit2=0 fbit3=0 fbit4=0 fbit5=0 fbit6=0 fbit7=0
 .options method=trap
 
 * SUPPLIES
@@ -15,24 +13,25 @@ Cw_VBN VBN 0 5f
 
 * CODES
 * Each code bit is a DC level behind a kit inverter, which gives the pins a real source impedance.
-Vb0 NB0 0 {vdd*(1-bit0)}
-Vb1 NB1 0 {vdd*(1-bit1)}
-Vb2 NB2 0 {vdd*(1-bit2)}
-Vb3 NB3 0 {vdd*(1-bit3)}
-Vb4 NB4 0 {vdd*(1-bit4)}
+* The control block sets the levels with alter, so no run needs a reset and a new expansion of the kit.
+Vb0 NB0 0 {vdd}
+Vb1 NB1 0 {vdd}
+Vb2 NB2 0 {vdd}
+Vb3 NB3 0 {vdd}
+Vb4 NB4 0 {vdd}
 XIb0 NB0 0 0 VDD VDD BAND0 sky130_fd_sc_hd__inv_2
 XIb1 NB1 0 0 VDD VDD BAND1 sky130_fd_sc_hd__inv_2
 XIb2 NB2 0 0 VDD VDD BAND2 sky130_fd_sc_hd__inv_2
 XIb3 NB3 0 0 VDD VDD BAND3 sky130_fd_sc_hd__inv_2
 XIb4 NB4 0 0 VDD VDD BAND4 sky130_fd_sc_hd__inv_2
-Vf0 NF0 0 {vdd*(1-fbit0)}
-Vf1 NF1 0 {vdd*(1-fbit1)}
-Vf2 NF2 0 {vdd*(1-fbit2)}
-Vf3 NF3 0 {vdd*(1-fbit3)}
-Vf4 NF4 0 {vdd*(1-fbit4)}
-Vf5 NF5 0 {vdd*(1-fbit5)}
-Vf6 NF6 0 {vdd*(1-fbit6)}
-Vf7 NF7 0 {vdd*(1-fbit7)}
+Vf0 NF0 0 {vdd}
+Vf1 NF1 0 {vdd}
+Vf2 NF2 0 {vdd}
+Vf3 NF3 0 {vdd}
+Vf4 NF4 0 {vdd}
+Vf5 NF5 0 {vdd}
+Vf6 NF6 0 {vdd}
+Vf7 NF7 0 {vdd}
 XIf0 NF0 0 0 VDD VDD FINE0 sky130_fd_sc_hd__inv_1
 XIf1 NF1 0 0 VDD VDD FINE1 sky130_fd_sc_hd__inv_1
 XIf2 NF2 0 0 VDD VDD FINE2 sky130_fd_sc_hd__inv_1
@@ -57,12 +56,29 @@ Cw_CKV CKV 0 5f
 
 .control
 set num_threads=1
+option klu
 shell rm -f dco_sweep.txt
 
 * Loop state lives in the const plot. Each run's result is carried out of its own plot in a
 * shell variable, and the plot is destroyed before the next run. The last plot is kept because
 * batch mode reports an empty netlist when no plot is left.
+let supply = @vdd[dc]
+
+* RUN LENGTH AND STEP
+* Eleven cycles are skipped because the ring recovers slowly from the start and the first
+* cycles read about 0.4% fast. Trap at 42 steps a cycle reads about 0.09% low against a fine
+* step (0.06% at 55). Seven cycles from rise 12 at 42 steps read within 0.09% of ten cycles
+* from rise 11 at 55 steps, at every band and corner.
+let skip = 11
+let cycles = 7
+let steps = 42
+let first = skip + 1
+let last = skip + cycles + 1
+let long_window = 1e-9 + (last + 0.5)/330e6
 let period = 0.75e-9
+let window_period = 1.25e-9
+let band_ratio = 1.1
+let fine_ratio = 1.3
 let best_band = 0
 let best_error = 1e12
 let high_freq = 0
@@ -70,53 +86,83 @@ let period_fine0 = vector(32)
 let period_fine255 = vector(32)
 
 * BAND SWEEP
-* The last period sets the step of the next run, period/55, because the next band starts a
-* little above the last fine-255 frequency. Every run is long enough for the slowest band at
-* the slow corner (about 340 MHz), so a band plan that is out of order still measures.
+* A fine-0 run steps at the last band's fine-0 period and a fine-255 run at its own band's.
+* Each window is 1 ns and 19.5 periods, with the period predicted from the last band's ratios
+* plus 1%. The first run assumes 800 MHz. A run whose measure fails is run again with a window
+* long enough for the slowest band at the slow corner (about 340 MHz), so a band plan that is
+* out of order still measures.
 let band = 0
 while band < 32
   let bit = band - 2*floor(band/2)
-  alterparam bit0 = $&bit
+  let level = supply*(1 - bit)
+  alter vb0 dc = $&level
   let bit = floor(band/2) - 2*floor(band/4)
-  alterparam bit1 = $&bit
+  let level = supply*(1 - bit)
+  alter vb1 dc = $&level
   let bit = floor(band/4) - 2*floor(band/8)
-  alterparam bit2 = $&bit
+  let level = supply*(1 - bit)
+  alter vb2 dc = $&level
   let bit = floor(band/8) - 2*floor(band/16)
-  alterparam bit3 = $&bit
+  let level = supply*(1 - bit)
+  alter vb3 dc = $&level
   let bit = floor(band/16)
-  alterparam bit4 = $&bit
+  let level = supply*(1 - bit)
+  alter vb4 dc = $&level
   let fine = 0
   while fine < 256
-    let bit = fine/255
-    alterparam fbit0 = $&bit
-    alterparam fbit1 = $&bit
-    alterparam fbit2 = $&bit
-    alterparam fbit3 = $&bit
-    alterparam fbit4 = $&bit
-    alterparam fbit5 = $&bit
-    alterparam fbit6 = $&bit
-    alterparam fbit7 = $&bit
-    destroy all
-    reset
-    let tmax = period/55
-    let tstop = 1e-9 + 24/330e6
-    tran $&tmax $&tstop 0 $&tmax
-    let vth = v(vdd)[0]/2
-    let tcycles = -1
-    * Ten cycles are skipped because the bias nodes recover slowly from the start and the
-    * first cycles read about 0.4% fast.
-    meas tran tcycles trig v(ckv) val=$&vth rise=11 targ v(ckv) val=$&vth rise=21
-    let freq = 10/tcycles
+    let level = supply*(1 - fine/255)
+    alter vf0 dc = $&level
+    alter vf1 dc = $&level
+    alter vf2 dc = $&level
+    alter vf3 dc = $&level
+    alter vf4 dc = $&level
+    alter vf5 dc = $&level
+    alter vf6 dc = $&level
+    alter vf7 dc = $&level
+    if fine = 0
+      if band > 0
+        let period = period_fine0[band-1]
+        let window_period = period*band_ratio
+      end
+    else
+      let window_period = period*fine_ratio
+    end
+    let tmax = period/steps
+    let tstop = 1e-9 + (last + 0.5)*window_period
+    let attempt = 0
+    while attempt < 2
+      destroy all
+      tran $&tmax $&tstop 0 $&tmax
+      let vth = supply/2
+      let tsweep = -1
+      meas tran tsweep trig v(ckv) val=$&vth rise=$&first targ v(ckv) val=$&vth rise=$&last
+      let freq = cycles/tsweep
+      set run_freq = $&freq
+      setplot const
+      let freq = $run_freq
+      let attempt = attempt + 1
+      if freq > 0
+        let attempt = 2
+      end
+      let tstop = long_window
+    end
     echo freq $&band $&fine $&freq >> dco_sweep.txt
-    set run_freq = $&freq
-    setplot const
-    let freq = $run_freq
-    let period = 1/freq
+
+    * A run that never measured keeps the last good period, so no later step is invalid.
+    let run_period = period
+    if freq > 0
+      let run_period = 1/freq
+    end
     if fine = 0
       let high_freq = freq
-      let period_fine0[band] = period
+      if band > 0
+        let band_ratio = 1.01*run_period/period_fine0[band-1]
+      end
+      let period = run_period
+      let period_fine0[band] = run_period
     else
-      let period_fine255[band] = period
+      let period_fine255[band] = run_period
+      let fine_ratio = 1.01*run_period/period_fine0[band]
       let middle_error = abs((high_freq + freq)/2 - 785e6)
       if middle_error < best_error
         let best_error = middle_error
@@ -142,15 +188,20 @@ if last_band > 31
 end
 while band <= last_band
   let bit = band - 2*floor(band/2)
-  alterparam bit0 = $&bit
+  let level = supply*(1 - bit)
+  alter vb0 dc = $&level
   let bit = floor(band/2) - 2*floor(band/4)
-  alterparam bit1 = $&bit
+  let level = supply*(1 - bit)
+  alter vb1 dc = $&level
   let bit = floor(band/4) - 2*floor(band/8)
-  alterparam bit2 = $&bit
+  let level = supply*(1 - bit)
+  alter vb2 dc = $&level
   let bit = floor(band/8) - 2*floor(band/16)
-  alterparam bit3 = $&bit
+  let level = supply*(1 - bit)
+  alter vb3 dc = $&level
   let bit = floor(band/16)
-  alterparam bit4 = $&bit
+  let level = supply*(1 - bit)
+  alter vb4 dc = $&level
   let step = 0
   let last_step = 0
   if band = best_band
@@ -164,31 +215,34 @@ while band <= last_band
     if step = 2
       let fine = 144
     end
-    alterparam fbit0 = 0
-    alterparam fbit1 = 0
-    alterparam fbit2 = 0
-    alterparam fbit3 = 0
+    alter vf0 dc = $&supply
+    alter vf1 dc = $&supply
+    alter vf2 dc = $&supply
+    alter vf3 dc = $&supply
     let bit = floor(fine/16) - 2*floor(fine/32)
-    alterparam fbit4 = $&bit
+    let level = supply*(1 - bit)
+    alter vf4 dc = $&level
     let bit = floor(fine/32) - 2*floor(fine/64)
-    alterparam fbit5 = $&bit
+    let level = supply*(1 - bit)
+    alter vf5 dc = $&level
     let bit = floor(fine/64) - 2*floor(fine/128)
-    alterparam fbit6 = $&bit
+    let level = supply*(1 - bit)
+    alter vf6 dc = $&level
     let bit = floor(fine/128)
-    alterparam fbit7 = $&bit
+    let level = supply*(1 - bit)
+    alter vf7 dc = $&level
     destroy all
-    reset
-    let tmax = period_fine0[band]/55
-    let tstop = 1e-9 + 24*period_fine255[band]
+    let tmax = period_fine0[band]/steps
+    let tstop = 1e-9 + (last + 0.5)*period_fine255[band]
     tran $&tmax $&tstop 0 $&tmax
-    let vth = v(vdd)[0]/2
+    let vth = supply/2
     let tcycles = -1
-    meas tran tcycles trig v(ckv) val=$&vth rise=11 targ v(ckv) val=$&vth rise=21
-    meas tran t_first when v(ckv)=$&vth rise=11
-    meas tran t_last when v(ckv)=$&vth rise=21
+    meas tran tcycles trig v(ckv) val=$&vth rise=$&first targ v(ckv) val=$&vth rise=$&last
+    meas tran t_first when v(ckv)=$&vth rise=$&first
+    meas tran t_last when v(ckv)=$&vth rise=$&last
     meas tran idco avg i(vdco) from=$&t_first to=$&t_last
-    let freq = 10/tcycles
-    let power = -idco*v(vdd)[0]
+    let freq = cycles/tcycles
+    let power = -idco*supply
     echo freq $&band $&fine $&freq >> dco_sweep.txt
     if fine = 128
       echo power $&band $&fine $&power >> dco_sweep.txt
@@ -198,6 +252,7 @@ while band <= last_band
   end
   let band = band + 1
 end
+rusage all
 .endc
 
 .end
