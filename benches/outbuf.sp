@@ -20,6 +20,7 @@ Cload ckout 0 150f
 
 .control
 set num_threads=1
+option klu
 tran 1p 190n 0 5p
 
 let half = v(vdd)[0] / 2
@@ -29,41 +30,14 @@ meas tran idut avg i(vdut) from=5n to=25n
 let delay_ps = delay * 1e12
 let power_mw = -idut * 2 * half * 1e3
 
-* Narrowest CKOUT pulse, high or low, from interpolated mid-supply crossings
-let wave = v(ckout)
-let times = time
-let count = length(times)
-let width = 1
-let last = -1
-let k = 1
-while k < count
-  let before = wave[k-1] - half
-  let after = wave[k] - half
-  let crossed = 0
-  if before < 0
-    if after >= 0
-      let crossed = 1
-    end
-  else
-    if after < 0
-      let crossed = 1
-    end
-  end
-  if crossed > 0
-    let crossing = times[k-1] - before / (after - before) * (times[k] - times[k-1])
-    if last > 0
-      if crossing - last < width
-        let width = crossing - last
-      end
-    end
-    let last = crossing
-  end
-  let k = k + 1
-end
-let min_pulse_pct = width / period * 100
+* narrowest CKOUT pulse in the post script
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata outbuf.dat v(vdd) v(ckv) v(ckout)
 
 echo delay_ps = $&delay_ps
 echo power_mw = $&power_mw
-echo min_pulse_pct = $&min_pulse_pct
+rusage all
 .endc
 .end
