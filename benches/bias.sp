@@ -22,6 +22,7 @@ XMrest VDD VBN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 
 .control
 set num_threads=1
+option klu
 tran 1n 5u 0 1n
 let istarve = -i(vstarve)
 meas tran ifinal avg istarve from=4u to=5u
@@ -36,6 +37,7 @@ if ifinal < 1e-6
 end
 let iref_ua = ifinal/38*2*1e6
 print start_us iref_ua
+rusage all
 .endc
 
 .end
