@@ -66,12 +66,12 @@ let supply = @vdd[dc]
 
 * RUN LENGTH AND STEP
 * Eleven cycles are skipped because the ring recovers slowly from the start and the first
-* cycles read about 0.4% fast. Trap at 42 steps a cycle reads about 0.09% low against a fine
-* step (0.06% at 55). Seven cycles from rise 12 at 42 steps read within 0.09% of ten cycles
+* cycles read about 0.4% fast. Trap at 40 steps a cycle reads about 0.1% low against a fine
+* step (0.06% at 55). Six cycles from rise 12 at 40 steps read within 0.1% of ten cycles
 * from rise 11 at 55 steps, at every band and corner.
 let skip = 11
-let cycles = 7
-let steps = 42
+let cycles = 6
+let steps = 40
 let first = skip + 1
 let last = skip + cycles + 1
 let long_window = 1e-9 + (last + 0.5)/330e6
@@ -87,7 +87,7 @@ let period_fine255 = vector(32)
 
 * BAND SWEEP
 * A fine-0 run steps at the last band's fine-0 period and a fine-255 run at its own band's.
-* Each window is 1 ns and 19.5 periods, with the period predicted from the last band's ratios
+* Each window is 1 ns and 18.5 periods, with the period predicted from the last band's ratios
 * plus 1%. The first run assumes 800 MHz. A run whose measure fails is run again with a window
 * long enough for the slowest band at the slow corner (about 340 MHz), so a band plan that is
 * out of order still measures.

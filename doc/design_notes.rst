@@ -79,8 +79,8 @@ bias and dco
 - The fast-to-slow ratio was 2.2 at band 31 because a ``res_high_po`` bias current moved the wrong way with temperature. The bias uses ``res_xhigh_po``, whose negative temperature coefficient partly cancels the devices', and the inverters were widened. The ratio is now 1.30 to 1.61 over the bank (``dco`` bench).
 - ``m=`` does not scale the kit poly resistor, so the bias was short of current. The resistor is two explicit legs.
 - The bias start-up bench printed -0.1 us because ``>`` in the control language is not element-wise. The 2% test is built from ``abs()``.
-- Under the planted band-swap fault the dco bench crashed at slow instead of missing band_overlap, and a crash is no catch. Each sweep run lasted 24 periods of the band before it, so a band made much slower by the swapped bits did not fit its window, the measure failed and the negative period that followed gave an invalid time step. Every sweep run is now long enough for the slowest band at the slow corner.
-- Frequencies read 0.4% fast while the bias nodes recovered from the start. The dco bench measures from the eleventh rising edge.
+- Under the planted band-swap fault the dco bench crashed at slow instead of missing band_overlap, and a crash is no catch. Each sweep run lasted 24 periods of the band before it, so a band made much slower by the swapped bits did not fit its window, the measure failed and the negative period that followed gave an invalid time step. Each sweep run is now sized from the band before it, and a run whose measure fails is run again with a window long enough for the slowest band at the slow corner.
+- Frequencies read 0.4% fast while the bias nodes recovered from the start. The dco bench measures from the twelfth rising edge.
 - The ring frequency rises by about 0.8 GHz/V with supply at a fixed code, and about 85% of that remains with the bias held. Inverter drive sets the speed of a lightly starved ring, so only heavier starving or a regulated ring supply would reduce it. This is left open (see the pending list).
 
 snapshot and tdc
