@@ -1,9 +1,11 @@
 snapshot and tdc with CKV swept across one period against FREF_DLY
 
-* Eight CKV periods come 10 ps short of one reference cycle, so the CKV phase against FREF_DLY moves
-* 10 ps a cycle and one sweep covers one period. The reference runs at 100 or 75 MHz to save run time;
-* its low phase still spans more than the three CKV cycles that the CKR retimer needs to clear.
-.param tref=10n per=1.24875n edge=40p
+* Seven CKV periods come 10 ps short of one reference cycle, so the CKV phase against FREF_DLY moves
+* 10 ps a cycle and one sweep covers one period. The reference runs at about 115 or 86 MHz to save
+* run time. FREF_DLY stays high for four CKV periods, which holds the gate through the CKVS edge and
+* the two retiming cycles to CKR (at most 3.5 periods at slow), and low for the other three, in which
+* the CKR retimer clears.
+.param per=1.24875n tref={7*per-10p} thigh={4*per} edge=40p
 
 * SUPPLIES
 Vsnap vsnap 0 {vdd}
@@ -12,7 +14,7 @@ Vcount vcount 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * CLOCK AND RESET DRIVERS
-Vfref fref_src 0 PULSE({vdd} 0 2n {edge} {edge} {tref/2-edge} {tref})
+Vfref fref_src 0 PULSE({vdd} 0 2n {edge} {edge} {thigh-edge} {tref})
 Xfref fref_src 0 0 vdrv vdrv fref_dly sky130_fd_sc_hd__inv_2
 Vckv ckv_src 0 PULSE({vdd} 0 0.3n {edge} {edge} {per/2-edge} {per})
 Xckv ckv_src 0 0 vdrv vdrv ckv sky130_fd_sc_hd__inv_2
@@ -77,15 +79,22 @@ option numdgt=10
 * one sweep per CKV frequency, each with two settling cycles first
 foreach mhz 800 600
   if $mhz = 800
-    alterparam tref=10n
     alterparam per=1.24875n
-    set tstop=1275n
+    alterparam tref=8.73125n
+    alterparam thigh=4.995n
+    set tstop=1115n
   else
-    alterparam tref=13.33333333n
     alterparam per=1.665416667n
-    set tstop=2258n
+    alterparam tref=11.64791667n
+    alterparam thigh=6.661666667n
+    set tstop=1975n
   end
   reset
+  save v(vdrv) v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start)
+  + v(xtdc.l0) v(xtdc.l1) v(xtdc.l2) v(xtdc.l3) v(xtdc.l4) v(xtdc.l5) v(xtdc.l6) v(xtdc.l7)
+  + v(xtdc.lb0) v(xtdc.lb1) v(xtdc.lb2) v(xtdc.lb3) v(xtdc.lb4) v(xtdc.lb5) v(xtdc.lb6) v(xtdc.lb7)
+  + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vpa0) v(vpa1) v(vpa2) v(vpa3) v(vpa4)
+  + v(q0) v(q1) v(q2) v(q3) v(q4)
   tran 10p $tstop 0 200p
   let half = v(vdrv)/2
   let tword = (v(t0) gt half) + 2*(v(t1) gt half) + 4*(v(t2) gt half) + 8*(v(t3) gt half) + 16*(v(t4) gt half) + 32*(v(t5) gt half) + 64*(v(t6) gt half) + 128*(v(t7) gt half)
@@ -95,6 +104,7 @@ foreach mhz 800 600
   + v(xtdc.l0) v(xtdc.l1) v(xtdc.l2) v(xtdc.l3) v(xtdc.l4) v(xtdc.l5) v(xtdc.l6) v(xtdc.l7)
   + v(xtdc.lb0) v(xtdc.lb1) v(xtdc.lb2) v(xtdc.lb3) v(xtdc.lb4) v(xtdc.lb5) v(xtdc.lb6) v(xtdc.lb7)
   + tword vword qword
+  rusage all
 end
 .endc
 .end

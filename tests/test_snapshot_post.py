@@ -21,12 +21,12 @@ class Sweep:
 
     def __init__(self, cycles=15, setup=150e-12, ckvs_delay=300e-12, comp=150e-12, start_to_tap=330e-12,
                  stage=30e-12, aperture=40e-12, ckr_delay=200e-12, snapshot_current=1e-4, tdc_current=5e-5,
-                 faults=None):
+                 periods=8, high=None, faults=None):
         self.faults = faults or {}
         self.tref = 10e-9
-        self.period = (self.tref - STEP) / 8
+        self.period = (self.tref - STEP) / periods
         fref_rise = 2e-9 + self.tref * np.arange(cycles + 1)
-        fref_fall = fref_rise + self.tref / 2
+        fref_fall = fref_rise + (self.tref / 2 if high is None else high * self.period)
         ckv_rise = 0.3e-9 + self.period * np.arange(int(fref_rise[-1] / self.period) + 8)
         self.end = fref_rise[-1] + 1e-9
 
@@ -175,6 +175,14 @@ def test_tdc_fault_costs_one_cycle(fault):
     assert count(result, "problems") == 0
     wrong = [cycle["index"] for cycle in result["cycles"] if cycle["tdc_problem"]]
     assert wrong == [5]
+
+
+@pytest.mark.parametrize("fault", [None, "second edge", "late ckr", "vpa"])
+def test_short_reference_cycle(fault):
+    # seven CKV periods a cycle, four of them with FREF_DLY high, as in the bench
+    result = run(Sweep(cycles=17, periods=7, high=4, faults={3: fault}))
+    wrong = [cycle["index"] for cycle in result["cycles"] if cycle["problems"]]
+    assert wrong == ([] if fault is None else [3])
 
 
 def test_setup_outside_its_range_is_an_error():
