@@ -6,16 +6,22 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from funsync import measure
-from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck
+from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoed, run_deck
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 50                 # reference cycles of the whole-loop run
+CYCLES = 28                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
+TSTEP = 5e-12
+TMAX = 25e-12               # largest time step, block runs and the whole loop alike
+# ngspice takes one option a line. A relative tolerance of 2e-3 cuts the loop deck's Newton
+# iterations by a fifth and shifts its DCO frequency by 0.05%, which the block runs share.
+OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3"]
 T_REF0 = 8e-9               # first reference rising edge at the source
 START_LAG = 0.40            # planned start phase error, DCO cycles late
 ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
+PHE_FULL = 0.2              # phase error taken at TDC full scale, DCO cycles
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
 POWER_CYCLES = 20
@@ -48,32 +54,34 @@ def ckv_load(corner):
 
 
 # OSCILLATOR PRESETS
-def dco_frequencies(corner, settings, name, periods=12):
-    """Frequency and first edges of the dco for each (band, fine) setting, with its loop load."""
+SLOWEST = 330e6             # slowest band at the slow corner is about 340 MHz
+
+
+def dco_survey(corner, settings, name, guess=None, skip=8, settle=2, periods=6):
+    """Frequency of the dco at each (band, fine) setting in turn, in one run with its loop load,
+    and the first CKV edge after enable at the first setting.
+
+    The codes step while the ring runs, so only the first setting waits for the bias to recover
+    (skip periods) and each later one waits settle periods. Windows are sized from the guess, or
+    from the slowest band when there is none.
+    """
     half = corner.vdd / 2
-    sources = []
-    for index, node in enumerate(BAND + FINE):
-        sources.append(f"Vc{index} c_in{index} 0 {{vdd*(1-bit{index})}}")
-        sources.append(f"Xc{index} c_in{index} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
-    params = " ".join(f"bit{index}=0" for index in range(13))
-    control = []
-    for band, fine in settings:
-        word = (band << 8) | fine
-        control += [f"alterparam bit{index}={(word >> (12 - index)) & 1}" for index in range(13)]
-        # the slowest band at the slow corner is about 340 MHz, and the bias recovers over the first eight periods
-        stop = (periods + 9) / 330e6
-        control += ["reset", f"tran 10p {stop:.3e} 0 20p",
-                    f"meas tran first when v(ckv)={half} rise=1",
-                    f"meas tran t_a when v(ckv)={half} rise=8",
-                    f"meas tran t_b when v(ckv)={half} rise={8 + periods}",
-                    f"let freq = {periods}/(t_b - t_a)",
-                    f'echo "setting = {band} {fine}"',
-                    'echo "result_first = $&first"',
-                    'echo "result_freq = $&freq"']
+    period = 1.0 / (SLOWEST if guess is None else 0.8 * guess)
+    starts = [T_EN]
+    for index in range(len(settings)):
+        wait = skip if index == 0 else settle
+        starts.append(starts[-1] + (wait + periods + 1) * period)
+    lines = []
+    for bit, node in enumerate(BAND + FINE):
+        levels = [corner.vdd * (1 - ((((band << 8) | fine) >> (12 - bit)) & 1)) for band, fine in settings]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(settings)):
+            points += [f"{starts[index] - 50e-12:.4e} {levels[index - 1]}", f"{starts[index]:.4e} {levels[index]}"]
+        lines.append(f"Vc{bit} c_in{bit} 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"Xc{bit} c_in{bit} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
     text = "\n".join([
         f"* dco presets at {corner.name}",
         corner.includes(),
-        f".param {params}",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "Vbias_en bias_en 0 {vdd}",
@@ -81,17 +89,33 @@ def dco_frequencies(corner, settings, name, periods=12):
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
         "Xbias bias_en vbn vbp vdda 0 bias",
         "Xdco vbn " + " ".join(node.lower() for node in BAND + FINE) + " dco_en ckv vdda 0 dco",
-        "\n".join(sources),
+        "\n".join(lines),
         ckv_load(corner),
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        "\n".join(control),
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {starts[-1]:.4e} 0 {TMAX:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ckv.txt v(ckv)",
         ".endc",
         ".end",
     ])
-    folder = run_deck(corner, name, text)
-    return echoed(folder, "result_freq"), echoed(folder, "result_first")
+    folder = run_deck(corner, name, text, outputs=["ckv.txt"])
+    wave = measure.read_wrdata(folder / "ckv.txt")
+    edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
+    if not len(edges):
+        raise SimulationError(f"{name}: the dco did not start")
+    frequencies = []
+    for index, setting in enumerate(settings):
+        wait = skip if index == 0 else settle
+        inside = edges[(edges > starts[index] + wait * period) & (edges < starts[index + 1])]
+        if len(inside) < periods + 1:
+            raise SimulationError(f"{name}: {len(inside)} dco edges at band {setting[0]}, fine {setting[1]}; "
+                                  f"the window was sized for {1e-6 / period:.0f} MHz")
+        frequencies.append(periods / (inside[periods] - inside[0]))
+        log(f"band {setting[0]}, fine {setting[1]}: {frequencies[-1] / 1e6:.3f} MHz")
+    return frequencies, edges[0]
 
 
 def within_fine_range(fine, band, target):
@@ -100,34 +124,35 @@ def within_fine_range(fine, band, target):
 
 
 def choose_dco(corner, target):
-    """Band by binary search at mid fine code, then the fine preset and gain from two fine codes."""
-    low, high = 0, 31
-    step = 0
-    while low < high:
-        band = (low + high) // 2
-        (freq,), _ = dco_frequencies(corner, [(band, 128)], f"dco_band_{step}", periods=4)
-        log(f"band {band}, fine 128: {freq / 1e6:.2f} MHz")
-        if freq > target:
-            low = band + 1          # more coarse capacitance lowers the frequency
-        else:
-            high = band
-        step += 1
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 31]
-    frequencies, _ = dco_frequencies(corner, [(band, 128) for band in candidates], "dco_band_final")
-    band = min(zip(candidates, frequencies), key=lambda pair: abs(pair[1] - target))[0]
+    """Band from the period of two bands, which grows about linearly with the coarse capacitance,
+    then the three nearest bands, and the fine code from three fine codes of the nearest."""
+    (f_a, f_b), _ = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
+    guess = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
+    centre = int(min(30, max(1, round(guess))))
+    log(f"band estimate {guess:.2f}")
 
-    (f_low, f_high), _ = dco_frequencies(corner, [(band, 64), (band, 192)], "dco_fine")
+    settings = [(centre, 128), (centre - 1, 128), (centre + 1, 128), (centre, 64), (centre, 192)]
+    frequencies, first = dco_survey(corner, settings, "dco_near", guess=target)
+    band = min(zip(settings[:3], frequencies[:3]), key=lambda pair: abs(pair[1] - target))[0][0]
+    if band == centre:
+        f_mid, f_low, f_high = frequencies[0], frequencies[3], frequencies[4]
+    else:
+        # a band step moves the start phase too much, so the first edge is taken again
+        (f_mid, f_low, f_high), first = dco_survey(corner, [(band, 128), (band, 64), (band, 192)], "dco_fine",
+                                                   guess=target)
+
     kdco = (f_low - f_high) / 128.0
     if kdco <= 0:
         raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
-    fine = 64 + (f_low - target) / kdco
+    # the fine bank bends, so solve the parabola through codes 64, 128 and 192
+    curve = np.polyfit([64.0, 128.0, 192.0], [f_low, f_mid, f_high], 2)
+    roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
+             if abs(root.imag) < 1e-9 and -64 <= root.real <= 320]
+    if not roots:
+        raise SimulationError(f"no fine code reaches {target / 1e6:.1f} MHz in band {band}")
+    fine = min(roots, key=lambda root: abs(root - 128))
     within_fine_range(fine, band, target)
-    (f_check,), (first,) = dco_frequencies(corner, [(band, int(round(fine)))], "dco_check")
-    log(f"band {band}, fine {round(fine)}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
-    # the fine bank bends between codes 64 and 192, so correct once from the nearby check
-    fine = round(fine) + (f_check - target) / kdco
-    within_fine_range(fine, band, target)
-    log(f"fine preset {fine:.2f}")
+    log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB")
     return band, fine, kdco, first
 
 
@@ -157,8 +182,8 @@ def dtc_gain(corner):
         "Cw_fref_dly fref_dly 0 4f",
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {T_REF0 + 1.6 * T_REF:.3e}",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {T_REF0 + 1.6 * T_REF:.3e} 0 {TMAX:.3e}",
         f"meas tran d_zero trig v(fref_src) val={half} fall=1 targ v(fref_dly) val={half} rise=1",
         f"meas tran d_mid trig v(fref_src) val={half} fall=2 targ v(fref_dly) val={half} rise=2",
         'echo "result_zero = $&d_zero"',
@@ -186,14 +211,14 @@ def reference_source():
 
 
 def tdc_transfer(corner):
-    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 16 ps later each cycle."""
+    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 32 ps later each cycle."""
     half = corner.vdd / 2
     # FREF_DLY at 100 MHz halves the run; CKR still rises well inside the high phase
     period = 10e-9
-    cycles = 26
-    slide = 16e-12
+    cycles = 16
+    slide = 32e-12
     t_ckv = (period + slide) / 8
-    first = T_REF0 + 150e-12
+    first = T_REF0 + 130e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",
         corner.includes(),
@@ -211,8 +236,8 @@ def tdc_transfer(corner):
         "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {T_REF0 + (cycles + 0.5) * period:.4e} 0 20p",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {T_REF0 + (cycles + 0.5) * period:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata tdc.txt v(fref_dly) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
@@ -347,8 +372,8 @@ def loop_deck(corner, logic, standins):
         circuit,
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {stop:.4e} 0 25p",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {stop:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata loop.txt {ckv_probe} v(fref) v(ckr) i(vdda)",
@@ -366,7 +391,7 @@ def standin_presets(target):
             "d_zero": 0.5e-9 + 0.1e-9, "lsb": 5e-12, "stage": 25e-12, "lock_offset": 150e-12 + 4.5 * 25e-12}
 
 
-def run(standins=()):
+def run(standins=(), presets_only=False):
     corner = Corner()
     target = FCW * F_REF
     t_dco = 1.0 / target
@@ -395,13 +420,17 @@ def run(standins=()):
         "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
         "K_DTC": int(round(t_dco / plan["lsb"] * 2**7)),
         "TDC_GAIN": int(round(plan["stage"] / t_dco * 2**16)),
+        "PHE_FULL": int(round(PHE_FULL * 2**10)),
         "KP": min(int(round(kp * 2**4)), 2**12 - 1),
         "KI": min(int(round(ki * 2**8)), 2**16 - 1),
         "BAND_PRESET": plan["band"],
         "FINE_PRESET": int(round(plan["fine"] * 2**8)),
     }
+    log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
     log("presets: " + ", ".join(f"{name} {value}" for name, value in presets.items()))
     log(f"planned start: DCO phase {start_phase:.3f}, settled phase {settled_phase:.3f}")
+    if presets_only:
+        return 0
 
     if standins:
         presets.update({f"STANDIN_{block.upper()}": int(block in standins) for block in ("dco", "dtc", "vpa", "snapshot")})
@@ -435,19 +464,21 @@ def run(standins=()):
     print(f"start_error_cycles = {start_error:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"kdco_khz = {plan['kdco'] / 1e3:.3f}")
+    print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m funsync.loop")
     parser.add_argument("--standin", default="", help="comma-separated blocks replaced by behavioural stand-ins")
+    parser.add_argument("--presets", action="store_true", help="stop after the block runs and print the presets")
     args = parser.parse_args(argv)
     standins = [name for name in args.standin.split(",") if name]
     unknown = set(standins) - set(STANDINS)
     if unknown:
         parser.error("no stand-in for " + ", ".join(sorted(unknown)))
     try:
-        return run(standins)
+        return run(standins, args.presets)
     except (SimulationError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

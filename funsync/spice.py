@@ -10,6 +10,10 @@ STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FATAL = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN", re.M)
 
 
+# CPU seconds of each run_deck call, by run name
+CPU_SECONDS = {}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -50,11 +54,15 @@ def run_deck(corner, name, text, outputs=()):
     deck.write_text(text)
     log = folder / "run.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, also when several runs go side by side
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
     fatal = FATAL.search(output)
-    if result.returncode != 0 or fatal:
-        reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
+    if returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit code {returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
     for file_name in outputs:
         if not (folder / file_name).is_file():

@@ -3,6 +3,7 @@ module funsync_filter (
     input  logic               ckr,
     input  logic               rst_n,
     input  logic               update,
+    input  logic               hold,         // integrator holds, proportional path only
     input  logic signed [15:0] phe,          // 6.10
     input  logic        [11:0] kp,           // 8.4, FINE LSB per DCO period
     input  logic        [15:0] ki,           // 8.8
@@ -75,7 +76,7 @@ module funsync_filter (
             fine_q     <= '0;
         end else if (update) begin
             running    <= 1'b1;
-            integrator <= integrator_next;
+            integrator <= hold ? integrator : integrator_next;
             modulator  <= modulator_sum[7:0];
             fine_q     <= fine_next;
         end

@@ -8,6 +8,7 @@ module funsync_loop (
     input  logic [20:0] acc_preset,    // 5.16
     input  logic [15:0] k_dtc,         // 9.7
     input  logic [15:0] tdc_gain,      // 0.16
+    input  logic [15:0] phe_full,      // 6.10, phase error taken while the TDC reads full scale
     input  logic [11:0] kp,            // 8.4, 4 MHz gear
     input  logic [15:0] ki,            // 8.8, 4 MHz gear
     input  logic [4:0]  band_preset,
@@ -24,6 +25,8 @@ module funsync_loop (
     logic signed [15:0] phe_filter;
     logic signed [15:0] phe_monitor;
     logic               phe_valid;
+    logic               full_scale;
+    logic signed [15:0] phe_used;
 
     // PHASE DETECTOR
     funsync_phase phase (
@@ -38,17 +41,24 @@ module funsync_loop (
         .dtc_code    (dtc_code),
         .phe         (phe_now),
         .phe_valid   (phe_valid),
+        .full_scale  (full_scale),
         .phe_monitor (phe_monitor)
     );
 
+    // PULL-IN
+    // At full scale the TDC only gives the sign of an error that may be several times its range, so
+    // the proportional path takes a fixed larger error and the integrator holds to avoid wind-up.
+    assign phe_used = !full_scale ? phe_now : (phe_now > 0) ? $signed(phe_full) : -$signed(phe_full);
+
     // LOOP FILTER
     // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE.
-    assign phe_filter = (phe_now == -16'sd32768) ? 16'sd32767 : -phe_now;
+    assign phe_filter = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
 
     funsync_filter filter (
         .ckr         (ckr),
         .rst_n       (rst_n),
         .update      (phe_valid),
+        .hold        (full_scale),
         .phe         (phe_filter),
         .kp          (kp),
         .ki          (ki),

@@ -14,6 +14,7 @@ module funsync_phase (
     output logic        [8:0]  dtc_code,
     output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
     output logic               phe_valid,
+    output logic               full_scale,  // TDC at 0 or 8 with the count in agreement
     output logic signed [15:0] phe_monitor
 );
 
@@ -66,6 +67,7 @@ module funsync_phase (
     assign phe_tdc    = 16'((tdc_term + 22'sd32) >>> 6);
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
     assign phe_valid  = aligned;
+    assign full_scale = aligned && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
 
     // REGISTERS
     always_ff @(posedge ckr or negedge rst_n) begin

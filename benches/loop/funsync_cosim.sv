@@ -5,6 +5,7 @@ module funsync_cosim #(
     parameter int ACC_PRESET   = 0,
     parameter int K_DTC        = 32612,     // 254.8 codes per DCO period in 9.7
     parameter int TDC_GAIN     = 1286,      // 0.0196 DCO period per stage in 0.16
+    parameter int PHE_FULL     = 205,       // 0.2 DCO period in 6.10
     parameter int KP           = 1000,      // 62.5 in 8.4
     parameter int KI           = 2000,      // 7.8 in 8.8
     parameter int BAND_PRESET  = 13,
@@ -26,6 +27,7 @@ module funsync_cosim #(
         .acc_preset   (21'(ACC_PRESET)),
         .k_dtc        (16'(K_DTC)),
         .tdc_gain     (16'(TDC_GAIN)),
+        .phe_full     (16'(PHE_FULL)),
         .kp           (12'(KP)),
         .ki           (16'(KI)),
         .band_preset  (5'(BAND_PRESET)),

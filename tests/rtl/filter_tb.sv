@@ -8,6 +8,7 @@ module filter_tb;
     logic signed [15:0] phe = '0;
     logic        [11:0] kp = '0;
     logic        [15:0] ki = '0;
+    logic               hold = 1'b0;
     logic        [15:0] fine_preset = 16'h8000;
     logic        [7:0]  fine;
 
@@ -15,6 +16,7 @@ module filter_tb;
         .ckr         (ckr),
         .rst_n       (rst_n),
         .update      (update),
+        .hold        (hold),
         .phe         (phe),
         .kp          (kp),
         .ki          (ki),
@@ -111,6 +113,15 @@ module filter_tb;
         run(40, sum, low, high);
         expect_true(dut.integrator == 28'sd40 * 28'sd1024, $sformatf("integrator %0d after 40 steps", dut.integrator));
         expect_true(fine >= 109 && fine <= 110, $sformatf("fine %0d after 40 quarter steps", fine));
+
+        // HOLD
+        // A held integrator keeps its value while the proportional path still acts.
+        kp = 12'd256;
+        hold = 1'b1;
+        run(40, sum, low, high);
+        expect_true(dut.integrator == 28'sd40 * 28'sd1024, $sformatf("held integrator %0d moved", dut.integrator));
+        expect_true(low >= 113 && high <= 114, $sformatf("fine %0d to %0d with a held integrator", low, high));
+        hold = 1'b0;
 
         // CLAMPS
         fine_preset = 16'hffff;

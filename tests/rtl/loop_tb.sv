@@ -8,10 +8,11 @@ module loop_tb;
     localparam int  FCW      = 1028915;                 // 15.7
     localparam real FCW_REAL = real'(FCW) / 65536.0;
     localparam real TV       = TREF / FCW_REAL;         // ns, target DCO period
-    localparam int  CYCLES   = 50;
+    localparam int  CYCLES   = 28;
     localparam real LAG      = 0.4;                     // DCO periods at the first FREF edge
     localparam real WINDOW   = 0.05;                    // DCO periods
     localparam int  HELD     = 20;                      // settled cycles required
+    localparam int  PULL_IN  = 7;                       // cycles allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
@@ -34,6 +35,7 @@ module loop_tb;
     localparam int  KI         = int'(KI_REAL * 256.0);
     localparam int  K_DTC      = int'(TV / LSB * 128.0);
     localparam int  TDC_GAIN   = int'(STAGE / TV * 65536.0);
+    localparam int  PHE_FULL   = 205;                   // 0.2 DCO period
     localparam int  ACC_FRAC   = 19661;                 // 0.3
     localparam int  CODE_START = ((65536 - ACC_FRAC) * K_DTC + (1 << 22)) >>> 23;
 
@@ -70,6 +72,7 @@ module loop_tb;
         .acc_preset   (21'(ACC_FRAC)),
         .k_dtc        (16'(K_DTC)),
         .tdc_gain     (16'(TDC_GAIN)),
+        .phe_full     (16'(PHE_FULL)),
         .kp           (12'(KP)),
         .ki           (16'(KI)),
         .band_preset  (5'(BAND)),
@@ -171,6 +174,10 @@ module loop_tb;
 
         if (error[0] > -LAG + 0.1 || error[0] < -LAG - 0.1) begin
             $display("FAIL start lag %.4f is not about %.2f", error[0], -LAG);
+            failures++;
+        end
+        if (settled_from > PULL_IN) begin
+            $display("FAIL phase settled only from cycle %0d", settled_from);
             failures++;
         end
         if (CYCLES - settled_from < HELD) begin

@@ -20,6 +20,7 @@ module phase_tb;
     logic        [8:0]  dtc_code;
     logic signed [15:0] phe;
     logic               phe_valid;
+    logic               full_scale;
     logic signed [15:0] phe_monitor;
 
     funsync_phase dut (
@@ -34,6 +35,7 @@ module phase_tb;
         .dtc_code    (dtc_code),
         .phe         (phe),
         .phe_valid   (phe_valid),
+        .full_scale  (full_scale),
         .phe_monitor (phe_monitor)
     );
 
@@ -136,6 +138,14 @@ module phase_tb;
             if (dtc_code !== 9'(expected_code) || phe !== 16'(expected_phe)) begin
                 $display("FAIL fcw %.4f cycle %0d: code %0d phe %0d, expected %0d and %0d",
                          fcw_real, k, dtc_code, phe, expected_code, expected_phe);
+                failures++;
+            end
+
+            // FULL SCALE
+            checks++;
+            if (full_scale !== (k > 0 && count_term == 0 && (ones(tdc) == 0 || ones(tdc) == 8))) begin
+                $display("FAIL fcw %.4f cycle %0d: full_scale %b with count term %0d and tdc %0d",
+                         fcw_real, k, full_scale, count_term, ones(tdc));
                 failures++;
             end
 
