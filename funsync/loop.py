@@ -11,13 +11,14 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 28                 # reference cycles of the whole-loop run
+CYCLES = 32                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
-# ngspice takes one option a line. A relative tolerance of 2e-3 cuts the loop deck's Newton
-# iterations by a fifth and shifts its DCO frequency by 0.05%, which the block runs share.
-OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3"]
+# ngspice takes one option a line. The looser relative and charge tolerances cut the loop deck's
+# Newton iterations by 38% and keep its CKV edges within 6 ps of the defaults over 60 edges. The
+# block runs share them, so the presets see the same oscillator as the loop.
+OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3", "option chgtol=1e-13"]
 T_REF0 = 8e-9               # first reference rising edge at the source
 START_LAG = 0.40            # planned start phase error, DCO cycles late
 ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
@@ -57,28 +58,24 @@ def ckv_load(corner):
 SLOWEST = 330e6             # slowest band at the slow corner is about 340 MHz
 
 
-def dco_survey(corner, settings, name, guess=None, skip=8, settle=2, periods=6):
-    """Frequency of the dco at each (band, fine) setting in turn, in one run with its loop load,
-    and the first CKV edge after enable at the first setting.
+def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
+    """Frequency and first CKV edge of the dco at each (band, fine) setting, with its loop load.
 
-    The codes step while the ring runs, so only the first setting waits for the bias to recover
-    (skip periods) and each later one waits settle periods. Windows are sized from the guess, or
-    from the slowest band when there is none.
+    Every setting starts from its own operating point, as the whole loop does, because a code
+    stepped while the ring runs reads up to 0.3% off. The settings share one ngspice process and
+    change by alter, since an alterparam and reset would expand the netlist again.
     """
     half = corner.vdd / 2
-    period = 1.0 / (SLOWEST if guess is None else 0.8 * guess)
-    starts = [T_EN]
-    for index in range(len(settings)):
-        wait = skip if index == 0 else settle
-        starts.append(starts[-1] + (wait + periods + 1) * period)
-    lines = []
+    window = (skip + periods + 2) / (SLOWEST if guess is None else 0.8 * guess)
+    sources = []
     for bit, node in enumerate(BAND + FINE):
-        levels = [corner.vdd * (1 - ((((band << 8) | fine) >> (12 - bit)) & 1)) for band, fine in settings]
-        points = [f"0 {levels[0]}"]
-        for index in range(1, len(settings)):
-            points += [f"{starts[index] - 50e-12:.4e} {levels[index - 1]}", f"{starts[index]:.4e} {levels[index]}"]
-        lines.append(f"Vc{bit} c_in{bit} 0 pwl(" + " ".join(points) + ")")
-        lines.append(f"Xc{bit} c_in{bit} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
+        sources.append(f"Vc{bit} c_in{bit} 0 dc 0")
+        sources.append(f"Xc{bit} c_in{bit} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
+    control = []
+    for run, (band, fine) in enumerate(settings):
+        word = (band << 8) | fine
+        control += [f"alter @vc{bit}[dc] = {corner.vdd * (1 - ((word >> (12 - bit)) & 1))}" for bit in range(13)]
+        control += [f"tran {TSTEP:.3e} {T_EN + window:.4e} 0 {TMAX:.3e}", f"wrdata ckv_{run}.txt v(ckv)", "destroy all"]
     text = "\n".join([
         f"* dco presets at {corner.name}",
         corner.includes(),
@@ -89,33 +86,29 @@ def dco_survey(corner, settings, name, guess=None, skip=8, settle=2, periods=6):
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
         "Xbias bias_en vbn vbp vdda 0 bias",
         "Xdco vbn " + " ".join(node.lower() for node in BAND + FINE) + " dco_en ckv vdda 0 dco",
-        "\n".join(lines),
+        "\n".join(sources),
         ckv_load(corner),
         ".control",
         "set num_threads=1",
         *OPTIONS,
-        f"tran {TSTEP:.3e} {starts[-1]:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata ckv.txt v(ckv)",
+        "\n".join(control),
         ".endc",
         ".end",
     ])
-    folder = run_deck(corner, name, text, outputs=["ckv.txt"])
-    wave = measure.read_wrdata(folder / "ckv.txt")
-    edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
-    if not len(edges):
-        raise SimulationError(f"{name}: the dco did not start")
-    frequencies = []
-    for index, setting in enumerate(settings):
-        wait = skip if index == 0 else settle
-        inside = edges[(edges > starts[index] + wait * period) & (edges < starts[index + 1])]
-        if len(inside) < periods + 1:
-            raise SimulationError(f"{name}: {len(inside)} dco edges at band {setting[0]}, fine {setting[1]}; "
-                                  f"the window was sized for {1e-6 / period:.0f} MHz")
-        frequencies.append(periods / (inside[periods] - inside[0]))
-        log(f"band {setting[0]}, fine {setting[1]}: {frequencies[-1] / 1e6:.3f} MHz")
-    return frequencies, edges[0]
+    folder = run_deck(corner, name, text, outputs=[f"ckv_{run}.txt" for run in range(len(settings))])
+    frequencies, firsts = [], []
+    for run, (band, fine) in enumerate(settings):
+        wave = measure.read_wrdata(folder / f"ckv_{run}.txt")
+        edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
+        if len(edges) < skip + periods + 1:
+            raise SimulationError(f"{name}: {len(edges)} dco edges at band {band}, fine {fine}; "
+                                  f"the run was sized for {(skip + periods + 2) / window / 1e6:.0f} MHz")
+        frequencies.append(periods / (edges[skip + periods] - edges[skip]))
+        firsts.append(edges[0])
+        log(f"band {band}, fine {fine}: {frequencies[-1] / 1e6:.3f} MHz")
+    return frequencies, firsts
 
 
 def within_fine_range(fine, band, target):
@@ -125,35 +118,30 @@ def within_fine_range(fine, band, target):
 
 def choose_dco(corner, target):
     """Band from the period of two bands, which grows about linearly with the coarse capacitance,
-    then the three nearest bands, and the fine code from three fine codes of the nearest."""
+    then the fine code from the parabola through three fine codes of that band."""
     (f_a, f_b), _ = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
-    guess = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
-    centre = int(min(30, max(1, round(guess))))
-    log(f"band estimate {guess:.2f}")
+    estimate = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
+    band = int(min(31, max(0, round(estimate))))
+    log(f"band estimate {estimate:.2f}")
 
-    settings = [(centre, 128), (centre - 1, 128), (centre + 1, 128), (centre, 64), (centre, 192)]
-    frequencies, first = dco_survey(corner, settings, "dco_near", guess=target)
-    band = min(zip(settings[:3], frequencies[:3]), key=lambda pair: abs(pair[1] - target))[0][0]
-    if band == centre:
-        f_mid, f_low, f_high = frequencies[0], frequencies[3], frequencies[4]
-    else:
-        # a band step moves the start phase too much, so the first edge is taken again
-        (f_mid, f_low, f_high), first = dco_survey(corner, [(band, 128), (band, 64), (band, 192)], "dco_fine",
-                                                   guess=target)
-
-    kdco = (f_low - f_high) / 128.0
-    if kdco <= 0:
-        raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
-    # the fine bank bends, so solve the parabola through codes 64, 128 and 192
-    curve = np.polyfit([64.0, 128.0, 192.0], [f_low, f_mid, f_high], 2)
-    roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
-             if abs(root.imag) < 1e-9 and -64 <= root.real <= 320]
-    if not roots:
-        raise SimulationError(f"no fine code reaches {target / 1e6:.1f} MHz in band {band}")
-    fine = min(roots, key=lambda root: abs(root - 128))
+    # the fine bank spans about three band steps, so a neighbour is only taken when fine runs short
+    for attempt in range(3):
+        (f_low, f_mid, f_high), firsts = dco_survey(corner, [(band, 64), (band, 128), (band, 192)],
+                                                    f"dco_fine_{attempt}", guess=target)
+        kdco = (f_low - f_high) / 128.0
+        if kdco <= 0:
+            raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
+        curve = np.polyfit([64.0, 128.0, 192.0], [f_low, f_mid, f_high], 2)
+        roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
+                 if abs(root.imag) < 1e-9 and -128 <= root.real <= 384]
+        fine = min(roots, key=lambda root: abs(root - 128)) if roots else 128 + (f_mid - target) / kdco
+        if 16 <= fine <= 239:
+            break
+        band += -1 if fine < 16 else 1     # more coarse capacitance lowers the frequency
+        band = min(31, max(0, band))
     within_fine_range(fine, band, target)
     log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB")
-    return band, fine, kdco, first
+    return band, fine, kdco, firsts[1]
 
 
 # REFERENCE PATH PRESETS
@@ -215,10 +203,10 @@ def tdc_transfer(corner):
     half = corner.vdd / 2
     # FREF_DLY at 100 MHz halves the run; CKR still rises well inside the high phase
     period = 10e-9
-    cycles = 16
+    cycles = 12
     slide = 32e-12
     t_ckv = (period + slide) / 8
-    first = T_REF0 + 130e-12
+    first = T_REF0 + 190e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",
         corner.includes(),
