@@ -62,6 +62,11 @@ Whole loop
 - The whole-loop run costs 48 to 63 CPU minutes for 50 reference cycles, the fast corner being the slowest. A 40-cycle run was tried to keep CI under an hour, but at slow the 0.40 plan starts about 0.48 cycle out, the integrator winds up during the saturated pull-in, the phase overshoots by about 0.12 cycle and settles only near cycle 19 (a 22-cycle check run at slow on commit 2c24006). That left about 21 settled cycles of 40, so the bench keeps 50 cycles. The same check at fast started 0.31 cycle out and settled from cycle 14. The three block searches run side by side.
 - Listing the ``loop`` bench first in the configuration does not start it first: the runs follow the order of the locked rows, so the whole-loop runs start after the block benches, about five minutes into a sign-off run. With the fast corner's loop at about 63 minutes, a whole sign-off run is expected to take about 80 minutes on eight cores, over the hour that CI aims at. Shortening the whole-loop run is the next step (fewer time points a cycle, or a shorter pull-in).
 - Band-search runs of 36 ns did not fit 28 periods of the slowest bands. The runs are now sized from the slowest band at the slow corner (about 340 MHz).
+- The landed pull-in sat near 0.4 cycle for three cycles and overshot by 0.05 to 0.1 cycle, because a TDC at full scale gives the filter only its four stages of error (0.08 cycle at tt) while the real error is up to half a period, and the integrator wound up meanwhile. Fix: when the TDC reads 0 or 8 and the count agrees, the proportional path takes a fixed error of 0.2 cycle (``PHE_FULL``) with the sign of the reading, and the integrator holds. In the behavioural loop bench (``tests/rtl/loop_tb.sv``) a 0.40 start settles within 5% from cycle 5 instead of 16, and from 0.3 to 0.45 with the fine preset three codes off either way it settles by cycle 8. Letting the integrator run during full scale settled only from cycle 12 to 18 in the same cases. 0.15 cycle settled from cycle 7 and 0.25 gave no gain over 0.2.
+- The block runs of the ``loop`` bench took about a third of its time. Each ``alterparam`` and ``reset`` expands the whole netlist again (about 15 s with the loop's CKV load), so the five-step band search paid that ten times. The band now comes from the periods of bands 8 and 24, which grow about linearly with the coarse capacitance, and the fine code from the parabola through codes 64, 128 and 192 of that band. Each process sets its codes by ``alter`` on DC sources.
+- Stepping the codes while the ring ran, to save the start-up periods of each setting, read the oscillator up to 0.16% fast against the whole loop (slow corner, schematic), because a band's frequency depends on what the coarse switches held before. The slow loop then drifted 0.07 cycle after its pull-in and held only 16 of 28 cycles. Every setting now starts from its own operating point, as the loop does.
+- ngspice takes only the first option of an ``option`` line, so ``option method=trap klu`` never turned KLU on. Every option has its own line.
+- The DTC gain run set no largest step and so stepped at 5 ps, while the loop deck stepped at up to 25 ps. Its zero-code delay read 38 ps short of the loop's at fast. Every run of the bench now shares one step and one set of tolerances.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~

@@ -11,7 +11,7 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 32                 # reference cycles of the whole-loop run
+CYCLES = 36                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -20,7 +20,7 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # block runs share them, so the presets see the same oscillator as the loop.
 OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3", "option chgtol=1e-13"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-START_LAG = 0.40            # planned start phase error, DCO cycles late
+START_LAG = 0.45            # planned start phase error, DCO cycles late
 ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
 PHE_FULL = 0.2              # phase error taken at TDC full scale, DCO cycles
 SETTLE_CYCLES = 10          # cycles that define the settled phase
@@ -201,11 +201,11 @@ def reference_source():
 def tdc_transfer(corner):
     """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 32 ps later each cycle."""
     half = corner.vdd / 2
-    # FREF_DLY at 100 MHz halves the run; CKR still rises well inside the high phase
-    period = 10e-9
+    # seven CKV periods a reference cycle; CKR still rises well inside the high phase
+    period = 8.75e-9
     cycles = 12
     slide = 32e-12
-    t_ckv = (period + slide) / 8
+    t_ckv = (period + slide) / 7
     first = T_REF0 + 190e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",

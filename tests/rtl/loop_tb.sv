@@ -8,7 +8,7 @@ module loop_tb;
     localparam int  FCW      = 1028915;                 // 15.7
     localparam real FCW_REAL = real'(FCW) / 65536.0;
     localparam real TV       = TREF / FCW_REAL;         // ns, target DCO period
-    localparam int  CYCLES   = 32;
+    localparam int  CYCLES   = 36;
     localparam real LAG      = 0.4;                     // DCO periods at the first FREF edge
     localparam real WINDOW   = 0.05;                    // DCO periods
     localparam int  HELD     = 20;                      // settled cycles required
