@@ -6,16 +6,23 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from funsync import measure
-from funsync.spice import ROOT, Corner, SimulationError, bus, echoed, run_deck
+from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoed, run_deck
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 50                 # reference cycles of the whole-loop run
+CYCLES = 36                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
+TSTEP = 5e-12
+TMAX = 25e-12               # largest time step, block runs and the whole loop alike
+# ngspice takes one option a line. The looser relative and charge tolerances cut the loop deck's
+# Newton iterations by 38% and keep its CKV edges within 6 ps of the defaults over 60 edges. The
+# block runs share them, so the presets see the same oscillator as the loop.
+OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3", "option chgtol=1e-13"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-START_LAG = 0.40            # planned start phase error, DCO cycles late
+START_LAG = 0.45            # planned start phase error, DCO cycles late
 ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
+PHE_FULL = 0.2              # phase error taken at TDC full scale, DCO cycles
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
 POWER_CYCLES = 20
@@ -48,32 +55,30 @@ def ckv_load(corner):
 
 
 # OSCILLATOR PRESETS
-def dco_frequencies(corner, settings, name, periods=12):
-    """Frequency and first edges of the dco for each (band, fine) setting, with its loop load."""
+SLOWEST = 330e6             # slowest band at the slow corner is about 340 MHz
+
+
+def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
+    """Frequency and first CKV edge of the dco at each (band, fine) setting, with its loop load.
+
+    Every setting starts from its own operating point, as the whole loop does, because a code
+    stepped while the ring runs reads up to 0.3% off. The settings share one ngspice process and
+    change by alter, since an alterparam and reset would expand the netlist again.
+    """
     half = corner.vdd / 2
+    window = (skip + periods + 2) / (SLOWEST if guess is None else 0.8 * guess)
     sources = []
-    for index, node in enumerate(BAND + FINE):
-        sources.append(f"Vc{index} c_in{index} 0 {{vdd*(1-bit{index})}}")
-        sources.append(f"Xc{index} c_in{index} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
-    params = " ".join(f"bit{index}=0" for index in range(13))
+    for bit, node in enumerate(BAND + FINE):
+        sources.append(f"Vc{bit} c_in{bit} 0 dc 0")
+        sources.append(f"Xc{bit} c_in{bit} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
     control = []
-    for band, fine in settings:
+    for run, (band, fine) in enumerate(settings):
         word = (band << 8) | fine
-        control += [f"alterparam bit{index}={(word >> (12 - index)) & 1}" for index in range(13)]
-        # the slowest band at the slow corner is about 340 MHz, and the bias recovers over the first eight periods
-        stop = (periods + 9) / 330e6
-        control += ["reset", f"tran 10p {stop:.3e} 0 20p",
-                    f"meas tran first when v(ckv)={half} rise=1",
-                    f"meas tran t_a when v(ckv)={half} rise=8",
-                    f"meas tran t_b when v(ckv)={half} rise={8 + periods}",
-                    f"let freq = {periods}/(t_b - t_a)",
-                    f'echo "setting = {band} {fine}"',
-                    'echo "result_first = $&first"',
-                    'echo "result_freq = $&freq"']
+        control += [f"alter @vc{bit}[dc] = {corner.vdd * (1 - ((word >> (12 - bit)) & 1))}" for bit in range(13)]
+        control += [f"tran {TSTEP:.3e} {T_EN + window:.4e} 0 {TMAX:.3e}", f"wrdata ckv_{run}.txt v(ckv)", "destroy all"]
     text = "\n".join([
         f"* dco presets at {corner.name}",
         corner.includes(),
-        f".param {params}",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "Vbias_en bias_en 0 {vdd}",
@@ -85,13 +90,25 @@ def dco_frequencies(corner, settings, name, periods=12):
         ckv_load(corner),
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        *OPTIONS,
+        "set wr_singlescale",
+        "set wr_vecnames",
         "\n".join(control),
         ".endc",
         ".end",
     ])
-    folder = run_deck(corner, name, text)
-    return echoed(folder, "result_freq"), echoed(folder, "result_first")
+    folder = run_deck(corner, name, text, outputs=[f"ckv_{run}.txt" for run in range(len(settings))])
+    frequencies, firsts = [], []
+    for run, (band, fine) in enumerate(settings):
+        wave = measure.read_wrdata(folder / f"ckv_{run}.txt")
+        edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
+        if len(edges) < skip + periods + 1:
+            raise SimulationError(f"{name}: {len(edges)} dco edges at band {band}, fine {fine}; "
+                                  f"the run was sized for {(skip + periods + 2) / window / 1e6:.0f} MHz")
+        frequencies.append(periods / (edges[skip + periods] - edges[skip]))
+        firsts.append(edges[0])
+        log(f"band {band}, fine {fine}: {frequencies[-1] / 1e6:.3f} MHz")
+    return frequencies, firsts
 
 
 def within_fine_range(fine, band, target):
@@ -100,35 +117,31 @@ def within_fine_range(fine, band, target):
 
 
 def choose_dco(corner, target):
-    """Band by binary search at mid fine code, then the fine preset and gain from two fine codes."""
-    low, high = 0, 31
-    step = 0
-    while low < high:
-        band = (low + high) // 2
-        (freq,), _ = dco_frequencies(corner, [(band, 128)], f"dco_band_{step}", periods=4)
-        log(f"band {band}, fine 128: {freq / 1e6:.2f} MHz")
-        if freq > target:
-            low = band + 1          # more coarse capacitance lowers the frequency
-        else:
-            high = band
-        step += 1
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 31]
-    frequencies, _ = dco_frequencies(corner, [(band, 128) for band in candidates], "dco_band_final")
-    band = min(zip(candidates, frequencies), key=lambda pair: abs(pair[1] - target))[0]
+    """Band from the period of two bands, which grows about linearly with the coarse capacitance,
+    then the fine code from the parabola through three fine codes of that band."""
+    (f_a, f_b), _ = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
+    estimate = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
+    band = int(min(31, max(0, round(estimate))))
+    log(f"band estimate {estimate:.2f}")
 
-    (f_low, f_high), _ = dco_frequencies(corner, [(band, 64), (band, 192)], "dco_fine")
-    kdco = (f_low - f_high) / 128.0
-    if kdco <= 0:
-        raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
-    fine = 64 + (f_low - target) / kdco
+    # the fine bank spans about three band steps, so a neighbour is only taken when fine runs short
+    for attempt in range(3):
+        (f_low, f_mid, f_high), firsts = dco_survey(corner, [(band, 64), (band, 128), (band, 192)],
+                                                    f"dco_fine_{attempt}", guess=target)
+        kdco = (f_low - f_high) / 128.0
+        if kdco <= 0:
+            raise SimulationError(f"fine bank does not lower the frequency at band {band}: {f_low:.4g} to {f_high:.4g} Hz")
+        curve = np.polyfit([64.0, 128.0, 192.0], [f_low, f_mid, f_high], 2)
+        roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
+                 if abs(root.imag) < 1e-9 and -128 <= root.real <= 384]
+        fine = min(roots, key=lambda root: abs(root - 128)) if roots else 128 + (f_mid - target) / kdco
+        if 16 <= fine <= 239:
+            break
+        band += -1 if fine < 16 else 1     # more coarse capacitance lowers the frequency
+        band = min(31, max(0, band))
     within_fine_range(fine, band, target)
-    (f_check,), (first,) = dco_frequencies(corner, [(band, int(round(fine)))], "dco_check")
-    log(f"band {band}, fine {round(fine)}: {f_check / 1e6:.3f} MHz, kdco {kdco / 1e3:.1f} kHz/LSB")
-    # the fine bank bends between codes 64 and 192, so correct once from the nearby check
-    fine = round(fine) + (f_check - target) / kdco
-    within_fine_range(fine, band, target)
-    log(f"fine preset {fine:.2f}")
-    return band, fine, kdco, first
+    log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB")
+    return band, fine, kdco, firsts[1]
 
 
 # REFERENCE PATH PRESETS
@@ -157,8 +170,8 @@ def dtc_gain(corner):
         "Cw_fref_dly fref_dly 0 4f",
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {T_REF0 + 1.6 * T_REF:.3e}",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {T_REF0 + 1.6 * T_REF:.3e} 0 {TMAX:.3e}",
         f"meas tran d_zero trig v(fref_src) val={half} fall=1 targ v(fref_dly) val={half} rise=1",
         f"meas tran d_mid trig v(fref_src) val={half} fall=2 targ v(fref_dly) val={half} rise=2",
         'echo "result_zero = $&d_zero"',
@@ -186,14 +199,14 @@ def reference_source():
 
 
 def tdc_transfer(corner):
-    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 16 ps later each cycle."""
+    """TDC reading against the CKV edge position after FREF_DLY, with CKV sliding 32 ps later each cycle."""
     half = corner.vdd / 2
-    # FREF_DLY at 100 MHz halves the run; CKR still rises well inside the high phase
-    period = 10e-9
-    cycles = 26
-    slide = 16e-12
-    t_ckv = (period + slide) / 8
-    first = T_REF0 + 150e-12
+    # seven CKV periods a reference cycle; CKR still rises well inside the high phase
+    period = 8.75e-9
+    cycles = 12
+    slide = 32e-12
+    t_ckv = (period + slide) / 7
+    first = T_REF0 + 190e-12
     text = "\n".join([
         f"* tdc transfer at {corner.name}",
         corner.includes(),
@@ -211,8 +224,8 @@ def tdc_transfer(corner):
         "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {T_REF0 + (cycles + 0.5) * period:.4e} 0 20p",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {T_REF0 + (cycles + 0.5) * period:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata tdc.txt v(fref_dly) v(ckv) v(ckvs) v(ckr) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)",
@@ -347,8 +360,8 @@ def loop_deck(corner, logic, standins):
         circuit,
         ".control",
         "set num_threads=1",
-        "option method=trap",
-        f"tran 5p {stop:.4e} 0 25p",
+        *OPTIONS,
+        f"tran {TSTEP:.3e} {stop:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata loop.txt {ckv_probe} v(fref) v(ckr) i(vdda)",
@@ -366,7 +379,7 @@ def standin_presets(target):
             "d_zero": 0.5e-9 + 0.1e-9, "lsb": 5e-12, "stage": 25e-12, "lock_offset": 150e-12 + 4.5 * 25e-12}
 
 
-def run(standins=()):
+def run(standins=(), presets_only=False):
     corner = Corner()
     target = FCW * F_REF
     t_dco = 1.0 / target
@@ -395,13 +408,17 @@ def run(standins=()):
         "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
         "K_DTC": int(round(t_dco / plan["lsb"] * 2**7)),
         "TDC_GAIN": int(round(plan["stage"] / t_dco * 2**16)),
+        "PHE_FULL": int(round(PHE_FULL * 2**10)),
         "KP": min(int(round(kp * 2**4)), 2**12 - 1),
         "KI": min(int(round(ki * 2**8)), 2**16 - 1),
         "BAND_PRESET": plan["band"],
         "FINE_PRESET": int(round(plan["fine"] * 2**8)),
     }
+    log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
     log("presets: " + ", ".join(f"{name} {value}" for name, value in presets.items()))
     log(f"planned start: DCO phase {start_phase:.3f}, settled phase {settled_phase:.3f}")
+    if presets_only:
+        return 0
 
     if standins:
         presets.update({f"STANDIN_{block.upper()}": int(block in standins) for block in ("dco", "dtc", "vpa", "snapshot")})
@@ -435,19 +452,21 @@ def run(standins=()):
     print(f"start_error_cycles = {start_error:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"kdco_khz = {plan['kdco'] / 1e3:.3f}")
+    print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m funsync.loop")
     parser.add_argument("--standin", default="", help="comma-separated blocks replaced by behavioural stand-ins")
+    parser.add_argument("--presets", action="store_true", help="stop after the block runs and print the presets")
     args = parser.parse_args(argv)
     standins = [name for name in args.standin.split(",") if name]
     unknown = set(standins) - set(STANDINS)
     if unknown:
         parser.error("no stand-in for " + ", ".join(sorted(unknown)))
     try:
-        return run(standins)
+        return run(standins, args.presets)
     except (SimulationError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
