@@ -59,10 +59,12 @@ Cw_fref_dly fref_dly 0 2f
 
 .control
 set num_threads=1
+option klu
 save v(ref_src) v(fref_dly) v(code0) v(code8) v(vdd_dtc) i(vdut)
 tran 1n 7110n
 set wr_singlescale
 set wr_vecnames
 wrdata dtc_wave.txt v(ref_src) v(fref_dly) v(code0) v(code8) v(vdd_dtc) i(vdut)
+rusage all
 .endc
 .end
