@@ -66,6 +66,7 @@ Whole loop
 - The block runs of the ``loop`` bench took about a third of its time. Each ``alterparam`` and ``reset`` expands the whole netlist again (about 15 s with the loop's CKV load), so the five-step band search paid that ten times. The band now comes from the periods of bands 8 and 24, which grow about linearly with the coarse capacitance, and the fine code from the parabola through codes 64, 128 and 192 of that band. Each process sets its codes by ``alter`` on DC sources.
 - Stepping the codes while the ring ran, to save the start-up periods of each setting, read the oscillator up to 0.16% fast against the whole loop (slow corner, schematic), because a band's frequency depends on what the coarse switches held before. The slow loop then drifted 0.07 cycle after its pull-in and held only 16 of 28 cycles. Every setting now starts from its own operating point, as the loop does.
 - ngspice takes only the first option of an ``option`` line, so ``option method=trap klu`` never turned KLU on. Every option has its own line.
+- Looser tolerances were tried on a 78 ns piece of the fast loop deck (same presets, KLU on). A relative tolerance of 2e-3 cut the Newton iterations by 22% and kept CKV within 5 ps, and adding a charge tolerance of 1e-13 cut them by 38% with CKV within 6 ps. The same settings on the ``snapshot`` bench at tt, schematic, moved the TDC line edges by up to 260 ps (charge tolerance) and miscounted 15 cycles (both), and a relative tolerance of 1.5e-3 alone moved the CKVS edge by 33 ps and gave one error. CKV alone is no proof for the blocks that it clocks, so every deck keeps the default tolerances. A ``trtol`` of 14 changed nothing in the loop deck, and ``vntol`` of 1e-4 with ``abstol`` of 1e-10 cut 6% of the iterations but shifted the DCO frequency by 0.1%.
 - The DTC gain run set no largest step and so stepped at 5 ps, while the loop deck stepped at up to 25 ps. Its zero-code delay read 38 ps short of the loop's at fast. Every run of the bench now shares one step and one set of tolerances.
 
 Logic and stand-ins

@@ -15,10 +15,9 @@ CYCLES = 36                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
-# ngspice takes one option a line. The looser relative and charge tolerances cut the loop deck's
-# Newton iterations by 38% and keep its CKV edges within 6 ps of the defaults over 60 edges. The
-# block runs share them, so the presets see the same oscillator as the loop.
-OPTIONS = ["option method=trap", "option klu", "option reltol=2e-3", "option chgtol=1e-13"]
+# ngspice takes one option a line. The tolerances stay at their defaults, because looser ones move
+# the snapshot latch and TDC line by tens of picoseconds.
+OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
 START_LAG = 0.45            # planned start phase error, DCO cycles late
 ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
