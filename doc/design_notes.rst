@@ -6,7 +6,9 @@ These notes keep the results of each step of the design and every failure met on
 Closing the loop
 ----------------
 
-The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), started about 0.4 DCO cycle late, with 60 reference cycles in steps 0 and 1 and 50 after. Step 4 is the ``loop`` bench at tt in a sign-off run of commit 2ffb169 on the schematic. It settled within 5% of a period from cycle 16 and stayed there, with an overshoot of 0.054 cycle after the pull-in (``doc/lock_transient.png``). The start phase was planned at 0.40 cycle from the block runs and measured at 0.403 cycle.
+The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), started about 0.4 DCO cycle late, with 60 reference cycles in steps 0 and 1 and 50 after. Step 4 is the ``loop`` bench at tt in a sign-off run of commit 2ffb169 on the schematic. It settled within 5% of a period from cycle 16 and stayed there, with an overshoot of 0.054 cycle after the pull-in. The start phase was planned at 0.40 cycle from the block runs and measured at 0.403 cycle.
+
+The bench now runs 36 cycles with the full-scale pull-in described under Whole loop below. In the sign-off run of commit 2540464 (schematic) it started 0.48 cycle late at tt and held within 5% from cycle 8, as the plot shows, and held 25 cycles at slow and 21 at fast.
 
 .. image:: lock_transient.png
 
@@ -86,7 +88,7 @@ bias and dco
 - ``m=`` does not scale the kit poly resistor, so the bias was short of current. The resistor is two explicit legs.
 - The bias start-up bench printed -0.1 us because ``>`` in the control language is not element-wise. The 2% test is built from ``abs()``.
 - Under the planted band-swap fault the dco bench crashed at slow instead of missing band_overlap, and a crash is no catch. Each sweep run lasted 24 periods of the band before it, so a band made much slower by the swapped bits did not fit its window, the measure failed and the negative period that followed gave an invalid time step. Each sweep run is now sized from the band before it, and a run whose measure fails is run again with a window long enough for the slowest band at the slow corner.
-- Frequencies read 0.4% fast while the bias nodes recovered from the start. The dco bench measures from the twelfth rising edge.
+- Frequencies read about 0.4% fast over the first cycles after enable. The bias node VBPD holds 0.5277 V from the operating point to 30 ns (tt), so the bias is not the cause. A band's frequency also depends by 0.2 to 0.3% on what the coarse switches held before, which points at their floating nodes. The dco bench measures from the twelfth rising edge.
 - The ring frequency rises by about 0.8 GHz/V with supply at a fixed code, and about 85% of that remains with the bias held. Inverter drive sets the speed of a lightly starved ring, so only heavier starving or a regulated ring supply would reduce it. This is left open (see the pending list).
 
 snapshot and tdc
@@ -123,27 +125,178 @@ outbuf
 
 - A single gate latch resolved late when OUT_EN changed near a CKV rise and cut the first pulse to 29% of a period at slow. Fix: a master latch on the CKV falling edge ahead of the gate latch, which gives a late sample the whole low phase. The narrowest pulse is now about 48% at every corner (``outbuf`` bench).
 
-CPU time of the benches
------------------------
+Sign-off time
+-------------
 
-Single-threaded ngspice at tt on this machine, one run each.
+Sign-off starts its runs in the order of the locked rows, one core each, so the three whole-loop runs and the three snapshot runs start first and the block benches fill the other cores. Every bench has a CPU ceiling at its worst corner, counted in a full sign-off run where eight runs share the machine: ``loop`` 35 minutes, ``dtc`` and ``snapshot`` 10, ``dco`` 3, and ``vpa``, ``outbuf`` and ``bias`` 2. The attempts below ran on this machine while four to eight other ngspice runs shared it, which made a run about 1.7 to 2.4 times slower than the same run alone (the ``vpa`` bench took 63 s alone and 140 s shared). Figures are from the schematic.
 
-.. list-table::
+.. list-table:: Attempts, CPU seconds at tt, slow and fast on a shared machine
    :header-rows: 1
 
    * - Bench
-     - CPU time
-   * - dco
-     - 135 s, measured before every sweep run was lengthened to fit the slowest band (not timed since)
-   * - bias
-     - 3 s
-   * - loop (block runs and whole loop)
-     - 58 min (shared machine)
-   * - dtc
-     - 1248 s
-   * - snapshot
-     - 1343 s
-   * - vpa
-     - 63 s
-   * - outbuf
-     - 27 s
+     - Change
+     - tt
+     - slow
+     - fast
+     - Kept
+   * - ``loop``
+     - Landed: 50 cycles, ten ngspice processes of block runs, default tolerances (earlier timing)
+     - 2880
+     -
+     - 3780
+     -
+   * - ``loop`` block runs
+     - One process for each search, codes set by ``alter``
+     -
+     -
+     - 596
+     - no
+   * - ``loop`` block runs
+     - Codes stepped within one run, TDC transfer in 18 cycles
+     -
+     - 370
+     - 443
+     - no (0.16% frequency error)
+   * - ``loop`` block runs
+     - Every setting from its own operating point, TDC transfer in 12 cycles of seven CKV periods
+     - 309
+     - 306
+     - 361
+     - yes
+   * - ``loop``
+     - 28 cycles, pull-in at full scale, codes stepped within one run, relative tolerance 2e-3
+     - 1903 (21 held)
+     - 1633 (16 held)
+     - 2144 (19 held)
+     - no
+   * - ``loop``
+     - 32 cycles, fresh presets, relative tolerance 2e-3 and charge tolerance 1e-13
+     - 1570 (25 held)
+     - 1415 (21 held)
+     - 1892 (25 held)
+     - no (tolerances)
+   * - ``dtc``
+     - Landed
+     - 2360
+     - 2171
+     - 2320
+     -
+   * - ``dtc``
+     - KLU
+     - 1909
+     - 1769
+     - 1935
+     - yes
+   * - ``dtc``
+     - Reference at 10 ns, 40 codes (tt)
+     - 12% less
+     -
+     -
+     - no (code 0 moved 7.6 ps)
+   * - ``dtc``
+     - Charge tolerance 1e-15, 40 codes (tt)
+     - 30% fewer iterations
+     -
+     -
+     - no (delays moved up to 6.3 ps, range 5.6 ps)
+   * - ``snapshot``
+     - Landed
+     - 2268
+     - 2070
+     - 2725
+     -
+   * - ``snapshot``
+     - Seven CKV periods a reference cycle, four of them high
+     - 1942
+     - 1649
+     - 2426
+     - yes
+   * - ``snapshot``
+     - ``method=gear``, ``trtol`` 20, smooth sources, ``vntol``, ``abstol``, ``itl4`` (tt, 100 ns)
+     - 3% to 35% less
+     -
+     -
+     - no (CKVS or CKR moved 9 to 72 ps, or no gain)
+   * - ``dco``
+     - Landed
+     - 452
+     - 384
+     - 489
+     -
+   * - ``dco``
+     - Codes set by ``alter``, runs sized from the band before, six cycles at 40 steps
+     - 144
+     - 132
+     - 147
+     - yes
+   * - ``vpa``
+     - One counter a run, each as long as its count and wrap
+     - 37 (141 before)
+     - 40 (143)
+     - 37 (137)
+     - yes
+   * - ``outbuf``
+     - Narrowest pulse in a post script
+     - 21 (65 before)
+     - 21 (63)
+     - 23 (48)
+     - yes
+
+   * - ``loop``
+     - 36 cycles, start lag 0.45, default tolerances (the sign-off run below)
+     - 2624 (28 held)
+     - 2240 (25 held)
+     - 3020 (21 held)
+     - yes
+
+The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 2540464, was sampled from ``/proc`` every two seconds for each ngspice process in the run's folders (the ``loop`` bench also prints its own total as ``cpu_minutes``, which agrees within 3 s). Eight runs shared the eight cores for most of it. The whole run took 3564 s, of which the sign-off took 3295 s.
+
+.. list-table:: CPU seconds in the sign-off run of commit 2540464, schematic
+   :header-rows: 1
+
+   * - Bench
+     - Ceiling
+     - tt
+     - slow
+     - fast
+   * - ``loop`` (block runs and whole loop)
+     - 2100
+     - 2624
+     - 2240
+     - 3020
+   * - ``snapshot``
+     - 600
+     - 1860
+     - 1646
+     - 2200
+   * - ``dtc``
+     - 600
+     - 1930
+     - 1711
+     - 1569
+   * - ``dco``
+     - 180
+     - 137
+     - 113
+     - 119
+   * - ``dco`` under the band-swap fault
+     - 180
+     - 501 for the three corners
+     -
+     -
+   * - ``vpa``
+     - 120
+     - 44
+     - 43
+     - 39
+   * - ``bias``
+     - 120
+     - under 2
+     - under 2
+     - under 2
+
+The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
+
+The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings. The ``loop`` bench is 7% to 44% over its ceiling and the ``dtc`` and ``snapshot`` benches 2.6 to 3.7 times over, so the whole run just fits the hour: nine runs of 26 to 50 CPU minutes share eight cores, and the third ``dtc`` run waits for a free one. All three are bound by time points, not by simulated time. Every edge of a 36-stage chain, a TSPC counter or a sense-amplifier TDC needs its own small steps, and the looser tolerances that would cut them moved the snapshot latch and TDC line by tens of picoseconds. What remains is a change of method: the specification's two-run form for the whole loop where it cannot fit, a DTC sweep that stops once it spans a period at the corner (about 147 codes at slow and 215 at tt, but 313 of 352 at fast), and a snapshot sweep that needs fewer CKV periods a reference cycle. These stand in ``signoff/pending``.
+
+The fast loop holds only 21 cycles. Its pull-in closed about 0.05 cycle a reference cycle, against 0.07 at tt, 0.08 to 0.13 at slow and 0.1 planned (0.2 cycle of full-scale error at the 4 MHz gear's proportional gain). The fine bank's local gain at its preset (code 70) is within 4% of the 64-to-192 average that sets KP, so that is not the cause. Whether the TDC reaches full scale in every pull-in cycle at fast has not been checked yet.

@@ -54,7 +54,7 @@ Findings
      - One whole-loop run of lock, lock count, gear change and phase step needed about 31 minutes a corner.
      - Serious
      - Three whole-loop benches started from presets: ``loop``, ``step`` and ``release``.
-     - ``loop`` run time in its log and in the design notes. ``step`` and ``release``: not built yet
+     - ``loop`` prints its CPU time (``cpu_minutes``), and the design notes keep every bench's CPU time at every corner. ``step`` and ``release``: not built yet
    * - 9
      - A 0.1-cycle phase step of 125 to 167 ps saturated the TDC (100 ps a side at tt).
      - Minor

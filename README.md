@@ -20,26 +20,24 @@ The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in a sign-off run (`signoff run signoff/funsync.toml`) started at commit 2ffb169. Its slow and fast loop runs started later and read the loop script of commit e3f36b4, which planned a start lag of 0.33 cycle instead of 0.40. The specification's limit is in the second column.
+Every figure below is from the schematic (no block is drawn yet), in a sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 2540464. The specification's limit is in the second column.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | ≥ 20 | 34 | 35 | 0 (see below) |
-| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.40 | 0.39 | 0.24 |
-| Power of every transistor block in lock, mW (`loop.power_mw`) | ≤ 22 | 2.78 | not judged | not judged |
-| Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | ≤ 600 | 437.2 | 343.9 | 554.7 |
-| Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | ≥ 800 | 1123.1 | 981.8 | 1272.6 |
-| Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | ≥ 20 | 247.7 | 222.1 | 259.7 |
-| Highest frequency at any code, MHz (`dco.ceiling_mhz`) | ≤ 1500 | 1123.1 | 981.8 | 1272.6 |
+| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | ≥ 20 | 28 | 25 | 21 |
+| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.48 | 0.48 | 0.36 |
+| Power of every transistor block in lock, mW (`loop.power_mw`) | ≤ 22 | 2.79 | 2.53 (not judged) | 3.11 (not judged) |
+| Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | ≤ 600 | 436.8 | 343.7 | 554.6 |
+| Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
+| Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | ≥ 20 | 248.6 | 222.1 | 258.3 |
+| Highest frequency at any code, MHz (`dco.ceiling_mhz`) | ≤ 1500 | 1122.8 | 981.5 | 1272.4 |
 | DTC range, ns (`dtc.range_ns`) | ≥ 1.67 | 2.98 | 4.37 | 2.05 |
-| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | ≤ 3 | 1.60 | 3.58 | 1.20 |
+| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | ≤ 3 | 1.78 | 3.60 | 1.21 |
 | Snapshot errors over a swept CKV period (`snapshot.errors`) | 0 | 0 | 0 | 0 |
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-At the fast corner that run settled within 5% of a period from cycle 13 to the end, but it started only 0.24 cycle from its settled phase, so it does not show lock from a quarter period and the bench reported 0. The bench now plans a start lag of 0.40 cycle for every corner.
-
-The loop runs on FCW 15.7 (785 MHz), from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.367 MHz per FINE code at tt). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
+The loop runs on FCW 15.7 (785 MHz) for 36 reference cycles, from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.368 MHz per FINE code at tt). It starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 8 at tt, 11 at slow (after a 0.06-cycle overshoot) and 15 at fast, where the pull-in runs at about half its planned rate. The whole sign-off took 55 minutes of its 59-minute CI run on eight cores. The `loop`, `dtc` and `snapshot` benches are still over their CPU budgets (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
 
 ![Lock transient](doc/lock_transient.png)
 
