@@ -249,6 +249,8 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      - 3020 (21 held)
      - yes
 
+The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the last row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The other rows come from single-corner ``signoff sim`` runs of each bench while the machine was shared. The landed loop times are from the earlier session's own notes.
+
 The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 2540464, was sampled from ``/proc`` every two seconds for each ngspice process in the run's folders (the ``loop`` bench also prints its own total as ``cpu_minutes``, which agrees within 3 s). Eight runs shared the eight cores for most of it. The whole run took 3564 s, of which the sign-off took 3295 s.
 
 .. list-table:: CPU seconds in the sign-off run of commit 2540464, schematic
