@@ -110,7 +110,7 @@ dtc
 - One driver a bank let the delay node couple into the gate line, and the largest bank recovered more slowly (a -0.2 LSB step at code 8). Every unit has its own driver behind two buffers.
 - A 1 um cell driver gave a 6 ps LSB at fast, and 2 um gives 4.0 ps.
 - ``tran 10p`` silently capped the step at 10 ps and cost 4 minutes a microsecond. The bench sets its tolerances instead.
-- The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic). The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
+- The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic, 3.60 ps with KLU in the sign-off run of commit 2540464). The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
 - The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
 
 vpa
