@@ -299,6 +299,6 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 25
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
 
-The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings. The ``loop`` bench is 7% to 44% over its ceiling and the ``dtc`` and ``snapshot`` benches 2.6 to 3.7 times over, so the whole run just fits the hour: nine runs of 26 to 50 CPU minutes share eight cores, and the third ``dtc`` run waits for a free one. All three are bound by time points, not by simulated time. Every edge of a 36-stage chain, a TSPC counter or a sense-amplifier TDC needs its own small steps, and the looser tolerances that would cut them moved the snapshot latch and TDC line by tens of picoseconds. What remains is a change of method: the specification's two-run form for the whole loop where it cannot fit, a DTC sweep that stops once it spans a period at the corner (about 147 codes at slow and 215 at tt, but 313 of 352 at fast), and a snapshot sweep that needs fewer CKV periods a reference cycle. These stand in ``signoff/pending``.
+The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings. The ``loop`` bench is 7% to 44% over its ceiling and the ``dtc`` and ``snapshot`` benches 2.6 to 3.7 times over, so the whole run fits the hour only just (3564 s here, and over 3600 s in a second clean-clone run of the same code at commit cd669d2, where the three loop runs took 2895, 2426 and 3370 s and held the same 28, 25 and 21 cycles): nine runs of 26 to 50 CPU minutes share eight cores, and the third ``dtc`` run waits for a free one. All three are bound by time points, not by simulated time. Every edge of a 36-stage chain, a TSPC counter or a sense-amplifier TDC needs its own small steps, and the looser tolerances that would cut them moved the snapshot latch and TDC line by tens of picoseconds. What remains is a change of method: the specification's two-run form for the whole loop where it cannot fit, a DTC sweep that stops once it spans a period at the corner (about 147 codes at slow and 215 at tt, but 313 of 352 at fast), and a snapshot sweep that needs fewer CKV periods a reference cycle. These stand in ``signoff/pending``.
 
 The fast loop holds only 21 cycles. Its pull-in closed about 0.05 cycle a reference cycle, against 0.07 at tt, 0.08 to 0.13 at slow and 0.1 planned (0.2 cycle of full-scale error at the 4 MHz gear's proportional gain). The fine bank's local gain at its preset (code 70) is within 4% of the 64-to-192 average that sets KP, so that is not the cause. Whether the TDC reaches full scale in every pull-in cycle at fast has not been checked yet.

@@ -37,7 +37,7 @@ Every figure below is from the schematic (no block is drawn yet), in a sign-off 
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The loop runs on FCW 15.7 (785 MHz) for 36 reference cycles, from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.368 MHz per FINE code at tt). It starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 8 at tt, 11 at slow (after a 0.06-cycle overshoot) and 15 at fast, where the pull-in runs at about half its planned rate. The whole sign-off took 55 minutes of its 59-minute CI run on eight cores. The `loop`, `dtc` and `snapshot` benches are still over their CPU budgets (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
+The loop runs on FCW 15.7 (785 MHz) for 36 reference cycles, from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.368 MHz per FINE code at tt). It starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 8 at tt, 11 at slow (after a 0.06-cycle overshoot) and 15 at fast, where the pull-in runs at about half its planned rate. The whole sign-off took 55 minutes of its 59-minute CI run on eight cores, and a second run of the same code (commit cd669d2) took over an hour. The `loop`, `dtc` and `snapshot` benches are still over their CPU budgets (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
 
 ![Lock transient](doc/lock_transient.png)
 
