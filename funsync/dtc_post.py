@@ -9,35 +9,45 @@ from funsync.measure import MeasureError, average_power, crossings, inl_and_rang
 PERIOD = 20e-9
 FULL_EDGE = 40e-9  # reference edge that carries the full code
 FULL_CODE = 511
-SWEEP = 352  # codes 0 to 351 follow, one a period
+BITS = 9
 SPAN = 1.25e-9  # one 800 MHz period
 WAVE_FILE = "dtc_wave.txt"
 TABLE_FILE = "dtc_delays.csv"
-COLUMNS = ("time", "v(ref_src)", "v(fref_dly)", "v(code0)", "v(code8)", "v(vdd_dtc)", "i(vdut)")
+CODE_COLUMNS = tuple(f"v(code{bit})" for bit in range(BITS))
+COLUMNS = ("time", "v(ref_src)", "v(fref_dly)") + CODE_COLUMNS + ("v(vdd_dtc)", "i(vdut)")
 
 
-def reference_edges(t, ref_src, vdd, count=SWEEP + 1):
-    # The kit inverter turns the falling source edge into the FREF rising edge
+def reference_edges(t, ref_src, vdd):
+    # The kit inverter turns the falling source edge into the FREF rising edge. The deck sizes the
+    # sweep to the corner, so every edge with a whole period after it counts.
     edges = crossings(t, ref_src, vdd / 2, "fall")
-    edges = edges[edges > FULL_EDGE - PERIOD / 4]
-    if len(edges) < count:
-        raise MeasureError(f"found {len(edges)} reference edges from {FULL_EDGE:g} s, the bench needs {count}")
-    edges = edges[:count]
+    edges = edges[(edges > FULL_EDGE - PERIOD / 4) & (edges + PERIOD <= t[-1])]
+    if len(edges) < 4:
+        raise MeasureError(f"found {len(edges)} whole reference periods from {FULL_EDGE:g} s, the bench needs "
+                           "the full code and at least three codes from zero")
     if np.any(np.abs(np.diff(edges) - PERIOD) > PERIOD / 100):
         raise MeasureError("reference edges are not one period apart")
     return edges
 
 
-def applied_codes(count):
+def schedule(count):
     return np.concatenate(([FULL_CODE], np.arange(count - 1)))
 
 
-def check_schedule(t, code0, code8, vdd, edges):
-    codes = applied_codes(len(edges))
-    bit0 = np.interp(edges, t, code0) > vdd / 2
-    bit8 = np.interp(edges, t, code8) > vdd / 2
-    if np.any(bit0 != (codes % 2 == 1)) or np.any(bit8 != (codes >= 256)):
-        raise MeasureError("CODE0 or CODE8 at the reference edges does not follow the bench schedule")
+def applied_codes(t, bits, vdd, edges):
+    codes = np.zeros(len(edges), dtype=int)
+    for bit, wave in enumerate(bits):
+        codes |= (np.interp(edges, t, wave) > vdd / 2).astype(int) << bit
+    return codes
+
+
+def check_schedule(codes):
+    expected = schedule(len(codes))
+    wrong = np.flatnonzero(codes != expected)
+    if len(wrong):
+        edge = int(wrong[0])
+        raise MeasureError(f"CODE at reference edge {edge} reads {codes[edge]}, the bench schedule applies "
+                           f"{expected[edge]}")
 
 
 def code_delays(t, fref_dly, vdd, edges):
@@ -87,10 +97,11 @@ def analyse(data):
         raise MeasureError(f"supply reads {vdd:g} V")
 
     edges = reference_edges(t, data["v(ref_src)"], vdd)
-    check_schedule(t, data["v(code0)"], data["v(code8)"], vdd, edges)
+    codes = applied_codes(t, [data[name] for name in CODE_COLUMNS], vdd, edges)
+    check_schedule(codes)
     measured = code_delays(t, data["v(fref_dly)"], vdd, edges)
     full, delays = measured[0], measured[1:]
-    codes = np.arange(len(delays))
+    codes = codes[1:]
 
     inl, _, lsb = inl_and_range(codes, delays, SPAN)
     power = average_power(t, data["i(vdut)"], data["v(vdd_dtc)"], edges[1], edges[-1] + PERIOD)

@@ -7,13 +7,14 @@ from funsync.measure import MeasureError, read_wrdata
 VDD = 1.8
 CURRENT = 0.2e-3
 RAMP = 40e-12
+SWEEP = 320
 
 
 # SYNTHETIC BENCH OUTPUT
 
-def schedule():
-    edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(dtc_post.SWEEP + 2)
-    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.applied_codes(dtc_post.SWEEP + 1)))
+def schedule(sweep):
+    edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(sweep + 2)
+    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.schedule(sweep + 1)))
     return edges, codes
 
 
@@ -25,10 +26,16 @@ def ramp(points, t, start, end, width):
     points += [(t - width / 2, start), (t + width / 2, end)]
 
 
-def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0, drop=()):
-    edges, codes = schedule()
+def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0, drop=(), sweep=SWEEP,
+               swap_bits=None):
+    edges, codes = schedule(sweep)
     rise_delay = delay(codes)
-    ref, out, bit0, bit8 = [(0.0, VDD)], [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
+    ref, out = [(0.0, VDD)], [(0.0, 0.0)]
+    bits = [[(0.0, VDD)] for _ in range(dtc_post.BITS)]
+    wires = list(range(dtc_post.BITS))
+    if swap_bits:
+        first, second = swap_bits
+        wires[first], wires[second] = second, first
     applied = np.roll(codes, shift_codes)
     for index, (edge, code) in enumerate(zip(edges, codes)):
         ramp(ref, edge, VDD, 0.0, 100e-12)
@@ -43,12 +50,13 @@ def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0,
             ramp(out, edge + dtc_post.PERIOD / 2 + rise_delay[index] + fall_extra, VDD, 0.0, RAMP)
         if index:
             before = edge - dtc_post.PERIOD / 2
-            for points, bit in ((bit0, 0), (bit8, 8)):
+            for points, bit in zip(bits, wires):
                 old = VDD * ((applied[index - 1] >> bit) & 1)
                 new = VDD * ((applied[index] >> bit) & 1)
-                ramp(points, before, old, new, 100e-12)
+                if old != new:
+                    ramp(points, before, old, new, 100e-12)
     end = edges[-1] + dtc_post.PERIOD
-    signals = [np.array(points + [(end, points[-1][1])]) for points in (ref, out, bit0, bit8)]
+    signals = [np.array(points + [(end, points[-1][1])]) for points in [ref, out] + bits]
     time = np.unique(np.concatenate([signal[:, 0] for signal in signals]))
     columns = [time] + [np.interp(time, signal[:, 0], signal[:, 1]) for signal in signals]
     columns += [np.full_like(time, VDD), np.full_like(time, -CURRENT)]
@@ -135,11 +143,19 @@ def test_missing_column_fails():
         dtc_post.analyse(read_wrdata("tests/cases/dtc_no_current.txt"))
 
 
-def test_truncated_run_fails(tmp_path):
+@pytest.mark.parametrize("end, message", [(3e-6, "never span"), (90e-9, "whole reference periods")])
+def test_truncated_run_fails(tmp_path, end, message):
     data = read_wrdata(str(write_wave(tmp_path / "wave.txt")))
-    keep = data["time"] < 3e-6
-    with pytest.raises(MeasureError, match="reference edges"):
+    keep = data["time"] < end
+    with pytest.raises(MeasureError, match=message):
         dtc_post.analyse({name: values[keep] for name, values in data.items()})
+
+
+def test_sweep_length_follows_the_run(tmp_path):
+    result, delays = dtc_post.analyse(read_wrdata(str(write_wave(tmp_path / "wave.txt", sweep=330))))
+    assert len(delays) == 331
+    assert delays[-1] == pytest.approx(linear_delay(511), abs=1e-15)
+    assert result["range_ns"] == pytest.approx(511 * 4e-3, abs=1e-5)
 
 
 def test_missing_output_edge_fails(tmp_path):
@@ -150,6 +166,11 @@ def test_missing_output_edge_fails(tmp_path):
 def test_shifted_codes_fail(tmp_path):
     with pytest.raises(MeasureError, match="schedule"):
         figures(write_wave(tmp_path / "wave.txt", shift_codes=1))
+
+
+def test_swapped_code_bits_fail(tmp_path):
+    with pytest.raises(MeasureError, match="edge 3 reads 4, the bench schedule applies 2"):
+        figures(write_wave(tmp_path / "wave.txt", swap_bits=(1, 2)))
 
 
 def test_short_span_fails(tmp_path):
