@@ -52,8 +52,8 @@ Xload1 fref_dly 0 0 vdd_drv vdd_drv load1 sky130_fd_sc_hd__inv_2
 Xload2 fref_dly 0 0 vdd_drv vdd_drv load2 sky130_fd_sc_hd__inv_2
 Cw_fref_dly fref_dly 0 2f
 
-* Tighter tolerances, because the default charge tolerance lets the step through the 36-stage chain
-* grow until the code-to-code delay scatters by several picoseconds
+* The charge tolerance is 50 times below the default, at which the code-to-code delay scatters by
+* tens of picoseconds. Loosening either tolerance moves the INL by more than half a picosecond.
 .option reltol=6e-4 chgtol=2e-16
 
 .control
