@@ -11,7 +11,7 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 36                 # reference cycles of the whole-loop run
+CYCLES = 38                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -55,6 +55,9 @@ def ckv_load(corner):
 
 # OSCILLATOR PRESETS
 SLOWEST = 330e6             # slowest band at the slow corner is about 340 MHz
+LOCAL_SPAN = 8              # fine codes either side of the estimate
+LOCAL_SKIP = 18             # periods after enable before the local secant is timed
+LOCAL_PERIODS = 8
 
 
 def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
@@ -139,8 +142,21 @@ def choose_dco(corner, target):
         band += -1 if fine < 16 else 1     # more coarse capacitance lowers the frequency
         band = min(31, max(0, band))
     within_fine_range(fine, band, target)
-    log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB")
-    return band, fine, kdco, firsts[1]
+    log(f"band {band}, fine estimate {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB over the bank")
+
+    # LOCAL SECANT
+    # The parabola misses the bank's local slope by a few codes, and the first ten periods after
+    # enable run about 0.25% fast, so two codes either side are timed after that transient.
+    low, high = max(0, int(round(fine)) - LOCAL_SPAN), min(255, int(round(fine)) + LOCAL_SPAN)
+    (f_low, f_high), firsts = dco_survey(corner, [(band, low), (band, high)], "dco_local", guess=target,
+                                         skip=LOCAL_SKIP, periods=LOCAL_PERIODS)
+    kdco = (f_low - f_high) / (high - low)
+    if kdco <= 0:
+        raise SimulationError(f"fine codes {low} and {high} of band {band} do not lower the frequency")
+    fine = low + (f_low - target) / kdco
+    within_fine_range(fine, band, target)
+    log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB from fine {low} to {high}")
+    return band, fine, kdco, 0.5 * (firsts[0] + firsts[1])
 
 
 # REFERENCE PATH PRESETS
@@ -360,6 +376,9 @@ def loop_deck(corner, logic, standins):
         ".control",
         "set num_threads=1",
         *OPTIONS,
+        # ngspice cuts trtol to 1 when XSPICE devices are present, which makes this deck take 1.7 times
+        # the points of the block runs that set its presets. Keep their truncation tolerance.
+        "set xtrtol=7",
         f"tran {TSTEP:.3e} {stop:.4e} 0 {TMAX:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -401,7 +420,9 @@ def run(standins=(), presets_only=False):
     settled_phase = (start_phase - START_LAG) % 1.0
     fraction = ((plan["d_zero"] + plan["lock_offset"]) / t_dco - settled_phase) % 1.0
     kp = ALPHA * F_REF / plan["kdco"]
-    ki = kp * ALPHA / 4
+    # At slow the DCO drifts by about 0.25% over the run, so the integrator takes twice the
+    # critically damped share, which keeps a damping near 0.8.
+    ki = kp * ALPHA / 2
     presets = {
         "FCW": int(round(FCW * 2**16)),
         "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
