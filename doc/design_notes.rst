@@ -70,6 +70,9 @@ Whole loop
 - ngspice takes only the first option of an ``option`` line, so ``option method=trap klu`` never turned KLU on. Every option has its own line.
 - Looser tolerances were tried on a 78 ns piece of the fast loop deck (same presets, KLU on). A relative tolerance of 2e-3 cut the Newton iterations by 22% and kept CKV within 5 ps, and adding a charge tolerance of 1e-13 cut them by 38% with CKV within 6 ps. The same settings on the ``snapshot`` bench at tt, schematic, moved the TDC line edges by up to 260 ps (charge tolerance) and miscounted 15 cycles (both), and a relative tolerance of 1.5e-3 alone moved the CKVS edge by 33 ps and gave one error. CKV alone is no proof for the blocks that it clocks, so every deck keeps the default tolerances. A ``trtol`` of 14 changed nothing in the loop deck, and ``vntol`` of 1e-4 with ``abstol`` of 1e-10 cut 6% of the iterations but shifted the DCO frequency by 0.1%.
 - The DTC gain run set no largest step and so stepped at 5 ps, while the loop deck stepped at up to 25 ps. Its zero-code delay read 38 ps short of the loop's at fast. Every run of the bench now shares one step and one set of tolerances.
+- ngspice lowers ``trtol`` from 7 to 1 whenever XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices" in its log), so the loop deck ran at a seven times tighter truncation tolerance than every block run, including those that set its presets. That is also why the ``trtol`` trial above changed nothing. With ``set xtrtol=7`` a 120 ns piece of the fast deck (same presets, outside sign-off) took 264 CPU s instead of 432, with 5,181 accepted points against 8,861, and CKV's edges moved by at most 20 ps over 92 periods, a 0.016% change of frequency that the loop takes up like any preset error. A largest step of 40 ps instead of 25 ps saved only another 8%, with twice the rejected points, and was not kept.
+- The fast pull-in ran at half its planned rate because the DCO preset was 0.4% slow. Timed after its first 20 periods, the DCO ran at 781.9 MHz at the preset (band 16, fine 69.66) against 785 MHz, a run of fine codes 50, 69 and 88 at fast on the schematic. Two errors added up. The first ten periods after enable run about 0.25% fast, and these were the ones the survey timed. The parabola through codes 64, 128 and 192 also misses the bank's local slope by a few codes. The 3 MHz shortfall ate more than half of the 5 MHz proportional kick at full scale, and the integrator needed about ten cycles to take it up. Fix: after the parabola, the bench times the fine codes eight either side of its estimate from the 18th period on, and takes the preset and the DCO gain from that secant. This moved the preset from 69.66 to 55.14 at fast, from 121.79 to 116.13 at tt and from 133.22 to 134.61 at slow. In 30-cycle runs (outside sign-off, shared machine) the phase then held from cycle 5 at tt and from cycle 6 at fast, after one overshoot of 0.06 cycle, instead of from cycle 15.
+- At slow the same 30-cycle run sagged to -0.054 cycle from cycle 10 to 16 after a clean pull-in and held only 13 cycles. At a fixed code the slow DCO speeds up by 2 MHz (0.25%) over 500 ns, most of it in the first 200 ns, which points again at the floating nodes of the off bank units, whose leakage at 125 °C is large enough to move them within the run. Twice the integrator gain (KI = KP·α/2, damping about 0.8) ended the sag three cycles sooner, from the same presets, and left tt and fast unchanged (25 and 24 held). The run now lasts 38 cycles. A bank that holds its off plates at a fixed level, so that the DCO neither drifts nor remembers its earlier codes, is left open in the pending list.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
@@ -199,6 +202,48 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      -
      -
      - no (delays moved up to 6.3 ps, range 5.6 ps)
+   * - ``dtc``
+     - ``method=gear``, 60 codes (tt)
+     - 58% more
+     -
+     -
+     - no (delays +3.8 ps, range -16 ps)
+   * - ``dtc``
+     - ``itl4`` 40, or ``abstol`` 1e-10 with ``vntol`` 1e-5, 60 codes (tt)
+     - 0 to 3% less
+     -
+     -
+     - no (the 30% rejected points are truncation rejections)
+   * - ``dtc``
+     - Code sweep in Gray order, 60 codes (tt)
+     - 1.5% fewer iterations
+     -
+     -
+     - no
+   * - ``dtc``
+     - Relative tolerance 1e-3 or charge tolerance 5e-16, 60 codes (tt)
+     - 17 to 20% less
+     -
+     -
+     - no (window INL +0.7 to +1.0 ps)
+   * - ``dtc``
+     - Reference pulse of 1.5 ns, so the untimed edge trails the timed one, 60 codes (tt)
+     - 9% less
+     -
+     -
+     - no (delays -4.6 ps, range +8 ps)
+   * - ``dtc``
+     - Relative tolerance 3e-4 with charge tolerance 1e-15, whole sweep
+     -
+     - 1008 (4% fewer iterations)
+     -
+     - no (INL 3.62 to 4.59 ps)
+   * - ``dtc``
+     - Code change once a period, 8 ns after the reference edge as in the loop, and a sweep from code 0 to 8 codes past the span of one 800 MHz period at the corner
+     - 1468
+     - 948
+     - 2160
+     - yes
    * - ``snapshot``
      - Landed
      - 2268
