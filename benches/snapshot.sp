@@ -1,11 +1,12 @@
 snapshot and tdc with CKV swept across one period against FREF_DLY
 
-* Seven CKV periods come 10 ps short of one reference cycle, so the CKV phase against FREF_DLY moves
-* 10 ps a cycle and one sweep covers one period. The reference runs at about 115 or 86 MHz to save
-* run time. FREF_DLY stays high for four CKV periods, which holds the gate through the CKVS edge and
-* the two retiming cycles to CKR (at most 3.5 periods at slow), and low for the other three, in which
-* the CKR retimer clears.
-.param per=1.24875n tref={7*per-10p} thigh={4*per} edge=40p
+* Six CKV periods come 10 ps short of one reference cycle, so the CKV phase against FREF_DLY moves
+* 10 ps a cycle and one sweep covers one period. The reference runs at about 134 or 100 MHz to save
+* run time. FREF_DLY stays high for 3.625 CKV periods, which holds the gate through the CKVS edge and
+* the two retiming cycles to CKR (at most 3.5 periods at slow), and low for the other 2.375. In the low
+* phase the done flag clears and two more CKV edges flush the CKR retimer, which takes up to 2.25
+* periods at slow.
+.param per=1.24875n tref={6*per-10p} thigh={3.625*per} edge=40p
 
 * SUPPLIES
 Vsnap vsnap 0 {vdd}
@@ -80,14 +81,14 @@ option numdgt=10
 foreach mhz 800 600
   if $mhz = 800
     alterparam per=1.24875n
-    alterparam tref=8.73125n
-    alterparam thigh=4.995n
-    set tstop=1115n
+    alterparam tref=7.4825n
+    alterparam thigh=4.52671875n
+    set tstop=957n
   else
     alterparam per=1.665416667n
-    alterparam tref=11.64791667n
-    alterparam thigh=6.661666667n
-    set tstop=1975n
+    alterparam tref=9.9825n
+    alterparam thigh=6.037135417n
+    set tstop=1694n
   end
   reset
   save v(vdrv) v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start)
