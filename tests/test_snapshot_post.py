@@ -179,8 +179,8 @@ def test_tdc_fault_costs_one_cycle(fault):
 
 @pytest.mark.parametrize("fault", [None, "second edge", "late ckr", "vpa"])
 def test_short_reference_cycle(fault):
-    # seven CKV periods a cycle, four of them with FREF_DLY high, as in the bench
-    result = run(Sweep(cycles=17, periods=7, high=4, faults={3: fault}))
+    # six CKV periods a cycle, 3.625 of them with FREF_DLY high, as in the bench
+    result = run(Sweep(cycles=19, periods=6, high=3.625, faults={3: fault}))
     wrong = [cycle["index"] for cycle in result["cycles"] if cycle["problems"]]
     assert wrong == ([] if fault is None else [3])
 
