@@ -4,8 +4,8 @@ snapshot and tdc with CKV swept across one period against FREF_DLY
 * 10 ps a cycle and one sweep covers one period. The reference runs at about 134 or 100 MHz to save
 * run time. FREF_DLY stays high for 3.625 CKV periods, which holds the gate through the CKVS edge and
 * the two retiming cycles to CKR (at most 3.5 periods at slow), and low for the other 2.375. In the low
-* phase the done flag clears and two more CKV edges flush the CKR retimer, which takes up to 2.25
-* periods at slow.
+* phase the done flag clears and two more CKV edges flush the CKR retimer, up to 2.35 periods after
+* FREF_DLY falls at slow.
 .param per=1.24875n tref={6*per-10p} thigh={3.625*per} edge=40p
 
 * SUPPLIES
