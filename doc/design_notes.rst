@@ -104,6 +104,8 @@ snapshot and tdc
 - The gate window first mapped to TDC codes 2 to 6, because the TDC start was faster than the CKVS insertion delay plus the comparator aperture. A replica start buffer in the TDC moves the window to code 0, and code 4 sits 130 to 236 ps past it at every corner (``snapshot`` bench).
 - A CKV edge within a few picoseconds of the gate threshold makes the latch decide late, by up to 54 ps at slow. CKR and VPA still agree with the CKVS that was taken, which is what the timing requires.
 - Code widths range from 10 to 60 ps at tt (about 0.7 LSB), because the comparators load the line as they evaluate. This is left for the noise budget.
+- The ``snapshot`` bench's reference cycle is six CKV periods less 10 ps, 3.625 of them high. At slow and 800 MHz CKR rises up to 3.495 periods after FREF_DLY, and after FREF_DLY falls the done flag and two more CKV edges clear the retimer in up to 2.35 periods, so a cycle needs about 5.85 periods. A low phase of 2.25 periods fell 18 ps short. Against the seven-period bench, cycle by cycle at the same CKV phase, every cycle took the same CKV edge and the printed delays moved by at most 5 ps.
+- The bench does not judge the margin between the VPA sample and the counter's own transitions. With the counter clocked half a CKV period late (a planted copy at tt, not committed) the samples landed on the counter's transitions but resolved consistently, and the bench counted no error. This miss is listed in ``signoff/pending``. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught.
 
 dtc
 ~~~
@@ -262,6 +264,30 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      -
      -
      - no (CKVS or CKR moved 9 to 72 ps, or no gain)
+   * - ``snapshot``
+     - ``abstol`` 1e-10, with or without ``vntol`` 1e-5, or ``itl4`` 25, 20 cycles at 800 MHz (fast)
+     -
+     -
+     - 0 to 1% fewer iterations
+     - no (Newton never reaches its limit, every rejection is a truncation rejection)
+   * - ``snapshot``
+     - Largest step 50 ps, ``trtol`` 10, ``xmu`` 0.4, or ``method=gear`` with ``trtol`` 14, 20 cycles at 800 MHz (fast)
+     -
+     -
+     - 2% more to 14% more
+     - no (edges moved 12 to 43 ps)
+   * - ``snapshot``
+     - CKV from a smooth source without breakpoints, 20 cycles at 800 MHz (fast)
+     -
+     -
+     - 16% less
+     - no (CKV misplaced by up to 40 ps, CKR moved 78 ps)
+   * - ``snapshot``
+     - Six CKV periods a reference cycle, 3.625 of them high
+     - 1879
+     - 1696
+     - 2403
+     - yes (12% fewer iterations)
    * - ``dco``
      - Landed
      - 452

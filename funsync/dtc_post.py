@@ -30,8 +30,8 @@ def reference_edges(t, ref_src, vdd):
     return edges
 
 
-def schedule(count):
-    return np.concatenate(([FULL_CODE], np.arange(count - 1)))
+def schedule(count, first=0):
+    return np.concatenate(([FULL_CODE], first + np.arange(count - 1)))
 
 
 def applied_codes(t, bits, vdd, edges):
@@ -41,8 +41,8 @@ def applied_codes(t, bits, vdd, edges):
     return codes
 
 
-def check_schedule(codes):
-    expected = schedule(len(codes))
+def check_schedule(codes, first=0):
+    expected = schedule(len(codes), first)
     wrong = np.flatnonzero(codes != expected)
     if len(wrong):
         edge = int(wrong[0])
@@ -87,7 +87,8 @@ def inl_fundamental(codes, delays, span=SPAN):
     return 2 * abs(np.sum(residual * phase)) / count
 
 
-def analyse(data):
+def measure_part(data, first=0):
+    """Delays of one sweep run, whose codes count up from first after the full code."""
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise MeasureError(f"wave file lacks {', '.join(missing)}")
@@ -98,13 +99,28 @@ def analyse(data):
 
     edges = reference_edges(t, data["v(ref_src)"], vdd)
     codes = applied_codes(t, [data[name] for name in CODE_COLUMNS], vdd, edges)
-    check_schedule(codes)
+    check_schedule(codes, first)
     measured = code_delays(t, data["v(fref_dly)"], vdd, edges)
-    full, delays = measured[0], measured[1:]
-    codes = codes[1:]
+    return {
+        "codes": codes[1:],
+        "delays": measured[1:],
+        "full": measured[0],
+        "glitches": spurious_edges(t, data["v(fref_dly)"], vdd, edges),
+        "power": average_power(t, data["i(vdut)"], data["v(vdd_dtc)"], edges[1], edges[-1] + PERIOD),
+        "seconds": edges[-1] + PERIOD - edges[1],
+    }
 
+
+def combine(parts):
+    """Figures of sweep runs that together cover the codes from zero without a gap."""
+    codes = np.concatenate([part["codes"] for part in parts])
+    delays = np.concatenate([part["delays"] for part in parts])
+    if codes[0] != 0 or np.any(np.diff(codes) != 1):
+        raise MeasureError("the sweep runs do not cover the codes from zero one by one")
+    full = parts[0]["full"]
     inl, _, lsb = inl_and_range(codes, delays, SPAN)
-    power = average_power(t, data["i(vdut)"], data["v(vdd_dtc)"], edges[1], edges[-1] + PERIOD)
+    seconds = sum(part["seconds"] for part in parts)
+    power = sum(part["power"] * part["seconds"] for part in parts) / seconds
     figures = {
         "range_ns": (full - delays[0]) * 1e9,
         "inl_ps": inl * 1e12,
@@ -112,10 +128,20 @@ def analyse(data):
         "lsb_ps": lsb * 1e12,
         "d0_ns": delays[0] * 1e9,
         "step_min_ps": np.min(np.diff(delays)) * 1e12,
-        "glitches": spurious_edges(t, data["v(fref_dly)"], vdd, edges),
+        "glitches": sum(part["glitches"] for part in parts),
         "power_mw": power * 1e3,
     }
     return figures, np.append(delays, full)
+
+
+def analyse(data):
+    return combine([measure_part(data)])
+
+
+def write_table(path, delays):
+    codes = np.append(np.arange(len(delays) - 1), FULL_CODE)
+    np.savetxt(path, np.column_stack((codes, delays)), fmt=("%d", "%.6e"),
+               delimiter=",", header="code,delay_s", comments="")
 
 
 def main(argv):
@@ -132,10 +158,7 @@ def main(argv):
         print(f"dtc_post: {error}", file=sys.stderr)
         return 1
 
-    table = os.path.join(os.path.dirname(os.path.abspath(path)), TABLE_FILE)
-    codes = np.append(np.arange(len(delays) - 1), FULL_CODE)
-    np.savetxt(table, np.column_stack((codes, delays)), fmt=("%d", "%.6e"),
-               delimiter=",", header="code,delay_s", comments="")
+    write_table(os.path.join(os.path.dirname(os.path.abspath(path)), TABLE_FILE), delays)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -12,9 +12,9 @@ SWEEP = 320
 
 # SYNTHETIC BENCH OUTPUT
 
-def schedule(sweep):
+def schedule(sweep, first=0):
     edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(sweep + 2)
-    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.schedule(sweep + 1)))
+    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.schedule(sweep + 1, first)))
     return edges, codes
 
 
@@ -27,8 +27,8 @@ def ramp(points, t, start, end, width):
 
 
 def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0, drop=(), sweep=SWEEP,
-               swap_bits=None):
-    edges, codes = schedule(sweep)
+               swap_bits=None, first=0):
+    edges, codes = schedule(sweep, first)
     rise_delay = delay(codes)
     ref, out = [(0.0, VDD)], [(0.0, 0.0)]
     bits = [[(0.0, VDD)] for _ in range(dtc_post.BITS)]
@@ -176,3 +176,39 @@ def test_swapped_code_bits_fail(tmp_path):
 def test_short_span_fails(tmp_path):
     with pytest.raises(MeasureError, match="never span"):
         figures(write_wave(tmp_path / "wave.txt", delay=lambda codes: linear_delay(codes, lsb=1e-12)))
+
+
+# SWEEP IN PARTS
+
+def bumped_at_250(codes):
+    delays = linear_delay(codes)
+    delays[np.asarray(codes) == 250] += 2e-12
+    return delays
+
+
+def part(path, first, sweep, measured_from=None):
+    data = read_wrdata(str(write_wave(path, delay=bumped_at_250, sweep=sweep, first=first)))
+    return dtc_post.measure_part(data, first if measured_from is None else measured_from)
+
+
+def test_parts_match_one_run(tmp_path):
+    whole, whole_delays = dtc_post.analyse(read_wrdata(str(write_wave(tmp_path / "whole.txt", delay=bumped_at_250,
+                                                                         sweep=330))))
+    parts = [part(tmp_path / "a.txt", 0, 160), part(tmp_path / "b.txt", 160, 170)]
+    split, split_delays = dtc_post.combine(parts)
+    assert len(split_delays) > 314 and len(whole_delays) > 314
+    for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
+        assert split[name] == pytest.approx(whole[name], rel=1e-6, abs=1e-6)
+    assert 1.9 < split["inl_ps"] < 2.0
+
+
+@pytest.mark.parametrize("second", [161, 159])
+def test_parts_with_a_gap_or_overlap_fail(tmp_path, second):
+    parts = [part(tmp_path / "a.txt", 0, 160), part(tmp_path / "b.txt", second, 170)]
+    with pytest.raises(MeasureError, match="do not cover"):
+        dtc_post.combine(parts)
+
+
+def test_part_checks_its_own_schedule(tmp_path):
+    with pytest.raises(MeasureError, match="schedule applies 160"):
+        part(tmp_path / "b.txt", 150, 170, measured_from=160)

@@ -1,0 +1,119 @@
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from funsync import dtc_post
+from funsync.measure import MeasureError, crossings, read_wrdata
+from funsync.spice import CPU_SECONDS, Corner, SimulationError, run_deck
+
+CODE_CHANGE = 8e-9          # after each reference edge, with the rising edge out of the chain and FREF high
+EDGE = 100e-12
+MARGIN_CODES = 8            # past the code that spans one 800 MHz period at the mean step
+PARTS = 2
+
+
+def code_sources(first, count):
+    """Low-active code sources: the full code until the first change, then first, first + 1, ..."""
+    codes = [dtc_post.FULL_CODE] + [first + step for step in range(count)]
+    lines = []
+    for bit in range(dtc_post.BITS):
+        level = [0.0 if (code >> bit) & 1 else 1.0 for code in codes]
+        points = [(0.0, level[0])]
+        for step in range(1, len(codes)):
+            if level[step] != level[step - 1]:
+                change = dtc_post.FULL_EDGE + CODE_CHANGE + (step - 1) * dtc_post.PERIOD - EDGE / 2
+                points += [(change, level[step - 1]), (change + EDGE, level[step])]
+        pwl = " ".join(f"{time:.5e} {{{value:g}*vdd}}" for time, value in points)
+        lines.append(f"VC{bit} code{bit}_src 0 PWL({pwl})")
+        lines.append(f"XI{bit} code{bit}_src 0 0 vdd_drv vdd_drv code{bit} sky130_fd_sc_hd__inv_1")
+        lines.append(f"Cw_code{bit} code{bit} 0 3f")
+    return "\n".join(lines)
+
+
+def deck(corner, first, count):
+    stop = dtc_post.FULL_EDGE + (count + 1.5) * dtc_post.PERIOD
+    codes = " ".join(f"v(code{bit})" for bit in range(dtc_post.BITS))
+    vectors = f"v(ref_src) v(fref_dly) {codes} v(vdd_dtc) i(vdut)"
+    return "\n".join([
+        f"* dtc delay from code {first}, {count} codes, at {corner.name}",
+        corner.includes(),
+        "* SUPPLIES",
+        "Vdut vdd_dtc 0 {vdd}",
+        "Vdrv vdd_drv 0 {vdd}",
+        "* REFERENCE",
+        "Vref ref_src 0 PULSE({vdd} 0 19.95n 100p 100p 9.9n 20n)",
+        "Xref ref_src 0 0 vdd_drv vdd_drv fref sky130_fd_sc_hd__clkinv_2",
+        "Cw_fref fref 0 2f",
+        "* CODE",
+        code_sources(first, count),
+        "* DTC AND ITS SNAPSHOT LOAD",
+        "Xdut fref code8 code7 code6 code5 code4 code3 code2 code1 code0 fref_dly vdd_dtc 0 dtc",
+        "Xload1 fref_dly 0 0 vdd_drv vdd_drv load1 sky130_fd_sc_hd__inv_2",
+        "Xload2 fref_dly 0 0 vdd_drv vdd_drv load2 sky130_fd_sc_hd__inv_2",
+        "Cw_fref_dly fref_dly 0 2f",
+        "* The charge tolerance is 50 times below the default, at which the code-to-code delay scatters by",
+        "* tens of picoseconds. Loosening either tolerance moves the INL by more than half a picosecond.",
+        ".option reltol=6e-4 chgtol=2e-16",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"save {vectors}",
+        f"tran 1n {stop:.5e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata dtc_wave.txt {vectors}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ])
+
+
+def sweep_length(corner):
+    """Codes from zero that span one 800 MHz period, from the full code and code zero."""
+    folder = run_deck(corner, "dtc_range", deck(corner, 0, 1), outputs=["dtc_wave.txt"])
+    data = read_wrdata(folder / "dtc_wave.txt")
+    edges = crossings(data["time"], data["v(ref_src)"], corner.vdd / 2, "fall")
+    edges = edges[edges > dtc_post.FULL_EDGE - dtc_post.PERIOD / 4][:2]
+    if len(edges) < 2:
+        raise MeasureError("the range run shows fewer than two reference edges from the full code")
+    full, zero = dtc_post.code_delays(data["time"], data["v(fref_dly)"], corner.vdd, edges)
+    if full <= zero:
+        raise MeasureError(f"the full code adds no delay ({(full - zero) * 1e12:.1f} ps)")
+    return min(dtc_post.FULL_CODE, math.ceil(dtc_post.FULL_CODE * dtc_post.SPAN / (full - zero)) + MARGIN_CODES)
+
+
+def run():
+    corner = Corner()
+    codes = sweep_length(corner)
+    print(f"sweeping {codes} codes from code zero in {PARTS} runs side by side", file=sys.stderr)
+
+    # The runs share nothing, so they go side by side, each repeating the full code on its first edge
+    size = math.ceil(codes / PARTS)
+    ranges = [(first, min(size, codes - first)) for first in range(0, codes, size)]
+    with ThreadPoolExecutor(len(ranges)) as pool:
+        folders = list(pool.map(
+            lambda part: run_deck(corner, f"dtc_{part[0]}", deck(corner, *part), outputs=["dtc_wave.txt"]), ranges))
+
+    parts = [dtc_post.measure_part(read_wrdata(folder / "dtc_wave.txt"), first)
+             for folder, (first, _) in zip(folders, ranges)]
+    figures, delays = dtc_post.combine(parts)
+    dtc_post.write_table(corner.directory / dtc_post.TABLE_FILE, delays)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    # the full code runs in every part, so their spread is the bench's own repeatability
+    fulls = [part["full"] for part in parts]
+    print(f"full_spread_ps = {(max(fulls) - min(fulls)) * 1e12:.4g}")
+    print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
+    return 0
+
+
+def main():
+    try:
+        return run()
+    except (SimulationError, MeasureError) as error:
+        print(f"dtc: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
