@@ -9,7 +9,7 @@ from funsync.spice import CPU_SECONDS, Corner, SimulationError, run_deck
 CODE_CHANGE = 8e-9          # after each reference edge, with the rising edge out of the chain and FREF high
 EDGE = 100e-12
 MARGIN_CODES = 8            # past the code that spans one 800 MHz period at the mean step
-PARTS = 2
+PART_CODES = 160            # longest run; the slow corner's sweep stays whole
 
 
 def code_sources(first, count):
@@ -85,11 +85,16 @@ def sweep_length(corner):
 def run():
     corner = Corner()
     codes = sweep_length(corner)
-    print(f"sweeping {codes} codes from code zero in {PARTS} runs side by side", file=sys.stderr)
+    count = math.ceil(codes / PART_CODES)
+    print(f"sweeping {codes} codes from code zero in {count} runs side by side", file=sys.stderr)
 
-    # The runs share nothing, so they go side by side, each repeating the full code on its first edge
-    size = math.ceil(codes / PARTS)
-    ranges = [(first, min(size, codes - first)) for first in range(0, codes, size)]
+    # The runs go side by side. Each starts on the full code and then repeats the last code of the run
+    # before it, because at slow the delay reads a few picoseconds longer just after units are switched
+    # off than a microsecond later, and the junction must show any such step.
+    size = math.ceil(codes / count)
+    starts = list(range(0, codes, size))
+    ends = starts[1:] + [codes]
+    ranges = [(max(0, first - 1), end - max(0, first - 1)) for first, end in zip(starts, ends)]
     with ThreadPoolExecutor(len(ranges)) as pool:
         folders = list(pool.map(
             lambda part: run_deck(corner, f"dtc_{part[0]}", deck(corner, *part), outputs=["dtc_wave.txt"]), ranges))

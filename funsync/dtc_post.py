@@ -112,9 +112,16 @@ def measure_part(data, first=0):
 
 
 def combine(parts):
-    """Figures of sweep runs that together cover the codes from zero without a gap."""
-    codes = np.concatenate([part["codes"] for part in parts])
-    delays = np.concatenate([part["delays"] for part in parts])
+    """Figures of sweep runs that cover the codes from zero, each run after the first repeating the
+    last code of the run before it, whose two delays give the step at the junction."""
+    codes, delays, junctions = [parts[0]["codes"]], [parts[0]["delays"]], []
+    for before, after in zip(parts, parts[1:]):
+        if not len(after["codes"]) or after["codes"][0] != before["codes"][-1]:
+            raise MeasureError("a sweep run does not start on the last code of the run before it")
+        junctions.append(after["delays"][0] - before["delays"][-1])
+        codes.append(after["codes"][1:])
+        delays.append(after["delays"][1:])
+    codes, delays = np.concatenate(codes), np.concatenate(delays)
     if codes[0] != 0 or np.any(np.diff(codes) != 1):
         raise MeasureError("the sweep runs do not cover the codes from zero one by one")
     full = parts[0]["full"]
@@ -131,6 +138,8 @@ def combine(parts):
         "glitches": sum(part["glitches"] for part in parts),
         "power_mw": power * 1e3,
     }
+    if junctions:
+        figures["junction_ps"] = max(junctions, key=abs) * 1e12
     return figures, np.append(delays, full)
 
 

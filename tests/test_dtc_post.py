@@ -194,19 +194,30 @@ def part(path, first, sweep, measured_from=None):
 def test_parts_match_one_run(tmp_path):
     whole, whole_delays = dtc_post.analyse(read_wrdata(str(write_wave(tmp_path / "whole.txt", delay=bumped_at_250,
                                                                          sweep=330))))
-    parts = [part(tmp_path / "a.txt", 0, 160), part(tmp_path / "b.txt", 160, 170)]
+    parts = [part(tmp_path / "a.txt", 0, 160), part(tmp_path / "b.txt", 159, 171)]
     split, split_delays = dtc_post.combine(parts)
+    assert split["junction_ps"] == pytest.approx(0.0, abs=1e-6)
     assert len(split_delays) > 314 and len(whole_delays) > 314
     for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
         assert split[name] == pytest.approx(whole[name], rel=1e-6, abs=1e-6)
     assert 1.9 < split["inl_ps"] < 2.0
 
 
-@pytest.mark.parametrize("second", [161, 159])
-def test_parts_with_a_gap_or_overlap_fail(tmp_path, second):
+@pytest.mark.parametrize("second", [160, 158])
+def test_parts_without_one_shared_code_fail(tmp_path, second):
     parts = [part(tmp_path / "a.txt", 0, 160), part(tmp_path / "b.txt", second, 170)]
-    with pytest.raises(MeasureError, match="do not cover"):
+    with pytest.raises(MeasureError, match="last code of the run before"):
         dtc_post.combine(parts)
+
+
+def test_junction_step_is_reported(tmp_path):
+    def raised(codes):
+        return linear_delay(codes) + 2.5e-12
+
+    later = dtc_post.measure_part(read_wrdata(str(write_wave(tmp_path / "b.txt", delay=raised, sweep=171,
+                                                             first=159))), 159)
+    figures = dtc_post.combine([part(tmp_path / "a.txt", 0, 160), later])[0]
+    assert figures["junction_ps"] == pytest.approx(2.5, abs=1e-3)
 
 
 def test_part_checks_its_own_schedule(tmp_path):
