@@ -8,7 +8,7 @@ Closing the loop
 
 The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), started about 0.4 DCO cycle late, with 60 reference cycles in steps 0 and 1 and 50 after. Step 4 is the ``loop`` bench at tt in a sign-off run of commit 2ffb169 on the schematic. It settled within 5% of a period from cycle 16 and stayed there, with an overshoot of 0.054 cycle after the pull-in. The start phase was planned at 0.40 cycle from the block runs and measured at 0.403 cycle.
 
-The bench now runs 36 cycles with the full-scale pull-in described under Whole loop below. In the sign-off run of commit 2540464 (schematic) it started 0.48 cycle late at tt and held within 5% from cycle 8, as the plot shows, and held 25 cycles at slow and 21 at fast.
+The bench now runs 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
 
 .. image:: lock_transient.png
 
@@ -115,8 +115,9 @@ dtc
 - One driver a bank let the delay node couple into the gate line, and the largest bank recovered more slowly (a -0.2 LSB step at code 8). Every unit has its own driver behind two buffers.
 - A 1 um cell driver gave a 6 ps LSB at fast, and 2 um gives 4.0 ps.
 - ``tran 10p`` silently capped the step at 10 ps and cost 4 minutes a microsecond. The bench sets its tolerances instead.
-- The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic, 3.60 ps with KLU in the sign-off run of commit 2540464). The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
+- The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic, 3.60 ps with KLU in the sign-off run of commit 2540464, 3.05 ps in that of 76c65cd). The last run drives the code from piecewise-linear sources instead of pulse trains, with the same edges, and its delays differ from the earlier whole sweep by 0.33 ps rms and 1.25 ps at most, so the INL figure at slow carries about half a picosecond of the bench's own scatter. The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
 - The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
+- The ``dtc`` bench sweeps from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), and runs a sweep of more than 160 codes in two runs side by side, which halves its wall time but not its CPU time. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. The slow sweep therefore stays whole, each later run repeats the last code of the run before it, and the bench prints the step between the two readings of that code (``junction_ps``).
 
 vpa
 ~~~
@@ -314,17 +315,59 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      - yes
 
    * - ``loop``
-     - 36 cycles, start lag 0.45, default tolerances (the sign-off run below)
+     - 36 cycles, start lag 0.45, default tolerances (sign-off run of 2540464)
      - 2624 (28 held)
      - 2240 (25 held)
      - 3020 (21 held)
+     - replaced
+   * - ``loop``
+     - ``set xtrtol=7``, 120 ns piece of the deck
+     -
+     -
+     - 264 (432 before)
      - yes
+   * - ``loop``
+     - Largest step 40 ps instead of 25 ps, 120 ns piece of the deck
+     -
+     -
+     - 337 (366 before)
+     - no (twice the rejected points)
+   * - ``loop``
+     - 36 cycles with ``xtrtol``
+     -
+     -
+     - 2172 (20 held)
+     - no (presets)
+   * - ``loop``
+     - 30 cycles, ``xtrtol``, presets from the local secant
+     - 1726 (25 held)
+     - 1615 (13 held)
+     - 2033 (24 held)
+     - no (slow)
+   * - ``loop``
+     - The same deck and presets with KI = KP·α/2, 30 cycles
+     - 25 held
+     - 15 held
+     - 24 held
+     - yes
+   * - ``loop``
+     - 38 cycles, ``xtrtol``, local secant, KI = KP·α/2 (the sign-off run below)
+     - 1912 (33 held)
+     - 1843 (32 held)
+     - 2286 (32 held)
+     - yes
+   * - ``dtc``
+     - Sweep of more than 160 codes in two runs side by side, each later run repeating one code (the sign-off run below)
+     - 1729
+     - 1030
+     - 1986
+     - yes (wall time halved at tt and fast)
 
-The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the last row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The other rows come from single-corner ``signoff sim`` runs of each bench while the machine was shared. The landed loop times are from the earlier session's own notes.
+The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the first 36-cycle row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The rows after it ran the loop script or its deck outside sign-off with sign-off's header and netlist, the two 120 ns pieces of ``xtrtol`` without sign-off's ngspice settings, and the last row is the sign-off run below. The ``dtc`` and ``snapshot`` rows come from single-corner ``signoff sim`` runs or pieces of their decks while the machine was shared, and the last ``dtc`` row from the sign-off run below. The landed loop times are from an earlier session's own notes.
 
-The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 2540464, was sampled from ``/proc`` every two seconds for each ngspice process in the run's folders (the ``loop`` bench also prints its own total as ``cpu_minutes``, which agrees within 3 s). Eight runs shared the eight cores for most of it. The whole run took 3564 s, of which the sign-off took 3295 s.
+The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 76c65cd with an empty HOME, comes from each bench's own count where it prints one (``cpu_minutes`` of the ``loop`` bench and ``cpu_s`` of the ``dtc`` bench, both from the operating system's accounting of their ngspice runs) and otherwise from sampling ``/proc`` every two seconds for each ngspice process in the run's folders. Eight to nine runs shared the eight cores for most of it. The whole run took 2722 s, of which the specification rows took 2484 s.
 
-.. list-table:: CPU seconds in the sign-off run of commit 2540464, schematic
+.. list-table:: CPU seconds in the sign-off run of commit 76c65cd, schematic
    :header-rows: 1
 
    * - Bench
@@ -334,34 +377,34 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 25
      - fast
    * - ``loop`` (block runs and whole loop)
      - 2100
-     - 2624
-     - 2240
-     - 3020
+     - 1912
+     - 1843
+     - 2286
    * - ``snapshot``
      - 600
-     - 1860
-     - 1646
-     - 2200
-   * - ``dtc``
+     - 1875
+     - 1696
+     - 2217
+   * - ``dtc`` (two runs side by side at tt and fast)
      - 600
-     - 1930
-     - 1711
-     - 1569
+     - 1729
+     - 1030
+     - 1986
    * - ``dco``
      - 180
-     - 137
-     - 113
-     - 119
+     - 132
+     - 108
+     - 116
    * - ``dco`` under the band-swap fault
      - 180
-     - 501 for the three corners
+     - 431 for the three corners
      -
      -
    * - ``vpa``
      - 120
-     - 44
-     - 43
-     - 39
+     - 45
+     - 46
+     - 38
    * - ``bias``
      - 120
      - under 2
@@ -370,6 +413,4 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 25
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
 
-The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings. The ``loop`` bench is 7% to 44% over its ceiling and the ``dtc`` and ``snapshot`` benches 2.6 to 3.7 times over, so the whole run fits the hour only just (3564 s here, and over 3600 s in a second clean-clone run of the same code at commit cd669d2, where the three loop runs took 2895, 2426 and 3370 s and held the same 28, 25 and 21 cycles): nine runs of 26 to 50 CPU minutes share eight cores, and the third ``dtc`` run waits for a free one. All three are bound by time points, not by simulated time. Every edge of a 36-stage chain, a TSPC counter or a sense-amplifier TDC needs its own small steps, and the looser tolerances that would cut them moved the snapshot latch and TDC line by tens of picoseconds. What remains is a change of method: the specification's two-run form for the whole loop where it cannot fit, a DTC sweep that stops once it spans a period at the corner (about 147 codes at slow and 215 at tt, but 313 of 352 at fast), and a snapshot sweep that needs fewer CKV periods a reference cycle. These stand in ``signoff/pending``.
-
-The fast loop holds only 21 cycles. Its pull-in closed about 0.05 cycle a reference cycle, against 0.07 at tt, 0.08 to 0.13 at slow and 0.1 planned (0.2 cycle of full-scale error at the 4 MHz gear's proportional gain). The fine bank's local gain at its preset (code 70) is within 4% of the 64-to-192 average that sets KP, so that is not the cause. Whether the TDC reaches full scale in every pull-in cycle at fast has not been checked yet.
+The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings, and the ``loop`` bench is inside its ceiling at tt and slow and 9% over at fast, of which its block runs take about 540 s. The ``dtc`` and ``snapshot`` benches stay 1.7 to 3.7 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``dtc`` bench needs about a thousand Newton iterations for the timed edge of each code at the tolerance its INL needs, so the 311 codes of the fast corner's span cost about 700 CPU s alone even without the untimed edge. The ``snapshot`` bench needs about 1,900 iterations a reference cycle at fast for its 292 cycles, which the row fixes. The hour now holds with room. The ``dtc`` sweeps of tt and fast run in two halves side by side, so the last long run to start (``dtc`` at fast, once ``dtc`` at tt had finished) ended at 38 minutes, before the whole loop at fast (41 minutes) and the ``snapshot`` bench at fast (43 minutes). These three budgets stand in ``signoff/pending`` with their figures.

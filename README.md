@@ -20,24 +20,24 @@ The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in a sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 2540464. The specification's limit is in the second column.
+Every figure below is from the schematic (no block is drawn yet), in a sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 76c65cd. The specification's limit is in the second column.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | ≥ 20 | 28 | 25 | 21 |
-| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.48 | 0.48 | 0.36 |
-| Power of every transistor block in lock, mW (`loop.power_mw`) | ≤ 22 | 2.79 | 2.53 (not judged) | 3.11 (not judged) |
+| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | ≥ 20 | 33 | 32 | 32 |
+| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.44 | 0.49 | 0.35 |
+| Power of every transistor block in lock, mW (`loop.power_mw`) | ≤ 22 | 2.79 | 2.53 (not judged) | 3.12 (not judged) |
 | Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | ≤ 600 | 436.8 | 343.7 | 554.6 |
 | Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
 | Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | ≥ 20 | 248.6 | 222.1 | 258.3 |
 | Highest frequency at any code, MHz (`dco.ceiling_mhz`) | ≤ 1500 | 1122.8 | 981.5 | 1272.4 |
 | DTC range, ns (`dtc.range_ns`) | ≥ 1.67 | 2.98 | 4.37 | 2.05 |
-| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | ≤ 3 | 1.78 | 3.60 | 1.21 |
+| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | ≤ 3 | 1.91 | 3.05 | 1.37 |
 | Snapshot errors over a swept CKV period (`snapshot.errors`) | 0 | 0 | 0 | 0 |
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The loop runs on FCW 15.7 (785 MHz) for 36 reference cycles, from BAND, FINE, DTC gain and TDC mid-scale found by short block runs at the corner, with the loop gains set from the measured DCO gain (0.368 MHz per FINE code at tt). It starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 8 at tt, 11 at slow (after a 0.06-cycle overshoot) and 15 at fast, where the pull-in runs at about half its planned rate. The whole sign-off took 55 minutes of its 59-minute CI run on eight cores, and a second run of the same code (commit cd669d2) took over an hour. The `loop`, `dtc` and `snapshot` benches are still over their CPU budgets (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
+The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the fine preset and the DCO gain from two fine codes timed after the oscillator's start-up transient (0.368 MHz per FINE code at tt). The loop gains follow from that gain. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 5 at tt and from cycle 6 at slow and fast. The whole CI run took 45 minutes on eight cores. The `loop` bench is within its CPU budget at tt and slow and 9% over at fast, and the `dtc` and `snapshot` benches are about three times over theirs (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -49,14 +49,14 @@ The loop runs on FCW 15.7 (785 MHz) for 36 reference cycles, from BAND, FINE, DT
 | `benches/` | ngspice decks of the block benches, and the d_cosim wrapper and stand-ins of the whole-loop run |
 | `rtl/` | The in-loop logic in SystemVerilog |
 | `model/` | Behavioural stand-ins of the analog blocks |
-| `funsync/` | Measurement code, bench post scripts and the whole-loop bench script |
+| `funsync/` | Measurement code, bench post scripts, and the scripts of the whole-loop and DTC benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, self-checking logic benches, planted faults |
 | `doc/` | Design notes and the design review table |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures (about 45 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
