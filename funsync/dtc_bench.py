@@ -3,13 +3,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from funsync import dtc_post
-from funsync.measure import MeasureError, crossings, read_wrdata
+from funsync.measure import MeasureError, read_wrdata
 from funsync.spice import CPU_SECONDS, Corner, SimulationError, run_deck
 
 CODE_CHANGE = 8e-9          # after each reference edge, with the rising edge out of the chain and FREF high
 EDGE = 100e-12
 MARGIN_CODES = 8            # past the code that spans one 800 MHz period at the mean step
-PART_CODES = 160            # longest run; the slow corner's sweep stays whole
+PART_CODES = 160            # longest run, so the slow corner's 155 codes run whole
 
 
 def code_sources(first, count):
@@ -72,10 +72,7 @@ def sweep_length(corner):
     """Codes from zero that span one 800 MHz period, from the full code and code zero."""
     folder = run_deck(corner, "dtc_range", deck(corner, 0, 1), outputs=["dtc_wave.txt"])
     data = read_wrdata(folder / "dtc_wave.txt")
-    edges = crossings(data["time"], data["v(ref_src)"], corner.vdd / 2, "fall")
-    edges = edges[edges > dtc_post.FULL_EDGE - dtc_post.PERIOD / 4][:2]
-    if len(edges) < 2:
-        raise MeasureError("the range run shows fewer than two reference edges from the full code")
+    edges = dtc_post.reference_edges(data["time"], data["v(ref_src)"], corner.vdd, least=2)[:2]
     full, zero = dtc_post.code_delays(data["time"], data["v(fref_dly)"], corner.vdd, edges)
     if full <= zero:
         raise MeasureError(f"the full code adds no delay ({(full - zero) * 1e12:.1f} ps)")
@@ -105,9 +102,6 @@ def run():
     dtc_post.write_table(corner.directory / dtc_post.TABLE_FILE, delays)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    # the full code runs in every part, so their spread is the bench's own repeatability
-    fulls = [part["full"] for part in parts]
-    print(f"full_spread_ps = {(max(fulls) - min(fulls)) * 1e12:.4g}")
     print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     return 0
 

@@ -17,14 +17,14 @@ CODE_COLUMNS = tuple(f"v(code{bit})" for bit in range(BITS))
 COLUMNS = ("time", "v(ref_src)", "v(fref_dly)") + CODE_COLUMNS + ("v(vdd_dtc)", "i(vdut)")
 
 
-def reference_edges(t, ref_src, vdd):
-    # The kit inverter turns the falling source edge into the FREF rising edge. The deck sizes the
+def reference_edges(t, ref_src, vdd, least=4):
+    # The kit inverter turns the falling source edge into the FREF rising edge. The bench sizes the
     # sweep to the corner, so every edge with a whole period after it counts.
     edges = crossings(t, ref_src, vdd / 2, "fall")
     edges = edges[(edges > FULL_EDGE - PERIOD / 4) & (edges + PERIOD <= t[-1])]
-    if len(edges) < 4:
+    if len(edges) < least:
         raise MeasureError(f"found {len(edges)} whole reference periods from {FULL_EDGE:g} s, the bench needs "
-                           "the full code and at least three codes from zero")
+                           f"the full code and at least {least - 1} codes from zero")
     if np.any(np.abs(np.diff(edges) - PERIOD) > PERIOD / 100):
         raise MeasureError("reference edges are not one period apart")
     return edges
@@ -139,7 +139,10 @@ def combine(parts):
         "power_mw": power * 1e3,
     }
     if junctions:
+        # every run repeats the full code, so its spread is the bench's own repeatability
+        fulls = [part["full"] for part in parts]
         figures["junction_ps"] = max(junctions, key=abs) * 1e12
+        figures["full_spread_ps"] = (max(fulls) - min(fulls)) * 1e12
     return figures, np.append(delays, full)
 
 
