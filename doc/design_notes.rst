@@ -70,9 +70,9 @@ Whole loop
 - ngspice takes only the first option of an ``option`` line, so ``option method=trap klu`` never turned KLU on. Every option has its own line.
 - Looser tolerances were tried on a 78 ns piece of the fast loop deck (same presets, KLU on). A relative tolerance of 2e-3 cut the Newton iterations by 22% and kept CKV within 5 ps, and adding a charge tolerance of 1e-13 cut them by 38% with CKV within 6 ps. The same settings on the ``snapshot`` bench at tt, schematic, moved the TDC line edges by up to 260 ps (charge tolerance) and miscounted 15 cycles (both), and a relative tolerance of 1.5e-3 alone moved the CKVS edge by 33 ps and gave one error. CKV alone is no proof for the blocks that it clocks, so every deck keeps the default tolerances. A ``trtol`` of 14 changed nothing in the loop deck, and ``vntol`` of 1e-4 with ``abstol`` of 1e-10 cut 6% of the iterations but shifted the DCO frequency by 0.1%.
 - The DTC gain run set no largest step and so stepped at 5 ps, while the loop deck stepped at up to 25 ps. Its zero-code delay read 38 ps short of the loop's at fast. Every run of the bench now shares one step and one set of tolerances.
-- ngspice lowers ``trtol`` from 7 to 1 whenever XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices" in its log), so the loop deck ran at a seven times tighter truncation tolerance than every block run, including those that set its presets. That is also why the ``trtol`` trial above changed nothing. With ``set xtrtol=7`` a 120 ns piece of the fast deck (same presets, outside sign-off) took 264 CPU s instead of 432, with 5,181 accepted points against 8,861, and CKV's edges moved by at most 20 ps over 92 periods, a 0.016% change of frequency that the loop takes up like any preset error. A largest step of 40 ps instead of 25 ps saved only another 8%, with twice the rejected points, and was not kept.
-- The fast pull-in ran at half its planned rate because the DCO preset was 0.4% slow. Timed after its first 20 periods, the DCO ran at 781.9 MHz at the preset (band 16, fine 69.66) against 785 MHz, a run of fine codes 50, 69 and 88 at fast on the schematic. Two errors added up. The first ten periods after enable run about 0.25% fast, and these were the ones the survey timed. The parabola through codes 64, 128 and 192 also misses the bank's local slope by a few codes. The 3 MHz shortfall ate more than half of the 5 MHz proportional kick at full scale, and the integrator needed about ten cycles to take it up. Fix: after the parabola, the bench times the fine codes eight either side of its estimate from the 18th period on, and takes the preset and the DCO gain from that secant. This moved the preset from 69.66 to 55.14 at fast, from 121.79 to 116.13 at tt and from 133.22 to 134.61 at slow. In 30-cycle runs (outside sign-off, shared machine) the phase then held from cycle 5 at tt and from cycle 6 at fast, after one overshoot of 0.06 cycle, instead of from cycle 15.
-- At slow the same 30-cycle run sagged to -0.054 cycle from cycle 10 to 16 after a clean pull-in and held only 13 cycles. At a fixed code the slow DCO speeds up by 2 MHz (0.25%) over 500 ns, most of it in the first 200 ns, which points again at the floating nodes of the off bank units, whose leakage at 125 °C is large enough to move them within the run. Twice the integrator gain (KI = KP·α/2, damping about 0.8) ended the sag three cycles sooner, from the same presets, and left tt and fast unchanged (25 and 24 held). The run now lasts 38 cycles. A bank that holds its off plates at a fixed level, so that the DCO neither drifts nor remembers its earlier codes, is left open in the pending list.
+- ngspice lowers ``trtol`` from 7 to 1 whenever XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices" in its log), so the loop deck ran at a seven times tighter truncation tolerance than every block run, including those that set its presets. That is also why the ``trtol`` trial above changed nothing. With ``set xtrtol=7`` a 120 ns piece of the fast deck (same presets, schematic, outside sign-off) took 264 CPU s instead of 432, with 5,181 accepted points against 8,861, and CKV's edges moved by at most 20 ps over 92 periods, a 0.016% change of frequency that the loop takes up like any preset error. A largest step of 40 ps instead of 25 ps saved only another 8%, with twice the rejected points, and was not kept.
+- The fast pull-in ran at half its planned rate because the DCO preset was 0.4% slow. Timed after its first 20 periods, the DCO ran at 781.9 MHz at the preset (band 16, fine 69.66) against 785 MHz, a run of fine codes 50, 69 and 88 at fast on the schematic. Two errors added up. The first ten periods after enable run about 0.25% fast, and these were the ones the survey timed. The parabola through codes 64, 128 and 192 also misses the bank's local slope by a few codes. The 3 MHz shortfall ate more than half of the 5 MHz proportional kick at full scale, and the integrator needed about ten cycles to take it up. Fix: after the parabola, the bench times the fine codes eight either side of its estimate from the 18th period on, and takes the preset and the DCO gain from that secant. This moved the preset from 69.66 to 55.14 at fast, from 121.79 to 116.13 at tt and from 133.22 to 134.61 at slow. In 30-cycle runs of the loop script (schematic, outside sign-off with sign-off's header and netlist, shared machine) the phase then held from cycle 5 at tt and from cycle 6 at fast, after one overshoot of 0.06 cycle, instead of from cycle 15.
+- At slow the same 30-cycle run sagged to -0.054 cycle from cycle 10 to 16 after a clean pull-in and held only 13 cycles. At a fixed code (band 3, fine 134, a 600 ns run of the loop script's DCO survey at slow, schematic) the slow DCO speeds up by 2 MHz (0.25%) over 500 ns, most of it in the first 200 ns, which points again at the floating nodes of the off bank units, whose leakage at 125 °C is large enough to move them within the run. Twice the integrator gain (KI = KP·α/2, damping about 0.8) ended the sag three cycles sooner, from the same presets, and left tt and fast unchanged (25 and 24 held). The run now lasts 38 cycles. A bank that holds its off plates at a fixed level, so that the DCO neither drifts nor remembers its earlier codes, is left open in the pending list.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
@@ -104,7 +104,7 @@ snapshot and tdc
 - The gate window first mapped to TDC codes 2 to 6, because the TDC start was faster than the CKVS insertion delay plus the comparator aperture. A replica start buffer in the TDC moves the window to code 0, and code 4 sits 130 to 236 ps past it at every corner (``snapshot`` bench).
 - A CKV edge within a few picoseconds of the gate threshold makes the latch decide late, by up to 54 ps at slow. CKR and VPA still agree with the CKVS that was taken, which is what the timing requires.
 - Code widths range from 10 to 60 ps at tt (about 0.7 LSB), because the comparators load the line as they evaluate. This is left for the noise budget.
-- The ``snapshot`` bench's reference cycle is six CKV periods less 10 ps, 3.625 of them high. At slow and 800 MHz CKR rises up to 3.495 periods after FREF_DLY, and after FREF_DLY falls the done flag and two more CKV edges clear the retimer in up to 2.35 periods, so a cycle needs about 5.85 periods. A low phase of 2.25 periods fell 18 ps short. Against the seven-period bench, cycle by cycle at the same CKV phase, every cycle took the same CKV edge and the printed delays moved by at most 5 ps.
+- The ``snapshot`` bench's reference cycle is six CKV periods less 10 ps, 3.625 of them high. At slow and 800 MHz CKR rises up to 3.495 periods after FREF_DLY, and after FREF_DLY falls the done flag and two more CKV edges clear the retimer in up to 2.35 periods, so a cycle needs about 5.85 periods. A low phase of 2.25 periods fell 18 ps short. Against the seven-period bench, cycle by cycle at the same CKV phase in single-corner ``signoff sim`` runs (schematic), every cycle took the same CKV edge, the printed delays and margins moved by at most 8 ps, and CKR, CKVS and the TDC taps by up to 22, 18 and 38 ps outside the decision window. A run at a relative tolerance of 1e-4 sits up to 21, 12 and 50 ps from either, so these moves are within the bench's own error.
 - The bench does not judge the margin between the VPA sample and the counter's own transitions. With the counter clocked half a CKV period late (a planted copy at tt, not committed) the samples landed on the counter's transitions but resolved consistently, and the bench counted no error. This miss is listed in ``signoff/pending``. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught.
 
 dtc
@@ -117,7 +117,7 @@ dtc
 - ``tran 10p`` silently capped the step at 10 ps and cost 4 minutes a microsecond. The bench sets its tolerances instead.
 - The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic, 3.60 ps with KLU in the sign-off run of commit 2540464, 3.05 ps in that of 76c65cd). The last run drives the code from piecewise-linear sources instead of pulse trains, with the same edges, and its delays differ from the earlier whole sweep by 0.33 ps rms and 1.25 ps at most, so the INL figure at slow carries about half a picosecond of the bench's own scatter. The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
 - The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
-- The ``dtc`` bench sweeps from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), and runs a sweep of more than 160 codes in two runs side by side, which halves its wall time but not its CPU time. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. The slow sweep therefore stays whole, each later run repeats the last code of the run before it, and the bench prints the step between the two readings of that code (``junction_ps``).
+- The ``dtc`` bench sweeps from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), and runs a sweep of more than 160 codes in two runs side by side, which halves its wall time but not its CPU time. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. The runs are therefore at most 160 codes long, so that the slow sweep (155 codes) runs whole, each later run repeats the last code of the run before it, and the bench prints the step between the two readings of that code (``junction_ps``).
 
 vpa
 ~~~
@@ -412,5 +412,7 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 76
      - under 2
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
+
+A second clean-clone ``.ci/run`` at commit 0067d55, which only moves code within the ``dtc`` scripts, passed in 2727 s with the same figures for every row. Its own counts gave the ``loop`` bench 1991, 1906 and 2297 s and the ``dtc`` bench 1480, 943 and 2241 s at tt, slow and fast, so a run's CPU time varies by about 10% with how the runs happen to overlap.
 
 The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings, and the ``loop`` bench is inside its ceiling at tt and slow and 9% over at fast, of which its block runs take about 540 s. The ``dtc`` and ``snapshot`` benches stay 1.7 to 3.7 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``dtc`` bench needs about a thousand Newton iterations for the timed edge of each code at the tolerance its INL needs, so the 311 codes of the fast corner's span cost about 700 CPU s alone even without the untimed edge. The ``snapshot`` bench needs about 1,900 iterations a reference cycle at fast for its 292 cycles, which the row fixes. The hour now holds with room. The ``dtc`` sweeps of tt and fast run in two halves side by side, so the last long run to start (``dtc`` at fast, once ``dtc`` at tt had finished) ended at 38 minutes, before the whole loop at fast (41 minutes) and the ``snapshot`` bench at fast (43 minutes). These three budgets stand in ``signoff/pending`` with their figures.
