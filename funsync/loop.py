@@ -12,6 +12,9 @@ F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
 CYCLES = 38                 # reference cycles of the whole-loop run
+# The fast corner pulls in by its sixth cycle and its DCO shows no drift after the pull-in, so a shorter
+# run keeps it inside its CPU ceiling with more than 20 held cycles.
+CORNER_CYCLES = {"fast": 30}
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -358,8 +361,12 @@ def loop_circuit(corner, logic, standins):
     return "\n".join(lines), "v(ckv)"
 
 
+def run_cycles(corner):
+    return CORNER_CYCLES.get(corner.name, CYCLES)
+
+
 def loop_deck(corner, logic, standins):
-    stop = T_REF0 + (CYCLES + 0.5) * T_REF
+    stop = T_REF0 + (run_cycles(corner) + 0.5) * T_REF
     circuit, ckv_probe = loop_circuit(corner, logic, standins)
     return "\n".join([
         f"* funsync whole loop at {corner.name}",
@@ -452,7 +459,7 @@ def run(standins=(), presets_only=False):
     wave = measure.read_wrdata(folder / "loop.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave[ckv_probe], corner.vdd / 2, "rise")
-    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)[:CYCLES]
+    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)[:run_cycles(corner)]
     errors = measure.phase_errors(phases, SETTLE_CYCLES)
     cycles = measure.lock_cycles(errors, LOCK_TOLERANCE)
     log("cycle  phase   error (DCO cycles)")
@@ -466,7 +473,7 @@ def run(standins=(), presets_only=False):
         log(f"the run started only {start_error:.3f} DCO cycles from its settled phase, so it shows no lock from a quarter period")
         cycles = 0
 
-    t1 = T_REF0 + CYCLES * T_REF
+    t1 = T_REF0 + run_cycles(corner) * T_REF
     power = measure.average_power(t, wave["i(vdda)"], corner.vdd, t1 - POWER_CYCLES * T_REF, t1)
     print(f"lock_cycles = {cycles}")
     print(f"start_error_cycles = {start_error:.4f}")
