@@ -105,3 +105,53 @@ Findings
      - Serious
      - The top level has separate BIAS_EN and DCO_EN pins for the sequencer, which must hold the DCO and the search until the bias has settled (2 us), and the model must include the bias start.
      - Pins: ``circuits/funsync_top.sp``. Sequencer and model: not built yet (``lock_time``)
+   * - 19
+     - Reset release with the logic clocked only by CKR, DIV32 and SCLK: the first two need a running DCO, so the bias wait never counted and DCO_EN stayed low.
+     - Serious
+     - The sequencer runs on FREF until CKR runs and raises DCO_EN ten FREF cycles (0.2 us) after BIAS_EN. The model asserts that CKR has no edge while DCO_EN is low.
+     - Not built yet (``logic_bench`` cold start, model assertion)
+   * - 20
+     - FCW 16.0 through a calibration channel at 16.25, with a 2 us bias wait and two walks through the gears, locked at 20.7 to 24.4 us.
+     - Serious
+     - Only near-integer requests use a calibration channel, exact integers lock directly with calibration frozen, and the bias wait is 0.2 us.
+     - Not built yet (``lock_time`` on 12.0 and 16.0, ``logic_bench`` near-integer cold start)
+   * - 21
+     - FCW 12.0 calibrated at 11.75 released 587.5 MHz with LOCK high, and a hop of 0.25 in FCW in the 4 MHz gear saturated the TDC and set the sticky loss flag.
+     - Serious
+     - LOCK and OUT_EN only on the requested FCW, every channel load gates the output first, an in-reach hop pre-loads the integrator, and loss detection re-arms at the new lock.
+     - Not built yet (``logic_bench`` hop cases)
+   * - 22
+     - Supply sag at tt on FCW 15.7 until FINE nears its end: a band step known only to 17 FINE codes from the search counts loses lock in the 1 MHz gear with the output on.
+     - Serious
+     - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model.
+     - Not built yet (drift bench, ``logic_bench`` supply ramp, ``lock_time``)
+   * - 23
+     - A 30-cycle step comparison alone needed 38 CPU minutes against a 25-minute ceiling, and every model run re-measured the DTC.
+     - Serious
+     - Ceilings from the measured cost a cycle under full load, the model's DTC table from a lean delay run, and eleven model runs counted.
+     - CPU table in ``doc/design_notes.rst`` and the CI wall time. The ``dtc`` and ``snapshot`` benches are still over their ceilings (``signoff/pending``)
+   * - 24
+     - A band-search step near 840 MHz at the fast corner sees 16 to 17 edges a cycle, which the reference-return rule took for a gap.
+     - Minor
+     - The rule is armed only after the first lock, and a gap during start-up restarts from the band search.
+     - Not built yet (``logic_bench`` gap during acquisition)
+   * - 25
+     - The lock window of abs(TDC - 4) <= 2 admits a DTC gain error of about 10.7%, a spur near -20 dBc with LOCK high.
+     - Minor
+     - On a busy channel lock also needs K_REF settled.
+     - Not built yet (``logic_bench`` cases with the DTC gain 20% and 8% off)
+   * - 26
+     - The DCO gain runs from 271 kHz a FINE code at fast to 469 at slow, so fixed gains put each gear 26% low at fast and 28% high at slow.
+     - Serious
+     - The logic measures the DCO gain in closed loop during start-up and scales KP and KI.
+     - The transistor ``loop`` bench sets KP and KI from its own block run at each corner. Logic: not built yet (``lock_time``, ``logic_bench`` gain cases)
+   * - 27
+     - The ring moves from 708 to 848 MHz over 1.71 to 1.89 V at a fixed code (tt), more than FINE's reach, and supply noise near the loop bandwidth becomes phase noise.
+     - Serious
+     - A drift bench, a DCO with lower pushing, band tracking with a measured step, and the pushing stated in the datasheet.
+     - Not built yet (drift bench, ``dco_drift_bench`` in ``signoff/pending``)
+   * - 28
+     - TDC code widths run from 10 to 60 ps at tt against a 33.7 ps mean stage, so a uniform-stage model misjudges the in-band noise and the lock window.
+     - Minor
+     - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
+     - Not built yet (``model`` bench, ``jitter``)
