@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/funsync.toml
 RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
 
-.PHONY: all setup test pytest rtl-test lint synth bench signoff plots clean
+.PHONY: all setup test pytest rtl-test lint synth bench signoff crossings plots clean
 
 # MAIN JOB
 all: setup
@@ -44,6 +44,15 @@ bench: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# The block benches at the crossings of the ranges outside the sign-off corners; results in the design notes
+CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES ?= bias vpa outbuf dco presets
+crossings: setup
+	@mkdir -p build
+	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	done; done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
