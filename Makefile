@@ -50,9 +50,10 @@ CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSING_BENCHES ?= bias vpa outbuf dco presets
 crossings: setup
 	@mkdir -p build
-	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner; \
-	done; done 2>&1 | tee build/crossings.log
+	@: > build/crossings.log
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || status=1; \
+	done; done; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
