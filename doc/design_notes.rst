@@ -73,6 +73,7 @@ Whole loop
 - ngspice lowers ``trtol`` from 7 to 1 whenever XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices" in its log), so the loop deck ran at a seven times tighter truncation tolerance than every block run, including those that set its presets. That is also why the ``trtol`` trial above changed nothing. With ``set xtrtol=7`` a 120 ns piece of the fast deck (same presets, schematic, outside sign-off) took 264 CPU s instead of 432, with 5,181 accepted points against 8,861, and CKV's edges moved by at most 20 ps over 92 periods, a 0.016% change of frequency that the loop takes up like any preset error. A largest step of 40 ps instead of 25 ps saved only another 8%, with twice the rejected points, and was not kept.
 - The fast pull-in ran at half its planned rate because the DCO preset was 0.4% slow. Timed after its first 20 periods, the DCO ran at 781.9 MHz at the preset (band 16, fine 69.66) against 785 MHz, a run of fine codes 50, 69 and 88 at fast on the schematic. Two errors added up. The first ten periods after enable run about 0.25% fast, and these were the ones the survey timed. The parabola through codes 64, 128 and 192 also misses the bank's local slope by a few codes. The 3 MHz shortfall ate more than half of the 5 MHz proportional kick at full scale, and the integrator needed about ten cycles to take it up. Fix: after the parabola, the bench times the fine codes eight either side of its estimate from the 18th period on, and takes the preset and the DCO gain from that secant. This moved the preset from 69.66 to 55.14 at fast, from 121.79 to 116.13 at tt and from 133.22 to 134.61 at slow. In 30-cycle runs of the loop script (schematic, outside sign-off with sign-off's header and netlist, shared machine) the phase then held from cycle 5 at tt and from cycle 6 at fast, after one overshoot of 0.06 cycle, instead of from cycle 15.
 - At slow the same 30-cycle run sagged to -0.054 cycle from cycle 10 to 16 after a clean pull-in and held only 13 cycles. At a fixed code (band 3, fine 134, a 600 ns run of the loop script's DCO survey at slow, schematic) the slow DCO speeds up by 2 MHz (0.25%) over 500 ns, most of it in the first 200 ns, which points again at the floating nodes of the off bank units, whose leakage at 125 °C is large enough to move them within the run. Twice the integrator gain (KI = KP·α/2, damping about 0.8) ended the sag three cycles sooner, from the same presets, and left tt and fast unchanged (25 and 24 held). The run now lasts 38 cycles. A bank that holds its off plates at a fixed level, so that the DCO neither drifts nor remembers its earlier codes, is left open in the pending list.
+- The fast corner ran 9% over its CPU ceiling with 38 cycles, while it holds from cycle 6 and shows no sag after the pull-in. It now runs 30 cycles, and slow and tt keep 38. A ``signoff sim`` of the bench at fast on commit f463034 (schematic, five to six other runs sharing the machine) held 24 cycles from a 0.35 start with the same presets as before and took 1654 CPU s, against 2286 s for 38 cycles in the sign-off run of commit 76c65cd.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
@@ -130,6 +131,50 @@ outbuf
 ~~~~~~
 
 - A single gate latch resolved late when OUT_EN changed near a CKV rise and cut the first pulse to 29% of a period at slow. Fix: a master latch on the CKV falling edge ahead of the gate latch, which gives a late sample the whole low phase. The narrowest pulse is now about 48% at every corner (``outbuf`` bench).
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at four crossings of the specification's ranges that the sign-off corners leave out (``make crossings`` on commit 4494d37, schematic, ``benches/crossings.toml``). The ``presets`` entry is the ``loop`` bench's block runs alone (DCO survey, DTC gain, TDC transfer). The ``snapshot`` and ``dtc`` benches were not run there, because each takes 1000 to 2200 CPU s a corner.
+
+.. list-table:: Block benches at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - Bias start (us)
+     - Counter errors
+     - Output pulse (%)
+     - DCO low / high (MHz)
+     - Presets
+   * - ss, 1.71 V, -40 C, high R and C
+     - 0.090
+     - 1 (at 1.5 GHz)
+     - 47.1
+     - 238 / 744
+     - 785 MHz out of reach
+   * - ff, 1.71 V, 125 C, low R and C
+     - 0.033
+     - 0
+     - 48.3
+     - 590 / 1246
+     - found
+   * - ff, 1.89 V, -40 C, high R and C
+     - 0.033
+     - 0
+     - 48.1
+     - 277 / 962
+     - band 2, fine 90.1
+   * - ss, 1.71 V, 125 C, low R and C
+     - 0.037
+     - 0
+     - 48.6
+     - 517 / 1059
+     - found
+
+Two cases failed, both at slow devices and high-resistance passives when cold:
+
+- The DCO tops out at 744 MHz, short of 800 MHz. The bias cell's current falls to 25 uA there (75 uA with low-resistance passives), because a resistor-defined reference scales with 1/R and the starved ring slows further with the higher threshold. The plan's remedy for a spread wider than the bands is a starving-current range trim set before the band search. The case is now the row ``band_high_cold`` in ``signoff/funsync.toml`` (the slow corner at -40 C) and stands in the pending list until the trim is built.
+- The counter's first word after reset release settled to 1.52 V at the falling edge that samples it (1.5 GHz, 304 ps after the rising edge, against 261 ps for every later word), one error against the bench's 10% band. The DCO reaches only 744 MHz at this crossing, so 1.5 GHz never clocks the counter there, and the words at 600 and 800 MHz are clean. The case is listed in the pending list and not kept as a row.
 
 Sign-off time
 -------------
