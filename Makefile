@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/funsync.toml
 RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
 
-.PHONY: all setup test pytest rtl-test lint synth bench signoff plots clean
+.PHONY: all setup test pytest rtl-test lint synth bench signoff plots noise-plot clean
 
 # MAIN JOB
 all: setup
@@ -53,3 +53,9 @@ clean:
 RUN ?= build/signoff/funsync/spec
 plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)/dco/tt $(RUN)/loop/tt "$(NAME)"
+
+# doc/phase_noise.png comes from a run of the noise budget, whose folder holds phase_noise.csv:
+# make noise-plot NOISE_RUN=build/signoff/funsync/spec/model/tt NAME="..."
+NOISE_RUN ?= $(RUN)/model/tt
+noise-plot: setup
+	PYTHONPATH=. $(PYTHON) doc/plots.py noise $(NOISE_RUN) "$(NAME)"

@@ -1,5 +1,7 @@
-"""Draws the plots in doc/ from bench run folders: python3 doc/plots.py DCO_RUN LOOP_RUN [RUN_NAME]."""
+"""Draws the plots in doc/ from bench run folders: python3 doc/plots.py DCO_RUN LOOP_RUN [RUN_NAME],
+or python3 doc/plots.py noise NOISE_RUN [RUN_NAME] for the phase noise by source."""
 import csv
+import math
 import pathlib
 import sys
 
@@ -17,7 +19,7 @@ def finish(figure, axes, x_label, y_label, title, name):
     axes.set_xlabel(x_label)
     axes.set_ylabel(y_label)
     axes.set_title(title, fontsize=9)
-    axes.legend(loc="upper right", fontsize=8)
+    axes.legend(loc="upper right", fontsize=7 if len(axes.get_lines()) > 4 else 8)
     figure.tight_layout()
     figure.savefig(HERE / name)
 
@@ -43,7 +45,38 @@ def lock(loop_run, label):
            "lock_transient.png")
 
 
+NOISE_LABELS = {
+    "dco": "DCO",
+    "fine": "FINE sigma-delta",
+    "tdc": "TDC quantisation",
+    "dtc": "DTC thermal",
+    "reference_buffer": "reference buffer",
+    "reference_input": "reference input",
+}
+
+
+def phase_noise(noise_run, label):
+    with open(pathlib.Path(noise_run) / "phase_noise.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    frequency = [float(row["frequency"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    total = [0.0] * len(rows)
+    for name, text in NOISE_LABELS.items():
+        values = [float(row[name]) for row in rows]
+        total = [a + b for a, b in zip(total, values)]
+        axes.semilogx(frequency, [10 * math.log10(max(value, 1e-30)) for value in values], lw=1, label=text)
+    free = [10 * math.log10(float(row["dco_free"])) for row in rows]
+    axes.semilogx(frequency, free, color="gray", ls=":", lw=1, label="DCO free-running")
+    axes.semilogx(frequency, [10 * math.log10(value) for value in total], color="black", lw=1.5, label="total")
+    axes.set_ylim(-160, -60)
+    finish(figure, axes, "offset (Hz)", "L(f) (dBc/Hz)",
+           f"Phase noise by source at 796.5 MHz, 1 MHz gear, an estimate\n{label}", "phase_noise.png")
+
+
 if __name__ == "__main__":
+    if len(sys.argv) >= 3 and sys.argv[1] == "noise":
+        phase_noise(sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "schematic, tt")
+        sys.exit(0)
     if len(sys.argv) < 3:
         sys.exit(__doc__)
     name = sys.argv[3] if len(sys.argv) > 3 else "schematic, tt"

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from funsync import loop, measure
-from funsync.spice import CPU_SECONDS, Corner, SimulationError, run_deck
+from funsync.spice import CPU_SECONDS, Corner, SimulationError, echoed, run_deck
 
 # ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 # here is an estimate: impulse sensitivities from a noiseless transient, device noise from .noise
@@ -92,31 +92,37 @@ def bandwidth(alpha=ALPHA, beta=BETA, delay=0.0, f_ref=F_REF):
 # SOURCE SPECTRA
 # Every spectrum is L(f), single-sideband, in rad^2/Hz, before the loop unless named otherwise.
 
-def ring_phase_noise(f, isf, white, flicker, exponent, f_flicker):
+def ring_phase_noise(f, isf, white, flicker, f_flicker, sign=None):
     """L(f) of a ring oscillator from impulse sensitivity and cyclostationary noise.
 
-    isf is (nodes, points) in rad/C at equally spaced phases of one cycle. white and flicker are
-    (sources, nodes, points) one-sided current densities in A^2/Hz injected into each node, the
-    flicker taken at f_flicker and falling as f^-exponent (one exponent a source). A source's
-    flicker is coherent over the cycle and over the nodes it reaches, so its impulse sensitivity is
-    averaged before squaring (the DC term of the effective ISF).
+    isf is (nodes, points) in rad/C at equally spaced phases of one cycle. white is (sources, nodes,
+    points) and flicker (sources, nodes, points, len(f_flicker)), one-sided current densities in
+    A^2/Hz into each node, the flicker at the offsets f_flicker. sign (nodes, points) is the
+    direction of the charging current, which sets the sign with which a source that feeds both
+    halves of a stage (the bias) injects. A source's flicker is coherent over the cycle and over
+    the nodes, so its weighted ISF is averaged before squaring.
     """
     f = _frequencies(f)
+    f_flicker = _frequencies(f_flicker)
     isf = _array(isf, "isf")
     white = _array(white, "white noise")
     flicker = _array(flicker, "flicker noise")
-    exponent = _array(exponent, "flicker exponent")
-    if isf.ndim != 2 or white.shape[1:] != isf.shape or flicker.shape != white.shape:
+    sign = np.ones(isf.shape) if sign is None else np.sign(_array(sign, "charging current"))
+    if isf.ndim != 2 or white.shape[1:] != isf.shape or flicker.shape != white.shape + (f_flicker.size,) \
+            or sign.shape != isf.shape:
         raise BudgetError(f"shapes disagree: isf {isf.shape}, white {white.shape}, flicker {flicker.shape}")
-    if exponent.shape != (white.shape[0],):
-        raise BudgetError(f"{exponent.size} flicker exponents for {white.shape[0]} sources")
     if np.any(white < 0) or np.any(flicker < 0):
         raise BudgetError("a noise density is negative")
+    if f[0] < f_flicker[0] * 0.9999 or f[-1] > f_flicker[-1] * 1.0001:
+        raise BudgetError(f"flicker known from {f_flicker[0]:g} to {f_flicker[-1]:g} Hz, asked for {f[0]:g} to {f[-1]:g} Hz")
 
     white_term = np.sum(np.mean(isf[None] ** 2 * white, axis=2))
-    dc = np.sum(np.mean(isf[None] * np.sqrt(flicker), axis=2), axis=1)
-    flicker_term = np.sum(dc[None, :] ** 2 * (f_flicker / f[:, None]) ** exponent[None, :], axis=1)
-    return (white_term + flicker_term) / (2 * (2 * np.pi * f) ** 2)
+    weighted = (isf * sign)[None, :, :, None] * np.sqrt(flicker)
+    dc = np.sum(np.mean(weighted, axis=2), axis=1)
+    flicker_term = np.sum(dc ** 2, axis=0)
+    floor = 1e-300
+    flicker_at_f = np.exp(np.interp(np.log(f), np.log(f_flicker), np.log(flicker_term + floor)))
+    return (white_term + flicker_at_f) / (2 * (2 * np.pi * f) ** 2)
 
 
 def sigma_delta_noise(f, kdco, f_ref=F_REF):
@@ -236,16 +242,16 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def device_noise(vectors, frequency, flicker_at, white_at):
-    """Per-device flicker and white current density (A^2/Hz) at the noise output, with the flicker slope.
+def device_noise(vectors, white_at):
+    """Per-device flicker spectrum and white density (A^2/Hz) at the noise output.
 
     Components named 1overf are flicker, every other component (channel, gate and terminal
-    resistances) is white. Totals and the probe are skipped.
+    resistances) is white, taken at white_at. Totals and the probe are skipped.
     """
-    low = int(np.argmin(np.abs(frequency - flicker_at)))
-    second = low + 1
-    high = int(np.argmin(np.abs(frequency - white_at)))
-    flicker, white, slope = {}, {}, {}
+    if "frequency" not in vectors:
+        raise BudgetError("the noise file has no frequency vector")
+    high = int(np.argmin(np.abs(vectors["frequency"] - white_at)))
+    flicker, white = {}, {}
     for name, values in vectors.items():
         if name.startswith("onoise.m."):
             device, _, part = name[len("onoise.m."):].rpartition(".")
@@ -257,17 +263,15 @@ def device_noise(vectors, frequency, flicker_at, white_at):
             kind = "flicker" if part == "1overf" else "white"
         else:
             continue
+        if np.any(~np.isfinite(values)) or np.any(values < 0):
+            raise BudgetError(f"{name} is negative or not a number (the kit gives a fully-on nfet_g5v0d10v5 "
+                              "negative thermal noise)")
         density = values ** 2
-        if np.any(~np.isfinite(density)) or np.any(values < 0):
-            raise BudgetError(f"{name} is negative or not a number, which the kit gives a fully-on "
-                              "nfet_g5v0d10v5; check the device")
         if kind == "flicker":
-            flicker[device] = flicker.get(device, 0.0) + density[low]
-            if density[low] > 0 and density[second] > 0:
-                slope[device] = math.log(density[low] / density[second]) / math.log(frequency[second] / frequency[low])
+            flicker[device] = flicker.get(device, 0.0) + density
         else:
             white[device] = white.get(device, 0.0) + density[high]
-    return flicker, white, slope
+    return flicker, white
 
 
 # DCO RUNS
@@ -360,7 +364,9 @@ KICKS = 48
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 4.618034     # DCO periods; the golden fraction spreads the kicks over the cycle
-SETTLE_PERIODS = 24
+SETTLE_PERIODS = 30
+FIT_LEAD = 6                # periods fitted before the first kick
+DRIFT_ORDER = 8
 STEPS_PER_PERIOD = 200
 
 
@@ -399,11 +405,12 @@ def isf_run(corner, band, fine, period):
     return measure.read_wrdata(folder / "isf.txt"), times
 
 
-def phase_steps(edges, kicks, recovery=1):
+def phase_steps(edges, kicks, recovery=2, order=DRIFT_ORDER):
     """Settled time shift of the edges after each kick, from one least-squares fit.
 
-    The edges follow a + b n + c n^2 with a step at each kick. The first `recovery` edges after a
-    kick are left out, since the ring has not yet settled back onto its cycle.
+    The edges follow a smooth polynomial in the edge count (the ring still drifts slowly after
+    enable) with a step at each kick. The first `recovery` edges after a kick are left out, since
+    the ring and its starving nodes have not yet settled back onto the cycle.
     """
     edges = _array(edges, "edges")
     kicks = _array(kicks, "kick times")
@@ -416,15 +423,18 @@ def phase_steps(edges, kicks, recovery=1):
     keep = np.ones(len(edges), dtype=bool)
     for index in before:
         keep[index:index + recovery] = False
-    columns = [np.ones_like(n), n, n ** 2] + [(n >= index).astype(float) for index in before]
-    matrix = np.stack(columns, axis=1)[keep]
+    scaled = 2 * n / (len(edges) - 1) - 1
+    smooth = np.polynomial.legendre.legvander(scaled, order)
+    steps = np.stack([(n >= index).astype(float) for index in before], axis=1)
+    matrix = np.concatenate([smooth, steps], axis=1)[keep]
     solution, _, rank, _ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
     if rank < matrix.shape[1]:
         raise BudgetError("too few settled edges between kicks")
     residual = edges[keep] - matrix @ solution
-    local_period = solution[1] + solution[2] * (2 * before - 1)
+    drift = np.polynomial.legendre.Legendre(solution[:order + 1], domain=[0, len(edges) - 1])
+    local_period = drift.deriv()(before - 1.0)
     phases = (kicks - edges[before - 1]) / local_period
-    return solution[3:], phases % 1.0, float(np.sqrt(np.mean(residual ** 2))), float(np.mean(local_period))
+    return solution[order + 1:], phases % 1.0, float(np.sqrt(np.mean(residual ** 2))), float(np.mean(local_period))
 
 
 def periodic_interpolation(phases, values, grid):
@@ -434,26 +444,30 @@ def periodic_interpolation(phases, values, grid):
 
 # FROZEN POINTS
 FREEZE_POINTS = 24
-NOISE_SWEEP = "dec 1 1k 10g 1"
-FLICKER_AT = 1e3
+NOISE_SWEEP = "dec 2 1k 1g 1"
+FLICKER_TOP = 1e8
 WHITE_AT = 1e9
 
 
 def frozen_noise(corner, band, fine, levels, name):
     """.noise at ring voltages frozen along one cycle: for each point and node, the current noise
-    through the source that holds the node. Runs without KLU, which breaks .noise."""
-    sensed = [f"Vhold_{node} xdco.{node} 0 dc 0" for node in RING]
-    sensed += [f"Hsense_{node} sense_{node} 0 Vhold_{node} 1" for node in RING]
+    through the source that holds the node, and its DC current. Runs without KLU, which breaks .noise."""
+    holds = [f"Vhold_{node} xdco.{node} 0 dc 0" for node in RING]
+    holds += [f"Hsense_{node} sense_{node} 0 Vhold_{node} 1" for node in RING]
     control = []
     for point, values in enumerate(levels):
         control += [f"alter vhold_{node} dc = {value:.6f}" for node, value in zip(RING, values)]
+        control.append("op")
+        for node in RING:
+            control += [f"let charge = i(vhold_{node})", f'echo "hold_{point}_{node} = $&charge"']
+        control.append("destroy all")
         for node in RING:
             control += [f"noise v(sense_{node}) vprobe {NOISE_SWEEP}", "setplot noise1",
                         f"write frozen_{point}_{node}.raw all", "destroy all"]
     text = "\n".join([
         f"* dco noise at frozen points at {corner.name}",
         dco_circuit(corner, band, fine, "Ven dco_en 0 {vdd}"),
-        *sensed,
+        *holds,
         "Vprobe probe 0 dc 0 ac 1",
         "Rprobe probe 0 1k",
         ".control",
@@ -468,29 +482,30 @@ def frozen_noise(corner, band, fine, levels, name):
 
 
 def noise_arrays(folder, points):
-    """White and flicker density a device, node and frozen point, and each device's flicker slope."""
-    tables = {}
+    """White and flicker density a device, node and frozen point, the flicker offsets, and the
+    direction of each node's charging current."""
+    tables, sign = {}, np.zeros((len(RING), points))
+    frequency = None
     for point in range(points):
-        for node in RING:
+        for k, node in enumerate(RING):
             vectors = read_raw(folder / f"frozen_{point}_{node}.raw")
-            if "frequency" not in vectors:
-                raise BudgetError(f"{folder}: frozen_{point}_{node}.raw has no frequency vector")
-            tables[point, node] = device_noise(vectors, vectors["frequency"], FLICKER_AT, WHITE_AT)
-    devices = sorted({device for flicker, white, _ in tables.values() for device in (*flicker, *white)})
+            if frequency is None:
+                frequency = vectors.get("frequency")
+            tables[point, node] = device_noise(vectors, WHITE_AT)
+            sign[k, point] = echoed(folder, f"hold_{point}_{node}")[-1]
+    devices = sorted({device for flicker, white in tables.values() for device in (*flicker, *white)})
     if not devices:
         raise BudgetError(f"{folder}: the frozen points hold no device noise")
+    low = frequency <= FLICKER_TOP * 1.0001
     white = np.zeros((len(devices), len(RING), points))
-    flicker = np.zeros_like(white)
-    slopes = {device: [] for device in devices}
-    for (point, node), (flicker_by_device, white_by_device, slope_by_device) in tables.items():
+    flicker = np.zeros(white.shape + (int(low.sum()),))
+    for (point, node), (flicker_by_device, white_by_device) in tables.items():
         k = RING.index(node)
         for d, device in enumerate(devices):
             white[d, k, point] = white_by_device.get(device, 0.0)
-            flicker[d, k, point] = flicker_by_device.get(device, 0.0)
-            if device in slope_by_device:
-                slopes[device].append(slope_by_device[device])
-    exponent = np.array([np.median(slopes[device]) if slopes[device] else 1.0 for device in devices])
-    return devices, white, flicker, exponent
+            if device in flicker_by_device:
+                flicker[d, k, point] = flicker_by_device[device][low]
+    return devices, white, flicker, frequency[low], sign
 
 
 def dco_noise(corner, band, fine, f_target, frequencies):
@@ -501,7 +516,8 @@ def dco_noise(corner, band, fine, f_target, frequencies):
     wave, kicks = isf_run(corner, band, fine, period)
     t = wave["time"]
     edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
-    edges = edges[edges > loop.T_EN + 8 * period]
+    # The first 20 periods after enable run up to 3% fast, so the fit starts just before the kicks.
+    edges = edges[edges > kicks[0] - FIT_LEAD * period]
     steps, phases, residual, period = phase_steps(edges, kicks)
     isf_points = -2 * np.pi * steps / period / KICK_CHARGE
 
@@ -510,11 +526,14 @@ def dco_noise(corner, band, fine, f_target, frequencies):
     grid = np.arange(FREEZE_POINTS) / FREEZE_POINTS
     levels = [[float(np.interp(start + x * period, t, wave[f"v(xdco.{node})"])) for node in RING] for x in grid]
     folder = frozen_noise(corner, band, fine, levels, "noise_dco_frozen")
-    devices, white, flicker, exponent = noise_arrays(folder, FREEZE_POINTS)
+    devices, white, flicker, f_flicker, sign = noise_arrays(folder, FREEZE_POINTS)
 
     isf = np.array([periodic_interpolation(phases[k::len(RING)], isf_points[k::len(RING)], grid)
                     for k in range(len(RING))])
-    spectrum = ring_phase_noise(frequencies, isf, white, flicker, exponent, FLICKER_AT) * (f_target / f_run) ** 2
+    scale = (f_target / f_run) ** 2
+    spectrum = ring_phase_noise(frequencies, isf, white, flicker, f_flicker, sign) * scale
+    ring = [d for d, device in enumerate(devices) if not device.startswith("xbias.")]
+    ring_only = ring_phase_noise(frequencies, isf, white[ring], flicker[ring], f_flicker, sign) * scale
     details = {
         "band": band,
         "fine": fine,
@@ -525,12 +544,18 @@ def dco_noise(corner, band, fine, f_target, frequencies):
         "frozen_points": FREEZE_POINTS,
         "noise_devices": len(devices),
         "isf": (phases, isf_points),
+        "ring_only_l1m_dbc": float(10 * np.log10(np.interp(1e6, frequencies, ring_only))),
+        "ring_only": ring_only,
     }
     return spectrum, details
 
 
 # REFERENCE PATH EDGES
 DTC_CODE = 128              # about half a DCO period of delay, the mean code of a busy channel
+T_EDGE = 1e-9
+EDGE_SPAN = 5e-9            # 2.6 ns at code 0 and about 1 ns of code at slow
+EDGE_STEP = 10e-12
+EDGE_SWEEP = "lin 1 1g 1g 1"
 
 
 def chain_nodes():
@@ -555,10 +580,7 @@ def reference_circuit(corner, fref_source):
         "Cw_fref fref 0 5f",
         *code_sources(corner, loop.DTC, DTC_CODE, "d"),
         "Xdtc fref " + " ".join(node.lower() for node in loop.DTC) + " fref_dly vdda 0 dtc",
-        "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
-        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
-        "Vckv ckv 0 0",
-        "\n".join(f"Vq{bit} q{bit} 0 0" for bit in range(5)),
+        "Cload_fref_dly fref_dly 0 10f",  # snapshot input, lumped to keep the frozen points cheap
         "Cw_fref_dly fref_dly 0 4f",
     ])
 
@@ -566,8 +588,7 @@ def reference_circuit(corner, fref_source):
 def edge_run(corner):
     """One timed reference edge through the buffer and the DTC: crossing, level and window a node."""
     half = corner.vdd / 2
-    source = (f"Vfref fref_src 0 pwl(0 {{vdd}} {loop.T_REF0 - 50e-12:.4e} {{vdd}} "
-              f"{loop.T_REF0 + 50e-12:.4e} 0)")
+    source = f"Vfref fref_src 0 pwl(0 {{vdd}} {T_EDGE - 50e-12:.4e} {{vdd}} {T_EDGE + 50e-12:.4e} 0)"
     nodes = chain_nodes()
     probes = " ".join(f"v({node})" for _, node, _ in nodes)
     text = "\n".join([
@@ -576,7 +597,7 @@ def edge_run(corner):
         ".control",
         "set num_threads=1",
         *loop.OPTIONS,
-        f"tran {loop.TSTEP:.3e} {loop.T_REF0 + 5e-9:.4e} 0 {loop.TMAX / 5:.3e}",
+        f"tran {loop.TSTEP:.3e} {T_EDGE + EDGE_SPAN:.4e} 0 {EDGE_STEP:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata edge.txt v(fref_src) {probes}",
@@ -589,12 +610,12 @@ def edge_run(corner):
     stages = []
     for source_name, node, driver in nodes:
         v = wave[f"v({node})"]
-        direction = "rise" if v[np.searchsorted(t, loop.T_REF0 - 100e-12)] < half else "fall"
+        direction = "rise" if v[np.searchsorted(t, T_EDGE - 100e-12)] < half else "fall"
         middle = measure.crossings(t, v, half, direction)
-        middle = middle[middle > loop.T_REF0 - 100e-12]
+        middle = middle[middle > T_EDGE - 100e-12]
         start_level = 0.1 * corner.vdd if direction == "rise" else 0.9 * corner.vdd
         leaving = measure.crossings(t, v, start_level, direction)
-        leaving = leaving[leaving > loop.T_REF0 - 100e-12]
+        leaving = leaving[leaving > T_EDGE - 100e-12]
         if not len(middle) or not len(leaving) or leaving[0] > middle[0]:
             raise SimulationError(f"noise_edge: {node} does not switch on the timed edge")
         when = middle[0]
@@ -613,7 +634,7 @@ def edge_noise(corner, stages):
     for index, stage in enumerate(stages, 1):
         control += [f"alter vhold{k} dc = {stage['levels'][name]:.6f}" for k, name in enumerate(names)]
         control += ["op", f"let drive = i(vhold{index})", f'echo "drive{index} = $&drive"',
-                    f"noise v(sense{index}) vprobe {NOISE_SWEEP}", "setplot noise1",
+                    f"noise v(sense{index}) vprobe {EDGE_SWEEP}", "setplot noise1",
                     f"write frozen_{index}.raw all", "destroy all"]
     text = "\n".join([
         f"* reference path noise at frozen points at {corner.name}",
@@ -633,19 +654,14 @@ def edge_noise(corner, stages):
                       outputs=[f"frozen_{index}.raw" for index in range(1, len(names))])
     jitter = {}
     for index, stage in enumerate(stages, 1):
-        current = echoed_value(folder, f"drive{index}")
+        current = echoed(folder, f"drive{index}")[-1]
         vectors = read_raw(folder / f"frozen_{index}.raw")
-        _, white, _ = device_noise(vectors, vectors["frequency"], FLICKER_AT, WHITE_AT)
+        _, white = device_noise(vectors, WHITE_AT)
         sigma = float(stage_jitter(sum(white.values()), stage["window"], current))
         stage.update(current=current, density=sum(white.values()), sigma=sigma)
         jitter[stage["source"]] = jitter.get(stage["source"], 0.0) + sigma ** 2
     return {source: math.sqrt(value) for source, value in jitter.items()}
 
-
-def echoed_value(folder, key):
-    from funsync.spice import echoed
-    values = echoed(folder, key)
-    return values[-1]
 
 
 # TDC CODE EDGES
@@ -764,9 +780,12 @@ def budget(environ=None, dco=None, tdc_edges=None, spurs=None, loop_delay=None, 
 
     # TDC
     if tdc_edges is None:
-        stage, _ = loop.tdc_transfer(corner)
-        width = stage
-        assumptions.append("no TDC code edges passed, so code 4 takes the mean stage of the loop bench's transfer run")
+        positions, readings = tdc_sweep(corner, 190e-12, 32e-12, 12, "noise_tdc")
+        inside = (readings > 0) & (readings < 8)
+        if inside.sum() < 4:
+            raise SimulationError(f"noise_tdc: only {inside.sum()} cycles inside the TDC range")
+        width = 1 / np.polyfit(positions[inside], readings[inside], 1)[0]
+        assumptions.append("no TDC code edges passed, so code 4 takes the mean stage of a 32 ps transfer sweep")
     else:
         width = code_width(tdc_edges, 4)
 
@@ -788,10 +807,12 @@ def budget(environ=None, dco=None, tdc_edges=None, spurs=None, loop_delay=None, 
     jitter = {name: integrated_jitter(frequencies, spectrum, f0) for name, spectrum in spectra.items()}
     jitter["spurs"] = spur_jitter(spurs, f0)
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
-    return {
+    quiet_bias = integrated_jitter(frequencies, dco_details["ring_only"] * highpass, f0)
+    result = {
         "jitter_ps": total * 1e12,
         "sources_ps": {name: jitter[name] * 1e12 for name in SOURCES},
         "dco_l1m_dbc": float(10 * np.log10(np.interp(1e6, frequencies, dco_free))),
+        "dco_without_bias_ps": quiet_bias * 1e12,
         "tdc_code4_ps": width * 1e12,
         "dtc_code": DTC_CODE,
         "kdco_khz": kdco / 1e3,
@@ -803,9 +824,11 @@ def budget(environ=None, dco=None, tdc_edges=None, spurs=None, loop_delay=None, 
         "dco": dco_details,
         "stages": stages,
         "assumptions": assumptions,
-        "cpu_s": dict(CPU_SECONDS),
+        "cpu_s": {name: seconds for name, seconds in CPU_SECONDS.items() if name.startswith("noise_")},
         "note": NOTE,
     }
+    save_spectra(result, corner.directory / "phase_noise.csv")
+    return result
 
 
 def report(result):
@@ -814,6 +837,8 @@ def report(result):
     lines.append(f"jitter_ps = {result['jitter_ps']:.3f}")
     lines += [f"jitter_{name}_ps = {value:.3f}" for name, value in result["sources_ps"].items()]
     lines.append(f"dco_l1m_dbc = {result['dco_l1m_dbc']:.2f}")
+    lines.append(f"dco_without_bias_l1m_dbc = {result['dco']['ring_only_l1m_dbc']:.2f}")
+    lines.append(f"jitter_dco_without_bias_ps = {result['dco_without_bias_ps']:.3f}")
     lines.append(f"tdc_code4_ps = {result['tdc_code4_ps']:.2f}")
     lines.append(f"loop_bandwidth_mhz = {result['bandwidth_mhz']:.3f}")
     lines.append(f"noise_cpu_s = {sum(result['cpu_s'].values()):.1f}")
@@ -834,18 +859,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m funsync.noise_budget")
     parser.add_argument("--dco", nargs=3, type=float, metavar=("BAND", "FINE", "KDCO_HZ"),
                         help="dco setting and gain from the caller's block runs")
-    parser.add_argument("--tdc-edges", nargs="+", type=float, metavar="PS",
-                        help="positions of the TDC steps to readings 1, 2, ... in ps")
+    parser.add_argument("--tdc-edges", nargs="+", metavar="READING:PS",
+                        help="position of the step to each reading, at least 4:PS and 5:PS, from a TDC sweep")
     args = parser.parse_args(argv)
     edges = None
     if args.tdc_edges:
-        edges = {code: value * 1e-12 for code, value in enumerate(args.tdc_edges, 1)}
+        try:
+            edges = {int(code): float(value) * 1e-12 for code, value in (item.split(":") for item in args.tdc_edges)}
+        except ValueError:
+            parser.error(f"--tdc-edges takes READING:PS pairs, got {' '.join(args.tdc_edges)}")
     try:
         result = budget(dco=args.dco, tdc_edges=edges)
     except (SimulationError, BudgetError, measure.MeasureError) as error:
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1
-    save_spectra(result, Corner().directory / "phase_noise.csv")
     print(report(result))
     return 0
 

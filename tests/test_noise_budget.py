@@ -13,26 +13,29 @@ F0 = 796.5e6
 
 # IMPULSE SENSITIVITY TO PHASE NOISE
 
+F_FLICKER = np.logspace(3, 8, 11)
+
+
 def test_white_noise_matches_hajimiri_lee():
     q_max, density = 100e-15, 1e-23
     grid = np.arange(64) / 64
     isf = (np.cos(2 * np.pi * grid) / q_max)[None]
     white = np.full((1, 1, 64), density)
     f = np.array([1e5, 1e6])
-    spectrum = nb.ring_phase_noise(f, isf, white, np.zeros_like(white), [1.0], 1e3)
+    spectrum = nb.ring_phase_noise(f, isf, white, np.zeros((1, 1, 64, F_FLICKER.size)), F_FLICKER)
     # Gamma_rms^2 = 1/2 for a cosine ISF
     expected = 0.5 * density / (2 * q_max ** 2 * (2 * np.pi * f) ** 2)
     assert spectrum == pytest.approx(expected, rel=1e-3)
 
 
 def test_flicker_goes_through_the_dc_term_only():
-    q_max, density = 100e-15, 1e-20
+    q_max = 100e-15
     grid = np.arange(64) / 64
     isf = ((0.3 + np.cos(2 * np.pi * grid)) / q_max)[None]
-    flicker = np.full((1, 1, 64), density)
+    flicker = np.broadcast_to(1e-17 / F_FLICKER, (1, 1, 64, F_FLICKER.size))
     f = np.array([1e4, 1e6])
-    spectrum = nb.ring_phase_noise(f, isf, np.zeros_like(flicker), flicker, [1.0], 1e3)
-    expected = 0.3 ** 2 * density * (1e3 / f) / (2 * q_max ** 2 * (2 * np.pi * f) ** 2)
+    spectrum = nb.ring_phase_noise(f, isf, np.zeros((1, 1, 64)), flicker, F_FLICKER)
+    expected = 0.3 ** 2 * (1e-17 / f) / (2 * q_max ** 2 * (2 * np.pi * f) ** 2)
     assert spectrum == pytest.approx(expected, rel=1e-3)
     assert spectrum[0] / spectrum[1] == pytest.approx(1e6, rel=1e-3)
 
@@ -42,22 +45,38 @@ def test_separate_devices_add_instead_of_cancelling():
     isf = np.where(grid < 0.5, 1.0, -1.0)[None] * 1e13
     rising = np.where(grid < 0.5, 1e-20, 0.0)
     falling = np.where(grid < 0.5, 0.0, 1e-20)
-    flicker = np.stack([rising, falling])[:, None, :]
+    flicker = np.stack([rising, falling])[:, None, :, None] * np.ones(F_FLICKER.size)
     f = np.array([1e6])
-    both = nb.ring_phase_noise(f, isf, np.zeros_like(flicker), flicker, [1.0, 1.0], 1e3)
-    one = nb.ring_phase_noise(f, isf, np.zeros_like(flicker[:1]), flicker[:1], [1.0], 1e3)
+    both = nb.ring_phase_noise(f, isf, np.zeros((2, 1, 64)), flicker, F_FLICKER)
+    one = nb.ring_phase_noise(f, isf, np.zeros((1, 1, 64)), flicker[:1], F_FLICKER)
     assert both[0] == pytest.approx(2 * one[0], rel=1e-9)
     assert both[0] > 0
 
 
+def test_bias_noise_follows_the_charging_direction():
+    # a source that feeds both halves of a stage: pull-up while the ISF is positive, pull-down after
+    grid = np.arange(64) / 64
+    isf = np.where(grid < 0.5, 1.0, -1.0)[None] * 1e13
+    sign = np.where(grid < 0.5, 1.0, -1.0)[None]
+    flicker = np.full((1, 1, 64, F_FLICKER.size), 1e-20)
+    f = np.array([1e6])
+    coherent = nb.ring_phase_noise(f, isf, np.zeros((1, 1, 64)), flicker, F_FLICKER, sign)
+    blind = nb.ring_phase_noise(f, isf, np.zeros((1, 1, 64)), flicker, F_FLICKER)
+    assert coherent[0] == pytest.approx(1e26 * 1e-20 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-6)
+    assert blind[0] < 1e-6 * coherent[0]
+
+
 def test_ring_noise_refuses_negative_density_and_bad_shapes():
     isf = np.ones((3, 8))
+    zeros = np.zeros((1, 3, 8, F_FLICKER.size))
     with pytest.raises(nb.BudgetError, match="negative"):
-        nb.ring_phase_noise([1e6], isf, -np.ones((1, 3, 8)), np.zeros((1, 3, 8)), [1.0], 1e3)
+        nb.ring_phase_noise([1e6], isf, -np.ones((1, 3, 8)), zeros, F_FLICKER)
     with pytest.raises(nb.BudgetError, match="shapes"):
-        nb.ring_phase_noise([1e6], isf, np.ones((1, 2, 8)), np.ones((1, 2, 8)), [1.0], 1e3)
+        nb.ring_phase_noise([1e6], isf, np.ones((1, 2, 8)), zeros, F_FLICKER)
     with pytest.raises(nb.BudgetError, match="NaN"):
-        nb.ring_phase_noise([1e6], isf * np.nan, np.ones((1, 3, 8)), np.ones((1, 3, 8)), [1.0], 1e3)
+        nb.ring_phase_noise([1e6], isf * np.nan, np.ones((1, 3, 8)), zeros, F_FLICKER)
+    with pytest.raises(nb.BudgetError, match="flicker known"):
+        nb.ring_phase_noise([1e9], isf, np.ones((1, 3, 8)), zeros, F_FLICKER)
 
 
 # LOOP TRANSFER
@@ -201,11 +220,10 @@ def test_code_edges_refuse_garbled_input():
 
 def test_device_noise_from_a_raw_file():
     vectors = nb.read_raw(CASES / "noise_frozen.txt")
-    flicker, white, slope = nb.device_noise(vectors, vectors["frequency"], 1e3, 1e9)
+    flicker, white = nb.device_noise(vectors, 1e9)
     device = "xdco.xmn1.msky130_fd_pr__nfet_01v8"
-    assert flicker[device] == pytest.approx(1e-20, rel=1e-9)
+    assert flicker[device] == pytest.approx([1e-20, 1e-21, 1e-26], rel=1e-9)
     assert white[device] == pytest.approx(4e-24, rel=1e-9)
-    assert slope[device] == pytest.approx(1.0, rel=1e-6)
     assert white["xbias.xr1a.x0.rend1"] == pytest.approx(9e-24, rel=1e-9)
     assert set(white) == {device, "xbias.xr1a.x0.rend1"}
 
@@ -222,9 +240,23 @@ def test_negative_device_noise_fails():
     vectors = nb.read_raw(CASES / "noise_frozen.txt")
     vectors["onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.id"] = -vectors["onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.id"]
     with pytest.raises(nb.BudgetError, match="negative"):
-        nb.device_noise(vectors, vectors["frequency"], 1e3, 1e9)
+        nb.device_noise(vectors, 1e9)
 
 
 def test_budget_needs_signoff():
     with pytest.raises(SimulationError, match="not started by signoff"):
         nb.budget(environ={})
+
+
+def test_command_refuses_garbled_tdc_edges(capsys):
+    with pytest.raises(SystemExit) as stop:
+        nb.main(["--tdc-edges", "4=300", "5:320"])
+    assert stop.value.code == 2
+    assert "READING:PS" in capsys.readouterr().err
+
+
+def test_command_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert nb.main([]) == 1
+    assert "not started by signoff" in capsys.readouterr().err
