@@ -15,11 +15,14 @@ from funsync.dco_post import BANDS, FINE_TOP, read_sweep
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def finish(figure, axes, x_label, y_label, title, name):
+def finish(figure, axes, x_label, y_label, title, name, outside=False):
     axes.set_xlabel(x_label)
     axes.set_ylabel(y_label)
     axes.set_title(title, fontsize=9)
-    axes.legend(loc="upper right", fontsize=7 if len(axes.get_lines()) > 4 else 8)
+    if outside:
+        axes.legend(loc="center left", bbox_to_anchor=(1.02, 0.5), fontsize=8)
+    else:
+        axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(HERE / name)
 
@@ -59,7 +62,7 @@ def phase_noise(noise_run, label):
     with open(pathlib.Path(noise_run) / "phase_noise.csv") as handle:
         rows = list(csv.DictReader(handle))
     frequency = [float(row["frequency"]) for row in rows]
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.8, 3.4), dpi=100)
     total = [0.0] * len(rows)
     for name, text in NOISE_LABELS.items():
         values = [float(row[name]) for row in rows]
@@ -69,8 +72,9 @@ def phase_noise(noise_run, label):
     axes.semilogx(frequency, free, color="gray", ls=":", lw=1, label="DCO free-running")
     axes.semilogx(frequency, [10 * math.log10(value) for value in total], color="black", lw=1.5, label="total")
     axes.set_ylim(-160, -60)
+    axes.grid(True, which="both", lw=0.3, alpha=0.5)
     finish(figure, axes, "offset (Hz)", "L(f) (dBc/Hz)",
-           f"Phase noise by source at 796.5 MHz, 1 MHz gear, an estimate\n{label}", "phase_noise.png")
+           f"Phase noise by source at 796.5 MHz, 1 MHz gear, an estimate\n{label}", "phase_noise.png", outside=True)
 
 
 if __name__ == "__main__":

@@ -243,7 +243,8 @@ def read_raw(path):
 
 
 def device_noise(vectors, white_at):
-    """Per-device flicker spectrum and white density (A^2/Hz) at the noise output.
+    """Per-device flicker spectrum and white density (A^2/Hz) at the noise output, and the devices
+    whose white noise could not be read.
 
     Components named 1overf are flicker, every other component (channel, gate and terminal
     resistances) is white, taken at white_at. Totals and the probe are skipped.
@@ -251,7 +252,7 @@ def device_noise(vectors, white_at):
     if "frequency" not in vectors:
         raise BudgetError("the noise file has no frequency vector")
     high = int(np.argmin(np.abs(vectors["frequency"] - white_at)))
-    flicker, white = {}, {}
+    flicker, white, unread = {}, {}, set()
     for name, values in vectors.items():
         if name.startswith("onoise.m."):
             device, _, part = name[len("onoise.m."):].rpartition(".")
@@ -263,15 +264,21 @@ def device_noise(vectors, white_at):
             kind = "flicker" if part == "1overf" else "white"
         else:
             continue
-        if np.any(~np.isfinite(values)) or np.any(values < 0):
-            raise BudgetError(f"{name} is negative or not a number (the kit gives a fully-on nfet_g5v0d10v5 "
-                              "negative thermal noise)")
+        valid = bool(np.all(np.isfinite(values)) and np.all(values >= 0))
+        if not valid and kind == "flicker":
+            raise BudgetError(f"{name} is negative or not a number")
+        if not valid:
+            # The kit's thermal noise goes negative for some fully-on switches (nfet_g5v0d10v5, and
+            # the dco enable switch at the fast corner), which .noise prints as NaN. Such a device
+            # is left out and named, since it sits in series with a current source.
+            unread.add(device)
+            continue
         density = values ** 2
         if kind == "flicker":
             flicker[device] = flicker.get(device, 0.0) + density
         else:
             white[device] = white.get(device, 0.0) + density[high]
-    return flicker, white
+    return flicker, white, unread
 
 
 # DCO RUNS
@@ -306,10 +313,10 @@ ENABLE = f"Ven en_n 0 pwl(0 {{vdd}} {loop.T_EN:.3e} {{vdd}} {loop.T_EN + 50e-12:
          "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2"
 
 
-def dco_frequencies(corner, settings, name, skip=8, periods=6):
+def dco_frequencies(corner, settings, name, skip=8, periods=6, guess=None):
     """Frequency of the dco at each (band, fine), every setting from its own operating point."""
     half = corner.vdd / 2
-    window = (skip + periods + 2) / loop.SLOWEST
+    window = (skip + periods + 2) / (loop.SLOWEST if guess is None else 0.8 * guess)
     control = []
     for run, (band, fine) in enumerate(settings):
         word = (band << 8) | fine
@@ -340,12 +347,13 @@ def dco_frequencies(corner, settings, name, skip=8, periods=6):
 
 
 def dco_setting(corner, target):
-    """Band and fine code nearest the target, and the mean DCO gain a FINE code over the bank."""
+    """Band and fine code nearest the target, the mean DCO gain a FINE code over the bank, and the
+    frequency expected at that code."""
     f_a, f_b = dco_frequencies(corner, [(8, 128), (24, 128)], "noise_dco_bands", skip=4, periods=3)
     estimate = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
     band = int(min(31, max(0, round(estimate))))
     for attempt in range(3):
-        f_low, f_high = dco_frequencies(corner, [(band, 64), (band, 192)], f"noise_dco_fine_{attempt}")
+        f_low, f_high = dco_frequencies(corner, [(band, 64), (band, 192)], f"noise_dco_fine_{attempt}", guess=target)
         kdco = (f_low - f_high) / 128
         if kdco <= 0:
             raise SimulationError(f"fine bank does not lower the frequency at band {band}")
@@ -355,7 +363,8 @@ def dco_setting(corner, target):
         band = min(31, max(0, band + (-1 if fine < 8 else 1)))
     if not 0 <= fine <= 255:
         raise SimulationError(f"{target / 1e6:.1f} MHz is outside band {band} (fine {fine:.1f})")
-    return band, int(round(fine)), kdco
+    code = int(round(fine))
+    return band, code, kdco, f_low - kdco * (code - 64)
 
 
 # IMPULSE SENSITIVITY
@@ -484,14 +493,16 @@ def frozen_noise(corner, band, fine, levels, name):
 def noise_arrays(folder, points):
     """White and flicker density a device, node and frozen point, the flicker offsets, and the
     direction of each node's charging current."""
-    tables, sign = {}, np.zeros((len(RING), points))
+    tables, sign, unread = {}, np.zeros((len(RING), points)), set()
     frequency = None
     for point in range(points):
         for k, node in enumerate(RING):
             vectors = read_raw(folder / f"frozen_{point}_{node}.raw")
             if frequency is None:
                 frequency = vectors.get("frequency")
-            tables[point, node] = device_noise(vectors, WHITE_AT)
+            flicker_by_device, white_by_device, missing = device_noise(vectors, WHITE_AT)
+            tables[point, node] = flicker_by_device, white_by_device
+            unread |= missing
             sign[k, point] = echoed(folder, f"hold_{point}_{node}")[-1]
     devices = sorted({device for flicker, white in tables.values() for device in (*flicker, *white)})
     if not devices:
@@ -505,14 +516,17 @@ def noise_arrays(folder, points):
             white[d, k, point] = white_by_device.get(device, 0.0)
             if device in flicker_by_device:
                 flicker[d, k, point] = flicker_by_device[device][low]
-    return devices, white, flicker, frequency[low], sign
+    return devices, white, flicker, frequency[low], sign, unread
 
 
-def dco_noise(corner, band, fine, f_target, frequencies):
-    """Free-running L(f) of the dco from one kicked transient and .noise at frozen points."""
+def dco_noise(corner, band, fine, f_target, frequencies, f_guess=None):
+    """Free-running L(f) of the dco from one kicked transient and .noise at frozen points.
+
+    The kicks are placed from f_guess. The kick phases are read back from the edges, so a guess
+    a little off only spreads them differently.
+    """
     half = corner.vdd / 2
-    f_run, = dco_frequencies(corner, [(band, fine)], "noise_dco_period", skip=12, periods=8)
-    period = 1.0 / f_run
+    period = 1.0 / (f_target if f_guess is None else f_guess)
     wave, kicks = isf_run(corner, band, fine, period)
     t = wave["time"]
     edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
@@ -520,13 +534,14 @@ def dco_noise(corner, band, fine, f_target, frequencies):
     edges = edges[edges > kicks[0] - FIT_LEAD * period]
     steps, phases, residual, period = phase_steps(edges, kicks)
     isf_points = -2 * np.pi * steps / period / KICK_CHARGE
+    f_run = 1.0 / period
 
     # levels of one clean cycle just before the first kick
     start = edges[np.searchsorted(edges, kicks[0]) - 2]
     grid = np.arange(FREEZE_POINTS) / FREEZE_POINTS
     levels = [[float(np.interp(start + x * period, t, wave[f"v(xdco.{node})"])) for node in RING] for x in grid]
     folder = frozen_noise(corner, band, fine, levels, "noise_dco_frozen")
-    devices, white, flicker, f_flicker, sign = noise_arrays(folder, FREEZE_POINTS)
+    devices, white, flicker, f_flicker, sign, unread = noise_arrays(folder, FREEZE_POINTS)
 
     isf = np.array([periodic_interpolation(phases[k::len(RING)], isf_points[k::len(RING)], grid)
                     for k in range(len(RING))])
@@ -546,6 +561,7 @@ def dco_noise(corner, band, fine, f_target, frequencies):
         "isf": (phases, isf_points),
         "ring_only_l1m_dbc": float(10 * np.log10(np.interp(1e6, frequencies, ring_only))),
         "ring_only": ring_only,
+        "unread": sorted(unread),
     }
     return spectrum, details
 
@@ -656,7 +672,8 @@ def edge_noise(corner, stages):
     for index, stage in enumerate(stages, 1):
         current = echoed(folder, f"drive{index}")[-1]
         vectors = read_raw(folder / f"frozen_{index}.raw")
-        _, white = device_noise(vectors, WHITE_AT)
+        _, white, missing = device_noise(vectors, WHITE_AT)
+        stage["unread"] = sorted(missing)
         sigma = float(stage_jitter(sum(white.values()), stage["window"], current))
         stage.update(current=current, density=sum(white.values()), sigma=sigma)
         jitter[stage["source"]] = jitter.get(stage["source"], 0.0) + sigma ** 2
@@ -769,10 +786,10 @@ def budget(environ=None, dco=None, tdc_edges=None, spurs=None, loop_delay=None, 
 
     # DCO
     if dco is None:
-        band, fine, kdco = dco_setting(corner, f0)
+        band, fine, kdco, f_guess = dco_setting(corner, f0)
     else:
-        band, fine, kdco = int(dco[0]), int(round(dco[1])), float(dco[2])
-    dco_free, dco_details = dco_noise(corner, band, fine, f0, frequencies)
+        band, fine, kdco, f_guess = int(dco[0]), int(round(dco[1])), float(dco[2]), None
+    dco_free, dco_details = dco_noise(corner, band, fine, f0, frequencies, f_guess)
 
     # REFERENCE PATH
     stages = edge_run(corner)
@@ -804,6 +821,9 @@ def budget(environ=None, dco=None, tdc_edges=None, spurs=None, loop_delay=None, 
         "reference_buffer": edge_jitter_noise(frequencies, edge_sigma["reference_buffer"], f0) * lowpass,
         "reference_input": 10 ** (REFERENCE_FLOOR / 10) * FCW ** 2 * lowpass,
     }
+    unread = set(dco_details["unread"]) | {device for stage in stages for device in stage["unread"]}
+    if unread:
+        assumptions.append("thermal noise read as NaN and left out: " + ", ".join(sorted(unread)))
     jitter = {name: integrated_jitter(frequencies, spectrum, f0) for name, spectrum in spectra.items()}
     jitter["spurs"] = spur_jitter(spurs, f0)
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))

@@ -220,12 +220,13 @@ def test_code_edges_refuse_garbled_input():
 
 def test_device_noise_from_a_raw_file():
     vectors = nb.read_raw(CASES / "noise_frozen.txt")
-    flicker, white = nb.device_noise(vectors, 1e9)
+    flicker, white, unread = nb.device_noise(vectors, 1e9)
     device = "xdco.xmn1.msky130_fd_pr__nfet_01v8"
     assert flicker[device] == pytest.approx([1e-20, 1e-21, 1e-26], rel=1e-9)
     assert white[device] == pytest.approx(4e-24, rel=1e-9)
     assert white["xbias.xr1a.x0.rend1"] == pytest.approx(9e-24, rel=1e-9)
     assert set(white) == {device, "xbias.xr1a.x0.rend1"}
+    assert not unread
 
 
 @pytest.mark.parametrize("name, message", [("noise_garbled.txt", "not a number"),
@@ -236,9 +237,15 @@ def test_bad_raw_files_fail(name, message):
         nb.read_raw(CASES / name)
 
 
-def test_negative_device_noise_fails():
+def test_unreadable_thermal_noise_is_named_and_flicker_fails():
     vectors = nb.read_raw(CASES / "noise_frozen.txt")
-    vectors["onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.id"] = -vectors["onoise.m.xdco.xmn1.msky130_fd_pr__nfet_01v8.id"]
+    device = "xdco.xmn1.msky130_fd_pr__nfet_01v8"
+    vectors[f"onoise.m.{device}.id"] = np.full(3, np.nan)
+    flicker, white, unread = nb.device_noise(vectors, 1e9)
+    assert unread == {device}
+    assert device not in white
+    assert flicker[device][0] == pytest.approx(1e-20, rel=1e-9)
+    vectors[f"onoise.m.{device}.1overf"] = -vectors[f"onoise.m.{device}.1overf"]
     with pytest.raises(nb.BudgetError, match="negative"):
         nb.device_noise(vectors, 1e9)
 
