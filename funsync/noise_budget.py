@@ -861,6 +861,7 @@ def report(result):
     lines.append(f"jitter_dco_without_bias_ps = {result['dco_without_bias_ps']:.3f}")
     lines.append(f"tdc_code4_ps = {result['tdc_code4_ps']:.2f}")
     lines.append(f"loop_bandwidth_mhz = {result['bandwidth_mhz']:.3f}")
+    lines.append("# CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in result["cpu_s"].items()))
     lines.append(f"noise_cpu_s = {sum(result['cpu_s'].values()):.1f}")
     return "\n".join(lines)
 
