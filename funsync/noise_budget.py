@@ -575,14 +575,12 @@ EDGE_SWEEP = "lin 1 1g 1g 1"
 
 
 def chain_nodes():
-    """(source, node, input) of every switching node on the timed reference edge, in order."""
-    nodes = [("reference_buffer", "fref", "fref_src"),
-             ("dtc", "xdtc.fin_n", "fref"), ("dtc", "xdtc.fin", "xdtc.fin_n"),
-             ("dtc", "xdtc.xf.n", "xdtc.fin"), ("dtc", "xdtc.s0", "xdtc.xf.n")]
+    """(source, node) of every switching node on the timed reference edge, in order."""
+    nodes = [("reference_buffer", "fref")]
+    nodes += [("dtc", node) for node in ("xdtc.fin_n", "xdtc.fin", "xdtc.xf.n", "xdtc.s0")]
     for cell in range(1, 16):
-        nodes.append(("dtc", f"xdtc.xcell{cell}.n", f"xdtc.s{cell - 1}"))
-        nodes.append(("dtc", f"xdtc.s{cell}", f"xdtc.xcell{cell}.n"))
-    nodes += [("dtc", "xdtc.out_n", "xdtc.s15"), ("dtc", "fref_dly", "xdtc.out_n")]
+        nodes += [("dtc", f"xdtc.xcell{cell}.n"), ("dtc", f"xdtc.s{cell}")]
+    nodes += [("dtc", "xdtc.out_n"), ("dtc", "fref_dly")]
     return nodes
 
 
@@ -603,10 +601,9 @@ def reference_circuit(corner, fref_source):
 
 def edge_run(corner):
     """One timed reference edge through the buffer and the DTC: crossing, level and window a node."""
-    half = corner.vdd / 2
     source = f"Vfref fref_src 0 pwl(0 {{vdd}} {T_EDGE - 50e-12:.4e} {{vdd}} {T_EDGE + 50e-12:.4e} 0)"
     nodes = chain_nodes()
-    probes = " ".join(f"v({node})" for _, node, _ in nodes)
+    probes = " ".join(f"v({node})" for _, node in nodes)
     text = "\n".join([
         f"* reference edge through the dtc at {corner.name}",
         reference_circuit(corner, source),
@@ -624,21 +621,28 @@ def edge_run(corner):
     wave = measure.read_wrdata(folder / "edge.txt")
     t = wave["time"]
     stages = []
-    for source_name, node, driver in nodes:
-        v = wave[f"v({node})"]
-        direction = "rise" if v[np.searchsorted(t, T_EDGE - 100e-12)] < half else "fall"
-        middle = measure.crossings(t, v, half, direction)
-        middle = middle[middle > T_EDGE - 100e-12]
-        start_level = 0.1 * corner.vdd if direction == "rise" else 0.9 * corner.vdd
-        leaving = measure.crossings(t, v, start_level, direction)
-        leaving = leaving[leaving > T_EDGE - 100e-12]
-        if not len(middle) or not len(leaving) or leaving[0] > middle[0]:
-            raise SimulationError(f"noise_edge: {node} does not switch on the timed edge")
-        when = middle[0]
-        stages.append({"source": source_name, "node": node, "time": when, "window": when - leaving[0],
+    for source_name, node in nodes:
+        try:
+            when, window = switching_window(t, wave[f"v({node})"], corner.vdd, T_EDGE - 100e-12)
+        except BudgetError as error:
+            raise SimulationError(f"noise_edge: {node}: {error}") from None
+        stages.append({"source": source_name, "node": node, "time": when, "window": window,
                        "levels": {name: float(np.interp(when, t, wave[f"v({name})"])) for name in
-                                  ["fref_src"] + [n for _, n, _ in nodes]}})
+                                  ["fref_src"] + [other for _, other in nodes]}})
     return stages
+
+
+def switching_window(t, v, vdd, after):
+    """Mid-supply crossing of the first edge after `after`, and the time since the node left 10%
+    of the supply from its starting rail, over which its noise charge builds up."""
+    direction = "rise" if np.interp(after, t, v) < vdd / 2 else "fall"
+    middle = measure.crossings(t, v, vdd / 2, direction)
+    middle = middle[middle > after]
+    leaving = measure.crossings(t, v, 0.1 * vdd if direction == "rise" else 0.9 * vdd, direction)
+    leaving = leaving[leaving > after]
+    if not len(middle) or not len(leaving) or leaving[0] > middle[0]:
+        raise BudgetError("the node does not switch after the reference edge")
+    return float(middle[0]), float(middle[0] - leaving[0])
 
 
 def edge_noise(corner, stages):
@@ -678,7 +682,6 @@ def edge_noise(corner, stages):
         stage.update(current=current, density=sum(white.values()), sigma=sigma)
         jitter[stage["source"]] = jitter.get(stage["source"], 0.0) + sigma ** 2
     return {source: math.sqrt(value) for source, value in jitter.items()}
-
 
 
 # TDC CODE EDGES

@@ -150,6 +150,18 @@ def test_stage_jitter_known_case():
         nb.stage_jitter(4e-23, 0.0, 100e-6)
 
 
+def test_switching_window_of_a_ramp():
+    t = np.linspace(0, 2e-9, 2001)
+    falling = np.clip(1.8 - (t - 1e-9) * 1.8 / 200e-12, 0, 1.8)
+    when, window = nb.switching_window(t, falling, 1.8, 0.9e-9)
+    assert when == pytest.approx(1.1e-9, abs=1e-13)
+    assert window == pytest.approx(80e-12, abs=1e-13)
+    when, window = nb.switching_window(t, 1.8 - falling, 1.8, 0.9e-9)
+    assert when == pytest.approx(1.1e-9, abs=1e-13)
+    with pytest.raises(nb.BudgetError, match="does not switch"):
+        nb.switching_window(t, np.full_like(t, 1.8), 1.8, 0.9e-9)
+
+
 # SPURS
 
 def test_spur_jitter_counts_both_sidebands_inside_the_band():
