@@ -532,7 +532,7 @@ def dco_noise(corner, band, fine, f_target, frequencies, f_guess=None):
     edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
     # The first 20 periods after enable run up to 3% fast, so the fit starts just before the kicks.
     edges = edges[edges > kicks[0] - FIT_LEAD * period]
-    steps, phases, residual, period = phase_steps(edges, kicks)
+    steps, phases, residual, period = phase_steps(edges, kicks + KICK_WIDTH / 2)
     isf_points = -2 * np.pi * steps / period / KICK_CHARGE
     f_run = 1.0 / period
 
