@@ -12,9 +12,9 @@ MARGIN_CODES = 8            # past the code that spans one 800 MHz period at the
 PART_CODES = 160            # longest run, so the slow corner's 155 codes run whole
 
 
-def code_sources(first, count):
-    """Low-active code sources: the full code until the first change, then first, first + 1, ..."""
-    codes = [dtc_post.FULL_CODE] + [first + step for step in range(count)]
+def schedule_sources(codes):
+    """Low-active code sources: the full code until the first change, then each code for one period."""
+    codes = [dtc_post.FULL_CODE] + list(codes)
     lines = []
     for bit in range(dtc_post.BITS):
         level = [0.0 if (code >> bit) & 1 else 1.0 for code in codes]
@@ -30,13 +30,19 @@ def code_sources(first, count):
     return "\n".join(lines)
 
 
-def deck(corner, first, count):
-    stop = dtc_post.FULL_EDGE + (count + 1.5) * dtc_post.PERIOD
-    codes = " ".join(f"v(code{bit})" for bit in range(dtc_post.BITS))
-    vectors = f"v(ref_src) v(fref_dly) {codes} v(vdd_dtc) i(vdut)"
+def code_sources(first, count):
+    return schedule_sources(range(first, first + count))
+
+
+def schedule_deck(title, includes, codes):
+    """Deck that applies the full code for two reference edges and then each of codes for one."""
+    codes = list(codes)
+    stop = dtc_post.FULL_EDGE + (len(codes) + 1.5) * dtc_post.PERIOD
+    bits = " ".join(f"v(code{bit})" for bit in range(dtc_post.BITS))
+    vectors = f"v(ref_src) v(fref_dly) {bits} v(vdd_dtc) i(vdut)"
     return "\n".join([
-        f"* dtc delay from code {first}, {count} codes, at {corner.name}",
-        corner.includes(),
+        title,
+        includes,
         "* SUPPLIES",
         "Vdut vdd_dtc 0 {vdd}",
         "Vdrv vdd_drv 0 {vdd}",
@@ -45,7 +51,7 @@ def deck(corner, first, count):
         "Xref ref_src 0 0 vdd_drv vdd_drv fref sky130_fd_sc_hd__clkinv_2",
         "Cw_fref fref 0 2f",
         "* CODE",
-        code_sources(first, count),
+        schedule_sources(codes),
         "* DTC AND ITS SNAPSHOT LOAD",
         "Xdut fref code8 code7 code6 code5 code4 code3 code2 code1 code0 fref_dly vdd_dtc 0 dtc",
         "Xload1 fref_dly 0 0 vdd_drv vdd_drv load1 sky130_fd_sc_hd__inv_2",
@@ -61,11 +67,16 @@ def deck(corner, first, count):
         f"tran 1n {stop:.5e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata dtc_wave.txt {vectors}",
+        f"wrdata {dtc_post.WAVE_FILE} {vectors}",
         "rusage all",
         ".endc",
         ".end",
     ])
+
+
+def deck(corner, first, count):
+    title = f"* dtc delay from code {first}, {count} codes, at {corner.name}"
+    return schedule_deck(title, corner.includes(), range(first, first + count))
 
 
 def sweep_length(corner):
