@@ -20,10 +20,10 @@ RUN_NAME = "dtc_table"
 COARSE_CODES = [COARSE_STEP * units for units in range(COARSE_UNITS + 1)]
 FULL_FINE = COARSE_STEP - 1
 
-# The fine bank is measured twice, with coarse cell 1 off and on, because the first coarse cell sees
-# the fine cell's output slope and its delay then depends on both banks. Later cells see only the
-# restored output of cell 1, so every higher thermometer code takes the fine part measured with cell 1 on.
-FINE_BASES = [0, COARSE_STEP]
+# The fine bank is measured with coarse cell 1 on, because cell 1 is slowed by the fine cell's output
+# slope by an amount that depends on both banks. Every code from 32 up sees the bank as measured, and
+# the first 32 codes carry up to about 2 ps of error instead of ten more codes in the run.
+FINE_BASE = COARSE_STEP
 
 
 def fine_codes(base):
@@ -32,7 +32,7 @@ def fine_codes(base):
     return alone + cleared + [base + FULL_FINE]
 
 
-UNIT_CODES = sorted(set(COARSE_CODES + [code for base in FINE_BASES for code in fine_codes(base)]))
+UNIT_CODES = sorted(set(COARSE_CODES + fine_codes(FINE_BASE)))
 
 # Fine parts 21, 12 and 3 differ in every pair of fine bits, so two bits swapped in the table miss at
 # least one of these codes by the difference of their steps.
@@ -93,11 +93,8 @@ def reconstruct(measured):
         units = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise MeasureError(f"coarse unit {units} adds {steps[units - 1] * 1e12:.2f} ps")
 
-    parts = [fine_part(delays, base) for base in FINE_BASES]
     codes = np.arange(CODES)
-    units = codes // COARSE_STEP
-    fine = np.where(units == 0, parts[0][codes % COARSE_STEP], parts[1][codes % COARSE_STEP])
-    return coarse[units] + fine
+    return coarse[codes // COARSE_STEP] + fine_part(delays, FINE_BASE)[codes % COARSE_STEP]
 
 
 def superposition_misses(table, measured):

@@ -69,20 +69,27 @@ def write_wave(path, table, swap_bits=None, drop=(), stop_edges=None):
 
 # KNOWN ANSWERS
 
-@pytest.mark.parametrize("deficit, cell_one", [(0.0, 0.0), (DEFICIT, 0.0), (DEFICIT, 1.5e-12)])
-def test_unit_steps_rebuild_the_table(deficit, cell_one):
-    table = known_table(deficit, cell_one, last_step=7e-12)
+@pytest.mark.parametrize("deficit", [0.0, DEFICIT])
+def test_unit_steps_rebuild_the_table(deficit):
+    table = known_table(deficit, last_step=7e-12)
     rebuilt = dtc_table.reconstruct(measure(table))
     assert len(rebuilt) == 512
     assert np.max(np.abs(rebuilt - table)) < 1e-16
 
 
+def test_first_codes_take_the_bank_measured_with_cell_one_on():
+    table = known_table(cell_one=1.5e-12)
+    miss = dtc_table.reconstruct(measure(table)) - table
+    assert np.max(np.abs(miss[32:])) < 1e-16
+    assert miss[:32] == pytest.approx([1.5e-12 * (fine >= 16) for fine in range(32)], abs=1e-16)
+
+
 def test_bits_alone_would_miss_the_bank():
-    # Summing the five bits measured alone loses the deficit four times over at code 31
+    # Summing the five bits measured alone loses the deficit four times over at code 63
     table = known_table()
-    alone = sum(table[1 << bit] - table[0] for bit in range(dtc_table.FINE_BITS))
-    assert table[0] + alone - table[31] == pytest.approx(-4 * DEFICIT, abs=1e-16)
-    assert dtc_table.reconstruct(measure(table))[31] == pytest.approx(table[31], abs=1e-16)
+    alone = sum(table[32 + (1 << bit)] - table[32] for bit in range(dtc_table.FINE_BITS))
+    assert table[32] + alone - table[63] == pytest.approx(-4 * DEFICIT, abs=1e-16)
+    assert dtc_table.reconstruct(measure(table))[63] == pytest.approx(table[63], abs=1e-16)
 
 
 def test_figures_of_a_linear_dtc():
@@ -116,7 +123,7 @@ def test_worst_miss_in_both_orders(first, second):
 
 # BAD MEASUREMENTS
 
-@pytest.mark.parametrize("low, high", [(8, 16), (1, 2), (40, 48), (27, 23)])
+@pytest.mark.parametrize("low, high", [(40, 48), (33, 34), (47, 55), (61, 62)])
 def test_swapped_fine_bits_fail(low, high):
     measured = measure(known_table())
     measured[low], measured[high] = measured[high], measured[low]
@@ -172,7 +179,7 @@ def test_wave_gives_every_scheduled_delay(tmp_path):
 
 def test_swapped_code_wires_fail(tmp_path):
     data = read_wrdata(str(write_wave(tmp_path / "wave.txt", known_table(), swap_bits=(3, 4))))
-    with pytest.raises(MeasureError, match="edge 5 reads 16, the run applies 8"):
+    with pytest.raises(MeasureError, match="edge 2 reads 11, the run applies 19"):
         dtc_table.measure_wave(data)
 
 
