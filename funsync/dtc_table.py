@@ -20,9 +20,8 @@ RUN_NAME = "dtc_table"
 COARSE_CODES = [COARSE_STEP * units for units in range(COARSE_UNITS + 1)]
 FULL_FINE = COARSE_STEP - 1
 
-# The fine bank is measured with coarse cell 1 on, because cell 1 is slowed by the fine cell's output
-# slope by an amount that depends on both banks. Every code from 32 up sees the bank as measured, and
-# the first 32 codes carry up to about 2 ps of error instead of ten more codes in the run.
+# The fine bank is measured once, with coarse cell 1 on. Cell 1 is slowed by the fine cell's output
+# slope, so the bank reads up to about 2 ps apart with cell 1 off, which only the first 32 codes see.
 FINE_BASE = COARSE_STEP
 
 
