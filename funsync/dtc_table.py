@@ -40,8 +40,8 @@ CHECK_CODES = [19, COARSE_STEP + 21, 2 * COARSE_STEP + 21, 3 * COARSE_STEP + 12,
 # Codes rise through the run as in the dtc bench sweep, so units are switched off about as often.
 SCHEDULE = sorted(UNIT_CODES + CHECK_CODES)
 
-# A miss above the mean code step means the unit steps do not build the table at all.
-GROSS_MISS = 1.0
+# Swapped fine bits move a code by at least one mean step, and the measured scatter stays under half.
+GROSS_MISS = 0.75
 REPORTED_MISS = 1e-12
 
 
@@ -61,17 +61,25 @@ def _delays(measured):
     return delays
 
 
-def fine_part(delays, base):
+def fine_part(delays, base, step):
     """Delay over the fine code 0 of every fine code, from the bank measured at base."""
     whole = delays[base + FULL_FINE] - delays[base]
     alone = np.array([delays[base + (1 << bit)] - delays[base] for bit in range(FINE_BITS)])
     cleared = np.array([delays[base + FULL_FINE] - delays[base + FULL_FINE - (1 << bit)]
                         for bit in range(FINE_BITS)])
     for name, steps in (("alone", alone), ("cleared from the whole bank", cleared)):
-        if steps[0] <= 0 or np.any(np.diff(steps) <= 0):
-            listing = ", ".join(f"{step * 1e12:.2f}" for step in steps)
-            raise MeasureError(f"fine bit steps {name} at code {base} must grow with the bit weight, "
-                               f"read {listing} ps")
+        if np.any(steps <= 0):
+            bit = int(np.flatnonzero(steps <= 0)[0])
+            raise MeasureError(f"fine bit {bit} {name} adds {steps[bit] * 1e12:.2f} ps")
+
+    # The two steps of one bit differ by the load of the rest of the bank, a fraction of a code step.
+    # Bits swapped in either set differ by a whole step or more.
+    apart = np.abs(cleared - alone)
+    if np.any(apart > GROSS_MISS * step):
+        bit = int(np.argmax(apart))
+        raise MeasureError(f"fine bit {bit} adds {alone[bit] * 1e12:.2f} ps alone and {cleared[bit] * 1e12:.2f} ps "
+                           f"cleared from the whole bank, more than {GROSS_MISS:g} of the {step * 1e12:.2f} ps "
+                           "mean step apart")
 
     # A bit adds more delay once the rest of the bank loads the node, so a code with one bit set takes
     # that bit's step alone, and any other takes the whole bank less the steps of its clear bits.
@@ -92,8 +100,9 @@ def reconstruct(measured):
         units = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise MeasureError(f"coarse unit {units} adds {steps[units - 1] * 1e12:.2f} ps")
 
+    step = (coarse[-1] - coarse[0]) / COARSE_CODES[-1]
     codes = np.arange(CODES)
-    return coarse[codes // COARSE_STEP] + fine_part(delays, FINE_BASE)[codes % COARSE_STEP]
+    return coarse[codes // COARSE_STEP] + fine_part(delays, FINE_BASE, step)[codes % COARSE_STEP]
 
 
 def superposition_misses(table, measured):
@@ -106,10 +115,10 @@ def check_superposition(table, measured):
     if not misses:
         raise MeasureError("no mixed code was measured to check the superposition")
     code, worst = max(misses.items(), key=lambda item: abs(item[1]))
-    lsb = (table[-1] - table[0]) / (CODES - 1)
-    if abs(worst) > GROSS_MISS * lsb:
-        raise MeasureError(f"the unit steps miss code {code} by {worst * 1e12:.2f} ps, more than the "
-                           f"{lsb * 1e12:.2f} ps mean step")
+    step = (table[-1] - table[0]) / (CODES - 1)
+    if abs(worst) > GROSS_MISS * step:
+        raise MeasureError(f"the unit steps miss code {code} by {worst * 1e12:.2f} ps, more than {GROSS_MISS:g} "
+                           f"of the {step * 1e12:.2f} ps mean step")
     return code, worst
 
 

@@ -127,8 +127,29 @@ def test_worst_miss_in_both_orders(first, second):
 def test_swapped_fine_bits_fail(low, high):
     measured = measure(known_table())
     measured[low], measured[high] = measured[high], measured[low]
-    with pytest.raises(MeasureError, match="grow with the bit weight"):
+    with pytest.raises(MeasureError, match="cleared from the whole bank, more than 0.75"):
         dtc_table.reconstruct(measured)
+
+
+@pytest.mark.parametrize("low, high", [(3, 4), (0, 1)])
+def test_bits_swapped_in_both_sets_miss_the_checks(low, high):
+    measured = measure(known_table())
+    for base in (32, 63):
+        sign = 1 if base == 32 else -1
+        first, second = base + sign * (1 << low), base + sign * (1 << high)
+        measured[first], measured[second] = measured[second], measured[first]
+    with pytest.raises(MeasureError, match="more than 0.75 of the"):
+        dtc_table.check_superposition(dtc_table.reconstruct(measured), measured)
+
+
+def test_msb_as_weak_as_the_bit_below_is_tabled():
+    # A fine MSB built from 8 units must reach the model as it is
+    table = known_table()
+    codes = np.arange(dtc_table.CODES)
+    table = table - 8 * UNIT * ((codes % dtc_table.COARSE_STEP) >= 16)
+    rebuilt = dtc_table.reconstruct(measure(table))
+    assert np.max(np.abs(rebuilt - table)) < 1e-16
+    assert rebuilt[16] - rebuilt[15] == pytest.approx(-7 * UNIT, abs=1e-16)
 
 
 def test_gross_miss_fails():
