@@ -21,6 +21,10 @@ module filter_tb;
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),
+        .compensate  (1'b0),
+        .load        (1'b0),
+        .load_value  ('0),
+        .integrator  (),
         .fine        (fine)
     );
 
