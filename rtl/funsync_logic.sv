@@ -351,8 +351,8 @@ module funsync_logic #(
 
     assign lms_enable = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                         (state == ACQUIRE || state == GEARS || state == LOCKED);
-    assign lms_shift  = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd8) :
-                        (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd9 : 4'd10) : 4'd11;
+    assign lms_shift  = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
+                        (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) : 4'd10;
 
     funsync_calibration calibration (
         .ckr          (ckr),

@@ -12,7 +12,9 @@ module logic_harness #(
     parameter real SETUP    = 0.150,
     parameter real STAGE    = 0.025,
     parameter int  BAND_SET = 16,
-    parameter int  FINE_SET = 128
+    parameter int  FINE_SET = 128,
+    parameter real JITTER   = 0.001,       // ns rms added to every DCO half period
+    parameter int  SEED     = 1
 ) (
     input logic rst_n
 );
@@ -87,15 +89,21 @@ module logic_harness #(
         half_period = 0.5e9 / (F0 + drift - KBAND * real'(band) - KDCO * real'(fine));
     endfunction
 
+    int seed = SEED;
+
+    function automatic real jitter_step();
+        jitter_step = JITTER * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+    endfunction
+
     initial begin
         ckv = 1'b0;
         forever begin
             if (dco_en !== 1'b1)
                 @(posedge dco_en);
             ckv = 1'b1;
-            #(half_period());
+            #(half_period() + jitter_step());
             ckv = 1'b0;
-            #(half_period());
+            #(half_period() + jitter_step());
         end
     end
 
@@ -204,11 +212,12 @@ module logic_tb;
 
     // CASES
     logic_harness #(.FCW(1028915)) busy_tt (.rst_n(rst_n));                               // 15.7
-    logic_harness #(.FCW(786432), .KDCO(0.271e6), .LSB(0.004)) integer_fast (.rst_n(rst_n));  // 12.0
-    logic_harness #(.FCW(806093), .KDCO(0.469e6), .LSB(0.0074), .F0(1000.0e6), .KBAND(19.0e6))
+    logic_harness #(.FCW(786432), .KDCO(0.271e6), .LSB(0.004), .SEED(2)) integer_fast (.rst_n(rst_n));  // 12.0
+    logic_harness #(.FCW(806093), .KDCO(0.469e6), .LSB(0.0074), .F0(1000.0e6), .KBAND(19.0e6), .SEED(3))
         busy_slow (.rst_n(rst_n));                                                          // 12.3
-    logic_harness #(.FCW(786694)) near_integer (.rst_n(rst_n));                           // 12.004
-    logic_harness #(.FCW(1028915), .LSB(0.0018)) no_calibration (.rst_n(rst_n));          // DTC too fine
+    logic_harness #(.FCW(786694), .SEED(4)) near_integer (.rst_n(rst_n));                           // 12.004
+    logic_harness #(.FCW(953549), .KDCO(0.271e6), .LSB(0.004), .SEED(5)) busy_fast (.rst_n(rst_n));  // 14.55
+    logic_harness #(.FCW(1028915), .LSB(0.0029), .SEED(6)) no_calibration (.rst_n(rst_n));  // K_REF above range
 
     real hertz;
 
@@ -224,6 +233,8 @@ module logic_tb;
                  busy_slow.band, gain_error(busy_slow.dut.calibration.k_ref, 0.0074));
         $display("near 12.004: lock %.2f us, band %0d, K_REF error %.2f%%", near_integer.lock_time / 1000.0,
                  near_integer.band, gain_error(near_integer.dut.calibration.k_ref, 0.005));
+        $display("busy 14.55 fast: lock %.2f us, band %0d, K_REF error %.2f%%", busy_fast.lock_time / 1000.0,
+                 busy_fast.band, gain_error(busy_fast.dut.calibration.k_ref, 0.004));
         $display("no calibration: cal_fail %b lock %b out_en %b", no_calibration.cal_fail, no_calibration.lock,
                  no_calibration.out_en);
 
