@@ -24,6 +24,7 @@ module logic_harness #(
     logic       fref = 1'b0;
     logic       fref_on = 1'b1;
     real        drift = 0.0;               // Hz added to the DCO
+    real        kick = 0.0;                // ns added once to the next DCO half period
     logic       ckv;
     logic       fref_dly;
     logic       ckvs;
@@ -101,7 +102,8 @@ module logic_harness #(
             if (dco_en !== 1'b1)
                 @(posedge dco_en);
             ckv = 1'b1;
-            #(half_period() + jitter_step());
+            #(half_period() + jitter_step() + kick);
+            kick = 0.0;
             ckv = 1'b0;
             #(half_period() + jitter_step());
         end
@@ -135,12 +137,12 @@ module logic_harness #(
     realtime lock_time = -1.0;
     realtime out_time = -1.0;
     int      early_outputs = 0;            // OUT_EN high while LOCK has never been high
-    int      dco_edges_before_enable = 0;
+
+    realtime last_edge = 0.0;
 
     always @(posedge ckv) begin
         edges++;
-        if (dco_en !== 1'b1)
-            dco_edges_before_enable++;
+        last_edge = $realtime;
     end
 
     always @(posedge lock)
@@ -151,12 +153,28 @@ module logic_harness #(
         if (out_time < 0.0)
             out_time = $realtime;
 
-    // DCO frequency over a number of reference periods
+    always @(posedge out_en)
+        if (lock_time < 0.0)
+            early_outputs++;
+
+    realtime bias_time = -1.0;
+    realtime enable_time = -1.0;
+
+    always @(posedge bias_en)
+        bias_time = $realtime;
+
+    always @(posedge dco_en)
+        enable_time = $realtime;
+
+    // DCO frequency from the CKV edges in a number of reference periods
     task automatic frequency(input int periods, output real hertz);
-        int start;
+        int      start;
+        realtime start_time;
+        @(posedge ckv);
         start = edges;
+        start_time = last_edge;
         #(20.0 * periods);
-        hertz = real'(edges - start) / (20.0e-9 * periods);
+        hertz = real'(edges - start) / ((last_edge - start_time) * 1.0e-9);
     endtask
 
     // SPI MASTER
@@ -164,15 +182,15 @@ module logic_harness #(
     task automatic spi_frame(input logic [23:0] word, input int bits, output logic [15:0] read);
         read = '0;
         scs_n = 1'b0;
-        #50.0;
+        #40.0;
         for (int i = 0; i < bits; i++) begin
             sdi = word[23 - (i % 24)];
-            #50.0 sclk = 1'b1;
+            #20.0 sclk = 1'b1;
             if (i >= 8 && i < 24)
                 read = {read[14:0], sdo};
-            #50.0 sclk = 1'b0;
+            #20.0 sclk = 1'b0;
         end
-        #50.0 scs_n = 1'b1;
+        #40.0 scs_n = 1'b1;
         #100.0;
     endtask
 
@@ -195,7 +213,10 @@ endmodule
 
 module logic_tb;
 
+    localparam real TREF = 20.0;
+
     logic rst_n;
+    logic drift_done = 1'b0;
     int   failures = 0;
 
     task automatic check(input logic condition, input string message);
@@ -207,41 +228,254 @@ module logic_tb;
 
     // Relative DTC gain error against the stand-in, in percent
     function automatic real gain_error(input logic [15:0] k_ref, input real lsb);
-        gain_error = 100.0 * (real'(k_ref) / 8.0 - 20.0 / lsb) / (20.0 / lsb);
+        gain_error = 100.0 * (real'(k_ref) / 8.0 - TREF / lsb) / (TREF / lsb);
+    endfunction
+
+    function automatic real absolute(input real value);
+        absolute = (value < 0.0) ? -value : value;
     endfunction
 
     // CASES
-    logic_harness #(.FCW(1028915)) busy_tt (.rst_n(rst_n));                               // 15.7
-    logic_harness #(.FCW(786432), .KDCO(0.271e6), .LSB(0.004), .SEED(2)) integer_fast (.rst_n(rst_n));  // 12.0
+    // Stand-in DCO gains of 271, 400 and 469 kHz a FINE code bracket the corners.
+    logic_harness #(.FCW(1028915)) busy_tt (.rst_n(rst_n));                                          // 15.7
+    logic_harness #(.FCW(786432), .KDCO(0.271e6), .LSB(0.004), .SEED(2)) integer_fast (.rst_n(rst_n)); // 12.0
     logic_harness #(.FCW(806093), .KDCO(0.469e6), .LSB(0.0074), .F0(1000.0e6), .KBAND(19.0e6), .SEED(3))
-        busy_slow (.rst_n(rst_n));                                                          // 12.3
-    logic_harness #(.FCW(786694), .SEED(4)) near_integer (.rst_n(rst_n));                           // 12.004
+        busy_slow (.rst_n(rst_n));                                                                     // 12.3
+    logic_harness #(.FCW(786694), .SEED(4)) near_integer (.rst_n(rst_n));                             // 12.004
     logic_harness #(.FCW(953549), .KDCO(0.271e6), .LSB(0.004), .SEED(5)) busy_fast (.rst_n(rst_n));  // 14.55
-    logic_harness #(.FCW(1028915), .LSB(0.0029), .SEED(6)) no_calibration (.rst_n(rst_n));  // K_REF above range
+    logic_harness #(.FCW(1048576), .KDCO(0.469e6), .LSB(0.0074), .F0(1000.0e6), .KBAND(19.0e6), .SEED(7))
+        integer_slow (.rst_n(rst_n));                                                                  // 16.0
+    logic_harness #(.FCW(1028915), .LSB(0.0029), .SEED(6)) no_calibration (.rst_n(rst_n));          // K_REF above range
+    logic_harness #(.FCW(1002701), .LSB(0.004), .MODE(8'h40), .SEED(8)) frozen (.rst_n(rst_n));     // 15.3, 26% off
+    logic_harness #(.FCW(1028915), .SEED(9)) start_gap (.rst_n(rst_n));
+    logic_harness #(.MODE(8'h02), .BAND_SET(13), .FINE_SET(100)) open_loop (.rst_n(rst_n));
+    logic_harness #(.FCW(1028915), .SEED(10)) drift (.rst_n(rst_n));
+
+    // START-UP
+    task automatic start_checks(input string name, input realtime lock_time, input realtime out_time,
+                                input int early, input realtime limit);
+        $display("%-14s lock %6.2f us, output %6.2f us", name, lock_time / 1000.0, out_time / 1000.0);
+        check(lock_time > 0.0 && lock_time <= limit, $sformatf("%s locks by %.1f us", name, limit / 1000.0));
+        check(out_time >= lock_time, $sformatf("%s releases the output only at lock", name));
+        check(early == 0, $sformatf("%s has no output before lock", name));
+    endtask
+
+    task automatic frequency_check(input string name, input real hertz, input int word);
+        real target;
+        target = real'(word) / 65536.0 * 50.0e6;
+        $display("%-14s %.4f MHz against %.4f MHz", name, hertz / 1.0e6, target / 1.0e6);
+        check(absolute(hertz - target) < 2.0e-4 * target, $sformatf("%s runs at the requested FCW", name));
+    endtask
 
     real hertz;
 
     initial begin
         rst_n = 1'b0;
         #15.0 rst_n = 1'b1;
-        #25000.0;
 
-        $display("busy 15.7: lock %.2f us, out %.2f us, band %0d, K_REF error %.2f%%", busy_tt.lock_time / 1000.0,
-                 busy_tt.out_time / 1000.0, busy_tt.band, gain_error(busy_tt.dut.calibration.k_ref, 0.005));
-        $display("integer 12.0: lock %.2f us, band %0d", integer_fast.lock_time / 1000.0, integer_fast.band);
-        $display("busy 12.3 slow: lock %.2f us, band %0d, K_REF error %.2f%%", busy_slow.lock_time / 1000.0,
-                 busy_slow.band, gain_error(busy_slow.dut.calibration.k_ref, 0.0074));
-        $display("near 12.004: lock %.2f us, band %0d, K_REF error %.2f%%", near_integer.lock_time / 1000.0,
-                 near_integer.band, gain_error(near_integer.dut.calibration.k_ref, 0.005));
-        $display("busy 14.55 fast: lock %.2f us, band %0d, K_REF error %.2f%%", busy_fast.lock_time / 1000.0,
-                 busy_fast.band, gain_error(busy_fast.dut.calibration.k_ref, 0.004));
-        $display("no calibration: cal_fail %b lock %b out_en %b", no_calibration.cal_fail, no_calibration.lock,
-                 no_calibration.out_en);
+        #20500.0;
 
+        // Lock at every stand-in corner
+        start_checks("busy 15.7", busy_tt.lock_time, busy_tt.out_time, busy_tt.early_outputs, 20000.0);
+        start_checks("busy 12.3 slow", busy_slow.lock_time, busy_slow.out_time, busy_slow.early_outputs, 20000.0);
+        start_checks("busy 14.55 fast", busy_fast.lock_time, busy_fast.out_time, busy_fast.early_outputs, 20000.0);
+        start_checks("integer 12 fast", integer_fast.lock_time, integer_fast.out_time, integer_fast.early_outputs, 20000.0);
+        start_checks("integer 16 slow", integer_slow.lock_time, integer_slow.out_time, integer_slow.early_outputs, 20000.0);
+
+        // Calibration
+        $display("K_REF error: busy 15.7 %.2f%%, 12.3 slow %.2f%%, 14.55 fast %.2f%%",
+                 gain_error(busy_tt.dut.k_ref, 0.005), gain_error(busy_slow.dut.k_ref, 0.0074),
+                 gain_error(busy_fast.dut.k_ref, 0.004));
+        check(absolute(gain_error(busy_tt.dut.k_ref, 0.005)) < 1.0, "K_REF within 1% at 15.7");
+        check(absolute(gain_error(busy_slow.dut.k_ref, 0.0074)) < 1.0, "K_REF within 1% at 12.3 slow");
+        check(absolute(gain_error(busy_fast.dut.k_ref, 0.004)) < 1.0, "K_REF within 1% at 14.55 fast");
+        check(integer_fast.dut.calibrated == 1'b0 && integer_slow.dut.calibrated == 1'b0,
+              "integer channels lock with calibration frozen");
+
+        // Measured DCO gain, FINE codes a unit of FCW
+        $display("gain: 15.7 %.1f (125.0), 12.3 slow %.1f (106.6), 14.55 fast %.1f (184.5)",
+                 real'(busy_tt.dut.gain) / 256.0, real'(busy_slow.dut.gain) / 256.0, real'(busy_fast.dut.gain) / 256.0);
+        check(absolute(real'(busy_tt.dut.gain) / 256.0 / 125.0 - 1.0) < 0.1, "gain measured within 10% at 400 kHz");
+        check(absolute(real'(busy_slow.dut.gain) / 256.0 / 106.6 - 1.0) < 0.1, "gain measured within 10% at 469 kHz");
+        check(absolute(real'(busy_fast.dut.gain) / 256.0 / 184.5 - 1.0) < 0.1, "gain measured within 10% at 271 kHz");
+        check(absolute(real'(busy_tt.dut.step_up) / 4096.0 + 55.0) < 3.0 &&
+              absolute(real'(busy_tt.dut.step_down) / 4096.0 - 55.0) < 3.0, "band steps measured within 3 codes");
+
+        // No lock on a DTC gain 26% off with calibration frozen
+        check(frozen.lock_time < 0.0 && frozen.out_en === 1'b0, "no lock with a DTC gain 26% off");
+
+        fork
+            // Frequencies in lock
+            begin
+                busy_tt.frequency(100, hertz);
+                frequency_check("busy 15.7", hertz, 1028915);
+                integer_fast.frequency(100, hertz);
+                frequency_check("integer 12", hertz, 786432);
+            end
+            begin
+                busy_slow.frequency(100, hertz);
+                frequency_check("busy 12.3 slow", hertz, 806093);
+            end
+        join
+
+        fork
+            // Hop inside FINE's reach, 15.7 to 15.8
+            begin
+                realtime gate_time;
+                realtime move_time;
+                busy_tt.load_channel(1035469);
+                wait (busy_tt.out_en === 1'b0);
+                gate_time = $realtime;
+                check(busy_tt.lock === 1'b0, "LOCK falls with the output at a hop");
+                wait (busy_tt.dut.fcw_work == 21'd1035469);
+                move_time = $realtime;
+                check(move_time > gate_time + TREF, "OUT_EN falls before the channel moves");
+                check(busy_tt.dut.state != 3'd1, "hop inside reach needs no band search");
+                #10000.0;
+                check(busy_tt.lock === 1'b1 && busy_tt.out_en === 1'b1 && busy_tt.lock_lost === 1'b0,
+                      "relock after a hop inside reach, no loss flagged");
+                busy_tt.frequency(100, hertz);
+                frequency_check("hop 15.8", hertz, 1035469);
+            end
+
+            // Hop beyond reach, 14.55 to 12.3, with a band search
+            begin
+                int searched;
+                busy_fast.load_channel(806093);
+                searched = 0;
+                repeat (200) begin
+                    @(posedge busy_fast.ckr);
+                    if (busy_fast.dut.state == 3'd1) begin
+                        searched = 1;
+                        check(busy_fast.out_en === 1'b0, "output gated during a band search");
+                    end
+                end
+                check(searched == 1, "hop beyond reach runs the band search");
+                #16000.0;
+                check(busy_fast.lock === 1'b1 && busy_fast.out_en === 1'b1, "relock after a hop beyond reach");
+                busy_fast.frequency(100, hertz);
+                frequency_check("hop 12.3", hertz, 806093);
+            end
+
+            // Reference gap after lock
+            begin
+                logic [4:0] band_held;
+                logic [8:0] code_held;
+                realtime    stop_time;
+                #200.0;
+                @(negedge integer_fast.fref);
+                integer_fast.fref_on = 1'b0;
+                stop_time = $realtime;
+                #100.0;
+                band_held = integer_fast.band;
+                code_held = integer_fast.dtc_code;
+                wait (integer_fast.ref_lost === 1'b1);
+                $display("ref_lost after %.1f ns", $realtime - stop_time);
+                check($realtime - stop_time < 16.0 * 32.0 / 600.0e6 * 1.0e9, "ref_lost within 16 DIV32 cycles");
+                #1500.0;
+                check(integer_fast.band == band_held && integer_fast.dtc_code == code_held, "codes hold while FREF is missing");
+                integer_fast.fref_on = 1'b1;
+                wait (integer_fast.ref_lost === 1'b0);
+                #2000.0;
+                check(integer_fast.lock === 1'b1 && integer_fast.dut.state == 3'd6, "loop resumes in lock after the gap");
+                integer_fast.frequency(100, hertz);
+                frequency_check("after gap", hertz, 786432);
+            end
+
+            // Forced slip: loss flagged, output stays on, lock returns
+            begin
+                #500.0 integer_slow.kick = 0.6;
+                #400.0;
+                check(integer_slow.lock_lost === 1'b1 && integer_slow.out_en === 1'b1, "slip sets LOCK_LOST, output stays on");
+                #5000.0;
+                check(integer_slow.lock === 1'b1, "lock returns after a slip");
+            end
+
+        join
+
+        // Calibration that cannot succeed
+        fork
+            wait (no_calibration.cal_fail === 1'b1);
+            #(45000.0 - $realtime);
+        join_any
+        disable fork;
+        $display("no calibration: cal_fail %b at %.2f us, lock %b, output %b", no_calibration.cal_fail,
+                 $realtime / 1000.0, no_calibration.lock, no_calibration.out_en);
+        check(no_calibration.cal_fail === 1'b1 && no_calibration.out_time < 0.0, "failed calibration flagged, output never on");
+
+        // Near-integer channel locks after its calibration channel
+        start_checks("near 12.004", near_integer.lock_time, near_integer.out_time, near_integer.early_outputs, 26000.0);
+        near_integer.frequency(100, hertz);
+        frequency_check("near 12.004", hertz, 786694);
+        $display("K_REF error near 12.004: %.2f%%", gain_error(near_integer.dut.k_ref, 0.005));
+        check(absolute(gain_error(near_integer.dut.k_ref, 0.005)) < 1.0, "K_REF within 1% on the calibration channel");
+
+        wait (drift_done);
         if (failures == 0)
             $display("BENCH PASS");
         else
             $display("BENCH FAIL");
+        $finish;
+    end
+
+    // SEQUENCER, START GAP AND OPEN LOOP
+    initial begin
+        #1000.0;
+        $display("bias_en %.1f ns, dco_en %.1f ns", busy_tt.bias_time, busy_tt.enable_time);
+        check(busy_tt.bias_time > 15.0 && busy_tt.bias_time <= 15.0 + TREF, "BIAS_EN at the first FREF edge");
+        check(busy_tt.enable_time - busy_tt.bias_time > 9.5 * TREF &&
+              busy_tt.enable_time - busy_tt.bias_time < 10.5 * TREF, "DCO_EN ten FREF cycles after BIAS_EN");
+    end
+
+    // A reference gap during acquisition restarts the band search, and the channel still locks.
+    initial begin
+        #3000.0 start_gap.fref_on = 1'b0;
+        #1000.0 start_gap.fref_on = 1'b1;
+        wait (start_gap.ref_lost === 1'b0);
+        #200.0;
+        check(start_gap.dut.state <= 3'd2, "gap during acquisition restarts the band search");
+        #22000.0;
+        start_checks("start gap", start_gap.lock_time, start_gap.out_time, start_gap.early_outputs, 26000.0);
+    end
+
+    initial begin
+        real hertz;
+        #2000.0;
+        open_loop.frequency(50, hertz);
+        check(open_loop.band == 5'd13 && open_loop.fine == 8'd100 && open_loop.out_en === 1'b1,
+              "open loop takes BAND and FINE from the registers with the output on");
+        check(absolute(hertz - (1130.0e6 - 13.0 * 22.0e6 - 100.0 * 0.4e6)) < 2.0e6, "open-loop frequency");
+    end
+
+    // Supply drift of 0.01 MHz a reference cycle, past FINE's reach
+    initial begin
+        logic [4:0] band_start;
+        int         lost;
+        wait (drift.lock === 1'b1);
+        band_start = drift.band;
+        lost = 0;
+        fork
+            repeat (4500) begin
+                #TREF;
+                drift.drift = drift.drift + 0.01e6;
+            end
+            forever @(posedge drift.ckr)
+                if (drift.tdc == 8'h00 || drift.tdc == 8'hff)
+                    lost++;
+        join_any
+        disable fork;
+        $display("drift 45 MHz: band %0d to %0d, %0d tracking steps, FINE %0d, %0d cycles with the TDC at an end",
+                 band_start, drift.band, drift.dut.track_count, drift.fine, lost);
+        check(drift.dut.track_count >= 16'd1 && drift.band > band_start, "band tracking follows drift");
+        check(drift.lock === 1'b1 && drift.lock_lost === 1'b0, "lock held through band tracking");
+        drift_done = 1'b1;
+    end
+
+    // WATCHDOG
+    initial begin
+        #150000.0;
+        $display("FAIL bench timed out");
+        $display("BENCH FAIL");
         $finish;
     end
 
