@@ -1,7 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/funsync.toml
-RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
+LOOP_RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
+RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibration.sv \
+	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
+	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
 .PHONY: all setup test pytest rtl-test lint synth bench signoff plots clean
 
@@ -30,12 +33,13 @@ rtl-test: lint synth
 	done
 
 lint:
-	verilator --lint-only -Wall --top-module funsync_loop $(RTL)
-	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module funsync_cosim $(RTL) benches/loop/funsync_cosim.sv
+	verilator --lint-only -Wall --top-module funsync_logic $(RTL)
+	verilator --lint-only -Wall --top-module funsync_loop $(LOOP_RTL)
+	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module funsync_cosim $(LOOP_RTL) benches/loop/funsync_cosim.sv
 
 synth:
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_loop; synth -top funsync_loop; stat" >/dev/null
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; stat" >/dev/null
 	@grep -m1 -i "cells" build/rtl/synth.log
 
 # BENCHES AND SIGN-OFF

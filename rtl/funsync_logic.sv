@@ -16,7 +16,10 @@ module funsync_logic #(
     input  logic [7:0] tdc,
     input  logic [4:0] vpa,
     input  logic       sclk,
+    // SCS_N clears the frame count and is also synchronised into CKR to hold the status still.
+    /* verilator lint_off SYNCASYNCNET */
     input  logic       scs_n,
+    /* verilator lint_on SYNCASYNCNET */
     input  logic       sdi,
     output logic       sdo,
     output logic       bias_en,
@@ -366,7 +369,7 @@ module funsync_logic #(
         .apply        (cal_apply),
         .enable       (lms_enable),
         .step_shift   (lms_shift),
-        .phe          (phe),
+        .phe_negative (phe[15]),
         .fraction     (fraction),
         .restart      (cal_apply),
         .ready        (cal_ready),

@@ -11,6 +11,9 @@ module filter_tb;
     logic               hold = 1'b0;
     logic        [15:0] fine_preset = 16'h8000;
     logic        [7:0]  fine;
+    logic               compensate = 1'b0;
+    logic               load = 1'b0;
+    logic signed [27:0] load_value = '0;
 
     funsync_filter dut (
         .ckr         (ckr),
@@ -21,9 +24,9 @@ module filter_tb;
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),
-        .compensate  (1'b0),
-        .load        (1'b0),
-        .load_value  ('0),
+        .compensate  (compensate),
+        .load        (load),
+        .load_value  (load_value),
         .integrator  (),
         .fine        (fine)
     );
@@ -165,6 +168,44 @@ module filter_tb;
         kp = '0;
         run(10, sum, low, high);
         expect_true(dut.integrator == -28'sd524288 && high == 0, $sformatf("integrator %0d and fine %0d at the bottom clamp", dut.integrator, high));
+
+        // GAIN CHANGE
+        // KP from 16.0 to 4.0 at 1.5 periods of PHE: the integrator takes the 18 LSB, so the mean stays at 124.
+        fine_preset = 16'd100 << 8;
+        kp = 12'd256;
+        ki = '0;
+        phe = 16'sd1536;
+        compensate = 1'b1;
+        restart();
+        run(256, sum, low, high);
+        kp = 12'd64;
+        run(256, sum, low, high);
+        expect_true(sum == 256 * 124, $sformatf("mean %.4f after a compensated gain change, expected 124", real'(sum) / 256.0));
+        expect_true(dut.integrator == 28'sd18 * 28'sd4096, $sformatf("integrator %0d after the gain change", dut.integrator));
+        kp = 12'd256;
+        compensate = 1'b0;
+        restart();
+        run(256, sum, low, high);
+        kp = 12'd64;
+        run(256, sum, low, high);
+        expect_true(sum == 256 * 106, $sformatf("mean %.4f after an uncompensated gain change, expected 106", real'(sum) / 256.0));
+
+        // INTEGRATOR LOAD
+        // A load without an update sets the integrator and FINE at once, clamped to the FINE range.
+        kp = '0;
+        phe = '0;
+        restart();
+        @(negedge ckr);
+        load = 1'b1;
+        load_value = 28'sd20 * 28'sd4096;
+        @(negedge ckr);
+        load = 1'b0;
+        expect_true(dut.integrator == 28'sd20 * 28'sd4096 && fine == 8'd120, $sformatf("load gives integrator %0d, fine %0d", dut.integrator, fine));
+        load = 1'b1;
+        load_value = 28'sd300 * 28'sd4096;
+        @(negedge ckr);
+        load = 1'b0;
+        expect_true(fine == 8'd255, $sformatf("load past the top gives fine %0d", fine));
 
         if (failures == 0)
             $display("BENCH PASS");
