@@ -40,7 +40,7 @@ lint:
 synth:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; stat" >/dev/null
-	@grep -m1 -i "cells" build/rtl/synth.log
+	@grep -m1 -E "^ +[0-9]+ +cells$$" build/rtl/synth.log
 
 # BENCHES AND SIGN-OFF
 bench: setup

@@ -565,6 +565,12 @@ module funsync_logic #(
             end else if (vpa_jump) begin
                 state <= LOCKED;
                 count <= '0;
+            end else if (gap_event && (state == GEARS || state == LOCKED)) begin
+                // The monitor's flag arrives two cycles after the reference returns. It realigns once
+                // more, in case the first returning count fell inside FCW +- 2 by chance.
+                align_q <= 1'b1;
+                state   <= LOCKED;
+                count   <= '0;
             end else begin
                 case (state)
                     START: begin

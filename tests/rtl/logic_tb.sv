@@ -136,7 +136,7 @@ module logic_harness #(
     int      edges = 0;
     realtime lock_time = -1.0;
     realtime out_time = -1.0;
-    int      early_outputs = 0;            // OUT_EN high while LOCK has never been high
+    int      early_outputs = 0;            // OUT_EN rising before lock or off the requested FCW
 
     realtime last_edge = 0.0;
 
@@ -154,7 +154,7 @@ module logic_harness #(
             out_time = $realtime;
 
     always @(posedge out_en)
-        if (lock_time < 0.0)
+        if (lock_time < 0.0 || dut.fcw_work != 21'(FCW))
             early_outputs++;
 
     realtime bias_time = -1.0;
@@ -250,6 +250,12 @@ module logic_tb;
     logic_harness #(.FCW(1028915), .SEED(9)) start_gap (.rst_n(rst_n));
     logic_harness #(.MODE(8'h02), .BAND_SET(13), .FINE_SET(100)) open_loop (.rst_n(rst_n));
     logic_harness #(.FCW(1028915), .SEED(10)) drift (.rst_n(rst_n));
+    logic_harness #(.FCW(786432), .F0(1108.7e6), .KBAND(15.0e6), .SEED(11)) band_high (.rst_n(rst_n));  // 12.0 near band 31
+    logic_harness #(.FCW(1048576), .F0(845.0e6), .SEED(12)) band_low (.rst_n(rst_n));                  // 16.0 below band 0
+    logic_harness #(.FCW(1028915), .MODE(8'h01), .SEED(13)) integer_mode (.rst_n(rst_n));             // 15.7 as 15
+    logic_harness #(.FCW(1028915), .MODE(8'h04), .BAND_SET(13), .FINE_SET(150), .SEED(14))
+        band_override (.rst_n(rst_n));
+    logic_harness #(.FCW(1028915), .MODE(8'h18), .SEED(15)) gear_force (.rst_n(rst_n));               // 2 MHz gear held
 
     // START-UP
     task automatic start_checks(input string name, input realtime lock_time, input realtime out_time,
@@ -281,6 +287,19 @@ module logic_tb;
         start_checks("busy 14.55 fast", busy_fast.lock_time, busy_fast.out_time, busy_fast.early_outputs, 20000.0);
         start_checks("integer 12 fast", integer_fast.lock_time, integer_fast.out_time, integer_fast.early_outputs, 20000.0);
         start_checks("integer 16 slow", integer_slow.lock_time, integer_slow.out_time, integer_slow.early_outputs, 20000.0);
+        start_checks("12.0 band 31", band_high.lock_time, band_high.out_time, band_high.early_outputs, 20000.0);
+        start_checks("16.0 band 0", band_low.lock_time, band_low.out_time, band_low.early_outputs, 20000.0);
+        $display("extreme bands: %0d and %0d", band_high.band, band_low.band);
+        check(band_high.band >= 5'd30 && band_low.band == 5'd0, "band search reaches both ends");
+
+        // Modes
+        start_checks("integer-N", integer_mode.lock_time, integer_mode.out_time, 0, 20000.0);
+        check(integer_mode.dut.fcw_work == 21'd983040 && integer_mode.dut.calibrated == 1'b0,
+              "integer-N locks on the integer part with calibration frozen");
+        start_checks("band override", band_override.lock_time, band_override.out_time, band_override.early_outputs, 20000.0);
+        check(band_override.band == 5'd13 && band_override.dut.search_done == 1'b0, "band override skips the search");
+        start_checks("gear force", gear_force.lock_time, gear_force.out_time, gear_force.early_outputs, 20000.0);
+        check(gear_force.dut.gear == 2'd1, "gear force holds the 2 MHz gear");
 
         // Calibration
         $display("K_REF error: busy 15.7 %.2f%%, 12.3 slow %.2f%%, 14.55 fast %.2f%%",
@@ -352,7 +371,8 @@ module logic_tb;
                 end
                 check(searched == 1, "hop beyond reach runs the band search");
                 #16000.0;
-                check(busy_fast.lock === 1'b1 && busy_fast.out_en === 1'b1, "relock after a hop beyond reach");
+                check(busy_fast.lock === 1'b1 && busy_fast.out_en === 1'b1 && busy_fast.lock_lost === 1'b0,
+                      "relock after a hop beyond reach, no loss flagged");
                 busy_fast.frequency(100, hertz);
                 frequency_check("hop 12.3", hertz, 806093);
             end
@@ -361,6 +381,8 @@ module logic_tb;
             begin
                 logic [4:0] band_held;
                 logic [8:0] code_held;
+                logic [7:0] fine_before;
+                int         worst;
                 realtime    stop_time;
                 #200.0;
                 @(negedge integer_fast.fref);
@@ -375,9 +397,23 @@ module logic_tb;
                 #1500.0;
                 check(integer_fast.band == band_held && integer_fast.dtc_code == code_held, "codes hold while FREF is missing");
                 integer_fast.fref_on = 1'b1;
+                fine_before = integer_fast.fine;
+                worst = 0;
+                repeat (20) begin
+                    @(posedge integer_fast.ckr);
+                    #1.0;
+                    worst = (int'(integer_fast.fine) - int'(fine_before) > worst) ? int'(integer_fast.fine) - int'(fine_before) :
+                            (int'(fine_before) - int'(integer_fast.fine) > worst) ? int'(fine_before) - int'(integer_fast.fine) : worst;
+                end
+                $display("FINE moved by at most %0d codes after the reference returned", worst);
+                // The realignment removes the whole cycles. The fraction left beyond the TDC's range is
+                // pulled in by the 1 MHz gear at the fixed full-scale error, a few codes of FINE.
+                check(worst <= 8, "the returning count realigns instead of stepping FINE");
+                check(integer_fast.dut.gear == 2'd2, "loop resumes in the 1 MHz gear");
                 wait (integer_fast.ref_lost === 1'b0);
                 #2000.0;
-                check(integer_fast.lock === 1'b1 && integer_fast.dut.state == 3'd6, "loop resumes in lock after the gap");
+                check(integer_fast.lock === 1'b1 && integer_fast.dut.state == 3'd6 && integer_fast.lock_lost === 1'b0,
+                      "loop resumes in lock after the gap, no loss flagged");
                 integer_fast.frequency(100, hertz);
                 frequency_check("after gap", hertz, 786432);
             end
