@@ -1,0 +1,195 @@
+Funsync datasheet
+=================
+
+Funsync makes a 600 to 800 MHz clock from a 50 MHz reference. The output frequency is FCW × 50 MHz, with FCW from 12.0 to 16.0 in steps of 2^-16. The logic starts the PLL from reset without any register access, finds the band, calibrates the DTC, measures the oscillator gain, steps the loop through its bandwidth gears and releases the output only once the loop has locked on the requested FCW.
+
+Start-up sequence
+-----------------
+
+The sequence runs by itself after reset release and reaches lock on the reset FCW (15.7, 785 MHz) without an SPI frame. LOCK and OUT_EN stay low throughout. Times are counted in reference cycles of 20 ns and are given in the table for the default registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Time
+     - What happens
+   * - Bias
+     - 0.2 us
+     - BIAS_EN rises at the first FREF edge after reset release, and DCO_EN follows BIAS_WAIT FREF cycles later.
+   * - Band search
+     - 2.2 us
+     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
+   * - Acquisition, 4 MHz gear
+     - 4 us
+     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. Integer channels spend 2 us here.
+   * - Gain measurement
+     - 3.4 us
+     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. The settled integrator changes give the DCO gain and the two band steps in FINE codes.
+   * - 2 MHz gear
+     - 2 us
+     -
+   * - 1 MHz gear
+     - 3 us
+     -
+   * - Lock count
+     - 1.3 us
+     - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
+
+A fractional channel reaches lock about 16 us after reset release, and an integer channel about 14 us (logic bench with behavioural stand-ins at oscillator gains of 271 to 469 kHz a FINE code). A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW, which takes about 23 us.
+
+Modes
+-----
+
+The mode register (0x04) is zero after reset, which selects normal fractional-N operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Bit
+     - Name
+     - Effect
+   * - 0
+     - integer_n
+     - The fraction of FCW is dropped and the DTC calibration is frozen.
+   * - 1
+     - open_loop
+     - BAND and FINE come from BAND_SET and FINE_SET, the DTC is held at code 0 and the output is on. The sequence waits until the bit is cleared.
+   * - 2
+     - band_override
+     - The band search is skipped. BAND is BAND_SET, acquisition starts from FINE_SET, and band tracking is off.
+   * - 3
+     - gear_force
+     - The loop filter uses the gear in bits 5:4 in every closed-loop step.
+   * - 5:4
+     - gear
+     - 0 = 4 MHz, 1 = 2 MHz, 2 = 1 MHz (3 is read as 1 MHz).
+   * - 6
+     - cal_freeze
+     - K_REF keeps its value, and lock no longer waits for the DTC gain to settle.
+   * - 7
+     - out_en_force
+     - OUT_EN is held high.
+
+The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = α·G and KI = KP·α/2, with α = 0.5, 0.25 and 0.125 a reference cycle in the 4, 2 and 1 MHz gears. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
+
+Register map
+------------
+
+A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit address and 16 data bits. A frame with any other count of edges changes nothing. Written values take effect at the rising edge of SCS_N and reach the loop two reference cycles later. The read-only loop values hold still while SCS_N is low, so SCS_N must fall at least 60 ns before the eighth SCLK rising edge of a read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 10 58
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x00
+     - ID
+     - 15:0
+     - 0x0F51
+     - Read only.
+   * - 0x01
+     - FCW_INT
+     - 4:0
+     - 15
+     - Integer part of the requested FCW.
+   * - 0x02
+     - FCW_FRAC
+     - 15:0
+     - 0xB333
+     - Fraction of the requested FCW, in units of 2^-16.
+   * - 0x03
+     - LOAD
+     - any
+     -
+     - A write applies FCW_INT and FCW_FRAC as a channel load. A word outside 12.0 to 16.0 inclusive is refused, the last valid FCW is kept and FCW_REFUSED is set.
+   * - 0x04
+     - MODE
+     - 7:0
+     - 0
+     - See the mode table.
+   * - 0x05
+     - BAND_SET
+     - 4:0
+     - 16
+     - BAND for band_override and open_loop.
+   * - 0x06
+     - FINE_SET
+     - 7:0
+     - 128
+     - FINE for open_loop, and the acquisition start under band_override.
+   * - 0x07
+     - BIAS_WAIT
+     - 7:0
+     - 10
+     - FREF cycles from BIAS_EN to DCO_EN.
+   * - 0x08
+     - K_REF_PRESET
+     - 15:0
+     - 29408
+     - Starting DTC gain in DTC codes per reference period, unsigned with 3 fractional bits (3676.0, the geometric middle of the corners). Used until the first calibration update.
+   * - 0x09
+     - TDC_STAGE
+     - 7:0
+     - 108
+     - TDC stage delay in DTC codes, unsigned with 4 fractional bits (6.75).
+   * - 0x0A
+     - DCO_GAIN
+     - 15:0
+     - 34871
+     - Starting DCO gain in FINE codes per unit of FCW, unsigned with 8 fractional bits (136.2, 367 kHz a code). The gain measurement replaces it and is held within half and twice this value.
+   * - 0x0B
+     - GAIN_MEASURED
+     - 15:0
+     -
+     - Read only. DCO gain in use, in the format of DCO_GAIN.
+   * - 0x10
+     - STATUS
+     - 12:0
+     -
+     - Read only. 0 lock, 1 lock_lost, 2 ref_lost, 3 cal_fail, 4 fcw_refused, 7:5 state, 12:8 band.
+   * - 0x11
+     - K_REF
+     - 15:0
+     -
+     - Read only. Calibrated DTC gain, in the format of K_REF_PRESET.
+   * - 0x12
+     - TRACK_COUNT
+     - 15:0
+     -
+     - Read only. Band-tracking steps since reset.
+   * - 0x13
+     - CLEAR
+     - any
+     -
+     - A write clears LOCK_LOST and FCW_REFUSED.
+
+The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load.
+
+Lock and loss of lock
+---------------------
+
+LOCK rises only on the requested FCW, after the lock count above, and OUT_EN rises with it through the glitch-free gate. Loss of lock is a TDC reading of 0 or 8, or a count disagreement, for 4 cycles in a row. It drops LOCK and sets the sticky LOCK_LOST flag, and the output stays on. LOCK returns after another lock count.
+
+The DTC calibration fails when K_REF sits at either end of its range (2048 to 6144 codes a reference period) for 256 updates, or when one DCO period needs more than the DTC's 511 codes. CAL_FAIL is then set and the output is never released. A channel load clears the flag and tries again.
+
+Channel loads
+-------------
+
+A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has been low for two reference cycles. A new FCW whose FINE setting is predicted to stay at least 16 codes from either end is reached by preloading the integrator with the FCW change times the measured gain, and the loop acquires again from the 4 MHz gear. In the logic bench a hop from 15.7 to 15.8 relocked within 10 us. A new FCW beyond that reach starts the band search again. K_REF is kept across hops, so a channel load after the first calibration needs no calibration channel. Loss detection starts again at the new lock, and a hop never sets LOCK_LOST.
+
+Band tracking
+-------------
+
+In lock, when the integrated FINE comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT. In the logic bench a drift of 0.5 MHz/us in the oscillator was followed through one band step with the TDC never saturated for more than 8 cycles in all, and without loss of lock.
+
+Reference loss
+--------------
+
+When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. After the first lock, the first CKR after FREF returns sees a VPA increment outside FCW ± 2, realigns the accumulator, skips one filter update and resumes in the 1 MHz gear. Before the first lock, a gap restarts the sequence from the band search.
