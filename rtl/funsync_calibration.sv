@@ -20,12 +20,12 @@ module funsync_calibration #(
     output logic        [15:0] k_dtc,         // 9.7
     output logic        [15:0] tdc_gain,      // 0.16
     output logic        [15:0] k_ref,         // 13.3
-    output logic               calibrated,    // at least one update since reset
     output logic               settled,
     output logic               fail
 );
 
     // STATE
+    logic        calibrated;                   // at least one update since reset
     logic [23:0] k_dtc_q;                      // 9.15
     logic [23:0] k_dtc_prepared;
     logic [15:0] tdc_gain_q;

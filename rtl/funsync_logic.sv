@@ -211,7 +211,8 @@ module funsync_logic #(
     logic        calibration_channel;
     logic        measured;
     logic        ever_locked;
-    logic        calibrated_before;      // K_REF had been calibrated when this channel was applied
+    logic        calibration_done;       // K_REF has settled on a busy channel since reset
+    logic        calibrated_before;      // calibration_done when this channel was applied
     logic        out_en_q;
     logic        lock_lost_q;
     logic [4:0]  band_q;
@@ -234,6 +235,7 @@ module funsync_logic #(
     logic        up_valid;
     logic        down_valid;
     logic        step_raised;            // FCW was stepped up in the gain measurement
+    logic        long_step;              // the stepped FCW also calibrates the DTC
     logic [5:0]  track_hold;
     logic [15:0] track_count;
     logic [4:0]  vpa_last;
@@ -309,7 +311,8 @@ module funsync_logic #(
     logic               closed;
     logic               filter_update;
     logic               hold;
-    logic [1:0]         full_run;
+    logic [3:0]         full_run;
+    logic [3:0]         full_limit;
 
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
                                        state == LOCKED || state == GATE || state == PREPARE);
@@ -318,15 +321,17 @@ module funsync_logic #(
     assign phe_filter    = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
 
     // PULL-IN HOLD
-    // The integrator holds for at most four cycles of a full-scale TDC. A longer hold can park the
-    // loop where the fixed pull-in error exactly offsets a frequency error, with the TDC saturated.
-    assign hold = full_scale && full_run != 2'd3;
+    // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
+    // others. A longer hold can park the loop where the fixed pull-in error exactly offsets a
+    // frequency error, with the TDC saturated, and the narrow gears meet only phase errors.
+    assign full_limit = (gear == 2'd0) ? 4'd3 : 4'd15;
+    assign hold       = full_scale && full_run < full_limit;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n)
             full_run <= '0;
         else if (filter_update)
-            full_run <= !full_scale ? 2'd0 : (full_run == 2'd3) ? full_run : full_run + 2'd1;
+            full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
     end
 
     funsync_filter filter (
@@ -350,13 +355,18 @@ module funsync_logic #(
     logic [3:0]  lms_shift;
     logic        cal_ready;
     logic [15:0] k_ref;
-    logic        calibrated;
     logic        settled;
 
-    assign lms_enable = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
-                        (state == ACQUIRE || state == GEARS || state == LOCKED);
-    assign lms_shift  = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
-                        (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) : 4'd10;
+    // An integer channel calibrates only while its gain measurement steps FCW by a quarter, so that
+    // the uncalibrated DTC does not saturate the TDC during the measurement.
+    logic measure_lms;
+
+    assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd160;
+    assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
+                         (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
+    assign lms_shift   = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
+                         (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
+                         (state == MEASURE) ? ((count < 9'd60) ? 4'd6 : (count < 9'd120) ? 4'd8 : 4'd9) : 4'd10;
 
     funsync_calibration calibration (
         .ckr          (ckr),
@@ -376,7 +386,6 @@ module funsync_logic #(
         .k_dtc        (k_dtc),
         .tdc_gain     (tdc_gain),
         .k_ref        (k_ref),
-        .calibrated   (calibrated),
         .settled      (settled),
         .fail         (cal_fail)
     );
@@ -460,6 +469,7 @@ module funsync_logic #(
     logic        [15:0] gain_low;
     logic        [15:0] gain_high;
     logic               average_end;
+    logic        [8:0]  settle_cycles;
 
     assign average_total   = average_sum + 31'(integrator);
     assign average         = 28'(average_total >>> 3);
@@ -468,7 +478,8 @@ module funsync_logic #(
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
-    assign average_end     = count == 9'(SETTLE) + 9'd7;
+    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd176 : 9'(SETTLE);
+    assign average_end     = count == settle_cycles + 9'd7;
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
@@ -487,6 +498,7 @@ module funsync_logic #(
             calibration_channel <= 1'b0;
             measured            <= 1'b0;
             ever_locked         <= 1'b0;
+            calibration_done    <= 1'b0;
             calibrated_before   <= 1'b0;
             out_en_q            <= 1'b0;
             lock_lost_q         <= 1'b0;
@@ -510,6 +522,7 @@ module funsync_logic #(
             up_valid            <= 1'b0;
             down_valid          <= 1'b0;
             step_raised         <= 1'b0;
+            long_step           <= 1'b0;
             track_hold          <= '0;
             track_count         <= '0;
             vpa_last            <= '0;
@@ -540,6 +553,10 @@ module funsync_logic #(
 
             if (state == PREPARE)
                 preload_delta <= hop_delta;
+
+            if (settled && !cal_freeze && busy_fraction(fcw_work[15:0]) &&
+                (state == LOCKED || (state == ACQUIRE && calibration_channel && measured)))
+                calibration_done <= 1'b1;
 
             // Channel loads, reference gaps and the sequence
             if (load_event && state != START) begin
@@ -597,7 +614,7 @@ module funsync_logic #(
                             band_edges  <= search_edges;
                             state       <= PREPARE;
                             cal_prepare <= 1'b1;
-                            if (near_integer(fcw_target[15:0]) && !calibrated) begin
+                            if (near_integer(fcw_target[15:0]) && !calibration_done) begin
                                 calibration_channel <= 1'b1;
                                 fcw_next            <= search_above ? fcw_target + QUARTER : fcw_target - QUARTER;
                             end else begin
@@ -610,7 +627,7 @@ module funsync_logic #(
                     PREPARE: begin
                         if (cal_ready && !cal_prepare) begin
                             cal_apply         <= 1'b1;
-                            calibrated_before <= calibrated;
+                            calibrated_before <= calibration_done;
                             fcw_work          <= fcw_next;
                             load_q       <= 1'b1;
                             load_value_q <= prepared_value;
@@ -644,7 +661,7 @@ module funsync_logic #(
                     end
 
                     MEASURE: begin
-                        if (count >= 9'(SETTLE))
+                        if (count >= settle_cycles)
                             average_sum <= average_total;
                         if (average_end) begin
                             count       <= '0;
@@ -654,6 +671,7 @@ module funsync_logic #(
                                 3'd0: begin
                                     base_value   <= average;
                                     step_raised  <= average >= 0;
+                                    long_step    <= !busy_fraction(fcw_work[15:0]) && !calibration_done && !cal_freeze && !integer_n;
                                     fcw_work     <= (average >= 0) ? fcw_work + QUARTER : fcw_work - QUARTER;
                                     load_q       <= 1'b1;
                                     align_soon   <= 1'b1;
@@ -768,7 +786,7 @@ module funsync_logic #(
                     GATE: begin
                         // OUT_EN has fallen through the gate before any code moves.
                         if (count == 9'd2) begin
-                            if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibrated)) begin
+                            if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next    <= fcw_target;
                                 state       <= PREPARE;
                                 cal_prepare <= 1'b1;
