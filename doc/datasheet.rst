@@ -26,7 +26,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. Integer channels spend 2 us here.
    * - Gain measurement
      - 3.4 us
-     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. The settled integrator changes give the DCO gain and the two band steps in FINE codes.
+     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. The settled integrator changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 3.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
    * - 2 MHz gear
      - 2 us
      -
@@ -37,7 +37,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-A fractional channel reaches lock about 16 us after reset release, and an integer channel about 14 us (logic bench with behavioural stand-ins at oscillator gains of 271 to 469 kHz a FINE code). A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW, which takes about 23 us.
+A fractional channel reaches lock about 16 us after reset release, and an integer channel about 17.4 us (logic bench with behavioural stand-ins at oscillator gains of 271 to 469 kHz a FINE code). The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW, which takes about 23 us.
 
 Modes
 -----
@@ -68,7 +68,7 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
      - 0 = 4 MHz, 1 = 2 MHz, 2 = 1 MHz (3 is read as 1 MHz).
    * - 6
      - cal_freeze
-     - K_REF keeps its value, and lock no longer waits for the DTC gain to settle.
+     - K_REF keeps its value, and lock no longer waits for the DTC gain to settle. A busy channel can then lock with a DTC gain up to about 10% off, which the TDC window alone admits.
    * - 7
      - out_en_force
      - OUT_EN is held high.
