@@ -558,8 +558,15 @@ module funsync_logic #(
                 (state == LOCKED || (state == ACQUIRE && calibration_channel && measured)))
                 calibration_done <= 1'b1;
 
-            // Channel loads, reference gaps and the sequence
-            if (load_event && state != START) begin
+            // Open loop, channel loads, reference gaps and the sequence
+            if (open_loop && state != START) begin
+                state    <= START;
+                parked   <= 1'b1;
+                measured <= 1'b0;
+                out_en_q <= 1'b0;
+                if (load_event)
+                    fcw_request <= cfg_fcw;
+            end else if (load_event && state != START) begin
                 fcw_request <= cfg_fcw;
                 out_en_q    <= 1'b0;
                 if (state == SEARCH || parked) begin

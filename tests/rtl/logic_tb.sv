@@ -484,6 +484,16 @@ module logic_tb;
         check(open_loop.band == 5'd13 && open_loop.fine == 8'd100 && open_loop.out_en === 1'b1,
               "open loop takes BAND and FINE from the registers with the output on");
         check(absolute(hertz - (1130.0e6 - 13.0 * 22.0e6 - 100.0 * 0.4e6)) < 2.0e6, "open-loop frequency");
+
+        // Leaving open loop starts the sequence from the band search
+        open_loop.spi_write(7'h04, 16'h0000);
+        #100.0;
+        check(open_loop.out_en === 1'b0, "output gated when open loop ends");
+        #20000.0;
+        check(open_loop.lock === 1'b1 && open_loop.out_en === 1'b1, "lock after leaving open loop");
+        open_loop.spi_write(7'h04, 16'h0002);
+        #200.0;
+        check(open_loop.band == 5'd13 && open_loop.fine == 8'd100 && open_loop.lock === 1'b0, "open loop again from lock");
     end
 
     // Supply drift of 0.01 MHz a reference cycle, past FINE's reach
