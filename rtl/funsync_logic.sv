@@ -16,10 +16,7 @@ module funsync_logic #(
     input  logic [7:0] tdc,
     input  logic [4:0] vpa,
     input  logic       sclk,
-    // SCS_N clears the frame count and is also synchronised into CKR to hold the status still.
-    /* verilator lint_off SYNCASYNCNET */
     input  logic       scs_n,
-    /* verilator lint_on SYNCASYNCNET */
     input  logic       sdi,
     output logic       sdo,
     output logic       bias_en,
@@ -396,20 +393,17 @@ module funsync_logic #(
     logic [8:0] search_edges;
     logic       search_above;
 
-    /* verilator lint_off PINCONNECTEMPTY */
     funsync_search search (
         .ckr        (ckr),
         .rst_n      (rst_n),
         .start      (search_start),
         .vpa        (vpa),
         .fcw        (fcw_target),
-        .active     (),
         .done       (search_done),
         .band       (search_band),
         .band_edges (search_edges),
         .above      (search_above)
     );
-    /* verilator lint_on PINCONNECTEMPTY */
 
     // LOCK DETECTOR
     logic lock_arm;

@@ -5,7 +5,6 @@ module funsync_search (
     input  logic        start,
     input  logic [4:0]  vpa,
     input  logic [20:0] fcw,           // 5.16
-    output logic        active,
     output logic        done,          // one cycle, results valid from here on
     output logic [4:0]  band,
     output logic [8:0]  band_edges,    // edges in 16 cycles between the two final neighbours
@@ -142,7 +141,6 @@ module funsync_search (
         end
     end
 
-    assign active = phase != IDLE;
     assign band   = band_q;
 
 endmodule
