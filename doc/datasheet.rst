@@ -17,7 +17,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - What happens
    * - Bias
      - 0.2 us
-     - BIAS_EN rises at the first FREF edge after reset release, and DCO_EN follows BIAS_WAIT FREF cycles later.
+     - BIAS_EN rises on the third FREF edge after reset release, once reset has passed the FREF synchroniser, and DCO_EN follows BIAS_WAIT FREF cycles later.
    * - Band search
      - 2.2 us
      - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.

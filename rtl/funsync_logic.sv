@@ -114,11 +114,20 @@ module funsync_logic #(
     );
 
     // SEQUENCER AND MONITOR
+    // Reset leaves the FREF domain through two flops, because FREF runs while reset is released.
     logic gap_toggle;
+    logic fref_rst_n;
+
+    funsync_sync #(.WIDTH(1), .RESET(1'b0)) fref_reset (
+        .clk   (fref),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (fref_rst_n)
+    );
 
     funsync_sequencer #(.BIAS_WAIT_RESET(BIAS_WAIT_RESET)) sequencer (
         .fref      (fref),
-        .rst_n     (rst_n),
+        .rst_n     (fref_rst_n),
         .bias_wait (spi_bias_wait),
         .bias_en   (bias_en),
         .dco_en    (dco_en)

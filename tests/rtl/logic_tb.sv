@@ -428,6 +428,9 @@ module logic_tb;
                 check(integer_slow.lock_lost === 1'b1 && integer_slow.out_en === 1'b1, "slip sets LOCK_LOST, output stays on");
                 #5000.0;
                 check(integer_slow.lock === 1'b1, "lock returns after a slip");
+                integer_slow.spi_write(7'h13, 16'd0);
+                #200.0;
+                check(integer_slow.lock_lost === 1'b0, "CLEAR resets LOCK_LOST");
             end
 
         join
@@ -461,7 +464,7 @@ module logic_tb;
     initial begin
         #1000.0;
         $display("bias_en %.1f ns, dco_en %.1f ns", busy_tt.bias_time, busy_tt.enable_time);
-        check(busy_tt.bias_time > 15.0 && busy_tt.bias_time <= 15.0 + TREF, "BIAS_EN at the first FREF edge");
+        check(busy_tt.bias_time > 15.0 && busy_tt.bias_time <= 15.0 + 3.0 * TREF, "BIAS_EN within three FREF edges of reset release");
         check(busy_tt.enable_time - busy_tt.bias_time > 9.5 * TREF &&
               busy_tt.enable_time - busy_tt.bias_time < 10.5 * TREF, "DCO_EN ten FREF cycles after BIAS_EN");
     end
