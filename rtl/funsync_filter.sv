@@ -12,7 +12,8 @@ module funsync_filter (
     input  logic               load,
     input  logic signed [27:0] load_value,   // 16.12, FINE codes above the preset
     output logic signed [27:0] integrator,
-    output logic        [7:0]  fine
+    output logic        [7:0]  fine,
+    output logic        [7:0]  fine_ahead    // FINE after the coming CKR edge
 );
 
     localparam int FRAC  = 12;                  // fractional bits of the integrator and y
@@ -119,6 +120,7 @@ module funsync_filter (
     end
 
     // Until the first update FINE shows the integer part of the preset.
-    assign fine = running ? fine_q : fine_preset[15:8];
+    assign fine       = running ? fine_q : fine_preset[15:8];
+    assign fine_ahead = update ? fine_next : load ? loaded_fine : fine;
 
 endmodule

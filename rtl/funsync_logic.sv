@@ -47,7 +47,8 @@ module funsync_logic #(
     localparam logic [8:0] ACQUIRE_PLAIN = 9'd100;
     localparam logic [8:0] GEAR_2MHZ     = 9'd100;
     localparam logic [8:0] GEAR_1MHZ     = 9'd150;
-    localparam logic [4:0] SETTLE        = 5'd16;    // each gain measurement step settles, then averages 8
+    localparam logic [8:0] SETTLE        = 9'd12;    // least settling of a gain measurement step
+    localparam logic [8:0] SETTLE_LIMIT  = 9'd96;    // settling without a quiet loop
     localparam logic [5:0] TRACK_HOLD    = 6'd32;
 
     // FIXED VALUES
@@ -235,7 +236,9 @@ module funsync_logic #(
     logic        align_q;
     logic signed [27:0] preload_delta;
     logic signed [27:0] base_value;      // integrator before a measurement step
-    logic signed [30:0] average_sum;
+    logic signed [31:0] average_sum;
+    logic        averaging;
+    logic [3:0]  average_count;
     logic signed [27:0] step_up;         // integrator change for BAND + 1
     logic signed [27:0] step_down;       // integrator change for BAND - 1
     logic        up_valid;
@@ -249,6 +252,23 @@ module funsync_logic #(
     logic [20:0] fcw_target;
 
     assign fcw_target = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
+
+    // INPUT REGISTERS
+    // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. The
+    // FINE and BAND pins then show the values their registers take at the next edge, which keeps
+    // the loop delay of one reference cycle with 12 ns for that logic.
+    logic [7:0] tdc_q;
+    logic [4:0] vpa_q;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            tdc_q <= '0;
+            vpa_q <= '0;
+        end else begin
+            tdc_q <= tdc;
+            vpa_q <= vpa;
+        end
+    end
 
     // PHASE DETECTOR
     logic        [8:0]  phase_code;
@@ -265,11 +285,11 @@ module funsync_logic #(
     assign align = align_q || vpa_jump;
 
     /* verilator lint_off PINCONNECTEMPTY */
-    funsync_phase phase (
+    funsync_phase #(.LOOKAHEAD(1'b1)) phase (
         .ckr         (ckr),
         .rst_n       (rst_n),
-        .tdc         (tdc),
-        .vpa         (vpa),
+        .tdc         (tdc_q),
+        .vpa         (vpa_q),
         .fcw         (fcw_work),
         .acc_preset  (21'd0),
         .k_dtc       (k_dtc),
@@ -288,14 +308,39 @@ module funsync_logic #(
 
     // REFERENCE RETURN
     // After the first lock, a VPA increment outside FCW +- 2 marks the first CKR after a gap. That
-    // cycle realigns and skips its filter update at once, before the filter sees the bad count.
+    // cycle realigns and skips its filter update at once, before the filter sees the bad count. A
+    // count two or more cycles off, which a locked loop never shows, is taken the same way, since a
+    // gap can leave the increment inside the window by chance.
     logic [20:0] increment_error;
     logic        rule_armed;
+    logic        count_jump;
 
-    assign increment_error = {vpa - vpa_last, 16'd0} - fcw_work;
+    assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
-    assign vpa_jump        = rule_armed && ($signed(increment_error) > 21'sh20000 ||
+    assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
+    assign vpa_jump        = rule_armed && (count_jump || $signed(increment_error) > 21'sh20000 ||
                                             $signed(increment_error) < -21'sh20000);
+
+    // QUIET LOOP
+    // Cycles in a row with the count in agreement and the TDC within two stages of mid-scale. The
+    // gain measurement waits for 16 of them, because a saturated TDC biases the settled integrator.
+    logic [4:0] quiet;
+    logic [3:0] tdc_ones;
+
+    always_comb begin
+        tdc_ones = 4'd0;
+        for (int i = 0; i < 8; i++)
+            tdc_ones = tdc_ones + {3'd0, tdc_q[i]};
+    end
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            quiet <= '0;
+        else if (!phe_valid || count_error != 5'd0 || tdc_ones < 4'd2 || tdc_ones > 4'd6)
+            quiet <= '0;
+        else if (quiet != 5'd16)
+            quiet <= quiet + 5'd1;
+    end
 
     // GEARS AND GAINS
     logic [1:0]  gear_sequence;
@@ -313,7 +358,7 @@ module funsync_logic #(
     logic signed [15:0] phe_used;
     logic signed [15:0] phe_filter;
     logic signed [27:0] integrator;
-    logic        [7:0]  filter_fine;
+    logic        [7:0]  filter_ahead;
     logic               closed;
     logic               filter_update;
     logic               hold;
@@ -340,6 +385,7 @@ module funsync_logic #(
             full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
     end
 
+    /* verilator lint_off PINCONNECTEMPTY */
     funsync_filter filter (
         .ckr         (ckr),
         .rst_n       (rst_n),
@@ -353,8 +399,10 @@ module funsync_logic #(
         .load        (load_q),
         .load_value  (load_value_q),
         .integrator  (integrator),
-        .fine        (filter_fine)
+        .fine        (),
+        .fine_ahead  (filter_ahead)
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     // CALIBRATION
     logic        lms_enable;
@@ -367,12 +415,12 @@ module funsync_logic #(
     // the uncalibrated DTC does not saturate the TDC during the measurement.
     logic measure_lms;
 
-    assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd160;
+    assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd160 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
     assign lms_shift   = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
-                         (state == MEASURE) ? ((count < 9'd60) ? 4'd6 : (count < 9'd120) ? 4'd8 : 4'd9) : 4'd10;
+                         (state == MEASURE) ? ((count < 9'd60) ? 4'd6 : (count < 9'd120) ? 4'd8 : 4'd9) : 4'd11;
 
     funsync_calibration calibration (
         .ckr          (ckr),
@@ -399,6 +447,7 @@ module funsync_logic #(
     // BAND SEARCH
     logic       search_done;
     logic [4:0] search_band;
+    logic [4:0] search_ahead;
     logic [8:0] search_edges;
     logic       search_above;
 
@@ -406,10 +455,11 @@ module funsync_logic #(
         .ckr        (ckr),
         .rst_n      (rst_n),
         .start      (search_start),
-        .vpa        (vpa),
+        .vpa        (vpa_q),
         .fcw        (fcw_target),
         .done       (search_done),
         .band       (search_band),
+        .band_ahead (search_ahead),
         .band_edges (search_edges),
         .above      (search_above)
     );
@@ -429,7 +479,7 @@ module funsync_logic #(
         .sample      (phe_valid),
         .allowed     (lock_allowed),
         .count_error (count_error),
-        .tdc         (tdc),
+        .tdc         (tdc_q),
         .lock        (lock),
         .loss        (lock_loss)
     );
@@ -460,7 +510,7 @@ module funsync_logic #(
                                                       $signed(28'(estimate_default >> 17));
 
     // MEASUREMENT AVERAGE
-    logic signed [30:0] average_total;
+    logic signed [31:0] average_total;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
     logic signed [27:0] quarter_change;       // integrator change for a quarter of FCW
@@ -472,17 +522,22 @@ module funsync_logic #(
     logic        [15:0] gain_low;
     logic        [15:0] gain_high;
     logic               average_end;
+    logic               settle_ok;
+    logic               needs_average;
     logic        [8:0]  settle_cycles;
 
-    assign average_total   = average_sum + 31'(integrator);
-    assign average         = 28'(average_total >>> 3);
+    assign average_total   = average_sum + 32'(integrator);
+    assign average         = 28'(average_total >>> 4);
     assign gain_difference = average - base_value;
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
-    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd176 : 9'(SETTLE);
-    assign average_end     = count == settle_cycles + 9'd7;
+    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd176 : SETTLE;
+    assign settle_ok       = !averaging && count >= settle_cycles &&
+                             (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT);
+    assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
+    assign average_end     = (averaging && average_count == 4'd15) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
@@ -520,6 +575,8 @@ module funsync_logic #(
             preload_delta       <= '0;
             base_value          <= '0;
             average_sum         <= '0;
+            averaging           <= 1'b0;
+            average_count       <= '0;
             step_up             <= '0;
             step_down           <= '0;
             up_valid            <= 1'b0;
@@ -537,7 +594,7 @@ module funsync_logic #(
             align_soon   <= 1'b0;
             align_q      <= align_soon;
             band_pending <= 1'b0;
-            vpa_last     <= vpa;
+            vpa_last     <= vpa_q;
             count        <= (count == 9'd511) ? count : count + 9'd1;
 
             if (band_pending)
@@ -650,7 +707,8 @@ module funsync_logic #(
                     ACQUIRE: begin
                         if (align_soon)
                             parked <= 1'b0;
-                        if (count >= ((busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN)) begin
+                        if (count >= ((busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN) &&
+                            (quiet == 5'd16 || count == 9'd511)) begin
                             if (!measured) begin
                                 state        <= MEASURE;
                                 measure_step <= '0;
@@ -671,9 +729,17 @@ module funsync_logic #(
                     end
 
                     MEASURE: begin
-                        if (count >= settle_cycles)
-                            average_sum <= average_total;
+                        // Each step settles until the loop has been quiet for 8 cycles, then averages 16
+                        if (settle_ok && needs_average) begin
+                            averaging     <= 1'b1;
+                            average_count <= '0;
+                            average_sum   <= '0;
+                        end else if (averaging) begin
+                            average_sum   <= average_total;
+                            average_count <= average_count + 4'd1;
+                        end
                         if (average_end) begin
+                            averaging   <= 1'b0;
                             count       <= '0;
                             average_sum <= '0;
                             case (measure_step)
@@ -839,9 +905,10 @@ module funsync_logic #(
     end
 
     // OUTPUTS
-    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_band : band_q;
+    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
+                       band_pending ? band_target : band_q;
     assign fine      = open_loop ? cfg_fine_set :
-                       !parked   ? filter_fine :
+                       !parked   ? filter_ahead :
                        band_override ? cfg_fine_set : 8'd128;
     assign dtc_code  = phase_code;
     assign out_en    = out_en_force || open_loop || out_en_q;

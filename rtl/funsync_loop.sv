@@ -72,7 +72,8 @@ module funsync_loop (
         .load        (1'b0),
         .load_value  ('0),
         .integrator  (),
-        .fine        (fine)
+        .fine        (fine),
+        .fine_ahead  ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

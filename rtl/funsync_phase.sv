@@ -1,5 +1,9 @@
 // Reference accumulator, phase detector and DTC code prediction.
-module funsync_phase (
+module funsync_phase #(
+    // With registered TDC and VPA inputs the code is predicted one more step ahead, so that it is
+    // still a register output in place before the next FREF edge.
+    parameter bit LOOKAHEAD = 1'b0
+) (
     input  logic               ckr,
     input  logic               rst_n,
     input  logic        [7:0]  tdc,         // thermometer, ones count 0 to 8
@@ -47,6 +51,7 @@ module funsync_phase (
     logic [20:0] acc_lead;       // R_k+1
     logic [8:0]  code_q;
     logic [8:0]  preset_code;
+    logic        realigned;      // the code in use was predicted before the last realignment
 
     // START VALUE
     // Before alignment the integer part comes from VPA so that N_k equals VPA_k.
@@ -59,6 +64,11 @@ module funsync_phase (
     assign acc_integer = aligned ? acc_integer_q : acc_start[20:16];
     assign acc_next    = !aligned ? acc_start + fcw :
                          align    ? acc_realign + fcw : acc_lead;
+
+    // CODE SOURCE
+    logic [15:0] code_fraction;
+
+    assign code_fraction = LOOKAHEAD ? 16'(acc_next + fcw) : acc_next[15:0];
 
     // PHASE ERROR
     logic        [4:0]  expected;
@@ -73,7 +83,7 @@ module funsync_phase (
     assign tdc_term   = tdc_offset * $signed({1'b0, tdc_gain});
     assign phe_tdc    = 16'((tdc_term + 22'sd32) >>> 6);
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
-    assign phe_valid  = aligned && !align;
+    assign phe_valid  = aligned && !align && !realigned;
     assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
 
     // REALIGNMENT
@@ -92,7 +102,9 @@ module funsync_phase (
             acc_lead       <= '0;
             code_q         <= '0;
             phe_monitor    <= '0;
+            realigned      <= 1'b0;
         end else begin
+            realigned      <= LOOKAHEAD && align;
             aligned        <= 1'b1;
             acc_integer_q  <= acc_next[20:16];
             acc_lead       <= acc_next + fcw;
@@ -102,7 +114,7 @@ module funsync_phase (
                 code_q         <= '0;
             end else begin
                 acc_fraction_q <= acc_next[15:0];
-                code_q         <= predict_code(acc_next[15:0], k_dtc);
+                code_q         <= predict_code(code_fraction, k_dtc);
             end
         end
     end

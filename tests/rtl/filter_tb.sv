@@ -28,7 +28,8 @@ module filter_tb;
         .load        (load),
         .load_value  (load_value),
         .integrator  (),
-        .fine        (fine)
+        .fine        (fine),
+        .fine_ahead  ()
     );
 
     int failures = 0;

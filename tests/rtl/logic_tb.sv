@@ -90,7 +90,8 @@ module logic_harness #(
         half_period = 0.5e9 / (F0 + drift - KBAND * real'(band) - KDCO * real'(fine));
     endfunction
 
-    int seed = SEED;
+    int  seed = SEED;
+    real extra;
 
     function automatic real jitter_step();
         jitter_step = JITTER * real'($dist_normal(seed, 0, 1000)) / 1000.0;
@@ -102,8 +103,9 @@ module logic_harness #(
             if (dco_en !== 1'b1)
                 @(posedge dco_en);
             ckv = 1'b1;
-            #(half_period() + jitter_step() + kick);
+            extra = kick;
             kick = 0.0;
+            #(half_period() + jitter_step() + extra);
             ckv = 1'b0;
             #(half_period() + jitter_step());
         end
