@@ -22,11 +22,11 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 2.2 us
      - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
    * - Acquisition, 4 MHz gear
-     - 4 us
-     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. Integer channels spend 2 us here.
+     - 4 to 10 us
+     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (2 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
    * - Gain measurement
-     - 3.4 us
-     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. The settled integrator changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 3.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
+     - 3 to 5 us
+     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 16 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 3.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
    * - 2 MHz gear
      - 2 us
      -
@@ -37,7 +37,47 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-A fractional channel reaches lock about 16 us after reset release, and an integer channel about 17.4 us (logic bench with behavioural stand-ins at oscillator gains of 271 to 469 kHz a FINE code). The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW, which takes about 23 us.
+The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW.
+
+The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Channel
+     - Lock after reset release
+     - K_REF error at 20.5 us
+     - Measured DCO gain error
+   * - 15.7, 400 kHz, 5 ps
+     - 17.2 us
+     - 0.8%
+     - 0.5%
+   * - 12.3, 469 kHz, 7.4 ps
+     - 19.5 us
+     - -0.6%
+     - 0.1%
+   * - 14.55, 271 kHz, 4 ps
+     - 16.6 us
+     - -0.2%
+     - -0.4%
+   * - 12.0 (integer), 271 kHz, 4 ps
+     - 17.8 us
+     - frozen
+     -
+   * - 16.0 (integer), 469 kHz, 7.4 ps
+     - 19.7 us
+     - frozen
+     -
+   * - 12.004 (near-integer), 400 kHz, 5 ps
+     - 23.6 us
+     - 0.1%
+     -
+
+Timing
+------
+
+TDC and VPA are registered at the CKR edge, because they settle only about two CKV periods before it. The FINE and BAND pins then show the values that the logic's registers take at the following CKR edge, so these paths have the 12 ns from CKR to the next FREF edge. DTC_CODE is a register output, predicted one reference cycle further ahead. The loop delay stays at one reference cycle.
 
 Modes
 -----
