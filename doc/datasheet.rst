@@ -23,10 +23,10 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
    * - Acquisition, 4 MHz gear
      - 4 to 10 us
-     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (2 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
+     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
    * - Gain measurement
      - 3 to 5 us
-     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 16 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 3.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
+     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 16 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 4.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
    * - 2 MHz gear
      - 2 us
      -
@@ -64,11 +64,11 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
    * - 12.0 (integer), 271 kHz, 4 ps
      - 17.8 us
      - frozen
-     -
+     - -0.2%
    * - 16.0 (integer), 469 kHz, 7.4 ps
-     - 19.7 us
+     - 18.0 us
      - frozen
-     -
+     - -0.7%
    * - 12.004 (near-integer), 400 kHz, 5 ps
      - 23.6 us
      - 0.1%

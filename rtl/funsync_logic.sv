@@ -44,7 +44,7 @@ module funsync_logic #(
 
     // TIMING IN REFERENCE CYCLES
     localparam logic [8:0] ACQUIRE_CAL   = 9'd200;   // 4 MHz gear with calibration
-    localparam logic [8:0] ACQUIRE_PLAIN = 9'd100;
+    localparam logic [8:0] ACQUIRE_PLAIN = 9'd50;
     localparam logic [8:0] GEAR_2MHZ     = 9'd100;
     localparam logic [8:0] GEAR_1MHZ     = 9'd150;
     localparam logic [8:0] SETTLE        = 9'd12;    // least settling of a gain measurement step
@@ -415,12 +415,12 @@ module funsync_logic #(
     // the uncalibrated DTC does not saturate the TDC during the measurement.
     logic measure_lms;
 
-    assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd160 && !averaging;
+    assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
     assign lms_shift   = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
-                         (state == MEASURE) ? ((count < 9'd60) ? 4'd6 : (count < 9'd120) ? 4'd8 : 4'd9) : 4'd11;
+                         (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
 
     funsync_calibration calibration (
         .ckr          (ckr),
@@ -533,7 +533,7 @@ module funsync_logic #(
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
-    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd176 : SETTLE;
+    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd226 : SETTLE;
     assign settle_ok       = !averaging && count >= settle_cycles &&
                              (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT);
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;

@@ -321,6 +321,10 @@ module logic_tb;
         check(absolute(real'(busy_tt.dut.gain) / 256.0 / 125.0 - 1.0) < 0.1, "gain measured within 10% at 400 kHz");
         check(absolute(real'(busy_slow.dut.gain) / 256.0 / 106.6 - 1.0) < 0.1, "gain measured within 10% at 469 kHz");
         check(absolute(real'(busy_fast.dut.gain) / 256.0 / 184.5 - 1.0) < 0.1, "gain measured within 10% at 271 kHz");
+        $display("gain on integer channels: 12.0 fast %.1f (184.5), 16.0 slow %.1f (106.6)",
+                 real'(integer_fast.dut.gain) / 256.0, real'(integer_slow.dut.gain) / 256.0);
+        check(absolute(real'(integer_fast.dut.gain) / 256.0 / 184.5 - 1.0) < 0.1 &&
+              absolute(real'(integer_slow.dut.gain) / 256.0 / 106.6 - 1.0) < 0.1, "gain measured within 10% on integer channels");
         check(absolute(real'(busy_tt.dut.step_up) / 4096.0 + 55.0) < 3.0 &&
               absolute(real'(busy_tt.dut.step_down) / 4096.0 - 55.0) < 3.0, "band steps measured within 3 codes");
 
