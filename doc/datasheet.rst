@@ -22,7 +22,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 2.2 us
      - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
    * - Acquisition, 4 MHz gear
-     - 4 to 10 us
+     - 1 to 10 us
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
    * - Gain measurement
      - 3 to 5 us
