@@ -322,8 +322,9 @@ module funsync_logic #(
                                             $signed(increment_error) < -21'sh20000);
 
     // QUIET LOOP
-    // Cycles in a row with the count in agreement and the TDC within two stages of mid-scale. The
-    // gain measurement waits for 16 of them, because a saturated TDC biases the settled integrator.
+    // Cycles in a row with the count in agreement and the TDC within two stages of mid-scale.
+    // Acquisition ends after 16 of them and each gain measurement step waits for 8, because a
+    // saturated TDC biases the settled integrator.
     logic [4:0] quiet;
     logic [3:0] tdc_ones;
 
