@@ -528,7 +528,7 @@ module funsync_logic #(
     logic        [8:0]  settle_cycles;
 
     assign average_total   = average_sum + 32'(integrator);
-    assign average         = 28'(average_total >>> 4);
+    assign average         = 28'(average_total >>> 3);
     assign gain_difference = average - base_value;
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
@@ -538,7 +538,7 @@ module funsync_logic #(
     assign settle_ok       = !averaging && count >= settle_cycles &&
                              (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT);
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
-    assign average_end     = (averaging && average_count == 4'd15) || (settle_ok && !needs_average);
+    assign average_end     = (averaging && average_count == 4'd7) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
@@ -730,7 +730,7 @@ module funsync_logic #(
                     end
 
                     MEASURE: begin
-                        // Each step settles until the loop has been quiet for 8 cycles, then averages 16
+                        // Each step settles until the loop has been quiet for 8 cycles, then averages 8
                         if (settle_ok && needs_average) begin
                             averaging     <= 1'b1;
                             average_count <= '0;
