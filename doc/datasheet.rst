@@ -227,9 +227,9 @@ A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has b
 Band tracking
 -------------
 
-In lock, when the integrated FINE comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT. In the logic bench a drift of 0.5 MHz/us in the oscillator was followed through one band step with the TDC never saturated for more than 8 cycles in all, and without loss of lock.
+In lock, when the integrated FINE comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT. In the logic bench a drift of 0.5 MHz/us in the oscillator was followed through one band step without loss of lock, and the TDC never reached either end of its range.
 
 Reference loss
 --------------
 
-When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. After the first lock, the first CKR after FREF returns sees a VPA increment outside FCW ± 2, realigns the accumulator, skips one filter update and resumes in the 1 MHz gear. Before the first lock, a gap restarts the sequence from the band search.
+When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. After the first lock, the first CKR after FREF returns sees a VPA increment outside FCW ± 2 or a count two or more cycles off. It realigns the accumulator, skips its filter update and resumes in the 1 MHz gear. The fraction of a cycle left beyond the TDC range is then pulled in with the output on, which can take a few microseconds and set LOCK_LOST. Before the first lock, a gap restarts the sequence from the band search.
