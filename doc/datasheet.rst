@@ -26,7 +26,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
    * - Gain measurement
      - 3 to 5 us
-     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 8 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held 4.2 us longer and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
+     - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 8 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held for 1.2 to 4.5 us, until the loop has been quiet for 16 cycles, and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
    * - 2 MHz gear
      - 2 us
      -
@@ -62,13 +62,13 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
      - -0.1%
      - -0.3%
    * - 12.0 (integer), 271 kHz, 4 ps
-     - 16.6 us
+     - 14.4 us
      - frozen
-     - 0.0%
+     - 0.7%
    * - 16.0 (integer), 469 kHz, 7.4 ps
-     - 19.1 us
+     - 17.2 us
      - frozen
-     - 1.2%
+     - -1.7%
    * - 12.004 (near-integer), 400 kHz, 5 ps
      - 22.0 us
      - -0.1%

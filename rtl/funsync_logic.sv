@@ -534,9 +534,10 @@ module funsync_logic #(
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
-    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd226 : SETTLE;
+    assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd60 : SETTLE;
     assign settle_ok       = !averaging && count >= settle_cycles &&
-                             (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT);
+                             ((long_step && measure_step == 3'd1) ? (quiet == 5'd16 || count >= 9'd226) :
+                                                                    (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT));
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
     assign average_end     = (averaging && average_count == 4'd7) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
