@@ -1,0 +1,141 @@
+import os
+
+import numpy as np
+
+from funsync.measure import MeasureError, _scalar, _vector
+
+F_REF = 50e6
+
+
+# CKV EDGE FILES
+def read_edges(path):
+    """CKV rising edge times in seconds from a model record (ns, one a line, '#' lines skipped)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"edge file not found: {path}")
+    times = []
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            try:
+                times.append(float(text) * 1e-9)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number} is not a time: {text[:60]}") from None
+    if len(times) < 2:
+        raise MeasureError(f"{path}: {len(times)} edges, too few to measure")
+    return _edges(times, "edges")
+
+
+def _edges(values, name):
+    edges = _vector(values, name)
+    if np.any(np.diff(edges) <= 0):
+        bad = int(np.flatnonzero(np.diff(edges) <= 0)[0])
+        raise MeasureError(f"{name} must rise strictly (index {bad})")
+    return edges
+
+
+# PHASE ERROR AND SPURS
+def phase_error(edges, fcw, f_ref=F_REF):
+    """Phase error in radians of each edge against the ideal timeline of fcw times f_ref.
+
+    A straight line is taken out, since the start phase is arbitrary and a frequency error over the
+    record is no spur.
+    """
+    edges = _edges(edges, "edges")
+    fcw = _scalar(fcw, "fcw")
+    if fcw <= 0:
+        raise MeasureError(f"fcw must be positive, got {fcw:g}")
+    period = 1.0 / (fcw * _scalar(f_ref, "f_ref"))
+    index = np.arange(len(edges))
+    measured = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if abs(measured / period - 1) > 1e-3:
+        raise MeasureError(f"the record runs at {1e-6 / measured:.3f} MHz, not at the channel's "
+                           f"{1e-6 / period:.3f} MHz")
+    error = edges - edges[0] - index * period
+    if np.max(np.abs(np.diff(error))) > 0.25 * period:
+        raise MeasureError("an edge is missing or extra: the phase jumps by more than a quarter period")
+    error -= np.polyval(np.polyfit(index, error, 1), index)
+    return 2 * np.pi * error / period, index * period
+
+
+def blackman_harris(count):
+    n = np.arange(count) / (count - 1)
+    return (0.35875 - 0.48829 * np.cos(2 * np.pi * n) + 0.14128 * np.cos(4 * np.pi * n)
+            - 0.01168 * np.cos(6 * np.pi * n))
+
+
+def tone_dbc(phase, times, frequency):
+    """Single-sideband level in dBc of a phase tone at one frequency, windowed.
+
+    The window's sum normalises the transform at exactly the tone's frequency, so no bin has to
+    fall on it.
+    """
+    window = blackman_harris(len(phase))
+    value = np.sum(window * phase * np.exp(-2j * np.pi * frequency * times)) / np.sum(window)
+    peak = 2 * abs(value)
+    return 20 * np.log10(max(peak / 2, 1e-15))
+
+
+def spur_levels(edges, fcw, offset, f_ref=F_REF, limit=25e6, min_periods=8):
+    """Spur levels as (frequency, dBc) at each harmonic of offset up to limit."""
+    offset = _scalar(offset, "offset")
+    if offset <= 0:
+        raise MeasureError(f"offset must be positive, got {offset:g}")
+    phase, times = phase_error(edges, fcw, f_ref)
+    span = times[-1] - times[0]
+    if span * offset < min_periods:
+        raise MeasureError(f"the record holds {span * offset:.1f} periods of the {offset / 1e6:g} MHz offset, "
+                           f"{min_periods} needed")
+    harmonics = range(1, int(limit / offset + 1e-9) + 1)
+    return [(k * offset, tone_dbc(phase, times, k * offset)) for k in harmonics]
+
+
+def spur_dbc(edges, fcw, offset, f_ref=F_REF, limit=25e6, min_periods=8):
+    """Worst fractional spur (dBc, frequency) over the harmonics of offset up to limit."""
+    levels = spur_levels(edges, fcw, offset, f_ref, limit, min_periods)
+    frequency, level = max(levels, key=lambda item: item[1])
+    return level, frequency
+
+
+# CALIBRATED DTC GAIN
+def dtc_gain_errors(codes, fcw, delays, window=64, f_ref=F_REF):
+    """Gain error of the DTC as the logic drives it, in % of one DCO period, for each window.
+
+    Between two loop cycles the fraction moves by f = frac(fcw), or by f - 1 when it wraps, and the
+    DTC delay by (1 - fraction) periods must move the other way. A rising code marks the wrap. The
+    gain is the least-squares ratio of the delay steps that the table gives to those intended.
+    """
+    codes = _vector(codes, "codes")
+    delays = _vector(delays, "delays")
+    fcw = _scalar(fcw, "fcw")
+    step = fcw % 1.0
+    if step < 0.05 or step > 0.95:
+        raise MeasureError(f"fcw {fcw:g} has too small a fraction to show the DTC gain")
+    if np.any(codes < 0) or np.any(codes >= len(delays)) or np.any(codes != np.round(codes)):
+        raise MeasureError("codes must be whole numbers inside the delay table")
+    if len(codes) < window + 1:
+        raise MeasureError(f"{len(codes)} codes, fewer than one window of {window}")
+    period = 1.0 / (fcw * _scalar(f_ref, "f_ref"))
+    moved = np.diff(delays[codes.astype(int)]) / period
+    intended = np.where(np.diff(codes) > 0, 1.0 - step, -step)
+    errors = []
+    for end in range(window, len(moved) + 1):
+        part = slice(end - window, end)
+        gain = np.dot(moved[part], intended[part]) / np.dot(intended[part], intended[part])
+        errors.append(100 * (gain - 1))
+    return np.array(errors)
+
+
+def settle_time(times, errors, tolerance=1.0):
+    """Time after which every error stays within tolerance, or None if the last one is outside."""
+    times = _vector(times, "times")
+    errors = _vector(errors, "errors")
+    if len(times) != len(errors) or not len(times):
+        raise MeasureError("times and errors must be equal and not empty")
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if not len(outside):
+        return times[0]
+    if outside[-1] == len(errors) - 1:
+        return None
+    return times[outside[-1] + 1]

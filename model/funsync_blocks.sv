@@ -1,0 +1,244 @@
+`timescale 1ns / 1fs
+
+// Real-number models of the Funsync analog blocks, fed by tables measured at the corner.
+
+// TABLE READING
+package funsync_table;
+
+    // Tables are found in the folder given as +tables=FOLDER.
+    function automatic integer open(input string file);
+        string folder;
+        if (!$value$plusargs("tables=%s", folder))
+            folder = ".";
+        open = $fopen({folder, "/", file}, "r");
+        if (open == 0)
+            $fatal(1, "model table %s/%s not found", folder, file);
+    endfunction
+
+    // Value of a "name value" line
+    function automatic real scalar(input string file, input string key);
+        integer handle;
+        integer found;
+        string  name;
+        real    value;
+        handle = open(file);
+        scalar = 0.0;
+        found  = 0;
+        while (!$feof(handle) && found == 0)
+            if ($fscanf(handle, "%s %f\n", name, value) == 2 && name == key) begin
+                scalar = value;
+                found  = 1;
+            end
+        $fclose(handle);
+        if (found == 0)
+            $fatal(1, "model table %s has no %s", file, key);
+    endfunction
+
+endpackage
+
+// BIAS
+module funsync_model_bias (
+    input  logic bias_en,
+    output logic vbn_ready
+);
+
+    real start;
+
+    initial begin
+        start     = funsync_table::scalar("blocks.txt", "bias_start");
+        vbn_ready = 1'b0;
+    end
+
+    always @(bias_en)
+        if (bias_en)
+            vbn_ready <= #(start) 1'b1;
+        else
+            vbn_ready <= 1'b0;
+
+endmodule
+
+
+// DCO
+module funsync_model_dco (
+    input  logic       vbn_ready,
+    input  logic [4:0] band,
+    input  logic [7:0] fine,
+    input  logic       en,
+    output logic       ckv
+);
+
+    real period [0:8191];      // ns, band-major
+    real pushing;              // Hz/V at the corner supply
+    real supply_offset;        // V, set from the testbench for a supply ramp
+    integer handle;
+
+    function automatic real half_period();
+        real frequency;
+        frequency = 1.0e9 / period[{band, fine}] + pushing * supply_offset;
+        half_period = 0.5e9 / frequency;
+    endfunction
+
+    initial begin
+        handle = funsync_table::open("dco_period.txt");
+        for (int k = 0; k < 8192; k++)
+            if ($fscanf(handle, "%f\n", period[k]) != 1 || period[k] <= 0.0)
+                $fatal(1, "dco_period.txt: line %0d unreadable", k + 1);
+        $fclose(handle);
+        pushing       = funsync_table::scalar("blocks.txt", "pushing");
+        supply_offset = 0.0;
+        ckv           = 1'b0;
+    end
+
+    // The ring needs its bias, so without VBN the enable does nothing.
+    always begin
+        wait (en === 1'b1 && vbn_ready === 1'b1);
+        while (en === 1'b1) begin
+            ckv = 1'b1;
+            #(half_period());
+            ckv = 1'b0;
+            #(half_period());
+        end
+    end
+
+endmodule
+
+
+// DTC
+module funsync_model_dtc (
+    input  logic       fref,
+    input  logic [8:0] code,
+    output logic       fref_dly
+);
+
+    real rise [0:511];         // ns
+    real fall [0:511];
+    integer handle;
+
+    initial begin
+        handle = funsync_table::open("dtc_delay.txt");
+        for (int k = 0; k < 512; k++)
+            if ($fscanf(handle, "%f %f\n", rise[k], fall[k]) != 2 || rise[k] <= 0.0 || fall[k] <= 0.0)
+                $fatal(1, "dtc_delay.txt: line %0d unreadable", k + 1);
+        $fclose(handle);
+        fref_dly = 1'b0;
+    end
+
+    // Each edge takes the delay of the code it finds on its way in.
+    always @(posedge fref)
+        fref_dly <= #(rise[code]) 1'b1;
+
+    always @(negedge fref)
+        fref_dly <= #(fall[code]) 1'b0;
+
+endmodule
+
+
+// VARIABLE-PHASE COUNTER
+module funsync_model_vpa #(
+    parameter real CLOCK_TO_Q = 0.2        // ns
+) (
+    input  logic       ckv,
+    input  logic       rst_n,
+    output logic [4:0] count,
+    output logic       div32
+);
+
+    logic [4:0] state;
+
+    initial state = 5'd0;
+
+    always @(posedge ckv or negedge rst_n)
+        if (!rst_n)
+            state <= 5'd0;
+        else
+            state <= state + 5'd1;
+
+    always @(state)
+        count <= #(CLOCK_TO_Q) state;
+
+    assign div32 = count[4];
+
+endmodule
+
+
+// SNAPSHOT GATE, CKR RETIMER, VPA SAMPLE AND FLASH TDC
+module funsync_model_snapshot #(
+    parameter real   CKVS_DELAY = 0.05,    // ns, CKV to CKVS
+    parameter real   TDC_DELAY  = 0.15     // ns, CKVS to the TDC outputs
+) (
+    input  logic       fref_dly,
+    input  logic       ckv,
+    input  logic [4:0] count,
+    output logic       ckvs,
+    output logic       ckr,
+    output logic [4:0] vpa,
+    output logic [7:0] tdc
+);
+
+    real     setup;
+    real     edges [1:8];      // ns after FREF_DLY, reading at least k from edges[k]
+    real     ckr_delay;        // ns after the second CKV edge that follows CKVS
+    realtime gate_time;
+    logic    armed;
+    logic    sampling;
+    int      retime;           // CKV rising edges since CKVS, 0 when idle
+
+    function automatic logic [7:0] thermometer(input real delay);
+        thermometer = 8'd0;
+        for (int k = 1; k <= 8; k++)
+            if (delay >= edges[k])
+                thermometer[k-1] = 1'b1;
+    endfunction
+
+    initial begin
+        setup     = funsync_table::scalar("blocks.txt", "setup");
+        ckr_delay = funsync_table::scalar("blocks.txt", "ckr_delay");
+        for (int k = 1; k <= 8; k++)
+            edges[k] = funsync_table::scalar("blocks.txt", $sformatf("edge%0d", k));
+        ckvs     = 1'b0;
+        ckr      = 1'b0;
+        vpa      = 5'd0;
+        tdc      = 8'd0;
+        armed    = 1'b0;
+        sampling = 1'b0;
+        retime   = 0;
+    end
+
+    always @(posedge fref_dly) begin
+        gate_time = $realtime;
+        armed     = 1'b1;
+    end
+
+    always @(negedge fref_dly) begin
+        armed = 1'b0;
+        ckr  <= 1'b0;
+    end
+
+    // GATE AND RETIMER
+    always @(posedge ckv) begin
+        if (retime > 0) begin
+            retime = retime + 1;
+            if (retime == 3) begin
+                ckr   <= #(ckr_delay) 1'b1;
+                retime = 0;
+            end
+        end
+
+        if (armed && $realtime - gate_time >= setup) begin
+            armed    = 1'b0;
+            retime   = 1;
+            sampling = 1'b1;
+            ckvs    <= #(CKVS_DELAY) 1'b1;
+            tdc     <= #(TDC_DELAY) thermometer($realtime - gate_time);
+        end
+    end
+
+    // VPA SAMPLE
+    always @(negedge ckv)
+        if (sampling) begin
+            sampling = 1'b0;
+            ckvs    <= #(CKVS_DELAY) 1'b0;
+            vpa     <= count;
+        end
+
+endmodule

@@ -1,0 +1,205 @@
+`timescale 1ns / 1fs
+
+`ifndef FUNSYNC_GEAR
+`define FUNSYNC_GEAR logic_top.gear
+`endif
+
+// Funsync real-number model: the logic with models of every analog block, and its assertions.
+module funsync_model #(
+    parameter logic [20:0] FCW_RESET       = 21'd1028915,
+    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [7:0]  FINE_RESET      = 8'd128,
+    parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
+    parameter int          FCW_CYCLES      = 16     // reference cycles of the frequency check at OUT_EN
+) (
+    input  logic        fref,
+    input  logic        rst_n,
+    input  logic        sclk,
+    input  logic        scs_n,
+    input  logic        sdi,
+    input  logic [20:0] requested_fcw,    // what the testbench last asked for
+    output logic        sdo,
+    output logic        ckv,
+    output logic        out_en,
+    output logic        lock,
+    output logic        lock_lost,
+    output logic        ref_lost,
+    output logic        cal_fail,
+    output logic        fcw_refused,
+    output int          failures
+);
+
+    logic       ckr;
+    logic       div32;
+    logic       ckvs;
+    logic       fref_dly;
+    logic       bias_en;
+    logic       dco_en;
+    logic       vbn_ready;
+    logic [7:0] tdc;
+    logic [4:0] vpa;
+    logic [4:0] count;
+    logic [4:0] band;
+    logic [7:0] fine;
+    logic [8:0] dtc_code;
+
+    // LOGIC
+    funsync_logic #(
+        .FCW_RESET       (FCW_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .BAND_RESET      (BAND_RESET),
+        .FINE_RESET      (FINE_RESET),
+        .BIAS_WAIT_RESET (BIAS_WAIT_RESET)
+    ) logic_top (
+        .fref        (fref),
+        .ckr         (ckr),
+        .div32       (div32),
+        .rst_n       (rst_n),
+        .tdc         (tdc),
+        .vpa         (vpa),
+        .sclk        (sclk),
+        .scs_n       (scs_n),
+        .sdi         (sdi),
+        .sdo         (sdo),
+        .bias_en     (bias_en),
+        .dco_en      (dco_en),
+        .band        (band),
+        .fine        (fine),
+        .dtc_code    (dtc_code),
+        .out_en      (out_en),
+        .lock        (lock),
+        .lock_lost   (lock_lost),
+        .ref_lost    (ref_lost),
+        .cal_fail    (cal_fail),
+        .fcw_refused (fcw_refused)
+    );
+
+    // ANALOG BLOCKS
+    funsync_model_bias bias (
+        .bias_en   (bias_en),
+        .vbn_ready (vbn_ready)
+    );
+
+    funsync_model_dco dco (
+        .vbn_ready (vbn_ready),
+        .band      (band),
+        .fine      (fine),
+        .en        (dco_en),
+        .ckv       (ckv)
+    );
+
+    funsync_model_vpa vpa_counter (
+        .ckv   (ckv),
+        .rst_n (rst_n),
+        .count (count),
+        .div32 (div32)
+    );
+
+    funsync_model_dtc dtc (
+        .fref     (fref),
+        .code     (dtc_code),
+        .fref_dly (fref_dly)
+    );
+
+    funsync_model_snapshot snapshot (
+        .fref_dly (fref_dly),
+        .ckv      (ckv),
+        .count    (count),
+        .ckvs     (ckvs),
+        .ckr      (ckr),
+        .vpa      (vpa),
+        .tdc      (tdc)
+    );
+
+    // ASSERTIONS
+    initial failures = 0;
+
+    task automatic fail(input string message);
+        failures = failures + 1;
+        $display("ASSERTION %0t ns: %s", $realtime, message);
+    endtask
+
+    // bias first
+    always @(posedge dco_en)
+        if (vbn_ready !== 1'b1)
+            fail("DCO_EN rose before VBN settled");
+
+    // no loop clock without the DCO
+    always @(posedge ckr)
+        if (dco_en !== 1'b1)
+            fail("CKR edge while DCO_EN is low");
+
+    // one CKVS edge a reference cycle
+    int ckvs_edges;
+    int running_cycles;
+
+    initial begin
+        ckvs_edges     = 0;
+        running_cycles = 0;
+    end
+
+    always @(posedge ckvs)
+        ckvs_edges = ckvs_edges + 1;
+
+    always @(posedge fref_dly) begin
+        if (running_cycles >= 2 && ckvs_edges != 1)
+            fail($sformatf("%0d CKVS edges in one reference cycle", ckvs_edges));
+        ckvs_edges     = 0;
+        running_cycles = (dco_en === 1'b1 && ckv !== 1'bx) ? running_cycles + 1 : 0;
+    end
+
+    // no FINE step at a gear change
+    // Only the changes to a slower gear count, because a channel load restarts the 4 MHz gear with
+    // the integrator pre-loaded and moves FINE on purpose. FINE may still move by its sigma-delta
+    // step and one cycle of correction.
+    logic [1:0] gear_before;
+    logic [7:0] fine_before;
+    logic [1:0] gear_now;
+
+    initial begin
+        gear_before = 2'd0;
+        fine_before = 8'd0;
+    end
+
+    always @(posedge ckr) begin
+        gear_now = `FUNSYNC_GEAR;
+        if (gear_now == gear_before + 2'd1
+                && (fine > fine_before + 8'd2 || fine_before > fine + 8'd2))
+            fail($sformatf("FINE stepped from %0d to %0d at the change to gear %0d", fine_before, fine, gear_now));
+        gear_before = gear_now;
+        fine_before = fine;
+    end
+
+    // OUT_EN only after LOCK, on the requested FCW
+    int          ckv_edges;
+    int          history [0:FCW_CYCLES];
+    logic [63:0] expected;
+    int          counted;
+
+    initial begin
+        ckv_edges = 0;
+        for (int k = 0; k <= FCW_CYCLES; k++)
+            history[k] = 0;
+    end
+
+    always @(posedge ckv)
+        ckv_edges = ckv_edges + 1;
+
+    always @(posedge fref) begin
+        for (int k = FCW_CYCLES; k > 0; k--)
+            history[k] = history[k-1];
+        history[0] = ckv_edges;
+    end
+
+    always @(posedge out_en) begin
+        if (lock !== 1'b1)
+            fail("OUT_EN rose without LOCK");
+        counted  = history[0] - history[FCW_CYCLES];
+        expected = (64'(requested_fcw) * FCW_CYCLES + 64'd32768) >> 16;
+        if (counted > int'(expected) + 2 || counted < int'(expected) - 2)
+            fail($sformatf("OUT_EN rose with %0d CKV edges in %0d reference cycles, %0d expected",
+                           counted, FCW_CYCLES, expected));
+    end
+
+endmodule
