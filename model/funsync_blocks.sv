@@ -67,15 +67,20 @@ module funsync_model_dco (
     output logic       ckv
 );
 
-    real period [0:8191];      // ns, band-major
-    real pushing;              // Hz/V at the corner supply
-    real supply_offset;        // V, set from the testbench for a supply ramp
+    real    period [0:8191];   // ns, band-major
+    real    pushing;           // Hz/V at the corner supply
+    real    jitter;            // ns rms, each period on its own
+    real    supply_offset;     // V, set from the testbench for a supply ramp
     integer handle;
+    integer seed;
 
+    // One random draw a half period, with half the variance of a period each.
     function automatic real half_period();
         real frequency;
-        frequency = 1.0e9 / period[{band, fine}] + pushing * supply_offset;
-        half_period = 0.5e9 / frequency;
+        real draw;
+        frequency   = 1.0e9 / period[{band, fine}] + pushing * supply_offset;
+        draw        = real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
+        half_period = 0.5e9 / frequency + draw * jitter * 0.7071068;
     endfunction
 
     initial begin
@@ -85,6 +90,9 @@ module funsync_model_dco (
                 $fatal(1, "dco_period.txt: line %0d unreadable", k + 1);
         $fclose(handle);
         pushing       = funsync_table::scalar("blocks.txt", "pushing");
+        jitter        = funsync_table::scalar("blocks.txt", "jitter");
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
         supply_offset = 0.0;
         ckv           = 1'b0;
     end

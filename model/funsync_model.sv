@@ -117,7 +117,7 @@ module funsync_model #(
 
     task automatic fail(input string message);
         failures = failures + 1;
-        $display("ASSERTION %0t ns: %s", $realtime, message);
+        $display("ASSERTION %.3f ns: %s", $realtime, message);
     endtask
 
     // bias first
@@ -151,24 +151,44 @@ module funsync_model #(
 
     // no FINE step at a gear change
     // Only the changes to a slower gear count, because a channel load restarts the 4 MHz gear with
-    // the integrator pre-loaded and moves FINE on purpose. FINE may still move by its sigma-delta
-    // step and one cycle of correction.
+    // the integrator pre-loaded and moves FINE on purpose. FINE is averaged over four cycles either
+    // side of the change, so that its sigma-delta steps and the DCO jitter do not count.
+    localparam int SPAN = 4;
+
     logic [1:0] gear_before;
-    logic [7:0] fine_before;
     logic [1:0] gear_now;
+    int         recent [0:SPAN-1];
+    real        mean_before;
+    int         after;             // cycles into the new gear, SPAN when idle
+    real        sum_after;
 
     initial begin
         gear_before = 2'd0;
-        fine_before = 8'd0;
+        after       = SPAN;
+        for (int k = 0; k < SPAN; k++)
+            recent[k] = 0;
     end
 
     always @(posedge ckr) begin
         gear_now = `FUNSYNC_GEAR;
-        if (gear_now == gear_before + 2'd1
-                && (fine > fine_before + 8'd2 || fine_before > fine + 8'd2))
-            fail($sformatf("FINE stepped from %0d to %0d at the change to gear %0d", fine_before, fine, gear_now));
+        if (gear_now == gear_before + 2'd1) begin
+            mean_before = 0.0;
+            for (int k = 0; k < SPAN; k++)
+                mean_before = mean_before + real'(recent[k]) / SPAN;
+            after     = 0;
+            sum_after = 0.0;
+        end
+        if (after < SPAN) begin
+            sum_after = sum_after + real'(fine);
+            after     = after + 1;
+            if (after == SPAN && (sum_after / SPAN - mean_before > 2.0 || mean_before - sum_after / SPAN > 2.0))
+                fail($sformatf("FINE moved from %.1f to %.1f on average at the change to gear %0d",
+                               mean_before, sum_after / SPAN, gear_now));
+        end
+        for (int k = SPAN - 1; k > 0; k--)
+            recent[k] = recent[k-1];
+        recent[0]   = fine;
         gear_before = gear_now;
-        fine_before = fine;
     end
 
     // OUT_EN only after LOCK, on the requested FCW

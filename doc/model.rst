@@ -1,0 +1,78 @@
+Real-number model
+=================
+
+The model runs the real logic (``funsync_logic`` and everything under ``rtl/``) with an event-driven SystemVerilog model of each analog block. Each block reads a plain-text table at time zero, and the ``model`` bench writes these tables from short block runs at the corner, so the model follows the transistors at every corner and mismatch sample. Icarus runs it with a 1 fs resolution. A 100 µs run from reset takes a few CPU seconds, because every event is a clock edge.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Behaviour
+     - Table
+   * - ``funsync_model_bias``
+     - VBN is ready a fixed time after BIAS_EN rises
+     - ``bias_start`` in ``blocks.txt``
+   * - ``funsync_model_dco``
+     - Runs while DCO_EN and VBN are both up, one period a table look-up at each rising edge. A supply offset (``supply_offset``, V) shifts the frequency by the measured pushing
+     - ``dco_period.txt`` (period of every BAND and FINE), ``pushing``
+   * - ``funsync_model_dtc``
+     - FREF_DLY follows each FREF edge after the delay of the code that the edge finds
+     - ``dtc_delay.txt`` (rising and falling delay of each code)
+   * - ``funsync_model_vpa``
+     - Five-bit count of CKV rising edges, DIV32 its top bit
+     -
+   * - ``funsync_model_snapshot``
+     - The first CKV edge at least ``setup`` after FREF_DLY passes as CKVS. The TDC reads the number of code edges that this CKV edge has passed. VPA is sampled on the next CKV fall, and CKR rises two CKV edges after CKVS and falls with FREF_DLY
+     - ``setup``, ``edge1`` to ``edge8``, ``ckr_delay``
+
+The top ``funsync_model`` joins these to the logic and checks four rules while it runs. A broken rule prints an ``ASSERTION`` line, and the bench then exits with an error.
+
+- CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
+- Every reference cycle has exactly one CKVS edge once the DCO runs.
+- FINE, averaged over four cycles either side, does not move by more than two codes where the gear changes to a slower one. A channel load is left out, because the integrator is pre-loaded there on purpose.
+- OUT_EN rises only with LOCK high, and only when the last 16 reference cycles held the number of CKV edges that the requested FCW calls for, within two edges.
+
+The gear check reads the logic's gear register by hierarchical name (``FUNSYNC_GEAR``, ``logic_top.gear`` unless defined at compile time).
+
+Tables from the block runs
+--------------------------
+
+All block runs use the corner's header and netlist, one ngspice process at a time, with ``num_threads=1`` and KLU in transient.
+
+- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit. The ring drives CKV through two inverters, so these runs load CKV with 37 fF, and one more run at (16, 128) with the vpa, snapshot, TDC and output buffer on CKV scales the table. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
+- DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py`` where that module is present. Otherwise the table is a straight line through codes 0 and 256 of the loop bench's DTC gain run, and carries no INL.
+- TDC. The TDC alone, with TDC_START and CKVS from kit inverters, steps CKVS 6 ps later each 1.6 ns cycle and gives the code edges at its pins. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The bench prints how many readings of that sweep the edges fail to reproduce.
+- Bias. The bias start bench's circuit, for 3 µs from enable.
+
+Runs and figures
+----------------
+
+Every run starts from reset, released at 100 ns, with the FCW set by the logic's reset parameter. Limits are counts of reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Length
+     - Figures
+   * - FCW 12.0, 14.55, 16.0
+     - until LOCK and 200 cycles more, at most 2,000 cycles
+     - ``lock_us``
+   * - FCW 12.3
+     - 6,000 cycles (120 µs)
+     - ``lock_us``, ``dtc_gain_error_pct``, ``dtc_settle_us``
+   * - FCW 15.7, then hops
+     - 6,000 cycles, then a hop over SPI to each spur channel in turn, and to 15.93
+     - as 12.3, and ``spur_dbc``
+   * - Noise budget at tt
+     -
+     - ``jitter_ps``
+
+The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
+
+The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. After each hop the model waits for LOCK and 200 cycles, then records the CKV edges for at least 500 cycles and at least 8.5 periods of the offset. The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and transformed at each harmonic of the offset up to 25 MHz. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc, and ``spur_dbc`` is the worst over all harmonics and channels.
+
+A record whose mean frequency is off the channel by more than 0.1%, or with a missing edge, fails the run.

@@ -1,0 +1,288 @@
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from funsync import measure, model_blocks, model_measure
+from funsync.loop import log
+from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError
+
+TABLES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt")
+MODEL = ["model/funsync_blocks.sv", "model/funsync_model.sv", "model/funsync_model_tb.sv"]
+F_REF = 50e6
+T_RELEASE = 100e-9           # reset release in the model testbench
+LOCK_CHANNELS = (12.0, 12.3, 14.55, 15.7, 16.0)
+CALIBRATION_CHANNELS = (15.7, 12.3)
+CALIBRATION_CYCLES = 6000    # 120 us from reset release, so that settling by 100 us can be seen
+GAIN_TIME = 100e-6           # from reset release, where the DTC gain is judged
+SPUR_OFFSETS = (0.2e6, 0.5e6, 1e6, 2e6, 5e6)
+HOLD_CYCLES = 200            # held after LOCK on the lock-only channels
+LOCK_TIMEOUT = 2000          # reference cycles allowed for a lock, 40 us
+SPUR_SETTLE = 200            # cycles after LOCK before the record starts
+SPUR_PERIODS = 8.5           # of the offset, at least, in each record
+SPUR_MIN_CYCLES = 500
+GAIN_WINDOW = 64             # loop cycles in each DTC gain estimate
+JITTER_FCW = 15.93
+# The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
+# L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter: sigma^2 = L(f) f^2 / f0^3.
+DCO_NOISE_DBC = -93.0
+DCO_JITTER = math.sqrt(10 ** (DCO_NOISE_DBC / 10) * 1e6**2 / (JITTER_FCW * F_REF) ** 3)
+
+
+# TABLES
+def write_tables(folder, periods, rise, fall, setup, edges, ckr_delay, bias_ns, pushing, jitter=DCO_JITTER):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "dco_period.txt", "w") as handle:
+        for band in range(32):
+            for fine in range(256):
+                handle.write(f"{periods[band, fine] * 1e9:.9f}\n")
+    with open(folder / "dtc_delay.txt", "w") as handle:
+        for up, down in zip(rise, fall):
+            handle.write(f"{up * 1e9:.9f} {down * 1e9:.9f}\n")
+    with open(folder / "blocks.txt", "w") as handle:
+        handle.write(f"setup {setup * 1e9:.6f}\n")
+        for code, edge in enumerate(edges, 1):
+            handle.write(f"edge{code} {edge * 1e9:.6f}\n")
+        handle.write(f"ckr_delay {ckr_delay * 1e9:.6f}\n")
+        handle.write(f"bias_start {bias_ns:.3f}\n")
+        handle.write(f"pushing {pushing:.6g}\n")
+        handle.write(f"jitter {jitter * 1e9:.6g}\n")
+
+
+def measure_tables(corner, folder):
+    frequencies, scale = model_blocks.dco_survey(corner)
+    periods, misfit, pushing = model_blocks.dco_table(frequencies, corner.vdd, scale)
+    log(f"dco: the loop's CKV load scales the frequency by {scale:.5f}")
+    log(f"dco table: {1e-6 / periods.max():.1f} to {1e-6 / periods.min():.1f} MHz, "
+        f"misfit at band 16, fine 128 {misfit * 100:+.3f}%, pushing {pushing / 1e9:.3f} GHz/V")
+
+    rise, fall, source = model_blocks.dtc_delays(corner)
+    log(f"dtc table: {source}, {rise[0] * 1e9:.3f} ns at code 0, {(rise[-1] - rise[0]) * 1e9:.3f} ns range")
+
+    line_delays, line_readings = model_blocks.tdc_line(corner)
+    log("tdc line (delay ps:reading): "
+        + " ".join(f"{delay * 1e12:.0f}:{reading}" for delay, reading in zip(line_delays, line_readings)))
+    rows = model_blocks.snapshot_gate(corner)
+    log("snapshot gate (first, taken, at the TDC pins, reading, CKR) ps: "
+        + " ".join(f"{a * 1e12:.0f}/{b * 1e12:.0f}/{c * 1e12:.0f}/{int(n)}/{d * 1e12:.0f}" for a, b, c, n, d in rows))
+    setup, edges, ckr_delay, misses = model_blocks.tdc_edges(line_delays, line_readings, rows)
+    log(f"snapshot setup {setup * 1e12:.1f} ps, code edges "
+        + " ".join(f"{edge * 1e12:.1f}" for edge in edges) + f" ps after FREF_DLY, CKR {ckr_delay * 1e12:.0f} ps "
+        f"after its edge; the edges miss {misses} of {len(rows)} readings of the gate sweep")
+
+    bias = model_blocks.bias_start(corner)
+    log(f"dco period jitter {DCO_JITTER * 1e12:.3f} ps rms, from the DCO budget of {DCO_NOISE_DBC:.0f} dBc/Hz "
+        "at 1 MHz (an assumption, not a simulated figure)")
+    write_tables(folder, periods, rise, fall, setup, edges, ckr_delay, bias * 1e9, pushing)
+    log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
+
+
+# MODEL RUNS
+def word(fcw):
+    return int(round(fcw * 2**16))
+
+
+def compile_model(folder, fcw, rtl):
+    # the table package comes first, because the logic's own stub or bench may use it
+    sources = [str(ROOT / name) for name in MODEL]
+    sources += sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
+    binary = folder / f"model_{word(fcw)}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "funsync_model_tb",
+               f"-Pfunsync_model_tb.FCW_RESET={word(fcw)}"] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed on the model:\n" + result.stderr)
+    return binary
+
+
+def run_model(binary, tables, out, arguments):
+    out.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(binary), f"+tables={tables}", f"+out={out}"] + arguments
+    with open(out / "vvp.log", "w") as handle:
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    CPU_SECONDS[f"model {out.name}"] = usage.ru_utime + usage.ru_stime
+    text = (out / "vvp.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or "FATAL" in text or "ERROR" in text:
+        raise SimulationError(f"model run {out.name} failed; see {out / 'vvp.log'}")
+    assertions = [line for line in text.splitlines() if line.startswith("ASSERTION")]
+    return read_events(out / "events.txt"), assertions
+
+
+def read_events(path):
+    if not path.is_file():
+        raise SimulationError(f"the model wrote no {path}")
+    events = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            events.append((fields[0], [float(field) for field in fields[1:]]))
+        except (IndexError, ValueError):
+            raise SimulationError(f"{path}: line {number} unreadable: {line[:60]}") from None
+    if not events or events[-1][0] != "end":
+        raise SimulationError(f"{path}: the model run did not reach its end")
+    return events
+
+
+def lock_time(events):
+    """Reset release to the first LOCK, in seconds, or None."""
+    for name, values in events:
+        if name == "lock" and values[0] == 1:
+            return values[1] * 1e-9 - T_RELEASE
+        if name == "hop":
+            break
+    return None
+
+
+def spur_offset(fcw):
+    fraction = word(fcw) % 2**16
+    return min(fraction, 2**16 - fraction) / 2**16 * F_REF
+
+
+def spur_channels():
+    channels = []
+    for offset in SPUR_OFFSETS:
+        d = offset / F_REF
+        channels += [12 + d, 16 - d]
+    return channels
+
+
+def gain_figures(trace, fcw, rise):
+    """DTC gain error of the last window before GAIN_TIME, and its settle time, from the trace."""
+    data = np.loadtxt(trace, ndmin=2)
+    if data.shape[0] < GAIN_WINDOW + 1 or data.shape[1] != 5:
+        raise SimulationError(f"{trace}: {data.shape[0]} loop cycles, too few for the DTC gain")
+    errors = model_measure.dtc_gain_errors(data[:, 1], fcw, rise, GAIN_WINDOW)
+    times = data[GAIN_WINDOW:, 0] * 1e-9 - T_RELEASE
+    if times[-1] < GAIN_TIME:
+        raise SimulationError(f"{trace}: the trace ends at {times[-1] * 1e6:.1f} us")
+    judged = int(np.searchsorted(times, GAIN_TIME, side="right")) - 1
+    settled = model_measure.settle_time(times, errors)
+    return errors[judged], settled, times[-1]
+
+
+def run_models(corner, tables, rtl):
+    folder = corner.directory / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    rise = np.loadtxt(tables / "dtc_delay.txt", ndmin=2)[:, 0] * 1e-9
+    failures = []
+    lock_times, gain_errors, settle_times, spurs = [], [], [], []
+    jitter_spurs = []
+
+    for fcw in LOCK_CHANNELS:
+        binary = compile_model(folder, fcw, rtl)
+        out = folder / f"fcw_{fcw:g}"
+        if fcw in CALIBRATION_CHANNELS:
+            arguments = [f"+cycles={CALIBRATION_CYCLES}", "+trace", f"+timeout={LOCK_TIMEOUT}"]
+        else:
+            arguments = [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"]
+        if fcw == CALIBRATION_CHANNELS[0]:
+            hops = out / "hops.txt"
+            out.mkdir(parents=True, exist_ok=True)
+            with open(hops, "w") as handle:
+                for channel in spur_channels() + [JITTER_FCW]:
+                    window = max(SPUR_MIN_CYCLES, math.ceil(SPUR_PERIODS * F_REF / spur_offset(channel)))
+                    handle.write(f"{word(channel)} {SPUR_SETTLE} {window}\n")
+            arguments.append(f"+hops={hops}")
+        events, assertions = run_model(binary, tables, out, arguments)
+        failures += [f"FCW {fcw:g}: {line}" for line in assertions]
+
+        locked = lock_time(events)
+        log(f"FCW {fcw:g}: lock " + ("none" if locked is None else f"{locked * 1e6:.2f} us"))
+        lock_times.append(LOCK_TIMEOUT / F_REF if locked is None else locked)
+
+        if fcw in CALIBRATION_CHANNELS:
+            error, settled, end = gain_figures(out / "trace.txt", fcw, rise)
+            log(f"FCW {fcw:g}: DTC gain error {error:+.3f}% at {GAIN_TIME * 1e6:.0f} us, "
+                + (f"not settled by {end * 1e6:.1f} us" if settled is None else f"within 1% from {settled * 1e6:.2f} us"))
+            gain_errors.append(abs(error))
+            settle_times.append(end if settled is None else settled)
+
+        if fcw == CALIBRATION_CHANNELS[0]:
+            for index, channel in enumerate(spur_channels()):
+                hop_lock = [values for name, values in events if name == "hop_lock" and values[0] == index]
+                if not hop_lock or hop_lock[0][1] != 1:
+                    failures.append(f"FCW {channel:g}: no lock after the hop from FCW 15.7")
+                edges = model_measure.read_edges(out / f"ckv_{index}.txt")
+                level, frequency = model_measure.spur_dbc(edges, word(channel) / 2**16, spur_offset(channel))
+                log(f"FCW {channel:.3f}: worst spur {level:.1f} dBc at {frequency / 1e6:.2f} MHz")
+                spurs.append(level)
+            edges = model_measure.read_edges(out / f"ckv_{len(spur_channels())}.txt")
+            jitter_spurs = model_measure.spur_levels(edges, JITTER_FCW, spur_offset(JITTER_FCW))
+            log(f"FCW {JITTER_FCW:g}: spurs " + ", ".join(f"{level:.1f} dBc at {offset / 1e6:.2f} MHz"
+                                                        for offset, level in jitter_spurs))
+
+    figures = {"lock_us": max(lock_times) * 1e6, "dtc_gain_error_pct": max(gain_errors),
+               "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs)}
+    return figures, jitter_spurs, failures
+
+
+def jitter(corner, tables, spurs):
+    """Integrated jitter from the noise budget, fed with this run's DCO table, TDC edges and spurs."""
+    try:
+        from funsync import noise_budget
+    except ImportError:
+        log("no noise budget in this tree, so no jitter figure")
+        return None
+    periods = np.loadtxt(tables / "dco_period.txt").reshape(32, 256) * 1e-9
+    target = 1.0 / (JITTER_FCW * F_REF)
+    inside = np.abs(periods[:, 32:224] - target)
+    band, fine = np.unravel_index(np.argmin(inside), inside.shape)
+    fine += 32
+    kdco = (1 / periods[band, fine - 8] - 1 / periods[band, fine + 8]) / 16
+    edges = {}
+    for line in (tables / "blocks.txt").read_text().splitlines():
+        name, value = line.split()
+        if name.startswith("edge"):
+            edges[int(name[4:])] = float(value) * 1e-9
+    result = noise_budget.budget(dco=(band, fine, kdco), tdc_edges=edges, spurs=spurs)
+    for text in result["assumptions"]:
+        log(f"noise budget: {text}")
+    log("noise budget, ps: " + ", ".join(f"{name} {value:.2f}" for name, value in result["sources_ps"].items()))
+    return result["jitter_ps"]
+
+
+def run(tables=None, rtl=None):
+    corner = Corner()
+    folder = corner.directory / "tables"
+    if tables is None:
+        measure_tables(corner, folder)
+    else:
+        folder = pathlib.Path(tables).resolve()
+    missing = [name for name in TABLES if not (folder / name).is_file()]
+    if missing:
+        raise SimulationError(f"tables missing in {folder}: " + ", ".join(missing))
+
+    figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"))
+    # the jitter row is judged at the typical corner alone, without mismatch
+    if corner.name == "tt" and not os.environ.get("SIGNOFF_SEED"):
+        value = jitter(corner, folder, jitter_spurs)
+        if value is not None:
+            figures["jitter_ps"] = value
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
+    log("CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU_SECONDS.items()))
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m funsync.model_bench")
+    parser.add_argument("--tables", help="folder of tables from an earlier run, which skips the block runs")
+    parser.add_argument("--rtl", help="folder of the logic's sources (default rtl)")
+    args = parser.parse_args(argv)
+    try:
+        return run(args.tables, args.rtl)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
