@@ -29,6 +29,7 @@ module funsync_loop (
     logic signed [15:0] phe_used;
 
     // PHASE DETECTOR
+    /* verilator lint_off PINCONNECTEMPTY */
     funsync_phase phase (
         .ckr         (ckr),
         .rst_n       (rst_n),
@@ -38,7 +39,11 @@ module funsync_loop (
         .acc_preset  (acc_preset),
         .k_dtc       (k_dtc),
         .tdc_gain    (tdc_gain),
+        .park        (1'b0),
+        .align       (1'b0),
         .dtc_code    (dtc_code),
+        .fraction    (),
+        .count_error (),
         .phe         (phe_now),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
@@ -63,8 +68,13 @@ module funsync_loop (
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),
+        .compensate  (1'b0),
+        .load        (1'b0),
+        .load_value  ('0),
+        .integrator  (),
         .fine        (fine)
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     // BAND AND OUTPUT ENABLE
     logic out_en_q;

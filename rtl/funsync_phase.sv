@@ -11,7 +11,11 @@ module funsync_phase (
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic        [15:0] k_dtc,       // 9.7, DTC codes per DCO period
     input  logic        [15:0] tdc_gain,    // 0.16, DCO periods per TDC stage
+    input  logic               park,        // DTC held at code 0, as during the band search
+    input  logic               align,       // reload the integer part from VPA and null the TDC term
     output logic        [8:0]  dtc_code,
+    output logic        [15:0] fraction,    // fraction of R_k, which set the DTC code in use
+    output logic        [4:0]  count_error,
     output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
     output logic               phe_valid,
     output logic               full_scale,  // TDC at 0 or 8 with the count in agreement
@@ -20,11 +24,11 @@ module funsync_phase (
 
     // DTC CODE FUNCTION
     // The product of (1 - frac) and K_DTC carries 23 fractional bits before rounding.
-    function automatic logic [8:0] predict_code(input logic [15:0] fraction, input logic [15:0] gain);
+    function automatic logic [8:0] predict_code(input logic [15:0] frac, input logic [15:0] gain);
         logic [16:0] remainder;
         logic [32:0] product;
         logic [9:0]  rounded;
-        remainder = 17'h10000 - {1'b0, fraction};
+        remainder = 17'h10000 - {1'b0, frac};
         product   = remainder * gain;
         rounded   = 10'((product + 33'h400000) >> 23);
         predict_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
@@ -39,6 +43,7 @@ module funsync_phase (
     // STATE
     logic        aligned;        // first CKR after reset has loaded the integer part
     logic [4:0]  acc_integer_q;  // integer part of R_k, whose fraction set the DTC code in use
+    logic [15:0] acc_fraction_q;
     logic [20:0] acc_lead;       // R_k+1
     logic [8:0]  code_q;
     logic [8:0]  preset_code;
@@ -46,12 +51,14 @@ module funsync_phase (
     // START VALUE
     // Before alignment the integer part comes from VPA so that N_k equals VPA_k.
     logic [20:0] acc_start;
+    logic [20:0] acc_realign;
     logic [4:0]  acc_integer;
     logic [20:0] acc_next;
 
     assign acc_start   = {vpa - 5'd1, acc_preset[15:0]};
     assign acc_integer = aligned ? acc_integer_q : acc_start[20:16];
-    assign acc_next    = aligned ? acc_lead : acc_start + fcw;
+    assign acc_next    = !aligned ? acc_start + fcw :
+                         align    ? acc_realign + fcw : acc_lead;
 
     // PHASE ERROR
     logic        [4:0]  expected;
@@ -66,23 +73,37 @@ module funsync_phase (
     assign tdc_term   = tdc_offset * $signed({1'b0, tdc_gain});
     assign phe_tdc    = 16'((tdc_term + 22'sd32) >>> 6);
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
-    assign phe_valid  = aligned;
-    assign full_scale = aligned && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
+    assign phe_valid  = aligned && !align;
+    assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
+
+    // REALIGNMENT
+    // The fraction in use is kept and the TDC reading is taken off it, so the next PHE starts near zero.
+    logic [20:0] tdc_fraction;
+
+    assign tdc_fraction = 21'($signed(phe_tdc) * 22'sd64);
+    assign acc_realign  = {vpa - 5'd1, acc_fraction_q} - tdc_fraction;
 
     // REGISTERS
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            aligned       <= 1'b0;
-            acc_integer_q <= '0;
-            acc_lead      <= '0;
-            code_q        <= '0;
-            phe_monitor   <= '0;
+            aligned        <= 1'b0;
+            acc_integer_q  <= '0;
+            acc_fraction_q <= '0;
+            acc_lead       <= '0;
+            code_q         <= '0;
+            phe_monitor    <= '0;
         end else begin
-            aligned       <= 1'b1;
-            acc_integer_q <= acc_next[20:16];
-            acc_lead      <= acc_next + fcw;
-            code_q        <= predict_code(acc_next[15:0], k_dtc);
-            phe_monitor   <= phe;
+            aligned        <= 1'b1;
+            acc_integer_q  <= acc_next[20:16];
+            acc_lead       <= acc_next + fcw;
+            phe_monitor    <= phe;
+            if (park) begin
+                acc_fraction_q <= 16'hffff;
+                code_q         <= '0;
+            end else begin
+                acc_fraction_q <= acc_next[15:0];
+                code_q         <= predict_code(acc_next[15:0], k_dtc);
+            end
         end
     end
 
@@ -90,5 +111,7 @@ module funsync_phase (
     // Until the first CKR the code is taken straight from the preset registers.
     assign preset_code = predict_code(acc_preset[15:0], k_dtc);
     assign dtc_code    = aligned ? code_q : preset_code;
+    assign fraction    = aligned ? acc_fraction_q : acc_preset[15:0];
+    assign count_error = count_diff;
 
 endmodule

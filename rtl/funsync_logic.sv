@@ -1,0 +1,810 @@
+// Funsync logic top: start-up, loop control, calibration, monitor and register block.
+module funsync_logic #(
+    parameter logic [20:0] FCW_RESET       = 21'd1028915,  // 15.7 in 5.16
+    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [7:0]  FINE_RESET      = 8'd128,
+    parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
+    parameter logic [15:0] K_REF_RESET     = 16'd29408,    // 3676 DTC codes a reference period, 13.3
+    parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,       // 6.75 DTC codes a TDC stage, 4.4
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871     // 136.2 FINE codes a unit of FCW, 8.8
+) (
+    input  logic       fref,
+    input  logic       ckr,
+    input  logic       div32,
+    input  logic       rst_n,
+    input  logic [7:0] tdc,
+    input  logic [4:0] vpa,
+    input  logic       sclk,
+    input  logic       scs_n,
+    input  logic       sdi,
+    output logic       sdo,
+    output logic       bias_en,
+    output logic       dco_en,
+    output logic [4:0] band,
+    output logic [7:0] fine,
+    output logic [8:0] dtc_code,
+    output logic       out_en,
+    output logic       lock,
+    output logic       lock_lost,
+    output logic       ref_lost,
+    output logic       cal_fail,
+    output logic       fcw_refused
+);
+
+    // STATES
+    localparam logic [2:0] START   = 3'd0;
+    localparam logic [2:0] SEARCH  = 3'd1;
+    localparam logic [2:0] PREPARE = 3'd2;
+    localparam logic [2:0] ACQUIRE = 3'd3;
+    localparam logic [2:0] MEASURE = 3'd4;
+    localparam logic [2:0] GEARS   = 3'd5;
+    localparam logic [2:0] LOCKED  = 3'd6;
+    localparam logic [2:0] GATE    = 3'd7;
+
+    // TIMING IN REFERENCE CYCLES
+    localparam logic [8:0] ACQUIRE_CAL   = 9'd200;   // 4 MHz gear with calibration
+    localparam logic [8:0] ACQUIRE_PLAIN = 9'd100;
+    localparam logic [8:0] GEAR_2MHZ     = 9'd100;
+    localparam logic [8:0] GEAR_1MHZ     = 9'd150;
+    localparam logic [4:0] SETTLE        = 5'd16;    // each gain measurement step settles, then averages 8
+    localparam logic [5:0] TRACK_HOLD    = 6'd32;
+
+    // FIXED VALUES
+    localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
+    localparam logic [20:0] QUARTER      = 21'd16384;                // 0.25 in 5.16
+    localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
+    localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
+    localparam logic signed [27:0] TRACK_EDGE = 28'sd458752;         // 112 codes from mid-scale
+
+    function automatic logic near_integer(input logic [15:0] frac);
+        near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
+    endfunction
+
+    function automatic logic busy_fraction(input logic [15:0] frac);
+        busy_fraction = frac != 16'd0 && !near_integer(frac);
+    endfunction
+
+    // REGISTER BLOCK
+    logic [20:0] spi_fcw;
+    logic        spi_load_toggle;
+    logic        spi_clear_toggle;
+    logic [7:0]  spi_mode;
+    logic [4:0]  spi_band_set;
+    logic [7:0]  spi_fine_set;
+    logic [7:0]  spi_bias_wait;
+    logic [15:0] spi_k_ref;
+    logic [7:0]  spi_tdc_stage;
+    logic [15:0] spi_dco_gain;
+    logic [15:0] status_word;
+    logic [15:0] k_ref_published;
+    logic [15:0] track_published;
+    logic [15:0] gain_published;
+
+    funsync_spi #(
+        .FCW_RESET       (FCW_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .BAND_RESET      (BAND_RESET),
+        .FINE_RESET      (FINE_RESET),
+        .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
+        .K_REF_RESET     (K_REF_RESET),
+        .TDC_STAGE_RESET (TDC_STAGE_RESET),
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+    ) registers (
+        .rst_n         (rst_n),
+        .sclk          (sclk),
+        .scs_n         (scs_n),
+        .sdi           (sdi),
+        .sdo           (sdo),
+        .fcw_valid     (spi_fcw),
+        .load_toggle   (spi_load_toggle),
+        .clear_toggle  (spi_clear_toggle),
+        .fcw_refused   (fcw_refused),
+        .mode          (spi_mode),
+        .band_set      (spi_band_set),
+        .fine_set      (spi_fine_set),
+        .bias_wait     (spi_bias_wait),
+        .k_ref_preset  (spi_k_ref),
+        .tdc_stage     (spi_tdc_stage),
+        .dco_gain      (spi_dco_gain),
+        .status        (status_word),
+        .k_ref         (k_ref_published),
+        .track_count   (track_published),
+        .gain_measured (gain_published)
+    );
+
+    // SEQUENCER AND MONITOR
+    logic gap_toggle;
+
+    funsync_sequencer #(.BIAS_WAIT_RESET(BIAS_WAIT_RESET)) sequencer (
+        .fref      (fref),
+        .rst_n     (rst_n),
+        .bias_wait (spi_bias_wait),
+        .bias_en   (bias_en),
+        .dco_en    (dco_en)
+    );
+
+    funsync_monitor monitor (
+        .fref       (fref),
+        .div32      (div32),
+        .rst_n      (rst_n),
+        .ref_lost   (ref_lost),
+        .gap_toggle (gap_toggle)
+    );
+
+    // CONFIGURATION INTO THE CKR DOMAIN
+    logic [20:0] cfg_fcw;
+    logic [7:0]  cfg_mode;
+    logic [4:0]  cfg_band_set;
+    logic [7:0]  cfg_fine_set;
+    logic [15:0] cfg_k_ref;
+    logic [7:0]  cfg_tdc_stage;
+    logic [15:0] cfg_dco_gain;
+    logic [3:0]  cfg_toggles;      // load, clear, gap, SCS_N
+
+    funsync_sync #(.WIDTH(21), .RESET(FCW_RESET)) fcw_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_fcw), .q (cfg_fcw));
+    funsync_sync #(.WIDTH(8), .RESET(MODE_RESET)) mode_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_mode), .q (cfg_mode));
+    funsync_sync #(.WIDTH(5), .RESET(BAND_RESET)) band_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_band_set), .q (cfg_band_set));
+    funsync_sync #(.WIDTH(8), .RESET(FINE_RESET)) fine_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_fine_set), .q (cfg_fine_set));
+    funsync_sync #(.WIDTH(16), .RESET(K_REF_RESET)) k_ref_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_k_ref), .q (cfg_k_ref));
+    funsync_sync #(.WIDTH(8), .RESET(TDC_STAGE_RESET)) stage_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_tdc_stage), .q (cfg_tdc_stage));
+    funsync_sync #(.WIDTH(16), .RESET(DCO_GAIN_RESET)) gain_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_dco_gain), .q (cfg_dco_gain));
+    funsync_sync #(.WIDTH(4), .RESET(4'b1000)) toggle_sync (
+        .clk (ckr), .rst_n (rst_n), .d ({scs_n, gap_toggle, spi_clear_toggle, spi_load_toggle}), .q (cfg_toggles));
+
+    logic integer_n;
+    logic open_loop;
+    logic band_override;
+    logic gear_force;
+    logic [1:0] gear_set;
+    logic cal_freeze;
+    logic out_en_force;
+
+    assign integer_n     = cfg_mode[0];
+    assign open_loop     = cfg_mode[1];
+    assign band_override = cfg_mode[2];
+    assign gear_force    = cfg_mode[3];
+    assign gear_set      = cfg_mode[5:4];
+    assign cal_freeze    = cfg_mode[6];
+    assign out_en_force  = cfg_mode[7];
+
+    // TOGGLE EVENTS
+    // The load toggle gets one more flop, so the FCW bits beside it have settled when it is seen.
+    logic [2:0] toggle_last;
+    logic       load_delayed;
+    logic       load_event;
+    logic       clear_event;
+    logic       gap_event;
+
+    assign load_event  = load_delayed != toggle_last[0];
+    assign clear_event = cfg_toggles[1] != toggle_last[1];
+    assign gap_event   = cfg_toggles[2] != toggle_last[2];
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            load_delayed <= 1'b0;
+            toggle_last  <= '0;
+        end else begin
+            load_delayed <= cfg_toggles[0];
+            toggle_last  <= {cfg_toggles[2:1], load_delayed};
+        end
+    end
+
+    // CONTROL STATE
+    logic [2:0]  state;
+    logic [8:0]  count;
+    logic [2:0]  measure_step;
+    logic [20:0] fcw_request;
+    logic [20:0] fcw_work;
+    logic [20:0] fcw_next;
+    logic        parked;
+    logic        calibration_channel;
+    logic        measured;
+    logic        ever_locked;
+    logic        out_en_q;
+    logic        lock_lost_q;
+    logic [4:0]  band_q;
+    logic        band_pending;
+    logic [4:0]  band_target;
+    logic [8:0]  band_edges;
+    logic [15:0] gain;
+    logic        search_start;
+    logic        cal_prepare;
+    logic        cal_apply;
+    logic        load_q;
+    logic signed [27:0] load_value_q;
+    logic        align_soon;
+    logic        align_q;
+    logic signed [27:0] preload_delta;
+    logic signed [27:0] base_value;      // integrator before a measurement step
+    logic signed [30:0] average_sum;
+    logic signed [27:0] step_up;         // integrator change for BAND + 1
+    logic signed [27:0] step_down;       // integrator change for BAND - 1
+    logic        up_valid;
+    logic        down_valid;
+    logic        step_raised;            // FCW was stepped up in the gain measurement
+    logic [5:0]  track_hold;
+    logic [15:0] track_count;
+    logic [4:0]  vpa_last;
+
+    logic [20:0] fcw_target;
+
+    assign fcw_target = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
+
+    // PHASE DETECTOR
+    logic        [8:0]  phase_code;
+    logic signed [15:0] phe;
+    logic               phe_valid;
+    logic               full_scale;
+    logic        [15:0] fraction;
+    logic        [4:0]  count_error;
+    logic        [15:0] k_dtc;
+    logic        [15:0] tdc_gain;
+    logic               align;
+    logic               vpa_jump;
+
+    assign align = align_q || vpa_jump;
+
+    /* verilator lint_off PINCONNECTEMPTY */
+    funsync_phase phase (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .tdc         (tdc),
+        .vpa         (vpa),
+        .fcw         (fcw_work),
+        .acc_preset  (21'd0),
+        .k_dtc       (k_dtc),
+        .tdc_gain    (tdc_gain),
+        .park        (parked),
+        .align       (align),
+        .dtc_code    (phase_code),
+        .fraction    (fraction),
+        .count_error (count_error),
+        .phe         (phe),
+        .phe_valid   (phe_valid),
+        .full_scale  (full_scale),
+        .phe_monitor ()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    // REFERENCE RETURN
+    // After the first lock, a VPA increment outside FCW +- 2 marks the first CKR after a gap. That
+    // cycle realigns and skips its filter update at once, before the filter sees the bad count.
+    logic [20:0] increment_error;
+    logic        rule_armed;
+
+    assign increment_error = {vpa - vpa_last, 16'd0} - fcw_work;
+    assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
+    assign vpa_jump        = rule_armed && ($signed(increment_error) > 21'sh20000 ||
+                                            $signed(increment_error) < -21'sh20000);
+
+    // GEARS AND GAINS
+    logic [1:0]  gear_sequence;
+    logic [1:0]  gear;
+    logic [11:0] kp;
+    logic [15:0] ki;
+
+    assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
+                           (state == LOCKED) ? 2'd2 : 2'd0;
+    assign gear = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
+    assign kp   = 12'(gain >> (5 + gear));
+    assign ki   = gain >> (3 + 2 * gear);
+
+    // LOOP FILTER
+    logic signed [15:0] phe_used;
+    logic signed [15:0] phe_filter;
+    logic signed [27:0] integrator;
+    logic        [7:0]  filter_fine;
+    logic               closed;
+    logic               filter_update;
+    logic               hold;
+    logic [1:0]         full_run;
+
+    assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
+                                       state == LOCKED || state == GATE || state == PREPARE);
+    assign filter_update = closed && phe_valid;
+    assign phe_used      = !full_scale ? phe : (phe > 0) ? $signed(PHE_FULL) : -$signed(PHE_FULL);
+    assign phe_filter    = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
+
+    // PULL-IN HOLD
+    // The integrator holds for at most four cycles of a full-scale TDC. A longer hold can park the
+    // loop where the fixed pull-in error exactly offsets a frequency error, with the TDC saturated.
+    assign hold = full_scale && full_run != 2'd3;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            full_run <= '0;
+        else if (filter_update)
+            full_run <= !full_scale ? 2'd0 : (full_run == 2'd3) ? full_run : full_run + 2'd1;
+    end
+
+    funsync_filter filter (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .update      (filter_update),
+        .hold        (hold),
+        .phe         (phe_filter),
+        .kp          (kp),
+        .ki          (ki),
+        .fine_preset (FINE_MIDDLE),
+        .compensate  (1'b1),
+        .load        (load_q),
+        .load_value  (load_value_q),
+        .integrator  (integrator),
+        .fine        (filter_fine)
+    );
+
+    // CALIBRATION
+    logic        lms_enable;
+    logic [3:0]  lms_shift;
+    logic        cal_ready;
+    logic [15:0] k_ref;
+    logic        calibrated;
+    logic        settled;
+
+    assign lms_enable = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
+                        (state == ACQUIRE || state == GEARS || state == LOCKED);
+    assign lms_shift  = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
+                        (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) : 4'd10;
+
+    funsync_calibration calibration (
+        .ckr          (ckr),
+        .rst_n        (rst_n),
+        .k_ref_preset (cfg_k_ref),
+        .tdc_stage    (cfg_tdc_stage),
+        .fcw          (fcw_work),
+        .fcw_next     (fcw_next),
+        .prepare      (cal_prepare),
+        .apply        (cal_apply),
+        .enable       (lms_enable),
+        .step_shift   (lms_shift),
+        .phe          (phe),
+        .fraction     (fraction),
+        .restart      (cal_apply),
+        .ready        (cal_ready),
+        .k_dtc        (k_dtc),
+        .tdc_gain     (tdc_gain),
+        .k_ref        (k_ref),
+        .calibrated   (calibrated),
+        .settled      (settled),
+        .fail         (cal_fail)
+    );
+
+    // BAND SEARCH
+    logic       search_done;
+    logic [4:0] search_band;
+    logic [8:0] search_edges;
+    logic       search_above;
+
+    /* verilator lint_off PINCONNECTEMPTY */
+    funsync_search search (
+        .ckr        (ckr),
+        .rst_n      (rst_n),
+        .start      (search_start),
+        .vpa        (vpa),
+        .fcw        (fcw_target),
+        .active     (),
+        .done       (search_done),
+        .band       (search_band),
+        .band_edges (search_edges),
+        .above      (search_above)
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    // LOCK DETECTOR
+    logic lock_arm;
+    logic lock_allowed;
+    logic lock_loss;
+
+    assign lock_arm     = state == LOCKED && fcw_work == fcw_target;
+    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || cal_freeze || integer_n || settled);
+
+    funsync_lock detector (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .arm         (lock_arm),
+        .sample      (phe_valid),
+        .allowed     (lock_allowed),
+        .count_error (count_error),
+        .tdc         (tdc),
+        .lock        (lock),
+        .loss        (lock_loss)
+    );
+
+    // HOP ARITHMETIC
+    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
+    logic signed [21:0] fcw_change;
+    logic signed [38:0] hop_product;
+    logic signed [27:0] hop_delta;
+    logic signed [27:0] hop_landing;
+    logic               hop_in_reach;
+
+    assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
+    assign hop_product  = fcw_change * $signed({1'b0, gain});
+    assign hop_delta    = -28'(hop_product >>> 12);
+    assign hop_landing  = integrator + hop_delta;
+    assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
+
+    // BAND STEP ESTIMATE
+    // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
+    logic [24:0] estimate_counts;
+    logic [36:0] estimate_default;
+    logic signed [27:0] band_estimate;
+
+    assign estimate_counts  = band_edges * gain;
+    assign estimate_default = fcw_work * gain;
+    assign band_estimate    = (band_edges != 9'd0) ? $signed({3'd0, estimate_counts}) :
+                                                      $signed(28'(estimate_default >> 17));
+
+    // MEASUREMENT AVERAGE
+    logic signed [30:0] average_total;
+    logic signed [27:0] average;
+    logic signed [27:0] gain_difference;
+    logic signed [27:0] quarter_change;       // integrator change for a quarter of FCW
+    logic signed [7:0]  override_offset;
+    logic signed [27:0] override_value;
+    logic signed [27:0] prepared_value;
+    logic        [27:0] gain_magnitude;
+    logic        [15:0] gain_measured;
+    logic        [15:0] gain_low;
+    logic        [15:0] gain_high;
+    logic               average_end;
+
+    assign average_total   = average_sum + 31'(integrator);
+    assign average         = 28'(average_total >>> 3);
+    assign gain_difference = average - base_value;
+    assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
+    assign gain_low        = cfg_dco_gain >> 1;
+    assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
+    assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
+    assign average_end     = count == 9'(SETTLE) + 9'd7;
+    assign quarter_change  = $signed({10'd0, gain, 2'd0});
+    assign override_offset = $signed(cfg_fine_set - 8'd128);
+    assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
+    assign prepared_value  = !parked ? integrator + preload_delta : band_override ? override_value : 28'sd0;
+
+    // CONTROL
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            state               <= START;
+            count               <= '0;
+            measure_step        <= '0;
+            fcw_request         <= FCW_RESET;
+            fcw_work            <= FCW_RESET;
+            fcw_next            <= FCW_RESET;
+            parked              <= 1'b1;
+            calibration_channel <= 1'b0;
+            measured            <= 1'b0;
+            ever_locked         <= 1'b0;
+            out_en_q            <= 1'b0;
+            lock_lost_q         <= 1'b0;
+            band_q              <= BAND_RESET;
+            band_pending        <= 1'b0;
+            band_target         <= '0;
+            band_edges          <= '0;
+            gain                <= DCO_GAIN_RESET;
+            search_start        <= 1'b0;
+            cal_prepare         <= 1'b0;
+            cal_apply           <= 1'b0;
+            load_q              <= 1'b0;
+            load_value_q        <= '0;
+            align_soon          <= 1'b0;
+            align_q             <= 1'b0;
+            preload_delta       <= '0;
+            base_value          <= '0;
+            average_sum         <= '0;
+            step_up             <= '0;
+            step_down           <= '0;
+            up_valid            <= 1'b0;
+            down_valid          <= 1'b0;
+            step_raised         <= 1'b0;
+            track_hold          <= '0;
+            track_count         <= '0;
+            vpa_last            <= '0;
+        end else begin
+            search_start <= 1'b0;
+            cal_prepare  <= 1'b0;
+            cal_apply    <= 1'b0;
+            load_q       <= 1'b0;
+            align_soon   <= 1'b0;
+            align_q      <= align_soon;
+            band_pending <= 1'b0;
+            vpa_last     <= vpa;
+            count        <= (count == 9'd511) ? count : count + 9'd1;
+
+            if (band_pending)
+                band_q <= band_target;
+
+            // Status flags
+            if (lock_loss)
+                lock_lost_q <= 1'b1;
+            else if (clear_event)
+                lock_lost_q <= 1'b0;
+
+            if (lock && !cal_fail) begin
+                out_en_q    <= 1'b1;
+                ever_locked <= 1'b1;
+            end
+
+            if (state == PREPARE)
+                preload_delta <= hop_delta;
+
+            // Channel loads, reference gaps and the sequence
+            if (load_event && state != START) begin
+                fcw_request <= cfg_fcw;
+                out_en_q    <= 1'b0;
+                if (state == SEARCH || parked) begin
+                    state        <= SEARCH;
+                    search_start <= 1'b1;
+                    measured     <= 1'b0;
+                end else begin
+                    state <= GATE;
+                    count <= '0;
+                end
+            end else if (load_event) begin
+                fcw_request <= cfg_fcw;
+            end else if (gap_event && state != START &&
+                         (!ever_locked || state == SEARCH || state == ACQUIRE || state == MEASURE || parked)) begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+                parked       <= 1'b1;
+                measured     <= 1'b0;
+                out_en_q     <= 1'b0;
+            end else if (vpa_jump) begin
+                state <= LOCKED;
+                count <= '0;
+            end else begin
+                case (state)
+                    START: begin
+                        if (!open_loop) begin
+                            if (band_override) begin
+                                band_q              <= cfg_band_set;
+                                fcw_next            <= near_integer(fcw_target[15:0]) ?
+                                                       (fcw_target[20:16] < 5'd14 ? fcw_target + QUARTER : fcw_target - QUARTER) :
+                                                       fcw_target;
+                                calibration_channel <= near_integer(fcw_target[15:0]);
+                                state               <= PREPARE;
+                                cal_prepare         <= 1'b1;
+                            end else begin
+                                state        <= SEARCH;
+                                search_start <= 1'b1;
+                            end
+                        end
+                    end
+
+                    SEARCH: begin
+                        parked <= 1'b1;
+                        if (search_done) begin
+                            band_q      <= search_band;
+                            band_edges  <= search_edges;
+                            state       <= PREPARE;
+                            cal_prepare <= 1'b1;
+                            if (near_integer(fcw_target[15:0]) && !calibrated) begin
+                                calibration_channel <= 1'b1;
+                                fcw_next            <= search_above ? fcw_target + QUARTER : fcw_target - QUARTER;
+                            end else begin
+                                calibration_channel <= 1'b0;
+                                fcw_next            <= fcw_target;
+                            end
+                        end
+                    end
+
+                    PREPARE: begin
+                        if (cal_ready && !cal_prepare) begin
+                            cal_apply    <= 1'b1;
+                            fcw_work     <= fcw_next;
+                            load_q       <= 1'b1;
+                            load_value_q <= prepared_value;
+                            align_soon   <= 1'b1;
+                            state        <= ACQUIRE;
+                            count        <= '0;
+                        end
+                    end
+
+                    ACQUIRE: begin
+                        if (align_soon)
+                            parked <= 1'b0;
+                        if (count >= (busy_fraction(fcw_work[15:0]) ? ACQUIRE_CAL : ACQUIRE_PLAIN)) begin
+                            if (!measured) begin
+                                state        <= MEASURE;
+                                measure_step <= '0;
+                                count        <= '0;
+                                average_sum  <= '0;
+                            end else if (calibration_channel) begin
+                                if (settled || cal_freeze) begin
+                                    calibration_channel <= 1'b0;
+                                    fcw_next            <= fcw_target;
+                                    state               <= PREPARE;
+                                    cal_prepare         <= 1'b1;
+                                end
+                            end else begin
+                                state <= GEARS;
+                                count <= '0;
+                            end
+                        end
+                    end
+
+                    MEASURE: begin
+                        if (count >= 9'(SETTLE))
+                            average_sum <= average_total;
+                        if (average_end) begin
+                            count       <= '0;
+                            average_sum <= '0;
+                            case (measure_step)
+                                // Step the FCW a quarter toward mid FINE
+                                3'd0: begin
+                                    base_value   <= average;
+                                    step_raised  <= average >= 0;
+                                    fcw_work     <= (average >= 0) ? fcw_work + QUARTER : fcw_work - QUARTER;
+                                    load_q       <= 1'b1;
+                                    align_soon   <= 1'b1;
+                                    load_value_q <= (average >= 0) ? average - quarter_change : average + quarter_change;
+                                    measure_step <= 3'd1;
+                                end
+                                // DCO gain from the settled change, then back to the channel
+                                3'd1: begin
+                                    if (gain_measured < gain_low)
+                                        gain <= gain_low;
+                                    else if (gain_measured > gain_high)
+                                        gain <= gain_high;
+                                    else
+                                        gain <= gain_measured;
+                                    fcw_work     <= step_raised ? fcw_work - QUARTER : fcw_work + QUARTER;
+                                    load_q       <= 1'b1;
+                                    align_soon   <= 1'b1;
+                                    load_value_q <= base_value;
+                                    measure_step <= 3'd2;
+                                end
+                                // Upper neighbour
+                                3'd2: begin
+                                    base_value   <= average;
+                                    up_valid     <= 1'b0;
+                                    down_valid   <= 1'b0;
+                                    measure_step <= 3'd4;
+                                    if (band_q != 5'd31 && average - band_estimate >= -FINE_REACH) begin
+                                        band_pending <= 1'b1;
+                                        band_target  <= band_q + 5'd1;
+                                        load_q       <= 1'b1;
+                                        align_soon   <= 1'b1;
+                                        load_value_q <= average - band_estimate;
+                                        measure_step <= 3'd3;
+                                    end
+                                end
+                                3'd3: begin
+                                    step_up      <= gain_difference;
+                                    up_valid     <= 1'b1;
+                                    band_pending <= 1'b1;
+                                    band_target  <= band_q - 5'd1;
+                                    load_q       <= 1'b1;
+                                    align_soon   <= 1'b1;
+                                    load_value_q <= base_value;
+                                    measure_step <= 3'd4;
+                                end
+                                // Lower neighbour
+                                3'd4: begin
+                                    measure_step <= 3'd6;
+                                    if (band_q != 5'd0 && base_value + band_estimate <= FINE_REACH) begin
+                                        band_pending <= 1'b1;
+                                        band_target  <= band_q - 5'd1;
+                                        load_q       <= 1'b1;
+                                        align_soon   <= 1'b1;
+                                        load_value_q <= base_value + band_estimate;
+                                        measure_step <= 3'd5;
+                                    end
+                                end
+                                3'd5: begin
+                                    step_down    <= gain_difference;
+                                    down_valid   <= 1'b1;
+                                    band_pending <= 1'b1;
+                                    band_target  <= band_q + 5'd1;
+                                    load_q       <= 1'b1;
+                                    align_soon   <= 1'b1;
+                                    load_value_q <= base_value;
+                                    measure_step <= 3'd6;
+                                end
+                                default: begin
+                                    if (!up_valid)
+                                        step_up <= down_valid ? -step_down : -band_estimate;
+                                    if (!down_valid)
+                                        step_down <= up_valid ? -step_up : band_estimate;
+                                    measured <= 1'b1;
+                                    state    <= calibration_channel ? ACQUIRE : GEARS;
+                                    count    <= '0;
+                                end
+                            endcase
+                        end
+                    end
+
+                    GEARS: begin
+                        if (count == GEAR_2MHZ + GEAR_1MHZ - 9'd1) begin
+                            state      <= LOCKED;
+                            count      <= '0;
+                            track_hold <= TRACK_HOLD;
+                        end
+                    end
+
+                    LOCKED: begin
+                        // Band tracking
+                        if (track_hold != 6'd0) begin
+                            track_hold <= track_hold - 6'd1;
+                        end else if (!band_override && filter_update) begin
+                            if (integrator >= TRACK_EDGE && band_q != 5'd31) begin
+                                band_pending <= 1'b1;
+                                band_target  <= band_q + 5'd1;
+                                load_q       <= 1'b1;
+                                load_value_q <= integrator + step_up;
+                                track_hold   <= TRACK_HOLD;
+                                track_count  <= track_count + 16'd1;
+                            end else if (integrator <= -TRACK_EDGE && band_q != 5'd0) begin
+                                band_pending <= 1'b1;
+                                band_target  <= band_q - 5'd1;
+                                load_q       <= 1'b1;
+                                load_value_q <= integrator + step_down;
+                                track_hold   <= TRACK_HOLD;
+                                track_count  <= track_count + 16'd1;
+                            end
+                        end
+                    end
+
+                    GATE: begin
+                        // OUT_EN has fallen through the gate before any code moves.
+                        if (count == 9'd2) begin
+                            if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibrated)) begin
+                                fcw_next    <= fcw_target;
+                                state       <= PREPARE;
+                                cal_prepare <= 1'b1;
+                            end else begin
+                                state        <= SEARCH;
+                                search_start <= 1'b1;
+                                parked       <= 1'b1;
+                                measured     <= 1'b0;
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // STATUS
+    // Published values hold still while SCS_N is low, so a read never catches a word mid-change.
+    logic [15:0] status_ckr;
+
+    logic [15:0] status_held;
+
+    assign status_ckr  = {3'd0, band, state, 1'b0, cal_fail, 1'b0, lock_lost_q, lock};
+    assign status_word = status_held | {11'd0, fcw_refused, 1'b0, ref_lost, 2'd0};
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            status_held     <= '0;
+            k_ref_published <= '0;
+            track_published <= '0;
+            gain_published  <= '0;
+        end else if (cfg_toggles[3]) begin
+            status_held     <= status_ckr;
+            k_ref_published <= k_ref;
+            track_published <= track_count;
+            gain_published  <= gain;
+        end
+    end
+
+    // OUTPUTS
+    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_band : band_q;
+    assign fine      = open_loop ? cfg_fine_set :
+                       !parked   ? filter_fine :
+                       band_override ? cfg_fine_set : 8'd128;
+    assign dtc_code  = phase_code;
+    assign out_en    = out_en_force || open_loop || out_en_q;
+    assign lock_lost = lock_lost_q;
+
+endmodule

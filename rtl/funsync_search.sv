@@ -1,0 +1,148 @@
+// Binary band search by counting DCO edges against the reference.
+module funsync_search (
+    input  logic        ckr,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [4:0]  vpa,
+    input  logic [20:0] fcw,           // 5.16
+    output logic        active,
+    output logic        done,          // one cycle, results valid from here on
+    output logic [4:0]  band,
+    output logic [8:0]  band_edges,    // edges in 16 cycles between the two final neighbours
+    output logic        above          // chosen band runs faster than the request at mid FINE
+);
+
+    localparam logic [1:0] IDLE  = 2'd0;
+    localparam logic [1:0] WAIT  = 2'd1;
+    localparam logic [1:0] COUNT = 2'd2;
+
+    // STATE
+    logic [1:0] phase;
+    logic [2:0] level;                 // band bit under trial
+    logic       extra;                 // measuring the second final neighbour
+    logic [4:0] prefix;
+    logic [4:0] band_q;
+    logic [1:0] wait_left;
+    logic [4:0] count_left;
+    logic [8:0] sum;
+    logic [8:0] count_first;           // 16-cycle count of the last binary step
+    logic       fast_first;
+    logic [4:0] vpa_last;
+
+    // COUNT AND DECISION
+    logic [4:0]  increment;
+    logic [8:0]  sum_now;
+    logic        long_count;
+    logic [24:0] measured;
+    logic [24:0] target;
+    logic        fast;
+
+    assign increment  = vpa - vpa_last;
+    assign sum_now    = sum + {4'd0, increment};
+    assign long_count = extra || level < 3'd2;
+    assign measured   = {sum_now, 16'd0};
+    assign target     = long_count ? {fcw, 4'd0} : {1'b0, fcw, 3'd0};
+    assign fast       = measured > target;
+
+    // FINAL CHOICE
+    logic [8:0]  count_low;            // band b, the faster neighbour
+    logic [8:0]  count_high;           // band b + 1
+    logic [4:0]  band_low;
+    logic [24:0] error_low;
+    logic [24:0] error_high;
+    logic        pick_low;
+
+    assign count_low  = fast_first ? count_first : sum_now;
+    assign count_high = fast_first ? sum_now : count_first;
+    assign band_low   = fast_first ? band_q - 5'd1 : band_q;
+    assign error_low  = ({count_low, 16'd0} > target) ? {count_low, 16'd0} - target : target - {count_low, 16'd0};
+    assign error_high = ({count_high, 16'd0} > target) ? {count_high, 16'd0} - target : target - {count_high, 16'd0};
+    assign pick_low   = error_low <= error_high;
+
+    // SEQUENCE
+    logic [4:0] prefix_next;
+    logic [4:0] bit_next;
+
+    assign prefix_next = fast ? band_q : prefix;
+    assign bit_next    = 5'd1 << (level - 3'd1);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            level       <= '0;
+            extra       <= 1'b0;
+            prefix      <= '0;
+            band_q      <= 5'd16;
+            wait_left   <= '0;
+            count_left  <= '0;
+            sum         <= '0;
+            count_first <= '0;
+            fast_first  <= 1'b0;
+            vpa_last    <= '0;
+            done        <= 1'b0;
+            band_edges  <= '0;
+            above       <= 1'b0;
+        end else begin
+            vpa_last <= vpa;
+            done     <= 1'b0;
+
+            if (start) begin
+                phase     <= WAIT;
+                level     <= 3'd4;
+                extra     <= 1'b0;
+                prefix    <= '0;
+                band_q    <= 5'd16;
+                wait_left <= 2'd2;
+            end else begin
+                case (phase)
+                    WAIT: begin
+                        wait_left <= wait_left - 2'd1;
+                        if (wait_left == 2'd1) begin
+                            phase      <= COUNT;
+                            count_left <= long_count ? 5'd16 : 5'd8;
+                            sum        <= '0;
+                        end
+                    end
+
+                    COUNT: begin
+                        sum        <= sum_now;
+                        count_left <= count_left - 5'd1;
+                        if (count_left == 5'd1) begin
+                            phase     <= WAIT;
+                            wait_left <= 2'd2;
+                            if (extra) begin
+                                phase      <= IDLE;
+                                done       <= 1'b1;
+                                band_q     <= pick_low ? band_low : band_low + 5'd1;
+                                band_edges <= (count_low > count_high) ? count_low - count_high : 9'd0;
+                                above      <= pick_low ? {count_low, 16'd0} > target : {count_high, 16'd0} > target;
+                            end else if (level == 3'd0) begin
+                                count_first <= sum_now;
+                                fast_first  <= fast;
+                                extra       <= 1'b1;
+                                if (fast && band_q == 5'd31) begin
+                                    phase      <= IDLE;
+                                    done       <= 1'b1;
+                                    band_edges <= '0;
+                                    above      <= 1'b1;
+                                end else begin
+                                    band_q <= fast ? band_q + 5'd1 : band_q - 5'd1;
+                                end
+                            end else begin
+                                prefix <= prefix_next;
+                                band_q <= prefix_next | bit_next;
+                                level  <= level - 3'd1;
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign active = phase != IDLE;
+    assign band   = band_q;
+
+endmodule
