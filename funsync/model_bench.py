@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -246,6 +247,11 @@ def jitter(corner, tables, spurs):
     return result["jitter_ps"]
 
 
+def mismatch(corner):
+    header = pathlib.Path(corner.header)
+    return header.is_file() and re.search(r"MC_MM_SWITCH\s*=\s*1", header.read_text()) is not None
+
+
 def run(tables=None, rtl=None):
     corner = Corner()
     folder = corner.directory / "tables"
@@ -259,17 +265,19 @@ def run(tables=None, rtl=None):
 
     figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"))
     # the jitter row is judged at the typical corner alone, without mismatch
-    if corner.name == "tt" and not os.environ.get("SIGNOFF_SEED"):
+    if corner.name == "tt" and not mismatch(corner):
         value = jitter(corner, folder, jitter_spurs)
         if value is not None:
             figures["jitter_ps"] = value
+    # A broken rule is a figure of its own, so that the other rows keep their values.
+    for failure in failures:
+        log(f"model: {failure}")
+    figures["assertions"] = len(failures)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
     log("CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU_SECONDS.items()))
-    for failure in failures:
-        print(f"model: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 0
 
 
 def main(argv=None):

@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from funsync.model_blocks import PUSH_STEP, code_edges, dco_settings, dco_table, tdc_edges
+from funsync.spice import SimulationError
+
+EDGES = np.array([210.0, 250.0, 275.0, 315.0, 340.0, 376.0, 406.0, 442.0]) * 1e-12
+
+
+def line_sweep(edges, first=150e-12, step=5e-12, cycles=80):
+    delays = first + step * np.arange(cycles)
+    return delays, np.sum(delays[:, None] >= edges[None, :], axis=1)
+
+
+# CODE EDGES
+def test_code_edges_known():
+    delays, readings = line_sweep(EDGES)
+    assert code_edges(delays, readings) == pytest.approx(EDGES, abs=3e-12)
+
+
+def test_code_edges_bubble_moves_one_step():
+    delays, readings = line_sweep(EDGES)
+    readings[30] = readings[30] - 1
+    assert np.max(np.abs(code_edges(delays, readings) - EDGES)) <= 5e-12 + 3e-12
+
+
+def test_code_edges_short_sweep_fails():
+    delays, readings = line_sweep(EDGES, cycles=40)
+    with pytest.raises(SimulationError, match="does not cross code"):
+        code_edges(delays, readings)
+
+
+def gate_rows(setup, offset, edges, first=93e-12, step=20e-12, cycles=11, t_ckv=1.25e-9):
+    rows = []
+    for k in range(cycles):
+        x = first + k * step
+        taken = x if x >= setup else x + t_ckv
+        rows.append((x, taken, taken - offset, np.sum(taken >= edges), 243e-12))
+    return np.array(rows)
+
+
+def test_tdc_edges_setup_and_offset():
+    # the line is timed at the TDC pins, 167 ps after the CKV edge that the gate passes
+    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
+    setup, edges, ckr, misses = tdc_edges(delays, readings, gate_rows(152e-12, -167e-12, EDGES))
+    assert 150e-12 - 1e-12 <= setup <= 170e-12 + 1e-12
+    assert edges == pytest.approx(EDGES, abs=3e-12)
+    assert ckr == pytest.approx(243e-12)
+    assert misses == 0
+
+
+def test_tdc_edges_offset_sign():
+    # a wrong sign on the offset would put every edge 334 ps off and miss the gate readings
+    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
+    rows = gate_rows(152e-12, -167e-12, EDGES)
+    _, edges, _, _ = tdc_edges(delays, readings, rows)
+    assert np.all(edges < 500e-12)
+
+
+def test_tdc_edges_without_setup_crossing_fails():
+    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
+    with pytest.raises(SimulationError, match="did not cross the gate setup"):
+        tdc_edges(delays, readings, gate_rows(152e-12, -167e-12, EDGES, first=200e-12))
+
+
+# DCO TABLE
+def survey(base=0.9e-9, band_unit=40e-12, fine_unit=0.6e-12, curve=0.0, pushing=0.6e9, supply=1.8):
+    def period(band, fine):
+        added = band * band_unit + fine * fine_unit
+        return base + added + curve * added**2 / base
+    frequencies = [1 / period(band, fine) for band, fine in dco_settings()]
+    centre = frequencies[-1]
+    frequencies += [centre - pushing * PUSH_STEP * supply, centre + pushing * PUSH_STEP * supply]
+    return frequencies, period
+
+
+def test_dco_table_additive():
+    frequencies, period = survey()
+    table, misfit, pushing = dco_table(frequencies, 1.8)
+    assert table[13, 77] == pytest.approx(period(13, 77), rel=1e-9)
+    assert abs(misfit) < 1e-9
+    assert pushing == pytest.approx(0.6e9, rel=1e-6)
+
+
+def test_dco_table_curve_and_scale():
+    frequencies, period = survey(curve=0.05)
+    table, misfit, _ = dco_table(frequencies, 1.8, scale=1.01)
+    # the curve is fitted at (31, 255), and the loaded ring runs 1% faster
+    assert table[31, 255] * 1.01 == pytest.approx(period(31, 255), rel=1e-6)
+    assert abs(misfit) < 0.01
+
+
+def test_dco_table_bit_that_speeds_up_fails():
+    frequencies, _ = survey()
+    frequencies[3] = frequencies[0] * 1.01
+    with pytest.raises(SimulationError, match="does not slow the ring"):
+        dco_table(frequencies, 1.8)
+
+
+def test_dco_table_wrong_count_fails():
+    frequencies, _ = survey()
+    with pytest.raises(SimulationError, match="expected"):
+        dco_table(frequencies[:-1], 1.8)
