@@ -43,7 +43,7 @@ def test_tdc_edges_setup_and_offset():
     # the line is timed at the TDC pins, 167 ps after the CKV edge that the gate passes
     delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
     setup, edges, ckr, misses = tdc_edges(delays, readings, gate_rows(152e-12, -167e-12, EDGES))
-    assert 150e-12 - 1e-12 <= setup <= 170e-12 + 1e-12
+    assert setup == pytest.approx(152e-12, abs=10e-12)
     assert edges == pytest.approx(EDGES, abs=3e-12)
     assert ckr == pytest.approx(243e-12)
     assert misses == 0
