@@ -48,7 +48,7 @@ The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC
 | `circuits/` | One hand-written SPICE subcircuit a block, and `funsync_top.sp`, which joins them |
 | `benches/` | ngspice decks of the block benches, and the d_cosim wrapper and stand-ins of the whole-loop run |
 | `rtl/` | The in-loop logic in SystemVerilog |
-| `model/` | Behavioural stand-ins of the analog blocks |
+| `model/` | Behavioural stand-ins of the analog blocks, and the real-number model of the PLL around the logic (`doc/model.rst`) |
 | `funsync/` | Measurement code, bench post scripts, and the scripts of the whole-loop and DTC benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, self-checking logic benches, planted faults |
