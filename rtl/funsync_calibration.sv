@@ -13,7 +13,7 @@ module funsync_calibration #(
     input  logic               apply,         // take the prepared K_DTC
     input  logic               enable,        // an update is allowed this cycle
     input  logic        [3:0]  step_shift,    // update is K_DTC >> step_shift
-    input  logic signed [15:0] phe,
+    input  logic               phe_negative,
     input  logic        [15:0] fraction,
     input  logic               restart,       // start the settling count again
     output logic               ready,         // prepared K_DTC available
@@ -103,7 +103,7 @@ module funsync_calibration #(
 
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
     assign update    = enable && window;
-    assign increase  = phe[15] == fraction[15];
+    assign increase  = phe_negative == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
     assign step      = k_dtc_q >> step_shift;

@@ -16,7 +16,10 @@ module funsync_logic #(
     input  logic [7:0] tdc,
     input  logic [4:0] vpa,
     input  logic       sclk,
+    // SCS_N clears the frame count and is also synchronised into CKR to hold the status still.
+    /* verilator lint_off SYNCASYNCNET */
     input  logic       scs_n,
+    /* verilator lint_on SYNCASYNCNET */
     input  logic       sdi,
     output logic       sdo,
     output logic       bias_en,
@@ -208,6 +211,7 @@ module funsync_logic #(
     logic        calibration_channel;
     logic        measured;
     logic        ever_locked;
+    logic        calibrated_before;      // K_REF had been calibrated when this channel was applied
     logic        out_en_q;
     logic        lock_lost_q;
     logic [4:0]  band_q;
@@ -365,7 +369,7 @@ module funsync_logic #(
         .apply        (cal_apply),
         .enable       (lms_enable),
         .step_shift   (lms_shift),
-        .phe          (phe),
+        .phe_negative (phe[15]),
         .fraction     (fraction),
         .restart      (cal_apply),
         .ready        (cal_ready),
@@ -483,6 +487,7 @@ module funsync_logic #(
             calibration_channel <= 1'b0;
             measured            <= 1'b0;
             ever_locked         <= 1'b0;
+            calibrated_before   <= 1'b0;
             out_en_q            <= 1'b0;
             lock_lost_q         <= 1'b0;
             band_q              <= BAND_RESET;
@@ -528,7 +533,7 @@ module funsync_logic #(
             else if (clear_event)
                 lock_lost_q <= 1'b0;
 
-            if (lock && !cal_fail) begin
+            if (lock && lock_arm && !cal_fail) begin
                 out_en_q    <= 1'b1;
                 ever_locked <= 1'b1;
             end
@@ -598,8 +603,9 @@ module funsync_logic #(
 
                     PREPARE: begin
                         if (cal_ready && !cal_prepare) begin
-                            cal_apply    <= 1'b1;
-                            fcw_work     <= fcw_next;
+                            cal_apply         <= 1'b1;
+                            calibrated_before <= calibrated;
+                            fcw_work          <= fcw_next;
                             load_q       <= 1'b1;
                             load_value_q <= prepared_value;
                             align_soon   <= 1'b1;
@@ -611,7 +617,7 @@ module funsync_logic #(
                     ACQUIRE: begin
                         if (align_soon)
                             parked <= 1'b0;
-                        if (count >= (busy_fraction(fcw_work[15:0]) ? ACQUIRE_CAL : ACQUIRE_PLAIN)) begin
+                        if (count >= ((busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN)) begin
                             if (!measured) begin
                                 state        <= MEASURE;
                                 measure_step <= '0;

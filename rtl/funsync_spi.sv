@@ -39,40 +39,35 @@ module funsync_spi #(
     localparam logic [20:0] FCW_HIGH = 21'd1048576;   // 16.0
 
     // SHIFT REGISTER AND EDGE COUNT
-    // The count restarts on the first SCLK edge after a frame end, so SCS_N never clears it
-    // asynchronously in the same instant as the commit reads it.
+    // SCLK edges are counted without a clear. Each frame end keeps the count, and the edges of a
+    // frame are the difference, so no flop is reset by SCS_N and an empty frame needs no edge.
     logic [23:0] shift;
-    logic [4:0]  edges;
-    logic        frame_end;
-    logic        frame_seen;
+    logic [15:0] total;
+    logic [15:0] frame_base;
+    logic [15:0] position;      // edges so far in this frame
+    logic        complete;
 
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n) begin
-            shift      <= '0;
-            edges      <= '0;
-            frame_seen <= 1'b0;
+            shift <= '0;
+            total <= '0;
         end else if (!scs_n) begin
-            if (frame_seen != frame_end) begin
-                frame_seen <= frame_end;
-                edges      <= 5'd1;
-                shift      <= {23'd0, sdi};
-            end else begin
-                edges <= (edges == 5'd31) ? edges : edges + 5'd1;
-                shift <= {shift[22:0], sdi};
-            end
+            shift <= {shift[22:0], sdi};
+            total <= total + 16'd1;
         end
     end
+
+    assign position = total - frame_base;
+    assign complete = position == 16'd24;
 
     // REGISTERS
     logic [4:0]  fcw_int;
     logic [15:0] fcw_frac;
-    logic        complete;
     logic        write;
     logic [6:0]  address;
     logic [15:0] data;
     logic [20:0] fcw_requested;
 
-    assign complete      = edges == 5'd24 && frame_seen == frame_end;
     assign write         = shift[23];
     assign address       = shift[22:16];
     assign data          = shift[15:0];
@@ -80,7 +75,7 @@ module funsync_spi #(
 
     always_ff @(posedge scs_n or negedge rst_n) begin
         if (!rst_n) begin
-            frame_end    <= 1'b0;
+            frame_base   <= '0;
             fcw_int      <= FCW_RESET[20:16];
             fcw_frac     <= FCW_RESET[15:0];
             fcw_valid    <= FCW_RESET;
@@ -95,7 +90,7 @@ module funsync_spi #(
             tdc_stage    <= TDC_STAGE_RESET;
             dco_gain     <= DCO_GAIN_RESET;
         end else begin
-            frame_end <= !frame_end;
+            frame_base <= total;
             if (complete && write) begin
                 case (address)
                     7'h01: fcw_int      <= data[4:0];
@@ -158,10 +153,10 @@ module funsync_spi #(
             sdo        <= 1'b0;
             read_shift <= '0;
         end else if (!scs_n) begin
-            if (edges == 5'd8) begin
+            if (position == 16'd8) begin
                 sdo        <= read_value[15];
                 read_shift <= {read_value[14:0], 1'b0};
-            end else if (edges > 5'd8 && edges < 5'd24) begin
+            end else if (position > 16'd8 && position < 16'd24) begin
                 sdo        <= read_shift[15];
                 read_shift <= {read_shift[14:0], 1'b0};
             end
