@@ -46,7 +46,7 @@ All block runs use the corner's header and netlist, one ngspice process at a tim
 - DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py`` where that module is present. Otherwise the table is a straight line through codes 0 and 256 of the loop bench's DTC gain run, and carries no INL.
 - TDC. The TDC alone, with TDC_START and CKVS from kit inverters, steps CKVS 6 ps later each 1.6 ns cycle and gives the code edges at its pins. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The bench prints how many readings of that sweep the edges fail to reproduce.
 - Bias. The bias start bench's circuit, for 3 µs from enable.
-- DCO jitter. ngspice gives no random jitter, so the model takes the plan's DCO budget, L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter, 1.0 ps rms a period (seed 1). This is an assumption and not a simulated figure. Without it the TDC reads the same code for many cycles in lock, and the sign-LMS calibration and the spurs come out worse than any real oscillator would give.
+- DCO jitter. ngspice gives no random jitter, so the model takes the plan's DCO budget, L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter, 1.0 ps rms a period (seed 1). This is an assumption and not a simulated figure. Without it the TDC can read the same code for many cycles in lock, which leaves the sign-LMS calibration without the dither that the oscillator's own noise gives it.
 
 Runs and figures
 ----------------
