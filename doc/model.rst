@@ -42,7 +42,7 @@ Tables from the block runs
 
 All block runs use the corner's header and netlist, one ngspice process at a time, with ``num_threads=1`` and KLU in transient.
 
-- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit. The ring drives CKV through two inverters, so these runs load CKV with 37 fF, and one more run at (16, 128) with the vpa, snapshot, TDC and output buffer on CKV scales the table. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
+- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
 - DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py`` where that module is present. Otherwise the table is a straight line through codes 0 and 256 of the loop bench's DTC gain run, and carries no INL.
 - TDC. The TDC alone, with TDC_START and CKVS from kit inverters, steps CKVS 6 ps later each 1.6 ns cycle and gives the code edges at its pins. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The bench prints how many readings of that sweep the edges fail to reproduce.
 - Bias. The bias start bench's circuit, for 3 µs from enable.

@@ -55,9 +55,8 @@ def write_tables(folder, periods, rise, fall, setup, edges, ckr_delay, bias_ns, 
 
 
 def measure_tables(corner, folder):
-    frequencies, scale = model_blocks.dco_survey(corner)
-    periods, misfit, pushing = model_blocks.dco_table(frequencies, corner.vdd, scale)
-    log(f"dco: the loop's CKV load scales the frequency by {scale:.5f}")
+    frequencies = model_blocks.dco_survey(corner)
+    periods, misfit, pushing = model_blocks.dco_table(frequencies, corner.vdd)
     log(f"dco table: {1e-6 / periods.max():.1f} to {1e-6 / periods.min():.1f} MHz, "
         f"misfit at band 16, fine 128 {misfit * 100:+.3f}%, pushing {pushing / 1e9:.3f} GHz/V")
 

@@ -82,12 +82,14 @@ def test_dco_table_additive():
     assert pushing == pytest.approx(0.6e9, rel=1e-6)
 
 
-def test_dco_table_curve_and_scale():
+def test_dco_table_curve():
     frequencies, period = survey(curve=0.05)
-    table, misfit, _ = dco_table(frequencies, 1.8, scale=1.01)
-    # the curve is fitted at (31, 255), and the loaded ring runs 1% faster
-    assert table[31, 255] * 1.01 == pytest.approx(period(31, 255), rel=1e-6)
+    table, misfit, _ = dco_table(frequencies, 1.8)
+    # the curve is fitted at (31, 255) and checked at (16, 128)
+    assert table[31, 255] == pytest.approx(period(31, 255), rel=1e-6)
     assert abs(misfit) < 0.01
+    _, plain_misfit, _ = dco_table(survey()[0], 1.8)
+    assert abs(plain_misfit) < 1e-9
 
 
 def test_dco_table_bit_that_speeds_up_fails():
