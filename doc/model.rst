@@ -32,7 +32,7 @@ The top ``funsync_model`` joins these to the logic and checks four rules while i
 
 - CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
 - Every reference cycle has exactly one CKVS edge once the DCO runs.
-- FINE, averaged over four cycles either side, does not move by more than two codes where the gear changes to a slower one. A channel load is left out, because the integrator is pre-loaded there on purpose.
+- Where the gear changes to a slower one, the mean of FINE over the next eight cycles stays within two codes of its mean over the last eight. A channel load is left out, because the integrator is pre-loaded there on purpose.
 - OUT_EN rises only with LOCK high, and only when the last 16 reference cycles held the number of CKV edges that the requested FCW calls for, within two edges.
 
 The gear check reads the logic's gear register by hierarchical name (``FUNSYNC_GEAR``, ``logic_top.gear`` unless defined at compile time).

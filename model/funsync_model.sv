@@ -151,16 +151,17 @@ module funsync_model #(
 
     // no FINE step at a gear change
     // Only the changes to a slower gear count, because a channel load restarts the 4 MHz gear with
-    // the integrator pre-loaded and moves FINE on purpose. FINE is averaged over four cycles either
-    // side of the change, so that its sigma-delta steps and the DCO jitter do not count.
-    localparam int SPAN = 4;
+    // the integrator pre-loaded and moves FINE on purpose. FINE is averaged over eight cycles either
+    // side of the change, so that its sigma-delta steps and the DCO jitter do not count. A line
+    // fitted through the cycles before was tried and read the dither as a ramp.
+    localparam int SPAN = 8;
 
     logic [1:0] gear_before;
     logic [1:0] gear_now;
     int         recent [0:SPAN-1];
     real        mean_before;
-    int         after;             // cycles into the new gear, SPAN when idle
     real        sum_after;
+    int         after;              // cycles into the new gear, SPAN when idle
 
     initial begin
         gear_before = 2'd0;
@@ -182,8 +183,8 @@ module funsync_model #(
             sum_after = sum_after + real'(fine);
             after     = after + 1;
             if (after == SPAN && (sum_after / SPAN - mean_before > 2.0 || mean_before - sum_after / SPAN > 2.0))
-                fail($sformatf("FINE moved from %.1f to %.1f on average at the change to gear %0d",
-                               mean_before, sum_after / SPAN, gear_now));
+                fail($sformatf("FINE averaged %.1f after the change to gear %0d, against %.1f before",
+                               sum_after / SPAN, gear_now, mean_before));
         end
         for (int k = SPAN - 1; k > 0; k--)
             recent[k] = recent[k-1];
