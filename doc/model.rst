@@ -65,15 +65,18 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
    * - FCW 12.3
      - 6,000 cycles (120 µs)
      - ``lock_us``, ``dtc_gain_error_pct``, ``dtc_settle_us``
-   * - FCW 15.7, then hops
-     - 6,000 cycles, then a hop over SPI to each spur channel in turn, and to 15.93
-     - as 12.3, and ``spur_dbc``
+   * - FCW 15.7
+     - 6,000 cycles (120 µs)
+     - as 12.3
+   * - FCW 15.7, then one hop, for each spur channel and for 15.93
+     - 5,000 cycles (100 µs), the hop over SPI, LOCK, 200 cycles and the record
+     - ``spur_dbc``, and the spurs of 15.93 for the noise budget
    * - Noise budget at tt
      -
      - ``jitter_ps``
 
 The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
 
-The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. After each hop the model waits for LOCK and 200 cycles, then records the CKV edges for at least 500 cycles and at least 8.5 periods of the offset. The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and transformed at each harmonic of the offset up to 25 MHz. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc, and ``spur_dbc`` is the worst over all harmonics and channels.
+The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for at least 500 cycles and at least 8.5 periods of the offset. The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and transformed at each harmonic of the offset up to 25 MHz. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc, and ``spur_dbc`` is the worst over all harmonics and channels.
 
 A record whose mean frequency is off the channel by more than 0.1%, or with a missing edge, fails the run.

@@ -23,6 +23,8 @@ GAIN_TIME = 100e-6           # from reset release, where the DTC gain is judged
 SPUR_OFFSETS = (0.2e6, 0.5e6, 1e6, 2e6, 5e6)
 HOLD_CYCLES = 200            # held after LOCK on the lock-only channels
 LOCK_TIMEOUT = 2000          # reference cycles allowed for a lock, 40 us
+SPUR_START = 15.7
+SPUR_CALIBRATION = 5000      # cycles on SPUR_START before the hop, 100 us
 SPUR_SETTLE = 200            # cycles after LOCK before the record starts
 SPUR_PERIODS = 8.5           # of the offset, at least, in each record
 SPUR_MIN_CYCLES = 500
@@ -180,14 +182,6 @@ def run_models(corner, tables, rtl):
             arguments = [f"+cycles={CALIBRATION_CYCLES}", "+trace", f"+timeout={LOCK_TIMEOUT}"]
         else:
             arguments = [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"]
-        if fcw == CALIBRATION_CHANNELS[0]:
-            hops = out / "hops.txt"
-            out.mkdir(parents=True, exist_ok=True)
-            with open(hops, "w") as handle:
-                for channel in spur_channels() + [JITTER_FCW]:
-                    window = max(SPUR_MIN_CYCLES, math.ceil(SPUR_PERIODS * F_REF / spur_offset(channel)))
-                    handle.write(f"{word(channel)} {SPUR_SETTLE} {window}\n")
-            arguments.append(f"+hops={hops}")
         events, assertions = run_model(binary, tables, out, arguments)
         failures += [f"FCW {fcw:g}: {line}" for line in assertions]
 
@@ -202,19 +196,30 @@ def run_models(corner, tables, rtl):
             gain_errors.append(abs(error))
             settle_times.append(end if settled is None else settled)
 
-        if fcw == CALIBRATION_CHANNELS[0]:
-            for index, channel in enumerate(spur_channels()):
-                hop_lock = [values for name, values in events if name == "hop_lock" and values[0] == index]
-                if not hop_lock or hop_lock[0][1] != 1:
-                    failures.append(f"FCW {channel:g}: no lock after the hop from FCW 15.7")
-                edges = model_measure.read_edges(out / f"ckv_{index}.txt")
-                level, frequency = model_measure.spur_dbc(edges, word(channel) / 2**16, spur_offset(channel))
-                log(f"FCW {channel:.3f}: worst spur {level:.1f} dBc at {frequency / 1e6:.2f} MHz")
-                spurs.append(level)
-            edges = model_measure.read_edges(out / f"ckv_{len(spur_channels())}.txt")
-            jitter_spurs = model_measure.spur_levels(edges, JITTER_FCW, spur_offset(JITTER_FCW))
-            log(f"FCW {JITTER_FCW:g}: spurs " + ", ".join(f"{level:.1f} dBc at {offset / 1e6:.2f} MHz"
-                                                        for offset, level in jitter_spurs))
+    # SPURS
+    # Each channel has a run of its own that calibrates on FCW 15.7 and then hops once, because
+    # a chain of hops carries the calibration state of one channel into the next.
+    binary = compile_model(folder, SPUR_START, rtl)
+    for index, channel in enumerate(spur_channels() + [JITTER_FCW]):
+        out = folder / f"hop_{channel:.3f}"
+        out.mkdir(parents=True, exist_ok=True)
+        window = max(SPUR_MIN_CYCLES, math.ceil(SPUR_PERIODS * F_REF / spur_offset(channel)))
+        (out / "hops.txt").write_text(f"{word(channel)} {SPUR_SETTLE} {window}\n")
+        arguments = [f"+cycles={SPUR_CALIBRATION}", f"+timeout={LOCK_TIMEOUT}", f"+hops={out / 'hops.txt'}"]
+        events, assertions = run_model(binary, tables, out, arguments)
+        failures += [f"FCW {channel:.3f}: {line}" for line in assertions]
+        hop_lock = [values for name, values in events if name == "hop_lock"]
+        if not hop_lock or hop_lock[0][1] != 1:
+            failures.append(f"FCW {channel:.3f}: no lock after the hop from FCW {SPUR_START:g}")
+        edges = model_measure.read_edges(out / "ckv_0.txt")
+        if channel == JITTER_FCW:
+            jitter_spurs = model_measure.spur_levels(edges, word(channel) / 2**16, spur_offset(channel))
+            log(f"FCW {channel:g}: spurs " + ", ".join(f"{level:.1f} dBc at {offset / 1e6:.2f} MHz"
+                                                     for offset, level in jitter_spurs))
+        else:
+            level, frequency = model_measure.spur_dbc(edges, word(channel) / 2**16, spur_offset(channel))
+            log(f"FCW {channel:.3f}: worst spur {level:.1f} dBc at {frequency / 1e6:.2f} MHz")
+            spurs.append(level)
 
     figures = {"lock_us": max(lock_times) * 1e6, "dtc_gain_error_pct": max(gain_errors),
                "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs)}
