@@ -32,7 +32,7 @@ The top ``funsync_model`` joins these to the logic and checks four rules while i
 
 - CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
 - Every reference cycle has exactly one CKVS edge once the DCO runs.
-- Where the gear changes to a slower one, the mean of FINE over the next eight cycles stays within two codes of its mean over the last eight. A channel load is left out, because the integrator is pre-loaded there on purpose.
+- Where the gear changes to a slower one, the mean of FINE over the first two cycles in the new gear stays within two codes of its mean over the last eight in the old one, plus three standard errors of their difference taken from the spread before. The loop takes up a FINE step within a few cycles, and in the 4 MHz gear the proportional path moves FINE by up to 20 codes a cycle while the DTC is still being calibrated. A channel load is left out, because the integrator is pre-loaded there on purpose.
 - OUT_EN rises only with LOCK high, and only when the last 16 reference cycles held the number of CKV edges that the requested FCW calls for, within two edges.
 
 The gear check reads the logic's gear register by hierarchical name (``FUNSYNC_GEAR``, ``logic_top.gear`` unless defined at compile time).

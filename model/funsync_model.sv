@@ -151,22 +151,27 @@ module funsync_model #(
 
     // no FINE step at a gear change
     // Only the changes to a slower gear count, because a channel load restarts the 4 MHz gear with
-    // the integrator pre-loaded and moves FINE on purpose. FINE is averaged over eight cycles either
-    // side of the change, so that its sigma-delta steps and the DCO jitter do not count. A line
-    // fitted through the cycles before was tried and read the dither as a ramp.
-    localparam int SPAN = 8;
+    // the integrator pre-loaded and moves FINE on purpose. The loop takes up a FINE step within a
+    // few cycles, so the first two cycles in the new gear are held to the last eight in the old
+    // one. In the 4 MHz gear the proportional path moves FINE by up to 20 codes a cycle while the
+    // DTC is still being calibrated, so the means may differ by two codes plus three standard
+    // errors of their difference, both taken from the spread of the cycles before.
+    localparam int BEFORE = 8;
+    localparam int AFTER  = 2;
 
     logic [1:0] gear_before;
     logic [1:0] gear_now;
-    int         recent [0:SPAN-1];
+    int         recent [0:BEFORE-1];
     real        mean_before;
+    real        spread;             // sample variance of FINE before the change
     real        sum_after;
-    int         after;              // cycles into the new gear, SPAN when idle
+    real        allowed;
+    int         after;              // cycles into the new gear, AFTER when idle
 
     initial begin
         gear_before = 2'd0;
-        after       = SPAN;
-        for (int k = 0; k < SPAN; k++)
+        after       = AFTER;
+        for (int k = 0; k < BEFORE; k++)
             recent[k] = 0;
     end
 
@@ -174,19 +179,25 @@ module funsync_model #(
         gear_now = `FUNSYNC_GEAR;
         if (gear_now == gear_before + 2'd1) begin
             mean_before = 0.0;
-            for (int k = 0; k < SPAN; k++)
-                mean_before = mean_before + real'(recent[k]) / SPAN;
+            spread      = 0.0;
+            for (int k = 0; k < BEFORE; k++)
+                mean_before = mean_before + real'(recent[k]) / BEFORE;
+            for (int k = 0; k < BEFORE; k++)
+                spread = spread + (real'(recent[k]) - mean_before) ** 2 / (BEFORE - 1);
             after     = 0;
             sum_after = 0.0;
         end
-        if (after < SPAN) begin
+        if (after < AFTER) begin
             sum_after = sum_after + real'(fine);
             after     = after + 1;
-            if (after == SPAN && (sum_after / SPAN - mean_before > 2.0 || mean_before - sum_after / SPAN > 2.0))
-                fail($sformatf("FINE averaged %.1f after the change to gear %0d, against %.1f before",
-                               sum_after / SPAN, gear_now, mean_before));
+            if (after == AFTER) begin
+                allowed = 2.0 + 3.0 * $sqrt(spread / BEFORE + spread / AFTER);
+                if (sum_after / AFTER - mean_before > allowed || mean_before - sum_after / AFTER > allowed)
+                    fail($sformatf("FINE averaged %.1f after the change to gear %0d, against %.1f before (%.1f allowed)",
+                                   sum_after / AFTER, gear_now, mean_before, allowed));
+            end
         end
-        for (int k = SPAN - 1; k > 0; k--)
+        for (int k = BEFORE - 1; k > 0; k--)
             recent[k] = recent[k-1];
         recent[0]   = fine;
         gear_before = gear_now;
