@@ -65,12 +65,12 @@ def measure_tables(corner, folder):
     rise, fall, source = model_blocks.dtc_delays(corner)
     log(f"dtc table: {source}, {rise[0] * 1e9:.3f} ns at code 0, {(rise[-1] - rise[0]) * 1e9:.3f} ns range")
 
-    line_delays, line_readings = model_blocks.tdc_line(corner)
-    log("tdc line (delay ps:reading): "
-        + " ".join(f"{delay * 1e12:.0f}:{reading}" for delay, reading in zip(line_delays, line_readings)))
     rows = model_blocks.snapshot_gate(corner)
     log("snapshot gate (first, taken, at the TDC pins, reading, CKR) ps: "
         + " ".join(f"{a * 1e12:.0f}/{b * 1e12:.0f}/{c * 1e12:.0f}/{int(n)}/{d * 1e12:.0f}" for a, b, c, n, d in rows))
+    line_delays, line_readings = model_blocks.tdc_line(corner, model_blocks.line_start(rows))
+    log("tdc line (delay ps:reading): "
+        + " ".join(f"{delay * 1e12:.0f}:{reading}" for delay, reading in zip(line_delays, line_readings)))
     setup, edges, ckr_delay, misses = model_blocks.tdc_edges(line_delays, line_readings, rows)
     log(f"snapshot setup {setup * 1e12:.1f} ps, code edges "
         + " ".join(f"{edge * 1e12:.1f}" for edge in edges) + f" ps after FREF_DLY, CKR {ckr_delay * 1e12:.0f} ps "

@@ -152,22 +152,35 @@ def dtc_delays(corner):
 # SNAPSHOT AND TDC
 # The code edges come from the TDC alone, with its start and strobe stepped against each other in
 # short cycles, because a sweep through the snapshot costs about 0.8 CPU s a nanosecond. A short
-# sweep through the snapshot then gives the gate setup and the offset between the two.
+# sweep through the snapshot gives the gate setup, the offset between the two and where the line
+# sweep must start.
 LINE_CYCLE = 1.6e-9
 LINE_STEP = 6e-12
-LINE_FIRST = 250e-12
-LINE_CYCLES = 100
+LINE_CYCLES = 68            # 400 ps, where the eight codes span 180 ps at fast and 306 ps at slow
+LINE_LEAD = 30e-12          # the kit inverters add about this much to the source offset
 GATE_STEP = 20e-12
 GATE_FIRST = 70e-12         # the first cycle is dropped, since CKR may rise at power-up
 GATE_CYCLES = 12
 
 
-def tdc_line(corner):
-    """Reading of the TDC against the delay from TDC_START to CKVS at its pins, a cycle each."""
+def line_start(gate_rows):
+    """Delay at the TDC pins where the line sweep starts, 40 ps below the highest one that the gate
+    sweep read as code 0, or 150 ps below its lowest if none read 0."""
+    first, taken, pins, readings, _ = np.asarray(gate_rows, dtype=float).T
+    passed = taken - first <= 1e-12
+    zero = pins[passed & (readings == 0)]
+    if len(zero):
+        return zero.max() - 40e-12
+    return pins[passed].min() - 150e-12
+
+
+def tdc_line(corner, first):
+    """Reading of the TDC against the delay from TDC_START to CKVS at its pins, a cycle each,
+    from about `first` on."""
     half = corner.vdd / 2
     start = 5e-9
     high = 0.9e-9
-    strobe = start + 0.2e-9 + LINE_FIRST
+    strobe = start + 0.2e-9 + first - LINE_LEAD
     # one source steps by LINE_STEP a cycle against the other
     text = "\n".join([
         f"* tdc line at {corner.name}",

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from funsync.model_blocks import PUSH_STEP, code_edges, dco_settings, dco_table, tdc_edges
+from funsync.model_blocks import PUSH_STEP, code_edges, dco_settings, dco_table, line_start, tdc_edges
 from funsync.spice import SimulationError
 
 EDGES = np.array([210.0, 250.0, 275.0, 315.0, 340.0, 376.0, 406.0, 442.0]) * 1e-12
@@ -61,6 +61,19 @@ def test_tdc_edges_without_setup_crossing_fails():
     delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
     with pytest.raises(SimulationError, match="did not cross the gate setup"):
         tdc_edges(delays, readings, gate_rows(152e-12, -167e-12, EDGES, first=200e-12))
+
+
+def test_line_start_below_first_code():
+    rows = gate_rows(152e-12, -167e-12, EDGES)
+    # the highest gate cycle that reads 0 is 193 ps after FREF_DLY, 360 ps at the pins
+    assert line_start(rows) == pytest.approx(360e-12 - 40e-12)
+    assert line_start(rows) < EDGES[0] + 167e-12
+
+
+def test_line_start_without_zero_reading():
+    rows = gate_rows(152e-12, -167e-12, EDGES - 60e-12)
+    passed = rows[:, 1] - rows[:, 0] <= 1e-12
+    assert line_start(rows) == pytest.approx(rows[passed, 2].min() - 150e-12)
 
 
 # DCO TABLE
