@@ -6,10 +6,15 @@ RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibr
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all setup test pytest rtl-test lint synth bench signoff crossings plots noise-plot clean
+.PHONY: all loop setup test pytest rtl-test lint synth bench signoff crossings plots noise-plot clean
 
 # MAIN JOB
+# The model from reset at one corner, on tables from block runs at that corner
 all: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# The whole loop on transistors
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 setup:
