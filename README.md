@@ -47,7 +47,7 @@ The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and `funsync_top.sp`, which joins them |
 | `benches/` | ngspice decks of the block benches, and the d_cosim wrapper and stand-ins of the whole-loop run |
-| `rtl/` | The in-loop logic in SystemVerilog |
+| `rtl/` | The logic in SystemVerilog, from the sequencer and band search to the register block |
 | `model/` | Behavioural stand-ins of the analog blocks, and the real-number model of the PLL around the logic (`doc/model.rst`) |
 | `funsync/` | Measurement code, bench post scripts, and the scripts of the whole-loop and DTC benches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
@@ -56,7 +56,7 @@ The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures (32 CPU minutes in the sign-off run of commit 76c65cd). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
