@@ -83,6 +83,31 @@ Logic and stand-ins
 - An asynchronous reset net that starts at 0 gives the registers no edge in Icarus. The benches start reset high and then pull it low.
 - With the TDC saturated, PHE is limited to about 0.08 cycle, so pull-in from a large phase error is slow. A lead of L is acquired as a lag of 1 - L, because the first CKV edge after TDC_START becomes the reference. The whole-loop run therefore starts with a lag of about 0.4 cycle, which the loop pulls in within about ten reference cycles.
 
+- The first ``funsync_logic`` took its codes straight from TDC and VPA and registered them on CKR, as ``funsync_loop`` does. TDC and VPA settle only about two CKV periods before CKR, so that path cannot close on silicon. ``funsync_logic`` registers TDC and VPA on CKR, drives FINE and BAND with the values for the next edge and predicts DTC_CODE one cycle further ahead. The loop delay is the same in a zero-delay simulation, and the 12 ns path from CKR to FINE through the two multiplies and the sigma-delta is left for the flow.
+- On exact integer channels the closed-loop gain measurement read the DCO gain 20% low with the slow stand-ins, because the quarter step of FCW that the measurement applies makes the fraction busy while the DTC is still uncalibrated, and the TDC saturates. The sign-LMS now runs while FCW is stepped on such a channel.
+- The reference-return rule (a VPA increment outside FCW ± 2) missed one gap in the stand-in bench by chance. A count two or more cycles off after the first lock is treated as a gap too.
+- A channel load cleared the output enable, but LOCK was still high at the next CKR edge and set it again, so OUT_EN stayed high through every hop. The model's assertion (OUT_EN only with LOCK on the requested FCW) caught it at every hop, and the lock detector now re-arms only after the load.
+- In the model at tt, slow and fast the sign-LMS K_REF wanders by about 1.5% in the 1 MHz gear, so ``dtc_gain`` and ``dtc_settle`` miss and each spur channel inherits the gain error at its hop. A gain error of 1% moves a CKV edge by only about 6 ps over the calibration window, well inside one 24 ps TDC code, so the sign of the phase error carries the gain error only through the loop's own dither. A smaller step in the 1 MHz gear or an averaged update has not been tried.
+- A gear change without integrator compensation is not caught by the model's gear assertion, because in lock the proportional term averages near zero. It is caught by ``tests/rtl/filter_tb.sv`` when removed from ``funsync_filter.sv``.
+
+Model and noise budget
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The first block runs of the ``model`` bench loaded the DCO with the whole snapshot, counter and output buffer and ran the snapshot with the TDC for 48 cycles, at 0.8 CPU s a nanosecond. The DCO now runs into a 37 fF lumped load (a fully loaded check moved the table by at most 0.02% at every corner) and the TDC line is swept alone over 400 ps.
+- A table of DCO periods that only adds the band and fine bits was up to 1.8% off at band 31, fine 255. A quadratic term fitted at that corner of the table brings the check point at band 16, fine 128 within 0.36%.
+- An assertion that failed the run wiped every row's figure. The count of failed assertions is now printed as ``model.assertions`` and judged by its own row.
+- Running the spur channels as one chain of hops carried one channel's calibration into the next (-23.1 dBc on the eighth hop at slow, -49.4 dBc on the same channel reached from 15.7). Each spur channel now has its own run, calibrated on FCW 15.7 and hopped once.
+- An unsettled DTC gain printed the run length of about 100 us, which passed ``dtc_settle``. The calibration runs last 120 us, so an unsettled gain prints 120.
+- The noise budget's first DCO estimate read L(1 MHz) of -40 dBc/Hz, because its fit of the kick steps could not follow the ring's drift over its first 20 periods (about 2.6%). One least-squares fit of all kick steps with a slow drift term brings the residual to 0.007 ps.
+- At -40 °C ``.noise`` reads the thermal noise of the fully-on DCO enable switch as NaN, the trap that sign-off describes for the 5 V device. The budget leaves such a device out and names it in its output (0.8% of the white noise at tt).
+- The DCO term of the noise budget came out at 90.6 ps at tt (L(1 MHz) -72.3 dBc/Hz), against 6 ps in the plan. About 88% of it is flicker of the bias cell's diode (1 um by 0.5 um, two fingers), mirrored 19 times into every ring stage through an unfiltered VBN. A check from the DCO's gain on VBN (1.77 GHz/V) and the VBN noise (162 nV/rtHz at 1 MHz) gives -73.9 dBc/Hz for the bias alone. Without the bias noise the DCO gives 7.7 ps.
+
+DTC delay table
+~~~~~~~~~~~~~~~
+
+- The model's DTC table first came from code 0, the 15 coarse steps and each fine bit alone at coarse code 0, by superposition. Code 31 then missed its direct reading by -4.2 ps at tt and -9.0 ps at slow, because a fine bit adds 1 to 2 ps less alone than inside a loaded bank. A repeat run showed the effect is not the run's history. The table now measures the fine bank once with coarse cell 1 on (each bit alone, each bit cleared from the full bank, and the full bank) and checks six mixed codes in the same run. Against the ``dtc`` bench it is within 1.73 ps at tt, 3.41 ps at slow (the bench's own scatter at 125 °C) and 1.46 ps at fast, in 120 to 205 CPU s.
+- The last coarse step is about one LSB short at every corner. It lies outside one 600 MHz period, so neither the loop nor the ``dtc`` bench's span reaches it.
+
 bias and dco
 ~~~~~~~~~~~~
 
