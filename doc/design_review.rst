@@ -34,17 +34,17 @@ Findings
      - Band search at the fast corner could land outside the fine range, and an accumulator started anywhere asked the 4 MHz gear for 400 MHz.
      - Serious
      - Fine range of three band steps, 16-cycle counts in the last two steps, final choice between neighbours, accumulator loaded from VPA at acquisition, integrator clamped.
-     - Fine range: ``dco`` bench. Load and clamp: ``lock_transistors_tt``. Band search: not built yet (``lock_time``)
+     - Fine range: ``dco`` bench. Load and clamp: ``lock_transistors_tt``. Band search: ``lock_time`` (model, every corner) and the band-end cases of ``tests/rtl/logic_tb.sv`` (stand-ins)
    * - 5
      - Fast corner, FCW 15.3, DTC gain 20% off: the TDC sat at 0 or 8 while the phase error stayed under the old lock threshold, so LOCK asserted with a -13 dBc spur.
      - Serious
      - Lock needs the count to agree and abs(TDC - 4) <= 2 for 64 cycles; loss is TDC at 0 or 8 or a count disagreement for 4 cycles.
-     - Not built yet (``logic_bench``)
+     - The frozen-gain and lock-window cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
    * - 6
      - A DTC reset gain taken from tt is 23 to 43% off at the extremes, and lock had to wait for calibration.
      - Serious
      - K_REF resets to the geometric middle of the corners, a large sign-LMS step in the 4 MHz gear, lock budget of 12 us.
-     - Not built yet (``lock_time``, ``dtc_settle``)
+     - ``lock_time`` and ``dtc_settle`` (model, every corner). ``dtc_settle`` misses (``signoff/pending``)
    * - 7
      - At 600 MHz at the slow corner the logic had 13 ns, not 18 ns, for the next DTC code, which needs a multiply.
      - Serious
@@ -59,27 +59,27 @@ Findings
      - A 0.1-cycle phase step of 125 to 167 ps saturated the TDC (100 ps a side at tt).
      - Minor
      - A 40 ps step.
-     - Not built yet (``model_agreement``)
+     - Not built yet (``step`` bench, ``model_agreement``)
    * - 10
      - Calibration on integer channels random-walks, and on slow fractions the error is tracked out.
      - Minor
      - Update only when abs(frac - 0.5) >= 1/4 on a busy fraction, keep K_REF per reference period across hops.
-     - Not built yet (``logic_bench``, ``frac_spur``)
+     - Integer-N and frozen integer cases of ``tests/rtl/logic_tb.sv`` (stand-ins), and ``frac_spur`` (model), which misses at tt and slow
    * - 11
      - On reference return the filter took a phase error anywhere in 16 cycles before the monitor flagged it.
      - Minor
      - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update.
-     - Not built yet (``logic_bench``)
+     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
    * - 12
      - The jitter budget omitted the TDC in-band wander and the channel spur (12.7 ps, not 9.6 ps).
      - Minor
      - Both in the budget and the noise model, DCO held to 6 ps.
-     - Not built yet (``jitter``)
+     - ``jitter`` (model with the noise budget), which misses at 87 ps because of bias flicker (``signoff/pending``)
    * - 13
      - The spur row needs a tight INL, and a halved DTC LSB would not move the spur row.
      - Minor
      - Calibrate to 0.5%, INL fundamental within 4 ps, planted fault halves the fine-bank MSB capacitor.
-     - Not built yet (``frac_spur`` and its fault)
+     - ``frac_spur`` (model) and the fault ``dtc_fine_msb``
    * - 14
      - CI took about 34 minutes.
      - Minor
@@ -89,42 +89,42 @@ Findings
      - Near-integer channel at reset (FCW 12.004, slow or fast corner): calibration never runs, K_REF stays up to 41% off and LOCK still enables the output with a spur near -8 dBc.
      - Serious
      - Calibrate after reset on an internal busy FCW with the output gated, then hop to the requested channel, and add a near-integer cold start to the model.
-     - Not built yet (``logic_bench``, ``frac_spur``)
+     - The FCW 12.004 cold start of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
    * - 16
      - Lock at -40 C and 1.71 V, then warm to 125 C at 1.89 V: FINE runs out at a fixed band and nothing recovers.
      - Serious
      - Bench the DCO's drift at a fixed band over temperature and supply, and step BAND with a matching FINE offset before FINE reaches its end.
-     - Not built yet (DCO drift bench, logic band stepping)
+     - Band tracking: the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). The drift bench and the supply ramp in the model: see ``signoff/pending``
    * - 17
      - A channel hop that needs a band search leaves CKOUT on while BAND sweeps, so the converter sees up to 900 MHz.
      - Serious
      - Gate the output cleanly before BAND moves and release it at the new lock.
-     - Not built yet (``logic_bench`` hop case)
+     - The hop cases of ``tests/rtl/logic_tb.sv`` (stand-ins), and the model's OUT_EN assertion in every spur run (``model_assertions``)
    * - 18
      - Bias and DCO enables undefined: with both rising at reset release the band search decides before the bias settles.
      - Serious
      - The top level has separate BIAS_EN and DCO_EN pins for the sequencer, which must hold the DCO and the search until the bias has settled (2 us), and the model must include the bias start.
-     - Pins: ``circuits/funsync_top.sp``. Sequencer and model: not built yet (``lock_time``)
+     - Pins: ``circuits/funsync_top.sp``. Sequencer: the sequencer check of ``tests/rtl/logic_tb.sv`` (stand-ins), and the model's bias start and CKR assertion in ``lock_time`` (``model_assertions``)
    * - 19
      - Reset release with the logic clocked only by CKR, DIV32 and SCLK: the first two need a running DCO, so the bias wait never counted and DCO_EN stayed low.
      - Serious
      - The sequencer runs on FREF until CKR runs and raises DCO_EN ten FREF cycles (0.2 us) after BIAS_EN. The model asserts that CKR has no edge while DCO_EN is low.
-     - Not built yet (``logic_bench`` cold start, model assertion)
+     - The model's assertion in every run (``model_assertions``) and the cold starts of ``lock_time``
    * - 20
      - FCW 16.0 through a calibration channel at 16.25, with a 2 us bias wait and two walks through the gears, locked at 20.7 to 24.4 us.
      - Serious
      - Only near-integer requests use a calibration channel, exact integers lock directly with calibration frozen, and the bias wait is 0.2 us.
-     - Not built yet (``lock_time`` on 12.0 and 16.0, ``logic_bench`` near-integer cold start)
+     - ``lock_time`` on 12.0 and 16.0 (model, every corner), and the near-integer cold start of ``tests/rtl/logic_tb.sv`` (stand-ins)
    * - 21
      - FCW 12.0 calibrated at 11.75 released 587.5 MHz with LOCK high, and a hop of 0.25 in FCW in the 4 MHz gear saturated the TDC and set the sticky loss flag.
      - Serious
      - LOCK and OUT_EN only on the requested FCW, every channel load gates the output first, an in-reach hop pre-loads the integrator, and loss detection re-arms at the new lock.
-     - Not built yet (``logic_bench`` hop cases)
+     - The hop cases of ``tests/rtl/logic_tb.sv`` (stand-ins) and ``model_assertions``
    * - 22
      - Supply sag at tt on FCW 15.7 until FINE nears its end: a band step known only to 17 FINE codes from the search counts loses lock in the 1 MHz gear with the output on.
      - Serious
      - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model.
-     - Not built yet (drift bench, ``logic_bench`` supply ramp, ``lock_time``)
+     - The gain and band-step measurement inside ``lock_time`` (model) and the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). Supply ramp in the model: not built yet
    * - 23
      - A 30-cycle step comparison alone needed 38 CPU minutes against a 25-minute ceiling, and every model run re-measured the DTC.
      - Serious
@@ -134,17 +134,17 @@ Findings
      - A band-search step near 840 MHz at the fast corner sees 16 to 17 edges a cycle, which the reference-return rule took for a gap.
      - Minor
      - The rule is armed only after the first lock, and a gap during start-up restarts from the band search.
-     - Not built yet (``logic_bench`` gap during acquisition)
+     - The start-up gap case of ``tests/rtl/logic_tb.sv`` (stand-ins)
    * - 25
      - The lock window of abs(TDC - 4) <= 2 admits a DTC gain error of about 10.7%, a spur near -20 dBc with LOCK high.
      - Minor
      - On a busy channel lock also needs K_REF settled.
-     - Not built yet (``logic_bench`` cases with the DTC gain 20% and 8% off)
+     - The frozen-gain case of ``tests/rtl/logic_tb.sv`` (stand-ins, 26% off). The 20% and 8% cases around the model: not built yet
    * - 26
      - The DCO gain runs from 271 kHz a FINE code at fast to 469 at slow, so fixed gains put each gear 26% low at fast and 28% high at slow.
      - Serious
      - The logic measures the DCO gain in closed loop during start-up and scales KP and KI.
-     - The transistor ``loop`` bench sets KP and KI from its own block run at each corner. Logic: not built yet (``lock_time``, ``logic_bench`` gain cases)
+     - The transistor ``loop`` bench sets KP and KI from its own block run at each corner. Logic: ``lock_time`` (model, every corner) and the gain cases of ``tests/rtl/logic_tb.sv`` (stand-ins)
    * - 27
      - The ring moves from 708 to 848 MHz over 1.71 to 1.89 V at a fixed code (tt), more than FINE's reach, and supply noise near the loop bandwidth becomes phase noise.
      - Serious
@@ -154,4 +154,4 @@ Findings
      - TDC code widths run from 10 to 60 ps at tt against a 33.7 ps mean stage, so a uniform-stage model misjudges the in-band noise and the lock window.
      - Minor
      - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
-     - Not built yet (``model`` bench, ``jitter``)
+     - The ``model`` bench's TDC line sweep at each corner, and the noise budget's code widths around mid-scale (``jitter``)
