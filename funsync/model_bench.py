@@ -288,8 +288,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m funsync.model_bench")
     parser.add_argument("--tables", help="folder of tables from an earlier run, which skips the block runs")
     parser.add_argument("--rtl", help="folder of the logic's sources (default rtl)")
+    parser.add_argument("--write-tables", metavar="FOLDER",
+                        help="only run the block runs at the corner and write their tables to FOLDER")
     args = parser.parse_args(argv)
     try:
+        if args.write_tables:
+            measure_tables(Corner(), pathlib.Path(args.write_tables))
+            return 0
         return run(args.tables, args.rtl)
     except (SimulationError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
