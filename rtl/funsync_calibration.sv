@@ -98,6 +98,8 @@ module funsync_calibration #(
     logic        increase;
     logic        at_top;
     logic        at_bottom;
+    logic        near_top;
+    logic        near_bottom;
     logic [23:0] step;
     logic [24:0] raised;
 
@@ -106,6 +108,10 @@ module funsync_calibration #(
     assign increase  = phe_negative == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
+    // The failure count takes a band of 1/64 at each limit, because a K_REF held at its limit still
+    // steps back across it now and then and would restart the count.
+    assign near_top    = k_ref_q >= K_REF_HIGH - (K_REF_HIGH >> 6);
+    assign near_bottom = k_ref_q <= K_REF_LOW + (K_REF_LOW >> 6);
     assign step      = k_dtc_q >> step_shift;
     assign raised    = {1'b0, k_dtc_q} + {1'b0, step};
 
@@ -134,7 +140,7 @@ module funsync_calibration #(
                 else if (!increase && !at_bottom)
                     k_dtc_q <= k_dtc_q - step;
 
-                if (at_top || at_bottom) begin
+                if (near_top || near_bottom) begin
                     if (end_count == 8'd255)
                         fail_q <= 1'b1;
                     else

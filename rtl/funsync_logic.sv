@@ -471,7 +471,10 @@ module funsync_logic #(
     logic lock_loss;
 
     assign lock_arm     = state == LOCKED && fcw_work == fcw_target;
-    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || cal_freeze || integer_n || settled);
+    // A frozen calibration counts as settled only once K_REF has settled since reset, so a busy channel
+    // never locks on the uncalibrated reset value.
+    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || integer_n || settled ||
+                                        (cal_freeze && calibration_done));
 
     funsync_lock detector (
         .ckr         (ckr),
