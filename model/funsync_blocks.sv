@@ -71,6 +71,8 @@ module funsync_model_dco (
     real    pushing;           // Hz/V at the corner supply
     real    jitter;            // ns rms, each period on its own
     real    supply_offset;     // V, set from the testbench for a supply ramp
+    real    kick;              // ns added once to the next high phase, set from the testbench for a slip
+    real    extra;
     integer handle;
     integer seed;
 
@@ -94,6 +96,7 @@ module funsync_model_dco (
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         supply_offset = 0.0;
+        kick          = 0.0;
         ckv           = 1'b0;
     end
 
@@ -101,8 +104,10 @@ module funsync_model_dco (
     always begin
         wait (en === 1'b1 && vbn_ready === 1'b1);
         while (en === 1'b1) begin
-            ckv = 1'b1;
-            #(half_period());
+            ckv   = 1'b1;
+            extra = kick;
+            kick  = 0.0;
+            #(half_period() + extra);
             ckv = 1'b0;
             #(half_period());
         end
