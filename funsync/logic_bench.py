@@ -1,0 +1,251 @@
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from funsync.spice import ROOT, SimulationError
+
+TABLES = ROOT / "tests" / "cases" / "model_tt"
+TABLE_FILES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt")
+MODEL = ["model/funsync_blocks.sv", "model/funsync_model.sv", "model/funsync_logic_tb.sv"]
+RESET = ["model/standin.sv", "tests/rtl/reset_tb.sv"]
+T_REF = 20e-9
+K_REF_RESET = 29408 / 8       # DTC codes a reference period at reset, from the logic's parameter
+FCW_CHANNEL = 15.7            # channel of the DTC and DCO gain cases
+WORKERS = 4
+
+
+# CASES
+# name: (reset FCW, MODE, table variant)
+CASES = {
+    "cold_12.0": (12.0, 0, None),
+    "cold_12.3": (12.3, 0, None),
+    "cold_14.55": (14.55, 0, None),
+    "cold_15.7": (15.7, 0, None),
+    "cold_16.0": (16.0, 0, None),
+    "near_integer": (12.004, 0, None),
+    "no_calibration": (15.7, 0, ("dtc_range", 0.75)),
+    "gain_20": (15.7, 0x40, ("dtc_gain", 1.20)),
+    "gain_8": (15.7, 0x40, ("dtc_gain", 1.08)),
+    "reference_loss": (12.0, 0, None),
+    "start_gap": (15.7, 0, None),
+    "slip": (16.0, 0, None),
+    "gear_change": (15.7, 0, None),
+    "dco_gain_271": (15.7, 0, ("dco_gain", 271e3)),
+    "dco_gain_367": (15.7, 0, ("dco_gain", 367e3)),
+    "dco_gain_469": (15.7, 0, ("dco_gain", 469e3)),
+    "integer_n": (12.0, 0x40, None),
+    "hop_reach": (15.7, 0, None),
+    "hop_search": (14.55, 0, None),
+    "supply_ramp": (15.7, 0, None),
+    "fcw_refused": (15.7, 0, None),
+    "spi_garbled": (15.7, 0, None),
+}
+
+
+def word(fcw):
+    return int(round(fcw * 2**16))
+
+
+# TABLES
+def read_tables(folder):
+    missing = [name for name in TABLE_FILES if not (folder / name).is_file()]
+    if missing:
+        raise SimulationError(f"tables missing in {folder}: " + ", ".join(missing))
+    try:
+        periods = np.loadtxt(folder / "dco_period.txt").reshape(32, 256)
+        delays = np.loadtxt(folder / "dtc_delay.txt", ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"unreadable table in {folder}: {error}") from None
+    if delays.shape != (512, 2):
+        raise SimulationError(f"{folder / 'dtc_delay.txt'}: {delays.shape[0]} codes, 512 expected")
+    return periods, delays, (folder / "blocks.txt").read_text()
+
+
+def channel_point(periods, fcw):
+    """Band and FINE nearest the channel, inside FINE's middle, and the DCO gain there in Hz a code."""
+    target = 1e9 / (fcw / T_REF)
+    inside = np.abs(periods[:, 32:224] - target)
+    band, fine = np.unravel_index(np.argmin(inside), inside.shape)
+    fine += 32
+    gain = (1e9 / periods[band, fine - 8] - 1e9 / periods[band, fine + 8]) / 16
+    return band, fine, gain
+
+
+def dtc_step(delays):
+    """Mean DTC delay a code in ns, from the rising edges of codes 0 and 511."""
+    return (delays[-1, 0] - delays[0, 0]) / 511
+
+
+def scale_dtc(delays, factor):
+    """Delay table with every code's delay above code 0 scaled by factor."""
+    return delays[0] + (delays - delays[0]) * factor
+
+
+def scale_dco(periods, factor):
+    """Period table whose frequency moves factor times as much with FINE, about FINE 128 of each band."""
+    frequency = 1.0 / periods
+    middle = frequency[:, 128:129]
+    return 1.0 / (middle + (frequency - middle) * factor)
+
+
+def variant_tables(periods, delays, blocks, variant, folder):
+    """Write the tables of one case to folder and return the extra plusargs it needs."""
+    kind, value = variant if variant else (None, None)
+    extra = []
+    if kind == "dtc_range":
+        # A range short of one DCO period, so the DTC gain calibration cannot succeed.
+        period = 1e9 / (FCW_CHANNEL / T_REF)
+        delays = scale_dtc(delays, value * period / (delays[-1, 0] - delays[0, 0]))
+    elif kind == "dtc_gain":
+        # The DTC gain the logic holds with calibration frozen is its reset value, so the table is
+        # set to a gain that many times the one that value implies.
+        wanted = T_REF * 1e9 / K_REF_RESET / value
+        delays = scale_dtc(delays, wanted / dtc_step(delays))
+    elif kind == "dco_gain":
+        _, _, gain = channel_point(periods, FCW_CHANNEL)
+        periods = scale_dco(periods, value / gain)
+        _, _, scaled = channel_point(periods, FCW_CHANNEL)
+        extra.append(f"+kdco_khz={scaled / 1e3:.3f}")
+    elif kind is not None:
+        raise SimulationError(f"unknown table variant {kind}")
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "dco_period.txt", periods.reshape(-1), fmt="%.9f")
+    np.savetxt(folder / "dtc_delay.txt", delays, fmt="%.9f")
+    (folder / "blocks.txt").write_text(blocks)
+    return extra
+
+
+# RUNS
+def run_tool(command, log, cwd=None):
+    """Run a command with its output in log; return the output and the command's own CPU seconds."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = pathlib.Path(log).read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SimulationError(f"{command[0]} failed; see {log}\n" + text[-2000:])
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def rtl_sources(rtl):
+    sources = sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
+    if not sources:
+        raise SimulationError(f"no logic sources in {rtl}")
+    return sources
+
+
+def reset_test(folder, rtl):
+    binary = folder / "reset.vvp"
+    _, compile_cpu = run_tool(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_tb"]
+                              + rtl_sources(rtl) + [str(ROOT / name) for name in RESET], folder / "reset_compile.log")
+    text, run_cpu = run_tool(["vvp", "-n", str(binary)], folder / "reset.log")
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the reset test printed no unknown_outputs line; see {folder / 'reset.log'}")
+    return int(found[0]), compile_cpu + run_cpu
+
+
+def compile_bench(folder, fcw, mode, rtl):
+    binary = folder / f"logic_{word(fcw)}_{mode:02x}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "funsync_logic_tb",
+               f"-Pfunsync_logic_tb.FCW_RESET={word(fcw)}", f"-Pfunsync_logic_tb.MODE_RESET={mode}"]
+    command += [str(ROOT / name) for name in MODEL] + rtl_sources(rtl)
+    _, cpu = run_tool(command, binary.with_suffix(".log"))
+    return binary, cpu
+
+
+def parse_case(name, text):
+    """Failed checks and model assertions of one case's log, and the names of what failed."""
+    if not re.search(rf"^CASE END {re.escape(name)}$", text, re.MULTILINE):
+        raise SimulationError(f"case {name} did not reach its end")
+    checks = re.findall(r"^checks_failed = (\d+)$", text, re.MULTILINE)
+    assertions = re.findall(r"^assertions = (\d+)$", text, re.MULTILINE)
+    if len(checks) != 1 or len(assertions) != 1:
+        raise SimulationError(f"case {name} printed no single checks_failed and assertions line")
+    misses = re.findall(r"^CHECK FAIL (.*)$", text, re.MULTILINE)
+    misses += re.findall(r"^ASSERTION (.*)$", text, re.MULTILINE)
+    count = int(checks[0]) + int(assertions[0])
+    if count != len(misses):
+        raise SimulationError(f"case {name}: {count} failures counted but {len(misses)} lines printed")
+    return count, misses
+
+
+def run_case(name, binary, tables, extra, folder):
+    log = folder / f"{name}.log"
+    text, cpu = run_tool(["vvp", "-n", str(binary), f"+case={name}", f"+tables={tables}"] + extra, log)
+    # vvp leaves its exit status at 0 after a runtime error or a $fatal in some versions
+    if re.search(r"VVP ERROR|error:|^FATAL", text, re.MULTILINE):
+        raise SimulationError(f"case {name} stopped with a simulator error; see {log}")
+    count, misses = parse_case(name, text)
+    return name, count, misses, cpu
+
+
+def run(directory, rtl):
+    directory.mkdir(parents=True, exist_ok=True)
+    periods, delays, blocks = read_tables(TABLES)
+    cpu = 0.0
+
+    # RESET TEST
+    unknown, seconds = reset_test(directory, rtl)
+    cpu += seconds
+    print(f"unknown_outputs = {unknown}", flush=True)
+
+    # CASE TABLES AND BINARIES
+    variants = {}
+    for name, (_, _, variant) in CASES.items():
+        folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
+        if folder not in variants:
+            variants[folder] = variant_tables(periods, delays, blocks, variant, folder)
+    binaries = {}
+    for fcw, mode, _ in CASES.values():
+        if (fcw, mode) not in binaries:
+            binaries[fcw, mode], seconds = compile_bench(directory, fcw, mode, rtl)
+            cpu += seconds
+
+    # CASES
+    jobs = []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name, (fcw, mode, variant) in CASES.items():
+            folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
+            jobs.append(pool.submit(run_case, name, binaries[fcw, mode], folder, variants[folder], directory))
+        results = [job.result() for job in jobs]
+
+    failures = 0
+    for name, count, misses, seconds in results:
+        cpu += seconds
+        print(f"case {name}: " + ("pass" if count == 0 else f"{count} failed"), flush=True)
+        for miss in misses:
+            print(f"  miss {name}: {miss}")
+        failures += count
+    failed = [name for name, count, _, _ in results if count]
+    if failed:
+        print("failing cases: " + ", ".join(failed))
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"failures = {failures}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m funsync.logic_bench")
+    parser.add_argument("--rtl", help="folder of the logic's sources (default rtl)")
+    parser.add_argument("--out", help="working folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    out = args.out or os.environ.get("SIGNOFF_DIR")
+    if not out:
+        print("logic: no working folder, SIGNOFF_DIR is unset and no --out given", file=sys.stderr)
+        return 1
+    try:
+        return run(pathlib.Path(out).resolve(), pathlib.Path(args.rtl or ROOT / "rtl"))
+    except SimulationError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

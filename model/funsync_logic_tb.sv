@@ -1,0 +1,639 @@
+`timescale 1ns / 1fs
+
+// Self-checking cases of the logic with its loops closed around the real-number model.
+module funsync_logic_tb #(
+    parameter logic [20:0] FCW_RESET  = 21'd1028915,
+    parameter logic [7:0]  MODE_RESET = 8'd0
+) ();
+
+    localparam real T_REF     = 20.0;       // ns
+    localparam real T_RELEASE = 100.0;      // ns
+    localparam real T_SCLK    = 100.0;      // ns
+
+    logic        fref;
+    logic        fref_on;
+    logic        rst_n;
+    logic        sclk;
+    logic        scs_n;
+    logic        sdi;
+    logic        sdo;
+    logic        ckv;
+    logic        out_en;
+    logic        lock;
+    logic        lock_lost;
+    logic        ref_lost;
+    logic        cal_fail;
+    logic        fcw_refused;
+    logic [20:0] requested_fcw;
+    int          assertions;
+
+    funsync_model #(.FCW_RESET(FCW_RESET), .MODE_RESET(MODE_RESET)) dut (
+        .fref          (fref),
+        .rst_n         (rst_n),
+        .sclk          (sclk),
+        .scs_n         (scs_n),
+        .sdi           (sdi),
+        .requested_fcw (requested_fcw),
+        .sdo           (sdo),
+        .ckv           (ckv),
+        .out_en        (out_en),
+        .lock          (lock),
+        .lock_lost     (lock_lost),
+        .ref_lost      (ref_lost),
+        .cal_fail      (cal_fail),
+        .fcw_refused   (fcw_refused),
+        .failures      (assertions)
+    );
+
+    // REFERENCE AND RESET
+    initial begin
+        fref    = 1'b0;
+        fref_on = 1'b1;
+        rst_n   = 1'b1;
+        #1 rst_n = 1'b0;
+        #(T_RELEASE - 1) rst_n = 1'b1;
+    end
+
+    initial begin
+        #(T_REF / 2);
+        forever begin
+            fref = fref_on;
+            #(T_REF / 2);
+            fref = 1'b0;
+            #(T_REF / 2);
+        end
+    end
+
+    // CHECKS
+    string case_name;
+    int    failures;
+
+    initial failures = 0;
+
+    task automatic check(input logic condition, input string message);
+        if (condition === 1'b1) begin
+            $display("CHECK PASS %s", message);
+        end else begin
+            $display("CHECK FAIL %s", message);
+            failures = failures + 1;
+        end
+    endtask
+
+    function automatic real absolute(input real value);
+        absolute = (value < 0.0) ? -value : value;
+    endfunction
+
+    function automatic real word_mhz(input logic [20:0] word);
+        word_mhz = real'(word) / 65536.0 * 50.0;
+    endfunction
+
+    // SPI MASTER
+    // A frame of other than 24 edges is how the garbled frames are sent.
+    task automatic spi_frame(input logic [23:0] frame, input int bits, output logic [15:0] read);
+        read  = '0;
+        scs_n = 1'b0;
+        #(T_SCLK / 2);
+        for (int k = 0; k < bits; k++) begin
+            sdi = frame[23 - (k % 24)];
+            #(T_SCLK / 2) sclk = 1'b1;
+            if (k >= 8 && k < 24)
+                read = {read[14:0], sdo};
+            #(T_SCLK / 2) sclk = 1'b0;
+        end
+        #(T_SCLK / 2) scs_n = 1'b1;
+        #(T_SCLK);
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [15:0] data);
+        logic [15:0] unused;
+        spi_frame({1'b1, address, data}, 24, unused);
+    endtask
+
+    task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
+        spi_frame({1'b0, address, 16'd0}, 24, data);
+    endtask
+
+    task automatic load_channel(input logic [20:0] word);
+        requested_fcw = word;
+        spi_write(7'h01, 16'(word[20:16]));
+        spi_write(7'h02, word[15:0]);
+        spi_write(7'h03, 16'd0);
+    endtask
+
+    initial begin
+        sclk          = 1'b0;
+        scs_n         = 1'b1;
+        sdi           = 1'b0;
+        requested_fcw = FCW_RESET;
+    end
+
+    // RECORDS
+    int      ckv_edges;
+    realtime last_edge;
+    realtime bias_time;
+    realtime enable_time;
+    realtime lock_time;
+    realtime out_time;
+    int      out_rises;
+    int      lock_rises;
+    int      wrong_locks;                   // LOCK rising with the loop off the requested FCW
+
+    initial begin
+        ckv_edges   = 0;
+        last_edge   = 0.0;
+        bias_time   = -1.0;
+        enable_time = -1.0;
+        lock_time   = -1.0;
+        out_time    = -1.0;
+        out_rises   = 0;
+        lock_rises  = 0;
+        wrong_locks = 0;
+    end
+
+    always @(posedge ckv) begin
+        ckv_edges = ckv_edges + 1;
+        last_edge = $realtime;
+    end
+
+    always @(posedge dut.bias_en)
+        if (bias_time < 0.0)
+            bias_time = $realtime;
+
+    always @(posedge dut.dco_en)
+        if (enable_time < 0.0)
+            enable_time = $realtime;
+
+    always @(posedge lock) if (rst_n === 1'b1) begin
+        lock_rises = lock_rises + 1;
+        if (lock_time < 0.0)
+            lock_time = $realtime;
+        if (dut.logic_top.fcw_work !== requested_fcw)
+            wrong_locks = wrong_locks + 1;
+    end
+
+    always @(posedge out_en) if (rst_n === 1'b1) begin
+        out_rises = out_rises + 1;
+        if (out_time < 0.0)
+            out_time = $realtime;
+    end
+
+    // HELPERS
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge fref);
+    endtask
+
+    // Waits for LOCK for at most `limit` reference cycles.
+    task automatic wait_lock(input int limit);
+        int taken;
+        taken = 0;
+        while (lock !== 1'b1 && taken < limit) begin
+            @(posedge fref);
+            taken = taken + 1;
+        end
+    endtask
+
+    task automatic measure_frequency(input int periods, output real hertz);
+        int      start;
+        realtime start_time;
+        @(posedge ckv);
+        start      = ckv_edges;
+        start_time = last_edge;
+        #(T_REF * periods);
+        hertz = real'(ckv_edges - start) / ((last_edge - start_time) * 1.0e-9);
+    endtask
+
+    task automatic frequency_check(input string name);
+        real hertz;
+        real target;
+        measure_frequency(100, hertz);
+        target = word_mhz(requested_fcw) * 1.0e6;
+        $display("%s: %.4f MHz against %.4f MHz", name, hertz / 1.0e6, target / 1.0e6);
+        check(absolute(hertz - target) < 2.0e-4 * target, $sformatf("%s runs at the requested FCW", name));
+    endtask
+
+    // Called at LOCK; OUT_EN follows it by a few cycles.
+    task automatic start_checks(input real limit_us);
+        int taken;
+        taken = 0;
+        while (out_en !== 1'b1 && taken < 50) begin
+            @(posedge fref);
+            taken = taken + 1;
+        end
+        $display("lock %.2f us, output %.2f us after reset release",
+                 (lock_time - T_RELEASE) / 1000.0, (out_time - T_RELEASE) / 1000.0);
+        check(lock_time > 0.0 && lock_time - T_RELEASE <= limit_us * 1000.0,
+              $sformatf("lock within %.1f us of reset release", limit_us));
+        check(out_time > 0.0 && out_time >= lock_time, "output released only at lock");
+        check(wrong_locks == 0, "LOCK only on the requested FCW");
+    endtask
+
+    // FINE over the last cycles, newest first, for the gear change check
+    int   recent [0:3];
+    logic [1:0] gear_last;
+    int   gear_changes;
+    int   gear_worst;
+    int   jump;
+    int   gear_loaded;                      // changes with |PHE| of at least 0.05 cycle
+    int   earlier;
+    logic watch_gears;
+
+    initial begin
+        gear_changes = 0;
+        gear_worst   = 0;
+        gear_loaded  = 0;
+        watch_gears  = 1'b0;
+        gear_last    = 2'd0;
+        for (int k = 0; k < 4; k++)
+            recent[k] = 0;
+    end
+
+    // A gear change must not step FINE by more than its own dither and integral step. The step
+    // across the change is compared with the largest step of the three cycles before it.
+    always @(posedge dut.ckr) begin
+        #0.5;
+        if (watch_gears && dut.logic_top.gear !== gear_last) begin
+            jump    = int'(absolute(real'(int'(dut.logic_top.fine) - recent[0])));
+            earlier = 0;
+            for (int k = 0; k < 3; k++)
+                if (int'(absolute(real'(recent[k] - recent[k+1]))) > earlier)
+                    earlier = int'(absolute(real'(recent[k] - recent[k+1])));
+            $display("gear %0d to %0d: FINE %0d to %0d, steps before up to %0d, PHE %.3f",
+                     gear_last, dut.logic_top.gear, recent[0], dut.logic_top.fine, earlier,
+                     real'(dut.logic_top.phe) / 1024.0);
+            gear_changes = gear_changes + 1;
+            if (absolute(real'(dut.logic_top.phe) / 1024.0) >= 0.05)
+                gear_loaded = gear_loaded + 1;
+            if (jump - earlier > gear_worst)
+                gear_worst = jump - earlier;
+        end
+        for (int k = 3; k > 0; k--)
+            recent[k] = recent[k-1];
+        recent[0] = dut.logic_top.fine;
+        gear_last = dut.logic_top.gear;
+    end
+
+    // CASES
+    real         kdco_khz;
+    logic [15:0] value;
+    logic [15:0] k_ref_held;
+
+    task automatic cold_start();
+        wait_lock(1000);
+        start_checks(20.0);
+        $display("BIAS_EN %.1f ns, DCO_EN %.1f ns", bias_time, enable_time);
+        check(enable_time - bias_time > 9.5 * T_REF && enable_time - bias_time < 10.5 * T_REF,
+              "DCO_EN ten FREF cycles after BIAS_EN");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0, "lock held for 200 cycles");
+        frequency_check("cold start");
+    endtask
+
+    task automatic near_integer();
+        wait_lock(1300);
+        start_checks(26.0);
+        check(dut.logic_top.calibration_done === 1'b1, "calibrated on a busy channel before the release");
+        wait_cycles(100);
+        frequency_check("near-integer channel");
+    endtask
+
+    task automatic no_calibration();
+        int taken;
+        taken = 0;
+        while (cal_fail !== 1'b1 && taken < 2250) begin
+            @(posedge fref);
+            taken = taken + 1;
+        end
+        $display("CAL_FAIL %b after %.2f us, LOCK rose %0d times, OUT_EN %0d times",
+                 cal_fail, taken * T_REF / 1000.0, lock_rises, out_rises);
+        check(cal_fail === 1'b1, "a calibration that cannot succeed sets CAL_FAIL");
+        wait_cycles(200);
+        check(out_rises == 0 && out_en === 1'b0, "output stays gated");
+    endtask
+
+    task automatic frozen_gain();
+        wait_cycles(1500);
+        $display("LOCK rose %0d times, OUT_EN %0d times, K_REF %0d", lock_rises, out_rises, dut.logic_top.k_ref);
+        check(lock_rises == 0 && out_rises == 0, "no lock with the DTC gain off and calibration frozen");
+    endtask
+
+    task automatic reference_loss();
+        logic [4:0] band_held;
+        logic [8:0] code_held;
+        logic [7:0] fine_before;
+        realtime    stop_time;
+        int         worst;
+        wait_lock(1000);
+        wait_cycles(100);
+        @(negedge fref);
+        fref_on   = 1'b0;
+        stop_time = $realtime;
+        #100.0;
+        band_held = dut.logic_top.band;
+        code_held = dut.logic_top.dtc_code;
+        wait (ref_lost === 1'b1);
+        $display("REF_LOST after %.1f ns", $realtime - stop_time);
+        check($realtime - stop_time < 16.0 * 32.0 / 600.0e6 * 1.0e9, "REF_LOST within 16 DIV32 cycles");
+        #1500.0;
+        check(dut.logic_top.band == band_held && dut.logic_top.dtc_code == code_held, "codes hold while FREF is missing");
+        fine_before = dut.logic_top.fine;
+        fref_on     = 1'b1;
+        worst       = 0;
+        repeat (20) begin
+            @(posedge dut.ckr);
+            #1.0;
+            if (absolute(real'(int'(dut.logic_top.fine) - int'(fine_before))) > worst)
+                worst = int'(absolute(real'(int'(dut.logic_top.fine) - int'(fine_before))));
+        end
+        $display("FINE moved by at most %0d codes after the reference returned", worst);
+        check(worst <= 8, "the returning count realigns instead of stepping FINE");
+        check(dut.logic_top.gear == 2'd2, "loop resumes in the 1 MHz gear");
+        wait (ref_lost === 1'b0);
+        wait_cycles(100);
+        check(lock === 1'b1 && dut.logic_top.state == 3'd6, "loop resumes in lock after the gap");
+        frequency_check("after the gap");
+    endtask
+
+    task automatic start_gap();
+        #3000.0 fref_on = 1'b0;
+        #1000.0 fref_on = 1'b1;
+        wait (ref_lost === 1'b0);
+        #200.0;
+        check(dut.logic_top.state <= 3'd2, "gap during acquisition restarts from the band search");
+        wait_lock(1300);
+        start_checks(26.0);
+        wait_cycles(100);
+        frequency_check("after a start gap");
+    endtask
+
+    task automatic slip();
+        wait_lock(1000);
+        wait_cycles(200);
+        dut.dco.kick = 0.6;
+        wait_cycles(20);
+        check(lock_lost === 1'b1 && out_en === 1'b1, "a slip sets LOCK_LOST and the output stays on");
+        wait_cycles(250);
+        check(lock === 1'b1, "lock returns after a slip");
+        spi_write(7'h13, 16'd0);
+        wait_cycles(10);
+        check(lock_lost === 1'b0, "CLEAR resets LOCK_LOST");
+    endtask
+
+    // Each forced change to a faster gear lands a cycle or two after a phase step, while the TDC is
+    // still saturated and the proportional term is large. The step is started when the register block
+    // takes the new MODE, two or three CKR cycles before the synchronised copy moves the gear. The
+    // changes back to the 1 MHz gear come from a settled loop, as the model's own gear check expects
+    // of a change to a slower gear.
+    task automatic gear_change();
+        logic [1:0] gears [0:5];
+        logic [7:0] mode;
+        wait_lock(1000);
+        wait_cycles(100);
+
+        gears[0] = 2'd0;
+        gears[1] = 2'd2;
+        gears[2] = 2'd1;
+        gears[3] = 2'd2;
+        gears[4] = 2'd0;
+        gears[5] = 2'd2;
+        watch_gears = 1'b1;
+        for (int k = 0; k < 6; k++) begin
+            mode = {2'd0, gears[k], 4'h8};
+            fork
+                spi_write(7'h04, 16'(mode));
+                if (gears[k] != 2'd2) begin
+                    wait (dut.logic_top.spi_mode === mode);
+                    dut.dco.kick = 0.3;
+                end
+            join
+            wait_cycles(150);
+        end
+        watch_gears = 1'b0;
+        $display("%0d gear changes, %0d with the step in place, FINE stepped at most %0d codes beyond the steps before",
+                 gear_changes, gear_loaded, gear_worst);
+        check(gear_changes == 6, "six forced gear changes seen");
+        check(gear_loaded >= 1, "a gear change with the phase step in place");
+        check(gear_worst <= 2, "FINE does not step at a gear change");
+    endtask
+
+    task automatic dco_gain();
+        real ratio;
+        wait_lock(1000);
+        start_checks(20.0);
+        wait_cycles(100);
+        // The gear gains follow the measured gain, so each gear's bandwidth scales with the
+        // product of the measured and the true DCO gain.
+        ratio = real'(dut.logic_top.gain) / 256.0 * kdco_khz * 1.0e3 / 50.0e6;
+        $display("DCO gain %.0f kHz a code: measured %.1f FINE codes a unit of FCW, %.1f true, bandwidth ratio %.3f",
+                 kdco_khz, real'(dut.logic_top.gain) / 256.0, 50.0e3 / kdco_khz, ratio);
+        check(absolute(ratio - 1.0) <= 0.2, "gear bandwidth within 20% at this DCO gain");
+        frequency_check("DCO gain case");
+    endtask
+
+    task automatic integer_channel();
+        logic [8:0] code_held;
+        wait_lock(1000);
+        start_checks(20.0);
+        k_ref_held = dut.logic_top.k_ref;
+        code_held  = dut.logic_top.dtc_code;
+        wait_cycles(500);
+        $display("K_REF %0d at lock, %0d 500 cycles later", k_ref_held, dut.logic_top.k_ref);
+        check(dut.logic_top.k_ref == k_ref_held && dut.logic_top.calibration.calibrated === 1'b0,
+              "calibration frozen on an integer channel");
+        check(dut.logic_top.dtc_code == code_held, "DTC code constant on an integer channel");
+        frequency_check("integer channel");
+    endtask
+
+    task automatic hop(input logic [20:0] word, input logic expect_search);
+        realtime gate_time;
+        realtime move_time;
+        realtime band_time;
+        realtime start;
+        logic [4:0] band_start;
+        int searched;
+        int gated;
+        wait_lock(1000);
+        wait_cycles(200);
+        lock_rises  = 0;
+        wrong_locks = 0;
+        band_start  = dut.logic_top.band;
+        gate_time   = -1.0;
+        move_time   = -1.0;
+        band_time   = -1.0;
+        searched    = 0;
+        gated       = 1;
+        start       = $realtime;
+        fork
+            load_channel(word);
+            begin
+                wait (out_en === 1'b0);
+                gate_time = $realtime;
+            end
+            begin
+                wait (dut.logic_top.fcw_work == word);
+                move_time = $realtime;
+            end
+            begin
+                while ($realtime - start < 30000.0 && lock_rises == 0) begin
+                    @(posedge dut.ckr);
+                    if (dut.logic_top.state == 3'd1) begin
+                        searched = 1;
+                        if (out_en !== 1'b0)
+                            gated = 0;
+                    end
+                    if (band_time < 0.0 && dut.logic_top.band != band_start)
+                        band_time = $realtime;
+                end
+            end
+        join
+        $display("gate %.1f ns, channel %.1f ns, band %.1f ns, lock %.1f ns after the frame starts",
+                 gate_time - start, move_time - start, band_time - start, lock_time - start);
+        check(gate_time > 0.0 && move_time > gate_time + T_REF, "OUT_EN falls before the channel moves");
+        check(band_time < 0.0 || band_time > gate_time + T_REF, "OUT_EN falls before BAND moves");
+        check(searched == expect_search, expect_search ? "hop beyond reach runs the band search" :
+                                                         "hop inside reach needs no band search");
+        check(gated == 1, "output gated during the band search");
+        check(lock_rises > 0 && wrong_locks == 0, "LOCK only at the new channel");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0, "relock with no loss flagged");
+        frequency_check("after the hop");
+    endtask
+
+    task automatic supply_ramp();
+        int drops;
+        logic [4:0] band_start;
+        wait_lock(1000);
+        wait_cycles(200);
+        band_start = dut.logic_top.band;
+        drops = 0;
+        fork
+            for (int k = 1; k <= 4500; k++) begin
+                @(posedge fref);
+                dut.dco.supply_offset = -0.09 * k / 4500.0;
+            end
+            forever @(negedge lock or negedge out_en) drops = drops + 1;
+        join_any
+        disable fork;
+        $display("supply 1.8 to 1.71 V: band %0d to %0d, %0d tracking steps, FINE %0d, %0d drops of LOCK or OUT_EN",
+                 band_start, dut.logic_top.band, dut.logic_top.track_count, dut.logic_top.fine, drops);
+        check(dut.logic_top.track_count >= 16'd1, "band tracking steps with the supply");
+        check(drops == 0 && lock === 1'b1 && lock_lost === 1'b0, "lock held through the supply ramp");
+        frequency_check("at 1.71 V");
+    endtask
+
+    task automatic refused();
+        logic [20:0] work;
+        wait_lock(1000);
+        wait_cycles(100);
+        work = dut.logic_top.fcw_work;
+        spi_write(7'h01, 16'd11);
+        spi_write(7'h02, 16'he666);
+        spi_write(7'h03, 16'd0);
+        wait_cycles(10);
+        check(fcw_refused === 1'b1 && dut.logic_top.fcw_work == work && lock === 1'b1, "FCW 11.9 refused, lock kept");
+        spi_write(7'h13, 16'd0);
+        wait_cycles(10);
+        check(fcw_refused === 1'b0, "CLEAR resets FCW_REFUSED");
+        spi_write(7'h01, 16'd16);
+        spi_write(7'h02, 16'h199a);
+        spi_write(7'h03, 16'd0);
+        wait_cycles(10);
+        check(fcw_refused === 1'b1 && dut.logic_top.fcw_work == work && lock === 1'b1, "FCW 16.1 refused, lock kept");
+        check(out_en === 1'b1 && lock_lost === 1'b0, "output on through the refused loads");
+    endtask
+
+    task automatic garbled();
+        logic [15:0] unused;
+        logic [20:0] work;
+        logic [7:0]  mode;
+        logic [2:0]  state;
+        wait_lock(1000);
+        wait_cycles(100);
+        work  = dut.logic_top.fcw_work;
+        mode  = dut.logic_top.cfg_mode;
+        state = dut.logic_top.state;
+        spi_frame({1'b1, 7'h04, 16'h0002}, 23, unused);
+        spi_frame({1'b1, 7'h04, 16'h0002}, 25, unused);
+        spi_frame({1'b1, 7'h01, 16'h000c}, 23, unused);
+        spi_frame({1'b1, 7'h03, 16'h0000}, 25, unused);
+        wait_cycles(10);
+        spi_read(7'h04, value);
+        check(value == 16'(mode) && dut.logic_top.cfg_mode == mode, "MODE unchanged by garbled frames");
+        spi_read(7'h01, value);
+        check(value == 16'(work[20:16]), "FCW_INT unchanged by garbled frames");
+        check(dut.logic_top.fcw_work == work && dut.logic_top.state == state && lock === 1'b1 &&
+              out_en === 1'b1 && fcw_refused === 1'b0, "no state change after garbled frames");
+    endtask
+
+    // SCENARIO
+    initial begin
+        if (!$value$plusargs("case=%s", case_name))
+            $fatal(1, "no +case given");
+        if (!$value$plusargs("kdco_khz=%f", kdco_khz))
+            kdco_khz = 0.0;
+        @(posedge rst_n);
+
+        // Icarus compares strings in an if chain but not in a case statement.
+        if (case_name.substr(0, 4) == "cold_")
+            cold_start();
+        else if (case_name == "near_integer")
+            near_integer();
+        else if (case_name == "no_calibration")
+            no_calibration();
+        else if (case_name == "gain_20" || case_name == "gain_8")
+            frozen_gain();
+        else if (case_name == "reference_loss")
+            reference_loss();
+        else if (case_name == "start_gap")
+            start_gap();
+        else if (case_name == "slip")
+            slip();
+        else if (case_name == "gear_change")
+            gear_change();
+        else if (case_name.substr(0, 8) == "dco_gain_")
+            dco_gain();
+        else if (case_name == "integer_n")
+            integer_channel();
+        else if (case_name == "hop_reach")
+            hop(21'd1035469, 1'b0);
+        else if (case_name == "hop_search")
+            hop(21'd806093, 1'b1);
+        else if (case_name == "supply_ramp")
+            supply_ramp();
+        else if (case_name == "fcw_refused")
+            refused();
+        else if (case_name == "spi_garbled")
+            garbled();
+        else
+            $fatal(1, "unknown case %s", case_name);
+
+        $display("assertions = %0d", assertions);
+        $display("checks_failed = %0d", failures);
+        $display("CASE END %s", case_name);
+        $finish;
+    end
+
+    // TRACE
+    logic tracing;
+
+    initial tracing = $test$plusargs("trace");
+
+    always @(posedge dut.ckr)
+        if (tracing)
+            $display("%9.1f state %0d count %3d gear %0d band %2d fine %3d code %3d tdc %08b vpa %2d phe %7.3f k_dtc %7.2f k_ref %6.1f gain %6.1f settled %b cal %b fail %b lock %b out %b",
+                     $realtime, dut.logic_top.state, dut.logic_top.count, dut.logic_top.gear, dut.logic_top.band,
+                     dut.logic_top.fine, dut.logic_top.dtc_code, dut.logic_top.tdc, dut.logic_top.vpa,
+                     real'(dut.logic_top.phe) / 1024.0, real'(dut.logic_top.k_dtc) / 128.0,
+                     real'(dut.logic_top.k_ref) / 8.0, real'(dut.logic_top.gain) / 256.0, dut.logic_top.settled,
+                     dut.logic_top.calibration_done, cal_fail, lock, out_en);
+
+    // WATCHDOG
+    initial begin
+        #150000.0;
+        $display("CHECK FAIL %s did not finish within 150 us", case_name);
+        $display("assertions = %0d", assertions);
+        $display("checks_failed = %0d", failures + 1);
+        $display("CASE END %s", case_name);
+        $finish;
+    end
+
+endmodule

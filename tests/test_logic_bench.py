@@ -1,0 +1,103 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from funsync.logic_bench import (K_REF_RESET, T_REF, channel_point, dtc_step, parse_case, read_tables, scale_dco,
+                                 scale_dtc, variant_tables)
+from funsync.spice import SimulationError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def linear_tables():
+    """DCO of 1100 MHz less 22 MHz a band and 0.4 MHz a FINE code, DTC of 2 ns plus 5 ps a code."""
+    band, fine = np.meshgrid(np.arange(32), np.arange(256), indexing="ij")
+    periods = 1e3 / (1100.0 - 22.0 * band - 0.4 * fine)
+    codes = np.arange(512)
+    delays = np.column_stack([2.0 + 0.005 * codes, 2.1 + 0.005 * codes])
+    return periods, delays
+
+
+# CASE LOGS
+def test_parse_case_pass():
+    count, misses = parse_case("cold_15.7", (CASES / "logic_case_pass.log").read_text())
+    assert count == 0 and misses == []
+
+
+def test_parse_case_counts_checks_and_assertions():
+    count, misses = parse_case("gear_change", (CASES / "logic_case_fail.log").read_text())
+    assert count == 2
+    assert misses[0] == "FINE does not step at a gear change"
+    assert misses[1].startswith("4120.500 ns: FINE averaged")
+
+
+def test_parse_case_truncated_fails():
+    with pytest.raises(SimulationError, match="did not reach its end"):
+        parse_case("cold_15.7", (CASES / "logic_case_truncated.log").read_text())
+
+
+def test_parse_case_other_name_fails():
+    with pytest.raises(SimulationError, match="did not reach its end"):
+        parse_case("slip", (CASES / "logic_case_pass.log").read_text())
+
+
+def test_parse_case_count_mismatch_fails():
+    text = (CASES / "logic_case_fail.log").read_text().replace("checks_failed = 1", "checks_failed = 0")
+    with pytest.raises(SimulationError, match="1 failures counted but 2 lines"):
+        parse_case("gear_change", text)
+
+
+# TABLES
+def test_read_tables_garbled_fails():
+    with pytest.raises(SimulationError, match="unreadable table|codes, 512 expected"):
+        read_tables(CASES / "logic_garbled")
+
+
+def test_read_tables_missing_fails(tmp_path):
+    with pytest.raises(SimulationError, match="tables missing"):
+        read_tables(tmp_path)
+
+
+def test_channel_point_gain():
+    periods, _ = linear_tables()
+    band, fine, gain = channel_point(periods, 15.7)
+    assert 1e3 / periods[band, fine] == pytest.approx(785.0, abs=0.5)
+    assert gain == pytest.approx(0.4e6, rel=1e-3)
+
+
+def test_scale_dco_doubles_gain_about_the_middle():
+    periods, _ = linear_tables()
+    scaled = scale_dco(periods, 2.0)
+    assert scaled[:, 128] == pytest.approx(periods[:, 128])
+    assert 1e3 / scaled[10, 100] - 1e3 / scaled[10, 101] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_scale_dtc_keeps_code_zero():
+    _, delays = linear_tables()
+    scaled = scale_dtc(delays, 0.5)
+    assert scaled[0] == pytest.approx(delays[0])
+    assert dtc_step(scaled) == pytest.approx(0.0025)
+    assert scaled[511, 1] - scaled[0, 1] == pytest.approx(0.5 * 511 * 0.005)
+
+
+def test_variant_gain_off_reset(tmp_path):
+    periods, delays = linear_tables()
+    variant_tables(periods, delays, "setup 0.15\n", ("dtc_gain", 1.2), tmp_path)
+    written = np.loadtxt(tmp_path / "dtc_delay.txt")
+    codes_per_period = T_REF * 1e9 / dtc_step(written)
+    assert codes_per_period / K_REF_RESET == pytest.approx(1.2, rel=1e-6)
+
+
+def test_variant_range_short_of_a_period(tmp_path):
+    periods, delays = linear_tables()
+    variant_tables(periods, delays, "setup 0.15\n", ("dtc_range", 0.75), tmp_path)
+    written = np.loadtxt(tmp_path / "dtc_delay.txt")
+    assert written[511, 0] - written[0, 0] == pytest.approx(0.75 / 0.785, rel=1e-3)
+
+
+def test_variant_dco_gain_plusarg(tmp_path):
+    periods, delays = linear_tables()
+    extra = variant_tables(periods, delays, "setup 0.15\n", ("dco_gain", 271e3), tmp_path)
+    assert extra == ["+kdco_khz=271.000"]
+    assert (tmp_path / "blocks.txt").read_text() == "setup 0.15\n"
