@@ -16,7 +16,7 @@ Blocks
      - VBN is ready a fixed time after BIAS_EN rises
      - ``bias_start`` in ``blocks.txt``
    * - ``funsync_model_dco``
-     - Runs while DCO_EN and VBN are both up, one period a table look-up at each rising edge, with a seeded random jitter on each half period. A supply offset (``supply_offset``, V) shifts the frequency by the measured pushing
+     - Runs while DCO_EN and VBN are both up, one period a table look-up at each rising edge, with a seeded random jitter on each half period. A supply offset (``supply_offset``, V) shifts the frequency by the measured pushing, and a one-off ``kick`` (ns) lengthens the next high phase for a forced slip
      - ``dco_period.txt`` (period of every BAND and FINE), ``pushing``, ``jitter``
    * - ``funsync_model_dtc``
      - FREF_DLY follows each FREF edge after the delay of the code that the edge finds
@@ -80,3 +80,61 @@ The DTC gain is measured from the codes that the logic sends. Between two loop c
 The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for at least 500 cycles and at least 8.5 periods of the offset. The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and transformed at each harmonic of the offset up to 25 MHz. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc, and ``spur_dbc`` is the worst over all harmonics and channels.
 
 A record whose mean frequency is off the channel by more than 0.1%, or with a missing edge, fails the run.
+
+Logic bench
+-----------
+
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 27 CPU s.
+
+A case that needs a different block scales the tt tables: the DTC delay above code 0, or the DCO frequency about FINE 128 of every band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Setting
+     - Checks
+   * - ``cold_12.0`` to ``cold_16.0``
+     - each lock_time channel from reset
+     - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm
+   * - ``near_integer``
+     - FCW 12.004
+     - LOCK only on 12.004, after the calibration on its busy channel, within 26 µs
+   * - ``no_calibration``
+     - DTC range 0.75 of a period at 15.7
+     - CAL_FAIL within 45 µs, output never enabled
+   * - ``gain_20``, ``gain_8``
+     - DTC gain 20% and 8% above the reset K_REF, calibration frozen, 15.7
+     - no LOCK in 30 µs
+   * - ``reference_loss``
+     - FREF stopped for about 1.6 µs after lock on 12.0
+     - REF_LOST within 16 DIV32 cycles, codes held, FINE within 8 codes on return, lock resumed
+   * - ``start_gap``
+     - FREF stopped for 1 µs during acquisition
+     - restart from the band search, lock within 26 µs
+   * - ``slip``
+     - 0.6 ns kick in lock on 16.0
+     - LOCK_LOST with the output on, lock back, CLEAR works
+   * - ``gear_change``
+     - six forced gear changes, the faster ones a cycle or two after a 0.3 ns kick
+     - FINE steps at a change by at most 2 codes beyond its steps of the three cycles before
+   * - ``dco_gain_271``, ``_367``, ``_469``
+     - DCO gain of the fast, tt and slow corners (kHz a FINE code)
+     - the measured gain keeps each gear's bandwidth within 20%
+   * - ``integer_n``
+     - FCW 12.0, calibration frozen
+     - K_REF and the DTC code constant in lock, no LMS update
+   * - ``hop_reach``, ``hop_search``
+     - 15.7 to 15.8, and 14.55 to 12.3
+     - OUT_EN falls before the channel or BAND moves, the search only where needed, LOCK only at the new channel, no LOCK_LOST
+   * - ``supply_ramp``
+     - 1.8 to 1.71 V over 90 µs after lock
+     - lock and output held, at least one band-tracking step
+   * - ``fcw_refused``
+     - loads of 11.9 and 16.1
+     - FCW_REFUSED, channel and lock kept
+   * - ``spi_garbled``
+     - frames of 23 and 25 edges
+     - registers, channel and state unchanged
+
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. It raises ``failures`` from 0 to 3: the ``gear_change`` check, and two checks of ``reference_loss``, where FINE then steps by more than 8 codes as the reference returns and the loop is not back in lock 100 cycles later.
