@@ -67,16 +67,6 @@ def read_tables(folder):
     return periods, delays, (folder / "blocks.txt").read_text()
 
 
-def channel_point(periods, fcw):
-    """Band and FINE nearest the channel, inside FINE's middle, and the DCO gain there in Hz a code."""
-    target = 1e9 / (fcw / T_REF)
-    inside = np.abs(periods[:, 32:224] - target)
-    band, fine = np.unravel_index(np.argmin(inside), inside.shape)
-    fine += 32
-    gain = (1e9 / periods[band, fine - 8] - 1e9 / periods[band, fine + 8]) / 16
-    return band, fine, gain
-
-
 def dtc_step(delays):
     """Mean DTC delay a code in ns, from the rising edges of codes 0 and 511."""
     return (delays[-1, 0] - delays[0, 0]) / 511
@@ -87,10 +77,16 @@ def scale_dtc(delays, factor):
     return delays[0] + (delays - delays[0]) * factor
 
 
-def scale_dco(periods, factor):
-    """Period table whose frequency moves factor times as much with FINE, about FINE 128 of each band."""
+def mean_gain(periods):
+    """Mean DCO gain of each band over its FINE range, Hz a code."""
+    return (1.0 / periods[:, 0] - 1.0 / periods[:, 255]) / 255 * 1e9
+
+
+def dco_with_gain(periods, gain):
+    """Period table whose every band has the mean DCO gain gain (Hz a code), scaled about FINE 128."""
     frequency = 1.0 / periods
     middle = frequency[:, 128:129]
+    factor = (gain / mean_gain(periods))[:, None]
     return 1.0 / (middle + (frequency - middle) * factor)
 
 
@@ -108,10 +104,8 @@ def variant_tables(periods, delays, blocks, variant, folder):
         wanted = T_REF * 1e9 / K_REF_RESET / value
         delays = scale_dtc(delays, wanted / dtc_step(delays))
     elif kind == "dco_gain":
-        _, _, gain = channel_point(periods, FCW_CHANNEL)
-        periods = scale_dco(periods, value / gain)
-        _, _, scaled = channel_point(periods, FCW_CHANNEL)
-        extra.append(f"+kdco_khz={scaled / 1e3:.3f}")
+        periods = dco_with_gain(periods, value)
+        extra.append(f"+kdco_khz={value / 1e3:.3f}")
     elif kind is not None:
         raise SimulationError(f"unknown table variant {kind}")
     folder.mkdir(parents=True, exist_ok=True)

@@ -147,6 +147,7 @@ module funsync_logic_tb #(
         out_time    = -1.0;
         out_rises   = 0;
         lock_rises  = 0;
+        lock_time   = -1.0;
         wrong_locks = 0;
     end
 
@@ -416,15 +417,19 @@ module funsync_logic_tb #(
     endtask
 
     task automatic dco_gain();
+        real local_gain;
         real ratio;
+        logic [12:0] point;
         wait_lock(1000);
         start_checks(20.0);
         wait_cycles(100);
         // The gear gains follow the measured gain, so each gear's bandwidth scales with the
-        // product of the measured and the true DCO gain.
-        ratio = real'(dut.logic_top.gain) / 256.0 * kdco_khz * 1.0e3 / 50.0e6;
-        $display("DCO gain %.0f kHz a code: measured %.1f FINE codes a unit of FCW, %.1f true, bandwidth ratio %.3f",
-                 kdco_khz, real'(dut.logic_top.gain) / 256.0, 50.0e3 / kdco_khz, ratio);
+        // product of the measured gain and the DCO's own gain where the loop sits.
+        point      = {dut.logic_top.band, dut.logic_top.fine};
+        local_gain = (1.0 / dut.dco.period[point - 13'd8] - 1.0 / dut.dco.period[point + 13'd8]) / 16.0 * 1.0e9;
+        ratio      = real'(dut.logic_top.gain) / 256.0 * local_gain / 50.0e6;
+        $display("DCO gain %.0f kHz a code where the loop sits (band mean %.0f kHz): measured %.1f FINE codes a unit of FCW, %.1f true, bandwidth ratio %.3f",
+                 local_gain / 1.0e3, kdco_khz, real'(dut.logic_top.gain) / 256.0, 50.0e6 / local_gain, ratio);
         check(absolute(ratio - 1.0) <= 0.2, "gear bandwidth within 20% at this DCO gain");
         frequency_check("DCO gain case");
     endtask
@@ -454,6 +459,7 @@ module funsync_logic_tb #(
         wait_lock(1000);
         wait_cycles(200);
         lock_rises  = 0;
+        lock_time   = -1.0;
         wrong_locks = 0;
         band_start  = dut.logic_top.band;
         gate_time   = -1.0;
@@ -485,8 +491,9 @@ module funsync_logic_tb #(
                 end
             end
         join
-        $display("gate %.1f ns, channel %.1f ns, band %.1f ns, lock %.1f ns after the frame starts",
-                 gate_time - start, move_time - start, band_time - start, lock_time - start);
+        $display("after the first frame: gate %.1f ns, channel %.1f ns, lock %.1f ns, band %s",
+                 gate_time - start, move_time - start, lock_time - start,
+                 (band_time < 0.0) ? "held" : $sformatf("%.1f ns", band_time - start));
         check(gate_time > 0.0 && move_time > gate_time + T_REF, "OUT_EN falls before the channel moves");
         check(band_time < 0.0 || band_time > gate_time + T_REF, "OUT_EN falls before BAND moves");
         check(searched == expect_search, expect_search ? "hop beyond reach runs the band search" :

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from funsync.logic_bench import (K_REF_RESET, T_REF, channel_point, dtc_step, parse_case, read_tables, scale_dco,
+from funsync.logic_bench import (K_REF_RESET, T_REF, dco_with_gain, dtc_step, mean_gain, parse_case, read_tables,
                                  scale_dtc, variant_tables)
 from funsync.spice import SimulationError
 
@@ -59,18 +59,12 @@ def test_read_tables_missing_fails(tmp_path):
         read_tables(tmp_path)
 
 
-def test_channel_point_gain():
+def test_dco_with_gain_about_the_middle():
     periods, _ = linear_tables()
-    band, fine, gain = channel_point(periods, 15.7)
-    assert 1e3 / periods[band, fine] == pytest.approx(785.0, abs=0.5)
-    assert gain == pytest.approx(0.4e6, rel=1e-3)
-
-
-def test_scale_dco_doubles_gain_about_the_middle():
-    periods, _ = linear_tables()
-    scaled = scale_dco(periods, 2.0)
+    scaled = dco_with_gain(periods, 0.8e6)
     assert scaled[:, 128] == pytest.approx(periods[:, 128])
     assert 1e3 / scaled[10, 100] - 1e3 / scaled[10, 101] == pytest.approx(0.8, rel=1e-6)
+    assert mean_gain(scaled) == pytest.approx(np.full(32, 0.8e6), rel=1e-6)
 
 
 def test_scale_dtc_keeps_code_zero():
@@ -94,6 +88,14 @@ def test_variant_range_short_of_a_period(tmp_path):
     variant_tables(periods, delays, "setup 0.15\n", ("dtc_range", 0.75), tmp_path)
     written = np.loadtxt(tmp_path / "dtc_delay.txt")
     assert written[511, 0] - written[0, 0] == pytest.approx(0.75 / 0.785, rel=1e-3)
+
+
+def test_dco_with_gain_each_band():
+    band, fine = np.meshgrid(np.arange(32), np.arange(256), indexing="ij")
+    periods = 1e3 / (1100.0 - 22.0 * band - (0.3 + 0.01 * band) * fine)
+    scaled = dco_with_gain(periods, 271e3)
+    assert mean_gain(scaled) == pytest.approx(np.full(32, 271e3), rel=1e-6)
+    assert mean_gain(periods)[[0, 31]] == pytest.approx([0.3e6, 0.61e6])
 
 
 def test_variant_dco_gain_plusarg(tmp_path):
