@@ -84,9 +84,9 @@ A record whose mean frequency is off the channel by more than 0.1%, or with a mi
 Logic bench
 -----------
 
-The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 27 CPU s.
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 30 CPU s.
 
-A case that needs a different block scales the tt tables: the DTC delay above code 0, or the DCO frequency about FINE 128 of every band.
+A case that needs a different block scales the tt tables, either the DTC delay above code 0 or the DCO frequency about FINE 128 of every band.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ A case that needs a different block scales the tt tables: the DTC delay above co
      - six forced gear changes, the faster ones a cycle or two after a 0.3 ns kick
      - FINE steps at a change by at most 2 codes beyond its steps of the three cycles before
    * - ``dco_gain_271``, ``_367``, ``_469``
-     - DCO gain of the fast, tt and slow corners (kHz a FINE code)
-     - the measured gain keeps each gear's bandwidth within 20%
+     - every band scaled about FINE 128 to the mean DCO gain of the fast, tt and slow corners (kHz a FINE code)
+     - the measured gain keeps each gear's bandwidth within 20%, judged with the table's gain where the loop sits
    * - ``integer_n``
      - FCW 12.0, calibration frozen
      - K_REF and the DTC code constant in lock, no LMS update

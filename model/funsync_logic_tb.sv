@@ -454,6 +454,7 @@ module funsync_logic_tb #(
         realtime band_time;
         realtime start;
         logic [4:0] band_start;
+        string band_moved;
         int searched;
         int gated;
         wait_lock(1000);
@@ -491,9 +492,11 @@ module funsync_logic_tb #(
                 end
             end
         join
-        $display("after the first frame: gate %.1f ns, channel %.1f ns, lock %.1f ns, band %s",
-                 gate_time - start, move_time - start, lock_time - start,
-                 (band_time < 0.0) ? "held" : $sformatf("%.1f ns", band_time - start));
+        band_moved = "held";
+        if (band_time >= 0.0)
+            band_moved = $sformatf("%.1f ns", band_time - start);
+        $display("from the first load frame: gate %.1f ns, channel %.1f ns, lock %.1f ns, band %s",
+                 gate_time - start, move_time - start, lock_time - start, band_moved);
         check(gate_time > 0.0 && move_time > gate_time + T_REF, "OUT_EN falls before the channel moves");
         check(band_time < 0.0 || band_time > gate_time + T_REF, "OUT_EN falls before BAND moves");
         check(searched == expect_search, expect_search ? "hop beyond reach runs the band search" :
