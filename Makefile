@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/funsync.toml
 RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
 
-.PHONY: all setup test pytest rtl-test lint synth bench signoff plots clean
+.PHONY: all setup test pytest rtl-test lint synth bench signoff drift plots clean
 
 # MAIN JOB
 all: setup
@@ -44,6 +44,10 @@ bench: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# No row reads the drift bench, so sign-off leaves it out. Two corners run at a time.
+drift: setup
+	signoff sim $(CONFIG) drift --corner tt,slow,fast -j 2 --out build/signoff/drift
 
 clean:
 	rm -rf build
