@@ -66,6 +66,19 @@ def nearest_band(freqs, target=TARGET, fine=128):
     return band, runs[band]
 
 
+def gain_band(freqs, near):
+    """The band nearest band `near` that the deck ran at both GAIN_CODES.
+
+    The deck picks it by the centre of its fine range, which can be a neighbour of the band
+    nearest 785 MHz at fine code 128 when the bank is not linear.
+    """
+    low, high = GAIN_CODES
+    bands = [band for (band, code) in freqs if code == low and (band, high) in freqs]
+    if not bands:
+        raise MeasureError(f"no band has the fine gain runs at codes {low} and {high}")
+    return min(bands, key=lambda band: abs(band - near))
+
+
 def fine_gain(freqs, band):
     """MHz per fine LSB at band, from the runs at the two GAIN_CODES."""
     low, high = GAIN_CODES
@@ -84,7 +97,7 @@ def figures(freqs, powers):
         "fmax_mhz": max(freqs[(b, 0)] for b in range(BANDS)) / 1e6,
         "overlap_pct": 100 * min(shares.values()),
         "ceiling_mhz": max(freqs.values()) / 1e6,
-        "kdco_fine_mhz": fine_gain(freqs, band),
+        "kdco_fine_mhz": fine_gain(freqs, gain_band(freqs, band)),
         "power_mw": powers[(band, 128)] * 1e3,
         "band_785": band,
         "f785_mhz": f785 / 1e6,

@@ -111,6 +111,18 @@ def test_nearest_band_either_order(first, second):
     assert f785 == pytest.approx(784 * MHZ)
 
 
+def test_gain_from_the_deck_band():
+    # band 10 is nearest 785 MHz at fine 128, but the deck ran the gain codes on band 11
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 11, 770, 776, 764)
+    freqs[(10, 128)] = 790 * MHZ
+    powers[(10, 128)] = 1.1e-3
+    values = dco_post.figures(freqs, powers)
+    assert values["band_785"] == 10
+    assert values["kdco_fine_mhz"] == pytest.approx(12 / 32)
+    assert values["power_mw"] == pytest.approx(1.1)
+
+
 # BAD INPUT
 
 def test_missing_file(tmp_path):
@@ -131,6 +143,14 @@ def test_truncated_sweep():
 def test_failed_measure():
     with pytest.raises(MeasureError, match="not measured"):
         dco_post.read_sweep(CASES / "sweep_failed_measure.txt")
+
+
+def test_no_gain_runs():
+    freqs, powers = linear_plan(), {}
+    freqs[(10, 128)] = 785 * MHZ
+    powers[(10, 128)] = 1.1e-3
+    with pytest.raises(MeasureError, match="no band has the fine gain runs"):
+        dco_post.figures(freqs, powers)
 
 
 def test_missing_presets(tmp_path):
