@@ -6,7 +6,7 @@
 * device would leave the source in triode at 1.71 V.
 XMbn VBPD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 ; twice the bias diode, about 80 uA, long like it so its current stays flat against the drain
 XMbp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 ; wide enough that the tail stays saturated at 1.71 V
-XMt VDDR VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=33 ; about 320 uA, which puts band 8 near 785 MHz at tt
+XMt VDDR VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=33 ; about 320 uA, which keeps the top band under 1.5 GHz at ff, 125 C and 1.71 V
 
 * TAIL FILTER
 * The tail copies the bias noise eight times over, and the ring turns tail current straight into
@@ -68,35 +68,35 @@ XMo4n1 CKV Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMo4n2 CKV ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds CKV low while disabled
 
 * COARSE BANK
-* One MIM unit (1.3 um square, about 4 fF) per LSB on each ring node, each behind its own
+* One MIM unit (1.5 um square, about 5 fF) per LSB on each ring node, each behind its own
 * minimum switch. Off, a unit leaves only the switch junction in series with it.
-XCb1_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 ; one unit
-XCb2_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 ; one unit
-XCb3_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 ; one unit
+XCb1_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 ; one unit
+XCb2_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 ; one unit
+XCb3_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 ; one unit
 XMsw1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one switch per unit
 XMsw2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one switch per unit
 XMsw3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one switch per unit
-XCb1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=2 ; two units
-XCb2_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=2 ; two units
-XCb3_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=2 ; two units
+XCb1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 ; two units
+XCb2_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 ; two units
+XCb3_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 ; two units
 XMsw1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 ; one switch per unit
 XMsw2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 ; one switch per unit
 XMsw3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 ; one switch per unit
-XCb1_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=4 ; four units
-XCb2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=4 ; four units
-XCb3_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=4 ; four units
+XCb1_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 ; four units
+XCb2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 ; four units
+XCb3_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 ; four units
 XMsw1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; one switch per unit
 XMsw2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; one switch per unit
 XMsw3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; one switch per unit
-XCb1_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=8 ; eight units
-XCb2_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=8 ; eight units
-XCb3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=8 ; eight units
+XCb1_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 ; eight units
+XCb2_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 ; eight units
+XCb3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8 ; eight units
 XMsw1_3 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 ; one switch per unit
 XMsw2_3 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 ; one switch per unit
 XMsw3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 ; one switch per unit
-XCb1_4 R1 B1_4 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=16 ; sixteen units
-XCb2_4 R2 B2_4 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=16 ; sixteen units
-XCb3_4 R3 B3_4 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=16 ; sixteen units
+XCb1_4 R1 B1_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 ; sixteen units
+XCb2_4 R2 B2_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 ; sixteen units
+XCb3_4 R3 B3_4 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 ; sixteen units
 XMsw1_4 B1_4 BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 ; one switch per unit
 XMsw2_4 B2_4 BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 ; one switch per unit
 XMsw3_4 B3_4 BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 ; one switch per unit

@@ -56,7 +56,7 @@ The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures (32 CPU minutes in the sign-off run of commit 76c65cd). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the whole loop on transistors at the typical corner, and prints its figures (32 CPU minutes in the sign-off run of commit 76c65cd). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, and the full sign-off with `make signoff`. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
