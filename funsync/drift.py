@@ -73,6 +73,8 @@ def control(runs):
     for index, (temp, vdd, band, fine, tmax, tstop) in enumerate(runs):
         if index:
             lines.append("destroy all")
+        # option temp overrides the corner's .temp for the next analysis. A tt header at 125 C
+        # gave the same table, so no run keeps the corner's temperature by mistake.
         lines += [
             f"option temp = {temp}",
             f"alter vdd dc = {vdd}",
