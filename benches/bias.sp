@@ -14,10 +14,11 @@ Cw_VBN VBN 0 5f
 Cw_VBP VBP 0 2f
 
 * DCO GATE LOAD ON VBN
-* The dco hangs only its tail mirror (four reference units) on VBN. It is kept here with its
-* drain at mid-rail, and its current, which the tail copies, is the one that is timed.
+* The dco hangs 118 reference units on VBN. Stage 1 of its starving sources (38 units) is
+* kept apart with its drain at mid-rail, and its current is the one that is timed.
 Vstarve NST 0 {vdd/2}
-XMstarve NST VBN 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMstarve NST VBN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
+XMrest VDD VBN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80
 
 .control
 set num_threads=1
@@ -34,7 +35,7 @@ let start_us = (t_out - 100.1e-9)*1e6
 if ifinal < 1e-6
   let start_us = 5
 end
-let iref_ua = ifinal/4*2*1e6
+let iref_ua = ifinal/38*2*1e6
 print start_us iref_ua
 rusage all
 .endc

@@ -74,7 +74,7 @@ let cycles = 6
 let steps = 40
 let first = skip + 1
 let last = skip + cycles + 1
-let long_window = 1e-9 + (last + 0.5)/280e6
+let long_window = 1e-9 + (last + 0.5)/330e6
 let period = 0.75e-9
 let window_period = 1.25e-9
 let band_ratio = 1.1
@@ -89,7 +89,7 @@ let period_fine255 = vector(32)
 * A fine-0 run steps at the last band's fine-0 period and a fine-255 run at its own band's.
 * Each window is 1 ns and 18.5 periods, with the period predicted from the last band's ratios
 * plus 1%. The first run assumes 800 MHz. A run whose measure fails is run again with a window
-* long enough for the slowest band at the slow corner (about 310 MHz), so a band plan that is
+* long enough for the slowest band at the slow corner (about 340 MHz), so a band plan that is
 * out of order still measures.
 let band = 0
 while band < 32
