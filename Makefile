@@ -6,7 +6,7 @@ RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibr
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all loop setup test pytest rtl-test lint synth bench signoff crossings plots noise-plot clean
+.PHONY: all loop setup test pytest rtl-test lint synth bench signoff crossings plots noise-plot clean drift
 
 # MAIN JOB
 # The model from reset at one corner, on tables from block runs at that corner
@@ -63,6 +63,10 @@ crossings: setup
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || status=1; \
 	done; done; cat build/crossings.log; exit $$status
+
+# No row reads the drift bench, so sign-off leaves it out. Two corners run at a time.
+drift: setup
+	signoff sim $(CONFIG) drift --corner tt,slow,fast -j 2 --out build/signoff/drift
 
 clean:
 	rm -rf build
