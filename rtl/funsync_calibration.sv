@@ -14,6 +14,7 @@ module funsync_calibration #(
     input  logic               enable,        // an update is allowed this cycle
     input  logic        [3:0]  step_shift,    // update is K_DTC >> step_shift
     input  logic               phe_negative,
+    input  logic               phe_zero,      // no update, the error carries no sign
     input  logic        [15:0] fraction,
     input  logic               restart,       // start the settling count again
     output logic               ready,         // prepared K_DTC available
@@ -104,7 +105,7 @@ module funsync_calibration #(
     logic [24:0] raised;
 
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
-    assign update    = enable && window;
+    assign update    = enable && window && !phe_zero;
     assign increase  = phe_negative == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
@@ -157,8 +158,8 @@ module funsync_calibration #(
     end
 
     // SETTLING
-    // Counted in blocks of 64 cycles: settled when the updates changed direction eight times or more.
-    logic [5:0] window_count;
+    // Counted in blocks of 32 updates: settled when the updates changed direction four times or more.
+    logic [4:0] window_count;
     logic [3:0] turns;
     logic       last_increase;
     logic       have_last;
@@ -176,16 +177,16 @@ module funsync_calibration #(
             have_last    <= 1'b0;
             settled      <= 1'b0;
         end else begin
-            window_count <= window_count + 6'd1;
             if (update) begin
+                window_count  <= window_count + 5'd1;
                 have_last     <= 1'b1;
                 last_increase <= increase;
                 if (have_last && increase != last_increase && turns != 4'd15)
                     turns <= turns + 4'd1;
-            end
-            if (window_count == 6'd63) begin
-                settled <= turns >= 4'd8;
-                turns   <= '0;
+                if (window_count == 5'd31) begin
+                    settled <= turns >= 4'd4;
+                    turns   <= '0;
+                end
             end
         end
     end

@@ -435,6 +435,7 @@ module funsync_logic #(
         .enable       (lms_enable),
         .step_shift   (lms_shift),
         .phe_negative (phe[15]),
+        .phe_zero     (phe == '0),
         .fraction     (fraction),
         .restart      (cal_apply),
         .ready        (cal_ready),
