@@ -3,6 +3,64 @@ Funsync datasheet
 
 Funsync makes a 600 to 800 MHz clock from a 50 MHz reference. The output frequency is FCW × 50 MHz, with FCW from 12.0 to 16.0 in steps of 2^-16. The logic starts the PLL from reset without any register access, finds the band, calibrates the DTC, measures the oscillator gain, steps the loop through its bandwidth gears and releases the output only once the loop has locked on the requested FCW.
 
+Ports
+-----
+
+The analog part (``funsync_top``) and the logic (``funsync_logic``) are joined by the codes below. The converter sees only the ports marked as external.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Port
+     - Direction
+     - External
+     - Function
+   * - FREF
+     - in
+     - yes
+     - 50 MHz reference, into the DTC and the sequencer
+   * - RST_N
+     - in
+     - yes
+     - Asynchronous reset, active low, for the logic and the variable-phase counter
+   * - SCLK, SCS_N, SDI, SDO
+     - in, in, in, out
+     - yes
+     - Register interface, SPI mode 0, 24-bit frames
+   * - CKOUT
+     - out
+     - yes
+     - Sampling clock, FCW × FREF, gated until lock, into 150 fF
+   * - LOCK, LOCK_LOST, REF_LOST, CAL_FAIL, FCW_REFUSED
+     - out
+     - yes
+     - Status pins, also in the STATUS register
+   * - VDDA, VSS
+     - supply
+     - yes
+     - 1.8 V ±5% for the analog blocks
+   * - BIAS_EN, DCO_EN
+     - logic to analog
+     - no
+     - Bias and oscillator enables from the sequencer
+   * - BAND[4:0], FINE[7:0]
+     - logic to analog
+     - no
+     - Coarse and fine bank codes. A higher code lowers the frequency
+   * - DTC_CODE[8:0]
+     - logic to analog
+     - no
+     - DTC delay code, a higher code adds delay
+   * - OUT_EN
+     - logic to analog
+     - no
+     - Enable of the glitch-free output gate
+   * - CKR, TDC[7:0], VPA[4:0], DIV32
+     - analog to logic
+     - no
+     - Retimed reference (the loop clock), thermometer TDC word, sampled edge count and the counter's top bit
+
 Start-up sequence
 -----------------
 
