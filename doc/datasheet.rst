@@ -287,6 +287,41 @@ Band tracking
 
 In lock, when the integrated FINE comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT. In the logic bench a drift of 0.5 MHz/us in the oscillator was followed through one band step without loss of lock, and the TDC never reached either end of its range.
 
+Supply pushing and drift
+------------------------
+
+The ring follows its supply and temperature at a fixed code, and the loop takes up the change with FINE and, beyond FINE's reach, with band tracking. The table comes from the drift bench (``make drift`` on commit eadf50e, schematic), at fine code 128 and the band nearest 800 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Frequency at 1.8 V, 27 °C (MHz)
+     - Pushing (MHz/V)
+     - Pushing (% for 1% of supply)
+     - Change over -40 to 125 °C (MHz)
+   * - tt
+     - 7
+     - 806.6
+     - 810
+     - 1.81
+     - 207
+   * - slow
+     - 2
+     - 797.8
+     - 802
+     - 1.81
+     - 236
+   * - fast
+     - 17
+     - 797.9
+     - 818
+     - 1.85
+     - 162
+
+Both the ±5% supply range (about 140 MHz) and the temperature range (about 200 MHz) exceed the 93 MHz that FINE reaches, so a slow drift in lock relies on band tracking. The phase hit of a band-tracking step has not been bounded by a figure yet. Supply noise near the loop bandwidth appears on the output at about 0.8 GHz/V.
+
 Reference loss
 --------------
 
