@@ -158,8 +158,8 @@ module funsync_calibration #(
     end
 
     // SETTLING
-    // Counted in blocks of 32 updates: settled when the updates changed direction four times or more.
-    logic [4:0] window_count;
+    // Counted in blocks of 16 updates: settled when the updates changed direction twice or more.
+    logic [3:0] window_count;
     logic [3:0] turns;
     logic       last_increase;
     logic       have_last;
@@ -178,13 +178,13 @@ module funsync_calibration #(
             settled      <= 1'b0;
         end else begin
             if (update) begin
-                window_count  <= window_count + 5'd1;
+                window_count  <= window_count + 4'd1;
                 have_last     <= 1'b1;
                 last_increase <= increase;
                 if (have_last && increase != last_increase && turns != 4'd15)
                     turns <= turns + 4'd1;
-                if (window_count == 5'd31) begin
-                    settled <= turns >= 4'd4;
+                if (window_count == 4'd15) begin
+                    settled <= turns >= 4'd2;
                     turns   <= '0;
                 end
             end
