@@ -87,7 +87,7 @@ Logic and stand-ins
 - On exact integer channels the closed-loop gain measurement read the DCO gain 20% low with the slow stand-ins, because the quarter step of FCW that the measurement applies makes the fraction busy while the DTC is still uncalibrated, and the TDC saturates. The sign-LMS now runs while FCW is stepped on such a channel.
 - The reference-return rule (a VPA increment outside FCW ± 2) missed one gap in the stand-in bench by chance. A count two or more cycles off after the first lock is treated as a gap too.
 - A channel load cleared the output enable, but LOCK was still high at the next CKR edge and set it again, so OUT_EN stayed high through every hop. The model's assertion (OUT_EN only with LOCK on the requested FCW) caught it at every hop, and the lock detector now re-arms only after the load.
-- In the model the calibrated DTC gain sat 1.0 to 1.7% off in the 1 MHz gear at every corner, so ``dtc_gain`` and ``dtc_settle`` missed and each spur channel inherited the error at its hop. The sign-LMS counted a zero phase error as positive, and the loop spends most cycles with the TDC at mid-scale, where the error is exactly zero. Those updates carry no information, but on FCW 15.7 three cycles in ten fall in the low-fraction window and two in the high one, so they pushed K_REF one way until real errors balanced them. A zero error now makes no update, and the settling check counts its 64-cycle blocks in updates instead, in blocks of 32 updates with four turns, because a block of 64 updates delayed lock to 21.1 us. With the tables of a ``signoff sim`` of the model bench at tt (schematic) the gain error fell from 1.54% to 0.03%, the gain settled within 1% from 10.7 us instead of not at all, the worst spur went from -30.9 to -36.7 dBc and lock stayed at 15.9 us. A step four times smaller in lock, tried first, left the gain 1.3% off.
+- In the model the calibrated DTC gain sat 1.0 to 1.7% off in the 1 MHz gear at every corner, so ``dtc_gain`` and ``dtc_settle`` missed and each spur channel inherited the error at its hop. The sign-LMS counted a zero phase error as positive, and the loop spends most cycles with the TDC at mid-scale, where the error is exactly zero. Those updates carry no information, but on FCW 15.7 three cycles in ten fall in the low-fraction window and two in the high one, so they pushed K_REF one way until real errors balanced them. A zero error now makes no update, and the settling check counts updates instead of cycles. Blocks of 64 and of 32 updates delayed lock on FCW 12.3 at slow to 21.1 us, because a quiet loop makes few updates there, so the check uses blocks of 16 updates with at least two turns. With the tables of ``signoff sim`` runs of the model bench (schematic tables from commit a7eb09f at tt and d84ad84 at slow and fast, the model alone rerun on them) and this logic, the gain error at 100 us fell to 0.03%, 0.15% and 0.26% at tt, slow and fast (from 1.54% at tt before), the gain settled within 1% from 8.7 to 10.7 us, lock came at 15.9, 16.6 and 16.1 us, and the worst spur went from -30.9 to -36.7 dBc at tt. At slow the worst spur is still -31.0 dBc (FCW 12.04, 2 MHz). A step four times smaller in lock, tried first, left the gain 1.3% off.
 - A gear change without integrator compensation is not caught by the model's gear assertion, because in lock the proportional term averages near zero. It is caught by ``tests/rtl/filter_tb.sv`` when removed from ``funsync_filter.sv``.
 
 Model and noise budget
