@@ -39,7 +39,7 @@ Findings
      - Fast corner, FCW 15.3, DTC gain 20% off: the TDC sat at 0 or 8 while the phase error stayed under the old lock threshold, so LOCK asserted with a -13 dBc spur.
      - Serious
      - Lock needs the count to agree and abs(TDC - 4) <= 2 for 64 cycles; loss is TDC at 0 or 8 or a count disagreement for 4 cycles.
-     - The frozen-gain and lock-window cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
+     - The frozen-gain and lock-window cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model)
    * - 6
      - A DTC reset gain taken from tt is 23 to 43% off at the extremes, and lock had to wait for calibration.
      - Serious
@@ -69,7 +69,7 @@ Findings
      - On reference return the filter took a phase error anywhere in 16 cycles before the monitor flagged it.
      - Minor
      - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update.
-     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
+     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model)
    * - 12
      - The jitter budget omitted the TDC in-band wander and the channel spur (12.7 ps, not 9.6 ps).
      - Minor
@@ -89,7 +89,7 @@ Findings
      - Near-integer channel at reset (FCW 12.004, slow or fast corner): calibration never runs, K_REF stays up to 41% off and LOCK still enables the output with a spur near -8 dBc.
      - Serious
      - Calibrate after reset on an internal busy FCW with the output gated, then hop to the requested channel, and add a near-integer cold start to the model.
-     - The FCW 12.004 cold start of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` around the model: not built yet
+     - The FCW 12.004 cold start of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model)
    * - 16
      - Lock at -40 C and 1.71 V, then warm to 125 C at 1.89 V: FINE runs out at a fixed band and nothing recovers.
      - Serious
@@ -124,7 +124,7 @@ Findings
      - Supply sag at tt on FCW 15.7 until FINE nears its end: a band step known only to 17 FINE codes from the search counts loses lock in the 1 MHz gear with the output on.
      - Serious
      - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model.
-     - The gain and band-step measurement inside ``lock_time`` (model) and the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). Supply ramp in the model: not built yet
+     - The gain and band-step measurement inside ``lock_time`` (model) and the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). Supply ramp: the ``logic`` bench (model)
    * - 23
      - A 30-cycle step comparison alone needed 38 CPU minutes against a 25-minute ceiling, and every model run re-measured the DTC.
      - Serious
@@ -139,7 +139,7 @@ Findings
      - The lock window of abs(TDC - 4) <= 2 admits a DTC gain error of about 10.7%, a spur near -20 dBc with LOCK high.
      - Minor
      - On a busy channel lock also needs K_REF settled.
-     - The frozen-gain case of ``tests/rtl/logic_tb.sv`` (stand-ins, 26% off). The 20% and 8% cases around the model: not built yet
+     - The frozen-gain case of ``tests/rtl/logic_tb.sv`` (stand-ins, 26% off). The 20% and 8% cases of the ``logic`` bench (model)
    * - 26
      - The DCO gain runs from 271 kHz a FINE code at fast to 469 at slow, so fixed gains put each gear 26% low at fast and 28% high at slow.
      - Serious
@@ -149,7 +149,7 @@ Findings
      - The ring moves from 708 to 848 MHz over 1.71 to 1.89 V at a fixed code (tt), more than FINE's reach, and supply noise near the loop bandwidth becomes phase noise.
      - Serious
      - A drift bench, a DCO with lower pushing, band tracking with a measured step, and the pushing stated in the datasheet.
-     - Not built yet (drift bench, ``dco_drift_bench`` in ``signoff/pending``)
+     - The drift bench (``make drift``) and the datasheet's pushing table. Band tracking: the supply-ramp case of the ``logic`` bench (model). A ring with lower pushing: ``dco_supply_pushing`` in ``signoff/pending``
    * - 28
      - TDC code widths run from 10 to 60 ps at tt against a 33.7 ps mean stage, so a uniform-stage model misjudges the in-band noise and the lock window.
      - Minor
