@@ -144,8 +144,14 @@ def dtc_delays(corner):
         delays = d_zero + lsb * np.arange(CODES)
         return delays, delays.copy(), "linear from codes 0 and 256"
     delays = np.array(dtc_table.delay_table(corner.directory, corner.header, corner.netlist))
-    if delays.shape != (CODES,) or not np.all(np.diff(delays) > -1e-12):
-        raise SimulationError("dtc table: expected 512 delays that grow with the code")
+    if delays.shape != (CODES,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise SimulationError("dtc table: expected 512 positive delays")
+
+    # Mismatch or a faulty bank can make a code step negative, and the loop must live with that.
+    steps = np.diff(delays)
+    if np.any(steps < 0):
+        worst = int(np.argmin(steps))
+        log(f"dtc table: not monotonic, the step into code {worst + 1} is {steps[worst] * 1e12:.2f} ps")
     return delays, delays.copy(), "every code from the delay run"
 
 
