@@ -20,24 +20,35 @@ The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in a sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 76c65cd. The specification's limit is in the second column.
+Every figure below comes from one sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit aebb736. Transistor rows are from the schematic, since no block is drawn yet. Model rows come from the real-number model running the logic, on tables from block runs of the schematic at the same corner. The specification's limit is in the second column.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | ≥ 20 | 33 | 32 | 32 |
-| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.44 | 0.49 | 0.35 |
-| Power of every transistor block in lock, mW (`loop.power_mw`) | ≤ 22 | 2.79 | 2.53 (not judged) | 3.12 (not judged) |
-| Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | ≤ 600 | 436.8 | 343.7 | 554.6 |
-| Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
-| Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | ≥ 20 | 248.6 | 222.1 | 258.3 |
-| Highest frequency at any code, MHz (`dco.ceiling_mhz`) | ≤ 1500 | 1122.8 | 981.5 | 1272.4 |
-| DTC range, ns (`dtc.range_ns`) | ≥ 1.67 | 2.98 | 4.37 | 2.05 |
-| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | ≤ 3 | 1.91 | 3.05 | 1.37 |
-| Snapshot errors over a swept CKV period (`snapshot.errors`) | 0 | 0 | 0 | 0 |
-| Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | 0 | 0 | 0 | 0 |
-| Bias start to within 2%, us (`bias.start_us`) | ≤ 2 | 0.040 | 0.047 | 0.031 |
+| Row | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | schematic | ≥ 20 | 33 | 32 | 24 |
+| Start phase error of that run, DCO cycles | schematic | ≥ 0.25 | 0.44 | 0.49 | 0.35 |
+| Power of every transistor block in lock, mW (`loop.power_mw`) | schematic | ≤ 22 | 2.79 | 2.53 (not judged) | 3.12 (not judged) |
+| Lock from reset release, worst of five channels, us (`model.lock_us`) | model | ≤ 20 | 15.88 | 16.60 | 16.12 |
+| DTC gain error at 100 us, % (`model.dtc_gain_error_pct`) | model | ≤ 1 | 0.03 | 0.15 | 0.26 |
+| DTC gain settled within 1%, us (`model.dtc_settle_us`) | model | ≤ 100 | 10.7 | 8.7 | 9.3 |
+| Worst fractional spur, dBc (`model.spur_dbc`) | model | ≤ -35 | -36.7 | **-31.0** | -36.2 |
+| Worst fractional spur over five mismatch samples at tt, dBc | model | ≤ -35 | **-31.8** (three samples; two stopped on a non-monotonic DTC table) | | |
+| Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | model | ≤ 15 | **87** | | |
+| Failed model assertions (`model.assertions`) | model | 0 | 0 | 0 | 0 |
+| Logic bench failures around the model, and unknown outputs after reset | model, Icarus | 0 | 0 and 0 | | |
+| Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | schematic | ≤ 600 | 436.8 | 343.7 | 554.6 |
+| Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | schematic | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
+| The same at the slow corner at -40 °C, MHz | schematic | ≥ 800 | | **744.5** | |
+| Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | schematic | ≥ 20 | 248.6 | 222.1 | 258.3 |
+| Highest frequency at any code, MHz (`dco.ceiling_mhz`) | schematic | ≤ 1500 | 1122.8 | 981.5 | 1272.4 |
+| DTC range, ns (`dtc.range_ns`) | schematic | ≥ 1.67 | 2.98 | 4.37 | 2.05 |
+| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | schematic | ≤ 3 | 1.91 | 3.05 | 1.37 |
+| Snapshot errors over a swept CKV period (`snapshot.errors`) | schematic | 0 | 0 | 0 | 0 |
+| Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
+| Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The loop runs on FCW 15.7 (785 MHz) for 38 reference cycles. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the fine preset and the DCO gain from two fine codes timed after the oscillator's start-up transient (0.368 MHz per FINE code at tt). The loop gains follow from that gain. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The phase stays within 5% of a period from cycle 5 at tt and from cycle 6 at slow and fast. The whole CI run took 45 minutes on eight cores. The `loop` bench is within its CPU budget at tt and slow and 9% over at fast, and the `dtc` and `snapshot` benches are about three times over theirs (see the design notes). The rows of the real-number model (lock time, DTC calibration, spurs, jitter), the `step` and `release` whole-loop runs, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, together with the DTC layout and three planted faults.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
+
+The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow and 30 at fast. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the loop gains follow from the DCO gain measured there. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
 ![Lock transient](doc/lock_transient.png)
 
