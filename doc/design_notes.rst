@@ -435,9 +435,9 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
 
 The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the first 36-cycle row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The rows after it ran the loop script or its deck outside sign-off with sign-off's header and netlist, the two 120 ns pieces of ``xtrtol`` without sign-off's ngspice settings, and the last row is the sign-off run below. The ``dtc`` and ``snapshot`` rows come from single-corner ``signoff sim`` runs or pieces of their decks while the machine was shared, and the last ``dtc`` row from the sign-off run below. The landed loop times are from an earlier session's own notes.
 
-The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 76c65cd with an empty HOME, comes from each bench's own count where it prints one (``cpu_minutes`` of the ``loop`` bench and ``cpu_s`` of the ``dtc`` bench, both from the operating system's accounting of their ngspice runs) and otherwise from sampling ``/proc`` every two seconds for each ngspice process in the run's folders. Eight to nine runs shared the eight cores for most of it. The whole run took 2722 s, of which the specification rows took 2484 s.
+The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit aebb736 with an empty HOME, comes from each bench's own count where it prints one (``cpu_minutes`` of the ``loop`` and ``model`` benches and ``cpu_s`` of the ``dtc`` bench, from the operating system's accounting of their runs) and otherwise from sampling ``/proc`` every two seconds for each ngspice process in the run's folders. Eight to ten runs shared the eight cores for most of it. The whole run took 3999 s and ended in SIGNOFF FAIL, because the fault ``dtc_fine_msb`` guards ``frac_spur``, which already misses at slow without it. The fault now stands in ``signoff/pending`` until that row is met.
 
-.. list-table:: CPU seconds in the sign-off run of commit 76c65cd, schematic
+.. list-table:: CPU seconds in the sign-off run of commit aebb736, schematic
    :header-rows: 1
 
    * - Bench
@@ -447,42 +447,64 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit 76
      - fast
    * - ``loop`` (block runs and whole loop)
      - 2100
-     - 1912
-     - 1843
-     - 2286
+     - 2048
+     - 1957
+     - 2065
+   * - ``model`` (block runs, model and, at tt, the noise budget)
+     - 480
+     - 658
+     - 463
+     - 520
+   * - ``model``, each of five mismatch samples at tt
+     - 480
+     - 316 to 525
+     -
+     -
    * - ``snapshot``
      - 600
-     - 1875
-     - 1696
-     - 2217
+     - 2090
+     - 1838
+     - 2381
    * - ``dtc`` (two runs side by side at tt and fast)
      - 600
-     - 1729
-     - 1030
-     - 1986
-   * - ``dco``
+     - 1565
+     - 1032
+     - 2201
+   * - ``dco``, and at slow also at -40 °C
      - 180
-     - 132
-     - 108
-     - 116
+     - 165
+     - 162 and 157
+     - 178
    * - ``dco`` under the band-swap fault
      - 180
-     - 431 for the three corners
+     - 544 for the three corners
+     -
+     -
+   * - ``model`` under the fine-bank fault
+     - 480
+     - 750 for the three corners, each stopped at its DTC table
      -
      -
    * - ``vpa``
      - 120
-     - 45
-     - 46
-     - 38
+     - 42
+     - 43
+     - 44
    * - ``bias``
      - 120
      - under 2
      - under 2
      - under 2
+   * - ``logic`` (no corner)
+     - 120
+     - about 30
+     -
+     -
+
+The model runs of the two refused mismatch samples stopped after their DTC table, so their figures (316 and 264 s by sampling) are short of a whole run.
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
 
 A second clean-clone ``.ci/run`` at commit 0067d55, which only moves code within the ``dtc`` scripts, passed in 2727 s with the same figures for every row. Its own counts gave the ``loop`` bench 1991, 1906 and 2297 s and the ``dtc`` bench 1480, 943 and 2241 s at tt, slow and fast, so a run's CPU time varies by about 10% with how the runs happen to overlap.
 
-The ``dco``, ``vpa`` and ``bias`` benches are inside their ceilings, and the ``loop`` bench is inside its ceiling at tt and slow and 9% over at fast, of which its block runs take about 540 s. The ``dtc`` and ``snapshot`` benches stay 1.7 to 3.7 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``dtc`` bench needs about a thousand Newton iterations for the timed edge of each code at the tolerance its INL needs, so the 311 codes of the fast corner's span cost about 700 CPU s alone even without the untimed edge. The ``snapshot`` bench needs about 1,900 iterations a reference cycle at fast for its 292 cycles, which the row fixes. The hour now holds with room. The ``dtc`` sweeps of tt and fast run in two halves side by side, so the last long run to start (``dtc`` at fast, once ``dtc`` at tt had finished) ended at 38 minutes, before the whole loop at fast (41 minutes) and the ``snapshot`` bench at fast (43 minutes). These three budgets stand in ``signoff/pending`` with their figures.
+The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` and ``snapshot`` benches stay 1.7 to 4 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
