@@ -457,7 +457,7 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit ae
      - 520
    * - ``model``, each of five mismatch samples at tt
      - 480
-     - 316 to 525
+     - 509 to 526 (three whole runs)
      -
      -
    * - ``snapshot``
@@ -501,7 +501,7 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit ae
      -
      -
 
-The model runs of the two refused mismatch samples stopped after their DTC table, so their figures (316 and 264 s by sampling) are short of a whole run.
+The model runs of the other two mismatch samples stopped at their DTC table (316 and 264 s by sampling).
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
 

@@ -31,7 +31,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | DTC gain error at 100 us, % (`model.dtc_gain_error_pct`) | model | ≤ 1 | 0.03 | 0.15 | 0.26 |
 | DTC gain settled within 1%, us (`model.dtc_settle_us`) | model | ≤ 100 | 10.7 | 8.7 | 9.3 |
 | Worst fractional spur, dBc (`model.spur_dbc`) | model | ≤ -35 | -36.7 | **-31.0** | -36.2 |
-| Worst fractional spur over five mismatch samples at tt, dBc | model | ≤ -35 | **-31.8** (three samples; two stopped on a non-monotonic DTC table) | | |
+| Worst fractional spur over five mismatch samples at tt, dBc | model | ≤ -35 | **-31.8** (three samples; the bench refused the DTC table of the other two, fixed in commit 8459a7c) | | |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | model | ≤ 15 | **87** | | |
 | Failed model assertions (`model.assertions`) | model | 0 | 0 | 0 | 0 |
 | Logic bench failures around the model, and unknown outputs after reset | model, Icarus | 0 | 0 and 0 | | |
@@ -46,7 +46,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3999 s and ended in SIGNOFF FAIL, because the planted fine-bank fault guards `frac_spur`, which already misses at slow; the fault now stands in the pending list too. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow and 30 at fast. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the loop gains follow from the DCO gain measured there. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
