@@ -326,3 +326,59 @@ Reference loss
 --------------
 
 When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. After the first lock, the first CKR after FREF returns sees a VPA increment outside FCW ± 2 or a count two or more cycles off. It realigns the accumulator, skips its filter update and resumes in the 1 MHz gear. The fraction of a cycle left beyond the TDC range is then pulled in with the output on, which can take a few microseconds and set LOCK_LOST. Before the first lock, a gap restarts the sequence from the band search.
+
+Results
+-------
+
+The figures come from the sign-off run of commit aebb736. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - slow
+     - fast
+   * - Lock from reset release, worst of FCW 12.0, 12.3, 14.55, 15.7, 16.0 (us)
+     - model
+     - 15.9
+     - 16.6
+     - 16.1
+   * - Lock on the near-integer FCW 12.004, through its calibration channel (us)
+     - model, logic bench
+     - 21.5
+     -
+     -
+   * - DTC gain error at 100 us (%)
+     - model
+     - 0.03
+     - 0.15
+     - 0.26
+   * - Worst fractional spur (dBc)
+     - model
+     - -36.7
+     - -31.0
+     - -36.2
+   * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)
+     - model
+     - 87
+     -
+     -
+   * - Whole loop, cycles held within 5% of a period after a start 0.35 to 0.49 cycle late
+     - schematic
+     - 33
+     - 32
+     - 24
+   * - Power of the analog blocks in lock (mW)
+     - schematic
+     - 2.79
+     - 2.53
+     - 3.12
+   * - Band range, fine code 255 to fine code 0 (MHz)
+     - schematic
+     - 437 to 1123
+     - 344 to 982
+     - 555 to 1272
+
+The jitter and the spur at slow miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. These stand open, with their causes, in the project's pending list.

@@ -46,7 +46,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3999 s and ended in SIGNOFF FAIL, because the planted fine-bank fault guards `frac_spur`, which already misses at slow; the fault now stands in the pending list too. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3999 s and ended in SIGNOFF FAIL, because the planted fine-bank fault guards `frac_spur`, which already misses at slow. The fault now stands in the pending list too. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow and 30 at fast. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the loop gains follow from the DCO gain measured there. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
