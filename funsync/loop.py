@@ -251,25 +251,7 @@ def tdc_transfer(corner):
         ".end",
     ])
     folder = run_deck(corner, "tdc_transfer", text, outputs=["tdc.txt"])
-    wave = measure.read_wrdata(folder / "tdc.txt")
-    t = wave["time"]
-    starts = measure.crossings(t, wave["v(fref_dly)"], half, "rise")
-    ckv_edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
-    ckvs_edges = measure.crossings(t, wave["v(ckvs)"], half, "rise")
-    ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
-    positions, readings = [], []
-    for k, start in enumerate(starts[:cycles]):
-        window = ckvs_edges[(ckvs_edges > start) & (ckvs_edges < start + period / 2)]
-        strobes = ckr_edges[(ckr_edges > start) & (ckr_edges < start + period / 2)]
-        if len(window) != 1 or len(strobes) != 1:
-            raise SimulationError(f"tdc transfer: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
-        source_edge = ckv_edges[ckv_edges <= window[0]][-1]
-        sample = np.searchsorted(t, strobes[0])
-        ones = sum(int(wave[f"v(t{bit})"][sample] > half) for bit in range(8))
-        positions.append(source_edge - start)
-        readings.append(ones)
-    positions = np.array(positions)
-    readings = np.array(readings)
+    positions, readings = tdc_readings(folder / "tdc.txt", period, cycles, half, "tdc transfer")
     inside = (readings > 0) & (readings < 8)
     if inside.sum() < 4:
         raise SimulationError(f"tdc transfer: only {inside.sum()} cycles inside the TDC range; readings {readings.tolist()}")
@@ -282,6 +264,26 @@ def tdc_transfer(corner):
     log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {lock_offset * 1e12:.1f} ps after FREF_DLY")
     log("tdc readings: " + " ".join(f"{x * 1e12:.0f}:{n}" for x, n in zip(positions, readings)))
     return stage, lock_offset
+
+
+def tdc_readings(path, period, cycles, half, name):
+    """CKV edge position after FREF_DLY and the TDC reading taken at CKR, for each reference cycle."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    starts = measure.crossings(t, wave["v(fref_dly)"], half, "rise")
+    ckv_edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
+    ckvs_edges = measure.crossings(t, wave["v(ckvs)"], half, "rise")
+    ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
+    positions, readings = [], []
+    for k, start in enumerate(starts[:cycles]):
+        window = ckvs_edges[(ckvs_edges > start) & (ckvs_edges < start + period / 2)]
+        strobes = ckr_edges[(ckr_edges > start) & (ckr_edges < start + period / 2)]
+        if len(window) != 1 or len(strobes) != 1:
+            raise SimulationError(f"{name}: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
+        sample = np.searchsorted(t, strobes[0])
+        positions.append(ckv_edges[ckv_edges <= window[0]][-1] - start)
+        readings.append(sum(int(wave[f"v(t{bit})"][sample] > half) for bit in range(8)))
+    return np.array(positions), np.array(readings)
 
 
 # WHOLE LOOP

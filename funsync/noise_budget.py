@@ -722,22 +722,7 @@ def tdc_sweep(corner, first, slide, cycles, name):
         ".end",
     ])
     folder = run_deck(corner, name, text, outputs=["tdc.txt"])
-    wave = measure.read_wrdata(folder / "tdc.txt")
-    t = wave["time"]
-    starts = measure.crossings(t, wave["v(fref_dly)"], half, "rise")
-    ckv_edges = measure.crossings(t, wave["v(ckv)"], half, "rise")
-    ckvs_edges = measure.crossings(t, wave["v(ckvs)"], half, "rise")
-    ckr_edges = measure.crossings(t, wave["v(ckr)"], half, "rise")
-    positions, readings = [], []
-    for k, begin in enumerate(starts[:cycles]):
-        window = ckvs_edges[(ckvs_edges > begin) & (ckvs_edges < begin + period / 2)]
-        strobes = ckr_edges[(ckr_edges > begin) & (ckr_edges < begin + period / 2)]
-        if len(window) != 1 or len(strobes) != 1:
-            raise SimulationError(f"{name}: reference cycle {k} has {len(window)} CKVS and {len(strobes)} CKR edges")
-        sample = np.searchsorted(t, strobes[0])
-        positions.append(ckv_edges[ckv_edges <= window[0]][-1] - begin)
-        readings.append(sum(int(wave[f"v(t{bit})"][sample] > half) for bit in range(8)))
-    return np.array(positions), np.array(readings)
+    return loop.tdc_readings(folder / "tdc.txt", period, cycles, half, name)
 
 
 def code_edges(positions, readings):
