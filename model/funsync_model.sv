@@ -3,6 +3,9 @@
 `ifndef FUNSYNC_GEAR
 `define FUNSYNC_GEAR logic_top.gear
 `endif
+`ifndef FUNSYNC_FORCED
+`define FUNSYNC_FORCED (logic_top.open_loop || logic_top.out_en_force)
+`endif
 
 // Funsync real-number model: the logic with models of every analog block, and its assertions.
 module funsync_model #(
@@ -204,6 +207,7 @@ module funsync_model #(
     end
 
     // OUT_EN only after LOCK, on the requested FCW
+    // Open loop and the output-enable force turn the output on without a lock by design.
     int          ckv_edges;
     int          history [0:FCW_CYCLES];
     logic [63:0] expected;
@@ -224,7 +228,7 @@ module funsync_model #(
         history[0] = ckv_edges;
     end
 
-    always @(posedge out_en) begin
+    always @(posedge out_en) if (`FUNSYNC_FORCED !== 1'b1) begin
         if (lock !== 1'b1)
             fail("OUT_EN rose without LOCK");
         counted  = history[0] - history[FCW_CYCLES];

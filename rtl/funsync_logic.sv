@@ -57,6 +57,8 @@ module funsync_logic #(
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
     localparam logic signed [27:0] TRACK_EDGE = 28'sd458752;         // 112 codes from mid-scale
+    localparam logic [7:0]  MODE_MOVES   = 8'h07;                    // integer-N, open loop, band override
+    localparam logic [7:0]  MODE_RESTART = 8'h06;                    // open loop, band override
 
     function automatic logic near_integer(input logic [15:0] frac);
         near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
@@ -71,6 +73,7 @@ module funsync_logic #(
     logic        spi_load_toggle;
     logic        spi_clear_toggle;
     logic [7:0]  spi_mode;
+    logic        spi_mode_toggle;
     logic [4:0]  spi_band_set;
     logic [7:0]  spi_fine_set;
     logic [7:0]  spi_bias_wait;
@@ -102,6 +105,7 @@ module funsync_logic #(
         .clear_toggle  (spi_clear_toggle),
         .fcw_refused   (fcw_refused),
         .mode          (spi_mode),
+        .mode_toggle   (spi_mode_toggle),
         .band_set      (spi_band_set),
         .fine_set      (spi_fine_set),
         .bias_wait     (spi_bias_wait),
@@ -144,18 +148,19 @@ module funsync_logic #(
 
     // CONFIGURATION INTO THE CKR DOMAIN
     logic [20:0] cfg_fcw;
-    logic [7:0]  cfg_mode;
+    logic [7:0]  mode_synced;
+    logic [7:0]  cfg_mode;         // applied mode
     logic [4:0]  cfg_band_set;
     logic [7:0]  cfg_fine_set;
     logic [15:0] cfg_k_ref;
     logic [7:0]  cfg_tdc_stage;
     logic [15:0] cfg_dco_gain;
-    logic [3:0]  cfg_toggles;      // load, clear, gap, SCS_N
+    logic [4:0]  cfg_toggles;      // load, clear, gap, SCS_N, mode
 
     funsync_sync #(.WIDTH(21), .RESET(FCW_RESET)) fcw_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_fcw), .q (cfg_fcw));
     funsync_sync #(.WIDTH(8), .RESET(MODE_RESET)) mode_sync (
-        .clk (ckr), .rst_n (rst_n), .d (spi_mode), .q (cfg_mode));
+        .clk (ckr), .rst_n (rst_n), .d (spi_mode), .q (mode_synced));
     funsync_sync #(.WIDTH(5), .RESET(BAND_RESET)) band_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_band_set), .q (cfg_band_set));
     funsync_sync #(.WIDTH(8), .RESET(FINE_RESET)) fine_sync (
@@ -166,8 +171,9 @@ module funsync_logic #(
         .clk (ckr), .rst_n (rst_n), .d (spi_tdc_stage), .q (cfg_tdc_stage));
     funsync_sync #(.WIDTH(16), .RESET(DCO_GAIN_RESET)) gain_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_dco_gain), .q (cfg_dco_gain));
-    funsync_sync #(.WIDTH(4), .RESET(4'b1000)) toggle_sync (
-        .clk (ckr), .rst_n (rst_n), .d ({scs_n, gap_toggle, spi_clear_toggle, spi_load_toggle}), .q (cfg_toggles));
+    funsync_sync #(.WIDTH(5), .RESET(5'b01000)) toggle_sync (
+        .clk (ckr), .rst_n (rst_n), .d ({spi_mode_toggle, scs_n, gap_toggle, spi_clear_toggle, spi_load_toggle}),
+        .q (cfg_toggles));
 
     logic integer_n;
     logic open_loop;
@@ -186,24 +192,29 @@ module funsync_logic #(
     assign out_en_force  = cfg_mode[7];
 
     // TOGGLE EVENTS
-    // The load toggle gets one more flop, so the FCW bits beside it have settled when it is seen.
-    logic [2:0] toggle_last;
+    // The load and mode toggles get one more flop, so the bits beside them have settled when they are seen.
+    logic [3:0] toggle_last;
     logic       load_delayed;
+    logic       mode_delayed;
     logic       load_event;
     logic       clear_event;
     logic       gap_event;
+    logic       mode_event;
 
     assign load_event  = load_delayed != toggle_last[0];
     assign clear_event = cfg_toggles[1] != toggle_last[1];
     assign gap_event   = cfg_toggles[2] != toggle_last[2];
+    assign mode_event  = mode_delayed != toggle_last[3];
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             load_delayed <= 1'b0;
+            mode_delayed <= 1'b0;
             toggle_last  <= '0;
         end else begin
             load_delayed <= cfg_toggles[0];
-            toggle_last  <= {cfg_toggles[2:1], load_delayed};
+            mode_delayed <= cfg_toggles[4];
+            toggle_last  <= {mode_delayed, cfg_toggles[2:1], load_delayed};
         end
     end
 
@@ -248,10 +259,24 @@ module funsync_logic #(
     logic [5:0]  track_hold;
     logic [15:0] track_count;
     logic [4:0]  vpa_last;
+    logic [7:0]  mode_next;              // last MODE taken from the register block
+    logic        mode_wait;              // a code-moving mode change waits for the gate
+    logic        mode_count;
+    logic        mode_change;
+    logic        mode_apply;
+    logic        mode_restart;
+    logic [8:0]  acquire_cycles;
 
     logic [20:0] fcw_target;
 
     assign fcw_target = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
+
+    // MODE CHANGES
+    // Bits that move no code apply at the toggle. The others first drop OUT_EN and LOCK and apply
+    // two cycles later, the delay that a channel load leaves in GATE.
+    assign mode_change  = mode_event && ((mode_synced ^ cfg_mode) & MODE_MOVES) != 8'd0;
+    assign mode_apply   = mode_wait && mode_count && !mode_event;
+    assign mode_restart = ((mode_next ^ cfg_mode) & MODE_RESTART) != 8'd0;
 
     // INPUT REGISTERS
     // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. The
@@ -419,7 +444,12 @@ module funsync_logic #(
     assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
-    assign lms_shift   = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
+    // The calibration channel ends its acquisition with the finer steps that other channels take in
+    // the gears, because the near-integer channel that it serves calibrates no further.
+    logic fine_steps;
+
+    assign fine_steps  = measured || (calibration_channel && count >= 9'd160);
+    assign lms_shift   = (state == ACQUIRE) ? (fine_steps ? 4'd10 : (calibration_channel && count >= 9'd120) ? 4'd9 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
                          (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
 
@@ -549,6 +579,12 @@ module funsync_logic #(
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
     assign prepared_value  = !parked ? integrator + preload_delta : band_override ? override_value : 28'sd0;
 
+    // ACQUISITION LENGTH
+    // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
+    // gain measurement also serve the requested channel, which the hop reaches inside FINE.
+    assign acquire_cycles = (measured && calibration_channel) ? 9'd0 :
+                            (busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN;
+
     // CONTROL
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -592,6 +628,10 @@ module funsync_logic #(
             track_hold          <= '0;
             track_count         <= '0;
             vpa_last            <= '0;
+            cfg_mode            <= MODE_RESET;
+            mode_next           <= MODE_RESET;
+            mode_wait           <= 1'b0;
+            mode_count          <= 1'b0;
         end else begin
             search_start <= 1'b0;
             cal_prepare  <= 1'b0;
@@ -624,8 +664,37 @@ module funsync_logic #(
                 (state == LOCKED || (state == ACQUIRE && calibration_channel && measured)))
                 calibration_done <= 1'b1;
 
-            // Open loop, channel loads, reference gaps and the sequence
-            if (open_loop && state != START) begin
+            if (mode_event) begin
+                mode_next <= mode_synced;
+                cfg_mode  <= (cfg_mode & MODE_MOVES) | (mode_synced & ~MODE_MOVES);
+            end else if (mode_apply) begin
+                cfg_mode <= mode_next;
+            end
+
+            // Mode changes, open loop, channel loads, reference gaps and the sequence
+            if (mode_change) begin
+                mode_wait  <= 1'b1;
+                mode_count <= 1'b0;
+                out_en_q   <= 1'b0;
+                if (state != START) begin
+                    state <= GATE;
+                    count <= '0;
+                end
+                if (load_event)
+                    fcw_request <= cfg_fcw;
+            end else if (mode_wait) begin
+                mode_count <= 1'b1;
+                if (load_event)
+                    fcw_request <= cfg_fcw;
+                if (mode_apply) begin
+                    mode_wait <= 1'b0;
+                    if (mode_restart) begin
+                        state    <= START;
+                        parked   <= 1'b1;
+                        measured <= 1'b0;
+                    end
+                end
+            end else if (open_loop && state != START) begin
                 state    <= START;
                 parked   <= 1'b1;
                 measured <= 1'b0;
@@ -664,7 +733,10 @@ module funsync_logic #(
             end else begin
                 case (state)
                     START: begin
-                        if (!open_loop) begin
+                        // Open loop forces the output on a cycle after its codes are in place
+                        if (open_loop) begin
+                            out_en_q <= 1'b1;
+                        end else begin
                             if (band_override) begin
                                 band_q              <= cfg_band_set;
                                 fcw_next            <= near_integer(fcw_target[15:0]) ?
@@ -713,13 +785,13 @@ module funsync_logic #(
                     ACQUIRE: begin
                         if (align_soon)
                             parked <= 1'b0;
-                        if (count >= ((busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN) &&
-                            (quiet == 5'd16 || count == 9'd511)) begin
+                        if (count >= acquire_cycles && (quiet == 5'd16 || count == 9'd511)) begin
                             if (!measured) begin
                                 state        <= MEASURE;
                                 measure_step <= '0;
                                 count        <= '0;
                                 average_sum  <= '0;
+                                averaging    <= 1'b0;
                             end else if (calibration_channel) begin
                                 if (settled || cal_freeze) begin
                                     calibration_channel <= 1'b0;
@@ -867,11 +939,12 @@ module funsync_logic #(
 
                     GATE: begin
                         // OUT_EN has fallen through the gate before any code moves.
-                        if (count == 9'd2) begin
+                        if (count >= 9'd2) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
-                                fcw_next    <= fcw_target;
-                                state       <= PREPARE;
-                                cal_prepare <= 1'b1;
+                                fcw_next            <= fcw_target;
+                                calibration_channel <= 1'b0;
+                                state               <= PREPARE;
+                                cal_prepare         <= 1'b1;
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
@@ -917,7 +990,7 @@ module funsync_logic #(
                        !parked   ? filter_ahead :
                        band_override ? cfg_fine_set : 8'd128;
     assign dtc_code  = phase_code;
-    assign out_en    = out_en_force || open_loop || out_en_q;
+    assign out_en    = out_en_force || out_en_q;
     assign lock_lost = lock_lost_q;
 
 endmodule

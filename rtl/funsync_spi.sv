@@ -21,6 +21,7 @@ module funsync_spi #(
     output logic        clear_toggle,
     output logic        fcw_refused,
     output logic [7:0]  mode,
+    output logic        mode_toggle,
     output logic [4:0]  band_set,
     output logic [7:0]  fine_set,
     output logic [7:0]  bias_wait,
@@ -83,6 +84,7 @@ module funsync_spi #(
             clear_toggle <= 1'b0;
             fcw_refused  <= 1'b0;
             mode         <= MODE_RESET;
+            mode_toggle  <= 1'b0;
             band_set     <= BAND_RESET;
             fine_set     <= FINE_RESET;
             bias_wait    <= BIAS_WAIT_RESET;
@@ -103,7 +105,10 @@ module funsync_spi #(
                             fcw_refused <= 1'b1;
                         end
                     end
-                    7'h04: mode         <= data[7:0];
+                    7'h04: begin
+                        mode        <= data[7:0];
+                        mode_toggle <= !mode_toggle;
+                    end
                     7'h05: band_set     <= data[4:0];
                     7'h06: fine_set     <= data[7:0];
                     7'h07: bias_wait    <= data[7:0];
