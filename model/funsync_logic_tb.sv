@@ -291,10 +291,107 @@ module funsync_logic_tb #(
 
     task automatic near_integer();
         wait_lock(1300);
-        start_checks(26.0);
+        start_checks(20.0);
         check(dut.logic_top.calibration_done === 1'b1, "calibrated on a busy channel before the release");
-        wait_cycles(100);
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              "first lock held for 200 cycles");
         frequency_check("near-integer channel");
+    endtask
+
+    // A load during start-up. The FCW words go first and the LOAD frame stops before its last edge,
+    // which is sent when the sequence reaches the step under test, because a frame lasts 2.5 us.
+    localparam int AT_CALIBRATION = 0;      // calibration channel acquiring
+    localparam int AT_HOP         = 1;      // calibration channel measured, hop to come
+    localparam int AT_MEASURE     = 2;      // gain measurement with BAND on its upper neighbour
+    localparam int AT_GEARS       = 3;
+
+    task automatic start_load(input logic [20:0] word, input int step, input real limit_us);
+        logic [23:0] frame;
+        logic [2:0]  state_at_load;
+        logic        channel_at_load;
+        logic        measured_at_load;
+        logic [2:0]  measure_at_load;
+        realtime     load_time;
+        int          early;
+        string       where;
+
+        if (word[20:16] != FCW_RESET[20:16])
+            spi_write(7'h01, 16'(word[20:16]));
+        if (word[15:0] != FCW_RESET[15:0])
+            spi_write(7'h02, word[15:0]);
+        frame = {1'b1, 7'h03, 16'd0};
+        scs_n = 1'b0;
+        #(T_SCLK / 2);
+        for (int k = 0; k < 23; k++) begin
+            sdi = frame[23 - k];
+            #(T_SCLK / 2) sclk = 1'b1;
+            #(T_SCLK / 2) sclk = 1'b0;
+        end
+        check(lock_rises == 0 && out_rises == 0, "no lock before the load");
+
+        forever begin
+            @(posedge dut.ckr);
+            if (step == AT_CALIBRATION && dut.logic_top.state == 3'd3 && dut.logic_top.calibration_channel &&
+                !dut.logic_top.measured && dut.logic_top.count >= 9'd100)
+                break;
+            if (step == AT_HOP && dut.logic_top.calibration_channel && dut.logic_top.measured &&
+                dut.logic_top.state == 3'd3)
+                break;
+            if (step == AT_MEASURE && dut.logic_top.state == 3'd4 && dut.logic_top.measure_step == 3'd3)
+                break;
+            if (step == AT_GEARS && dut.logic_top.state == 3'd5 && dut.logic_top.count >= 9'd50)
+                break;
+            if (dut.logic_top.state == 3'd6)
+                break;
+        end
+        requested_fcw = word;
+        sdi = frame[0];
+        #(T_SCLK / 2) sclk = 1'b1;
+        #(T_SCLK / 2) sclk = 1'b0;
+        #(T_SCLK / 2) scs_n = 1'b1;
+
+        do @(posedge dut.ckr); while (dut.logic_top.load_event !== 1'b1);
+        load_time        = $realtime;
+        state_at_load    = dut.logic_top.state;
+        channel_at_load  = dut.logic_top.calibration_channel;
+        measured_at_load = dut.logic_top.measured;
+        measure_at_load  = dut.logic_top.measure_step;
+        $display("load of %.4f MHz at %.2f us: state %0d, calibration channel %b, measured %b, measurement step %0d",
+                 word_mhz(word), (load_time - T_RELEASE) / 1000.0, state_at_load, channel_at_load,
+                 measured_at_load, measure_at_load);
+        case (step)
+            AT_CALIBRATION: where = "on the calibration channel, acquiring";
+            AT_HOP:         where = "on the calibration channel after its gain measurement";
+            AT_MEASURE:     where = "in the gain measurement on the upper band";
+            default:        where = "in the gears";
+        endcase
+        check(step == AT_CALIBRATION ? (state_at_load == 3'd3 && channel_at_load && !measured_at_load) :
+              step == AT_HOP         ? (measured_at_load && (channel_at_load || state_at_load == 3'd2)) :
+              step == AT_MEASURE     ? (state_at_load == 3'd4 && measure_at_load == 3'd3) :
+                                       state_at_load == 3'd5,
+              $sformatf("load lands %s", where));
+
+        early = 0;
+        while (lock !== 1'b1 && $realtime - load_time < (limit_us + 5.0) * 1000.0) begin
+            @(posedge fref);
+            if (out_en !== 1'b0 && lock !== 1'b1)
+                early = early + 1;
+        end
+        if (lock_time > 0.0)
+            $display("lock %.2f us after the load, %.2f us after reset release",
+                     (lock_time - load_time) / 1000.0, (lock_time - T_RELEASE) / 1000.0);
+        else
+            $display("no lock %.1f us after the load, state %0d", ($realtime - load_time) / 1000.0,
+                     dut.logic_top.state);
+        check(lock_time > 0.0 && lock_time - load_time <= limit_us * 1000.0,
+              $sformatf("lock within %.1f us of the load", limit_us));
+        check(wrong_locks == 0, "LOCK only on the new FCW");
+        wait_cycles(200);
+        check(early == 0 && out_time >= lock_time, "OUT_EN low until the lock on the new FCW");
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              "first lock held for 200 cycles with no loss flagged");
+        frequency_check("after a load during start-up");
     endtask
 
     task automatic no_calibration();
@@ -508,6 +605,88 @@ module funsync_logic_tb #(
         frequency_check("after the hop");
     endtask
 
+    // Open loop entered and left while locked. FINE dithers by a code or two in lock, so a move into
+    // open loop is a step of more than 8 codes or any BAND change.
+    task automatic open_loop();
+        logic [4:0] band_locked;
+        logic [7:0] fine_locked;
+        logic [4:0] band_open;
+        logic [7:0] fine_open;
+        realtime    start;
+        realtime    gate_time;
+        realtime    move_time;
+        realtime    on_time;
+        int         early;
+        wait_lock(1000);
+        wait_cycles(200);
+        band_locked = dut.logic_top.band;
+        fine_locked = dut.logic_top.fine;
+        band_open   = (band_locked < 5'd29) ? band_locked + 5'd2 : band_locked - 5'd2;
+        fine_open   = (fine_locked >= 8'd128) ? fine_locked - 8'd60 : fine_locked + 8'd60;
+        spi_write(7'h05, 16'(band_open));
+        spi_write(7'h06, 16'(fine_open));
+        wait_cycles(5);
+        check(lock === 1'b1 && out_en === 1'b1 && dut.logic_top.band == band_locked, "BAND_SET and FINE_SET unused in lock");
+
+        // Into open loop
+        gate_time = -1.0;
+        move_time = -1.0;
+        on_time   = -1.0;
+        start     = $realtime;
+        fork
+            spi_write(7'h04, 16'h0002);
+            while (on_time < 0.0 && $realtime - start < 5000.0) begin
+                @(posedge dut.ckr);
+                #1.0;
+                if (gate_time < 0.0 && out_en === 1'b0)
+                    gate_time = $realtime;
+                if (move_time < 0.0 && (dut.logic_top.band != band_locked ||
+                    absolute(real'(int'(dut.logic_top.fine) - int'(fine_locked))) > 8.0))
+                    move_time = $realtime;
+                if (on_time < 0.0 && gate_time >= 0.0 && out_en === 1'b1)
+                    on_time = $realtime;
+            end
+        join
+        $display("into open loop from the MODE frame: gate %.1f ns, codes %.1f ns, output on %.1f ns",
+                 gate_time - start, move_time - start, on_time - start);
+        check(gate_time > 0.0 && move_time > gate_time + T_REF, "OUT_EN falls before BAND or FINE move into open loop");
+        check(on_time > move_time, "output forced on once the open-loop codes are in place");
+        wait_cycles(100);
+        check(dut.logic_top.band == band_open && dut.logic_top.fine == fine_open && out_en === 1'b1 &&
+              lock === 1'b0 && lock_lost === 1'b0, "open loop holds BAND_SET and FINE_SET with the output on");
+
+        // Back to the channel
+        lock_rises  = 0;
+        lock_time   = -1.0;
+        wrong_locks = 0;
+        out_time    = -1.0;
+        gate_time   = -1.0;
+        move_time   = -1.0;
+        early       = 0;
+        start       = $realtime;
+        fork
+            spi_write(7'h04, 16'h0000);
+            while (lock !== 1'b1 && $realtime - start < 25000.0) begin
+                @(posedge dut.ckr);
+                #1.0;
+                if (gate_time < 0.0 && out_en === 1'b0)
+                    gate_time = $realtime;
+                if (move_time < 0.0 && (dut.logic_top.band != band_open || dut.logic_top.fine != fine_open))
+                    move_time = $realtime;
+                if (gate_time >= 0.0 && out_en === 1'b1 && lock !== 1'b1)
+                    early = early + 1;
+            end
+        join
+        $display("out of open loop from the MODE frame: gate %.1f ns, codes %.1f ns, lock %.2f us",
+                 gate_time - start, move_time - start, (lock_time - start) / 1000.0);
+        check(gate_time > 0.0 && move_time > gate_time + T_REF, "OUT_EN falls before BAND or FINE move out of open loop");
+        check(lock_time > 0.0 && lock_time - start <= 20000.0, "relock within 20 us of the MODE frame");
+        check(wrong_locks == 0 && early == 0, "OUT_EN low until LOCK on the channel");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1, "relock held with no loss flagged");
+        frequency_check("after open loop");
+    endtask
+
     task automatic supply_ramp();
         int drops;
         logic [4:0] band_start;
@@ -585,8 +764,16 @@ module funsync_logic_tb #(
         // Icarus compares strings in an if chain but not in a case statement.
         if (case_name.substr(0, 4) == "cold_")
             cold_start();
-        else if (case_name == "near_integer")
+        else if (case_name.substr(0, 11) == "near_integer")
             near_integer();
+        else if (case_name == "load_calibration")
+            start_load(21'd786432, AT_CALIBRATION, 20.0);
+        else if (case_name == "load_hop")
+            start_load(21'd786432, AT_HOP, 10.0);
+        else if (case_name == "load_measure")
+            start_load(21'd851968, AT_MEASURE, 20.0);
+        else if (case_name == "load_gears")
+            start_load(21'd806093, AT_GEARS, 10.0);
         else if (case_name == "no_calibration")
             no_calibration();
         else if (case_name == "gain_20" || case_name == "gain_8")
@@ -607,6 +794,8 @@ module funsync_logic_tb #(
             hop(21'd1035469, 1'b0);
         else if (case_name == "hop_search")
             hop(21'd806093, 1'b1);
+        else if (case_name == "open_loop")
+            open_loop();
         else if (case_name == "supply_ramp")
             supply_ramp();
         else if (case_name == "fcw_refused")
@@ -629,8 +818,8 @@ module funsync_logic_tb #(
 
     always @(posedge dut.ckr)
         if (tracing)
-            $display("%9.1f state %0d count %3d gear %0d band %2d fine %3d code %3d tdc %08b vpa %2d phe %7.3f k_dtc %7.2f k_ref %6.1f gain %6.1f settled %b cal %b fail %b lock %b out %b",
-                     $realtime, dut.logic_top.state, dut.logic_top.count, dut.logic_top.gear, dut.logic_top.band,
+            $display("%9.1f state %0d step %0d count %3d gear %0d band %2d fine %3d code %3d tdc %08b vpa %2d phe %7.3f k_dtc %7.2f k_ref %6.1f gain %6.1f settled %b cal %b fail %b lock %b out %b",
+                     $realtime, dut.logic_top.state, dut.logic_top.measure_step, dut.logic_top.count, dut.logic_top.gear, dut.logic_top.band,
                      dut.logic_top.fine, dut.logic_top.dtc_code, dut.logic_top.tdc, dut.logic_top.vpa,
                      real'(dut.logic_top.phe) / 1024.0, real'(dut.logic_top.k_dtc) / 128.0,
                      real'(dut.logic_top.k_ref) / 8.0, real'(dut.logic_top.gain) / 256.0, dut.logic_top.settled,
