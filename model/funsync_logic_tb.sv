@@ -478,7 +478,7 @@ module funsync_logic_tb #(
 
     // Each forced change to a faster gear lands a cycle or two after a phase step, while the TDC is
     // still saturated and the proportional term is large. The step is started when the register block
-    // takes the new MODE, two or three CKR cycles before the synchronised copy moves the gear. The
+    // takes the new MODE, three or four CKR cycles before its toggle applies the gear. The
     // changes back to the 1 MHz gear come from a settled loop, as the model's own gear check expects
     // of a change to a slower gear.
     task automatic gear_change();

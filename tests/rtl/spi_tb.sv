@@ -102,6 +102,7 @@ module spi_tb;
     initial begin
         logic [15:0] data;
         logic [15:0] unused;
+        logic        toggle;
 
         rst_n = 1'b0;
         #35.0 rst_n = 1'b1;
@@ -152,10 +153,15 @@ module spi_tb;
         check(data[4] === 1'b1, "STATUS shows FCW_REFUSED");
         write(7'h13, 16'd0);
 
-        // Modes cross into the loop domain
-        write(7'h04, 16'h0080);
+        // Modes cross into the loop domain through their own toggle
+        toggle = dut.spi_mode_toggle;
+        frame({1'b1, 7'h04, 16'h0080}, 23, unused);
         #200.0;
-        check(out_en === 1'b1, "output-enable force");
+        check(dut.spi_mode_toggle === toggle && dut.cfg_mode == 8'h00, "a short MODE frame neither toggles nor applies");
+        write(7'h04, 16'h0080);
+        check(dut.spi_mode_toggle === !toggle, "a MODE write flips the mode toggle");
+        #200.0;
+        check(out_en === 1'b1 && dut.cfg_mode == 8'h80, "output-enable force");
         write(7'h04, 16'h0002);
         #200.0;
         check(band == 5'd9 && fine == 8'd77 && out_en === 1'b1, "open loop drives BAND_SET and FINE_SET");
