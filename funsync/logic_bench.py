@@ -54,6 +54,7 @@ CASES = {
     "hop_reach": (15.7, 0, None),
     "hop_search": (14.55, 0, None),
     "open_loop": (15.7, 0, None),
+    "mode_moves": (12.004, 0, None),
     "supply_ramp": (15.7, 0, None),
     "fcw_refused": (15.7, 0, None),
     "spi_garbled": (15.7, 0, None),

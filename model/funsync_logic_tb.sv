@@ -687,6 +687,64 @@ module funsync_logic_tb #(
         frequency_check("after open loop");
     endtask
 
+    // One MODE write while locked, with the FCW that the new mode should lock on. BAND or FINE moving
+    // by more than 8 codes before OUT_EN has been low for a reference cycle is a miss.
+    task automatic mode_step(input logic [7:0] mode, input logic [20:0] word, input string name);
+        logic [4:0] band_before;
+        logic [7:0] fine_before;
+        realtime    start;
+        realtime    gate_time;
+        realtime    move_time;
+        int         early;
+        wait_lock(1000);
+        wait_cycles(200);
+        band_before   = dut.logic_top.band;
+        fine_before   = dut.logic_top.fine;
+        lock_rises    = 0;
+        lock_time     = -1.0;
+        wrong_locks   = 0;
+        out_time      = -1.0;
+        gate_time     = -1.0;
+        move_time     = -1.0;
+        early         = 0;
+        requested_fcw = word;
+        start         = $realtime;
+        fork
+            spi_write(7'h04, 16'(mode));
+            while (lock_rises == 0 && $realtime - start < 25000.0) begin
+                @(posedge dut.ckr);
+                #1.0;
+                if (gate_time < 0.0 && out_en === 1'b0)
+                    gate_time = $realtime;
+                if (move_time < 0.0 && (dut.logic_top.band != band_before ||
+                    absolute(real'(int'(dut.logic_top.fine) - int'(fine_before))) > 8.0))
+                    move_time = $realtime;
+                if (gate_time >= 0.0 && out_en === 1'b1 && lock !== 1'b1)
+                    early = early + 1;
+            end
+        join
+        $display("%s from the MODE frame: gate %.1f ns, codes %.1f ns, lock %.2f us", name,
+                 gate_time - start, move_time - start, (lock_time - start) / 1000.0);
+        check(gate_time > 0.0 && (move_time < 0.0 || move_time > gate_time + T_REF),
+              $sformatf("%s: OUT_EN falls before BAND or FINE move", name));
+        check(lock_time > 0.0 && lock_time - start <= 20000.0, $sformatf("%s: relock within 20 us", name));
+        check(wrong_locks == 0 && early == 0, $sformatf("%s: OUT_EN low until LOCK on the new FCW", name));
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              $sformatf("%s: relock held with no loss flagged", name));
+        frequency_check(name);
+    endtask
+
+    task automatic mode_moves();
+        wait_lock(1000);
+        wait_cycles(200);
+        spi_write(7'h05, 16'(dut.logic_top.band));
+        mode_step(8'h01, {FCW_RESET[20:16], 16'd0}, "into integer-N");
+        mode_step(8'h00, FCW_RESET, "out of integer-N");
+        mode_step(8'h04, FCW_RESET, "into band override");
+        mode_step(8'h00, FCW_RESET, "out of band override");
+    endtask
+
     task automatic supply_ramp();
         int drops;
         logic [4:0] band_start;
@@ -796,6 +854,8 @@ module funsync_logic_tb #(
             hop(21'd806093, 1'b1);
         else if (case_name == "open_loop")
             open_loop();
+        else if (case_name == "mode_moves")
+            mode_moves();
         else if (case_name == "supply_ramp")
             supply_ramp();
         else if (case_name == "fcw_refused")
