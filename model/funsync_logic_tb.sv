@@ -696,6 +696,7 @@ module funsync_logic_tb #(
         realtime    gate_time;
         realtime    move_time;
         int         early;
+        string      moved;
         wait_lock(1000);
         wait_cycles(200);
         band_before   = dut.logic_top.band;
@@ -723,8 +724,11 @@ module funsync_logic_tb #(
                     early = early + 1;
             end
         join
-        $display("%s from the MODE frame: gate %.1f ns, codes %.1f ns, lock %.2f us", name,
-                 gate_time - start, move_time - start, (lock_time - start) / 1000.0);
+        moved = "held";
+        if (move_time >= 0.0)
+            moved = $sformatf("%.1f ns", move_time - start);
+        $display("%s from the MODE frame: gate %.1f ns, codes %s, lock %.2f us", name, gate_time - start, moved,
+                 (lock_time - start) / 1000.0);
         check(gate_time > 0.0 && (move_time < 0.0 || move_time > gate_time + T_REF),
               $sformatf("%s: OUT_EN falls before BAND or FINE move", name));
         check(lock_time > 0.0 && lock_time - start <= 20000.0, $sformatf("%s: relock within 20 us", name));
