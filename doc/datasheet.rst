@@ -95,9 +95,9 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, first locks and calibrates on FCW ± 0.25 (toward the band centre) and then hops to the requested FCW.
+The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps. Once K_REF has settled there, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.6 us to the sequence of a busy channel.
 
-The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures.
+The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit 1aff16c.
 
 .. list-table::
    :header-rows: 1
@@ -108,28 +108,28 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
      - K_REF error at 20.5 us
      - Measured DCO gain error
    * - 15.7, 400 kHz, 5 ps
-     - 16.1 us
-     - 0.6%
+     - 16.0 us
+     - 0.03%
      - -0.8%
    * - 12.3, 469 kHz, 7.4 ps
-     - 17.9 us
-     - -0.7%
-     - -0.6%
+     - 19.0 us
+     - 0.00%
+     - -0.1%
    * - 14.55, 271 kHz, 4 ps
      - 15.9 us
-     - -0.1%
-     - -0.3%
+     - -0.03%
+     - 0.1%
    * - 12.0 (integer), 271 kHz, 4 ps
-     - 14.4 us
+     - 14.5 us
      - frozen
-     - 0.7%
+     - -0.9%
    * - 16.0 (integer), 469 kHz, 7.4 ps
-     - 17.2 us
+     - 14.9 us
      - frozen
-     - -1.7%
+     - -1.8%
    * - 12.004 (near-integer), 400 kHz, 5 ps
-     - 22.0 us
-     - -0.1%
+     - 18.0 us
+     - 0.05%
      -
 
 Timing
@@ -154,7 +154,7 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
      - The fraction of FCW is dropped and the DTC calibration is frozen.
    * - 1
      - open_loop
-     - BAND and FINE come from BAND_SET and FINE_SET, the DTC is held at code 0 and the output is on. The sequence waits until the bit is cleared.
+     - BAND and FINE come from BAND_SET and FINE_SET, the DTC is held at code 0 and the output is on from the reference cycle after the codes. The sequence waits until the bit is cleared.
    * - 2
      - band_override
      - The band search is skipped. BAND is BAND_SET, acquisition starts from FINE_SET, and band tracking is off.
@@ -171,12 +171,14 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
      - out_en_force
      - OUT_EN is held high.
 
+A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 7 apply at once. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
+
 The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = α·G and KI = KP·α/2, with α = 0.5, 0.25 and 0.125 a reference cycle in the 4, 2 and 1 MHz gears. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
 
 Register map
 ------------
 
-A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit address and 16 data bits. A frame with any other count of edges changes nothing. Written values take effect at the rising edge of SCS_N and reach the loop two reference cycles later. The read-only loop values hold still while SCS_N is low, so SCS_N must fall at least 60 ns before the eighth SCLK rising edge of a read.
+A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit address and 16 data bits. A frame with any other count of edges changes nothing. Written values take effect at the rising edge of SCS_N and reach the loop two reference cycles later. LOAD and MODE reach it a cycle later through their load toggles. The read-only loop values hold still while SCS_N is low, so SCS_N must fall at least 60 ns before the eighth SCLK rising edge of a read.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +270,7 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      -
      - A write clears LOCK_LOST and FCW_REFUSED.
 
-The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load.
+The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load or a mode change.
 
 Lock and loss of lock
 ---------------------
@@ -281,6 +283,8 @@ Channel loads
 -------------
 
 A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has been low for two reference cycles. A new FCW whose FINE setting is predicted to stay at least 16 codes from either end is reached by preloading the integrator with the FCW change times the measured gain, and the loop acquires again from the 4 MHz gear. In the logic bench a hop from 15.7 to 15.8 relocked within 10 us. A new FCW beyond that reach starts the band search again. K_REF is kept across hops, so a channel load after the first calibration needs no calibration channel. Loss detection starts again at the new lock, and a hop never sets LOCK_LOST.
+
+A load during start-up restarts the sequence from the step that the new channel needs. Until the gain measurement is complete the band search runs again. After it, a channel within FINE's reach is reached by a hop as above, from the calibration channel or from the gears. In the logic bench (model) loads during the calibration channel's acquisition and during the gain measurement locked 13.8 and 13.6 us after the load, and loads at the hop from the calibration channel and in the gears 7.9 us after it.
 
 Band tracking
 -------------
@@ -330,7 +334,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The figures come from the sign-off run of commit aebb736. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The figures come from the sign-off run of commit aebb736, except the near-integer lock, which comes from the logic bench (``python3 -m funsync.logic_bench`` on commit 1aff16c, model on the tt tables of ``tests/cases/model_tt``). Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -345,9 +349,9 @@ The figures come from the sign-off run of commit aebb736. Transistor figures are
      - 15.9
      - 16.6
      - 16.1
-   * - Lock on the near-integer FCW 12.004, through its calibration channel (us)
+   * - Lock on the near-integer FCW 12.004 and 15.996, through the calibration channel (us)
      - model, logic bench
-     - 21.5
+     - 17.7
      -
      -
    * - DTC gain error at 100 us (%)
