@@ -57,8 +57,6 @@ module funsync_logic #(
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
     localparam logic signed [27:0] TRACK_EDGE = 28'sd458752;         // 112 codes from mid-scale
-    localparam logic [7:0]  MODE_MOVES   = 8'h07;                    // integer-N, open loop, band override
-    localparam logic [7:0]  MODE_RESTART = 8'h06;                    // open loop, band override
 
     function automatic logic near_integer(input logic [15:0] frac);
         near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
@@ -190,6 +188,9 @@ module funsync_logic #(
     assign gear_set      = cfg_mode[5:4];
     assign cal_freeze    = cfg_mode[6];
     assign out_en_force  = cfg_mode[7];
+
+    localparam logic [7:0] MODE_MOVES   = 8'h07;     // integer-N, open loop, band override
+    localparam logic [7:0] MODE_RESTART = 8'h06;     // open loop, band override
 
     // TOGGLE EVENTS
     // The load and mode toggles get one more flop, so the bits beside them have settled when they are seen.
