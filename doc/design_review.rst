@@ -155,3 +155,18 @@ Findings
      - Minor
      - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
      - The ``model`` bench's TDC line sweep at each corner, and the noise budget's code widths around mid-scale (``jitter``)
+   * - 33
+     - A channel load during the calibration channel hung start-up. A cold start on FCW 12.004 and a load of an exact integer channel while the calibration channel acquired after its gain measurement went to PREPARE with the calibration flag still set, and ACQUIRE then waited for a settled K_REF that an integer channel never gives, so LOCK never came.
+     - Serious
+     - Every load during start-up restarts from the step that the new channel needs: the band search until the gain is measured, a hop within FINE's reach after it, and the calibration flag cleared at the hop.
+     - The cases ``load_calibration``, ``load_hop``, ``load_measure`` and ``load_gears`` of the ``logic`` bench (model)
+   * - 35
+     - Near-integer channels locked after 20 us. Cold starts on FCW 12.004 and 15.996 locked at about 21.5 us at tt, because a second full acquisition on the calibration channel followed its gain measurement.
+     - Serious
+     - The calibration channel's acquisition and gain measurement serve the requested channel, and the hop follows as soon as K_REF has settled. The acquisition ends with finer sign-LMS steps, since the requested channel calibrates no further.
+     - ``lock_time`` (model, every corner), and the cases ``near_integer``, ``near_integer_15.996`` and the near-integer cold starts at 271, 367 and 469 kHz a FINE code of the ``logic`` bench (model)
+   * - 42
+     - Mode changes moved codes under an open output. The open-loop and band-override muxes and OUT_EN followed MODE on one CKR edge, and the MODE bits crossed in one multi-bit synchroniser that could tear.
+     - Minor
+     - MODE crosses with its own load toggle, and a change of integer_n, open_loop or band_override drops OUT_EN through the gate two cycles before BAND or FINE move.
+     - The cases ``open_loop`` and ``mode_moves`` of the ``logic`` bench (model), and the MODE toggle checks of ``tests/rtl/spi_tb.sv``
