@@ -33,9 +33,9 @@ The top ``funsync_model`` joins these to the logic and checks four rules while i
 - CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
 - Every reference cycle has exactly one CKVS edge once the DCO runs.
 - Where the gear changes to a slower one, the mean of FINE over the first two cycles in the new gear stays within two codes of its mean over the last eight in the old one, plus three standard errors of their difference taken from the spread before. The loop takes up a FINE step within a few cycles, and in the 4 MHz gear the proportional path moves FINE by up to 20 codes a cycle while the DTC is still being calibrated. A channel load is left out, because the integrator is pre-loaded there on purpose.
-- OUT_EN rises only with LOCK high, and only when the last 16 reference cycles held the number of CKV edges that the requested FCW calls for, within two edges.
+- OUT_EN rises only with LOCK high, and only when the last 16 reference cycles held the number of CKV edges that the requested FCW calls for, within two edges. Open loop and the output-enable force are left out, since they turn the output on without a lock.
 
-The gear check reads the logic's gear register by hierarchical name (``FUNSYNC_GEAR``, ``logic_top.gear`` unless defined at compile time).
+The gear check reads the logic's gear register by hierarchical name (``FUNSYNC_GEAR``, ``logic_top.gear`` unless defined at compile time), and the OUT_EN check reads the two mode bits the same way (``FUNSYNC_FORCED``).
 
 Tables from the block runs
 --------------------------
@@ -84,7 +84,7 @@ A record whose mean frequency is off the channel by more than 0.1%, or with a mi
 Logic bench
 -----------
 
-The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 30 CPU s.
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 47 CPU s.
 
 A case that needs a different block scales the tt tables, either the DTC delay above code 0 or the DCO frequency about FINE 128 of every band.
 
@@ -97,9 +97,15 @@ A case that needs a different block scales the tt tables, either the DTC delay a
    * - ``cold_12.0`` to ``cold_16.0``
      - each lock_time channel from reset
      - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm
-   * - ``near_integer``
-     - FCW 12.004
-     - LOCK only on 12.004, after the calibration on its busy channel, within 26 µs
+   * - ``near_integer``, ``near_integer_15.996``
+     - FCW 12.004 and 15.996 from reset, through the calibration channel
+     - LOCK only on the requested FCW, within 20 µs, held for 200 cycles with no loss flagged, K_REF settled before the release
+   * - ``near_integer_12.004_271`` to ``near_integer_15.996_469``
+     - the same two channels with the DCO gains of the ``dco_gain`` cases
+     - as ``near_integer``
+   * - ``load_calibration``, ``load_hop``, ``load_measure``, ``load_gears``
+     - a cold start on 12.004, then a load of 12.0 while the calibration channel acquires and again once its gain is measured, of 13.0 in the gain measurement with BAND on its upper neighbour, and of 12.3 in the gears
+     - the load lands in that step, lock within 20 µs of the load (10 µs for the last two, which are hops), LOCK only on the new FCW, OUT_EN low until then, the first lock held with no loss flagged
    * - ``no_calibration``
      - DTC range 0.75 of a period at 15.7
      - CAL_FAIL within 45 µs, output never enabled
@@ -127,6 +133,12 @@ A case that needs a different block scales the tt tables, either the DTC delay a
    * - ``hop_reach``, ``hop_search``
      - 15.7 to 15.8, and 14.55 to 12.3
      - OUT_EN falls before the channel or BAND moves, the search only where needed, LOCK only at the new channel, no LOCK_LOST
+   * - ``open_loop``
+     - open loop entered and left in lock on 15.7, BAND_SET and FINE_SET away from the locked codes
+     - OUT_EN low at least a reference cycle before BAND or FINE move in both directions, the output on once the open-loop codes are in place, relock within 20 µs with no loss flagged
+   * - ``mode_moves``
+     - integer-N and band override each entered and left in lock on 12.004
+     - as ``open_loop`` for each change, and lock on the FCW of the new mode
    * - ``supply_ramp``
      - 1.8 to 1.71 V over 90 µs after lock
      - lock and output held, at least one band-tracking step
@@ -137,4 +149,4 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - frames of 23 and 25 edges
      - registers, channel and state unchanged
 
-The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. It raises ``failures`` from 0 to 3: the ``gear_change`` check, and two checks of ``reference_loss``, where FINE then steps by more than 8 codes as the reference returns and the loop is not back in lock 100 cycles later.
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run of the bench on commit 6c856af it raised ``failures`` from 0 to 1, the ``gear_change`` check. On the logic of commit a5e80c6 it does the same, so the two checks of ``reference_loss`` that it once tripped no longer see it.
