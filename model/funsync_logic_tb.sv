@@ -302,7 +302,7 @@ module funsync_logic_tb #(
     // A load during start-up. The FCW words go first and the LOAD frame stops before its last edge,
     // which is sent when the sequence reaches the step under test, because a frame lasts 2.5 us.
     localparam int AT_CALIBRATION = 0;      // calibration channel acquiring
-    localparam int AT_HOP         = 1;      // calibration channel measured, hop to come
+    localparam int AT_HOP         = 1;      // gain measured, still on the calibration channel
     localparam int AT_MEASURE     = 2;      // gain measurement with BAND on its upper neighbour
     localparam int AT_GEARS       = 3;
 
@@ -312,6 +312,7 @@ module funsync_logic_tb #(
         logic        channel_at_load;
         logic        measured_at_load;
         logic [2:0]  measure_at_load;
+        logic [20:0] work_at_load;
         realtime     load_time;
         int          early;
         string       where;
@@ -335,8 +336,7 @@ module funsync_logic_tb #(
             if (step == AT_CALIBRATION && dut.logic_top.state == 3'd3 && dut.logic_top.calibration_channel &&
                 !dut.logic_top.measured && dut.logic_top.count >= 9'd100)
                 break;
-            if (step == AT_HOP && dut.logic_top.calibration_channel && dut.logic_top.measured &&
-                dut.logic_top.state == 3'd3)
+            if (step == AT_HOP && dut.logic_top.measured && dut.logic_top.fcw_work != FCW_RESET)
                 break;
             if (step == AT_MEASURE && dut.logic_top.state == 3'd4 && dut.logic_top.measure_step == 3'd3)
                 break;
@@ -357,6 +357,7 @@ module funsync_logic_tb #(
         channel_at_load  = dut.logic_top.calibration_channel;
         measured_at_load = dut.logic_top.measured;
         measure_at_load  = dut.logic_top.measure_step;
+        work_at_load     = dut.logic_top.fcw_work;
         $display("load of %.4f MHz at %.2f us: state %0d, calibration channel %b, measured %b, measurement step %0d",
                  word_mhz(word), (load_time - T_RELEASE) / 1000.0, state_at_load, channel_at_load,
                  measured_at_load, measure_at_load);
@@ -367,7 +368,7 @@ module funsync_logic_tb #(
             default:        where = "in the gears";
         endcase
         check(step == AT_CALIBRATION ? (state_at_load == 3'd3 && channel_at_load && !measured_at_load) :
-              step == AT_HOP         ? (measured_at_load && (channel_at_load || state_at_load == 3'd2)) :
+              step == AT_HOP         ? (measured_at_load && work_at_load != FCW_RESET) :
               step == AT_MEASURE     ? (state_at_load == 3'd4 && measure_at_load == 3'd3) :
                                        state_at_load == 3'd5,
               $sformatf("load lands %s", where));

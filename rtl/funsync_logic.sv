@@ -267,6 +267,7 @@ module funsync_logic #(
     logic        mode_apply;
     logic        mode_restart;
     logic [8:0]  acquire_cycles;
+    logic        hop_now;                // the calibration channel hops straight from its measurement
 
     logic [20:0] fcw_target;
 
@@ -585,6 +586,8 @@ module funsync_logic #(
     // gain measurement also serve the requested channel, which the hop reaches inside FINE.
     assign acquire_cycles = (measured && calibration_channel) ? 9'd0 :
                             (busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN;
+    assign hop_now        = state == MEASURE && calibration_channel && measure_step == 3'd6 && average_end &&
+                            (settled || cal_freeze);
 
     // CONTROL
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -658,11 +661,11 @@ module funsync_logic #(
                 ever_locked <= 1'b1;
             end
 
-            if (state == PREPARE)
+            if (state == PREPARE || state == MEASURE)
                 preload_delta <= hop_delta;
 
             if (settled && !cal_freeze && busy_fraction(fcw_work[15:0]) &&
-                (state == LOCKED || (state == ACQUIRE && calibration_channel && measured)))
+                (state == LOCKED || (state == ACQUIRE && calibration_channel && measured) || hop_now))
                 calibration_done <= 1'b1;
 
             if (mode_event) begin
@@ -808,6 +811,13 @@ module funsync_logic #(
                     end
 
                     MEASURE: begin
+                        // K_REF holds still in the measurement, so K_DTC for the requested channel is
+                        // computed during the last step.
+                        if (calibration_channel && measure_step == 3'd6 && count == 9'd0) begin
+                            fcw_next    <= fcw_target;
+                            cal_prepare <= 1'b1;
+                        end
+
                         // Each step settles until the loop has been quiet for 8 cycles, then averages 8
                         if (settle_ok && needs_average) begin
                             averaging     <= 1'b1;
@@ -900,8 +910,13 @@ module funsync_logic #(
                                     if (!down_valid)
                                         step_down <= up_valid ? -step_up : band_estimate;
                                     measured <= 1'b1;
-                                    state    <= calibration_channel ? ACQUIRE : GEARS;
                                     count    <= '0;
+                                    if (hop_now) begin
+                                        calibration_channel <= 1'b0;
+                                        state               <= PREPARE;
+                                    end else begin
+                                        state <= calibration_channel ? ACQUIRE : GEARS;
+                                    end
                                 end
                             endcase
                         end
