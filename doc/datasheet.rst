@@ -95,9 +95,9 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps. Once K_REF has settled there, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.6 us to the sequence of a busy channel.
+The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps. K_DTC for the requested FCW is computed during the last measurement step. Once K_REF has settled, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.5 us to the sequence of a busy channel.
 
-The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit 1aff16c.
+The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit dbe424d.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
      - frozen
      - -1.8%
    * - 12.004 (near-integer), 400 kHz, 5 ps
-     - 18.0 us
+     - 17.6 us
      - 0.05%
      -
 
@@ -334,7 +334,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The figures come from the sign-off run of commit aebb736, except the near-integer lock, which comes from the logic bench (``python3 -m funsync.logic_bench`` on commit 1aff16c, model on the tt tables of ``tests/cases/model_tt``). Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The figures come from the sign-off run of commit aebb736, except the near-integer lock, which comes from the logic bench (``python3 -m funsync.logic_bench`` on commit dbe424d, model on the tt tables of ``tests/cases/model_tt``). Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +351,7 @@ The figures come from the sign-off run of commit aebb736, except the near-intege
      - 16.1
    * - Lock on the near-integer FCW 12.004 and 15.996, through the calibration channel (us)
      - model, logic bench
-     - 17.7
+     - 17.3
      -
      -
    * - DTC gain error at 100 us (%)

@@ -90,8 +90,8 @@ Logic and stand-ins
 - In the model the calibrated DTC gain sat 1.0 to 1.7% off in the 1 MHz gear at every corner, so ``dtc_gain`` and ``dtc_settle`` missed and each spur channel inherited the error at its hop. The sign-LMS counted a zero phase error as positive, and the loop spends most cycles with the TDC at mid-scale, where the error is exactly zero. Those updates carry no information, but on FCW 15.7 three cycles in ten fall in the low-fraction window and two in the high one, so they pushed K_REF one way until real errors balanced them. A zero error now makes no update, and the settling check counts updates instead of cycles. Blocks of 64 and of 32 updates delayed lock on FCW 12.3 at slow to 21.1 us, because a quiet loop makes few updates there, so the check uses blocks of 16 updates with at least two turns. With the tables of ``signoff sim`` runs of the model bench (schematic tables from commit a7eb09f at tt and d84ad84 at slow and fast, the model alone rerun on them) and this logic, the gain error at 100 us fell to 0.03%, 0.15% and 0.26% at tt, slow and fast (from 1.54% at tt before), the gain settled within 1% from 8.7 to 10.7 us, lock came at 15.9, 16.6 and 16.1 us, and the worst spur went from -30.9 to -36.7 dBc at tt. At slow the worst spur is still -31.0 dBc (FCW 12.04, 2 MHz). A step four times smaller in lock, tried first, left the gain 1.3% off.
 - A gear change without integrator compensation is not caught by the model's gear assertion, because in lock the proportional term averages near zero. It is caught by ``tests/rtl/filter_tb.sv`` when removed from ``funsync_filter.sv``.
 - A channel load that landed on the calibration channel after its gain measurement went from GATE to PREPARE with the calibration flag still set. On an exact integer channel (12.0 after a cold start on 12.004) ACQUIRE then waited for a settled K_REF that never comes, and the loop never locked (``load_hop`` in the ``logic`` bench, model, on the logic of commit a5e80c6). The gate now clears the flag at the hop. The gain measurement also clears its averaging flag on entry, so a measurement cut short by a load leaves no stale average. A load before the gain has been measured runs the band search again, because the hop's preload needs the measured gain.
-- Near-integer cold starts locked at 21.2 to 21.6 us in the ``logic`` bench (model, tt tables and DCO gains of 271, 367 and 469 kHz a FINE code, commit a5e80c6), because the calibration channel ran a second acquisition of 200 cycles after its gain measurement and only then hopped. K_REF had settled about 40 cycles into the first acquisition. The calibration channel now hops as soon as its gain is measured and K_REF has settled, and the same cases lock at 17.3 to 17.7 us (commit 1aff16c). The second acquisition had also refined K_REF with small steps, and without it K_REF was left up to one coarse step off (-0.78% on 12.004 in ``tests/rtl/logic_tb.sv``). The calibration channel's first acquisition therefore steps by 1/512 of K_DTC from its 120th cycle and by 1/1024 from its 160th. That error is now 0.05% with the stand-ins, and in the model K_REF sits 0.1% under the DTC table's mean step (0.4% under before).
-- Open loop and band override followed the synchronised MODE bits on the same CKR edge as OUT_EN, so BAND and FINE moved under an open output, and the eight bits crossed with no load toggle. MODE now has its own toggle. Bits that move no code apply at the toggle, and a change of integer_n, open_loop or band_override drops OUT_EN and applies two cycles later. Open loop raises OUT_EN a cycle after its codes. In the ``open_loop`` case (commit 1aff16c) OUT_EN fell 40 ns before the codes moved in both directions, and the loop relocked 15.2 us after the MODE frame that ended open loop.
+- Near-integer cold starts locked at 21.2 to 21.6 us in the ``logic`` bench (model, tt tables and DCO gains of 271, 367 and 469 kHz a FINE code, commit a5e80c6), because the calibration channel ran a second acquisition of 200 cycles after its gain measurement and only then hopped. K_REF had settled about 40 cycles into the first acquisition. The calibration channel now hops as soon as its gain is measured and K_REF has settled, with K_DTC for the requested channel computed during the measurement's last step, where K_REF holds still. The same cases lock at 17.0 to 17.3 us (commit dbe424d). The second acquisition had also refined K_REF with small steps, and without it K_REF was left up to one coarse step off (-0.78% on 12.004 in ``tests/rtl/logic_tb.sv``). The calibration channel's first acquisition therefore steps by 1/512 of K_DTC from its 120th cycle and by 1/1024 from its 160th. That error is now 0.05% with the stand-ins, and in the model K_REF sits 0.1% under the DTC table's mean step (0.4% under before).
+- Open loop and band override followed the synchronised MODE bits on the same CKR edge as OUT_EN, so BAND and FINE moved under an open output, and the eight bits crossed with no load toggle. MODE now has its own toggle. Bits that move no code apply at the toggle, and a change of integer_n, open_loop or band_override drops OUT_EN and applies two cycles later. Open loop raises OUT_EN a cycle after its codes. In the ``open_loop`` case (commit dbe424d) OUT_EN fell 40 ns before the codes moved in both directions, and the loop relocked 15.2 us after the MODE frame that ended open loop.
 - Setting integer_n while locked changed the target FCW but not the working one, so the lock detector stayed disarmed and the loop never relocked (``mode_moves`` on the logic of commit a5e80c6). A change of integer_n alone is now handled as a channel load, and the same case relocks 10.5 us after the frame.
 - The model's check that OUT_EN rises only with LOCK on the requested FCW would flag open loop, whose output is on by design. The check is skipped while open_loop or out_en_force is set.
 

@@ -149,4 +149,4 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - frames of 23 and 25 edges
      - registers, channel and state unchanged
 
-The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run of the bench on commit 6c856af it raised ``failures`` from 0 to 1, the ``gear_change`` check. On the logic of commit a5e80c6 it does the same, so the two checks of ``reference_loss`` that it once tripped no longer see it.
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run of the bench on commit dbe424d it raised ``failures`` from 0 to 1, the ``gear_change`` check. On the logic of commit a5e80c6 it does the same, so the two checks of ``reference_loss`` that it once tripped no longer see it.
