@@ -446,12 +446,13 @@ module funsync_logic #(
     assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
+
     // The calibration channel ends its acquisition with the finer steps that other channels take in
     // the gears, because the near-integer channel that it serves calibrates no further.
-    logic fine_steps;
+    logic small_steps;
 
-    assign fine_steps  = measured || (calibration_channel && count >= 9'd160);
-    assign lms_shift   = (state == ACQUIRE) ? (fine_steps ? 4'd10 : (calibration_channel && count >= 9'd120) ? 4'd9 : 4'd7) :
+    assign small_steps = measured || (calibration_channel && count >= 9'd160);
+    assign lms_shift   = (state == ACQUIRE) ? (small_steps ? 4'd10 : (calibration_channel && count >= 9'd120) ? 4'd9 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
                          (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
 
