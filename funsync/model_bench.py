@@ -16,18 +16,23 @@ TABLES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt")
 MODEL = ["model/funsync_blocks.sv", "model/funsync_model.sv", "model/funsync_model_tb.sv"]
 F_REF = 50e6
 T_RELEASE = 100e-9           # reset release in the model testbench
-LOCK_CHANNELS = (12.0, 12.3, 14.55, 15.7, 16.0)
+LOCK_CHANNELS = (12.0, 12.004, 12.3, 14.55, 15.7, 15.996, 16.0)
 CALIBRATION_CHANNELS = (15.7, 12.3)
 CALIBRATION_CYCLES = 6000    # 120 us from reset release, so that settling by 100 us can be seen
 GAIN_TIME = 100e-6           # from reset release, where the DTC gain is judged
 SPUR_OFFSETS = (0.2e6, 0.5e6, 1e6, 2e6, 5e6)
-HOLD_CYCLES = 200            # held after LOCK on the lock-only channels
+HOLD_CYCLES = 500            # a lock must hold this long to the end of its run, 10 us
 LOCK_TIMEOUT = 2000          # reference cycles allowed for a lock, 40 us
 SPUR_START = 15.7
 SPUR_CALIBRATION = 5000      # cycles on SPUR_START before the hop, 100 us
 SPUR_SETTLE = 200            # cycles after LOCK before the record starts
-SPUR_PERIODS = 8.5           # of the offset, at least, in each record
+SPUR_CYCLES = 25050          # just over 500 us, so that the search resolves lines down to SPUR_LOW
+SPUR_LOW = 10e3
+SPUR_HIGH = 25e6
+SPUR_PERIODS = 8.5           # of the offset, at least, in the jitter channel's record
 SPUR_MIN_CYCLES = 500
+MISFIT_LIMIT = 0.005         # of the DCO table at its check code
+MISSED_READINGS = 1          # of the gate sweep, allowed to the TDC code edges
 GAIN_WINDOW = 64             # loop cycles in each DTC gain estimate
 JITTER_FCW = 15.93
 # The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
@@ -82,6 +87,22 @@ def measure_tables(corner, folder):
     write_tables(folder, periods, rise, fall, setup, edges, ckr_delay, bias * 1e9, pushing)
     log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
 
+    # The tables are kept for a look, but a model on a table that failed its own check proves nothing.
+    faults = table_faults(misfit, misses, len(rows))
+    if faults:
+        raise SimulationError(f"tables in {folder} failed their checks: " + "; ".join(faults))
+
+
+def table_faults(misfit, misses, readings):
+    faults = []
+    if not abs(misfit) <= MISFIT_LIMIT:
+        faults.append(f"the DCO table misses its check code by {misfit * 100:+.3f}%, "
+                      f"more than {MISFIT_LIMIT * 100:g}%")
+    if not misses <= MISSED_READINGS:
+        faults.append(f"the TDC code edges miss {misses} of {readings} readings of the gate sweep, "
+                      f"more than {MISSED_READINGS}")
+    return faults
+
 
 # MODEL RUNS
 def word(fcw):
@@ -115,29 +136,46 @@ def run_model(binary, tables, out, arguments):
     return read_events(out / "events.txt"), assertions
 
 
+# values of each event, the last one its time in ns
+EVENT_FIELDS = {"lock": 2, "out_en": 2, "lock_lost": 2, "cal_fail": 2, "fcw_refused": 2, "k_ref": 2,
+                "hop": 3, "hop_lock": 3, "end": 2}
+
+
 def read_events(path):
     if not path.is_file():
         raise SimulationError(f"the model wrote no {path}")
     events = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    last = 0.0
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
         try:
-            events.append((fields[0], [float(field) for field in fields[1:]]))
+            name, values = fields[0], [float(field) for field in fields[1:]]
         except (IndexError, ValueError):
             raise SimulationError(f"{path}: line {number} unreadable: {line[:60]}") from None
+        if EVENT_FIELDS.get(name) != len(values) or not np.all(np.isfinite(values)) or values[-1] < last:
+            raise SimulationError(f"{path}: line {number} unreadable: {line[:60]}")
+        last = values[-1]
+        events.append((name, values))
     if not events or events[-1][0] != "end":
         raise SimulationError(f"{path}: the model run did not reach its end")
     return events
 
 
-def lock_time(events):
-    """Reset release to the first LOCK, in seconds, or None."""
+def held_lock(events):
+    """Reset release to the last rise of LOCK after which LOCK never falls and lock_lost never sets
+    until the end of the run or its first hop, and how long it held, in seconds; None and 0 without one."""
+    rise = None
     for name, values in events:
-        if name == "lock" and values[0] == 1:
-            return values[1] * 1e-9 - T_RELEASE
-        if name == "hop":
+        if name in ("hop", "end"):
+            end = values[-1]
             break
-    return None
+        if name == "lock":
+            rise = values[1] if values[0] == 1 else None
+        elif name == "lock_lost" and values[0] != 0:
+            rise = None
+    if rise is None:
+        return None, 0.0
+    return rise * 1e-9 - T_RELEASE, (end - rise) * 1e-9
 
 
 def spur_offset(fcw):
@@ -151,6 +189,23 @@ def spur_channels():
         d = offset / F_REF
         channels += [12 + d, 16 - d]
     return channels
+
+
+def search_spurs(channel, records):
+    """Worst line of the channel's phase spectrum from SPUR_LOW to SPUR_HIGH, logged with the lines
+    near it and the lowest frequency that the records resolve."""
+    result = model_measure.spur_search(records, SPUR_LOW, SPUR_HIGH)
+    if result["low"] > SPUR_LOW * 1.001:
+        log(f"FCW {channel:.3f}: the records resolve lines only from {result['low'] / 1e3:.1f} kHz, "
+            f"so nothing from {SPUR_LOW / 1e3:g} kHz up to there was searched")
+    lines = ", ".join(f"{level:.1f} dBc at {frequency / 1e6:.4f} MHz ({frequency / spur_offset(channel):.2f} "
+                      "x offset)" for frequency, level in result["lines"][:4])
+    log(f"FCW {channel:.3f}: {len(result['lines'])} lines above the noise from {result['low'] / 1e3:.1f} kHz "
+        f"to {SPUR_HIGH / 1e6:g} MHz" + (f", worst {lines}" if lines else "")
+        + f"; the noise could hide a line up to {result['threshold']:.1f} dBc")
+    log(f"FCW {channel:.3f}: spur {result['level']:.1f} dBc, "
+        + ("the noise threshold" if result["frequency"] is None else "its worst line"))
+    return result["level"]
 
 
 def gain_figures(trace, fcw, rise):
@@ -185,9 +240,17 @@ def run_models(corner, tables, rtl):
         events, assertions = run_model(binary, tables, out, arguments)
         failures += [f"FCW {fcw:g}: {line}" for line in assertions]
 
-        locked = lock_time(events)
-        log(f"FCW {fcw:g}: lock " + ("none" if locked is None else f"{locked * 1e6:.2f} us"))
-        lock_times.append(LOCK_TIMEOUT / F_REF if locked is None else locked)
+        locked, held = held_lock(events)
+        if locked is None or held < HOLD_CYCLES / F_REF:
+            # a channel without a lock that holds must miss the row, so it reads the whole run
+            length = max(events[-1][1][-1] * 1e-9 - T_RELEASE, LOCK_TIMEOUT / F_REF)
+            log(f"FCW {fcw:g}: no lock that holds {HOLD_CYCLES} cycles to the end of the run"
+                + ("" if locked is None else f" (the last held {held * 1e6:.2f} us from {locked * 1e6:.2f} us)")
+                + f", read as {length * 1e6:.1f} us")
+            lock_times.append(length)
+        else:
+            log(f"FCW {fcw:g}: lock {locked * 1e6:.2f} us, held {held * 1e6:.1f} us to the end of the run")
+            lock_times.append(locked)
 
         if fcw in CALIBRATION_CHANNELS:
             error, settled, end = gain_figures(out / "trace.txt", fcw, rise)
@@ -203,7 +266,10 @@ def run_models(corner, tables, rtl):
     for index, channel in enumerate(spur_channels() + [JITTER_FCW]):
         out = folder / f"hop_{channel:.3f}"
         out.mkdir(parents=True, exist_ok=True)
-        window = max(SPUR_MIN_CYCLES, math.ceil(SPUR_PERIODS * F_REF / spur_offset(channel)))
+        if channel == JITTER_FCW:
+            window = max(SPUR_MIN_CYCLES, math.ceil(SPUR_PERIODS * F_REF / spur_offset(channel)))
+        else:
+            window = SPUR_CYCLES
         (out / "hops.txt").write_text(f"{word(channel)} {SPUR_SETTLE} {window}\n")
         arguments = [f"+cycles={SPUR_CALIBRATION}", f"+timeout={LOCK_TIMEOUT}", f"+hops={out / 'hops.txt'}"]
         events, assertions = run_model(binary, tables, out, arguments)
@@ -217,9 +283,7 @@ def run_models(corner, tables, rtl):
             log(f"FCW {channel:g}: spurs " + ", ".join(f"{level:.1f} dBc at {offset / 1e6:.2f} MHz"
                                                      for offset, level in jitter_spurs))
         else:
-            level, frequency = model_measure.spur_dbc(edges, word(channel) / 2**16, spur_offset(channel))
-            log(f"FCW {channel:.3f}: worst spur {level:.1f} dBc at {frequency / 1e6:.2f} MHz")
-            spurs.append(level)
+            spurs.append(search_spurs(channel, [(edges, word(channel) / 2**16)]))
 
     figures = {"lock_us": max(lock_times) * 1e6, "dtc_gain_error_pct": max(gain_errors),
                "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs)}

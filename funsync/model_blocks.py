@@ -1,7 +1,7 @@
 import numpy as np
 
 from funsync import measure
-from funsync.loop import OPTIONS, T_REF0, TMAX, TSTEP, dtc_gain, log
+from funsync.loop import OPTIONS, T_REF0, TMAX, TSTEP, log
 from funsync.spice import SimulationError, bus, echoed, run_deck
 
 BAND = bus("BAND", 5)
@@ -139,10 +139,8 @@ def dtc_delays(corner):
     """
     try:
         from funsync import dtc_table
-    except ImportError:
-        d_zero, lsb = dtc_gain(corner)
-        delays = d_zero + lsb * np.arange(CODES)
-        return delays, delays.copy(), "linear from codes 0 and 256"
+    except ImportError as error:
+        raise SimulationError(f"dtc table: the delay run cannot be imported ({error})") from None
     delays = np.array(dtc_table.delay_table(corner.directory, corner.header, corner.netlist))
     if delays.shape != (CODES,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         raise SimulationError("dtc table: expected 512 positive delays")

@@ -98,6 +98,101 @@ def spur_dbc(edges, fcw, offset, f_ref=F_REF, limit=25e6, min_periods=8):
     return level, frequency
 
 
+# WHOLE-SPECTRUM SPUR SEARCH
+RESOLVE_BINS = 5        # lowest line, in 1/T, clear of the window's main lobe at zero
+LOBE_BINS = 4           # main lobe half-width of the Blackman-Harris window, in 1/T
+FLOOR_BINS = 64         # either side of a bin, for the median of the local noise
+LINE_MARGIN_DB = 13.0   # over the mean noise of a bin
+SIDELOBE_DB = 90.0      # below the strongest peak, the window's highest sidelobe
+PAD = 4
+
+
+def _record_lines(edges, fcw, low, high, margin, f_ref):
+    """Lines of one record above its own noise, its highest threshold, and the lowest frequency
+    that it resolves."""
+    phase, times = phase_error(edges, fcw, f_ref)
+    step = times[1] - times[0]
+    span = len(phase) * step
+    resolved = max(low, RESOLVE_BINS / span)
+    if resolved + (LOBE_BINS + 1) / span > high:
+        raise MeasureError(f"a record of {span * 1e6:.2f} us resolves nothing below {high / 1e6:g} MHz")
+
+    window = blackman_harris(len(phase))
+    grid = 1.0 / (PAD * span)
+    top = int(np.ceil(high / grid)) + PAD * (FLOOR_BINS + LOBE_BINS) + 1
+    spectrum = np.abs(np.fft.rfft(window * phase, PAD * len(phase))[:top]) / np.sum(window)
+    power = np.maximum(spectrum, 1e-15) ** 2
+
+    # The noise of a bin is exponential in power, so its mean is the local median over ln 2.
+    bins = power[::PAD]
+    if len(bins) <= 2 * FLOOR_BINS:
+        raise MeasureError(f"a record of {len(phase)} edges is too short for the noise floor")
+    padded = np.pad(bins, FLOOR_BINS, mode="reflect")
+    floor = np.median(np.lib.stride_tricks.sliding_window_view(padded, 2 * FLOOR_BINS + 1), axis=1) / np.log(2)
+    floor = np.interp(np.arange(len(power)), np.arange(len(bins)) * PAD, floor)
+    threshold = np.maximum(floor * 10 ** (margin / 10), np.max(power[PAD:]) * 10 ** (-SIDELOBE_DB / 10))
+
+    # A line is the highest point of its own main lobe, so leakage and sidelobes never count.
+    lobe = LOBE_BINS * PAD
+    first = max(int(np.ceil(resolved / grid)), lobe)
+    last = min(int(np.floor(high / grid)), len(power) - lobe - 1)
+    if last <= first:
+        raise MeasureError(f"no bins between {resolved / 1e3:.1f} kHz and {high / 1e6:g} MHz")
+    neighbours = np.lib.stride_tricks.sliding_window_view(np.pad(power, lobe, mode="edge"), 2 * lobe + 1)
+    peaks = np.flatnonzero((power >= neighbours.max(axis=1)) & (power > threshold))
+    peaks = peaks[(peaks >= first) & (peaks <= last)]
+
+    lines = []
+    for index in peaks:
+        left, middle, right = 10 * np.log10(power[index - 1:index + 2])
+        curvature = left - 2 * middle + right
+        shift = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+        frequency = (index + shift) * grid
+        lines.append((frequency, tone_dbc(phase, times, frequency)))
+    band = slice(first, last + 1)
+    return lines, 10 * np.log10(np.max(threshold[band])), resolved, span
+
+
+def spur_search(records, low=10e3, high=25e6, margin=LINE_MARGIN_DB, f_ref=F_REF):
+    """Worst line of the phase spectrum between low and high that stands above the noise in every
+    record, from (edges, fcw) records of one channel.
+
+    A line is a local maximum over the window's main lobe, margin dB above the mean noise of a bin
+    around it, refined to its peak and read with tone_dbc. It must be seen in every record within
+    two bins, and reads the worst of its levels. The noise could hide a line up to the highest
+    threshold, so the level is the worst line or that threshold, whichever is higher, and the
+    frequency is None where the threshold sets it. Returns a dict of level (dBc), frequency, lines
+    ((frequency, dBc), worst first), threshold (dBc) and low, the lowest frequency searched, which
+    is above the given low where a record is too short to resolve it.
+    """
+    records = list(records)
+    if not records:
+        raise MeasureError("no records to search for spurs")
+    found = [_record_lines(edges, fcw, low, high, margin, f_ref) for edges, fcw in records]
+    tolerance = 2.0 / min(span for *_, span in found)
+    threshold = max(limit for _, limit, _, _ in found)
+    resolved = max(start for _, _, start, _ in found)
+
+    lines = []
+    for frequency, level in found[0][0]:
+        if frequency < resolved:
+            continue
+        levels = [level]
+        for others, *_ in found[1:]:
+            near = [other for where, other in others if abs(where - frequency) <= tolerance]
+            if not near:
+                break
+            levels.append(max(near))
+        else:
+            lines.append((frequency, max(levels)))
+    lines.sort(key=lambda line: line[1], reverse=True)
+    if lines and lines[0][1] >= threshold:
+        frequency, level = lines[0]
+    else:
+        frequency, level = None, threshold
+    return {"level": level, "frequency": frequency, "lines": lines, "threshold": threshold, "low": resolved}
+
+
 # CALIBRATED DTC GAIN
 def dtc_gain_errors(codes, fcw, delays, window=64, f_ref=F_REF):
     """Gain error of the DTC as the logic drives it, in % of one DCO period, for each window.

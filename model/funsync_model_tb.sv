@@ -134,8 +134,9 @@ module funsync_model_tb #(
             $fdisplay(edges_file, "%.6f", $realtime);
 
     // SCENARIO
-    // +cycles=N runs N reference cycles from reset release; +hold=N stops N cycles after LOCK
-    // instead; +hops=FILE then loads each "fcw settle window" line in turn and records CKV.
+    // +cycles=N runs N reference cycles from reset release; +hold=N instead stops once LOCK has
+    // held N cycles with no new loss flag, or +timeout plus N cycles after reset release; +hops=FILE
+    // then loads each "fcw settle window" line in turn and records CKV.
     int          cycles;
     int          hold;
     int          timeout;
@@ -149,6 +150,25 @@ module funsync_model_tb #(
 
     task automatic wait_cycles(input int count);
         repeat (count) @(posedge fref);
+    endtask
+
+    // A lock that drops or raises lock_lost starts the count again.
+    task automatic hold_lock(input int limit, input int count);
+        int   waited;
+        int   held;
+        logic lost_before;
+        waited      = 0;
+        held        = 0;
+        lost_before = lock_lost;
+        while (held < count && waited < limit + count) begin
+            @(posedge fref);
+            waited = waited + 1;
+            if (lock === 1'b1 && !(lock_lost === 1'b1 && lost_before !== 1'b1))
+                held = held + 1;
+            else
+                held = 0;
+            lost_before = lock_lost;
+        end
     endtask
 
     task automatic wait_lock(input int limit, output int taken);
@@ -170,8 +190,7 @@ module funsync_model_tb #(
 
         @(posedge rst_n);
         if (hold > 0) begin
-            wait_lock(timeout, taken);
-            wait_cycles(hold);
+            hold_lock(timeout, hold);
         end else begin
             wait_cycles(cycles);
         end

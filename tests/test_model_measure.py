@@ -5,18 +5,24 @@ import pytest
 
 from funsync.measure import MeasureError
 from funsync.model_measure import (dtc_gain_errors, phase_error, read_edges, settle_time, spur_dbc,
-                                   tone_dbc)
+                                   spur_search, tone_dbc)
 
 CASES = Path(__file__).parent / "cases"
 F_REF = 50e6
 
 
-def modulated_edges(fcw, tones, duration=40e-6, start=1e-6):
-    """CKV edges of fcw x 50 MHz with sinusoidal phase tones given as (frequency, peak radians)."""
+def modulated_edges(fcw, tones, duration=40e-6, start=1e-6, noise=0.0, seed=1):
+    """CKV edges of fcw x 50 MHz with sinusoidal phase tones given as (frequency, peak radians), and
+    white phase noise of the given rms radians."""
     period = 1 / (fcw * F_REF)
     ideal = start + np.arange(int(duration / period)) * period
     phase = sum(peak * np.sin(2 * np.pi * frequency * ideal + 0.3) for frequency, peak in tones)
+    phase = phase + np.random.default_rng(seed).normal(0.0, noise, len(ideal))
     return ideal + phase / (2 * np.pi) * period
+
+
+def peak(dbc):
+    return 2 * 10 ** (dbc / 20)
 
 
 # SPURS
@@ -33,6 +39,73 @@ def test_worst_harmonic_either_order():
     loud_first = modulated_edges(15.9, [(5e6, 0.01), (10e6, 0.002)], duration=10e-6)
     assert spur_dbc(quiet_first, 15.9, 5e6) == pytest.approx((-46.0, 10e6), abs=0.3)
     assert spur_dbc(loud_first, 15.9, 5e6) == pytest.approx((-46.0, 5e6), abs=0.3)
+
+
+def test_line_between_harmonics():
+    # 3 MHz lies between the 2 MHz offset's harmonics, where the harmonic reading sees nothing
+    edges = modulated_edges(12.04, [(3e6, peak(-31))], duration=500e-6, noise=0.003)
+    result = spur_search([(edges, 12.04)])
+    assert result["level"] == pytest.approx(-31.0, abs=0.5)
+    assert result["frequency"] == pytest.approx(3e6, abs=2e3)
+    assert result["low"] == pytest.approx(10e3)
+    assert spur_dbc(edges, 12.04, 2e6)[0] < -60
+
+
+def test_worse_line_either_order():
+    low_first = modulated_edges(15.9, [(1.3e6, peak(-40)), (7.7e6, peak(-50))], duration=500e-6, noise=0.003)
+    high_first = modulated_edges(15.9, [(1.3e6, peak(-50)), (7.7e6, peak(-40))], duration=500e-6, noise=0.003)
+    first = spur_search([(low_first, 15.9)])
+    second = spur_search([(high_first, 15.9)])
+    assert (first["level"], first["frequency"]) == pytest.approx((-40.0, 1.3e6), abs=0.5)
+    assert (second["level"], second["frequency"]) == pytest.approx((-40.0, 7.7e6), abs=0.5)
+    assert [round(frequency / 1e5) for frequency, _ in first["lines"]] == [13, 77]
+    assert [round(frequency / 1e5) for frequency, _ in second["lines"]] == [77, 13]
+
+
+def test_noise_reads_below_a_planted_line():
+    quiet = spur_search([(modulated_edges(12.01, [], duration=500e-6, noise=0.003), 12.01)])
+    planted = spur_search([(modulated_edges(12.01, [(0.8e6, peak(-60))], duration=500e-6, noise=0.003), 12.01)])
+    assert quiet["frequency"] is None and quiet["lines"] == []
+    assert quiet["level"] == quiet["threshold"]
+    assert quiet["level"] < -60
+    assert planted["level"] == pytest.approx(-60.0, abs=0.5)
+
+
+def test_leakage_is_no_line():
+    # a strong tone below the search and a strong line inside it leave nothing else standing
+    edges = modulated_edges(15.3, [(2e3, 0.5), (1e6, peak(-20))], duration=500e-6, noise=0.003)
+    result = spur_search([(edges, 15.3)])
+    assert [round(frequency / 1e3) for frequency, _ in result["lines"]] == [1000]
+
+
+def test_low_line_and_short_record():
+    edges = modulated_edges(12.3, [(15e3, peak(-50))], duration=500e-6, noise=0.001)
+    assert spur_search([(edges, 12.3)])["frequency"] == pytest.approx(15e3, abs=0.5e3)
+    # 50 us resolves lines only from 5/T, 100 kHz
+    short = spur_search([(modulated_edges(12.3, [], duration=50e-6, noise=0.001), 12.3)])
+    assert short["low"] == pytest.approx(100e3, rel=0.01)
+
+
+def test_line_must_stand_in_every_record():
+    records = [(modulated_edges(12.2, [(2.1e6, peak(-45))], duration=300e-6, noise=0.003, seed=seed), 12.2)
+               for seed in (1, 2, 3)]
+    loud = modulated_edges(12.2, [(2.1e6, peak(-45)), (4.4e6, peak(-30))], duration=300e-6, noise=0.003, seed=4)
+    result = spur_search(records[:2] + [(loud, 12.2)])
+    assert (result["level"], result["frequency"]) == pytest.approx((-45.0, 2.1e6), abs=0.5)
+    assert spur_search([(loud, 12.2)] + records[:2])["frequency"] == pytest.approx(2.1e6, abs=2e3)
+
+
+def test_spur_search_bad_input_fails():
+    with pytest.raises(MeasureError, match="no records"):
+        spur_search([])
+    edges = modulated_edges(12.04, [], duration=100e-6)
+    edges[1000] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        spur_search([(edges, 12.04)])
+    with pytest.raises(MeasureError, match="missing or extra"):
+        spur_search([(np.delete(modulated_edges(12.04, [], duration=100e-6), 500), 12.04)])
+    with pytest.raises(MeasureError, match="resolves nothing"):
+        spur_search([(modulated_edges(12.04, [], duration=0.1e-6), 12.04)])
 
 
 def test_phase_error_sign():
