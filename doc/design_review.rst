@@ -155,3 +155,13 @@ Findings
      - Minor
      - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
      - The ``model`` bench's TDC line sweep at each corner, and the noise budget's code widths around mid-scale (``jitter``)
+   * - 32
+     - A -31 dBc phase tone at 3 MHz on FCW 12.04 read -159 dBc, because the spur figure read only the exact harmonics of the 2 MHz offset. FINE's sigma-delta idle tones, TDC limit cycles and folded harmonics (FCW 13.37) were never searched.
+     - Serious
+     - The figure is the worst line of the whole phase spectrum from 10 kHz to 25 MHz after lock, in records of 501 µs. A line is a local maximum over the window's main lobe that stands 13 dB above the local noise, read at its refined peak. Where the noise could hide a higher line, the channel reads the noise threshold.
+     - ``tests/test_model_measure.py`` (a 3 MHz tone at -31 dBc on FCW 12.04, two tones in both orders, noise alone against a planted line, leakage, a line seen in every record, short, broken and missing records) and ``frac_spur``, ``frac_spur_mismatch``
+   * - 43
+     - The lock figure took the first LOCK, so a loop that dropped out ten cycles later passed. A failed import of the DTC table fell back to a straight line with no INL, and TDC code edges that missed the snapshot readings or a DCO table misfit were only logged.
+     - Minor
+     - A lock counts only if LOCK holds with no new loss flag to the end of a run that lasts 500 cycles past it, and a channel without one reads the whole run. The failed import, more than one missed reading and a misfit above 0.5% each fail the run.
+     - ``tests/test_model_bench.py`` (a lock that holds, one lost, one under a loss flag, a relock, truncated, garbled and missing events, the table checks, the failed import, the DTC gain windows with a table of exactly +2% gain error, the spur offsets) and ``lock_time`` on seven channels

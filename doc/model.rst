@@ -42,9 +42,9 @@ Tables from the block runs
 
 All block runs use the corner's header and netlist, one ngspice process at a time, with ``num_threads=1`` and KLU in transient.
 
-- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
-- DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py`` where that module is present. Otherwise the table is a straight line through codes 0 and 256 of the loop bench's DTC gain run, and carries no INL.
-- TDC. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The TDC alone, with TDC_START and CKVS from kit inverters, then steps CKVS 6 ps later each 1.6 ns cycle over 400 ps, from 40 ps below the highest delay that the snapshot sweep read as code 0, and gives the code edges at its pins. The bench prints how many readings of the snapshot sweep the edges fail to reproduce. A sweep of the CKV edge through the snapshot alone would cost about 0.8 CPU s a nanosecond.
+- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit, and a misfit there above 0.5% fails the run. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
+- DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py``. If that module cannot be imported the run fails, because a straight line would carry no INL and so no spur.
+- TDC. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The TDC alone, with TDC_START and CKVS from kit inverters, then steps CKVS 6 ps later each 1.6 ns cycle over 400 ps, from 40 ps below the highest delay that the snapshot sweep read as code 0, and gives the code edges at its pins. The bench prints how many readings of the snapshot sweep the edges fail to reproduce, and more than one fails the run. A sweep of the CKV edge through the snapshot alone would cost about 0.8 CPU s a nanosecond.
 - Bias. The bias start bench's circuit, for 3 µs from enable.
 - DCO jitter. ngspice gives no random jitter, so the model takes the plan's DCO budget, L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter, 1.0 ps rms a period (seed 1). This is an assumption and not a simulated figure. Without it the TDC can read the same code for many cycles in lock, which leaves the sign-LMS calibration without the dither that the oscillator's own noise gives it.
 
@@ -59,8 +59,8 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
    * - Run
      - Length
      - Figures
-   * - FCW 12.0, 14.55, 16.0
-     - until LOCK and 200 cycles more, at most 2,000 cycles
+   * - FCW 12.0, 12.004, 14.55, 15.996, 16.0
+     - until LOCK has held 500 cycles with no new loss flag, at most 2,500 cycles
      - ``lock_us``
    * - FCW 12.3
      - 6,000 cycles (120 µs)
@@ -69,15 +69,25 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
      - 6,000 cycles (120 µs)
      - as 12.3
    * - FCW 15.7, then one hop, for each spur channel and for 15.93
-     - 5,000 cycles (100 µs), the hop over SPI, LOCK, 200 cycles and the record
+     - 5,000 cycles (100 µs), the hop over SPI, LOCK, 200 cycles and the record (25,050 cycles on a spur channel, 500 on 15.93)
      - ``spur_dbc``, and the spurs of 15.93 for the noise budget
    * - Noise budget at tt
      -
      - ``jitter_ps``
 
+A lock counts only if it holds to the end of the run: ``lock_us`` takes the last rise of LOCK after which LOCK never falls and LOCK_LOST never rises, and that lock must have held for 500 cycles. A channel without such a lock reads the whole run, at least 40 µs, so the row misses.
+
 The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
 
-The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for at least 500 cycles and at least 8.5 periods of the offset. The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and transformed at each harmonic of the offset up to 25 MHz. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc, and ``spur_dbc`` is the worst over all harmonics and channels.
+The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for 25,050 reference cycles (501 µs). The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and searched for lines from 10 kHz to 25 MHz, so that FINE's sigma-delta idle tones, TDC limit cycles and folded harmonics count as well as the harmonics of the offset. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc.
+
+- A line is a local maximum of the spectrum (zero-padded four times) over the window's main lobe of ±4 bins, so the window's own leakage is never taken for a line.
+- It must stand 13 dB above the mean noise of a bin around it, which is the median over ±64 bins divided by ln 2, and within 90 dB of the strongest peak, the window's sidelobe level.
+- Each line is refined to its peak by a parabola through three points and read at that frequency.
+- A record of T seconds resolves lines from 5/T up, which the records reach at 10 kHz. A shorter record searches only from 5/T, and the bench's log says so.
+- The noise could hide a line up to the threshold, so each channel reads its worst line or the highest threshold in the band, whichever is higher. ``spur_dbc`` is the worst over the channels.
+
+The search takes several records of one channel, and a line must then stand in every record. Each spur channel has one record today, because the DCO's jitter is one seeded figure.
 
 A record whose mean frequency is off the channel by more than 0.1%, or with a missing edge, fails the run.
 
