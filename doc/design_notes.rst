@@ -101,6 +101,10 @@ Model and noise budget
 - The noise budget's first DCO estimate read L(1 MHz) of -40 dBc/Hz, because its fit of the kick steps could not follow the ring's drift over its first 20 periods (about 2.6%). One least-squares fit of all kick steps with a slow drift term brings the residual to 0.007 ps.
 - At -40 °C ``.noise`` reads the thermal noise of the fully-on DCO enable switch as NaN, the trap that sign-off describes for the 5 V device. The budget leaves such a device out and names it in its output (0.8% of the white noise at tt).
 - The DCO term of the noise budget came out at 90.6 ps at tt (L(1 MHz) -72.3 dBc/Hz), against 6 ps in the plan. About 88% of it is flicker of the bias cell's diode (1 um by 0.5 um, two fingers), mirrored 19 times into every ring stage through an unfiltered VBN. A check from the DCO's gain on VBN (1.77 GHz/V) and the VBN noise (162 nV/rtHz at 1 MHz) gives -73.9 dBc/Hz for the bias alone. Without the bias noise the DCO gives 7.7 ps.
+- The lock figure took the first rise of LOCK, so a loop that dropped out ten cycles later passed ``lock_time``. The bench now takes the last rise after which LOCK never falls and LOCK_LOST never rises, and a hold run lasts until that lock has held 500 cycles (10 µs), 2,500 cycles at most. A channel without such a lock reads its whole run, at least 40 µs, so the row misses. The lock channels now include the near-integer 12.004 and 15.996. With today's logic these lock at 21.50 and 21.20 µs at tt, and the others at 13.42 to 15.88 µs (the model alone at commit 3606151 on the tables of a ``signoff sim`` of the bench at tt, commit a5e80c6, schematic). ``lock_time`` misses until the logic drops the second acquisition after the calibration channel.
+- Three checks of the tables were only logged. A failed import of the DTC delay run fell back to a straight line, which carries no INL and so hides the spur that the INL causes. TDC code edges that missed readings of the snapshot sweep, and a DCO table off at its check code, printed a figure and went on. The failed import, more than one missed reading and a misfit above 0.5% now fail the run, after the tables are written for inspection. The tt run above had a misfit of -0.207% and no missed reading.
+- The spur figure read only the exact harmonics of the fractional offset. A line between them went unseen (a -31 dBc tone at 3 MHz on FCW 12.04 read -171 dBc in a noiseless 10 µs record like the bench's), and the short records read the loop's noise at the harmonics as spurs. The bench now searches the whole phase spectrum from 10 kHz to 25 MHz for lines that stand 13 dB above the local noise, and each channel reads its worst line or, where the noise could hide a higher one, the noise threshold. A record of 25,050 cycles (501 µs) resolves 10 kHz, five bins of the window. The longer records raised the ten spur runs from 47.6 to 218.6 CPU s at tt (Icarus), about 170 CPU s more a corner on a bench that took 613 CPU s at tt before, mostly ngspice.
+- In the tt run above no spur channel shows a line above the noise. The thresholds run from -44.7 to -38.0 dBc, the highest on FCW 15.96, where the loop's noise peaks near 0.65 MHz, so ``spur_dbc`` reads -38.0 dBc. The harmonic reading of the same tables in the ``signoff sim`` run itself gave -36.7 dBc at 1 MHz on FCW 15.98, from a 10 µs record whose bins were 100 kHz wide. A line at that level would stand 5 dB above the threshold of the 501 µs record, so that reading was noise. The model's DCO jitter is still the plan's assumed 1 ps, and the thresholds will rise with the simulated noise. The search therefore takes several records of one channel and counts a line only where it stands in every record.
 
 DTC delay table
 ~~~~~~~~~~~~~~~

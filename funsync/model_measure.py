@@ -91,13 +91,6 @@ def spur_levels(edges, fcw, offset, f_ref=F_REF, limit=25e6, min_periods=8):
     return [(k * offset, tone_dbc(phase, times, k * offset)) for k in harmonics]
 
 
-def spur_dbc(edges, fcw, offset, f_ref=F_REF, limit=25e6, min_periods=8):
-    """Worst fractional spur (dBc, frequency) over the harmonics of offset up to limit."""
-    levels = spur_levels(edges, fcw, offset, f_ref, limit, min_periods)
-    frequency, level = max(levels, key=lambda item: item[1])
-    return level, frequency
-
-
 # WHOLE-SPECTRUM SPUR SEARCH
 RESOLVE_BINS = 5        # lowest line, in 1/T, clear of the window's main lobe at zero
 LOBE_BINS = 4           # main lobe half-width of the Blackman-Harris window, in 1/T

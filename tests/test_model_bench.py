@@ -3,6 +3,7 @@ import sys
 import numpy as np
 import pytest
 
+import funsync
 from funsync import model_blocks
 from funsync.model_bench import (F_REF, GAIN_TIME, T_RELEASE, gain_figures, held_lock, read_events,
                                  spur_channels, spur_offset, table_faults, word)
@@ -83,6 +84,7 @@ def test_table_faults():
 
 def test_dtc_table_import_failure_fails(monkeypatch):
     # a module set to None in sys.modules raises ImportError on import
+    monkeypatch.delattr(funsync, "dtc_table", raising=False)
     monkeypatch.setitem(sys.modules, "funsync.dtc_table", None)
     with pytest.raises(SimulationError, match="cannot be imported"):
         model_blocks.dtc_delays(None)

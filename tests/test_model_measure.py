@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from funsync.measure import MeasureError
-from funsync.model_measure import (dtc_gain_errors, phase_error, read_edges, settle_time, spur_dbc,
+from funsync.model_measure import (dtc_gain_errors, phase_error, read_edges, settle_time, spur_levels,
                                    spur_search, tone_dbc)
 
 CASES = Path(__file__).parent / "cases"
@@ -19,6 +19,12 @@ def modulated_edges(fcw, tones, duration=40e-6, start=1e-6, noise=0.0, seed=1):
     phase = sum(peak * np.sin(2 * np.pi * frequency * ideal + 0.3) for frequency, peak in tones)
     phase = phase + np.random.default_rng(seed).normal(0.0, noise, len(ideal))
     return ideal + phase / (2 * np.pi) * period
+
+
+def spur_dbc(edges, fcw, offset):
+    """Worst harmonic of offset as (dBc, frequency)."""
+    frequency, level = max(spur_levels(edges, fcw, offset), key=lambda item: item[1])
+    return level, frequency
 
 
 def peak(dbc):
