@@ -329,7 +329,12 @@ def tdc_edges(line_delays, line_readings, gate_rows):
         raise SimulationError(f"snapshot gate: the sweep from {first.min() * 1e12:.0f} to {first.max() * 1e12:.0f} ps "
                               "did not cross the gate setup")
     setup = 0.5 * (first[refused].max() + first[passed].min())
-    offset = np.median(taken[passed] - pins[passed])
+
+    # A CKV edge at the gate threshold makes the latch decide late (144 ps at slow), so such a
+    # row is left out of the offset and only counted if its reading is missed.
+    delays = pins[passed] - taken[passed]
+    usual = np.abs(delays - np.median(delays)) <= GATE_STEP
+    offset = -np.median(delays[usual])
     edges = code_edges(line_delays, line_readings) + offset
     predicted = np.sum(taken[:, None] >= edges[None, :], axis=1)
     misses = int(np.sum(predicted != readings))

@@ -49,6 +49,32 @@ def test_tdc_edges_setup_and_offset():
     assert misses == 0
 
 
+def test_tdc_edges_late_decision():
+    # the first cycle past the setup reaches the pins 140 ps late and reads code 3, as at slow
+    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
+    rows = gate_rows(152e-12, -167e-12, EDGES, first=93e-12)
+    late = int(np.flatnonzero(rows[:, 1] == rows[:, 0])[0])
+    rows[late, 2] += 140e-12
+    rows[late, 3] = 3
+    _, edges, _, misses = tdc_edges(delays, readings, rows)
+    assert edges == pytest.approx(EDGES, abs=3e-12)
+    assert misses == 1
+
+
+def test_tdc_edges_slow_sweeps():
+    # the gate and line sweeps of the slow corner (schematic); the row at 222 ps decided late
+    gate = [(82, 1332, 1561, 8), (102, 1352, 1582, 8), (122, 1372, 1601, 8), (142, 1392, 1621, 8),
+            (162, 1412, 1642, 8), (182, 1432, 1662, 8), (202, 1452, 1681, 8), (222, 222, 596, 3),
+            (242, 242, 478, 0), (262, 262, 487, 0), (282, 282, 507, 0)]
+    rows = np.array([(a * 1e-12, b * 1e-12, c * 1e-12, n, 323e-12) for a, b, c, n in gate])
+    counts = [8, 10, 5, 8, 6, 8, 6, 8, 9]
+    readings = np.repeat(np.arange(9), counts)
+    delays = (466 + 6 * np.arange(len(readings))) * 1e-12
+    _, edges, _, misses = tdc_edges(delays, readings, rows)
+    assert edges[0] == pytest.approx(286e-12, abs=1e-12)
+    assert misses == 1
+
+
 def test_tdc_edges_offset_sign():
     # a wrong sign on the offset would put every edge 334 ps off and miss the gate readings
     delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
