@@ -105,6 +105,7 @@ Model and noise budget
 - Three checks of the tables were only logged. A failed import of the DTC delay run fell back to a straight line, which carries no INL and so hides the spur that the INL causes. TDC code edges that missed readings of the snapshot sweep, and a DCO table off at its check code, printed a figure and went on. The failed import, more than one missed reading and a misfit above 0.5% now fail the run, after the tables are written for inspection. The tt run above had a misfit of -0.207% and no missed reading.
 - The spur figure read only the exact harmonics of the fractional offset. A line between them went unseen (a -31 dBc tone at 3 MHz on FCW 12.04 read -171 dBc in a noiseless 10 µs record like the bench's), and the short records read the loop's noise at the harmonics as spurs. The bench now searches the whole phase spectrum from 10 kHz to 25 MHz for lines that stand 13 dB above the local noise, and each channel reads its worst line or, where the noise could hide a higher one, the noise threshold. A record of 25,050 cycles (501 µs) resolves 10 kHz, five bins of the window. The longer records raised the ten spur runs from 47.6 to 218.6 CPU s at tt (Icarus), about 170 CPU s more a corner on a bench that took 613 CPU s at tt before, mostly ngspice.
 - In the tt run above no spur channel shows a line above the noise. The thresholds run from -44.7 to -38.0 dBc, the highest on FCW 15.96, where the loop's noise peaks near 0.65 MHz, so ``spur_dbc`` reads -38.0 dBc. The harmonic reading of the same tables in the ``signoff sim`` run itself gave -36.7 dBc at 1 MHz on FCW 15.98, from a 10 µs record whose bins were 100 kHz wide. A line at that level would stand 5 dB above the threshold of the 501 µs record, so that reading was noise. The model's DCO jitter is still the plan's assumed 1 ps, and the thresholds will rise with the simulated noise. The search therefore takes several records of one channel and counts a line only where it stands in every record.
+- The ``signoff sim`` of the bench at slow on commit f72167b (schematic) then failed its own TDC check, with 2 of the 11 readings of the gate sweep missed. The first row past the gate setup reached the TDC pins 144 ps late and read code 3, a late decision of the latch at its threshold that the model does not carry. That row also pulled the median offset from the CKV edge to the pins from 225 to 230.2 ps, so edge 1 fell just below the row at 282 ps, which read 0. The offset now leaves out rows more than 20 ps from the median. This moves the slow edges 5.2 ps later and leaves the late row as the one miss, and tt had no miss before or after. With the edges refit from that run's logged sweeps, the model alone at commit b21c651 locked at 13.90 to 15.70 µs on the busy and integer channels and at 21.14 and 21.48 µs on 12.004 and 15.996, held the DTC gain within 0.042% at 100 µs, and found no spur line above the noise, whose thresholds reached -38.9 dBc (FCW 15.996).
 
 DTC delay table
 ~~~~~~~~~~~~~~~
