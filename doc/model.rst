@@ -28,7 +28,7 @@ Blocks
      - The first CKV edge at least ``setup`` after FREF_DLY passes as CKVS. The TDC reads the number of code edges that this CKV edge has passed. VPA is sampled on the next CKV fall, and CKR rises two CKV edges after CKVS and falls with FREF_DLY
      - ``setup``, ``edge1`` to ``edge8``, ``ckr_delay``
 
-The top ``funsync_model`` joins these to the logic and checks four rules while it runs. A broken rule prints an ``ASSERTION`` line. The bench prints the number of these lines, with any spur channel that does not lock after its hop, as ``assertions`` (row ``model_assertions``), so that the other rows keep their figures.
+The top ``funsync_model`` joins these to the logic and checks four rules while it runs. A broken rule prints an ``ASSERTION`` line. The bench prints the number of these lines, with any spur channel that does not lock after its hop or loses that lock before the end of its record, as ``assertions`` (row ``model_assertions``), so that the other rows keep their figures.
 
 - CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
 - Every reference cycle has exactly one CKVS edge once the DCO runs.

@@ -178,6 +178,17 @@ def held_lock(events):
     return rise * 1e-9 - T_RELEASE, (end - rise) * 1e-9
 
 
+def lock_kept(events):
+    """True if LOCK neither falls nor LOCK_LOST rises from the first hop's lock to the end."""
+    after = False
+    for name, values in events:
+        if name == "hop_lock":
+            after = True
+        elif after and ((name == "lock" and values[0] != 1) or (name == "lock_lost" and values[0] != 0)):
+            return False
+    return after
+
+
 def spur_offset(fcw):
     fraction = word(fcw) % 2**16
     return min(fraction, 2**16 - fraction) / 2**16 * F_REF
@@ -277,6 +288,8 @@ def run_models(corner, tables, rtl):
         hop_lock = [values for name, values in events if name == "hop_lock"]
         if not hop_lock or hop_lock[0][1] != 1:
             failures.append(f"FCW {channel:.3f}: no lock after the hop from FCW {SPUR_START:g}")
+        elif not lock_kept(events):
+            failures.append(f"FCW {channel:.3f}: lock lost after the hop, during the spur record")
         edges = model_measure.read_edges(out / "ckv_0.txt")
         if channel == JITTER_FCW:
             jitter_spurs = model_measure.spur_levels(edges, word(channel) / 2**16, spur_offset(channel))

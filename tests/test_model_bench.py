@@ -5,7 +5,7 @@ import pytest
 
 import funsync
 from funsync import model_blocks
-from funsync.model_bench import (F_REF, GAIN_TIME, T_RELEASE, gain_figures, held_lock, read_events,
+from funsync.model_bench import (F_REF, GAIN_TIME, T_RELEASE, gain_figures, held_lock, lock_kept, read_events,
                                  spur_channels, spur_offset, table_faults, word)
 from funsync.spice import SimulationError
 
@@ -52,6 +52,16 @@ def test_lock_before_a_hop(tmp_path):
     locked, held = held_lock(read_events(events_file(tmp_path, text)))
     assert locked == pytest.approx(16e-6)
     assert held == pytest.approx(4e-6)
+
+
+def test_lock_kept_through_the_record(tmp_path):
+    hop = START + "lock 1 16100.0\nhop 0 789053 100100.0\nlock 0 100120.0\nlock 1 112000.0\nhop_lock 0 1 112010.0\n"
+    kept = read_events(events_file(tmp_path, hop + "end 0 612000.0\n"))
+    dropped = read_events(events_file(tmp_path, hop + "lock 0 300000.0\nlock 1 300500.0\nend 0 612000.0\n"))
+    flagged = read_events(events_file(tmp_path, hop + "lock_lost 1 300000.0\nend 0 612000.0\n"))
+    assert lock_kept(kept)
+    assert not lock_kept(dropped)
+    assert not lock_kept(flagged)
 
 
 def test_truncated_events_fail(tmp_path):
