@@ -32,7 +32,7 @@ SPUR_HIGH = 25e6
 SPUR_PERIODS = 8.5           # of the offset, at least, in the jitter channel's record
 SPUR_MIN_CYCLES = 500
 MISFIT_LIMIT = 0.005         # of the DCO table at its check code
-MISSED_READINGS = 1          # of the gate sweep, allowed to the TDC code edges
+MISSED_READINGS = 1          # of the gate sweep, judged at the TDC pins
 GAIN_WINDOW = 64             # loop cycles in each DTC gain estimate
 JITTER_FCW = 15.93
 # The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
@@ -76,10 +76,13 @@ def measure_tables(corner, folder):
     line_delays, line_readings = model_blocks.tdc_line(corner, model_blocks.line_start(rows))
     log("tdc line (delay ps:reading): "
         + " ".join(f"{delay * 1e12:.0f}:{reading}" for delay, reading in zip(line_delays, line_readings)))
-    setup, edges, ckr_delay, misses = model_blocks.tdc_edges(line_delays, line_readings, rows)
+    setup, edges, ckr_delay, misses, offset_misses = model_blocks.tdc_edges(line_delays, line_readings, rows)
     log(f"snapshot setup {setup * 1e12:.1f} ps, code edges "
         + " ".join(f"{edge * 1e12:.1f}" for edge in edges) + f" ps after FREF_DLY, CKR {ckr_delay * 1e12:.0f} ps "
-        f"after its edge; the edges miss {misses} of {len(rows)} readings of the gate sweep")
+        f"after its edge; at the TDC pins the edges miss {len(misses)} of {len(rows)} readings of the gate sweep"
+        + gate_listing(rows, misses))
+    log(f"tdc offset: the model's constant offset, an approximation near the gate setup, misses "
+        f"{len(offset_misses)} of {len(rows)} readings" + gate_listing(rows, offset_misses))
 
     bias = model_blocks.bias_start(corner)
     log(f"dco period jitter {DCO_JITTER * 1e12:.3f} ps rms, from the DCO budget of {DCO_NOISE_DBC:.0f} dBc/Hz "
@@ -88,9 +91,17 @@ def measure_tables(corner, folder):
     log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
 
     # The tables are kept for a look, but a model on a table that failed its own check proves nothing.
-    faults = table_faults(misfit, misses, len(rows))
+    faults = table_faults(misfit, len(misses), len(rows))
     if faults:
         raise SimulationError(f"tables in {folder} failed their checks: " + "; ".join(faults))
+
+
+def gate_listing(rows, chosen):
+    if not len(chosen):
+        return ""
+    return (" (first CKV edge, at the TDC pins, reading, pins minus taken, ps): "
+            + " ".join(f"{rows[k, 0] * 1e12:.0f}/{rows[k, 2] * 1e12:.0f}/{int(rows[k, 3])}/"
+                       f"{(rows[k, 2] - rows[k, 1]) * 1e12:.0f}" for k in chosen))
 
 
 def table_faults(misfit, misses, readings):
@@ -99,7 +110,7 @@ def table_faults(misfit, misses, readings):
         faults.append(f"the DCO table misses its check code by {misfit * 100:+.3f}%, "
                       f"more than {MISFIT_LIMIT * 100:g}%")
     if not misses <= MISSED_READINGS:
-        faults.append(f"the TDC code edges miss {misses} of {readings} readings of the gate sweep, "
+        faults.append(f"at the TDC pins the code edges miss {misses} of {readings} readings of the gate sweep, "
                       f"more than {MISSED_READINGS}")
     return faults
 

@@ -158,6 +158,8 @@ def dtc_delays(corner):
 # short cycles, because a sweep through the snapshot costs about 0.8 CPU s a nanosecond. A short
 # sweep through the snapshot gives the gate setup, the offset between the two and where the line
 # sweep must start.
+# ngspice draws each device's mismatch in netlist order, so the TDC is placed first in both decks.
+# Otherwise the two runs of a mismatch sample simulate two different TDCs.
 LINE_CYCLE = 1.6e-9
 LINE_STEP = 6e-12
 LINE_CYCLES = 68            # 400 ps, where the eight codes span 180 ps at fast and 306 ps at slow
@@ -189,6 +191,7 @@ def tdc_line(corner, first):
     text = "\n".join([
         f"* tdc line at {corner.name}",
         corner.includes(),
+        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         f"Vstart start_n 0 pulse({{vdd}} 0 {start + 0.2e-9 - 40e-12:.4e} 80p 80p {high:.4e} {LINE_CYCLE:.5e})",
@@ -197,7 +200,6 @@ def tdc_line(corner, first):
         f"Vckvs ckvs_n 0 pulse({{vdd}} 0 {strobe - 40e-12:.4e} 80p 80p {0.5e-9:.4e} {LINE_CYCLE + LINE_STEP:.5e})",
         "Xckvs ckvs_n 0 0 vdda vdda ckvs sky130_fd_sc_hd__clkinv_4",
         "Cw_ckvs ckvs 0 4f",
-        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         ".control",
         "set num_threads=1",
         *OPTIONS,
@@ -239,6 +241,7 @@ def snapshot_gate(corner):
     text = "\n".join([
         f"* snapshot gate at {corner.name}",
         corner.includes(),
+        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         f"Vfref_dly fref_dly_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {high - 100e-12:.4e} {period:.5e})",
@@ -250,7 +253,6 @@ def snapshot_gate(corner):
         "Cw_ckv ckv 0 12f",
         "\n".join(f"Vq{bit} q{bit} 0 0" for bit in range(5)),
         "Xsnapshot fref_dly ckv q4 q3 q2 q1 q0 ckvs ckr vpa4 vpa3 vpa2 vpa1 vpa0 tdc_start vdda 0 snapshot",
-        "Xtdc tdc_start ckvs t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 tdc",
         "Cw_ckvs ckvs 0 4f",
         "Cw_tdc_start tdc_start 0 3f",
         ".control",
@@ -319,8 +321,9 @@ def code_edges(delays, readings):
 
 
 def tdc_edges(line_delays, line_readings, gate_rows):
-    """Gate setup, code edges as CKV delays after FREF_DLY, CKR delay, and the readings of the
-    gate sweep that the edges do not reproduce."""
+    """Gate setup, code edges as CKV delays after FREF_DLY, CKR delay, and two sets of gate rows
+    (indices): those whose reading the line sweep does not give at the row's own delay at the TDC
+    pins, and those whose reading the edges do not reproduce from the CKV edge taken."""
     rows = np.asarray(gate_rows, dtype=float)
     first, taken, pins, readings, ckr_delay = rows.T
     refused = taken - first > 1e-12
@@ -329,16 +332,23 @@ def tdc_edges(line_delays, line_readings, gate_rows):
         raise SimulationError(f"snapshot gate: the sweep from {first.min() * 1e12:.0f} to {first.max() * 1e12:.0f} ps "
                               "did not cross the gate setup")
     setup = 0.5 * (first[refused].max() + first[passed].min())
+    line = code_edges(line_delays, line_readings)
+
+    # The line edges sit half a step from its samples, and the two runs drive the TDC through
+    # different cells, so a reading within a line step of an edge may take either code.
+    lowest = np.sum(line[None, :] < pins[:, None] - LINE_STEP, axis=1)
+    highest = np.sum(line[None, :] <= pins[:, None] + LINE_STEP, axis=1)
+    misses = np.flatnonzero((readings < lowest) | (readings > highest))
 
     # A CKV edge at the gate threshold makes the latch decide late (144 ps at slow), so such a
-    # row is left out of the offset and only counted if its reading is missed.
+    # row is left out of the offset. The model's constant offset then reads that row low, which
+    # is counted apart and fails nothing.
     delays = pins[passed] - taken[passed]
     usual = np.abs(delays - np.median(delays)) <= GATE_STEP
-    offset = -np.median(delays[usual])
-    edges = code_edges(line_delays, line_readings) + offset
+    edges = line - np.median(delays[usual])
     predicted = np.sum(taken[:, None] >= edges[None, :], axis=1)
-    misses = int(np.sum(predicted != readings))
-    return setup, edges, float(np.median(ckr_delay)), misses
+    offset_misses = np.flatnonzero(predicted != readings)
+    return setup, edges, float(np.median(ckr_delay)), misses, offset_misses
 
 
 # BIAS

@@ -1,8 +1,14 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
-from funsync.model_blocks import PUSH_STEP, code_edges, dco_settings, dco_table, line_start, tdc_edges
+from funsync.model_bench import table_faults
+from funsync.model_blocks import LINE_STEP, PUSH_STEP, code_edges, dco_settings, dco_table, line_start, tdc_edges
 from funsync.spice import SimulationError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "model_sweeps"
 
 EDGES = np.array([210.0, 250.0, 275.0, 315.0, 340.0, 376.0, 406.0, 442.0]) * 1e-12
 
@@ -39,26 +45,77 @@ def gate_rows(setup, offset, edges, first=93e-12, step=20e-12, cycles=11, t_ckv=
     return np.array(rows)
 
 
-def test_tdc_edges_setup_and_offset():
+def line_and_gate():
     # the line is timed at the TDC pins, 167 ps after the CKV edge that the gate passes
     delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
-    setup, edges, ckr, misses = tdc_edges(delays, readings, gate_rows(152e-12, -167e-12, EDGES))
+    return delays, readings, gate_rows(152e-12, -167e-12, EDGES)
+
+
+def distance_to_edges(rows, k):
+    return np.min(np.abs(rows[k, 2] - (EDGES + 167e-12)))
+
+
+def test_tdc_edges_setup_and_offset():
+    delays, readings, rows = line_and_gate()
+    setup, edges, ckr, misses, offset_misses = tdc_edges(delays, readings, rows)
     assert setup == pytest.approx(152e-12, abs=10e-12)
     assert edges == pytest.approx(EDGES, abs=3e-12)
     assert ckr == pytest.approx(243e-12)
-    assert misses == 0
+    assert len(misses) == 0
+    assert len(offset_misses) == 0
+
+
+def test_tdc_edges_reading_off_far_from_edges():
+    delays, readings, rows = line_and_gate()
+    # 233 ps after FREF_DLY is 400 ps at the pins, 17 ps from the nearest edge
+    k = 7
+    assert distance_to_edges(rows, k) > 2 * LINE_STEP
+    rows[k, 3] += 1
+    _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
+    assert list(misses) == [k]
+    assert list(offset_misses) == [k]
+
+
+def test_tdc_edges_reading_off_near_an_edge():
+    delays, readings, rows = line_and_gate()
+    # 213 ps after FREF_DLY is 380 ps at the pins, 3 ps past the first edge
+    k = 6
+    assert distance_to_edges(rows, k) < LINE_STEP
+    assert rows[k, 3] == 1
+    rows[k, 3] = 0
+    _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
+    assert len(misses) == 0
+    assert list(offset_misses) == [k]
+
+    # two codes off is a miss, near an edge or not
+    rows[k, 3] = 2
+    _, _, _, misses, _ = tdc_edges(delays, readings, rows)
+    assert list(misses) == [k]
 
 
 def test_tdc_edges_late_decision():
-    # the first cycle past the setup reaches the pins 140 ps late and reads code 3, as at slow
-    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
-    rows = gate_rows(152e-12, -167e-12, EDGES, first=93e-12)
+    # the first cycle past the setup reaches the pins 140 ps late and reads code 3 there, as at slow
+    delays, readings, rows = line_and_gate()
     late = int(np.flatnonzero(rows[:, 1] == rows[:, 0])[0])
     rows[late, 2] += 140e-12
     rows[late, 3] = 3
-    _, edges, _, misses = tdc_edges(delays, readings, rows)
+    assert distance_to_edges(rows, late) > LINE_STEP
+    _, edges, _, misses, offset_misses = tdc_edges(delays, readings, rows)
     assert edges == pytest.approx(EDGES, abs=3e-12)
-    assert misses == 1
+    assert len(misses) == 0
+    assert list(offset_misses) == [late]
+
+
+def test_tdc_edges_two_misses_fail_the_table():
+    delays, readings, rows = line_and_gate()
+    rows[7, 3] += 1
+    _, _, _, misses, _ = tdc_edges(delays, readings, rows)
+    assert table_faults(0.0, len(misses), len(rows)) == []
+    rows[10, 3] -= 1
+    _, _, _, misses, _ = tdc_edges(delays, readings, rows)
+    assert list(misses) == [7, 10]
+    faults = table_faults(0.0, len(misses), len(rows))
+    assert len(faults) == 1 and "miss 2 of 11" in faults[0]
 
 
 def test_tdc_edges_slow_sweeps():
@@ -70,16 +127,49 @@ def test_tdc_edges_slow_sweeps():
     counts = [8, 10, 5, 8, 6, 8, 6, 8, 9]
     readings = np.repeat(np.arange(9), counts)
     delays = (466 + 6 * np.arange(len(readings))) * 1e-12
-    _, edges, _, misses = tdc_edges(delays, readings, rows)
+    _, edges, _, misses, offset_misses = tdc_edges(delays, readings, rows)
     assert edges[0] == pytest.approx(286e-12, abs=1e-12)
-    assert misses == 1
+    assert len(misses) == 0
+    assert list(offset_misses) == [7]
+
+
+def logged_sweeps(name):
+    text = (CASES / name).read_text()
+    gate = re.search(r"^snapshot gate \(first, taken, at the TDC pins, reading, CKR\) ps: (.+)$", text, re.M)
+    line = re.search(r"^tdc line \(delay ps:reading\): (.+)$", text, re.M)
+    assert gate and line, f"{name}: a sweep line is missing"
+    rows = np.array([[float(value) for value in item.split("/")] for item in gate.group(1).split()])
+    assert rows.shape == (11, 5)
+    rows[:, [0, 1, 2, 4]] *= 1e-12
+    pairs = np.array([[float(value) for value in item.split(":")] for item in line.group(1).split()])
+    assert pairs.shape == (68, 2)
+    return pairs[:, 0] * 1e-12, pairs[:, 1].astype(int), rows
+
+
+def test_tdc_edges_logged_sample_3():
+    # tt sample 3 (schematic): the row at 162 ps decided late and the one at 242 ps sits 1 ps
+    # from an edge at the pins, so the offset misses both and the pins miss none
+    delays, readings, rows = logged_sweeps("tt_sample_3.log")
+    _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
+    assert len(misses) == 0
+    assert list(rows[offset_misses, 0] * 1e12) == pytest.approx([162, 242])
+    assert table_faults(0.0, len(misses), len(rows)) == []
+
+
+def test_tdc_edges_logged_sample_2():
+    # tt sample 2 (schematic), with the two decks drawing different TDC mismatch: at the pins the
+    # gate reads a code high 10 to 21 ps below the line edges, and the table fails
+    delays, readings, rows = logged_sweeps("tt_sample_2.log")
+    _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
+    assert list(rows[misses, 0] * 1e12) == pytest.approx([222, 242, 282])
+    assert list(rows[offset_misses, 0] * 1e12) == pytest.approx([222, 242, 262, 282])
+    assert len(table_faults(0.0, len(misses), len(rows))) == 1
 
 
 def test_tdc_edges_offset_sign():
     # a wrong sign on the offset would put every edge 334 ps off and miss the gate readings
-    delays, readings = line_sweep(EDGES + 167e-12, first=300e-12)
-    rows = gate_rows(152e-12, -167e-12, EDGES)
-    _, edges, _, _ = tdc_edges(delays, readings, rows)
+    delays, readings, rows = line_and_gate()
+    _, edges, _, _, _ = tdc_edges(delays, readings, rows)
     assert np.all(edges < 500e-12)
 
 
