@@ -107,6 +107,60 @@ Model and noise budget
 - In the tt run above no spur channel shows a line above the noise. The thresholds run from -44.7 to -38.0 dBc, the highest on FCW 15.96, where the loop's noise peaks near 0.65 MHz, so ``spur_dbc`` reads -38.0 dBc. The harmonic reading of the same tables in the ``signoff sim`` run itself gave -36.7 dBc at 1 MHz on FCW 15.98, from a 10 µs record whose bins were 100 kHz wide. A line at that level would stand 5 dB above the threshold of the 501 µs record, so that reading was noise. The model's DCO jitter is still the plan's assumed 1 ps, and the thresholds will rise with the simulated noise. The search therefore takes several records of one channel and counts a line only where it stands in every record.
 - The ``signoff sim`` of the bench at slow on commit f72167b (schematic) then failed its own TDC check, with 2 of the 11 readings of the gate sweep missed. The first row past the gate setup reached the TDC pins 144 ps late and read code 3, a late decision of the latch at its threshold that the model does not carry. That row also pulled the median offset from the CKV edge to the pins from 225 to 230.2 ps, so edge 1 fell just below the row at 282 ps, which read 0. The offset now leaves out rows more than 20 ps from the median. This moves the slow edges 5.2 ps later and leaves the late row as the one miss, and tt had no miss before or after. With the edges refit from that run's logged sweeps, the model alone at commit b21c651 locked at 13.90 to 15.70 µs on the busy and integer channels and at 21.14 and 21.48 µs on 12.004 and 15.996, held the DTC gain within 0.042% at 100 µs, and found no spur line above the noise, whose thresholds reached -38.9 dBc (FCW 15.996).
 
+- The TDC check then failed runs whose edges were right. In the ``signoff sim`` of the model bench on commit a5e80c6 (schematic) the edges, moved by the constant offset, missed 0, 2 and 0 readings of the gate sweep at tt, slow and fast, and 0, 4, 2, 2 and 3 in tt mismatch samples 1 to 5. The fit of b21c651 takes slow to 1 and leaves the samples as they were. Part of this is the latch's late decision just past the gate setup, which a constant offset cannot carry, so the model reads such a row low. In lock CKVS parks near mid-scale, 130 to 236 ps past the setup and far outside the 30 ps or so where the latch decides late, so the locked figures do not depend on it (Real-number model, Blocks). The check now compares each reading with the code that the line gives at the row's own delay at the TDC pins, where the edges were measured, and accepts either code within one line step (6 ps) of an edge. The readings that the offset misses are printed as the model's approximation near the setup and fail nothing. At slow the late row reads code 3 at 596 ps, 5 ps below the line's third edge, so it is accepted within the step. Recounted from the logged sweeps of that run, and from the two decks alone at commit 578838b on the same headers and netlists (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At the pins, a5e80c6
+     - By the offset, a5e80c6 with the fit of b21c651
+     - At the pins, 578838b
+     - By the offset, 578838b
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slow
+     - 0
+     - 1
+     - 0
+     - 1
+   * - fast
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tt sample 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tt sample 2
+     - 3
+     - 4
+     - 0
+     - 1
+   * - tt sample 3
+     - 0
+     - 2
+     - 0
+     - 1
+   * - tt sample 4
+     - 2
+     - 2
+     - 0
+     - 0
+   * - tt sample 5
+     - 1
+     - 3
+     - 0
+     - 1
+
+- In samples 2 and 4 of a5e80c6 the gate's TDC read a code high or low 10 to 21 ps from the line's edges, well outside the step. ngspice draws each device's mismatch in netlist order, and the TDC followed the snapshot in the gate deck but only two kit inverters in the line deck, so the two runs of a sample simulated two different TDCs. A deck of one NMOS at 0.9 V gate and drain with the header of sample 2 (seed 2) drew 44.1 µA, 31.6 µA with a second NMOS placed ahead of it, and 44.1 µA with the second placed after it. The TDC is now the first instance of both decks. The nominal corners kept their edges within 0.1 ps of that run, while each sample draws a new snapshot. Every offset miss at 578838b is the first row past the setup, which reached the pins 4 to 185 ps later than the median of the other rows (185 ps in sample 3, reading code 4 where the model gives 0).
+- Where no gate row reads code 0, the line starts 150 ps below the lowest row. In sample 2 at 578838b that start was 211 ps, and the line reached code 8 only in its last two cycles (607 and 613 ps). A TDC slower by a few ps there would stop the run, because a line that does not cross code 8 fails.
+
 DTC delay table
 ~~~~~~~~~~~~~~~
 

@@ -28,6 +28,8 @@ Blocks
      - The first CKV edge at least ``setup`` after FREF_DLY passes as CKVS. The TDC reads the number of code edges that this CKV edge has passed. VPA is sampled on the next CKV fall, and CKR rises two CKV edges after CKVS and falls with FREF_DLY
      - ``setup``, ``edge1`` to ``edge8``, ``ckr_delay``
 
+The snapshot model passes CKVS a fixed delay after its CKV edge. In the circuit a CKV edge that passes the gate within about 30 ps of its setup makes the latch decide late, and the TDC then reads more than the model gives. In the block runs of the model bench (schematic, listed in the design notes under Model and noise budget) the first cycle past the setup reached the TDC pins about 145 ps later than the others at slow and read code 3 where the model gives 0, and 185 ps later in tt mismatch sample 3, reading code 4. In lock the loop parks CKVS near mid-scale, 130 to 236 ps past the setup, so the locked figures do not depend on this. Near the setup the reading falls as CKV comes later, against the slope that the loop locks on, so that stretch is no lock point. The loop crosses it only during pull-in, and a cycle that lands there can read up to four codes lower in the model than in the circuit.
+
 The top ``funsync_model`` joins these to the logic and checks four rules while it runs. A broken rule prints an ``ASSERTION`` line. The bench prints the number of these lines, with any spur channel that does not lock after its hop or loses that lock before the end of its record, as ``assertions`` (row ``model_assertions``), so that the other rows keep their figures.
 
 - CKR has no edge while DCO_EN is low, and DCO_EN never rises before VBN is ready.
@@ -44,7 +46,8 @@ All block runs use the corner's header and netlist, one ngspice process at a tim
 
 - DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit, and a misfit there above 0.5% fails the run. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
 - DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py``. If that module cannot be imported the run fails, because a straight line would carry no INL and so no spur.
-- TDC. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The TDC alone, with TDC_START and CKVS from kit inverters, then steps CKVS 6 ps later each 1.6 ns cycle over 400 ps, from 40 ps below the highest delay that the snapshot sweep read as code 0, and gives the code edges at its pins. The offset leaves out a row whose CKV edge reached the pins more than 20 ps later than the median, because an edge at the gate threshold makes the latch decide late. The bench prints how many readings of the snapshot sweep the edges fail to reproduce, and more than one fails the run. A sweep of the CKV edge through the snapshot alone would cost about 0.8 CPU s a nanosecond.
+- TDC. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The TDC alone, with TDC_START and CKVS from kit inverters, then steps CKVS 6 ps later each 1.6 ns cycle over 400 ps, from 40 ps below the highest delay that the snapshot sweep read as code 0, and gives the code edges at its pins. The TDC is the first instance in both decks, because ngspice draws each device's mismatch in netlist order and the two runs of a mismatch sample must simulate the same TDC. The offset leaves out a row whose CKV edge reached the pins more than 20 ps later than the median, because an edge at the gate threshold makes the latch decide late. A sweep of the CKV edge through the snapshot alone would cost about 0.8 CPU s a nanosecond.
+- TDC check. Every reading of the snapshot sweep is compared with the code that the line's edges give at that cycle's own delay at the TDC pins, where the edges were measured. Within one line step (6 ps) of an edge either code is accepted, because the line places each edge half a step from its samples and the two decks drive the TDC through different cells. More than one missed reading fails the run. The bench also prints the readings that the edges, moved by the constant offset, do not give for the CKV edge taken, as the model's offset approximation near the gate setup. These do not fail the run.
 - Bias. The bias start bench's circuit, for 3 µs from enable.
 - DCO jitter. ngspice gives no random jitter, so the model takes the plan's DCO budget, L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter, 1.0 ps rms a period (seed 1). This is an assumption and not a simulated figure. Without it the TDC can read the same code for many cycles in lock, which leaves the sign-LMS calibration without the dither that the oscillator's own noise gives it.
 

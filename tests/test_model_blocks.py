@@ -157,13 +157,22 @@ def test_tdc_edges_logged_sample_3():
 
 
 def test_tdc_edges_logged_sample_2():
-    # tt sample 2 (schematic), with the two decks drawing different TDC mismatch: at the pins the
+    # tt sample 2 (schematic), where the two decks drew different TDC mismatch: at the pins the
     # gate reads a code high 10 to 21 ps below the line edges, and the table fails
     delays, readings, rows = logged_sweeps("tt_sample_2.log")
     _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
     assert list(rows[misses, 0] * 1e12) == pytest.approx([222, 242, 282])
     assert list(rows[offset_misses, 0] * 1e12) == pytest.approx([222, 242, 262, 282])
     assert len(table_faults(0.0, len(misses), len(rows))) == 1
+
+
+def test_tdc_edges_logged_sample_2_tdc_first():
+    # the same sample with the TDC first in both decks: the row at 183 ps decided late
+    delays, readings, rows = logged_sweeps("tt_sample_2_tdc_first.log")
+    _, _, _, misses, offset_misses = tdc_edges(delays, readings, rows)
+    assert len(misses) == 0
+    assert list(rows[offset_misses, 0] * 1e12) == pytest.approx([183])
+    assert table_faults(0.0, len(misses), len(rows)) == []
 
 
 def test_tdc_edges_offset_sign():
