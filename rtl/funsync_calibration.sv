@@ -1,7 +1,8 @@
 // Sign-LMS calibration of the DTC gain and the dividers that follow it.
 module funsync_calibration #(
     parameter logic [15:0] K_REF_LOW  = 16'd16384,  // 2048 codes a reference period, 13.3
-    parameter logic [15:0] K_REF_HIGH = 16'd49152   // 6144
+    parameter logic [15:0] K_REF_HIGH = 16'd49152,  // 6144
+    parameter int          MEAN_SHIFT = 6           // running means over 2^MEAN_SHIFT reference cycles
 ) (
     input  logic               ckr,
     input  logic               rst_n,
@@ -12,9 +13,11 @@ module funsync_calibration #(
     input  logic               prepare,       // start K_DTC = K_REF / fcw_next
     input  logic               apply,         // take the prepared K_DTC
     input  logic               enable,        // an update is allowed this cycle
+    input  logic               hold_centred,  // freeze while the TDC's mean is off mid-scale
     input  logic        [3:0]  step_shift,    // update is K_DTC >> step_shift
-    input  logic               phe_negative,
-    input  logic               phe_zero,      // no update, the error carries no sign
+    input  logic               sample,        // a phase reading this cycle
+    input  logic signed [15:0] phe,           // 6.10, DCO periods
+    input  logic        [3:0]  tdc_ones,      // TDC reading, 4 at mid-scale
     input  logic        [15:0] fraction,
     input  logic               restart,       // start the settling count again
     output logic               ready,         // prepared K_DTC available
@@ -90,11 +93,50 @@ module funsync_calibration #(
 
     assign k_ref_product = k_dtc_q[23:8] * fcw;
 
+    // RUNNING MEANS
+    // A type II loop holds a steady phase error under a frequency ramp, so the update compares PHE
+    // with its running mean. The means run over 64 reference cycles, twice the 32-cycle sawtooth of
+    // the slowest busy fraction and several times the 1 MHz gear's settling, so a gain error still
+    // shows against the mean while a drift of many microseconds is taken out. Both restart at zero
+    // with each channel, since acquisition starts from a nulled phase error.
+    localparam int PHE_SUM = 16 + MEAN_SHIFT;
+    localparam int TDC_SUM = 5 + MEAN_SHIFT;
+
+    logic signed [PHE_SUM-1:0] phe_sum;       // PHE_mean times 2^MEAN_SHIFT
+    logic signed [TDC_SUM-1:0] tdc_sum;       // mean of TDC - 4 times 2^MEAN_SHIFT
+    logic signed [15:0]        phe_mean;
+    logic signed [TDC_SUM-1:0] tdc_offset;
+
+    localparam logic signed [TDC_SUM-1:0] TDC_LIMIT = 1 <<< MEAN_SHIFT;  // one stage
+
+    assign phe_mean   = 16'(phe_sum >>> MEAN_SHIFT);
+    assign tdc_offset = TDC_SUM'($signed({1'b0, tdc_ones}) - 5'sd4);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            phe_sum <= '0;
+            tdc_sum <= '0;
+        end else if (apply) begin
+            phe_sum <= '0;
+            tdc_sum <= '0;
+        end else if (sample) begin
+            phe_sum <= phe_sum + PHE_SUM'(phe) - (phe_sum >>> MEAN_SHIFT);
+            tdc_sum <= tdc_sum + tdc_offset - (tdc_sum >>> MEAN_SHIFT);
+        end
+    end
+
     // SIGN-LMS UPDATE
-    // The gain rises when the phase error and (frac - 0.5) have opposite signs, because a short DTC
-    // makes the error larger at small fractions. A zero error counts as positive, so a calibrated
-    // loop whose TDC sits at mid-scale still dithers about its gain and shows as settled.
+    // The gain rises when PHE - PHE_mean and (frac - 0.5) have opposite signs, because a short DTC
+    // makes the error larger at small fractions. A deviation within half a TDC stage of the mean
+    // makes no update: a quiet loop sits on one TDC reading, and counting it with either sign would
+    // push K_REF wherever the two fraction windows hold unequal numbers of cycles. In the narrow
+    // gears the update is also frozen while the TDC's mean sits more than one stage off mid-scale,
+    // because a drift then holds the error near the ends of the TDC.
+    logic signed [16:0] deviation;
+    logic signed [16:0] dead_zone;
+    logic               centred;
     logic        window;
+    logic        attempt;
     logic        update;
     logic        increase;
     logic        at_top;
@@ -104,9 +146,13 @@ module funsync_calibration #(
     logic [23:0] step;
     logic [24:0] raised;
 
+    assign deviation = 17'(phe) - 17'(phe_mean);
+    assign dead_zone = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
+    assign centred   = tdc_sum <= TDC_LIMIT && tdc_sum >= -TDC_LIMIT;
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
-    assign update    = enable && window && !phe_zero;
-    assign increase  = phe_negative == fraction[15];
+    assign attempt   = enable && window;
+    assign update    = attempt && (centred || !hold_centred) && (deviation >= dead_zone || deviation <= -dead_zone);
+    assign increase  = deviation[16] == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
     // The failure count takes a band of 1/64 at each limit, because a K_REF held at its limit still
@@ -134,13 +180,16 @@ module funsync_calibration #(
                 k_dtc_q   <= k_dtc_prepared;
                 end_count <= '0;
                 fail_q    <= 1'b0;
-            end else if (update) begin
-                calibrated <= 1'b1;
-                if (increase && !at_top)
-                    k_dtc_q <= raised[24] ? 24'hffffff : raised[23:0];
-                else if (!increase && !at_bottom)
-                    k_dtc_q <= k_dtc_q - step;
+            end else if (attempt) begin
+                if (update) begin
+                    calibrated <= 1'b1;
+                    if (increase && !at_top)
+                        k_dtc_q <= raised[24] ? 24'hffffff : raised[23:0];
+                    else if (!increase && !at_bottom)
+                        k_dtc_q <= k_dtc_q - step;
+                end
 
+                // A frozen K_REF at either end counts as well, since its TDC then sits off mid-scale.
                 if (near_top || near_bottom) begin
                     if (end_count == 8'd255)
                         fail_q <= 1'b1;
