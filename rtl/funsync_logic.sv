@@ -57,6 +57,8 @@ module funsync_logic #(
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
     localparam logic signed [27:0] TRACK_EDGE = 28'sd458752;         // 112 codes from mid-scale
+    localparam logic [7:0]         FINE_LOW_EDGE  = 8'd16;           // band tracking on FINE itself
+    localparam logic [7:0]         FINE_HIGH_EDGE = 8'd239;
 
     function automatic logic near_integer(input logic [15:0] frac);
         near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
@@ -849,14 +851,14 @@ module funsync_logic #(
                         if (track_hold != 6'd0) begin
                             track_hold <= track_hold - 6'd1;
                         end else if (!band_override && filter_update) begin
-                            if (integrator >= TRACK_EDGE && band_q != 5'd31) begin
+                            if (filter_ahead >= FINE_HIGH_EDGE && band_q != 5'd31) begin
                                 band_pending <= 1'b1;
                                 band_target  <= band_q + 5'd1;
                                 load_q       <= 1'b1;
                                 load_value_q <= integrator + step_up;
                                 track_hold   <= TRACK_HOLD;
                                 track_count  <= track_count + 16'd1;
-                            end else if (integrator <= -TRACK_EDGE && band_q != 5'd0) begin
+                            end else if (filter_ahead <= FINE_LOW_EDGE && band_q != 5'd0) begin
                                 band_pending <= 1'b1;
                                 band_target  <= band_q - 5'd1;
                                 load_q       <= 1'b1;
