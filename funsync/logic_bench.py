@@ -43,9 +43,44 @@ CASES = {
     "hop_reach": (15.7, 0, None),
     "hop_search": (14.55, 0, None),
     "supply_ramp": (15.7, 0, None),
+    "supply_drift": (15.7, 0, None),
+    "slew_271": (15.7, 0, ("dco_gain", 271e3)),
+    "slew_367": (15.7, 0, ("dco_gain", 367e3)),
+    "slew_469": (15.7, 0, ("dco_gain", 469e3)),
+    "slew3_271": (15.7, 0, ("dco_gain", 271e3)),
+    "slew3_367": (15.7, 0, ("dco_gain", 367e3)),
+    "slew3_469": (15.7, 0, ("dco_gain", 469e3)),
     "fcw_refused": (15.7, 0, None),
     "spi_garbled": (15.7, 0, None),
 }
+
+
+# SUPPLY SLEW
+# A type II loop lags a supply ramp by the phase error that drives its integrator at the ramp's rate,
+# (pushing / f) * slew * T_REF / (KI * K_DCO) seconds, with KI in FINE codes a reference cycle for one
+# DCO period of PHE. The 1 MHz gear's KI is the measured gain over 2^7, and the logic measures
+# GAIN_RATIO * FREF / K_DCO where the loop sits (the dco_gain cases print the ratio).
+CORNERS = {271e3: (818e6, 797.9e6), 367e3: (810e6, 806.6e6), 469e3: (802e6, 797.8e6)}  # pushing, at Hz
+TDC_STAGE = 34e-12           # s, at tt
+KI_SHIFT = 7
+GAIN_RATIO = 0.90
+SLEW_FACTOR = {"slew": 1.0, "slew3": 3.0}
+
+
+def supply_slew(dco_gain, pushing, frequency, ki_shift=KI_SHIFT, ratio=GAIN_RATIO, stage=TDC_STAGE):
+    """Supply slew (V/s) at which the 1 MHz gear lags a supply ramp by one TDC stage."""
+    ki = ratio / (T_REF * dco_gain) / 2**ki_shift
+    return stage * ki * dco_gain / (pushing / frequency * T_REF)
+
+
+def ramp_arguments(name):
+    """Slew (mV/us) and the model DCO's pushing (Hz/V at the channel) of a supply-slew case."""
+    kind, _, gain = name.partition("_")
+    if kind not in SLEW_FACTOR:
+        return []
+    pushing, frequency = CORNERS[float(gain) * 1e3]
+    slew = SLEW_FACTOR[kind] * supply_slew(float(gain) * 1e3, pushing, frequency)
+    return [f"+slew={slew * 1e-3:.4f}", f"+pushing={pushing / frequency * FCW_CHANNEL / T_REF:.4e}"]
 
 
 def word(fcw):
@@ -207,7 +242,8 @@ def run(directory, rtl):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name, (fcw, mode, variant) in CASES.items():
             folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
-            jobs.append(pool.submit(run_case, name, binaries[fcw, mode], folder, variants[folder], directory))
+            extra = variants[folder] + ramp_arguments(name)
+            jobs.append(pool.submit(run_case, name, binaries[fcw, mode], folder, extra, directory))
         results = [job.result() for job in jobs]
 
     failures = 0

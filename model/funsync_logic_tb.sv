@@ -228,6 +228,48 @@ module funsync_logic_tb #(
         check(wrong_locks == 0, "LOCK only on the requested FCW");
     endtask
 
+    // DTC GAIN AGAINST ITS TABLE
+    // The true K_REF spans one DCO period of the requested channel on the model's rising-edge delays.
+    realtime     gain_outside;              // last CKR edge with K_REF more than 1% off
+    logic [20:0] gain_channel;
+    real         gain_true;
+
+    initial begin
+        gain_outside = 0.0;
+        gain_channel = '0;
+        gain_true    = 1.0;
+    end
+
+    function automatic real true_k_ref();
+        real period;
+        int  code;
+        period = 1000.0 / word_mhz(requested_fcw);
+        code   = 1;
+        while (code < 511 && dut.dtc.rise[code] - dut.dtc.rise[0] < period)
+            code = code + 1;
+        true_k_ref = (real'(code - 1) + (period - dut.dtc.rise[code - 1] + dut.dtc.rise[0]) /
+                      (dut.dtc.rise[code] - dut.dtc.rise[code - 1])) * real'(requested_fcw) / 65536.0;
+    endfunction
+
+    always @(posedge dut.ckr) begin
+        if (requested_fcw !== gain_channel) begin
+            gain_channel = requested_fcw;
+            gain_true    = true_k_ref();
+        end
+        if (absolute(real'(dut.logic_top.k_ref) / 8.0 / gain_true - 1.0) > 0.01)
+            gain_outside = $realtime;
+    end
+
+    task automatic gain_checks();
+        real error;
+        error = real'(dut.logic_top.k_ref) / 8.0 / true_k_ref() - 1.0;
+        $display("K_REF %.1f codes against %.1f from the DTC table (%.2f%%), within 1%% from %.2f us after reset release, settled %b",
+                 real'(dut.logic_top.k_ref) / 8.0, true_k_ref(), 100.0 * error, (gain_outside - T_RELEASE) / 1000.0,
+                 dut.logic_top.settled);
+        check(absolute(error) <= 0.01 && gain_outside - T_RELEASE <= 100000.0,
+              "DTC gain within 1% of one DCO period, settled within 100 us");
+    endtask
+
     // FINE over the last cycles, newest first, for the gear change check
     int   recent [0:3];
     logic [1:0] gear_last;
@@ -287,6 +329,8 @@ module funsync_logic_tb #(
         wait_cycles(200);
         check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0, "lock held for 200 cycles");
         frequency_check("cold start");
+        if (requested_fcw[15:0] != 16'd0)
+            gain_checks();
     endtask
 
     task automatic near_integer();
@@ -432,6 +476,7 @@ module funsync_logic_tb #(
                  local_gain / 1.0e3, kdco_khz, real'(dut.logic_top.gain) / 256.0, 50.0e6 / local_gain, ratio);
         check(absolute(ratio - 1.0) <= 0.2, "gear bandwidth within 20% at this DCO gain");
         frequency_check("DCO gain case");
+        gain_checks();
     endtask
 
     task automatic integer_channel();
@@ -530,6 +575,142 @@ module funsync_logic_tb #(
         frequency_check("at 1.71 V");
     endtask
 
+    // SUPPLY RAMPS FROM 1.89 V
+    // The supply starts 5% high from reset and falls to 5% low after lock at ramp_slew. The phase
+    // hit of a band-tracking step is PHE's largest excursion in the 48 cycles after the step from
+    // its mean over the 32 cycles before it.
+    localparam int HIT_BEFORE = 32;
+    localparam int HIT_AFTER  = 48;
+
+    real ramp_slew;                         // mV/us
+    real ramp_pushing;                      // Hz/V, 0 keeps the table's
+
+    task automatic supply_fall(input logic hold_judged, input logic k_ref_judged);
+        int      cycles;
+        int      drops;
+        int      lost_at;
+        int      back_at;
+        logic    lock_before;
+        int      steps;
+        int      since_step;
+        int      filled;
+        real     period_ps;
+        real     phe_ps;
+        real     peak;
+        real     hit;
+        real     step_hit;
+        real     base;
+        logic [4:0] band_from;
+        real     lag_sum;
+        int      lag_count;
+        real     k_ref_start;
+        real     k_ref_worst;
+        real     history [0:HIT_BEFORE-1];
+        logic    held;
+        logic [15:0] track_start;
+
+        if (ramp_pushing > 0.0)
+            dut.dco.pushing = ramp_pushing;
+        dut.dco.supply_offset = 0.09;
+        wait_lock(1000);
+        start_checks(20.0);
+        wait_cycles(200);
+
+        period_ps   = 1.0e6 / word_mhz(requested_fcw);
+        cycles      = int'(180.0 / (ramp_slew * T_REF / 1000.0));
+        k_ref_start = real'(dut.logic_top.k_ref);
+        k_ref_worst = 0.0;
+        track_start = dut.logic_top.track_count;
+        drops       = 0;
+        lost_at     = -1;
+        back_at     = 0;
+        lock_before = lock;
+        peak        = 0.0;
+        hit         = 0.0;
+        base        = 0.0;
+        lag_sum     = 0.0;
+        lag_count   = 0;
+        since_step  = HIT_AFTER;
+        filled      = 0;
+        for (int k = 0; k < HIT_BEFORE; k++)
+            history[k] = 0.0;
+
+        for (int k = 1; k <= cycles + 1000; k++) begin
+            @(posedge fref);
+            if (k <= cycles)
+                dut.dco.supply_offset = 0.09 - 0.18 * k / cycles;
+            #1.0;
+            if (absolute(real'(dut.logic_top.k_ref) / k_ref_start - 1.0) > k_ref_worst)
+                k_ref_worst = absolute(real'(dut.logic_top.k_ref) / k_ref_start - 1.0);
+            if (k <= cycles && (lock !== 1'b1 || out_en !== 1'b1)) begin
+                if (lost_at < 0)
+                    lost_at = k;
+                drops = drops + 1;
+            end
+            if (lock === 1'b1 && lock_before !== 1'b1)
+                back_at = k;
+            lock_before = lock;
+            if (k > cycles && lock === 1'b1)
+                break;
+            if (k > cycles)
+                continue;
+
+            phe_ps = real'(dut.logic_top.phe) / 1024.0 * period_ps;
+            if (absolute(phe_ps) > peak)
+                peak = absolute(phe_ps);
+            if (k > cycles / 2) begin
+                lag_sum   = lag_sum + phe_ps;
+                lag_count = lag_count + 1;
+            end
+            if (dut.logic_top.band_pending === 1'b1 && dut.logic_top.state == 3'd6 && filled >= HIT_BEFORE) begin
+                base = 0.0;
+                for (int j = 0; j < HIT_BEFORE; j++)
+                    base = base + history[j] / HIT_BEFORE;
+                since_step = 0;
+                step_hit   = 0.0;
+                band_from  = dut.logic_top.band_q;
+            end
+            if (since_step < HIT_AFTER) begin
+                since_step = since_step + 1;
+                if (absolute(phe_ps - base) > step_hit)
+                    step_hit = absolute(phe_ps - base);
+                if (since_step == HIT_AFTER) begin
+                    $display("band %0d to %0d at %.1f us into the ramp: PHE %.1f ps before, hit %.1f ps",
+                             band_from, dut.logic_top.band_q, k * T_REF / 1000.0, base, step_hit);
+                    if (step_hit > hit)
+                        hit = step_hit;
+                end
+            end
+            for (int j = HIT_BEFORE - 1; j > 0; j--)
+                history[j] = history[j-1];
+            history[0] = phe_ps;
+            filled     = filled + 1;
+        end
+
+        steps = int'(dut.logic_top.track_count - track_start);
+        held  = drops == 0 && lock_lost === 1'b0;
+        $display("supply 1.89 to 1.71 V at %.3f mV/us (%0d cycles), pushing %.0f MHz/V: %0d tracking steps, band %0d",
+                 ramp_slew, cycles, dut.dco.pushing / 1.0e6, steps, dut.logic_top.band);
+        $display("PHE: mean %.1f ps over the second half of the ramp, peak %.1f ps, largest hit of a band step %.1f ps",
+                 lag_sum / lag_count, peak, hit);
+        if (held)
+            $display("LOCK and OUT_EN held, no loss flag");
+        else
+            $display("LOCK or OUT_EN low in %0d cycles, first at %.1f us into the ramp (%.3f V), LOCK_LOST %b",
+                     drops, lost_at * T_REF / 1000.0, 1.89 - 0.18 * lost_at / cycles, lock_lost);
+        if (lost_at >= 0 && lock === 1'b1)
+            $display("LOCK back %.1f us after the end of the ramp", (back_at - cycles) * T_REF / 1000.0);
+        else if (lost_at >= 0)
+            $display("LOCK not back 20 us after the end of the ramp");
+        $display("K_REF %.1f codes before the ramp, %.1f after, %.2f%% off at worst", k_ref_start / 8.0,
+                 real'(dut.logic_top.k_ref) / 8.0, 100.0 * k_ref_worst);
+        if (hold_judged)
+            check(held, "LOCK and OUT_EN held through the ramp, no loss flag");
+        if (k_ref_judged)
+            check(k_ref_worst <= 0.01, "K_REF within 1% of its value before the ramp");
+        check(steps >= 1, "band tracking steps with the supply");
+    endtask
+
     task automatic refused();
         logic [20:0] work;
         wait_lock(1000);
@@ -580,6 +761,10 @@ module funsync_logic_tb #(
             $fatal(1, "no +case given");
         if (!$value$plusargs("kdco_khz=%f", kdco_khz))
             kdco_khz = 0.0;
+        if (!$value$plusargs("slew=%f", ramp_slew))
+            ramp_slew = 1.8;
+        if (!$value$plusargs("pushing=%f", ramp_pushing))
+            ramp_pushing = 0.0;
         @(posedge rst_n);
 
         // Icarus compares strings in an if chain but not in a case statement.
@@ -609,6 +794,12 @@ module funsync_logic_tb #(
             hop(21'd806093, 1'b1);
         else if (case_name == "supply_ramp")
             supply_ramp();
+        else if (case_name == "supply_drift")
+            supply_fall(1'b0, 1'b1);
+        else if (case_name.substr(0, 5) == "slew3_")
+            supply_fall(1'b0, 1'b0);
+        else if (case_name.substr(0, 4) == "slew_")
+            supply_fall(1'b1, 1'b0);
         else if (case_name == "fcw_refused")
             refused();
         else if (case_name == "spi_garbled")
@@ -638,8 +829,8 @@ module funsync_logic_tb #(
 
     // WATCHDOG
     initial begin
-        #150000.0;
-        $display("CHECK FAIL %s did not finish within 150 us", case_name);
+        #500000.0;
+        $display("CHECK FAIL %s did not finish within 500 us", case_name);
         $display("assertions = %0d", assertions);
         $display("checks_failed = %0d", failures + 1);
         $display("CASE END %s", case_name);

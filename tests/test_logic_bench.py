@@ -3,8 +3,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from funsync.logic_bench import (K_REF_RESET, T_REF, dco_with_gain, dtc_step, mean_gain, parse_case, read_tables,
-                                 scale_dtc, variant_tables)
+from funsync.logic_bench import (K_REF_RESET, T_REF, dco_with_gain, dtc_step, mean_gain, parse_case, ramp_arguments,
+                                 read_tables, scale_dtc, supply_slew, variant_tables)
 from funsync.spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -103,3 +103,25 @@ def test_variant_dco_gain_plusarg(tmp_path):
     extra = variant_tables(periods, delays, "setup 0.15\n", ("dco_gain", 271e3), tmp_path)
     assert extra == ["+kdco_khz=271.000"]
     assert (tmp_path / "blocks.txt").read_text() == "setup 0.15\n"
+
+
+# SUPPLY SLEW
+def test_supply_slew_one_stage():
+    # KI * K_DCO = FREF / 128 and 1 V of relative pushing: 34 ps * (50 MHz)^2 / 128 = 664 V/s
+    assert supply_slew(400e3, 800e6, 800e6, ratio=1.0) == pytest.approx(664.0625)
+    assert supply_slew(300e3, 800e6, 800e6, ratio=1.0) == pytest.approx(664.0625)
+
+
+def test_supply_slew_scales_with_pushing_and_gain():
+    base = supply_slew(367e3, 800e6, 800e6)
+    assert supply_slew(367e3, 1600e6, 800e6) == pytest.approx(base / 2)
+    assert supply_slew(367e3, 800e6, 800e6, ratio=0.45) == pytest.approx(base / 2)
+    assert supply_slew(367e3, 800e6, 800e6, ki_shift=8) == pytest.approx(base / 2)
+
+
+def test_ramp_arguments():
+    one = ramp_arguments("slew_367")
+    three = ramp_arguments("slew3_367")
+    assert float(three[0].split("=")[1]) == pytest.approx(3 * float(one[0].split("=")[1]), rel=1e-3)
+    assert one[1] == three[1]
+    assert ramp_arguments("supply_ramp") == [] and ramp_arguments("cold_15.7") == []
