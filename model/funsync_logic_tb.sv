@@ -698,7 +698,9 @@ module funsync_logic_tb #(
         else
             $display("LOCK or OUT_EN low in %0d cycles, first at %.1f us into the ramp (%.3f V), LOCK_LOST %b",
                      drops, lost_at * T_REF / 1000.0, 1.89 - 0.18 * lost_at / cycles, lock_lost);
-        if (lost_at >= 0 && lock === 1'b1)
+        if (lost_at >= 0 && lock === 1'b1 && back_at <= cycles)
+            $display("LOCK back at %.1f us into the ramp and held to its end", back_at * T_REF / 1000.0);
+        else if (lost_at >= 0 && lock === 1'b1)
             $display("LOCK back %.1f us after the end of the ramp", (back_at - cycles) * T_REF / 1000.0);
         else if (lost_at >= 0)
             $display("LOCK not back 20 us after the end of the ramp");
