@@ -285,7 +285,14 @@ A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has b
 Band tracking
 -------------
 
-In lock, when the integrated FINE comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT. In the logic bench a drift of 0.5 MHz/us in the oscillator was followed through one band step without loss of lock, and the TDC never reached either end of its range.
+In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT.
+
+The step is measured only from the start-up band to its two neighbours. A step elsewhere is off by the bank's own unevenness and by the pushing since start-up, and a step across a carry of the binary band bank is off most. In the logic bench (model, commit c80e655, tt tables with each corner's DCO gain) the supply ramps below gave these phase hits, each the largest excursion of PHE in the 48 cycles after a step from its mean over the 32 cycles before:
+
+- Steps from bands 11, 10 and 9: 22 to 132 ps.
+- The step from band 8 to band 7 (a carry): a slip of one DCO cycle in every ramp, with LOCK_LOST set.
+
+The phase hit of a band-tracking step is therefore not bounded yet. A drift of 0.5 MHz/us from band 8 was followed through its one step, whose size had been measured at start-up, with the TDC inside its range.
 
 Supply pushing and drift
 ------------------------
@@ -320,7 +327,70 @@ The ring follows its supply and temperature at a fixed code, and the loop takes 
      - 1.85
      - 162
 
-Both the ±5% supply range (about 140 MHz) and the temperature range (about 200 MHz) exceed the 93 MHz that FINE reaches, so a slow drift in lock relies on band tracking. The phase hit of a band-tracking step has not been bounded by a figure yet. Supply noise near the loop bandwidth appears on the output at about 0.8 GHz/V.
+Both the ±5% supply range (about 140 MHz) and the temperature range (about 200 MHz) exceed the 93 MHz that FINE reaches, so a slow drift in lock relies on band tracking. Supply noise near the loop bandwidth appears on the output at about 0.8 GHz/V.
+
+Supply slew
+-----------
+
+A type II loop lags a frequency ramp by the steady phase error that drives its integrator at the ramp's rate. For a supply slew dV/dt the lag is t_lag = (P/f) · (dV/dt) · T_REF / (K_I · K_DCO), where P/f is the relative pushing, K_DCO the DCO gain in Hz a FINE code and K_I the integral gain of the 1 MHz gear in FINE codes a reference cycle for one DCO period of phase error. The logic sets K_I to its measured gain over 128. In the logic bench the measured gain is 0.90 of FREF/K_DCO where the loop sits, at each corner's DCO gain, so K_I·K_DCO is 0.90·FREF/128 at every corner and the lag rests on the relative pushing alone. The table gives the slew at which the lag is one TDC stage, taken as the 34 ps of tt at every corner because the stage at slow and fast has not been measured for this figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DCO gain (kHz a FINE code)
+     - Pushing (MHz/V at MHz)
+     - Slew for one stage of lag (mV/us)
+   * - fast
+     - 271
+     - 818 at 797.9
+     - 0.58
+   * - tt
+     - 367
+     - 810 at 806.6
+     - 0.60
+   * - slow
+     - 469
+     - 802 at 797.8
+     - 0.59
+
+The lag stays within one stage up to 0.58 mV/us at every corner, about 310 us for the whole ±5% range, and a 1 mV/us ramp lags by 57 to 59 ps. The proportional gain sets how the lag settles, not its size.
+
+The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 with each corner's DCO gain and pushing (model, commit c80e655, ``python3 -m funsync.logic_bench``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - DCO gain (kHz a FINE code)
+     - Slew (mV/us)
+     - Mean lag, second half of the ramp (ps)
+     - First loss of lock
+   * - 271
+     - 0.58
+     - 24.6
+     - 77 us in (1.845 V), at the step from band 11
+   * - 367
+     - 0.60
+     - 23.2
+     - 98 us in (1.832 V), at the step from band 11
+   * - 469
+     - 0.59
+     - 24.2
+     - 9 us in (1.885 V), with FINE crossing code 128
+   * - 271
+     - 1.75
+     - 73.6
+     - 4.0 us in (1.883 V)
+   * - 367
+     - 1.79
+     - 69.9
+     - 3.0 us in (1.885 V)
+   * - 469
+     - 1.78
+     - 73.3
+     - 3.1 us in (1.885 V)
+
+At the stated slew the lag stays within one stage, but lock is lost at band-tracking steps (see Band tracking) and, at 469 kHz, where the model's FINE bank runs backwards across its middle code, so LOCK does not hold through the ramp yet. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag reaches about 70 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.9% of its value before each ramp.
 
 Reference loss
 --------------

@@ -89,6 +89,11 @@ Logic and stand-ins
 - A channel load cleared the output enable, but LOCK was still high at the next CKR edge and set it again, so OUT_EN stayed high through every hop. The model's assertion (OUT_EN only with LOCK on the requested FCW) caught it at every hop, and the lock detector now re-arms only after the load.
 - In the model the calibrated DTC gain sat 1.0 to 1.7% off in the 1 MHz gear at every corner, so ``dtc_gain`` and ``dtc_settle`` missed and each spur channel inherited the error at its hop. The sign-LMS counted a zero phase error as positive, and the loop spends most cycles with the TDC at mid-scale, where the error is exactly zero. Those updates carry no information, but on FCW 15.7 three cycles in ten fall in the low-fraction window and two in the high one, so they pushed K_REF one way until real errors balanced them. A zero error now makes no update, and the settling check counts updates instead of cycles. Blocks of 64 and of 32 updates delayed lock on FCW 12.3 at slow to 21.1 us, because a quiet loop makes few updates there, so the check uses blocks of 16 updates with at least two turns. With the tables of ``signoff sim`` runs of the model bench (schematic tables from commit a7eb09f at tt and d84ad84 at slow and fast, the model alone rerun on them) and this logic, the gain error at 100 us fell to 0.03%, 0.15% and 0.26% at tt, slow and fast (from 1.54% at tt before), the gain settled within 1% from 8.7 to 10.7 us, lock came at 15.9, 16.6 and 16.1 us, and the worst spur went from -30.9 to -36.7 dBc at tt. At slow the worst spur is still -31.0 dBc (FCW 12.04, 2 MHz). A step four times smaller in lock, tried first, left the gain 1.3% off.
 - A gear change without integrator compensation is not caught by the model's gear assertion, because in lock the proportional term averages near zero. It is caught by ``tests/rtl/filter_tb.sv`` when removed from ``funsync_filter.sv``.
+- Under a supply ramp the sign-LMS walked K_REF away with ``settled`` high. A type II loop holds a steady phase error while it follows a frequency ramp, and on FCW 15.7 three in-window cycles in ten have a low fraction and two a high one, so a constant error of one sign pushes K_REF one way. In the logic bench's ``supply_drift`` case (1.89 to 1.71 V in 100 us after lock, model on the tt tables) the landed logic (commit a5e80c6) held a mean lag of 54 ps and K_REF moved 5.4% at worst. The update now takes the sign of PHE less its running mean over 64 reference cycles, makes no update within half a TDC stage of that mean, and in the 2 and 1 MHz gears is frozen while the TDC's own running mean sits more than one stage off mid-scale. K_REF then moved 0.20% at worst in the same case (logic bench on commit c80e655). On the busy cold starts and the ``dco_gain`` cases K_REF ended within 0.31% of the DTC table's value and stayed within 1% from 5.8 to 11.3 us after reset release, with lock at 15.7 to 16.0 us.
+- The same freeze in every state stalled the ``no_calibration`` case. With a DTC too short for one DCO period the TDC sits at full scale from the start of acquisition, so the update froze with K_REF in mid-range and the end-of-range count never ran. The freeze is now limited to the narrow gears, where a drift can hold the TDC off-centre, and the count runs on every in-window cycle with K_REF at either end, frozen or not. CAL_FAIL now sets 32.0 us after reset release.
+- Band tracking compared the integrator alone with its edge, so during a supply ramp FINE, which carries the proportional path too, reached 255 before the first band step, and the full-scale hold stopped the integrator just when the TDC saturated. Tracking now compares FINE itself with codes 16 and 239. In ``supply_drift`` the hits of the two steps that followed the start-up band fell from 71 ps to 28 and 29 ps.
+- The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 25 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. Every one of these ramps loses lock, so they stand as misses of the logic bench. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling. Two causes remain, both outside the lag. A band-tracking step uses the step measured at start-up between the start band and its neighbours, and the step from band 8 to band 7, a carry of the binary bank, slipped a cycle in every ramp. At 469 kHz a FINE code the loop lost lock with FINE at 124 to 128, where the model's FINE bank runs backwards across its middle code (-71 kHz a code there in the tt table).
+- The ``reference_loss`` case misses with the default seed since the calibration change. The reference-return rule lets through a returning count one cycle off (PHE of -0.907 cycle), the filter takes it and FINE moves by 29 codes. The landed logic misses the same two checks with the DCO noise seed 3, and both logics missed one seed of 24, so this is the rule's own weakness, exposed by a different phase at the gap. It stays a listed miss.
 
 Model and noise budget
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -155,3 +155,18 @@ Findings
      - Minor
      - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
      - The ``model`` bench's TDC line sweep at each corner, and the noise budget's code widths around mid-scale (``jitter``)
+   * - 34
+     - The sign-LMS walked away under drift. FCW 15.7, a supply ramp over the whole ±5% range in 100 us after lock: the type II loop held a mean phase error of -0.080 cycle and K_REF fell 11% (about -19 dBc) with ``settled`` high, and LOCK was still low 16 us after the ramp.
+     - Serious
+     - The update takes the sign of PHE less its running mean over 64 reference cycles, and in the 2 and 1 MHz gears is frozen while the TDC's running mean is more than one stage off mid-scale.
+     - The ``supply_drift`` case of the ``logic`` bench (model), which holds K_REF within 1% of its value before the ramp
+   * - 40
+     - Band tracking waited for the integrator. During a supply ramp FINE, with its proportional path, reached 255 before the first band step.
+     - Minor
+     - Tracking compares FINE itself with codes 16 and 239.
+     - The ``supply_ramp``, ``supply_drift`` and slew cases of the ``logic`` bench (model)
+   * - 41
+     - A 1 mV/us supply ramp drives the TDC into its ends. The 1 MHz gear lags a frequency ramp by a constant phase error, beyond the TDC's range at the plan's estimate.
+     - Minor
+     - The datasheet states the supply slew for one TDC stage of lag at every corner, and the model ramps the supply at that slew and at three times it.
+     - The slew cases of the ``logic`` bench (model). At the stated slew lock is still lost at band-tracking steps and at FINE's middle code, listed in ``signoff/pending``
