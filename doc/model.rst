@@ -84,7 +84,7 @@ A record whose mean frequency is off the channel by more than 0.1%, or with a mi
 Logic bench
 -----------
 
-The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 30 CPU s.
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 80 CPU s, most of it in the supply ramps.
 
 A case that needs a different block scales the tt tables, either the DTC delay above code 0 or the DCO frequency about FINE 128 of every band.
 
@@ -96,7 +96,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - Checks
    * - ``cold_12.0`` to ``cold_16.0``
      - each lock_time channel from reset
-     - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm
+     - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm, and on a busy channel K_REF within 1% of the codes that span one DCO period in the DTC table, from 100 µs on
    * - ``near_integer``
      - FCW 12.004
      - LOCK only on 12.004, after the calibration on its busy channel, within 26 µs
@@ -120,7 +120,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - FINE steps at a change by at most 2 codes beyond its steps of the three cycles before
    * - ``dco_gain_271``, ``_367``, ``_469``
      - every band scaled about FINE 128 to the mean DCO gain of the fast, tt and slow corners (kHz a FINE code)
-     - the measured gain keeps each gear's bandwidth within 20%, judged with the table's gain where the loop sits
+     - the measured gain keeps each gear's bandwidth within 20%, judged with the table's gain where the loop sits, and K_REF as in the cold starts
    * - ``integer_n``
      - FCW 12.0, calibration frozen
      - K_REF and the DTC code constant in lock, no LMS update
@@ -130,6 +130,15 @@ A case that needs a different block scales the tt tables, either the DTC delay a
    * - ``supply_ramp``
      - 1.8 to 1.71 V over 90 µs after lock
      - lock and output held, at least one band-tracking step
+   * - ``supply_drift``
+     - 1.89 V from reset, then 1.89 to 1.71 V over 100 µs after lock (1.8 mV/µs)
+     - K_REF within 1% of its value before the ramp, at least one band-tracking step; LOCK and OUT_EN printed
+   * - ``slew_271``, ``_367``, ``_469``
+     - as ``supply_drift`` at the datasheet's slew for one TDC stage of lag, with the DCO gain of ``dco_gain`` and the pushing of the fast, tt and slow corners
+     - LOCK and OUT_EN held with no LOCK_LOST, at least one band-tracking step; lag and the phase hit of each step printed
+   * - ``slew3_271``, ``_367``, ``_469``
+     - as the slew cases at three times the slew
+     - at least one band-tracking step; where lock is lost is printed
    * - ``fcw_refused``
      - loads of 11.9 and 16.1
      - FCW_REFUSED, channel and lock kept
@@ -137,4 +146,4 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - frames of 23 and 25 edges
      - registers, channel and state unchanged
 
-The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. It raises ``failures`` from 0 to 3: the ``gear_change`` check, and two checks of ``reference_loss``, where FINE then steps by more than 8 codes as the reference returns and the loop is not back in lock 100 cycles later.
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run on commit c80e655 it raised ``failures`` from 5 to 6 by the ``gear_change`` check. Before the supply ramps were added it raised them from 0 to 3, the other two being checks of ``reference_loss``, which now misses with the default noise seed without the fault (see the design notes).
