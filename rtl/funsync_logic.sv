@@ -417,10 +417,12 @@ module funsync_logic #(
     // An integer channel calibrates only while its gain measurement steps FCW by a quarter, so that
     // the uncalibrated DTC does not saturate the TDC during the measurement.
     logic measure_lms;
+    logic lms_centred;
 
     assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
+    assign lms_centred = state == GEARS || state == LOCKED;
     assign lms_shift   = (state == ACQUIRE) ? (measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
                          (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
@@ -435,7 +437,7 @@ module funsync_logic #(
         .prepare      (cal_prepare),
         .apply        (cal_apply),
         .enable       (lms_enable),
-        .hold_centred (state == GEARS || state == LOCKED),
+        .hold_centred (lms_centred),
         .step_shift   (lms_shift),
         .sample       (phe_valid),
         .phe          (phe),
