@@ -50,6 +50,7 @@ module funsync_logic #(
     localparam logic [8:0] SETTLE        = 9'd12;    // least settling of a gain measurement step
     localparam logic [8:0] SETTLE_LIMIT  = 9'd96;    // settling without a quiet loop
     localparam logic [5:0] TRACK_HOLD    = 6'd32;
+    localparam logic [5:0] TRACK_WIDE    = 6'd48;    // after a band-tracking step, 4 and 2 MHz gears first
 
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
@@ -248,6 +249,7 @@ module funsync_logic #(
     logic        step_raised;            // FCW was stepped up in the gain measurement
     logic        long_step;              // the stepped FCW also calibrates the DTC
     logic [5:0]  track_hold;
+    logic        track_stepped;          // track_hold counts down from a band-tracking step
     logic [15:0] track_count;
     logic [4:0]  vpa_last;
 
@@ -348,11 +350,15 @@ module funsync_logic #(
     // GEARS AND GAINS
     logic [1:0]  gear_sequence;
     logic [1:0]  gear;
+    logic [1:0]  track_gear;
     logic [11:0] kp;
     logic [15:0] ki;
 
+    // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
+    // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
+    assign track_gear    = !track_stepped ? 2'd2 : (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
     assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
-                           (state == LOCKED) ? 2'd2 : 2'd0;
+                           (state == LOCKED) ? track_gear : 2'd0;
     assign gear = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
     assign kp   = 12'(gain >> (5 + gear));
     assign ki   = gain >> (3 + 2 * gear);
@@ -596,6 +602,7 @@ module funsync_logic #(
             step_raised         <= 1'b0;
             long_step           <= 1'b0;
             track_hold          <= '0;
+            track_stepped       <= 1'b0;
             track_count         <= '0;
             vpa_last            <= '0;
         end else begin
@@ -842,9 +849,10 @@ module funsync_logic #(
 
                     GEARS: begin
                         if (count == GEAR_2MHZ + GEAR_1MHZ - 9'd1) begin
-                            state      <= LOCKED;
-                            count      <= '0;
-                            track_hold <= TRACK_HOLD;
+                            state         <= LOCKED;
+                            count         <= '0;
+                            track_hold    <= TRACK_HOLD;
+                            track_stepped <= 1'b0;
                         end
                     end
 
@@ -858,14 +866,16 @@ module funsync_logic #(
                                 band_target  <= band_q + 5'd1;
                                 load_q       <= 1'b1;
                                 load_value_q <= integrator + step_up;
-                                track_hold   <= TRACK_HOLD;
+                                track_hold   <= TRACK_WIDE;
+                                track_stepped <= 1'b1;
                                 track_count  <= track_count + 16'd1;
                             end else if (filter_ahead <= FINE_LOW_EDGE && band_q != 5'd0) begin
                                 band_pending <= 1'b1;
                                 band_target  <= band_q - 5'd1;
                                 load_q       <= 1'b1;
                                 load_value_q <= integrator + step_down;
-                                track_hold   <= TRACK_HOLD;
+                                track_hold   <= TRACK_WIDE;
+                                track_stepped <= 1'b1;
                                 track_count  <= track_count + 16'd1;
                             end
                         end
