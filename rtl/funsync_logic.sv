@@ -120,6 +120,7 @@ module funsync_logic #(
     // SEQUENCER AND MONITOR
     // Reset leaves the FREF domain through two flops, because FREF runs while reset is released.
     logic gap_toggle;
+    logic gap_ckr;
     logic fref_rst_n;
 
     funsync_sync #(.WIDTH(1), .RESET(1'b0)) fref_reset (
@@ -140,9 +141,11 @@ module funsync_logic #(
     funsync_monitor monitor (
         .fref       (fref),
         .div32      (div32),
+        .ckr        (ckr),
         .rst_n      (rst_n),
         .ref_lost   (ref_lost),
-        .gap_toggle (gap_toggle)
+        .gap_toggle (gap_toggle),
+        .gap_ckr    (gap_ckr)
     );
 
     // CONFIGURATION INTO THE CKR DOMAIN
@@ -311,10 +314,10 @@ module funsync_logic #(
     /* verilator lint_on PINCONNECTEMPTY */
 
     // REFERENCE RETURN
-    // After the first lock, a VPA increment outside FCW +- 2 marks the first CKR after a gap. That
-    // cycle realigns and skips its filter update at once, before the filter sees the bad count. A
-    // count two or more cycles off, which a locked loop never shows, is taken the same way, since a
-    // gap can leave the increment inside the window by chance.
+    // After the first lock, every CKR edge that sees the monitor's gap flag realigns and skips its
+    // filter update, so no count from across a gap reaches the filter. A VPA increment outside
+    // FCW +- 2, or a count two or more cycles off, is taken the same way, for a gap too short to
+    // raise REF_LOST.
     logic [20:0] increment_error;
     logic        rule_armed;
     logic        count_jump;
@@ -322,7 +325,7 @@ module funsync_logic #(
     assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
-    assign vpa_jump        = rule_armed && (count_jump || $signed(increment_error) > 21'sh20000 ||
+    assign vpa_jump        = rule_armed && (gap_ckr || count_jump || $signed(increment_error) > 21'sh20000 ||
                                             $signed(increment_error) < -21'sh20000);
 
     // QUIET LOOP

@@ -2,9 +2,11 @@
 module funsync_monitor (
     input  logic fref,
     input  logic div32,
+    input  logic ckr,
     input  logic rst_n,
     output logic ref_lost,
-    output logic gap_toggle     // changes once for every flagged gap
+    output logic gap_toggle,    // changes once for every flagged gap
+    output logic gap_ckr        // REF_LOST in the CKR domain, set at once
 );
 
     // FREF DIVIDER
@@ -50,5 +52,27 @@ module funsync_monitor (
             end
         end
     end
+
+    // GAP FLAG FOR CKR
+    // CKR stops with FREF, so a synchronised copy of REF_LOST would reach the loop only some edges
+    // after the reference returns. REF_LOST sets this flag asynchronously instead, so the first
+    // returning edge already sees it, and the flag clears through two CKR flops once REF_LOST falls.
+    // Reset sets it too, since no count before the first CKR is valid either.
+    logic gap_set;
+    logic gap_first;
+
+    assign gap_set = ref_lost || !rst_n;
+
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge ckr or posedge gap_set) begin
+        if (gap_set) begin
+            gap_first <= 1'b1;
+            gap_ckr   <= 1'b1;
+        end else begin
+            gap_first <= 1'b0;
+            gap_ckr   <= gap_first;
+        end
+    end
+    /* verilator lint_on SYNCASYNCNET */
 
 endmodule
