@@ -314,19 +314,35 @@ module funsync_logic #(
     /* verilator lint_on PINCONNECTEMPTY */
 
     // REFERENCE RETURN
-    // After the first lock, every CKR edge that sees the monitor's gap flag realigns and skips its
-    // filter update, so no count from across a gap reaches the filter. A VPA increment outside
-    // FCW +- 2, or a count two or more cycles off, is taken the same way, for a gap too short to
-    // raise REF_LOST.
+    // After the first lock, the first CKR edge whose registered count comes from after a flagged gap
+    // realigns and skips its filter update, so no count from across the gap reaches the filter. That
+    // is the second returning edge, since the first one still computes with the inputs registered
+    // before the gap. It realigns only once, because the TDC reading of the next edge was taken with
+    // a code predicted before the realignment. A VPA increment outside FCW +- 2, or a count two or
+    // more cycles off, is taken the same way, for a gap too short to raise REF_LOST.
     logic [20:0] increment_error;
     logic        rule_armed;
     logic        count_jump;
+    logic        gap_seen;       // the gap flag was up at the last edge
+    logic        gap_taken;      // the flagged gap has realigned
+    logic        gap_return;
 
     assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
-    assign vpa_jump        = rule_armed && (gap_ckr || count_jump || $signed(increment_error) > 21'sh20000 ||
+    assign gap_return      = gap_seen && !gap_taken;
+    assign vpa_jump        = rule_armed && (gap_return || count_jump || $signed(increment_error) > 21'sh20000 ||
                                             $signed(increment_error) < -21'sh20000);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            gap_seen  <= 1'b0;
+            gap_taken <= 1'b0;
+        end else begin
+            gap_seen  <= gap_ckr;
+            gap_taken <= gap_seen;
+        end
+    end
 
     // QUIET LOOP
     // Cycles in a row with the count in agreement and the TDC within two stages of mid-scale.
