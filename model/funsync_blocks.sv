@@ -191,6 +191,7 @@ module funsync_model_snapshot #(
     real     setup;
     real     edges [1:8];      // ns after FREF_DLY, reading at least k from edges[k]
     real     ckr_delay;        // ns after the second CKV edge that follows CKVS
+    real     gate_delay;       // ns from FREF_DLY to the CKV edge taken, read by the testbench
     realtime gate_time;
     logic    armed;
     logic    sampling;
@@ -208,8 +209,9 @@ module funsync_model_snapshot #(
         ckr_delay = funsync_table::scalar("blocks.txt", "ckr_delay");
         for (int k = 1; k <= 8; k++)
             edges[k] = funsync_table::scalar("blocks.txt", $sformatf("edge%0d", k));
-        ckvs     = 1'b0;
-        ckr      = 1'b0;
+        ckvs       = 1'b0;
+        gate_delay = 0.0;
+        ckr        = 1'b0;
         vpa      = 5'd0;
         tdc      = 8'd0;
         armed    = 1'b0;
@@ -238,9 +240,10 @@ module funsync_model_snapshot #(
         end
 
         if (armed && $realtime - gate_time >= setup) begin
-            armed    = 1'b0;
-            retime   = 1;
-            sampling = 1'b1;
+            armed      = 1'b0;
+            retime     = 1;
+            sampling   = 1'b1;
+            gate_delay = $realtime - gate_time;
             ckvs    <= #(CKVS_DELAY) 1'b1;
             tdc     <= #(TDC_DELAY) thermometer($realtime - gate_time);
         end

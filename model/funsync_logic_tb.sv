@@ -577,8 +577,10 @@ module funsync_logic_tb #(
 
     // SUPPLY RAMPS FROM 1.89 V
     // The supply starts 5% high from reset and falls to 5% low after lock at ramp_slew. The phase
-    // hit of a band-tracking step is PHE's largest excursion in the 48 cycles after the step from
-    // its mean over the 32 cycles before it.
+    // hit of a band-tracking step is the largest excursion in the 48 cycles after the step from the
+    // mean over the 32 cycles before it. It is taken from the model's own phase error, the count
+    // error plus the gated CKV edge's delay from the TDC's middle, because PHE stops at the TDC's
+    // ends. Cycles with the TDC at either end are counted as well.
     localparam int HIT_BEFORE = 32;
     localparam int HIT_AFTER  = 48;
 
@@ -606,6 +608,12 @@ module funsync_logic_tb #(
         real     k_ref_start;
         real     k_ref_worst;
         real     history [0:HIT_BEFORE-1];
+        real     centre_ns;
+        real     true_ps;
+        real     true_peak;
+        int      ends;
+        int      step_ends;
+        int      worst_ends;
         logic    held;
         logic [15:0] track_start;
 
@@ -632,6 +640,10 @@ module funsync_logic_tb #(
         lag_count   = 0;
         since_step  = HIT_AFTER;
         filled      = 0;
+        true_peak   = 0.0;
+        ends        = 0;
+        worst_ends  = 0;
+        centre_ns   = (dut.snapshot.edges[4] + dut.snapshot.edges[5]) / 2.0;
         for (int k = 0; k < HIT_BEFORE; k++)
             history[k] = 0.0;
 
@@ -655,9 +667,15 @@ module funsync_logic_tb #(
             if (k > cycles)
                 continue;
 
-            phe_ps = real'(dut.logic_top.phe) / 1024.0 * period_ps;
+            phe_ps  = real'(dut.logic_top.phe) / 1024.0 * period_ps;
+            true_ps = real'($signed(dut.logic_top.count_error)) * period_ps +
+                      (dut.snapshot.gate_delay - centre_ns) * 1000.0;
             if (absolute(phe_ps) > peak)
                 peak = absolute(phe_ps);
+            if (absolute(true_ps) > true_peak)
+                true_peak = absolute(true_ps);
+            if (dut.logic_top.tdc_q == 8'h00 || dut.logic_top.tdc_q == 8'hff)
+                ends = ends + 1;
             if (k > cycles / 2) begin
                 lag_sum   = lag_sum + phe_ps;
                 lag_count = lag_count + 1;
@@ -668,22 +686,25 @@ module funsync_logic_tb #(
                     base = base + history[j] / HIT_BEFORE;
                 since_step = 0;
                 step_hit   = 0.0;
+                step_ends  = ends;
                 band_from  = dut.logic_top.band_q;
             end
             if (since_step < HIT_AFTER) begin
                 since_step = since_step + 1;
-                if (absolute(phe_ps - base) > step_hit)
-                    step_hit = absolute(phe_ps - base);
+                if (absolute(true_ps - base) > step_hit)
+                    step_hit = absolute(true_ps - base);
                 if (since_step == HIT_AFTER) begin
-                    $display("band %0d to %0d at %.1f us into the ramp: PHE %.1f ps before, hit %.1f ps",
-                             band_from, dut.logic_top.band_q, k * T_REF / 1000.0, base, step_hit);
+                    $display("band %0d to %0d at %.1f us into the ramp: phase %.1f ps before, hit %.1f ps, TDC at an end in %0d cycles",
+                             band_from, dut.logic_top.band_q, k * T_REF / 1000.0, base, step_hit, ends - step_ends);
                     if (step_hit > hit)
                         hit = step_hit;
+                    if (ends - step_ends > worst_ends)
+                        worst_ends = ends - step_ends;
                 end
             end
             for (int j = HIT_BEFORE - 1; j > 0; j--)
                 history[j] = history[j-1];
-            history[0] = phe_ps;
+            history[0] = true_ps;
             filled     = filled + 1;
         end
 
@@ -691,8 +712,10 @@ module funsync_logic_tb #(
         held  = drops == 0 && lock_lost === 1'b0;
         $display("supply 1.89 to 1.71 V at %.3f mV/us (%0d cycles), pushing %.0f MHz/V: %0d tracking steps, band %0d",
                  ramp_slew, cycles, dut.dco.pushing / 1.0e6, steps, dut.logic_top.band);
-        $display("PHE: mean %.1f ps over the second half of the ramp, peak %.1f ps, largest hit of a band step %.1f ps",
-                 lag_sum / lag_count, peak, hit);
+        $display("PHE: mean %.1f ps over the second half of the ramp, peak %.1f ps; phase error peak %.1f ps",
+                 lag_sum / lag_count, peak, true_peak);
+        $display("largest hit of a band step %.1f ps, TDC at an end in at most %0d cycles after a step, %0d in all",
+                 hit, worst_ends, ends);
         if (held)
             $display("LOCK and OUT_EN held, no loss flag");
         else
