@@ -285,14 +285,24 @@ A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has b
 Band tracking
 -------------
 
-In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The phase hit is pulled in by the 1 MHz gear, and every step is counted in TRACK_COUNT.
+In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles.
 
-The step is measured only from the start-up band to its two neighbours. A step elsewhere is off by the bank's own unevenness and by the pushing since start-up, and a step across a carry of the binary band bank is off most. In the logic bench (model, commit c80e655, tt tables with each corner's DCO gain) the supply ramps below gave these phase hits, each the largest excursion of PHE in the 48 cycles after a step from its mean over the 32 cycles before:
+The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the phase hit of such a step inside the TDC's range for all but one cycle. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit 93f0bd1, tt tables with each corner's DCO gain and pushing):
 
-- Steps from bands 11, 10 and 9: 22 to 132 ps.
-- The step from band 8 to band 7 (a carry): a slip of one DCO cycle in every ramp, with LOCK_LOST set.
+.. list-table::
+   :header-rows: 1
 
-The phase hit of a band-tracking step is therefore not bounded yet. A drift of 0.5 MHz/us from band 8 was followed through its one step, whose size had been measured at start-up, with the TDC inside its range.
+   * - Step
+     - Phase hit (ps)
+     - Cycles with the TDC at an end
+   * - Bands 11 to 10, 10 to 9, 9 to 8, 7 to 6
+     - 30 to 113
+     - at most 0
+   * - Band 8 to 7 (a carry)
+     - 145 to 154
+     - at most 1
+
+The worst phase hit of a band-tracking step is therefore 154 ps (``slew_469``, band 8 to 7), and the phase error stayed within 133 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 62 to 93 ps.
 
 Supply pushing and drift
 ------------------------
@@ -356,7 +366,7 @@ A type II loop lags a frequency ramp by the steady phase error that drives its i
 
 The lag stays within one stage up to 0.58 mV/us at every corner, about 310 us for the whole ±5% range, and a 1 mV/us ramp lags by 57 to 59 ps. The proportional gain sets how the lag settles, not its size.
 
-The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 with each corner's DCO gain and pushing (model, commit c80e655, ``python3 -m funsync.logic_bench``):
+The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 with each corner's DCO gain and pushing (model, commit 93f0bd1, ``python3 -m funsync.logic_bench``):
 
 .. list-table::
    :header-rows: 1
@@ -367,35 +377,35 @@ The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 w
      - First loss of lock
    * - 271
      - 0.58
-     - 24.6
-     - 77 us in (1.845 V), at the step from band 11
+     - 27.5
+     - none
    * - 367
      - 0.60
-     - 23.2
-     - 98 us in (1.832 V), at the step from band 11
+     - 26.1
+     - none
    * - 469
      - 0.59
-     - 24.2
-     - 9 us in (1.885 V), with FINE crossing code 128
+     - 26.0
+     - 8.9 us in (1.885 V), with FINE crossing code 128
    * - 271
      - 1.75
-     - 73.6
+     - 79.9
      - 4.0 us in (1.883 V)
    * - 367
      - 1.79
-     - 69.9
+     - 76.4
      - 3.0 us in (1.885 V)
    * - 469
      - 1.78
-     - 73.3
+     - 75.6
      - 3.1 us in (1.885 V)
 
-At the stated slew the lag stays within one stage, but lock is lost at band-tracking steps (see Band tracking) and, at 469 kHz, where the model's FINE bank runs backwards across its middle code, so LOCK does not hold through the ramp yet. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag reaches about 70 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.9% of its value before each ramp.
+At the stated slew LOCK and OUT_EN held through every band-tracking step at each DCO gain. At 469 kHz a FINE code lock is still lost 8.9 us into the ramp (1.885 V), where FINE crosses code 128. The schematic's fine bank has a short MSB, so the frequency rises from FINE 127 to 128 (by 0.55 MHz at band 8 in the tt table, 0.70 MHz at that gain), and the sigma-delta's dither between the two codes makes the loop locally unstable until the integrator has run past the backward step. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag reaches about 70 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.8% of its value before each ramp.
 
 Reference loss
 --------------
 
-When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. After the first lock, the first CKR after FREF returns sees a VPA increment outside FCW ± 2 or a count two or more cycles off. It realigns the accumulator, skips its filter update and resumes in the 1 MHz gear. The fraction of a cycle left beyond the TDC range is then pulled in with the output on, which can take a few microseconds and set LOCK_LOST. Before the first lock, a gap restarts the sequence from the band search.
+When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 cycles (551 ns at 600 MHz in the logic bench) and falls again when FREF returns. REF_LOST also sets a flag in the CKR domain at once, and the flag clears two CKR cycles after REF_LOST falls. After the first lock, the first CKR edge that computes with a count from after the gap sees the flag, realigns the accumulator, skips its filter update and resumes in the 1 MHz gear, so no count from across the gap reaches the filter. A gap too short to raise REF_LOST is caught the same way by a VPA increment outside FCW ± 2 or a count two or more cycles off. The fraction of a cycle left beyond the TDC range is then pulled in with the output on, which can take a few microseconds and set LOCK_LOST. Before the first lock, a gap restarts the sequence from the band search.
 
 Results
 -------

@@ -92,8 +92,93 @@ Logic and stand-ins
 - Under a supply ramp the sign-LMS walked K_REF away with ``settled`` high. A type II loop holds a steady phase error while it follows a frequency ramp, and on FCW 15.7 three in-window cycles in ten have a low fraction and two a high one, so a constant error of one sign pushes K_REF one way. In the logic bench's ``supply_drift`` case (1.89 to 1.71 V in 100 us after lock, model on the tt tables) the landed logic (commit a5e80c6) held a mean lag of 54 ps and K_REF moved 5.4% at worst. The update now takes the sign of PHE less its running mean over 64 reference cycles, makes no update within half a TDC stage of that mean, and in the 2 and 1 MHz gears is frozen while the TDC's own running mean sits more than one stage off mid-scale. K_REF then moved 0.20% at worst in the same case (logic bench on commit c80e655). On the busy cold starts and the ``dco_gain`` cases K_REF ended within 0.31% of the DTC table's value and stayed within 1% from 5.8 to 11.3 us after reset release, with lock at 15.7 to 16.0 us.
 - The same freeze in every state stalled the ``no_calibration`` case. With a DTC too short for one DCO period the TDC sits at full scale from the start of acquisition, so the update froze with K_REF in mid-range and the end-of-range count never ran. The freeze is now limited to the narrow gears, where a drift can hold the TDC off-centre, and the count runs on every in-window cycle with K_REF at either end, frozen or not. CAL_FAIL now sets 32.0 us after reset release.
 - Band tracking compared the integrator alone with its edge, so during a supply ramp FINE, which carries the proportional path too, reached 255 before the first band step, and the full-scale hold stopped the integrator just when the TDC saturated. Tracking now compares FINE itself with codes 16 and 239. In ``supply_drift`` the hits of the two steps that followed the start-up band fell from 71 ps to 28 and 29 ps.
-- The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 25 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. Every one of these ramps loses lock, so they stand as misses of the logic bench. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling. Two causes remain, both outside the lag. A band-tracking step uses the step measured at start-up between the start band and its neighbours, and the step from band 8 to band 7, a carry of the binary bank, slipped a cycle in every ramp. At 469 kHz a FINE code the loop lost lock with FINE at 124 to 128, where the model's FINE bank runs backwards across its middle code (-71 kHz a code there in the tt table).
-- The ``reference_loss`` case misses with the default seed since the calibration change. The reference-return rule lets through a returning count one cycle off (PHE of -0.907 cycle), the filter takes it and FINE moves by 29 codes. The landed logic misses the same two checks with the DCO noise seed 3, and both logics missed one seed of 24, so this is the rule's own weakness, exposed by a different phase at the gap. It stays a listed miss.
+- The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 28 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling.
+- In ``slew_271`` and ``slew_367`` every loss of lock came at a band-tracking step (commit c80e655). The step is the one measured at start-up between the start band and its neighbours, and the steps differ along the bank. In the tt table the step from band 8 to band 7, a carry of the binary bank, is 69 FINE codes from code 16 against 64 for the others, and the tables scaled to each corner's DCO gain stretch the spread further because they keep the band steps in hertz and scale the FINE slope. By the scaled table, the step from band 11 left about 5 codes (1.8 MHz) at 367 kHz a code, and in the bench the TDC saturated within two cycles of it and stayed there. The steps from bands 11, 10 and 9 hit 22 to 132 ps and the carry slipped a cycle in every ramp. A short discrete-time model of the loop, run outside the project (TDC of 34 ps stages, the full-scale hold, one cycle of loop delay), gave about 60 ps of phase for each MHz of error in the 4 MHz gear, against 140 ps for 1 MHz of error in the 1 MHz gear, where 2 MHz already saturates the TDC for 45 cycles. Band tracking now runs the 4 MHz gear for 16 cycles and the 2 MHz gear for 16 more after each step, and the integrator takes up each gear change as at start-up. On commit 93f0bd1 LOCK held through every step of ``slew_271`` and ``slew_367``. The hits of the steps from bands 11, 10, 9 and 7 were 30 to 113 ps with the TDC inside its range, and the carry hit 145 to 154 ps with the TDC at an end in one cycle, against the loss detector's four. These hits are now taken from the model's own phase error, because PHE stops at 158 ps at the TDC's ends.
+- A step learned from the last one was tried on top of the wide gears. At the end of the 48 cycles the integrator's change from before the step replaced the estimate for the next step in the same direction, and its negative the step back. It made things worse (logic bench cases on commit 61a005e with the change, model). On the tt tables (``supply_drift``) the carry hit 172 ps against 93 ps, because the learned value carries the ramp's own drift over the window (about 3.5 codes at 1.8 mV/us, from the rate at which FINE falls between steps) and misses the carry's extra 5 codes all the same. At 367 kHz the steps from bands 10 and 9 hit 111 ps against 71 and 72 ps, because the scaled tables grow each step by about 5%. Only the step after the carry improved (27 ps against 146 ps). It was dropped. Scaling the step with the square of the frequency ratio was not built. In the tt table the steps in FINE codes stay at 64 from band to band, as they should for a ring whose band and fine capacitors scale alike, so the scaling would only fit the scaled tables. No estimate from the start-up neighbours can foresee a carry of the binary bank, and the carry is what the wide gears must absorb.
+- In ``slew_469`` lock is still lost 8.9 us into the ramp (1.885 V) with FINE crossing code 128. The fine bank's MSB is short, so the frequency rises from FINE 127 to 128 (0.47 to 0.55 MHz in the tt table, 0.70 MHz at 469 kHz a code) where the other codes lower it by 0.3 to 0.5 MHz. While the sigma-delta dithers between the two codes the loop gain is negative, and the loop runs until FINE has passed code 126, with the TDC at an end for 44 cycles in that case. A window of the wide gears at each crossing of code 128 by the integrator, with half a code of hysteresis, was tried and did not help (lock lost at the same point). The proportional path and the dither already cross 127 while the integrator is above 128, and the full-scale hold then stops the integrator, so the crossing was seen only after 19 cycles at the TDC's end. It was dropped, since the logic cannot see where the dither turns the gain round. This is a fault of the DCO's fine bank, to be fixed in the DCO, and the case stays a listed miss.
+- The ``reference_loss`` case missed with the default DCO noise seed since the calibration change, and the landed logic missed it with seed 3. A gap can leave the returning count exactly one cycle off, inside the FCW ± 2 window of the reference-return rule, and the filter took a PHE of -0.907 cycle, so FINE moved by 29 codes before the monitor's synchronised toggle realigned. REF_LOST now also sets a flag in the CKR domain asynchronously, cleared through two CKR flops once REF_LOST falls. The first version realigned on every edge with the flag up. That walked the DTC code, because with the registered inputs and the code predicted a cycle ahead, the TDC reading after a realignment was taken with a code predicted before it, and 9 of 24 seeds failed. Realigning once at the first edge with the flag still failed seed 4, because that edge computes with the inputs registered before the gap. The flag now realigns once, at the second returning edge, the first whose registered count comes from after the gap. The sweep below ran the ``reference_loss`` case alone on the tt tables (model, commit 61a005e, and 366f24c for the logic before the flag), with the largest FINE move in the 20 cycles after the return against the case's 8 codes.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - DCO noise seed
+       - FINE move before the flag (codes)
+       - FINE move with the flag (codes)
+     * - 1
+       - 29 (two checks missed)
+       - 6
+     * - 2
+       - 1
+       - 1
+     * - 3
+       - 8
+       - 8
+     * - 4
+       - 2
+       - 1
+     * - 5
+       - 1
+       - 1
+     * - 6
+       - 1
+       - 1
+     * - 7
+       - 1
+       - 1
+     * - 8
+       - 1
+       - 1
+     * - 9
+       - 1
+       - 1
+     * - 10
+       - 5
+       - 5
+     * - 11
+       - 1
+       - 1
+     * - 12
+       - 5
+       - 5
+     * - 13
+       - 7
+       - 7
+     * - 14
+       - 1
+       - 1
+     * - 15
+       - 6
+       - 6
+     * - 16
+       - 6
+       - 6
+     * - 17
+       - 1
+       - 1
+     * - 18
+       - 1
+       - 1
+     * - 19
+       - 1
+       - 1
+     * - 20
+       - 1
+       - 1
+     * - 21
+       - 1
+       - 1
+     * - 22
+       - 1
+       - 1
+     * - 23
+       - 1
+       - 1
+     * - 24
+       - 6
+       - 1
+
+  Every seed passed with the flag. The moves of 5 to 8 codes come from a first returning reading with the TDC at an end, which leaves the rest of the phase for the loop to pull in, in both logics. The logic landed before the calibration change, which missed with seed 3, was not rerun.
+- The bench took the step hit from PHE, which reads 158 ps at either end of the TDC, so a saturated step read as 184 ps whatever its size. The bench now takes the hit from the model's phase error (the count error plus the delay of the gated CKV edge from the TDC's middle code) and counts the cycles with the TDC at an end.
 
 Model and noise budget
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -68,8 +68,8 @@ Findings
    * - 11
      - On reference return the filter took a phase error anywhere in 16 cycles before the monitor flagged it.
      - Minor
-     - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update.
-     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model)
+     - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update. A count one cycle off still passed that window by chance, so REF_LOST now also sets a flag in the CKR domain asynchronously, and the first edge with a count from after the gap realigns on it.
+     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model), and a sweep of 24 DCO noise seeds in the design notes
    * - 12
      - The jitter budget omitted the TDC in-band wander and the channel spur (12.7 ps, not 9.6 ps).
      - Minor
@@ -123,7 +123,7 @@ Findings
    * - 22
      - Supply sag at tt on FCW 15.7 until FINE nears its end: a band step known only to 17 FINE codes from the search counts loses lock in the 1 MHz gear with the output on.
      - Serious
-     - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model.
+     - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model. The measured step is still off elsewhere in the bank, most at a carry, so the loop runs the 4 and 2 MHz gears for 16 cycles each after a tracking step.
      - The gain and band-step measurement inside ``lock_time`` (model) and the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). Supply ramp: the ``logic`` bench (model)
    * - 23
      - A 30-cycle step comparison alone needed 38 CPU minutes against a 25-minute ceiling, and every model run re-measured the DTC.
@@ -169,4 +169,4 @@ Findings
      - A 1 mV/us supply ramp drives the TDC into its ends. The 1 MHz gear lags a frequency ramp by a constant phase error, beyond the TDC's range at the plan's estimate.
      - Minor
      - The datasheet states the supply slew for one TDC stage of lag at every corner, and the model ramps the supply at that slew and at three times it.
-     - The slew cases of the ``logic`` bench (model). At the stated slew lock is still lost at band-tracking steps and at FINE's middle code, listed in ``signoff/pending``
+     - The slew cases of the ``logic`` bench (model). At the stated slew lock holds through every band-tracking step, but at 469 kHz a FINE code it is lost where FINE crosses code 128, whose MSB step runs backwards in the DCO's fine bank, listed in ``signoff/pending``

@@ -84,7 +84,7 @@ A record whose mean frequency is off the channel by more than 0.1%, or with a mi
 Logic bench
 -----------
 
-The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 80 CPU s, most of it in the supply ramps.
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 90 CPU s, most of it in the supply ramps.
 
 A case that needs a different block scales the tt tables, either the DTC delay above code 0 or the DCO frequency about FINE 128 of every band.
 
@@ -135,7 +135,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - K_REF within 1% of its value before the ramp, at least one band-tracking step; LOCK and OUT_EN printed
    * - ``slew_271``, ``_367``, ``_469``
      - as ``supply_drift`` at the datasheet's slew for one TDC stage of lag, with the DCO gain of ``dco_gain`` and the pushing of the fast, tt and slow corners
-     - LOCK and OUT_EN held with no LOCK_LOST, at least one band-tracking step; lag and the phase hit of each step printed
+     - LOCK and OUT_EN held with no LOCK_LOST, at least one band-tracking step; lag, the phase hit of each step and its cycles with the TDC at an end printed, the hit taken from the model's phase error (count error and the gated CKV edge's delay from the TDC's middle)
    * - ``slew3_271``, ``_367``, ``_469``
      - as the slew cases at three times the slew
      - at least one band-tracking step; where lock is lost is printed
@@ -146,4 +146,4 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - frames of 23 and 25 edges
      - registers, channel and state unchanged
 
-The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run on commit c80e655 it raised ``failures`` from 5 to 6 by the ``gear_change`` check. Before the supply ramps were added it raised them from 0 to 3, the other two being checks of ``reference_loss``, which now misses with the default noise seed without the fault (see the design notes).
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run on commit 93f0bd1 it raised ``failures`` from 1 to 2 by the ``gear_change`` check. Before the supply ramps were added it raised them from 0 to 3, the other two being checks of ``reference_loss``. With the gap flag ``reference_loss`` passes with the fault as well.
