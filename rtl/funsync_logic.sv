@@ -881,21 +881,21 @@ module funsync_logic #(
                             track_hold <= track_hold - 6'd1;
                         end else if (!band_override && filter_update) begin
                             if (filter_ahead >= FINE_HIGH_EDGE && band_q != 5'd31) begin
-                                band_pending <= 1'b1;
-                                band_target  <= band_q + 5'd1;
-                                load_q       <= 1'b1;
-                                load_value_q <= integrator + step_up;
-                                track_hold   <= TRACK_WIDE;
+                                band_pending  <= 1'b1;
+                                band_target   <= band_q + 5'd1;
+                                load_q        <= 1'b1;
+                                load_value_q  <= integrator + step_up;
+                                track_hold    <= TRACK_WIDE;
                                 track_stepped <= 1'b1;
-                                track_count  <= track_count + 16'd1;
+                                track_count   <= track_count + 16'd1;
                             end else if (filter_ahead <= FINE_LOW_EDGE && band_q != 5'd0) begin
-                                band_pending <= 1'b1;
-                                band_target  <= band_q - 5'd1;
-                                load_q       <= 1'b1;
-                                load_value_q <= integrator + step_down;
-                                track_hold   <= TRACK_WIDE;
+                                band_pending  <= 1'b1;
+                                band_target   <= band_q - 5'd1;
+                                load_q        <= 1'b1;
+                                load_value_q  <= integrator + step_down;
+                                track_hold    <= TRACK_WIDE;
                                 track_stepped <= 1'b1;
-                                track_count  <= track_count + 16'd1;
+                                track_count   <= track_count + 16'd1;
                             end
                         end
                     end
