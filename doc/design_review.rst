@@ -68,8 +68,8 @@ Findings
    * - 11
      - On reference return the filter took a phase error anywhere in 16 cycles before the monitor flagged it.
      - Minor
-     - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update.
-     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model)
+     - Detect the gap from a VPA increment outside FCW +- 2, re-align, skip one update. A count one cycle off still passed that window by chance, so REF_LOST now also sets a flag in the CKR domain asynchronously, and the first edge with a count from after the gap realigns on it.
+     - The reference-gap cases of ``tests/rtl/logic_tb.sv`` (stand-ins). ``logic_bench`` (model), and a sweep of 24 DCO noise seeds in the design notes
    * - 12
      - The jitter budget omitted the TDC in-band wander and the channel spur (12.7 ps, not 9.6 ps).
      - Minor
@@ -123,7 +123,7 @@ Findings
    * - 22
      - Supply sag at tt on FCW 15.7 until FINE nears its end: a band step known only to 17 FINE codes from the search counts loses lock in the 1 MHz gear with the output on.
      - Serious
-     - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model.
+     - Each band step measured in closed loop before the first release, a DCO with lower supply pushing, and a supply ramp after lock in the model. The measured step is still off elsewhere in the bank, most at a carry, so the loop runs the 4 and 2 MHz gears for 16 cycles each after a tracking step.
      - The gain and band-step measurement inside ``lock_time`` (model) and the drift case of ``tests/rtl/logic_tb.sv`` (stand-ins). Supply ramp: the ``logic`` bench (model)
    * - 23
      - A 30-cycle step comparison alone needed 38 CPU minutes against a 25-minute ceiling, and every model run re-measured the DTC.
@@ -165,11 +165,26 @@ Findings
      - Serious
      - Every load during start-up restarts from the step that the new channel needs: the band search until the gain is measured, a hop within FINE's reach after it, and the calibration flag cleared at the hop.
      - The cases ``load_calibration``, ``load_hop``, ``load_measure`` and ``load_gears`` of the ``logic`` bench (model)
+   * - 34
+     - The sign-LMS walked away under drift. FCW 15.7, a supply ramp over the whole ±5% range in 100 us after lock: the type II loop held a mean phase error of -0.080 cycle and K_REF fell 11% (about -19 dBc) with ``settled`` high, and LOCK was still low 16 us after the ramp.
+     - Serious
+     - The update takes the sign of PHE less its running mean over 64 reference cycles, and in the 2 and 1 MHz gears is frozen while the TDC's running mean is more than one stage off mid-scale.
+     - The ``supply_drift`` case of the ``logic`` bench (model), which holds K_REF within 1% of its value before the ramp
    * - 35
      - Near-integer channels locked after 20 us. Cold starts on FCW 12.004 and 15.996 locked at about 21.5 us at tt, because a second full acquisition on the calibration channel followed its gain measurement.
      - Serious
      - The calibration channel's acquisition and gain measurement serve the requested channel, and the hop follows as soon as K_REF has settled. The acquisition ends with finer sign-LMS steps, since the requested channel calibrates no further.
      - ``lock_time`` (model, every corner), and the cases ``near_integer``, ``near_integer_15.996`` and the near-integer cold starts at 271, 367 and 469 kHz a FINE code of the ``logic`` bench (model)
+   * - 40
+     - Band tracking waited for the integrator. During a supply ramp FINE, with its proportional path, reached 255 before the first band step.
+     - Minor
+     - Tracking compares FINE itself with codes 16 and 239.
+     - The ``supply_ramp``, ``supply_drift`` and slew cases of the ``logic`` bench (model)
+   * - 41
+     - A 1 mV/us supply ramp drives the TDC into its ends. The 1 MHz gear lags a frequency ramp by a constant phase error, beyond the TDC's range at the plan's estimate.
+     - Minor
+     - The datasheet states the supply slew for one TDC stage of lag at every corner, and the model ramps the supply at that slew and at three times it.
+     - The slew cases of the ``logic`` bench (model). At the stated slew lock holds through every band-tracking step, but at 469 kHz a FINE code it is lost where FINE crosses code 128, whose MSB step runs backwards in the DCO's fine bank, listed in ``signoff/pending``
    * - 42
      - Mode changes moved codes under an open output. The open-loop and band-override muxes and OUT_EN followed MODE on one CKR edge, and the MODE bits crossed in one multi-bit synchroniser that could tear.
      - Minor

@@ -97,7 +97,7 @@ A record whose mean frequency is off the channel by more than 0.1%, or with a mi
 Logic bench
 -----------
 
-The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 47 CPU s.
+The ``logic`` command bench runs the logic in this model with the tt tables of ``tests/cases/model_tt``, which were written once from the schematic by ``python3 -m funsync.model_bench --write-tables``, so it needs no ngspice run. It first runs the Icarus reset test (``tests/rtl/reset_tb.sv`` with the stand-ins) and prints ``unknown_outputs``. Each case of ``model/funsync_logic_tb.sv`` then runs from reset in its own Icarus process. A failed check and a broken model assertion count alike in ``failures``, and the bench lists each miss under its case. A case that stops early or prints no count stops the bench with an error. The whole bench takes about 90 CPU s, most of it in the supply ramps.
 
 A case that needs a different block scales the tt tables, either the DTC delay above code 0 or the DCO frequency about FINE 128 of every band.
 
@@ -109,7 +109,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - Checks
    * - ``cold_12.0`` to ``cold_16.0``
      - each lock_time channel from reset
-     - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm
+     - lock within 20 µs, OUT_EN only after LOCK, DCO_EN ten FREF cycles after BIAS_EN, frequency within 200 ppm, and on a busy channel K_REF within 1% of the codes that span one DCO period in the DTC table, from 100 µs on
    * - ``near_integer``, ``near_integer_15.996``
      - FCW 12.004 and 15.996 from reset, through the calibration channel
      - LOCK only on the requested FCW, within 20 µs, held for 200 cycles with no loss flagged, K_REF settled before the release
@@ -139,7 +139,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - FINE steps at a change by at most 2 codes beyond its steps of the three cycles before
    * - ``dco_gain_271``, ``_367``, ``_469``
      - every band scaled about FINE 128 to the mean DCO gain of the fast, tt and slow corners (kHz a FINE code)
-     - the measured gain keeps each gear's bandwidth within 20%, judged with the table's gain where the loop sits
+     - the measured gain keeps each gear's bandwidth within 20%, judged with the table's gain where the loop sits, and K_REF as in the cold starts
    * - ``integer_n``
      - FCW 12.0, calibration frozen
      - K_REF and the DTC code constant in lock, no LMS update
@@ -155,6 +155,15 @@ A case that needs a different block scales the tt tables, either the DTC delay a
    * - ``supply_ramp``
      - 1.8 to 1.71 V over 90 µs after lock
      - lock and output held, at least one band-tracking step
+   * - ``supply_drift``
+     - 1.89 V from reset, then 1.89 to 1.71 V over 100 µs after lock (1.8 mV/µs)
+     - K_REF within 1% of its value before the ramp, at least one band-tracking step; LOCK and OUT_EN printed
+   * - ``slew_271``, ``_367``, ``_469``
+     - as ``supply_drift`` at the datasheet's slew for one TDC stage of lag, with the DCO gain of ``dco_gain`` and the pushing of the fast, tt and slow corners
+     - LOCK and OUT_EN held with no LOCK_LOST, at least one band-tracking step; lag, the phase hit of each step and its cycles with the TDC at an end printed, the hit taken from the model's phase error (count error and the gated CKV edge's delay from the TDC's middle)
+   * - ``slew3_271``, ``_367``, ``_469``
+     - as the slew cases at three times the slew
+     - at least one band-tracking step; where lock is lost is printed
    * - ``fcw_refused``
      - loads of 11.9 and 16.1
      - FCW_REFUSED, channel and lock kept

@@ -50,6 +50,7 @@ module funsync_logic #(
     localparam logic [8:0] SETTLE        = 9'd12;    // least settling of a gain measurement step
     localparam logic [8:0] SETTLE_LIMIT  = 9'd96;    // settling without a quiet loop
     localparam logic [5:0] TRACK_HOLD    = 6'd32;
+    localparam logic [5:0] TRACK_WIDE    = 6'd48;    // after a band-tracking step, 4 and 2 MHz gears first
 
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
@@ -57,6 +58,8 @@ module funsync_logic #(
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
     localparam logic signed [27:0] TRACK_EDGE = 28'sd458752;         // 112 codes from mid-scale
+    localparam logic [7:0]         FINE_LOW_EDGE  = 8'd16;           // band tracking on FINE itself
+    localparam logic [7:0]         FINE_HIGH_EDGE = 8'd239;
 
     function automatic logic near_integer(input logic [15:0] frac);
         near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
@@ -119,6 +122,7 @@ module funsync_logic #(
     // SEQUENCER AND MONITOR
     // Reset leaves the FREF domain through two flops, because FREF runs while reset is released.
     logic gap_toggle;
+    logic gap_ckr;
     logic fref_rst_n;
 
     funsync_sync #(.WIDTH(1), .RESET(1'b0)) fref_reset (
@@ -139,9 +143,11 @@ module funsync_logic #(
     funsync_monitor monitor (
         .fref       (fref),
         .div32      (div32),
+        .ckr        (ckr),
         .rst_n      (rst_n),
         .ref_lost   (ref_lost),
-        .gap_toggle (gap_toggle)
+        .gap_toggle (gap_toggle),
+        .gap_ckr    (gap_ckr)
     );
 
     // CONFIGURATION INTO THE CKR DOMAIN
@@ -258,6 +264,7 @@ module funsync_logic #(
     logic        step_raised;            // FCW was stepped up in the gain measurement
     logic        long_step;              // the stepped FCW also calibrates the DTC
     logic [5:0]  track_hold;
+    logic        track_stepped;          // track_hold counts down from a band-tracking step
     logic [15:0] track_count;
     logic [4:0]  vpa_last;
     logic [7:0]  mode_next;              // last MODE taken from the register block
@@ -334,19 +341,35 @@ module funsync_logic #(
     /* verilator lint_on PINCONNECTEMPTY */
 
     // REFERENCE RETURN
-    // After the first lock, a VPA increment outside FCW +- 2 marks the first CKR after a gap. That
-    // cycle realigns and skips its filter update at once, before the filter sees the bad count. A
-    // count two or more cycles off, which a locked loop never shows, is taken the same way, since a
-    // gap can leave the increment inside the window by chance.
+    // After the first lock, the first CKR edge whose registered count comes from after a flagged gap
+    // realigns and skips its filter update, so no count from across the gap reaches the filter. That
+    // is the second returning edge, since the first one still computes with the inputs registered
+    // before the gap. It realigns only once, because the TDC reading of the next edge was taken with
+    // a code predicted before the realignment. A VPA increment outside FCW +- 2, or a count two or
+    // more cycles off, is taken the same way, for a gap too short to raise REF_LOST.
     logic [20:0] increment_error;
     logic        rule_armed;
     logic        count_jump;
+    logic        gap_seen;       // the gap flag was up at the last edge
+    logic        gap_taken;      // the flagged gap has realigned
+    logic        gap_return;
 
     assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
-    assign vpa_jump        = rule_armed && (count_jump || $signed(increment_error) > 21'sh20000 ||
+    assign gap_return      = gap_seen && !gap_taken;
+    assign vpa_jump        = rule_armed && (gap_return || count_jump || $signed(increment_error) > 21'sh20000 ||
                                             $signed(increment_error) < -21'sh20000);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            gap_seen  <= 1'b0;
+            gap_taken <= 1'b0;
+        end else begin
+            gap_seen  <= gap_ckr;
+            gap_taken <= gap_seen;
+        end
+    end
 
     // QUIET LOOP
     // Cycles in a row with the count in agreement and the TDC within two stages of mid-scale.
@@ -373,11 +396,15 @@ module funsync_logic #(
     // GEARS AND GAINS
     logic [1:0]  gear_sequence;
     logic [1:0]  gear;
+    logic [1:0]  track_gear;
     logic [11:0] kp;
     logic [15:0] ki;
 
+    // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
+    // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
+    assign track_gear    = !track_stepped ? 2'd2 : (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
     assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
-                           (state == LOCKED) ? 2'd2 : 2'd0;
+                           (state == LOCKED) ? track_gear : 2'd0;
     assign gear = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
     assign kp   = 12'(gain >> (5 + gear));
     assign ki   = gain >> (3 + 2 * gear);
@@ -442,6 +469,7 @@ module funsync_logic #(
     // An integer channel calibrates only while its gain measurement steps FCW by a quarter, so that
     // the uncalibrated DTC does not saturate the TDC during the measurement.
     logic measure_lms;
+    logic lms_centred;
 
     assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
     assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
@@ -451,6 +479,7 @@ module funsync_logic #(
     // the gears, because the near-integer channel that it serves calibrates no further.
     logic small_steps;
 
+    assign lms_centred = state == GEARS || state == LOCKED;
     assign small_steps = measured || (calibration_channel && count >= 9'd160);
     assign lms_shift   = (state == ACQUIRE) ? (small_steps ? 4'd10 : (calibration_channel && count >= 9'd120) ? 4'd9 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
@@ -466,9 +495,11 @@ module funsync_logic #(
         .prepare      (cal_prepare),
         .apply        (cal_apply),
         .enable       (lms_enable),
+        .hold_centred (lms_centred),
         .step_shift   (lms_shift),
-        .phe_negative (phe[15]),
-        .phe_zero     (phe == '0),
+        .sample       (phe_valid),
+        .phe          (phe),
+        .tdc_ones     (tdc_ones),
         .fraction     (fraction),
         .restart      (cal_apply),
         .ready        (cal_ready),
@@ -631,6 +662,7 @@ module funsync_logic #(
             step_raised         <= 1'b0;
             long_step           <= 1'b0;
             track_hold          <= '0;
+            track_stepped       <= 1'b0;
             track_count         <= '0;
             vpa_last            <= '0;
             cfg_mode            <= MODE_RESET;
@@ -925,9 +957,10 @@ module funsync_logic #(
 
                     GEARS: begin
                         if (count == GEAR_2MHZ + GEAR_1MHZ - 9'd1) begin
-                            state      <= LOCKED;
-                            count      <= '0;
-                            track_hold <= TRACK_HOLD;
+                            state         <= LOCKED;
+                            count         <= '0;
+                            track_hold    <= TRACK_HOLD;
+                            track_stepped <= 1'b0;
                         end
                     end
 
@@ -936,20 +969,22 @@ module funsync_logic #(
                         if (track_hold != 6'd0) begin
                             track_hold <= track_hold - 6'd1;
                         end else if (!band_override && filter_update) begin
-                            if (integrator >= TRACK_EDGE && band_q != 5'd31) begin
-                                band_pending <= 1'b1;
-                                band_target  <= band_q + 5'd1;
-                                load_q       <= 1'b1;
-                                load_value_q <= integrator + step_up;
-                                track_hold   <= TRACK_HOLD;
-                                track_count  <= track_count + 16'd1;
-                            end else if (integrator <= -TRACK_EDGE && band_q != 5'd0) begin
-                                band_pending <= 1'b1;
-                                band_target  <= band_q - 5'd1;
-                                load_q       <= 1'b1;
-                                load_value_q <= integrator + step_down;
-                                track_hold   <= TRACK_HOLD;
-                                track_count  <= track_count + 16'd1;
+                            if (filter_ahead >= FINE_HIGH_EDGE && band_q != 5'd31) begin
+                                band_pending  <= 1'b1;
+                                band_target   <= band_q + 5'd1;
+                                load_q        <= 1'b1;
+                                load_value_q  <= integrator + step_up;
+                                track_hold    <= TRACK_WIDE;
+                                track_stepped <= 1'b1;
+                                track_count   <= track_count + 16'd1;
+                            end else if (filter_ahead <= FINE_LOW_EDGE && band_q != 5'd0) begin
+                                band_pending  <= 1'b1;
+                                band_target   <= band_q - 5'd1;
+                                load_q        <= 1'b1;
+                                load_value_q  <= integrator + step_down;
+                                track_hold    <= TRACK_WIDE;
+                                track_stepped <= 1'b1;
+                                track_count   <= track_count + 16'd1;
                             end
                         end
                     end
