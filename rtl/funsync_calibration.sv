@@ -25,6 +25,8 @@ module funsync_calibration #(
     output logic        [15:0] tdc_gain,      // 0.16
     output logic        [15:0] k_ref,         // 13.3
     output logic               settled,
+    output logic               stepped,       // K_REF takes an update this cycle
+    output logic               stepped_up,    // and it raises K_REF
     output logic               fail
 );
 
@@ -241,6 +243,8 @@ module funsync_calibration #(
     end
 
     // OUTPUTS
+    assign stepped    = update;
+    assign stepped_up = increase;
     assign k_dtc    = k_dtc_q[23:8];
     assign tdc_gain = tdc_gain_q;
     assign k_ref    = k_ref_q;

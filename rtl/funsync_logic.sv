@@ -476,12 +476,51 @@ module funsync_logic #(
                          (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
 
     // The calibration channel ends its acquisition with the finer steps that other channels take in
-    // the gears, because the near-integer channel that it serves calibrates no further.
-    logic small_steps;
+    // the gears, because the near-integer channel that it serves calibrates no further. The finer
+    // steps wait while K_REF still slews (eight updates in a row one way), since at slow it starts
+    // about 36% from its reset value and a fixed schedule caught it mid-slew.
+    logic       stepped;
+    logic       stepped_up;
+    logic       last_up;
+    logic [3:0] run_length;
+    logic       slewing;
+    logic [5:0] refine_count;
+    logic       small_steps;
+
+    assign slewing = run_length >= 4'd8;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            last_up      <= 1'b0;
+            run_length   <= '0;
+            refine_count <= '0;
+        end else if (cal_apply) begin
+            run_length   <= '0;
+            refine_count <= '0;
+        end else begin
+            if (stepped) begin
+                last_up    <= stepped_up;
+                run_length <= (stepped_up != last_up || run_length == '0) ? 4'd1 :
+                              (run_length == 4'd15) ? run_length : run_length + 4'd1;
+            end
+            if (state == ACQUIRE && calibration_channel)
+                refine_count <= slewing ? 6'd0 :
+                                ((count >= 9'd120 || measured) && refine_count != 6'd63) ? refine_count + 6'd1 :
+                                refine_count;
+        end
+    end
 
     assign lms_centred = state == GEARS || state == LOCKED;
-    assign small_steps = measured || (calibration_channel && count >= 9'd160);
-    assign lms_shift   = (state == ACQUIRE) ? (small_steps ? 4'd10 : (calibration_channel && count >= 9'd120) ? 4'd9 : 4'd7) :
+    assign small_steps = !slewing && (measured || refine_count >= 6'd40);
+
+    // A quiet loop sits on one TDC code and makes few updates, so a block of 16 can take many
+    // microseconds. The calibration channel also takes K_REF as settled after 63 cycles on its
+    // finer steps with no slew.
+    logic channel_settled;
+
+    assign channel_settled = settled || (refine_count == 6'd63 && !slewing);
+    assign lms_shift   = (state == ACQUIRE) ? (calibration_channel ? (small_steps ? 4'd10 : (refine_count != 6'd0) ? 4'd9 : 4'd7) :
+                                                                   measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
                          (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
 
@@ -507,6 +546,8 @@ module funsync_logic #(
         .tdc_gain     (tdc_gain),
         .k_ref        (k_ref),
         .settled      (settled),
+        .stepped      (stepped),
+        .stepped_up   (stepped_up),
         .fail         (cal_fail)
     );
 
@@ -619,7 +660,7 @@ module funsync_logic #(
     assign acquire_cycles = (measured && calibration_channel) ? 9'd0 :
                             (busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN;
     assign hop_now        = state == MEASURE && calibration_channel && measure_step == 3'd6 && average_end &&
-                            (settled || cal_freeze);
+                            (channel_settled || cal_freeze);
 
     // CONTROL
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -697,8 +738,9 @@ module funsync_logic #(
             if (state == PREPARE || state == MEASURE)
                 preload_delta <= hop_delta;
 
-            if (settled && !cal_freeze && busy_fraction(fcw_work[15:0]) &&
-                (state == LOCKED || (state == ACQUIRE && calibration_channel && measured) || hop_now))
+            if (!cal_freeze && busy_fraction(fcw_work[15:0]) &&
+                ((settled && state == LOCKED) ||
+                 (channel_settled && ((state == ACQUIRE && calibration_channel && measured) || hop_now))))
                 calibration_done <= 1'b1;
 
             if (mode_event) begin
@@ -830,7 +872,7 @@ module funsync_logic #(
                                 average_sum  <= '0;
                                 averaging    <= 1'b0;
                             end else if (calibration_channel) begin
-                                if (settled || cal_freeze) begin
+                                if (channel_settled || cal_freeze) begin
                                     calibration_channel <= 1'b0;
                                     fcw_next            <= fcw_target;
                                     state               <= PREPARE;
