@@ -91,6 +91,7 @@ Logic and stand-ins
 - A gear change without integrator compensation is not caught by the model's gear assertion, because in lock the proportional term averages near zero. It is caught by ``tests/rtl/filter_tb.sv`` when removed from ``funsync_filter.sv``.
 - A channel load that landed on the calibration channel after its gain measurement went from GATE to PREPARE with the calibration flag still set. On an exact integer channel (12.0 after a cold start on 12.004) ACQUIRE then waited for a settled K_REF that never comes, and the loop never locked (``load_hop`` in the ``logic`` bench, model, on the logic of commit a5e80c6). The gate now clears the flag at the hop. The gain measurement also clears its averaging flag on entry, so a measurement cut short by a load leaves no stale average. A load before the gain has been measured runs the band search again, because the hop's preload needs the measured gain.
 - Near-integer cold starts locked at 21.2 to 21.6 us in the ``logic`` bench (model, tt tables and DCO gains of 271, 367 and 469 kHz a FINE code, commit a5e80c6), because the calibration channel ran a second acquisition of 200 cycles after its gain measurement and only then hopped. K_REF had settled about 40 cycles into the first acquisition. The calibration channel now hops as soon as its gain is measured and K_REF has settled, with K_DTC for the requested channel computed during the measurement's last step, where K_REF holds still. The same cases lock at 17.0 to 17.3 us (commit dbe424d). The second acquisition had also refined K_REF with small steps, and without it K_REF was left up to one coarse step off (-0.78% on 12.004 in ``tests/rtl/logic_tb.sv``). The calibration channel's first acquisition therefore steps by 1/512 of K_DTC from its 120th cycle and by 1/1024 from its 160th. That error is now 0.05% with the stand-ins, and in the model K_REF sits 0.1% under the DTC table's mean step (0.4% under before).
+- The fixed schedule of finer steps on the calibration channel (1/512 of K_DTC from its 120th cycle, 1/1024 from its 160th) was tuned at tt, where K_REF settles about 40 cycles into the acquisition. At slow K_REF starts about 36% above its final value (18,700 against the reset 29,408), was still slewing at cycle 120, and then crawled on the finer steps. With the sign-LMS against the running mean of PHE the quiet loop also makes few updates, so a block of 16 updates took several microseconds, and the calibration channel waited up to 6.8 us after its gain measurement. FCW 12.004 and 15.996 locked at 23.3 and 24.7 us at slow (model alone on the slow tables of a ``signoff sim`` of the model bench on commit a5e80c6, schematic, logic of commit 5873c39). The finer steps now wait while K_REF still slews (eight updates in a row one way), and the calibration channel also takes K_REF as settled after 63 cycles on the finer steps without a slew. The same runs on the logic of commit 5645201 locked at 17.5 and 19.0 us at slow, 17.2 and 17.0 us at tt and 17.2 and 17.3 us at fast, with K_REF within 0.4% of its busy-channel value at slow. A step size that halves after every block of 16 updates with two turns and doubles after one with none was tried first, and was slower at every corner, because the blocks themselves take microseconds in a quiet loop.
 - Open loop and band override followed the synchronised MODE bits on the same CKR edge as OUT_EN, so BAND and FINE moved under an open output, and the eight bits crossed with no load toggle. MODE now has its own toggle. Bits that move no code apply at the toggle, and a change of integer_n, open_loop or band_override drops OUT_EN and applies two cycles later. Open loop raises OUT_EN a cycle after its codes. In the ``open_loop`` case (commit dbe424d) OUT_EN fell 40 ns before the codes moved in both directions, and the loop relocked 15.2 us after the MODE frame that ended open loop.
 - Setting integer_n while locked changed the target FCW but not the working one, so the lock detector stayed disarmed and the loop never relocked (``mode_moves`` on the logic of commit a5e80c6). A change of integer_n alone is now handled as a channel load, and the same case relocks 10.5 us after the frame.
 - The model's check that OUT_EN rises only with LOCK on the requested FCW would flag open loop, whose output is on by design. The check is skipped while open_loop or out_en_force is set.
