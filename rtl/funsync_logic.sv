@@ -253,6 +253,8 @@ module funsync_logic #(
     logic        long_step;              // the stepped FCW also calibrates the DTC
     logic [5:0]  track_hold;
     logic        track_stepped;          // track_hold counts down from a band-tracking step
+    logic [3:0]  tdc_last;               // TDC reading of the last filter update
+    logic        runaway;
     logic [15:0] track_count;
     logic [4:0]  vpa_last;
 
@@ -431,6 +433,13 @@ module funsync_logic #(
         .fine_ahead  (filter_ahead)
     );
     /* verilator lint_on PINCONNECTEMPTY */
+
+    // RUNAWAY
+    // The TDC at the same end in two updates in a row, in a lock held for 512 cycles, opens the wide
+    // gears as a band step does. It catches a frequency step that tracking did not make, such as
+    // the loop crossing a backward step of the fine bank, before the loss detector's four cycles.
+    assign runaway = filter_update && lock && count == 9'd511 && tdc_ones == tdc_last &&
+                     (tdc_ones == 4'd0 || tdc_ones == 4'd8);
 
     // CALIBRATION
     logic        lms_enable;
@@ -622,6 +631,7 @@ module funsync_logic #(
             long_step           <= 1'b0;
             track_hold          <= '0;
             track_stepped       <= 1'b0;
+            tdc_last            <= 4'd4;
             track_count         <= '0;
             vpa_last            <= '0;
         end else begin
@@ -877,8 +887,14 @@ module funsync_logic #(
 
                     LOCKED: begin
                         // Band tracking
+                        if (filter_update)
+                            tdc_last <= tdc_ones;
+
                         if (track_hold != 6'd0) begin
                             track_hold <= track_hold - 6'd1;
+                        end else if (runaway) begin
+                            track_hold    <= TRACK_WIDE;
+                            track_stepped <= 1'b1;
                         end else if (!band_override && filter_update) begin
                             if (filter_ahead >= FINE_HIGH_EDGE && band_q != 5'd31) begin
                                 band_pending  <= 1'b1;
