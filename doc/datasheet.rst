@@ -285,9 +285,9 @@ A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has b
 Band tracking
 -------------
 
-In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles.
+In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's four cycles.
 
-The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the phase hit of such a step inside the TDC's range for all but one cycle. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit 93f0bd1, tt tables with each corner's DCO gain and pushing):
+The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the phase hit of such a step inside the TDC's range for all but one cycle. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit 59fcff2, tt tables with each corner's DCO gain and pushing):
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +297,12 @@ The step is measured only from the start-up band to its two neighbours, so a ste
      - Cycles with the TDC at an end
    * - Bands 11 to 10, 10 to 9, 9 to 8, 7 to 6
      - 30 to 113
-     - at most 0
+     - none
    * - Band 8 to 7 (a carry)
-     - 145 to 154
+     - 145 to 157
      - at most 1
 
-The worst phase hit of a band-tracking step is therefore 154 ps (``slew_469``, band 8 to 7), and the phase error stayed within 133 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 62 to 93 ps.
+The worst phase hit of a band-tracking step is therefore 157 ps (``slew_469``, band 8 to 7), and the phase error stayed within 137 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 60 to 77 ps.
 
 Supply pushing and drift
 ------------------------
@@ -366,7 +366,7 @@ A type II loop lags a frequency ramp by the steady phase error that drives its i
 
 The lag stays within one stage up to 0.58 mV/us at every corner, about 310 us for the whole ±5% range, and a 1 mV/us ramp lags by 57 to 59 ps. The proportional gain sets how the lag settles, not its size.
 
-The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 with each corner's DCO gain and pushing (model, commit 93f0bd1, ``python3 -m funsync.logic_bench``):
+The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 with each corner's DCO gain and pushing (model, commit 59fcff2, ``python3 -m funsync.logic_bench``):
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +385,8 @@ The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 w
      - none
    * - 469
      - 0.59
-     - 26.0
-     - 8.9 us in (1.885 V), with FINE crossing code 128
+     - 25.9
+     - none
    * - 271
      - 1.75
      - 79.9
@@ -400,7 +400,7 @@ The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 w
      - 75.6
      - 3.1 us in (1.885 V)
 
-At the stated slew LOCK and OUT_EN held through every band-tracking step at each DCO gain. At 469 kHz a FINE code lock is still lost 8.9 us into the ramp (1.885 V), where FINE crosses code 128. The schematic's fine bank has a short MSB, so the frequency rises from FINE 127 to 128 (by 0.55 MHz at band 8 in the tt table, 0.70 MHz at that gain), and the sigma-delta's dither between the two codes makes the loop locally unstable until the integrator has run past the backward step. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag reaches about 70 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.8% of its value before each ramp.
+At the stated slew LOCK and OUT_EN held through the whole ramp at each DCO gain. The schematic's fine bank has a short MSB, so the frequency rises from FINE 127 to 128 (by 0.55 MHz at band 8 in the tt table, 0.70 MHz at 469 kHz a code), and the sigma-delta's dither between the two codes makes the loop locally unstable there. At 469 kHz a code that crossing drove the TDC to an end 8.9 us into the ramp, and the wide gears opened by the TDC reading pulled the loop past it. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag grows toward its mean of 76 to 80 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.8% of its value before each ramp.
 
 Reference loss
 --------------

@@ -95,8 +95,14 @@ Logic and stand-ins
 - The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 28 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling.
 - In ``slew_271`` and ``slew_367`` every loss of lock came at a band-tracking step (commit c80e655). The step is the one measured at start-up between the start band and its neighbours, and the steps differ along the bank. In the tt table the step from band 8 to band 7, a carry of the binary bank, is 69 FINE codes from code 16 against 64 for the others, and the tables scaled to each corner's DCO gain stretch the spread further because they keep the band steps in hertz and scale the FINE slope. By the scaled table, the step from band 11 left about 5 codes (1.8 MHz) at 367 kHz a code, and in the bench the TDC saturated within two cycles of it and stayed there. The steps from bands 11, 10 and 9 hit 22 to 132 ps and the carry slipped a cycle in every ramp. A short discrete-time model of the loop, run outside the project (TDC of 34 ps stages, the full-scale hold, one cycle of loop delay), gave about 60 ps of phase for each MHz of error in the 4 MHz gear, against 140 ps for 1 MHz of error in the 1 MHz gear, where 2 MHz already saturates the TDC for 45 cycles. Band tracking now runs the 4 MHz gear for 16 cycles and the 2 MHz gear for 16 more after each step, and the integrator takes up each gear change as at start-up. On commit 93f0bd1 LOCK held through every step of ``slew_271`` and ``slew_367``. The hits of the steps from bands 11, 10, 9 and 7 were 30 to 113 ps with the TDC inside its range, and the carry hit 145 to 154 ps with the TDC at an end in one cycle, against the loss detector's four. These hits are now taken from the model's own phase error, because PHE stops at 158 ps at the TDC's ends.
 - A step learned from the last one was tried on top of the wide gears. At the end of the 48 cycles the integrator's change from before the step replaced the estimate for the next step in the same direction, and its negative the step back. It made things worse (logic bench cases on commit 61a005e with the change, model). On the tt tables (``supply_drift``) the carry hit 172 ps against 93 ps, because the learned value carries the ramp's own drift over the window (about 3.5 codes at 1.8 mV/us, from the rate at which FINE falls between steps) and misses the carry's extra 5 codes all the same. At 367 kHz the steps from bands 10 and 9 hit 111 ps against 71 and 72 ps, because the scaled tables grow each step by about 5%. Only the step after the carry improved (27 ps against 146 ps). It was dropped. Scaling the step with the square of the frequency ratio was not built. In the tt table the steps in FINE codes stay at 64 from band to band, as they should for a ring whose band and fine capacitors scale alike, so the scaling would only fit the scaled tables. No estimate from the start-up neighbours can foresee a carry of the binary bank, and the carry is what the wide gears must absorb.
-- In ``slew_469`` lock is still lost 8.9 us into the ramp (1.885 V) with FINE crossing code 128. The fine bank's MSB is short, so the frequency rises from FINE 127 to 128 (0.47 to 0.55 MHz in the tt table, 0.70 MHz at 469 kHz a code) where the other codes lower it by 0.3 to 0.5 MHz. While the sigma-delta dithers between the two codes the loop gain is negative, and the loop runs until FINE has passed code 126, with the TDC at an end for 44 cycles in that case. A window of the wide gears at each crossing of code 128 by the integrator, with half a code of hysteresis, was tried (``slew_469`` alone, model, on commit 61a005e with the change) and did not help (lock lost at the same point). The proportional path and the dither already cross 127 while the integrator is above 128, and the full-scale hold then stops the integrator, so the crossing was seen only after 19 cycles at the TDC's end. A second window (on commit 50ab83a with the change), opened when FINE after the sigma-delta first stepped from 128 to 127 following a move of two codes away, opened only one cycle after the TDC first read an end and did not help either (lock lost at the same point). Both were dropped, since the logic sees the backward step only once the phase has run away. A window opened by the TDC reading an end would catch it, but it would also widen the loop on every noisy reading near the ends, and its effect on the jitter and spur rows has not been run. This is a fault of the DCO's fine bank, to be fixed in the DCO, and the case stays a listed miss.
-- The ``reference_loss`` case missed with the default DCO noise seed since the calibration change, and the landed logic missed it with seed 3. A gap can leave the returning count exactly one cycle off, inside the FCW ± 2 window of the reference-return rule, and the filter took a PHE of -0.907 cycle, so FINE moved by 29 codes before the monitor's synchronised toggle realigned. REF_LOST now also sets a flag in the CKR domain asynchronously, cleared through two CKR flops once REF_LOST falls. The first version realigned on every edge with the flag up. That walked the DTC code, because with the registered inputs and the code predicted a cycle ahead, the TDC reading after a realignment was taken with a code predicted before it, and 9 of 24 seeds failed. Realigning once at the first edge with the flag still failed seed 4, because that edge computes with the inputs registered before the gap. The flag now realigns once, at the second returning edge, the first whose registered count comes from after the gap. The sweep below ran the ``reference_loss`` case alone on the tt tables (model, commit 61a005e, and 366f24c for the logic before the flag), with the largest FINE move in the 20 cycles after the return against the case's 8 codes.
+- In ``slew_469`` lock was lost 8.9 us into the ramp (1.885 V) with FINE crossing code 128. The fine bank's MSB is short, so the frequency rises from FINE 127 to 128 (0.47 to 0.55 MHz in the tt table, 0.70 MHz at 469 kHz a code) where the other codes lower it by 0.3 to 0.5 MHz. While the sigma-delta dithers between the two codes the loop gain is negative, and the loop runs until FINE has passed code 126, with the TDC at an end for 44 cycles in that case. Three windows of the wide gears were tried.
+
+  - At each crossing of code 128 by the integrator, with half a code of hysteresis (``slew_469`` alone, model, on commit 61a005e with the change): lock was lost at the same point. The proportional path and the dither already cross 127 while the integrator is above 128, and the full-scale hold then stops the integrator, so the crossing was seen only after 19 cycles at the TDC's end.
+  - When FINE after the sigma-delta first stepped from 128 to 127 following a move of two codes away (on commit cd93367 with the change): the window opened only one cycle after the TDC first read an end, and lock was lost at the same point.
+  - When the TDC reads an end in two updates in a row, in lock. Without further conditions this held ``slew_469`` and also ``supply_drift`` (which had lost lock 8.3 us into its ramp), but it failed ``no_calibration`` (the model's gear assertion, as windows opened and closed with the TDC saturated throughout) and ``reference_loss`` (FINE moved 23 codes and the loop was not in the 1 MHz gear after the return). The window is therefore opened only with LOCK high, with the loop 512 cycles past its entry into lock or its last realignment, and with the TDC at the same end both times. On commit 59fcff2 the logic bench then counted no failures. ``slew_469`` held with the TDC at an end in 4 cycles of its whole ramp, and ``supply_drift`` held with its step hits at 60 to 77 ps. This is the kept design.
+
+  The window also opens on a noisy TDC reading at the same end twice in lock. With the logic bench's 1 ps of DCO jitter it opened once in ``slew_469`` and never in ``cold_15.7``, ``hop_reach`` or ``supply_ramp`` (a probe on those cases, commit 59fcff2), but the model bench, whose DCO carries the schematic's simulated noise (87 ps at tt), has not been run with it, so its effect on the jitter and spur rows is not known. The short MSB remains a fault of the DCO's fine bank and should be fixed there.
+- The ``reference_loss`` case missed with the default DCO noise seed since the calibration change, and the landed logic missed it with seed 3. A gap can leave the returning count exactly one cycle off, inside the FCW ± 2 window of the reference-return rule, and the filter took a PHE of -0.907 cycle, so FINE moved by 29 codes before the monitor's synchronised toggle realigned. REF_LOST now also sets a flag in the CKR domain asynchronously, cleared through two CKR flops once REF_LOST falls. The first version realigned on every edge with the flag up. That walked the DTC code, because with the registered inputs and the code predicted a cycle ahead, the TDC reading after a realignment was taken with a code predicted before it, and 9 of 24 seeds failed. Realigning once at the first edge with the flag still failed seed 4, because that edge computes with the inputs registered before the gap. The flag now realigns once, at the second returning edge, the first whose registered count comes from after the gap. The sweep below ran the ``reference_loss`` case alone on the tt tables (model, commit 61a005e, repeated with the same figures on 59fcff2, and 366f24c for the logic before the flag), with the largest FINE move in the 20 cycles after the return against the case's 8 codes.
 
   .. list-table::
      :header-rows: 1

@@ -146,4 +146,4 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - frames of 23 and 25 edges
      - registers, channel and state unchanged
 
-The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run on commit 93f0bd1 it raised ``failures`` from 1 to 2 by the ``gear_change`` check. Before the supply ramps were added it raised them from 0 to 3, the other two being checks of ``reference_loss``. With the gap flag ``reference_loss`` passes with the fault as well.
+The planted fault ``gear_compensation`` removes the integrator's take-up of a KP change. In a run on commit 59fcff2 it raised ``failures`` from 0 to 1 by the ``gear_change`` check. Before the supply ramps were added it raised them from 0 to 3, the other two being checks of ``reference_loss``. With the gap flag ``reference_loss`` passes with the fault as well.
