@@ -101,7 +101,7 @@ Logic and stand-ins
   - When FINE after the sigma-delta first stepped from 128 to 127 following a move of two codes away (on commit cd93367 with the change): the window opened only one cycle after the TDC first read an end, and lock was lost at the same point.
   - When the TDC reads an end in two updates in a row, in lock. Without further conditions this held ``slew_469`` and also ``supply_drift`` (which had lost lock 8.3 us into its ramp), but it failed ``no_calibration`` (the model's gear assertion, as windows opened and closed with the TDC saturated throughout) and ``reference_loss`` (FINE moved 23 codes and the loop was not in the 1 MHz gear after the return). The window is therefore opened only with LOCK high, with the loop 512 cycles past its entry into lock or its last realignment, and with the TDC at the same end both times. On commit 59fcff2 the logic bench then counted no failures. ``slew_469`` held with the TDC at an end in 4 cycles of its whole ramp, and ``supply_drift`` held with its step hits at 60 to 77 ps. This is the kept design.
 
-  The window also opens on a noisy TDC reading at the same end twice in lock. With the logic bench's 1 ps of DCO jitter it opened once in ``slew_469`` and never in ``cold_15.7``, ``hop_reach`` or ``supply_ramp`` (a probe on those cases, commit 59fcff2), but the model bench, whose DCO carries the schematic's simulated noise (87 ps at tt), has not been run with it, so its effect on the jitter and spur rows is not known. The short MSB remains a fault of the DCO's fine bank and should be fixed there.
+  The window also opens on a noisy TDC reading at the same end twice in lock. With the logic bench's 1 ps of DCO jitter it opened once in ``slew_469`` and never in ``cold_15.7``, ``hop_reach`` or ``supply_ramp`` (a probe on those cases, commit 59fcff2). The model bench on the logic bench's tt tables (``python3 -m funsync.model_bench --tables tests/cases/model_tt``, with a corner name that skips the noise budget) printed the same figures on commit 59fcff2 and on 3ee3b31 without the window: lock at 15.98 us, DTC gain error 0.227%, worst spur -38.2 dBc. That model's DCO carries the plan's jitter budget. A DCO with the schematic's simulated noise (87 ps at tt) would read the TDC's ends far more often, and that has not been run. The short MSB remains a fault of the DCO's fine bank and should be fixed there.
 - The ``reference_loss`` case missed with the default DCO noise seed since the calibration change, and the landed logic missed it with seed 3. A gap can leave the returning count exactly one cycle off, inside the FCW ± 2 window of the reference-return rule, and the filter took a PHE of -0.907 cycle, so FINE moved by 29 codes before the monitor's synchronised toggle realigned. REF_LOST now also sets a flag in the CKR domain asynchronously, cleared through two CKR flops once REF_LOST falls. The first version realigned on every edge with the flag up. That walked the DTC code, because with the registered inputs and the code predicted a cycle ahead, the TDC reading after a realignment was taken with a code predicted before it, and 9 of 24 seeds failed. Realigning once at the first edge with the flag still failed seed 4, because that edge computes with the inputs registered before the gap. The flag now realigns once, at the second returning edge, the first whose registered count comes from after the gap. The sweep below ran the ``reference_loss`` case alone on the tt tables (model, commit 61a005e, repeated with the same figures on 59fcff2, and 366f24c for the logic before the flag), with the largest FINE move in the 20 cycles after the return against the case's 8 codes.
 
   .. list-table::
