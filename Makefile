@@ -6,7 +6,7 @@ RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibr
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all loop setup test pytest rtl-test lint synth bench signoff crossings plots noise-plot clean drift
+.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift
 
 # MAIN JOB
 # The model from reset at one corner, on tables from block runs at that corner
@@ -46,6 +46,23 @@ synth:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; stat" >/dev/null
 	@grep -m1 -E "^ +[0-9]+ +cells$$" build/rtl/synth.log
+
+# Quick timing of the logic at the slow corner, unplaced and unsized, outside CI
+SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+timing:
+	@mkdir -p build/timing
+	@rm -f build/timing/funsync_logic.v build/timing/sta.log
+	yosys -q -l build/timing/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; \
+		dfflibmap -liberty $(SLOW_LIB); abc -liberty $(SLOW_LIB); opt_clean; stat -liberty $(SLOW_LIB); \
+		write_verilog -noattr build/timing/funsync_logic.v" >/dev/null
+	LIBERTY=$(SLOW_LIB) sta -no_init -exit rtl/funsync_logic_timing.tcl > build/timing/sta.log 2>&1
+	@cells=$$(grep -E "^ +[0-9]+ +[0-9.E+]+ +cells$$" build/timing/synth.log | tail -n 1 | awk '{print $$1}'); \
+	slack=$$(sed -n 's/^worst slack max \(-*[0-9.]*\)$$/\1/p' build/timing/sta.log); \
+	test -n "$$cells" || { echo "timing: no cell count in build/timing/synth.log"; exit 1; }; \
+	test -n "$$slack" || { echo "timing: no worst slack in build/timing/sta.log"; exit 1; }; \
+	grep -q "slack (" build/timing/sta.log || { echo "timing: no path in build/timing/sta.log"; exit 1; }; \
+	awk '/^Startpoint/ {path = ""} {path = path $$0 "\n"} /slack \(/ {if ($$1 + 0 < worst || worst == "") {worst = $$1 + 0; kept = path}} END {printf "%s", kept}' build/timing/sta.log; \
+	echo "cells = $$cells"; echo "setup_slack_ns = $$slack"
 
 # BENCHES AND SIGN-OFF
 bench: setup
