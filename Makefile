@@ -34,7 +34,9 @@ rtl-test: lint synth
 		iverilog -g2012 -o build/rtl/$$name $(RTL) model/standin.sv $$bench; \
 		vvp -n build/rtl/$$name > build/rtl/$$name.log; \
 		grep -v '\$$finish' build/rtl/$$name.log | tail -n 1; \
-		grep -qx 'BENCH PASS' build/rtl/$$name.log && ! grep -q 'BENCH FAIL' build/rtl/$$name.log; \
+		if ! grep -qx 'BENCH PASS' build/rtl/$$name.log || grep -q 'BENCH FAIL' build/rtl/$$name.log; then \
+			echo "$$name failed"; exit 1; \
+		fi; \
 	done
 
 lint:
