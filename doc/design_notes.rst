@@ -318,6 +318,13 @@ outbuf
 
 - A single gate latch resolved late when OUT_EN changed near a CKV rise and cut the first pulse to 29% of a period at slow. Fix: a master latch on the CKV falling edge ahead of the gate latch, which gives a late sample the whole low phase. The narrowest pulse is now about 48% at every corner (``outbuf`` bench).
 
+Logic timing
+------------
+
+``make timing`` synthesises ``funsync_logic`` with Yosys and ABC onto the sky130hd ``ss_100C_1v60`` library, unplaced and unsized, and times it in OpenSTA with CKR at 20 ns, a 5% derate and the pin budgets of ``rtl/funsync_logic.sdc``. It does not run in CI. It gave a worst setup slack of -45.1 ns on commit a5e80c6 (18,803 cells), on the path from the TDC input register through the TDC-gain multiply of the phase error and the KP multiply of the filter to the FINE pins, which show the filter's value for the next edge. On commit 2681cd0, with the repairs of start-up loads, calibration and band tracking, it gives -57.0 ns (19,372 cells). The path is not restructured yet, and the row ``setup_slack`` waits for the flow.
+
+A pipelined datapath was built and not kept. FINE came from a register, the filter's multiplies moved a cycle earlier with shift-and-add gains, and FCW, BAND and the loaded FINE code were aligned to change on one edge. The worst slack improved to -12.0 ns (22,302 cells), now on the DTC code prediction after a realignment (-12.0 ns) and the calibration's load divider (-9.7 ns). The added cycle of loop delay forced the gears' gains down to keep about 55 to 60 degrees of phase margin, and the gain and band-step measurement then rang through full-scale TDC readings, so cold starts locked up to 2.4 us later (16.2 against 13.9 us on FCW 12.0, logic bench, model, tt tables). Merged with the band-tracking repairs it failed the three slew cases and one gear-change check of the ``logic`` bench. A 1 MHz gear set to 1 MHz lost lock in the supply ramp, so its 3 dB bandwidth stayed at 2.1 MHz. The restructure needs the gears, the wide-gear window of band tracking and the measurement redesigned together with the added delay.
+
 Crossings
 ---------
 

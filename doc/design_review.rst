@@ -195,3 +195,8 @@ Findings
      - Minor
      - A lock counts only if LOCK holds with no new loss flag to the end of a run that lasts 500 cycles past it, and a channel without one reads the whole run. The failed import, more than one missed reading and a misfit above 0.5% each fail the run.
      - ``tests/test_model_bench.py`` (a lock that holds, one lost, one under a loss flag, a relock, truncated, garbled and missing events, the table checks, the failed import, the DTC gain windows with a table of exactly +2% gain error, the spur offsets) and ``lock_time`` on seven channels
+   * - 47
+     - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
+     - Serious
+     - Not built yet. A pipelined datapath with shift-and-add gains reached -12.0 ns but lengthened lock and lost the slew cases, and was not kept (design notes, Logic timing).
+     - ``make timing`` (outside CI, -57.0 ns on commit 2681cd0), and ``setup_slack`` once the flow is built
