@@ -95,7 +95,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps. K_DTC for the requested FCW is computed during the last measurement step. Once K_REF has settled, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.5 us to the sequence of a busy channel.
+The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps, but only once K_REF has stopped slewing (eight updates in a row one way restart the count), and K_REF counts as settled for the hop after 63 cycles on the finer steps with no slew. K_DTC for the requested FCW is computed during the last measurement step. Once K_REF has settled, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.5 us to the sequence of a busy channel.
 
 The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit dbe424d.
 
