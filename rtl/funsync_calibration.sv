@@ -23,6 +23,7 @@ module funsync_calibration #(
     output logic               ready,         // prepared K_DTC available
     output logic        [15:0] k_dtc,         // 9.7
     output logic        [15:0] tdc_gain,      // 0.16
+    output logic        [15:0] tdc_gain_next, // TDC_GAIN after the coming CKR edge
     output logic        [15:0] k_ref,         // 13.3
     output logic               settled,
     output logic               stepped,       // K_REF takes an update this cycle
@@ -247,6 +248,7 @@ module funsync_calibration #(
     assign stepped_up = increase;
     assign k_dtc    = k_dtc_q[23:8];
     assign tdc_gain = tdc_gain_q;
+    assign tdc_gain_next = gain_done ? gain_quotient : tdc_gain_q;
     assign k_ref    = k_ref_q;
     assign fail     = fail_q;
 

@@ -315,13 +315,14 @@ module funsync_logic #(
     logic        [4:0]  count_error;
     logic        [15:0] k_dtc;
     logic        [15:0] tdc_gain;
+    logic        [15:0] tdc_gain_next;
     logic               align;
     logic               vpa_jump;
 
     assign align = align_q || vpa_jump;
 
     /* verilator lint_off PINCONNECTEMPTY */
-    funsync_phase #(.LOOKAHEAD(1'b1)) phase (
+    funsync_phase #(.LOOKAHEAD(1'b1), .TDC_TABLE(1'b1)) phase (
         .ckr         (ckr),
         .rst_n       (rst_n),
         .tdc         (tdc_q),
@@ -330,6 +331,7 @@ module funsync_logic #(
         .acc_preset  (21'd0),
         .k_dtc       (k_dtc),
         .tdc_gain    (tdc_gain),
+        .tdc_gain_next (tdc_gain_next),
         .park        (parked),
         .align       (align),
         .dtc_code    (phase_code),
@@ -553,6 +555,7 @@ module funsync_logic #(
         .ready        (cal_ready),
         .k_dtc        (k_dtc),
         .tdc_gain     (tdc_gain),
+        .tdc_gain_next (tdc_gain_next),
         .k_ref        (k_ref),
         .settled      (settled),
         .stepped      (stepped),

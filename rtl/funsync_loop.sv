@@ -39,6 +39,7 @@ module funsync_loop (
         .acc_preset  (acc_preset),
         .k_dtc       (k_dtc),
         .tdc_gain    (tdc_gain),
+        .tdc_gain_next (tdc_gain),
         .park        (1'b0),
         .align       (1'b0),
         .dtc_code    (dtc_code),

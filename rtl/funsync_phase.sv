@@ -2,7 +2,9 @@
 module funsync_phase #(
     // With registered TDC and VPA inputs the code is predicted one more step ahead, so that it is
     // still a register output in place before the next FREF edge.
-    parameter bit LOOKAHEAD = 1'b0
+    parameter bit LOOKAHEAD = 1'b0,
+    // The TDC term of each ones count is kept in registers, loaded from the gain's next value.
+    parameter bit TDC_TABLE = 1'b0
 ) (
     input  logic               ckr,
     input  logic               rst_n,
@@ -14,7 +16,11 @@ module funsync_phase #(
     input  logic        [20:0] acc_preset,  // 5.16
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic        [15:0] k_dtc,       // 9.7, DTC codes per DCO period
+    // One of the two gain inputs is unused, depending on TDC_TABLE.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        [15:0] tdc_gain,    // 0.16, DCO periods per TDC stage
+    input  logic        [15:0] tdc_gain_next,  // TDC_GAIN after the coming CKR edge
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic               park,        // DTC held at code 0, as during the band search
     input  logic               align,       // reload the integer part from VPA and null the TDC term
     output logic        [8:0]  dtc_code,
@@ -74,14 +80,41 @@ module funsync_phase #(
     logic        [4:0]  expected;
     logic        [4:0]  count_diff;
     logic signed [4:0]  tdc_offset;
-    logic signed [21:0] tdc_term;
     logic signed [15:0] phe_tdc;
 
     assign expected   = acc_integer + 5'd1;
     assign count_diff = expected - vpa;
     assign tdc_offset = $signed({1'b0, ones(tdc)}) - 5'sd4;
-    assign tdc_term   = tdc_offset * $signed({1'b0, tdc_gain});
-    assign phe_tdc    = 16'((tdc_term + 22'sd32) >>> 6);
+
+    // TDC TERM TABLE
+    // Each entry is loaded with the product of the gain that will be in use, so the table always
+    // equals the direct product and the TDC input register drives only the select.
+    function automatic logic signed [15:0] tdc_rounded(input logic signed [4:0] offset, input logic [15:0] gain);
+        logic signed [21:0] term;
+        term        = offset * $signed({1'b0, gain});
+        tdc_rounded = 16'((term + 22'sd32) >>> 6);
+    endfunction
+
+    generate
+        if (TDC_TABLE) begin : table_select
+            logic signed [15:0] tdc_table [9];
+
+            always_ff @(posedge ckr or negedge rst_n) begin
+                if (!rst_n) begin
+                    for (int i = 0; i < 9; i++)
+                        tdc_table[i] <= '0;
+                end else begin
+                    for (int i = 0; i < 9; i++)
+                        tdc_table[i] <= tdc_rounded(5'(i - 4), tdc_gain_next);
+                end
+            end
+
+            assign phe_tdc = tdc_table[ones(tdc)];
+        end else begin : direct_product
+            assign phe_tdc = tdc_rounded(tdc_offset, tdc_gain);
+        end
+    endgenerate
+
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
     assign phe_valid  = aligned && !align && !realigned;
     assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);

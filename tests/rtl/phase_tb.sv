@@ -32,6 +32,7 @@ module phase_tb;
         .acc_preset  (21'(PRESET)),
         .k_dtc       (k_dtc),
         .tdc_gain    (tdc_gain),
+        .tdc_gain_next (tdc_gain),
         .park        (1'b0),
         .align       (1'b0),
         .dtc_code    (dtc_code),
