@@ -48,7 +48,8 @@ module funsync_loop (
         .phe         (phe_now),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
-        .phe_monitor (phe_monitor)
+        .phe_monitor (phe_monitor),
+        .tdc_terms   ()
     );
 
     // PULL-IN
@@ -66,6 +67,9 @@ module funsync_loop (
         .update      (phe_valid),
         .hold        (full_scale),
         .phe         (phe_filter),
+        .phe_count   ('0),
+        .phe_choices ('0),
+        .phe_select  ('0),
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),

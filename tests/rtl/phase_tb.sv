@@ -41,7 +41,8 @@ module phase_tb;
         .phe         (phe),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
-        .phe_monitor (phe_monitor)
+        .phe_monitor (phe_monitor),
+        .tdc_terms   ()
     );
 
     int failures = 0;
