@@ -1,20 +1,10 @@
 // Proportional-integral loop filter with a first-order sigma-delta on FINE.
-module funsync_filter #(
-    // With more than one choice, PHE is given as a count term plus one of several values, and the
-    // products of each value are formed ahead of the select.
-    parameter int CHOICES = 1
-) (
+module funsync_filter (
     input  logic               ckr,
     input  logic               rst_n,
     input  logic               update,
     input  logic               hold,         // integrator holds, proportional path only
-    // PHE is unused with several choices, and the choice inputs with one.
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic signed [15:0] phe,          // 6.10
-    input  logic signed [5:0]  phe_count,    // PHE = phe_count * 1024 + phe_choices[phe_select]
-    input  logic [CHOICES-1:0][15:0] phe_choices,
-    input  logic        [3:0]  phe_select,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic        [11:0] kp,           // 8.4, FINE LSB per DCO period
     input  logic        [15:0] ki,           // 8.8
     input  logic        [15:0] fine_preset,  // 8.8
@@ -42,37 +32,9 @@ module funsync_filter #(
     logic signed [WIDTH-1:0] p_term;
     logic signed [WIDTH-1:0] i_step;
     logic signed [WIDTH-1:0] preset;
-    logic signed [28:0]      p_used_full;       // KP in use, for the gain change
 
-    generate
-        if (CHOICES > 1) begin : choice_products
-            logic signed [28:0] p_count;
-            logic signed [32:0] i_count;
-            logic signed [28:0] p_used_count;
-            logic signed [28:0] p_choice [CHOICES];
-            logic signed [32:0] i_choice [CHOICES];
-            logic signed [28:0] p_used_choice [CHOICES];
-
-            assign p_count      = $signed(phe_count) * $signed({1'b0, kp});
-            assign i_count      = $signed(phe_count) * $signed({1'b0, ki});
-            assign p_used_count = $signed(phe_count) * $signed({1'b0, kp_used});
-
-            for (genvar j = 0; j < CHOICES; j++) begin : choice
-                assign p_choice[j]      = $signed(phe_choices[j]) * $signed({1'b0, kp});
-                assign i_choice[j]      = $signed(phe_choices[j]) * $signed({1'b0, ki});
-                assign p_used_choice[j] = $signed(phe_choices[j]) * $signed({1'b0, kp_used});
-            end
-
-            assign p_full      = (p_count <<< 10) + p_choice[phe_select];
-            assign i_full      = (i_count <<< 10) + i_choice[phe_select];
-            assign p_used_full = (p_used_count <<< 10) + p_used_choice[phe_select];
-        end else begin : direct_products
-            assign p_full      = phe * $signed({1'b0, kp});
-            assign i_full      = phe * $signed({1'b0, ki});
-            assign p_used_full = phe * $signed({1'b0, kp_used});
-        end
-    endgenerate
-
+    assign p_full = phe * $signed({1'b0, kp});
+    assign i_full = phe * $signed({1'b0, ki});
     assign p_term = WIDTH'((p_full + 29'sd2) >>> 2);
     assign i_step = WIDTH'((i_full + 33'sd32) >>> 6);
     assign preset = $signed(WIDTH'({fine_preset, 4'd0}));
@@ -80,12 +42,14 @@ module funsync_filter #(
     // GAIN CHANGE
     // When KP changes, the integrator takes the difference of the two proportional terms, so the
     // output does not step with the gear.
+    logic signed [28:0]      p_used_full;
     logic signed [WIDTH-1:0] p_used;
     logic                    changing;
     logic signed [WIDTH-1:0] p_change;
     logic signed [WIDTH-1:0] p_output;
     logic signed [WIDTH-1:0] base;
 
+    assign p_used_full = phe * $signed({1'b0, kp_used});
     assign p_used      = WIDTH'((p_used_full + 29'sd2) >>> 2);
     assign changing    = compensate && kp_used != 12'd0 && kp_used != kp;
     assign p_change    = changing ? p_used - p_term : '0;

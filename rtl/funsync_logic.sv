@@ -316,7 +316,6 @@ module funsync_logic #(
     logic        [15:0] k_dtc;
     logic        [15:0] tdc_gain;
     logic        [15:0] tdc_gain_next;
-    logic [8:0][15:0]   tdc_terms;
     logic               align;
     logic               vpa_jump;
 
@@ -341,8 +340,7 @@ module funsync_logic #(
         .phe         (phe),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
-        .phe_monitor (),
-        .tdc_terms   (tdc_terms)
+        .phe_monitor ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
@@ -432,29 +430,6 @@ module funsync_logic #(
     assign phe_used      = !full_scale ? phe : (phe > 0) ? $signed(PHE_FULL) : -$signed(PHE_FULL);
     assign phe_filter    = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
 
-    // FILTER CHOICES
-    // The filter forms its products for each TDC reading ahead of the select. PHE_FILTER equals
-    // phe_count * 1024 plus the chosen value, and the full-scale values need a count of zero.
-    logic signed [5:0]        phe_count;
-    logic [10:0][15:0]        phe_choices;
-    logic        [3:0]        phe_select;
-
-    function automatic logic signed [15:0] full_scale_value(input logic signed [15:0] term);
-        logic signed [15:0] used;
-        used             = (term > 0) ? $signed(PHE_FULL) : -$signed(PHE_FULL);
-        full_scale_value = (used == -16'sd32768) ? 16'sd32767 : -used;
-    endfunction
-
-    for (genvar j = 0; j < 9; j++) begin : choice
-        assign phe_choices[j] = -tdc_terms[j];
-    end
-
-    assign phe_choices[9]  = full_scale_value(tdc_terms[0]);
-    assign phe_choices[10] = full_scale_value(tdc_terms[8]);
-
-    assign phe_count  = full_scale ? 6'sd0 : -$signed({count_error[4], count_error});
-    assign phe_select = !full_scale ? tdc_ones : (tdc_ones == 4'd0) ? 4'd9 : 4'd10;
-
     // PULL-IN HOLD
     // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
     // others. A longer hold can park the loop where the fixed pull-in error exactly offsets a
@@ -470,15 +445,12 @@ module funsync_logic #(
     end
 
     /* verilator lint_off PINCONNECTEMPTY */
-    funsync_filter #(.CHOICES(11)) filter (
+    funsync_filter filter (
         .ckr         (ckr),
         .rst_n       (rst_n),
         .update      (filter_update),
         .hold        (hold),
         .phe         (phe_filter),
-        .phe_count   (phe_count),
-        .phe_choices (phe_choices),
-        .phe_select  (phe_select),
         .kp          (kp),
         .ki          (ki),
         .fine_preset (FINE_MIDDLE),

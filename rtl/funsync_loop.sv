@@ -48,8 +48,7 @@ module funsync_loop (
         .phe         (phe_now),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
-        .phe_monitor (phe_monitor),
-        .tdc_terms   ()
+        .phe_monitor (phe_monitor)
     );
 
     // PULL-IN
@@ -67,9 +66,6 @@ module funsync_loop (
         .update      (phe_valid),
         .hold        (full_scale),
         .phe         (phe_filter),
-        .phe_count   ('0),
-        .phe_choices ('0),
-        .phe_select  ('0),
         .kp          (kp),
         .ki          (ki),
         .fine_preset (fine_preset),

@@ -27,7 +27,6 @@ module funsync_phase #(
     output logic        [15:0] fraction,    // fraction of R_k, which set the DTC code in use
     output logic        [4:0]  count_error,
     output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
-    output logic [8:0][15:0]   tdc_terms,   // TDC term of PHE for each ones count
     output logic               phe_valid,
     output logic               full_scale,  // TDC at 0 or 8 with the count in agreement
     output logic signed [15:0] phe_monitor
@@ -111,16 +110,8 @@ module funsync_phase #(
             end
 
             assign phe_tdc = tdc_table[ones(tdc)];
-
-            for (genvar j = 0; j < 9; j++) begin : term
-                assign tdc_terms[j] = tdc_table[j];
-            end
         end else begin : direct_product
             assign phe_tdc = tdc_rounded(tdc_offset, tdc_gain);
-
-            for (genvar j = 0; j < 9; j++) begin : term
-                assign tdc_terms[j] = tdc_rounded(5'(j - 4), tdc_gain);
-            end
         end
     endgenerate
 

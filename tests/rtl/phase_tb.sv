@@ -41,8 +41,7 @@ module phase_tb;
         .phe         (phe),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
-        .phe_monitor (phe_monitor),
-        .tdc_terms   ()
+        .phe_monitor (phe_monitor)
     );
 
     int failures = 0;
