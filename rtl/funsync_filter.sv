@@ -44,16 +44,12 @@ module funsync_filter (
     // output does not step with the gear.
     logic signed [28:0]      p_used_full;
     logic signed [WIDTH-1:0] p_used;
-    logic                    changing;
     logic signed [WIDTH-1:0] p_change;
-    logic signed [WIDTH-1:0] p_output;
     logic signed [WIDTH-1:0] base;
 
     assign p_used_full = phe * $signed({1'b0, kp_used});
     assign p_used      = WIDTH'((p_used_full + 29'sd2) >>> 2);
-    assign changing    = compensate && kp_used != 12'd0 && kp_used != kp;
-    assign p_change    = changing ? p_used - p_term : '0;
-    assign p_output    = changing ? p_used : p_term;
+    assign p_change    = (compensate && kp_used != 12'd0 && kp_used != kp) ? p_used - p_term : '0;
     assign base        = load ? load_value : integrator;
 
     // INTEGRATOR CLAMP
@@ -75,8 +71,7 @@ module funsync_filter (
     logic        [7:0]       y_int;
     logic        [7:0]       y_frac;
 
-    // The proportional term and its compensation add up to p_used, so y takes it without the difference.
-    assign y         = preset + base + p_output;
+    assign y         = preset + p_term + base + p_change;
     assign y_clamped = (y < 0) ? 16'd0 : (y > FINE_TOP) ? 16'hffff : y[FRAC+7:FRAC-8];
     assign y_int     = y_clamped[15:8];
     assign y_frac    = y_clamped[7:0];
