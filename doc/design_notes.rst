@@ -323,17 +323,18 @@ Logic timing
 
 ``make timing`` synthesises ``funsync_logic`` with Yosys and ABC onto the sky130hd ``ss_100C_1v60`` library, unplaced and unsized, and times it in OpenSTA with CKR at 20 ns, a 5% derate and the pin budgets of ``rtl/funsync_logic.sdc``. It does not run in CI. It gave a worst setup slack of -45.1 ns on commit a5e80c6 (18,803 cells), on the path from the TDC input register through the TDC-gain multiply of the phase error and the KP multiply of the filter to the FINE pins, which show the filter's value for the next edge. On commit 2681cd0, with the repairs of start-up loads, calibration and band tracking, it gives -57.0 ns (19,372 cells). The row ``setup_slack`` waits for the flow.
 
-We then restructured the path without changing the logic's behaviour in any cycle:
+We then restructured the path without changing the logic's behaviour in any cycle. The phase error's TDC term takes only nine values, one for each TDC ones count. They are kept in a table of registers that is loaded from the value TDC_GAIN takes at the coming edge, so the registered TDC reading only selects an entry (commit fa81c20).
 
-- The phase error's TDC term takes only nine values, one for each TDC ones count. They are kept in a table of registers that is loaded from the value TDC_GAIN takes at the coming edge, so the registered TDC reading only selects an entry (commit fa81c20).
-- The filter output adds the proportional term in use directly. Across a gear change that is the old KP's term, which the former sum reached by adding the compensation back (commit 643b998).
-- The filter forms its KP, KI and gear-change products for each of the nine TDC terms and the two full-scale values ahead of the select, and the count term is a short multiply of the count error (commit eccbf38).
+Identity was checked against the RTL of commit 4aa32b4. Both were run through the logic bench (``python3 -m funsync.logic_bench --rtl``, tt tables) with a trace added to ``funsync_logic`` that writes every output at each rising and falling CKR edge. For all 42 cases and the reset test, the 259,479 trace lines and the case logs (less ``cpu_seconds``) were identical, and the bench gave ``failures = 0`` and ``unknown_outputs = 0``. The ``funsync_loop`` bench and the phase and filter benches printed the same lines as before.
 
-Identity was checked against the RTL of commit 4aa32b4. Both were run through the logic bench (``python3 -m funsync.logic_bench --rtl``, tt tables) with a trace added to ``funsync_logic`` that writes every output at each rising and falling CKR edge. For all 42 cases and the reset test, the 259,479 trace lines and the case logs (less ``cpu_seconds``) were identical, and the bench gave ``failures = 0`` and ``unknown_outputs = 0``.
+``make timing`` gives -43.99 ns on commit fa81c20 (19,602 cells), against -57.02 ns before. The worst path still starts at the TDC input register and ends at ``load_value_q``, which band tracking loads when the FINE value for the next edge crosses an edge of the bank. It still holds the KP multiply, because KP follows the gear and the gain and its next value is not formed.
 
-``make timing`` gave -43.99 ns on commit fa81c20 (19,602 cells) and -45.35 ns on commit 643b998 (19,351 cells), against -57.02 ns before. The worst path still starts at the TDC input register and ends at ``load_value_q``, which band tracking loads when the FINE value for the next edge crosses an edge of the bank. It still holds the KP multiply, because KP follows the gear and the gain and its next value is not formed. The DTC code prediction, the calibration's load divider, the hop and band-estimate products and the gain measurement have not been split.
+Two further steps kept identity in the same check and were reverted:
 
-A pipelined datapath was built and not kept. FINE came from a register, the filter's multiplies moved a cycle earlier with shift-and-add gains, and FCW, BAND and the loaded FINE code were aligned to change on one edge. The worst slack improved to -12.0 ns (22,302 cells), now on the DTC code prediction after a realignment (-12.0 ns) and the calibration's load divider (-9.7 ns). The added cycle of loop delay forced the gears' gains down to keep about 55 to 60 degrees of phase margin, and the gain and band-step measurement then rang through full-scale TDC readings, so cold starts locked up to 2.4 us later (16.2 against 13.9 us on FCW 12.0, logic bench, model, tt tables). Merged with the band-tracking repairs it failed the three slew cases and one gear-change check of the ``logic`` bench. A 1 MHz gear set to 1 MHz lost lock in the supply ramp, so its 3 dB bandwidth stayed at 2.1 MHz. The restructure needs the gears, the wide-gear window of band tracking and the measurement redesigned together with the added delay.
+- The filter output took the proportional term in use directly instead of adding the gear compensation back. It gave -45.35 ns (19,351 cells), 1.4 ns worse than the table alone.
+- The filter formed its KP, KI and gear-change products for each TDC term ahead of the select. It gave -61.85 ns (40,435 cells), because the table registers then drive 33 multipliers.
+
+The DTC code prediction, the calibration's load divider, the hop and band-estimate products and the gain measurement have not been split.
 
 Crossings
 ---------
