@@ -327,7 +327,7 @@ We then restructured the path without changing the logic's behaviour in any cycl
 
 Identity was checked against the RTL of commit 4aa32b4. Both were run through the logic bench (``python3 -m funsync.logic_bench --rtl``, tt tables) with a trace added to ``funsync_logic`` that writes every output at each rising and falling CKR edge. For all 42 cases and the reset test, the 259,479 trace lines and the case logs (less ``cpu_seconds``) were identical, and the bench gave ``failures = 0`` and ``unknown_outputs = 0``. The ``funsync_loop`` bench and the phase and filter benches printed the same lines as before.
 
-``make timing`` gives -43.99 ns on commit fa81c20 (19,602 cells), against -57.02 ns before. The worst path still starts at the TDC input register and ends at ``load_value_q``, which band tracking loads when the FINE value for the next edge crosses an edge of the bank. It still holds the KP multiply, because KP follows the gear and the gain and its next value is not formed.
+``make timing`` gives -43.99 ns on commit fa81c20 (19,602 cells), against -57.02 ns before. The worst FINE pin went from -47.25 to -33.99 ns, and 341 endpoints violate against 358 before (OpenSTA on the same netlists). The worst path still starts at the TDC input register and ends at ``load_value_q``, which band tracking loads when the FINE value for the next edge crosses an edge of the bank. It still holds the KP multiply, because KP follows the gear and the gain and its next value is not formed.
 
 Two further steps kept identity in the same check and were reverted:
 
