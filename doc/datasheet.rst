@@ -414,7 +414,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The figures come from the sign-off run of commit aebb736, except the near-integer lock, which comes from the logic bench (``python3 -m funsync.logic_bench`` on commit dbe424d, model on the tt tables of ``tests/cases/model_tt``). Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The figures come from the sign-off run of commit 84f173d. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -424,26 +424,26 @@ The figures come from the sign-off run of commit aebb736, except the near-intege
      - tt
      - slow
      - fast
-   * - Lock from reset release, worst of FCW 12.0, 12.3, 14.55, 15.7, 16.0 (us)
+   * - Lock from reset release, held to the end of the run, worst of FCW 12.0, 12.004, 12.3, 14.55, 15.7, 15.996 and 16.0 (us)
      - model
-     - 15.9
-     - 16.6
-     - 16.1
-   * - Lock on the near-integer FCW 12.004 and 15.996, through the calibration channel (us)
-     - model, logic bench
+     - 17.2
+     - 17.4
      - 17.3
-     -
-     -
    * - DTC gain error at 100 us (%)
      - model
-     - 0.03
-     - 0.15
-     - 0.26
-   * - Worst fractional spur (dBc)
+     - 0.05
+     - 0.11
+     - 0.13
+   * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
-     - -36.7
-     - -31.0
-     - -36.2
+     - -38.3
+     - -39.5
+     - -43.1
+   * - The same, worst of five mismatch samples (dBc)
+     - model
+     - -34.6
+     -
+     -
    * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)
      - model
      - 87
@@ -465,4 +465,4 @@ The figures come from the sign-off run of commit aebb736, except the near-intege
      - 344 to 982
      - 555 to 1272
 
-The jitter and the spur at slow miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. These stand open, with their causes, in the project's pending list.

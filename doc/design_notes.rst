@@ -686,4 +686,6 @@ The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its 
 
 A second clean-clone ``.ci/run`` at commit 0067d55, which only moves code within the ``dtc`` scripts, passed in 2727 s with the same figures for every row. Its own counts gave the ``loop`` bench 1991, 1906 and 2297 s and the ``dtc`` bench 1480, 943 and 2241 s at tt, slow and fast, so a run's CPU time varies by about 10% with how the runs happen to overlap.
 
+The clean-clone ``.ci/run`` of commit 84f173d (empty HOME, ``CI=true``) on this machine took 5472 s and ended in SIGNOFF OPEN, with the rows of the specification taking 4134 s of it. The benches' own counts gave the ``loop`` bench 1997, 1958 and 2043 CPU s at tt, slow and fast, the ``model`` bench 708, 551 and 609 s and 558 to 695 s a mismatch sample, the ``dtc`` bench 1815, 1121 and 2471 s and the ``logic`` bench 108 s. The model runs grew by about three minutes each with the 501 us spur records, and as the eight model runs start ahead of the snapshot runs, the snapshot bench at fast started 24 minutes into the run and ended the rows.
+
 The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` and ``snapshot`` benches stay 1.7 to 4 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.

@@ -199,4 +199,4 @@ Findings
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
      - Not built yet. A pipelined datapath with shift-and-add gains reached -12.0 ns but lengthened lock and lost the slew cases, and was not kept (design notes, Logic timing).
-     - ``make timing`` (outside CI, -57.0 ns on commit 2681cd0), and ``setup_slack`` once the flow is built
+     - ``make timing`` (outside CI, -44.0 ns on commit 84f173d), and ``setup_slack`` once the flow is built

@@ -20,21 +20,21 @@ The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles
 
 ## Results
 
-Every figure below comes from one sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit aebb736. Transistor rows are from the schematic, since no block is drawn yet. Model rows come from the real-number model running the logic, on tables from block runs of the schematic at the same corner. The specification's limit is in the second column.
+Every figure below comes from one sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 84f173d. Transistor rows are from the schematic, since no block is drawn yet. Model rows come from the real-number model running the logic, on tables from block runs of the schematic at the same corner. The specification's limit is in the second column.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | schematic | ≥ 20 | 33 | 32 | 24 |
 | Start phase error of that run, DCO cycles | schematic | ≥ 0.25 | 0.44 | 0.49 | 0.35 |
 | Power of every transistor block in lock, mW (`loop.power_mw`) | schematic | ≤ 22 | 2.79 | 2.53 (not judged) | 3.12 (not judged) |
-| Lock from reset release, worst of five channels, us (`model.lock_us`) | model | ≤ 20 | 15.88 | 16.60 | 16.12 |
-| DTC gain error at 100 us, % (`model.dtc_gain_error_pct`) | model | ≤ 1 | 0.03 | 0.15 | 0.26 |
-| DTC gain settled within 1%, us (`model.dtc_settle_us`) | model | ≤ 100 | 10.7 | 8.7 | 9.3 |
-| Worst fractional spur, dBc (`model.spur_dbc`) | model | ≤ -35 | -36.7 | **-31.0** | -36.2 |
-| Worst fractional spur over five mismatch samples at tt, dBc | model | ≤ -35 | **-31.8** (three samples; the bench refused the DTC table of the other two, fixed in commit 8459a7c) | | |
+| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | model | ≤ 20 | 17.22 | 17.36 | 17.32 |
+| DTC gain error at 100 us, % (`model.dtc_gain_error_pct`) | model | ≤ 1 | 0.05 | 0.11 | 0.13 |
+| DTC gain settled within 1%, us (`model.dtc_settle_us`) | model | ≤ 100 | 10.7 | 9.8 | 9.3 |
+| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | model | ≤ -35 | -38.3 | -39.5 | -43.1 |
+| The same over five mismatch samples at tt, dBc | model | ≤ -35 | **-34.6** (sample 5; the others -40.2, -35.2, -37.6 and -41.5) | | |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | model | ≤ 15 | **87** | | |
 | Failed model assertions (`model.assertions`) | model | 0 | 0 | 0 | 0 |
-| Logic bench failures around the model, and unknown outputs after reset | model, Icarus | 0 | 0 and 0 | | |
+| Logic bench failures around the model over 42 cases, and unknown outputs after reset | model, Icarus | 0 | 0 and 0 | | |
 | Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | schematic | ≤ 600 | 436.8 | 343.7 | 554.6 |
 | Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | schematic | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
 | The same at the slow corner at -40 °C, MHz | schematic | ≥ 800 | | **744.5** | |
@@ -46,7 +46,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3999 s and ended in SIGNOFF FAIL, because the planted fine-bank fault guards `frac_spur`, which already misses at slow. The fault now stands in the pending list too. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 5472 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic's FINE path does not yet meet timing at the slow corner (`make timing` gives -44.0 ns of setup slack, unplaced and unsized).
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow and 30 at fast. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the loop gains follow from the DCO gain measured there. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
@@ -67,7 +67,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow 
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
