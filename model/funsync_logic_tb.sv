@@ -179,6 +179,13 @@ module funsync_logic_tb #(
     end
 
     // HELPERS
+    // Lock records from here on, for a case that moves the loop while locked
+    task automatic clear_lock_records();
+        lock_rises  = 0;
+        lock_time   = -1.0;
+        wrong_locks = 0;
+    endtask
+
     task automatic wait_cycles(input int count);
         repeat (count) @(posedge fref);
     endtask
@@ -602,9 +609,7 @@ module funsync_logic_tb #(
         int gated;
         wait_lock(1000);
         wait_cycles(200);
-        lock_rises  = 0;
-        lock_time   = -1.0;
-        wrong_locks = 0;
+        clear_lock_records();
         band_start  = dut.logic_top.band;
         gate_time   = -1.0;
         move_time   = -1.0;
@@ -702,9 +707,7 @@ module funsync_logic_tb #(
               lock === 1'b0 && lock_lost === 1'b0, "open loop holds BAND_SET and FINE_SET with the output on");
 
         // Back to the channel
-        lock_rises  = 0;
-        lock_time   = -1.0;
-        wrong_locks = 0;
+        clear_lock_records();
         out_time    = -1.0;
         gate_time   = -1.0;
         move_time   = -1.0;
@@ -747,9 +750,7 @@ module funsync_logic_tb #(
         wait_cycles(200);
         band_before   = dut.logic_top.band;
         fine_before   = dut.logic_top.fine;
-        lock_rises    = 0;
-        lock_time     = -1.0;
-        wrong_locks   = 0;
+        clear_lock_records();
         out_time      = -1.0;
         gate_time     = -1.0;
         move_time     = -1.0;
