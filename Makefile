@@ -49,14 +49,20 @@ synth:
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; stat" >/dev/null
 	@grep -m1 -E "^ +[0-9]+ +cells$$" build/rtl/synth.log
 
-# Quick timing of the logic at the slow corner, unplaced and unsized, outside CI
+# Quick timing of the logic at the slow corner, unplaced and unsized, outside CI. The cells are
+# mapped as the flow maps them: its ABC speed script with the 20 ns CKR period as delay target, and
+# the driving cell and load of its sky130hd platform.
 SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+FLOW_HOME ?= /opt/orfs/flow
 timing:
 	@mkdir -p build/timing
 	@rm -f build/timing/funsync_logic.v build/timing/sta.log
+	@printf 'set_driving_cell sky130_fd_sc_hd__buf_1\nset_load 5\n' > build/timing/abc.constr
+	@test -f $(FLOW_HOME)/scripts/abc_speed.script || { echo "timing: no $(FLOW_HOME)/scripts/abc_speed.script"; exit 1; }
 	yosys -q -l build/timing/synth.log -p "read_slang $(RTL) --top funsync_logic; synth -top funsync_logic; \
-		dfflibmap -liberty $(SLOW_LIB); abc -liberty $(SLOW_LIB); opt_clean; stat -liberty $(SLOW_LIB); \
-		write_verilog -noattr build/timing/funsync_logic.v" >/dev/null
+		dfflibmap -liberty $(SLOW_LIB); \
+		abc -script $(FLOW_HOME)/scripts/abc_speed.script -D 20000 -constr build/timing/abc.constr -liberty $(SLOW_LIB); \
+		opt_clean; stat -liberty $(SLOW_LIB); write_verilog -noattr build/timing/funsync_logic.v" >/dev/null
 	LIBERTY=$(SLOW_LIB) sta -no_init -exit rtl/funsync_logic_timing.tcl > build/timing/sta.log 2>&1
 	@cells=$$(grep -E "^ +[0-9]+ +[0-9.E+]+ +cells$$" build/timing/synth.log | tail -n 1 | awk '{print $$1}'); \
 	slack=$$(sed -n 's/^worst slack max \(-*[0-9.]*\)$$/\1/p' build/timing/sta.log); \
@@ -64,7 +70,8 @@ timing:
 	test -n "$$slack" || { echo "timing: no worst slack in build/timing/sta.log"; exit 1; }; \
 	grep -q "slack (" build/timing/sta.log || { echo "timing: no path in build/timing/sta.log"; exit 1; }; \
 	awk '/^Startpoint/ {path = ""} {path = path $$0 "\n"} /slack \(/ {if ($$1 + 0 < worst || worst == "") {worst = $$1 + 0; kept = path}} END {printf "%s", kept}' build/timing/sta.log; \
-	echo "cells = $$cells"; echo "setup_slack_ns = $$slack"
+	echo "cells = $$cells"; echo "setup_slack_ns = $$slack"; \
+	echo "violating_endpoints = $$(sed -n '/^ENDPOINTS$$/,$$p' build/timing/sta.log | grep -c 'VIOLATED')"
 
 # BENCHES AND SIGN-OFF
 bench: setup

@@ -336,6 +336,26 @@ Two further steps kept identity in the same check and were reverted:
 
 The DTC code prediction, the calibration's load divider, the hop and band-estimate products and the gain measurement have not been split.
 
+``make timing`` then took the flow's own cell mapping: the ABC speed script of the stock flow with the 20 ns CKR period as delay target, and the driving cell and load of its sky130hd platform. The area-driven mapping before it laid every adder and multiplier out as a ripple of ``maj3`` cells at about 0.9 ns each, which the flow does not do. On commit e6d6b1a the two mappings gave:
+
+.. list-table:: ``make timing`` on commit e6d6b1a (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Mapping
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+   * - ABC area-driven (before)
+     - 19,602
+     - -43.99
+     - 341
+   * - Flow's ABC speed script, 20 ns target
+     - 23,234
+     - -14.65
+     - 369
+
+With the flow's mapping the violating endpoints fall into five families, each with its worst slack: the TDC and VPA input registers through the filter to the FINE pins (-13.70 ns), the integrator, the modulator and band tracking, and through the band search to the BAND pins (-9.54 ns); the measured gain through the band-step and hop products to ``load_value_q`` and the state (-14.65 ns); the working FCW through the hop, near-integer and code-prediction arithmetic to the state and ``fcw_next`` (-13.27 ns); the calibration's load divider, one step of which takes -13.36 ns; and the integrator into the gain and FCW registers (-13.08 ns).
+
 Crossings
 ---------
 
