@@ -1,12 +1,14 @@
 snapshot and tdc with CKV swept across one period against FREF_DLY
 
-* Six CKV periods come 10 ps short of one reference cycle, so the CKV phase against FREF_DLY moves
-* 10 ps a cycle and one sweep covers one period. The reference runs at about 134 or 100 MHz to save
-* run time. FREF_DLY stays high for 3.625 CKV periods, which holds the gate through the CKVS edge and
-* the two retiming cycles to CKR (at most 3.5 periods at slow), and low for the other 2.375. In the low
-* phase the done flag clears and two more CKV edges flush the CKR retimer, up to 2.35 periods after
-* FREF_DLY falls at slow.
-.param per=1.24875n tref={6*per-10p} thigh={3.625*per} edge=40p
+* Each reference cycle is about six CKV periods, and the CKV phase against FREF_DLY moves from one
+* cycle to the next. The gate can only take another edge where FREF_DLY meets a CKV edge at its
+* threshold, and the VPA sample moves against the counter only there, so the sweep steps 10 ps
+* through a fine window from about 60 to 280 ps and at most 100 ps through the rest of the period.
+* FREF_DLY stays high for 3.625 CKV periods, which holds the gate through the CKVS edge and the two
+* retiming cycles to CKR (at most 3.5 periods at slow). A fine step leaves it low for 2.375 periods
+* less 10 ps, enough for the done flag to clear and two more CKV edges to flush the CKR retimer (up
+* to 2.35 periods after FREF_DLY falls at slow), and a coarse step leaves it low for longer.
+.param per=1.24875n thigh={3.625*per} edge=40p
 
 * SUPPLIES
 Vsnap vsnap 0 {vdd}
@@ -15,7 +17,7 @@ Vcount vcount 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * CLOCK AND RESET DRIVERS
-Vfref fref_src 0 PULSE({vdd} 0 2n {edge} {edge} {thigh-edge} {tref})
+Vfref fref_src 0 PWL(0 {vdd} 1n {vdd}) ; edges placed by the control section
 Xfref fref_src 0 0 vdrv vdrv fref_dly sky130_fd_sc_hd__inv_2
 Vckv ckv_src 0 PULSE({vdd} 0 0.3n {edge} {edge} {per/2-edge} {per})
 Xckv ckv_src 0 0 vdrv vdrv ckv sky130_fd_sc_hd__inv_2
@@ -77,34 +79,76 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* one sweep per CKV frequency, each with two settling cycles first
 foreach mhz 800 600
   if $mhz = 800
     alterparam per=1.24875n
-    alterparam tref=7.4825n
     alterparam thigh=4.52671875n
-    set tstop=957n
+    let period = 1.24875n
   else
     alterparam per=1.665416667n
-    alterparam tref=9.9825n
     alterparam thigh=6.037135417n
-    set tstop=1694n
+    let period = 1.665416667n
   end
   reset
-  save v(vdrv) v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start)
+
+  * CKV phase of each reference edge, from the source edges: two settling cycles, the coarse steps
+  * down through the period, then the fine window upwards
+  let fine = 10p
+  let count = 23
+  let first = period - 1.7n
+  let first = first + fine*ceil((35p - first)/fine - 1e-6)
+  let span = period - (count - 1)*fine
+  let steps = ceil(span/100p - 1e-6)
+  let coarse = span/steps
+  let cycles = steps + 1 + count + 1
+  let phases = vector(cycles)
+  let k = 0
+  while k < steps + 1
+    let phases[k] = first + period + coarse*(1 - k)
+    let k = k + 1
+  end
+  while k < cycles
+    let phases[k] = first + fine*(k - steps - 1)
+    let k = k + 1
+  end
+
+  * FREF source edges, each the first after six CKV periods less 10 ps that gives its phase
+  let vd = @vdrv[dc]
+  let high = 3.625*period
+  let points = vd*unitvec(2 + 8*cycles)
+  let points[0] = 0
+  let start = 2n
+  let k = 0
+  while k < cycles
+    if k > 0
+      let start = 0.3n - phases[k] + period*ceil((start + 6*period - fine - 0.3n + phases[k])/period - 1e-6)
+    end
+    let i = 2 + 8*k
+    let points[i] = start
+    let points[i + 2] = start + 40p
+    let points[i + 3] = 0
+    let points[i + 4] = start + high
+    let points[i + 5] = 0
+    let points[i + 6] = start + high + 40p
+    let k = k + 1
+  end
+  alter @vfref[pwl] = points
+  let tstop = start + 1n
+
+  save v(vdrv) v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start) v(xsnap.vck_b)
   + v(xtdc.l0) v(xtdc.l1) v(xtdc.l2) v(xtdc.l3) v(xtdc.l4) v(xtdc.l5) v(xtdc.l6) v(xtdc.l7)
   + v(xtdc.lb0) v(xtdc.lb1) v(xtdc.lb2) v(xtdc.lb3) v(xtdc.lb4) v(xtdc.lb5) v(xtdc.lb6) v(xtdc.lb7)
   + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vpa0) v(vpa1) v(vpa2) v(vpa3) v(vpa4)
   + v(q0) v(q1) v(q2) v(q3) v(q4)
-  tran 10p $tstop 0 200p
+  tran 10p $&tstop 0 200p
   let half = v(vdrv)/2
   let tword = (v(t0) gt half) + 2*(v(t1) gt half) + 4*(v(t2) gt half) + 8*(v(t3) gt half) + 16*(v(t4) gt half) + 32*(v(t5) gt half) + 64*(v(t6) gt half) + 128*(v(t7) gt half)
   let vword = (v(vpa0) gt half) + 2*(v(vpa1) gt half) + 4*(v(vpa2) gt half) + 8*(v(vpa3) gt half) + 16*(v(vpa4) gt half)
   let qword = (v(q0) gt half) + 2*(v(q1) gt half) + 4*(v(q2) gt half) + 8*(v(q3) gt half) + 16*(v(q4) gt half)
-  wrdata snapshot_{$mhz}.txt v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start)
+  wrdata snapshot_{$mhz}.txt v(vsnap) i(vsnap) i(vtdc) v(fref_dly) v(ckv) v(ckvs) v(ckr) v(tdc_start) v(xsnap.vck_b)
   + v(xtdc.l0) v(xtdc.l1) v(xtdc.l2) v(xtdc.l3) v(xtdc.l4) v(xtdc.l5) v(xtdc.l6) v(xtdc.l7)
   + v(xtdc.lb0) v(xtdc.lb1) v(xtdc.lb2) v(xtdc.lb3) v(xtdc.lb4) v(xtdc.lb5) v(xtdc.lb6) v(xtdc.lb7)
-  + tword vword qword
+  + v(q0) v(q1) v(q2) v(q3) v(q4) tword vword qword
   rusage all
 end
 .endc

@@ -14,8 +14,12 @@ PARK_CODE = 4
 # The gate may decide anywhere in this range after FREF_DLY, around its nominal 150 ps
 SETUP_RANGE = (100e-12, 250e-12)
 
-# Largest hole in the swept CKV phase
+# Largest hole in the swept CKV phase, anywhere in the period and near the gate threshold. An edge
+# can only move to another CKV edge near that threshold, and the VPA sample moves against the
+# counter only where CKVS comes late, which is there too.
+MAX_COARSE_GAP = 110e-12
 MAX_PHASE_GAP = 15e-12
+FINE_WINDOW = 30e-12
 
 # Edges this close to the gate threshold may meet a slow latch decision: either edge may pass,
 # and CKVS may come late, but it must still be one clean pulse that CKR and VPA agree with.
@@ -37,8 +41,12 @@ CKR_FALL_MAX = 0.5e-9
 APERTURE_RANGE = (0.0, 100e-12)
 TAP_GUARD = 10e-12
 
-COLUMNS = ["time", "v(vsnap)", "i(vsnap)", "i(vtdc)", "fref_dly", "ckv", "ckvs", "ckr", "tdc_start",
-           "tword", "vword", "qword"] + [f"xtdc.l{k}" for k in range(STAGES)] + [f"xtdc.lb{k}" for k in range(STAGES)]
+# The VPA latches close as their enable falls and hold the counter bits
+COUNT_BITS = [f"q{k}" for k in range(5)]
+SAMPLE_ENABLE = "xsnap.vck_b"
+
+COLUMNS = ["time", "v(vsnap)", "i(vsnap)", "i(vtdc)", "fref_dly", "ckv", "ckvs", "ckr", "tdc_start", SAMPLE_ENABLE,
+           "tword", "vword", "qword"] + COUNT_BITS + [f"xtdc.l{k}" for k in range(STAGES)] + [f"xtdc.lb{k}" for k in range(STAGES)]
 
 
 def require_columns(data, source):
@@ -60,6 +68,27 @@ def phase_gap(offsets, period):
     phases = np.sort(np.mod(offsets, period))
     gaps = np.diff(np.concatenate((phases, [phases[0] + period])))
     return float(gaps.max())
+
+
+def window_gap(offsets, period, center, half):
+    """Largest step between swept phases that reaches into center ± half, the ends included."""
+    shifted = np.sort(np.mod(np.asarray(offsets) - center + period / 2, period) - period / 2)
+    if not len(shifted) or shifted[0] > -half or shifted[-1] < half:
+        return period
+    reaching = (shifted[1:] > -half) & (shifted[:-1] < half)
+    return float(np.diff(shifted)[reaching].max())
+
+
+def counter_edges(t, data, half):
+    edges = [crossings(t, data[bit], half, direction) for bit in COUNT_BITS for direction in ("rise", "fall")]
+    return np.sort(np.concatenate(edges))
+
+
+def sample_margin(edges, close):
+    """Time from a VPA latch closing to the nearest transition of any counter bit."""
+    if not len(edges):
+        raise MeasureError("the counter bits never switch")
+    return float(np.min(np.abs(edges - close)))
 
 
 def thermometer(word):
@@ -91,8 +120,9 @@ def line_delay(t, data, level, start, stop):
 
 # ONE SWEEP
 
-def analyse(data, source="sweep", settle=SETTLE_CYCLES, max_gap=None):
-    max_gap = MAX_PHASE_GAP if max_gap is None else max_gap
+def analyse(data, source="sweep", settle=SETTLE_CYCLES, max_gap=None, fine_gap=None):
+    max_gap = MAX_COARSE_GAP if max_gap is None else max_gap
+    fine_gap = MAX_PHASE_GAP if fine_gap is None else fine_gap
     require_columns(data, source)
     t = data["time"]
     vdd = float(np.mean(data["v(vsnap)"]))
@@ -109,6 +139,8 @@ def analyse(data, source="sweep", settle=SETTLE_CYCLES, max_gap=None):
     ckr_rise = crossings(t, data["ckr"], half, "rise")
     ckr_fall = crossings(t, data["ckr"], half, "fall")
     start_rise = crossings(t, data["tdc_start"], half, "rise")
+    sample_close = crossings(t, data[SAMPLE_ENABLE], half, "fall")
+    count_edges = counter_edges(t, data, half)
 
     if len(fref_rise) < settle + 2:
         raise MeasureError(f"{source}: {len(fref_rise)} FREF_DLY rising edges, need at least {settle + 2}")
@@ -147,6 +179,10 @@ def analyse(data, source="sweep", settle=SETTLE_CYCLES, max_gap=None):
         if (falls[0] - rises[0]) < (high[0] - ckv_rise[edge]) - WIDTH_SHARE * period:
             cycle["problems"].append("CKVS narrower than the CKV high phase")
         cycle["ckvs_rise"] = rises[0]
+        closes = inside(sample_close, rises[0], end)
+        if not len(closes):
+            raise MeasureError(f"{source}: the VPA latches do not close after the CKVS edge of cycle {k}")
+        cycle["count_margin"] = sample_margin(count_edges, closes[0])
 
         # CKR rises two CKV cycles after CKVS and falls with FREF_DLY
         rises = inside(ckr_rise, begin, end)
@@ -220,9 +256,16 @@ def analyse(data, source="sweep", settle=SETTLE_CYCLES, max_gap=None):
             if abs(cycle["code"] - passed) > 1:
                 cycle["window_tdc_problem"] = f"code {cycle['code']}, TDC_START had passed {passed} taps"
 
-    gap = phase_gap(np.array([c["phase"] for c in cycles]), period)
+    phases = np.array([c["phase"] for c in cycles])
+    gap = phase_gap(phases, period)
     if len(cycles) < 2 or gap > max_gap:
         raise MeasureError(f"{source}: the sweep leaves a {gap * 1e12:.0f} ps hole in the CKV phase")
+    if threshold is None:
+        raise MeasureError(f"{source}: no gate threshold to sweep finely around")
+    gap = window_gap(phases, period, threshold, FINE_WINDOW)
+    if gap > fine_gap:
+        raise MeasureError(f"{source}: the sweep leaves a {gap * 1e12:.0f} ps hole within "
+                           f"{FINE_WINDOW * 1e12:.0f} ps of the gate threshold at {threshold * 1e12:.0f} ps")
 
     reference = float(np.median(np.diff(fref_rise)))
     return {"cycles": cycles, "period": period, "reference": reference, "vdd": vdd, "t": t, "data": data,
@@ -303,6 +346,10 @@ def summarise(results):
     figures["tdc_stage_ps"] = 1e12 * float(np.mean(stages))
     figures["comp_delay_ps"] = 1e12 * float(np.mean(compensation))
     figures["ckvs_delay_ps"] = 1e12 * float(np.mean(delays))
+    margins = [c["count_margin"] for c in everything if "count_margin" in c]
+    if not margins:
+        raise MeasureError("no cycle closed the VPA latches")
+    figures["count_margin_ps"] = 1e12 * min(margins)
 
     windows, refusals, window_codes, parked, energies = [], [], [], [], []
     for mhz, result in results.items():

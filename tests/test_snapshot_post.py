@@ -21,11 +21,16 @@ class Sweep:
 
     def __init__(self, cycles=15, setup=150e-12, ckvs_delay=300e-12, comp=150e-12, start_to_tap=330e-12,
                  stage=30e-12, aperture=40e-12, ckr_delay=200e-12, snapshot_current=1e-4, tdc_current=5e-5,
-                 periods=8, high=None, faults=None):
+                 periods=8, high=None, faults=None, phases=None, counter_delay=100e-12):
         self.faults = faults or {}
         self.tref = 10e-9
         self.period = (self.tref - STEP) / periods
-        fref_rise = 2e-9 + self.tref * np.arange(cycles + 1)
+        if phases is None:
+            fref_rise = 2e-9 + self.tref * np.arange(cycles + 1)
+        else:
+            # each reference edge the first after whole CKV periods that gives the next phase
+            steps = np.mod(np.diff(phases), -self.period)
+            fref_rise = 2e-9 + np.concatenate(([0.0], np.cumsum(periods * self.period - steps)))
         fref_fall = fref_rise + (self.tref / 2 if high is None else high * self.period)
         ckv_rise = 0.3e-9 + self.period * np.arange(int(fref_rise[-1] / self.period) + 8)
         self.end = fref_rise[-1] + 1e-9
@@ -35,8 +40,12 @@ class Sweep:
         self.digital("fref_dly", np.sort(np.concatenate((fref_rise, fref_fall))), low=True)
         self.digital("ckv", np.sort(np.concatenate((ckv_rise, ckv_rise + self.period / 2))), low=True)
 
-        count_times = ckv_rise + 100e-12
-        self.words("qword", count_times, np.arange(1, len(ckv_rise) + 1) % 32)
+        count_times = ckv_rise + counter_delay
+        counts = np.arange(1, len(ckv_rise) + 1) % 32
+        self.words("qword", count_times, counts)
+        for bit in range(5):
+            levels = (np.concatenate(([0], counts)) >> bit) & 1
+            self.digital(f"q{bit}", count_times[np.diff(levels) != 0], low=True)
 
         ckvs, ckr, start, vpa, tdc = [], [], [], [], []
         taps = [[] for _ in range(8)]
@@ -72,6 +81,7 @@ class Sweep:
             tdc.append((ckvs_rise + 80e-12, word))
 
         self.digital("ckvs", np.array(sorted(ckvs)), low=True)
+        self.digital("xsnap.vck_b", np.array(sorted(ckvs)) - 10e-12, low=True)
         self.digital("ckr", np.array(ckr), low=True)
         self.digital("tdc_start", np.array(start), low=True)
         for bit in range(8):
@@ -119,7 +129,7 @@ class Sweep:
 
 
 def run(sweep):
-    return analyse(sweep.data(), max_gap=GAP)
+    return analyse(sweep.data(), max_gap=GAP, fine_gap=GAP)
 
 
 def count(result, key):
@@ -150,6 +160,14 @@ def test_clean_sweep_figures():
     assert figures["power_800_uw"] == pytest.approx(180, rel=1e-6)
     assert figures["tdc_energy_pj"] == pytest.approx(0.9, rel=1e-3)
     assert figures["tdc_power_uw"] == pytest.approx(45, rel=1e-3)
+    assert figures["count_margin_ps"] == pytest.approx(1.2375e3 / 2 + 100 - 300 + 10, abs=0.5)
+
+
+def test_late_counter_shrinks_the_count_margin():
+    # a counter clocked half a CKV period late switches just ahead of the VPA sample and counts no error
+    figures, notes = summarise({800: run(Sweep(counter_delay=100e-12 + 1.2375e-9 / 2))})
+    assert figures["errors"] == 0
+    assert figures["count_margin_ps"] == pytest.approx(300 - 10 - 100, abs=0.5)
 
 
 def test_window_code_follows_the_start_delay():
@@ -193,13 +211,13 @@ def test_setup_outside_its_range_is_an_error():
 def test_late_ckvs_outside_the_window_is_an_error():
     sweep = Sweep()
     data = sweep.data()
-    result = analyse(data, max_gap=GAP)
+    result = analyse(data, max_gap=GAP, fine_gap=GAP)
     far = max(result["cycles"], key=lambda cycle: cycle["passed"])
     shifted = data["ckvs"].copy()
     moving = (data["time"] > far["ckvs_rise"] - 50e-12) & (data["time"] < far["ckvs_rise"] + 100e-12)
     shifted[moving] = np.interp(data["time"][moving] - 40e-12, data["time"], data["ckvs"])
     data["ckvs"] = shifted
-    result = analyse(data, max_gap=GAP)
+    result = analyse(data, max_gap=GAP, fine_gap=GAP)
     assert [cycle["index"] for cycle in result["cycles"] if cycle["problems"]] == [far["index"]]
 
 
@@ -242,12 +260,38 @@ def test_missing_vector_is_named():
     data = Sweep().data()
     del data["xtdc.lb3"]
     with pytest.raises(MeasureError, match="xtdc.lb3"):
-        analyse(data, max_gap=GAP)
+        analyse(data, max_gap=GAP, fine_gap=GAP)
 
 
 def test_sweep_with_a_phase_hole_fails():
     with pytest.raises(MeasureError, match="hole"):
-        analyse(Sweep(cycles=8).data(), max_gap=GAP)
+        analyse(Sweep(cycles=8).data(), max_gap=GAP, fine_gap=GAP)
+
+
+def fine_near_threshold(hole=None):
+    """CKV phases after FREF_DLY from 775 ps, 100 ps apart down the period and 10 ps apart from 215 to 85 ps."""
+    coarse = list(np.arange(775e-12, 214e-12, -100e-12))
+    fine = [phase for phase in np.arange(215e-12, 84e-12, -10e-12) if hole is None or abs(phase - hole) > 9e-12]
+    return coarse + fine + list(np.arange(-15e-12, -720e-12, -100e-12))
+
+
+def test_sweep_fine_near_the_threshold_passes():
+    result = analyse(Sweep(phases=fine_near_threshold()).data())
+    assert 140e-12 < result["threshold"] < 160e-12
+    assert count(result, "problems") == 0
+
+
+def test_sweep_with_a_hole_near_the_threshold_fails():
+    with pytest.raises(MeasureError, match="of the gate threshold"):
+        analyse(Sweep(phases=fine_near_threshold(hole=165e-12)).data())
+    with pytest.raises(MeasureError, match="of the gate threshold"):
+        analyse(Sweep().data(), max_gap=GAP)
+
+
+def test_sweep_with_a_coarse_hole_fails():
+    phases = [phase for phase in fine_near_threshold() if abs(phase - 475e-12) > 1e-12]
+    with pytest.raises(MeasureError, match="200 ps hole in the CKV phase"):
+        analyse(Sweep(phases=phases).data())
 
 
 def test_garbled_file_fails():
@@ -256,6 +300,7 @@ def test_garbled_file_fails():
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(snapshot_post, "MAX_COARSE_GAP", GAP)
     monkeypatch.setattr(snapshot_post, "MAX_PHASE_GAP", GAP)
     for name in snapshot_post.SWEEPS.values():
         Sweep().write(tmp_path / name)
