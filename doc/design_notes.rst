@@ -292,7 +292,10 @@ snapshot and tdc
 - A CKV edge within a few picoseconds of the gate threshold makes the latch decide late, by up to 54 ps at slow. CKR and VPA still agree with the CKVS that was taken, which is what the timing requires.
 - Code widths range from 10 to 60 ps at tt (about 0.7 LSB), because the comparators load the line as they evaluate. This is left for the noise budget.
 - The ``snapshot`` bench's reference cycle is six CKV periods less 10 ps, 3.625 of them high. At slow and 800 MHz CKR rises up to 3.495 periods after FREF_DLY, and after FREF_DLY falls the done flag and two more CKV edges clear the retimer in up to 2.35 periods, so a cycle needs about 5.85 periods. A low phase of 2.25 periods fell 18 ps short. Against the seven-period bench, cycle by cycle at the same CKV phase in single-corner ``signoff sim`` runs (schematic), every cycle took the same CKV edge, the printed delays and margins moved by at most 8 ps, and CKR, CKVS and the TDC taps by up to 22, 18 and 38 ps outside the decision window. A run at a relative tolerance of 1e-4 sits up to 21, 12 and 50 ps from either, so these moves are within the bench's own error.
-- The bench does not judge the margin between the VPA sample and the counter's own transitions. With the counter clocked half a CKV period late (a planted copy at tt, not committed) the samples landed on the counter's transitions but resolved consistently, and the bench counted no error. This miss is listed in ``signoff/pending``. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught.
+- The ``snapshot`` bench swept the CKV phase in 10 ps steps through the whole period, 126 cycles at 800 MHz and 166 at 600 MHz. The gate can only take another CKV edge where FREF_DLY meets a CKV edge at its threshold, and the VPA sample moves against the counter only where CKVS comes late, which is there too. Each sweep now steps 10 ps through a fine window of CKV edges about 60 to 280 ps after FREF_DLY and 94 or 96 ps through the rest of the period, 33 cycles at 800 MHz and 37 at 600 MHz. The FREF source is a piecewise-linear wave that the deck builds before each sweep. A fine step keeps the cycle of six CKV periods less 10 ps, and a coarse step walks the phase back down the period with a cycle of six periods plus the step, so only the low phase grows. The post script refuses a sweep that leaves a hole of over 110 ps anywhere in the period, or of over 15 ps within 30 ps of the gate threshold that it measures.
+- We compared this sweep with the 10 ps sweep of the clean-clone run of 84f173d (the same circuit and drivers), cycle by cycle at the same CKV phase, at tt, slow and fast (``signoff sim`` runs of commit 1d66b20, schematic). The fine window lies on the old 10 ps grid. Every cycle took the same CKV edge and both runs counted 0 errors. The gate window (``gate_window_ps``) was the same to the printed digits at every corner (143.521, 204.78 and 108.437 ps). The latest refused edge (``gate_refused_ps``) was the same at slow and fast, and 1.6 ps earlier at tt (138.574 against 140.212 ps), where the cycle took its edge at 1806.2 ps in both runs but the refused CKV edge before it came 1.6 ps earlier. The phases of the old sweep scatter by up to 2.5 ps about their grid in the same way. The late CKVS figure moved by 0.06, 1.5 and 0.3 ps at tt, slow and fast, In single cycles CKVS and CKR moved by up to 12 and 20 ps, about as far as the run at a relative tolerance of 1e-4 above moved them (12 and 21 ps), and TDC_START by up to 10 ps. The TDC read one code apart in three cycles at tt, slow and fast each, and with fewer cycles its aperture is fitted more loosely (31.8, 69.6 and 22.4 ps against 26.5, 48.7 and 20.5 ps). ``park_margin_ps`` is printed only where a cycle reads code 4, which at the coarse step happened only at fast (135.4 against 138.7 ps).
+- The VPA latches are transparent while CKVS is high and take the counter bits as it falls with CKV, half a CKV period after the edge that the counter counted. The bench now prints ``count_margin_ps``, the smallest time over the sweep from the closing of a VPA latch (its enable through half the supply) to the nearest transition of any of the five counter bits. It is 509.7, 449.6 and 555.2 ps at tt, slow and fast (commit 1d66b20, schematic). The row ``snapshot_count_margin`` in ``signoff/funsync.toml`` holds it to at least 100 ps. That covers the latch's setup at every corner, which is 61, 94 and 43 ps at tt, slow and fast for a falling bit (39, 61 and 24 ps for a rising one), from one-off runs of one latch with its enable inverters and four more latches on the enable, the bit stepped in 2.5 ps steps over 400 ps around the close (schematic, not kept). The latch has no hold time, since a bit that switched after the close was never taken.
+- Before that row, a counter clocked half a CKV period late (a planted copy at tt) gave no error, because the samples landed on the counter's transitions but resolved consistently. The same fault is now kept as ``tests/faults/snapshot_late_counter.patch``. On a copy at tt (commit 1d66b20) it gave 0 errors and a count margin of 60.4 ps, and ``snapshot_count_margin`` failed. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught by ``snapshot_timing`` earlier. A ``[[fault]]`` entry runs the snapshot bench again at all three corners in a copy of the project after every row, about 1,400 CPU s (the sum of the three runs below), against 693 s for the three faults listed now, so the patch is not listed there. ``tests/test_snapshot_post.py`` reads the margin from short records of the clean and the planted run instead.
 
 dtc
 ~~~
@@ -558,6 +561,18 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      - 1696
      - 2403
      - yes (12% fewer iterations)
+   * - ``snapshot``
+     - 10 ps steps only within a fine window around the gate threshold, at most 100 ps elsewhere, 70 cycles
+     - 418
+     - 514
+     - 494
+     - yes (25% of the iterations)
+   * - ``snapshot``
+     - As above, with 20 ps steps from the fine window to about 500 ps over the middle TDC codes, 800 MHz sweep only
+     - 337
+     -
+     - 417
+     - no (25% more iterations than the kept sweep at 800 MHz)
    * - ``dco``
      - Landed
      - 452
@@ -633,6 +648,8 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      - yes (wall time halved at tt and fast)
 
 The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the first 36-cycle row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The rows after it ran the loop script or its deck outside sign-off with sign-off's header and netlist, the two 120 ns pieces of ``xtrtol`` without sign-off's ngspice settings, and the last row is the sign-off run below. The ``dtc`` and ``snapshot`` rows come from single-corner ``signoff sim`` runs or pieces of their decks while the machine was shared, and the last ``dtc`` row from the sign-off run below. The landed loop times are from an earlier session's own notes.
+
+The last two ``snapshot`` rows are single-corner ``signoff sim`` runs while four to six other runs shared the machine, the kept row with the deck and post script of commit 1d66b20. It gives ngspice's own elapsed time on one full core at tt and fast and the sampled CPU time at slow (518 s elapsed). The 20 ps variant was a working change of that deck, run while the machine was busier and stopped after its 800 MHz sweep. Newton iterations are the steadier measure. The kept sweep took 114,500, 101,000 and 142,900 at tt, slow and fast, against 453,000, 402,100 and 557,100 in the clean-clone run of 84f173d. The loop deck's ``set xtrtol=7`` does nothing here, because ngspice tightens ``trtol`` only for XSPICE devices and this deck has none (its log has no such note). KLU was already on.
 
 The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit aebb736 with an empty HOME, comes from each bench's own count where it prints one (``cpu_minutes`` of the ``loop`` and ``model`` benches and ``cpu_s`` of the ``dtc`` bench, from the operating system's accounting of their runs) and otherwise from sampling ``/proc`` every two seconds for each ngspice process in the run's folders. Eight to ten runs shared the eight cores for most of it. The whole run took 3999 s and ended in SIGNOFF FAIL, because the fault ``dtc_fine_msb`` guards ``frac_spur``, which already misses at slow without it. The fault now stands in ``signoff/pending`` until that row is met.
 

@@ -1,13 +1,15 @@
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from funsync import snapshot_post
-from funsync.measure import MeasureError, read_wrdata
-from funsync.snapshot_post import analyse, judge_gate, main, summarise, thermometer
+from funsync.measure import MeasureError, crossings, read_wrdata
+from funsync.snapshot_post import analyse, counter_edges, judge_gate, main, sample_margin, summarise, thermometer
 
 CASES = Path(__file__).parent / "cases"
+CONFIG = Path(__file__).parent.parent / "signoff" / "funsync.toml"
 VDD = 1.8
 EDGE = 20e-12
 STEP = 100e-12  # coarse phase step keeps the synthetic sweeps short
@@ -308,6 +310,37 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     printed = capsys.readouterr().out.splitlines()
     assert "errors = 0" in printed
     assert "tdc_errors = 0" in printed
+
+
+# RECORDED MARGIN
+
+def recorded_margin(name):
+    data = read_wrdata(CASES / "snapshot_margin" / name)
+    t = data["time"]
+    half = float(np.mean(data["v(vsnap)"])) / 2
+    edges = counter_edges(t, data, half)
+    closes = crossings(t, data[snapshot_post.SAMPLE_ENABLE], half, "fall")
+    assert len(closes) >= 1
+    return 1e12 * min(sample_margin(edges, close) for close in closes)
+
+
+def margin_row():
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    return next(row for row in rows if row["figure"] == "snapshot.count_margin_ps")["min"]
+
+
+# Each case is 8 ns of the 800 MHz sweep around its VPA sample nearest a counter transition, cut by
+# tests/cases/snapshot_margin/excerpt.py from a signoff sim run of the snapshot bench at tt (commit
+# 1d66b20): clean_tt.txt from the bench as committed, late_counter_tt.txt from a copy with
+# tests/faults/snapshot_late_counter.patch applied.
+def test_recorded_clean_counter_keeps_its_margin():
+    assert recorded_margin("clean_tt.txt") == pytest.approx(509.656, abs=0.01)
+    assert recorded_margin("clean_tt.txt") >= margin_row()
+
+
+def test_recorded_late_counter_misses_the_margin():
+    assert recorded_margin("late_counter_tt.txt") == pytest.approx(60.58, abs=0.01)
+    assert recorded_margin("late_counter_tt.txt") < margin_row()
 
 
 def test_main_fails_without_data(tmp_path, capsys):
