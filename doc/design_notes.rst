@@ -717,6 +717,32 @@ The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit ae
      -
      -
 
+The ``snapshot`` bench with the fine window (commit 72f6301, whose deck and post script are those of 1d66b20) ran once more at tt and fast in single-corner ``signoff sim`` runs, with CPU time sampled from ``/proc`` every two seconds while seven to ten other processes shared the eight cores. The slow run is the one in the attempts above. Its figures are from the schematic.
+
+.. list-table:: CPU seconds and count margin of the ``snapshot`` bench at commit 72f6301, schematic
+   :header-rows: 1
+
+   * - Corner
+     - CPU s, sign-off run of aebb736
+     - CPU s now
+     - ``count_margin_ps``
+     - ``errors``
+   * - tt
+     - 2090
+     - 557 (418 with fewer runs sharing)
+     - 509.7
+     - 0
+   * - slow
+     - 1838
+     - 514
+     - 449.6
+     - 0
+   * - fast
+     - 2381
+     - 652 (494 with fewer runs sharing)
+     - 555.2
+     - 0
+
 The model runs of the other two mismatch samples stopped at their DTC table (316 and 264 s by sampling).
 
 The ``outbuf`` bench has no row, so sign-off does not run it (21 to 23 s on its own).
@@ -725,4 +751,4 @@ A second clean-clone ``.ci/run`` at commit 0067d55, which only moves code within
 
 The clean-clone ``.ci/run`` of commit 84f173d (empty HOME, ``CI=true``) on this machine took 5472 s and ended in SIGNOFF OPEN, with the rows of the specification taking 4134 s of it. The benches' own counts gave the ``loop`` bench 1997, 1958 and 2043 CPU s at tt, slow and fast, the ``model`` bench 708, 551 and 609 s and 558 to 695 s a mismatch sample, the ``dtc`` bench 1815, 1121 and 2471 s and the ``logic`` bench 108 s. The model runs grew by about three minutes each with the 501 us spur records, and as the eight model runs start ahead of the snapshot runs, the snapshot bench at fast started 24 minutes into the run and ended the rows.
 
-The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` and ``snapshot`` benches stay 1.7 to 4 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
+The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` bench stays 1.7 to 4 times over. It is bound by time points, not by simulated time, and no solver setting cut it without moving the edges it measures (the attempts above). The ``snapshot`` bench now takes a quarter of its former Newton iterations and 514 to 652 CPU s, within a third of its former time at every corner, but over its 600 s ceiling at fast when seven or more other runs share the machine (652 s, against 494 s with fewer). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
