@@ -8,7 +8,7 @@ snapshot and tdc with CKV swept across one period against FREF_DLY
 * retiming cycles to CKR (at most 3.5 periods at slow). A fine step leaves it low for 2.375 periods
 * less 10 ps, enough for the done flag to clear and two more CKV edges to flush the CKR retimer (up
 * to 2.35 periods after FREF_DLY falls at slow), and a coarse step leaves it low for longer.
-.param per=1.24875n thigh={3.625*per} edge=40p
+.param per=1.24875n edge=40p
 
 * SUPPLIES
 Vsnap vsnap 0 {vdd}
@@ -82,17 +82,16 @@ option numdgt=10
 foreach mhz 800 600
   if $mhz = 800
     alterparam per=1.24875n
-    alterparam thigh=4.52671875n
     let period = 1.24875n
   else
     alterparam per=1.665416667n
-    alterparam thigh=6.037135417n
     let period = 1.665416667n
   end
   reset
 
   * CKV phase of each reference edge, from the source edges: two settling cycles, the coarse steps
-  * down through the period, then the fine window upwards
+  * down through the period, then the fine window upwards. The fine window starts 35 ps from the
+  * source edge, on the 10 ps grid of the first reference edge at 2 ns.
   let fine = 10p
   let count = 23
   let first = period - 1.7n
