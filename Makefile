@@ -6,7 +6,7 @@ RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibr
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift
+.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift dtc-sweep
 
 # MAIN JOB
 # The model from reset at one corner, on tables from block runs at that corner
@@ -93,6 +93,11 @@ crossings: setup
 # No row reads the drift bench, so sign-off leaves it out. Two corners run at a time.
 drift: setup
 	signoff sim $(CONFIG) drift --corner tt,slow,fast -j 2 --out build/signoff/drift
+
+# Every code of the DTC from zero past one 800 MHz period, which the dtc bench reads in segments. No row
+# reads it, so sign-off leaves it out; results in the design notes.
+dtc-sweep: setup
+	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --out build/signoff/dtc_sweep
 
 clean:
 	rm -rf build

@@ -11,6 +11,9 @@ FULL_EDGE = 40e-9  # reference edge that carries the full code
 FULL_CODE = 511
 BITS = 9
 SPAN = 1.25e-9  # one 800 MHz period
+SEGMENT = 32  # codes of one coarse unit
+PROFILE_CODES = 2 * SEGMENT  # read one by one, with coarse cell 1 off and then on
+MIDDLE = 16  # fine code of the check reading in each later segment
 WAVE_FILE = "dtc_wave.txt"
 TABLE_FILE = "dtc_delays.csv"
 CODE_COLUMNS = tuple(f"v(code{bit})" for bit in range(BITS))
@@ -34,6 +37,15 @@ def schedule(count, first=0):
     return np.concatenate(([FULL_CODE], first + np.arange(count - 1)))
 
 
+def segment_schedule(last):
+    """Codes 0 to 63 one by one, then the first, middle and last code of each later segment up to the
+    one that holds last, in rising order so that each segment starts just after the one before ends."""
+    codes = list(range(PROFILE_CODES))
+    for base in range(PROFILE_CODES, last + 1, SEGMENT):
+        codes += [base, base + MIDDLE, base + SEGMENT - 1]
+    return codes
+
+
 def applied_codes(t, bits, vdd, edges):
     codes = np.zeros(len(edges), dtype=int)
     for bit, wave in enumerate(bits):
@@ -41,8 +53,10 @@ def applied_codes(t, bits, vdd, edges):
     return codes
 
 
-def check_schedule(codes, first=0):
-    expected = schedule(len(codes), first)
+def check_schedule(codes, first=0, expected=None):
+    expected = schedule(len(codes), first) if expected is None else np.asarray(expected)
+    if len(codes) != len(expected):
+        raise MeasureError(f"found {len(codes)} reference edges, the bench schedule applies {len(expected)} codes")
     wrong = np.flatnonzero(codes != expected)
     if len(wrong):
         edge = int(wrong[0])
@@ -87,8 +101,9 @@ def inl_fundamental(codes, delays, span=SPAN):
     return 2 * abs(np.sum(residual * phase)) / count
 
 
-def measure_part(data, first=0):
-    """Delays of one sweep run, whose codes count up from first after the full code."""
+def measure_part(data, first=0, expected=None):
+    """Delays of one run, whose codes count up from first after the full code unless the run applies
+    the listed codes after it."""
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise MeasureError(f"wave file lacks {', '.join(missing)}")
@@ -99,7 +114,7 @@ def measure_part(data, first=0):
 
     edges = reference_edges(t, data["v(ref_src)"], vdd)
     codes = applied_codes(t, [data[name] for name in CODE_COLUMNS], vdd, edges)
-    check_schedule(codes, first)
+    check_schedule(codes, first, None if expected is None else [FULL_CODE] + list(expected))
     measured = code_delays(t, data["v(fref_dly)"], vdd, edges)
     return {
         "codes": codes[1:],
@@ -125,10 +140,20 @@ def combine(parts):
     if codes[0] != 0 or np.any(np.diff(codes) != 1):
         raise MeasureError("the sweep runs do not cover the codes from zero one by one")
     full = parts[0]["full"]
+    figures = code_figures(codes, delays, full, parts)
+    if junctions:
+        # every run repeats the full code, so its spread is the bench's own repeatability
+        fulls = [part["full"] for part in parts]
+        figures["junction_ps"] = max(junctions, key=abs) * 1e12
+        figures["full_spread_ps"] = (max(fulls) - min(fulls)) * 1e12
+    return figures, np.append(delays, full)
+
+
+def code_figures(codes, delays, full, parts):
     inl, _, lsb = inl_and_range(codes, delays, SPAN)
     seconds = sum(part["seconds"] for part in parts)
     power = sum(part["power"] * part["seconds"] for part in parts) / seconds
-    figures = {
+    return {
         "range_ns": (full - delays[0]) * 1e9,
         "inl_ps": inl * 1e12,
         "inl_fund_ps": inl_fundamental(codes, delays) * 1e12,
@@ -138,12 +163,56 @@ def combine(parts):
         "glitches": sum(part["glitches"] for part in parts),
         "power_mw": power * 1e3,
     }
-    if junctions:
-        # every run repeats the full code, so its spread is the bench's own repeatability
-        fulls = [part["full"] for part in parts]
-        figures["junction_ps"] = max(junctions, key=abs) * 1e12
-        figures["full_spread_ps"] = (max(fulls) - min(fulls)) * 1e12
-    return figures, np.append(delays, full)
+
+
+# SEGMENT RUN
+
+def reconstruct(codes, delays):
+    """Delay of every code up to the end of the last segment read. Segments from code 64 on take the
+    fine profile of segment 1 (codes 32 to 63), stretched to meet their own first and last readings."""
+    measured = {}
+    for code, delay in zip(codes, delays):
+        if int(code) in measured:
+            raise MeasureError(f"code {int(code)} is read twice")
+        measured[int(code)] = float(delay)
+    missing = [code for code in range(PROFILE_CODES) if code not in measured]
+    if missing:
+        raise MeasureError(f"no reading of code {missing[0]}, the profile needs every code below {PROFILE_CODES}")
+
+    profile = np.array([measured[SEGMENT + fine] - measured[SEGMENT] for fine in range(SEGMENT)])
+    if profile[-1] <= 0:
+        raise MeasureError(f"the fine bank adds {profile[-1] * 1e12:.2f} ps over segment 1")
+    table = [measured[code] for code in range(PROFILE_CODES)]
+    misses = {}
+    base = PROFILE_CODES
+    while base in measured:
+        ends = [base + SEGMENT - 1, base + MIDDLE]
+        absent = [code for code in ends if code not in measured]
+        if absent:
+            raise MeasureError(f"segment from code {base} has no reading of code {absent[0]}")
+        segment = measured[base] + profile * (measured[ends[0]] - measured[base]) / profile[-1]
+        misses[ends[1]] = segment[MIDDLE] - measured[ends[1]]
+        table += list(segment)
+        base += SEGMENT
+    extra = sorted(set(measured) - set(range(base)))
+    if extra:
+        raise MeasureError(f"code {extra[0]} lies outside every segment read from its first code")
+    return np.arange(len(table)), np.array(table), misses
+
+
+def analyse_segments(data, last):
+    """Figures of the segment run, which applies every code from zero to the end of the last segment in
+    turn, with the delay of each of those codes and of the full code. Only the readings of the segment
+    schedule count, because the other edges ran on loose tolerances."""
+    timed = segment_schedule(last)
+    part = measure_part(data, expected=range(timed[-1] + 1))
+    readings = np.isin(part["codes"], timed)
+    codes, delays, misses = reconstruct(part["codes"][readings], part["delays"][readings])
+    figures = code_figures(codes, delays, part["full"], [part])
+    code, miss = max(misses.items(), key=lambda item: abs(item[1]))
+    figures["segment_miss_ps"] = miss * 1e12
+    figures["segment_miss_code"] = code
+    return figures, np.append(delays, part["full"])
 
 
 def analyse(data):

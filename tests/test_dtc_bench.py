@@ -3,6 +3,7 @@ import re
 import pytest
 
 from funsync import dtc_bench
+from funsync.measure import MeasureError
 
 
 def levels(first, count, bit):
@@ -20,3 +21,30 @@ def test_sources_hold_the_full_code_then_count_from_first():
 def test_unchanged_bit_has_one_level():
     # Bit 1 of 511, 2 and 3 stays 1
     assert levels(2, 2, 1) == [(0.0, 0.0)]
+
+
+def test_timed_edges_run_on_tight_tolerances():
+    lines = dtc_bench.phase_control([20e-9, 40e-9])
+    assert lines[0] == f"option {dtc_bench.LOOSE}"
+    stops = [(float(line.split()[-1]), lines[index + 3]) for index, line in enumerate(lines)
+             if line.startswith("stop when time > ")]
+    assert stops == [(pytest.approx(19.5e-9), f"option {dtc_bench.TIGHT}"),
+                     (pytest.approx(27.5e-9), f"option {dtc_bench.LOOSE}"),
+                     (pytest.approx(39.5e-9), f"option {dtc_bench.TIGHT}"),
+                     (pytest.approx(47.5e-9), f"option {dtc_bench.LOOSE}")]
+    assert [line for line in lines if line in ("run", "resume")] == ["run"] + ["resume"] * 4
+
+
+def test_phased_deck_runs_its_own_transient():
+    deck = dtc_bench.schedule_deck("* test", "", [0, 1], phased=True)
+    assert ".tran 1n 1.10000e-07" in deck.splitlines()
+    assert not any(line.startswith("tran ") for line in deck.splitlines())
+    sweep = dtc_bench.schedule_deck("* test", "", [0, 1])
+    assert "tran 1n 1.10000e-07" in sweep.splitlines()
+    assert "run" not in sweep.splitlines()
+
+
+def test_edge_past_the_tight_window_fails():
+    dtc_bench.check_timed([2e-9, 7.4e-9])
+    with pytest.raises(MeasureError, match="past the tight window"):
+        dtc_bench.check_timed([2e-9, 7.6e-9])

@@ -12,9 +12,12 @@ SWEEP = 320
 
 # SYNTHETIC BENCH OUTPUT
 
-def schedule(sweep, first=0):
-    edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(sweep + 2)
-    codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.schedule(sweep + 1, first)))
+def schedule(sweep, first=0, listed=None):
+    if listed is not None:
+        codes = np.array([dtc_post.FULL_CODE, dtc_post.FULL_CODE] + list(listed))
+    else:
+        codes = np.concatenate(([dtc_post.FULL_CODE], dtc_post.schedule(sweep + 1, first)))
+    edges = dtc_post.FULL_EDGE - dtc_post.PERIOD + dtc_post.PERIOD * np.arange(len(codes))
     return edges, codes
 
 
@@ -27,8 +30,8 @@ def ramp(points, t, start, end, width):
 
 
 def write_wave(path, delay=linear_delay, fall_extra=0.0, dips=(), shift_codes=0, drop=(), sweep=SWEEP,
-               swap_bits=None, first=0):
-    edges, codes = schedule(sweep, first)
+               swap_bits=None, first=0, listed=None):
+    edges, codes = schedule(sweep, first, listed)
     rise_delay = delay(codes)
     ref, out = [(0.0, VDD)], [(0.0, 0.0)]
     bits = [[(0.0, VDD)] for _ in range(dtc_post.BITS)]
@@ -223,3 +226,75 @@ def test_junction_step_is_reported(tmp_path):
 def test_part_checks_its_own_schedule(tmp_path):
     with pytest.raises(MeasureError, match="schedule applies 160"):
         part(tmp_path / "b.txt", 150, 170, measured_from=160)
+
+
+# SEGMENT RUN
+
+def segmented_delay(codes):
+    """A DTC whose fine bank bows by 1.5 ps, reads 2 ps slower with coarse cell 1 off, and whose coarse
+    steps differ, so that the INL window holds several segments of one shape."""
+    codes = np.asarray(codes)
+    units, fine = codes // 32, codes % 32
+    bow = 1.5e-12 * np.sin(np.pi * fine / 32)
+    coarse = 32 * 4e-12 * units + 1e-12 * np.sin(1.7 * units)
+    gain = 1 + 0.004 * units
+    return 2.0e-9 + coarse + (4e-12 * fine + bow) * gain - 2e-12 * (units == 0) * fine / 31
+
+
+def test_segment_schedule_reads_three_codes_of_each_later_segment():
+    codes = dtc_post.segment_schedule(154)
+    assert codes[:64] == list(range(64))
+    assert codes[64:] == [64, 80, 95, 96, 112, 127, 128, 144, 159]
+
+
+def test_segments_give_the_sweep_figures(tmp_path):
+    last = 330
+    whole = figures(write_wave(tmp_path / "whole.txt", delay=segmented_delay, sweep=last + 1))
+    path = write_wave(tmp_path / "segments.txt", delay=segmented_delay, listed=dtc_post.segment_schedule(last))
+    result, delays = dtc_post.analyse_segments(read_wrdata(str(path)), last)
+    assert len(delays) == 353
+    assert delays[:-1] == pytest.approx(segmented_delay(np.arange(352)), abs=1e-15)
+    for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
+        assert result[name] == pytest.approx(whole[name], rel=1e-6, abs=1e-6)
+    assert result["segment_miss_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert result["inl_ps"] > 1
+
+
+def test_segment_miss_is_reported(tmp_path):
+    def kinked(codes):
+        delays = segmented_delay(codes)
+        delays[np.asarray(codes) == 144] -= 0.8e-12
+        return delays
+
+    path = write_wave(tmp_path / "wave.txt", delay=kinked, listed=dtc_post.segment_schedule(330))
+    result = dtc_post.analyse_segments(read_wrdata(str(path)), 330)[0]
+    assert result["segment_miss_ps"] == pytest.approx(0.8, abs=1e-6)
+    assert result["segment_miss_code"] == 144
+
+
+@pytest.mark.parametrize("listed, last, message", [
+    (dtc_post.segment_schedule(154)[:-1], 154, "the bench schedule applies 74 codes"),
+    (dtc_post.segment_schedule(154), 190, "found 74 reference edges, the bench schedule applies 77"),
+    (dtc_post.segment_schedule(154)[:-2] + [160, 159], 154, "reads 160, the bench schedule applies 144"),
+])
+def test_segment_run_off_its_schedule_fails(tmp_path, listed, last, message):
+    path = write_wave(tmp_path / "wave.txt", delay=segmented_delay, listed=listed)
+    with pytest.raises(MeasureError, match=message):
+        dtc_post.analyse_segments(read_wrdata(str(path)), last)
+
+
+def test_segment_run_missing_an_edge_fails(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", delay=segmented_delay, listed=dtc_post.segment_schedule(154), drop=(70,))
+    with pytest.raises(MeasureError, match="no FREF_DLY rising edge"):
+        dtc_post.analyse_segments(read_wrdata(str(path)), 154)
+
+
+@pytest.mark.parametrize("codes, message", [
+    (list(range(63)) + [64, 80, 95], "no reading of code 63"),
+    (list(range(64)) + [63, 80, 95], "code 63 is read twice"),
+    (list(range(64)) + [96, 112, 127], "code 96 lies outside"),
+    (list(range(64)) + [64, 95], "has no reading of code 80"),
+])
+def test_reconstruction_needs_every_reading(codes, message):
+    with pytest.raises(MeasureError, match=message):
+        dtc_post.reconstruct(codes, segmented_delay(codes))
