@@ -48,3 +48,10 @@ def test_edge_past_the_tight_window_fails():
     dtc_bench.check_timed([2e-9, 7.4e-9])
     with pytest.raises(MeasureError, match="past the tight window"):
         dtc_bench.check_timed([2e-9, 7.6e-9])
+
+
+def test_only_listed_codes_run_tight():
+    deck = dtc_bench.schedule_deck("* test", "", range(4), phased=True, timed={0, 3})
+    starts = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("stop when time > ")][::2]
+    # The two full-code edges, then the edges of codes 0 and 3
+    assert starts == [pytest.approx(time) for time in (19.5e-9, 39.5e-9, 59.5e-9, 119.5e-9)]

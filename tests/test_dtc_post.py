@@ -247,11 +247,15 @@ def test_segment_schedule_reads_three_codes_of_each_later_segment():
     assert codes[64:] == [64, 80, 95, 96, 112, 127, 128, 144, 159]
 
 
+def segment_wave(path, delay=segmented_delay, last=330, **options):
+    end = dtc_post.segment_schedule(last)[-1]
+    return read_wrdata(str(write_wave(path, delay=delay, sweep=end + 1, **options)))
+
+
 def test_segments_give_the_sweep_figures(tmp_path):
-    last = 330
-    whole = figures(write_wave(tmp_path / "whole.txt", delay=segmented_delay, sweep=last + 1))
-    path = write_wave(tmp_path / "segments.txt", delay=segmented_delay, listed=dtc_post.segment_schedule(last))
-    result, delays = dtc_post.analyse_segments(read_wrdata(str(path)), last)
+    data = segment_wave(tmp_path / "wave.txt")
+    whole = dtc_post.analyse(data)[0]
+    result, delays = dtc_post.analyse_segments(data, 330)
     assert len(delays) == 353
     assert delays[:-1] == pytest.approx(segmented_delay(np.arange(352)), abs=1e-15)
     for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
@@ -260,33 +264,40 @@ def test_segments_give_the_sweep_figures(tmp_path):
     assert result["inl_ps"] > 1
 
 
+def test_loose_readings_do_not_count(tmp_path):
+    def shifted(codes):
+        delays = segmented_delay(codes)
+        delays[np.asarray(codes) == 100] += 5e-12
+        return delays
+
+    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=shifted), 330)[1]
+    assert result[100] == pytest.approx(segmented_delay(100), abs=1e-15)
+
+
 def test_segment_miss_is_reported(tmp_path):
     def kinked(codes):
         delays = segmented_delay(codes)
         delays[np.asarray(codes) == 144] -= 0.8e-12
         return delays
 
-    path = write_wave(tmp_path / "wave.txt", delay=kinked, listed=dtc_post.segment_schedule(330))
-    result = dtc_post.analyse_segments(read_wrdata(str(path)), 330)[0]
+    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=kinked), 330)[0]
     assert result["segment_miss_ps"] == pytest.approx(0.8, abs=1e-6)
     assert result["segment_miss_code"] == 144
 
 
-@pytest.mark.parametrize("listed, last, message", [
-    (dtc_post.segment_schedule(154)[:-1], 154, "the bench schedule applies 74 codes"),
-    (dtc_post.segment_schedule(154), 190, "found 74 reference edges, the bench schedule applies 77"),
-    (dtc_post.segment_schedule(154)[:-2] + [160, 159], 154, "reads 160, the bench schedule applies 144"),
-])
-def test_segment_run_off_its_schedule_fails(tmp_path, listed, last, message):
-    path = write_wave(tmp_path / "wave.txt", delay=segmented_delay, listed=listed)
-    with pytest.raises(MeasureError, match=message):
-        dtc_post.analyse_segments(read_wrdata(str(path)), last)
+def test_segment_run_short_of_its_last_segment_fails(tmp_path):
+    with pytest.raises(MeasureError, match="the bench schedule applies 353 codes"):
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", last=300), 330)
+
+
+def test_segment_run_off_its_schedule_fails(tmp_path):
+    with pytest.raises(MeasureError, match="schedule applies"):
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", shift_codes=1), 330)
 
 
 def test_segment_run_missing_an_edge_fails(tmp_path):
-    path = write_wave(tmp_path / "wave.txt", delay=segmented_delay, listed=dtc_post.segment_schedule(154), drop=(70,))
     with pytest.raises(MeasureError, match="no FREF_DLY rising edge"):
-        dtc_post.analyse_segments(read_wrdata(str(path)), 154)
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", drop=(70,)), 330)
 
 
 @pytest.mark.parametrize("codes, message", [
