@@ -17,7 +17,7 @@ PART_CODES = 160            # longest sweep run, so the slow corner's 155 codes 
 # tens of picoseconds. Loosening either tolerance for the whole run moves the INL by more than half a
 # picosecond, so the loose pair holds only from before the code change to before the next FREF edge.
 TIGHT = "reltol=6e-4 chgtol=2e-16"
-LOOSE = "reltol=2e-3 chgtol=1e-13"
+LOOSE = "reltol=1e-3 chgtol=1e-14"
 TIMED = (-0.5e-9, 7.5e-9)   # tight window around each reference edge, past the full code's delay at slow
 
 
