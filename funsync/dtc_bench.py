@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +20,7 @@ PART_CODES = 160            # longest sweep run, so the slow corner's 155 codes 
 TIGHT = "reltol=6e-4 chgtol=2e-16"
 LOOSE = "reltol=1e-3 chgtol=1e-14"
 TIMED = (-0.5e-9, 7.5e-9)   # tight window around each reference edge, past the full code's delay at slow
+LEAKY = 85.0                # degrees C from which the segment run keeps the order and pace of the sweep
 
 
 def schedule_sources(codes):
@@ -119,15 +121,26 @@ def sweep_length(corner):
     return min(dtc_post.FULL_CODE, math.ceil(dtc_post.FULL_CODE * dtc_post.SPAN / (full - zero)) + MARGIN_CODES)
 
 
+def in_order(environ=None):
+    environ = os.environ if environ is None else environ
+    try:
+        return float(environ["SIGNOFF_TEMP"]) >= LEAKY
+    except (KeyError, ValueError):
+        raise SimulationError(f"SIGNOFF_TEMP reads {environ.get('SIGNOFF_TEMP')!r}, not a temperature") from None
+
+
 def segments(corner, codes):
-    """Every code up to the end of the last segment in one run, in the order of the sweep, on tight
-    tolerances only around the edges of the codes that the segments read."""
+    """One run of the codes that the segments read, on tight tolerances only around their edges. Hot,
+    the run applies every code up to the end of the last segment in turn and reads only those."""
     schedule = dtc_post.segment_schedule(codes - 1)
-    print(f"timing {len(schedule)} codes of the {codes} from code zero in segments", file=sys.stderr)
+    ordered = in_order()
+    applied = range(schedule[-1] + 1) if ordered else schedule
+    print(f"timing {len(schedule)} codes of the {codes} from code zero in segments, "
+          f"{'in sweep order' if ordered else 'alone'}", file=sys.stderr)
     title = f"* dtc delay of {len(schedule)} codes in segments up to code {schedule[-1]}, at {corner.name}"
-    text = schedule_deck(title, corner.includes(), range(schedule[-1] + 1), phased=True, timed=set(schedule))
+    text = schedule_deck(title, corner.includes(), applied, phased=True, timed=set(schedule))
     folder = run_deck(corner, "dtc_segments", text, outputs=[dtc_post.WAVE_FILE])
-    figures, delays = dtc_post.analyse_segments(read_wrdata(folder / dtc_post.WAVE_FILE), codes - 1)
+    figures, delays = dtc_post.analyse_segments(read_wrdata(folder / dtc_post.WAVE_FILE), codes - 1, ordered)
     check_timed(delays)
     return figures, delays
 

@@ -200,12 +200,12 @@ def reconstruct(codes, delays):
     return np.arange(len(table)), np.array(table), misses
 
 
-def analyse_segments(data, last):
-    """Figures of the segment run, which applies every code from zero to the end of the last segment in
-    turn, with the delay of each of those codes and of the full code. Only the readings of the segment
+def analyse_segments(data, last, ordered=False):
+    """Figures of the segment run, with the delay of every code up to the end of its last segment and of
+    the full code. An ordered run applies all those codes in turn, but only the readings of the segment
     schedule count, because the other edges ran on loose tolerances."""
     timed = segment_schedule(last)
-    part = measure_part(data, expected=range(timed[-1] + 1))
+    part = measure_part(data, expected=range(timed[-1] + 1) if ordered else timed)
     readings = np.isin(part["codes"], timed)
     codes, delays, misses = reconstruct(part["codes"][readings], part["delays"][readings])
     figures = code_figures(codes, delays, part["full"], [part])

@@ -4,6 +4,7 @@ import pytest
 
 from funsync import dtc_bench
 from funsync.measure import MeasureError
+from funsync.spice import SimulationError
 
 
 def levels(first, count, bit):
@@ -55,3 +56,13 @@ def test_only_listed_codes_run_tight():
     starts = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("stop when time > ")][::2]
     # The two full-code edges, then the edges of codes 0 and 3
     assert starts == [pytest.approx(time) for time in (19.5e-9, 39.5e-9, 59.5e-9, 119.5e-9)]
+
+
+@pytest.mark.parametrize("temperature, ordered", [("125", True), ("85", True), ("27", False), ("-40", False)])
+def test_hot_corners_keep_the_sweep_order(temperature, ordered):
+    assert dtc_bench.in_order({"SIGNOFF_TEMP": temperature}) is ordered
+
+
+def test_missing_temperature_fails():
+    with pytest.raises(SimulationError, match="SIGNOFF_TEMP"):
+        dtc_bench.in_order({})

@@ -255,7 +255,7 @@ def segment_wave(path, delay=segmented_delay, last=330, **options):
 def test_segments_give_the_sweep_figures(tmp_path):
     data = segment_wave(tmp_path / "wave.txt")
     whole = dtc_post.analyse(data)[0]
-    result, delays = dtc_post.analyse_segments(data, 330)
+    result, delays = dtc_post.analyse_segments(data, 330, ordered=True)
     assert len(delays) == 353
     assert delays[:-1] == pytest.approx(segmented_delay(np.arange(352)), abs=1e-15)
     for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
@@ -270,7 +270,7 @@ def test_loose_readings_do_not_count(tmp_path):
         delays[np.asarray(codes) == 100] += 5e-12
         return delays
 
-    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=shifted), 330)[1]
+    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=shifted), 330, ordered=True)[1]
     assert result[100] == pytest.approx(segmented_delay(100), abs=1e-15)
 
 
@@ -280,24 +280,24 @@ def test_segment_miss_is_reported(tmp_path):
         delays[np.asarray(codes) == 144] -= 0.8e-12
         return delays
 
-    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=kinked), 330)[0]
+    result = dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=kinked), 330, ordered=True)[0]
     assert result["segment_miss_ps"] == pytest.approx(0.8, abs=1e-6)
     assert result["segment_miss_code"] == 144
 
 
 def test_segment_run_short_of_its_last_segment_fails(tmp_path):
     with pytest.raises(MeasureError, match="the bench schedule applies 353 codes"):
-        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", last=300), 330)
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", last=300), 330, ordered=True)
 
 
 def test_segment_run_off_its_schedule_fails(tmp_path):
     with pytest.raises(MeasureError, match="schedule applies"):
-        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", shift_codes=1), 330)
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", shift_codes=1), 330, ordered=True)
 
 
 def test_segment_run_missing_an_edge_fails(tmp_path):
     with pytest.raises(MeasureError, match="no FREF_DLY rising edge"):
-        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", drop=(70,)), 330)
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", drop=(70,)), 330, ordered=True)
 
 
 @pytest.mark.parametrize("codes, message", [
@@ -309,3 +309,18 @@ def test_segment_run_missing_an_edge_fails(tmp_path):
 def test_reconstruction_needs_every_reading(codes, message):
     with pytest.raises(MeasureError, match=message):
         dtc_post.reconstruct(codes, segmented_delay(codes))
+
+
+def test_segments_alone_give_the_sweep_figures(tmp_path):
+    whole = dtc_post.analyse(segment_wave(tmp_path / "whole.txt"))[0]
+    path = write_wave(tmp_path / "alone.txt", delay=segmented_delay, listed=dtc_post.segment_schedule(330))
+    result = dtc_post.analyse_segments(read_wrdata(str(path)), 330)[0]
+    for name in ("range_ns", "inl_ps", "lsb_ps", "d0_ns", "step_min_ps"):
+        assert result[name] == pytest.approx(whole[name], rel=1e-6, abs=1e-6)
+
+
+def test_segments_alone_off_their_schedule_fail(tmp_path):
+    listed = dtc_post.segment_schedule(154)
+    path = write_wave(tmp_path / "wave.txt", delay=segmented_delay, listed=listed[:-2] + [160, 159])
+    with pytest.raises(MeasureError, match="reads 160, the bench schedule applies 144"):
+        dtc_post.analyse_segments(read_wrdata(str(path)), 154)
