@@ -105,9 +105,9 @@ def schedule_deck(title, includes, codes, phased=False, timed=None):
     ])
 
 
-def deck(corner, first, count, phased=False):
+def deck(corner, first, count):
     title = f"* dtc delay from code {first}, {count} codes, at {corner.name}"
-    return schedule_deck(title, corner.includes(), range(first, first + count), phased)
+    return schedule_deck(title, corner.includes(), range(first, first + count))
 
 
 def sweep_length(corner):
@@ -152,8 +152,8 @@ def check_timed(delays):
                            f"that ends at {TIMED[1] * 1e9:.1f} ns")
 
 
-def sweep(corner, codes, phased=False):
-    """Every code from zero, in runs side by side."""
+def sweep(corner, codes):
+    """Every code from zero on tight tolerances, in runs side by side."""
     count = math.ceil(codes / PART_CODES)
     print(f"sweeping {codes} codes from code zero in {count} runs side by side", file=sys.stderr)
 
@@ -166,24 +166,17 @@ def sweep(corner, codes, phased=False):
     ranges = [(max(0, first - 1), end - max(0, first - 1)) for first, end in zip(starts, ends)]
     with ThreadPoolExecutor(len(ranges)) as pool:
         folders = list(pool.map(
-            lambda part: run_deck(corner, f"dtc_{part[0]}", deck(corner, *part, phased), outputs=["dtc_wave.txt"]),
-            ranges))
+            lambda part: run_deck(corner, f"dtc_{part[0]}", deck(corner, *part), outputs=["dtc_wave.txt"]), ranges))
 
     parts = [dtc_post.measure_part(read_wrdata(folder / "dtc_wave.txt"), first)
              for folder, (first, _) in zip(folders, ranges)]
-    figures, delays = dtc_post.combine(parts)
-    if phased:
-        check_timed(delays)
-    return figures, delays
+    return dtc_post.combine(parts)
 
 
 def run(mode):
     corner = Corner()
     codes = sweep_length(corner)
-    if mode == "segments":
-        figures, delays = segments(corner, codes)
-    else:
-        figures, delays = sweep(corner, codes, phased=mode == "phased")
+    figures, delays = sweep(corner, codes) if mode == "sweep" else segments(corner, codes)
     dtc_post.write_table(corner.directory / dtc_post.TABLE_FILE, delays)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -192,12 +185,12 @@ def run(mode):
 
 
 def main(argv):
-    modes = ("phased", "segments", "sweep")
+    modes = ("segments", "sweep")
     if len(argv) > 2 or argv[1:] and argv[1] not in modes:
         print(f"usage: python3 -m funsync.dtc_bench [{'|'.join(modes)}]", file=sys.stderr)
         return 2
     try:
-        return run(argv[1] if len(argv) > 1 else "phased")
+        return run(argv[1] if len(argv) > 1 else "segments")
     except (SimulationError, MeasureError) as error:
         print(f"dtc: {error}", file=sys.stderr)
         return 1
