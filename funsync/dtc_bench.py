@@ -16,7 +16,8 @@ PART_CODES = 160            # longest sweep run, so the slow corner's 155 codes 
 
 # The charge tolerance is 50 times below the default, at which the code-to-code delay scatters by
 # tens of picoseconds. Loosening either tolerance for the whole run moves the INL by more than half a
-# picosecond, so the loose pair holds only from before the code change to before the next FREF edge.
+# picosecond, so the loose pair holds only away from the timed edges, from before each code change to
+# just before the next timed FREF edge.
 TIGHT = "reltol=6e-4 chgtol=2e-16"
 LOOSE = "reltol=1e-3 chgtol=1e-14"
 TIMED = (-0.5e-9, 7.5e-9)   # tight window around each reference edge, past the full code's delay at slow
