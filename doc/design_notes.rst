@@ -304,7 +304,101 @@ dtc
 - ``tran 10p`` silently capped the step at 10 ps and cost 4 minutes a microsecond. The bench sets its tolerances instead.
 - The INL stretch row misses at slow (3.58 ps against 3 ps on the schematic, 3.60 ps with KLU in the sign-off run of commit 2540464, 3.05 ps in that of 76c65cd). The last run drives the code from piecewise-linear sources instead of pulse trains, with the same edges, and its delays differ from the earlier whole sweep by 0.33 ps rms and 1.25 ps at most, so the INL figure at slow carries about half a picosecond of the bench's own scatter. The first units of a lightly loaded bank add about 7.6 ps each against 8.4 ps once the bank carries load, which bows each 32-code segment by 1.5 ps. A small fixed preload on each delay node or a wider gate PMOS should straighten it, and neither has been tried.
 - The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
-- The ``dtc`` bench sweeps from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), and runs a sweep of more than 160 codes in two runs side by side, which halves its wall time but not its CPU time. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. The runs are therefore at most 160 codes long, so that the slow sweep (155 codes) runs whole, each later run repeats the last code of the run before it, and the bench prints the step between the two readings of that code (``junction_ps``).
+- The ``dtc`` bench first swept from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), in runs of at most 160 codes side by side. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. Each later run therefore repeated the last code of the run before it. This sweep stays as ``make dtc-sweep CORNER=...`` (bench ``dtc_sweep``, outside CI).
+- The sweep cost 1815, 1121 and 2471 CPU s at tt, slow and fast in the clean-clone run of commit 84f173d, three times the budget. Nearly all of it is time points, about 2200 Newton iterations a code. The timed rising edge takes about 40% of the time points of a code at tt, and the untimed falling edge and the code change take more, although neither is measured.
+- The ``dtc`` bench now reads codes 0 to 63 one by one and, in each later segment of 32 codes up to the one that holds the sweep's last code, its first, middle (fine code 16) and last code. Each later segment takes the fine profile of segment 1 (codes 32 to 63), stretched to meet its own first and last readings, and the INL is fitted over these delays as before. Segment 0 is read whole, because with coarse cell 1 off the fine bank reads up to 2 ps differently. The middle code is a check, and the bench prints its worst miss (``segment_miss_ps``, 0.5 to 0.9 ps in the runs below). The range comes from the full code and code 0 of the same run, as before.
+- Tight tolerances (reltol 6e-4, chgtol 2e-16) now hold only from 0.5 ns before each timed reference edge to 7.5 ns after it, and the rest of the run runs on reltol 1e-3 and chgtol 1e-14. The deck stops the transient at each window edge, sets the options and resumes, which ngspice honours for a run started by ``run`` from the deck's own ``.tran``. This alone cut the Newton iterations of the slow sweep by 40%, and its delays moved by 0.51 ps rms against the tight sweep, with no trend over the codes. The bench fails a run in which FREF_DLY rises past the tight window.
+- Read alone at slow, the segments gave an INL of 3.61 ps against 3.05 ps for the sweep, because segment 4 read 1.7 ps longer on average than in the sweep. The run reaches each later segment about a microsecond earlier than the sweep does, which points again at leakage on the cut-off plates. At 85 °C and above the run therefore applies every code up to the end of its last segment in turn, at the pace of the sweep, and holds the tight window only around the codes it reads. The other codes then cost about a third of a tight code. Below 85 °C the segments are read alone, and at tt that gave the sweep's INL within 0.03 ps.
+- A looser pair outside the windows (reltol 2e-3, chgtol 1e-13) cut another 29% of the iterations at slow, but put a spurious FREF_DLY edge into the run and moved the INL to 4.23 ps (commit d46bbfc). It was not kept.
+
+The runs below are single-corner ``signoff sim`` runs of the ``dtc`` bench on the schematic, made while other ngspice runs shared the machine, so a Newton iteration cost between 1.6 and 3.3 ms and the iteration counts compare the variants better than the CPU times. The sweeps ran on commit 430005b, whose bench is that of 84f173d. The segment runs alone ran on a working version equal to the cold path of commit 80817e4, the ordered segment run at slow on one equal to its hot path, the ordered segment run at tt on commit 08db3cc and the phased sweep on a working version before commit d46bbfc.
+
+.. list-table:: The dtc bench against the full sweep, schematic
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Newton iterations
+     - CPU s
+     - ``dtc.range_ns``
+     - ``dtc.inl_ps``
+   * - Full sweep, tight throughout
+     - tt
+     - 568,131
+     - 1583
+     - 2.9785
+     - 1.914
+   * - Segments alone, tight windows
+     - tt
+     - 128,689
+     - 345
+     - 2.9782
+     - 1.891
+   * - Segments in sweep order, tight windows
+     - tt
+     - 232,936
+     - 792
+     - 2.9782
+     - 1.916
+   * - Full sweep, tight throughout
+     - slow
+     - 356,069
+     - 750
+     - 4.3700
+     - 3.054
+   * - Full sweep, tight windows
+     - slow
+     - 214,782
+     - 709
+     - 4.3710
+     - 3.229
+   * - Segments alone, tight windows
+     - slow
+     - 106,108
+     - 292
+     - 4.3710
+     - 3.611
+   * - Segments in sweep order, tight windows
+     - slow
+     - 164,772
+     - 527
+     - 4.3710
+     - 3.159
+   * - Segments in sweep order, looser pair outside the windows
+     - slow
+     - 116,939
+     - 358
+     - 4.3711
+     - 4.235 (one spurious edge)
+
+Against the tight sweep, the delays of the kept runs differ by 0.53 ps rms at tt (segments alone) and 0.55 ps rms at slow (in sweep order), the size of the scatter between two tight runs whose time steps fall differently. Two runs of the same first 64 codes, one of them without sign-off's ngspice settings, differed by 0.52 ps rms. The INL is the largest of the residuals, so part of each figure is that scatter. At tt the sweep's largest residual (-1.91 ps at code 70) stands about 1 ps below those of fine code 6 in the other segments.
+
+The kept bench at commit 80817e4 gave the figures below (``signoff sim`` at one corner at a time, schematic, on the shared machine), next to the sweep's figures and CPU in the clean-clone run of commit 84f173d. The tt and slow runs repeated the segment runs above to the last digit, in 365 s at tt against 345 s. At fast the INL reads 0.21 ps above that sweep, with no sweep of the same day to compare.
+
+.. list-table:: The dtc bench at commit 80817e4 against the sweep of commit 84f173d, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - CPU s (84f173d)
+     - ``dtc.range_ns`` (84f173d)
+     - ``dtc.inl_ps`` (84f173d)
+   * - tt
+     - segments alone, 79 codes
+     - 365 (1815)
+     - 2.978 (2.98)
+     - 1.891 (1.91)
+   * - slow
+     - segments in sweep order, 73 of 160 codes timed
+     - 460 (1121)
+     - 4.371 (4.37)
+     - 3.159 (3.05)
+   * - fast
+     - segments alone, 88 codes
+     - 439 (2471)
+     - 2.052 (2.05)
+     - 1.583 (1.37)
+
 
 vpa
 ~~~
@@ -631,8 +725,26 @@ Sign-off starts its runs in the order of the locked rows, one core each, so the 
      - 1030
      - 1986
      - yes (wall time halved at tt and fast)
+   * - ``dtc``
+     - Tight tolerances only from 0.5 ns before each reference edge to 7.5 ns after it, whole sweep
+     -
+     - 709 (40% fewer iterations)
+     -
+     - inside the segment run
+   * - ``dtc``
+     - Codes 0 to 63 and three codes of each later segment, alone, tight windows
+     - 345
+     - 292
+     - 439
+     - yes below 85 °C (INL 3.61 ps at slow)
+   * - ``dtc``
+     - The same codes timed within every code in sweep order
+     - 792
+     - 460
+     -
+     - yes at 85 °C and above
 
-The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the first 36-cycle row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The rows after it ran the loop script or its deck outside sign-off with sign-off's header and netlist, the two 120 ns pieces of ``xtrtol`` without sign-off's ngspice settings, and the last row is the sign-off run below. The ``dtc`` and ``snapshot`` rows come from single-corner ``signoff sim`` runs or pieces of their decks while the machine was shared, and the last ``dtc`` row from the sign-off run below. The landed loop times are from an earlier session's own notes.
+The loop rows come from the loop script run by ``signoff sim`` at one corner at a time: the block-run rows without a cycle count from working versions before commit 14ee00c, the 28-cycle row from 14ee00c, the 32-cycle row and the kept block runs from 76f08af, and the first 36-cycle row from the sign-off run of 2540464 (its block runs took 304, 288 and 356 s there). The rows after it ran the loop script or its deck outside sign-off with sign-off's header and netlist, the two 120 ns pieces of ``xtrtol`` without sign-off's ngspice settings, and the last row is the sign-off run below. The ``dtc`` and ``snapshot`` rows come from single-corner ``signoff sim`` runs or pieces of their decks while the machine was shared, the side-by-side ``dtc`` row from the sign-off run below, and the three ``dtc`` rows after it from the runs under dtc above (commits 08db3cc and 80817e4 and working versions on the way). The landed loop times are from an earlier session's own notes.
 
 The CPU time of every bench in one run, the clean-clone ``.ci/run`` of commit aebb736 with an empty HOME, comes from each bench's own count where it prints one (``cpu_minutes`` of the ``loop`` and ``model`` benches and ``cpu_s`` of the ``dtc`` bench, from the operating system's accounting of their runs) and otherwise from sampling ``/proc`` every two seconds for each ngspice process in the run's folders. Eight to ten runs shared the eight cores for most of it. The whole run took 3999 s and ended in SIGNOFF FAIL, because the fault ``dtc_fine_msb`` guards ``frac_spur``, which already misses at slow without it. The fault now stands in ``signoff/pending`` until that row is met.
 
@@ -709,3 +821,5 @@ A second clean-clone ``.ci/run`` at commit 0067d55, which only moves code within
 The clean-clone ``.ci/run`` of commit 84f173d (empty HOME, ``CI=true``) on this machine took 5472 s and ended in SIGNOFF OPEN, with the rows of the specification taking 4134 s of it. The benches' own counts gave the ``loop`` bench 1997, 1958 and 2043 CPU s at tt, slow and fast, the ``model`` bench 708, 551 and 609 s and 558 to 695 s a mismatch sample, the ``dtc`` bench 1815, 1121 and 2471 s and the ``logic`` bench 108 s. The model runs grew by about three minutes each with the 501 us spur records, and as the eight model runs start ahead of the snapshot runs, the snapshot bench at fast started 24 minutes into the run and ended the rows.
 
 The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` and ``snapshot`` benches stay 1.7 to 4 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
+
+Since then the ``dtc`` bench reads its codes in segments with tight tolerances only around the timed edges (under dtc above). On commit 80817e4 it took 365, 460 and 439 CPU s at tt, slow and fast in single-corner ``signoff sim`` runs on the shared machine, against 1583 and 750 s for the sweep on the same machine that day. Its count in a clean-clone run is still to come.
