@@ -175,11 +175,9 @@ def includes(header, netlist):
 
 def run(workdir, header, netlist):
     folder = types.SimpleNamespace(directory=pathlib.Path(workdir))
-    text = dtc_bench.schedule_deck("* dtc delay table from unit steps", includes(header, netlist), SCHEDULE,
-                                   phased=True)
+    text = dtc_bench.schedule_deck("* dtc delay table from unit steps", includes(header, netlist), SCHEDULE)
     output = run_deck(folder, RUN_NAME, text, outputs=[dtc_post.WAVE_FILE])
     measured = measure_wave(read_wrdata(output / dtc_post.WAVE_FILE))
-    dtc_bench.check_timed(list(measured.values()))
     return reconstruct(measured), measured
 
 
