@@ -96,8 +96,9 @@ drift: setup
 
 # Every code of the DTC from zero past one 800 MHz period, which the dtc bench reads in segments. No row
 # reads it, so sign-off leaves it out; results in the design notes.
+SWEEP_OUT ?= build/signoff/dtc_sweep
 dtc-sweep: setup
-	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --out build/signoff/dtc_sweep
+	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --out $(SWEEP_OUT)
 
 clean:
 	rm -rf build
