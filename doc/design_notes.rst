@@ -268,6 +268,7 @@ DTC delay table
 
 - The model's DTC table first came from code 0, the 15 coarse steps and each fine bit alone at coarse code 0, by superposition. Code 31 then missed its direct reading by -4.2 ps at tt and -9.0 ps at slow, because a fine bit adds 1 to 2 ps less alone than inside a loaded bank. A repeat run showed the effect is not the run's history. The table now measures the fine bank once with coarse cell 1 on (each bit alone, each bit cleared from the full bank, and the full bank) and checks six mixed codes in the same run. Against the ``dtc`` bench it is within 1.73 ps at tt, 3.41 ps at slow (the bench's own scatter at 125 °C) and 1.46 ps at fast, in 120 to 205 CPU s.
 - The last coarse step is about one LSB short at every corner. It lies outside one 600 MHz period, so neither the loop nor the ``dtc`` bench's span reaches it.
+- Tight tolerances only around the timed edges, as in the ``dtc`` bench, cut the table run's Newton iterations by 39% at tt (128 against 234 CPU s, ``signoff sim`` of ``dtc_table`` on commits 25a84a6 and 430005b, schematic). The table then stood 0.70 ps rms and 2.3 ps at most from the tight sweep of the same day, against 0.50 and 1.5 ps before, and its INL read 2.78 ps against 1.92 ps. Each entry adds up several measured steps, and with them their scatter. The change was reverted, so the table still costs about 4 CPU minutes of each model run.
 
 bias and dco
 ~~~~~~~~~~~~
