@@ -14,6 +14,7 @@ SPAN = 1.25e-9  # one 800 MHz period
 SEGMENT = 32  # codes of one coarse unit
 PROFILE_CODES = 2 * SEGMENT  # read one by one, with coarse cell 1 off and then on
 MIDDLE = 16  # fine code of the check reading in each later segment
+GROSS_MISS = 0.75  # of the mean step, a check reading missed by segments that share no profile
 WAVE_FILE = "dtc_wave.txt"
 TABLE_FILE = "dtc_delays.csv"
 CODE_COLUMNS = tuple(f"v(code{bit})" for bit in range(BITS))
@@ -208,8 +209,13 @@ def analyse_segments(data, last, ordered=False):
     part = measure_part(data, expected=range(timed[-1] + 1) if ordered else timed)
     readings = np.isin(part["codes"], timed)
     codes, delays, misses = reconstruct(part["codes"][readings], part["delays"][readings])
+    if not misses:
+        raise MeasureError(f"no segment read past code {PROFILE_CODES - 1}")
     figures = code_figures(codes, delays, part["full"], [part])
     code, miss = max(misses.items(), key=lambda item: abs(item[1]))
+    if abs(miss) * 1e12 > GROSS_MISS * figures["lsb_ps"]:
+        raise MeasureError(f"the segment profile misses code {code} by {miss * 1e12:.2f} ps, more than "
+                           f"{GROSS_MISS:g} of the {figures['lsb_ps']:.2f} ps mean step")
     figures["segment_miss_ps"] = miss * 1e12
     figures["segment_miss_code"] = code
     return figures, np.append(delays, part["full"])

@@ -285,6 +285,16 @@ def test_segment_miss_is_reported(tmp_path):
     assert result["segment_miss_code"] == 144
 
 
+def test_gross_segment_miss_fails(tmp_path):
+    def kinked(codes):
+        delays = segmented_delay(codes)
+        delays[np.asarray(codes) == 144] -= 3.5e-12
+        return delays
+
+    with pytest.raises(MeasureError, match="misses code 144 by 3.50 ps"):
+        dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", delay=kinked), 330, ordered=True)
+
+
 def test_segment_run_short_of_its_last_segment_fails(tmp_path):
     with pytest.raises(MeasureError, match="the bench schedule applies 353 codes"):
         dtc_post.analyse_segments(segment_wave(tmp_path / "wave.txt", last=300), 330, ordered=True)
