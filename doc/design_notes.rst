@@ -307,7 +307,7 @@ dtc
 - The zero-code delay is 2.0 ns at tt and 2.6 ns at slow. The code must change only after FREF_DLY has risen and settle before the next FREF edge, which the loop meets because DTC_CODE changes on CKR.
 - The ``dtc`` bench first swept from code 0 to eight codes past the span of one 800 MHz period at the corner (155 codes at slow, 223 at tt, 320 at fast), in runs of at most 160 codes side by side. A first trial in two halves at slow (commit 2014fff, ``signoff sim``, schematic) read every code of the second half about 2.4 ps longer than one whole sweep did, with a 3.3 ps step at the junction, and the INL at 3.43 ps instead of 3.62 ps. At 125 °C the delay reads a few picoseconds longer shortly after units are switched off than about a microsecond later, which points at leakage on the cut-off plates. Each later run therefore repeated the last code of the run before it. This sweep stays as ``make dtc-sweep CORNER=...`` (bench ``dtc_sweep``, outside CI).
 - The sweep cost 1815, 1121 and 2471 CPU s at tt, slow and fast in the clean-clone run of commit 84f173d, three times the budget. Nearly all of it is time points, about 2200 Newton iterations a code. The timed rising edge takes about 40% of the time points of a code at tt, and the untimed falling edge and the code change take more, although neither is measured.
-- The ``dtc`` bench now reads codes 0 to 63 one by one and, in each later segment of 32 codes up to the one that holds the sweep's last code, its first, middle (fine code 16) and last code. Each later segment takes the fine profile of segment 1 (codes 32 to 63), stretched to meet its own first and last readings, and the INL is fitted over these delays as before. Segment 0 is read whole, because with coarse cell 1 off the fine bank reads up to 2 ps differently. The middle code is a check, and the bench prints its worst miss (``segment_miss_ps``, 0.5 to 0.9 ps in the runs below). The range comes from the full code and code 0 of the same run, as before.
+- The ``dtc`` bench now reads codes 0 to 63 one by one and, in each later segment of 32 codes up to the one that holds the sweep's last code, its first, middle (fine code 16) and last code. Each later segment takes the fine profile of segment 1 (codes 32 to 63), stretched to meet its own first and last readings, and the INL is fitted over these delays as before. Segment 0 is read whole, because with coarse cell 1 off the fine bank reads up to 2 ps differently. The middle code is a check, and the bench prints its worst miss (``segment_miss_ps``, 0.5 to 0.9 ps in the runs below) and fails a run that misses by more than three quarters of the mean step. The range comes from the full code and code 0 of the same run, as before.
 - Tight tolerances (reltol 6e-4, chgtol 2e-16) now hold only from 0.5 ns before each timed reference edge to 7.5 ns after it, and the rest of the run runs on reltol 1e-3 and chgtol 1e-14. The deck stops the transient at each window edge, sets the options and resumes, which ngspice honours for a run started by ``run`` from the deck's own ``.tran``. This alone cut the Newton iterations of the slow sweep by 40%, and its delays moved by 0.51 ps rms against the tight sweep, with no trend over the codes. The bench fails a run in which FREF_DLY rises past the tight window.
 - Read alone at slow, the segments gave an INL of 3.61 ps against 3.05 ps for the sweep, because segment 4 read 1.7 ps longer on average than in the sweep. The run reaches each later segment about a microsecond earlier than the sweep does, which points again at leakage on the cut-off plates. At 85 °C and above the run therefore applies every code up to the end of its last segment in turn, at the pace of the sweep, and holds the tight window only around the codes it reads. The other codes then cost about a third of a tight code. Below 85 °C the segments are read alone, and at tt that gave the sweep's INL within 0.03 ps.
 - A looser pair outside the windows (reltol 2e-3, chgtol 1e-13) cut another 29% of the iterations at slow, but put a spurious FREF_DLY edge into the run and moved the INL to 4.23 ps (commit d46bbfc). It was not kept.
