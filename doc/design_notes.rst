@@ -374,7 +374,7 @@ The runs below are single-corner ``signoff sim`` runs of the ``dtc`` bench on th
 
 Against the tight sweep, the delays of the kept runs differ by 0.53 ps rms at tt (segments alone) and 0.55 ps rms at slow (in sweep order), the size of the scatter between two tight runs whose time steps fall differently. Two runs of the same first 64 codes, one of them without sign-off's ngspice settings, differed by 0.52 ps rms. The INL is the largest of the residuals, so part of each figure is that scatter. At tt the sweep's largest residual (-1.91 ps at code 70) stands about 1 ps below those of fine code 6 in the other segments.
 
-The kept bench at commit 80817e4 gave the figures below (``signoff sim`` at one corner at a time, schematic, on the shared machine), next to the sweep's figures and CPU in the clean-clone run of commit 84f173d. The tt and slow runs repeated the segment runs above to the last digit, in 365 s at tt against 345 s. At fast the INL reads 0.21 ps above that sweep, with no sweep of the same day to compare.
+The kept bench at commit 80817e4 gave the figures below (``signoff sim`` at one corner at a time, schematic, on the shared machine), next to the sweep's figures and CPU in the clean-clone run of commit 84f173d. The tt and slow runs repeated the segment runs above to the last digit, in 365 s at tt against 345 s. Later commits add checks and comments only, and build the same decks byte for byte. At fast the INL reads 0.21 ps above that sweep, with no sweep of the same day to compare.
 
 .. list-table:: The dtc bench at commit 80817e4 against the sweep of commit 84f173d, schematic
    :header-rows: 1
