@@ -312,7 +312,7 @@ dtc
 - Read alone at slow, the segments gave an INL of 3.61 ps against 3.05 ps for the sweep, because segment 4 read 1.7 ps longer on average than in the sweep. The run reaches each later segment about a microsecond earlier than the sweep does, which points again at leakage on the cut-off plates. At 85 °C and above the run therefore applies every code up to the end of its last segment in turn, at the pace of the sweep, and holds the tight window only around the codes it reads. The other codes then cost about a third of a tight code. Below 85 °C the segments are read alone, and at tt that gave the sweep's INL within 0.03 ps.
 - A looser pair outside the windows (reltol 2e-3, chgtol 1e-13) cut another 29% of the iterations at slow, but put a spurious FREF_DLY edge into the run and moved the INL to 4.23 ps (commit d46bbfc). It was not kept.
 
-The runs below are single-corner ``signoff sim`` runs of the ``dtc`` bench on the schematic, made while other ngspice runs shared the machine, so a Newton iteration cost between 1.6 and 3.3 ms and the iteration counts compare the variants better than the CPU times. The sweeps ran on commit 430005b, whose bench is that of 84f173d. The segment runs alone ran on a working version equal to the cold path of commit 80817e4, the ordered segment run at slow on one equal to its hot path, the ordered segment run at tt on commit 08db3cc and the phased sweep on a working version before commit d46bbfc.
+The runs below are single-corner ``signoff sim`` runs of the ``dtc`` bench on the schematic, made while other ngspice runs shared the machine, so a Newton iteration cost between 1.6 and 3.3 ms and the iteration counts compare the variants better than the CPU times. The sweeps at tt and slow ran on commit 430005b, whose bench is that of 84f173d, and the sweep at fast through ``make dtc-sweep`` on commit 50aa334, which runs the same decks. The segment runs alone ran on a working version equal to the cold path of commit 80817e4, the ordered segment run at slow on one equal to its hot path, the ordered segment run at tt on commit 08db3cc and the phased sweep on a working version before commit d46bbfc.
 
 .. list-table:: The dtc bench against the full sweep, schematic
    :header-rows: 1
@@ -371,10 +371,22 @@ The runs below are single-corner ``signoff sim`` runs of the ``dtc`` bench on th
      - 358
      - 4.3711
      - 4.235 (one spurious edge)
+   * - Full sweep, tight throughout (``make dtc-sweep``)
+     - fast
+     - 847,781
+     - 2194
+     - 2.0518
+     - 1.368
+   * - Segments alone, tight windows
+     - fast
+     - 157,731
+     - 439
+     - 2.0519
+     - 1.583
 
-Against the tight sweep, the delays of the kept runs differ by 0.53 ps rms at tt (segments alone) and 0.55 ps rms at slow (in sweep order), the size of the scatter between two tight runs whose time steps fall differently. Two runs of the same first 64 codes, one of them without sign-off's ngspice settings, differed by 0.52 ps rms. The INL is the largest of the residuals, so part of each figure is that scatter. At tt the sweep's largest residual (-1.91 ps at code 70) stands about 1 ps below those of fine code 6 in the other segments.
+Against the tight sweep, the delays of the kept runs differ by 0.53 ps rms at tt and 0.38 ps rms at fast (segments alone) and 0.55 ps rms at slow (in sweep order), the size of the scatter between two tight runs whose time steps fall differently. Two runs of the same first 64 codes, one of them without sign-off's ngspice settings, differed by 0.52 ps rms. The INL is the largest of the residuals, so part of each figure is that scatter. At tt the sweep's largest residual (-1.91 ps at code 70) stands about 1 ps below those of fine code 6 in the other segments.
 
-The kept bench at commit 80817e4 gave the figures below (``signoff sim`` at one corner at a time, schematic, on the shared machine), next to the sweep's figures and CPU in the clean-clone run of commit 84f173d. The tt and slow runs repeated the segment runs above to the last digit, in 365 s at tt against 345 s. Later commits add checks and comments only, and build the same decks byte for byte. At fast the INL reads 0.21 ps above that sweep, with no sweep of the same day to compare.
+The kept bench at commit 80817e4 gave the figures below (``signoff sim`` at one corner at a time, schematic, on the shared machine), next to the sweep's figures and CPU in the clean-clone run of commit 84f173d. The tt and slow runs repeated the segment runs above to the last digit, in 365 s at tt against 345 s. Later commits add checks and comments only, and build the same decks byte for byte. At fast the INL reads 0.21 ps above both that sweep and the sweep of the same day (1.368 ps), whose largest residual sits at code 0, while the segment run's sits at code 286 (fine code 30), where the profile of segment 1 peaks.
 
 .. list-table:: The dtc bench at commit 80817e4 against the sweep of commit 84f173d, schematic
    :header-rows: 1
@@ -823,4 +835,4 @@ The clean-clone ``.ci/run`` of commit 84f173d (empty HOME, ``CI=true``) on this 
 
 The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` and ``snapshot`` benches stay 1.7 to 4 times over. Both are bound by time points, not by simulated time, and no solver setting cut them without moving the edges they measure (the attempts above). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
 
-Since then the ``dtc`` bench reads its codes in segments with tight tolerances only around the timed edges (under dtc above). On commit 80817e4 it took 365, 460 and 439 CPU s at tt, slow and fast in single-corner ``signoff sim`` runs on the shared machine, against 1583 and 750 s for the sweep on the same machine that day. Its count in a clean-clone run is still to come.
+Since then the ``dtc`` bench reads its codes in segments with tight tolerances only around the timed edges (under dtc above). On commit 80817e4 it took 365, 460 and 439 CPU s at tt, slow and fast in single-corner ``signoff sim`` runs on the shared machine, against 1583, 750 and 2194 s for the sweep on the same machine that day. Its count in a clean-clone run is still to come.
