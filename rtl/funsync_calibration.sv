@@ -92,9 +92,15 @@ module funsync_calibration #(
     );
 
     // K_REF
+    // The product takes a register of its own, so K_REF follows K_DTC two cycles late.
     logic [36:0] k_ref_product;                // 14.23
 
-    assign k_ref_product = k_dtc_q[23:8] * fcw;
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            k_ref_product <= '0;
+        else
+            k_ref_product <= k_dtc_q[23:8] * fcw;
+    end
 
     // RUNNING MEANS
     // A type II loop holds a steady phase error under a frequency ramp, so the update compares PHE
@@ -109,11 +115,15 @@ module funsync_calibration #(
     logic signed [TDC_SUM-1:0] tdc_sum;       // mean of TDC - 4 times 2^MEAN_SHIFT
     logic signed [15:0]        phe_mean;
     logic signed [TDC_SUM-1:0] tdc_offset;
+    logic signed [PHE_SUM-1:0] phe_kept;      // the sums less their decay, ready before the reading
+    logic signed [TDC_SUM-1:0] tdc_kept;
 
     localparam logic signed [TDC_SUM-1:0] TDC_LIMIT = 1 <<< MEAN_SHIFT;  // one stage
 
     assign phe_mean   = 16'(phe_sum >>> MEAN_SHIFT);
     assign tdc_offset = TDC_SUM'($signed({1'b0, tdc_ones}) - 5'sd4);
+    assign phe_kept   = phe_sum - (phe_sum >>> MEAN_SHIFT);
+    assign tdc_kept   = tdc_sum - (tdc_sum >>> MEAN_SHIFT);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -123,8 +133,8 @@ module funsync_calibration #(
             phe_sum <= '0;
             tdc_sum <= '0;
         end else if (sample) begin
-            phe_sum <= phe_sum + PHE_SUM'(phe) - (phe_sum >>> MEAN_SHIFT);
-            tdc_sum <= tdc_sum + tdc_offset - (tdc_sum >>> MEAN_SHIFT);
+            phe_sum <= phe_kept + PHE_SUM'(phe);
+            tdc_sum <= tdc_kept + tdc_offset;
         end
     end
 
@@ -135,7 +145,8 @@ module funsync_calibration #(
     // push K_REF wherever the two fraction windows hold unequal numbers of cycles. In the narrow
     // gears the update is also frozen while the TDC's mean sits more than one stage off mid-scale,
     // because a drift then holds the error near the ends of the TDC.
-    logic signed [16:0] deviation;
+    logic signed [17:0] zone_top;              // PHE_mean plus and minus the dead zone
+    logic signed [17:0] zone_bottom;
     logic signed [16:0] dead_zone;
     logic               centred;
     logic        window;
@@ -149,13 +160,15 @@ module funsync_calibration #(
     logic [23:0] step;
     logic [24:0] raised;
 
-    assign deviation = 17'(phe) - 17'(phe_mean);
-    assign dead_zone = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
+    // The mean and the dead zone are added before the reading arrives, so the reading meets only compares.
+    assign dead_zone   = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
+    assign zone_top    = 18'(phe_mean) + 18'(dead_zone);
+    assign zone_bottom = 18'(phe_mean) - 18'(dead_zone);
     assign centred   = tdc_sum <= TDC_LIMIT && tdc_sum >= -TDC_LIMIT;
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
     assign attempt   = enable && window;
-    assign update    = attempt && (centred || !hold_centred) && (deviation >= dead_zone || deviation <= -dead_zone);
-    assign increase  = deviation[16] == fraction[15];
+    assign update    = attempt && (centred || !hold_centred) && (18'(phe) >= zone_top || 18'(phe) <= zone_bottom);
+    assign increase  = (phe < phe_mean) == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
     // The failure count takes a band of 1/64 at each limit, because a K_REF held at its limit still

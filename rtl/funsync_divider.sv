@@ -14,33 +14,41 @@ module funsync_divider #(
     output logic [QUOTIENT-1:0] quotient
 );
 
-    localparam int WIDE = ((DIVIDEND > DIVISOR + QUOTIENT) ? DIVIDEND : DIVISOR + QUOTIENT) + 1;
     localparam int STEP = $clog2(QUOTIENT + 1);
+    localparam int WIDE = DIVIDEND + QUOTIENT;
 
-    logic [WIDE-1:0]     remainder;
-    logic [WIDE-1:0]     shifted;        // divisor aligned to the quotient bit in work
+    // The remainder stays below the divisor, so each step compares DIVISOR + 1 bits, with the next
+    // dividend bit shifted in below it, rather than the whole dividend against a shifted divisor.
+    logic [DIVISOR-1:0]  remainder;
+    logic [DIVISOR-1:0]  divisor_q;
+    logic [QUOTIENT-1:0] pending;        // dividend bits still to come, top first
     logic [QUOTIENT-2:0] bits;           // quotient bits found so far
     logic [STEP-1:0]     left;
 
     // OVERFLOW CHECK
     // A quotient that needs more than QUOTIENT bits is returned as all ones.
-    logic [WIDE+QUOTIENT-1:0] divisor_top;
-    logic                     overflow;
+    logic [WIDE-1:0] dividend_wide;
+    logic [WIDE-1:0] dividend_top;
+    logic            overflow;
 
-    assign divisor_top = {{(WIDE + QUOTIENT - DIVISOR){1'b0}}, divisor} << QUOTIENT;
-    assign overflow    = (divisor == '0) || ({{(WIDE + QUOTIENT - DIVIDEND){1'b0}}, dividend} >= divisor_top);
+    assign dividend_wide = WIDE'(dividend);
+    assign dividend_top  = dividend_wide >> QUOTIENT;
+    assign overflow      = (divisor == '0) || (dividend_top >= WIDE'(divisor));
 
     // STEP
-    logic [WIDE-1:0] trial;
-    logic            fits;
+    logic [DIVISOR:0]   partial;
+    logic [DIVISOR+1:0] trial;
+    logic               fits;
 
-    assign fits  = remainder >= shifted;
-    assign trial = remainder - shifted;
+    assign partial = {remainder, pending[QUOTIENT-1]};
+    assign trial   = {1'b0, partial} - {2'b0, divisor_q};
+    assign fits    = !trial[DIVISOR+1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             remainder <= '0;
-            shifted   <= '0;
+            divisor_q <= '0;
+            pending   <= '0;
             bits      <= '0;
             left      <= '0;
             busy      <= 1'b0;
@@ -54,16 +62,17 @@ module funsync_divider #(
                     done     <= 1'b1;
                     busy     <= 1'b0;
                 end else begin
-                    remainder <= WIDE'(dividend);
-                    shifted   <= WIDE'(divisor) << (QUOTIENT - 1);
+                    remainder <= DIVISOR'(dividend_top);
+                    divisor_q <= divisor;
+                    pending   <= QUOTIENT'(dividend);
                     bits      <= '0;
                     left      <= STEP'(QUOTIENT);
                     busy      <= 1'b1;
                 end
             end else if (busy) begin
                 bits      <= {bits[QUOTIENT-3:0], fits};
-                remainder <= fits ? trial : remainder;
-                shifted   <= shifted >> 1;
+                remainder <= fits ? trial[DIVISOR-1:0] : partial[DIVISOR-1:0];
+                pending   <= pending << 1;
                 left      <= left - STEP'(1);
                 if (left == STEP'(1)) begin
                     quotient <= {bits, fits};

@@ -252,7 +252,7 @@ module funsync_logic #(
     logic signed [27:0] load_value_q;
     logic        align_soon;
     logic        align_q;
-    logic signed [27:0] preload_delta;
+    logic signed [27:0] preload_delta;   // hop_shift, taken off the integrator at the load
     logic signed [27:0] base_value;      // integrator before a measurement step
     logic signed [31:0] average_sum;
     logic        averaging;
@@ -351,27 +351,33 @@ module funsync_logic #(
     // before the gap. It realigns only once, because the TDC reading of the next edge was taken with
     // a code predicted before the realignment. A VPA increment outside FCW +- 2, or a count two or
     // more cycles off, is taken the same way, for a gap too short to raise REF_LOST.
-    logic [20:0] increment_error;
+    logic [20:0] increment_bias;     // 2 - FCW, so the VPA increment meets only a 5-bit sum
+    logic [4:0]  increment_top;
+    logic        increment_fits;
     logic        rule_armed;
     logic        count_jump;
     logic        gap_seen;       // the gap flag was up at the last edge
     logic        gap_taken;      // the flagged gap has realigned
     logic        gap_return;
 
-    assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
+    // The increment less FCW lies within +- 2 when the increment plus 2 - FCW lies in 0 to 4. FCW
+    // holds still in the states that arm the rule, so its registered bias is never stale there.
+    assign increment_top   = vpa_q - vpa_last + increment_bias[20:16];
+    assign increment_fits  = increment_top < 5'd4 || (increment_top == 5'd4 && increment_bias[15:0] == 16'd0);
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
     assign gap_return      = gap_seen && !gap_taken;
-    assign vpa_jump        = rule_armed && (gap_return || count_jump || $signed(increment_error) > 21'sh20000 ||
-                                            $signed(increment_error) < -21'sh20000);
+    assign vpa_jump        = rule_armed && (gap_return || count_jump || !increment_fits);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            gap_seen  <= 1'b0;
-            gap_taken <= 1'b0;
+            gap_seen       <= 1'b0;
+            gap_taken      <= 1'b0;
+            increment_bias <= '0;
         end else begin
-            gap_seen  <= gap_ckr;
-            gap_taken <= gap_seen;
+            gap_seen       <= gap_ckr;
+            gap_taken      <= gap_seen;
+            increment_bias <= 21'h20000 - fcw_work;
         end
     end
 
@@ -607,34 +613,72 @@ module funsync_logic #(
     );
 
     // HOP ARITHMETIC
-    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
+    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12. The difference,
+    // the two halves of the product, their sum in two parts and the landing test each take a register,
+    // so GATE decides only once hop_wait shows that all have followed the last change of FCW or gain.
+    // The upper parts of the sum are read straight from the halves, which hold still by then. The
+    // change is kept as the shifted product, and the adders that use it subtract.
     logic signed [21:0] fcw_change;
-    logic signed [38:0] hop_product;
-    logic signed [27:0] hop_delta;
+    logic signed [21:0] hop_low;            // dFCW times the low byte of the gain, >>> 8
+    logic signed [29:0] hop_high;           // dFCW times the high byte
+    logic        [12:0] hop_middle;         // bits 12 to 23 of the product, with the carry out
+    logic signed [15:0] hop_top;            // bits 24 to 39 of the product
+    logic signed [27:0] hop_shift;          // product >>> 12, so the change is -hop_shift
     logic signed [27:0] hop_landing;
     logic               hop_in_reach;
+    logic        [2:0]  hop_wait;
+    logic               hop_moved;          // FCW or gain changes at this edge
 
-    assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-    assign hop_product  = fcw_change * $signed({1'b0, gain});
-    assign hop_delta    = -28'(hop_product >>> 12);
-    assign hop_landing  = integrator + hop_delta;
-    assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
+    assign hop_moved   = load_event || mode_event || mode_apply || state == PREPARE || state == MEASURE;
+    assign hop_top     = 16'($signed(hop_low[21:16])) + 16'($signed(hop_high[29:16])) + 16'(hop_middle[12]);
+    assign hop_landing = integrator - hop_shift;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            fcw_change   <= '0;
+            hop_low      <= '0;
+            hop_high     <= '0;
+            hop_middle   <= '0;
+            hop_shift    <= '0;
+            hop_in_reach <= 1'b0;
+            hop_wait     <= 3'd5;
+        end else begin
+            fcw_change   <= $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
+            hop_low      <= 22'((30'(fcw_change) * 30'($signed({1'b0, gain[7:0]}))) >>> 8);
+            hop_high     <= 30'(fcw_change) * 30'($signed({1'b0, gain[15:8]}));
+            hop_middle   <= 13'(({1'b0, hop_low[15:0]} + {1'b0, hop_high[15:0]}) >> 4);
+            hop_shift    <= {hop_top, hop_middle[11:0]};
+            hop_in_reach <= hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
+            hop_wait     <= hop_moved ? 3'd5 : (hop_wait != 3'd0) ? hop_wait - 3'd1 : hop_wait;
+        end
+    end
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
+    // The estimate is registered, since its operands settle long before a measurement step reads it.
     logic [24:0] estimate_counts;
     logic [36:0] estimate_default;
     logic signed [27:0] band_estimate;
 
     assign estimate_counts  = band_edges * gain;
     assign estimate_default = fcw_work * gain;
-    assign band_estimate    = (band_edges != 9'd0) ? $signed({3'd0, estimate_counts}) :
-                                                      $signed(28'(estimate_default >> 17));
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            band_estimate <= '0;
+        else
+            band_estimate <= (band_edges != 9'd0) ? $signed({3'd0, estimate_counts}) :
+                                                    $signed(28'(estimate_default >> 17));
+    end
 
     // MEASUREMENT AVERAGE
+    // Eight integrator samples are summed, and the step ends two cycles after the last one, once the
+    // differences from the registered sum have been registered in turn.
     logic signed [31:0] average_total;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
+    logic signed [27:0] upper_value;          // integrator to load for BAND + 1
+    logic signed [27:0] lower_value;          // and for BAND - 1
     logic signed [27:0] quarter_change;       // integrator change for a quarter of FCW
     logic signed [7:0]  override_offset;
     logic signed [27:0] override_value;
@@ -649,8 +693,7 @@ module funsync_logic #(
     logic        [8:0]  settle_cycles;
 
     assign average_total   = average_sum + 32'(integrator);
-    assign average         = 28'(average_total >>> 3);
-    assign gain_difference = average - base_value;
+    assign average         = 28'(average_sum >>> 3);
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
@@ -660,11 +703,23 @@ module funsync_logic #(
                              ((long_step && measure_step == 3'd1) ? (quiet == 5'd16 || count >= 9'd226) :
                                                                     (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT));
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
-    assign average_end     = (averaging && average_count == 4'd7) || (settle_ok && !needs_average);
+    assign average_end     = (averaging && average_count == 4'd9) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
-    assign prepared_value  = !parked ? integrator + preload_delta : band_override ? override_value : 28'sd0;
+    assign prepared_value  = !parked ? integrator - preload_delta : band_override ? override_value : 28'sd0;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_difference <= '0;
+            upper_value     <= '0;
+            lower_value     <= '0;
+        end else begin
+            gain_difference <= average - base_value;
+            upper_value     <= average - band_estimate;
+            lower_value     <= base_value + band_estimate;
+        end
+    end
 
     // ACQUISITION LENGTH
     // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
@@ -749,7 +804,7 @@ module funsync_logic #(
             end
 
             if (state == PREPARE || state == MEASURE)
-                preload_delta <= hop_delta;
+                preload_delta <= hop_shift;
 
             if (!cal_freeze && busy_fraction(fcw_work[15:0]) &&
                 ((settled && state == LOCKED) ||
@@ -912,7 +967,8 @@ module funsync_logic #(
                             average_count <= '0;
                             average_sum   <= '0;
                         end else if (averaging) begin
-                            average_sum   <= average_total;
+                            if (average_count < 4'd8)
+                                average_sum <= average_total;
                             average_count <= average_count + 4'd1;
                         end
                         if (average_end) begin
@@ -951,12 +1007,12 @@ module funsync_logic #(
                                     up_valid     <= 1'b0;
                                     down_valid   <= 1'b0;
                                     measure_step <= 3'd4;
-                                    if (band_q != 5'd31 && average - band_estimate >= -FINE_REACH) begin
+                                    if (band_q != 5'd31 && upper_value >= -FINE_REACH) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q + 5'd1;
                                         load_q       <= 1'b1;
                                         align_soon   <= 1'b1;
-                                        load_value_q <= average - band_estimate;
+                                        load_value_q <= upper_value;
                                         measure_step <= 3'd3;
                                     end
                                 end
@@ -973,12 +1029,12 @@ module funsync_logic #(
                                 // Lower neighbour
                                 3'd4: begin
                                     measure_step <= 3'd6;
-                                    if (band_q != 5'd0 && base_value + band_estimate <= FINE_REACH) begin
+                                    if (band_q != 5'd0 && lower_value <= FINE_REACH) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q - 5'd1;
                                         load_q       <= 1'b1;
                                         align_soon   <= 1'b1;
-                                        load_value_q <= base_value + band_estimate;
+                                        load_value_q <= lower_value;
                                         measure_step <= 3'd5;
                                     end
                                 end
@@ -1052,7 +1108,7 @@ module funsync_logic #(
 
                     GATE: begin
                         // OUT_EN has fallen through the gate before any code moves.
-                        if (count >= 9'd2) begin
+                        if (count >= 9'd2 && hop_wait == 3'd0) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;

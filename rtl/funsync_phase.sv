@@ -71,10 +71,18 @@ module funsync_phase #(
     assign acc_next    = !aligned ? acc_start + fcw :
                          align    ? acc_realign + fcw : acc_lead;
 
+    // LEAD VALUE
+    // R_k+1 is formed with one adder, taking twice FCW where the start or a realignment adds FCW first.
+    logic [20:0] lead_base;
+    logic [20:0] lead_step;
+    logic [20:0] lead_next;
+
+    assign lead_base = !aligned ? acc_start : align ? acc_realign : acc_lead;
+    assign lead_step = (!aligned || align) ? fcw << 1 : fcw;
+    assign lead_next = lead_base + lead_step;
+
     // CODE SOURCE
     logic [15:0] code_fraction;
-
-    assign code_fraction = LOOKAHEAD ? 16'(acc_next + fcw) : acc_next[15:0];
 
     // PHASE ERROR
     logic        [4:0]  expected;
@@ -115,6 +123,50 @@ module funsync_phase #(
         end
     endgenerate
 
+    // CODE AHEAD
+    // With the TDC table the fraction that sets the next code is registered a cycle ahead, so the
+    // product starts from a register. For a realignment, one fraction is kept for each TDC reading,
+    // formed from the table's next entries, and the reading only selects. Both assume that FCW holds
+    // still between the two edges. The logic moves FCW two edges ahead of the realignment that
+    // follows it, so only the code of the edge between differs, and the reading that code yields
+    // is the one the realignment drops.
+    generate
+        if (LOOKAHEAD && TDC_TABLE) begin : code_ahead
+            logic [15:0] lead_fraction;          // fraction of R_k+1 + FCW
+            logic [15:0] realign_fraction [9];   // fraction after a realignment, per TDC reading
+            logic [15:0] lead_offset;            // FCW on top of the lead step
+            logic [15:0] base_fraction;
+            logic [15:0] base_step;
+            logic [15:0] table_next [9];
+
+            assign lead_offset   = (!aligned || align) ? 16'(fcw) + 16'(fcw << 1) : 16'(fcw << 1);
+            assign base_fraction = park ? 16'hffff : lead_base[15:0];
+            assign base_step     = park ? 16'(fcw << 1) : lead_offset;
+
+            always_comb begin
+                for (int i = 0; i < 9; i++)
+                    table_next[i] = 16'(tdc_rounded(5'(i - 4), tdc_gain_next) <<< 6);
+            end
+
+            always_ff @(posedge ckr or negedge rst_n) begin
+                if (!rst_n) begin
+                    lead_fraction <= '0;
+                    for (int i = 0; i < 9; i++)
+                        realign_fraction[i] <= '0;
+                end else begin
+                    lead_fraction <= lead_base[15:0] + lead_offset;
+                    for (int i = 0; i < 9; i++)
+                        realign_fraction[i] <= base_fraction + (base_step - table_next[i]);
+                end
+            end
+
+            assign code_fraction = !aligned ? lead_next[15:0] :
+                                   align    ? realign_fraction[ones(tdc)] : lead_fraction;
+        end else begin : code_direct
+            assign code_fraction = LOOKAHEAD ? lead_next[15:0] : acc_next[15:0];
+        end
+    endgenerate
+
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
     assign phe_valid  = aligned && !align && !realigned;
     assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
@@ -140,7 +192,7 @@ module funsync_phase #(
             realigned      <= LOOKAHEAD && align;
             aligned        <= 1'b1;
             acc_integer_q  <= acc_next[20:16];
-            acc_lead       <= acc_next + fcw;
+            acc_lead       <= lead_next;
             phe_monitor    <= phe;
             if (park) begin
                 acc_fraction_q <= 16'hffff;
