@@ -92,14 +92,32 @@ module funsync_calibration #(
     );
 
     // K_REF
-    // The product takes a register of its own, so K_REF follows K_DTC two cycles late.
-    logic [36:0] k_ref_product;                // 14.23
+    // K_DTC times FCW is formed over three registers: the two bytes of K_DTC times a local copy of
+    // FCW, then the middle of their sum with its carry, then K_REF. K_REF thus follows K_DTC by three
+    // cycles rather than one, which only the limit checks and the next channel load see.
+    logic [20:0] fcw_q;
+    logic [28:0] product_high;                 // high byte of K_DTC times FCW
+    logic [28:0] product_low;                  // low byte
+    logic [12:0] product_middle;               // bits 20 to 31 of the product, with the carry out
+    logic [4:0]  product_upper;                // high byte's share of bits 32 to 36
+    logic [4:0]  product_top;                  // bits 32 to 36
+
+    assign product_top = product_upper + 5'(product_middle[12]);
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            k_ref_product <= '0;
-        else
-            k_ref_product <= k_dtc_q[23:8] * fcw;
+        if (!rst_n) begin
+            fcw_q          <= '0;
+            product_high   <= '0;
+            product_low    <= '0;
+            product_middle <= '0;
+            product_upper  <= '0;
+        end else begin
+            fcw_q          <= fcw;
+            product_high   <= k_dtc_q[23:16] * fcw_q;
+            product_low    <= k_dtc_q[15:8] * fcw_q;
+            product_middle <= 13'(({1'b0, product_high[23:0], 8'd0} + {5'd0, product_low}) >> 20);
+            product_upper  <= product_high[28:24];
+        end
     end
 
     // RUNNING MEANS
@@ -117,6 +135,8 @@ module funsync_calibration #(
     logic signed [TDC_SUM-1:0] tdc_offset;
     logic signed [PHE_SUM-1:0] phe_kept;      // the sums less their decay, ready before the reading
     logic signed [TDC_SUM-1:0] tdc_kept;
+    logic signed [15:0]        phe_q;         // the reading, registered for the PHE mean
+    logic                      phe_taken;
 
     localparam logic signed [TDC_SUM-1:0] TDC_LIMIT = 1 <<< MEAN_SHIFT;  // one stage
 
@@ -132,9 +152,23 @@ module funsync_calibration #(
         end else if (apply) begin
             phe_sum <= '0;
             tdc_sum <= '0;
-        end else if (sample) begin
-            phe_sum <= phe_kept + PHE_SUM'(phe);
-            tdc_sum <= tdc_kept + tdc_offset;
+        end else begin
+            if (phe_taken)
+                phe_sum <= phe_kept + PHE_SUM'(phe_q);
+            if (sample)
+                tdc_sum <= tdc_kept + tdc_offset;
+        end
+    end
+
+    // The PHE mean takes each reading a cycle late, from a register, so that the TDC's path ends
+    // there. A reading from the cycle of APPLY is dropped with the sums.
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            phe_q     <= '0;
+            phe_taken <= 1'b0;
+        end else begin
+            phe_q     <= phe;
+            phe_taken <= sample && !apply;
         end
     end
 
@@ -187,7 +221,7 @@ module funsync_calibration #(
             end_count  <= '0;
             fail_q     <= 1'b0;
         end else begin
-            k_ref_q <= k_ref_product[36] ? 16'hffff : 16'(k_ref_product >> 20);
+            k_ref_q <= product_top[4] ? 16'hffff : {product_top[3:0], product_middle[11:0]};
 
             if (gain_done)
                 tdc_gain_q <= gain_quotient;

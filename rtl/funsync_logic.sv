@@ -268,7 +268,6 @@ module funsync_logic #(
     logic [3:0]  tdc_last;               // TDC reading of the last filter update
     logic        runaway;
     logic [15:0] track_count;
-    logic [4:0]  vpa_last;
     logic [7:0]  mode_next;              // last MODE taken from the register block
     logic        mode_wait;              // a code-moving mode change waits for the gate
     logic        mode_count;
@@ -351,8 +350,10 @@ module funsync_logic #(
     // before the gap. It realigns only once, because the TDC reading of the next edge was taken with
     // a code predicted before the realignment. A VPA increment outside FCW +- 2, or a count two or
     // more cycles off, is taken the same way, for a gap too short to raise REF_LOST.
-    logic [20:0] increment_bias;     // 2 - FCW, so the VPA increment meets only a 5-bit sum
-    logic [4:0]  increment_top;
+    logic [20:0] increment_bias;     // 2 - FCW
+    logic [4:0]  increment_shift;
+    logic [31:0] increment_pattern;
+    logic [31:0] increment_mask;     // VPA readings whose increment lies within FCW +- 2
     logic        increment_fits;
     logic        rule_armed;
     logic        count_jump;
@@ -360,10 +361,14 @@ module funsync_logic #(
     logic        gap_taken;      // the flagged gap has realigned
     logic        gap_return;
 
-    // The increment less FCW lies within +- 2 when the increment plus 2 - FCW lies in 0 to 4. FCW
-    // holds still in the states that arm the rule, so its registered bias is never stale there.
-    assign increment_top   = vpa_q - vpa_last + increment_bias[20:16];
-    assign increment_fits  = increment_top < 5'd4 || (increment_top == 5'd4 && increment_bias[15:0] == 16'd0);
+    // The increment less FCW lies within +- 2 when the increment plus 2 - FCW lies in 0 to 4. The
+    // readings that pass are marked a cycle ahead, from the reading that becomes VPA_LAST, so the
+    // new reading only selects a bit and the realignment it raises comes early in the cycle. FCW
+    // holds still in the states that arm the rule, so the mask is never stale there.
+    assign increment_bias    = 21'h20000 - fcw_work;
+    assign increment_shift   = increment_bias[20:16] - vpa_q;
+    assign increment_pattern = {27'd0, increment_bias[15:0] == 16'd0, 4'b1111};
+    assign increment_fits    = increment_mask[vpa_q];
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
     assign gap_return      = gap_seen && !gap_taken;
@@ -373,11 +378,11 @@ module funsync_logic #(
         if (!rst_n) begin
             gap_seen       <= 1'b0;
             gap_taken      <= 1'b0;
-            increment_bias <= '0;
+            increment_mask <= '0;
         end else begin
             gap_seen       <= gap_ckr;
             gap_taken      <= gap_seen;
-            increment_bias <= 21'h20000 - fcw_work;
+            increment_mask <= (increment_pattern >> increment_shift) | (increment_pattern << (6'd32 - 6'(increment_shift)));
         end
     end
 
@@ -619,6 +624,7 @@ module funsync_logic #(
     // The upper parts of the sum are read straight from the halves, which hold still by then. The
     // change is kept as the shifted product, and the adders that use it subtract.
     logic signed [21:0] fcw_change;
+    logic        [15:0] hop_gain;           // local copy of the gain
     logic signed [21:0] hop_low;            // dFCW times the low byte of the gain, >>> 8
     logic signed [29:0] hop_high;           // dFCW times the high byte
     logic        [12:0] hop_middle;         // bits 12 to 23 of the product, with the carry out
@@ -636,6 +642,7 @@ module funsync_logic #(
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             fcw_change   <= '0;
+            hop_gain     <= '0;
             hop_low      <= '0;
             hop_high     <= '0;
             hop_middle   <= '0;
@@ -644,8 +651,9 @@ module funsync_logic #(
             hop_wait     <= 3'd5;
         end else begin
             fcw_change   <= $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-            hop_low      <= 22'((30'(fcw_change) * 30'($signed({1'b0, gain[7:0]}))) >>> 8);
-            hop_high     <= 30'(fcw_change) * 30'($signed({1'b0, gain[15:8]}));
+            hop_gain     <= gain;
+            hop_low      <= 22'((30'(fcw_change) * 30'($signed({1'b0, hop_gain[7:0]}))) >>> 8);
+            hop_high     <= 30'(fcw_change) * 30'($signed({1'b0, hop_gain[15:8]}));
             hop_middle   <= 13'(({1'b0, hop_low[15:0]} + {1'b0, hop_high[15:0]}) >> 4);
             hop_shift    <= {hop_top, hop_middle[11:0]};
             hop_in_reach <= hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
@@ -655,25 +663,50 @@ module funsync_logic #(
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
-    // The estimate is registered, since its operands settle long before a measurement step reads it.
+    // Its operands settle long before a measurement step reads it, so the estimate is formed over
+    // four registers: copies of the operands, the products by byte of the gain, the middle of their
+    // sum with its carry, then the estimate.
+    logic [15:0] estimate_gain;
+    logic [20:0] estimate_fcw;
+    logic [8:0]  estimate_edges;
     logic [24:0] estimate_counts;
-    logic [36:0] estimate_default;
+    logic [28:0] estimate_high;             // channel times the high byte of the gain
+    logic [20:0] estimate_low;              // and times the low byte, >> 8
+    logic [12:0] estimate_middle;           // bits 17 to 28 of the channel product, with the carry out
+    logic [7:0]  estimate_upper;            // high byte's share of bits 29 to 36
+    logic [27:0] estimate_default;          // channel times gain >> 17
     logic signed [27:0] band_estimate;
 
-    assign estimate_counts  = band_edges * gain;
-    assign estimate_default = fcw_work * gain;
+    assign estimate_default = 28'({estimate_upper + 8'(estimate_middle[12]), estimate_middle[11:0]});
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            band_estimate <= '0;
-        else
-            band_estimate <= (band_edges != 9'd0) ? $signed({3'd0, estimate_counts}) :
-                                                    $signed(28'(estimate_default >> 17));
+        if (!rst_n) begin
+            estimate_gain   <= '0;
+            estimate_fcw    <= '0;
+            estimate_edges  <= '0;
+            estimate_counts <= '0;
+            estimate_high   <= '0;
+            estimate_low    <= '0;
+            estimate_middle <= '0;
+            estimate_upper  <= '0;
+            band_estimate   <= '0;
+        end else begin
+            estimate_gain   <= gain;
+            estimate_fcw    <= fcw_work;
+            estimate_edges  <= band_edges;
+            estimate_counts <= estimate_edges * estimate_gain;
+            estimate_high   <= estimate_fcw * estimate_gain[15:8];
+            estimate_low    <= 21'((29'(estimate_fcw) * estimate_gain[7:0]) >> 8);
+            estimate_middle <= 13'(({1'b0, estimate_high[20:0]} + {1'b0, estimate_low}) >> 9);
+            estimate_upper  <= estimate_high[28:21];
+            band_estimate   <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
+        end
     end
 
     // MEASUREMENT AVERAGE
-    // Eight integrator samples are summed, and the step ends two cycles after the last one, once the
-    // differences from the registered sum have been registered in turn.
+    // Eight integrator samples are summed, and the step ends four cycles after the last one. The
+    // differences that the step needs are formed from the registered sum in two halves, a cycle each,
+    // and the measured gain takes one more register.
     logic signed [31:0] average_total;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
@@ -684,7 +717,10 @@ module funsync_logic #(
     logic signed [27:0] override_value;
     logic signed [27:0] prepared_value;
     logic        [27:0] gain_magnitude;
-    logic        [15:0] gain_measured;
+    logic        [15:0] gain_measured;        // registered
+    logic        [14:0] gain_low_half;        // low 14 bits of each difference, with the carry out
+    logic        [14:0] upper_low_half;
+    logic        [14:0] lower_low_half;
     logic        [15:0] gain_low;
     logic        [15:0] gain_high;
     logic               average_end;
@@ -697,13 +733,12 @@ module funsync_logic #(
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
-    assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
     assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd60 : SETTLE;
     assign settle_ok       = !averaging && count >= settle_cycles &&
                              ((long_step && measure_step == 3'd1) ? (quiet == 5'd16 || count >= 9'd226) :
                                                                     (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT));
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
-    assign average_end     = (averaging && average_count == 4'd9) || (settle_ok && !needs_average);
+    assign average_end     = (averaging && average_count == 4'd11) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
@@ -711,13 +746,21 @@ module funsync_logic #(
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
+            gain_low_half   <= '0;
+            upper_low_half  <= '0;
+            lower_low_half  <= '0;
             gain_difference <= '0;
             upper_value     <= '0;
             lower_value     <= '0;
+            gain_measured   <= '0;
         end else begin
-            gain_difference <= average - base_value;
-            upper_value     <= average - band_estimate;
-            lower_value     <= base_value + band_estimate;
+            gain_low_half   <= {1'b0, average[13:0]} + {1'b0, ~base_value[13:0]} + 15'd1;
+            upper_low_half  <= {1'b0, average[13:0]} + {1'b0, ~band_estimate[13:0]} + 15'd1;
+            lower_low_half  <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
+            gain_difference <= {average[27:14] + ~base_value[27:14] + 14'(gain_low_half[14]), gain_low_half[13:0]};
+            upper_value     <= {average[27:14] + ~band_estimate[27:14] + 14'(upper_low_half[14]), upper_low_half[13:0]};
+            lower_value     <= {base_value[27:14] + band_estimate[27:14] + 14'(lower_low_half[14]), lower_low_half[13:0]};
+            gain_measured   <= (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
         end
     end
 
@@ -773,7 +816,6 @@ module funsync_logic #(
             track_stepped       <= 1'b0;
             tdc_last            <= 4'd4;
             track_count         <= '0;
-            vpa_last            <= '0;
             cfg_mode            <= MODE_RESET;
             mode_next           <= MODE_RESET;
             mode_wait           <= 1'b0;
@@ -786,7 +828,6 @@ module funsync_logic #(
             align_soon   <= 1'b0;
             align_q      <= align_soon;
             band_pending <= 1'b0;
-            vpa_last     <= vpa_q;
             count        <= (count == 9'd511) ? count : count + 9'd1;
 
             if (band_pending)

@@ -81,8 +81,6 @@ module funsync_phase #(
     assign lead_step = (!aligned || align) ? fcw << 1 : fcw;
     assign lead_next = lead_base + lead_step;
 
-    // CODE SOURCE
-    logic [15:0] code_fraction;
 
     // PHASE ERROR
     logic        [4:0]  expected;
@@ -124,46 +122,70 @@ module funsync_phase #(
     endgenerate
 
     // CODE AHEAD
-    // With the TDC table the fraction that sets the next code is registered a cycle ahead, so the
-    // product starts from a register. For a realignment, one fraction is kept for each TDC reading,
-    // formed from the table's next entries, and the reading only selects. Both assume that FCW holds
-    // still between the two edges. The logic moves FCW two edges ahead of the realignment that
-    // follows it, so only the code of the edge between differs, and the reading that code yields
-    // is the one the realignment drops.
+    // With the TDC table, 1 - frac for the next code is registered a cycle ahead, so the product
+    // starts from a register. It is kept as its low 16 bits and a flag for a fraction of zero. For a
+    // realignment one value is kept for each TDC reading, formed from the table's next entries, and
+    // the reading only selects. Both assume that FCW holds still between the two edges. The logic
+    // moves FCW two edges ahead of the realignment that follows it, so only the code of the edge
+    // between differs, and the reading that code yields is the one the realignment drops. The logic
+    // also parks the DTC at the first edge after reset, which therefore needs no value.
+    function automatic logic [8:0] remaining_code(input logic [15:0] remaining, input logic whole,
+                                                  input logic [15:0] gain);
+        logic [32:0] product;
+        logic [9:0]  rounded;
+        product = whole ? {1'b0, gain, 16'd0} : 33'(remaining * gain);
+        rounded = 10'((product + 33'h400000) >> 23);
+        remaining_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+    endfunction
+
+    logic [8:0] ahead_code;
+
     generate
         if (LOOKAHEAD && TDC_TABLE) begin : code_ahead
-            logic [15:0] lead_fraction;          // fraction of R_k+1 + FCW
-            logic [15:0] realign_fraction [9];   // fraction after a realignment, per TDC reading
+            logic [15:0] lead_remaining;         // -frac of R_k+1 + FCW
+            logic        lead_whole;             // and that fraction is zero
+            logic [15:0] realign_remaining [9];  // the same after a realignment, per TDC reading
+            logic [8:0]  realign_whole;
             logic [15:0] lead_offset;            // FCW on top of the lead step
             logic [15:0] base_fraction;
             logic [15:0] base_step;
             logic [15:0] table_next [9];
+            logic [15:0] realign_offset [9];
+            logic [3:0]  reading;
 
             assign lead_offset   = (!aligned || align) ? 16'(fcw) + 16'(fcw << 1) : 16'(fcw << 1);
             assign base_fraction = park ? 16'hffff : lead_base[15:0];
             assign base_step     = park ? 16'(fcw << 1) : lead_offset;
+            assign reading       = ones(tdc);
 
             always_comb begin
-                for (int i = 0; i < 9; i++)
-                    table_next[i] = 16'(tdc_rounded(5'(i - 4), tdc_gain_next) <<< 6);
+                for (int i = 0; i < 9; i++) begin
+                    table_next[i]     = 16'(tdc_rounded(5'(i - 4), tdc_gain_next) <<< 6);
+                    realign_offset[i] = table_next[i] - base_step;
+                end
             end
 
             always_ff @(posedge ckr or negedge rst_n) begin
                 if (!rst_n) begin
-                    lead_fraction <= '0;
+                    lead_remaining <= '0;
+                    lead_whole     <= 1'b0;
+                    realign_whole  <= '0;
                     for (int i = 0; i < 9; i++)
-                        realign_fraction[i] <= '0;
+                        realign_remaining[i] <= '0;
                 end else begin
-                    lead_fraction <= lead_base[15:0] + lead_offset;
-                    for (int i = 0; i < 9; i++)
-                        realign_fraction[i] <= base_fraction + (base_step - table_next[i]);
+                    lead_remaining <= -lead_offset - lead_base[15:0];
+                    lead_whole     <= lead_base[15:0] == -lead_offset;
+                    for (int i = 0; i < 9; i++) begin
+                        realign_remaining[i] <= realign_offset[i] - base_fraction;
+                        realign_whole[i]     <= base_fraction == realign_offset[i];
+                    end
                 end
             end
 
-            assign code_fraction = !aligned ? lead_next[15:0] :
-                                   align    ? realign_fraction[ones(tdc)] : lead_fraction;
+            assign ahead_code = align ? remaining_code(realign_remaining[reading], realign_whole[reading], k_dtc) :
+                                        remaining_code(lead_remaining, lead_whole, k_dtc);
         end else begin : code_direct
-            assign code_fraction = LOOKAHEAD ? lead_next[15:0] : acc_next[15:0];
+            assign ahead_code = predict_code(LOOKAHEAD ? lead_next[15:0] : acc_next[15:0], k_dtc);
         end
     endgenerate
 
@@ -199,7 +221,7 @@ module funsync_phase #(
                 code_q         <= '0;
             end else begin
                 acc_fraction_q <= acc_next[15:0];
-                code_q         <= predict_code(code_fraction, k_dtc);
+                code_q         <= ahead_code;
             end
         end
     end
