@@ -665,7 +665,8 @@ module funsync_logic #(
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
     // four registers: copies of the operands, the products by byte of the gain, the middle of their
-    // sum with its carry, then the estimate.
+    // sum with its carry, then the estimate. The copies load only in MEASURE, where the estimate is
+    // read, so that synthesis keeps them apart from the other copies of the gain and FCW.
     logic [15:0] estimate_gain;
     logic [20:0] estimate_fcw;
     logic [8:0]  estimate_edges;
@@ -691,9 +692,11 @@ module funsync_logic #(
             estimate_upper  <= '0;
             band_estimate   <= '0;
         end else begin
-            estimate_gain   <= gain;
-            estimate_fcw    <= fcw_work;
-            estimate_edges  <= band_edges;
+            if (state == MEASURE) begin
+                estimate_gain  <= gain;
+                estimate_fcw   <= fcw_work;
+                estimate_edges <= band_edges;
+            end
             estimate_counts <= estimate_edges * estimate_gain;
             estimate_high   <= estimate_fcw * estimate_gain[15:8];
             estimate_low    <= 21'((29'(estimate_fcw) * estimate_gain[7:0]) >> 8);
@@ -704,23 +707,30 @@ module funsync_logic #(
     end
 
     // MEASUREMENT AVERAGE
-    // Eight integrator samples are summed, and the step ends four cycles after the last one. The
-    // differences that the step needs are formed from the registered sum in two halves, a cycle each,
-    // and the measured gain takes one more register.
-    logic signed [31:0] average_total;
+    // Eight integrator samples are summed, and the step ends two cycles after the last one. Beside the
+    // plain sum, five more sums start from minus eight times what each result takes off the average,
+    // so that their eighths are the differences themselves, and no wide subtraction follows the last
+    // sample. A start value of -x is loaded as ~x, with the missing 1 carried into the first sample.
+    logic signed [31:0] average_base;         // sum - 8 * base_value
+    logic signed [31:0] average_flip;         // 8 * base_value + 7 - sum, for the magnitude
+    logic signed [31:0] average_upper;        // sum - 8 * band_estimate
+    logic signed [31:0] average_lower;        // sum - 8 * quarter_change
+    logic signed [31:0] average_raise;        // sum + 8 * quarter_change
+    logic               average_first;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
     logic signed [27:0] upper_value;          // integrator to load for BAND + 1
+    logic               upper_reach;
     logic signed [27:0] lower_value;          // and for BAND - 1
+    logic               lower_reach;
+    logic        [14:0] lower_low_half;       // low 14 bits of lower_value, with the carry out
+    logic signed [27:0] quarter_value;        // the integrator to load with the quarter step
     logic signed [27:0] quarter_change;       // integrator change for a quarter of FCW
     logic signed [7:0]  override_offset;
     logic signed [27:0] override_value;
     logic signed [27:0] prepared_value;
     logic        [27:0] gain_magnitude;
-    logic        [15:0] gain_measured;        // registered
-    logic        [14:0] gain_low_half;        // low 14 bits of each difference, with the carry out
-    logic        [14:0] upper_low_half;
-    logic        [14:0] lower_low_half;
+    logic        [15:0] gain_measured;
     logic        [15:0] gain_low;
     logic        [15:0] gain_high;
     logic               average_end;
@@ -728,9 +738,12 @@ module funsync_logic #(
     logic               needs_average;
     logic        [8:0]  settle_cycles;
 
-    assign average_total   = average_sum + 32'(integrator);
+    assign average_first   = average_count == 4'd0;
     assign average         = 28'(average_sum >>> 3);
-    assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
+    assign gain_difference = 28'(average_base >>> 3);
+    assign upper_value     = 28'(average_upper >>> 3);
+    assign quarter_value   = (average_sum >= 0) ? 28'(average_lower >>> 3) : 28'(average_raise >>> 3);
+    assign gain_magnitude  = (average_base < 0) ? 28'(average_flip >>> 3) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd60 : SETTLE;
@@ -738,7 +751,7 @@ module funsync_logic #(
                              ((long_step && measure_step == 3'd1) ? (quiet == 5'd16 || count >= 9'd226) :
                                                                     (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT));
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
-    assign average_end     = (averaging && average_count == 4'd11) || (settle_ok && !needs_average);
+    assign average_end     = (averaging && average_count == 4'd9) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
@@ -746,21 +759,35 @@ module funsync_logic #(
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            gain_low_half   <= '0;
-            upper_low_half  <= '0;
-            lower_low_half  <= '0;
-            gain_difference <= '0;
-            upper_value     <= '0;
-            lower_value     <= '0;
-            gain_measured   <= '0;
+            average_base   <= '0;
+            average_flip   <= '0;
+            average_upper  <= '0;
+            average_lower  <= '0;
+            average_raise  <= '0;
+            upper_reach    <= 1'b0;
+            lower_low_half <= '0;
+            lower_value    <= '0;
+            lower_reach    <= 1'b0;
+            gain_measured  <= '0;
         end else begin
-            gain_low_half   <= {1'b0, average[13:0]} + {1'b0, ~base_value[13:0]} + 15'd1;
-            upper_low_half  <= {1'b0, average[13:0]} + {1'b0, ~band_estimate[13:0]} + 15'd1;
-            lower_low_half  <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
-            gain_difference <= {average[27:14] + ~base_value[27:14] + 14'(gain_low_half[14]), gain_low_half[13:0]};
-            upper_value     <= {average[27:14] + ~band_estimate[27:14] + 14'(upper_low_half[14]), upper_low_half[13:0]};
-            lower_value     <= {base_value[27:14] + band_estimate[27:14] + 14'(lower_low_half[14]), lower_low_half[13:0]};
-            gain_measured   <= (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
+            if (state == MEASURE && settle_ok && needs_average) begin
+                average_base  <= ~(32'(base_value) <<< 3);
+                average_flip  <= (32'(base_value) <<< 3) | 32'd7;
+                average_upper <= ~(32'(band_estimate) <<< 3);
+                average_lower <= ~(32'(quarter_change) <<< 3);
+                average_raise <= 32'(quarter_change) <<< 3;
+            end else if (averaging && average_count < 4'd8) begin
+                average_base  <= average_base + 32'(integrator) + 32'(average_first);
+                average_flip  <= average_flip - 32'(integrator);
+                average_upper <= average_upper + 32'(integrator) + 32'(average_first);
+                average_lower <= average_lower + 32'(integrator) + 32'(average_first);
+                average_raise <= average_raise + 32'(integrator);
+            end
+            upper_reach    <= average_upper >= -(32'(FINE_REACH) <<< 3);
+            lower_low_half <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
+            lower_value    <= {base_value[27:14] + band_estimate[27:14] + 14'(lower_low_half[14]), lower_low_half[13:0]};
+            lower_reach    <= lower_value <= FINE_REACH;
+            gain_measured  <= (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
         end
     end
 
@@ -1009,7 +1036,7 @@ module funsync_logic #(
                             average_sum   <= '0;
                         end else if (averaging) begin
                             if (average_count < 4'd8)
-                                average_sum <= average_total;
+                                average_sum <= average_sum + 32'(integrator);
                             average_count <= average_count + 4'd1;
                         end
                         if (average_end) begin
@@ -1025,7 +1052,7 @@ module funsync_logic #(
                                     fcw_work     <= (average >= 0) ? fcw_work + QUARTER : fcw_work - QUARTER;
                                     load_q       <= 1'b1;
                                     align_soon   <= 1'b1;
-                                    load_value_q <= (average >= 0) ? average - quarter_change : average + quarter_change;
+                                    load_value_q <= quarter_value;
                                     measure_step <= 3'd1;
                                 end
                                 // DCO gain from the settled change, then back to the channel
@@ -1048,7 +1075,7 @@ module funsync_logic #(
                                     up_valid     <= 1'b0;
                                     down_valid   <= 1'b0;
                                     measure_step <= 3'd4;
-                                    if (band_q != 5'd31 && upper_value >= -FINE_REACH) begin
+                                    if (band_q != 5'd31 && upper_reach) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q + 5'd1;
                                         load_q       <= 1'b1;
@@ -1070,7 +1097,7 @@ module funsync_logic #(
                                 // Lower neighbour
                                 3'd4: begin
                                     measure_step <= 3'd6;
-                                    if (band_q != 5'd0 && lower_value <= FINE_REACH) begin
+                                    if (band_q != 5'd0 && lower_reach) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q - 5'd1;
                                         load_q       <= 1'b1;

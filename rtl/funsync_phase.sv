@@ -72,14 +72,15 @@ module funsync_phase #(
                          align    ? acc_realign + fcw : acc_lead;
 
     // LEAD VALUE
-    // R_k+1 is formed with one adder, taking twice FCW where the start or a realignment adds FCW first.
-    logic [20:0] lead_base;
-    logic [20:0] lead_step;
+    // R_k+1 takes twice FCW where the start or a realignment adds FCW first. The realigned value has
+    // an adder of its own, so the late realignment only selects.
+    logic [20:0] lead_plain;
+    logic [20:0] lead_realigned;
     logic [20:0] lead_next;
 
-    assign lead_base = !aligned ? acc_start : align ? acc_realign : acc_lead;
-    assign lead_step = (!aligned || align) ? fcw << 1 : fcw;
-    assign lead_next = lead_base + lead_step;
+    assign lead_plain     = !aligned ? acc_start + (fcw << 1) : acc_lead + fcw;
+    assign lead_realigned = acc_realign + (fcw << 1);
+    assign lead_next      = (aligned && align) ? lead_realigned : lead_plain;
 
 
     // PHASE ERROR
@@ -152,9 +153,11 @@ module funsync_phase #(
             logic [15:0] table_next [9];
             logic [15:0] realign_offset [9];
             logic [3:0]  reading;
+            logic [15:0] lead_base;              // fraction of R_k before the lead step
 
+            assign lead_base     = !aligned ? acc_start[15:0] : align ? acc_realign[15:0] : acc_lead[15:0];
             assign lead_offset   = (!aligned || align) ? 16'(fcw) + 16'(fcw << 1) : 16'(fcw << 1);
-            assign base_fraction = park ? 16'hffff : lead_base[15:0];
+            assign base_fraction = park ? 16'hffff : lead_base;
             assign base_step     = park ? 16'(fcw << 1) : lead_offset;
             assign reading       = ones(tdc);
 
@@ -173,8 +176,8 @@ module funsync_phase #(
                     for (int i = 0; i < 9; i++)
                         realign_remaining[i] <= '0;
                 end else begin
-                    lead_remaining <= -lead_offset - lead_base[15:0];
-                    lead_whole     <= lead_base[15:0] == -lead_offset;
+                    lead_remaining <= -lead_offset - lead_base;
+                    lead_whole     <= lead_base == -lead_offset;
                     for (int i = 0; i < 9; i++) begin
                         realign_remaining[i] <= realign_offset[i] - base_fraction;
                         realign_whole[i]     <= base_fraction == realign_offset[i];
