@@ -135,14 +135,22 @@ module funsync_calibration #(
     logic signed [TDC_SUM-1:0] tdc_offset;
     logic signed [PHE_SUM-1:0] phe_kept;      // the sums less their decay, ready before the reading
     logic signed [TDC_SUM-1:0] tdc_kept;
-    logic signed [15:0]        phe_q;         // the reading, registered for the PHE mean
-    logic                      phe_taken;
+    logic signed [PHE_SUM-1:0] phe_wide;
+    logic        [11:0]        phe_low;       // low 11 bits of the new PHE sum, with the carry out
+    logic        [PHE_SUM-12:0] phe_high;     // upper bits for either carry
+    logic        [PHE_SUM-12:0] phe_high_carry;
 
     localparam logic signed [TDC_SUM-1:0] TDC_LIMIT = 1 <<< MEAN_SHIFT;  // one stage
 
     assign phe_mean   = 16'(phe_sum >>> MEAN_SHIFT);
     assign tdc_offset = TDC_SUM'($signed({1'b0, tdc_ones}) - 5'sd4);
     assign phe_kept   = phe_sum - (phe_sum >>> MEAN_SHIFT);
+    assign phe_wide   = PHE_SUM'(phe);
+
+    // The new PHE sum is a carry-select adder, so the reading's upper bits meet only half its length.
+    assign phe_low        = {1'b0, phe_kept[10:0]} + {1'b0, phe_wide[10:0]};
+    assign phe_high       = phe_kept[PHE_SUM-1:11] + phe_wide[PHE_SUM-1:11];
+    assign phe_high_carry = phe_kept[PHE_SUM-1:11] + phe_wide[PHE_SUM-1:11] + 1'b1;
     assign tdc_kept   = tdc_sum - (tdc_sum >>> MEAN_SHIFT);
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -152,23 +160,9 @@ module funsync_calibration #(
         end else if (apply) begin
             phe_sum <= '0;
             tdc_sum <= '0;
-        end else begin
-            if (phe_taken)
-                phe_sum <= phe_kept + PHE_SUM'(phe_q);
-            if (sample)
-                tdc_sum <= tdc_kept + tdc_offset;
-        end
-    end
-
-    // The PHE mean takes each reading a cycle late, from a register, so that the TDC's path ends
-    // there. A reading from the cycle of APPLY is dropped with the sums.
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            phe_q     <= '0;
-            phe_taken <= 1'b0;
-        end else begin
-            phe_q     <= phe;
-            phe_taken <= sample && !apply;
+        end else if (sample) begin
+            phe_sum <= {phe_low[11] ? phe_high_carry : phe_high, phe_low[10:0]};
+            tdc_sum <= tdc_kept + tdc_offset;
         end
     end
 

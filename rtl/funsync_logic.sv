@@ -708,15 +708,44 @@ module funsync_logic #(
 
     // MEASUREMENT AVERAGE
     // Eight integrator samples are summed, and the step ends two cycles after the last one. Beside the
-    // plain sum, five more sums start from minus eight times what each result takes off the average,
-    // so that their eighths are the differences themselves, and no wide subtraction follows the last
-    // sample. A start value of -x is loaded as ~x, with the missing 1 carried into the first sample.
+    // plain sum, five more sums start from eight times what each result takes off or adds to the
+    // average, so that their eighths are the differences themselves, and no wide subtraction follows
+    // the last sample. The negative start values are formed in two halves while their operands hold
+    // still, and every sum is a carry-select adder, so the integrator meets only half its length.
+    // The sum for the magnitude adds ~sample, one less than -sample, so it starts 8 higher.
+    function automatic logic [31:0] select_add(input logic [31:0] a, input logic [31:0] b);
+        logic [16:0] low;
+        logic [15:0] high;
+        logic [15:0] high_carry;
+        low        = {1'b0, a[15:0]} + {1'b0, b[15:0]};
+        high       = a[31:16] + b[31:16];
+        high_carry = a[31:16] + b[31:16] + 16'd1;
+        select_add = {low[16] ? high_carry : high, low[15:0]};
+    endfunction
+
+    function automatic logic [16:0] negate_low(input logic [15:0] value);
+        negate_low = {1'b0, ~value} + 17'd1;
+    endfunction
+
+    function automatic logic [31:0] negate_high(input logic [15:0] value, input logic [16:0] low);
+        negate_high = {~value + 16'(low[16]), low[15:0]};
+    endfunction
+
+    logic [31:0]        base_eight;
+    logic [31:0]        upper_eight;
+    logic [31:0]        lower_eight;
+
+    logic [16:0]        base_start_low;       // -8 * base_value, low half first
+    logic [31:0]        base_start;
+    logic [16:0]        upper_start_low;      // -8 * band_estimate
+    logic [31:0]        upper_start;
+    logic [16:0]        lower_start_low;      // -8 * quarter_change
+    logic [31:0]        lower_start;
     logic signed [31:0] average_base;         // sum - 8 * base_value
     logic signed [31:0] average_flip;         // 8 * base_value + 7 - sum, for the magnitude
     logic signed [31:0] average_upper;        // sum - 8 * band_estimate
     logic signed [31:0] average_lower;        // sum - 8 * quarter_change
     logic signed [31:0] average_raise;        // sum + 8 * quarter_change
-    logic               average_first;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
     logic signed [27:0] upper_value;          // integrator to load for BAND + 1
@@ -738,7 +767,9 @@ module funsync_logic #(
     logic               needs_average;
     logic        [8:0]  settle_cycles;
 
-    assign average_first   = average_count == 4'd0;
+    assign base_eight      = 32'(base_value) <<< 3;
+    assign upper_eight     = 32'(band_estimate) <<< 3;
+    assign lower_eight     = 32'(quarter_change) <<< 3;
     assign average         = 28'(average_sum >>> 3);
     assign gain_difference = 28'(average_base >>> 3);
     assign upper_value     = 28'(average_upper >>> 3);
@@ -759,6 +790,12 @@ module funsync_logic #(
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
+            base_start_low  <= '0;
+            base_start      <= '0;
+            upper_start_low <= '0;
+            upper_start     <= '0;
+            lower_start_low <= '0;
+            lower_start     <= '0;
             average_base   <= '0;
             average_flip   <= '0;
             average_upper  <= '0;
@@ -770,18 +807,25 @@ module funsync_logic #(
             lower_reach    <= 1'b0;
             gain_measured  <= '0;
         end else begin
+            base_start_low  <= negate_low(base_eight[15:0]);
+            base_start      <= negate_high(base_eight[31:16], base_start_low);
+            upper_start_low <= negate_low(upper_eight[15:0]);
+            upper_start     <= negate_high(upper_eight[31:16], upper_start_low);
+            lower_start_low <= negate_low(lower_eight[15:0]);
+            lower_start     <= negate_high(lower_eight[31:16], lower_start_low);
+
             if (state == MEASURE && settle_ok && needs_average) begin
-                average_base  <= ~(32'(base_value) <<< 3);
-                average_flip  <= (32'(base_value) <<< 3) | 32'd7;
-                average_upper <= ~(32'(band_estimate) <<< 3);
-                average_lower <= ~(32'(quarter_change) <<< 3);
+                average_base  <= base_start;
+                average_flip  <= (32'(base_value + 28'sd1) <<< 3) | 32'd7;
+                average_upper <= upper_start;
+                average_lower <= lower_start;
                 average_raise <= 32'(quarter_change) <<< 3;
             end else if (averaging && average_count < 4'd8) begin
-                average_base  <= average_base + 32'(integrator) + 32'(average_first);
-                average_flip  <= average_flip - 32'(integrator);
-                average_upper <= average_upper + 32'(integrator) + 32'(average_first);
-                average_lower <= average_lower + 32'(integrator) + 32'(average_first);
-                average_raise <= average_raise + 32'(integrator);
+                average_base  <= select_add(average_base, 32'(integrator));
+                average_flip  <= select_add(average_flip, ~32'(integrator));
+                average_upper <= select_add(average_upper, 32'(integrator));
+                average_lower <= select_add(average_lower, 32'(integrator));
+                average_raise <= select_add(average_raise, 32'(integrator));
             end
             upper_reach    <= average_upper >= -(32'(FINE_REACH) <<< 3);
             lower_low_half <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
@@ -1036,7 +1080,7 @@ module funsync_logic #(
                             average_sum   <= '0;
                         end else if (averaging) begin
                             if (average_count < 4'd8)
-                                average_sum <= average_sum + 32'(integrator);
+                                average_sum <= select_add(average_sum, 32'(integrator));
                             average_count <= average_count + 4'd1;
                         end
                         if (average_end) begin
