@@ -92,10 +92,11 @@ module funsync_calibration #(
     );
 
     // K_REF
-    // K_DTC times FCW is formed over three registers: the two bytes of K_DTC times a local copy of
-    // FCW, then the middle of their sum with its carry, then K_REF. K_REF thus follows K_DTC by three
-    // cycles rather than one, which only the limit checks and the next channel load see.
+    // K_DTC times FCW is formed over four registers: local copies of both, the two bytes of K_DTC times
+    // FCW, the middle of their sum with its carry, then K_REF. K_REF thus follows K_DTC by four cycles
+    // rather than one, which only the limit checks and the next channel load see.
     logic [20:0] fcw_q;
+    logic [15:0] k_dtc_copy;                   // skips APPLY, so it stays apart from K_DTC's other loads
     logic [28:0] product_high;                 // high byte of K_DTC times FCW
     logic [28:0] product_low;                  // low byte
     logic [12:0] product_middle;               // bits 20 to 31 of the product, with the carry out
@@ -107,14 +108,17 @@ module funsync_calibration #(
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             fcw_q          <= '0;
+            k_dtc_copy     <= '0;
             product_high   <= '0;
             product_low    <= '0;
             product_middle <= '0;
             product_upper  <= '0;
         end else begin
             fcw_q          <= fcw;
-            product_high   <= k_dtc_q[23:16] * fcw_q;
-            product_low    <= k_dtc_q[15:8] * fcw_q;
+            if (!apply)
+                k_dtc_copy <= k_dtc_q[23:8];
+            product_high   <= k_dtc_copy[15:8] * fcw_q;
+            product_low    <= k_dtc_copy[7:0] * fcw_q;
             product_middle <= 13'(({1'b0, product_high[23:0], 8'd0} + {5'd0, product_low}) >> 20);
             product_upper  <= product_high[28:24];
         end
@@ -187,6 +191,7 @@ module funsync_calibration #(
     logic        near_bottom;
     logic [23:0] step;
     logic [24:0] raised;
+    logic [23:0] lowered;
 
     // The mean and the dead zone are added before the reading arrives, so the reading meets only compares.
     assign dead_zone   = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
@@ -204,7 +209,17 @@ module funsync_calibration #(
     assign near_top    = k_ref_q >= K_REF_HIGH - (K_REF_HIGH >> 6);
     assign near_bottom = k_ref_q <= K_REF_LOW + (K_REF_LOW >> 6);
     assign step      = k_dtc_q >> step_shift;
-    assign raised    = {1'b0, k_dtc_q} + {1'b0, step};
+
+    // Both updates are carry-select adders, as the step size arrives late from the loop's state.
+    logic [12:0] raised_low;
+    logic [12:0] lowered_low;
+
+    assign raised_low  = {1'b0, k_dtc_q[11:0]} + {1'b0, step[11:0]};
+    assign raised      = {raised_low[12] ? {1'b0, k_dtc_q[23:12]} + {1'b0, step[23:12]} + 13'd1 :
+                                           {1'b0, k_dtc_q[23:12]} + {1'b0, step[23:12]}, raised_low[11:0]};
+    assign lowered_low = {1'b0, k_dtc_q[11:0]} - {1'b0, step[11:0]};
+    assign lowered     = {lowered_low[12] ? k_dtc_q[23:12] - step[23:12] - 12'd1 : k_dtc_q[23:12] - step[23:12],
+                          lowered_low[11:0]};
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -230,7 +245,7 @@ module funsync_calibration #(
                     if (increase && !at_top)
                         k_dtc_q <= raised[24] ? 24'hffffff : raised[23:0];
                     else if (!increase && !at_bottom)
-                        k_dtc_q <= k_dtc_q - step;
+                        k_dtc_q <= lowered;
                 end
 
                 // A frozen K_REF at either end counts as well, since its TDC then sits off mid-scale.
