@@ -617,18 +617,48 @@ module funsync_logic #(
         .loss        (lock_loss)
     );
 
+    // CARRY-SAVE PRODUCTS
+    // A product that is wanted only some cycles later is first left as a sum word and a carry word,
+    // which takes no carry chain, and the two words are added in the next cycle in three
+    // carry-select parts. Both hold modulo 2^40.
+    function automatic logic [79:0] save_product(input logic [39:0] a, input logic [15:0] b);
+        logic [39:0] sum;
+        logic [39:0] carry;
+        logic [39:0] row;
+        sum   = '0;
+        carry = '0;
+        for (int j = 0; j < 16; j++) begin
+            row   = b[j] ? a << j : '0;
+            {carry, sum} = {((sum & carry) | (sum & row) | (carry & row)) << 1, sum ^ carry ^ row};
+        end
+        save_product = {carry, sum};
+    endfunction
+
+    function automatic logic [39:0] select_sum(input logic [79:0] words);
+        logic [13:0] low;
+        logic [13:0] middle;
+        logic [13:0] middle_carry;
+        logic [13:0] high;
+        logic [13:0] high_carry;
+        logic [13:0] middle_used;
+        low          = {1'b0, words[12:0]} + {1'b0, words[52:40]};
+        middle       = {1'b0, words[25:13]} + {1'b0, words[65:53]};
+        middle_carry = {1'b0, words[25:13]} + {1'b0, words[65:53]} + 14'd1;
+        high         = words[39:26] + words[79:66];
+        high_carry   = words[39:26] + words[79:66] + 14'd1;
+        middle_used  = low[13] ? middle_carry : middle;
+        select_sum   = {middle_used[13] ? high_carry : high, middle_used[12:0], low[12:0]};
+    endfunction
+
     // HOP ARITHMETIC
     // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12. The difference,
-    // the two halves of the product, their sum in two parts and the landing test each take a register,
-    // so GATE decides only once hop_wait shows that all have followed the last change of FCW or gain.
-    // The upper parts of the sum are read straight from the halves, which hold still by then. The
-    // change is kept as the shifted product, and the adders that use it subtract.
+    // the carry-save product, its sum and the landing test each take a register, so GATE decides only
+    // once hop_wait shows that all have followed the last change of FCW or gain. The change is kept
+    // as the shifted product, and the adders that use it subtract.
     logic signed [21:0] fcw_change;
     logic        [15:0] hop_gain;           // local copy of the gain
-    logic signed [21:0] hop_low;            // dFCW times the low byte of the gain, >>> 8
-    logic signed [29:0] hop_high;           // dFCW times the high byte
-    logic        [12:0] hop_middle;         // bits 12 to 23 of the product, with the carry out
-    logic signed [15:0] hop_top;            // bits 24 to 39 of the product
+    logic        [79:0] hop_words;          // dFCW times gain, carry-save
+    logic        [27:0] hop_product;        // bits 12 to 39
     logic signed [27:0] hop_shift;          // product >>> 12, so the change is -hop_shift
     logic signed [27:0] hop_landing;
     logic               hop_in_reach;
@@ -636,73 +666,63 @@ module funsync_logic #(
     logic               hop_moved;          // FCW or gain changes at this edge
 
     assign hop_moved   = load_event || mode_event || mode_apply || state == PREPARE || state == MEASURE;
-    assign hop_top     = 16'($signed(hop_low[21:16])) + 16'($signed(hop_high[29:16])) + 16'(hop_middle[12]);
+    assign hop_product = 28'(select_sum(hop_words) >> 12);
     assign hop_landing = integrator - hop_shift;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             fcw_change   <= '0;
             hop_gain     <= '0;
-            hop_low      <= '0;
-            hop_high     <= '0;
-            hop_middle   <= '0;
+            hop_words    <= '0;
             hop_shift    <= '0;
             hop_in_reach <= 1'b0;
-            hop_wait     <= 3'd5;
+            hop_wait     <= 3'd4;
         end else begin
             fcw_change   <= $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
             hop_gain     <= gain;
-            hop_low      <= 22'((30'(fcw_change) * 30'($signed({1'b0, hop_gain[7:0]}))) >>> 8);
-            hop_high     <= 30'(fcw_change) * 30'($signed({1'b0, hop_gain[15:8]}));
-            hop_middle   <= 13'(({1'b0, hop_low[15:0]} + {1'b0, hop_high[15:0]}) >> 4);
-            hop_shift    <= {hop_top, hop_middle[11:0]};
+            hop_words    <= save_product(40'(fcw_change), hop_gain);
+            hop_shift    <= hop_product;
             hop_in_reach <= hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
-            hop_wait     <= hop_moved ? 3'd5 : (hop_wait != 3'd0) ? hop_wait - 3'd1 : hop_wait;
+            hop_wait     <= hop_moved ? 3'd4 : (hop_wait != 3'd0) ? hop_wait - 3'd1 : hop_wait;
         end
     end
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
-    // four registers: copies of the operands, the products by byte of the gain, the middle of their
-    // sum with its carry, then the estimate. The copies load only in MEASURE, where the estimate is
-    // read, so that synthesis keeps them apart from the other copies of the gain and FCW.
+    // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
+    // The copies load only in MEASURE, where the estimate is read, so that synthesis keeps them
+    // apart from the other copies of the gain and FCW.
     logic [15:0] estimate_gain;
     logic [20:0] estimate_fcw;
     logic [8:0]  estimate_edges;
     logic [24:0] estimate_counts;
-    logic [28:0] estimate_high;             // channel times the high byte of the gain
-    logic [20:0] estimate_low;              // and times the low byte, >> 8
-    logic [12:0] estimate_middle;           // bits 17 to 28 of the channel product, with the carry out
-    logic [7:0]  estimate_upper;            // high byte's share of bits 29 to 36
+    logic [79:0] estimate_words;            // channel times gain, carry-save
+    logic [22:0] estimate_product;          // bits 17 to 39
     logic [27:0] estimate_default;          // channel times gain >> 17
     logic signed [27:0] band_estimate;
 
-    assign estimate_default = 28'({estimate_upper + 8'(estimate_middle[12]), estimate_middle[11:0]});
+    assign estimate_product = 23'(select_sum(estimate_words) >> 17);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            estimate_gain   <= '0;
-            estimate_fcw    <= '0;
-            estimate_edges  <= '0;
-            estimate_counts <= '0;
-            estimate_high   <= '0;
-            estimate_low    <= '0;
-            estimate_middle <= '0;
-            estimate_upper  <= '0;
-            band_estimate   <= '0;
+            estimate_gain    <= '0;
+            estimate_fcw     <= '0;
+            estimate_edges   <= '0;
+            estimate_counts  <= '0;
+            estimate_words   <= '0;
+            estimate_default <= '0;
+            band_estimate    <= '0;
         end else begin
             if (state == MEASURE) begin
                 estimate_gain  <= gain;
                 estimate_fcw   <= fcw_work;
                 estimate_edges <= band_edges;
             end
-            estimate_counts <= estimate_edges * estimate_gain;
-            estimate_high   <= estimate_fcw * estimate_gain[15:8];
-            estimate_low    <= 21'((29'(estimate_fcw) * estimate_gain[7:0]) >> 8);
-            estimate_middle <= 13'(({1'b0, estimate_high[20:0]} + {1'b0, estimate_low}) >> 9);
-            estimate_upper  <= estimate_high[28:21];
-            band_estimate   <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
+            estimate_counts  <= estimate_edges * estimate_gain;
+            estimate_words   <= save_product(40'(estimate_fcw), estimate_gain);
+            estimate_default <= 28'(estimate_product);
+            band_estimate    <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
         end
     end
 
