@@ -727,12 +727,11 @@ module funsync_logic #(
     end
 
     // MEASUREMENT AVERAGE
-    // Eight integrator samples are summed, and the step ends two cycles after the last one. Beside the
-    // plain sum, five more sums start from eight times what each result takes off or adds to the
-    // average, so that their eighths are the differences themselves, and no wide subtraction follows
-    // the last sample. The negative start values are formed in two halves while their operands hold
-    // still, and every sum is a carry-select adder, so the integrator meets only half its length.
-    // The sum for the magnitude adds ~sample, one less than -sample, so it starts 8 higher.
+    // Eight integrator samples are summed in a carry-select adder, and the step ends two cycles after
+    // the last one. In the cycle between, five carry-select sums add the sum to minus eight times what
+    // each result takes off or adds to the average, so that their eighths are the differences
+    // themselves. The negative offsets are formed in two halves while their operands hold still. The
+    // difference for the magnitude adds ~sum, one less than -sum, so its offset is 8 higher.
     function automatic logic [31:0] select_add(input logic [31:0] a, input logic [31:0] b);
         logic [16:0] low;
         logic [15:0] high;
@@ -761,6 +760,7 @@ module funsync_logic #(
     logic [31:0]        upper_start;
     logic [16:0]        lower_start_low;      // -8 * quarter_change
     logic [31:0]        lower_start;
+    logic [31:0]        flip_start;           // 8 * base_value + 8
     logic signed [31:0] average_base;         // sum - 8 * base_value
     logic signed [31:0] average_flip;         // 8 * base_value + 7 - sum, for the magnitude
     logic signed [31:0] average_upper;        // sum - 8 * band_estimate
@@ -795,6 +795,8 @@ module funsync_logic #(
     assign upper_value     = 28'(average_upper >>> 3);
     assign quarter_value   = (average_sum >= 0) ? 28'(average_lower >>> 3) : 28'(average_raise >>> 3);
     assign gain_magnitude  = (average_base < 0) ? 28'(average_flip >>> 3) : gain_difference;
+    assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
+    assign upper_reach     = average_upper >= -(32'(FINE_REACH) <<< 3);
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
     assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd60 : SETTLE;
@@ -816,16 +818,15 @@ module funsync_logic #(
             upper_start     <= '0;
             lower_start_low <= '0;
             lower_start     <= '0;
+            flip_start      <= '0;
             average_base   <= '0;
             average_flip   <= '0;
             average_upper  <= '0;
             average_lower  <= '0;
             average_raise  <= '0;
-            upper_reach    <= 1'b0;
             lower_low_half <= '0;
             lower_value    <= '0;
             lower_reach    <= 1'b0;
-            gain_measured  <= '0;
         end else begin
             base_start_low  <= negate_low(base_eight[15:0]);
             base_start      <= negate_high(base_eight[31:16], base_start_low);
@@ -833,25 +834,16 @@ module funsync_logic #(
             upper_start     <= negate_high(upper_eight[31:16], upper_start_low);
             lower_start_low <= negate_low(lower_eight[15:0]);
             lower_start     <= negate_high(lower_eight[31:16], lower_start_low);
+            flip_start      <= 32'(base_value + 28'sd1) <<< 3;
 
-            if (state == MEASURE && settle_ok && needs_average) begin
-                average_base  <= base_start;
-                average_flip  <= (32'(base_value + 28'sd1) <<< 3) | 32'd7;
-                average_upper <= upper_start;
-                average_lower <= lower_start;
-                average_raise <= 32'(quarter_change) <<< 3;
-            end else if (averaging && average_count < 4'd8) begin
-                average_base  <= select_add(average_base, 32'(integrator));
-                average_flip  <= select_add(average_flip, ~32'(integrator));
-                average_upper <= select_add(average_upper, 32'(integrator));
-                average_lower <= select_add(average_lower, 32'(integrator));
-                average_raise <= select_add(average_raise, 32'(integrator));
-            end
-            upper_reach    <= average_upper >= -(32'(FINE_REACH) <<< 3);
+            average_base  <= select_add(average_sum, base_start);
+            average_flip  <= select_add(~average_sum, flip_start);
+            average_upper <= select_add(average_sum, upper_start);
+            average_lower <= select_add(average_sum, lower_start);
+            average_raise <= select_add(average_sum, lower_eight);
             lower_low_half <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
             lower_value    <= {base_value[27:14] + band_estimate[27:14] + 14'(lower_low_half[14]), lower_low_half[13:0]};
             lower_reach    <= lower_value <= FINE_REACH;
-            gain_measured  <= (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
         end
     end
 
