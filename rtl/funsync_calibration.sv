@@ -92,37 +92,9 @@ module funsync_calibration #(
     );
 
     // K_REF
-    // K_DTC times FCW is formed over four registers: local copies of both, the two bytes of K_DTC times
-    // FCW, the middle of their sum with its carry, then K_REF. K_REF thus follows K_DTC by four cycles
-    // rather than one, which only the limit checks and the next channel load see.
-    logic [20:0] fcw_q;
-    logic [15:0] k_dtc_copy;                   // skips APPLY, so it stays apart from K_DTC's other loads
-    logic [28:0] product_high;                 // high byte of K_DTC times FCW
-    logic [28:0] product_low;                  // low byte
-    logic [12:0] product_middle;               // bits 20 to 31 of the product, with the carry out
-    logic [4:0]  product_upper;                // high byte's share of bits 32 to 36
-    logic [4:0]  product_top;                  // bits 32 to 36
+    logic [36:0] k_ref_product;                // 14.23
 
-    assign product_top = product_upper + 5'(product_middle[12]);
-
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            fcw_q          <= '0;
-            k_dtc_copy     <= '0;
-            product_high   <= '0;
-            product_low    <= '0;
-            product_middle <= '0;
-            product_upper  <= '0;
-        end else begin
-            fcw_q          <= fcw;
-            if (!apply)
-                k_dtc_copy <= k_dtc_q[23:8];
-            product_high   <= k_dtc_copy[15:8] * fcw_q;
-            product_low    <= k_dtc_copy[7:0] * fcw_q;
-            product_middle <= 13'(({1'b0, product_high[23:0], 8'd0} + {5'd0, product_low}) >> 20);
-            product_upper  <= product_high[28:24];
-        end
-    end
+    assign k_ref_product = k_dtc_q[23:8] * fcw;
 
     // RUNNING MEANS
     // A type II loop holds a steady phase error under a frequency ramp, so the update compares PHE
@@ -230,7 +202,7 @@ module funsync_calibration #(
             end_count  <= '0;
             fail_q     <= 1'b0;
         end else begin
-            k_ref_q <= product_top[4] ? 16'hffff : {product_top[3:0], product_middle[11:0]};
+            k_ref_q <= k_ref_product[36] ? 16'hffff : 16'(k_ref_product >> 20);
 
             if (gain_done)
                 tdc_gain_q <= gain_quotient;

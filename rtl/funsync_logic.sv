@@ -727,53 +727,9 @@ module funsync_logic #(
     end
 
     // MEASUREMENT AVERAGE
-    // Eight integrator samples are summed in a carry-select adder, and the step ends two cycles after
-    // the last one. In the cycle between, five carry-select sums add the sum to minus eight times what
-    // each result takes off or adds to the average, so that their eighths are the differences
-    // themselves. The negative offsets are formed in two halves while their operands hold still. The
-    // difference for the magnitude adds ~sum, one less than -sum, so its offset is 8 higher.
-    function automatic logic [31:0] select_add(input logic [31:0] a, input logic [31:0] b);
-        logic [16:0] low;
-        logic [15:0] high;
-        logic [15:0] high_carry;
-        low        = {1'b0, a[15:0]} + {1'b0, b[15:0]};
-        high       = a[31:16] + b[31:16];
-        high_carry = a[31:16] + b[31:16] + 16'd1;
-        select_add = {low[16] ? high_carry : high, low[15:0]};
-    endfunction
-
-    function automatic logic [16:0] negate_low(input logic [15:0] value);
-        negate_low = {1'b0, ~value} + 17'd1;
-    endfunction
-
-    function automatic logic [31:0] negate_high(input logic [15:0] value, input logic [16:0] low);
-        negate_high = {~value + 16'(low[16]), low[15:0]};
-    endfunction
-
-    logic [31:0]        base_eight;
-    logic [31:0]        upper_eight;
-    logic [31:0]        lower_eight;
-
-    logic [16:0]        base_start_low;       // -8 * base_value, low half first
-    logic [31:0]        base_start;
-    logic [16:0]        upper_start_low;      // -8 * band_estimate
-    logic [31:0]        upper_start;
-    logic [16:0]        lower_start_low;      // -8 * quarter_change
-    logic [31:0]        lower_start;
-    logic [31:0]        flip_start;           // 8 * base_value + 8
-    logic signed [31:0] average_base;         // sum - 8 * base_value
-    logic signed [31:0] average_flip;         // 8 * base_value + 7 - sum, for the magnitude
-    logic signed [31:0] average_upper;        // sum - 8 * band_estimate
-    logic signed [31:0] average_lower;        // sum - 8 * quarter_change
-    logic signed [31:0] average_raise;        // sum + 8 * quarter_change
+    logic signed [31:0] average_total;
     logic signed [27:0] average;
     logic signed [27:0] gain_difference;
-    logic signed [27:0] upper_value;          // integrator to load for BAND + 1
-    logic               upper_reach;
-    logic signed [27:0] lower_value;          // and for BAND - 1
-    logic               lower_reach;
-    logic        [14:0] lower_low_half;       // low 14 bits of lower_value, with the carry out
-    logic signed [27:0] quarter_value;        // the integrator to load with the quarter step
     logic signed [27:0] quarter_change;       // integrator change for a quarter of FCW
     logic signed [7:0]  override_offset;
     logic signed [27:0] override_value;
@@ -787,65 +743,23 @@ module funsync_logic #(
     logic               needs_average;
     logic        [8:0]  settle_cycles;
 
-    assign base_eight      = 32'(base_value) <<< 3;
-    assign upper_eight     = 32'(band_estimate) <<< 3;
-    assign lower_eight     = 32'(quarter_change) <<< 3;
-    assign average         = 28'(average_sum >>> 3);
-    assign gain_difference = 28'(average_base >>> 3);
-    assign upper_value     = 28'(average_upper >>> 3);
-    assign quarter_value   = (average_sum >= 0) ? 28'(average_lower >>> 3) : 28'(average_raise >>> 3);
-    assign gain_magnitude  = (average_base < 0) ? 28'(average_flip >>> 3) : gain_difference;
-    assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
-    assign upper_reach     = average_upper >= -(32'(FINE_REACH) <<< 3);
+    assign average_total   = average_sum + 32'(integrator);
+    assign average         = 28'(average_total >>> 3);
+    assign gain_difference = average - base_value;
+    assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
     assign gain_high       = (cfg_dco_gain[15] == 1'b1) ? 16'hffff : {cfg_dco_gain[14:0], 1'b0};
+    assign gain_measured   = (gain_magnitude[27:18] != '0) ? 16'hffff : 16'(gain_magnitude >> 2);
     assign settle_cycles   = (measure_step == 3'd1 && long_step) ? 9'd60 : SETTLE;
     assign settle_ok       = !averaging && count >= settle_cycles &&
                              ((long_step && measure_step == 3'd1) ? (quiet == 5'd16 || count >= 9'd226) :
                                                                     (quiet >= 5'd8 || count >= settle_cycles + SETTLE_LIMIT));
     assign needs_average   = measure_step != 3'd4 && measure_step != 3'd6;
-    assign average_end     = (averaging && average_count == 4'd9) || (settle_ok && !needs_average);
+    assign average_end     = (averaging && average_count == 4'd7) || (settle_ok && !needs_average);
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
     assign prepared_value  = !parked ? integrator - preload_delta : band_override ? override_value : 28'sd0;
-
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            base_start_low  <= '0;
-            base_start      <= '0;
-            upper_start_low <= '0;
-            upper_start     <= '0;
-            lower_start_low <= '0;
-            lower_start     <= '0;
-            flip_start      <= '0;
-            average_base   <= '0;
-            average_flip   <= '0;
-            average_upper  <= '0;
-            average_lower  <= '0;
-            average_raise  <= '0;
-            lower_low_half <= '0;
-            lower_value    <= '0;
-            lower_reach    <= 1'b0;
-        end else begin
-            base_start_low  <= negate_low(base_eight[15:0]);
-            base_start      <= negate_high(base_eight[31:16], base_start_low);
-            upper_start_low <= negate_low(upper_eight[15:0]);
-            upper_start     <= negate_high(upper_eight[31:16], upper_start_low);
-            lower_start_low <= negate_low(lower_eight[15:0]);
-            lower_start     <= negate_high(lower_eight[31:16], lower_start_low);
-            flip_start      <= 32'(base_value + 28'sd1) <<< 3;
-
-            average_base  <= select_add(average_sum, base_start);
-            average_flip  <= select_add(~average_sum, flip_start);
-            average_upper <= select_add(average_sum, upper_start);
-            average_lower <= select_add(average_sum, lower_start);
-            average_raise <= select_add(average_sum, lower_eight);
-            lower_low_half <= {1'b0, base_value[13:0]} + {1'b0, band_estimate[13:0]};
-            lower_value    <= {base_value[27:14] + band_estimate[27:14] + 14'(lower_low_half[14]), lower_low_half[13:0]};
-            lower_reach    <= lower_value <= FINE_REACH;
-        end
-    end
 
     // ACQUISITION LENGTH
     // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
@@ -1091,8 +1005,7 @@ module funsync_logic #(
                             average_count <= '0;
                             average_sum   <= '0;
                         end else if (averaging) begin
-                            if (average_count < 4'd8)
-                                average_sum <= select_add(average_sum, 32'(integrator));
+                            average_sum   <= average_total;
                             average_count <= average_count + 4'd1;
                         end
                         if (average_end) begin
@@ -1108,7 +1021,7 @@ module funsync_logic #(
                                     fcw_work     <= (average >= 0) ? fcw_work + QUARTER : fcw_work - QUARTER;
                                     load_q       <= 1'b1;
                                     align_soon   <= 1'b1;
-                                    load_value_q <= quarter_value;
+                                    load_value_q <= (average >= 0) ? average - quarter_change : average + quarter_change;
                                     measure_step <= 3'd1;
                                 end
                                 // DCO gain from the settled change, then back to the channel
@@ -1131,12 +1044,12 @@ module funsync_logic #(
                                     up_valid     <= 1'b0;
                                     down_valid   <= 1'b0;
                                     measure_step <= 3'd4;
-                                    if (band_q != 5'd31 && upper_reach) begin
+                                    if (band_q != 5'd31 && average - band_estimate >= -FINE_REACH) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q + 5'd1;
                                         load_q       <= 1'b1;
                                         align_soon   <= 1'b1;
-                                        load_value_q <= upper_value;
+                                        load_value_q <= average - band_estimate;
                                         measure_step <= 3'd3;
                                     end
                                 end
@@ -1153,12 +1066,12 @@ module funsync_logic #(
                                 // Lower neighbour
                                 3'd4: begin
                                     measure_step <= 3'd6;
-                                    if (band_q != 5'd0 && lower_reach) begin
+                                    if (band_q != 5'd0 && base_value + band_estimate <= FINE_REACH) begin
                                         band_pending <= 1'b1;
                                         band_target  <= band_q - 5'd1;
                                         load_q       <= 1'b1;
                                         align_soon   <= 1'b1;
-                                        load_value_q <= lower_value;
+                                        load_value_q <= base_value + band_estimate;
                                         measure_step <= 3'd5;
                                     end
                                 end
