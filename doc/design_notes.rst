@@ -356,6 +356,57 @@ The DTC code prediction, the calibration's load divider, the hop and band-estima
 
 With the flow's mapping the violating endpoints fall into five families, each with its worst slack: the TDC and VPA input registers through the filter to the FINE pins (-13.70 ns), the integrator, the modulator and band tracking, and through the band search to the BAND pins (-9.54 ns); the measured gain through the band-step and hop products to ``load_value_q`` and the state (-14.65 ns); the working FCW through the hop, near-integer and code-prediction arithmetic to the state and ``fcw_next`` (-13.27 ns); the calibration's load divider, one step of which takes -13.36 ns; and the integrator into the gain and FCW registers (-13.08 ns).
 
+Control arithmetic
+~~~~~~~~~~~~~~~~~~
+
+The mapping lays a carry chain of more than about 20 bits out as a ripple that misses the 20 ns cycle, even alone between two registers, and a product's final adder is such a chain. We therefore restructured the state machine's arithmetic, the calibration and the DTC code prediction so that a register-to-register path holds at most one short chain (commits adf60a0 to 316f056). The filter, the phase error and band tracking were left as they were.
+
+- The hop product, -dFCW times the gain for the reach test in GATE and for the preload, is formed over four registers: the FCW difference with a copy of the gain, the product as a sum word and a carry word, their sum in three carry-select parts, and the reach test. GATE waits for a counter that restarts whenever FCW, the mode or the gain may move, so a hop is decided one cycle later than before.
+- The band-step estimate is formed the same way over four registers, from copies of its operands that load only in MEASURE. Its operands settle long before a measurement step reads it.
+- The load divider keeps its remainder below the divisor and shifts the next dividend bit in below it, so one step compares 22 bits instead of 46. Its quotients and their timing are unchanged.
+- The sign-LMS update compares the phase reading with the mean plus and minus the dead zone, added before the reading arrives. The sum behind the PHE mean and both K_DTC updates are carry-select adders.
+- The VPA increment test marks the readings that pass a cycle ahead in a 32-bit mask, so a realignment is known early in the cycle.
+- The DTC code's 1 - frac is kept in registers a cycle ahead, as its low 16 bits and a flag for a zero fraction: one value for the next step and one for each of the nine TDC readings of a realignment, formed from the table's next entries. The product starts from a register, and the TDC reading only selects. The realigned lead value has its own adder.
+
+The code prediction assumes that FCW holds still between the edge that forms the value and the edge that uses it. The logic moves FCW two edges before the realignment that follows, so only the code of the edge between differs, and the realignment drops the reading taken with it. A random check against the RTL of commit 430005b gave the same codes and phase errors in all other 195,503 cycles, with TDC readings, VPA, K_DTC, TDC_GAIN, park and realignments drawn at random. The divider gave the same quotients in 3,000 random divisions of each width, and the hop and band-step products and the VPA mask matched the direct forms in 200,000 to 300,000 random operands each. These checks ran outside the repository.
+
+Apart from the hop, which GATE decides a cycle later, the logic does what it did. A trace of the state, the measured gain and LOCK of the 12.3 slow case of ``tests/rtl/logic_tb.sv`` equals that of commit 430005b.
+
+The measurement average and K_REF keep their direct forms, and with them their violating paths, because moving either changed the loop (all on the logic bench of the commit named):
+
+- Registering the phase reading ahead of the whole LMS update delayed every K_DTC step by a cycle. In the 12.3 slow case of ``logic_tb`` the acquisition then ran to its 511-cycle limit and ended at 12.86 us against 9.28 us, and the loop locked at 22.71 us. The update now reads the live reading and only compares it.
+- Taking only the PHE mean's reading a cycle late still kept that case from locking within the bench's 20 us. The mean's sum is now a carry-select adder on the live reading.
+- Ending each measurement step four cycles after its last sample, with the differences formed in two halves afterwards, made that case lock at 21.32 us.
+- Ending each step two cycles after its last sample, with the differences taken from sums offset by the base value, the band-step estimate and the quarter change, passed ``logic_tb`` but failed two cases of ``funsync.logic_bench`` on commit 858968f. In ``slew_469`` the loop lost LOCK for 71 cycles 8.6 us into the supply ramp, after band steps measured on other noise.
+- K_REF formed over four registers, four cycles behind K_DTC instead of one, made ``no_calibration`` assert a jump of the average FINE from 117 to 168 codes at the change to the 2 MHz gear, since the limit checks then stop K_DTC late.
+
+With both restored, those two cases pass again.
+
+.. list-table:: ``make timing`` before and after (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+   * - 430005b
+     - 23,234
+     - -14.65
+     - 369
+   * - 316f056
+     - 26,084
+     - -15.65
+     - 220
+
+On commit 316f056 the working FCW no longer reaches the state, ``fcw_next`` or the preload through a violating path, the load divider and the gain divider meet the cycle, the gain no longer reaches the state through the band-step and hop products, and the TDC reaches the PHE mean only within the cycle. These control paths still violate, each family with its worst slack from the script's list:
+
+- The integrator through the direct measurement average into the gain (-14.07 ns), ``step_up`` and ``step_down`` (-3.60 ns), the FCW and the step (-2.90 ns), ``step_raised``, ``base_value`` and the sum (-1.37 to -0.74 ns), and the base value through the neighbour tests into the state (-5.63 ns).
+- The working FCW through the K_REF product (-4.41 ns).
+- The TDC input register through the reading's select and the code product to ``phase.code_q`` (-2.58 ns). This path met the cycle in the runs of commits 8e5d7ed to ec76230 with the same structure and missed by 3.62 ns on 858968f, so the mapping moves it by a few nanoseconds from one netlist to the next.
+- The TDC input register into the calibration's settling count and K_DTC (-0.60 and -0.30 ns), and the working FCW into the lead accumulator (-0.09 ns).
+
+The worst path, -15.65 ns, and the other violating endpoints are on the filter, band tracking, the band search and the pins.
+
 Crossings
 ---------
 
