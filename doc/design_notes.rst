@@ -372,15 +372,15 @@ The code prediction assumes that FCW holds still between the edge that forms the
 
 Apart from the hop, which GATE decides a cycle later, the logic does what it did. A trace of the state, the measured gain and LOCK of the 12.3 slow case of ``tests/rtl/logic_tb.sv`` equals that of commit 430005b.
 
-The measurement average and K_REF keep their direct forms, and with them their violating paths, because moving either changed the loop (all on the logic bench of the commit named):
+Five attempts changed what the loop does and were taken back or replaced:
 
-- Registering the phase reading ahead of the whole LMS update delayed every K_DTC step by a cycle. In the 12.3 slow case of ``logic_tb`` the acquisition then ran to its 511-cycle limit and ended at 12.86 us against 9.28 us, and the loop locked at 22.71 us. The update now reads the live reading and only compares it.
-- Taking only the PHE mean's reading a cycle late still kept that case from locking within the bench's 20 us. The mean's sum is now a carry-select adder on the live reading.
-- Ending each measurement step four cycles after its last sample, with the differences formed in two halves afterwards, made that case lock at 21.32 us.
-- Ending each step two cycles after its last sample, with the differences taken from sums offset by the base value, the band-step estimate and the quarter change, passed ``logic_tb`` but failed two cases of ``funsync.logic_bench`` on commit 858968f. In ``slew_469`` the loop lost LOCK for 71 cycles 8.6 us into the supply ramp, after band steps measured on other noise.
-- K_REF formed over four registers, four cycles behind K_DTC instead of one, made ``no_calibration`` assert a jump of the average FINE from 117 to 168 codes at the change to the 2 MHz gear, since the limit checks then stop K_DTC late.
+- Registering the phase reading ahead of the whole LMS update delayed every K_DTC step by a cycle. In the 12.3 slow case of ``logic_tb`` the acquisition then ran to its 511-cycle limit and ended at 12.86 µs against 9.28 µs, and the loop locked at 22.71 µs. The update now reads the live reading and only compares it.
+- Taking only the PHE mean's reading a cycle late still kept that case from locking within the bench's 20 µs. The mean's sum is now a carry-select adder on the live reading.
+- Ending each measurement step four cycles after its last sample, with the differences formed in two halves afterwards, made that case lock at 21.32 µs.
+- Ending each step two cycles after its last sample, with the differences taken from sums offset by the base value, the band-step estimate and the quarter change, passed ``logic_tb`` but failed two cases of ``funsync.logic_bench`` on commit 858968f. In ``slew_469`` the loop lost LOCK for 71 cycles 8.6 µs into the supply ramp, which it holds with the direct average.
+- K_REF formed over four registers, four cycles behind K_DTC instead of one, made ``no_calibration`` assert a jump of the average FINE from 117 to 168 codes at the change to the 2 MHz gear. The limit checks read K_REF, so they then acted on a K_DTC four cycles old.
 
-With both restored, those two cases pass again.
+The measurement average and K_REF therefore keep their direct forms, and with them their violating paths. With both restored, the two cases pass again.
 
 .. list-table:: ``make timing`` before and after (unplaced, unsized, ss_100C_1v60)
    :header-rows: 1
@@ -405,7 +405,7 @@ On commit 316f056 the working FCW no longer reaches the state, ``fcw_next`` or t
 - The TDC input register through the reading's select and the code product to ``phase.code_q`` (-2.58 ns). This path met the cycle in the runs of commits 8e5d7ed to ec76230 with the same structure and missed by 3.62 ns on 858968f, so the mapping moves it by a few nanoseconds from one netlist to the next.
 - The TDC input register into the calibration's settling count and K_DTC (-0.60 and -0.30 ns), and the working FCW into the lead accumulator (-0.09 ns).
 
-The worst path, -15.65 ns, and the other violating endpoints are on the filter, band tracking, the band search and the pins.
+The worst path, -15.65 ns, and the other violating endpoints are on the filter, band tracking, the band search, the pins and the status word, which takes the BAND pins' value.
 
 Crossings
 ---------
