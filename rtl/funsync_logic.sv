@@ -362,9 +362,9 @@ module funsync_logic #(
     logic        gap_return;
 
     // The increment less FCW lies within +- 2 when the increment plus 2 - FCW lies in 0 to 4. The
-    // readings that pass are marked a cycle ahead, from the reading that becomes VPA_LAST, so the
-    // new reading only selects a bit and the realignment it raises comes early in the cycle. FCW
-    // holds still in the states that arm the rule, so the mask is never stale there.
+    // readings that would pass are marked a cycle ahead from the present one, so the next reading
+    // only selects a bit and the realignment it raises comes early in the cycle. FCW holds still in
+    // the states that arm the rule, so the mask is never stale there.
     assign increment_bias    = 21'h20000 - fcw_work;
     assign increment_shift   = increment_bias[20:16] - vpa_q;
     assign increment_pattern = {27'd0, increment_bias[15:0] == 16'd0, 4'b1111};
