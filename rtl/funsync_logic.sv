@@ -252,7 +252,7 @@ module funsync_logic #(
     logic signed [27:0] load_value_q;
     logic        align_soon;
     logic        align_q;
-    logic signed [27:0] preload_delta;   // hop_shift, taken off the integrator at the load
+    logic signed [27:0] preload_delta;
     logic signed [27:0] base_value;      // integrator before a measurement step
     logic signed [31:0] average_sum;
     logic        averaging;
@@ -651,41 +651,18 @@ module funsync_logic #(
     endfunction
 
     // HOP ARITHMETIC
-    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12. The difference,
-    // the carry-save product, its sum and the landing test each take a register, so GATE decides only
-    // once hop_wait shows that all have followed the last change of FCW or gain. The change is kept
-    // as the shifted product, and the adders that use it subtract.
+    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
     logic signed [21:0] fcw_change;
-    logic        [15:0] hop_gain;           // local copy of the gain
-    logic        [79:0] hop_words;          // dFCW times gain, carry-save
-    logic        [27:0] hop_product;        // bits 12 to 39
-    logic signed [27:0] hop_shift;          // product >>> 12, so the change is -hop_shift
+    logic signed [38:0] hop_product;
+    logic signed [27:0] hop_delta;
     logic signed [27:0] hop_landing;
     logic               hop_in_reach;
-    logic        [2:0]  hop_wait;
-    logic               hop_moved;          // FCW or gain changes at this edge
 
-    assign hop_moved   = load_event || mode_event || mode_apply || state == PREPARE || state == MEASURE;
-    assign hop_product = 28'(select_sum(hop_words) >> 12);
-    assign hop_landing = integrator - hop_shift;
-
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            fcw_change   <= '0;
-            hop_gain     <= '0;
-            hop_words    <= '0;
-            hop_shift    <= '0;
-            hop_in_reach <= 1'b0;
-            hop_wait     <= 3'd4;
-        end else begin
-            fcw_change   <= $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-            hop_gain     <= gain;
-            hop_words    <= save_product(40'(fcw_change), hop_gain);
-            hop_shift    <= hop_product;
-            hop_in_reach <= hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
-            hop_wait     <= hop_moved ? 3'd4 : (hop_wait != 3'd0) ? hop_wait - 3'd1 : hop_wait;
-        end
-    end
+    assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
+    assign hop_product  = fcw_change * $signed({1'b0, gain});
+    assign hop_delta    = -28'(hop_product >>> 12);
+    assign hop_landing  = integrator + hop_delta;
+    assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
@@ -759,7 +736,7 @@ module funsync_logic #(
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
-    assign prepared_value  = !parked ? integrator - preload_delta : band_override ? override_value : 28'sd0;
+    assign prepared_value  = !parked ? integrator + preload_delta : band_override ? override_value : 28'sd0;
 
     // ACQUISITION LENGTH
     // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
@@ -842,7 +819,7 @@ module funsync_logic #(
             end
 
             if (state == PREPARE || state == MEASURE)
-                preload_delta <= hop_shift;
+                preload_delta <= hop_delta;
 
             if (!cal_freeze && busy_fraction(fcw_work[15:0]) &&
                 ((settled && state == LOCKED) ||
@@ -1145,7 +1122,7 @@ module funsync_logic #(
 
                     GATE: begin
                         // OUT_EN has fallen through the gate before any code moves.
-                        if (count >= 9'd2 && hop_wait == 3'd0) begin
+                        if (count >= 9'd2) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;
