@@ -359,20 +359,19 @@ With the flow's mapping the violating endpoints fall into five families, each wi
 Control arithmetic
 ~~~~~~~~~~~~~~~~~~
 
-The mapping lays a carry chain of more than about 20 bits out as a ripple that misses the 20 ns cycle, even alone between two registers, and a product's final adder is such a chain. We therefore restructured the state machine's arithmetic, the calibration and the DTC code prediction so that a register-to-register path holds at most one short chain (commits adf60a0 to 316f056). The filter, the phase error and band tracking were left as they were.
+The mapping lays a carry chain of more than about 20 bits out as a ripple that misses the 20 ns cycle, even alone between two registers, and a product's final adder is such a chain. We therefore restructured the state machine's arithmetic, the calibration and the DTC code prediction so that a register-to-register path holds at most one short chain (commits adf60a0 to 4676369). The filter, the phase error and band tracking were left as they were.
 
-- The hop product, -dFCW times the gain for the reach test in GATE and for the preload, is formed over four registers: the FCW difference with a copy of the gain, the product as a sum word and a carry word, their sum in three carry-select parts, and the reach test. GATE waits for a counter that restarts whenever FCW, the mode or the gain may move, so a hop is decided one cycle later than before.
-- The band-step estimate is formed the same way over four registers, from copies of its operands that load only in MEASURE. Its operands settle long before a measurement step reads it.
+- The band-step estimate is formed over four registers: copies of its operands that load only in MEASURE, the product as a sum word and a carry word, their sum in three carry-select parts, and the estimate. Its operands settle long before a measurement step reads it.
 - The load divider keeps its remainder below the divisor and shifts the next dividend bit in below it, so one step compares 22 bits instead of 46. Its quotients and their timing are unchanged.
 - The sign-LMS update compares the phase reading with the mean plus and minus the dead zone, added before the reading arrives. The sum behind the PHE mean and both K_DTC updates are carry-select adders.
 - The VPA increment test marks the readings that pass a cycle ahead in a 32-bit mask, so a realignment is known early in the cycle.
 - The DTC code's 1 - frac is kept in registers a cycle ahead, as its low 16 bits and a flag for a zero fraction: one value for the next step and one for each of the nine TDC readings of a realignment, formed from the table's next entries. The product starts from a register, and the TDC reading only selects. The realigned lead value has its own adder.
 
-The code prediction assumes that FCW holds still between the edge that forms the value and the edge that uses it. The logic moves FCW two edges before the realignment that follows, so only the code of the edge between differs, and the realignment drops the reading taken with it. A random check against the RTL of commit 430005b gave the same codes and phase errors in all other 195,503 cycles, with TDC readings, VPA, K_DTC, TDC_GAIN, park and realignments drawn at random. The divider gave the same quotients in 3,000 random divisions of each width, and the hop and band-step products and the VPA mask matched the direct forms in 200,000 to 300,000 random operands each. These checks ran outside the repository.
+The code prediction assumes that FCW holds still between the edge that forms the value and the edge that uses it. The logic moves FCW two edges before the realignment that follows, so only the code of the edge between differs, and the realignment drops the reading taken with it. A random check against the RTL of commit 430005b gave the same codes and phase errors in all other 195,503 cycles, with TDC readings, VPA, K_DTC, TDC_GAIN, park and realignments drawn at random. The divider gave the same quotients in 3,000 random divisions of each width, and the band-step product and the VPA mask matched the direct forms in 300,000 random operands each. These checks ran outside the repository.
 
-Apart from the hop, which GATE decides a cycle later, the logic does what it did. A trace of the state, the measured gain and LOCK of the 12.3 slow case of ``tests/rtl/logic_tb.sv`` equals that of commit 430005b.
+Apart from the DTC code of that one edge, the logic does what it did. A trace of the state, the measured gain and LOCK of the 12.3 slow case of ``tests/rtl/logic_tb.sv`` equals that of commit 430005b, and the lock times that the bench prints are the same.
 
-Five attempts changed what the loop does and were taken back or replaced:
+Six attempts changed what the loop does and were taken back or replaced:
 
 - Registering the phase reading ahead of the whole LMS update delayed every K_DTC step by a cycle. In the 12.3 slow case of ``logic_tb`` the acquisition then ran to its 511-cycle limit and ended at 12.86 µs against 9.28 µs, and the loop locked at 22.71 µs. The update now reads the live reading and only compares it.
 - Taking only the PHE mean's reading a cycle late still kept that case from locking within the bench's 20 µs. The mean's sum is now a carry-select adder on the live reading.
@@ -380,7 +379,9 @@ Five attempts changed what the loop does and were taken back or replaced:
 - Ending each step two cycles after its last sample, with the differences taken from sums offset by the base value, the band-step estimate and the quarter change, passed ``logic_tb`` but failed two cases of ``funsync.logic_bench`` on commit 858968f. In ``slew_469`` the loop lost LOCK for 71 cycles 8.6 µs into the supply ramp, which it holds with the direct average.
 - K_REF formed over four registers, four cycles behind K_DTC instead of one, made ``no_calibration`` assert a jump of the average FINE from 117 to 168 codes at the change to the 2 MHz gear. The limit checks read K_REF, so they then acted on a K_DTC four cycles old.
 
-The measurement average and K_REF therefore keep their direct forms, and with them their violating paths. With both restored, the two cases pass again.
+- The hop product formed over four registers, with GATE waiting until they had followed the last change of FCW, the mode or the gain, decided a hop two cycles later. The model at slow on commit 316f056 then asserted in the hop to 12.004 that FINE averaged 103.0 codes after the change to the 2 MHz gear against 100.1 before (2.8 allowed). The same hop run with the direct hop arithmetic and otherwise the same logic gave no assertion.
+
+The measurement average, K_REF and the hop arithmetic therefore keep their direct forms, and with them their violating paths. With the first two restored, the two bench cases pass again.
 
 .. list-table:: ``make timing`` before and after (unplaced, unsized, ss_100C_1v60)
    :header-rows: 1
@@ -393,19 +394,21 @@ The measurement average and K_REF therefore keep their direct forms, and with th
      - 23,234
      - -14.65
      - 369
-   * - 316f056
-     - 26,084
-     - -15.65
-     - 220
+   * - 4676369
+     - 26,155
+     - -15.56
+     - 236
 
-On commit 316f056 the working FCW no longer reaches the state, ``fcw_next`` or the preload through a violating path, the load divider and the gain divider meet the cycle, the gain no longer reaches the state through the band-step and hop products, and the TDC reaches the PHE mean only within the cycle. These control paths still violate, each family with its worst slack from the script's list:
+On commit 4676369 the load divider and the gain divider meet the cycle, the gain no longer reaches the state through the band-step product, and the TDC reaches the PHE mean and K_DTC within the cycle. These control paths still violate, each family with its worst slack from the script's list:
 
-- The integrator through the direct measurement average into the gain (-14.07 ns), ``step_up`` and ``step_down`` (-3.60 ns), the FCW and the step (-2.90 ns), ``step_raised``, ``base_value`` and the sum (-1.37 to -0.74 ns), and the base value through the neighbour tests into the state (-5.63 ns).
-- The working FCW through the K_REF product (-4.41 ns).
-- The TDC input register through the reading's select and the code product to ``phase.code_q`` (-2.58 ns). This path met the cycle in the runs of commits 8e5d7ed to ec76230 with the same structure and missed by 3.62 ns on 858968f, so the mapping moves it by a few nanoseconds from one netlist to the next.
-- The TDC input register into the calibration's settling count and K_DTC (-0.60 and -0.30 ns), and the working FCW into the lead accumulator (-0.09 ns).
+- The integrator through the direct measurement average into the gain (-14.77 ns), the state (-7.60 ns), ``step_up`` and ``step_down`` (-5.45 ns), the FCW (-3.44 ns), and ``base_value``, ``step_raised`` and the sum (-1.62 to -1.35 ns), and the base value through the neighbour tests into the state (-5.42 ns).
+- The requested FCW through the direct hop arithmetic into ``fcw_next``, the state and the preload (-14.06 to -9.23 ns).
+- The TDC input register through the reading's select and the code product to ``phase.code_q`` (-4.59 ns). This path met the cycle in the runs of commits 8e5d7ed to ec76230 with the same structure and missed by 2.58 to 4.59 ns since, so the mapping moves it by a few nanoseconds from one netlist to the next.
+- The working FCW through the K_REF product (-4.02 ns) and into the lead accumulator (-0.32 ns).
 
-The worst path, -15.65 ns, and the other violating endpoints are on the filter, band tracking, the band search, the pins and the status word, which takes the BAND pins' value.
+The worst path, -15.56 ns, and the other violating endpoints are on the filter, band tracking, the band search, the pins and the status word, which takes the BAND pins' value.
+
+On commit 4676369 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0``, and ``make test`` passed. The model at slow (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables) gave a lock time of 17.36 µs as in the clean-clone run of commit 84f173d, whose logic is that of 430005b, a DTC gain error of 0.105%, a DTC settling time of 9.8 µs, a worst spur of -39.45 dBc and no assertion. The lock time did not change. At tt the model of commit 316f056, with the later hop, gave 17.22 µs, 0.0475%, 10.7 µs and -38.71 dBc with no assertion, against 17.22 µs, 0.05%, 10.7 µs and -38.3 dBc in that clean-clone run.
 
 Crossings
 ---------
