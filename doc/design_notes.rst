@@ -378,7 +378,6 @@ Six attempts changed what the loop does and were taken back or replaced:
 - Ending each measurement step four cycles after its last sample, with the differences formed in two halves afterwards, made that case lock at 21.32 µs.
 - Ending each step two cycles after its last sample, with the differences taken from sums offset by the base value, the band-step estimate and the quarter change, passed ``logic_tb`` but failed two cases of ``funsync.logic_bench`` on commit 858968f. In ``slew_469`` the loop lost LOCK for 71 cycles 8.6 µs into the supply ramp, which it holds with the direct average.
 - K_REF formed over four registers, four cycles behind K_DTC instead of one, made ``no_calibration`` assert a jump of the average FINE from 117 to 168 codes at the change to the 2 MHz gear. The limit checks read K_REF, so they then acted on a K_DTC four cycles old.
-
 - The hop product formed over four registers, with GATE waiting until they had followed the last change of FCW, the mode or the gain, decided a hop two cycles later. The model at slow on commit 316f056 then asserted in the hop to 12.004 that FINE averaged 103.0 codes after the change to the 2 MHz gear against 100.1 before (2.8 allowed). The same hop run with the direct hop arithmetic and otherwise the same logic gave no assertion.
 
 The measurement average, K_REF and the hop arithmetic therefore keep their direct forms, and with them their violating paths. With the first two restored, the two bench cases pass again.
