@@ -407,7 +407,7 @@ On commit 4676369 the load divider and the gain divider meet the cycle, the gain
 
 The worst path, -15.56 ns, and the other violating endpoints are on the filter, band tracking, the band search, the pins and the status word, which takes the BAND pins' value.
 
-On commit 4676369 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0``, and ``make test`` passed. The model at slow (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables) gave a lock time of 17.36 µs as in the clean-clone run of commit 84f173d, whose logic is that of 430005b, a DTC gain error of 0.105%, a DTC settling time of 9.8 µs, a worst spur of -39.45 dBc and no assertion. The lock time did not change. At tt the model of commit 316f056, with the later hop, gave 17.22 µs, 0.0475%, 10.7 µs and -38.71 dBc with no assertion, against 17.22 µs, 0.05%, 10.7 µs and -38.3 dBc in that clean-clone run.
+On commit 4676369 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0``, and ``make test`` passed. The model at slow (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables) gave a lock time of 17.36 µs as in the clean-clone run of commit 84f173d, whose logic is that of 430005b, a DTC gain error of 0.105%, a DTC settling time of 9.8 µs, a worst spur of -39.45 dBc and no assertion. At tt it gave 17.22 µs, 0.0475%, 10.7 µs and -38.26 dBc with no assertion, against 17.22 µs, 0.05%, 10.7 µs and -38.3 dBc in that clean-clone run. The lock time did not change at either corner.
 
 Crossings
 ---------
