@@ -109,11 +109,25 @@ module funsync_calibration #(
     logic signed [TDC_SUM-1:0] tdc_sum;       // mean of TDC - 4 times 2^MEAN_SHIFT
     logic signed [15:0]        phe_mean;
     logic signed [TDC_SUM-1:0] tdc_offset;
+    logic signed [PHE_SUM-1:0] phe_kept;      // the sums less their decay, ready before the reading
+    logic signed [TDC_SUM-1:0] tdc_kept;
+    logic signed [PHE_SUM-1:0] phe_wide;
+    logic        [11:0]        phe_low;       // low 11 bits of the new PHE sum, with the carry out
+    logic        [PHE_SUM-12:0] phe_high;     // upper bits for either carry
+    logic        [PHE_SUM-12:0] phe_high_carry;
 
     localparam logic signed [TDC_SUM-1:0] TDC_LIMIT = 1 <<< MEAN_SHIFT;  // one stage
 
     assign phe_mean   = 16'(phe_sum >>> MEAN_SHIFT);
     assign tdc_offset = TDC_SUM'($signed({1'b0, tdc_ones}) - 5'sd4);
+    assign phe_kept   = phe_sum - (phe_sum >>> MEAN_SHIFT);
+    assign phe_wide   = PHE_SUM'(phe);
+
+    // The new PHE sum is a carry-select adder, so the reading's upper bits meet only half its length.
+    assign phe_low        = {1'b0, phe_kept[10:0]} + {1'b0, phe_wide[10:0]};
+    assign phe_high       = phe_kept[PHE_SUM-1:11] + phe_wide[PHE_SUM-1:11];
+    assign phe_high_carry = phe_kept[PHE_SUM-1:11] + phe_wide[PHE_SUM-1:11] + 1'b1;
+    assign tdc_kept   = tdc_sum - (tdc_sum >>> MEAN_SHIFT);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -123,8 +137,8 @@ module funsync_calibration #(
             phe_sum <= '0;
             tdc_sum <= '0;
         end else if (sample) begin
-            phe_sum <= phe_sum + PHE_SUM'(phe) - (phe_sum >>> MEAN_SHIFT);
-            tdc_sum <= tdc_sum + tdc_offset - (tdc_sum >>> MEAN_SHIFT);
+            phe_sum <= {phe_low[11] ? phe_high_carry : phe_high, phe_low[10:0]};
+            tdc_sum <= tdc_kept + tdc_offset;
         end
     end
 
@@ -135,7 +149,8 @@ module funsync_calibration #(
     // push K_REF wherever the two fraction windows hold unequal numbers of cycles. In the narrow
     // gears the update is also frozen while the TDC's mean sits more than one stage off mid-scale,
     // because a drift then holds the error near the ends of the TDC.
-    logic signed [16:0] deviation;
+    logic signed [17:0] zone_top;              // PHE_mean plus and minus the dead zone
+    logic signed [17:0] zone_bottom;
     logic signed [16:0] dead_zone;
     logic               centred;
     logic        window;
@@ -148,14 +163,17 @@ module funsync_calibration #(
     logic        near_bottom;
     logic [23:0] step;
     logic [24:0] raised;
+    logic [23:0] lowered;
 
-    assign deviation = 17'(phe) - 17'(phe_mean);
-    assign dead_zone = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
+    // The mean and the dead zone are added before the reading arrives, so the reading meets only compares.
+    assign dead_zone   = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
+    assign zone_top    = 18'(phe_mean) + 18'(dead_zone);
+    assign zone_bottom = 18'(phe_mean) - 18'(dead_zone);
     assign centred   = tdc_sum <= TDC_LIMIT && tdc_sum >= -TDC_LIMIT;
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
     assign attempt   = enable && window;
-    assign update    = attempt && (centred || !hold_centred) && (deviation >= dead_zone || deviation <= -dead_zone);
-    assign increase  = deviation[16] == fraction[15];
+    assign update    = attempt && (centred || !hold_centred) && (18'(phe) >= zone_top || 18'(phe) <= zone_bottom);
+    assign increase  = (phe < phe_mean) == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
     // The failure count takes a band of 1/64 at each limit, because a K_REF held at its limit still
@@ -163,7 +181,17 @@ module funsync_calibration #(
     assign near_top    = k_ref_q >= K_REF_HIGH - (K_REF_HIGH >> 6);
     assign near_bottom = k_ref_q <= K_REF_LOW + (K_REF_LOW >> 6);
     assign step      = k_dtc_q >> step_shift;
-    assign raised    = {1'b0, k_dtc_q} + {1'b0, step};
+
+    // Both updates are carry-select adders, as the step size arrives late from the loop's state.
+    logic [12:0] raised_low;
+    logic [12:0] lowered_low;
+
+    assign raised_low  = {1'b0, k_dtc_q[11:0]} + {1'b0, step[11:0]};
+    assign raised      = {raised_low[12] ? {1'b0, k_dtc_q[23:12]} + {1'b0, step[23:12]} + 13'd1 :
+                                           {1'b0, k_dtc_q[23:12]} + {1'b0, step[23:12]}, raised_low[11:0]};
+    assign lowered_low = {1'b0, k_dtc_q[11:0]} - {1'b0, step[11:0]};
+    assign lowered     = {lowered_low[12] ? k_dtc_q[23:12] - step[23:12] - 12'd1 : k_dtc_q[23:12] - step[23:12],
+                          lowered_low[11:0]};
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -189,7 +217,7 @@ module funsync_calibration #(
                     if (increase && !at_top)
                         k_dtc_q <= raised[24] ? 24'hffffff : raised[23:0];
                     else if (!increase && !at_bottom)
-                        k_dtc_q <= k_dtc_q - step;
+                        k_dtc_q <= lowered;
                 end
 
                 // A frozen K_REF at either end counts as well, since its TDC then sits off mid-scale.

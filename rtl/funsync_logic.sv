@@ -268,7 +268,6 @@ module funsync_logic #(
     logic [3:0]  tdc_last;               // TDC reading of the last filter update
     logic        runaway;
     logic [15:0] track_count;
-    logic [4:0]  vpa_last;
     logic [7:0]  mode_next;              // last MODE taken from the register block
     logic        mode_wait;              // a code-moving mode change waits for the gate
     logic        mode_count;
@@ -351,27 +350,39 @@ module funsync_logic #(
     // before the gap. It realigns only once, because the TDC reading of the next edge was taken with
     // a code predicted before the realignment. A VPA increment outside FCW +- 2, or a count two or
     // more cycles off, is taken the same way, for a gap too short to raise REF_LOST.
-    logic [20:0] increment_error;
+    logic [20:0] increment_bias;     // 2 - FCW
+    logic [4:0]  increment_shift;
+    logic [31:0] increment_pattern;
+    logic [31:0] increment_mask;     // VPA readings whose increment lies within FCW +- 2
+    logic        increment_fits;
     logic        rule_armed;
     logic        count_jump;
     logic        gap_seen;       // the gap flag was up at the last edge
     logic        gap_taken;      // the flagged gap has realigned
     logic        gap_return;
 
-    assign increment_error = {vpa_q - vpa_last, 16'd0} - fcw_work;
+    // The increment less FCW lies within +- 2 when the increment plus 2 - FCW lies in 0 to 4. The
+    // readings that would pass are marked a cycle ahead from the present one, so the next reading
+    // only selects a bit and the realignment it raises comes early in the cycle. FCW holds still in
+    // the states that arm the rule, so the mask is never stale there.
+    assign increment_bias    = 21'h20000 - fcw_work;
+    assign increment_shift   = increment_bias[20:16] - vpa_q;
+    assign increment_pattern = {27'd0, increment_bias[15:0] == 16'd0, 4'b1111};
+    assign increment_fits    = increment_mask[vpa_q];
     assign rule_armed      = ever_locked && (state == GEARS || state == LOCKED) && !align_q && !parked;
     assign count_jump      = $signed(count_error) > 5'sd1 || $signed(count_error) < -5'sd1;
     assign gap_return      = gap_seen && !gap_taken;
-    assign vpa_jump        = rule_armed && (gap_return || count_jump || $signed(increment_error) > 21'sh20000 ||
-                                            $signed(increment_error) < -21'sh20000);
+    assign vpa_jump        = rule_armed && (gap_return || count_jump || !increment_fits);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            gap_seen  <= 1'b0;
-            gap_taken <= 1'b0;
+            gap_seen       <= 1'b0;
+            gap_taken      <= 1'b0;
+            increment_mask <= '0;
         end else begin
-            gap_seen  <= gap_ckr;
-            gap_taken <= gap_seen;
+            gap_seen       <= gap_ckr;
+            gap_taken      <= gap_seen;
+            increment_mask <= (increment_pattern >> increment_shift) | (increment_pattern << (6'd32 - 6'(increment_shift)));
         end
     end
 
@@ -606,6 +617,39 @@ module funsync_logic #(
         .loss        (lock_loss)
     );
 
+    // CARRY-SAVE PRODUCTS
+    // A product that is wanted only some cycles later is first left as a sum word and a carry word,
+    // which takes no carry chain, and the two words are added in the next cycle in three
+    // carry-select parts. Both hold modulo 2^40.
+    function automatic logic [79:0] save_product(input logic [39:0] a, input logic [15:0] b);
+        logic [39:0] sum;
+        logic [39:0] carry;
+        logic [39:0] row;
+        sum   = '0;
+        carry = '0;
+        for (int j = 0; j < 16; j++) begin
+            row   = b[j] ? a << j : '0;
+            {carry, sum} = {((sum & carry) | (sum & row) | (carry & row)) << 1, sum ^ carry ^ row};
+        end
+        save_product = {carry, sum};
+    endfunction
+
+    function automatic logic [39:0] select_sum(input logic [79:0] words);
+        logic [13:0] low;
+        logic [13:0] middle;
+        logic [13:0] middle_carry;
+        logic [13:0] high;
+        logic [13:0] high_carry;
+        logic [13:0] middle_used;
+        low          = {1'b0, words[12:0]} + {1'b0, words[52:40]};
+        middle       = {1'b0, words[25:13]} + {1'b0, words[65:53]};
+        middle_carry = {1'b0, words[25:13]} + {1'b0, words[65:53]} + 14'd1;
+        high         = words[39:26] + words[79:66];
+        high_carry   = words[39:26] + words[79:66] + 14'd1;
+        middle_used  = low[13] ? middle_carry : middle;
+        select_sum   = {middle_used[13] ? high_carry : high, middle_used[12:0], low[12:0]};
+    endfunction
+
     // HOP ARITHMETIC
     // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
     logic signed [21:0] fcw_change;
@@ -622,14 +666,42 @@ module funsync_logic #(
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
+    // Its operands settle long before a measurement step reads it, so the estimate is formed over
+    // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
+    // The copies load only in MEASURE, where the estimate is read, so that synthesis keeps them
+    // apart from the other copies of the gain and FCW.
+    logic [15:0] estimate_gain;
+    logic [20:0] estimate_fcw;
+    logic [8:0]  estimate_edges;
     logic [24:0] estimate_counts;
-    logic [36:0] estimate_default;
+    logic [79:0] estimate_words;            // channel times gain, carry-save
+    logic [22:0] estimate_product;          // bits 17 to 39
+    logic [27:0] estimate_default;          // channel times gain >> 17
     logic signed [27:0] band_estimate;
 
-    assign estimate_counts  = band_edges * gain;
-    assign estimate_default = fcw_work * gain;
-    assign band_estimate    = (band_edges != 9'd0) ? $signed({3'd0, estimate_counts}) :
-                                                      $signed(28'(estimate_default >> 17));
+    assign estimate_product = 23'(select_sum(estimate_words) >> 17);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            estimate_gain    <= '0;
+            estimate_fcw     <= '0;
+            estimate_edges   <= '0;
+            estimate_counts  <= '0;
+            estimate_words   <= '0;
+            estimate_default <= '0;
+            band_estimate    <= '0;
+        end else begin
+            if (state == MEASURE) begin
+                estimate_gain  <= gain;
+                estimate_fcw   <= fcw_work;
+                estimate_edges <= band_edges;
+            end
+            estimate_counts  <= estimate_edges * estimate_gain;
+            estimate_words   <= save_product(40'(estimate_fcw), estimate_gain);
+            estimate_default <= 28'(estimate_product);
+            band_estimate    <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
+        end
+    end
 
     // MEASUREMENT AVERAGE
     logic signed [31:0] average_total;
@@ -718,7 +790,6 @@ module funsync_logic #(
             track_stepped       <= 1'b0;
             tdc_last            <= 4'd4;
             track_count         <= '0;
-            vpa_last            <= '0;
             cfg_mode            <= MODE_RESET;
             mode_next           <= MODE_RESET;
             mode_wait           <= 1'b0;
@@ -731,7 +802,6 @@ module funsync_logic #(
             align_soon   <= 1'b0;
             align_q      <= align_soon;
             band_pending <= 1'b0;
-            vpa_last     <= vpa_q;
             count        <= (count == 9'd511) ? count : count + 9'd1;
 
             if (band_pending)

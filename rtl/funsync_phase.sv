@@ -71,10 +71,17 @@ module funsync_phase #(
     assign acc_next    = !aligned ? acc_start + fcw :
                          align    ? acc_realign + fcw : acc_lead;
 
-    // CODE SOURCE
-    logic [15:0] code_fraction;
+    // LEAD VALUE
+    // R_k+1 takes twice FCW where the start or a realignment adds FCW first. The realigned value has
+    // an adder of its own, so the late realignment only selects.
+    logic [20:0] lead_plain;
+    logic [20:0] lead_realigned;
+    logic [20:0] lead_next;
 
-    assign code_fraction = LOOKAHEAD ? 16'(acc_next + fcw) : acc_next[15:0];
+    assign lead_plain     = !aligned ? acc_start + (fcw << 1) : acc_lead + fcw;
+    assign lead_realigned = acc_realign + (fcw << 1);
+    assign lead_next      = (aligned && align) ? lead_realigned : lead_plain;
+
 
     // PHASE ERROR
     logic        [4:0]  expected;
@@ -115,6 +122,76 @@ module funsync_phase #(
         end
     endgenerate
 
+    // CODE AHEAD
+    // With the TDC table, 1 - frac for the next code is registered a cycle ahead, so the product
+    // starts from a register. It is kept as its low 16 bits and a flag for a fraction of zero. For a
+    // realignment one value is kept for each TDC reading, formed from the table's next entries, and
+    // the reading only selects. Both assume that FCW holds still between the two edges. The logic
+    // moves FCW two edges ahead of the realignment that follows it, so only the code of the edge
+    // between differs, and the reading that code yields is the one the realignment drops. The logic
+    // also parks the DTC at the first edge after reset, which therefore needs no value.
+    function automatic logic [8:0] remaining_code(input logic [15:0] remaining, input logic whole,
+                                                  input logic [15:0] gain);
+        logic [32:0] product;
+        logic [9:0]  rounded;
+        product = whole ? {1'b0, gain, 16'd0} : 33'(remaining * gain);
+        rounded = 10'((product + 33'h400000) >> 23);
+        remaining_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+    endfunction
+
+    logic [8:0] ahead_code;
+
+    generate
+        if (LOOKAHEAD && TDC_TABLE) begin : code_ahead
+            logic [15:0] lead_remaining;         // -frac of R_k+1 + FCW
+            logic        lead_whole;             // and that fraction is zero
+            logic [15:0] realign_remaining [9];  // the same after a realignment, per TDC reading
+            logic [8:0]  realign_whole;
+            logic [15:0] lead_offset;            // FCW on top of the lead step
+            logic [15:0] base_fraction;
+            logic [15:0] base_step;
+            logic [15:0] table_next [9];
+            logic [15:0] realign_offset [9];
+            logic [3:0]  reading;
+            logic [15:0] lead_base;              // fraction of R_k before the lead step
+
+            assign lead_base     = !aligned ? acc_start[15:0] : align ? acc_realign[15:0] : acc_lead[15:0];
+            assign lead_offset   = (!aligned || align) ? 16'(fcw) + 16'(fcw << 1) : 16'(fcw << 1);
+            assign base_fraction = park ? 16'hffff : lead_base;
+            assign base_step     = park ? 16'(fcw << 1) : lead_offset;
+            assign reading       = ones(tdc);
+
+            always_comb begin
+                for (int i = 0; i < 9; i++) begin
+                    table_next[i]     = 16'(tdc_rounded(5'(i - 4), tdc_gain_next) <<< 6);
+                    realign_offset[i] = table_next[i] - base_step;
+                end
+            end
+
+            always_ff @(posedge ckr or negedge rst_n) begin
+                if (!rst_n) begin
+                    lead_remaining <= '0;
+                    lead_whole     <= 1'b0;
+                    realign_whole  <= '0;
+                    for (int i = 0; i < 9; i++)
+                        realign_remaining[i] <= '0;
+                end else begin
+                    lead_remaining <= -lead_offset - lead_base;
+                    lead_whole     <= lead_base == -lead_offset;
+                    for (int i = 0; i < 9; i++) begin
+                        realign_remaining[i] <= realign_offset[i] - base_fraction;
+                        realign_whole[i]     <= base_fraction == realign_offset[i];
+                    end
+                end
+            end
+
+            assign ahead_code = align ? remaining_code(realign_remaining[reading], realign_whole[reading], k_dtc) :
+                                        remaining_code(lead_remaining, lead_whole, k_dtc);
+        end else begin : code_direct
+            assign ahead_code = predict_code(LOOKAHEAD ? lead_next[15:0] : acc_next[15:0], k_dtc);
+        end
+    endgenerate
+
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
     assign phe_valid  = aligned && !align && !realigned;
     assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
@@ -140,14 +217,14 @@ module funsync_phase #(
             realigned      <= LOOKAHEAD && align;
             aligned        <= 1'b1;
             acc_integer_q  <= acc_next[20:16];
-            acc_lead       <= acc_next + fcw;
+            acc_lead       <= lead_next;
             phe_monitor    <= phe;
             if (park) begin
                 acc_fraction_q <= 16'hffff;
                 code_q         <= '0;
             end else begin
                 acc_fraction_q <= acc_next[15:0];
-                code_q         <= predict_code(code_fraction, k_dtc);
+                code_q         <= ahead_code;
             end
         end
     end
