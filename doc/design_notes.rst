@@ -519,6 +519,11 @@ The worst path, -15.56 ns, and the other violating endpoints are on the filter, 
 
 On commit 4676369 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0``, and ``make test`` passed. The model at slow (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables) gave a lock time of 17.36 µs as in the clean-clone run of commit 84f173d, whose logic is that of 430005b, a DTC gain error of 0.105%, a DTC settling time of 9.8 µs, a worst spur of -39.45 dBc and no assertion. At tt it gave 17.22 µs, 0.0475%, 10.7 µs and -38.26 dBc with no assertion, against 17.22 µs, 0.05%, 10.7 µs and -38.3 dBc in that clean-clone run. The lock time did not change at either corner.
 
+Filter and band search
+~~~~~~~~~~~~~~~~~~~~~~
+
+A working version of the filter, built beside the control arithmetic on the RTL of commit 430005b and not merged, registers the gains with their products by the TDC gain and by PHE_FULL, splits the proportional and integral products by linearity so that the TDC reading (one row a stage) and the count only select shifted registers, and folds the sigma-delta into the sum. The gear in use became a register, band tracking compared the registered FINE, and the band search compared its count with bounds registered ahead. It kept the loop's delay. The logic bench gave 0 failures of 42 cases, the model at tt 17.4 µs of lock time, and the transistor loop at tt held lock for 33 cycles. ``make timing`` gave the FINE pins -10.08 ns (-13.70 before), the integrator -3.39 ns (-13.38), the modulator -3.28 ns and the BAND pins -2.13 ns (-9.54), for 32,898 cells against 23,234. The final adder of the FINE sum is still mapped as a ripple, because ABC maps against the 20 ns period and does not see the 8 ns output delay, so the pins need a narrower add on that path. With 9,700 more cells for 3.6 ns on the pins, and no model or transistor run at slow and fast, it was kept apart from main for the next restructuring of the FINE path.
+
 Crossings
 ---------
 

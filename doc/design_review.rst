@@ -198,5 +198,5 @@ Findings
    * - 47
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
-     - Not built yet. A pipelined datapath with shift-and-add gains reached -12.0 ns but lengthened lock and lost the slew cases, and was not kept (design notes, Logic timing).
-     - ``make timing`` (outside CI, -44.0 ns on commit 84f173d), and ``setup_slack`` once the flow is built
+     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. The filter itself still fails: a pipelined datapath lengthened lock and lost the slew cases, and a filter with registered gains and products by linearity gained 3.6 ns on the FINE pins for 9,700 cells and was not merged (design notes, Logic timing).
+     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369), and ``setup_slack`` once the flow is built
