@@ -297,6 +297,7 @@ snapshot and tdc
 - We compared this sweep with the 10 ps sweep of the clean-clone run of 84f173d (the same circuit and drivers), cycle by cycle at the same CKV phase, at tt, slow and fast (``signoff sim`` runs of commit 1d66b20, schematic). The fine window lies on the old 10 ps grid. Every cycle took the same CKV edge and both runs counted 0 errors. The gate window (``gate_window_ps``) was the same to the printed digits at every corner (143.521, 204.78 and 108.437 ps). The latest refused edge (``gate_refused_ps``) was the same at slow and fast, and 1.6 ps earlier at tt (138.574 against 140.212 ps), where the cycle took its edge at 1806.2 ps in both runs but the refused CKV edge before it came 1.6 ps earlier. The phases of the old sweep scatter by up to 2.5 ps about their grid in the same way. The late CKVS figure moved by 0.06, 1.5 and 0.3 ps at tt, slow and fast, In single cycles CKVS and CKR moved by up to 12 and 20 ps, about as far as the run at a relative tolerance of 1e-4 above moved them (12 and 21 ps), and TDC_START by up to 10 ps. The TDC read one code apart in three cycles at tt, slow and fast each, and with fewer cycles its aperture is fitted more loosely (31.8, 69.6 and 22.4 ps against 26.5, 48.7 and 20.5 ps). ``park_margin_ps`` is printed only where a cycle reads code 4, which at the coarse step happened only at fast (135.4 against 138.7 ps).
 - The VPA latches are transparent while CKVS is high and take the counter bits as it falls with CKV, half a CKV period after the edge that the counter counted. The bench now prints ``count_margin_ps``, the smallest time over the sweep from the closing of a VPA latch (its enable through half the supply) to the nearest transition of any of the five counter bits. It is 509.7, 449.6 and 555.2 ps at tt, slow and fast (commit 1d66b20, schematic). The row ``snapshot_count_margin`` in ``signoff/funsync.toml`` holds it to at least 100 ps. That covers the latch's setup at every corner, which is 61, 94 and 43 ps at tt, slow and fast for a falling bit (39, 61 and 24 ps for a rising one), from one-off runs of one latch with its enable inverters and four more latches on the enable, the bit stepped in 2.5 ps steps over 400 ps around the close (schematic, not kept). The latch has no hold time, since a bit that switched after the close was never taken.
 - Before that row, a counter clocked half a CKV period late (a planted copy at tt) gave no error, because the samples landed on the counter's transitions but resolved consistently. The same fault is now kept as ``tests/faults/snapshot_late_counter.patch``. On a copy at tt (commit 1d66b20) it gave 0 errors and a count margin of 60.4 ps, and ``snapshot_count_margin`` failed. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught by ``snapshot_timing`` earlier. A ``[[fault]]`` entry runs the snapshot bench again at all three corners in a copy of the project after every row, about 1,400 CPU s (the sum of the three runs below), against 693 s for the three faults listed now, so the patch is not listed there. ``tests/test_snapshot_post.py`` reads the margin from short records of the clean and the planted run instead.
+- We also drove CKV through a copy of the DCO's output stage (the 0.84/0.42 um and 2/1 um inverters of ``circuits/dco.sp``) into the loop's load on CKV, in place of the kit inv_2 into 8 fF (a working version of the deck on commit 8b01953, ``signoff sim`` runs, schematic). CKV then reached its pin 52 and 36 ps later at tt and fast, where the snapshot still counted 0 errors and the count margin fell to 472.7 and 499.3 ps. At slow it counted one error: at 800 MHz a CKV edge 14.5 ps past the gate threshold, just outside the 10 ps decision window, gave a CKVS 20.4 ps late against the 20 ps that the bench allows there, and the count margin fell to 382.1 ps. The copy's input is the bench's 40 ps source edge, sharper than the ring node that drives the stage in the DCO. The deck keeps the inv_2 until that case is understood, and the case stands in ``signoff/pending``.
 
 dtc
 ~~~
