@@ -414,7 +414,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The figures come from the sign-off run of commit 84f173d. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The figures come from the sign-off run of commit 1fca52e. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1

@@ -938,3 +938,61 @@ The clean-clone ``.ci/run`` of commit 84f173d (empty HOME, ``CI=true``) on this 
 The ``loop`` bench is now inside its ceiling at every corner, the fast corner with under 2% to spare after its run was cut to 30 cycles. The ``dco``, ``vpa``, ``bias`` and ``logic`` benches are inside theirs. The ``dtc`` bench stayed 1.7 to 4 times over. It is bound by time points, not by simulated time, and no solver setting cut it without moving the edges it measures (the attempts above). The ``snapshot`` bench now takes a quarter of its former Newton iterations and 514 to 652 CPU s, within a third of its former time at every corner, but over its 600 s ceiling at fast when seven or more other runs share the machine (652 s, against 494 s with fewer). The ``model`` bench is up to 37% over, mostly in its DTC table (200 to 270 s) and, at tt, the noise budget (about 110 s). The run no longer fits the hour. The eleven model runs start ahead of the snapshot runs, because their rows come first in the locked file, so the snapshot bench at fast ended about 55 minutes in, and the faults (693 s) run only after every row. These budgets and the CI time stand in ``signoff/pending``.
 
 Since then the ``dtc`` bench reads its codes in segments with tight tolerances only around the timed edges (under dtc above). On commit 80817e4 it took 365, 460 and 439 CPU s at tt, slow and fast in single-corner ``signoff sim`` runs on the shared machine, against 1583, 750 and 2194 s for the sweep on the same machine that day. Its count in a clean-clone run is still to come.
+
+The clean-clone ``.ci/run`` of commit 1fca52e (empty HOME, ``CI=true``) on the same machine took 3382 s and ended in SIGNOFF OPEN with exit 0: 2094 s for the rows, 1283 s for the three faults, all caught, and the tests. Its figures equal those of 84f173d apart from the DTC's INL, since the logic does what it did. The table gives every bench's CPU time in that run, from the bench's own count where it prints one (``cpu_minutes`` of ``loop`` and ``model``, ``cpu_s`` of ``dtc``, ``cpu_seconds`` of ``logic``) and otherwise from ngspice's own elapsed time, summed over a bench's decks, which on a shared machine is at least the CPU time. The budgets are the plan's, counted on this machine: the dtc and snapshot benches at a third of their landed CPU at the worst corner (2471 and 2381 s), a model run at a third of the loop run, and the loop in reference cycles.
+
+.. list-table:: CPU seconds in the clean-clone run of commit 1fca52e, schematic
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - ``loop``
+     - 1982 (38 cycles)
+     - 1916 (38 cycles)
+     - 1972 (30 cycles)
+     - 30 reference cycles
+   * - ``model``
+     - 873
+     - 698
+     - 754
+     - 661 (a third of the loop run)
+   * - ``model``, mismatch samples 1 to 5
+     - 728, 721, 743, 746, 725
+     -
+     -
+     - 661
+   * - ``dtc``
+     - 280
+     - 386
+     - 351
+     - 824
+   * - ``snapshot``
+     - 536
+     - 460
+     - 610
+     - 794
+   * - ``dco``
+     - 122
+     - 138 (184 more at -40 °C)
+     - 183
+     -
+   * - ``vpa``
+     - 44
+     - 45
+     - 45
+     -
+   * - ``bias``
+     - 2
+     - 2
+     - 2
+     -
+   * - ``logic``
+     - 112
+     -
+     -
+     -
+
+The dtc and snapshot benches are now inside their budgets at every corner, and the run fits the hour on this machine. The model runs stay 6 to 32% over a third of the loop run. They took 12 to 15 CPU minutes each here, against 11 to 12 in the run of 84f173d, because with the dtc and snapshot runs shorter more model runs shared the machine at once. The loop still runs 38 cycles at tt and slow until the off bank plates are held.

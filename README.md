@@ -20,7 +20,7 @@ The phase error is PHE = wrap32(R_int - VPA) + (TDC - 4)·ρ/K_DTC in DCO cycles
 
 ## Results
 
-Every figure below comes from one sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 84f173d. Transistor rows are from the schematic, since no block is drawn yet. Model rows come from the real-number model running the logic, on tables from block runs of the schematic at the same corner. The specification's limit is in the second column.
+Every figure below comes from one sign-off run (`signoff run signoff/funsync.toml`, within `.ci/run` on a clean clone) of commit 1fca52e. Transistor rows are from the schematic, since no block is drawn yet. Model rows come from the real-number model running the logic, on tables from block runs of the schematic at the same corner. The specification's limit is in the second column.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -41,12 +41,13 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Least overlap of adjacent bands, % of a band step (`dco.overlap_pct`) | schematic | ≥ 20 | 248.6 | 222.1 | 258.3 |
 | Highest frequency at any code, MHz (`dco.ceiling_mhz`) | schematic | ≤ 1500 | 1122.8 | 981.5 | 1272.4 |
 | DTC range, ns (`dtc.range_ns`) | schematic | ≥ 1.67 | 2.98 | 4.37 | 2.05 |
-| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | schematic | ≤ 3 | 1.91 | 3.05 | 1.37 |
+| DTC INL over one 800 MHz period, ps (`dtc.inl_ps`, stretch, judged on the extracted layout) | schematic | ≤ 3 | 1.89 | **3.16** | 1.58 |
 | Snapshot errors over a swept CKV period (`snapshot.errors`) | schematic | 0 | 0 | 0 | 0 |
+| VPA sample's margin to the counter's transitions, ps (`snapshot.count_margin_ps`, a row of the project) | schematic | ≥ 100 | 509.7 | 449.6 | 555.2 |
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 5472 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic's FINE path does not yet meet timing at the slow corner (`make timing` gives -44.0 ns of setup slack, unplaced and unsized).
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -15.56 ns of setup slack and 236 violating endpoints, on the filter's path to the FINE pins, the measurement average and the hop arithmetic.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow and 30 at fast. Its BAND, FINE, DTC gain and TDC mid-scale come from short block runs at the corner, and the loop gains follow from the DCO gain measured there. The run starts about 0.45 cycle late. While the TDC reads full scale the proportional path takes a fixed error of 0.2 cycle and the integrator holds. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
@@ -67,7 +68,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at tt and slow 
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
