@@ -34,14 +34,18 @@ module funsync_phase #(
 
     // DTC CODE FUNCTION
     // The product of (1 - frac) and K_DTC carries 23 fractional bits before rounding.
-    function automatic logic [8:0] predict_code(input logic [15:0] frac, input logic [15:0] gain);
-        logic [16:0] remainder;
+    // 1 - frac is given as its low 16 bits (-frac) and a flag for a fraction of zero.
+    function automatic logic [8:0] remaining_code(input logic [15:0] remaining, input logic whole,
+                                                  input logic [15:0] gain);
         logic [32:0] product;
         logic [9:0]  rounded;
-        remainder = 17'h10000 - {1'b0, frac};
-        product   = remainder * gain;
-        rounded   = 10'((product + 33'h400000) >> 23);
-        predict_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+        product = whole ? {1'b0, gain, 16'd0} : 33'(remaining * gain);
+        rounded = 10'((product + 33'h400000) >> 23);
+        remaining_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
+    endfunction
+
+    function automatic logic [8:0] predict_code(input logic [15:0] frac, input logic [15:0] gain);
+        predict_code = remaining_code(-frac, frac == 16'd0, gain);
     endfunction
 
     function automatic logic [3:0] ones(input logic [7:0] code);
@@ -130,15 +134,6 @@ module funsync_phase #(
     // moves FCW two edges ahead of the realignment that follows it, so only the code of the edge
     // between differs, and the reading that code yields is the one the realignment drops. The logic
     // also parks the DTC at the first edge after reset, which therefore needs no value.
-    function automatic logic [8:0] remaining_code(input logic [15:0] remaining, input logic whole,
-                                                  input logic [15:0] gain);
-        logic [32:0] product;
-        logic [9:0]  rounded;
-        product = whole ? {1'b0, gain, 16'd0} : 33'(remaining * gain);
-        rounded = 10'((product + 33'h400000) >> 23);
-        remaining_code = (rounded > 10'd511) ? 9'd511 : rounded[8:0];
-    endfunction
-
     logic [8:0] ahead_code;
 
     generate
