@@ -3,97 +3,240 @@ module funsync_filter (
     input  logic               ckr,
     input  logic               rst_n,
     input  logic               update,
-    input  logic               hold,         // integrator holds, proportional path only
-    input  logic signed [15:0] phe,          // 6.10
-    input  logic        [11:0] kp,           // 8.4, FINE LSB per DCO period
-    input  logic        [15:0] ki,           // 8.8
-    input  logic        [15:0] fine_preset,  // 8.8
-    input  logic               compensate,   // a gain change is taken up by the integrator
+    input  logic               hold,           // integrator holds on a full-scale reading
+    input  logic        [4:0]  count_error,    // count term of PHE, signed DCO periods
+    input  logic        [3:0]  tdc_ones,       // TDC term of PHE, 4 at mid-scale
+    input  logic        [15:0] tdc_gain_next,  // 0.16, DCO periods per TDC stage from the coming edge
+    input  logic        [15:0] phe_full,       // 6.10, error taken for a full-scale reading
+    input  logic        [11:0] kp_next,        // 8.4, FINE LSB per DCO period from the coming edge
+    input  logic        [15:0] ki_next,        // 8.8
+    input  logic        [15:0] fine_preset,    // 8.8
+    input  logic               compensate,     // a gain change is taken up by the integrator
     input  logic               load,
-    input  logic signed [27:0] load_value,   // 16.12, FINE codes above the preset
+    input  logic signed [27:0] load_value,     // 16.12, FINE codes above the preset
     output logic signed [27:0] integrator,
     output logic        [7:0]  fine,
-    output logic        [7:0]  fine_ahead    // FINE after the coming CKR edge
+    output logic        [7:0]  fine_ahead      // FINE after the coming CKR edge
 );
 
-    localparam int FRAC  = 12;                  // fractional bits of the integrator and y
+    localparam int FRAC  = 12;                   // fractional bits of the integrator and y
     localparam int WIDTH = 28;
     localparam logic signed [WIDTH-1:0] FINE_TOP = WIDTH'(256 << FRAC) - 1;
 
     // STATE
-    logic                    running;
-    logic        [11:0]      kp_used;
-    logic        [7:0]       modulator;
-    logic        [7:0]       fine_q;
+    logic              running;
+    logic [11:0]       kp;                       // KP in use
+    logic [11:0]       kp_used;                  // KP of the last update
+    logic [7:0]        modulator;
+    logic [7:0]        fine_q;
 
-    // PROPORTIONAL AND INTEGRAL TERMS
-    logic signed [28:0]      p_full;            // 14 fractional bits
-    logic signed [32:0]      i_full;            // 18 fractional bits
-    logic signed [WIDTH-1:0] p_term;
-    logic signed [WIDTH-1:0] i_step;
+    // GAINS FROM THE COMING EDGE
+    // When KP changes, the output keeps the proportional term of the gain in use at the last update
+    // and the integrator takes the difference, so the output does not step with the gear. Each gain
+    // is registered with three times itself and its products by the TDC gain and by the full-scale
+    // error, so that a reading only selects and adds shifted registers. The proportional terms are
+    // in 2^-20 FINE codes and the integral terms, which carry the gear compensation, in 2^-24.
+    logic [11:0]        used_next;
+    logic               change_next;
+    logic [11:0]        p_gain_next;
+    logic [27:0]        kp_tdc;
+    logic [27:0]        used_tdc;
+    logic [31:0]        ki_tdc;
+    logic [27:0]        kp_full;
+    logic [27:0]        used_full;
+    logic [31:0]        ki_full;
+    logic signed [17:0] change_gain;
+    logic signed [33:0] change_tdc;
+    logic signed [33:0] change_full;
+    logic signed [18:0] i_gain_next;
+
+    assign used_next   = update ? kp : kp_used;
+    assign change_next = compensate && used_next != 12'd0 && used_next != kp_next;
+    assign p_gain_next = change_next ? used_next : kp_next;
+    assign kp_tdc      = kp_next * tdc_gain_next;
+    assign used_tdc    = used_next * tdc_gain_next;
+    assign ki_tdc      = ki_next * tdc_gain_next;
+    assign kp_full     = kp_next * phe_full;
+    assign used_full   = used_next * phe_full;
+    assign ki_full     = ki_next * phe_full;
+    assign change_gain = change_next ? $signed({2'd0, used_next, 4'd0}) - $signed({2'd0, kp_next, 4'd0}) : '0;
+    assign change_tdc  = change_next ? $signed({2'd0, used_tdc, 4'd0}) - $signed({2'd0, kp_tdc, 4'd0}) : '0;
+    assign change_full = change_next ? $signed({2'd0, used_full, 4'd0}) - $signed({2'd0, kp_full, 4'd0}) : '0;
+    assign i_gain_next = $signed({3'd0, ki_next}) + 19'(change_gain);
+
+    logic        [11:0] p_gain;                  // 8.4
+    logic        [13:0] p_gain3;
+    logic        [27:0] p_tdc;
+    logic        [27:0] p_full;
+    logic signed [18:0] i_gain;                  // 8.8
+    logic signed [20:0] i_gain3;
+    logic signed [35:0] i_tdc;
+    logic signed [35:0] i_full;
+    logic signed [35:0] i_held;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            kp      <= '0;
+            p_gain  <= '0;
+            p_gain3 <= '0;
+            p_tdc   <= '0;
+            p_full  <= '0;
+            i_gain  <= '0;
+            i_gain3 <= '0;
+            i_tdc   <= '0;
+            i_full  <= '0;
+            i_held  <= '0;
+        end else begin
+            kp      <= kp_next;
+            p_gain  <= p_gain_next;
+            p_gain3 <= {2'd0, p_gain_next} + {1'b0, p_gain_next, 1'b0};
+            p_tdc   <= change_next ? used_tdc : kp_tdc;
+            p_full  <= change_next ? used_full : kp_full;
+            i_gain  <= i_gain_next;
+            i_gain3 <= 21'(i_gain_next) + 21'(i_gain_next <<< 1);
+            i_tdc   <= $signed({4'd0, ki_tdc}) + 36'(change_tdc);
+            i_full  <= $signed({4'd0, ki_full}) + 36'(change_full);
+            i_held  <= 36'(change_full);
+        end
+    end
+
+    // READING
+    // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE. Each
+    // term is a gain times the negated phase error, as rows of shifted registers that are negated
+    // by inversion and a carry. The count term takes the low two bits and the upper three of the
+    // count apart. The TDC term takes four minus the ones count as a row of 0, 2 or 4 steps and a
+    // row of 0 or 1 step. A full-scale reading takes the fixed error in place of the TDC term.
+    localparam int ROW = 48;
+
+    function automatic logic signed [ROW-1:0] count_low(input logic [1:0] count, input logic signed [ROW-1:0] gain,
+                                                        input logic signed [ROW-1:0] gain3);
+        case (count)
+            2'd0:    count_low = '0;
+            2'd1:    count_low = ~gain;
+            2'd2:    count_low = ~(gain <<< 1);
+            default: count_low = ~gain3;
+        endcase
+    endfunction
+
+    function automatic logic signed [ROW-1:0] count_high(input logic [2:0] count, input logic signed [ROW-1:0] gain,
+                                                         input logic signed [ROW-1:0] gain3);
+        case (count)
+            3'd0:    count_high = '0;
+            3'd1:    count_high = ~(gain <<< 2);
+            3'd2:    count_high = ~(gain <<< 3);
+            3'd3:    count_high = ~(gain3 <<< 2);
+            3'd4:    count_high = gain <<< 4;
+            3'd5:    count_high = gain3 <<< 2;
+            3'd6:    count_high = gain <<< 3;
+            default: count_high = gain <<< 2;
+        endcase
+    endfunction
+
+    function automatic logic signed [ROW-1:0] tdc_coarse(input logic [3:0] ones, input logic full_low, input logic full_high,
+                                                         input logic signed [ROW-1:0] step, input logic signed [ROW-1:0] full);
+        if (full_low)
+            tdc_coarse = full;
+        else if (full_high)
+            tdc_coarse = ~full;
+        else
+            case (ones)
+                4'd0, 4'd1: tdc_coarse = step <<< 2;
+                4'd2:       tdc_coarse = step <<< 1;
+                4'd6:       tdc_coarse = ~(step <<< 1);
+                4'd7, 4'd8: tdc_coarse = ~(step <<< 2);
+                default:    tdc_coarse = '0;
+            endcase
+    endfunction
+
+    function automatic logic signed [ROW-1:0] tdc_fine(input logic [3:0] ones, input logic full,
+                                                       input logic signed [ROW-1:0] step);
+        if (full)
+            tdc_fine = '0;
+        else
+            case (ones)
+                4'd3, 4'd7: tdc_fine = step;
+                4'd1, 4'd5: tdc_fine = ~step;
+                default:    tdc_fine = '0;
+            endcase
+    endfunction
+
+    logic       count_zero;
+    logic       full_low;                        // full scale, CKV leads
+    logic       full_high;                       // full scale, CKV lags
+    logic [3:0] carries;                         // the rows negated by inversion
+
+    assign count_zero = count_error == 5'd0;
+    assign full_low   = count_zero && tdc_ones == 4'd0;
+    assign full_high  = count_zero && tdc_ones == 4'd8;
+    assign carries[0] = count_error[1:0] != 2'd0;
+    assign carries[1] = !count_error[4] && count_error[3:2] != 2'd0;
+    assign carries[2] = full_high || (!full_low && tdc_ones >= 4'd6);
+    assign carries[3] = !full_low && !full_high && (tdc_ones == 4'd1 || tdc_ones == 4'd5);
+
+    // FILTER OUTPUT
+    // The sigma-delta is folded into the sum: y plus the modulator times 16 gives FINE in its integer
+    // part and the next modulator in its fraction. The 2^-20 terms are rounded once, at half an LSB.
+    // The clamps of y are found from the same sum, since y lies the modulator below it.
+    localparam int P_ROW = 40;
+
     logic signed [WIDTH-1:0] preset;
-
-    assign p_full = phe * $signed({1'b0, kp});
-    assign i_full = phe * $signed({1'b0, ki});
-    assign p_term = WIDTH'((p_full + 29'sd2) >>> 2);
-    assign i_step = WIDTH'((i_full + 33'sd32) >>> 6);
-    assign preset = $signed(WIDTH'({fine_preset, 4'd0}));
-
-    // GAIN CHANGE
-    // When KP changes, the integrator takes the difference of the two proportional terms, so the
-    // output does not step with the gear.
-    logic signed [28:0]      p_used_full;
-    logic signed [WIDTH-1:0] p_used;
-    logic signed [WIDTH-1:0] p_change;
     logic signed [WIDTH-1:0] base;
+    logic signed [P_ROW-1:0] p_rows;             // 2^-20
+    logic signed [P_ROW-1:0] y_wide;
+    logic signed [31:0]      y_dither;
+    logic [11:0]             dither;
+    logic                    y_low;
+    logic                    y_high;
+    logic [7:0]              modulator_next;
+    logic [7:0]              fine_next;
 
-    assign p_used_full = phe * $signed({1'b0, kp_used});
-    assign p_used      = WIDTH'((p_used_full + 29'sd2) >>> 2);
-    assign p_change    = (compensate && kp_used != 12'd0 && kp_used != kp) ? p_used - p_term : '0;
-    assign base        = load ? load_value : integrator;
+    assign preset   = $signed(WIDTH'({fine_preset, 4'd0}));
+    assign base     = load ? load_value : integrator;
+    assign p_rows   = P_ROW'(count_low(count_error[1:0], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
+                      P_ROW'(count_high(count_error[4:2], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
+                      P_ROW'(tdc_coarse(tdc_ones, full_low, full_high, ROW'(p_tdc), ROW'({p_full, 6'd0}))) +
+                      P_ROW'(tdc_fine(tdc_ones, full_low || full_high, ROW'(p_tdc))) +
+                      (P_ROW'(carries[0]) <<< 16) + (P_ROW'(carries[1]) <<< 16) + P_ROW'(carries[2]) + P_ROW'(carries[3]);
+    assign y_wide   = ((P_ROW'(preset) + P_ROW'(base)) <<< 8) + P_ROW'({modulator, 12'h080}) + p_rows;
+    assign y_dither = 32'(y_wide >>> 8);
+    assign dither   = {modulator, 4'd0};
+    assign y_low    = y_dither < 0 || (y_dither[31:12] == '0 && y_dither[11:0] < dither);
+    assign y_high   = y_dither >= 0 && (y_dither[31:21] != '0 ||
+                                        (y_dither[20] && (y_dither[19:12] != '0 || y_dither[11:0] >= dither)));
 
-    // INTEGRATOR CLAMP
+    assign modulator_next = y_low ? modulator : y_high ? modulator - 8'd1 : y_dither[FRAC-1:4];
+    assign fine_next      = (y_dither < 0) ? 8'd0 : (y_dither > 32'(FINE_TOP)) ? 8'd255 : y_dither[FRAC+7:FRAC];
+
+    // INTEGRATOR
     // The integrator is held so that preset plus integrator stays inside 0 to 255.
-    logic signed [WIDTH-1:0] integrator_sum;
+    localparam int I_ROW = 44;
+
+    logic signed [ROW-1:0]   i_full_row;
+    logic signed [I_ROW-1:0] i_rows;             // 2^-24
+    logic signed [I_ROW-1:0] integrator_wide;
+    logic signed [33:0]      integrator_sum;
     logic signed [WIDTH-1:0] integrator_low;
     logic signed [WIDTH-1:0] integrator_high;
     logic signed [WIDTH-1:0] integrator_next;
 
-    assign integrator_sum  = base + i_step + p_change;
+    assign i_full_row      = hold ? ROW'(i_held) <<< 6 : ROW'(i_full) <<< 6;
+    assign i_rows          = I_ROW'(count_low(count_error[1:0], ROW'(i_gain), ROW'(i_gain3)) <<< 16) +
+                             I_ROW'(count_high(count_error[4:2], ROW'(i_gain), ROW'(i_gain3)) <<< 16) +
+                             I_ROW'(tdc_coarse(tdc_ones, full_low, full_high, ROW'(i_tdc), i_full_row)) +
+                             I_ROW'(tdc_fine(tdc_ones, full_low || full_high, ROW'(i_tdc))) +
+                             (I_ROW'(carries[0]) <<< 16) + (I_ROW'(carries[1]) <<< 16) + I_ROW'(carries[2]) + I_ROW'(carries[3]);
+    assign integrator_wide = (I_ROW'(base) <<< 12) + I_ROW'(12'h800) + i_rows;
+    assign integrator_sum  = 34'(integrator_wide >>> 12);
     assign integrator_low  = -preset;
     assign integrator_high = FINE_TOP - preset;
-    assign integrator_next = (integrator_sum < integrator_low)  ? integrator_low  :
-                             (integrator_sum > integrator_high) ? integrator_high : integrator_sum;
+    assign integrator_next = (integrator_sum < 34'(integrator_low))  ? integrator_low  :
+                             (integrator_sum > 34'(integrator_high)) ? integrator_high : WIDTH'(integrator_sum);
 
-    // FILTER OUTPUT
-    logic signed [WIDTH-1:0] y;
-    logic        [15:0]      y_clamped;         // 8.8
-    logic        [7:0]       y_int;
-    logic        [7:0]       y_frac;
-
-    assign y         = preset + p_term + base + p_change;
-    assign y_clamped = (y < 0) ? 16'd0 : (y > FINE_TOP) ? 16'hffff : y[FRAC+7:FRAC-8];
-    assign y_int     = y_clamped[15:8];
-    assign y_frac    = y_clamped[7:0];
-
-    // SIGMA-DELTA
-    logic [8:0] modulator_sum;
-    logic [8:0] fine_sum;
-    logic [7:0] fine_next;
-
-    assign modulator_sum = {1'b0, modulator} + {1'b0, y_frac};
-    assign fine_sum      = {1'b0, y_int} + {8'd0, modulator_sum[8]};
-    assign fine_next     = fine_sum[8] ? 8'd255 : fine_sum[7:0];
-
-    // HELD AND LOADED VALUES
-    logic signed [WIDTH-1:0] held_sum;
-    logic signed [WIDTH-1:0] held;
+    // LOADED VALUE
     logic signed [WIDTH-1:0] loaded;
     logic signed [WIDTH-1:0] loaded_sum;
     logic        [7:0]       loaded_fine;
 
-    assign held_sum    = base + p_change;
-    assign held        = (held_sum < integrator_low) ? integrator_low : (held_sum > integrator_high) ? integrator_high : held_sum;
     assign loaded      = (base < integrator_low) ? integrator_low : (base > integrator_high) ? integrator_high : base;
     assign loaded_sum  = preset + loaded;
     assign loaded_fine = 8'(loaded_sum >>> FRAC);
@@ -108,9 +251,9 @@ module funsync_filter (
             fine_q     <= '0;
         end else if (update) begin
             running    <= 1'b1;
-            integrator <= hold ? held : integrator_next;
+            integrator <= integrator_next;
             kp_used    <= kp;
-            modulator  <= modulator_sum[7:0];
+            modulator  <= modulator_next;
             fine_q     <= fine_next;
         end else if (load) begin
             running    <= 1'b1;

@@ -337,6 +337,7 @@ module funsync_logic #(
         .dtc_code    (phase_code),
         .fraction    (fraction),
         .count_error (count_error),
+        .tdc_ones    (),
         .phe         (phe),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
@@ -398,28 +399,41 @@ module funsync_logic #(
     end
 
     // GEARS AND GAINS
+    // The filter registers its gains with their products, so a gear decoded from the state takes
+    // effect at the next edge. GEAR is the gear in use.
     logic [1:0]  gear_sequence;
+    logic [1:0]  gear_next;
     logic [1:0]  gear;
     logic [1:0]  track_gear;
-    logic [11:0] kp;
-    logic [15:0] ki;
+    logic [11:0] kp_next;
+    logic [15:0] ki_next;
 
     // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
     // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
     assign track_gear    = !track_stepped ? 2'd2 : (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
     assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
                            (state == LOCKED) ? track_gear : 2'd0;
-    assign gear = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
-    assign kp   = 12'(gain >> (5 + gear));
-    assign ki   = gain >> (3 + 2 * gear);
+    assign gear_next = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
+    assign kp_next   = 12'(gain >> (5 + gear_next));
+    assign ki_next   = gain >> (3 + 2 * gear_next);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            gear <= '0;
+        else
+            gear <= gear_next;
+    end
 
     // LOOP FILTER
-    logic signed [15:0] phe_used;
-    logic signed [15:0] phe_filter;
+    // The filter takes the count and TDC terms of PHE apart, so that FINE follows the reading of the
+    // same edge through a short path. At full scale the TDC only gives the sign of an error that
+    // may be several times its range, so the filter takes PHE_FULL instead.
     logic signed [27:0] integrator;
+    logic        [7:0]  filter_fine;
     logic        [7:0]  filter_ahead;
     logic               closed;
     logic               filter_update;
+    logic               fine_updated;    // FILTER_FINE comes from the update at the last edge
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
@@ -427,41 +441,44 @@ module funsync_logic #(
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
                                        state == LOCKED || state == GATE || state == PREPARE);
     assign filter_update = closed && phe_valid;
-    assign phe_used      = !full_scale ? phe : (phe > 0) ? $signed(PHE_FULL) : -$signed(PHE_FULL);
-    assign phe_filter    = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
 
     // PULL-IN HOLD
     // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
     // others. A longer hold can park the loop where the fixed pull-in error exactly offsets a
     // frequency error, with the TDC saturated, and the narrow gears meet only phase errors.
     assign full_limit = (gear == 2'd0) ? 4'd3 : 4'd15;
-    assign hold       = full_scale && full_run < full_limit;
+    assign hold       = full_run < full_limit;
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            full_run <= '0;
-        else if (filter_update)
-            full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
+        if (!rst_n) begin
+            full_run     <= '0;
+            fine_updated <= 1'b0;
+        end else begin
+            fine_updated <= filter_update;
+            if (filter_update)
+                full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
+        end
     end
 
-    /* verilator lint_off PINCONNECTEMPTY */
     funsync_filter filter (
-        .ckr         (ckr),
-        .rst_n       (rst_n),
-        .update      (filter_update),
-        .hold        (hold),
-        .phe         (phe_filter),
-        .kp          (kp),
-        .ki          (ki),
-        .fine_preset (FINE_MIDDLE),
-        .compensate  (1'b1),
-        .load        (load_q),
-        .load_value  (load_value_q),
-        .integrator  (integrator),
-        .fine        (),
-        .fine_ahead  (filter_ahead)
+        .ckr           (ckr),
+        .rst_n         (rst_n),
+        .update        (filter_update),
+        .hold          (hold),
+        .count_error   (count_error),
+        .tdc_ones      (tdc_ones),
+        .tdc_gain_next (tdc_gain_next),
+        .phe_full      (PHE_FULL),
+        .kp_next       (kp_next),
+        .ki_next       (ki_next),
+        .fine_preset   (FINE_MIDDLE),
+        .compensate    (1'b1),
+        .load          (load_q),
+        .load_value    (load_value_q),
+        .integrator    (integrator),
+        .fine          (filter_fine),
+        .fine_ahead    (filter_ahead)
     );
-    /* verilator lint_on PINCONNECTEMPTY */
 
     // RUNAWAY
     // The TDC at the same end in two updates in a row, in a lock held for 512 cycles, opens the wide
@@ -566,7 +583,6 @@ module funsync_logic #(
     // BAND SEARCH
     logic       search_done;
     logic [4:0] search_band;
-    logic [4:0] search_ahead;
     logic [8:0] search_edges;
     logic       search_above;
 
@@ -578,7 +594,6 @@ module funsync_logic #(
         .fcw        (fcw_target),
         .done       (search_done),
         .band       (search_band),
-        .band_ahead (search_ahead),
         .band_edges (search_edges),
         .above      (search_above)
     );
@@ -1029,8 +1044,8 @@ module funsync_logic #(
                         end else if (runaway) begin
                             track_hold    <= TRACK_WIDE;
                             track_stepped <= 1'b1;
-                        end else if (!band_override && filter_update) begin
-                            if (filter_ahead >= FINE_HIGH_EDGE && band_q != 5'd31) begin
+                        end else if (!band_override && fine_updated) begin
+                            if (filter_fine >= FINE_HIGH_EDGE && band_q != 5'd31) begin
                                 band_pending  <= 1'b1;
                                 band_target   <= band_q + 5'd1;
                                 load_q        <= 1'b1;
@@ -1038,7 +1053,7 @@ module funsync_logic #(
                                 track_hold    <= TRACK_WIDE;
                                 track_stepped <= 1'b1;
                                 track_count   <= track_count + 16'd1;
-                            end else if (filter_ahead <= FINE_LOW_EDGE && band_q != 5'd0) begin
+                            end else if (filter_fine <= FINE_LOW_EDGE && band_q != 5'd0) begin
                                 band_pending  <= 1'b1;
                                 band_target   <= band_q - 5'd1;
                                 load_q        <= 1'b1;
@@ -1097,7 +1112,7 @@ module funsync_logic #(
     end
 
     // OUTPUTS
-    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
+    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_band :
                        band_pending ? band_target : band_q;
     assign fine      = open_loop ? cfg_fine_set :
                        !parked   ? filter_ahead :

@@ -21,12 +21,10 @@ module funsync_loop (
     output logic [15:0] phe
 );
 
-    logic signed [15:0] phe_now;
-    logic signed [15:0] phe_filter;
+    logic        [4:0]  count_error;
+    logic        [3:0]  tdc_ones;
     logic signed [15:0] phe_monitor;
     logic               phe_valid;
-    logic               full_scale;
-    logic signed [15:0] phe_used;
 
     // PHASE DETECTOR
     /* verilator lint_off PINCONNECTEMPTY */
@@ -44,37 +42,35 @@ module funsync_loop (
         .align       (1'b0),
         .dtc_code    (dtc_code),
         .fraction    (),
-        .count_error (),
-        .phe         (phe_now),
+        .count_error (count_error),
+        .tdc_ones    (tdc_ones),
+        .phe         (),
         .phe_valid   (phe_valid),
-        .full_scale  (full_scale),
+        .full_scale  (),
         .phe_monitor (phe_monitor)
     );
 
-    // PULL-IN
+    // LOOP FILTER
     // At full scale the TDC only gives the sign of an error that may be several times its range, so
     // the proportional path takes a fixed larger error and the integrator holds to avoid wind-up.
-    assign phe_used = !full_scale ? phe_now : (phe_now > 0) ? $signed(phe_full) : -$signed(phe_full);
-
-    // LOOP FILTER
-    // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE.
-    assign phe_filter = (phe_used == -16'sd32768) ? 16'sd32767 : -phe_used;
-
     funsync_filter filter (
-        .ckr         (ckr),
-        .rst_n       (rst_n),
-        .update      (phe_valid),
-        .hold        (full_scale),
-        .phe         (phe_filter),
-        .kp          (kp),
-        .ki          (ki),
-        .fine_preset (fine_preset),
-        .compensate  (1'b0),
-        .load        (1'b0),
-        .load_value  ('0),
-        .integrator  (),
-        .fine        (fine),
-        .fine_ahead  ()
+        .ckr           (ckr),
+        .rst_n         (rst_n),
+        .update        (phe_valid),
+        .hold          (1'b1),
+        .count_error   (count_error),
+        .tdc_ones      (tdc_ones),
+        .tdc_gain_next (tdc_gain),
+        .phe_full      (phe_full),
+        .kp_next       (kp),
+        .ki_next       (ki),
+        .fine_preset   (fine_preset),
+        .compensate    (1'b0),
+        .load          (1'b0),
+        .load_value    ('0),
+        .integrator    (),
+        .fine          (fine),
+        .fine_ahead    ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

@@ -26,6 +26,7 @@ module funsync_phase #(
     output logic        [8:0]  dtc_code,
     output logic        [15:0] fraction,    // fraction of R_k, which set the DTC code in use
     output logic        [4:0]  count_error,
+    output logic        [3:0]  tdc_ones,    // 4 at mid-scale
     output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
     output logic               phe_valid,
     output logic               full_scale,  // TDC at 0 or 8 with the count in agreement
@@ -52,7 +53,7 @@ module funsync_phase #(
 
     // STATE
     logic        aligned;        // first CKR after reset has loaded the integer part
-    logic [4:0]  acc_integer_q;  // integer part of R_k, whose fraction set the DTC code in use
+    logic [4:0]  expected_q;     // integer part of R_k plus one, whose fraction set the DTC code in use
     logic [15:0] acc_fraction_q;
     logic [20:0] acc_lead;       // R_k+1
     logic [8:0]  code_q;
@@ -63,11 +64,9 @@ module funsync_phase #(
     // Before alignment the integer part comes from VPA so that N_k equals VPA_k.
     logic [20:0] acc_start;
     logic [20:0] acc_realign;
-    logic [4:0]  acc_integer;
     logic [20:0] acc_next;
 
     assign acc_start   = {vpa - 5'd1, acc_preset[15:0]};
-    assign acc_integer = aligned ? acc_integer_q : acc_start[20:16];
     assign acc_next    = !aligned ? acc_start + fcw :
                          align    ? acc_realign + fcw : acc_lead;
 
@@ -77,13 +76,12 @@ module funsync_phase #(
     assign code_fraction = LOOKAHEAD ? 16'(acc_next + fcw) : acc_next[15:0];
 
     // PHASE ERROR
-    logic        [4:0]  expected;
+    // Before alignment the expected count equals VPA.
     logic        [4:0]  count_diff;
     logic signed [4:0]  tdc_offset;
     logic signed [15:0] phe_tdc;
 
-    assign expected   = acc_integer + 5'd1;
-    assign count_diff = expected - vpa;
+    assign count_diff = aligned ? expected_q - vpa : 5'd0;
     assign tdc_offset = $signed({1'b0, ones(tdc)}) - 5'sd4;
 
     // TDC TERM TABLE
@@ -130,7 +128,7 @@ module funsync_phase #(
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             aligned        <= 1'b0;
-            acc_integer_q  <= '0;
+            expected_q     <= '0;
             acc_fraction_q <= '0;
             acc_lead       <= '0;
             code_q         <= '0;
@@ -139,7 +137,7 @@ module funsync_phase #(
         end else begin
             realigned      <= LOOKAHEAD && align;
             aligned        <= 1'b1;
-            acc_integer_q  <= acc_next[20:16];
+            expected_q     <= acc_next[20:16] + 5'd1;
             acc_lead       <= acc_next + fcw;
             phe_monitor    <= phe;
             if (park) begin
@@ -158,5 +156,6 @@ module funsync_phase #(
     assign dtc_code    = aligned ? code_q : preset_code;
     assign fraction    = aligned ? acc_fraction_q : acc_preset[15:0];
     assign count_error = count_diff;
+    assign tdc_ones    = ones(tdc);
 
 endmodule

@@ -7,7 +7,6 @@ module funsync_search (
     input  logic [20:0] fcw,           // 5.16
     output logic        done,          // one cycle, results valid from here on
     output logic [4:0]  band,
-    output logic [4:0]  band_ahead,    // BAND after the coming CKR edge
     output logic [8:0]  band_edges,    // edges in 16 cycles between the two final neighbours
     output logic        above          // chosen band runs faster than the request at mid FINE
 );
@@ -66,18 +65,10 @@ module funsync_search (
     assign prefix_next = fast ? band_q : prefix;
     assign bit_next    = 5'd1 << (level - 3'd1);
 
-    // NEXT BAND
-    logic       step_end;
+    // FINAL BAND
     logic [4:0] band_final;
-    logic [4:0] band_neighbour;
 
-    assign step_end       = phase == COUNT && count_left == 5'd1;
-    assign band_final     = pick_low ? band_low : band_low + 5'd1;
-    assign band_neighbour = (fast && band_q == 5'd31) ? band_q : fast ? band_q + 5'd1 : band_q - 5'd1;
-    assign band_ahead     = start ? 5'd16 :
-                            !step_end ? band_q :
-                            extra ? band_final :
-                            (level == 3'd0) ? band_neighbour : prefix_next | bit_next;
+    assign band_final = pick_low ? band_low : band_low + 5'd1;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin

@@ -5,7 +5,10 @@ module filter_tb;
     logic               ckr = 1'b0;
     logic               rst_n;
     logic               update = 1'b0;
-    logic signed [15:0] phe = '0;
+    logic        [4:0]  count_error = '0;
+    logic        [3:0]  tdc_ones = 4'd4;
+    logic        [15:0] tdc_gain = 16'h2000;  // an eighth of a period a stage
+    logic        [15:0] phe_full = 16'd205;
     logic        [11:0] kp = '0;
     logic        [15:0] ki = '0;
     logic               hold = 1'b0;
@@ -20,9 +23,12 @@ module filter_tb;
         .rst_n       (rst_n),
         .update      (update),
         .hold        (hold),
-        .phe         (phe),
-        .kp          (kp),
-        .ki          (ki),
+        .count_error (count_error),
+        .tdc_ones    (tdc_ones),
+        .tdc_gain_next (tdc_gain),
+        .phe_full    (phe_full),
+        .kp_next     (kp),
+        .ki_next     (ki),
         .fine_preset (fine_preset),
         .compensate  (compensate),
         .load        (load),
@@ -36,12 +42,20 @@ module filter_tb;
 
     always #10 ckr = ~ckr;
 
+    // The filter registers its gains, so one edge passes before the first update.
     task automatic restart();
         update = 1'b0;
         rst_n = 1'b0;
         #1;
         rst_n = 1'b1;
+        @(posedge ckr);
         @(negedge ckr);
+    endtask
+
+    // A reading of PHE: count term in periods and TDC ones count, positive when CKV lags.
+    task automatic reading(input int count, input int ones);
+        count_error = 5'(count);
+        tdc_ones    = 4'(ones);
     endtask
 
     // Sum of FINE over a number of updates, sampled after each rising edge.
@@ -76,13 +90,80 @@ module filter_tb;
         fine_preset = 16'(preset);
         kp = '0;
         ki = '0;
-        phe = '0;
+        reading(0, 4);
         restart();
         expect_true(fine === 8'(preset >> 8), $sformatf("fine %0d before the first update, preset %0d", fine, preset >> 8));
         run(1024, sum, low, high);
         $display("preset %9.5f  mean %9.5f  range %0d to %0d", real'(preset) / 256.0, real'(sum) / 1024.0, low, high);
         expect_true(sum == 4 * longint'(preset), $sformatf("mean %.5f for preset %.5f", real'(sum) / 1024.0, real'(preset) / 256.0));
         expect_true(high - low <= 1, $sformatf("range %0d to %0d", low, high));
+    endtask
+
+
+    // FOLDED SIGMA-DELTA
+    // FINE and the modulator from the folded sum must equal a clamp of y to 0 to 255.996 followed
+    // by the modulator, for random readings, gains, presets and loads around both ends of the range.
+    // The integrator is checked against the exact error rounded once.
+    task automatic folding_case(input int cycles);
+        longint p;
+        longint e;
+        longint i;
+        longint y;
+        longint y_clamped;
+        longint base;
+        longint integrator_expected;
+        int     carry;
+        int     fine_expected;
+        int     modulator_expected;
+        int     wrong;
+        wrong = 0;
+        kp          = 12'($urandom_range(0, 3) == 0 ? $urandom_range(0, 4095) : $urandom_range(0, 300));
+        ki          = 16'($urandom);
+        tdc_gain    = 16'($urandom);
+        phe_full    = 16'($urandom_range(0, 32767));
+        fine_preset = 16'($urandom);
+        compensate  = 1'b0;
+        reading(0, 4);
+        restart();
+        update = 1'b1;
+        repeat (cycles) begin
+            reading($urandom_range(0, 3) == 0 ? $urandom_range(0, 31) : $urandom_range(0, 2) - 1, $urandom_range(0, 8));
+            load = $urandom_range(0, 7) == 0;
+            load_value = $urandom_range(0, 1) ? 28'($urandom) :
+                         28'(($urandom_range(0, 1) ? -longint'(fine_preset) * 16 : 1048575 - longint'(fine_preset) * 16) +
+                             longint'($urandom_range(0, 8191)) - 4096);
+            #1;
+            hold = $urandom_range(0, 1);
+            #1;
+            if (count_error == 5'd0 && (tdc_ones == 4'd0 || tdc_ones == 4'd8))
+                e = (tdc_ones == 4'd0 ? 64 : -64) * longint'(phe_full);
+            else
+                e = -longint'($signed(count_error)) * 65536 + longint'(4 - int'(tdc_ones)) * longint'(tdc_gain);
+            p = longint'(kp) * e;
+            i = (hold && count_error == 5'd0 && (tdc_ones == 4'd0 || tdc_ones == 4'd8)) ? 0 : longint'(ki) * e;
+            base = load ? load_value : dut.integrator;
+            y = longint'(fine_preset) * 16 + base + ((p + 128) >>> 8);
+            integrator_expected = base + ((i + 2048) >>> 12);
+            if (integrator_expected < -longint'(fine_preset) * 16)
+                integrator_expected = -longint'(fine_preset) * 16;
+            if (integrator_expected > 1048575 - longint'(fine_preset) * 16)
+                integrator_expected = 1048575 - longint'(fine_preset) * 16;
+            y_clamped = (y < 0) ? 0 : (y > 1048575) ? 65535 : (y >>> 4);
+            carry = (int'(dut.modulator) + int'(y_clamped % 256)) / 256;
+            fine_expected = int'(y_clamped / 256) + carry;
+            if (fine_expected > 255)
+                fine_expected = 255;
+            modulator_expected = (int'(dut.modulator) + int'(y_clamped % 256)) % 256;
+            if (dut.fine_ahead !== 8'(fine_expected))
+                wrong++;
+            @(negedge ckr);
+            if (dut.modulator !== 8'(modulator_expected) || longint'(dut.integrator) != integrator_expected)
+                wrong++;
+        end
+        load = 1'b0;
+        update = 1'b0;
+        hold = 1'b0;
+        expect_true(wrong == 0, $sformatf("%0d wrong FINE, modulator or integrator values of %0d, KP %0d, preset %0d", wrong, cycles, kp, fine_preset));
     endtask
 
     initial begin
@@ -103,11 +184,11 @@ module filter_tb;
         fine_preset = 16'd100 << 8;
         kp = 12'd256;
         ki = '0;
-        phe = 16'sd1536;
+        reading(-1, 0);
         restart();
         run(256, sum, low, high);
         expect_true(sum == 256 * 124, $sformatf("proportional mean %.4f, expected 124", real'(sum) / 256.0));
-        phe = -16'sd1536;
+        reading(1, 8);
         restart();
         run(256, sum, low, high);
         expect_true(sum == 256 * 76, $sformatf("proportional mean %.4f, expected 76", real'(sum) / 256.0));
@@ -116,58 +197,66 @@ module filter_tb;
         // KI of 1.0 and a quarter period of PHE add a quarter LSB per update.
         kp = '0;
         ki = 16'd256;
-        phe = 16'sd256;
+        reading(0, 2);
         restart();
         run(40, sum, low, high);
         expect_true(dut.integrator == 28'sd40 * 28'sd1024, $sformatf("integrator %0d after 40 steps", dut.integrator));
         expect_true(fine >= 109 && fine <= 110, $sformatf("fine %0d after 40 quarter steps", fine));
 
         // HOLD
-        // A held integrator keeps its value while the proportional path still acts.
+        // A held integrator keeps its value on a full-scale reading while the proportional path
+        // still acts on the fixed error.
         kp = 12'd256;
         hold = 1'b1;
+        phe_full = 16'd256;
+        reading(0, 0);
+        update = 1'b0;
+        @(negedge ckr);
         run(40, sum, low, high);
         expect_true(dut.integrator == 28'sd40 * 28'sd1024, $sformatf("held integrator %0d moved", dut.integrator));
         expect_true(low >= 113 && high <= 114, $sformatf("fine %0d to %0d with a held integrator", low, high));
         hold = 1'b0;
+        phe_full = 16'd205;
 
         // CLAMPS
         fine_preset = 16'hffff;
         kp = '0;
         ki = '0;
-        phe = '0;
+        reading(0, 4);
         restart();
         run(300, sum, low, high);
         expect_true(low == 255 && high == 255, $sformatf("top preset gives %0d to %0d", low, high));
 
         fine_preset = 16'd128 << 8;
         kp = 12'd1000;
-        phe = 16'sd8192;
+        reading(-8, 4);
         restart();
         run(20, sum, low, high);
-        expect_true(low == 255 && high == 255, $sformatf("large positive PHE gives %0d to %0d", low, high));
-        phe = -16'sd8192;
+        expect_true(low == 255 && high == 255, $sformatf("large negative PHE gives %0d to %0d", low, high));
+        reading(8, 4);
         restart();
         run(20, sum, low, high);
-        expect_true(low == 0 && high == 0, $sformatf("large negative PHE gives %0d to %0d", low, high));
+        expect_true(low == 0 && high == 0, $sformatf("large positive PHE gives %0d to %0d", low, high));
 
         // INTEGRATOR WIND-UP
         // After 200 cycles against the top clamp, a small negative PHE must pull FINE off 255 within a few cycles.
         kp = 12'd1000;
         ki = 16'd2000;
-        phe = 16'sd4096;
+        tdc_gain = 16'd1280;  // 20 LSB of PHE a stage
+        reading(-4, 4);
         restart();
         run(200, sum, low, high);
         expect_true(low == 255, $sformatf("fine %0d while pushed up", low));
         expect_true(dut.integrator == 28'sd1048575 - 28'sd524288, $sformatf("integrator %0d at the top clamp", dut.integrator));
-        phe = -16'sd20;
+        reading(0, 5);
         run(3, sum, low, high);
         expect_true(low < 255, $sformatf("fine held at %0d after the PHE reversed", low));
-        phe = -16'sd4096;
+        reading(4, 4);
         run(200, sum, low, high);
-        phe = '0;
+        reading(0, 4);
         kp = '0;
         run(10, sum, low, high);
+        tdc_gain = 16'h2000;
         expect_true(dut.integrator == -28'sd524288 && high == 0, $sformatf("integrator %0d and fine %0d at the bottom clamp", dut.integrator, high));
 
         // GAIN CHANGE
@@ -175,7 +264,7 @@ module filter_tb;
         fine_preset = 16'd100 << 8;
         kp = 12'd256;
         ki = '0;
-        phe = 16'sd1536;
+        reading(-1, 0);
         compensate = 1'b1;
         restart();
         run(256, sum, low, high);
@@ -188,13 +277,14 @@ module filter_tb;
         restart();
         run(256, sum, low, high);
         kp = 12'd64;
+        run(1, sum, low, high);
         run(256, sum, low, high);
         expect_true(sum == 256 * 106, $sformatf("mean %.4f after an uncompensated gain change, expected 106", real'(sum) / 256.0));
 
         // INTEGRATOR LOAD
         // A load without an update sets the integrator and FINE at once, clamped to the FINE range.
         kp = '0;
-        phe = '0;
+        reading(0, 4);
         restart();
         @(negedge ckr);
         load = 1'b1;
@@ -207,6 +297,9 @@ module filter_tb;
         @(negedge ckr);
         load = 1'b0;
         expect_true(fine == 8'd255, $sformatf("load past the top gives fine %0d", fine));
+
+        repeat (40)
+            folding_case(250);
 
         if (failures == 0)
             $display("BENCH PASS");
