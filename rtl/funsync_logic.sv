@@ -583,6 +583,7 @@ module funsync_logic #(
     // BAND SEARCH
     logic       search_done;
     logic [4:0] search_band;
+    logic [4:0] search_ahead;
     logic [8:0] search_edges;
     logic       search_above;
 
@@ -594,6 +595,7 @@ module funsync_logic #(
         .fcw        (fcw_target),
         .done       (search_done),
         .band       (search_band),
+        .band_ahead (search_ahead),
         .band_edges (search_edges),
         .above      (search_above)
     );
@@ -1112,7 +1114,7 @@ module funsync_logic #(
     end
 
     // OUTPUTS
-    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_band :
+    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
                        band_pending ? band_target : band_q;
     assign fine      = open_loop ? cfg_fine_set :
                        !parked   ? filter_ahead :

@@ -7,6 +7,7 @@ module funsync_search (
     input  logic [20:0] fcw,           // 5.16
     output logic        done,          // one cycle, results valid from here on
     output logic [4:0]  band,
+    output logic [4:0]  band_ahead,    // BAND after the coming CKR edge
     output logic [8:0]  band_edges,    // edges in 16 cycles between the two final neighbours
     output logic        above          // chosen band runs faster than the request at mid FINE
 );
@@ -29,34 +30,59 @@ module funsync_search (
     logic [4:0] vpa_last;
 
     // COUNT AND DECISION
+    // The counts are whole edges, so the count runs fast when it exceeds the integer part of the
+    // target.
     logic [4:0]  increment;
     logic [8:0]  sum_now;
     logic        long_count;
-    logic [24:0] measured;
     logic [24:0] target;
     logic        fast;
 
     assign increment  = vpa - vpa_last;
     assign sum_now    = sum + {4'd0, increment};
     assign long_count = extra || level < 3'd2;
-    assign measured   = {sum_now, 16'd0};
     assign target     = long_count ? {fcw, 4'd0} : {1'b0, fcw, 3'd0};
-    assign fast       = measured > target;
+    assign fast       = sum_now > target[24:16];
 
     // FINAL CHOICE
+    // The band with the smaller error against the 16-cycle target is taken, the lower on a tie. The
+    // first neighbour's error is fixed once its count is in, so the second count is compared with
+    // registered bounds, which keeps the count-to-BAND path short.
     logic [8:0]  count_low;            // band b, the faster neighbour
     logic [8:0]  count_high;           // band b + 1
     logic [4:0]  band_low;
-    logic [24:0] error_low;
-    logic [24:0] error_high;
+    logic [24:0] first_error;
+    logic signed [26:0] reach_high;    // target plus the first error
+    logic signed [26:0] reach_low;     // target less the first error
+    logic signed [11:0] ceil_high;
+    logic signed [11:0] floor_high;
+    logic signed [11:0] ceil_low;
+    logic signed [11:0] floor_low;
     logic        pick_low;
 
-    assign count_low  = fast_first ? count_first : sum_now;
-    assign count_high = fast_first ? sum_now : count_first;
-    assign band_low   = fast_first ? band_q - 5'd1 : band_q;
-    assign error_low  = ({count_low, 16'd0} > target) ? {count_low, 16'd0} - target : target - {count_low, 16'd0};
-    assign error_high = ({count_high, 16'd0} > target) ? {count_high, 16'd0} - target : target - {count_high, 16'd0};
-    assign pick_low   = error_low <= error_high;
+    assign count_low   = fast_first ? count_first : sum_now;
+    assign count_high  = fast_first ? sum_now : count_first;
+    assign band_low    = fast_first ? band_q - 5'd1 : band_q;
+    assign first_error = ({count_first, 16'd0} > {fcw, 4'd0}) ? {count_first, 16'd0} - {fcw, 4'd0} :
+                                                                {fcw, 4'd0} - {count_first, 16'd0};
+    assign reach_high  = $signed({2'd0, fcw, 4'd0}) + $signed({2'd0, first_error});
+    assign reach_low   = $signed({2'd0, fcw, 4'd0}) - $signed({2'd0, first_error});
+    assign pick_low    = fast_first ? ($signed({3'd0, sum_now}) >= ceil_high || $signed({3'd0, sum_now}) <= floor_low) :
+                                      ($signed({3'd0, sum_now}) >= ceil_low && $signed({3'd0, sum_now}) <= floor_high);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            ceil_high  <= '0;
+            floor_high <= '0;
+            ceil_low   <= '0;
+            floor_low  <= '0;
+        end else begin
+            ceil_high  <= 12'((reach_high + 27'sd65535) >>> 16);
+            floor_high <= 12'(reach_high >>> 16);
+            ceil_low   <= 12'((reach_low + 27'sd65535) >>> 16);
+            floor_low  <= 12'(reach_low >>> 16);
+        end
+    end
 
     // SEQUENCE
     logic [4:0] prefix_next;
@@ -65,10 +91,18 @@ module funsync_search (
     assign prefix_next = fast ? band_q : prefix;
     assign bit_next    = 5'd1 << (level - 3'd1);
 
-    // FINAL BAND
+    // NEXT BAND
+    logic       step_end;
     logic [4:0] band_final;
+    logic [4:0] band_neighbour;
 
-    assign band_final = pick_low ? band_low : band_low + 5'd1;
+    assign step_end       = phase == COUNT && count_left == 5'd1;
+    assign band_final     = pick_low ? band_low : band_low + 5'd1;
+    assign band_neighbour = (fast && band_q == 5'd31) ? band_q : fast ? band_q + 5'd1 : band_q - 5'd1;
+    assign band_ahead     = start ? 5'd16 :
+                            !step_end ? band_q :
+                            extra ? band_final :
+                            (level == 3'd0) ? band_neighbour : prefix_next | bit_next;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
