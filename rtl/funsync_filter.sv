@@ -36,33 +36,49 @@ module funsync_filter (
     // is registered with three times itself and its products by the TDC gain and by the full-scale
     // error, so that a reading only selects and adds shifted registers. The proportional terms are
     // in 2^-20 FINE codes and the integral terms, which carry the gear compensation, in 2^-24.
-    logic [11:0]        used_next;
+    // Whether this cycle updates is known late, so the products are formed for both cases and
+    // chosen after the multipliers.
+    logic               change_updated;          // a gain change follows if this cycle updates
+    logic               change_held;             // and if it does not
     logic               change_next;
+    logic [11:0]        used_next;
     logic [11:0]        p_gain_next;
     logic [27:0]        kp_tdc;
-    logic [27:0]        used_tdc;
-    logic [31:0]        ki_tdc;
+    logic [27:0]        updated_tdc;
+    logic [27:0]        held_tdc;
     logic [27:0]        kp_full;
     logic [27:0]        used_full;
-    logic [31:0]        ki_full;
-    logic signed [17:0] change_gain;
-    logic signed [33:0] change_tdc;
-    logic signed [33:0] change_full;
+    logic signed [18:0] i_gain_updated;
+    logic signed [18:0] i_gain_held;
     logic signed [18:0] i_gain_next;
+    logic signed [18:0] i_change_next;
+    logic signed [35:0] i_updated_tdc;
+    logic signed [35:0] i_held_tdc;
+    logic signed [35:0] i_full_next;
+    logic signed [35:0] i_held_next;
 
-    assign used_next   = update ? kp : kp_used;
-    assign change_next = compensate && used_next != 12'd0 && used_next != kp_next;
-    assign p_gain_next = change_next ? used_next : kp_next;
+    assign change_updated = compensate && kp != 12'd0 && kp != kp_next;
+    assign change_held    = compensate && kp_used != 12'd0 && kp_used != kp_next;
+    assign change_next    = update ? change_updated : change_held;
+    assign used_next      = update ? kp : kp_used;
+    assign p_gain_next    = change_next ? used_next : kp_next;
+
     assign kp_tdc      = kp_next * tdc_gain_next;
-    assign used_tdc    = used_next * tdc_gain_next;
-    assign ki_tdc      = ki_next * tdc_gain_next;
+    assign updated_tdc = kp * tdc_gain_next;
+    assign held_tdc    = kp_used * tdc_gain_next;
     assign kp_full     = kp_next * phe_full;
     assign used_full   = used_next * phe_full;
-    assign ki_full     = ki_next * phe_full;
-    assign change_gain = change_next ? $signed({2'd0, used_next, 4'd0}) - $signed({2'd0, kp_next, 4'd0}) : '0;
-    assign change_tdc  = change_next ? $signed({2'd0, used_tdc, 4'd0}) - $signed({2'd0, kp_tdc, 4'd0}) : '0;
-    assign change_full = change_next ? $signed({2'd0, used_full, 4'd0}) - $signed({2'd0, kp_full, 4'd0}) : '0;
-    assign i_gain_next = $signed({3'd0, ki_next}) + 19'(change_gain);
+
+    assign i_gain_updated = $signed({3'd0, ki_next}) +
+                            (change_updated ? $signed({3'd0, kp, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0);
+    assign i_gain_held    = $signed({3'd0, ki_next}) +
+                            (change_held ? $signed({3'd0, kp_used, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0);
+    assign i_gain_next    = update ? i_gain_updated : i_gain_held;
+    assign i_updated_tdc  = i_gain_updated * $signed({1'b0, tdc_gain_next});
+    assign i_held_tdc     = i_gain_held * $signed({1'b0, tdc_gain_next});
+    assign i_full_next    = i_gain_next * $signed({1'b0, phe_full});
+    assign i_change_next  = i_gain_next - $signed({3'd0, ki_next});
+    assign i_held_next    = i_change_next * $signed({1'b0, phe_full});
 
     logic        [11:0] p_gain;                  // 8.4
     logic        [13:0] p_gain3;
@@ -90,13 +106,13 @@ module funsync_filter (
             kp      <= kp_next;
             p_gain  <= p_gain_next;
             p_gain3 <= {2'd0, p_gain_next} + {1'b0, p_gain_next, 1'b0};
-            p_tdc   <= change_next ? used_tdc : kp_tdc;
+            p_tdc   <= !change_next ? kp_tdc : update ? updated_tdc : held_tdc;
             p_full  <= change_next ? used_full : kp_full;
             i_gain  <= i_gain_next;
             i_gain3 <= 21'(i_gain_next) + 21'(i_gain_next <<< 1);
-            i_tdc   <= $signed({4'd0, ki_tdc}) + 36'(change_tdc);
-            i_full  <= $signed({4'd0, ki_full}) + 36'(change_full);
-            i_held  <= 36'(change_full);
+            i_tdc   <= update ? i_updated_tdc : i_held_tdc;
+            i_full  <= i_full_next;
+            i_held  <= i_held_next;
         end
     end
 

@@ -53,7 +53,7 @@ module funsync_phase #(
 
     // STATE
     logic        aligned;        // first CKR after reset has loaded the integer part
-    logic [4:0]  expected_q;     // integer part of R_k plus one, whose fraction set the DTC code in use
+    logic [4:0]  expected_q;     // count expected at this edge, one above the integer part of R_k
     logic [15:0] acc_fraction_q;
     logic [20:0] acc_lead;       // R_k+1
     logic [8:0]  code_q;
