@@ -410,7 +410,12 @@ module funsync_logic #(
 
     // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
     // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
-    assign track_gear    = !track_stepped ? 2'd2 : (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
+    // The 4 MHz gear is taken from the cycle that decides the step, so that it is in use from the
+    // integrator load on, as the wide gears opened by a runaway are.
+    logic track_step;                    // this cycle decides a band-tracking step or a runaway
+
+    assign track_gear    = track_step ? 2'd0 : !track_stepped ? 2'd2 :
+                           (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
     assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
                            (state == LOCKED) ? track_gear : 2'd0;
     assign gear_next = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
@@ -434,6 +439,8 @@ module funsync_logic #(
     logic               closed;
     logic               filter_update;
     logic               fine_updated;    // FILTER_FINE comes from the update at the last edge
+    logic               track_up;        // FINE on the pins at the last edge reached a bank edge
+    logic               track_down;
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
@@ -441,6 +448,10 @@ module funsync_logic #(
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
                                        state == LOCKED || state == GATE || state == PREPARE);
     assign filter_update = closed && phe_valid;
+    assign track_up      = fine_updated && filter_fine >= FINE_HIGH_EDGE && band_q != 5'd31;
+    assign track_down    = fine_updated && filter_fine <= FINE_LOW_EDGE && band_q != 5'd0;
+    assign track_step    = state == LOCKED && track_hold == 6'd0 &&
+                           (runaway || (!band_override && (track_up || track_down)));
 
     // PULL-IN HOLD
     // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
@@ -1046,8 +1057,8 @@ module funsync_logic #(
                         end else if (runaway) begin
                             track_hold    <= TRACK_WIDE;
                             track_stepped <= 1'b1;
-                        end else if (!band_override && fine_updated) begin
-                            if (filter_fine >= FINE_HIGH_EDGE && band_q != 5'd31) begin
+                        end else if (!band_override) begin
+                            if (track_up) begin
                                 band_pending  <= 1'b1;
                                 band_target   <= band_q + 5'd1;
                                 load_q        <= 1'b1;
@@ -1055,7 +1066,7 @@ module funsync_logic #(
                                 track_hold    <= TRACK_WIDE;
                                 track_stepped <= 1'b1;
                                 track_count   <= track_count + 16'd1;
-                            end else if (filter_fine <= FINE_LOW_EDGE && band_q != 5'd0) begin
+                            end else if (track_down) begin
                                 band_pending  <= 1'b1;
                                 band_target   <= band_q - 5'd1;
                                 load_q        <= 1'b1;
