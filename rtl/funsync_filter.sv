@@ -33,11 +33,9 @@ module funsync_filter (
     // GAINS FROM THE COMING EDGE
     // When KP changes, the output keeps the proportional term of the gain in use at the last update
     // and the integrator takes the difference, so the output does not step with the gear. Each gain
-    // is registered with three times itself and its products by the TDC gain and by the full-scale
-    // error, so that a reading only selects and adds shifted registers. The proportional terms are
-    // in 2^-20 FINE codes and the integral terms, which carry the gear compensation, in 2^-24.
-    // Whether this cycle updates is known late, so the products are formed for both cases and
-    // chosen after the multipliers.
+    // is registered with three times itself and its products by the TDC gain and the full-scale
+    // error, so that a reading only selects shifted registers. The update flag arrives late, so the
+    // products are formed for both cases and chosen after the multipliers.
     logic               change_updated;          // a gain change follows if this cycle updates
     logic               change_held;             // and if it does not
     logic               change_next;
@@ -118,10 +116,9 @@ module funsync_filter (
 
     // READING
     // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE. Each
-    // term is a gain times the negated phase error, as rows of shifted registers that are negated
-    // by inversion and a carry. The count term takes the low two bits and the upper three of the
-    // count apart. The TDC term takes four minus the ones count as a row of 0, 2 or 4 steps and a
-    // row of 0 or 1 step. A full-scale reading takes the fixed error in place of the TDC term.
+    // term is a gain times the negated phase error, in rows that are negated by inversion and a
+    // carry. Four minus the ones count is a row of 0, 2 or 4 TDC steps and a row of 0 or 1 step. A
+    // full-scale reading takes the fixed error in place of the TDC rows.
     localparam int ROW = 48;
 
     function automatic logic signed [ROW-1:0] count_low(input logic [1:0] count, input logic signed [ROW-1:0] gain,
@@ -190,9 +187,9 @@ module funsync_filter (
     assign carries[3] = !full_low && !full_high && (tdc_ones == 4'd1 || tdc_ones == 4'd5);
 
     // FILTER OUTPUT
-    // The sigma-delta is folded into the sum: y plus the modulator times 16 gives FINE in its integer
-    // part and the next modulator in its fraction. The 2^-20 terms are rounded once, at half an LSB.
-    // The clamps of y are found from the same sum, since y lies the modulator below it.
+    // The sigma-delta is folded into the sum, in 2^-20 FINE codes rounded once. Y plus the modulator
+    // times 16 gives FINE in its integer part and the next modulator in its fraction, and the
+    // clamps of y are found from the same sum.
     localparam int P_ROW = 40;
 
     logic signed [WIDTH-1:0] preset;
