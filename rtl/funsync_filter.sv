@@ -5,7 +5,7 @@ module funsync_filter (
     input  logic               update,
     input  logic               hold,           // integrator holds on a full-scale reading
     input  logic        [4:0]  count_error,    // count term of PHE, signed DCO periods
-    input  logic        [3:0]  tdc_ones,       // TDC term of PHE, 4 at mid-scale
+    input  logic        [7:0]  tdc,            // TDC term of PHE, ones count 4 at mid-scale
     input  logic        [15:0] tdc_gain_next,  // 0.16, DCO periods per TDC stage from the coming edge
     input  logic        [15:0] phe_full,       // 6.10, error taken for a full-scale reading
     input  logic        [11:0] kp_next,        // 8.4, FINE LSB per DCO period from the coming edge
@@ -117,8 +117,7 @@ module funsync_filter (
     // READING
     // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE. Each
     // term is a gain times the negated phase error, in rows that are negated by inversion and a
-    // carry. Four minus the ones count is a row of 0, 2 or 4 TDC steps and a row of 0 or 1 step. A
-    // full-scale reading takes the fixed error in place of the TDC rows.
+    // carry. A full-scale reading takes the fixed error in place of the TDC rows.
     localparam int ROW = 48;
 
     function automatic logic signed [ROW-1:0] count_low(input logic [1:0] count, input logic signed [ROW-1:0] gain,
@@ -145,46 +144,34 @@ module funsync_filter (
         endcase
     endfunction
 
-    function automatic logic signed [ROW-1:0] tdc_coarse(input logic [3:0] ones, input logic full_low, input logic full_high,
-                                                         input logic signed [ROW-1:0] step, input logic signed [ROW-1:0] full);
-        if (full_low)
-            tdc_coarse = full;
-        else if (full_high)
-            tdc_coarse = ~full;
-        else
-            case (ones)
-                4'd0, 4'd1: tdc_coarse = step <<< 2;
-                4'd2:       tdc_coarse = step <<< 1;
-                4'd6:       tdc_coarse = ~(step <<< 1);
-                4'd7, 4'd8: tdc_coarse = ~(step <<< 2);
-                default:    tdc_coarse = '0;
-            endcase
+    // Each TDC stage that reads one takes a step off four steps, so the reading needs no count.
+    function automatic logic signed [ROW-1:0] tdc_base(input logic full_low, input logic full_high,
+                                                       input logic signed [ROW-1:0] step);
+        tdc_base = full_high ? step <<< 3 : full_low ? '0 : step <<< 2;
     endfunction
 
-    function automatic logic signed [ROW-1:0] tdc_fine(input logic [3:0] ones, input logic full,
-                                                       input logic signed [ROW-1:0] step);
-        if (full)
-            tdc_fine = '0;
-        else
-            case (ones)
-                4'd3, 4'd7: tdc_fine = step;
-                4'd1, 4'd5: tdc_fine = ~step;
-                default:    tdc_fine = '0;
-            endcase
+    function automatic logic signed [ROW-1:0] tdc_stages(input logic [7:0] stages, input logic signed [ROW-1:0] step);
+        tdc_stages = '0;
+        for (int i = 0; i < 8; i++)
+            tdc_stages = tdc_stages + (stages[i] ? ~step : '0) + ROW'(stages[i]);
+    endfunction
+
+    function automatic logic signed [ROW-1:0] full_term(input logic full_low, input logic full_high,
+                                                        input logic signed [ROW-1:0] full);
+        full_term = full_low ? full : full_high ? ~full : '0;
     endfunction
 
     logic       count_zero;
     logic       full_low;                        // full scale, CKV leads
     logic       full_high;                       // full scale, CKV lags
-    logic [3:0] carries;                         // the rows negated by inversion
+    logic [2:0] carries;                         // the rows negated by inversion
 
     assign count_zero = count_error == 5'd0;
-    assign full_low   = count_zero && tdc_ones == 4'd0;
-    assign full_high  = count_zero && tdc_ones == 4'd8;
+    assign full_low   = count_zero && tdc == 8'h00;
+    assign full_high  = count_zero && tdc == 8'hff;
     assign carries[0] = count_error[1:0] != 2'd0;
     assign carries[1] = !count_error[4] && count_error[3:2] != 2'd0;
-    assign carries[2] = full_high || (!full_low && tdc_ones >= 4'd6);
-    assign carries[3] = !full_low && !full_high && (tdc_ones == 4'd1 || tdc_ones == 4'd5);
+    assign carries[2] = full_high;
 
     // FILTER OUTPUT
     // The sigma-delta is folded into the sum, in 2^-20 FINE codes rounded once. Y plus the modulator
@@ -207,9 +194,10 @@ module funsync_filter (
     assign base     = load ? load_value : integrator;
     assign p_rows   = P_ROW'(count_low(count_error[1:0], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
                       P_ROW'(count_high(count_error[4:2], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
-                      P_ROW'(tdc_coarse(tdc_ones, full_low, full_high, ROW'(p_tdc), ROW'({p_full, 6'd0}))) +
-                      P_ROW'(tdc_fine(tdc_ones, full_low || full_high, ROW'(p_tdc))) +
-                      (P_ROW'(carries[0]) <<< 16) + (P_ROW'(carries[1]) <<< 16) + P_ROW'(carries[2]) + P_ROW'(carries[3]);
+                      P_ROW'(tdc_base(full_low, full_high, ROW'(p_tdc))) +
+                      P_ROW'(tdc_stages(tdc, ROW'(p_tdc))) +
+                      P_ROW'(full_term(full_low, full_high, ROW'({p_full, 6'd0}))) +
+                      (P_ROW'(carries[0]) <<< 16) + (P_ROW'(carries[1]) <<< 16) + P_ROW'(carries[2]);
     assign y_wide   = ((P_ROW'(preset) + P_ROW'(base)) <<< 8) + P_ROW'({modulator, 12'h080}) + p_rows;
     assign y_dither = 32'(y_wide >>> 8);
     assign dither   = {modulator, 4'd0};
@@ -235,9 +223,10 @@ module funsync_filter (
     assign i_full_row      = hold ? ROW'(i_held) <<< 6 : ROW'(i_full) <<< 6;
     assign i_rows          = I_ROW'(count_low(count_error[1:0], ROW'(i_gain), ROW'(i_gain3)) <<< 16) +
                              I_ROW'(count_high(count_error[4:2], ROW'(i_gain), ROW'(i_gain3)) <<< 16) +
-                             I_ROW'(tdc_coarse(tdc_ones, full_low, full_high, ROW'(i_tdc), i_full_row)) +
-                             I_ROW'(tdc_fine(tdc_ones, full_low || full_high, ROW'(i_tdc))) +
-                             (I_ROW'(carries[0]) <<< 16) + (I_ROW'(carries[1]) <<< 16) + I_ROW'(carries[2]) + I_ROW'(carries[3]);
+                             I_ROW'(tdc_base(full_low, full_high, ROW'(i_tdc))) +
+                             I_ROW'(tdc_stages(tdc, ROW'(i_tdc))) +
+                             I_ROW'(full_term(full_low, full_high, i_full_row)) +
+                             (I_ROW'(carries[0]) <<< 16) + (I_ROW'(carries[1]) <<< 16) + I_ROW'(carries[2]);
     assign integrator_wide = (I_ROW'(base) <<< 12) + I_ROW'(12'h800) + i_rows;
     assign integrator_sum  = 34'(integrator_wide >>> 12);
     assign integrator_low  = -preset;

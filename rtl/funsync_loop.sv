@@ -22,7 +22,6 @@ module funsync_loop (
 );
 
     logic        [4:0]  count_error;
-    logic        [3:0]  tdc_ones;
     logic signed [15:0] phe_monitor;
     logic               phe_valid;
 
@@ -43,7 +42,6 @@ module funsync_loop (
         .dtc_code    (dtc_code),
         .fraction    (),
         .count_error (count_error),
-        .tdc_ones    (tdc_ones),
         .phe         (),
         .phe_valid   (phe_valid),
         .full_scale  (),
@@ -59,7 +57,7 @@ module funsync_loop (
         .update        (phe_valid),
         .hold          (1'b1),
         .count_error   (count_error),
-        .tdc_ones      (tdc_ones),
+        .tdc           (tdc),
         .tdc_gain_next (tdc_gain),
         .phe_full      (phe_full),
         .kp_next       (kp),

@@ -26,7 +26,6 @@ module funsync_phase #(
     output logic        [8:0]  dtc_code,
     output logic        [15:0] fraction,    // fraction of R_k, which set the DTC code in use
     output logic        [4:0]  count_error,
-    output logic        [3:0]  tdc_ones,    // 4 at mid-scale
     output logic signed [15:0] phe,         // 6.10, DCO periods, positive when CKV lags
     output logic               phe_valid,
     output logic               full_scale,  // TDC at 0 or 8 with the count in agreement
@@ -156,6 +155,5 @@ module funsync_phase #(
     assign dtc_code    = aligned ? code_q : preset_code;
     assign fraction    = aligned ? acc_fraction_q : acc_preset[15:0];
     assign count_error = count_diff;
-    assign tdc_ones    = ones(tdc);
 
 endmodule

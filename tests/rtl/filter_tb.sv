@@ -6,6 +6,7 @@ module filter_tb;
     logic               rst_n;
     logic               update = 1'b0;
     logic        [4:0]  count_error = '0;
+    logic        [7:0]  tdc = 8'h0f;
     logic        [3:0]  tdc_ones = 4'd4;
     logic        [15:0] tdc_gain = 16'h2000;  // an eighth of a period a stage
     logic        [15:0] phe_full = 16'd205;
@@ -24,7 +25,7 @@ module filter_tb;
         .update      (update),
         .hold        (hold),
         .count_error (count_error),
-        .tdc_ones    (tdc_ones),
+        .tdc         (tdc),
         .tdc_gain_next (tdc_gain),
         .phe_full    (phe_full),
         .kp_next     (kp),
@@ -56,6 +57,7 @@ module filter_tb;
     task automatic reading(input int count, input int ones);
         count_error = 5'(count);
         tdc_ones    = 4'(ones);
+        tdc         = 8'(16'h00ff >> (8 - ones));
     endtask
 
     // Sum of FINE over a number of updates, sampled after each rising edge.
@@ -103,7 +105,7 @@ module filter_tb;
     // FOLDED SIGMA-DELTA
     // FINE and the modulator from the folded sum must equal a clamp of y to 0 to 255.996 followed
     // by the modulator, for random readings, gains, presets and loads around both ends of the range.
-    // The integrator is checked against the exact error rounded once.
+    // The integrator is checked against the exact error rounded once. Some TDC readings carry bubbles.
     task automatic folding_case(input int cycles);
         longint p;
         longint e;
@@ -128,6 +130,10 @@ module filter_tb;
         update = 1'b1;
         repeat (cycles) begin
             reading($urandom_range(0, 3) == 0 ? $urandom_range(0, 31) : $urandom_range(0, 2) - 1, $urandom_range(0, 8));
+            if ($urandom_range(0, 3) == 0) begin
+                tdc      = 8'($urandom);
+                tdc_ones = 4'($countones(tdc));
+            end
             load = $urandom_range(0, 7) == 0;
             load_value = $urandom_range(0, 1) ? 28'($urandom) :
                          28'(($urandom_range(0, 1) ? -longint'(fine_preset) * 16 : 1048575 - longint'(fine_preset) * 16) +

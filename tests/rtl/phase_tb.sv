@@ -38,7 +38,6 @@ module phase_tb;
         .dtc_code    (dtc_code),
         .fraction    (),
         .count_error (),
-        .tdc_ones    (),
         .phe         (phe),
         .phe_valid   (phe_valid),
         .full_scale  (full_scale),
