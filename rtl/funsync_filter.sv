@@ -49,11 +49,10 @@ module funsync_filter (
     logic signed [18:0] i_gain_updated;
     logic signed [18:0] i_gain_held;
     logic signed [18:0] i_gain_next;
-    logic signed [18:0] i_change_next;
+    logic signed [18:0] i_change_updated;
+    logic signed [18:0] i_change_held;
     logic signed [35:0] i_updated_tdc;
     logic signed [35:0] i_held_tdc;
-    logic signed [35:0] i_full_next;
-    logic signed [35:0] i_held_next;
 
     assign change_updated = compensate && kp != 12'd0 && kp != kp_next;
     assign change_held    = compensate && kp_used != 12'd0 && kp_used != kp_next;
@@ -67,16 +66,13 @@ module funsync_filter (
     assign kp_full     = kp_next * phe_full;
     assign used_full   = used_next * phe_full;
 
-    assign i_gain_updated = $signed({3'd0, ki_next}) +
-                            (change_updated ? $signed({3'd0, kp, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0);
-    assign i_gain_held    = $signed({3'd0, ki_next}) +
-                            (change_held ? $signed({3'd0, kp_used, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0);
-    assign i_gain_next    = update ? i_gain_updated : i_gain_held;
-    assign i_updated_tdc  = i_gain_updated * $signed({1'b0, tdc_gain_next});
-    assign i_held_tdc     = i_gain_held * $signed({1'b0, tdc_gain_next});
-    assign i_full_next    = i_gain_next * $signed({1'b0, phe_full});
-    assign i_change_next  = i_gain_next - $signed({3'd0, ki_next});
-    assign i_held_next    = i_change_next * $signed({1'b0, phe_full});
+    assign i_change_updated = change_updated ? $signed({3'd0, kp, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0;
+    assign i_change_held    = change_held ? $signed({3'd0, kp_used, 4'd0}) - $signed({3'd0, kp_next, 4'd0}) : 19'sd0;
+    assign i_gain_updated   = $signed({3'd0, ki_next}) + i_change_updated;
+    assign i_gain_held      = $signed({3'd0, ki_next}) + i_change_held;
+    assign i_gain_next      = update ? i_gain_updated : i_gain_held;
+    assign i_updated_tdc    = i_gain_updated * $signed({1'b0, tdc_gain_next});
+    assign i_held_tdc       = i_gain_held * $signed({1'b0, tdc_gain_next});
 
     logic        [11:0] p_gain;                  // 8.4
     logic        [13:0] p_gain3;
@@ -109,8 +105,8 @@ module funsync_filter (
             i_gain  <= i_gain_next;
             i_gain3 <= 21'(i_gain_next) + 21'(i_gain_next <<< 1);
             i_tdc   <= update ? i_updated_tdc : i_held_tdc;
-            i_full  <= i_full_next;
-            i_held  <= i_held_next;
+            i_full  <= update ? 36'(i_gain_updated * $signed({1'b0, phe_full})) : 36'(i_gain_held * $signed({1'b0, phe_full}));
+            i_held  <= update ? 36'(i_change_updated * $signed({1'b0, phe_full})) : 36'(i_change_held * $signed({1'b0, phe_full}));
         end
     end
 
