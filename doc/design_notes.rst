@@ -356,6 +356,62 @@ The DTC code prediction, the calibration's load divider, the hop and band-estima
 
 With the flow's mapping the violating endpoints fall into five families, each with its worst slack: the TDC and VPA input registers through the filter to the FINE pins (-13.70 ns), the integrator, the modulator and band tracking, and through the band search to the BAND pins (-9.54 ns); the measured gain through the band-step and hop products to ``load_value_q`` and the state (-14.65 ns); the working FCW through the hop, near-integer and code-prediction arithmetic to the state and ``fcw_next`` (-13.27 ns); the calibration's load divider, one step of which takes -13.36 ns; and the integrator into the gain and FCW registers (-13.08 ns).
 
+We then shortened the FINE and BAND paths without a cycle more in the loop, so FINE still follows the TDC reading of the same CKR edge (commits 195e9ab to 849c6b0):
+
+- The filter registers KP and KI, which the logic forms from the gear decoded one cycle ahead. A gear takes effect at the next edge and ``gear`` is the gear in use. The 4 MHz gear of a band-tracking step is taken from the cycle that decides the step, so it still comes with the integrator load.
+- With each gain the filter registers three times the gain and its products by TDC_GAIN and by PHE_FULL. The update flag arrives late, so the products are formed for an update and for none and chosen after the multipliers. The integral gain carries the gear compensation, so the integrator takes one rounded product.
+- The filter takes the count term and the registered TDC reading in place of PHE. The count term is two rows of shifted registers, chosen by the low two and the upper three bits of the count. The TDC term is four steps less one step for each stage that reads one, so it needs no ones count and keeps the count of bubbled readings. Rows are negated by inversion and a carry. A full-scale reading takes the PHE_FULL product in place of the TDC rows.
+- The phase detector registers the expected count, so the count term is a 5-bit subtract from registers.
+- The TDC term is exact, no longer rounded to 6.10 before the gains, and each sum is rounded once. PHE in the filter therefore moves by less than one LSB against the table.
+- The sigma-delta is folded into the sum. FINE is the integer part of y plus 16 times the modulator, and the next modulator its fraction, with the clamps of y found from the same sum. The filter bench checks FINE, the modulator and the integrator against clamp-then-modulate and the exact error for 10,000 random cycles of readings (a quarter of them with bubbles), gains, presets and loads near both ends of the range.
+- Band tracking compares the registered FINE with the bank edges, one cycle after the FINE value it acts on.
+- The band search compares its running count with bounds of the final choice that are registered once the first neighbour's count is in. BAND during the search then comes through a 9-bit add and short compares. The decisions are unchanged, which the RTL logic bench (identical output) and a check of the bounds against the error comparison in 200,000 random cases showed.
+
+Two first versions failed and were changed:
+
+- The search registered its next band, so each band reached the DCO one cycle later. The decisions were the same, but the acquisition started from another phase. The case ``busy 12.3 slow`` of ``tests/rtl/logic_tb.sv`` then locked at 20.3 us instead of 18.5 us, past its 20 us bar, because the DTC calibration slewed longer in ACQUIRE. We kept the band timing and shortened the decision instead.
+- With the gear registered, the 4 MHz gear of a band-tracking step came two cycles after the integrator load. In ``slew_469`` the step from band 8 to 7 then hit 183 ps, the TDC sat at an end for 4 cycles and LOCK fell for 68 cycles, so the case failed. With the gear from the deciding cycle the hit is 151 ps, with the TDC at an end in 1 cycle, and LOCK holds.
+
+On commit 6097a77 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 103.8 CPU s, and with ``tests/faults/gear_compensation.patch`` applied it failed ``gear_change``. The model at tt on commit 99276cd, which has the filter and search of the final design but not the gear change at a tracking step, locked in 17.4 us against 17.22 us on commit 84f173d, with a DTC gain error of 0.08%, settling in 8.8 us, a worst spur of -38.96 dBc and no assertion failed (``signoff sim`` model bench, schematic tables).
+
+``make timing`` gave the following, against the families listed above for commit 430005b:
+
+.. list-table:: ``make timing`` of the restructured FINE and BAND paths (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+     - FINE pins (ns)
+     - BAND pins (ns)
+     - Integrator, modulator (ns)
+   * - 430005b (before)
+     - 23,234
+     - -14.65
+     - 369
+     - -13.70
+     - -9.54
+     - -13.38, -6.75
+   * - ea0fb41
+     - 30,747
+     - -8.99
+     - 309
+     - -8.99
+     - -1.09
+     - -2.25, -1.81
+   * - 7b03860
+     - 32,898
+     - -10.08
+     - 328
+     - -10.08
+     - -2.13
+     - -3.39, -3.28
+
+The gain no longer reaches band tracking, and the worst paths to ``load_value_q``, ``band_target`` and ``band_pending`` (-4.58, -3.63 and -2.61 ns on commit 7b03860) start at the working FCW. Commit 7b03860 adds the gear taken at a band-tracking step, which puts the runaway and the bank-edge compare ahead of the gain products (-5.08 ns into the integral TDC product), and the TDC stage rows, which made the TDC side of the FINE pins shorter than the count side. The 1.1 ns between the two runs is within what ABC's mapping moves from one netlist to the next.
+
+The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, for instance a FINE integer part formed from registered carries of the fractional sum, or a pin constraint that the mapping sees. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
+
 Crossings
 ---------
 
