@@ -372,7 +372,9 @@ Two first versions failed and were changed:
 - The search registered its next band, so each band reached the DCO one cycle later. The decisions were the same, but the acquisition started from another phase. The case ``busy 12.3 slow`` of ``tests/rtl/logic_tb.sv`` then locked at 20.3 us instead of 18.5 us, past its 20 us bar, because the DTC calibration slewed longer in ACQUIRE. We kept the band timing and shortened the decision instead.
 - With the gear registered, the 4 MHz gear of a band-tracking step came two cycles after the integrator load. In ``slew_469`` the step from band 8 to 7 then hit 183 ps, the TDC sat at an end for 4 cycles and LOCK fell for 68 cycles, so the case failed. With the gear from the deciding cycle the hit is 151 ps, with the TDC at an end in 1 cycle, and LOCK holds.
 
-On commit 6097a77 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 103.8 CPU s, and with ``tests/faults/gear_compensation.patch`` applied it failed ``gear_change``. The model at tt on commit 99276cd, which has the filter and search of the final design but not the gear change at a tracking step, locked in 17.4 us against 17.22 us on commit 84f173d, with a DTC gain error of 0.08%, settling in 8.8 us, a worst spur of -38.96 dBc and no assertion failed (``signoff sim`` model bench, schematic tables).
+On commit d5e9a00 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 108.6 CPU s, and with ``tests/faults/gear_compensation.patch`` applied it failed ``gear_change`` only. ``make test`` passed. The whole loop on transistors at tt (``signoff sim`` loop bench, schematic, filter of commit ea0fb41, whose arithmetic the later commits keep) held lock for 33 cycles, as on main, at 2.79 mW.
+
+The model at tt on commit 99276cd, which has the filter and the search of the final design but not the gear taken at a tracking step, locked in 17.4 us against 17.22 us on commit 84f173d. It gave a DTC gain error of 0.08%, settling in 8.8 us, a worst spur of -38.96 dBc and no failed assertion (``signoff sim`` model bench, schematic tables). In ``tests/rtl/logic_tb.sv`` (``make test`` on commit d5e9a00, stand-ins) the seven start-up cases locked between 13.3 and 18.5 us, within 1.6 us of their times on commit 430005b and under their 20 us bar.
 
 ``make timing`` gave the following, against the families listed above for commit 430005b:
 
