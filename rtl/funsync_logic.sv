@@ -438,8 +438,8 @@ module funsync_logic #(
     logic               closed;
     logic               filter_update;
     logic               fine_updated;    // FILTER_FINE comes from the update at the last edge
-    logic               track_up;        // FINE on the pins at the last edge reached a bank edge
-    logic               track_down;
+    logic               track_up;        // FINE of the last update at the upper bank edge
+    logic               track_down;      // and at the lower one
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
