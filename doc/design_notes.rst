@@ -374,7 +374,7 @@ Two first versions failed and were changed:
 
 On commit d5e9a00 the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 108.6 CPU s, and with ``tests/faults/gear_compensation.patch`` applied it failed ``gear_change`` only. ``make test`` passed. The whole loop on transistors at tt (``signoff sim`` loop bench, schematic, filter of commit ea0fb41, whose arithmetic the later commits keep) held lock for 33 cycles, as on main, at 2.79 mW.
 
-The model at tt on commit 99276cd, which has the filter and the search of the final design but not the gear taken at a tracking step, locked in 17.4 us against 17.22 us on commit 84f173d. It gave a DTC gain error of 0.08%, settling in 8.8 us, a worst spur of -38.96 dBc and no failed assertion (``signoff sim`` model bench, schematic tables). In ``tests/rtl/logic_tb.sv`` (``make test`` on commit d5e9a00, stand-ins) the seven start-up cases locked between 13.3 and 18.5 us, within 1.6 us of their times on commit 430005b and under their 20 us bar.
+The model at tt on commit d5e9a00 locked in 17.4 us against 17.22 us on commit 84f173d. It gave a DTC gain error of 0.08%, settling in 8.8 us, a worst spur of -38.96 dBc, the same 87 ps of jitter as before and no failed assertion (``signoff sim`` model bench, schematic tables). Commit 99276cd, before the gear taken at a tracking step, gave the same figures. In ``tests/rtl/logic_tb.sv`` (``make test`` on commit d5e9a00, stand-ins) the seven start-up cases locked between 13.3 and 18.5 us, within 1.6 us of their times on commit 430005b and under their 20 us bar.
 
 ``make timing`` gave the following, against the families listed above for commit 430005b:
 
