@@ -356,7 +356,7 @@ The DTC code prediction, the calibration's load divider, the hop and band-estima
 
 With the flow's mapping the violating endpoints fall into five families, each with its worst slack: the TDC and VPA input registers through the filter to the FINE pins (-13.70 ns), the integrator, the modulator and band tracking, and through the band search to the BAND pins (-9.54 ns); the measured gain through the band-step and hop products to ``load_value_q`` and the state (-14.65 ns); the working FCW through the hop, near-integer and code-prediction arithmetic to the state and ``fcw_next`` (-13.27 ns); the calibration's load divider, one step of which takes -13.36 ns; and the integrator into the gain and FCW registers (-13.08 ns).
 
-We then shortened the FINE and BAND paths without a cycle more in the loop, so FINE still follows the TDC reading of the same CKR edge (commits 195e9ab to 849c6b0):
+We then shortened the FINE and BAND paths without a cycle more in the loop, so FINE still follows the TDC reading of the same CKR edge (commits 195e9ab to 7b03860):
 
 - The filter registers KP and KI, which the logic forms from the gear decoded one cycle ahead. A gear takes effect at the next edge and ``gear`` is the gear in use. The 4 MHz gear of a band-tracking step is taken from the cycle that decides the step, so it still comes with the integrator load.
 - With each gain the filter registers three times the gain and its products by TDC_GAIN and by PHE_FULL. The update flag arrives late, so the products are formed for an update and for none and chosen after the multipliers. The integral gain carries the gear compensation, so the integrator takes one rounded product.
@@ -410,9 +410,9 @@ The model at tt on commit d5e9a00 locked in 17.4 us against 17.22 us on commit 8
      - -2.13
      - -3.39, -3.28
 
-The gain no longer reaches band tracking, and the worst paths to ``load_value_q``, ``band_target`` and ``band_pending`` (-4.58, -3.63 and -2.61 ns on commit 7b03860) start at the working FCW. Commit 7b03860 adds the gear taken at a band-tracking step, which puts the runaway and the bank-edge compare ahead of the gain products (-5.08 ns into the integral TDC product), and the TDC stage rows, which made the TDC side of the FINE pins shorter than the count side. The 1.1 ns between the two runs is within what ABC's mapping moves from one netlist to the next.
+The gain no longer reaches band tracking, and the worst paths to ``load_value_q``, ``band_target`` and ``band_pending`` (-4.58, -3.63 and -2.61 ns on commit 7b03860) start at the working FCW. Commit 7b03860 adds the gear taken at a band-tracking step, which puts the runaway and the bank-edge compare ahead of the gain products (-5.08 ns into the integral TDC product), and the TDC stage rows, which made the TDC side of the FINE pins shorter than the count side. We did not run the two changes apart, so their shares of the 1.1 ns are not known.
 
-The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, for instance a FINE integer part formed from registered carries of the fractional sum, or a pin constraint that the mapping sees. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
+The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
 
 Crossings
 ---------
