@@ -581,6 +581,84 @@ The gain no longer reaches band tracking, and the worst paths to ``load_value_q`
 
 The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
 
+Filter on the control arithmetic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We merged the filter and band search above onto the control arithmetic in commit db65240. The phase detector keeps the DTC code formed a cycle ahead and takes the registered expected count, and the lead value ``lead_next`` now loads ``acc_lead``. No other file needed a change.
+
+On commit db65240 ``make test`` passed, and the logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0`` in 103.5 CPU s. In ``tests/rtl/logic_tb.sv`` (stand-ins) the seven start-up cases locked between 13.27 and 18.50 µs.
+
+.. list-table:: ``make timing`` of the merged logic (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+   * - 4676369 (control arithmetic)
+     - 26,155
+     - -15.56
+     - 236
+   * - 7b03860 (filter, on 430005b)
+     - 32,898
+     - -10.08
+     - 328
+   * - db65240 (both)
+     - 35,453
+     - -10.90
+     - 192
+
+The worst path on commit db65240 runs from the VPA input register through the count term of the filter to the FINE pins. The other violating endpoints fall into these families, each with its worst slack:
+
+- The integrator into the gain (-4.70 ns), ``band_target`` (-3.54 ns), ``load_value_q`` (-3.44 ns), ``load_q``, ``band_pending``, ``align_soon`` and ``measure_step`` (-3.07 to -2.38 ns).
+- The TDC input register into the filter's integral TDC product (-4.38 ns), its PHE_FULL product (-2.43 ns), ``phase.code_q`` (-1.85 ns), the proportional TDC product (-1.75 ns), ``phase.expected_q`` (-0.46 ns) and K_DTC (-0.36 ns).
+- The working FCW into ``fcw_next`` (-4.04 ns), the state machine's registers (-3.84 to -3.26 ns), ``preload_delta`` (-0.97 ns), K_REF (-0.24 ns) and ``phase.acc_lead`` (-0.15 ns).
+- The VPA input register into the modulator (-3.77 ns), the registered FINE (-3.12 ns), the integrator (-2.23 ns) and the BAND pins (-1.54 ns).
+- The base value into ``measure_step`` (-2.15 ns) and the gain divider's done flag into the proportional TDC product (-1.23 ns).
+
+The model at slow and fast (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables) and the whole loop on transistors (``loop`` bench, schematic) gave, against the clean-clone run of commit 1fca52e:
+
+.. list-table:: Model and transistor loop, commit 1fca52e against db65240 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Slow, 1fca52e
+     - Slow, db65240
+     - Fast, 1fca52e
+     - Fast, db65240
+   * - Model lock time (µs)
+     - 17.36
+     - 18.28
+     - 17.32
+     - 17.42
+   * - DTC gain error (%)
+     - 0.105
+     - 0.1185
+     - 0.1299
+     - 0.1496
+   * - DTC settling (µs)
+     - 9.797
+     - 9.637
+     - 9.375
+     - 9.415
+   * - Worst spur (dBc)
+     - -39.45
+     - -38.93
+     - -43.08
+     - -43.09
+   * - Model assertions
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Loop lock held (cycles)
+     - 32
+     - 32
+     - 24
+     - 26
+
+The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar. Its cause has not been looked for.
+
 Crossings
 ---------
 

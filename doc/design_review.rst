@@ -198,5 +198,5 @@ Findings
    * - 47
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
-     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. The filter itself still fails: a pipelined datapath lengthened lock and lost the slew cases, and a filter with registered gains and products by linearity gained 3.6 ns on the FINE pins for 9,700 cells and was not merged (design notes, Logic timing).
-     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369), and ``setup_slack`` once the flow is built
+     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. A pipelined datapath for the filter lengthened lock and lost the slew cases. The filter now registers its gains and forms its products by linearity (commit db65240), and still misses the cycle, by 10.90 ns on the FINE pins (design notes, Logic timing).
+     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369, 192 on db65240), and ``setup_slack`` once the flow is built
