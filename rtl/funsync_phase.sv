@@ -56,7 +56,7 @@ module funsync_phase #(
 
     // STATE
     logic        aligned;        // first CKR after reset has loaded the integer part
-    logic [4:0]  acc_integer_q;  // integer part of R_k, whose fraction set the DTC code in use
+    logic [4:0]  expected_q;     // count expected at this edge, one above the integer part of R_k
     logic [15:0] acc_fraction_q;
     logic [20:0] acc_lead;       // R_k+1
     logic [8:0]  code_q;
@@ -67,11 +67,9 @@ module funsync_phase #(
     // Before alignment the integer part comes from VPA so that N_k equals VPA_k.
     logic [20:0] acc_start;
     logic [20:0] acc_realign;
-    logic [4:0]  acc_integer;
     logic [20:0] acc_next;
 
     assign acc_start   = {vpa - 5'd1, acc_preset[15:0]};
-    assign acc_integer = aligned ? acc_integer_q : acc_start[20:16];
     assign acc_next    = !aligned ? acc_start + fcw :
                          align    ? acc_realign + fcw : acc_lead;
 
@@ -86,15 +84,13 @@ module funsync_phase #(
     assign lead_realigned = acc_realign + (fcw << 1);
     assign lead_next      = (aligned && align) ? lead_realigned : lead_plain;
 
-
     // PHASE ERROR
-    logic        [4:0]  expected;
+    // Before alignment the expected count equals VPA.
     logic        [4:0]  count_diff;
     logic signed [4:0]  tdc_offset;
     logic signed [15:0] phe_tdc;
 
-    assign expected   = acc_integer + 5'd1;
-    assign count_diff = expected - vpa;
+    assign count_diff = aligned ? expected_q - vpa : 5'd0;
     assign tdc_offset = $signed({1'b0, ones(tdc)}) - 5'sd4;
 
     // TDC TERM TABLE
@@ -202,7 +198,7 @@ module funsync_phase #(
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             aligned        <= 1'b0;
-            acc_integer_q  <= '0;
+            expected_q     <= '0;
             acc_fraction_q <= '0;
             acc_lead       <= '0;
             code_q         <= '0;
@@ -211,7 +207,7 @@ module funsync_phase #(
         end else begin
             realigned      <= LOOKAHEAD && align;
             aligned        <= 1'b1;
-            acc_integer_q  <= acc_next[20:16];
+            expected_q     <= acc_next[20:16] + 5'd1;
             acc_lead       <= lead_next;
             phe_monitor    <= phe;
             if (park) begin
