@@ -155,6 +155,21 @@ Findings
      - Minor
      - The model takes the measured code edges at each corner, and the noise budget uses the codes around mid-scale.
      - The ``model`` bench's TDC line sweep at each corner, and the noise budget's code widths around mid-scale (``jitter``)
+   * - 29
+     - The transistor loop ran a bench-only logic top. The ``loop`` deck drove ``funsync_top`` from ``funsync_loop``, whose phase detector has LOOKAHEAD off, a timing that cannot close on silicon. ``funsync_logic`` registers TDC and VPA and predicts the DTC code one cycle further, and had never closed the loop on transistors.
+     - Serious
+     - A stored-calibration start of the product logic, used by every transistor run. The bench-only top goes away.
+     - Not built yet. ``lock_transistors``, ``model_agreement`` and ``output_pulse`` on ``funsync_logic``
+   * - 30
+     - The DCO was 20 dB noisier than its budget. The noise budget's simulated device noise gave L(1 MHz) = -72.3 dBc/Hz and 86.7 ps of the 87.2 ps total at tt, 88% of it flicker of the bias diode (1 µm²) mirrored 19 times into every ring stage through an unfiltered VBN.
+     - Serious
+     - RC filters on VBN and VBPD inside the DCO with a FAST bypass during start-up, a bias core of at least 16 µm² a device, a target of -90 dBc/Hz and 7 ps.
+     - Not built yet. ``jitter`` (``signoff/pending``)
+   * - 31
+     - The model's spurs assumed a quiet DCO. The model gave the DCO 1 ps of white period jitter, about 20 dB below the simulated oscillator. A loop model with the simulated noise read about -28 dBc on FCW 12.04 and -22 dBc on 12.004 with no spur at all (median of ten seeds).
+     - Serious
+     - The model bench simulates the DCO's noise at its corner and the model carries it, with three seeds a spur channel.
+     - Not built yet. ``frac_spur`` and ``frac_spur_mismatch``
    * - 32
      - A -31 dBc phase tone at 3 MHz on FCW 12.04 read -159 dBc, because the spur figure read only the exact harmonics of the 2 MHz offset. FINE's sigma-delta idle tones, TDC limit cycles and folded harmonics (FCW 13.37) were never searched.
      - Serious
@@ -175,6 +190,26 @@ Findings
      - Serious
      - The calibration channel's acquisition and gain measurement serve the requested channel, and the hop follows as soon as K_REF has settled. The acquisition ends with finer sign-LMS steps, since the requested channel calibrates no further.
      - ``lock_time`` (model, every corner), and the cases ``near_integer``, ``near_integer_15.996`` and the near-integer cold starts at 271, 367 and 469 kHz a FINE code of the ``logic`` bench (model)
+   * - 36
+     - A stored start that misses its channel hangs. A stored FINE of 20 and a restart 10 mV lower need FINE below 0, and the output stays gated with no flag. Registers written before reset release were cleared by the same reset.
+     - Serious
+     - The register block has its own power-on reset, and a stored start with no lock in 8 µs, or FINE at the tracking margin, flags and falls back to the band search.
+     - Not built yet. Stored-start cases of the ``logic`` bench (model) and ``tests/rtl/reset_tb.sv``
+   * - 37
+     - A stored start removes the phase error that the lock row must correct. The accumulator load nulls PHE, so a ``loop`` run started in that mode would count cycles of a loop that corrected nothing.
+     - Serious
+     - After the load the bench steps the FREF source by at least a quarter DCO period.
+     - Not built yet. ``lock_transistors``
+   * - 38
+     - The bias wait predates the filters. With FAST high the bias still charges about 5 pF on VBN and then VBPD, about 0.3 µs at the 25 µA of the cold slow crossing, against a 0.2 µs wait, so the first search count can read a ring still speeding up.
+     - Serious
+     - The wait from a bias start measured with the filter load at slow and at that crossing, with twice that as margin, and a first count repeated until two agree.
+     - Not built yet. ``bias_start`` with the filter load and ``band_high_cold``
+   * - 39
+     - The range misses at both temperature crossings. Slow devices with high-resistance passives at -40 °C reach only 744 MHz. Fast devices with low-resistance passives at 125 °C and 1.89 V gave 700 to 1476 MHz, so 600 MHz is out of reach and the top is 1.6% under the 1500 MHz ceiling.
+     - Serious
+     - A starving-current trim that moves the current either way from its middle code, set by the band search, and rows at the hot fast crossing.
+     - Not built yet. ``band_high_cold`` (``signoff/pending``) and rows at the hot fast crossing
    * - 40
      - Band tracking waited for the integrator. During a supply ramp FINE, with its proportional path, reached 255 before the first band step.
      - Minor
@@ -195,6 +230,21 @@ Findings
      - Minor
      - A lock counts only if LOCK holds with no new loss flag to the end of a run that lasts 500 cycles past it, and a channel without one reads the whole run. The failed import, more than one missed reading and a misfit above 0.5% each fail the run.
      - ``tests/test_model_bench.py`` (a lock that holds, one lost, one under a loss flag, a relock, truncated, garbled and missing events, the table checks, the failed import, the DTC gain windows with a table of exactly +2% gain error, the spur offsets) and ``lock_time`` on seven channels
+   * - 44
+     - Block benches clocked CKV with sharper edges than the loop. The snapshot bench drove CKV from an ``inv_2`` into 8 fF, while in the loop the DCO's output stage drives 35 to 40 fF.
+     - Minor
+     - A copy of the DCO's output stage with the loop's load in the snapshot, TDC and counter benches and the model's TDC runs.
+     - Not built yet. ``snapshot_timing`` and the model's TDC tables (``snapshot_ckv_stage`` in ``signoff/pending``)
+   * - 45
+     - The CPU budget in minutes did not hold across machines. The same sign-off took 4666 s of CI on one machine and 1617 s on another.
+     - Minor
+     - Whole-loop runs budgeted in reference cycles (loop 30, step 33, release 12), the rest as ratios timed on one machine, and CI under 60 minutes on the faster machine and 90 on any.
+     - The CPU table in the design notes. ``model_cpu_budget`` and ``loop_cpu_budget`` stand in ``signoff/pending``
+   * - 46
+     - All blocks share one ideal supply. With 1.8% of frequency for 1% of supply, 40 nV/√Hz of supply noise at 1 MHz alone would give -93 dBc/Hz, and the DTC's fractional current through 1 Ω of shared impedance would add a spur near -49 dBc.
+     - Minor
+     - A separate DCO supply with its own decoupling, and lower pushing, once the specification is built.
+     - Not built yet. The pushing figure stands in ``signoff/pending`` (``dco_supply_pushing``)
    * - 47
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
