@@ -170,6 +170,9 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
    * - 7
      - out_en_force
      - OUT_EN is held high.
+   * - 8
+     - stored
+     - The start after reset release skips the band search, the calibration channel and the gain measurement. It starts from the stored band, integrator, K_REF and DCO gain, acquires in the gear of bits 5:4 and goes on to the lock count.
 
 A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 7 apply at once. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
 
@@ -211,7 +214,7 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - A write applies FCW_INT and FCW_FRAC as a channel load. A word outside 12.0 to 16.0 inclusive is refused, the last valid FCW is kept and FCW_REFUSED is set.
    * - 0x04
      - MODE
-     - 7:0
+     - 8:0
      - 0
      - See the mode table.
    * - 0x05

@@ -15,6 +15,7 @@ TABLE_FILES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt")
 MODEL = ["model/funsync_blocks.sv", "model/funsync_model.sv", "model/funsync_logic_tb.sv"]
 RESET = ["model/standin.sv", "tests/rtl/reset_tb.sv"]
 T_REF = 20e-9
+FREF = 50e6
 K_REF_RESET = 29408 / 8       # DTC codes a reference period at reset, from the logic's parameter
 FCW_CHANNEL = 15.7            # channel of the DTC and DCO gain cases
 WORKERS = 4
@@ -65,7 +66,22 @@ CASES = {
     "slew3_469": (15.7, 0, ("dco_gain", 469e3)),
     "fcw_refused": (15.7, 0, None),
     "spi_garbled": (15.7, 0, None),
+    "stored_271": (15.7, 0x100, ("dco_gain", 271e3)),
+    "stored_367": (15.7, 0x100, ("dco_gain", 367e3)),
+    "stored_469": (15.7, 0x100, ("dco_gain", 469e3)),
 }
+
+
+# STORED STARTS
+# name: (FINE codes added to the stored FINE, K_REF factor, FINE of the stored lock or None for the
+# band nearest mid-scale). A stored FINE of its own is reached by a supply offset at the storing lock,
+# and the start then runs SUPPLY_STEP below that supply.
+STORED = {
+    "stored_271": (0.0, 1.0, None),
+    "stored_367": (0.0, 1.0, None),
+    "stored_469": (0.0, 1.0, None),
+}
+SUPPLY_STEP = -0.010          # V
 
 
 # SUPPLY SLEW
@@ -98,6 +114,62 @@ def ramp_arguments(name):
 
 def word(fcw):
     return int(round(fcw * 2**16))
+
+
+def blocks_scalar(blocks, name):
+    for line in blocks.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == name:
+            return float(fields[1])
+    raise SimulationError(f"blocks.txt has no {name}")
+
+
+def true_k_ref(delays, fcw):
+    """DTC codes a reference period, from the codes spanning one DCO period of the channel."""
+    period = 1e9 / (fcw * FREF)
+    span = delays[:, 0] - delays[0, 0]
+    code = int(np.argmax(span >= period))
+    if code == 0:
+        raise SimulationError("the DTC table spans no DCO period")
+    return (code - 1 + (period - span[code - 1]) / (span[code] - span[code - 1])) * fcw
+
+
+def stored_values(periods, delays, fcw, pushing, fine=None):
+    """Band, FINE, K_REF (codes a reference period), gain (FINE codes a unit of FCW) and supply offset
+    (V) that a lock on the channel leaves, with FINE nearest mid-scale or at fine."""
+    frequency = 1e9 / periods
+    target = fcw * FREF
+    if fine is None:
+        best = None
+        for band in range(32):
+            above = np.nonzero((frequency[band, :-1] >= target) & (frequency[band, 1:] < target))[0]
+            if len(above):
+                code = above[0]
+                point = code + (frequency[band, code] - target) / (frequency[band, code] - frequency[band, code + 1])
+                if best is None or abs(point - 128) < abs(best[1] - 128):
+                    best = (band, point)
+        if best is None:
+            raise SimulationError(f"no band reaches FCW {fcw}")
+        band, point = best
+        supply = 0.0
+    else:
+        band = int(np.argmin(np.abs(frequency[:, int(fine)] - target)))
+        point = float(fine)
+        supply = (target - frequency[band, int(fine)]) / pushing
+    centre = min(max(int(round(point)), 8), 247)
+    local = (frequency[band, centre - 8] - frequency[band, centre + 8]) / 16
+    return band, point, true_k_ref(delays, fcw), GAIN_RATIO * FREF / local, supply
+
+
+def stored_arguments(name, fcw, folder):
+    """Parameters and plusargs of a stored-start case, from the tables in folder."""
+    periods, delays, blocks = read_tables(folder)
+    offset, factor, fine = STORED[name]
+    band, point, k_ref, gain, supply = stored_values(periods, delays, fcw, blocks_scalar(blocks, "pushing"), fine)
+    parameters = {"BAND_RESET": band, "INTEGRAL_RESET": int(round((point + offset) * 256)),
+                  "K_REF_RESET": int(round(k_ref * factor * 8)), "DCO_GAIN_RESET": int(round(gain * 256))}
+    extra = [f"+supply={supply + SUPPLY_STEP:.5f}"] if fine is not None else []
+    return tuple(parameters.items()), extra
 
 
 # TABLES
@@ -193,10 +265,12 @@ def reset_test(folder, rtl):
     return int(found[0]), compile_cpu + run_cpu
 
 
-def compile_bench(folder, fcw, mode, rtl):
-    binary = folder / f"logic_{word(fcw)}_{mode:02x}.vvp"
+def compile_bench(folder, fcw, mode, rtl, parameters=()):
+    binary = folder / "_".join(["logic", str(word(fcw)), f"{mode:03x}"] + [str(value) for _, value in parameters])
+    binary = binary.with_suffix(".vvp")
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "funsync_logic_tb",
                f"-Pfunsync_logic_tb.FCW_RESET={word(fcw)}", f"-Pfunsync_logic_tb.MODE_RESET={mode}"]
+    command += [f"-Pfunsync_logic_tb.{key}={value}" for key, value in parameters]
     command += [str(ROOT / name) for name in MODEL] + rtl_sources(rtl)
     _, cpu = run_tool(command, binary.with_suffix(".log"))
     return binary, cpu
@@ -225,7 +299,8 @@ def run_case(name, binary, tables, extra, folder):
     if re.search(r"VVP ERROR|error:|^FATAL", text, re.MULTILINE):
         raise SimulationError(f"case {name} stopped with a simulator error; see {log}")
     count, misses = parse_case(name, text)
-    return name, count, misses, cpu
+    start = re.search(r"^lock (\d+\.\d+) us, output", text, re.MULTILINE)
+    return name, count, misses, cpu, float(start.group(1)) if start else None
 
 
 def run(directory, rtl):
@@ -245,28 +320,34 @@ def run(directory, rtl):
         if folder not in variants:
             variants[folder] = variant_tables(periods, delays, blocks, variant, folder)
     binaries = {}
-    for fcw, mode, _ in CASES.values():
-        if (fcw, mode) not in binaries:
-            binaries[fcw, mode], seconds = compile_bench(directory, fcw, mode, rtl)
+    arguments = {}
+    for name, (fcw, mode, variant) in CASES.items():
+        folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
+        parameters, extra = stored_arguments(name, fcw, folder) if name in STORED else ((), [])
+        arguments[name] = extra
+        if (fcw, mode, parameters) not in binaries:
+            binaries[fcw, mode, parameters], seconds = compile_bench(directory, fcw, mode, rtl, parameters)
             cpu += seconds
+        binaries[name] = binaries[fcw, mode, parameters]
 
     # CASES
     jobs = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name, (fcw, mode, variant) in CASES.items():
             folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
-            extra = variants[folder] + ramp_arguments(name)
-            jobs.append(pool.submit(run_case, name, binaries[fcw, mode], folder, extra, directory))
+            extra = variants[folder] + ramp_arguments(name) + arguments[name]
+            jobs.append(pool.submit(run_case, name, binaries[name], folder, extra, directory))
         results = [job.result() for job in jobs]
 
     failures = 0
-    for name, count, misses, seconds in results:
+    for name, count, misses, seconds, start in results:
         cpu += seconds
-        print(f"case {name}: " + ("pass" if count == 0 else f"{count} failed"), flush=True)
+        timing = f", lock {start:.2f} us after reset release" if name in STORED and start is not None else ""
+        print(f"case {name}: " + ("pass" if count == 0 else f"{count} failed") + timing, flush=True)
         for miss in misses:
             print(f"  miss {name}: {miss}")
         failures += count
-    failed = [name for name, count, _, _ in results if count]
+    failed = [name for name, count, _, _, _ in results if count]
     if failed:
         print("failing cases: " + ", ".join(failed))
     print(f"cpu_seconds = {cpu:.1f}")

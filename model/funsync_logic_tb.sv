@@ -2,8 +2,12 @@
 
 // Self-checking cases of the logic with its loops closed around the real-number model.
 module funsync_logic_tb #(
-    parameter logic [20:0] FCW_RESET  = 21'd1028915,
-    parameter logic [7:0]  MODE_RESET = 8'd0
+    parameter logic [20:0] FCW_RESET      = 21'd1028915,
+    parameter logic [8:0]  MODE_RESET     = 9'd0,
+    parameter logic [4:0]  BAND_RESET     = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET = 16'h8000,
+    parameter logic [15:0] K_REF_RESET    = 16'd29408,
+    parameter logic [15:0] DCO_GAIN_RESET = 16'd34871
 ) ();
 
     localparam real T_REF     = 20.0;       // ns
@@ -27,7 +31,14 @@ module funsync_logic_tb #(
     logic [20:0] requested_fcw;
     int          assertions;
 
-    funsync_model #(.FCW_RESET(FCW_RESET), .MODE_RESET(MODE_RESET)) dut (
+    funsync_model #(
+        .FCW_RESET      (FCW_RESET),
+        .MODE_RESET     (MODE_RESET),
+        .BAND_RESET     (BAND_RESET),
+        .INTEGRAL_RESET (INTEGRAL_RESET),
+        .K_REF_RESET    (K_REF_RESET),
+        .DCO_GAIN_RESET (DCO_GAIN_RESET)
+    ) dut (
         .fref          (fref),
         .rst_n         (rst_n),
         .sclk          (sclk),
@@ -46,10 +57,13 @@ module funsync_logic_tb #(
     );
 
     // REFERENCE AND RESET
+    realtime released;                      // last reset release
+
     initial begin
-        fref    = 1'b0;
-        fref_on = 1'b1;
-        rst_n   = 1'b1;
+        fref     = 1'b0;
+        fref_on  = 1'b1;
+        rst_n    = 1'b1;
+        released = T_RELEASE;
         #1 rst_n = 1'b0;
         #(T_RELEASE - 1) rst_n = 1'b1;
     end
@@ -228,8 +242,8 @@ module funsync_logic_tb #(
             taken = taken + 1;
         end
         $display("lock %.2f us, output %.2f us after reset release",
-                 (lock_time - T_RELEASE) / 1000.0, (out_time - T_RELEASE) / 1000.0);
-        check(lock_time > 0.0 && lock_time - T_RELEASE <= limit_us * 1000.0,
+                 (lock_time - released) / 1000.0, (out_time - released) / 1000.0);
+        check(lock_time > 0.0 && lock_time - released <= limit_us * 1000.0,
               $sformatf("lock within %.1f us of reset release", limit_us));
         check(out_time > 0.0 && out_time >= lock_time, "output released only at lock");
         check(wrong_locks == 0, "LOCK only on the requested FCW");
@@ -271,9 +285,9 @@ module funsync_logic_tb #(
         real error;
         error = real'(dut.logic_top.k_ref) / 8.0 / true_k_ref() - 1.0;
         $display("K_REF %.1f codes against %.1f from the DTC table (%.2f%%), within 1%% from %.2f us after reset release, settled %b",
-                 real'(dut.logic_top.k_ref) / 8.0, true_k_ref(), 100.0 * error, (gain_outside - T_RELEASE) / 1000.0,
+                 real'(dut.logic_top.k_ref) / 8.0, true_k_ref(), 100.0 * error, (gain_outside - released) / 1000.0,
                  dut.logic_top.settled);
-        check(absolute(error) <= 0.01 && gain_outside - T_RELEASE <= 100000.0,
+        check(absolute(error) <= 0.01 && gain_outside - released <= 100000.0,
               "DTC gain within 1% of one DCO period, settled within 100 us");
     endtask
 
@@ -1023,6 +1037,51 @@ module funsync_logic_tb #(
               out_en === 1'b1 && fcw_refused === 1'b0, "no state change after garbled frames");
     endtask
 
+    // STORED START
+    // The stored values come from the tables, as a lock would leave them. A stored start locks
+    // within 8 us of reset release, or it falls back to the full start, which has its usual 20 us.
+    // The DTC gain is judged 100 us after the release.
+    real supply_start;                      // V off the table's supply from reset on
+
+    task automatic stored_start(input logic fallback);
+        int searched;
+        searched = 0;
+        while (lock !== 1'b1 && $realtime - released < 40000.0) begin
+            @(posedge dut.ckr);
+            if (dut.logic_top.state == 3'd1)
+                searched = 1;
+        end
+        start_checks(fallback ? 28.0 : 8.0);
+        $display("stored start from band %0d, FINE %.2f, K_REF %.1f, gain %.1f: %s, stored_miss %b",
+                 BAND_RESET, real'(INTEGRAL_RESET) / 256.0, real'(K_REF_RESET) / 8.0, real'(DCO_GAIN_RESET) / 256.0,
+                 searched ? "band search" : "no band search", dut.logic_top.stored_miss);
+        check(searched == int'(fallback) && dut.logic_top.stored_miss === fallback,
+              fallback ? "stored start falls back to the full start" : "stored start needs no band search");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              "first lock held for 200 cycles");
+        frequency_check("stored start");
+        if (requested_fcw[15:0] != 16'd0) begin
+            while ($realtime - released < 100000.0)
+                @(posedge fref);
+            gain_checks();
+        end
+    endtask
+
+    // RST_N falls again while the stored start acquires, and the start begins anew.
+    task automatic stored_reset();
+        wait (dut.logic_top.state == 3'd3 && dut.logic_top.stored_run === 1'b1);
+        wait_cycles(20);
+        rst_n = 1'b0;
+        #(T_RELEASE) rst_n = 1'b1;
+        released = $realtime;
+        out_time = -1.0;
+        out_rises = 0;
+        clear_lock_records();
+        $display("reset at %.2f us, in the stored acquisition", (released - T_RELEASE - T_RELEASE) / 1000.0);
+        stored_start(1'b0);
+    endtask
+
     // SCENARIO
     initial begin
         if (!$value$plusargs("case=%s", case_name))
@@ -1034,6 +1093,8 @@ module funsync_logic_tb #(
         if (!$value$plusargs("pushing=%f", ramp_pushing))
             ramp_pushing = 0.0;
         @(posedge rst_n);
+        if ($value$plusargs("supply=%f", supply_start))
+            dut.dco.supply_offset = supply_start;
 
         // Icarus compares strings in an if chain but not in a case statement.
         if (case_name.substr(0, 4) == "cold_")
@@ -1084,6 +1145,12 @@ module funsync_logic_tb #(
             refused();
         else if (case_name == "spi_garbled")
             garbled();
+        else if (case_name == "stored_fallback")
+            stored_start(1'b1);
+        else if (case_name == "stored_reset")
+            stored_reset();
+        else if (case_name.substr(0, 6) == "stored_")
+            stored_start(1'b0);
         else
             $fatal(1, "unknown case %s", case_name);
 

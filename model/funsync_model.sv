@@ -10,10 +10,13 @@
 // Funsync real-number model: the logic with models of every analog block, and its assertions.
 module funsync_model #(
     parameter logic [20:0] FCW_RESET       = 21'd1028915,
-    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [8:0]  MODE_RESET      = 9'd0,
     parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET  = 16'h8000,
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
+    parameter logic [15:0] K_REF_RESET     = 16'd29408,
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter int          FCW_CYCLES      = 16     // reference cycles of the frequency check at OUT_EN
 ) (
     input  logic        fref,
@@ -52,8 +55,11 @@ module funsync_model #(
         .FCW_RESET       (FCW_RESET),
         .MODE_RESET      (MODE_RESET),
         .BAND_RESET      (BAND_RESET),
+        .INTEGRAL_RESET  (INTEGRAL_RESET),
         .FINE_RESET      (FINE_RESET),
-        .BIAS_WAIT_RESET (BIAS_WAIT_RESET)
+        .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
+        .K_REF_RESET     (K_REF_RESET),
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
     ) logic_top (
         .fref        (fref),
         .ckr         (ckr),

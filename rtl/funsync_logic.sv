@@ -1,8 +1,9 @@
 // Funsync logic top: start-up, loop control, calibration, monitor and register block.
 module funsync_logic #(
     parameter logic [20:0] FCW_RESET       = 21'd1028915,  // 15.7 in 5.16
-    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [8:0]  MODE_RESET      = 9'd0,
     parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET  = 16'h8000,     // stored FINE integrator, 128.0 in 8.8
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,    // 3676 DTC codes a reference period, 13.3
@@ -51,6 +52,7 @@ module funsync_logic #(
     localparam logic [8:0] SETTLE_LIMIT  = 9'd96;    // settling without a quiet loop
     localparam logic [5:0] TRACK_HOLD    = 6'd32;
     localparam logic [5:0] TRACK_WIDE    = 6'd48;    // after a band-tracking step, 4 and 2 MHz gears first
+    localparam logic [8:0] STORED_LIMIT  = 9'd400;   // lock of a stored start, 8 us
 
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
@@ -73,7 +75,7 @@ module funsync_logic #(
     logic [20:0] spi_fcw;
     logic        spi_load_toggle;
     logic        spi_clear_toggle;
-    logic [7:0]  spi_mode;
+    logic [8:0]  spi_mode;
     logic        spi_mode_toggle;
     logic [4:0]  spi_band_set;
     logic [7:0]  spi_fine_set;
@@ -152,8 +154,8 @@ module funsync_logic #(
 
     // CONFIGURATION INTO THE CKR DOMAIN
     logic [20:0] cfg_fcw;
-    logic [7:0]  mode_synced;
-    logic [7:0]  cfg_mode;         // applied mode
+    logic [8:0]  mode_synced;
+    logic [8:0]  cfg_mode;         // applied mode
     logic [4:0]  cfg_band_set;
     logic [7:0]  cfg_fine_set;
     logic [15:0] cfg_k_ref;
@@ -163,7 +165,7 @@ module funsync_logic #(
 
     funsync_sync #(.WIDTH(21), .RESET(FCW_RESET)) fcw_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_fcw), .q (cfg_fcw));
-    funsync_sync #(.WIDTH(8), .RESET(MODE_RESET)) mode_sync (
+    funsync_sync #(.WIDTH(9), .RESET(MODE_RESET)) mode_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_mode), .q (mode_synced));
     funsync_sync #(.WIDTH(5), .RESET(BAND_RESET)) band_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_band_set), .q (cfg_band_set));
@@ -186,6 +188,7 @@ module funsync_logic #(
     logic [1:0] gear_set;
     logic cal_freeze;
     logic out_en_force;
+    logic stored;
 
     assign integer_n     = cfg_mode[0];
     assign open_loop     = cfg_mode[1];
@@ -194,9 +197,10 @@ module funsync_logic #(
     assign gear_set      = cfg_mode[5:4];
     assign cal_freeze    = cfg_mode[6];
     assign out_en_force  = cfg_mode[7];
+    assign stored        = cfg_mode[8];
 
-    localparam logic [7:0] MODE_MOVES   = 8'h07;     // integer-N, open loop, band override
-    localparam logic [7:0] MODE_RESTART = 8'h06;     // open loop, band override
+    localparam logic [8:0] MODE_MOVES   = 9'h007;    // integer-N, open loop, band override
+    localparam logic [8:0] MODE_RESTART = 9'h006;    // open loop, band override
 
     // TOGGLE EVENTS
     // The load and mode toggles get one more flop, so the bits beside them have settled when they are seen.
@@ -268,7 +272,7 @@ module funsync_logic #(
     logic [3:0]  tdc_last;               // TDC reading of the last filter update
     logic        runaway;
     logic [15:0] track_count;
-    logic [7:0]  mode_next;              // last MODE taken from the register block
+    logic [8:0]  mode_next;              // last MODE taken from the register block
     logic        mode_wait;              // a code-moving mode change waits for the gate
     logic        mode_count;
     logic        mode_change;
@@ -276,6 +280,17 @@ module funsync_logic #(
     logic        mode_restart;
     logic [8:0]  acquire_cycles;
     logic        hop_now;                // the calibration channel hops straight from its measurement
+    logic        stored_run;             // a stored start, until its lock or its fallback
+    logic        k_ref_stored;           // the K_REF preset comes from the stored registers
+    logic        stored_miss;            // a stored start fell back to the band search
+    logic [8:0]  stored_cycles;
+    logic        stored_fallback;
+    logic        lock_last;
+    logic [4:0]  stored_band;
+    logic [15:0] stored_integral;        // 8.8, FINE codes
+    logic [15:0] stored_k_ref;
+    logic [15:0] stored_gain;
+    logic signed [27:0] stored_value;    // integrator of the stored FINE
 
     logic [20:0] fcw_target;
 
@@ -284,9 +299,9 @@ module funsync_logic #(
     // MODE CHANGES
     // Bits that move no code apply at the toggle. The others first drop OUT_EN and LOCK and apply
     // two cycles later, the delay that a channel load leaves in GATE.
-    assign mode_change  = mode_event && ((mode_synced ^ cfg_mode) & MODE_MOVES) != 8'd0;
+    assign mode_change  = mode_event && ((mode_synced ^ cfg_mode) & MODE_MOVES) != 9'd0;
     assign mode_apply   = mode_wait && mode_count && !mode_event;
-    assign mode_restart = ((mode_next ^ cfg_mode) & MODE_RESTART) != 8'd0;
+    assign mode_restart = ((mode_next ^ cfg_mode) & MODE_RESTART) != 9'd0;
 
     // INPUT REGISTERS
     // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. The
@@ -415,6 +430,7 @@ module funsync_logic #(
     logic [1:0]  gear_next;
     logic [1:0]  gear;
     logic [1:0]  track_gear;
+    logic [1:0]  gear_named;             // gear field of MODE
     logic [11:0] kp_next;
     logic [15:0] ki_next;
 
@@ -426,9 +442,11 @@ module funsync_logic #(
 
     assign track_gear    = track_step ? 2'd0 : !track_stepped ? 2'd2 :
                            (track_hold > 6'd32) ? 2'd0 : (track_hold > 6'd16) ? 2'd1 : 2'd2;
+    assign gear_named    = (gear_set == 2'd3) ? 2'd2 : gear_set;
     assign gear_sequence = (state == GEARS) ? ((count < GEAR_2MHZ) ? 2'd1 : 2'd2) :
-                           (state == LOCKED) ? track_gear : 2'd0;
-    assign gear_next = gear_force ? ((gear_set == 2'd3) ? 2'd2 : gear_set) : gear_sequence;
+                           (state == LOCKED) ? track_gear :
+                           (state == ACQUIRE && stored_run) ? gear_named : 2'd0;
+    assign gear_next = gear_force ? gear_named : gear_sequence;
     assign kp_next   = 12'(gain >> (5 + gear_next));
     assign ki_next   = gain >> (3 + 2 * gear_next);
 
@@ -576,7 +594,7 @@ module funsync_logic #(
     funsync_calibration calibration (
         .ckr          (ckr),
         .rst_n        (rst_n),
-        .k_ref_preset (cfg_k_ref),
+        .k_ref_preset (k_ref_stored ? stored_k_ref : cfg_k_ref),
         .tdc_stage    (cfg_tdc_stage),
         .fcw          (fcw_work),
         .fcw_next     (fcw_next),
@@ -628,8 +646,8 @@ module funsync_logic #(
 
     assign lock_arm     = state == LOCKED && fcw_work == fcw_target;
     // A frozen calibration counts as settled only once K_REF has settled since reset, so a busy channel
-    // never locks on the uncalibrated reset value.
-    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || integer_n || settled ||
+    // never locks on the uncalibrated reset value. A stored start takes its stored K_REF as settled.
+    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || integer_n || settled || stored_run ||
                                         (cal_freeze && calibration_done));
 
     funsync_lock detector (
@@ -695,8 +713,8 @@ module funsync_logic #(
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
     // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
-    // The copies load only in MEASURE, where the estimate is read, so that synthesis keeps them
-    // apart from the other copies of the gain and FCW.
+    // The copies load only in MEASURE and in a stored start, where the estimate is read, so that
+    // synthesis keeps them apart from the other copies of the gain and FCW.
     logic [15:0] estimate_gain;
     logic [20:0] estimate_fcw;
     logic [8:0]  estimate_edges;
@@ -718,7 +736,7 @@ module funsync_logic #(
             estimate_default <= '0;
             band_estimate    <= '0;
         end else begin
-            if (state == MEASURE) begin
+            if (state == MEASURE || stored_run) begin
                 estimate_gain  <= gain;
                 estimate_fcw   <= fcw_work;
                 estimate_edges <= band_edges;
@@ -763,13 +781,15 @@ module funsync_logic #(
     assign quarter_change  = $signed({10'd0, gain, 2'd0});
     assign override_offset = $signed(cfg_fine_set - 8'd128);
     assign override_value  = {{8{override_offset[7]}}, override_offset, 12'd0};
-    assign prepared_value  = !parked ? integrator + preload_delta : band_override ? override_value : 28'sd0;
+    assign prepared_value  = !parked ? integrator + preload_delta : stored_run ? stored_value :
+                             band_override ? override_value : 28'sd0;
 
     // ACQUISITION LENGTH
     // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
     // gain measurement also serve the requested channel, which the hop reaches inside FINE.
     assign acquire_cycles = (measured && calibration_channel) ? 9'd0 :
-                            (busy_fraction(fcw_work[15:0]) && !calibrated_before) ? ACQUIRE_CAL : ACQUIRE_PLAIN;
+                            (busy_fraction(fcw_work[15:0]) && !calibrated_before && !stored_run) ? ACQUIRE_CAL :
+                            ACQUIRE_PLAIN;
     assign hop_now        = state == MEASURE && calibration_channel && measure_step == 3'd6 && average_end &&
                             (channel_settled || cal_freeze);
 
@@ -821,6 +841,11 @@ module funsync_logic #(
             mode_next           <= MODE_RESET;
             mode_wait           <= 1'b0;
             mode_count          <= 1'b0;
+            stored_run          <= 1'b0;
+            k_ref_stored        <= 1'b0;
+            stored_miss         <= 1'b0;
+            stored_cycles       <= '0;
+            lock_last           <= 1'b0;
         end else begin
             search_start <= 1'b0;
             cal_prepare  <= 1'b0;
@@ -844,6 +869,20 @@ module funsync_logic #(
                 out_en_q    <= 1'b1;
                 ever_locked <= 1'b1;
             end
+
+            // Stored start
+            lock_last <= lock;
+            if (stored_run)
+                stored_cycles <= stored_cycles + 9'd1;
+            if (lock && !lock_last && stored_run) begin
+                stored_run <= 1'b0;
+                if (!cal_freeze && busy_fraction(fcw_work[15:0]))
+                    calibration_done <= 1'b1;
+            end
+            if (clear_event)
+                stored_miss <= 1'b0;
+            if (mode_change || open_loop || load_event || gap_event)
+                stored_run <= 1'b0;
 
             if (state == PREPARE || state == MEASURE)
                 preload_delta <= hop_delta;
@@ -910,6 +949,15 @@ module funsync_logic #(
                 parked       <= 1'b1;
                 measured     <= 1'b0;
                 out_en_q     <= 1'b0;
+            end else if (stored_fallback) begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+                parked       <= 1'b1;
+                measured     <= 1'b0;
+                out_en_q     <= 1'b0;
+                stored_run   <= 1'b0;
+                k_ref_stored <= 1'b0;
+                stored_miss  <= 1'b1;
             end else if (vpa_jump) begin
                 state <= LOCKED;
                 count <= '0;
@@ -926,7 +974,18 @@ module funsync_logic #(
                         if (open_loop) begin
                             out_en_q <= 1'b1;
                         end else begin
-                            if (band_override) begin
+                            if (stored && !band_override && !stored_miss) begin
+                                band_q              <= stored_band;
+                                gain                <= stored_gain;
+                                fcw_next            <= fcw_target;
+                                calibration_channel <= 1'b0;
+                                measured            <= 1'b1;
+                                stored_run          <= 1'b1;
+                                k_ref_stored        <= 1'b1;
+                                stored_cycles       <= '0;
+                                state               <= PREPARE;
+                                cal_prepare         <= 1'b1;
+                            end else if (band_override) begin
                                 band_q              <= cfg_band_set;
                                 fcw_next            <= near_integer(fcw_target[15:0]) ?
                                                        (fcw_target[20:16] < 5'd14 ? fcw_target + QUARTER : fcw_target - QUARTER) :
@@ -981,6 +1040,13 @@ module funsync_logic #(
                                 count        <= '0;
                                 average_sum  <= '0;
                                 averaging    <= 1'b0;
+                            end else if (stored_run) begin
+                                state         <= LOCKED;
+                                count         <= '0;
+                                track_hold    <= TRACK_HOLD;
+                                track_stepped <= 1'b0;
+                                step_up       <= -band_estimate;
+                                step_down     <= band_estimate;
                             end else if (calibration_channel) begin
                                 if (channel_settled || cal_freeze) begin
                                     calibration_channel <= 1'b0;
@@ -1170,13 +1236,37 @@ module funsync_logic #(
         end
     end
 
+    // STORED CALIBRATION
+    // Each lock leaves its band, integrator, K_REF and gain here for a later stored start.
+    logic stored_capture;
+    logic stored_margin;
+
+    assign stored_capture  = lock && !lock_last && !cal_fail;
+    assign stored_value    = 28'($signed({1'b0, stored_integral}) - 17'sd32768) <<< 4;
+    assign stored_margin   = fine_updated && (filter_fine <= FINE_LOW_EDGE || filter_fine >= FINE_HIGH_EDGE);
+    assign stored_fallback = stored_run && !lock && (stored_cycles == STORED_LIMIT || stored_margin);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            stored_band     <= BAND_RESET;
+            stored_integral <= INTEGRAL_RESET;
+            stored_k_ref    <= K_REF_RESET;
+            stored_gain     <= DCO_GAIN_RESET;
+        end else if (stored_capture) begin
+            stored_band     <= band_q;
+            stored_integral <= 16'(integrator >>> 4) + FINE_MIDDLE;
+            stored_k_ref    <= k_ref;
+            stored_gain     <= gain;
+        end
+    end
+
     // STATUS
     // Published values hold still while SCS_N is low, so a read never catches a word mid-change.
     logic [15:0] status_ckr;
 
     logic [15:0] status_held;
 
-    assign status_ckr  = {3'd0, band, state, 1'b0, cal_fail, 1'b0, lock_lost_q, lock};
+    assign status_ckr  = {2'd0, stored_miss, band, state, 1'b0, cal_fail, 1'b0, lock_lost_q, lock};
     assign status_word = status_held | {11'd0, fcw_refused, 1'b0, ref_lost, 2'd0};
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -1198,6 +1288,7 @@ module funsync_logic #(
                        band_pending ? band_target : band_q;
     assign fine      = open_loop ? cfg_fine_set :
                        !parked   ? filter_ahead :
+                       stored_run ? stored_integral[15:8] :
                        band_override ? cfg_fine_set : 8'd128;
     assign dtc_code  = phase_code;
     assign out_en    = out_en_force || out_en_q;

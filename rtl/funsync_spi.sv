@@ -1,7 +1,7 @@
 // SPI register block, mode 0, 24-bit frames.
 module funsync_spi #(
     parameter logic [20:0] FCW_RESET       = 21'd1028915,
-    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [8:0]  MODE_RESET      = 9'd0,
     parameter logic [4:0]  BAND_RESET      = 5'd16,
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
@@ -20,7 +20,7 @@ module funsync_spi #(
     output logic        load_toggle,
     output logic        clear_toggle,
     output logic        fcw_refused,
-    output logic [7:0]  mode,
+    output logic [8:0]  mode,
     output logic        mode_toggle,
     output logic [4:0]  band_set,
     output logic [7:0]  fine_set,
@@ -106,7 +106,7 @@ module funsync_spi #(
                         end
                     end
                     7'h04: begin
-                        mode        <= data[7:0];
+                        mode        <= data[8:0];
                         mode_toggle <= !mode_toggle;
                     end
                     7'h05: band_set     <= data[4:0];
@@ -137,7 +137,7 @@ module funsync_spi #(
             7'h00:   read_value = 16'h0f51;
             7'h01:   read_value = {11'd0, fcw_int};
             7'h02:   read_value = fcw_frac;
-            7'h04:   read_value = {8'd0, mode};
+            7'h04:   read_value = {7'd0, mode};
             7'h05:   read_value = {11'd0, band_set};
             7'h06:   read_value = {8'd0, fine_set};
             7'h07:   read_value = {8'd0, bias_wait};

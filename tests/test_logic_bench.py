@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from funsync.logic_bench import (K_REF_RESET, T_REF, dco_with_gain, dtc_step, mean_gain, parse_case, ramp_arguments,
-                                 read_tables, scale_dtc, supply_slew, variant_tables)
+                                 read_tables, scale_dtc, stored_values, supply_slew, variant_tables)
 from funsync.spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -125,3 +125,26 @@ def test_ramp_arguments():
     assert float(three[0].split("=")[1]) == pytest.approx(3 * float(one[0].split("=")[1]), rel=1e-3)
     assert one[1] == three[1]
     assert ramp_arguments("supply_ramp") == [] and ramp_arguments("cold_15.7") == []
+
+
+# STORED VALUES
+def test_stored_values_nearest_mid_scale():
+    periods, delays = linear_tables()
+    band, point, k_ref, gain, supply = stored_values(periods, delays, 15.7, 610e6)
+    assert band == 12 and point == pytest.approx(127.5, abs=0.01)
+    assert k_ref == pytest.approx(4000.0, rel=1e-4)
+    assert gain == pytest.approx(0.90 * 50 / 0.4, rel=1e-4)
+    assert supply == 0.0
+
+
+def test_stored_values_at_a_given_fine():
+    periods, delays = linear_tables()
+    band, point, _, _, supply = stored_values(periods, delays, 15.7, 610e6, fine=20)
+    assert band == 14 and point == 20
+    assert supply == pytest.approx(1e6 / 610e6, rel=1e-3)
+
+
+def test_stored_values_out_of_range_fails():
+    periods, delays = linear_tables()
+    with pytest.raises(SimulationError, match="no band reaches"):
+        stored_values(periods, delays, 30.0, 610e6)

@@ -13,6 +13,10 @@ module logic_harness #(
     parameter real STAGE    = 0.025,
     parameter int  BAND_SET = 16,
     parameter int  FINE_SET = 128,
+    parameter int  INTEGRAL = 32768,       // stored FINE, 8.8
+    parameter int  K_REF    = 29408,
+    parameter int  DCO_GAIN = 34871,
+    parameter int  BIAS_WAIT = 10,
     parameter real JITTER   = 0.001,       // ns rms added to every DCO half period
     parameter int  SEED     = 1
 ) (
@@ -51,10 +55,14 @@ module logic_harness #(
 
     funsync_logic #(
         .FCW_RESET       (21'(FCW)),
-        .MODE_RESET      (8'(MODE)),
+        .MODE_RESET      (9'(MODE)),
         .BAND_RESET      (5'(BAND_SET)),
+        .INTEGRAL_RESET  (16'(INTEGRAL)),
         .FINE_RESET      (8'(FINE_SET)),
-        .TDC_STAGE_RESET (8'(TDC_STAGE))
+        .BIAS_WAIT_RESET (8'(BIAS_WAIT)),
+        .K_REF_RESET     (16'(K_REF)),
+        .TDC_STAGE_RESET (8'(TDC_STAGE)),
+        .DCO_GAIN_RESET  (16'(DCO_GAIN))
     ) dut (
         .fref        (fref),
         .ckr         (ckr),
@@ -258,6 +266,11 @@ module logic_tb;
     logic_harness #(.FCW(1028915), .MODE(8'h04), .BAND_SET(13), .FINE_SET(150), .SEED(14))
         band_override (.rst_n(rst_n));
     logic_harness #(.FCW(1028915), .MODE(8'h18), .SEED(15)) gear_force (.rst_n(rst_n));               // 2 MHz gear held
+    // Stored start from parameters only, band 14 and FINE 92.5 on 15.7, with no bias wait
+    logic_harness #(.FCW(1028915), .MODE(9'h110), .BAND_SET(14), .INTEGRAL(23680), .K_REF(32000), .DCO_GAIN(32000),
+                    .BIAS_WAIT(0), .SEED(16)) stored (.rst_n(rst_n));
+    // Stored start from the default registers, whose band is out of reach
+    logic_harness #(.FCW(1028915), .MODE(9'h100), .SEED(17)) stored_miss (.rst_n(rst_n));
 
     // START-UP
     task automatic start_checks(input string name, input realtime lock_time, input realtime out_time,
@@ -277,6 +290,8 @@ module logic_tb;
 
     real         hertz;
     logic [15:0] k_ref_held;
+    int          stored_searched = 0;
+    int          stored_gears = 0;
 
     initial begin
         rst_n = 1'b0;
@@ -303,6 +318,12 @@ module logic_tb;
         check(band_override.band == 5'd13 && band_override.dut.search_done == 1'b0, "band override skips the search");
         start_checks("gear force", gear_force.lock_time, gear_force.out_time, gear_force.early_outputs, 20000.0);
         check(gear_force.dut.gear == 2'd1, "gear force holds the 2 MHz gear");
+        start_checks("stored", stored.lock_time, stored.out_time, stored.early_outputs, 8000.0);
+        check(stored.band == 5'd14 && stored.dut.stored_miss == 1'b0 && stored_searched == 0,
+              "stored start skips the band search");
+        start_checks("stored miss", stored_miss.lock_time, stored_miss.out_time, stored_miss.early_outputs, 20000.0);
+        check(stored_miss.dut.stored_miss == 1'b1 && stored_miss.dut.status_ckr[13] == 1'b1,
+              "stored start out of reach falls back and flags it");
 
         // Calibration
         $display("K_REF error: busy 15.7 %.2f%%, 12.3 slow %.2f%%, 14.55 fast %.2f%%",
@@ -473,6 +494,22 @@ module logic_tb;
         check(busy_tt.bias_time > 15.0 && busy_tt.bias_time <= 15.0 + 3.0 * TREF, "BIAS_EN within three FREF edges of reset release");
         check(busy_tt.enable_time - busy_tt.bias_time > 9.5 * TREF &&
               busy_tt.enable_time - busy_tt.bias_time < 10.5 * TREF, "DCO_EN ten FREF cycles after BIAS_EN");
+    end
+
+    // Stored start: no bias wait, the 2 MHz gear from MODE in its acquisition, and no band search
+    initial begin
+        wait (stored.dco_en === 1'b1);
+        #1.0;
+        $display("stored: bias_en %.1f ns, dco_en %.1f ns", stored.bias_time, stored.enable_time);
+        check(stored.enable_time - stored.bias_time < 1.5 * TREF, "DCO_EN a FREF cycle after BIAS_EN with no bias wait");
+        while (stored.lock !== 1'b1) begin
+            @(posedge stored.ckr);
+            if (stored.dut.state == 3'd1)
+                stored_searched++;
+            if (stored.dut.state == 3'd3 && stored.dut.gear != 2'd1)
+                stored_gears++;
+        end
+        check(stored_gears <= 1, "stored acquisition in the gear that MODE names");
     end
 
     // A reference gap during acquisition restarts the band search, and the channel still locks.
