@@ -69,6 +69,10 @@ CASES = {
     "stored_271": (15.7, 0x100, ("dco_gain", 271e3)),
     "stored_367": (15.7, 0x100, ("dco_gain", 367e3)),
     "stored_469": (15.7, 0x100, ("dco_gain", 469e3)),
+    "stored_fine_10": (15.7, 0x100, None),
+    "stored_k_ref_5": (15.7, 0x100, None),
+    "stored_fallback": (15.7, 0x100, None),
+    "stored_reset": (15.7, 0x100, None),
 }
 
 
@@ -80,6 +84,10 @@ STORED = {
     "stored_271": (0.0, 1.0, None),
     "stored_367": (0.0, 1.0, None),
     "stored_469": (0.0, 1.0, None),
+    "stored_fine_10": (10.0, 1.0, None),
+    "stored_k_ref_5": (0.0, 1.05, None),
+    "stored_fallback": (0.0, 1.0, 20.0),
+    "stored_reset": (0.0, 1.0, None),
 }
 SUPPLY_STEP = -0.010          # V
 

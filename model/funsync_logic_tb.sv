@@ -17,6 +17,7 @@ module funsync_logic_tb #(
     logic        fref;
     logic        fref_on;
     logic        rst_n;
+    logic        por_n;
     logic        sclk;
     logic        scs_n;
     logic        sdi;
@@ -41,6 +42,7 @@ module funsync_logic_tb #(
     ) dut (
         .fref          (fref),
         .rst_n         (rst_n),
+        .por_n         (por_n),
         .sclk          (sclk),
         .scs_n         (scs_n),
         .sdi           (sdi),
@@ -63,9 +65,14 @@ module funsync_logic_tb #(
         fref     = 1'b0;
         fref_on  = 1'b1;
         rst_n    = 1'b1;
+        por_n    = 1'b1;
         released = T_RELEASE;
-        #1 rst_n = 1'b0;
-        #(T_RELEASE - 1) rst_n = 1'b1;
+        #1;
+        rst_n = 1'b0;
+        por_n = 1'b0;
+        #(T_RELEASE - 1);
+        rst_n = 1'b1;
+        por_n = 1'b1;
     end
 
     initial begin
@@ -1044,12 +1051,17 @@ module funsync_logic_tb #(
     real supply_start;                      // V off the table's supply from reset on
 
     task automatic stored_start(input logic fallback);
-        int searched;
+        int      searched;
+        realtime fallback_time;
         searched = 0;
         while (lock !== 1'b1 && $realtime - released < 40000.0) begin
             @(posedge dut.ckr);
-            if (dut.logic_top.state == 3'd1)
-                searched = 1;
+            if (dut.logic_top.state == 3'd1 && searched == 0) begin
+                searched      = 1;
+                fallback_time = $realtime;
+                $display("band search from %.2f us after reset release, supply offset %.4f V",
+                         (fallback_time - released) / 1000.0, dut.dco.supply_offset);
+            end
         end
         start_checks(fallback ? 28.0 : 8.0);
         $display("stored start from band %0d, FINE %.2f, K_REF %.1f, gain %.1f: %s, stored_miss %b",

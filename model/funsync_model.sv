@@ -21,6 +21,7 @@ module funsync_model #(
 ) (
     input  logic        fref,
     input  logic        rst_n,
+    input  logic        por_n,
     input  logic        sclk,
     input  logic        scs_n,
     input  logic        sdi,
@@ -65,6 +66,7 @@ module funsync_model #(
         .ckr         (ckr),
         .div32       (div32),
         .rst_n       (rst_n),
+        .por_n       (por_n),
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (sclk),

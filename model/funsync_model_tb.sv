@@ -27,6 +27,7 @@ module funsync_model_tb #(
     funsync_model #(.FCW_RESET(FCW_RESET)) dut (
         .fref          (fref),
         .rst_n         (rst_n),
+        .por_n         (rst_n),
         .sclk          (sclk),
         .scs_n         (scs_n),
         .sdi           (sdi),

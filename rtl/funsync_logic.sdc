@@ -12,8 +12,9 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # RESET
-# RST_N is released while the clocks are quiet, and the CKR and FREF domains take it through flops.
-set_false_path -from [get_ports rst_n]
+# RST_N and POR_N are released while the clocks are quiet, and the CKR and FREF domains take them
+# through flops.
+set_false_path -from [get_ports {rst_n por_n}]
 
 # LOOP INPUTS
 # TDC and VPA settle about two CKV periods before CKR, 2.5 ns at 800 MHz.

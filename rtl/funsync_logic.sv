@@ -14,6 +14,7 @@ module funsync_logic #(
     input  logic       ckr,
     input  logic       div32,
     input  logic       rst_n,
+    input  logic       por_n,          // register block and stored values
     input  logic [7:0] tdc,
     input  logic [4:0] vpa,
     input  logic       sclk,
@@ -87,18 +88,28 @@ module funsync_logic #(
     logic [15:0] k_ref_published;
     logic [15:0] track_published;
     logic [15:0] gain_published;
+    logic [4:0]  stored_band_set;
+    logic [15:0] stored_integral_set;
+    logic [15:0] stored_k_ref_set;
+    logic [15:0] stored_gain_set;
+    logic [3:0]  stored_toggles;
+    logic [4:0]  stored_band_published;
+    logic [15:0] stored_integral_published;
+    logic [15:0] stored_k_ref_published;
+    logic [15:0] stored_gain_published;
 
     funsync_spi #(
         .FCW_RESET       (FCW_RESET),
         .MODE_RESET      (MODE_RESET),
         .BAND_RESET      (BAND_RESET),
+        .INTEGRAL_RESET  (INTEGRAL_RESET),
         .FINE_RESET      (FINE_RESET),
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
         .DCO_GAIN_RESET  (DCO_GAIN_RESET)
     ) registers (
-        .rst_n         (rst_n),
+        .por_n         (por_n),
         .sclk          (sclk),
         .scs_n         (scs_n),
         .sdi           (sdi),
@@ -115,10 +126,19 @@ module funsync_logic #(
         .k_ref_preset  (spi_k_ref),
         .tdc_stage     (spi_tdc_stage),
         .dco_gain      (spi_dco_gain),
+        .stored_band_set     (stored_band_set),
+        .stored_integral_set (stored_integral_set),
+        .stored_k_ref_set    (stored_k_ref_set),
+        .stored_gain_set     (stored_gain_set),
+        .stored_toggles      (stored_toggles),
         .status        (status_word),
         .k_ref         (k_ref_published),
         .track_count   (track_published),
-        .gain_measured (gain_published)
+        .gain_measured (gain_published),
+        .stored_band     (stored_band_published),
+        .stored_integral (stored_integral_published),
+        .stored_k_ref    (stored_k_ref_published),
+        .stored_gain     (stored_gain_published)
     );
 
     // SEQUENCER AND MONITOR
@@ -202,6 +222,22 @@ module funsync_logic #(
     localparam logic [8:0] MODE_MOVES   = 9'h007;    // integer-N, open loop, band override
     localparam logic [8:0] MODE_RESTART = 9'h006;    // open loop, band override
 
+    // RESTART
+    // The register block keeps its values through RST_N, but the synchronisers restart from the reset
+    // parameters. START therefore takes FCW and MODE only after four CKR edges, when the register
+    // values have passed, and toggles count as events only from then on.
+    logic [2:0] restart_count;
+    logic       config_ready;
+
+    assign config_ready = restart_count == 3'd4;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            restart_count <= '0;
+        else if (!config_ready)
+            restart_count <= restart_count + 3'd1;
+    end
+
     // TOGGLE EVENTS
     // The load and mode toggles get one more flop, so the bits beside them have settled when they are seen.
     logic [3:0] toggle_last;
@@ -212,10 +248,10 @@ module funsync_logic #(
     logic       gap_event;
     logic       mode_event;
 
-    assign load_event  = load_delayed != toggle_last[0];
-    assign clear_event = cfg_toggles[1] != toggle_last[1];
-    assign gap_event   = cfg_toggles[2] != toggle_last[2];
-    assign mode_event  = mode_delayed != toggle_last[3];
+    assign load_event  = config_ready && load_delayed != toggle_last[0];
+    assign clear_event = config_ready && cfg_toggles[1] != toggle_last[1];
+    assign gap_event   = config_ready && cfg_toggles[2] != toggle_last[2];
+    assign mode_event  = config_ready && mode_delayed != toggle_last[3];
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -971,7 +1007,11 @@ module funsync_logic #(
                 case (state)
                     START: begin
                         // Open loop forces the output on a cycle after its codes are in place
-                        if (open_loop) begin
+                        if (!config_ready) begin
+                            fcw_request <= cfg_fcw;
+                            cfg_mode    <= mode_synced;
+                            mode_next   <= mode_synced;
+                        end else if (open_loop) begin
                             out_en_q <= 1'b1;
                         end else begin
                             if (stored && !band_override && !stored_miss) begin
@@ -1237,26 +1277,71 @@ module funsync_logic #(
     end
 
     // STORED CALIBRATION
-    // Each lock leaves its band, integrator, K_REF and gain here for a later stored start.
-    logic stored_capture;
-    logic stored_margin;
+    // Each lock leaves its band, integrator, K_REF and gain here for a later stored start, and the
+    // converter may write them. These registers and their write toggles are reset only by POR_N, so
+    // a write while RST_N is low is taken in the four CKR edges that START waits. A written value
+    // has stood for two CKR cycles by the time its toggle has passed three flops, so it is taken
+    // straight from the register block.
+    logic       stored_capture;
+    logic       stored_margin;
+    logic [3:0] stored_synced;
+    logic [3:0] stored_delayed;
+    logic [3:0] stored_last;
+    logic [3:0] stored_write;
+
+    funsync_sync #(.WIDTH(4), .RESET(4'd0)) stored_sync (
+        .clk (ckr), .rst_n (por_n), .d (stored_toggles), .q (stored_synced));
+
+    assign stored_write = stored_delayed ^ stored_last;
 
     assign stored_capture  = lock && !lock_last && !cal_fail;
     assign stored_value    = 28'($signed({1'b0, stored_integral}) - 17'sd32768) <<< 4;
     assign stored_margin   = fine_updated && (filter_fine <= FINE_LOW_EDGE || filter_fine >= FINE_HIGH_EDGE);
     assign stored_fallback = stored_run && !lock && (stored_cycles == STORED_LIMIT || stored_margin);
 
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ckr or negedge por_n) begin
+        if (!por_n) begin
+            stored_delayed  <= '0;
+            stored_last     <= '0;
             stored_band     <= BAND_RESET;
             stored_integral <= INTEGRAL_RESET;
             stored_k_ref    <= K_REF_RESET;
             stored_gain     <= DCO_GAIN_RESET;
-        end else if (stored_capture) begin
-            stored_band     <= band_q;
-            stored_integral <= 16'(integrator >>> 4) + FINE_MIDDLE;
-            stored_k_ref    <= k_ref;
-            stored_gain     <= gain;
+        end else begin
+            stored_delayed <= stored_synced;
+            stored_last    <= stored_delayed;
+
+            if (stored_write[0])
+                stored_band <= stored_band_set;
+            else if (stored_capture)
+                stored_band <= band_q;
+            if (stored_write[1])
+                stored_integral <= stored_integral_set;
+            else if (stored_capture)
+                stored_integral <= 16'(integrator >>> 4) + FINE_MIDDLE;
+            if (stored_write[2])
+                stored_k_ref <= stored_k_ref_set;
+            else if (stored_capture)
+                stored_k_ref <= k_ref;
+            if (stored_write[3])
+                stored_gain <= stored_gain_set;
+            else if (stored_capture)
+                stored_gain <= gain;
+        end
+    end
+
+    // Published as the status is, but kept through RST_N
+    always_ff @(posedge ckr or negedge por_n) begin
+        if (!por_n) begin
+            stored_band_published     <= BAND_RESET;
+            stored_integral_published <= INTEGRAL_RESET;
+            stored_k_ref_published    <= K_REF_RESET;
+            stored_gain_published     <= DCO_GAIN_RESET;
+        end else if (cfg_toggles[3]) begin
+            stored_band_published     <= stored_band;
+            stored_integral_published <= stored_integral;
+            stored_k_ref_published    <= stored_k_ref;
+            stored_gain_published     <= stored_gain;
         end
     end
 

@@ -3,13 +3,14 @@ module funsync_spi #(
     parameter logic [20:0] FCW_RESET       = 21'd1028915,
     parameter logic [8:0]  MODE_RESET      = 9'd0,
     parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET  = 16'h8000,
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871
 ) (
-    input  logic        rst_n,
+    input  logic        por_n,
     input  logic        sclk,
     input  logic        scs_n,
     input  logic        sdi,
@@ -28,12 +29,21 @@ module funsync_spi #(
     output logic [15:0] k_ref_preset,
     output logic [7:0]  tdc_stage,
     output logic [15:0] dco_gain,
+    output logic [4:0]  stored_band_set,
+    output logic [15:0] stored_integral_set,
+    output logic [15:0] stored_k_ref_set,
+    output logic [15:0] stored_gain_set,
+    output logic [3:0]  stored_toggles,   // band, integral, K_REF, gain
 
     // status, held steady by the loop while SCS_N is low
     input  logic [15:0] status,
     input  logic [15:0] k_ref,
     input  logic [15:0] track_count,
-    input  logic [15:0] gain_measured
+    input  logic [15:0] gain_measured,
+    input  logic [4:0]  stored_band,
+    input  logic [15:0] stored_integral,
+    input  logic [15:0] stored_k_ref,
+    input  logic [15:0] stored_gain
 );
 
     localparam logic [20:0] FCW_LOW  = 21'd786432;    // 12.0
@@ -48,8 +58,8 @@ module funsync_spi #(
     logic [15:0] position;      // edges so far in this frame
     logic        complete;
 
-    always_ff @(posedge sclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge sclk or negedge por_n) begin
+        if (!por_n) begin
             shift <= '0;
             total <= '0;
         end else if (!scs_n) begin
@@ -74,8 +84,8 @@ module funsync_spi #(
     assign data          = shift[15:0];
     assign fcw_requested = {fcw_int, fcw_frac};
 
-    always_ff @(posedge scs_n or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge scs_n or negedge por_n) begin
+        if (!por_n) begin
             frame_base   <= '0;
             fcw_int      <= FCW_RESET[20:16];
             fcw_frac     <= FCW_RESET[15:0];
@@ -91,6 +101,11 @@ module funsync_spi #(
             k_ref_preset <= K_REF_RESET;
             tdc_stage    <= TDC_STAGE_RESET;
             dco_gain     <= DCO_GAIN_RESET;
+            stored_band_set     <= BAND_RESET;
+            stored_integral_set <= INTEGRAL_RESET;
+            stored_k_ref_set    <= K_REF_RESET;
+            stored_gain_set     <= DCO_GAIN_RESET;
+            stored_toggles      <= '0;
         end else begin
             frame_base <= total;
             if (complete && write) begin
@@ -118,6 +133,22 @@ module funsync_spi #(
                     7'h13: begin
                         fcw_refused  <= 1'b0;
                         clear_toggle <= !clear_toggle;
+                    end
+                    7'h14: begin
+                        stored_band_set   <= data[4:0];
+                        stored_toggles[0] <= !stored_toggles[0];
+                    end
+                    7'h15: begin
+                        stored_integral_set <= data;
+                        stored_toggles[1]   <= !stored_toggles[1];
+                    end
+                    7'h16: begin
+                        stored_k_ref_set  <= data;
+                        stored_toggles[2] <= !stored_toggles[2];
+                    end
+                    7'h17: begin
+                        stored_gain_set   <= data;
+                        stored_toggles[3] <= !stored_toggles[3];
                     end
                     default: ;
                 endcase
@@ -148,13 +179,17 @@ module funsync_spi #(
             7'h10:   read_value = status;
             7'h11:   read_value = k_ref;
             7'h12:   read_value = track_count;
+            7'h14:   read_value = {11'd0, stored_band};
+            7'h15:   read_value = stored_integral;
+            7'h16:   read_value = stored_k_ref;
+            7'h17:   read_value = stored_gain;
             default: read_value = 16'd0;
         endcase
     end
 
     // SDO changes on the falling edge, one bit ahead of the master's rising-edge sample.
-    always_ff @(negedge sclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge sclk or negedge por_n) begin
+        if (!por_n) begin
             sdo        <= 1'b0;
             read_shift <= '0;
         end else if (!scs_n) begin

@@ -68,6 +68,7 @@ module logic_harness #(
         .ckr         (ckr),
         .div32       (count[4]),
         .rst_n       (rst_n),
+        .por_n       (rst_n),
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (sclk),

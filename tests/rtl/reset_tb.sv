@@ -3,6 +3,7 @@
 module reset_tb;
 
     logic       rst_n;
+    logic       por_n;
     logic       fref = 1'b0;
     logic       ckv;
     logic       fref_dly;
@@ -33,6 +34,7 @@ module reset_tb;
         .ckr         (ckr),
         .div32       (count[4]),
         .rst_n       (rst_n),
+        .por_n       (por_n),
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (sclk),
@@ -111,20 +113,108 @@ module reset_tb;
         unknown[11] |= is_unknown({8'd0, fcw_refused});
     end
 
+    // SPI MASTER
+    task automatic spi_frame(input logic [23:0] word, output logic [15:0] read);
+        read = '0;
+        scs_n = 1'b0;
+        #40.0;
+        for (int i = 0; i < 24; i++) begin
+            sdi = word[23 - i];
+            #20.0 sclk = 1'b1;
+            if (i >= 8)
+                read = {read[14:0], sdo};
+            #20.0 sclk = 1'b0;
+        end
+        #40.0 scs_n = 1'b1;
+        #100.0;
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [15:0] data);
+        logic [15:0] unused;
+        spi_frame({1'b1, address, data}, unused);
+    endtask
+
+    task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
+        spi_frame({1'b0, address, 16'd0}, data);
+    endtask
+
+    int failures = 0;
+
+    task automatic check(input logic condition, input string message);
+        if (!condition) begin
+            $display("FAIL %s", message);
+            failures++;
+        end
+    endtask
+
+    // RESETS
+    // Both resets start the part. Stored values for band 14 and FINE 92.5 on 15.7 and the STORED mode
+    // are then written while RST_N alone is low, and the start that follows must use them. POR_N
+    // finally returns the registers to their reset values.
     initial begin
-        int total;
+        int          total;
+        int          searched;
+        realtime     released;
+        logic [15:0] value;
         rst_n = 1'b1;
-        #3.0 rst_n = 1'b0;
+        por_n = 1'b1;
+        #3.0;
+        rst_n = 1'b0;
+        por_n = 1'b0;
         #0.5 sampling = 1'b1;
-        #200.0 rst_n = 1'b1;
+        #200.0;
+        rst_n = 1'b1;
+        por_n = 1'b1;
         #20000.0;
+        $display("power-on start: state %0d, band %0d, lock %b", dut.state, band, lock);
+
+        // RST_N alone
+        rst_n = 1'b0;
+        spi_write(7'h04, 16'h0100);
+        spi_write(7'h14, 16'd14);
+        spi_write(7'h15, 16'd23680);
+        spi_write(7'h16, 16'd32000);
+        spi_write(7'h17, 16'd32000);
+        check(dco_en === 1'b0 && lock === 1'b0, "RST_N holds the loop");
+        rst_n = 1'b1;
+        released = $realtime;
+        searched = 0;
+        while (lock !== 1'b1 && $realtime - released < 10000.0) begin
+            @(posedge fref);
+            if (dut.state == 3'd1)
+                searched = 1;
+        end
+        $display("stored start after RST_N: lock %.2f us after release, band %0d, band search %0d",
+                 ($realtime - released) / 1000.0, band, searched);
+        check(lock === 1'b1 && $realtime - released < 8000.0 && band == 5'd14 && searched == 0,
+              "stored start from values written while RST_N was low");
+        #1000.0;
+        spi_read(7'h04, value);
+        check(value == 16'h0100, "MODE kept through RST_N");
+        spi_read(7'h14, value);
+        check(value == 16'd14, "STORED_BAND reads back the band of the lock");
+        spi_read(7'h15, value);
+        $display("STORED_INTEGRAL %.2f after the lock", real'(value) / 256.0);
+        check(value > 16'd23168 && value < 16'd24192, "STORED_INTEGRAL reads back within 2 codes of FINE 92.5");
+
+        // POR_N
+        rst_n = 1'b0;
+        por_n = 1'b0;
+        #200.0;
+        rst_n = 1'b1;
+        por_n = 1'b1;
+        spi_read(7'h04, value);
+        check(value == 16'h0000, "POR_N clears MODE");
+        spi_read(7'h14, value);
+        check(value == 16'd16, "POR_N returns STORED_BAND to BAND_RESET");
+        #2000.0;
 
         total = 0;
         for (int i = 0; i < OUTPUTS; i++)
             total += int'(unknown[i]);
         $display("unknown_outputs = %0d", total);
         $display("state %0d, band %0d, lock %b", dut.state, band, lock);
-        if (total == 0 && dco_en === 1'b1)
+        if (total == 0 && dco_en === 1'b1 && failures == 0)
             $display("BENCH PASS");
         else
             $display("BENCH FAIL");

@@ -28,6 +28,7 @@ module spi_tb;
         .ckr         (ckr),
         .div32       (div32),
         .rst_n       (rst_n),
+        .por_n       (rst_n),
         .tdc         (8'h0f),
         .vpa         (5'd0),
         .sclk        (sclk),
