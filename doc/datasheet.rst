@@ -23,7 +23,11 @@ The analog part (``funsync_top``) and the logic (``funsync_logic``) are joined b
    * - RST_N
      - in
      - yes
-     - Asynchronous reset, active low, for the logic and the variable-phase counter
+     - Asynchronous reset, active low, for the loop logic and the variable-phase counter. The registers keep their values
+   * - POR_N
+     - in
+     - yes
+     - Asynchronous power-on reset, active low, for the register block and the stored values
    * - SCLK, SCS_N, SDI, SDO
      - in, in, in, out
      - yes
@@ -95,6 +99,8 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
+The loop clock starts with DCO_EN, and the logic waits four of its cycles, until the register values have passed their synchronisers, before the band search begins.
+
 The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps, but only once K_REF has stopped slewing (eight updates in a row one way restart the count), and K_REF counts as settled for the hop after 63 cycles on the finer steps with no slew. K_DTC for the requested FCW is computed during the last measurement step. Once K_REF has settled, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.5 us to the sequence of a busy channel.
 
 The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit dbe424d.
@@ -131,6 +137,53 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
      - 17.6 us
      - 0.05%
      -
+
+Stored-calibration start
+------------------------
+
+With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF and DCO gain of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the four stored registers back first if POR_N has cleared them. The sequence is as follows.
+
+- The bias wait and the DCO enable run as in the full start.
+- BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. K_DTC is computed for the channel from STORED_K_REF, with the DTC held at code 0, which takes about 0.5 us.
+- The integrator is loaded from STORED_INTEGRAL and the accumulator from VPA and TDC, so the phase error starts near zero, as in the full start. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
+- The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
+
+Band tracking works as after a full start, but its band step is 3% of the channel, because no step has been measured.
+
+The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update puts FINE at code 16 or below or 239 or above before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
+
+The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, commit 95c2f2c, ``python3 -m funsync.logic_bench``). The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Case
+     - Lock after reset release
+     - K_REF error at 100 us
+   * - Stored values of the channel, 271 kHz a FINE code
+     - 3.18 us
+     - -0.35%
+   * - The same at 367 kHz
+     - 3.18 us
+     - -0.15%
+   * - The same at 469 kHz
+     - 3.18 us
+     - -0.01%
+   * - Stored FINE 10 codes high
+     - 3.18 us
+     - 0.19%
+   * - Stored K_REF 5% high
+     - 3.58 us
+     - -0.11%
+   * - Stored FINE 20, supply 10 mV below the stored lock (falls back)
+     - 16.44 us
+     - 0.08%
+   * - RST_N again 1.27 us into the stored start
+     - 3.17 us after the second release
+     - -0.25%
+
+In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. The margin was reached and the band search started 1.0 us after reset release. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
 
 Timing
 ------
@@ -172,9 +225,9 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
      - OUT_EN is held high.
    * - 8
      - stored
-     - The start after reset release skips the band search, the calibration channel and the gain measurement. It starts from the stored band, integrator, K_REF and DCO gain, acquires in the gear of bits 5:4 and goes on to the lock count.
+     - The start after reset release skips the band search, the calibration channel and the gain measurement and begins from the stored values (see Stored-calibration start). It is ignored under band_override.
 
-A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 7 apply at once. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
+A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 8 apply at once, and the stored bit acts at the next start. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
 
 The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = α·G and KI = KP·α/2, with α = 0.5, 0.25 and 0.125 a reference cycle in the 4, 2 and 1 MHz gears. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
 
@@ -254,9 +307,9 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - Read only. DCO gain in use, in the format of DCO_GAIN.
    * - 0x10
      - STATUS
-     - 12:0
+     - 13:0
      -
-     - Read only. 0 lock, 1 lock_lost, 2 ref_lost, 3 cal_fail, 4 fcw_refused, 7:5 state, 12:8 band.
+     - Read only. 0 lock, 1 lock_lost, 2 ref_lost, 3 cal_fail, 4 fcw_refused, 7:5 state, 12:8 band, 13 stored_miss.
    * - 0x11
      - K_REF
      - 15:0
@@ -271,7 +324,29 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - CLEAR
      - any
      -
-     - A write clears LOCK_LOST and FCW_REFUSED.
+     - A write clears LOCK_LOST, FCW_REFUSED and STORED_MISS.
+   * - 0x14
+     - STORED_BAND
+     - 4:0
+     - 16
+     - Band of the last lock, or the value written since.
+   * - 0x15
+     - STORED_INTEGRAL
+     - 15:0
+     - 0x8000
+     - Loop filter integrator of the last lock as a FINE code, unsigned with 8 fractional bits (128.0).
+   * - 0x16
+     - STORED_K_REF
+     - 15:0
+     - 29408
+     - K_REF of the last lock, in the format of K_REF_PRESET.
+   * - 0x17
+     - STORED_GAIN
+     - 15:0
+     - 34871
+     - Measured DCO gain of the last lock, in the format of DCO_GAIN.
+
+POR_N resets every register to the value in the table. RST_N leaves the registers as they are, and the loop takes FCW and MODE from them when it starts. The four stored registers are loaded from the loop each time LOCK rises. A written stored value replaces the loop's value a few CKR cycles after the frame, and it reads back from then on. A write while RST_N is low is taken before the following start.
 
 The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load or a mode change.
 

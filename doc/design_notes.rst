@@ -659,6 +659,39 @@ The model at slow and fast (``signoff sim`` of the ``model`` bench with no misma
 
 The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar. Its cause has not been looked for.
 
+Stored-calibration start
+------------------------
+
+The stored start (MODE bit 8) reuses the band, integrator, K_REF and DCO gain of an earlier lock. The four values live in CKR registers that each LOCK rise loads and that an SPI write at 0x14 to 0x17 replaces. They and the register block are reset by POR_N alone, so RST_N restarts the loop and keeps them. A written value is taken straight from the register block once its write toggle has passed two synchroniser flops and one more, because it has stood still for two CKR cycles by then. Their reset values are parameters of ``funsync_logic`` (BAND_RESET, INTEGRAL_RESET, K_REF_RESET and DCO_GAIN_RESET), so a bench can start the logic in this mode with no SPI traffic.
+
+The stored start reuses the full start's steps. START loads BAND and the gain, PREPARE computes K_DTC from the stored K_REF with the DTC parked, and ACQUIRE loads the integrator and realigns the accumulator from VPA and TDC in the gear that MODE names. From there the loop goes straight to LOCKED. No band step is measured, so band tracking takes the estimate of 3% of the channel, loaded at the end of the acquisition.
+
+The synchronisers of FCW and MODE still restart from the reset parameters at RST_N, while the register block now keeps its values. A start on the first CKR edge would therefore have run on FCW_RESET and MODE_RESET, and the toggles' first values would have read as a load and a mode change. START now waits four CKR edges, takes FCW and MODE from the synchronisers and counts toggles as events only from then on. This adds 80 ns to every start. The 42 older cases of the logic bench still gave no failures with it (commit 95c2f2c).
+
+Checks on commit 95c2f2c:
+
+- ``tests/rtl/logic_tb.sv`` (stand-ins) starts one instance in the stored mode from parameters alone, with a zero bias wait and the 2 MHz gear named. DCO_EN rose one FREF cycle after BIAS_EN, and LOCK came at 3.01 us with no band search. An instance whose default stored values leave the channel out of reach fell back and locked at 16.73 us.
+- ``tests/rtl/reset_tb.sv`` writes the stored values and MODE while RST_N alone is low. The start that followed locked 3.19 us after the release on the written band, and MODE and the stored values read back afterwards. POR_N then returned MODE and STORED_BAND to their reset values. No output was unknown at any time.
+- The logic bench (model, stand-in tables, ``python3 -m funsync.logic_bench``) gave ``failures = 0`` over the 42 older cases and the seven stored ones, with ``unknown_outputs = 0``, in 150.5 CPU s. The stored cases and their start times are in the datasheet.
+
+.. list-table:: ``make timing`` before and after the stored start (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+   * - a39ed70 (before)
+     - 35,523
+     - -10.03
+     - 198
+   * - 95c2f2c (stored start)
+     - 36,692
+     - -8.67
+     - 197
+
+The worst path ends at the FINE pins in both. The 1,169 added cells are the stored, published and written registers, their read multiplexer and the control of the stored start. The cause of the better slack was not looked for.
+
 Crossings
 ---------
 
