@@ -692,6 +692,35 @@ Checks on commit 95c2f2c:
 
 The worst path ends at the FINE pins in both. The 1,169 added cells are the stored, published and written registers, their read multiplexer and the control of the stored start. The cause of the better slack was not looked for.
 
+The model at tt (``signoff sim signoff/funsync.toml model --corner tt --samples 0``, schematic tables from the same run) ran on an export of commit a39ed70 and on commit 95c2f2c:
+
+.. list-table:: Model at tt before and after the stored start (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - a39ed70
+     - 95c2f2c
+   * - Lock time, worst of seven channels (µs)
+     - 17.40
+     - 17.52
+   * - DTC gain error (%)
+     - 0.0816
+     - 0.1553
+   * - DTC settling (µs)
+     - 8.857
+     - 8.876
+   * - Worst spur (dBc)
+     - -38.96
+     - -38.36
+   * - Model assertions
+     - 0
+     - 0
+   * - CPU (minutes)
+     - 9.87
+     - 10.89
+
+The worst channel is 12.004 in both. Each channel locked 0.04 to 0.32 µs later than before, of which 0.08 µs is the wait in START. The rest was not traced, and the DTC gain error and the spur moved within their limits. The stored mode itself is not run by the model bench.
+
 Crossings
 ---------
 
