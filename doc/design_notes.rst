@@ -659,6 +659,68 @@ The model at slow and fast (``signoff sim`` of the ``model`` bench with no misma
 
 The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar. Its cause has not been looked for.
 
+Stored-calibration start
+------------------------
+
+The stored start (MODE bit 8) reuses the band, integrator, K_REF and DCO gain of an earlier lock. The four values live in CKR registers that each LOCK rise loads and that an SPI write at 0x14 to 0x17 replaces. They and the register block are reset by POR_N alone, so RST_N restarts the loop and keeps them. A written value is taken straight from the register block once its write toggle has passed two synchroniser flops and one more, because it has stood still for two CKR cycles by then. Their reset values are parameters of ``funsync_logic`` (BAND_RESET, INTEGRAL_RESET, K_REF_RESET and DCO_GAIN_RESET), so a bench can start the logic in this mode with no SPI traffic.
+
+The stored start reuses the full start's steps. START loads BAND and the gain, PREPARE computes K_DTC from the stored K_REF with the DTC parked, and ACQUIRE loads the integrator and realigns the accumulator from VPA and TDC in the gear that MODE names. From there the loop goes straight to LOCKED. No band step is measured, so band tracking takes the estimate of 3% of the channel, loaded at the end of the acquisition.
+
+The synchronisers of FCW and MODE still restart from the reset parameters at RST_N, while the register block now keeps its values. A start on the first CKR edge would therefore have run on FCW_RESET and MODE_RESET, and the toggles' first values would have read as a load and a mode change. START now waits four CKR edges, takes FCW and MODE from the synchronisers and counts toggles as events only from then on. This adds 80 ns to every start. The 42 older cases of the logic bench still gave no failures with it (commit 95c2f2c).
+
+Checks on commit 95c2f2c:
+
+- ``tests/rtl/logic_tb.sv`` (stand-ins) starts one instance in the stored mode from parameters alone, with a zero bias wait and the 2 MHz gear named. DCO_EN rose one FREF cycle after BIAS_EN, and LOCK came at 3.01 us with no band search. An instance whose default stored values leave the channel out of reach fell back and locked at 16.73 us.
+- ``tests/rtl/reset_tb.sv`` writes the stored values and MODE while RST_N alone is low. The start that followed locked 3.19 us after the release on the written band, and MODE and the stored values read back afterwards. POR_N then returned MODE and STORED_BAND to their reset values. No output was unknown at any time.
+- The logic bench (model, stand-in tables, ``python3 -m funsync.logic_bench``) gave ``failures = 0`` over the 42 older cases and the seven stored ones, with ``unknown_outputs = 0``, in 150.5 CPU s. The stored cases and their start times are in the datasheet.
+
+.. list-table:: ``make timing`` before and after the stored start (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+   * - a39ed70 (before)
+     - 35,523
+     - -10.03
+     - 198
+   * - 95c2f2c (stored start)
+     - 36,692
+     - -8.67
+     - 197
+
+The worst path ends at the FINE pins in both. The 1,169 added cells are the stored, published and written registers, their read multiplexer and the control of the stored start. The cause of the better slack was not looked for.
+
+The model at tt (``signoff sim signoff/funsync.toml model --corner tt --samples 0``, schematic tables from the same run) ran on an export of commit a39ed70 and on commit 95c2f2c:
+
+.. list-table:: Model at tt before and after the stored start (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - a39ed70
+     - 95c2f2c
+   * - Lock time, worst of seven channels (µs)
+     - 17.40
+     - 17.52
+   * - DTC gain error (%)
+     - 0.0816
+     - 0.1553
+   * - DTC settling (µs)
+     - 8.857
+     - 8.876
+   * - Worst spur (dBc)
+     - -38.96
+     - -38.36
+   * - Model assertions
+     - 0
+     - 0
+   * - CPU (minutes)
+     - 9.87
+     - 10.89
+
+The worst channel is 12.004 in both. Each channel locked 0.04 to 0.32 µs later than before, of which 0.08 µs is the wait in START. The rest was not traced, and the DTC gain error and the spur moved within their limits. The stored mode itself is not run by the model bench.
+
 Crossings
 ---------
 
