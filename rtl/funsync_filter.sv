@@ -27,6 +27,7 @@ module funsync_filter (
     logic              running;
     logic [11:0]       kp;                       // KP in use
     logic [11:0]       kp_used;                  // KP of the last update
+    logic [7:0]        modulator;
     logic [7:0]        fine_q;
 
     // GAINS FROM THE COMING EDGE
@@ -156,31 +157,6 @@ module funsync_filter (
         full_term = full_low ? full : full_high ? ~full : '0;
     endfunction
 
-    // The output path takes the TDC term as two rows chosen by the ones count, 4 - ones = even + odd.
-    function automatic logic signed [ROW-1:0] tdc_even(input logic [3:0] ones, input logic signed [ROW-1:0] step);
-        case (ones)
-            4'd0:          tdc_even = step <<< 2;
-            4'd1, 4'd2:    tdc_even = step <<< 1;
-            4'd6, 4'd7:    tdc_even = ~(step <<< 1);
-            4'd8:          tdc_even = ~(step <<< 2);
-            default:       tdc_even = '0;
-        endcase
-    endfunction
-
-    function automatic logic signed [ROW-1:0] tdc_odd(input logic [3:0] ones, input logic signed [ROW-1:0] step);
-        case (ones)
-            4'd1, 4'd3:    tdc_odd = step;
-            4'd5, 4'd7:    tdc_odd = ~step;
-            default:       tdc_odd = '0;
-        endcase
-    endfunction
-
-    function automatic logic [3:0] ones_count(input logic [7:0] code);
-        ones_count = 4'd0;
-        for (int i = 0; i < 8; i++)
-            ones_count = ones_count + {3'd0, code[i]};
-    endfunction
-
     logic       count_zero;
     logic       full_low;                        // full scale, CKV leads
     logic       full_high;                       // full scale, CKV lags
@@ -194,106 +170,42 @@ module funsync_filter (
     assign carries[2] = full_high;
 
     // FILTER OUTPUT
-    // FINE is the integer part of preset, integrator, modulator and proportional term, each split
-    // at 2^-4 of a code, so that the pin path holds one add of 12 bits. The exact sum less FINE is
-    // the next modulator. It keeps the carries that the split drops along with the fractions, so
-    // they are noise-shaped into the next cycles and the mean of FINE is exact. The modulator stays
-    // below 1.25 codes, since four of its terms have bits below 2^-4.
-    localparam int P_ROW = 40;                   // 2^-20 FINE codes
-    localparam int TERMS = 7;
-    localparam logic [19:0] LEVEL_TOP = 20'hfffff;
+    // The sigma-delta is folded into the sum, in 2^-20 FINE codes rounded once. Y plus the modulator
+    // times 16 gives FINE in its integer part and the next modulator in its fraction, and the
+    // clamps of y are found from the same sum.
+    localparam int P_ROW = 40;
 
     logic signed [WIDTH-1:0] preset;
     logic signed [WIDTH-1:0] base;
-    logic [19:0]             level;              // preset plus integrator, 8.12
-    logic [19:0]             level_used;
-    logic [20:0]             modulator;          // 1.20
-    logic [4:0]              count_used;
-    logic [3:0]              ones_used;
-    logic                    full_low_used;
-    logic                    full_high_used;
-    logic signed [P_ROW-1:0] terms [TERMS];
-    // The fraction bits of the two sums are only carried.
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [14:0]             sum_low;            // 2^-4, terms below 256 codes
-    logic [6:0]              fraction_top;       // 2^-4
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [14:0]      sum_high;           // 256 codes, terms above
-    logic [2:0]              sum_carry;
-    logic [2:0]              high_small;         // SUM_HIGH + 8 when it lies in -8 to -1
-    logic                    high_negative;
-    logic                    high_near;          // SUM_HIGH in -8 to -1
-    logic                    fine_low;
-    logic                    fine_high;
-    logic [22:0]             fraction_sum;       // 2^-20
-    logic [20:0]             modulator_next;
+    logic signed [P_ROW-1:0] p_rows;             // 2^-20
+    logic signed [P_ROW-1:0] y_wide;
+    logic signed [31:0]      y_dither;
+    logic [11:0]             dither;
+    logic                    y_low;
+    logic                    y_high;
+    logic [7:0]              modulator_next;
     logic [7:0]              fine_next;
 
-    assign preset = $signed(WIDTH'({fine_preset, 4'd0}));
-    assign base   = load ? load_value : integrator;
+    assign preset   = $signed(WIDTH'({fine_preset, 4'd0}));
+    assign base     = load ? load_value : integrator;
+    assign p_rows   = P_ROW'(count_low(count_error[1:0], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
+                      P_ROW'(count_high(count_error[4:2], ROW'(p_gain), ROW'(p_gain3)) <<< 16) +
+                      P_ROW'(tdc_base(full_low, full_high, ROW'(p_tdc))) +
+                      P_ROW'(tdc_stages(tdc, ROW'(p_tdc))) +
+                      P_ROW'(full_term(full_low, full_high, ROW'({p_full, 6'd0}))) +
+                      (P_ROW'(carries[0]) <<< 16) + (P_ROW'(carries[1]) <<< 16) + P_ROW'(carries[2]);
+    assign y_wide   = ((P_ROW'(preset) + P_ROW'(base)) <<< 8) + P_ROW'({modulator, 12'h080}) + p_rows;
+    assign y_dither = 32'(y_wide >>> 8);
+    assign dither   = {modulator, 4'd0};
+    assign y_low    = y_dither < 0 || (y_dither[31:12] == '0 && y_dither[11:0] < dither);
+    assign y_high   = y_dither >= 0 && (y_dither[31:21] != '0 ||
+                                        (y_dither[20] && (y_dither[19:12] != '0 || y_dither[11:0] >= dither)));
 
-    // The level is reset to zero, so the preset stands in for it until the first update.
-    assign level_used = running ? level : 20'(preset);
-
-    // A cycle without an update takes no reading, so a load alone shows the loaded value.
-    assign count_used     = update ? count_error : 5'd0;
-    assign ones_used      = update ? ones_count(tdc) : 4'd4;
-    assign full_low_used  = update && full_low;
-    assign full_high_used = update && full_high;
-
-    assign terms[0] = load ? P_ROW'(load_value) <<< 8 : $signed(P_ROW'({level_used, 8'd0}));
-    assign terms[1] = load ? P_ROW'(preset) <<< 8 : '0;
-    assign terms[2] = $signed(P_ROW'(modulator));
-    assign terms[3] = P_ROW'(count_low(count_used[1:0], ROW'(p_gain), ROW'(p_gain3)) <<< 16);
-    assign terms[4] = P_ROW'(count_high(count_used[4:2], ROW'(p_gain), ROW'(p_gain3)) <<< 16);
-    assign terms[5] = full_low_used  ? P_ROW'({p_full, 6'd0}) :
-                      full_high_used ? ~P_ROW'({p_full, 6'd0}) : P_ROW'(tdc_even(ones_used, ROW'(p_tdc)));
-    assign terms[6] = (full_low_used || full_high_used) ? '0 : P_ROW'(tdc_odd(ones_used, ROW'(p_tdc)));
-
-    logic        [14:0] low_part [TERMS+1];
-    logic signed [14:0] high_part [TERMS+1];
-    logic        [22:0] fraction_part [TERMS+1];
-    logic        [6:0]  top_part [TERMS+1];
-    logic [1:0]         count_carries;
-    logic               even_carry;
-    logic               odd_carry;
-
-    assign count_carries = update ? carries[1:0] : 2'd0;
-    assign even_carry    = ones_used >= 4'd6;
-    assign odd_carry     = ones_used == 4'd5 || ones_used == 4'd7;
-
-    assign low_part[0]      = 15'(count_carries[0]) + 15'(count_carries[1]);
-    assign high_part[0]     = '0;
-    assign fraction_part[0] = (23'(low_part[0]) << 16) + 23'(even_carry) + 23'(odd_carry);
-    assign top_part[0]      = 7'(low_part[0]);
-
-    for (genvar i = 0; i < TERMS; i++) begin : term_split
-        assign low_part[i+1]      = low_part[i] + 15'(terms[i][27:16]);
-        assign high_part[i+1]     = high_part[i] + 15'($signed(terms[i][P_ROW-1:28]));
-        assign fraction_part[i+1] = fraction_part[i] + 23'(terms[i][19:0]);
-        assign top_part[i+1]      = top_part[i] + 7'(terms[i][19:16]);
-    end
-
-    assign sum_low      = low_part[TERMS];
-    assign sum_high     = high_part[TERMS];
-    assign fraction_sum = fraction_part[TERMS];
-    assign fraction_top = top_part[TERMS];
-
-    // Whether SUM_HIGH plus the carry out of SUM_LOW is below, at or above zero, without an add.
-    assign sum_carry     = sum_low[14:12];
-    assign high_negative = sum_high[14];
-    assign high_near     = &sum_high[14:3];
-    assign high_small    = sum_high[2:0];
-    assign fine_low      = high_negative && (!high_near || {1'b0, high_small} + {1'b0, sum_carry} < 4'd8);
-    assign fine_high     = high_negative ? high_near && {1'b0, high_small} + {1'b0, sum_carry} > 4'd8 :
-                                           sum_high != 15'sd0 || sum_carry != 3'd0;
-
-    assign fine_next      = fine_low ? 8'd0 : fine_high ? 8'd255 : sum_low[11:4];
-    assign modulator_next = (fine_low || fine_high) ? modulator : 21'(fraction_sum - {fraction_top[6:4], 20'd0});
+    assign modulator_next = y_low ? modulator : y_high ? modulator - 8'd1 : y_dither[FRAC-1:4];
+    assign fine_next      = (y_dither < 0) ? 8'd0 : (y_dither > 32'(FINE_TOP)) ? 8'd255 : y_dither[FRAC+7:FRAC];
 
     // INTEGRATOR
-    // The integrator is held so that preset plus integrator stays inside 0 to 255. The level,
-    // which is the same sum, is formed beside it for the output path.
+    // The integrator is held so that preset plus integrator stays inside 0 to 255.
     localparam int I_ROW = 44;
 
     logic signed [ROW-1:0]   i_full_row;
@@ -303,9 +215,6 @@ module funsync_filter (
     logic signed [WIDTH-1:0] integrator_low;
     logic signed [WIDTH-1:0] integrator_high;
     logic signed [WIDTH-1:0] integrator_next;
-    logic signed [I_ROW-1:0] level_wide;
-    logic signed [33:0]      level_sum;
-    logic [19:0]             level_next;
 
     assign i_full_row      = hold ? ROW'(i_held) <<< 6 : ROW'(i_full) <<< 6;
     assign i_rows          = I_ROW'(count_low(count_error[1:0], ROW'(i_gain), ROW'(i_gain3)) <<< 16) +
@@ -321,45 +230,38 @@ module funsync_filter (
     assign integrator_next = (integrator_sum < 34'(integrator_low))  ? integrator_low  :
                              (integrator_sum > 34'(integrator_high)) ? integrator_high : WIDTH'(integrator_sum);
 
-    assign level_wide = (load ? (I_ROW'(load_value) <<< 12) + (I_ROW'(preset) <<< 12) : $signed(I_ROW'({level_used, 12'd0}))) +
-                        I_ROW'(12'h800) + i_rows;
-    assign level_sum  = 34'(level_wide >>> 12);
-    assign level_next = (level_sum < 0) ? 20'd0 : (level_sum > 34'(LEVEL_TOP)) ? LEVEL_TOP : 20'(level_sum);
-
     // LOADED VALUE
     logic signed [WIDTH-1:0] loaded;
-    logic [19:0]             loaded_level;
+    logic signed [WIDTH-1:0] loaded_sum;
+    logic        [7:0]       loaded_fine;
 
-    assign loaded       = (base < integrator_low) ? integrator_low : (base > integrator_high) ? integrator_high : base;
-    assign loaded_level = 20'(preset + loaded);
+    assign loaded      = (base < integrator_low) ? integrator_low : (base > integrator_high) ? integrator_high : base;
+    assign loaded_sum  = preset + loaded;
+    assign loaded_fine = 8'(loaded_sum >>> FRAC);
 
     // REGISTERS
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             running    <= 1'b0;
             integrator <= '0;
-            level      <= '0;
             kp_used    <= '0;
             modulator  <= '0;
             fine_q     <= '0;
         end else if (update) begin
             running    <= 1'b1;
             integrator <= integrator_next;
-            level      <= level_next;
             kp_used    <= kp;
             modulator  <= modulator_next;
             fine_q     <= fine_next;
         end else if (load) begin
             running    <= 1'b1;
             integrator <= loaded;
-            level      <= loaded_level;
-            modulator  <= modulator_next;
-            fine_q     <= fine_next;
+            fine_q     <= loaded_fine;
         end
     end
 
     // Until the first update FINE shows the integer part of the preset.
     assign fine       = running ? fine_q : fine_preset[15:8];
-    assign fine_ahead = (update || load) ? fine_next : fine;
+    assign fine_ahead = update ? fine_next : load ? loaded_fine : fine;
 
 endmodule

@@ -84,7 +84,7 @@ module filter_tb;
     endtask
 
     // SIGMA-DELTA MEAN
-    // The sum of FINE differs from that of the preset by the last modulator, which is below 1.25.
+    // A first-order modulator on 8 fractional bits repeats every 256 cycles, so the sum is exact.
     task automatic mean_case(input int preset);
         longint sum;
         int     low;
@@ -97,28 +97,26 @@ module filter_tb;
         expect_true(fine === 8'(preset >> 8), $sformatf("fine %0d before the first update, preset %0d", fine, preset >> 8));
         run(1024, sum, low, high);
         $display("preset %9.5f  mean %9.5f  range %0d to %0d", real'(preset) / 256.0, real'(sum) / 1024.0, low, high);
-        expect_true(sum - 4 * longint'(preset) <= 0 && sum - 4 * longint'(preset) >= -1, $sformatf("mean %.5f for preset %.5f", real'(sum) / 1024.0, real'(preset) / 256.0));
+        expect_true(sum == 4 * longint'(preset), $sformatf("mean %.5f for preset %.5f", real'(sum) / 1024.0, real'(preset) / 256.0));
         expect_true(high - low <= 1, $sformatf("range %0d to %0d", low, high));
     endtask
 
 
-    // OUTPUT SPLIT
-    // FINE plus the next modulator must equal preset, integrator, modulator and the exact
-    // proportional term, with the modulator below 1.25 codes. A clamped FINE holds the modulator,
-    // and needs a sum that the split can take below zero or to 256 and above. The level must follow
-    // the integrator, which is checked against the exact error rounded once. The cases take random
-    // readings, gains, presets and loads around both ends of the range, some readings with bubbles.
+    // FOLDED SIGMA-DELTA
+    // FINE and the modulator from the folded sum must equal a clamp of y to 0 to 255.996 followed
+    // by the modulator, for random readings, gains, presets and loads around both ends of the range.
+    // The integrator is checked against the exact error rounded once. Some TDC readings carry bubbles.
     task automatic folding_case(input int cycles);
-        localparam longint ONE = 64'd1 << 20;
         longint p;
         longint e;
         longint i;
-        longint total;
+        longint y;
+        longint y_clamped;
         longint base;
         longint integrator_expected;
-        longint modulator_before;
-        longint modulator_after;
-        int     fine_ahead;
+        int     carry;
+        int     fine_expected;
+        int     modulator_expected;
         int     wrong;
         wrong = 0;
         kp          = 12'($urandom_range(0, 3) == 0 ? $urandom_range(0, 4095) : $urandom_range(0, 300));
@@ -150,30 +148,28 @@ module filter_tb;
             p = longint'(kp) * e;
             i = (hold && count_error == 5'd0 && (tdc_ones == 4'd0 || tdc_ones == 4'd8)) ? 0 : longint'(ki) * e;
             base = load ? load_value : dut.integrator;
-            modulator_before = longint'(dut.modulator);
-            total = longint'(fine_preset) * 4096 + base * 256 + p + modulator_before;
+            y = longint'(fine_preset) * 16 + base + ((p + 128) >>> 8);
             integrator_expected = base + ((i + 2048) >>> 12);
             if (integrator_expected < -longint'(fine_preset) * 16)
                 integrator_expected = -longint'(fine_preset) * 16;
             if (integrator_expected > 1048575 - longint'(fine_preset) * 16)
                 integrator_expected = 1048575 - longint'(fine_preset) * 16;
-            fine_ahead = int'(dut.fine_ahead);
-            @(negedge ckr);
-            modulator_after = longint'(dut.modulator);
-            if (longint'(fine_ahead) * ONE + modulator_after == total) begin
-                if (modulator_after >= ONE + ONE / 4 + 4)
-                    wrong++;
-            end else if (modulator_after != modulator_before ||
-                         !((fine_ahead == 0 && total < ONE + ONE / 4 + 4) || (fine_ahead == 255 && total >= 256 * ONE)))
+            y_clamped = (y < 0) ? 0 : (y > 1048575) ? 65535 : (y >>> 4);
+            carry = (int'(dut.modulator) + int'(y_clamped % 256)) / 256;
+            fine_expected = int'(y_clamped / 256) + carry;
+            if (fine_expected > 255)
+                fine_expected = 255;
+            modulator_expected = (int'(dut.modulator) + int'(y_clamped % 256)) % 256;
+            if (dut.fine_ahead !== 8'(fine_expected))
                 wrong++;
-            if (longint'(dut.integrator) != integrator_expected ||
-                longint'(dut.level) != longint'(fine_preset) * 16 + integrator_expected)
+            @(negedge ckr);
+            if (dut.modulator !== 8'(modulator_expected) || longint'(dut.integrator) != integrator_expected)
                 wrong++;
         end
         load = 1'b0;
         update = 1'b0;
         hold = 1'b0;
-        expect_true(wrong == 0, $sformatf("%0d wrong FINE, modulator, integrator or level values of %0d, KP %0d, preset %0d", wrong, cycles, kp, fine_preset));
+        expect_true(wrong == 0, $sformatf("%0d wrong FINE, modulator or integrator values of %0d, KP %0d, preset %0d", wrong, cycles, kp, fine_preset));
     endtask
 
     initial begin
@@ -198,11 +194,10 @@ module filter_tb;
         restart();
         run(256, sum, low, high);
         expect_true(sum == 256 * 124, $sformatf("proportional mean %.4f, expected 124", real'(sum) / 256.0));
-        // An inverted TDC row drops its carry from the first estimate, and the modulator then holds it.
         reading(1, 8);
         restart();
         run(256, sum, low, high);
-        expect_true(sum >= 256 * 76 - 1 && sum <= 256 * 76, $sformatf("proportional mean %.4f, expected 76", real'(sum) / 256.0));
+        expect_true(sum == 256 * 76, $sformatf("proportional mean %.4f, expected 76", real'(sum) / 256.0));
 
         // INTEGRAL PATH
         // KI of 1.0 and a quarter period of PHE add a quarter LSB per update.
