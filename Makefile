@@ -50,8 +50,9 @@ synth:
 	@grep -m1 -E "^ +[0-9]+ +cells$$" build/rtl/synth.log
 
 # Quick timing of the logic at the slow corner, unplaced and unsized, outside CI. The cells are
-# mapped as the flow maps them: its ABC speed script with the 20 ns CKR period as delay target, and
-# the driving cell and load of its sky130hd platform.
+# mapped as the flow maps them: its ABC speed script, and the driving cell and load of its sky130hd
+# platform. The script holds no delay target, so -D does not reach it and ABC recovers area on
+# every path up to the longest one in the netlist.
 SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 FLOW_HOME ?= /opt/orfs/flow
 timing:

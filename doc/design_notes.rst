@@ -657,7 +657,82 @@ The model at slow and fast (``signoff sim`` of the ``model`` bench with no misma
      - 24
      - 26
 
-The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar. Its cause has not been looked for.
+The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar.
+
+The slow lock time is that of the cold start on FCW 15.996. We ran that channel alone on the slow tables of the model bench, with the logic of commits 7fbb2d3, db65240 and a39ed70 and a monitor of the state machine and the calibration added outside the repository. LOCK rose at 16.96 µs on 7fbb2d3 and at 18.38 µs on the other two, which the bench reads as 16.86 and 18.28 µs after the reset release. The state sequences agree until the gain measurement ends at 9.1 µs. Commit 7fbb2d3 then goes to PREPARE, but db65240 sends the calibration channel back to ACQUIRE for 58 cycles, reaches PREPARE at 10.56 µs and LOCKED 1.42 µs later than 7fbb2d3.
+
+- The calibration reports K_DTC settled when a block of 16 LMS updates holds two turns. On 7fbb2d3 the slew of K_DTC turned at 5.34 µs and the block closed with two turns at 5.48 µs. With the restructured filter the slew ran on to 6.52 µs, and MEASURE began at 6.66 µs before a block with turns had closed.
+- A busy calibration channel makes no LMS update in MEASURE, so the flag stayed low through the measurement. The channel then went back to ACQUIRE until its count of finer steps reached 63, which stands in for the flag.
+- K_DTC ended at the same value in both, within 0.005%, and the measured gain differed by 1.4%.
+
+So the longer start is not a fault of the filter. Its exact TDC term moves the readings a little, and the slew then ends too late for the settling block. The refinement behaves as designed, and we left it unchanged. Judging the open block when MEASURE begins would save the 1.42 µs, but it changes the calibration and needs the logic and model benches again.
+
+Integer parts on the FINE path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make timing`` on commit a39ed70, which joins the filter above to the phase detector of commit 7fbb2d3, gave 35,523 cells, a worst slack of -10.03 ns and 198 violating endpoints. The eight FINE pins miss by 9.29 to 10.03 ns, from the expected count of the phase detector through the count term. The other families, each with its worst slack, are these:
+
+- The requested FCW into ``fcw_next`` (-4.22 ns) and the state machine's registers (-3.37 to -2.98 ns).
+- The expected count into the modulator (-3.90 ns), the integral and proportional TDC products (-3.75 and -2.83 ns), the integrator (-2.57 ns) and the registered FINE (-2.22 ns).
+- The base value into ``load_value_q``, ``band_target`` and ``measure_step`` (-3.26 to -1.76 ns), and the integrator into the gain, ``align_soon``, ``load_q`` and ``band_pending`` (-2.94 to -2.13 ns).
+- The TDC input register into ``phase.code_q``, K_DTC and the calibration's settling count (-2.10 to -0.71 ns), and the VPA input register into the BAND pins (-1.29 ns).
+
+We then tried to shorten the FINE path to one narrow add without a cycle more in the loop (commit f031d8c):
+
+- Each term of the filter output is split at 2^-4 of a FINE code. FINE is the sum of the integer parts and the top four fraction bits of seven terms, a 12-bit add, and the clamp is found from the sum of the parts above 256 codes without a second add.
+- The exact sum less FINE is the next modulator. It keeps the carries that the split drops along with the fractions, so they are noise-shaped into the next cycles and the mean of FINE stays exact. The modulator then ranges from 0 to 1.25 codes.
+- The TDC term takes two rows chosen by the ones count, and preset plus integrator is kept in a register of its own, so no add comes ahead of the split.
+
+The filter bench checked FINE plus the next modulator against the exact sum, the bound of the modulator, and the clamps in the same random cycles as before, and passed. The logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0`` in 93.6 CPU s.
+
+.. list-table:: ``make timing`` of the split output path (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+     - FINE pins (ns)
+   * - a39ed70
+     - 35,523
+     - -10.03
+     - 198
+     - -9.29 to -10.03
+   * - f031d8c
+     - 35,049
+     - -9.48
+     - 249
+     - -9.32 to -9.48
+
+The pins gained only 0.55 ns. The path now runs from the VPA input register through the count select (7.0 ns) and the carry-save rows (8.4 ns) into a chain of ten ``maj3`` cells of about 0.9 ns each (17.4 ns), then the clamp and the pin multiplexers (21.5 ns). ABC laid the 12-bit add out as a carry chain, as it did the 40-bit one. We looked for the cause with two test modules outside the repository, mapped and timed by the same commands. A 9-bit add of three registers with its clamp reached its pins in 4.70 ns alone, and in 8.39 ns once a 24-bit multiply between two registers, 12.05 ns long, was added to the same module. The speed script holds no delay target of its own, so the ``-D`` option does not reach it, and ABC recovers area on every path up to the longest one in the netlist. In the full logic that is about 20 ns, so any FINE logic that has a smaller and slower form is laid out at about 20 ns, whatever its depth in the RTL. The same stretch, with the 5% derate on top, would account for register paths that miss by 0.1 to 4 ns, but we have not checked them one by one. The violating endpoints grew because the 20-bit level and the 21-bit modulator miss on every bit (-3.90 and -3.08 ns), where only the 8-bit modulator missed before.
+
+``tests/rtl/logic_tb.sv`` failed two checks on commit f031d8c:
+
+.. list-table:: ``logic_tb`` cases that changed (stand-ins)
+   :header-rows: 1
+
+   * - Case
+     - a39ed70
+     - f031d8c
+     - Bar
+   * - ``busy 12.3 slow`` lock (µs)
+     - 18.50
+     - 20.48
+     - 20
+   * - ``integer 16 slow`` measured gain (codes a unit of FCW)
+     - 105.4
+     - 89.0
+     - 106.6 within 10%
+
+In the 16.0 slow case the long measurement step, a quarter of FCW off the channel, starts from a DTC far from its gain, and in both commits the loop slips cycles with the TDC at full scale while the sign-LMS walks K_DTC down. On commit a39ed70 K_DTC reached its value after about 140 cycles and the loop went quiet. On commit f031d8c the LMS steps came to alternate about 6% above that value, the loop never went quiet, and the step ended at its limit of 226 cycles with the integrator still moving. A FINE that differs by a code in a few cycles is enough to tip this start, and the 12.3 slow case is the one that the registered search band already pushed past its bar (Filter and band search). The model bench was not run on this commit. We took the attempt back in commit a7c685a.
+
+Closing the pins in this mapping therefore needs either a FINE path with no smaller slow form or a shorter longest path in the whole logic.
+
+- FINE kept in registers for each reading it can take, with only a select on the pin path. With 32 count errors and 11 TDC rows these are a few hundred values, formed a cycle ahead from the integrator's own sum.
+- A cycle more of loop delay, with gears designed for it.
+- The multipliers and the hop arithmetic cut below about 11 ns, so that ABC stops stretching other paths there. The flow itself could instead map the pin logic as a block of its own.
+
+None of these has been built.
 
 Crossings
 ---------

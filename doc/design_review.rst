@@ -198,5 +198,5 @@ Findings
    * - 47
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
-     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. A pipelined datapath for the filter lengthened lock and lost the slew cases. The filter now registers its gains and forms its products by linearity (commit db65240), and still misses the cycle, by 10.90 ns on the FINE pins (design notes, Logic timing).
-     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369, 192 on db65240), and ``setup_slack`` once the flow is built
+     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. A pipelined datapath for the filter lengthened lock and lost the slew cases. The filter now registers its gains and forms its products by linearity (commit db65240). On commit a39ed70 the FINE pins still miss by 10.03 ns. An output path on the integer parts of the filter terms (commit f031d8c) gained 0.55 ns and failed ``logic_tb``, and was taken back. The speed mapping stretches every path to the longest one in the netlist, so the pins need a path with no smaller slow form (design notes, Logic timing).
+     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369, 192 on db65240, 198 on a39ed70 and 249 on f031d8c), and ``setup_slack`` once the flow is built
