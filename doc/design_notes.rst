@@ -724,7 +724,7 @@ The pins gained only 0.55 ns. The path now runs from the VPA input register thro
      - 89.0
      - 106.6 within 10%
 
-In the 16.0 slow case the long measurement step, a quarter of FCW off the channel, starts from a DTC far from its gain, and in both commits the loop slips cycles with the TDC at full scale while the sign-LMS walks K_DTC down. On commit a39ed70 K_DTC reached its value after about 140 cycles and the loop went quiet. On commit f031d8c the LMS steps came to alternate about 6% above that value, the loop never went quiet, and the step ended at its limit of 226 cycles with the integrator still moving. A FINE that differs by a code in a few cycles is enough to tip this start, and the 12.3 slow case is the one that the registered search band already pushed past its bar (Filter and band search). The model bench was not run on this commit. We took the attempt back in commit a7c685a.
+In the 16.0 slow case the long measurement step, a quarter of FCW off the channel, starts from a DTC far from its gain, and in both commits the loop slips cycles with the TDC at full scale while the sign-LMS walks K_DTC down. On commit a39ed70 K_DTC reached its value after about 140 cycles and the loop went quiet. On commit f031d8c the LMS steps came to alternate about 6% above that value, the loop never went quiet, and the step ended at its limit of 226 cycles with the integrator still moving. A FINE that differs by a code in a few cycles is enough to tip this start, and the 12.3 slow case is the one that the registered search band already pushed past its bar (Filter and band search). The model bench was not run on this commit. Run alone on its slow tables, as for FCW 15.996 above, the cold starts on FCW 12.004 and 15.996 locked at 19.42 and 18.60 µs, against 17.46 and 18.28 µs with the logic of a39ed70. We took the attempt back in commit a7c685a.
 
 Closing the pins in this mapping therefore needs either a FINE path with no smaller slow form or a shorter longest path in the whole logic.
 
@@ -733,6 +733,44 @@ Closing the pins in this mapping therefore needs either a FINE path with no smal
 - The multipliers and the hop arithmetic cut below about 11 ns, so that ABC stops stretching other paths there. The flow itself could instead map the pin logic as a block of its own.
 
 None of these has been built.
+
+The logic therefore stays that of commit a39ed70. On commit a7c685a ``make test`` passed, and the model bench (``signoff sim`` with no mismatch samples, schematic tables) gave the figures below, equal at slow and fast to those of commit db65240 above. Every lock time channel locked within 20 µs, the slowest being 15.996 at slow and fast and 12.004 at tt.
+
+.. list-table:: Model bench on commit a7c685a (schematic tables)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+   * - Lock time (µs)
+     - 18.28
+     - 17.40
+     - 17.42
+   * - DTC gain error (%)
+     - 0.1185
+     - 0.0816
+     - 0.1496
+   * - DTC settling (µs)
+     - 9.637
+     - 8.857
+     - 9.415
+   * - Worst spur (dBc)
+     - -38.93
+     - -38.96
+     - -43.09
+   * - Jitter (ps)
+     - not printed
+     - 87
+     - not printed
+   * - Assertions
+     - 0
+     - 0
+     - 0
+   * - CPU (minutes)
+     - 8.76
+     - 10.37
+     - 10.22
 
 Crossings
 ---------
