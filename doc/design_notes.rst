@@ -447,7 +447,7 @@ Two further steps kept identity in the same check and were reverted:
 
 The DTC code prediction, the calibration's load divider, the hop and band-estimate products and the gain measurement have not been split.
 
-``make timing`` then took the flow's own cell mapping: the ABC speed script of the stock flow with the 20 ns CKR period as delay target, and the driving cell and load of its sky130hd platform. The area-driven mapping before it laid every adder and multiplier out as a ripple of ``maj3`` cells at about 0.9 ns each, which the flow does not do. On commit e6d6b1a the two mappings gave:
+``make timing`` then took the flow's own cell mapping: the ABC speed script of the stock flow, called with the 20 ns CKR period as delay target, which the script does not read (Integer parts on the FINE path), and the driving cell and load of its sky130hd platform. The area-driven mapping before it laid every adder and multiplier out as a ripple of ``maj3`` cells at about 0.9 ns each, which the flow does not do. On commit e6d6b1a the two mappings gave:
 
 .. list-table:: ``make timing`` on commit e6d6b1a (unplaced, unsized, ss_100C_1v60)
    :header-rows: 1
@@ -579,7 +579,7 @@ The model at tt on commit d5e9a00 locked in 17.4 us against 17.22 us on commit 8
 
 The gain no longer reaches band tracking, and the worst paths to ``load_value_q``, ``band_target`` and ``band_pending`` (-4.58, -3.63 and -2.61 ns on commit 7b03860) start at the working FCW. Commit 7b03860 adds the gear taken at a band-tracking step, which puts the runaway and the bank-edge compare ahead of the gain products (-5.08 ns into the integral TDC product), and the TDC stage rows, which made the TDC side of the FINE pins shorter than the count side. We did not run the two changes apart, so their shares of the 1.1 ns are not known.
 
-The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
+The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC recovers area on every path up to the longest one in the netlist, about 20 ns, and knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
 
 Filter on the control arithmetic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
