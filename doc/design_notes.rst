@@ -772,6 +772,8 @@ The logic therefore stays that of commit a39ed70. On commit a7c685a ``make test`
      - 10.37
      - 10.22
 
+The whole loop on transistors at slow (``signoff sim`` of the ``loop`` bench, schematic) held lock for 32 cycles on commit a7c685a, as on db65240, at 2.53 mW and in 30.6 CPU minutes. It carries the direct code prediction of commit 7fbb2d3, which the loop bench uses and the earlier runs did not.
+
 Crossings
 ---------
 
