@@ -447,7 +447,7 @@ Two further steps kept identity in the same check and were reverted:
 
 The DTC code prediction, the calibration's load divider, the hop and band-estimate products and the gain measurement have not been split.
 
-``make timing`` then took the flow's own cell mapping: the ABC speed script of the stock flow with the 20 ns CKR period as delay target, and the driving cell and load of its sky130hd platform. The area-driven mapping before it laid every adder and multiplier out as a ripple of ``maj3`` cells at about 0.9 ns each, which the flow does not do. On commit e6d6b1a the two mappings gave:
+``make timing`` then took the flow's own cell mapping: the ABC speed script of the stock flow, called with the 20 ns CKR period as delay target, which the script does not read (Integer parts on the FINE path), and the driving cell and load of its sky130hd platform. The area-driven mapping before it laid every adder and multiplier out as a ripple of ``maj3`` cells at about 0.9 ns each, which the flow does not do. On commit e6d6b1a the two mappings gave:
 
 .. list-table:: ``make timing`` on commit e6d6b1a (unplaced, unsized, ss_100C_1v60)
    :header-rows: 1
@@ -579,7 +579,7 @@ The model at tt on commit d5e9a00 locked in 17.4 us against 17.22 us on commit 8
 
 The gain no longer reaches band tracking, and the worst paths to ``load_value_q``, ``band_target`` and ``band_pending`` (-4.58, -3.63 and -2.61 ns on commit 7b03860) start at the working FCW. Commit 7b03860 adds the gear taken at a band-tracking step, which puts the runaway and the bank-edge compare ahead of the gain products (-5.08 ns into the integral TDC product), and the TDC stage rows, which made the TDC side of the FINE pins shorter than the count side. We did not run the two changes apart, so their shares of the 1.1 ns are not known.
 
-The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC maps every path against the 20 ns delay target of the flow, which knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
+The FINE pins still miss their 12 ns by about 10 ns. The path is now the count subtract or the TDC stage rows, a carry-save tree of about eight rows and one carry chain of about 40 bits, then the clamps and the output multiplexers. ABC recovers area on every path up to the longest one in the netlist, about 20 ns, and knows nothing of the 8 ns output delay, so it lays the final adder out as a ripple of ``maj3`` cells of 0.3 to 0.9 ns each, as it did before. Closing the pins therefore needs an add on the pin path that is narrow by construction, which has not been designed. The gain products miss by up to 5 ns for the same reason, as ABC takes the multipliers to about 20 ns before the 5% derate.
 
 Filter on the control arithmetic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -657,7 +657,122 @@ The model at slow and fast (``signoff sim`` of the ``model`` bench with no misma
      - 24
      - 26
 
-The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar. Its cause has not been looked for.
+The loop runs took 29.2 and 31.2 CPU minutes and drew 2.53 and 3.12 mW at slow and fast. The model bench prints no jitter at these corners. Every figure meets its bar, but the model's lock time at slow grew by 0.92 µs, which leaves 1.72 µs to the 20 µs bar.
+
+The slow lock time is that of the cold start on FCW 15.996. We ran that channel alone on the slow tables of the model bench, with the logic of commits 7fbb2d3, db65240 and a39ed70 and a monitor of the state machine and the calibration added outside the repository. LOCK rose at 16.96 µs on 7fbb2d3 and at 18.38 µs on the other two, which the bench reads as 16.86 and 18.28 µs after the reset release. The state sequences agree until the gain measurement ends at 9.1 µs. Commit 7fbb2d3 then goes to PREPARE, but db65240 sends the calibration channel back to ACQUIRE for 58 cycles, reaches PREPARE at 10.56 µs and LOCKED 1.42 µs later than 7fbb2d3.
+
+- The calibration reports K_DTC settled when a block of 16 LMS updates holds two turns. On 7fbb2d3 the slew of K_DTC turned at 5.34 µs and the block closed with two turns at 5.48 µs. With the restructured filter the slew ran on to 6.52 µs, and MEASURE began at 6.66 µs before a block with turns had closed.
+- A busy calibration channel makes no LMS update in MEASURE, so the flag stayed low through the measurement. The channel then went back to ACQUIRE until its count of finer steps reached 63, which stands in for the flag.
+- K_DTC ended at the same value in both, within 0.005%, and the measured gain differed by 1.4%.
+
+So the longer start is not a fault of the filter. Its exact TDC term moves the readings a little, and the slew then ends too late for the settling block. The refinement behaves as designed, and we left it unchanged. Judging the open block when MEASURE begins would save the 1.42 µs, but it changes the calibration and needs the logic and model benches again.
+
+Integer parts on the FINE path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make timing`` on commit a39ed70, which joins the filter above to the phase detector of commit 7fbb2d3, gave 35,523 cells, a worst slack of -10.03 ns and 198 violating endpoints. The eight FINE pins miss by 9.29 to 10.03 ns, from the expected count of the phase detector through the count term. The other families, each with its worst slack, are these:
+
+- The requested FCW into ``fcw_next`` (-4.22 ns) and the state machine's registers (-3.37 to -2.98 ns).
+- The expected count into the modulator (-3.90 ns), the integral and proportional TDC products (-3.75 and -2.83 ns), the integrator (-2.57 ns) and the registered FINE (-2.22 ns).
+- The base value into ``load_value_q``, ``band_target`` and ``measure_step`` (-3.26 to -1.76 ns), and the integrator into the gain, ``align_soon``, ``load_q`` and ``band_pending`` (-2.94 to -2.13 ns).
+- The TDC input register into ``phase.code_q``, K_DTC and the calibration's settling count (-2.10 to -0.71 ns), and the VPA input register into the BAND pins (-1.29 ns).
+
+We then tried to shorten the FINE path to one narrow add without a cycle more in the loop (commit f031d8c):
+
+- Each term of the filter output is split at 2^-4 of a FINE code. FINE is the sum of the integer parts and the top four fraction bits of seven terms, a 12-bit add, and the clamp is found from the sum of the parts above 256 codes without a second add.
+- The exact sum less FINE is the next modulator. It keeps the carries that the split drops along with the fractions, so they are noise-shaped into the next cycles and the mean of FINE stays exact. The modulator then ranges from 0 to 1.25 codes.
+- The TDC term takes two rows chosen by the ones count, and preset plus integrator is kept in a register of its own, so no add comes ahead of the split.
+
+The filter bench checked FINE plus the next modulator against the exact sum, the bound of the modulator, and the clamps in the same random cycles as before, and passed. The logic bench (``python3 -m funsync.logic_bench``, tt tables) gave ``failures = 0`` of 42 cases and ``unknown_outputs = 0`` in 93.6 CPU s.
+
+.. list-table:: ``make timing`` of the split output path (unplaced, unsized, ss_100C_1v60)
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+     - FINE pins (ns)
+   * - a39ed70
+     - 35,523
+     - -10.03
+     - 198
+     - -9.29 to -10.03
+   * - f031d8c
+     - 35,049
+     - -9.48
+     - 249
+     - -9.32 to -9.48
+
+The pins gained only 0.55 ns. The path now runs from the VPA input register through the count select (7.0 ns) and the carry-save rows (8.4 ns) into a chain of ten ``maj3`` cells of about 0.9 ns each (17.4 ns), then the clamp and the pin multiplexers (21.5 ns). ABC laid the 12-bit add out as a carry chain, as it did the 40-bit one. We looked for the cause with two test modules outside the repository, mapped and timed by the same commands. A 9-bit add of three registers with its clamp reached its pins in 4.70 ns alone, and in 8.39 ns once a 24-bit multiply between two registers, 12.05 ns long, was added to the same module. The speed script holds no delay target of its own, so the ``-D`` option does not reach it, and ABC recovers area on every path up to the longest one in the netlist. In the full logic that is about 20 ns, so any FINE logic that has a smaller and slower form is laid out at about 20 ns, whatever its depth in the RTL. The same stretch, with the 5% derate on top, would account for register paths that miss by 0.1 to 4 ns, but we have not checked them one by one. The violating endpoints grew because the 20-bit level and the 21-bit modulator miss on every bit (-3.90 and -3.08 ns), where only the 8-bit modulator missed before.
+
+``tests/rtl/logic_tb.sv`` failed two checks on commit f031d8c:
+
+.. list-table:: ``logic_tb`` cases that changed (stand-ins)
+   :header-rows: 1
+
+   * - Case
+     - a39ed70
+     - f031d8c
+     - Bar
+   * - ``busy 12.3 slow`` lock (µs)
+     - 18.50
+     - 20.48
+     - 20
+   * - ``integer 16 slow`` measured gain (codes a unit of FCW)
+     - 105.4
+     - 89.0
+     - 106.6 within 10%
+
+In the 16.0 slow case the long measurement step, a quarter of FCW off the channel, starts from a DTC far from its gain, and in both commits the loop slips cycles with the TDC at full scale while the sign-LMS walks K_DTC down. On commit a39ed70 K_DTC reached its value after about 140 cycles and the loop went quiet. On commit f031d8c the LMS steps came to alternate about 6% above that value, the loop never went quiet, and the step ended at its limit of 226 cycles with the integrator still moving. A FINE that differs by a code in a few cycles is enough to tip this start, and the 12.3 slow case is the one that the registered search band already pushed past its bar (Filter and band search). The model bench was not run on this commit. Run alone on its slow tables, as for FCW 15.996 above, the cold starts on FCW 12.004 and 15.996 locked at 19.42 and 18.60 µs, against 17.46 and 18.28 µs with the logic of a39ed70. We took the attempt back in commit a7c685a.
+
+Closing the pins in this mapping therefore needs either a FINE path with no smaller slow form or a shorter longest path in the whole logic.
+
+- FINE kept in registers for each reading it can take, with only a select on the pin path. With 32 count errors and 11 TDC rows these are a few hundred values, formed a cycle ahead from the integrator's own sum.
+- A cycle more of loop delay, with gears designed for it.
+- The multipliers and the hop arithmetic cut below about 11 ns, so that ABC stops stretching other paths there. The flow itself could instead map the pin logic as a block of its own.
+
+None of these has been built.
+
+The logic therefore stays that of commit a39ed70. On commit a7c685a ``make test`` passed, and the model bench (``signoff sim`` with no mismatch samples, schematic tables) gave the figures below, equal at slow and fast to those of commit db65240 above. Every lock time channel locked within 20 µs, the slowest being 15.996 at slow and fast and 12.004 at tt.
+
+.. list-table:: Model bench on commit a7c685a (schematic tables)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+   * - Lock time (µs)
+     - 18.28
+     - 17.40
+     - 17.42
+   * - DTC gain error (%)
+     - 0.1185
+     - 0.0816
+     - 0.1496
+   * - DTC settling (µs)
+     - 9.637
+     - 8.857
+     - 9.415
+   * - Worst spur (dBc)
+     - -38.93
+     - -38.96
+     - -43.09
+   * - Jitter (ps)
+     - not printed
+     - 87
+     - not printed
+   * - Assertions
+     - 0
+     - 0
+     - 0
+   * - CPU (minutes)
+     - 8.76
+     - 10.37
+     - 10.22
+
+The whole loop on transistors at slow (``signoff sim`` of the ``loop`` bench, schematic) held lock for 32 cycles on commit a7c685a, as on db65240, at 2.53 mW and in 30.6 CPU minutes. It carries the direct code prediction of commit 7fbb2d3, which the loop bench uses and the earlier runs did not.
 
 Stored-calibration start
 ------------------------
