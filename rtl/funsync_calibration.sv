@@ -12,6 +12,9 @@ module funsync_calibration #(
     input  logic        [20:0] fcw_next,      // 5.16, channel being prepared
     input  logic               prepare,       // start K_DTC = K_REF / fcw_next
     input  logic               apply,         // take the prepared K_DTC
+    input  logic               seed,          // take K_DTC and TDC_GAIN as given, no divide
+    input  logic        [15:0] k_dtc_seed,    // 9.7
+    input  logic        [15:0] tdc_gain_seed, // 0.16
     input  logic               enable,        // an update is allowed this cycle
     input  logic               hold_centred,  // freeze while the TDC's mean is off mid-scale
     input  logic        [3:0]  step_shift,    // update is K_DTC >> step_shift
@@ -66,6 +69,9 @@ module funsync_calibration #(
             k_dtc_prepared <= '0;
         end else if (prepare) begin
             ready_q <= 1'b0;
+        end else if (seed) begin
+            ready_q        <= 1'b1;
+            k_dtc_prepared <= {k_dtc_seed, 8'd0};
         end else if (load_done) begin
             ready_q        <= 1'b1;
             k_dtc_prepared <= load_quotient;
@@ -76,6 +82,8 @@ module funsync_calibration #(
 
     // TDC GAIN DIVIDE
     // TDC_GAIN = rho / K_DTC is recomputed without pause, so it follows the updates about 17 cycles late.
+    // A seed replaces it at once, and the quotient then in progress, from the old K_DTC, is dropped.
+    logic        gain_stale;
     logic        gain_busy;
     logic        gain_done;
     logic [15:0] gain_quotient;
@@ -197,6 +205,7 @@ module funsync_calibration #(
         if (!rst_n) begin
             k_dtc_q    <= 24'd8323072;         // 254.0
             tdc_gain_q <= '0;
+            gain_stale <= 1'b0;
             k_ref_q    <= '0;
             calibrated <= 1'b0;
             end_count  <= '0;
@@ -204,10 +213,20 @@ module funsync_calibration #(
         end else begin
             k_ref_q <= k_ref_product[36] ? 16'hffff : 16'(k_ref_product >> 20);
 
-            if (gain_done)
-                tdc_gain_q <= gain_quotient;
+            if (seed) begin
+                tdc_gain_q <= tdc_gain_seed;
+                gain_stale <= 1'b1;
+            end else if (gain_done) begin
+                if (!gain_stale)
+                    tdc_gain_q <= gain_quotient;
+                gain_stale <= 1'b0;
+            end
 
-            if (apply) begin
+            if (seed) begin
+                k_dtc_q   <= {k_dtc_seed, 8'd0};
+                end_count <= '0;
+                fail_q    <= 1'b0;
+            end else if (apply) begin
                 k_dtc_q   <= k_dtc_prepared;
                 end_count <= '0;
                 fail_q    <= 1'b0;
@@ -276,7 +295,7 @@ module funsync_calibration #(
     assign stepped_up = increase;
     assign k_dtc    = k_dtc_q[23:8];
     assign tdc_gain = tdc_gain_q;
-    assign tdc_gain_next = gain_done ? gain_quotient : tdc_gain_q;
+    assign tdc_gain_next = seed ? tdc_gain_seed : (gain_done && !gain_stale) ? gain_quotient : tdc_gain_q;
     assign k_ref    = k_ref_q;
     assign fail     = fail_q;
 

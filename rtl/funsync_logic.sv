@@ -8,7 +8,10 @@ module funsync_logic #(
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,    // 3676 DTC codes a reference period, 13.3
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,       // 6.75 DTC codes a TDC stage, 4.4
-    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871     // 136.2 FINE codes a unit of FCW, 8.8
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,    // 136.2 FINE codes a unit of FCW, 8.8
+    // stored K_DTC and TDC_GAIN of the channel FCW_RESET, as the dividers give them from the values above
+    parameter logic [15:0] K_DTC_RESET     = 16'(((44'(K_REF_RESET) << 28) / 44'(FCW_RESET)) >> 8),
+    parameter logic [15:0] TDC_GAIN_RESET  = 16'((27'(TDC_STAGE_RESET) << 19) / 27'(K_DTC_RESET))
 ) (
     input  logic       fref,
     input  logic       ckr,
@@ -288,6 +291,7 @@ module funsync_logic #(
     logic        search_start;
     logic        cal_prepare;
     logic        cal_apply;
+    logic        cal_seed;
     logic        load_q;
     logic signed [27:0] load_value_q;
     logic        align_soon;
@@ -326,6 +330,10 @@ module funsync_logic #(
     logic [15:0] stored_integral;        // 8.8, FINE codes
     logic [15:0] stored_k_ref;
     logic [15:0] stored_gain;
+    logic [15:0] stored_k_dtc;           // 9.7, of the channel stored_fcw
+    logic [15:0] stored_tdc_gain;
+    logic [20:0] stored_fcw;
+    logic        stored_exact;           // stored K_DTC still belongs to the stored K_REF
     logic signed [27:0] stored_value;    // integrator of the stored FINE
 
     logic [20:0] fcw_target;
@@ -636,6 +644,9 @@ module funsync_logic #(
         .fcw_next     (fcw_next),
         .prepare      (cal_prepare),
         .apply        (cal_apply),
+        .seed         (cal_seed),
+        .k_dtc_seed   (stored_k_dtc),
+        .tdc_gain_seed (stored_tdc_gain),
         .enable       (lms_enable),
         .hold_centred (lms_centred),
         .step_shift   (lms_shift),
@@ -854,6 +865,7 @@ module funsync_logic #(
             search_start        <= 1'b0;
             cal_prepare         <= 1'b0;
             cal_apply           <= 1'b0;
+            cal_seed            <= 1'b0;
             load_q              <= 1'b0;
             load_value_q        <= '0;
             align_soon          <= 1'b0;
@@ -886,6 +898,7 @@ module funsync_logic #(
             search_start <= 1'b0;
             cal_prepare  <= 1'b0;
             cal_apply    <= 1'b0;
+            cal_seed     <= 1'b0;
             load_q       <= 1'b0;
             align_soon   <= 1'b0;
             align_q      <= align_soon;
@@ -1024,7 +1037,11 @@ module funsync_logic #(
                                 k_ref_stored        <= 1'b1;
                                 stored_cycles       <= '0;
                                 state               <= PREPARE;
-                                cal_prepare         <= 1'b1;
+                                // Restarting on the stored channel skips the K_DTC divide
+                                if (stored_exact && fcw_target == stored_fcw)
+                                    cal_seed <= 1'b1;
+                                else
+                                    cal_prepare <= 1'b1;
                             end else if (band_override) begin
                                 band_q              <= cfg_band_set;
                                 fcw_next            <= near_integer(fcw_target[15:0]) ?
@@ -1307,6 +1324,10 @@ module funsync_logic #(
             stored_integral <= INTEGRAL_RESET;
             stored_k_ref    <= K_REF_RESET;
             stored_gain     <= DCO_GAIN_RESET;
+            stored_k_dtc    <= K_DTC_RESET;
+            stored_tdc_gain <= TDC_GAIN_RESET;
+            stored_fcw      <= FCW_RESET;
+            stored_exact    <= 1'b1;
         end else begin
             stored_delayed <= stored_synced;
             stored_last    <= stored_delayed;
@@ -1323,6 +1344,15 @@ module funsync_logic #(
                 stored_k_ref <= stored_k_ref_set;
             else if (stored_capture)
                 stored_k_ref <= k_ref;
+            if (stored_write[2])
+                stored_exact <= 1'b0;
+            else if (stored_capture)
+                stored_exact <= 1'b1;
+            if (stored_capture) begin
+                stored_k_dtc    <= k_dtc;
+                stored_tdc_gain <= tdc_gain;
+                stored_fcw      <= fcw_work;
+            end
             if (stored_write[3])
                 stored_gain <= stored_gain_set;
             else if (stored_capture)
