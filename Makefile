@@ -1,8 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/funsync.toml
-LOOP_RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_loop.sv
-RTL := $(LOOP_RTL) rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibration.sv \
+RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_divider.sv rtl/funsync_sync.sv rtl/funsync_calibration.sv \
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
@@ -41,8 +40,7 @@ rtl-test: lint synth
 
 lint:
 	verilator --lint-only -Wall --top-module funsync_logic $(RTL)
-	verilator --lint-only -Wall --top-module funsync_loop $(LOOP_RTL)
-	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module funsync_cosim $(LOOP_RTL) benches/loop/funsync_cosim.sv
+	verilator --lint-only -Wall -Wno-TIMESCALEMOD --top-module funsync_cosim $(RTL) benches/loop/funsync_cosim.sv
 
 synth:
 	@mkdir -p build/rtl

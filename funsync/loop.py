@@ -22,9 +22,8 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-START_LAG = 0.45            # planned start phase error, DCO cycles late
-ALPHA = 0.5                 # proportional gain a reference cycle, 4 MHz gear
-PHE_FULL = 0.2              # phase error taken at TDC full scale, DCO cycles
+STEP_CYCLE = 8              # first reference edge that the source delays
+FREF_STEP = 0.4             # that delay, DCO periods at the channel
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
 POWER_CYCLES = 20
@@ -64,7 +63,7 @@ LOCAL_PERIODS = 8
 
 
 def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
-    """Frequency and first CKV edge of the dco at each (band, fine) setting, with its loop load.
+    """Frequency of the dco at each (band, fine) setting, with its loop load.
 
     Every setting starts from its own operating point, as the whole loop does, because a code
     stepped while the ring runs reads up to 0.3% off. The settings share one ngspice process and
@@ -103,7 +102,7 @@ def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
         ".end",
     ])
     folder = run_deck(corner, name, text, outputs=[f"ckv_{run}.txt" for run in range(len(settings))])
-    frequencies, firsts = [], []
+    frequencies = []
     for run, (band, fine) in enumerate(settings):
         wave = measure.read_wrdata(folder / f"ckv_{run}.txt")
         edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
@@ -111,9 +110,8 @@ def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
             raise SimulationError(f"{name}: {len(edges)} dco edges at band {band}, fine {fine}; "
                                   f"the run was sized for {(skip + periods + 2) / window / 1e6:.0f} MHz")
         frequencies.append(periods / (edges[skip + periods] - edges[skip]))
-        firsts.append(edges[0])
         log(f"band {band}, fine {fine}: {frequencies[-1] / 1e6:.3f} MHz")
-    return frequencies, firsts
+    return frequencies
 
 
 def within_fine_range(fine, band, target):
@@ -124,14 +122,14 @@ def within_fine_range(fine, band, target):
 def choose_dco(corner, target):
     """Band from the period of two bands, which grows about linearly with the coarse capacitance,
     then the fine code from the parabola through three fine codes of that band."""
-    (f_a, f_b), _ = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
+    f_a, f_b = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
     estimate = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
     band = int(min(31, max(0, round(estimate))))
     log(f"band estimate {estimate:.2f}")
 
     # the fine bank spans about three band steps, so a neighbour is only taken when fine runs short
     for attempt in range(3):
-        (f_low, f_mid, f_high), firsts = dco_survey(corner, [(band, 64), (band, 128), (band, 192)],
+        f_low, f_mid, f_high = dco_survey(corner, [(band, 64), (band, 128), (band, 192)],
                                                     f"dco_fine_{attempt}", guess=target)
         kdco = (f_low - f_high) / 128.0
         if kdco <= 0:
@@ -151,7 +149,7 @@ def choose_dco(corner, target):
     # The parabola misses the bank's local slope by a few codes, and the first ten periods after
     # enable run about 0.25% fast, so two codes either side are timed after that transient.
     low, high = max(0, int(round(fine)) - LOCAL_SPAN), min(255, int(round(fine)) + LOCAL_SPAN)
-    (f_low, f_high), firsts = dco_survey(corner, [(band, low), (band, high)], "dco_local", guess=target,
+    f_low, f_high = dco_survey(corner, [(band, low), (band, high)], "dco_local", guess=target,
                                          skip=LOCAL_SKIP, periods=LOCAL_PERIODS)
     kdco = (f_low - f_high) / (high - low)
     if kdco <= 0:
@@ -159,7 +157,7 @@ def choose_dco(corner, target):
     fine = low + (f_low - target) / kdco
     within_fine_range(fine, band, target)
     log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB from fine {low} to {high}")
-    return band, fine, kdco, 0.5 * (firsts[0] + firsts[1])
+    return band, fine, kdco
 
 
 # REFERENCE PATH PRESETS
@@ -204,13 +202,24 @@ def dtc_gain(corner):
     if lsb <= 0:
         raise SimulationError(f"dtc delay does not grow with code: {d_zero:.4g} s at 0, {d_mid:.4g} s at 256")
     log(f"dtc: {d_zero * 1e9:.3f} ns at code 0, lsb {lsb * 1e12:.3f} ps")
-    return d_zero, lsb
+    return lsb
 
 
-def reference_source():
-    """FREF from an ideal pulse through a kit inverter; the source falls where FREF should rise."""
+def reference_source(cycles=0, delay=0.0):
+    """FREF from an ideal source through a kit inverter; the source falls where FREF should rise.
+
+    Given a delay, every reference edge from STEP_CYCLE on comes that much later.
+    """
+    source = f"Vfref fref_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})"
+    if delay:
+        points = []
+        for k in range(cycles + 1):
+            fall = T_REF0 - 50e-12 + k * T_REF + (delay if k >= STEP_CYCLE else 0.0)
+            points.append(f"+ {fall:.5e} {{vdd}} {fall + 100e-12:.5e} 0 {fall + T_REF / 2:.5e} 0 "
+                          f"{fall + T_REF / 2 + 100e-12:.5e} {{vdd}}")
+        source = "\n".join(["Vfref fref_src 0 pwl(0 {vdd}", *points, "+ )"])
     return "\n".join([
-        f"Vfref fref_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})",
+        source,
         "Xfref_driver fref_src 0 0 vddd vddd fref sky130_fd_sc_hd__clkinv_4",
         "Cw_fref fref 0 5f",
     ])
@@ -260,10 +269,9 @@ def tdc_transfer(corner):
         raise SimulationError("tdc transfer: the reading does not grow with the CKV edge position")
     stage = 1.0 / slope
     # the fitted line is the mean reading, so the loop parks where it crosses 4
-    lock_offset = (4.0 - offset) / slope
-    log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {lock_offset * 1e12:.1f} ps after FREF_DLY")
+    log(f"tdc: stage {stage * 1e12:.2f} ps, mid-scale CKV edge {(4.0 - offset) / slope * 1e12:.1f} ps after FREF_DLY")
     log("tdc readings: " + " ".join(f"{x * 1e12:.0f}:{n}" for x, n in zip(positions, readings)))
-    return stage, lock_offset
+    return stage
 
 
 def tdc_readings(path, period, cycles, half, name):
@@ -287,13 +295,20 @@ def tdc_readings(path, period, cycles, half, name):
 
 
 # WHOLE LOOP
-def cosim_build(corner, top, presets):
+# MODE bits of the stored start, with the output forced on so that the power includes the output stage
+MODE_STORED = 1 << 8
+MODE_OUT_EN_FORCE = 1 << 7
+GEAR = 0                    # 4 MHz gear, MODE bits 5:4
+FINE_MIDDLE = 128           # the integrator counts FINE codes from mid-scale
+
+
+def cosim_build(corner, top, stored):
     folder = corner.directory / "loop"
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "rtl" / name for name in ("funsync_phase.sv", "funsync_filter.sv", "funsync_loop.sv")]
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
     sources += [ROOT / "model" / "standin.sv", ROOT / "benches" / "loop" / f"{top}.sv"]
     command = ["iverilog", "-g2012", "-o", str(folder / top), "-s", top]
-    command += [f"-P{top}.{name}={value}" for name, value in presets.items()]
+    command += [f"-P{top}.{name}={value}" for name, value in stored.items()]
     command += [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -327,11 +342,11 @@ def names(nodes):
 def loop_circuit(corner, logic, standins):
     """The whole loop: funsync_top on transistors, or single cells with stand-ins for development."""
     codes = names(DTC + BAND + FINE)
+    outputs = ["out_en"] + names(FINE + BAND + DTC)
     if not standins:
         top = ("Xtop fref rst_n bias_en dco_en " + " ".join(codes) + " out_en ckr "
                + " ".join(names(TDC + VPA)) + " div32 ckout vdda 0 funsync_top")
-        inputs = ["rst_n", "ckr"] + names(VPA + TDC)
-        outputs = ["out_en"] + names(FINE + BAND + DTC)
+        inputs = ["rst_n", "fref", "ckr", "div32"] + names(VPA + TDC)
         return "\n".join([top, "Cload ckout 0 150f", bridges(corner, logic, inputs, outputs)]), "v(xtop.ckv)"
 
     counts = [f"q{bit}" for bit in range(4, -1, -1)]
@@ -348,7 +363,6 @@ def loop_circuit(corner, logic, standins):
                      + " tdc_start vdda 0 snapshot")
         cells.append("Xtdc tdc_start ckvs " + " ".join(names(TDC)) + " vdda 0 tdc")
     inputs = ["rst_n", "fref", "ckv", "fref_dly"] + counts + ["ckr"] + names(VPA + TDC)
-    outputs = ["out_en"] + names(FINE + BAND + DTC)
     # a stand-in's own output drives the analog node that the transistor blocks read
     driven = [] if "dco" not in standins else ["ckv"]
     driven += [] if "dtc" not in standins else ["fref_dly"]
@@ -367,8 +381,13 @@ def run_cycles(corner):
     return CORNER_CYCLES.get(corner.name, CYCLES)
 
 
+def step_delay():
+    return FREF_STEP / (FCW * F_REF)
+
+
 def loop_deck(corner, logic, standins):
-    stop = T_REF0 + (run_cycles(corner) + 0.5) * T_REF
+    cycles = run_cycles(corner)
+    stop = T_REF0 + (cycles + 0.5) * T_REF
     circuit, ckv_probe = loop_circuit(corner, logic, standins)
     return "\n".join([
         f"* funsync whole loop at {corner.name}",
@@ -380,7 +399,7 @@ def loop_deck(corner, logic, standins):
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
         "Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)",
         "Xrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_2",
-        reference_source(),
+        reference_source(cycles, step_delay()),
         circuit,
         ".control",
         "set num_threads=1",
@@ -397,20 +416,40 @@ def loop_deck(corner, logic, standins):
     ]), ckv_probe
 
 
-def standin_presets(target):
-    """Presets and timing of the behavioural stand-ins (model/standin.sv defaults)."""
+def standin_plan(target):
+    """Block figures of the behavioural stand-ins (model/standin.sv defaults)."""
     f0, kband, kdco = 1130.0e6, 22.0e6, 0.4e6
     band = int((f0 - target) // kband) - 1
     fine = (f0 - kband * band - target) / kdco
-    return {"band": band, "fine": fine, "kdco": kdco, "first_edge": 1e-9,
-            "d_zero": 0.5e-9 + 0.1e-9, "lsb": 5e-12, "stage": 25e-12, "lock_offset": 150e-12 + 4.5 * 25e-12}
+    return {"band": band, "fine": fine, "kdco": kdco, "lsb": 5e-12, "stage": 25e-12}
+
+
+def stored_values(plan):
+    """Reset values of funsync_logic's registers for a stored start on the bench's channel."""
+    integral = int(round((plan["fine"] - FINE_MIDDLE) * 2**12))
+    return {
+        "FCW_RESET": int(round(FCW * 2**16)),
+        "MODE_RESET": MODE_STORED | MODE_OUT_EN_FORCE | GEAR << 4,
+        "BAND_RESET": plan["band"],
+        "INTEGRAL_RESET": integral % 2**28,
+        "BIAS_WAIT_RESET": 0,
+        "K_REF_RESET": int(round(T_REF / plan["lsb"] * 2**3)),
+        "TDC_STAGE_RESET": int(round(plan["stage"] / plan["lsb"] * 2**4)),
+        "DCO_GAIN_RESET": int(round(F_REF / plan["kdco"] * 2**8)),
+    }
+
+
+def loop_phases(edges, cycles):
+    """CKV phase at each reference edge as the source delivers it, the stepped ones late."""
+    early = measure.reference_phase(edges, T_REF0, T_REF, FCW)
+    late = measure.reference_phase(edges, T_REF0 + step_delay(), T_REF, FCW)
+    return np.concatenate([early[:STEP_CYCLE], late[STEP_CYCLE:cycles]])
 
 
 def run(standins=(), presets_only=False):
     corner = Corner()
     target = FCW * F_REF
-    t_dco = 1.0 / target
-    plan = standin_presets(target)
+    plan = standin_plan(target)
 
     # the three block searches share nothing, so they run side by side
     with ThreadPoolExecutor(3) as pool:
@@ -418,67 +457,48 @@ def run(standins=(), presets_only=False):
         dtc = None if "dtc" in standins else pool.submit(dtc_gain, corner)
         tdc = None if "snapshot" in standins else pool.submit(tdc_transfer, corner)
         if dco:
-            plan["band"], plan["fine"], plan["kdco"], plan["first_edge"] = dco.result()
+            plan["band"], plan["fine"], plan["kdco"] = dco.result()
         if dtc:
-            plan["d_zero"], plan["lsb"] = dtc.result()
+            plan["lsb"] = dtc.result()
         if tdc:
-            plan["stage"], plan["lock_offset"] = tdc.result()
+            plan["stage"] = tdc.result()
 
-    # accumulator fraction that puts the settled phase START_LAG ahead of where the DCO starts
-    start_phase = ((plan["first_edge"] - T_REF0) / t_dco) % 1.0
-    settled_phase = (start_phase - START_LAG) % 1.0
-    fraction = ((plan["d_zero"] + plan["lock_offset"]) / t_dco - settled_phase) % 1.0
-    kp = ALPHA * F_REF / plan["kdco"]
-    # At slow the DCO drifts by about 0.25% over the run, so the integrator takes twice the
-    # critically damped share, which keeps a damping near 0.8.
-    ki = kp * ALPHA / 2
-    presets = {
-        "FCW": int(round(FCW * 2**16)),
-        "ACC_PRESET": int(round(fraction * 2**16)) % 2**16,
-        "K_DTC": int(round(t_dco / plan["lsb"] * 2**7)),
-        "TDC_GAIN": int(round(plan["stage"] / t_dco * 2**16)),
-        "PHE_FULL": int(round(PHE_FULL * 2**10)),
-        "KP": min(int(round(kp * 2**4)), 2**12 - 1),
-        "KI": min(int(round(ki * 2**8)), 2**16 - 1),
-        "BAND_PRESET": plan["band"],
-        "FINE_PRESET": int(round(plan["fine"] * 2**8)),
-    }
+    stored = stored_values(plan)
     log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_SECONDS.items()))
-    log("presets: " + ", ".join(f"{name} {value}" for name, value in presets.items()))
-    log(f"planned start: DCO phase {start_phase:.3f}, settled phase {settled_phase:.3f}")
+    log("stored values: " + ", ".join(f"{name} {value}" for name, value in stored.items()))
     if presets_only:
         return 0
 
     if standins:
-        presets.update({f"STANDIN_{block.upper()}": int(block in standins) for block in ("dco", "dtc", "vpa", "snapshot")})
-        logic = cosim_build(corner, "funsync_mixed_cosim", presets)
+        stored.update({f"STANDIN_{block.upper()}": int(block in standins) for block in ("dco", "dtc", "vpa", "snapshot")})
+        logic = cosim_build(corner, "funsync_mixed_cosim", stored)
     else:
-        presets["OUT_EN_FORCE"] = 1
-        logic = cosim_build(corner, "funsync_cosim", presets)
+        logic = cosim_build(corner, "funsync_cosim", stored)
     deck, ckv_probe = loop_deck(corner, logic, standins)
     folder = run_deck(corner, "loop", deck, outputs=["loop.txt"])
 
+    cycles = run_cycles(corner)
     wave = measure.read_wrdata(folder / "loop.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave[ckv_probe], corner.vdd / 2, "rise")
-    phases = measure.reference_phase(edges, T_REF0, T_REF, FCW)[:run_cycles(corner)]
+    phases = loop_phases(edges, cycles)
     errors = measure.phase_errors(phases, SETTLE_CYCLES)
-    cycles = measure.lock_cycles(errors, LOCK_TOLERANCE)
+    held = measure.lock_cycles(errors, LOCK_TOLERANCE)
     log("cycle  phase   error (DCO cycles)")
     with open(corner.directory / "phase.csv", "w") as record:
         record.write("cycle,phase,error\n")
         for k, (phase, error) in enumerate(zip(phases, errors)):
             log(f"{k:5d}  {phase:.4f}  {error:+.4f}")
             record.write(f"{k},{phase:.5f},{error:+.5f}\n")
-    start_error = abs(errors[0])
-    if start_error < 0.25:
-        log(f"the run started only {start_error:.3f} DCO cycles from its settled phase, so it shows no lock from a quarter period")
-        cycles = 0
+    step_error = abs(errors[STEP_CYCLE])
+    if step_error < 0.25:
+        log(f"the reference step left only {step_error:.3f} DCO cycles of error, so the run shows no lock from a quarter period")
+        held = 0
 
-    t1 = T_REF0 + run_cycles(corner) * T_REF
+    t1 = T_REF0 + cycles * T_REF
     power = measure.average_power(t, wave["i(vdda)"], corner.vdd, t1 - POWER_CYCLES * T_REF, t1)
-    print(f"lock_cycles = {cycles}")
-    print(f"start_error_cycles = {start_error:.4f}")
+    print(f"lock_cycles = {held}")
+    print(f"start_error_cycles = {step_error:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"kdco_khz = {plan['kdco'] / 1e3:.3f}")
     print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
@@ -488,7 +508,7 @@ def run(standins=(), presets_only=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m funsync.loop")
     parser.add_argument("--standin", default="", help="comma-separated blocks replaced by behavioural stand-ins")
-    parser.add_argument("--presets", action="store_true", help="stop after the block runs and print the presets")
+    parser.add_argument("--presets", action="store_true", help="stop after the block runs and print the stored values")
     args = parser.parse_args(argv)
     standins = [name for name in args.standin.split(",") if name]
     unknown = set(standins) - set(STANDINS)

@@ -1,25 +1,24 @@
 `timescale 1ns / 1fs
 
 module funsync_mixed_cosim #(
-    parameter int  FCW              = 1028915,
-    parameter int  ACC_PRESET       = 0,
-    parameter int  K_DTC            = 32612,
-    parameter int  TDC_GAIN         = 1286,
-    parameter int  PHE_FULL         = 205,
-    parameter int  KP               = 1000,
-    parameter int  KI               = 2000,
-    parameter int  BAND_PRESET      = 13,
-    parameter int  FINE_PRESET      = 32768,
-    parameter int  STANDIN_DCO      = 1,
-    parameter int  STANDIN_DTC      = 1,
-    parameter int  STANDIN_VPA      = 1,
-    parameter int  STANDIN_SNAPSHOT = 1,   // snapshot and tdc together
-    parameter real DCO_F0           = 1130.0e6,
-    parameter real DCO_KBAND        = 22.0e6,
-    parameter real DCO_KDCO         = 0.4e6,
-    parameter real DCO_FIRST_EDGE   = 1.0,
-    parameter real DTC_D0           = 0.5,
-    parameter real DTC_LSB          = 0.005
+    parameter logic [20:0] FCW_RESET        = 21'd1028915,
+    parameter logic [7:0]  MODE_RESET       = 8'd0,
+    parameter logic [4:0]  BAND_RESET       = 5'd16,
+    parameter logic [7:0]  FINE_RESET       = 8'd128,
+    parameter logic [7:0]  BIAS_WAIT_RESET  = 8'd10,
+    parameter logic [15:0] K_REF_RESET      = 16'd29408,
+    parameter logic [7:0]  TDC_STAGE_RESET  = 8'd108,
+    parameter logic [15:0] DCO_GAIN_RESET   = 16'd34871,
+    parameter int          STANDIN_DCO      = 1,
+    parameter int          STANDIN_DTC      = 1,
+    parameter int          STANDIN_VPA      = 1,
+    parameter int          STANDIN_SNAPSHOT = 1,   // snapshot and tdc together
+    parameter real         DCO_F0           = 1130.0e6,
+    parameter real         DCO_KBAND        = 22.0e6,
+    parameter real         DCO_KDCO         = 0.4e6,
+    parameter real         DCO_FIRST_EDGE   = 1.0,
+    parameter real         DTC_D0           = 0.5,
+    parameter real         DTC_LSB          = 0.005
 ) (
     // {rst_n, fref, ckv, fref_dly, q[4:0], ckr, vpa[4:0], tdc[7:0]}, din[22] first
     input  logic [22:0] din,
@@ -59,26 +58,37 @@ module funsync_mixed_cosim #(
     assign tdc      = STANDIN_SNAPSHOT != 0 ? tdc_standin : din[7:0];
 
     /* verilator lint_off PINCONNECTEMPTY */
-    funsync_loop loop (
-        .ckr          (ckr),
-        .rst_n        (rst_n),
-        .tdc          (tdc),
-        .vpa          (vpa),
-        .fcw          (21'(FCW)),
-        .acc_preset   (21'(ACC_PRESET)),
-        .k_dtc        (16'(K_DTC)),
-        .tdc_gain     (16'(TDC_GAIN)),
-        .phe_full     (16'(PHE_FULL)),
-        .kp           (12'(KP)),
-        .ki           (16'(KI)),
-        .band_preset  (5'(BAND_PRESET)),
-        .fine_preset  (16'(FINE_PRESET)),
-        .out_en_force (1'b1),
-        .dtc_code     (dtc_code),
-        .band         (band),
-        .fine         (fine),
-        .out_en       (out_en),
-        .phe          ()
+    funsync_logic #(
+        .FCW_RESET       (FCW_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .BAND_RESET      (BAND_RESET),
+        .FINE_RESET      (FINE_RESET),
+        .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
+        .K_REF_RESET     (K_REF_RESET),
+        .TDC_STAGE_RESET (TDC_STAGE_RESET),
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+    ) logic_top (
+        .fref        (fref),
+        .ckr         (ckr),
+        .div32       (count[4]),
+        .rst_n       (rst_n),
+        .tdc         (tdc),
+        .vpa         (vpa),
+        .sclk        (1'b0),
+        .scs_n       (1'b1),
+        .sdi         (1'b0),
+        .sdo         (),
+        .bias_en     (),
+        .dco_en      (),
+        .band        (band),
+        .fine        (fine),
+        .dtc_code    (dtc_code),
+        .out_en      (out_en),
+        .lock        (),
+        .lock_lost   (),
+        .ref_lost    (),
+        .cal_fail    (),
+        .fcw_refused ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

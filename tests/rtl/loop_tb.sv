@@ -3,16 +3,18 @@
 module loop_tb;
 
     // REFERENCE AND CHANNEL
-    localparam real TREF     = 20.0;                    // ns
-    localparam real T0       = 20.0;                    // ns, first FREF edge
-    localparam int  FCW      = 1028915;                 // 15.7
-    localparam real FCW_REAL = real'(FCW) / 65536.0;
-    localparam real TV       = TREF / FCW_REAL;         // ns, target DCO period
-    localparam int  CYCLES   = 36;
-    localparam real LAG      = 0.4;                     // DCO periods at the first FREF edge
-    localparam real WINDOW   = 0.05;                    // DCO periods
-    localparam int  HELD     = 20;                      // settled cycles required
-    localparam int  PULL_IN  = 7;                       // cycles allowed to settle
+    localparam real TREF       = 20.0;                  // ns
+    localparam real T0         = 20.0;                  // ns, first FREF edge
+    localparam int  FCW        = 1028915;               // 15.7
+    localparam real FCW_REAL   = real'(FCW) / 65536.0;
+    localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
+    localparam int  CYCLES     = 90;
+    localparam int  STEP_CYCLE = 60;                    // first FREF edge that comes late
+    localparam real STEP       = 0.4;                   // DCO periods
+    localparam real WINDOW     = 0.05;                  // DCO periods
+    localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
+    localparam int  HELD       = 20;                    // settled cycles required
+    localparam int  PULL_IN    = 10;                    // cycles after the step allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
@@ -25,29 +27,13 @@ module loop_tb;
     localparam real SETUP = 0.150;
     localparam real STAGE = 0.025;
 
-    // LOOP SETTINGS
-    // KP sets the per-cycle proportional gain alpha = KP * Kdco * Tref, and KI = KP * alpha / 4
-    // gives a critically damped loop of about alpha * fref / (2 pi) bandwidth.
-    localparam real ALPHA      = 0.5;
-    localparam real KP_REAL    = ALPHA / (KDCO * TREF * 1.0e-9);
-    localparam real KI_REAL    = KP_REAL * ALPHA / 4.0;
-    localparam int  KP         = int'(KP_REAL * 16.0);
-    localparam int  KI         = int'(KI_REAL * 256.0);
-    localparam int  K_DTC      = int'(TV / LSB * 128.0);
-    localparam int  TDC_GAIN   = int'(STAGE / TV * 65536.0);
-    localparam int  PHE_FULL   = 205;                   // 0.2 DCO period
-    localparam int  ACC_FRAC   = 19661;                 // 0.3
-    localparam int  CODE_START = ((65536 - ACC_FRAC) * K_DTC + (1 << 22)) >>> 23;
+    // STORED VALUES
+    localparam int MODE      = 8'h84;                   // band override, output enable forced
+    localparam int K_REF     = int'(TREF / LSB * 8.0);
+    localparam int TDC_STAGE = int'(STAGE / LSB * 16.0);
+    localparam int DCO_GAIN  = int'(1.0e9 / TREF / KDCO * 256.0);
 
-    // DCO START
-    // The first CKV edge is placed so that the edge near FREF edge 0 falls LAG periods after the
-    // point where the loop parks it (TDC start plus four and a half stages).
-    localparam real TV_START   = 1.0e9 / (F0 - KBAND * BAND - KDCO * FINE);
-    localparam real PARK       = T0 + D0 + LSB * CODE_START + SETUP + 4.5 * STAGE;
-    localparam real TARGET     = PARK + LAG * TV_START;
-    localparam real FIRST_EDGE = TARGET - TV_START * $floor(TARGET / TV_START - 1.0);
-
-    logic       fref;
+    logic       fref = 1'b0;
     logic       rst_n;
     logic       ckv;
     logic       fref_dly;
@@ -57,35 +43,54 @@ module loop_tb;
     logic [4:0] count;
     logic [4:0] vpa;
     logic [7:0] tdc;
+    logic       sdo;
+    logic       bias_en;
+    logic       dco_en;
     logic [8:0] dtc_code;
     logic [4:0] band;
     logic [7:0] fine;
     logic       out_en;
-    logic [15:0] phe;
+    logic       lock;
+    logic       lock_lost;
+    logic       ref_lost;
+    logic       cal_fail;
+    logic       fcw_refused;
 
-    funsync_loop dut (
-        .ckr          (ckr),
-        .rst_n        (rst_n),
-        .tdc          (tdc),
-        .vpa          (vpa),
-        .fcw          (21'(FCW)),
-        .acc_preset   (21'(ACC_FRAC)),
-        .k_dtc        (16'(K_DTC)),
-        .tdc_gain     (16'(TDC_GAIN)),
-        .phe_full     (16'(PHE_FULL)),
-        .kp           (12'(KP)),
-        .ki           (16'(KI)),
-        .band_preset  (5'(BAND)),
-        .fine_preset  (16'(FINE << 8)),
-        .out_en_force (1'b1),
-        .dtc_code     (dtc_code),
-        .band         (band),
-        .fine         (fine),
-        .out_en       (out_en),
-        .phe          (phe)
+    funsync_logic #(
+        .FCW_RESET       (21'(FCW)),
+        .MODE_RESET      (8'(MODE)),
+        .BAND_RESET      (5'(BAND)),
+        .FINE_RESET      (8'(FINE)),
+        .BIAS_WAIT_RESET (8'd0),
+        .K_REF_RESET     (16'(K_REF)),
+        .TDC_STAGE_RESET (8'(TDC_STAGE)),
+        .DCO_GAIN_RESET  (16'(DCO_GAIN))
+    ) dut (
+        .fref        (fref),
+        .ckr         (ckr),
+        .div32       (count[4]),
+        .rst_n       (rst_n),
+        .tdc         (tdc),
+        .vpa         (vpa),
+        .sclk        (1'b0),
+        .scs_n       (1'b1),
+        .sdi         (1'b0),
+        .sdo         (sdo),
+        .bias_en     (bias_en),
+        .dco_en      (dco_en),
+        .band        (band),
+        .fine        (fine),
+        .dtc_code    (dtc_code),
+        .out_en      (out_en),
+        .lock        (lock),
+        .lock_lost   (lock_lost),
+        .ref_lost    (ref_lost),
+        .cal_fail    (cal_fail),
+        .fcw_refused (fcw_refused)
     );
 
-    funsync_dco_standin #(.F0(F0), .KBAND(KBAND), .KDCO(KDCO), .FIRST_EDGE(FIRST_EDGE)) dco (
+    // The DCO runs from the start, as in the transistor deck, at an arbitrary phase.
+    funsync_dco_standin #(.F0(F0), .KBAND(KBAND), .KDCO(KDCO), .FIRST_EDGE(1.0)) dco (
         .band (band),
         .fine (fine),
         .en   (1'b1),
@@ -118,7 +123,7 @@ module loop_tb;
     // CKV PHASE
     int      edges = 0;
     realtime last_edge = 0.0;
-    realtime period = TV_START;
+    realtime period = TV;
 
     always @(posedge ckv) begin
         if (edges > 0)
@@ -128,37 +133,44 @@ module loop_tb;
     end
 
     // STIMULUS AND CHECK
-    // The phase error is wrapped to half a period each way, because locking onto the neighbouring
-    // CKV edge is a valid lock.
+    // The phase is taken at each FREF edge as it arrives, so the step shows as an error of STEP
+    // periods that the loop must take out. Errors are wrapped to half a period each way, because
+    // locking onto the neighbouring CKV edge is a valid lock.
+    real phase [CYCLES];
     real error [CYCLES];
-    real phase_start;
+    real settled;
     int  failures = 0;
     int  settled_from;
 
     initial begin
-        fref  = 1'b0;
-        rst_n = 1'b0;
-        #10.0 rst_n = 1'b1;
+        rst_n = 1'b1;
+        #1.0 rst_n = 1'b0;
+        #9.0 rst_n = 1'b1;
         #(T0 - 10.0);
 
-        if ((^{dtc_code, band, fine, out_en, phe}) === 1'bx) begin
-            $display("FAIL unknown output after reset: code %b band %b fine %b out_en %b phe %b",
-                     dtc_code, band, fine, out_en, phe);
+        if ((^{dtc_code, band, fine, out_en}) === 1'bx) begin
+            $display("FAIL unknown output after reset: code %b band %b fine %b out_en %b",
+                     dtc_code, band, fine, out_en);
             failures++;
         end
 
         for (int k = 0; k < CYCLES; k++) begin
-            real phase;
+            if (k == STEP_CYCLE)
+                #(STEP * TV);
             fref = 1'b1;
-            phase = real'(edges) + ($realtime - last_edge) / period;
-            if (k == 0)
-                phase_start = phase;
-            error[k] = phase - phase_start - real'(k) * FCW_REAL - LAG;
-            error[k] = error[k] - $floor(error[k] + 0.5);
+            phase[k] = real'(edges) + ($realtime - last_edge) / period - real'(k) * FCW_REAL;
             #(TREF / 2.0) fref = 1'b0;
             #(TREF / 2.0);
-            $display("cycle %2d  phase error %8.4f  phe %8.4f  tdc %08b  vpa %2d  fine %3d  code %3d",
-                     k, error[k], real'($signed(phe)) / 1024.0, tdc, vpa, fine, dtc_code);
+        end
+
+        settled = 0.0;
+        for (int k = CYCLES - SETTLED; k < CYCLES; k++)
+            settled += phase[k] - phase[CYCLES - 1] - $floor(phase[k] - phase[CYCLES - 1] + 0.5);
+        settled = phase[CYCLES - 1] + settled / real'(SETTLED);
+        for (int k = 0; k < CYCLES; k++) begin
+            error[k] = phase[k] - settled;
+            error[k] = error[k] - $floor(error[k] + 0.5);
+            $display("cycle %2d  phase error %8.4f", k, error[k]);
         end
 
         settled_from = CYCLES;
@@ -168,15 +180,15 @@ module loop_tb;
             settled_from = k;
         end
 
-        $display("KP %0d (%.3f), KI %0d (%.3f), K_DTC %0d, TDC_GAIN %0d", KP, KP_REAL, KI, KI_REAL, K_DTC, TDC_GAIN);
-        $display("start error %.4f, settled within %.2f from cycle %0d, %0d cycles held",
-                 error[0], WINDOW, settled_from, CYCLES - settled_from);
+        $display("K_REF %0d, TDC_STAGE %0d, DCO_GAIN %0d", K_REF, TDC_STAGE, DCO_GAIN);
+        $display("stepped error %.4f, settled within %.2f from cycle %0d, %0d cycles held",
+                 error[STEP_CYCLE], WINDOW, settled_from, CYCLES - settled_from);
 
-        if (error[0] > -LAG + 0.1 || error[0] < -LAG - 0.1) begin
-            $display("FAIL start lag %.4f is not about %.2f", error[0], -LAG);
+        if (error[STEP_CYCLE] < STEP - 0.1 || error[STEP_CYCLE] > STEP + 0.1) begin
+            $display("FAIL stepped error %.4f is not about %.2f", error[STEP_CYCLE], STEP);
             failures++;
         end
-        if (settled_from > PULL_IN) begin
+        if (settled_from > STEP_CYCLE + PULL_IN) begin
             $display("FAIL phase settled only from cycle %0d", settled_from);
             failures++;
         end
@@ -195,5 +207,11 @@ module loop_tb;
             $display("BENCH FAIL");
         $finish;
     end
+
+    // TRACE
+    always @(posedge ckr)
+        $display("%8.2f ns  state %0d  parked %b  phe %8.4f valid %b  tdc %08b  vpa %2d  fine %3d  code %3d  k_dtc %0d",
+                 $realtime, dut.state, dut.parked, real'(dut.phe) / 1024.0, dut.phe_valid, tdc, vpa, fine,
+                 dtc_code, dut.k_dtc);
 
 endmodule
