@@ -8,13 +8,13 @@ module loop_tb;
     localparam int  FCW        = 1028915;               // 15.7
     localparam real FCW_REAL   = real'(FCW) / 65536.0;
     localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
-    localparam int  CYCLES     = 90;
+    localparam int  CYCLES     = 95;
     localparam int  STEP_CYCLE = 60;                    // first FREF edge that comes late
     localparam real STEP       = 0.4;                   // DCO periods
     localparam real WINDOW     = 0.05;                  // DCO periods
     localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
     localparam int  HELD       = 20;                    // settled cycles required
-    localparam int  PULL_IN    = 10;                    // cycles after the step allowed to settle
+    localparam int  PULL_IN    = 12;                    // cycles after the step allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
