@@ -11,10 +11,10 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 85                 # reference cycles of the whole-loop run
+CYCLES = 38                 # reference cycles of the whole-loop run
 # The fast corner pulls in by its sixth cycle and its DCO shows no drift after the pull-in, so a shorter
 # run keeps it inside its CPU ceiling with more than 20 held cycles.
-CORNER_CYCLES = {}
+CORNER_CYCLES = {"fast": 30}
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -22,7 +22,7 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-STEP_CYCLE = 52              # first reference edge that the source delays
+STEP_CYCLE = 8              # first reference edge that the source delays
 FREF_STEP = 0.4             # that delay, DCO periods at the channel
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
@@ -429,9 +429,9 @@ def stored_values(plan):
     integral = int(round((plan["fine"] - FINE_MIDDLE) * 2**12))
     return {
         "FCW_RESET": int(round(FCW * 2**16)),
-        "MODE_RESET": MODE_OUT_EN_FORCE | 4,
+        "MODE_RESET": MODE_STORED | MODE_OUT_EN_FORCE | GEAR << 4,
         "BAND_RESET": plan["band"],
-        "FINE_RESET": int(round(plan["fine"])),
+        "INTEGRAL_RESET": integral % 2**28,
         "BIAS_WAIT_RESET": 0,
         "K_REF_RESET": int(round(T_REF / plan["lsb"] * 2**3)),
         "TDC_STAGE_RESET": int(round(plan["stage"] / plan["lsb"] * 2**4)),
