@@ -11,10 +11,10 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-CYCLES = 38                 # reference cycles of the whole-loop run
-# The fast corner pulls in by its sixth cycle and its DCO shows no drift after the pull-in, so a shorter
-# run keeps it inside its CPU ceiling with more than 20 held cycles.
-CORNER_CYCLES = {"fast": 30}
+# The stored start computes K_DTC for about 29 cycles with the DTC parked and then pulls in from
+# wherever the DCO's phase lies, up to about 15 cycles. The step follows, and the loop takes about
+# 16 cycles to settle from it before the 20 held cycles.
+CYCLES = 82                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -22,7 +22,7 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-STEP_CYCLE = 8              # first reference edge that the source delays
+STEP_CYCLE = 44             # first reference edge that the source delays
 FREF_STEP = 0.4             # that delay, DCO periods at the channel
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
@@ -299,7 +299,6 @@ def tdc_readings(path, period, cycles, half, name):
 MODE_STORED = 1 << 8
 MODE_OUT_EN_FORCE = 1 << 7
 GEAR = 0                    # 4 MHz gear, MODE bits 5:4
-FINE_MIDDLE = 128           # the integrator counts FINE codes from mid-scale
 
 
 def cosim_build(corner, top, stored):
@@ -377,17 +376,12 @@ def loop_circuit(corner, logic, standins):
     return "\n".join(lines), "v(ckv)"
 
 
-def run_cycles(corner):
-    return CORNER_CYCLES.get(corner.name, CYCLES)
-
-
 def step_delay():
     return FREF_STEP / (FCW * F_REF)
 
 
 def loop_deck(corner, logic, standins):
-    cycles = run_cycles(corner)
-    stop = T_REF0 + (cycles + 0.5) * T_REF
+    stop = T_REF0 + (CYCLES + 0.5) * T_REF
     circuit, ckv_probe = loop_circuit(corner, logic, standins)
     return "\n".join([
         f"* funsync whole loop at {corner.name}",
@@ -399,7 +393,7 @@ def loop_deck(corner, logic, standins):
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
         "Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)",
         "Xrst rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__inv_2",
-        reference_source(cycles, step_delay()),
+        reference_source(CYCLES, step_delay()),
         circuit,
         ".control",
         "set num_threads=1",
@@ -426,12 +420,11 @@ def standin_plan(target):
 
 def stored_values(plan):
     """Reset values of funsync_logic's registers for a stored start on the bench's channel."""
-    integral = int(round((plan["fine"] - FINE_MIDDLE) * 2**12))
     return {
         "FCW_RESET": int(round(FCW * 2**16)),
         "MODE_RESET": MODE_STORED | MODE_OUT_EN_FORCE | GEAR << 4,
         "BAND_RESET": plan["band"],
-        "INTEGRAL_RESET": integral % 2**28,
+        "INTEGRAL_RESET": int(round(plan["fine"] * 2**8)),
         "BIAS_WAIT_RESET": 0,
         "K_REF_RESET": int(round(T_REF / plan["lsb"] * 2**3)),
         "TDC_STAGE_RESET": int(round(plan["stage"] / plan["lsb"] * 2**4)),
@@ -477,11 +470,10 @@ def run(standins=(), presets_only=False):
     deck, ckv_probe = loop_deck(corner, logic, standins)
     folder = run_deck(corner, "loop", deck, outputs=["loop.txt"])
 
-    cycles = run_cycles(corner)
     wave = measure.read_wrdata(folder / "loop.txt")
     t = wave["time"]
     edges = measure.crossings(t, wave[ckv_probe], corner.vdd / 2, "rise")
-    phases = loop_phases(edges, cycles)
+    phases = loop_phases(edges, CYCLES)
     errors = measure.phase_errors(phases, SETTLE_CYCLES)
     held = measure.lock_cycles(errors, LOCK_TOLERANCE)
     log("cycle  phase   error (DCO cycles)")
@@ -495,7 +487,7 @@ def run(standins=(), presets_only=False):
         log(f"the reference step left only {step_error:.3f} DCO cycles of error, so the run shows no lock from a quarter period")
         held = 0
 
-    t1 = T_REF0 + cycles * T_REF
+    t1 = T_REF0 + CYCLES * T_REF
     power = measure.average_power(t, wave["i(vdda)"], corner.vdd, t1 - POWER_CYCLES * T_REF, t1)
     print(f"lock_cycles = {held}")
     print(f"start_error_cycles = {step_error:.4f}")

@@ -2,8 +2,9 @@
 
 module funsync_cosim #(
     parameter logic [20:0] FCW_RESET       = 21'd1028915,
-    parameter logic [7:0]  MODE_RESET      = 8'd0,
+    parameter logic [8:0]  MODE_RESET      = 9'd0,
     parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET  = 16'h8000,
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
@@ -20,6 +21,7 @@ module funsync_cosim #(
         .FCW_RESET       (FCW_RESET),
         .MODE_RESET      (MODE_RESET),
         .BAND_RESET      (BAND_RESET),
+        .INTEGRAL_RESET  (INTEGRAL_RESET),
         .FINE_RESET      (FINE_RESET),
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),

@@ -8,13 +8,13 @@ module loop_tb;
     localparam int  FCW        = 1028915;               // 15.7
     localparam real FCW_REAL   = real'(FCW) / 65536.0;
     localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
-    localparam int  CYCLES     = 95;
+    localparam int  CYCLES     = 98;
     localparam int  STEP_CYCLE = 60;                    // first FREF edge that comes late
     localparam real STEP       = 0.4;                   // DCO periods
     localparam real WINDOW     = 0.05;                  // DCO periods
     localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
     localparam int  HELD       = 20;                    // settled cycles required
-    localparam int  PULL_IN    = 12;                    // cycles after the step allowed to settle
+    localparam int  PULL_IN    = 18;                    // cycles after the step allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
@@ -28,7 +28,7 @@ module loop_tb;
     localparam real STAGE = 0.025;
 
     // STORED VALUES
-    localparam int MODE      = 8'h84;                   // band override, output enable forced
+    localparam int MODE      = 9'h180;                  // stored start, output enable forced, 4 MHz gear
     localparam int K_REF     = int'(TREF / LSB * 8.0);
     localparam int TDC_STAGE = int'(STAGE / LSB * 16.0);
     localparam int DCO_GAIN  = int'(1.0e9 / TREF / KDCO * 256.0);
@@ -58,9 +58,9 @@ module loop_tb;
 
     funsync_logic #(
         .FCW_RESET       (21'(FCW)),
-        .MODE_RESET      (8'(MODE)),
+        .MODE_RESET      (9'(MODE)),
         .BAND_RESET      (5'(BAND)),
-        .FINE_RESET      (8'(FINE)),
+        .INTEGRAL_RESET  (16'(FINE << 8)),
         .BIAS_WAIT_RESET (8'd0),
         .K_REF_RESET     (16'(K_REF)),
         .TDC_STAGE_RESET (8'(TDC_STAGE)),
