@@ -8,7 +8,9 @@ Closing the loop
 
 The loop was closed first with behavioural stand-ins for every analog block, and the stand-ins were then replaced by transistor cells one block at a time. Stand-ins live in ``model/standin.sv`` and run inside the same d_cosim instance as the logic (``benches/loop/funsync_mixed_cosim.sv``), because ngspice can run only one Icarus simulation a process. Each step is a run of ``python3 -m funsync.loop --standin LIST`` at tt on FCW 15.7 (785 MHz), started about 0.4 DCO cycle late, with 60 reference cycles in steps 0 and 1 and 50 after. Step 4 is the ``loop`` bench at tt in a sign-off run of commit 2ffb169 on the schematic. It settled within 5% of a period from cycle 16 and stayed there, with an overshoot of 0.054 cycle after the pull-in. The start phase was planned at 0.40 cycle from the block runs and measured at 0.403 cycle.
 
-The bench now runs 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
+The bench then ran ``funsync_loop``, a bench-only top with a fixed K_DTC, its own gains and the DTC code predicted only one cycle ahead, for 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
+
+The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start computes K_DTC with the DTC parked, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 44 on the reference source delays every FREF edge by 0.4 DCO period, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first delayed edge, and the held cycles are still counted back from the end of the run, which lasts 82 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
 
 .. image:: lock_transient.png
 
@@ -75,6 +77,11 @@ Whole loop
 - At slow the same 30-cycle run sagged to -0.054 cycle from cycle 10 to 16 after a clean pull-in and held only 13 cycles. At a fixed code (band 3, fine 134, a 600 ns run of the loop script's DCO survey at slow, schematic) the slow DCO speeds up by 2 MHz (0.25%) over 500 ns, most of it in the first 200 ns, which points again at the floating nodes of the off bank units, whose leakage at 125 °C is large enough to move them within the run. Twice the integrator gain (KI = KP·α/2, damping about 0.8) ended the sag three cycles sooner, from the same presets, and left tt and fast unchanged (25 and 24 held). The run now lasts 38 cycles. A bank that holds its off plates at a fixed level, so that the DCO neither drifts nor remembers its earlier codes, is left open in the pending list.
 - The fast corner ran 9% over its CPU ceiling with 38 cycles, while it holds from cycle 6 and shows no sag after the pull-in. It now runs 30 cycles, and slow and tt keep 38. A ``signoff sim`` of the bench at fast on commit f463034 (schematic, five to six other runs sharing the machine) held 24 cycles from a 0.35 start with the same presets as before and took 1654 CPU s, against 2286 s for 38 cycles in the sign-off run of commit 76c65cd.
 
+- The product logic changed the run in three ways, seen first in ``tests/rtl/loop_tb.sv`` (stand-ins, commit 30c35ad). The gains did not change: the 4 MHz gear takes KP = G/32 and KI = G/128 from the DCO gain G in FINE codes a unit of FCW, which is α = 0.5 and KI = KP·α/2, the values the bench-only top took.
+- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW. At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 82 cycles, about twice the CPU time.
+- A delayed FREF edge makes the DCO lead. Beyond the TDC's range the phase detector reads that lead as one count ahead with the TDC at its upper end, about -0.92 cycle for a lead of 0.4, and the reading is not a full-scale one because the count disagrees. The proportional path over-corrects and the integrator takes the whole reading, so the phase overshoots by 0.25 cycle, sits at the TDC's other end for about eight cycles and settles 16 cycles after the step (stepped error 0.40, 22 cycles held of 98). The bench-only top settled a 0.40 lag from cycle 5, because a lag stays inside the count and reads full scale.
+- The product holds the integrator for at most three full-scale readings in the 4 MHz gear, where the bench-only top held it through every one, because a longer hold can park the loop where the fixed pull-in error offsets a frequency error. In a pull-in of more than three cycles the integrator therefore winds up, which adds to the overshoot after the alignment and after the step.
+
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
 
@@ -83,7 +90,7 @@ Logic and stand-ins
 - An asynchronous reset net that starts at 0 gives the registers no edge in Icarus. The benches start reset high and then pull it low.
 - With the TDC saturated, PHE is limited to about 0.08 cycle, so pull-in from a large phase error is slow. A lead of L is acquired as a lag of 1 - L, because the first CKV edge after TDC_START becomes the reference. The whole-loop run therefore starts with a lag of about 0.4 cycle, which the loop pulls in within about ten reference cycles.
 
-- The first ``funsync_logic`` took its codes straight from TDC and VPA and registered them on CKR, as ``funsync_loop`` does. TDC and VPA settle only about two CKV periods before CKR, so that path cannot close on silicon. ``funsync_logic`` registers TDC and VPA on CKR, drives FINE and BAND with the values for the next edge and predicts DTC_CODE one cycle further ahead. The loop delay is the same in a zero-delay simulation, and the 12 ns path from CKR to FINE through the two multiplies and the sigma-delta is left for the flow.
+- The first ``funsync_logic`` took its codes straight from TDC and VPA and registered them on CKR, as ``funsync_loop`` did. TDC and VPA settle only about two CKV periods before CKR, so that path cannot close on silicon. ``funsync_logic`` registers TDC and VPA on CKR, drives FINE and BAND with the values for the next edge and predicts DTC_CODE one cycle further ahead. The loop delay is the same in a zero-delay simulation, and the 12 ns path from CKR to FINE through the two multiplies and the sigma-delta is left for the flow.
 - On exact integer channels the closed-loop gain measurement read the DCO gain 20% low with the slow stand-ins, because the quarter step of FCW that the measurement applies makes the fraction busy while the DTC is still uncalibrated, and the TDC saturates. The sign-LMS now runs while FCW is stepped on such a channel.
 - The reference-return rule (a VPA increment outside FCW ± 2) missed one gap in the stand-in bench by chance. A count two or more cycles off after the first lock is treated as a gap too.
 - A channel load cleared the output enable, but LOCK was still high at the next CKR edge and set it again, so OUT_EN stayed high through every hop. The model's assertion (OUT_EN only with LOCK on the requested FCW) caught it at every hop, and the lock detector now re-arms only after the load.
