@@ -11,10 +11,10 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-# The stored start computes K_DTC for about 29 cycles with the DTC parked and then pulls in from
-# wherever the DCO's phase lies, up to about 15 cycles. The step follows, and the loop takes about
-# 16 cycles to settle from it before the 20 held cycles.
-CYCLES = 82                 # reference cycles of the whole-loop run
+# The stored start aligns about ten cycles in from a TDC reading taken with the DTC parked, so the
+# loop first pulls in from wherever the DCO's phase lies, for up to twelve cycles. The step follows,
+# the loop settles from it in about four cycles, and 20 held cycles remain with a margin.
+CYCLES = 48                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -22,8 +22,10 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-STEP_CYCLE = 44             # first reference edge that the source delays
-FREF_STEP = 0.4             # that delay, DCO periods at the channel
+STEP_CYCLE = 22             # first reference edge that the source moves
+# The edges come earlier, so the DCO lags and the count stays right. A lead beyond the TDC's range
+# reads as a count ahead, which the 4 MHz gear overshoots by a quarter period.
+FREF_STEP = -0.3            # that move, DCO periods at the channel
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
 POWER_CYCLES = 20
@@ -208,7 +210,7 @@ def dtc_gain(corner):
 def reference_source(cycles=0, delay=0.0):
     """FREF from an ideal source through a kit inverter; the source falls where FREF should rise.
 
-    Given a delay, every reference edge from STEP_CYCLE on comes that much later.
+    Given a delay, every reference edge from STEP_CYCLE on moves by it, earlier where it is negative.
     """
     source = f"Vfref fref_src 0 pulse({{vdd}} 0 {T_REF0 - 50e-12:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})"
     if delay:

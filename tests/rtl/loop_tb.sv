@@ -8,13 +8,13 @@ module loop_tb;
     localparam int  FCW        = 1028915;               // 15.7
     localparam real FCW_REAL   = real'(FCW) / 65536.0;
     localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
-    localparam int  CYCLES     = 98;
-    localparam int  STEP_CYCLE = 60;                    // first FREF edge that comes late
-    localparam real STEP       = 0.4;                   // DCO periods
+    localparam int  CYCLES     = 48;
+    localparam int  STEP_CYCLE = 22;                    // first FREF edge that comes early
+    localparam real STEP       = 0.3;                   // DCO periods
     localparam real WINDOW     = 0.05;                  // DCO periods
     localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
     localparam int  HELD       = 20;                    // settled cycles required
-    localparam int  PULL_IN    = 18;                    // cycles after the step allowed to settle
+    localparam int  PULL_IN    = 6;                     // cycles after the step allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
@@ -70,6 +70,7 @@ module loop_tb;
         .ckr         (ckr),
         .div32       (count[4]),
         .rst_n       (rst_n),
+        .por_n       (rst_n),
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (1'b0),
@@ -133,7 +134,7 @@ module loop_tb;
     end
 
     // STIMULUS AND CHECK
-    // The phase is taken at each FREF edge as it arrives, so the step shows as an error of STEP
+    // The phase is taken at each FREF edge as it arrives, so the step shows as a lag of STEP
     // periods that the loop must take out. Errors are wrapped to half a period each way, because
     // locking onto the neighbouring CKV edge is a valid lock.
     real phase [CYCLES];
@@ -155,12 +156,13 @@ module loop_tb;
         end
 
         for (int k = 0; k < CYCLES; k++) begin
-            if (k == STEP_CYCLE)
-                #(STEP * TV);
             fref = 1'b1;
             phase[k] = real'(edges) + ($realtime - last_edge) / period - real'(k) * FCW_REAL;
             #(TREF / 2.0) fref = 1'b0;
-            #(TREF / 2.0);
+            if (k == STEP_CYCLE - 1)
+                #(TREF / 2.0 - STEP * TV);
+            else
+                #(TREF / 2.0);
         end
 
         settled = 0.0;
@@ -184,8 +186,8 @@ module loop_tb;
         $display("stepped error %.4f, settled within %.2f from cycle %0d, %0d cycles held",
                  error[STEP_CYCLE], WINDOW, settled_from, CYCLES - settled_from);
 
-        if (error[STEP_CYCLE] < STEP - 0.1 || error[STEP_CYCLE] > STEP + 0.1) begin
-            $display("FAIL stepped error %.4f is not about %.2f", error[STEP_CYCLE], STEP);
+        if (error[STEP_CYCLE] < -STEP - 0.1 || error[STEP_CYCLE] > -STEP + 0.1) begin
+            $display("FAIL stepped error %.4f is not about %.2f", error[STEP_CYCLE], -STEP);
             failures++;
         end
         if (settled_from > STEP_CYCLE + PULL_IN) begin
