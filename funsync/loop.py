@@ -11,7 +11,7 @@ from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoe
 F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
-# The stored start computes K_DTC for about 29 cycles with the DTC parked and then pulls in from
+# The stored start computes K_DTC for about 33 cycles with the DTC parked and then pulls in from
 # wherever the DCO's phase lies, up to about 15 cycles. The step follows, and the loop takes about
 # 16 cycles to settle from it before the 20 held cycles.
 CYCLES = 82                 # reference cycles of the whole-loop run

@@ -32,6 +32,7 @@ module funsync_cosim #(
         .ckr         (din[14]),
         .div32       (din[13]),
         .rst_n       (din[16]),
+        .por_n       (din[16]),   // power-on and loop reset released together
         .tdc         (din[7:0]),
         .vpa         (din[12:8]),
         .sclk        (1'b0),

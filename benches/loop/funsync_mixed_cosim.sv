@@ -74,6 +74,7 @@ module funsync_mixed_cosim #(
         .ckr         (ckr),
         .div32       (count[4]),
         .rst_n       (rst_n),
+        .por_n       (rst_n),     // power-on and loop reset released together
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (1'b0),

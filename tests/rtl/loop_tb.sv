@@ -70,6 +70,7 @@ module loop_tb;
         .ckr         (ckr),
         .div32       (count[4]),
         .rst_n       (rst_n),
+        .por_n       (rst_n),     // power-on and loop reset released together
         .tdc         (tdc),
         .vpa         (vpa),
         .sclk        (1'b0),
