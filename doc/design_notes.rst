@@ -78,7 +78,7 @@ Whole loop
 - The fast corner ran 9% over its CPU ceiling with 38 cycles, while it holds from cycle 6 and shows no sag after the pull-in. It now runs 30 cycles, and slow and tt keep 38. A ``signoff sim`` of the bench at fast on commit f463034 (schematic, five to six other runs sharing the machine) held 24 cycles from a 0.35 start with the same presets as before and took 1654 CPU s, against 2286 s for 38 cycles in the sign-off run of commit 76c65cd.
 
 - The product logic changed the run in three ways, seen first in ``tests/rtl/loop_tb.sv`` (stand-ins, commit 30c35ad). The gains did not change: the 4 MHz gear takes KP = G/32 and KI = G/128 from the DCO gain G in FINE codes a unit of FCW, which is α = 0.5 and KI = KP·α/2, the values the bench-only top took.
-- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW. At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 82 cycles, about twice the CPU time.
+- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW, and 33 since the logic waits four cycles after reset for its synchronised configuration (commit 6a9d25e). At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 82 cycles, about twice the CPU time.
 - A delayed FREF edge makes the DCO lead. Beyond the TDC's range the phase detector reads that lead as one count ahead with the TDC at its upper end, about -0.92 cycle for a lead of 0.4, and the reading is not a full-scale one because the count disagrees. The proportional path over-corrects and the integrator takes the whole reading, so the phase overshoots by 0.25 cycle, sits at the TDC's other end for about eight cycles and settles 16 cycles after the step (stepped error 0.40, 22 cycles held of 98). The bench-only top settled a 0.40 lag from cycle 5, because a lag stays inside the count and reads full scale.
 - The product holds the integrator for at most three full-scale readings in the 4 MHz gear, where the bench-only top held it through every one, because a longer hold can park the loop where the fixed pull-in error offsets a frequency error. In a pull-in of more than three cycles the integrator therefore winds up, which adds to the overshoot after the alignment and after the step.
 
