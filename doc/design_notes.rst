@@ -10,7 +10,7 @@ The loop was closed first with behavioural stand-ins for every analog block, and
 
 The bench then ran ``funsync_loop``, a bench-only top with a fixed K_DTC, its own gains and the DTC code predicted only one cycle ahead, for 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
 
-The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start computes K_DTC with the DTC parked, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 44 on the reference source delays every FREF edge by 0.4 DCO period, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first delayed edge, and the held cycles are still counted back from the end of the run, which lasts 82 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
+The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start computes K_DTC with the DTC parked, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 48 on the reference source delays every FREF edge by 0.4 DCO period, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first delayed edge, and the held cycles are still counted back from the end of the run, which lasts 86 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
 
 .. image:: lock_transient.png
 
@@ -78,7 +78,7 @@ Whole loop
 - The fast corner ran 9% over its CPU ceiling with 38 cycles, while it holds from cycle 6 and shows no sag after the pull-in. It now runs 30 cycles, and slow and tt keep 38. A ``signoff sim`` of the bench at fast on commit f463034 (schematic, five to six other runs sharing the machine) held 24 cycles from a 0.35 start with the same presets as before and took 1654 CPU s, against 2286 s for 38 cycles in the sign-off run of commit 76c65cd.
 
 - The product logic changed the run in three ways, seen first in ``tests/rtl/loop_tb.sv`` (stand-ins, commit 30c35ad). The gains did not change: the 4 MHz gear takes KP = G/32 and KI = G/128 from the DCO gain G in FINE codes a unit of FCW, which is α = 0.5 and KI = KP·α/2, the values the bench-only top took.
-- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW, and 33 since the logic waits four cycles after reset for its synchronised configuration (commit 6a9d25e). At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 82 cycles, about twice the CPU time.
+- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW, and 33 since the logic waits four cycles after reset for its synchronised configuration (commit 6a9d25e). At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 86 cycles, about twice the CPU time.
 - A delayed FREF edge makes the DCO lead. Beyond the TDC's range the phase detector reads that lead as one count ahead with the TDC at its upper end, about -0.92 cycle for a lead of 0.4, and the reading is not a full-scale one because the count disagrees. The proportional path over-corrects and the integrator takes the whole reading, so the phase overshoots by 0.25 cycle, sits at the TDC's other end for about eight cycles and settles 16 cycles after the step (stepped error 0.40, 22 cycles held of 98). The bench-only top settled a 0.40 lag from cycle 5, because a lag stays inside the count and reads full scale.
 - The product holds the integrator for at most three full-scale readings in the 4 MHz gear, where the bench-only top held it through every one, because a longer hold can park the loop where the fixed pull-in error offsets a frequency error. In a pull-in of more than three cycles the integrator therefore winds up, which adds to the overshoot after the alignment and after the step.
 

@@ -14,7 +14,7 @@ FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
 # The stored start computes K_DTC for about 33 cycles with the DTC parked and then pulls in from
 # wherever the DCO's phase lies, up to about 15 cycles. The step follows, and the loop takes about
 # 16 cycles to settle from it before the 20 held cycles.
-CYCLES = 82                 # reference cycles of the whole-loop run
+CYCLES = 86                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
@@ -22,7 +22,7 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-STEP_CYCLE = 44             # first reference edge that the source delays
+STEP_CYCLE = 48             # first reference edge that the source delays
 FREF_STEP = 0.4             # that delay, DCO periods at the channel
 SETTLE_CYCLES = 10          # cycles that define the settled phase
 LOCK_TOLERANCE = 0.05       # share of a DCO period
