@@ -82,7 +82,7 @@ Whole loop
 - A delayed FREF edge makes the DCO lead. Beyond the TDC's range the phase detector reads that lead as one count ahead with the TDC at its upper end, about -0.92 cycle for a lead of 0.4, and the reading is not a full-scale one because the count disagrees. The proportional path over-corrects and the integrator takes the whole reading, so the phase overshoots by 0.25 cycle, sits at the TDC's other end for about eight cycles and settles 16 cycles after the step (stepped error 0.40, 22 cycles held of 98). The bench-only top settled a 0.40 lag from cycle 5, because a lag stays inside the count and reads full scale.
 - The product holds the integrator for at most three full-scale readings in the 4 MHz gear, where the bench-only top held it through every one, because a longer hold can park the loop where the fixed pull-in error offsets a frequency error. In a pull-in of more than three cycles the integrator therefore winds up, which adds to the overshoot after the alignment and after the step.
 - The bench itself ran once in its stand-in form, ``python3 -m funsync.loop --standin dco,dtc,vpa,snapshot`` at tt on commit 1545697, with only the bias and output buffer on transistors. The loop closed 0.47 cycle out at cycle 35, and a count-error kick at cycle 42 left it 0.09 cycle out when the step came at cycle 48. The stepped error read 0.39 cycle, the phase held within 5% from cycle 57, and the run held 29 cycles in 10.3 CPU minutes.
-- The transistor runs of commit 30c35ad (82 cycles, step at cycle 44) were started at slow, fast and tt side by side on a machine with a load of 15 to 20 on eight cores. Each got about 35% of a core and was stopped by the bench's 90-minute limit after 63 minutes of its deck and about 22 CPU minutes, so no transistor figure of the product logic exists yet. At the 0.7 to 0.9 CPU minutes a cycle of the bench-only runs, the 86-cycle run needs about 60 to 80 CPU minutes a corner.
+- The transistor runs of commit 30c35ad (82 cycles, step at cycle 44) were started at slow, fast and tt side by side on a machine with a load of 15 to 20 on eight cores. Each got about 35% of a core (22 CPU minutes in the first 63 minutes of its deck) and was stopped by the bench's 90-minute limit, so no transistor figure of the product logic exists yet. At the 0.7 to 0.9 CPU minutes a cycle of the bench-only runs, the 86-cycle run needs about 60 to 80 CPU minutes a corner.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
