@@ -12,9 +12,9 @@ F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
 # The stored start aligns about ten cycles in from a TDC reading taken with the DTC parked, so the
-# loop first pulls in from wherever the DCO's phase lies, for up to twelve cycles. The step follows,
-# the loop settles from it in about four cycles, and 20 held cycles remain with a margin.
-CYCLES = 48                 # reference cycles of the whole-loop run
+# loop first pulls in from wherever the DCO's phase lies, for up to twelve cycles. The step follows.
+# At tt the loop then undershoots by just over 5% and settles about 12 cycles after the step.
+CYCLES = 58                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
 TMAX = 25e-12               # largest time step, block runs and the whole loop alike
