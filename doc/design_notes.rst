@@ -10,7 +10,7 @@ The loop was closed first with behavioural stand-ins for every analog block, and
 
 The bench then ran ``funsync_loop``, a bench-only top with a fixed K_DTC, its own gains and the DTC code predicted only one cycle ahead, for 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
 
-The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start computes K_DTC with the DTC parked, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 48 on the reference source delays every FREF edge by 0.4 DCO period, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first delayed edge, and the held cycles are still counted back from the end of the run, which lasts 86 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
+The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start takes K_DTC and the TDC gain of its stored channel, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 22 on the reference source moves every FREF edge 0.3 DCO period earlier, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first moved edge, and the held cycles are still counted back from the end of the run, which lasts 58 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
 
 .. image:: lock_transient.png
 
@@ -78,11 +78,41 @@ Whole loop
 - The fast corner ran 9% over its CPU ceiling with 38 cycles, while it holds from cycle 6 and shows no sag after the pull-in. It now runs 30 cycles, and slow and tt keep 38. A ``signoff sim`` of the bench at fast on commit f463034 (schematic, five to six other runs sharing the machine) held 24 cycles from a 0.35 start with the same presets as before and took 1654 CPU s, against 2286 s for 38 cycles in the sign-off run of commit 76c65cd.
 
 - The product logic changed the run in three ways, seen first in ``tests/rtl/loop_tb.sv`` (stand-ins, commit 30c35ad). The gains did not change: the 4 MHz gear takes KP = G/32 and KI = G/128 from the DCO gain G in FINE codes a unit of FCW, which is α = 0.5 and KI = KP·α/2, the values the bench-only top took.
-- The stored start spends its first 29 cycles with the DTC parked while it computes K_DTC = K_REF/FCW, and 33 since the logic waits four cycles after reset for its synchronised configuration (commit 6a9d25e). At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 86 cycles, about twice the CPU time.
+- The stored start first spent 29 cycles with the DTC parked while it computed K_DTC = K_REF/FCW, and 33 since the logic waits four cycles after reset for its synchronised configuration (commit 6a9d25e). At the parked code the TDC reads an end for most DCO phases, so the alignment only nulls up to four stages and the loop then pulls in from wherever the phase lay. In the stand-in bench it closed 0.41 cycle out and held within 5% from cycle 42. Both parts come before the reference step, so the run grows from 38 to 86 cycles, about twice the CPU time.
 - A delayed FREF edge makes the DCO lead. Beyond the TDC's range the phase detector reads that lead as one count ahead with the TDC at its upper end, about -0.92 cycle for a lead of 0.4, and the reading is not a full-scale one because the count disagrees. The proportional path over-corrects and the integrator takes the whole reading, so the phase overshoots by 0.25 cycle, sits at the TDC's other end for about eight cycles and settles 16 cycles after the step (stepped error 0.40, 22 cycles held of 98). The bench-only top settled a 0.40 lag from cycle 5, because a lag stays inside the count and reads full scale.
 - The product holds the integrator for at most three full-scale readings in the 4 MHz gear, where the bench-only top held it through every one, because a longer hold can park the loop where the fixed pull-in error offsets a frequency error. In a pull-in of more than three cycles the integrator therefore winds up, which adds to the overshoot after the alignment and after the step.
 - The bench itself ran once in its stand-in form, ``python3 -m funsync.loop --standin dco,dtc,vpa,snapshot`` at tt on commit 1545697, with only the bias and output buffer on transistors. The loop closed 0.47 cycle out at cycle 35, and a count-error kick at cycle 42 left it 0.09 cycle out when the step came at cycle 48. The stepped error read 0.39 cycle, the phase held within 5% from cycle 57, and the run held 29 cycles in 10.3 CPU minutes.
 - The transistor runs of commit 30c35ad (82 cycles, step at cycle 44) were started at slow, fast and tt side by side on a machine with a load of 15 to 20 on eight cores. Each got about 35% of a core (22 CPU minutes in the first 63 minutes of its deck) and was stopped by the bench's 90-minute limit, so no transistor figure of the product logic exists yet. At the 0.7 to 0.9 CPU minutes a cycle of the bench-only runs, the 86-cycle run needs about 60 to 80 CPU minutes a corner.
+
+- The 33 parked cycles went away with a stored K_DTC. At each lock the logic keeps K_DTC, the TDC gain and the FCW of the channel beside the four stored registers, and a stored start on that same channel takes them at once and skips the divide (commit c9968aa). A write of STORED_K_REF, or a start on another channel, divides as before. The stand-in bench's stored start then locked at 2.51 us instead of 3.01 us, and the alignment came at cycle 9. The alignment still reads the TDC with the DTC parked, so the loop pulls in from up to half a period for about twelve cycles.
+- A lead beyond the TDC's range overshoots, so the reference edges now come early, which the loop sees as a lag within the count. In ``tests/rtl/loop_tb.sv`` (stand-ins, DCO start phases from 1.0 to 2.05 ns) a lag of 0.28 to 0.30 period at cycle 22 settled within 5% in three to four cycles with no overshoot, against six cycles and an overshoot to the 5% edge for 0.4.
+- The transistor runs of commit 8c42ab0 (48 cycles, edges 0.3 period early from cycle 22; ``signoff sim`` of the ``loop`` bench, schematic, started side by side on a machine with a load of 15 to 20 for their first 50 minutes) gave these figures.
+
+.. list-table:: Whole loop on ``funsync_logic``, 48 cycles (schematic, commit 8c42ab0)
+   :header-rows: 1
+
+   * - Corner
+     - Error at the first moved edge (period)
+     - Held within 5% from cycle
+     - Cycles held
+     - CPU minutes
+   * - tt
+     - 0.365
+     - 34
+     - 14
+     - 39.3
+   * - slow
+     - 0.253
+     - 25
+     - 23
+     - 37.8
+   * - fast
+     - 0.302
+     - 25
+     - 23
+     - 46.1
+
+- At tt the pull-in after the alignment left +0.05 period when the step came, so the loop took out 0.365 period, undershot to -0.053 for five cycles and held from cycle 34. At slow the loop still sat 0.07 period short from its pull-in, the sag seen before with the bench-only top, so the moved edges read only 0.253, just over the quarter period the bench asks for. The run therefore lasts 58 cycles, which leaves 24 held cycles at tt if the first 48 cycles repeat, as they do in a deterministic deck with the same time step. That is 58 reference cycles against the plan's 38, about 47 CPU minutes at tt on this machine. A start whose alignment reads the TDC inside its range, so that no pull-in precedes the step, would bring the run back near 30 cycles.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~

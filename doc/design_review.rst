@@ -159,7 +159,7 @@ Findings
      - The transistor loop ran a bench-only logic top. The ``loop`` deck drove ``funsync_top`` from ``funsync_loop``, whose phase detector has LOOKAHEAD off, a timing that cannot close on silicon. ``funsync_logic`` registers TDC and VPA and predicts the DTC code one cycle further, and had never closed the loop on transistors.
      - Serious
      - A stored-calibration start of the product logic, used by every transistor run. The bench-only top goes away.
-     - Not built yet. ``lock_transistors``, ``model_agreement`` and ``output_pulse`` on ``funsync_logic``
+     - In part. ``lock_transistors`` on ``funsync_logic`` in its stored start (``loop`` bench). ``model_agreement`` and ``output_pulse``: not built yet
    * - 30
      - The DCO was 20 dB noisier than its budget. The noise budget's simulated device noise gave L(1 MHz) = -72.3 dBc/Hz and 86.7 ps of the 87.2 ps total at tt, 88% of it flicker of the bias diode (1 µm²) mirrored 19 times into every ring stage through an unfiltered VBN.
      - Serious
@@ -194,12 +194,12 @@ Findings
      - A stored start that misses its channel hangs. A stored FINE of 20 and a restart 10 mV lower need FINE below 0, and the output stays gated with no flag. Registers written before reset release were cleared by the same reset.
      - Serious
      - The register block has its own power-on reset, and a stored start with no lock in 8 µs, or FINE at the tracking margin, flags and falls back to the band search.
-     - Not built yet. Stored-start cases of the ``logic`` bench (model) and ``tests/rtl/reset_tb.sv``
+     - The ``stored_*`` cases of the ``logic`` bench (model), the stored cases of ``tests/rtl/logic_tb.sv`` and both resets in ``tests/rtl/reset_tb.sv``
    * - 37
      - A stored start removes the phase error that the lock row must correct. The accumulator load nulls PHE, so a ``loop`` run started in that mode would count cycles of a loop that corrected nothing.
      - Serious
      - After the load the bench steps the FREF source by at least a quarter DCO period.
-     - Not built yet. ``lock_transistors``
+     - ``lock_transistors``, whose ``loop`` bench moves the reference edges 0.3 DCO period early at cycle 22 and refuses a run whose error there is under a quarter period
    * - 38
      - The bias wait predates the filters. With FAST high the bias still charges about 5 pF on VBN and then VBPD, about 0.3 µs at the 25 µA of the cold slow crossing, against a 0.2 µs wait, so the first search count can read a ring still speeding up.
      - Serious

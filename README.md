@@ -68,7 +68,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 58 reference cycles at every corner
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 32 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
