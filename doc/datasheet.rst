@@ -152,7 +152,7 @@ Band tracking works as after a full start, but its band step is 3% of the channe
 
 The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update puts FINE at code 16 or below or 239 or above before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
 
-The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, commit 95c2f2c, ``python3 -m funsync.logic_bench``). The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
+The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit 0ab891f, where a start on the stored channel takes its stored K_DTC, and the K_REF errors from commit 95c2f2c, before that. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
 
 .. list-table::
    :header-rows: 1
@@ -162,28 +162,28 @@ The logic bench ran the stored start on FCW 15.7 with stored values taken from t
      - Lock after reset release
      - K_REF error at 100 us
    * - Stored values of the channel, 271 kHz a FINE code
-     - 3.18 us
+     - 2.68 us
      - -0.35%
    * - The same at 367 kHz
-     - 3.18 us
+     - 2.68 us
      - -0.15%
    * - The same at 469 kHz
-     - 3.18 us
+     - 2.68 us
      - -0.01%
    * - Stored FINE 10 codes high
-     - 3.18 us
+     - 2.68 us
      - 0.19%
    * - Stored K_REF 5% high
-     - 3.58 us
+     - 2.68 us
      - -0.11%
    * - Stored FINE 20, supply 10 mV below the stored lock (falls back)
-     - 16.44 us
+     - 16.02 us
      - 0.08%
    * - RST_N again 1.27 us into the stored start
-     - 3.17 us after the second release
+     - 2.67 us after the second release
      - -0.25%
 
-In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. The margin was reached and the band search started 1.0 us after reset release. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
+In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
 
 Timing
 ------
