@@ -13,7 +13,7 @@ T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
 # The stored start aligns about ten cycles in from a TDC reading taken with the DTC parked, so the
 # loop first pulls in from wherever the DCO's phase lies, for up to twelve cycles. The step follows.
-# At tt the loop then undershoots by just over 5% and settles about 12 cycles after the step.
+# At tt the loop then undershoots by about 5% and settles about 12 cycles after the step.
 CYCLES = 58                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
@@ -435,7 +435,7 @@ def stored_values(plan):
 
 
 def loop_phases(edges, cycles):
-    """CKV phase at each reference edge as the source delivers it, the stepped ones late."""
+    """CKV phase at each reference edge as the source delivers it, the moved ones early."""
     early = measure.reference_phase(edges, T_REF0, T_REF, FCW)
     late = measure.reference_phase(edges, T_REF0 + step_delay(), T_REF, FCW)
     return np.concatenate([early[:STEP_CYCLE], late[STEP_CYCLE:cycles]])

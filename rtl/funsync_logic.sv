@@ -1340,14 +1340,13 @@ module funsync_logic #(
                 stored_integral <= stored_integral_set;
             else if (stored_capture)
                 stored_integral <= 16'(integrator >>> 4) + FINE_MIDDLE;
-            if (stored_write[2])
+            if (stored_write[2]) begin
                 stored_k_ref <= stored_k_ref_set;
-            else if (stored_capture)
-                stored_k_ref <= k_ref;
-            if (stored_write[2])
                 stored_exact <= 1'b0;
-            else if (stored_capture)
+            end else if (stored_capture) begin
+                stored_k_ref <= k_ref;
                 stored_exact <= 1'b1;
+            end
             if (stored_capture) begin
                 stored_k_dtc    <= k_dtc;
                 stored_tdc_gain <= tdc_gain;
