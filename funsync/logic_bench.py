@@ -73,23 +73,28 @@ CASES = {
     "stored_k_ref_5": (15.7, 0x100, None),
     "stored_fallback": (15.7, 0x100, None),
     "stored_reset": (15.7, 0x100, None),
+    "stored_supply_40": (15.7, 0x100, None),
+    "stored_load_ramp": (15.7, 0x100, None),
+    "stored_relock_12.0": (12.0, 0, None),
+    "load_same": (15.7, 0, None),
 }
 
 
 # STORED STARTS
 # name: (FINE codes added to the stored FINE, K_REF factor, FINE of the stored lock or None for the
-# band nearest mid-scale). A stored FINE of its own is reached by a supply offset at the storing lock,
-# and the start then runs SUPPLY_STEP below that supply.
+# band nearest mid-scale, supply of the start less that of the storing lock in V). A stored FINE of
+# its own is reached by a supply offset at the storing lock.
 STORED = {
-    "stored_271": (0.0, 1.0, None),
-    "stored_367": (0.0, 1.0, None),
-    "stored_469": (0.0, 1.0, None),
-    "stored_fine_10": (10.0, 1.0, None),
-    "stored_k_ref_5": (0.0, 1.05, None),
-    "stored_fallback": (0.0, 1.0, 20.0),
-    "stored_reset": (0.0, 1.0, None),
+    "stored_271": (0.0, 1.0, None, 0.0),
+    "stored_367": (0.0, 1.0, None, 0.0),
+    "stored_469": (0.0, 1.0, None, 0.0),
+    "stored_fine_10": (10.0, 1.0, None, 0.0),
+    "stored_k_ref_5": (0.0, 1.05, None, 0.0),
+    "stored_fallback": (0.0, 1.0, 20.0, -0.010),
+    "stored_reset": (0.0, 1.0, None, 0.0),
+    "stored_supply_40": (0.0, 1.0, None, 0.040),
+    "stored_load_ramp": (0.0, 1.0, None, 0.030),
 }
-SUPPLY_STEP = -0.010          # V
 
 
 # SUPPLY SLEW
@@ -169,14 +174,43 @@ def stored_values(periods, delays, fcw, pushing, fine=None):
     return band, point, true_k_ref(delays, fcw), GAIN_RATIO * FREF / local, supply
 
 
+def band_steps(periods, band, point):
+    """FINE change that keeps the frequency of FINE point in band when BAND steps up and when it steps
+    down, as the gain measurement finds it, extrapolated past the bank's ends on the local slope."""
+    frequency = 1e9 / periods
+    low = int(min(max(np.floor(point), 0), 254))
+    target = frequency[band, low] + (point - low) * (frequency[band, low + 1] - frequency[band, low])
+    steps = []
+    for neighbour in (band + 1, band - 1):
+        if not 0 <= neighbour < 32:
+            steps.append(None)
+            continue
+        row = frequency[neighbour]
+        if target > row[0]:
+            steps.append((row[0] - target) / (row[0] - row[16]) * 16 - point)
+        elif target < row[-1]:
+            steps.append(255 + (row[-1] - target) / (row[-17] - row[-1]) * 16 - point)
+        else:
+            steps.append(float(np.interp(target, row[::-1], np.arange(255, -1, -1))) - point)
+    up, down = steps
+    return (-down if up is None else up), (-up if down is None else down)
+
+
+def step_word(step):
+    """A band step in FINE codes as the logic's signed 9.7 register word."""
+    return int(round(step * 128)) & 0xffff
+
+
 def stored_arguments(name, fcw, folder):
     """Parameters and plusargs of a stored-start case, from the tables in folder."""
     periods, delays, blocks = read_tables(folder)
-    offset, factor, fine = STORED[name]
+    offset, factor, fine, supply_step = STORED[name]
     band, point, k_ref, gain, supply = stored_values(periods, delays, fcw, blocks_scalar(blocks, "pushing"), fine)
     parameters = {"BAND_RESET": band, "INTEGRAL_RESET": int(round((point + offset) * 256)),
                   "K_REF_RESET": int(round(k_ref * factor * 8)), "DCO_GAIN_RESET": int(round(gain * 256))}
-    extra = [f"+supply={supply + SUPPLY_STEP:.5f}"] if fine is not None else []
+    up, down = band_steps(periods, band, point)
+    parameters.update(STEP_UP_RESET=step_word(up), STEP_DOWN_RESET=step_word(down))
+    extra = [f"+supply={supply + supply_step:.5f}"] if supply + supply_step != 0.0 else []
     return tuple(parameters.items()), extra
 
 

@@ -7,7 +7,9 @@ module funsync_logic_tb #(
     parameter logic [4:0]  BAND_RESET     = 5'd16,
     parameter logic [15:0] INTEGRAL_RESET = 16'h8000,
     parameter logic [15:0] K_REF_RESET    = 16'd29408,
-    parameter logic [15:0] DCO_GAIN_RESET = 16'd34871
+    parameter logic [15:0] DCO_GAIN_RESET = 16'd34871,
+    parameter logic [15:0] STEP_UP_RESET  = 16'hdff7,
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
 ) ();
 
     localparam real T_REF     = 20.0;       // ns
@@ -38,7 +40,9 @@ module funsync_logic_tb #(
         .BAND_RESET     (BAND_RESET),
         .INTEGRAL_RESET (INTEGRAL_RESET),
         .K_REF_RESET    (K_REF_RESET),
-        .DCO_GAIN_RESET (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET (DCO_GAIN_RESET),
+        .STEP_UP_RESET  (STEP_UP_RESET),
+        .STEP_DOWN_RESET (STEP_DOWN_RESET)
     ) dut (
         .fref          (fref),
         .rst_n         (rst_n),
@@ -1094,6 +1098,175 @@ module funsync_logic_tb #(
         stored_start(1'b0);
     endtask
 
+    // SUPPLY RAMP IN LOCK
+    // The supply moves from its present offset to ramp_end over ramp_us, and LOCK and OUT_EN must
+    // hold through the band-tracking steps it forces and 200 cycles after the ramp.
+    task automatic ramp_hold(input real ramp_end, input real ramp_us);
+        int          cycles;
+        int          drops;
+        int          lost_at;
+        real         ramp_start;
+        logic [4:0]  band_before;
+        logic [15:0] track_start;
+        cycles      = int'(ramp_us * 1000.0 / T_REF);
+        ramp_start  = dut.dco.supply_offset;
+        band_before = dut.logic_top.band;
+        track_start = dut.logic_top.track_count;
+        drops       = 0;
+        lost_at     = -1;
+        for (int k = 1; k <= cycles + 200; k++) begin
+            @(posedge fref);
+            if (k <= cycles)
+                dut.dco.supply_offset = ramp_start + (ramp_end - ramp_start) * k / cycles;
+            #1.0;
+            if (dut.logic_top.band_pending === 1'b1 && dut.logic_top.state == 3'd6)
+                $display("band %0d to %0d at %.1f us into the ramp, integrator %.1f codes, step %.1f codes",
+                         dut.logic_top.band_q, dut.logic_top.band_target, k * T_REF / 1000.0,
+                         real'(dut.logic_top.integrator) / 4096.0, real'(dut.logic_top.load_value_q -
+                         dut.logic_top.integrator) / 4096.0);
+            if (lock !== 1'b1 || out_en !== 1'b1) begin
+                if (lost_at < 0)
+                    lost_at = k;
+                drops = drops + 1;
+            end
+        end
+        $display("supply %+.0f to %+.0f mV over %.0f us: band %0d to %0d, %0d tracking steps, LOCK_LOST %b",
+                 1000.0 * ramp_start, 1000.0 * ramp_end, ramp_us, band_before, dut.logic_top.band,
+                 dut.logic_top.track_count - track_start, lock_lost);
+        if (drops > 0)
+            $display("LOCK or OUT_EN low in %0d cycles, first at %.1f us into the ramp", drops, lost_at * T_REF / 1000.0);
+        check(dut.logic_top.track_count != track_start, "band tracking steps with the supply");
+        check(drops == 0 && lock === 1'b1 && lock_lost === 1'b0, "LOCK and OUT_EN held through the ramp, no loss flag");
+        frequency_check("after the ramp");
+    endtask
+
+    // A load of 15.75 during the stored acquisition, then a supply ramp that steps the band. The
+    // start is taken again under RST_N so that the FCW words are in place before it.
+    task automatic stored_load_ramp();
+        logic [23:0] frame;
+        logic [20:0] word;
+        word  = 21'd1032192;
+        rst_n = 1'b0;
+        spi_write(7'h02, word[15:0]);
+        frame = {1'b1, 7'h03, 16'd0};
+        scs_n = 1'b0;
+        #(T_SCLK / 2);
+        for (int k = 0; k < 23; k++) begin
+            sdi = frame[23 - k];
+            #(T_SCLK / 2) sclk = 1'b1;
+            #(T_SCLK / 2) sclk = 1'b0;
+        end
+        rst_n    = 1'b1;
+        released = $realtime;
+        out_time = -1.0;
+        out_rises = 0;
+        clear_lock_records();
+        wait (dut.logic_top.state == 3'd3 && dut.logic_top.stored_run === 1'b1);
+        wait_cycles(20);
+        requested_fcw = word;
+        sdi = frame[0];
+        #(T_SCLK / 2) sclk = 1'b1;
+        #(T_SCLK / 2) sclk = 1'b0;
+        #(T_SCLK / 2) scs_n = 1'b1;
+        do @(posedge dut.ckr); while (dut.logic_top.load_event !== 1'b1);
+        $display("load of %.4f MHz at %.2f us after reset release: state %0d, stored start %b",
+                 word_mhz(word), ($realtime - released) / 1000.0, dut.logic_top.state, dut.logic_top.stored_run);
+        check(dut.logic_top.state == 3'd3 && dut.logic_top.stored_run === 1'b1, "load lands in the stored acquisition");
+        wait_lock(1000);
+        start_checks(20.0);
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              "first lock held for 200 cycles");
+        ramp_hold(0.070, 133.0);
+    endtask
+
+    // A full start on 12.0 leaves its values in the stored registers, and a stored start from them
+    // under RST_N must hold lock through the band-tracking steps of a falling supply.
+    task automatic stored_relock();
+        int searched;
+        wait_lock(1000);
+        start_checks(20.0);
+        wait_cycles(200);
+        spi_write(7'h04, 16'h0100);
+        rst_n = 1'b0;
+        #(T_RELEASE) rst_n = 1'b1;
+        released  = $realtime;
+        out_time  = -1.0;
+        out_rises = 0;
+        clear_lock_records();
+        searched = 0;
+        while (lock !== 1'b1 && $realtime - released < 20000.0) begin
+            @(posedge dut.ckr);
+            if (dut.logic_top.state == 3'd1)
+                searched = 1;
+        end
+        $display("stored start from the lock's values: band %0d, FINE %.2f, gain %.1f, band steps %.1f and %.1f codes",
+                 dut.logic_top.stored_band, real'(dut.logic_top.stored_integral) / 256.0,
+                 real'(dut.logic_top.stored_gain) / 256.0, real'(dut.logic_top.step_up) / 4096.0,
+                 real'(dut.logic_top.step_down) / 4096.0);
+        start_checks(8.0);
+        check(searched == 0 && dut.logic_top.stored_miss === 1'b0, "stored start needs no band search");
+        wait_cycles(200);
+        ramp_hold(-0.080, 200.0);
+    endtask
+
+    // A load of the FCW in use leaves the loop alone, also in integer-N, where a load that keeps the
+    // integer channel moves only the request. A load of the same word during the relock of a mode
+    // change must not disturb it.
+    task automatic load_same();
+        int      drops;
+        realtime start;
+        wait_lock(1000);
+        wait_cycles(200);
+        clear_lock_records();
+
+        drops = 0;
+        fork
+            load_channel(FCW_RESET);
+            forever @(negedge lock or negedge out_en) drops = drops + 1;
+        join_any
+        disable fork;
+        wait_cycles(500);
+        $display("load of the FCW in use: %0d drops of LOCK or OUT_EN, state %0d", drops, dut.logic_top.state);
+        check(drops == 0 && lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && dut.logic_top.state == 3'd6,
+              "a load of the FCW in use keeps LOCK and OUT_EN");
+
+        // Into integer-N with the same word loaded during the relock
+        clear_lock_records();
+        out_time      = -1.0;
+        requested_fcw = {FCW_RESET[20:16], 16'd0};
+        spi_write(7'h01, 16'(FCW_RESET[20:16]));
+        spi_write(7'h02, FCW_RESET[15:0]);
+        start = $realtime;
+        spi_write(7'h04, 16'h0001);
+        spi_write(7'h03, 16'd0);
+        $display("load of the same word %.2f us after the MODE frame, state %0d", ($realtime - start) / 1000.0,
+                 dut.logic_top.state);
+        wait_lock(1000);
+        $display("integer-N relock %.2f us after the MODE frame", (lock_time - start) / 1000.0);
+        check(lock_time > 0.0 && lock_time - start <= 20000.0 && wrong_locks == 0,
+              "integer-N relock within 20 us with the same word loaded");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0 && lock_rises == 1,
+              "integer-N relock held with no loss flagged");
+        frequency_check("integer-N");
+
+        // A new word on the same integer channel
+        drops = 0;
+        fork
+            load_channel({FCW_RESET[20:16], 16'h4ccd});
+            forever @(negedge lock or negedge out_en) drops = drops + 1;
+        join_any
+        disable fork;
+        requested_fcw = {FCW_RESET[20:16], 16'd0};
+        wait_cycles(500);
+        check(drops == 0 && lock === 1'b1 && out_en === 1'b1 && dut.logic_top.fcw_request == {FCW_RESET[20:16], 16'h4ccd},
+              "in integer-N a load on the same integer channel keeps lock and takes the word");
+
+        // Out of integer-N onto the new word
+        mode_step(8'h00, {FCW_RESET[20:16], 16'h4ccd}, "out of integer-N");
+    endtask
+
     // SCENARIO
     initial begin
         if (!$value$plusargs("case=%s", case_name))
@@ -1161,6 +1334,12 @@ module funsync_logic_tb #(
             stored_start(1'b1);
         else if (case_name == "stored_reset")
             stored_reset();
+        else if (case_name == "stored_load_ramp")
+            stored_load_ramp();
+        else if (case_name == "stored_relock_12.0")
+            stored_relock();
+        else if (case_name == "load_same")
+            load_same();
         else if (case_name.substr(0, 6) == "stored_")
             stored_start(1'b0);
         else

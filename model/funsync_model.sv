@@ -17,6 +17,8 @@ module funsync_model #(
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
+    parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
     parameter int          FCW_CYCLES      = 16     // reference cycles of the frequency check at OUT_EN
 ) (
     input  logic        fref,
@@ -60,7 +62,9 @@ module funsync_model #(
         .FINE_RESET      (FINE_RESET),
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
-        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET),
+        .STEP_UP_RESET   (STEP_UP_RESET),
+        .STEP_DOWN_RESET (STEP_DOWN_RESET)
     ) logic_top (
         .fref        (fref),
         .ckr         (ckr),

@@ -9,6 +9,8 @@ module funsync_logic #(
     parameter logic [15:0] K_REF_RESET     = 16'd29408,    // 3676 DTC codes a reference period, 13.3
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,       // 6.75 DTC codes a TDC stage, 4.4
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,    // 136.2 FINE codes a unit of FCW, 8.8
+    parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,     // stored band steps, -64.07 and 71.38 FINE codes, signed 9.7
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
     // stored K_DTC and TDC_GAIN of the channel FCW_RESET, as the dividers give them from the values above
     parameter logic [15:0] K_DTC_RESET     = 16'(((44'(K_REF_RESET) << 28) / 44'(FCW_RESET)) >> 8),
     parameter logic [15:0] TDC_GAIN_RESET  = 16'((27'(TDC_STAGE_RESET) << 19) / 27'(K_DTC_RESET))
@@ -95,11 +97,15 @@ module funsync_logic #(
     logic [15:0] stored_integral_set;
     logic [15:0] stored_k_ref_set;
     logic [15:0] stored_gain_set;
-    logic [3:0]  stored_toggles;
+    logic [15:0] stored_step_up_set;
+    logic [15:0] stored_step_down_set;
+    logic [5:0]  stored_toggles;
     logic [4:0]  stored_band_published;
     logic [15:0] stored_integral_published;
     logic [15:0] stored_k_ref_published;
     logic [15:0] stored_gain_published;
+    logic [15:0] stored_step_up_published;
+    logic [15:0] stored_step_down_published;
 
     funsync_spi #(
         .FCW_RESET       (FCW_RESET),
@@ -110,7 +116,9 @@ module funsync_logic #(
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
-        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET),
+        .STEP_UP_RESET   (STEP_UP_RESET),
+        .STEP_DOWN_RESET (STEP_DOWN_RESET)
     ) registers (
         .por_n         (por_n),
         .sclk          (sclk),
@@ -133,6 +141,8 @@ module funsync_logic #(
         .stored_integral_set (stored_integral_set),
         .stored_k_ref_set    (stored_k_ref_set),
         .stored_gain_set     (stored_gain_set),
+        .stored_step_up_set  (stored_step_up_set),
+        .stored_step_down_set (stored_step_down_set),
         .stored_toggles      (stored_toggles),
         .status        (status_word),
         .k_ref         (k_ref_published),
@@ -141,7 +151,9 @@ module funsync_logic #(
         .stored_band     (stored_band_published),
         .stored_integral (stored_integral_published),
         .stored_k_ref    (stored_k_ref_published),
-        .stored_gain     (stored_gain_published)
+        .stored_gain     (stored_gain_published),
+        .stored_step_up  (stored_step_up_published),
+        .stored_step_down (stored_step_down_published)
     );
 
     // SEQUENCER AND MONITOR
@@ -330,6 +342,8 @@ module funsync_logic #(
     logic [15:0] stored_integral;        // 8.8, FINE codes
     logic [15:0] stored_k_ref;
     logic [15:0] stored_gain;
+    logic [15:0] stored_step_up;         // signed 9.7, FINE codes
+    logic [15:0] stored_step_down;
     logic [15:0] stored_k_dtc;           // 9.7, of the channel stored_fcw
     logic [15:0] stored_tdc_gain;
     logic [20:0] stored_fcw;
@@ -337,8 +351,12 @@ module funsync_logic #(
     logic signed [27:0] stored_value;    // integrator of the stored FINE
 
     logic [20:0] fcw_target;
+    logic [20:0] load_target;
+    logic        load_moves;             // the loaded word changes the channel in use
 
-    assign fcw_target = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
+    assign fcw_target  = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
+    assign load_target = integer_n ? {cfg_fcw[20:16], 16'd0} : cfg_fcw;
+    assign load_moves  = load_event && load_target != fcw_target;
 
     // MODE CHANGES
     // Bits that move no code apply at the toggle. The others first drop OUT_EN and LOCK and apply
@@ -760,8 +778,8 @@ module funsync_logic #(
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
     // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
-    // The copies load only in MEASURE and in a stored start, where the estimate is read, so that
-    // synthesis keeps them apart from the other copies of the gain and FCW.
+    // The copies load only in MEASURE, where the estimate is read, so that synthesis keeps them
+    // apart from the other copies of the gain and FCW.
     logic [15:0] estimate_gain;
     logic [20:0] estimate_fcw;
     logic [8:0]  estimate_edges;
@@ -783,7 +801,7 @@ module funsync_logic #(
             estimate_default <= '0;
             band_estimate    <= '0;
         end else begin
-            if (state == MEASURE || stored_run) begin
+            if (state == MEASURE) begin
                 estimate_gain  <= gain;
                 estimate_fcw   <= fcw_work;
                 estimate_edges <= band_edges;
@@ -930,8 +948,12 @@ module funsync_logic #(
             end
             if (clear_event)
                 stored_miss <= 1'b0;
-            if (mode_change || open_loop || load_event || gap_event)
+            if (mode_change || open_loop || load_moves || gap_event)
                 stored_run <= 1'b0;
+
+            // A load that keeps the channel in use only takes the word, with no gate and no relock
+            if (load_event && !load_moves)
+                fcw_request <= cfg_fcw;
 
             if (state == PREPARE || state == MEASURE)
                 preload_delta <= hop_delta;
@@ -978,7 +1000,7 @@ module funsync_logic #(
                 out_en_q <= 1'b0;
                 if (load_event)
                     fcw_request <= cfg_fcw;
-            end else if (load_event && state != START) begin
+            end else if (load_moves && state != START) begin
                 fcw_request <= cfg_fcw;
                 out_en_q    <= 1'b0;
                 if (state == SEARCH || parked) begin
@@ -989,7 +1011,7 @@ module funsync_logic #(
                     state <= GATE;
                     count <= '0;
                 end
-            end else if (load_event) begin
+            end else if (load_moves) begin
                 fcw_request <= cfg_fcw;
             end else if (gap_event && state != START &&
                          (!ever_locked || state == SEARCH || state == ACQUIRE || state == MEASURE || parked)) begin
@@ -1030,6 +1052,8 @@ module funsync_logic #(
                             if (stored && !band_override && !stored_miss) begin
                                 band_q              <= stored_band;
                                 gain                <= stored_gain;
+                                step_up             <= 28'($signed(stored_step_up)) <<< 5;
+                                step_down           <= 28'($signed(stored_step_down)) <<< 5;
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;
                                 measured            <= 1'b1;
@@ -1102,8 +1126,6 @@ module funsync_logic #(
                                 count         <= '0;
                                 track_hold    <= TRACK_HOLD;
                                 track_stepped <= 1'b0;
-                                step_up       <= -band_estimate;
-                                step_down     <= band_estimate;
                             end else if (calibration_channel) begin
                                 if (channel_settled || cal_freeze) begin
                                     calibration_channel <= 1'b0;
@@ -1294,26 +1316,35 @@ module funsync_logic #(
     end
 
     // STORED CALIBRATION
-    // Each lock leaves its band, integrator, K_REF and gain here for a later stored start, and the
-    // converter may write them. These registers and their write toggles are reset only by POR_N, so
+    // Each lock leaves its band, integrator, K_REF, gain and band steps here for a later stored
+    // start, and the converter may write them. These registers and their write toggles are reset only by POR_N, so
     // a write while RST_N is low is taken in the four CKR edges that START waits. A written value
     // has stood for two CKR cycles by the time its toggle has passed three flops, so it is taken
     // straight from the register block.
     logic       stored_capture;
     logic       stored_margin;
-    logic [3:0] stored_synced;
-    logic [3:0] stored_delayed;
-    logic [3:0] stored_last;
-    logic [3:0] stored_write;
+    logic [5:0] stored_synced;
+    logic [5:0] stored_delayed;
+    logic [5:0] stored_last;
+    logic [5:0] stored_write;
 
-    funsync_sync #(.WIDTH(4), .RESET(4'd0)) stored_sync (
+    // Band step in signed 9.7, held at the ends of its range
+    function automatic logic [15:0] step_word(input logic signed [27:0] step);
+        logic signed [22:0] shifted;
+        shifted   = 23'(step >>> 5);
+        step_word = (shifted > 23'sd32767) ? 16'h7fff : (shifted < -23'sd32768) ? 16'h8000 : 16'(shifted);
+    endfunction
+
+    funsync_sync #(.WIDTH(6), .RESET(6'd0)) stored_sync (
         .clk (ckr), .rst_n (por_n), .d (stored_toggles), .q (stored_synced));
 
     assign stored_write = stored_delayed ^ stored_last;
 
     assign stored_capture  = lock && !lock_last && !cal_fail;
     assign stored_value    = 28'($signed({1'b0, stored_integral}) - 17'sd32768) <<< 4;
-    assign stored_margin   = fine_updated && (filter_fine <= FINE_LOW_EDGE || filter_fine >= FINE_HIGH_EDGE);
+    // The margin is judged on the integrator, because FINE carries the 4 MHz gear's proportional
+    // swing in the pull-in and reached the bank's ends on channels well inside its reach.
+    assign stored_margin   = fine_updated && (integrator >= TRACK_EDGE || integrator <= -TRACK_EDGE);
     assign stored_fallback = stored_run && !lock && (stored_cycles == STORED_LIMIT || stored_margin);
 
     always_ff @(posedge ckr or negedge por_n) begin
@@ -1324,6 +1355,8 @@ module funsync_logic #(
             stored_integral <= INTEGRAL_RESET;
             stored_k_ref    <= K_REF_RESET;
             stored_gain     <= DCO_GAIN_RESET;
+            stored_step_up  <= STEP_UP_RESET;
+            stored_step_down <= STEP_DOWN_RESET;
             stored_k_dtc    <= K_DTC_RESET;
             stored_tdc_gain <= TDC_GAIN_RESET;
             stored_fcw      <= FCW_RESET;
@@ -1356,6 +1389,14 @@ module funsync_logic #(
                 stored_gain <= stored_gain_set;
             else if (stored_capture)
                 stored_gain <= gain;
+            if (stored_write[4])
+                stored_step_up <= stored_step_up_set;
+            else if (stored_capture)
+                stored_step_up <= step_word(step_up);
+            if (stored_write[5])
+                stored_step_down <= stored_step_down_set;
+            else if (stored_capture)
+                stored_step_down <= step_word(step_down);
         end
     end
 
@@ -1366,11 +1407,15 @@ module funsync_logic #(
             stored_integral_published <= INTEGRAL_RESET;
             stored_k_ref_published    <= K_REF_RESET;
             stored_gain_published     <= DCO_GAIN_RESET;
+            stored_step_up_published   <= STEP_UP_RESET;
+            stored_step_down_published <= STEP_DOWN_RESET;
         end else if (cfg_toggles[3]) begin
             stored_band_published     <= stored_band;
             stored_integral_published <= stored_integral;
             stored_k_ref_published    <= stored_k_ref;
             stored_gain_published     <= stored_gain;
+            stored_step_up_published   <= stored_step_up;
+            stored_step_down_published <= stored_step_down;
         end
     end
 

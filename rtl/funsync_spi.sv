@@ -8,7 +8,9 @@ module funsync_spi #(
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
-    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
+    parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
 ) (
     input  logic        por_n,
     input  logic        sclk,
@@ -33,7 +35,9 @@ module funsync_spi #(
     output logic [15:0] stored_integral_set,
     output logic [15:0] stored_k_ref_set,
     output logic [15:0] stored_gain_set,
-    output logic [3:0]  stored_toggles,   // band, integral, K_REF, gain
+    output logic [15:0] stored_step_up_set,
+    output logic [15:0] stored_step_down_set,
+    output logic [5:0]  stored_toggles,   // band, integral, K_REF, gain, step up, step down
 
     // status, held steady by the loop while SCS_N is low
     input  logic [15:0] status,
@@ -43,7 +47,9 @@ module funsync_spi #(
     input  logic [4:0]  stored_band,
     input  logic [15:0] stored_integral,
     input  logic [15:0] stored_k_ref,
-    input  logic [15:0] stored_gain
+    input  logic [15:0] stored_gain,
+    input  logic [15:0] stored_step_up,
+    input  logic [15:0] stored_step_down
 );
 
     localparam logic [20:0] FCW_LOW  = 21'd786432;    // 12.0
@@ -105,6 +111,8 @@ module funsync_spi #(
             stored_integral_set <= INTEGRAL_RESET;
             stored_k_ref_set    <= K_REF_RESET;
             stored_gain_set     <= DCO_GAIN_RESET;
+            stored_step_up_set  <= STEP_UP_RESET;
+            stored_step_down_set <= STEP_DOWN_RESET;
             stored_toggles      <= '0;
         end else begin
             frame_base <= total;
@@ -150,6 +158,14 @@ module funsync_spi #(
                         stored_gain_set   <= data;
                         stored_toggles[3] <= !stored_toggles[3];
                     end
+                    7'h18: begin
+                        stored_step_up_set <= data;
+                        stored_toggles[4]  <= !stored_toggles[4];
+                    end
+                    7'h19: begin
+                        stored_step_down_set <= data;
+                        stored_toggles[5]    <= !stored_toggles[5];
+                    end
                     default: ;
                 endcase
             end
@@ -183,6 +199,8 @@ module funsync_spi #(
             7'h15:   read_value = stored_integral;
             7'h16:   read_value = stored_k_ref;
             7'h17:   read_value = stored_gain;
+            7'h18:   read_value = stored_step_up;
+            7'h19:   read_value = stored_step_down;
             default: read_value = 16'd0;
         endcase
     end

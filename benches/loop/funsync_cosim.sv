@@ -9,7 +9,9 @@ module funsync_cosim #(
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
-    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
+    parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
 ) (
     input  logic [16:0] din,    // {rst_n, fref, ckr, div32, vpa[4:0], tdc[7:0]}, din[16] first on the d_cosim line
     output logic [22:0] dout    // {out_en, fine[7:0], band[4:0], dtc_code[8:0]}, dout[22] first
@@ -26,7 +28,9 @@ module funsync_cosim #(
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
-        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET),
+        .STEP_UP_RESET   (STEP_UP_RESET),
+        .STEP_DOWN_RESET (STEP_DOWN_RESET)
     ) logic_top (
         .fref        (din[15]),
         .ckr         (din[14]),

@@ -10,6 +10,8 @@ module funsync_mixed_cosim #(
     parameter logic [15:0] K_REF_RESET      = 16'd29408,
     parameter logic [7:0]  TDC_STAGE_RESET  = 8'd108,
     parameter logic [15:0] DCO_GAIN_RESET   = 16'd34871,
+    parameter logic [15:0] STEP_UP_RESET    = 16'hdff7,
+    parameter logic [15:0] STEP_DOWN_RESET  = 16'd9136,
     parameter int          STANDIN_DCO      = 1,
     parameter int          STANDIN_DTC      = 1,
     parameter int          STANDIN_VPA      = 1,
@@ -68,7 +70,9 @@ module funsync_mixed_cosim #(
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
-        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET),
+        .STEP_UP_RESET   (STEP_UP_RESET),
+        .STEP_DOWN_RESET (STEP_DOWN_RESET)
     ) logic_top (
         .fref        (fref),
         .ckr         (ckr),

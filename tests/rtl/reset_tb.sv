@@ -175,6 +175,8 @@ module reset_tb;
         spi_write(7'h15, 16'd23680);
         spi_write(7'h16, 16'd32000);
         spi_write(7'h17, 16'd32000);
+        spi_write(7'h18, 16'he480);
+        spi_write(7'h19, 16'd7040);
         check(dco_en === 1'b0 && lock === 1'b0, "RST_N holds the loop");
         rst_n = 1'b1;
         released = $realtime;
@@ -196,6 +198,10 @@ module reset_tb;
         spi_read(7'h15, value);
         $display("STORED_INTEGRAL %.2f after the lock", real'(value) / 256.0);
         check(value > 16'd23168 && value < 16'd24192, "STORED_INTEGRAL reads back within 2 codes of FINE 92.5");
+        spi_read(7'h18, value);
+        check(value == 16'he480 && dut.step_up == -28'sd225280, "STORED_STEP_UP written under RST_N, used and kept at the lock");
+        spi_read(7'h19, value);
+        check(value == 16'd7040 && dut.step_down == 28'sd225280, "STORED_STEP_DOWN written under RST_N, used and kept at the lock");
 
         // POR_N
         rst_n = 1'b0;
@@ -207,6 +213,8 @@ module reset_tb;
         check(value == 16'h0000, "POR_N clears MODE");
         spi_read(7'h14, value);
         check(value == 16'd16, "POR_N returns STORED_BAND to BAND_RESET");
+        spi_read(7'h18, value);
+        check(value == 16'hdff7, "POR_N returns STORED_STEP_UP to STEP_UP_RESET");
         #2000.0;
 
         total = 0;

@@ -120,12 +120,18 @@ module spi_tb;
         expect_read(7'h08, 16'd29408, "K_REF_PRESET");
         expect_read(7'h09, 16'd108, "TDC_STAGE");
         expect_read(7'h0a, 16'd34871, "DCO_GAIN");
+        expect_read(7'h18, 16'hdff7, "STORED_STEP_UP");
+        expect_read(7'h19, 16'd9136, "STORED_STEP_DOWN");
 
         // Write and read back
         write(7'h05, 16'd9);
         write(7'h06, 16'd77);
         expect_read(7'h05, 16'd9, "BAND_SET after write");
         expect_read(7'h06, 16'd77, "FINE_SET after write");
+        write(7'h18, 16'he480);
+        write(7'h19, 16'd7040);
+        expect_read(7'h18, 16'he480, "STORED_STEP_UP after write");
+        expect_read(7'h19, 16'd7040, "STORED_STEP_DOWN after write");
 
         // Garbled frames change nothing
         frame({1'b1, 7'h05, 16'd3}, 23, unused);
