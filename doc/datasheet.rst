@@ -141,18 +141,18 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
 Stored-calibration start
 ------------------------
 
-With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF and DCO gain of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the four stored registers back first if POR_N has cleared them. The sequence is as follows.
+With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF, DCO gain and band steps of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the six stored registers back first if POR_N has cleared them. The sequence is as follows.
 
 - The bias wait and the DCO enable run as in the full start.
 - BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
 - The integrator is loaded from STORED_INTEGRAL and the accumulator from VPA and TDC, as in the full start. The TDC reading is taken with the DTC at code 0, so the phase error starts near zero only where the DCO's edge falls within the TDC's range, and otherwise the loop pulls in from up to half a period. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
 - The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
 
-Band tracking works as after a full start, but its band step is 3% of the channel, because no step has been measured.
+Band tracking works as after a full start, with STORED_STEP_UP and STORED_STEP_DOWN as its band steps. A channel load during the stored start hops as any load does and keeps these steps.
 
-The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update puts FINE at code 16 or below or 239 or above before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
+The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update leaves the loop filter integrator 112 FINE codes or more from mid-scale before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. The margin is judged on the integrator and not on FINE, because FINE also carries the proportional swing of the 4 MHz gear during the pull-in. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
 
-The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit 0ab891f, where a start on the stored channel takes its stored K_DTC, and the K_REF errors from commit 95c2f2c, before that. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
+The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit 0ab891f, where a start on the stored channel takes its stored K_DTC, and the K_REF errors from commit 95c2f2c, before that. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, the stored band steps are the FINE changes that keep the frequency in the neighbouring bands, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +182,13 @@ The logic bench ran the stored start on FCW 15.7 with stored values taken from t
    * - RST_N again 1.27 us into the stored start
      - 2.67 us after the second release
      - -0.25%
+   * - Supply 40 mV above the stored lock
+     - 2.68 us
+     - -0.16%
 
-In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
+In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. The row with the supply 40 mV high comes from commit a280140. Judged on FINE, the same start had swung FINE to 255 in the pull-in and fallen back, locking at 16.26 us.
+
+Two more stored cases of the logic bench (model, tt tables, commit a280140) run band tracking on the stored steps. A stored start on 15.7 at a supply 30 mV high, with a load of 15.75 during its acquisition, locked 11.89 us after reset release and held LOCK and OUT_EN while the supply rose to 70 mV high over 133 us, with one band step of -64.1 codes. A stored start on 12.0 from the values that a full start had left locked in 2.67 us and held lock while the supply fell by 80 mV over 200 us, with band steps of 65.5 and 65.4 codes. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
 
 Timing
 ------
@@ -264,7 +269,7 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - LOAD
      - any
      -
-     - A write applies FCW_INT and FCW_FRAC as a channel load. A word outside 12.0 to 16.0 inclusive is refused, the last valid FCW is kept and FCW_REFUSED is set.
+     - A write applies FCW_INT and FCW_FRAC as a channel load (see Channel loads). A word outside 12.0 to 16.0 inclusive is refused, the last valid FCW is kept and FCW_REFUSED is set.
    * - 0x04
      - MODE
      - 8:0
@@ -345,8 +350,18 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - 15:0
      - 34871
      - Measured DCO gain of the last lock, in the format of DCO_GAIN.
+   * - 0x18
+     - STORED_STEP_UP
+     - 15:0
+     - 0xdff7
+     - Integrator change for BAND + 1 at the last lock, in FINE codes, two's complement with 7 fractional bits (-64.07).
+   * - 0x19
+     - STORED_STEP_DOWN
+     - 15:0
+     - 9136
+     - Integrator change for BAND - 1 at the last lock, in the format of STORED_STEP_UP (71.38).
 
-POR_N resets every register to the value in the table. RST_N leaves the registers as they are, and the loop takes FCW and MODE from them when it starts. The four stored registers are loaded from the loop each time LOCK rises. A written stored value replaces the loop's value a few CKR cycles after the frame, and it reads back from then on. A write while RST_N is low is taken before the following start.
+POR_N resets every register to the value in the table. RST_N leaves the registers as they are, and the loop takes FCW and MODE from them when it starts. The six stored registers are loaded from the loop each time LOCK rises. A written stored value replaces the loop's value a few CKR cycles after the frame, and it reads back from then on. A write while RST_N is low is taken before the following start.
 
 The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load or a mode change.
 
@@ -362,12 +377,14 @@ Channel loads
 
 A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has been low for two reference cycles. A new FCW whose FINE setting is predicted to stay at least 16 codes from either end is reached by preloading the integrator with the FCW change times the measured gain, and the loop acquires again from the 4 MHz gear. In the logic bench a hop from 15.7 to 15.8 relocked within 10 us. A new FCW beyond that reach starts the band search again. K_REF is kept across hops, so a channel load after the first calibration needs no calibration channel. Loss detection starts again at the new lock, and a hop never sets LOCK_LOST.
 
+A load that leaves the channel as it is changes only the requested word. This is a load of the FCW in use, or in integer-N a load with the same integer part, whose fraction applies when integer-N is left. LOCK and OUT_EN stay as they are and the loop is not restarted, also during a start-up or the relock that follows a mode change. A relock on the same channel therefore needs RST_N. In the logic bench (model, commit a280140) a load of 15.7 while locked on 15.7 left LOCK and OUT_EN high, where on commit 124fdfa it gated the output and relocked.
+
 A load during start-up restarts the sequence from the step that the new channel needs. Until the gain measurement is complete the band search runs again. After it, a channel within FINE's reach is reached by a hop as above, from the calibration channel or from the gears. In the logic bench (model) loads during the calibration channel's acquisition and during the gain measurement locked 13.8 and 13.6 us after the load, and loads at the hop from the calibration channel and in the gears 7.9 us after it.
 
 Band tracking
 -------------
 
-In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's four cycles.
+In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up or stored, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's four cycles.
 
 The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the phase hit of such a step inside the TDC's range for all but one cycle. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit 59fcff2, tt tables with each corner's DCO gain and pushing):
 

@@ -3,8 +3,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from funsync.logic_bench import (K_REF_RESET, T_REF, dco_with_gain, dtc_step, mean_gain, parse_case, ramp_arguments,
-                                 read_tables, scale_dtc, stored_values, supply_slew, variant_tables)
+from funsync.logic_bench import (K_REF_RESET, T_REF, band_steps, dco_with_gain, dtc_step, mean_gain, parse_case,
+                                 ramp_arguments, read_tables, scale_dtc, step_word, stored_values, supply_slew,
+                                 variant_tables)
 from funsync.spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -142,6 +143,29 @@ def test_stored_values_at_a_given_fine():
     band, point, _, _, supply = stored_values(periods, delays, 15.7, 610e6, fine=20)
     assert band == 14 and point == 20
     assert supply == pytest.approx(1e6 / 610e6, rel=1e-3)
+
+
+def test_band_steps_of_linear_tables():
+    periods, _ = linear_tables()
+    up, down = band_steps(periods, 12, 127.5)
+    assert up == pytest.approx(-55.0, abs=1e-6) and down == pytest.approx(55.0, abs=1e-6)
+
+
+def test_band_steps_past_the_bank_end():
+    periods, _ = linear_tables()
+    up, down = band_steps(periods, 12, 250.0)
+    assert up == pytest.approx(-55.0, abs=1e-6) and down == pytest.approx(55.0, abs=1e-6)
+
+
+def test_band_steps_at_the_last_band():
+    periods, _ = linear_tables()
+    up, down = band_steps(periods, 31, 100.0)
+    assert up == pytest.approx(-down) and down == pytest.approx(55.0, abs=1e-6)
+
+
+def test_step_word_is_signed_with_seven_fractional_bits():
+    assert step_word(-55.0) == 0xe480
+    assert step_word(55.0) == 7040
 
 
 def test_stored_values_out_of_range_fails():
