@@ -377,7 +377,7 @@ Channel loads
 
 A channel load drops LOCK and OUT_EN first, and no code moves until OUT_EN has been low for two reference cycles. A new FCW whose FINE setting is predicted to stay at least 16 codes from either end is reached by preloading the integrator with the FCW change times the measured gain, and the loop acquires again from the 4 MHz gear. In the logic bench a hop from 15.7 to 15.8 relocked within 10 us. A new FCW beyond that reach starts the band search again. K_REF is kept across hops, so a channel load after the first calibration needs no calibration channel. Loss detection starts again at the new lock, and a hop never sets LOCK_LOST.
 
-A load that leaves the channel as it is changes only the requested word. This is a load of the FCW in use, or in integer-N a load with the same integer part, whose fraction applies when integer-N is left. LOCK and OUT_EN stay as they are and the loop is not restarted, also during a start-up or the relock that follows a mode change. A relock on the same channel therefore needs RST_N. In the logic bench (model, commit a280140) a load of 15.7 while locked on 15.7 left LOCK and OUT_EN high, where on commit 124fdfa it gated the output and relocked.
+A load that leaves the channel as it is changes only the requested word. This is a load of the FCW in use, or in integer-N a load with the same integer part, whose fraction applies when integer-N is left. LOCK and OUT_EN stay as they are and the loop is not restarted, also during a start-up or the relock that follows a mode change. Only while CAL_FAIL is set does a load of the same channel restart the sequence, so that it tries the calibration again. Otherwise a relock on the same channel needs RST_N. In the logic bench (model, commit a280140) a load of 15.7 while locked on 15.7 left LOCK and OUT_EN high, where on commit 124fdfa it gated the output and relocked.
 
 A load during start-up restarts the sequence from the step that the new channel needs. Until the gain measurement is complete the band search runs again. After it, a channel within FINE's reach is reached by a hop as above, from the calibration channel or from the gears. In the logic bench (model) loads during the calibration channel's acquisition and during the gain measurement locked 13.8 and 13.6 us after the load, and loads at the hop from the calibration channel and in the gears 7.9 us after it.
 

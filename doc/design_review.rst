@@ -193,7 +193,7 @@ Findings
    * - 36
      - A stored start that misses its channel hangs. A stored FINE of 20 and a restart 10 mV lower need FINE below 0, and the output stays gated with no flag. Registers written before reset release were cleared by the same reset.
      - Serious
-     - The register block has its own power-on reset, and a stored start with no lock in 8 µs, or FINE at the tracking margin, flags and falls back to the band search.
+     - The register block has its own power-on reset, and a stored start with no lock in 8 µs, or its integrator at the tracking margin, flags and falls back to the band search.
      - The ``stored_*`` cases of the ``logic`` bench (model), the stored cases of ``tests/rtl/logic_tb.sv`` and both resets in ``tests/rtl/reset_tb.sv``
    * - 37
      - A stored start removes the phase error that the lock row must correct. The accumulator load nulls PHE, so a ``loop`` run started in that mode would count cycles of a loop that corrected nothing.

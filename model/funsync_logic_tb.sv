@@ -483,6 +483,17 @@ module funsync_logic_tb #(
         check(cal_fail === 1'b1, "a calibration that cannot succeed sets CAL_FAIL");
         wait_cycles(200);
         check(out_rises == 0 && out_en === 1'b0, "output stays gated");
+
+        // A load of the same word tries the calibration again
+        load_channel(FCW_RESET);
+        taken = 0;
+        while (cal_fail !== 1'b0 && taken < 500) begin
+            @(posedge fref);
+            taken = taken + 1;
+        end
+        $display("CAL_FAIL %b %.2f us after a load of the same word", cal_fail, taken * T_REF / 1000.0);
+        check(cal_fail === 1'b0, "a load of the same word clears CAL_FAIL and tries again");
+        check(out_rises == 0 && out_en === 1'b0, "output stays gated after the retry");
     endtask
 
     task automatic frozen_gain();

@@ -352,11 +352,11 @@ module funsync_logic #(
 
     logic [20:0] fcw_target;
     logic [20:0] load_target;
-    logic        load_moves;             // the loaded word changes the channel in use
+    logic        load_moves;             // a new channel, or a retry after CAL_FAIL
 
     assign fcw_target  = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
     assign load_target = integer_n ? {cfg_fcw[20:16], 16'd0} : cfg_fcw;
-    assign load_moves  = load_event && load_target != fcw_target;
+    assign load_moves  = load_event && (load_target != fcw_target || cal_fail);
 
     // MODE CHANGES
     // Bits that move no code apply at the toggle. The others first drop OUT_EN and LOCK and apply
@@ -1317,10 +1317,10 @@ module funsync_logic #(
 
     // STORED CALIBRATION
     // Each lock leaves its band, integrator, K_REF, gain and band steps here for a later stored
-    // start, and the converter may write them. These registers and their write toggles are reset only by POR_N, so
-    // a write while RST_N is low is taken in the four CKR edges that START waits. A written value
-    // has stood for two CKR cycles by the time its toggle has passed three flops, so it is taken
-    // straight from the register block.
+    // start, and the converter may write them. These registers and their write toggles are reset
+    // only by POR_N, so a write while RST_N is low is taken in the four CKR edges that START waits.
+    // A written value has stood for two CKR cycles by the time its toggle has passed three flops,
+    // so it is taken straight from the register block.
     logic       stored_capture;
     logic       stored_margin;
     logic [5:0] stored_synced;
