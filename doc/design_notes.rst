@@ -885,7 +885,7 @@ Four faults of the stored start and of channel loads were found in the logic ben
 - The 3% band-step estimate is 89 codes at 600 MHz with the gain a full start measures there, against a measured step of about 64 (``stored_relock_12.0``). After a full start on 12.0, a stored start from its values and a supply fall of 80 mV over 200 us, LOCK fell at the first tracking step for 134 cycles and LOCK_LOST was set. The stored registers now keep the two measured steps (STORED_STEP_UP and STORED_STEP_DOWN at 0x18 and 0x19, signed with 7 fractional bits, reset values STEP_UP_RESET and STEP_DOWN_RESET). The stored start used -64.2 and 65.4 codes and held lock through both steps. The logic bench gives its other stored cases the steps from the tables, and ``tests/rtl/reset_tb.sv`` writes them under RST_N and reads them back after the lock.
 - A load of the FCW in use gated the output and relocked (``load_same``). A load is now ignored unless it changes the channel in use, which in integer-N is the integer part, or CAL_FAIL is set. The first form of the fix also ignored the retry after a failed calibration, which ``no_calibration`` now checks. On commit 22ef910 a load of the same word there cleared CAL_FAIL 0.62 us after its frame. A load that keeps the channel only takes the word, outside the control's priority chain, so that it takes no cycle from the sequence. The case checks a load of 15.7 in lock on 15.7, a load of the same word during the relock after a change into integer-N (relock 10.47 us after the MODE frame), and a load of 15.3 in integer-N on 15.0, which held lock and applied when integer-N was left.
 
-The band-step estimate is now formed only in the gain measurement. Synthesis (``make synth``) counted 38,207 cells against 37,647 on commit 124fdfa, for the two stored steps with their written and published copies and the read multiplexer. ``make timing`` was not run.
+The band-step estimate is now formed only in the gain measurement. Synthesis (``make synth``) counted 38,207 cells on commit a280140 and 38,127 on 22ef910, against 37,647 on commit 124fdfa, for the two stored steps with their written and published copies and the read multiplexer. ``make timing`` (unplaced, unsized, ss_100C_1v60) gave 37,235 cells, -9.46 ns of worst slack and 204 violating endpoints on commit cdae504, against 36,638 cells, -10.58 ns and 216 on an export of 124fdfa. The worst path ends at the FINE pins in both, and the cause of the better slack was not looked for.
 
 Crossings
 ---------
