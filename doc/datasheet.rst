@@ -186,9 +186,9 @@ The logic bench ran the stored start on FCW 15.7 with stored values taken from t
      - 2.68 us
      - -0.16%
 
-In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. The row with the supply 40 mV high comes from commit a280140. Judged on FINE, the same start had swung FINE to 255 in the pull-in and fallen back, locking at 16.26 us.
+In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. The row with the supply 40 mV high comes from commit a280140. Judged on FINE (commit 124fdfa), FINE passed 239 in the first cycles of the pull-in, and the same start fell back and locked at 16.26 us. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
 
-Two more stored cases of the logic bench (model, tt tables, commit a280140) run band tracking on the stored steps. A stored start on 15.7 at a supply 30 mV high, with a load of 15.75 during its acquisition, locked 11.89 us after reset release and held LOCK and OUT_EN while the supply rose to 70 mV high over 133 us, with one band step of -64.1 codes. A stored start on 12.0 from the values that a full start had left locked in 2.67 us and held lock while the supply fell by 80 mV over 200 us, with band steps of 65.5 and 65.4 codes. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.
+Two more stored cases of the logic bench (model, tt tables, commit a280140) run band tracking on the stored steps. A stored start on 15.7 at a supply 30 mV high, with a load of 15.75 during its acquisition, locked 11.89 us after reset release and held LOCK and OUT_EN while the supply rose to 70 mV high over 133 us, with one band step of -64.1 codes. A stored start on 12.0 from the values that a full start had left locked in 2.67 us and held lock while the supply fell by 80 mV over 200 us, with band steps of 65.5 and 65.4 codes.
 
 Timing
 ------
