@@ -880,10 +880,10 @@ Stored band steps, stored margin and loads of the word in use
 
 Four faults of the stored start and of channel loads were found in the logic bench (model, tt tables in ``tests/cases/model_tt``). Each now has a case of its own, which failed on commit 124fdfa and passes on commit a280140. The whole bench gave ``failures = 0`` and ``unknown_outputs = 0`` over 53 cases on a280140 (92.1 CPU s) and again on 22ef910 (82.5 CPU s), run one case at a time.
 
-- A load during the stored start left band tracking without steps (``stored_load_ramp``). The steps were loaded only where the stored acquisition went to LOCKED, and the load's hop went through the gears instead, so ``step_up`` and ``step_down`` stayed 0. With a load of 15.75 during a stored start on 15.7 and the supply rising from +30 to +70 mV over 133 us, the step to band 9 left the integrator 109.7 codes off and LOCK_LOST was set with the output on. START now loads the steps from the stored registers, so a hop keeps them. The case held lock through the ramp, with a step of -64.1 codes.
+- A load during the stored start left band tracking without steps (``stored_load_ramp``). The steps were loaded only where the stored acquisition went to LOCKED, and the load's hop went through the gears instead, so ``step_up`` and ``step_down`` stayed 0. With a load of 15.75 during a stored start on 15.7 and the supply rising from +30 to +70 mV over 133 us, the step to band 9 left the integrator at 109.7 codes instead of moving it by about -64, and LOCK_LOST was set with the output on. START now loads the steps from the stored registers, so a hop keeps them. The case held lock through the ramp, with a step of -64.1 codes.
 - The stored margin fired on a channel in reach (``stored_supply_40``). With the supply 40 mV above the stored lock, FINE passed 239 in the first cycles of the 4 MHz pull-in, and the start fell back and locked at 16.26 us. The margin is now the integrator at 112 codes from mid-scale, the limit of a hop's reach, and the case locked in 2.68 us with no band search. ``stored_fallback`` still falls back, 0.58 us after reset release.
 - The 3% band-step estimate is 89 codes at 600 MHz with the gain a full start measures there, against a measured step of about 64 (``stored_relock_12.0``). After a full start on 12.0, a stored start from its values and a supply fall of 80 mV over 200 us, LOCK fell at the first tracking step for 134 cycles and LOCK_LOST was set. The stored registers now keep the two measured steps (STORED_STEP_UP and STORED_STEP_DOWN at 0x18 and 0x19, signed with 7 fractional bits, reset values STEP_UP_RESET and STEP_DOWN_RESET). The stored start used -64.2 and 65.4 codes and held lock through both steps. The logic bench gives its other stored cases the steps from the tables, and ``tests/rtl/reset_tb.sv`` writes them under RST_N and reads them back after the lock.
-- A load of the FCW in use gated the output and relocked (``load_same``). A load is now ignored unless it changes the channel in use, which in integer-N is the integer part, or CAL_FAIL is set. The first form of the fix also ignored the retry after a failed calibration, which ``no_calibration`` now checks. On commit 22ef910 a load of the same word there cleared CAL_FAIL 0.62 us after its frame. A load that keeps the channel only takes the word, outside the control's priority chain, so that it takes no cycle from the sequence. The case checks a load of 15.7 in lock on 15.7, a load of the same word during the relock after a change into integer-N (relock 10.47 us after the MODE frame), and a load of 15.3 in integer-N on 15.0, which held lock and applied when integer-N was left.
+- A load of the FCW in use gated the output and relocked (``load_same``). A load is now ignored unless it changes the channel in use, which in integer-N is the integer part, or CAL_FAIL is set. A load that keeps the channel only takes the word, outside the control's priority chain, so that it takes no cycle from the sequence. The case checks a load of 15.7 in lock on 15.7, a load of the same word during the relock after a change into integer-N (relock 10.47 us after the MODE frame), and a load of 15.3 in integer-N on 15.0, which held lock and applied when integer-N was left. The first form of the fix also ignored the retry after a failed calibration, which ``no_calibration`` now checks. On commit 22ef910 a load of the same word there cleared CAL_FAIL 0.62 us after its frame.
 
 The band-step estimate is now formed only in the gain measurement. Synthesis (``make synth``) counted 38,207 cells on commit a280140 and 38,127 on 22ef910, against 37,647 on commit 124fdfa, for the two stored steps with their written and published copies and the read multiplexer. ``make timing`` (unplaced, unsized, ss_100C_1v60) gave 37,235 cells, -9.46 ns of worst slack and 204 violating endpoints on commit cdae504, against 36,638 cells, -10.58 ns and 216 on an export of 124fdfa. The worst path ends at the FINE pins in both, and the cause of the better slack was not looked for.
 
