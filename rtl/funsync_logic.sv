@@ -335,6 +335,15 @@ module funsync_logic #(
     logic [20:0] stored_fcw;
     logic        stored_exact;           // stored K_DTC still belongs to the stored K_REF
     logic signed [27:0] stored_value;    // integrator of the stored FINE
+    logic        seek_channel;           // the gains and FCW in use are the stored channel's
+    logic        seek_early;             // the code search may run in START, on the stored codes
+    logic        seek_allowed;
+    logic        seeded;                 // the stored gains were seeded at the last edge
+    logic        seek_q;                 // the stored start searches the DTC code
+    logic        seek_next;
+    logic        seek_found;             // and has aligned on a reading inside the TDC's range
+    logic        seek_hit;
+    logic [15:0] seek_step;
 
     logic [20:0] fcw_target;
 
@@ -377,7 +386,7 @@ module funsync_logic #(
     logic               align;
     logic               vpa_jump;
 
-    assign align = align_q || vpa_jump;
+    assign align = align_q || vpa_jump || seek_hit;
 
     /* verilator lint_off PINCONNECTEMPTY */
     funsync_phase #(.LOOKAHEAD(1'b1), .TDC_TABLE(1'b1)) phase (
@@ -390,8 +399,11 @@ module funsync_logic #(
         .k_dtc       (k_dtc),
         .tdc_gain    (tdc_gain),
         .tdc_gain_next (tdc_gain_next),
-        .park        (parked),
+        .park        (parked && !seek_q && !seek_found),
         .align       (align),
+        .search      (seek_q),
+        .search_next (seek_next),
+        .search_step (seek_step),
         .dtc_code    (phase_code),
         .fraction    (fraction),
         .count_error (count_error),
@@ -465,6 +477,33 @@ module funsync_logic #(
             quiet <= '0;
         else if (quiet != 5'd16)
             quiet <= quiet + 5'd1;
+    end
+
+    // STORED ALIGNMENT
+    // A stored start slips the reference accumulator back by six TDC stages a cycle, so the DTC code
+    // rises in steps shorter than the seven stages inside the TDC's ends, until the TDC reads inside,
+    // and then aligns on that reading. Its first reading is the parked code's. An exact start on its
+    // stored channel seeds the stored gains and drives the stored codes from reset, so it searches
+    // while START waits for its configuration, from the first reference edge on the stored codes. Any
+    // other stored start searches from ACQUIRE.
+    assign seek_channel = stored_exact && fcw_target == stored_fcw && fcw_work == stored_fcw;
+    assign seek_early   = state == START && stored && !open_loop && !band_override && !stored_miss && seek_channel;
+    assign seek_allowed = seek_early || (state == PREPARE && stored_run && seek_channel) ||
+                          (state == ACQUIRE && stored_run);
+    assign seek_step    = 16'(tdc_gain << 2) + 16'(tdc_gain << 1);
+    assign seek_hit     = seek_q && tdc_ones != 4'd0 && tdc_ones != 4'd8;
+    assign seek_next    = seek_allowed && !seek_found && (seek_q ? !seek_hit : ((seek_early && seeded) || (state == ACQUIRE && align_soon)));
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            seeded     <= 1'b0;
+            seek_q     <= 1'b0;
+            seek_found <= 1'b0;
+        end else begin
+            seeded     <= seek_early;
+            seek_q     <= seek_next;
+            seek_found <= seek_allowed && (seek_found || seek_hit);
+        end
     end
 
     // GEARS AND GAINS
@@ -644,7 +683,7 @@ module funsync_logic #(
         .fcw_next     (fcw_next),
         .prepare      (cal_prepare),
         .apply        (cal_apply),
-        .seed         (cal_seed),
+        .seed         (cal_seed || seek_early),
         .k_dtc_seed   (stored_k_dtc),
         .tdc_gain_seed (stored_tdc_gain),
         .enable       (lms_enable),
@@ -901,7 +940,7 @@ module funsync_logic #(
             cal_seed     <= 1'b0;
             load_q       <= 1'b0;
             align_soon   <= 1'b0;
-            align_q      <= align_soon;
+            align_q      <= align_soon && !stored_run;
             band_pending <= 1'b0;
             count        <= (count == 9'd511) ? count : count + 9'd1;
 
@@ -1399,10 +1438,10 @@ module funsync_logic #(
 
     // OUTPUTS
     assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
-                       band_pending ? band_target : band_q;
+                       band_pending ? band_target : (seeded && state == START) ? stored_band : band_q;
     assign fine      = open_loop ? cfg_fine_set :
                        !parked   ? filter_ahead :
-                       stored_run ? stored_integral[15:8] :
+                       (stored_run || (seeded && state == START)) ? stored_integral[15:8] :
                        band_override ? cfg_fine_set : 8'd128;
     assign dtc_code  = phase_code;
     assign out_en    = out_en_force || out_en_q;

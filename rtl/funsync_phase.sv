@@ -23,6 +23,9 @@ module funsync_phase #(
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic               park,        // DTC held at code 0, as during the band search
     input  logic               align,       // reload the integer part from VPA and null the TDC term
+    input  logic               search,      // R slips back by SEARCH_STEP at this edge, so the code rises
+    input  logic               search_next, // and at the next one
+    input  logic        [15:0] search_step, // 0.16, DCO periods
     output logic        [8:0]  dtc_code,
     output logic        [15:0] fraction,    // fraction of R_k, which set the DTC code in use
     output logic        [4:0]  count_error,
@@ -80,7 +83,13 @@ module funsync_phase #(
     logic [20:0] lead_realigned;
     logic [20:0] lead_next;
 
-    assign lead_plain     = !aligned ? acc_start + (fcw << 1) : acc_lead + fcw;
+    // CODE SEARCH
+    // Each slip moves FREF_DLY later by the step, and the reading it gives belongs to the slipped R.
+    logic [20:0] slip;
+
+    assign slip = (search && !align) ? {5'd0, search_step} : 21'd0;
+
+    assign lead_plain     = !aligned ? acc_start + (fcw << 1) : acc_lead + fcw - slip;
     assign lead_realigned = acc_realign + (fcw << 1);
     assign lead_next      = (aligned && align) ? lead_realigned : lead_plain;
 
@@ -145,9 +154,11 @@ module funsync_phase #(
             logic [15:0] realign_offset [9];
             logic [3:0]  reading;
             logic [15:0] lead_base;              // fraction of R_k before the lead step
+            logic [15:0] lead_slip;              // the search's slips over the two lead steps
 
             assign lead_base     = !aligned ? acc_start[15:0] : align ? acc_realign[15:0] : acc_lead[15:0];
             assign lead_offset   = (!aligned || align) ? 16'(fcw) + 16'(fcw << 1) : 16'(fcw << 1);
+            assign lead_slip     = align ? 16'd0 : (search ? search_step : 16'd0) + (search_next ? search_step : 16'd0);
             assign base_fraction = park ? 16'hffff : lead_base;
             assign base_step     = park ? 16'(fcw << 1) : lead_offset;
             assign reading       = ones(tdc);
@@ -167,8 +178,8 @@ module funsync_phase #(
                     for (int i = 0; i < 9; i++)
                         realign_remaining[i] <= '0;
                 end else begin
-                    lead_remaining <= -lead_offset - lead_base;
-                    lead_whole     <= lead_base == -lead_offset;
+                    lead_remaining <= lead_slip - lead_offset - lead_base;
+                    lead_whole     <= lead_base == lead_slip - lead_offset;
                     for (int i = 0; i < 9; i++) begin
                         realign_remaining[i] <= realign_offset[i] - base_fraction;
                         realign_whole[i]     <= base_fraction == realign_offset[i];
@@ -184,7 +195,7 @@ module funsync_phase #(
     endgenerate
 
     assign phe        = $signed({count_diff, 10'd0}) + phe_tdc;
-    assign phe_valid  = aligned && !align && !realigned;
+    assign phe_valid  = aligned && !align && !realigned && !search;
     assign full_scale = phe_valid && (count_diff == 5'd0) && (tdc_offset == 5'sd4 || tdc_offset == -5'sd4);
 
     // REALIGNMENT
@@ -210,13 +221,10 @@ module funsync_phase #(
             expected_q     <= acc_next[20:16] + 5'd1;
             acc_lead       <= lead_next;
             phe_monitor    <= phe;
-            if (park) begin
-                acc_fraction_q <= 16'hffff;
-                code_q         <= '0;
-            end else begin
-                acc_fraction_q <= acc_next[15:0];
-                code_q         <= ahead_code;
-            end
+            // The search's first code leaves the park a cycle before the fraction, which still
+            // belongs to the parked code in use.
+            acc_fraction_q <= park ? 16'hffff : acc_next[15:0];
+            code_q         <= (park && !search_next) ? 9'd0 : ahead_code;
         end
     end
 

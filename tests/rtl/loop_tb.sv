@@ -1,6 +1,8 @@
 `timescale 1ns / 1fs
 
-module loop_tb;
+module loop_tb #(
+    parameter real DCO_START = 1.0                      // ns, first CKV edge
+);
 
     // REFERENCE AND CHANNEL
     localparam real TREF       = 20.0;                  // ns
@@ -8,13 +10,13 @@ module loop_tb;
     localparam int  FCW        = 1028915;               // 15.7
     localparam real FCW_REAL   = real'(FCW) / 65536.0;
     localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
-    localparam int  CYCLES     = 48;
-    localparam int  STEP_CYCLE = 22;                    // first FREF edge that comes early
+    localparam int  CYCLES     = 38;
+    localparam int  STEP_CYCLE = 13;                    // first FREF edge that comes early
     localparam real STEP       = 0.3;                   // DCO periods
     localparam real WINDOW     = 0.05;                  // DCO periods
     localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
     localparam int  HELD       = 20;                    // settled cycles required
-    localparam int  PULL_IN    = 6;                     // cycles after the step allowed to settle
+    localparam int  PULL_IN    = 5;                     // cycles after the step allowed to settle
 
     // STAND-IN BLOCKS
     localparam real F0    = 1130.0e6;
@@ -91,7 +93,7 @@ module loop_tb;
     );
 
     // The DCO runs from the start, as in the transistor deck, at an arbitrary phase.
-    funsync_dco_standin #(.F0(F0), .KBAND(KBAND), .KDCO(KDCO), .FIRST_EDGE(1.0)) dco (
+    funsync_dco_standin #(.F0(F0), .KBAND(KBAND), .KDCO(KDCO), .FIRST_EDGE(DCO_START)) dco (
         .band (band),
         .fine (fine),
         .en   (1'b1),
@@ -212,8 +214,8 @@ module loop_tb;
 
     // TRACE
     always @(posedge ckr)
-        $display("%8.2f ns  state %0d  parked %b  phe %8.4f valid %b  tdc %08b  vpa %2d  fine %3d  code %3d  k_dtc %0d",
-                 $realtime, dut.state, dut.parked, real'(dut.phe) / 1024.0, dut.phe_valid, tdc, vpa, fine,
-                 dtc_code, dut.k_dtc);
+        $display("%8.2f ns  state %0d  parked %b  seek %b found %b  phe %8.4f valid %b  tdc %08b  vpa %2d  fine %3d  code %3d  k_dtc %0d",
+                 $realtime, dut.state, dut.parked, dut.seek_q, dut.seek_found, real'(dut.phe) / 1024.0, dut.phe_valid,
+                 tdc, vpa, fine, dtc_code, dut.k_dtc);
 
 endmodule
