@@ -491,7 +491,7 @@ module funsync_logic #(
     assign seek_allowed = seek_early || (state == PREPARE && stored_run && seek_channel) ||
                           (state == ACQUIRE && stored_run);
     assign seek_step    = 16'(tdc_gain << 2) + 16'(tdc_gain << 1);
-    assign seek_hit     = seek_q && tdc_ones != 4'd0 && tdc_ones != 4'd8;
+    assign seek_hit     = seek_q && |tdc_q && !(&tdc_q);
     assign seek_next    = seek_allowed && !seek_found && (seek_q ? !seek_hit : ((seek_early && seeded) || (state == ACQUIRE && align_soon)));
 
     always_ff @(posedge ckr or negedge rst_n) begin
