@@ -144,8 +144,8 @@ Stored-calibration start
 With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF and DCO gain of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the four stored registers back first if POR_N has cleared them. The sequence is as follows.
 
 - The bias wait and the DCO enable run as in the full start.
-- BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
-- The integrator is loaded from STORED_INTEGRAL and the accumulator from VPA and TDC, as in the full start. The TDC reading is taken with the DTC at code 0, so the phase error starts near zero only where the DCO's edge falls within the TDC's range, and otherwise the loop pulls in from up to half a period. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
+- BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them, and BAND and FINE take their stored values from the first reference cycle after reset release. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
+- The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (11 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
 - The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
 
 Band tracking works as after a full start, but its band step is 3% of the channel, because no step has been measured.

@@ -10,7 +10,7 @@ The loop was closed first with behavioural stand-ins for every analog block, and
 
 The bench then ran ``funsync_loop``, a bench-only top with a fixed K_DTC, its own gains and the DTC code predicted only one cycle ahead, for 38 cycles with the full-scale pull-in and the presets described under Whole loop below. In the sign-off run of commit 76c65cd (schematic) it started 0.44 cycle late at tt and held within 5% from cycle 5, as the plot shows, and held 32 cycles at slow and at fast.
 
-The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start takes K_DTC and the TDC gain of its stored channel, aligns the accumulator from VPA and TDC and closes the loop in the 4 MHz gear. From cycle 22 on the reference source moves every FREF edge 0.3 DCO period earlier, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first moved edge, and the held cycles are still counted back from the end of the run, which lasts 58 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
+The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_cosim in its stored-calibration start, and ``benches/loop/funsync_cosim.sv`` only packs its pins. The block runs give BAND, the FINE preset, K_REF, the TDC stage in DTC codes and the DCO gain. These are the reset values of the logic's registers, with MODE set to STORED, the 4 MHz gear and the forced output, and with a zero bias wait. The SPI pins are tied, so no register is written. The deck starts with the bias and the DCO running, as before. The stored start takes K_DTC and the TDC gain of its stored channel, searches the DTC code until the TDC reads inside its range, aligns the accumulator on that reading and closes the loop in the 4 MHz gear. From cycle 13 on the reference source moves every FREF edge 0.3 DCO period earlier, and the phase is taken at each FREF edge as it arrives. The start error is now the error at the first moved edge, and the held cycles are still counted back from the end of the run, which lasts 38 cycles. ``funsync_loop`` is gone. ``tests/rtl/loop_tb.sv`` runs the same start and step on ``funsync_logic`` with the stand-ins, and ``python3 -m funsync.loop --standin LIST`` wraps the stand-ins around ``funsync_logic`` in ``benches/loop/funsync_mixed_cosim.sv``.
 
 .. image:: lock_transient.png
 
@@ -113,6 +113,11 @@ Whole loop
      - 46.1
 
 - At tt the pull-in after the alignment left +0.05 period when the step came, so the loop took out 0.365 period, undershot to -0.053 for five cycles and held from cycle 34. At slow the loop still sat 0.07 period short from its pull-in, the sag seen before with the bench-only top, so the moved edges read only 0.253, just over the quarter period the bench asks for. The run therefore lasts 58 cycles, which leaves 24 held cycles at tt if the first 48 cycles repeat, as they do in a deterministic deck with the same time step. That is 58 reference cycles against the plan's 38, about 47 CPU minutes at tt on this machine. A start whose alignment reads the TDC inside its range, so that no pull-in precedes the step, would bring the run back near 30 cycles.
+
+- The stored start now searches the DTC code before it aligns. From its first reading, taken at the parked code, each reference cycle slips the accumulator back by six TDC stages (six times the TDC gain), so the code moves FREF_DLY later by six stages a cycle while it keeps following the channel's fraction. The TDC reads inside its range (1 to 7) over seven stages, so no CKV edge can pass between two readings, and the first such reading loads the accumulator from VPA and the TDC as before. The slip is applied to the accumulator itself, so the fraction that goes with each reading is the one that set its code. The predicted code runs two cycles ahead of the fraction, so the code ahead takes the slips of both cycles, and the first code of the search leaves the park a cycle before the fraction does. Every reading of the search then belongs to its own code. The search needs at most T_DCO/(6 stages) + 2 readings. On the stored channel with an unchanged K_REF the logic seeds the stored K_DTC and TDC gain and drives the stored BAND and FINE from the first CKR cycle, and searches from the third, while START still waits four cycles for its synchronised configuration. Every other stored start searches from its first ACQUIRE cycle, once K_DTC is divided. The cold start keeps its alignment at the parked code, because its acquisition lasts long enough for the pull-in.
+- The first version of the early search also read at the second CKR cycle, the one at which FINE moved from 128 to the stored code. With the stand-ins (8 MHz for those 20 codes) four of 26 DCO start phases from 1.0 to 2.25 ns in ``tests/rtl/loop_tb.sv`` aligned there and then read a count one off with the TDC at its end, because the DCO changed frequency between the reading and the next edge. The search now starts one cycle after the stored codes.
+- In ``tests/rtl/loop_tb.sv`` (stand-ins, 25 ps stages, commit c5abf55) the search aligned by CKR cycle 10 at every one of the 26 start phases, and with the move at cycle 13 each run took out 0.29 to 0.31 period and held within 5% from cycle 16, 22 of 38 cycles. The bench's stand-in form, ``python3 -m funsync.loop --standin dco,dtc,vpa,snapshot`` at tt (``signoff sim`` with the same command, bias and output buffer on transistors, commit c5abf55), read 0.305 period at the moved edge and held from cycle 17, 21 cycles, in 2.2 CPU minutes. Before the move its phase stayed within 0.03 period of the settled one from cycle 1 on.
+- The ``loop`` bench now lasts 38 cycles, with the reference edges moved at cycle 13. The search at fast, with 24.6 ps stages from the block runs, aligns by cycle 11 at the latest, and at tt and slow earlier, so the move never comes before the alignment.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
