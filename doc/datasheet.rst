@@ -145,14 +145,14 @@ With the stored bit of MODE set, the start after RST_N release reuses the band, 
 
 - The bias wait and the DCO enable run as in the full start.
 - BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them, and BAND and FINE take their stored values from the first reference cycle after reset release. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
-- The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (11 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
+- The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (10 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
 - The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
 
 Band tracking works as after a full start, but its band step is 3% of the channel, because no step has been measured.
 
 The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update puts FINE at code 16 or below or 239 or above before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
 
-The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit 0ab891f, where a start on the stored channel takes its stored K_DTC, and the K_REF errors from commit 95c2f2c, before that. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
+The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit e6c2e4f, whose stored start searches the DTC code before it aligns, and the K_REF errors from commit 95c2f2c, before the stored K_DTC and the search. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
 
 .. list-table::
    :header-rows: 1
@@ -162,25 +162,25 @@ The logic bench ran the stored start on FCW 15.7 with stored values taken from t
      - Lock after reset release
      - K_REF error at 100 us
    * - Stored values of the channel, 271 kHz a FINE code
-     - 2.68 us
+     - 2.66 us
      - -0.35%
    * - The same at 367 kHz
-     - 2.68 us
+     - 2.66 us
      - -0.15%
    * - The same at 469 kHz
-     - 2.68 us
+     - 2.66 us
      - -0.01%
    * - Stored FINE 10 codes high
-     - 2.68 us
+     - 2.66 us
      - 0.19%
    * - Stored K_REF 5% high
-     - 2.68 us
+     - 2.66 us
      - -0.11%
    * - Stored FINE 20, supply 10 mV below the stored lock (falls back)
-     - 16.02 us
+     - 15.92 us
      - 0.08%
    * - RST_N again 1.27 us into the stored start
-     - 2.67 us after the second release
+     - 2.65 us after the second release
      - -0.25%
 
 In the fallback case the stored band reaches the channel at FINE 20 at the stored supply, and 10 mV less needs a FINE code below 16. On commit 95c2f2c the margin was reached and the band search started 1.0 us after reset release. With the stored K_REF 5% high, K_REF came within 1% of the DTC table 9.4 us after reset release, so the output ran for about 6 us with the DTC gain more than 1% off.

@@ -118,6 +118,39 @@ Whole loop
 - The first version of the early search also read at the second CKR cycle, the one at which FINE moved from 128 to the stored code. With the stand-ins (8 MHz for those 20 codes) four of 26 DCO start phases from 1.0 to 2.25 ns in ``tests/rtl/loop_tb.sv`` aligned there and then read a count one off with the TDC at its end, because the DCO changed frequency between the reading and the next edge. The search now starts one cycle after the stored codes.
 - In ``tests/rtl/loop_tb.sv`` (stand-ins, 25 ps stages, commit c5abf55) the search aligned by CKR cycle 10 at every one of the 26 start phases, and with the move at cycle 13 each run took out 0.29 to 0.31 period and held within 5% from cycle 16, 22 of 38 cycles. The bench's stand-in form, ``python3 -m funsync.loop --standin dco,dtc,vpa,snapshot`` at tt (``signoff sim`` with the same command, bias and output buffer on transistors, commit c5abf55), read 0.305 period at the moved edge and held from cycle 17, 21 cycles, in 2.2 CPU minutes. Before the move its phase stayed within 0.03 period of the settled one from cycle 1 on.
 - The ``loop`` bench now lasts 38 cycles, with the reference edges moved at cycle 13. The search at fast, with 24.6 ps stages from the block runs, aligns by cycle 11 at the latest, and at tt and slow earlier, so the move never comes before the alignment.
+- The transistor runs of commit e6c2e4f (``signoff sim`` of the ``loop`` bench, schematic, the three corners side by side with two to three other ngspice runs on the machine) gave these figures. A first set on commit c5abf55, whose logic differs only in how the search tests the TDC's ends, gave the same phases.
+
+.. list-table:: Whole loop on ``funsync_logic`` with the code search, 38 cycles (schematic, commit e6c2e4f)
+   :header-rows: 1
+
+   * - Corner
+     - TDC stage from the block runs
+     - Error at the first moved edge (period)
+     - Held within 5% from cycle
+     - Cycles held
+     - CPU minutes (block runs)
+   * - tt
+     - 31.95 ps
+     - 0.292
+     - 16
+     - 22
+     - 16.2 (3.1)
+   * - slow
+     - 48.85 ps
+     - 0.278
+     - 21
+     - 17
+     - 15.8 (3.1)
+   * - fast
+     - 24.58 ps
+     - 0.305
+     - 16
+     - 22
+     - 18.5 (3.9)
+
+- No pull-in preceded the move at any corner. Until the loop closed near cycle 7 the DCO ran on the integer part of the stored FINE, and the phase drifted by up to 0.047 period at tt and fast and 0.026 at slow before the 4 MHz gear took it back. tt and fast took the move out in three cycles, with an undershoot of 0.012 and 0.025 period.
+- At slow the move was taken out in three cycles too, but the phase went on to -0.060 period at cycle 19 and then wandered with a period of about 16 cycles (+0.035 at cycle 27, -0.022 at cycle 34), so the run held only 17 cycles. The alignment is not the cause, since the phase sat within 0.013 period of its settled value from cycle 0 to 12. The wander is the hunting that the floating off-bank plates give the slow DCO, a memory near the loop's own period, and the fix is the bank with held plates, which is not in this run.
+- The block runs now cost 183 to 234 CPU s against 763 to 875 s for the deck, about a quarter, where the plan allows a tenth.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
