@@ -117,6 +117,7 @@ Whole loop
 - The stored start now searches the DTC code before it aligns. From its first reading, taken at the parked code, each reference cycle slips the accumulator back by six TDC stages (six times the TDC gain), so the code moves FREF_DLY later by six stages a cycle while it keeps following the channel's fraction. The TDC reads inside its range (1 to 7) over seven stages, so no CKV edge can pass between two readings, and the first such reading loads the accumulator from VPA and the TDC as before. The slip is applied to the accumulator itself, so the fraction that goes with each reading is the one that set its code. The predicted code runs two cycles ahead of the fraction, so the code ahead takes the slips of both cycles, and the first code of the search leaves the park a cycle before the fraction does. Every reading of the search then belongs to its own code. The search needs at most T_DCO/(6 stages) + 2 readings. On the stored channel with an unchanged K_REF the logic seeds the stored K_DTC and TDC gain and drives the stored BAND and FINE from the first CKR cycle, and searches from the third, while START still waits four cycles for its synchronised configuration. Every other stored start searches from its first ACQUIRE cycle, once K_DTC is divided. The cold start keeps its alignment at the parked code, because its acquisition lasts long enough for the pull-in.
 - The first version of the early search also read at the second CKR cycle, the one at which FINE moved from 128 to the stored code. With the stand-ins (8 MHz for those 20 codes) four of 26 DCO start phases from 1.0 to 2.25 ns in ``tests/rtl/loop_tb.sv`` aligned there and then read a count one off with the TDC at its end, because the DCO changed frequency between the reading and the next edge. The search now starts one cycle after the stored codes.
 - In ``tests/rtl/loop_tb.sv`` (stand-ins, 25 ps stages, commit c5abf55) the search aligned by CKR cycle 10 at every one of the 26 start phases, and with the move at cycle 13 each run took out 0.29 to 0.31 period and held within 5% from cycle 16, 22 of 38 cycles. The bench's stand-in form, ``python3 -m funsync.loop --standin dco,dtc,vpa,snapshot`` at tt (``signoff sim`` with the same command, bias and output buffer on transistors, commit c5abf55), read 0.305 period at the moved edge and held from cycle 17, 21 cycles, in 2.2 CPU minutes. Before the move its phase stayed within 0.03 period of the settled one from cycle 1 on.
+- The same bench with TDC stages of 10, 25, 40 and 60 ps and the same 26 start phases (parameters of ``tests/rtl/loop_tb.sv``, the move at cycle 30 so that every search ends first, commit 4be9d6c) aligned by cycle 24, 10, 7 and 5 at the latest, within the bound of T_DCO/(6 stages) + 2 readings from cycle 2. From the alignment to the move the phase then spread by at most 0.031, 0.042, 0.054 and 0.072 period, which includes the drift before the loop closes near cycle 7 and half a stage of quantisation.
 - The ``loop`` bench now lasts 38 cycles, with the reference edges moved at cycle 13. The search at fast, with 24.6 ps stages from the block runs, aligns by cycle 11 at the latest, and at tt and slow earlier, so the move never comes before the alignment.
 - The transistor runs of commit e6c2e4f (``signoff sim`` of the ``loop`` bench, schematic, the three corners side by side with two to three other ngspice runs on the machine) gave these figures. A first set on commit c5abf55, whose logic differs only in how the search tests the TDC's ends, gave the same phases.
 

@@ -1,7 +1,8 @@
 `timescale 1ns / 1fs
 
 module loop_tb #(
-    parameter real DCO_START = 1.0                      // ns, first CKV edge
+    parameter real DCO_START = 1.0,                     // ns, first CKV edge
+    parameter real STAGE_NS  = 0.025                    // ns, TDC stage
 );
 
     // REFERENCE AND CHANNEL
@@ -27,7 +28,7 @@ module loop_tb #(
     localparam real D0    = 0.5;
     localparam real LSB   = 0.005;
     localparam real SETUP = 0.150;
-    localparam real STAGE = 0.025;
+    localparam real STAGE = STAGE_NS;
 
     // STORED VALUES
     localparam int MODE      = 9'h180;                  // stored start, output enable forced, 4 MHz gear
