@@ -152,6 +152,7 @@ Whole loop
 - No pull-in preceded the move at any corner. Until the loop closed near cycle 7 the DCO ran on the integer part of the stored FINE, and the phase drifted by up to 0.047 period at tt and fast and 0.026 at slow before the 4 MHz gear took it back. tt and fast took the move out in three cycles, with an undershoot of 0.012 and 0.025 period.
 - At slow the move was taken out in three cycles too, but the phase went on to -0.060 period at cycle 19 and then wandered with a period of about 16 cycles (+0.035 at cycle 27, -0.022 at cycle 34), so the run held only 17 cycles. The alignment is not the cause, since the phase sat within 0.013 period of its settled value from cycle 0 to 12. The wander is the hunting that the floating off-bank plates give the slow DCO, a memory near the loop's own period, and the fix is the bank with held plates, which is not in this run.
 - The block runs now cost 183 to 234 CPU s against 763 to 875 s for the deck, about a quarter, where the plan allows a tenth.
+- The search costs 495 cells in ``make timing`` (37,133 on commit 65dc113 against 36,638 on 124fdfa, unplaced and unsized at the slow corner). The worst slack moved from -10.58 to -9.17 ns and the violating endpoints from 216 to 194, within the scatter of ABC's mapping, and the DTC_CODE pins keep 4.5 ns of slack.
 
 Logic and stand-ins
 ~~~~~~~~~~~~~~~~~~~
