@@ -125,7 +125,8 @@ def choose_dco(corner, target):
     """Band from the period of two bands, which grows about linearly with the coarse capacitance,
     then the fine code from the parabola through three fine codes of that band."""
     f_a, f_b = dco_survey(corner, [(8, 128), (24, 128)], "dco_bands", skip=4, periods=3)
-    estimate = 8 + 16 * (1 / target - 1 / f_a) / (1 / f_b - 1 / f_a)
+    band_period = (1 / f_b - 1 / f_a) / 16
+    estimate = 8 + (1 / target - 1 / f_a) / band_period
     band = int(min(31, max(0, round(estimate))))
     log(f"band estimate {estimate:.2f}")
 
@@ -159,7 +160,11 @@ def choose_dco(corner, target):
     fine = low + (f_low - target) / kdco
     within_fine_range(fine, band, target)
     log(f"band {band}, fine preset {fine:.2f}, kdco {kdco / 1e3:.1f} kHz/LSB from fine {low} to {high}")
-    return band, fine, kdco
+
+    # FINE codes that keep the frequency across one band, from the period line of the two bands
+    band_step = target**2 * band_period / kdco
+    log(f"band step {band_step:.1f} FINE codes")
+    return band, fine, kdco, band_step
 
 
 # REFERENCE PATH PRESETS
@@ -417,7 +422,7 @@ def standin_plan(target):
     f0, kband, kdco = 1130.0e6, 22.0e6, 0.4e6
     band = int((f0 - target) // kband) - 1
     fine = (f0 - kband * band - target) / kdco
-    return {"band": band, "fine": fine, "kdco": kdco, "lsb": 5e-12, "stage": 25e-12}
+    return {"band": band, "fine": fine, "kdco": kdco, "band_step": kband / kdco, "lsb": 5e-12, "stage": 25e-12}
 
 
 def stored_values(plan):
@@ -431,6 +436,9 @@ def stored_values(plan):
         "K_REF_RESET": int(round(T_REF / plan["lsb"] * 2**3)),
         "TDC_STAGE_RESET": int(round(plan["stage"] / plan["lsb"] * 2**4)),
         "DCO_GAIN_RESET": int(round(F_REF / plan["kdco"] * 2**8)),
+        # signed FINE codes with 7 fractional bits, passed as 16-bit words
+        "STEP_UP_RESET": int(round(-plan["band_step"] * 2**7)) & 0xFFFF,
+        "STEP_DOWN_RESET": int(round(plan["band_step"] * 2**7)) & 0xFFFF,
     }
 
 
@@ -452,7 +460,7 @@ def run(standins=(), presets_only=False):
         dtc = None if "dtc" in standins else pool.submit(dtc_gain, corner)
         tdc = None if "snapshot" in standins else pool.submit(tdc_transfer, corner)
         if dco:
-            plan["band"], plan["fine"], plan["kdco"] = dco.result()
+            plan["band"], plan["fine"], plan["kdco"], plan["band_step"] = dco.result()
         if dtc:
             plan["lsb"] = dtc.result()
         if tdc:
