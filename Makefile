@@ -5,7 +5,8 @@ RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_divider.sv rtl/fun
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift dtc-sweep
+.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift dtc-sweep \
+	model-step
 
 # MAIN JOB
 # The model from reset at one corner, on tables from block runs at that corner
@@ -98,6 +99,13 @@ drift: setup
 SWEEP_OUT ?= build/signoff/dtc_sweep
 dtc-sweep: setup
 	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --out $(SWEEP_OUT)
+
+# The model's response to a 40 ps reference step in the 4 MHz gear, DCO noise off, outside sign-off.
+# A corner other than tt reads the tables of an earlier `make CORNER=...`, so no block runs again.
+STEP_TABLES ?= $(if $(filter tt,$(CORNER)),tests/cases/model_tt,build/signoff/funsync.sim.model/spec/model/$(CORNER)/tables)
+STEP_RTL ?= rtl
+model-step: setup
+	$(PYTHON) -m funsync.model_step --tables $(STEP_TABLES) --rtl $(STEP_RTL) --out build/model_step/$(CORNER)
 
 clean:
 	rm -rf build

@@ -120,13 +120,14 @@ def word(fcw):
     return int(round(fcw * 2**16))
 
 
-def compile_model(folder, fcw, rtl):
+def compile_model(folder, fcw, rtl, parameters=()):
     # the table package comes first, because the logic's own stub or bench may use it
     sources = [str(ROOT / name) for name in MODEL]
     sources += sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
     binary = folder / f"model_{word(fcw)}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "funsync_model_tb",
-               f"-Pfunsync_model_tb.FCW_RESET={word(fcw)}"] + sources
+               f"-Pfunsync_model_tb.FCW_RESET={word(fcw)}"]
+    command += [f"-Pfunsync_model_tb.{name}={value}" for name, value in parameters] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed on the model:\n" + result.stderr)

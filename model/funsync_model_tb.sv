@@ -2,10 +2,15 @@
 
 // Runs of the Funsync model from reset, with channel hops over SPI, for the model bench.
 module funsync_model_tb #(
-    parameter logic [20:0] FCW_RESET = 21'd1028915,
-    parameter real         T_REF     = 20.0,        // ns
-    parameter real         T_RELEASE = 100.0,       // ns, reset release
-    parameter real         T_SCLK    = 100.0        // ns
+    parameter logic [20:0] FCW_RESET      = 21'd1028915,
+    parameter logic [8:0]  MODE_RESET     = 9'd0,
+    parameter logic [4:0]  BAND_RESET     = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET = 16'h8000,
+    parameter logic [15:0] K_REF_RESET    = 16'd29408,
+    parameter logic [15:0] DCO_GAIN_RESET = 16'd34871,
+    parameter real         T_REF          = 20.0,        // ns
+    parameter real         T_RELEASE      = 100.0,       // ns, reset release
+    parameter real         T_SCLK         = 100.0        // ns
 ) ();
 
     logic        fref;
@@ -24,7 +29,14 @@ module funsync_model_tb #(
     logic [20:0] requested_fcw;
     int          failures;
 
-    funsync_model #(.FCW_RESET(FCW_RESET)) dut (
+    funsync_model #(
+        .FCW_RESET      (FCW_RESET),
+        .MODE_RESET     (MODE_RESET),
+        .BAND_RESET     (BAND_RESET),
+        .INTEGRAL_RESET (INTEGRAL_RESET),
+        .K_REF_RESET    (K_REF_RESET),
+        .DCO_GAIN_RESET (DCO_GAIN_RESET)
+    ) dut (
         .fref          (fref),
         .rst_n         (rst_n),
         .por_n         (rst_n),
@@ -44,6 +56,12 @@ module funsync_model_tb #(
     );
 
     // REFERENCE AND RESET
+    // +step_ps=S with +step_cycle=N makes every FREF edge from the Nth rising edge after reset
+    // release on S ps late, a phase step of the reference.
+    real step_ps;
+    int  step_cycle;
+    int  fref_cycles;
+
     initial begin
         fref  = 1'b0;
         rst_n = 1'b1;
@@ -52,14 +70,30 @@ module funsync_model_tb #(
     end
 
     initial begin
+        if (!$value$plusargs("step_ps=%f", step_ps))
+            step_ps = 0.0;
+        if (!$value$plusargs("step_cycle=%d", step_cycle))
+            step_cycle = 0;
+        if (step_ps < 0.0)
+            $fatal(1, "step_ps %.1f: the reference can only be made late", step_ps);
+        fref_cycles = 0;
         #(T_REF / 2);
         forever begin
+            if (rst_n === 1'b1)
+                fref_cycles = fref_cycles + 1;
+            if (step_ps != 0.0 && fref_cycles == step_cycle)
+                #(step_ps / 1000.0);
             fref = 1'b1;
             #(T_REF / 2);
             fref = 1'b0;
             #(T_REF / 2);
         end
     end
+
+    // DCO noise off
+    initial
+        if ($test$plusargs("noise=off"))
+            #1 dut.dco.jitter = 0.0;
 
     // SPI
     task automatic spi_frame(input logic write, input logic [6:0] address, input logic [15:0] data,
@@ -133,6 +167,35 @@ module funsync_model_tb #(
     always @(posedge ckv)
         if (recording)
             $fdisplay(edges_file, "%.6f", $realtime);
+
+    // CKV and FREF rising edges from the Nth reference cycle after reset release on, with +record=N
+    int     record_from;
+    integer ckv_record;
+    integer fref_record;
+    logic   stepping;
+
+    initial begin
+        stepping = 1'b0;
+        if (!$value$plusargs("record=%d", record_from))
+            record_from = 0;
+        @(posedge rst_n);
+        if (record_from > 0) begin
+            ckv_record  = $fopen({folder, "/ckv.txt"}, "w");
+            fref_record = $fopen({folder, "/fref.txt"}, "w");
+            $fdisplay(ckv_record, "# ckv rising edges, ns");
+            $fdisplay(fref_record, "# fref rising edges, ns, step %.3f ps at cycle %0d", step_ps, step_cycle);
+        end
+    end
+
+    always @(posedge fref)
+        if (record_from > 0 && fref_cycles >= record_from) begin
+            stepping = 1'b1;
+            $fdisplay(fref_record, "%.6f", $realtime);
+        end
+
+    always @(posedge ckv)
+        if (stepping)
+            $fdisplay(ckv_record, "%.6f", $realtime);
 
     // SCENARIO
     // +cycles=N runs N reference cycles from reset release; +hold=N instead stops once LOCK has
@@ -228,6 +291,10 @@ module funsync_model_tb #(
 
         $fdisplay(events, "end %0d %.6f", failures, $realtime);
         $fclose(events);
+        if (record_from > 0) begin
+            $fclose(ckv_record);
+            $fclose(fref_record);
+        end
         if ($test$plusargs("trace"))
             $fclose(trace);
         $finish;
