@@ -91,20 +91,35 @@ def wander_figures(errors):
 
 
 # RUN
-def stored_parameters(tables, fcw, gear=GEAR):
-    """Reset values of a stored start on the channel, held in the gear by MODE's gear force."""
+def tdc_stage_codes(delays, blocks):
+    """TDC stage in DTC codes, the line fitted through the code edges over the DTC step of codes 0 to 256,
+    as the whole-loop bench measures both."""
+    edges = [logic_bench.blocks_scalar(blocks, f"edge{code}") for code in range(1, 9)]
+    slope, _ = np.polyfit(edges, np.arange(1, 9), 1)
+    step = (delays[256, 0] - delays[0, 0]) / 256
+    if slope <= 0 or step <= 0:
+        raise SimulationError("the tables give no positive TDC stage or DTC step")
+    return 1.0 / slope / step
+
+
+def stored_parameters(tables, fcw, gear=GEAR, stage=True):
+    """Reset values of a stored start on the channel, held in the gear by MODE's gear force. Without
+    stage the TDC stage register keeps the logic's reset value."""
     periods, delays, blocks = logic_bench.read_tables(tables)
     band, point, k_ref, gain, _ = logic_bench.stored_values(periods, delays, fcw,
                                                             logic_bench.blocks_scalar(blocks, "pushing"))
-    return (("MODE_RESET", MODE_STORED | MODE_GEAR_FORCE | gear << 4), ("BAND_RESET", band),
-            ("INTEGRAL_RESET", int(round(point * 256))), ("K_REF_RESET", int(round(k_ref * 8))),
-            ("DCO_GAIN_RESET", int(round(gain * 256))))
+    parameters = [("MODE_RESET", MODE_STORED | MODE_GEAR_FORCE | gear << 4), ("BAND_RESET", band),
+                  ("INTEGRAL_RESET", int(round(point * 256))), ("K_REF_RESET", int(round(k_ref * 8))),
+                  ("DCO_GAIN_RESET", int(round(gain * 256)))]
+    if stage:
+        parameters.append(("TDC_STAGE_RESET", int(round(tdc_stage_codes(delays, blocks) * 16))))
+    return tuple(parameters)
 
 
 def run(tables, out, rtl, fcw=FCW, step_ps=STEP_PS, step_cycle=STEP_CYCLE, settled=SETTLED, after=AFTER,
-        noise=False):
+        noise=False, stage=True):
     out.mkdir(parents=True, exist_ok=True)
-    parameters = stored_parameters(tables, fcw)
+    parameters = stored_parameters(tables, fcw, stage=stage)
     log("stored start: " + ", ".join(f"{name} {value}" for name, value in parameters))
     binary = model_bench.compile_model(out, fcw, rtl, parameters)
     start = step_cycle - settled
@@ -127,8 +142,11 @@ def run(tables, out, rtl, fcw=FCW, step_ps=STEP_PS, step_cycle=STEP_CYCLE, settl
     figures = step_figures(response[index:], step_ps * 1e-12)
     wander = wander_figures(errors[:index])
 
-    print(f"# FCW {channel:.5f}, stored start held in the 4 MHz gear, DCO noise {'on' if noise else 'off'}, "
-          f"lock {locked * 1e6:.2f} us, {step_ps:g} ps step at reference cycle {step_cycle}")
+    stage_codes = dict(parameters).get("TDC_STAGE_RESET")
+    stage_text = "at its reset value" if stage_codes is None else f"{stage_codes / 16:.2f} DTC codes"
+    print(f"# FCW {channel:.5f}, stored start held in the 4 MHz gear, TDC stage {stage_text}, "
+          f"DCO noise {'on' if noise else 'off'}, lock {locked * 1e6:.2f} us, {step_ps:g} ps step at reference "
+          f"cycle {step_cycle}")
     print("cycle  reference_ps  response_ps  error_ps  error_cycles")
     with open(out / "step.csv", "w") as record:
         record.write("cycle,reference_ps,response_ps,error_ps,error_cycles\n")
@@ -157,14 +175,19 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(ROOT / "tests" / "cases" / "model_tt"), help="folder of model tables")
     parser.add_argument("--out", default=str(ROOT / "build" / "model_step"), help="folder of the run")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic's sources")
+    parser.add_argument("--fcw", type=float, default=FCW)
     parser.add_argument("--step-ps", type=float, default=STEP_PS)
     parser.add_argument("--settled", type=int, default=SETTLED, help="cycles recorded before the step")
+    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE,
+                        help="first late reference edge, counted from reset release")
     parser.add_argument("--noise", action="store_true", help="keep the model DCO's period jitter")
+    parser.add_argument("--reset-stage", action="store_true",
+                        help="keep the TDC stage register at its reset value instead of the tables' stage")
     args = parser.parse_args(argv)
     try:
         return run(pathlib.Path(args.tables).resolve(), pathlib.Path(args.out).resolve(),
-                   pathlib.Path(args.rtl).resolve(), step_ps=args.step_ps, settled=args.settled,
-                   step_cycle=max(STEP_CYCLE, args.settled + 200), noise=args.noise)
+                   pathlib.Path(args.rtl).resolve(), fcw=args.fcw, step_ps=args.step_ps, settled=args.settled,
+                   step_cycle=max(args.step_cycle, args.settled + 200), noise=args.noise, stage=not args.reset_stage)
     except (SimulationError, MeasureError) as error:
         print(f"model_step: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,7 @@ module funsync_model #(
     parameter logic [7:0]  FINE_RESET      = 8'd128,
     parameter logic [7:0]  BIAS_WAIT_RESET = 8'd10,
     parameter logic [15:0] K_REF_RESET     = 16'd29408,
+    parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter int          FCW_CYCLES      = 16     // reference cycles of the frequency check at OUT_EN
 ) (
@@ -60,6 +61,7 @@ module funsync_model #(
         .FINE_RESET      (FINE_RESET),
         .BIAS_WAIT_RESET (BIAS_WAIT_RESET),
         .K_REF_RESET     (K_REF_RESET),
+        .TDC_STAGE_RESET (TDC_STAGE_RESET),
         .DCO_GAIN_RESET  (DCO_GAIN_RESET)
     ) logic_top (
         .fref        (fref),

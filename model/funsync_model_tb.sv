@@ -2,15 +2,16 @@
 
 // Runs of the Funsync model from reset, with channel hops over SPI, for the model bench.
 module funsync_model_tb #(
-    parameter logic [20:0] FCW_RESET      = 21'd1028915,
-    parameter logic [8:0]  MODE_RESET     = 9'd0,
-    parameter logic [4:0]  BAND_RESET     = 5'd16,
-    parameter logic [15:0] INTEGRAL_RESET = 16'h8000,
-    parameter logic [15:0] K_REF_RESET    = 16'd29408,
-    parameter logic [15:0] DCO_GAIN_RESET = 16'd34871,
-    parameter real         T_REF          = 20.0,        // ns
-    parameter real         T_RELEASE      = 100.0,       // ns, reset release
-    parameter real         T_SCLK         = 100.0        // ns
+    parameter logic [20:0] FCW_RESET       = 21'd1028915,
+    parameter logic [8:0]  MODE_RESET      = 9'd0,
+    parameter logic [4:0]  BAND_RESET      = 5'd16,
+    parameter logic [15:0] INTEGRAL_RESET  = 16'h8000,
+    parameter logic [15:0] K_REF_RESET     = 16'd29408,
+    parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
+    parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
+    parameter real         T_REF           = 20.0,       // ns
+    parameter real         T_RELEASE       = 100.0,      // ns, reset release
+    parameter real         T_SCLK          = 100.0       // ns
 ) ();
 
     logic        fref;
@@ -30,12 +31,13 @@ module funsync_model_tb #(
     int          failures;
 
     funsync_model #(
-        .FCW_RESET      (FCW_RESET),
-        .MODE_RESET     (MODE_RESET),
-        .BAND_RESET     (BAND_RESET),
-        .INTEGRAL_RESET (INTEGRAL_RESET),
-        .K_REF_RESET    (K_REF_RESET),
-        .DCO_GAIN_RESET (DCO_GAIN_RESET)
+        .FCW_RESET       (FCW_RESET),
+        .MODE_RESET      (MODE_RESET),
+        .BAND_RESET      (BAND_RESET),
+        .INTEGRAL_RESET  (INTEGRAL_RESET),
+        .K_REF_RESET     (K_REF_RESET),
+        .TDC_STAGE_RESET (TDC_STAGE_RESET),
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
     ) dut (
         .fref          (fref),
         .rst_n         (rst_n),
