@@ -54,6 +54,51 @@ The bench now closes the loop on the product logic. ``funsync_logic`` runs in d_
      - 48 min for the loop and 10 min for the block runs (shared machine)
 
 
+Step response in the 4 MHz gear
+-------------------------------
+
+The model's step harness (``make model-step``, Real-number model, Step response) starts the logic in its stored start on FCW 15.7, holds the 4 MHz gear, turns the DCO's jitter off and makes every reference edge 40 ps late from cycle 600. The runs below are the model at commit 734a4f2, whose logic is that of 124fdfa, on the tt tables of ``tests/cases/model_tt`` and on the slow tables of a ``signoff sim`` of the model bench at slow on 124fdfa (schematic block runs). The response is the DCO's phase move against the reference's old timeline, counted from the first late edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Logic
+     - Peak (ps)
+     - Cycle of peak
+     - Overshoot
+     - Within 5% from
+     - Mean of cycles 20 to 29 (ps)
+   * - tt
+     - 124fdfa
+     - 63.8
+     - 5
+     - 59%
+     - not within 30 cycles
+     - 45.5
+   * - slow
+     - 124fdfa
+     - 87.0
+     - 3
+     - 118%
+     - not within 30 cycles
+     - 45.3
+
+- The TDC quantises the response. With the noise off the loop rests anywhere inside a TDC stage (30 ps at tt, 30 to 60 ps at slow), so no run settles within 2 ps, and the mean after the step ends up to 6 ps from 40 ps at tt and up to 19 ps at slow. Moving the step to seven other cycles from 603 to 631 gave peaks of 56 to 64 ps at tt and 61 to 94 ps at slow, where the peak came anywhere from cycle 2 to cycle 28 (same commit and tables, model). One model run and one transistor run at slow can therefore differ by more than 20% from the step's timing alone.
+- The sign-off model and the logic bench keep the TDC stage register at its reset value, 6.75 DTC codes, while the tables give 5.56 codes at tt and 4.94 at slow, so their PHE a stage is 21% and 37% high. The harness sets the register from the tables as the whole-loop bench does from its block runs. With the reset value the peaks were 56.8 ps at cycle 3 (tt) and 81.4 ps at cycle 2 (slow). The model bench still runs with the reset value.
+- In the slow table bits 4, 5 and 6 of FINE are each about seven codes heavy. Wherever one of them turns on, the frequency steps 2.3 to 3.0 MHz against about 0.37 MHz a code elsewhere (FINE 143 to 144 in band 3, 2.57 MHz). At tt bit 4 adds 0.5 MHz beyond a code and bit 7 steps 0.55 MHz backward. The stored start on 15.7 at slow rests at FINE 141.8, two codes below such a step, and a proportional kick across it moves the phase about 50 ps in one cycle, which gives the slow overshoot of over 100%. These runs do not tell whether the step belongs to the bank or comes from plates left floating at the operating points of the DCO block runs.
+
+Lock wander at slow
+~~~~~~~~~~~~~~~~~~~
+
+The transistor loop at slow wanders by ±0.03 cycle with a period of about 16 reference cycles in lock (clean-clone run of 124fdfa, schematic). The model carries the TDC's quantisation and the FINE sigma-delta but no memory in the DCO, so we ran the harness on the slow tables with the noise off and read the phase error before the step (commit 734a4f2, logic of 124fdfa, model).
+
+- FCW 15.7, 400 cycles: 0.063 cycle (80.5 ps) peak-to-peak and 9.0 ps rms, but no steady wander. The error is a ±0.004-cycle sawtooth of the sigma-delta (about 5 cycles) with isolated hits of +0.04 to +0.05 cycle that ring for about 10 cycles. A hit comes when the slow drift inside the TDC stage reaches a code edge and the kick crosses the step at FINE 144. Over 2,000 cycles there were 14 hits, 17 to 504 cycles apart, and the spectrum's largest line sits at that spacing (188 cycles over 400, 640 over 2,000).
+- FCW 15.7 at tt, 400 cycles: 0.0076 cycle (9.6 ps) peak-to-peak at a period of 7.3 cycles, the sigma-delta sawtooth alone.
+- FCW 15.66, 15.67 and 15.68 at slow, whose lock points (FINE 143.2 to 143.6) sit inside the step: a continuous wander of 0.074 to 0.097 cycle peak-to-peak and 20 to 22 ps rms, with lines spread from 3.6 to 12 cycles and no single period.
+
+On the channel that the transistors ran, the model shows no sustained 16-cycle wander, so quantisation and the loop as modelled do not explain it, and the floating plates of the banks' off units (pending item ``dco_off_plates``) remain the likely cause. A lock point on one of the heavy FINE bits gives a wander of the same size with no memory at all, so the whole-loop run at slow should print its FINE codes. If they straddle a multiple of 16, the bank's step is a second candidate.
+
 Failures and fixes
 ------------------
 

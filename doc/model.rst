@@ -94,6 +94,47 @@ The search takes several records of one channel, and a line must then stand in e
 
 A record whose mean frequency is off the channel by more than 0.1%, or with a missing edge, fails the run.
 
+Step response
+-------------
+
+``make model-step CORNER=tt`` (``python3 -m funsync.model_step``) runs the model outside sign-off for the loop's response to a reference phase step in the 4 MHz gear, the model's side of the comparison with the transistors. It reads the tt tables of ``tests/cases/model_tt``, or at another corner the ``tables`` folder that an earlier ``make CORNER=...`` left under ``build/signoff``, so no block runs again. ``STEP_TABLES`` and ``STEP_RTL`` name other tables and another copy of the logic.
+
+The logic starts in its stored start on FCW 15.7 with the stored values of the logic bench's stored starts, and MODE's gear force holds the 4 MHz gear (MODE 0x108). The TDC stage register is set from the tables as the whole-loop bench sets it from its block runs, the stage of a line fitted through the code edges over the DTC step of codes 0 to 256. The DCO's jitter is off. From reference cycle 600 after reset release every FREF edge is 40 ps late. The phase at each reference edge is that of the first CKV edge at or after it against the channel's ideal timeline, as in the whole-loop bench. The harness prints, for each cycle from three before the step to 29 after it, the reference's shift, the DCO's phase move (the response) and the phase error in ps and DCO cycles, writes the same rows to ``step.csv``, and then the figures below. ``--step-cycle``, ``--fcw``, ``--noise`` and ``--reset-stage`` (the register's reset value) change the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``step_peak_ps``, ``step_peak_cycle``
+     - largest response in the 30 cycles from the first late edge (cycle 0), and its cycle
+   * - ``step_overshoot_pct``
+     - peak over the step, less one
+   * - ``step_settle_cycle``
+     - first cycle from which every later cycle of the run stays within 5% of the step, ``none`` if that is not inside the 30 cycles
+   * - ``step_final_ps``
+     - mean response over cycles 20 to 29
+   * - ``wander_p2p_cycles``, ``wander_rms_ps``, ``wander_period_cycles``
+     - phase error over the 400 cycles before the step: peak-to-peak, rms, and the period of the largest line of its Hann-windowed spectrum
+
+With the noise off the locked loop can rest anywhere inside a TDC stage, so the response settles within about half a stage of the step, and the 5% band (2 ps) is seldom met.
+
+The testbench takes these plusargs and parameters, and without them runs as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg or parameter
+     - Effect
+   * - ``+step_ps=S``, ``+step_cycle=N``
+     - every FREF edge from the Nth rising edge after reset release on is S ps late
+   * - ``+noise=off``
+     - no DCO period jitter
+   * - ``+record=N``
+     - CKV and FREF rising edges from the Nth reference cycle after reset release to ``ckv.txt`` and ``fref.txt``
+   * - ``MODE_RESET``, ``BAND_RESET``, ``INTEGRAL_RESET``, ``K_REF_RESET``, ``TDC_STAGE_RESET``, ``DCO_GAIN_RESET``
+     - reset values of the logic's registers, by default the logic's own
+
 Logic bench
 -----------
 
