@@ -111,3 +111,23 @@ def test_model_steps_the_reference(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "assertions = 0" in printed
     assert "step_peak_ps" in printed
+
+
+# STORED VALUES
+def test_known_tdc_stage():
+    delays = np.column_stack([2.0 + 0.006 * np.arange(512)] * 2)
+    blocks = "\n".join(f"edge{code} {0.2 + 0.03 * code:.3f}" for code in range(1, 9))
+    assert model_step.tdc_stage_codes(delays, blocks) == pytest.approx(5.0)
+
+
+def test_tdc_stage_without_edges_fails():
+    delays = np.column_stack([2.0 + 0.006 * np.arange(512)] * 2)
+    with pytest.raises(model_step.SimulationError, match="edge8"):
+        model_step.tdc_stage_codes(delays, "\n".join(f"edge{code} 0.3" for code in range(1, 8)))
+
+
+def test_stored_start_holds_the_4mhz_gear():
+    parameters = dict(model_step.stored_parameters(CASES / "model_tt", FCW))
+    assert parameters["MODE_RESET"] == 0x108
+    assert parameters["TDC_STAGE_RESET"] == round(5.56 * 16)
+    assert "TDC_STAGE_RESET" not in dict(model_step.stored_parameters(CASES / "model_tt", FCW, stage=False))
