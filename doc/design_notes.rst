@@ -83,6 +83,22 @@ The model's step harness (``make model-step``, Real-number model, Step response)
      - 118%
      - not within 30 cycles
      - 45.3
+   * - tt
+     - b6d4043
+     - 61.0
+     - 8
+     - 52%
+     - not within 30 cycles
+     - 53.0
+   * - slow
+     - b6d4043
+     - 114.1
+     - 7
+     - 185%
+     - not within 30 cycles
+     - 33.7
+
+The rows of b6d4043 ran the same harness on that logic, with one output register for FINE and BAND and the 4 MHz gear at α = 5/16 and KI = 1/32, merged onto 8ead17c (model). The response now starts a cycle later, and at tt it rises over five cycles instead of three. Over the seven other step cycles the peaks were 62 to 71 ps at cycles 8 to 15 (tt) and 67 to 114 ps at cycles 7 to 14 (slow), against 56 to 64 ps at cycles 4 to 8 and 61 to 94 ps at cycles 2 to 28 before. At slow the 114 ps peaks come where the rise crosses the step at FINE 144 (55 ps in one cycle at cycle 6) and the gentler gear then takes about ten cycles to bring the phase back.
 
 - The TDC quantises the response. With the noise off the loop rests anywhere inside a TDC stage (30 ps at tt, 30 to 60 ps at slow), so no run settles within 2 ps, and the mean after the step ends up to 6 ps from 40 ps at tt and up to 19 ps at slow. Moving the step to seven other cycles from 603 to 631 gave peaks of 56 to 64 ps at tt and 61 to 94 ps at slow, where the peak came anywhere from cycle 2 to cycle 28 (same commit and tables, model). One model run and one transistor run at slow can therefore differ by more than 20% from the step's timing alone.
 - The sign-off model and the logic bench keep the TDC stage register at its reset value, 6.75 DTC codes, while the tables give 5.56 codes at tt and 4.94 at slow, so their PHE a stage is 21% and 37% high. The harness sets the register from the tables as the whole-loop bench does from its block runs. With the reset value the peaks were 56.8 ps at cycle 3 (tt) and 81.4 ps at cycle 2 (slow). The model bench still runs with the reset value.
@@ -96,6 +112,8 @@ The transistor loop at slow wanders by ±0.03 cycle with a period of about 16 re
 - FCW 15.7, 400 cycles: 0.063 cycle (80.5 ps) peak-to-peak and 9.0 ps rms, but no steady wander. The error is a ±0.004-cycle sawtooth of the sigma-delta (about 5 cycles) with isolated hits of +0.04 to +0.05 cycle that ring for about 10 cycles. A hit comes when the slow drift inside the TDC stage reaches a code edge and the kick crosses the step at FINE 144. Over 2,000 cycles there were 14 hits, 17 to 504 cycles apart, and the spectrum's largest line sits at that spacing (188 cycles over 400, 640 over 2,000).
 - FCW 15.7 at tt, 400 cycles: 0.0076 cycle (9.6 ps) peak-to-peak at a period of 7.3 cycles, the sigma-delta sawtooth alone.
 - FCW 15.66, 15.67 and 15.68 at slow, whose lock points (FINE 143.2 to 143.6) sit inside the step: a continuous wander of 0.074 to 0.097 cycle peak-to-peak and 20 to 22 ps rms, with lines spread from 3.6 to 12 cycles and no single period.
+
+With the logic of b6d4043 (same harness and tables, model) FCW 15.7 at slow had no hit in 2,000 cycles, 0.031 cycle (39.5 ps) peak-to-peak from the slow drift inside the TDC stage and 6.1 ps rms, and tt read 0.0075 cycle at 7.3 cycles as before. On the step (FCW 15.66, 15.67 and 15.68) the wander doubled to 0.130 to 0.151 cycle peak-to-peak and 34 to 40 ps rms, at 7.4 to 10.6 cycles.
 
 On the channel that the transistors ran, the model shows no sustained 16-cycle wander, so quantisation and the loop as modelled do not explain it, and the floating plates of the banks' off units (pending item ``dco_off_plates``) remain the likely cause. A lock point on one of the heavy FINE bits gives a wander of the same size with no memory at all, so the whole-loop run at slow should print its FINE codes. If they straddle a multiple of 16, the bank's step is a second candidate.
 
