@@ -98,7 +98,7 @@ The model's step harness (``make model-step``, Real-number model, Step response)
      - not within 30 cycles
      - 33.7
 
-The rows of b6d4043 ran the same harness on that logic, with one output register for FINE and BAND and the 4 MHz gear at α = 5/16 and KI = 1/32, merged onto 8ead17c (model). The response now starts a cycle later, and at tt it rises over five cycles instead of three. Over the seven other step cycles the peaks were 62 to 71 ps at cycles 8 to 15 (tt) and 67 to 114 ps at cycles 7 to 14 (slow), against 56 to 64 ps at cycles 4 to 8 and 61 to 94 ps at cycles 2 to 28 before. At slow the 114 ps peaks come where the rise crosses the step at FINE 144 (55 ps in one cycle at cycle 6) and the gentler gear then takes about ten cycles to bring the phase back.
+The rows of b6d4043 ran the same harness on that logic, with one output register for FINE and BAND and the 4 MHz gear at α = 5/16 and KI = 1/32, merged onto f1172e2 in a scratch branch (model). The response now starts a cycle later, and at tt it rises over five cycles instead of three. Over the eight step cycles from 600 to 631 the peaks were 61 to 71 ps at cycles 8 to 15 (tt) and 67 to 114 ps at cycles 7 to 14 (slow), against 56 to 64 ps at cycles 4 to 8 and 61 to 94 ps at cycles 2 to 28 before. At slow the 114 ps peaks come where the rise crosses the step at FINE 144 (55 ps in one cycle at cycle 6) and the gentler gear then takes about ten cycles to bring the phase back.
 
 - The TDC quantises the response. With the noise off the loop rests anywhere inside a TDC stage (30 ps at tt, 30 to 60 ps at slow), so no run settles within 2 ps, and the mean after the step ends up to 6 ps from 40 ps at tt and up to 19 ps at slow. Moving the step to seven other cycles from 603 to 631 gave peaks of 56 to 64 ps at tt and 61 to 94 ps at slow, where the peak came anywhere from cycle 2 to cycle 28 (same commit and tables, model). One model run and one transistor run at slow can therefore differ by more than 20% from the step's timing alone.
 - The sign-off model and the logic bench keep the TDC stage register at its reset value, 6.75 DTC codes, while the tables give 5.56 codes at tt and 4.94 at slow, so their PHE a stage is 21% and 37% high. The harness sets the register from the tables as the whole-loop bench does from its block runs. With the reset value the peaks were 56.8 ps at cycle 3 (tt) and 81.4 ps at cycle 2 (slow). The model bench still runs with the reset value.
