@@ -301,6 +301,8 @@ module funsync_logic_tb #(
     // FINE over the last cycles, newest first, for the gear change check
     int   recent [0:3];
     logic [1:0] gear_last;
+    logic [1:0] gear_pin;                   // gear of the update that FINE shows
+    logic signed [15:0] phe_pin;
     int   gear_changes;
     int   gear_worst;
     int   jump;
@@ -314,25 +316,27 @@ module funsync_logic_tb #(
         gear_loaded  = 0;
         watch_gears  = 1'b0;
         gear_last    = 2'd0;
+        gear_pin     = 2'd0;
         for (int k = 0; k < 4; k++)
             recent[k] = 0;
     end
 
     // A gear change must not step FINE by more than its own dither and integral step. The step
-    // across the change is compared with the largest step of the three cycles before it.
+    // across the change is compared with the largest step of the three cycles before it. FINE leaves
+    // its output register an edge after the update that the gear and PHE formed, so both are taken
+    // an edge late.
     always @(posedge dut.ckr) begin
         #0.5;
-        if (watch_gears && dut.logic_top.gear !== gear_last) begin
+        if (watch_gears && gear_pin !== gear_last) begin
             jump    = int'(absolute(real'(int'(dut.logic_top.fine) - recent[0])));
             earlier = 0;
             for (int k = 0; k < 3; k++)
                 if (int'(absolute(real'(recent[k] - recent[k+1]))) > earlier)
                     earlier = int'(absolute(real'(recent[k] - recent[k+1])));
             $display("gear %0d to %0d: FINE %0d to %0d, steps before up to %0d, PHE %.3f",
-                     gear_last, dut.logic_top.gear, recent[0], dut.logic_top.fine, earlier,
-                     real'(dut.logic_top.phe) / 1024.0);
+                     gear_last, gear_pin, recent[0], dut.logic_top.fine, earlier, real'(phe_pin) / 1024.0);
             gear_changes = gear_changes + 1;
-            if (absolute(real'(dut.logic_top.phe) / 1024.0) >= 0.05)
+            if (absolute(real'(phe_pin) / 1024.0) >= 0.05)
                 gear_loaded = gear_loaded + 1;
             if (jump - earlier > gear_worst)
                 gear_worst = jump - earlier;
@@ -340,7 +344,9 @@ module funsync_logic_tb #(
         for (int k = 3; k > 0; k--)
             recent[k] = recent[k-1];
         recent[0] = dut.logic_top.fine;
-        gear_last = dut.logic_top.gear;
+        gear_last = gear_pin;
+        gear_pin  = dut.logic_top.gear;
+        phe_pin   = dut.logic_top.phe;
     end
 
     // CASES

@@ -25,6 +25,9 @@ module funsync_lock (
     assign good   = count_error == 5'd0 && stages >= 4'd2 && stages <= 4'd6;
     assign bad    = count_error != 5'd0 || stages == 4'd0 || stages == 4'd8;
 
+    // A loss takes six bad readings in a row. The plain rule's four cycles grow by the 1.15 to 1.4
+    // cycles that FINE's output register adds to the loop delay, rounded up, because the 4 MHz gear
+    // leaves up to five after a band-tracking step.
     logic [6:0] good_run;
     logic [2:0] bad_run;
 
@@ -42,9 +45,9 @@ module funsync_lock (
                 lock     <= 1'b0;
             end else if (sample) begin
                 good_run <= good ? ((good_run == 7'd64) ? good_run : good_run + 7'd1) : '0;
-                bad_run  <= bad ? ((bad_run == 3'd4) ? bad_run : bad_run + 3'd1) : '0;
+                bad_run  <= bad ? ((bad_run == 3'd6) ? bad_run : bad_run + 3'd1) : '0;
 
-                if (lock && bad && bad_run == 3'd3) begin
+                if (lock && bad && bad_run == 3'd5) begin
                     lock     <= 1'b0;
                     loss     <= 1'b1;
                     good_run <= '0;

@@ -60,6 +60,7 @@ module funsync_logic #(
 
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
+    localparam logic [15:0] PHE_FULL_WIDE = 16'd307;                 // 0.3 DCO period, 4 MHz gear
     localparam logic [20:0] QUARTER      = 21'd16384;                // 0.25 in 5.16
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
@@ -282,6 +283,7 @@ module funsync_logic #(
     logic        calibration_done;       // K_REF has settled on a busy channel since reset
     logic        calibrated_before;      // calibration_done when this channel was applied
     logic        out_en_q;
+    logic        open_out;               // the FINE and BAND pins hold the open-loop codes
     logic        lock_lost_q;
     logic [4:0]  band_q;
     logic        band_pending;
@@ -348,9 +350,9 @@ module funsync_logic #(
     assign mode_restart = ((mode_next ^ cfg_mode) & MODE_RESTART) != 9'd0;
 
     // INPUT REGISTERS
-    // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. The
-    // FINE and BAND pins then show the values their registers take at the next edge, which keeps
-    // the loop delay of one reference cycle with 12 ns for that logic.
+    // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. FINE
+    // and BAND move at the edge after the capture, 1.15 to 1.4 reference cycles after the FREF edge
+    // that was measured.
     logic [7:0] tdc_q;
     logic [4:0] vpa_q;
 
@@ -468,15 +470,12 @@ module funsync_logic #(
     end
 
     // GEARS AND GAINS
-    // The filter registers its gains with their products, so a gear decoded from the state takes
-    // effect at the next edge. GEAR is the gear in use.
+    // A gear decoded from the state takes effect at the next edge. GEAR is the gear in use.
     logic [1:0]  gear_sequence;
     logic [1:0]  gear_next;
     logic [1:0]  gear;
     logic [1:0]  track_gear;
     logic [1:0]  gear_named;             // gear field of MODE
-    logic [11:0] kp_next;
-    logic [15:0] ki_next;
 
     // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
     // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
@@ -491,19 +490,68 @@ module funsync_logic #(
                            (state == LOCKED) ? track_gear :
                            (state == ACQUIRE && stored_run) ? gear_named : 2'd0;
     assign gear_next = gear_force ? gear_named : gear_sequence;
-    assign kp_next   = 12'(gain >> (5 + gear_next));
-    assign ki_next   = gain >> (3 + 2 * gear_next);
+
+    // TWO-TERM GAINS
+    // KP and KI are each the sum or difference of two powers of two, so the filter shifts and adds.
+    // The gain and five times the gain are rounded to such a pair over two register stages, within
+    // 10% in steps of at most 20%, and each gear takes shifts of one of them. KP is 5G/16, G/4 and
+    // G/8 and KI is G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears.
+    function automatic logic [9:0] pair(input logic [18:0] value);   // {high, up, low on, minus, drop}
+        logic [4:0] high;
+        logic [3:0] mantissa;
+        high = '0;
+        for (int i = 0; i < 19; i++)
+            if (value[i])
+                high = 5'(i);
+        mantissa = 4'((23'(value) << 4) >> high);
+        case (mantissa)
+            4'd0:                pair = {high, 5'b0_0_0_00};     // 1
+            4'd1, 4'd2:          pair = {high, 5'b0_1_0_11};     // 1 + 1/8
+            4'd3, 4'd4, 4'd5:    pair = {high, 5'b0_1_0_10};     // 1 + 1/4
+            4'd6, 4'd7, 4'd8,
+            4'd9:                pair = {high, 5'b0_1_0_01};     // 1 + 1/2
+            4'd10, 4'd11, 4'd12: pair = {high, 5'b1_1_1_10};     // 2 - 1/4
+            4'd13, 4'd14:        pair = {high, 5'b1_1_1_11};     // 2 - 1/8
+            default:             pair = {high, 5'b1_0_0_00};     // 2
+        endcase
+    endfunction
+
+    // Filter code {high on, low on, minus, high, low}, terms 2^(high - 8) and 2^(low - 8)
+    function automatic logic [10:0] pair_code(input logic [9:0] terms, input logic [4:0] shift);
+        logic signed [6:0] high;
+        logic signed [6:0] low;
+        high = $signed({2'd0, terms[9:5]}) + $signed({6'd0, terms[4]}) - $signed({2'd0, shift});
+        low  = $signed({2'd0, terms[9:5]}) - $signed({5'd0, terms[1:0]}) - $signed({2'd0, shift});
+        pair_code = {high >= 0, terms[3] && low >= 0, terms[2], high[3:0], low[3:0]};
+    endfunction
+
+    logic [18:0] five_gain;
+    logic [9:0]  gain_pair;
+    logic [9:0]  five_pair;
+    logic [10:0] kp_code;
+    logic [10:0] ki_code;
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            gear <= '0;
-        else
-            gear <= gear_next;
+        if (!rst_n) begin
+            gear      <= '0;
+            five_gain <= '0;
+            gain_pair <= '0;
+            five_pair <= '0;
+            kp_code   <= '0;
+            ki_code   <= '0;
+        end else begin
+            gear      <= gear_next;
+            five_gain <= 19'(gain) + 19'({gain, 2'd0});
+            gain_pair <= pair(19'(gain));
+            five_pair <= pair(five_gain);
+            kp_code   <= (gear_next == 2'd0) ? pair_code(five_pair, 5'd4) : pair_code(gain_pair, (gear_next == 2'd1) ? 5'd2 : 5'd3);
+            ki_code   <= pair_code(gain_pair, (gear_next == 2'd2) ? 5'd7 : 5'd5);
+        end
     end
 
     // LOOP FILTER
-    // The filter takes the count and TDC terms of PHE apart, so that FINE follows the reading of the
-    // same edge through a short path. At full scale the TDC only gives the sign of an error that
+    // The filter has the whole cycle from the input registers to its own, and the FINE and BAND pins
+    // take its result at the next edge. At full scale the TDC only gives the sign of an error that
     // may be several times its range, so the filter takes PHE_FULL instead.
     logic signed [27:0] integrator;
     logic        [7:0]  filter_fine;
@@ -516,6 +564,11 @@ module funsync_logic #(
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
+    logic               slip_lead;
+    logic               slip_lag;
+    logic               full_lead;       // CKV leads past the TDC's range
+    logic               full_lag;
+    logic        [15:0] phe_full;
 
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
                                        state == LOCKED || state == GATE || state == PREPARE);
@@ -525,11 +578,28 @@ module funsync_logic #(
     assign track_step    = state == LOCKED && track_hold == 6'd0 &&
                            (runaway || (!band_override && (track_up || track_down)));
 
+    // FULL SCALE
+    // In lock, a lead past the TDC's range moves the snapshot to the next CKV edge, which reads as a
+    // count one high with the TDC at its lagging end, PHE near -0.88 period. Lock keeps the phase
+    // continuous, so that reading is taken as full scale too, because its proportional kick arrives
+    // a cycle late and threw the loop through the range. The 4 MHz gear of a band-tracking step takes
+    // 0.3 period for full scale, so that its pull-in rate stays near 0.1 period a cycle as with the
+    // earlier gains, and a step that leaves 3.5 MHz keeps its lock.
+    assign slip_lead  = state == LOCKED && count_error == 5'h1f && tdc_ones == 4'd8;
+    assign slip_lag   = state == LOCKED && count_error == 5'h01 && tdc_ones == 4'd0;
+    assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
+    assign full_lag   = (full_scale && tdc_ones == 4'd8) || (phe_valid && slip_lag);
+    assign phe_full   = (gear == 2'd0 && state == LOCKED) ? PHE_FULL_WIDE : PHE_FULL;
+
     // PULL-IN HOLD
-    // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
-    // others. A longer hold can park the loop where the fixed pull-in error exactly offsets a
-    // frequency error, with the TDC saturated, and the narrow gears meet only phase errors.
-    assign full_limit = (gear == 2'd0) ? 4'd3 : 4'd15;
+    // Before lock the integrator holds for at most 6 cycles of a full-scale TDC in the 4 MHz gear and
+    // 15 in the others. A longer hold can park the loop where the fixed pull-in error exactly offsets
+    // a frequency error, with the TDC saturated, and the narrow gears meet only phase errors. A
+    // shorter one winds the integrator up during a pull-in of half a period, and because FINE moves a
+    // cycle after the reading, the phase then runs through the TDC's range and slips. In lock the
+    // 4 MHz gear meets the frequency step of a band-tracking step or a runaway, which the integrator
+    // takes up at once.
+    assign full_limit = (gear != 2'd0) ? 4'd15 : (state == LOCKED) ? 4'd0 : 4'd6;
     assign hold       = full_run < full_limit;
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -539,7 +609,7 @@ module funsync_logic #(
         end else begin
             fine_updated <= filter_update;
             if (filter_update)
-                full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
+                full_run <= !(full_lead || full_lag) ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
         end
     end
 
@@ -548,12 +618,12 @@ module funsync_logic #(
         .rst_n         (rst_n),
         .update        (filter_update),
         .hold          (hold),
-        .count_error   (count_error),
-        .tdc           (tdc_q),
-        .tdc_gain_next (tdc_gain_next),
-        .phe_full      (PHE_FULL),
-        .kp_next       (kp_next),
-        .ki_next       (ki_next),
+        .phe           (phe),
+        .full_low      (full_lead),
+        .full_high     (full_lag),
+        .phe_full      (phe_full),
+        .kp            (kp_code),
+        .ki            (ki_code),
         .fine_preset   (FINE_MIDDLE),
         .compensate    (1'b1),
         .load          (load_q),
@@ -566,7 +636,7 @@ module funsync_logic #(
     // RUNAWAY
     // The TDC at the same end in two updates in a row, in a lock held for 512 cycles, opens the wide
     // gears as a band step does. It catches a frequency step that tracking did not make, such as
-    // the loop crossing a backward step of the fine bank, before the loss detector's four cycles.
+    // the loop crossing a backward step of the fine bank, before the loss detector's six readings.
     assign runaway = filter_update && lock && count == 9'd511 && tdc_ones == tdc_last &&
                      (tdc_ones == 4'd0 || tdc_ones == 4'd8);
 
@@ -743,7 +813,8 @@ module funsync_logic #(
     endfunction
 
     // HOP ARITHMETIC
-    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
+    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12. The product
+    // is registered, since GATE and PREPARE read it only after their operands have held for two edges.
     logic signed [21:0] fcw_change;
     logic signed [38:0] hop_product;
     logic signed [27:0] hop_delta;
@@ -751,7 +822,14 @@ module funsync_logic #(
     logic               hop_in_reach;
 
     assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-    assign hop_product  = fcw_change * $signed({1'b0, gain});
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            hop_product <= '0;
+        else
+            hop_product <= fcw_change * $signed({1'b0, gain});
+    end
+
     assign hop_delta    = -28'(hop_product >>> 12);
     assign hop_landing  = integrator + hop_delta;
     assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
@@ -1025,7 +1103,7 @@ module funsync_logic #(
                             cfg_mode    <= mode_synced;
                             mode_next   <= mode_synced;
                         end else if (open_loop) begin
-                            out_en_q <= 1'b1;
+                            out_en_q <= open_out;
                         end else begin
                             if (stored && !band_override && !stored_miss) begin
                                 band_q              <= stored_band;
@@ -1271,8 +1349,9 @@ module funsync_logic #(
                     end
 
                     GATE: begin
-                        // OUT_EN has fallen through the gate before any code moves.
-                        if (count >= 9'd2) begin
+                        // OUT_EN has fallen through the gate before any code moves. A mode change
+                        // applies at the second edge, and the hop product follows it a cycle later.
+                        if (count >= 9'd3) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;
@@ -1398,12 +1477,29 @@ module funsync_logic #(
     end
 
     // OUTPUTS
-    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
-                       band_pending ? band_target : band_q;
-    assign fine      = open_loop ? cfg_fine_set :
-                       !parked   ? filter_ahead :
-                       stored_run ? stored_integral[15:8] :
-                       band_override ? cfg_fine_set : 8'd128;
+    // FINE and BAND come from one register, loaded with the codes that the logic takes at each edge,
+    // so the banks never see a glitch and the filter has the whole cycle.
+    logic [4:0] band_out;
+    logic [7:0] fine_out;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            band_out <= BAND_RESET;
+            fine_out <= (MODE_RESET[1] || MODE_RESET[2]) ? FINE_RESET : 8'd128;
+            open_out <= 1'b0;
+        end else begin
+            open_out <= open_loop;
+            band_out <= open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
+                        band_pending ? band_target : band_q;
+            fine_out <= open_loop ? cfg_fine_set :
+                        !parked   ? filter_ahead :
+                        stored_run ? stored_integral[15:8] :
+                        band_override ? cfg_fine_set : 8'd128;
+        end
+    end
+
+    assign band      = band_out;
+    assign fine      = fine_out;
     assign dtc_code  = phase_code;
     assign out_en    = out_en_force || out_en_q;
     assign lock_lost = lock_lost_q;

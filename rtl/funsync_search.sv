@@ -22,7 +22,7 @@ module funsync_search (
     logic       extra;                 // measuring the second final neighbour
     logic [4:0] prefix;
     logic [4:0] band_q;
-    logic [1:0] wait_left;
+    logic [1:0] wait_left;             // one of the cycles covers the BAND output register
     logic [4:0] count_left;
     logic [8:0] sum;
     logic [8:0] count_first;           // 16-cycle count of the last binary step
@@ -130,7 +130,7 @@ module funsync_search (
                 extra     <= 1'b0;
                 prefix    <= '0;
                 band_q    <= 5'd16;
-                wait_left <= 2'd2;
+                wait_left <= 2'd3;
             end else begin
                 case (phase)
                     WAIT: begin
@@ -147,7 +147,7 @@ module funsync_search (
                         count_left <= count_left - 5'd1;
                         if (count_left == 5'd1) begin
                             phase     <= WAIT;
-                            wait_left <= 2'd2;
+                            wait_left <= 2'd3;
                             if (extra) begin
                                 phase      <= IDLE;
                                 done       <= 1'b1;

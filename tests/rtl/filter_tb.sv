@@ -5,13 +5,13 @@ module filter_tb;
     logic               ckr = 1'b0;
     logic               rst_n;
     logic               update = 1'b0;
-    logic        [4:0]  count_error = '0;
-    logic        [7:0]  tdc = 8'h0f;
-    logic        [3:0]  tdc_ones = 4'd4;
-    logic        [15:0] tdc_gain = 16'h2000;  // an eighth of a period a stage
+    logic signed [15:0] phe = '0;
+    logic               full_low = 1'b0;
+    logic               full_high = 1'b0;
+    int                 stage = 128;           // PHE of a TDC stage, an eighth of a period
     logic        [15:0] phe_full = 16'd205;
-    logic        [11:0] kp = '0;
-    logic        [15:0] ki = '0;
+    logic        [10:0] kp = '0;
+    logic        [10:0] ki = '0;
     logic               hold = 1'b0;
     logic        [15:0] fine_preset = 16'h8000;
     logic        [7:0]  fine;
@@ -24,12 +24,12 @@ module filter_tb;
         .rst_n       (rst_n),
         .update      (update),
         .hold        (hold),
-        .count_error (count_error),
-        .tdc         (tdc),
-        .tdc_gain_next (tdc_gain),
+        .phe         (phe),
+        .full_low    (full_low),
+        .full_high   (full_high),
         .phe_full    (phe_full),
-        .kp_next     (kp),
-        .ki_next     (ki),
+        .kp          (kp),
+        .ki          (ki),
         .fine_preset (fine_preset),
         .compensate  (compensate),
         .load        (load),
@@ -38,6 +38,24 @@ module filter_tb;
         .fine        (fine),
         .fine_ahead  ()
     );
+
+    // Gain code of a single power of two, 2^(shift - 8) FINE codes a DCO period
+    function automatic logic [10:0] power(input int shift);
+        power = {3'b100, 4'(shift), 4'd0};
+    endfunction
+
+    // Reference arithmetic, in 2^-14 FINE codes
+    function automatic longint shifted(input longint error, input int shift);
+        shifted = (shift >= 4) ? error <<< (shift - 4) : error >>> (4 - shift);
+    endfunction
+
+    function automatic longint scaled(input longint error, input logic [10:0] gain);
+        longint high_term;
+        longint low_term;
+        high_term = gain[10] ? shifted(error, int'(gain[7:4])) : 0;
+        low_term  = gain[9] ? shifted(error, int'(gain[3:0])) : 0;
+        scaled    = gain[8] ? high_term - low_term : high_term + low_term;
+    endfunction
 
     int failures = 0;
 
@@ -55,9 +73,9 @@ module filter_tb;
 
     // A reading of PHE: count term in periods and TDC ones count, positive when CKV lags.
     task automatic reading(input int count, input int ones);
-        count_error = 5'(count);
-        tdc_ones    = 4'(ones);
-        tdc         = 8'(16'h00ff >> (8 - ones));
+        phe       = 16'(count * 1024 + (ones - 4) * stage);
+        full_low  = count == 0 && ones == 0;
+        full_high = count == 0 && ones == 8;
     endtask
 
     // Sum of FINE over a number of updates, sampled after each rising edge.
@@ -104,8 +122,8 @@ module filter_tb;
 
     // FOLDED SIGMA-DELTA
     // FINE and the modulator from the folded sum must equal a clamp of y to 0 to 255.996 followed
-    // by the modulator, for random readings, gains, presets and loads around both ends of the range.
-    // The integrator is checked against the exact error rounded once. Some TDC readings carry bubbles.
+    // by the modulator, for random readings, gain codes, presets and loads around both ends of the
+    // range. The integrator is checked against the exact error rounded once.
     task automatic folding_case(input int cycles);
         longint p;
         longint e;
@@ -119,9 +137,9 @@ module filter_tb;
         int     modulator_expected;
         int     wrong;
         wrong = 0;
-        kp          = 12'($urandom_range(0, 3) == 0 ? $urandom_range(0, 4095) : $urandom_range(0, 300));
-        ki          = 16'($urandom);
-        tdc_gain    = 16'($urandom);
+        kp          = 11'($urandom);
+        ki          = 11'($urandom);
+        stage       = $urandom_range(0, 1023);
         phe_full    = 16'($urandom_range(0, 32767));
         fine_preset = 16'($urandom);
         compensate  = 1'b0;
@@ -129,11 +147,7 @@ module filter_tb;
         restart();
         update = 1'b1;
         repeat (cycles) begin
-            reading($urandom_range(0, 3) == 0 ? $urandom_range(0, 31) : $urandom_range(0, 2) - 1, $urandom_range(0, 8));
-            if ($urandom_range(0, 3) == 0) begin
-                tdc      = 8'($urandom);
-                tdc_ones = 4'($countones(tdc));
-            end
+            reading($urandom_range(0, 3) == 0 ? $urandom_range(0, 31) - 16 : $urandom_range(0, 2) - 1, $urandom_range(0, 8));
             load = $urandom_range(0, 7) == 0;
             load_value = $urandom_range(0, 1) ? 28'($urandom) :
                          28'(($urandom_range(0, 1) ? -longint'(fine_preset) * 16 : 1048575 - longint'(fine_preset) * 16) +
@@ -141,20 +155,17 @@ module filter_tb;
             #1;
             hold = $urandom_range(0, 1);
             #1;
-            if (count_error == 5'd0 && (tdc_ones == 4'd0 || tdc_ones == 4'd8))
-                e = (tdc_ones == 4'd0 ? 64 : -64) * longint'(phe_full);
-            else
-                e = -longint'($signed(count_error)) * 65536 + longint'(4 - int'(tdc_ones)) * longint'(tdc_gain);
-            p = longint'(kp) * e;
-            i = (hold && count_error == 5'd0 && (tdc_ones == 4'd0 || tdc_ones == 4'd8)) ? 0 : longint'(ki) * e;
+            e = full_low ? longint'(phe_full) : full_high ? -longint'(phe_full) : -longint'(phe);
+            p = scaled(e, kp);
+            i = (hold && (full_low || full_high)) ? 0 : scaled(e, ki);
             base = load ? load_value : dut.integrator;
-            y = longint'(fine_preset) * 16 + base + ((p + 128) >>> 8);
-            integrator_expected = base + ((i + 2048) >>> 12);
+            y = longint'(fine_preset) * 64 + base * 4 + p + 32;
+            integrator_expected = (base * 4 + i + 2) >>> 2;
             if (integrator_expected < -longint'(fine_preset) * 16)
                 integrator_expected = -longint'(fine_preset) * 16;
             if (integrator_expected > 1048575 - longint'(fine_preset) * 16)
                 integrator_expected = 1048575 - longint'(fine_preset) * 16;
-            y_clamped = (y < 0) ? 0 : (y > 1048575) ? 65535 : (y >>> 4);
+            y_clamped = (y < 0) ? 0 : (y > 4194303) ? 65535 : (y >>> 6);
             carry = (int'(dut.modulator) + int'(y_clamped % 256)) / 256;
             fine_expected = int'(y_clamped / 256) + carry;
             if (fine_expected > 255)
@@ -169,7 +180,29 @@ module filter_tb;
         load = 1'b0;
         update = 1'b0;
         hold = 1'b0;
-        expect_true(wrong == 0, $sformatf("%0d wrong FINE, modulator or integrator values of %0d, KP %0d, preset %0d", wrong, cycles, kp, fine_preset));
+        stage = 128;
+        expect_true(wrong == 0, $sformatf("%0d wrong FINE, modulator or integrator values of %0d, KP %h, preset %0d", wrong, cycles, kp, fine_preset));
+    endtask
+
+    // GAIN CODES
+    // Every code is checked against its value: the high term alone, or with the low term added or taken off.
+    task automatic code_case();
+        int wrong;
+        wrong = 0;
+        fine_preset = 16'd128 << 8;
+        ki = '0;
+        compensate = 1'b0;
+        repeat (200) begin
+            kp = 11'($urandom);
+            reading($urandom_range(0, 2) - 1, $urandom_range(1, 7));
+            restart();
+            update = 1'b1;
+            #1;
+            if (longint'(dut.p_term) != scaled(-longint'(phe), kp))
+                wrong++;
+            update = 1'b0;
+        end
+        expect_true(wrong == 0, $sformatf("%0d proportional terms differ from their gain codes", wrong));
     endtask
 
     initial begin
@@ -188,7 +221,7 @@ module filter_tb;
         // PROPORTIONAL PATH
         // KP of 16.0 and 1.5 periods of PHE move the mean by exactly 24 LSB each way.
         fine_preset = 16'd100 << 8;
-        kp = 12'd256;
+        kp = power(12);
         ki = '0;
         reading(-1, 0);
         restart();
@@ -202,7 +235,7 @@ module filter_tb;
         // INTEGRAL PATH
         // KI of 1.0 and a quarter period of PHE add a quarter LSB per update.
         kp = '0;
-        ki = 16'd256;
+        ki = power(8);
         reading(0, 2);
         restart();
         run(40, sum, low, high);
@@ -212,7 +245,7 @@ module filter_tb;
         // HOLD
         // A held integrator keeps its value on a full-scale reading while the proportional path
         // still acts on the fixed error.
-        kp = 12'd256;
+        kp = power(12);
         hold = 1'b1;
         phe_full = 16'd256;
         reading(0, 0);
@@ -234,7 +267,7 @@ module filter_tb;
         expect_true(low == 255 && high == 255, $sformatf("top preset gives %0d to %0d", low, high));
 
         fine_preset = 16'd128 << 8;
-        kp = 12'd1000;
+        kp = power(14);
         reading(-8, 4);
         restart();
         run(20, sum, low, high);
@@ -246,9 +279,9 @@ module filter_tb;
 
         // INTEGRATOR WIND-UP
         // After 200 cycles against the top clamp, a small negative PHE must pull FINE off 255 within a few cycles.
-        kp = 12'd1000;
-        ki = 16'd2000;
-        tdc_gain = 16'd1280;  // 20 LSB of PHE a stage
+        kp = power(14);
+        ki = power(11);
+        stage = 20;
         reading(-4, 4);
         restart();
         run(200, sum, low, high);
@@ -262,27 +295,27 @@ module filter_tb;
         reading(0, 4);
         kp = '0;
         run(10, sum, low, high);
-        tdc_gain = 16'h2000;
+        stage = 128;
         expect_true(dut.integrator == -28'sd524288 && high == 0, $sformatf("integrator %0d and fine %0d at the bottom clamp", dut.integrator, high));
 
         // GAIN CHANGE
         // KP from 16.0 to 4.0 at 1.5 periods of PHE: the integrator takes the 18 LSB, so the mean stays at 124.
         fine_preset = 16'd100 << 8;
-        kp = 12'd256;
+        kp = power(12);
         ki = '0;
         reading(-1, 0);
         compensate = 1'b1;
         restart();
         run(256, sum, low, high);
-        kp = 12'd64;
+        kp = power(10);
         run(256, sum, low, high);
         expect_true(sum == 256 * 124, $sformatf("mean %.4f after a compensated gain change, expected 124", real'(sum) / 256.0));
         expect_true(dut.integrator == 28'sd18 * 28'sd4096, $sformatf("integrator %0d after the gain change", dut.integrator));
-        kp = 12'd256;
+        kp = power(12);
         compensate = 1'b0;
         restart();
         run(256, sum, low, high);
-        kp = 12'd64;
+        kp = power(10);
         run(1, sum, low, high);
         run(256, sum, low, high);
         expect_true(sum == 256 * 106, $sformatf("mean %.4f after an uncompensated gain change, expected 106", real'(sum) / 256.0));
@@ -304,6 +337,7 @@ module filter_tb;
         load = 1'b0;
         expect_true(fine == 8'd255, $sformatf("load past the top gives fine %0d", fine));
 
+        code_case();
         repeat (40)
             folding_case(250);
 
