@@ -40,35 +40,39 @@ module funsync_filter (
     endfunction
 
     // ERROR
-    // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE. At
-    // full scale the TDC gives only the sign of an error that may be several times its range.
-    logic signed [15:0] error;                   // negated PHE
+    // A higher FINE code adds capacitance and slows the DCO, so a lagging DCO must lower FINE and
+    // every term is taken off. At full scale the TDC gives only the sign of an error that may be
+    // several times its range.
+    logic signed [15:0] error;                   // PHE as the filter takes it
     logic               full;
 
     assign full  = full_low || full_high;
-    assign error = full_low ? $signed(phe_full) : full_high ? -$signed(phe_full) : -phe;
+    assign error = full_low ? -$signed(phe_full) : full_high ? $signed(phe_full) : phe;
 
     // GAIN CHANGE
-    // When KP changes, the update keeps the proportional term of the gain of the last update and the
-    // integrator takes the difference, so the output does not step with the gear.
-    logic        running;
-    logic [10:0] kp_used;                        // KP of the last update
-    logic        change;
-    logic signed [SUM-1:0] p_term;
-    logic signed [SUM-1:0] p_new;
-    logic signed [SUM-1:0] i_term;
+    // When KP changes, the update keeps the proportional term of the gain of the last update, and the
+    // change of that term at this error is added at the next update, so the output does not step
+    // with the gear. The change waits in a register, so both sums take only registers besides the
+    // terms of the new error.
+    logic                  running;
+    logic        [10:0]    kp_used;              // KP of the last update
+    logic                  change;
+    logic        [10:0]    p_gain;
+    logic signed [SUM-1:0] pending;              // integrator change still to be added
 
     assign change = compensate && kp_used[10] && kp_used != kp;
-    assign p_term = scaled(error, change ? kp_used : kp);
-    assign p_new  = change ? scaled(error, kp) : p_term;
-    assign i_term = (hold && full) ? '0 : scaled(error, ki);
+    assign p_gain = change ? kp_used : kp;
 
     // FILTER OUTPUT
     // The modulator is added into the sum, so FINE is its integer part and the next modulator its
-    // fraction, and the clamps of y are found from the same sum.
+    // fraction, and the clamps of y are found from the same sum. The terms from registers are added
+    // first.
     logic signed [WIDTH-1:0] preset;
     logic signed [WIDTH-1:0] base;
+    logic signed [SUM-1:0]   start;              // integrator with the pending change
     logic        [7:0]       modulator;
+    logic signed [SUM-1:0]   y_start;
+    logic signed [SUM-1:0]   p_term;
     logic signed [SUM-1:0]   y_dither;
     logic                    y_low;
     logic                    y_high;
@@ -77,7 +81,10 @@ module funsync_filter (
 
     assign preset   = $signed(WIDTH'({fine_preset, 4'd0}));
     assign base     = load ? load_value : integrator;
-    assign y_dither = (SUM'(preset) <<< 2) + (SUM'(base) <<< 2) + p_term + SUM'({modulator, 6'd32});
+    assign start    = (SUM'(base) <<< 2) + pending;
+    assign y_start  = (SUM'(preset) <<< 2) + start + SUM'({modulator, 6'd32});
+    assign p_term   = scaled(error, p_gain);
+    assign y_dither = y_start - p_term;
     assign y_low    = y_dither < 0 || (y_dither[SUM-1:14] == '0 && y_dither[13:6] < modulator);
     assign y_high   = y_dither >= 0 && (y_dither[SUM-1:23] != '0 ||
                                         (y_dither[22] && (y_dither[21:14] != '0 || y_dither[13:6] >= modulator)));
@@ -87,12 +94,14 @@ module funsync_filter (
 
     // INTEGRATOR
     // The integrator is held so that preset plus integrator stays inside 0 to 255.
+    logic signed [SUM-1:0]   i_term;
     logic signed [SUM-1:0]   integrator_sum;
     logic signed [WIDTH-1:0] integrator_low;
     logic signed [WIDTH-1:0] integrator_high;
     logic signed [WIDTH-1:0] integrator_next;
 
-    assign integrator_sum  = ((SUM'(base) <<< 2) + i_term + p_term - p_new + SUM'(2)) >>> 2;
+    assign i_term          = (hold && full) ? SUM'(0) : scaled(error, ki);
+    assign integrator_sum  = (start + SUM'(2) - i_term) >>> 2;
     assign integrator_low  = -preset;
     assign integrator_high = FINE_TOP - preset;
     assign integrator_next = (integrator_sum < SUM'(integrator_low))  ? integrator_low  :
@@ -115,12 +124,14 @@ module funsync_filter (
             running    <= 1'b0;
             integrator <= '0;
             kp_used    <= '0;
+            pending    <= '0;
             modulator  <= '0;
             fine_q     <= '0;
         end else if (update) begin
             running    <= 1'b1;
             integrator <= integrator_next;
             kp_used    <= kp;
+            pending    <= change ? scaled(error, kp) - p_term : SUM'(0);
             modulator  <= modulator_next;
             fine_q     <= fine_next;
         end else if (load) begin

@@ -779,77 +779,45 @@ module funsync_logic #(
         .loss        (lock_loss)
     );
 
-    // CARRY-SAVE PRODUCTS
-    // A product that is wanted only some cycles later is first left as a sum word and a carry word,
-    // which takes no carry chain, and the two words are added in the next cycle in three
-    // carry-select parts. Both hold modulo 2^40.
-    function automatic logic [79:0] save_product(input logic [39:0] a, input logic [15:0] b);
-        logic [39:0] sum;
-        logic [39:0] carry;
-        logic [39:0] row;
-        sum   = '0;
-        carry = '0;
-        for (int j = 0; j < 16; j++) begin
-            row   = b[j] ? a << j : '0;
-            {carry, sum} = {((sum & carry) | (sum & row) | (carry & row)) << 1, sum ^ carry ^ row};
-        end
-        save_product = {carry, sum};
-    endfunction
-
-    function automatic logic [39:0] select_sum(input logic [79:0] words);
-        logic [13:0] low;
-        logic [13:0] middle;
-        logic [13:0] middle_carry;
-        logic [13:0] high;
-        logic [13:0] high_carry;
-        logic [13:0] middle_used;
-        low          = {1'b0, words[12:0]} + {1'b0, words[52:40]};
-        middle       = {1'b0, words[25:13]} + {1'b0, words[65:53]};
-        middle_carry = {1'b0, words[25:13]} + {1'b0, words[65:53]} + 14'd1;
-        high         = words[39:26] + words[79:66];
-        high_carry   = words[39:26] + words[79:66] + 14'd1;
-        middle_used  = low[13] ? middle_carry : middle;
-        select_sum   = {middle_used[13] ? high_carry : high, middle_used[12:0], low[12:0]};
-    endfunction
-
     // HOP ARITHMETIC
-    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12. The product
-    // is registered, since GATE and PREPARE read it only after their operands have held for two edges.
-    logic signed [21:0] fcw_change;
-    logic signed [38:0] hop_product;
+    // Integrator change for an FCW change: -dFCW * gain, 0.12 times 8.4 taken to 16.12. The dropped
+    // bits move the preload by less than 0.2 FINE code. The FCW change and the product are
+    // registered, since GATE and PREPARE read them only after their operands have held for three
+    // edges.
+    logic signed [17:0] fcw_change;
+    logic signed [30:0] hop_product;
     logic signed [27:0] hop_delta;
     logic signed [27:0] hop_landing;
     logic               hop_in_reach;
 
-    assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            fcw_change  <= '0;
             hop_product <= '0;
-        else
-            hop_product <= fcw_change * $signed({1'b0, gain});
+        end else begin
+            fcw_change  <= $signed({1'b0, fcw_target[20:4]}) - $signed({1'b0, fcw_work[20:4]});
+            hop_product <= fcw_change * $signed({1'b0, gain[15:4]});
+        end
     end
 
-    assign hop_delta    = -28'(hop_product >>> 12);
+    assign hop_delta    = -28'(hop_product >>> 4);
     assign hop_landing  = integrator + hop_delta;
     assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
-    // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
-    // The copies load only in MEASURE and in a stored start, where the estimate is read, so that
-    // synthesis keeps them apart from the other copies of the gain and FCW.
+    // four registers: copies of the operands, the product, the default, then the estimate. The
+    // copies load only in MEASURE and in a stored start, where the estimate is read, so that
+    // synthesis keeps them apart from the other copies of the gain and FCW. The default takes FCW
+    // in 5.8 and the gain in 8.4, which moves it by less than 0.1 FINE code.
     logic [15:0] estimate_gain;
-    logic [20:0] estimate_fcw;
+    logic [12:0] estimate_fcw;            // 5.8
     logic [8:0]  estimate_edges;
     logic [24:0] estimate_counts;
-    logic [79:0] estimate_words;            // channel times gain, carry-save
-    logic [22:0] estimate_product;          // bits 17 to 39
-    logic [27:0] estimate_default;          // channel times gain >> 17
+    logic [24:0] estimate_product;          // channel times gain, 2^-12
+    logic [27:0] estimate_default;          // 3.1% of the channel in FINE codes
     logic signed [27:0] band_estimate;
-
-    assign estimate_product = 23'(select_sum(estimate_words) >> 17);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -857,18 +825,18 @@ module funsync_logic #(
             estimate_fcw     <= '0;
             estimate_edges   <= '0;
             estimate_counts  <= '0;
-            estimate_words   <= '0;
+            estimate_product <= '0;
             estimate_default <= '0;
             band_estimate    <= '0;
         end else begin
             if (state == MEASURE || stored_run) begin
                 estimate_gain  <= gain;
-                estimate_fcw   <= fcw_work;
+                estimate_fcw   <= fcw_work[20:8];
                 estimate_edges <= band_edges;
             end
             estimate_counts  <= estimate_edges * estimate_gain;
-            estimate_words   <= save_product(40'(estimate_fcw), estimate_gain);
-            estimate_default <= 28'(estimate_product);
+            estimate_product <= estimate_fcw * estimate_gain[15:4];
+            estimate_default <= 28'(estimate_product >> 5);
             band_estimate    <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
         end
     end
@@ -891,7 +859,7 @@ module funsync_logic #(
     logic        [8:0]  settle_cycles;
 
     assign average_total   = average_sum + 32'(integrator);
-    assign average         = 28'(average_total >>> 3);
+    assign average         = 28'(average_sum >>> 3);
     assign gain_difference = average - base_value;
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
@@ -1204,11 +1172,13 @@ module funsync_logic #(
                             cal_prepare <= 1'b1;
                         end
 
-                        // Each step settles until the loop has been quiet for 8 cycles, then averages 8
+                        // Each step settles until the loop has been quiet for 8 cycles, then averages 8.
+                        // The first sample is the settling cycle's own, so the sum is a register when
+                        // the step ends.
                         if (settle_ok && needs_average) begin
                             averaging     <= 1'b1;
                             average_count <= '0;
-                            average_sum   <= '0;
+                            average_sum   <= 32'(integrator);
                         end else if (averaging) begin
                             average_sum   <= average_total;
                             average_count <= average_count + 4'd1;
@@ -1350,8 +1320,8 @@ module funsync_logic #(
 
                     GATE: begin
                         // OUT_EN has fallen through the gate before any code moves. A mode change
-                        // applies at the second edge, and the hop product follows it a cycle later.
-                        if (count >= 9'd3) begin
+                        // applies at the second edge, and the hop product follows it two edges later.
+                        if (count >= 9'd4) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;

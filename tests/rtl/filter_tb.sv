@@ -155,12 +155,12 @@ module filter_tb;
             #1;
             hold = $urandom_range(0, 1);
             #1;
-            e = full_low ? longint'(phe_full) : full_high ? -longint'(phe_full) : -longint'(phe);
+            e = full_low ? -longint'(phe_full) : full_high ? longint'(phe_full) : longint'(phe);
             p = scaled(e, kp);
             i = (hold && (full_low || full_high)) ? 0 : scaled(e, ki);
             base = load ? load_value : dut.integrator;
-            y = longint'(fine_preset) * 64 + base * 4 + p + 32;
-            integrator_expected = (base * 4 + i + 2) >>> 2;
+            y = longint'(fine_preset) * 64 + base * 4 - p + 32;
+            integrator_expected = (base * 4 - i + 2) >>> 2;
             if (integrator_expected < -longint'(fine_preset) * 16)
                 integrator_expected = -longint'(fine_preset) * 16;
             if (integrator_expected > 1048575 - longint'(fine_preset) * 16)
@@ -198,7 +198,7 @@ module filter_tb;
             restart();
             update = 1'b1;
             #1;
-            if (longint'(dut.p_term) != scaled(-longint'(phe), kp))
+            if (longint'(dut.p_term) != scaled(longint'(phe), kp))
                 wrong++;
             update = 1'b0;
         end
