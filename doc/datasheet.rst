@@ -82,7 +82,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - BIAS_EN rises on the third FREF edge after reset release, once reset has passed the FREF synchroniser, and DCO_EN follows BIAS_WAIT FREF cycles later.
    * - Band search
      - 2.2 us
-     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after two settling cycles each. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
+     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after three settling cycles each, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
    * - Acquisition, 4 MHz gear
      - 1 to 10 us
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
@@ -188,7 +188,7 @@ In the fallback case the stored band reaches the channel at FINE 20 at the store
 Timing
 ------
 
-TDC and VPA are registered at the CKR edge, because they settle only about two CKV periods before it. The FINE and BAND pins then show the values that the logic's registers take at the following CKR edge, so these paths have the 12 ns from CKR to the next FREF edge. DTC_CODE is a register output, predicted one reference cycle further ahead. The loop delay stays at one reference cycle.
+TDC and VPA are registered at the CKR edge, because they settle only about two CKV periods before it. FINE and BAND come from one register that the next CKR edge loads, so the banks never see a glitch and the filter has the whole cycle. FINE therefore moves 1.15 to 1.4 reference cycles after the FREF edge that was measured. DTC_CODE is a register output, predicted one reference cycle further ahead, and has the 12 ns from CKR to the next FREF edge.
 
 Modes
 -----
@@ -229,7 +229,7 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
 
 A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 8 apply at once, and the stored bit acts at the next start. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
 
-The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = α·G and KI = KP·α/2, with α = 0.5, 0.25 and 0.125 a reference cycle in the 4, 2 and 1 MHz gears. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
+The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = 5G/16, G/4 and G/8 and KI = G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears (α = KP/G of 0.3125, 0.25 and 0.125 a reference cycle). Each gain is the sum or difference of two powers of two, rounded from the measured gain to within 10%. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
 
 Register map
 ------------
@@ -353,7 +353,7 @@ The state field of STATUS reads 0 before the sequence starts and in open loop, 1
 Lock and loss of lock
 ---------------------
 
-LOCK rises only on the requested FCW, after the lock count above, and OUT_EN rises with it through the glitch-free gate. Loss of lock is a TDC reading of 0 or 8, or a count disagreement, for 4 cycles in a row. It drops LOCK and sets the sticky LOCK_LOST flag, and the output stays on. LOCK returns after another lock count.
+LOCK rises only on the requested FCW, after the lock count above, and OUT_EN rises with it through the glitch-free gate. Loss of lock is a TDC reading of 0 or 8, or a count disagreement, for 6 cycles in a row. It drops LOCK and sets the sticky LOCK_LOST flag, and the output stays on. LOCK returns after another lock count.
 
 The DTC calibration fails when K_REF sits at either end of its range (2048 to 6144 codes a reference period) for 256 updates, or when one DCO period needs more than the DTC's 511 codes. CAL_FAIL is then set and the output is never released. A channel load clears the flag and tries again.
 
@@ -367,9 +367,9 @@ A load during start-up restarts the sequence from the step that the new channel 
 Band tracking
 -------------
 
-In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's four cycles.
+In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's six cycles.
 
-The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the phase hit of such a step inside the TDC's range for all but one cycle. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit 59fcff2, tt tables with each corner's DCO gain and pushing):
+The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the TDC at an end for at most five cycles after such a step, one fewer than a loss takes. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit a0307fa, tt tables with each corner's DCO gain and pushing):
 
 .. list-table::
    :header-rows: 1
@@ -377,14 +377,14 @@ The step is measured only from the start-up band to its two neighbours, so a ste
    * - Step
      - Phase hit (ps)
      - Cycles with the TDC at an end
-   * - Bands 11 to 10, 10 to 9, 9 to 8, 7 to 6
-     - 30 to 113
-     - none
-   * - Band 8 to 7 (a carry)
-     - 145 to 157
-     - at most 1
+   * - Bands 11 to 10, 10 to 9, 9 to 8
+     - 43 to 148
+     - at most 2
+   * - Bands 8 to 7 (a carry) and 7 to 6
+     - 221 to 292
+     - 3 to 5
 
-The worst phase hit of a band-tracking step is therefore 157 ps (``slew_469``, band 8 to 7), and the phase error stayed within 137 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 60 to 77 ps.
+The worst phase hit of a band-tracking step is therefore 292 ps (``slew_367``, band 8 to 7), and the phase error stayed within 271 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 51 to 151 ps.
 
 Supply pushing and drift
 ------------------------

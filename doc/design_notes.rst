@@ -813,6 +813,77 @@ The logic therefore stays that of commit a39ed70. On commit a7c685a ``make test`
 
 The whole loop on transistors at slow (``signoff sim`` of the ``loop`` bench, schematic) held lock for 32 cycles on commit a7c685a, as on db65240, at 2.53 mW and in 30.6 CPU minutes. It carries the direct code prediction of commit 7fbb2d3, which the loop bench uses and the earlier runs did not.
 
+One output register and two-term gains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FINE and BAND now come from one register that loads, at the CKR edge after the capture, the codes the logic used to drive combinationally. The filter therefore has the whole cycle from the TDC and VPA input registers to its own registers, and FINE moves 1.15 to 1.4 reference cycles after the FREF edge that was measured. No register was added inside the filter.
+
+KP and KI are each the sum or difference of two powers of two. The logic rounds the measured gain G and 5G to such a pair (mantissa 1, 1.125, 1.25, 1.5, 1.75, 1.875 or 2, from the four bits below the leading one) over two register stages whenever the gain changes, and each gear takes its pair shifted. A gear change then only selects a code. The rounding stays within 10% of the exact value, in steps of at most 20% (1.25 to 1.5).
+
+.. list-table:: Gains per gear, G in FINE codes a unit of FCW
+   :header-rows: 1
+
+   * - Gear
+     - KP
+     - KI
+     - α = KP/G
+   * - 4 MHz
+     - 5G/16
+     - G/32
+     - 0.3125
+   * - 2 MHz
+     - G/4
+     - G/32
+     - 0.25
+   * - 1 MHz
+     - G/8
+     - G/128
+     - 0.125
+
+The filter takes PHE from the phase detector's nine-entry TDC table, so the carry-save rows, the gain products registered with three times the gain and the products formed for both update cases are gone. When KP changes, the update keeps the proportional term of the last update's gain, and the change of that term at the same error waits in a register and enters both sums at the next update, so FINE does not step at a gear change and the sums take only registers besides the two terms of the new error. The hop's FCW change and product have a register each inside GATE's wait, which is now four cycles, and the hop and band-estimate products drop the low bits of FCW and the gain (less than 0.2 FINE code on the preload). Each measurement step takes its first average sample in its settling cycle, so the average is a register when the step ends.
+
+Lock and loss with the added delay:
+
+- Loss of lock takes six bad readings in a row, the old four cycles plus the 1.15 to 1.4 cycles of added delay rounded up. With five, ``slew_469`` lost lock at the carry step from band 8 to 7 (261 ps, five readings at an end) on commit a0307fa.
+- The runaway still opens the wide gears after two updates at one end. Three, tried first with loss at five readings, let the fine bank's backward step at FINE 127 to 128 in ``slew_469`` run to five end readings and a loss 8.5 µs into the ramp.
+- In lock, a lead just past the TDC's range, which reads as a count one high with the TDC at its lagging end (PHE near -0.88 period), is taken as full scale. The 4 MHz gear in lock takes 0.3 period as the full-scale error, so its pull-in rate stays near 0.1 period a cycle as before, and its integrator does not hold. Before these, the carry steps in ``slew_271``, ``slew_367`` and ``slew_469`` hit 240 to 380 ps with seven to nine readings at an end and lost lock (logic bench on the uncommitted first version).
+- Before lock the 4 MHz gear holds its integrator for at most six full-scale readings instead of three, because with three the stored start in ``tests/rtl/loop_tb.sv`` wound up during its pull-in, ran through the TDC's range, took a -0.92 reading and limit-cycled to the end of the run. Taking slips as full scale and 0.3 period as full scale before lock as well, with a hold of three, lengthened the cold starts on 12.3 and 12.004 to 20.78 and 21.02 µs in the logic bench, so both apply in lock only.
+- Open loop raised OUT_EN in the same cycle as its codes reached the pins (``open_loop`` case). OUT_EN now waits until the output register holds them.
+- The model bench's gear-change check read FINE at the edge where ``gear`` changed, which the output register makes one edge early, so the planted fault of ``tests/faults/gear_compensation.patch`` passed. The check now takes gear and PHE one edge late, and with the patch applied ``gear_change`` fails with an 11-code step.
+
+The band search waits three cycles after each band instead of two, one of them for the output register.
+
+``make timing`` (unplaced, unsized, ss_100C_1v60, this machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Cells
+     - Worst slack (ns)
+     - Violating endpoints
+     - Worst path
+   * - 124fdfa (before)
+     - 36,638
+     - -10.58
+     - 216
+     - TDC input register through the filter's count term to the FINE pins, 22.58 ns
+   * - a0307fa
+     - 24,338
+     - -2.11
+     - 103
+     - band register through the track-step select and a 28-bit ripple to ``load_value_q``, 22.09 ns
+
+No pin violates any more. FINE and BAND leave a register at 0.69 ns, and DTC_CODE meets its 12 ns with 3.86 ns to spare. On commit a0307fa the violating endpoints, each family with its worst slack, are ``load_value_q`` (-2.11 ns), the filter's pending change, integrator, modulator and FINE (-1.51 to -0.60 ns), ``band_target``, ``load_q``, ``align_soon``, ``band_pending`` and ``measure_step`` (-1.29 to -0.27 ns), the gain (-0.83 ns) and the output register ``fine_out`` (-0.75 ns). ABC recovers area on every path up to the longest one, so these cluster near the worst, and the 28-bit adder into ``load_value_q`` is laid out as a ripple of ``maj3`` cells at 0.87 ns each. The cell count is still above 15,000. Of about 25,000 generic cells the phase detector's code prediction and TDC table take about 7,900, the calibration about 4,400 and the filter about 4,900; the first two were not changed here.
+
+Checks on commit a0307fa:
+
+- The logic bench (``python3 -m funsync.logic_bench`` with one worker instead of four, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 69.4 CPU s. With ``tests/faults/gear_compensation.patch`` applied to a copy, only ``gear_change`` failed.
+- The band-tracking hits grew with the slower 4 MHz gear and the added delay. The carry steps (band 8 to 7 and 7 to 6) hit 221 to 292 ps with the TDC at an end in three to five cycles, the worst 291.5 ps in ``slew_367``, against 133 to 160 ps and at most one cycle on commit 124fdfa. The other steps hit 43 to 148 ps, and ``supply_drift`` 51 to 151 ps with no cycle at an end. The carry leaves about 8 to 10 FINE codes (3.4 to 3.7 MHz), twice the 1.8 MHz that the plan assumed, because no estimate from the start-up neighbours foresees a carry of the binary bank.
+- ``make test``: pytest, lint, synthesis and the filter, loop, phase, reset and spi benches pass. ``logic_tb`` fails its busy 12.3 slow case, which does not lock by 20 µs and leaves K_REF more than 1% off (on commit 124fdfa it locked at 16.95 µs). With the stand-ins' narrow TDC at slow and K_REF starting 17% high, the 4 MHz gear with the added delay hunts across the TDC's range in ACQUIRE, slips a cycle every few readings and starves the LMS. A hold of three or ten readings, a full-scale error of 0.3 period or of twice the TDC's half range, and slips taken as full scale before lock did not fix it. The other cases locked between 13.19 and 19.98 µs against 13.31 to 19.80 µs on commit 124fdfa.
+- ``tests/rtl/loop_tb.sv`` settles within 0.05 period 5 cycles after the 0.3-period step, as its bar asks, and holds for 21 cycles.
+- The model at tt (``signoff sim`` of the ``model`` bench, no mismatch samples, schematic tables) locked on the seven channels in 13.88 to 19.08 µs, the longest on FCW 12.004, against 17.52 µs on commit 124fdfa. It gave a DTC gain error of 0.160% against 0.155%, a worst spur of -37.24 dBc against -38.36 dBc, 87 ps of jitter and no assertion. The lock time leaves 0.92 µs to the 20 µs bar.
+
 Stored-calibration start
 ------------------------
 
