@@ -495,7 +495,10 @@ module funsync_logic #(
     // KP and KI are each the sum or difference of two powers of two, so the filter shifts and adds.
     // The gain and five times the gain are rounded to such a pair over two register stages, within
     // 10% in steps of at most 20%, and each gear takes shifts of one of them. KP is 5G/16, G/4 and
-    // G/8 and KI is G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears.
+    // G/8 and KI is G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears. Until the gain is measured
+    // the 4 MHz gear takes G/4 and G/64 from the reset gain, because at slow that gain is 28% high
+    // and the full gear then hunted across the TDC's range while the DTC was still uncalibrated. A
+    // calibration channel keeps the full gear, whose K_REF the requested channel inherits.
     function automatic logic [9:0] pair(input logic [18:0] value);   // {high, up, low on, minus, drop}
         logic [4:0] high;
         logic [3:0] mantissa;
@@ -525,11 +528,14 @@ module funsync_logic #(
         pair_code = {high >= 0, terms[3] && low >= 0, terms[2], high[3:0], low[3:0]};
     endfunction
 
+    logic        full_gear;              // the 4 MHz gear takes its full gains
     logic [18:0] five_gain;
     logic [9:0]  gain_pair;
     logic [9:0]  five_pair;
     logic [10:0] kp_code;
     logic [10:0] ki_code;
+
+    assign full_gear = measured || calibration_channel;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -544,8 +550,9 @@ module funsync_logic #(
             five_gain <= 19'(gain) + 19'({gain, 2'd0});
             gain_pair <= pair(19'(gain));
             five_pair <= pair(five_gain);
-            kp_code   <= (gear_next == 2'd0) ? pair_code(five_pair, 5'd4) : pair_code(gain_pair, (gear_next == 2'd1) ? 5'd2 : 5'd3);
-            ki_code   <= pair_code(gain_pair, (gear_next == 2'd2) ? 5'd7 : 5'd5);
+            kp_code   <= (gear_next != 2'd0) ? pair_code(gain_pair, (gear_next == 2'd1) ? 5'd2 : 5'd3) :
+                         full_gear ? pair_code(five_pair, 5'd4) : pair_code(gain_pair, 5'd2);
+            ki_code   <= pair_code(gain_pair, (gear_next == 2'd2) ? 5'd7 : (gear_next == 2'd1 || full_gear) ? 5'd5 : 5'd6);
         end
     end
 
