@@ -62,6 +62,7 @@ module funsync_logic #(
 
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
+    localparam logic [15:0] PHE_FULL_WIDE = 16'd307;                 // 0.3 DCO period, 4 MHz gear
     localparam logic [20:0] QUARTER      = 21'd16384;                // 0.25 in 5.16
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
@@ -294,6 +295,7 @@ module funsync_logic #(
     logic        calibration_done;       // K_REF has settled on a busy channel since reset
     logic        calibrated_before;      // calibration_done when this channel was applied
     logic        out_en_q;
+    logic        open_out;               // the FINE and BAND pins hold the open-loop codes
     logic        lock_lost_q;
     logic [4:0]  band_q;
     logic        band_pending;
@@ -375,9 +377,9 @@ module funsync_logic #(
     assign mode_restart = ((mode_next ^ cfg_mode) & MODE_RESTART) != 9'd0;
 
     // INPUT REGISTERS
-    // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. The
-    // FINE and BAND pins then show the values their registers take at the next edge, which keeps
-    // the loop delay of one reference cycle with 12 ns for that logic.
+    // TDC and VPA settle only about two CKV periods before CKR, so they are registered first. FINE
+    // and BAND move at the edge after the capture, 1.15 to 1.4 reference cycles after the FREF edge
+    // that was measured.
     logic [7:0] tdc_q;
     logic [4:0] vpa_q;
 
@@ -525,15 +527,12 @@ module funsync_logic #(
     end
 
     // GEARS AND GAINS
-    // The filter registers its gains with their products, so a gear decoded from the state takes
-    // effect at the next edge. GEAR is the gear in use.
+    // A gear decoded from the state takes effect at the next edge. GEAR is the gear in use.
     logic [1:0]  gear_sequence;
     logic [1:0]  gear_next;
     logic [1:0]  gear;
     logic [1:0]  track_gear;
     logic [1:0]  gear_named;             // gear field of MODE
-    logic [11:0] kp_next;
-    logic [15:0] ki_next;
 
     // A band-tracking step leaves a frequency error of a few FINE codes. The loop takes it in the
     // 4 MHz gear and then the 2 MHz gear, 16 cycles each, so that the phase hit stays inside the TDC.
@@ -548,19 +547,75 @@ module funsync_logic #(
                            (state == LOCKED) ? track_gear :
                            (state == ACQUIRE && stored_run) ? gear_named : 2'd0;
     assign gear_next = gear_force ? gear_named : gear_sequence;
-    assign kp_next   = 12'(gain >> (5 + gear_next));
-    assign ki_next   = gain >> (3 + 2 * gear_next);
+
+    // TWO-TERM GAINS
+    // KP and KI are each the sum or difference of two powers of two, so the filter shifts and adds.
+    // The gain and five times the gain are rounded to such a pair over two register stages, within
+    // 10% in steps of at most 20%, and each gear takes shifts of one of them. KP is 5G/16, G/4 and
+    // G/8 and KI is G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears. Until the gain is measured
+    // the 4 MHz gear takes G/4 and G/64 from the reset gain, because at slow that gain is 28% high
+    // and the full gear then hunted across the TDC's range while the DTC was still uncalibrated. A
+    // calibration channel keeps the full gear, whose K_REF the requested channel inherits.
+    function automatic logic [9:0] pair(input logic [18:0] value);   // {high, up, low on, minus, drop}
+        logic [4:0] high;
+        logic [3:0] mantissa;
+        high = '0;
+        for (int i = 0; i < 19; i++)
+            if (value[i])
+                high = 5'(i);
+        mantissa = 4'((23'(value) << 4) >> high);
+        case (mantissa)
+            4'd0:                pair = {high, 5'b0_0_0_00};     // 1
+            4'd1, 4'd2:          pair = {high, 5'b0_1_0_11};     // 1 + 1/8
+            4'd3, 4'd4, 4'd5:    pair = {high, 5'b0_1_0_10};     // 1 + 1/4
+            4'd6, 4'd7, 4'd8,
+            4'd9:                pair = {high, 5'b0_1_0_01};     // 1 + 1/2
+            4'd10, 4'd11, 4'd12: pair = {high, 5'b1_1_1_10};     // 2 - 1/4
+            4'd13, 4'd14:        pair = {high, 5'b1_1_1_11};     // 2 - 1/8
+            default:             pair = {high, 5'b1_0_0_00};     // 2
+        endcase
+    endfunction
+
+    // Filter code {high on, low on, minus, high, low}, terms 2^(high - 8) and 2^(low - 8)
+    function automatic logic [10:0] pair_code(input logic [9:0] terms, input logic [4:0] shift);
+        logic signed [6:0] high;
+        logic signed [6:0] low;
+        high = $signed({2'd0, terms[9:5]}) + $signed({6'd0, terms[4]}) - $signed({2'd0, shift});
+        low  = $signed({2'd0, terms[9:5]}) - $signed({5'd0, terms[1:0]}) - $signed({2'd0, shift});
+        pair_code = {high >= 0, terms[3] && low >= 0, terms[2], high[3:0], low[3:0]};
+    endfunction
+
+    logic        full_gear;              // the 4 MHz gear takes its full gains
+    logic [18:0] five_gain;
+    logic [9:0]  gain_pair;
+    logic [9:0]  five_pair;
+    logic [10:0] kp_code;
+    logic [10:0] ki_code;
+
+    assign full_gear = measured || calibration_channel;
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            gear <= '0;
-        else
-            gear <= gear_next;
+        if (!rst_n) begin
+            gear      <= '0;
+            five_gain <= '0;
+            gain_pair <= '0;
+            five_pair <= '0;
+            kp_code   <= '0;
+            ki_code   <= '0;
+        end else begin
+            gear      <= gear_next;
+            five_gain <= 19'(gain) + 19'({gain, 2'd0});
+            gain_pair <= pair(19'(gain));
+            five_pair <= pair(five_gain);
+            kp_code   <= (gear_next != 2'd0) ? pair_code(gain_pair, (gear_next == 2'd1) ? 5'd2 : 5'd3) :
+                         full_gear ? pair_code(five_pair, 5'd4) : pair_code(gain_pair, 5'd2);
+            ki_code   <= pair_code(gain_pair, (gear_next == 2'd2) ? 5'd7 : (gear_next == 2'd1 || full_gear) ? 5'd5 : 5'd6);
+        end
     end
 
     // LOOP FILTER
-    // The filter takes the count and TDC terms of PHE apart, so that FINE follows the reading of the
-    // same edge through a short path. At full scale the TDC only gives the sign of an error that
+    // The filter has the whole cycle from the input registers to its own, and the FINE and BAND pins
+    // take its result at the next edge. At full scale the TDC only gives the sign of an error that
     // may be several times its range, so the filter takes PHE_FULL instead.
     logic signed [27:0] integrator;
     logic        [7:0]  filter_fine;
@@ -573,6 +628,11 @@ module funsync_logic #(
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
+    logic               slip_lead;
+    logic               slip_lag;
+    logic               full_lead;       // CKV leads past the TDC's range
+    logic               full_lag;
+    logic        [15:0] phe_full;
 
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
                                        state == LOCKED || state == GATE || state == PREPARE);
@@ -582,11 +642,28 @@ module funsync_logic #(
     assign track_step    = state == LOCKED && track_hold == 6'd0 &&
                            (runaway || (!band_override && (track_up || track_down)));
 
+    // FULL SCALE
+    // In lock, a lead past the TDC's range moves the snapshot to the next CKV edge, which reads as a
+    // count one high with the TDC at its lagging end, PHE near -0.88 period. Lock keeps the phase
+    // continuous, so that reading is taken as full scale too, because its proportional kick arrives
+    // a cycle late and threw the loop through the range. The 4 MHz gear of a band-tracking step takes
+    // 0.3 period for full scale, so that its pull-in rate stays near 0.1 period a cycle as with the
+    // earlier gains, and a step that leaves 3.5 MHz keeps its lock.
+    assign slip_lead  = state == LOCKED && count_error == 5'h1f && tdc_ones == 4'd8;
+    assign slip_lag   = state == LOCKED && count_error == 5'h01 && tdc_ones == 4'd0;
+    assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
+    assign full_lag   = (full_scale && tdc_ones == 4'd8) || (phe_valid && slip_lag);
+    assign phe_full   = (gear == 2'd0 && state == LOCKED) ? PHE_FULL_WIDE : PHE_FULL;
+
     // PULL-IN HOLD
-    // The integrator holds for at most 3 cycles of a full-scale TDC in the 4 MHz gear and 15 in the
-    // others. A longer hold can park the loop where the fixed pull-in error exactly offsets a
-    // frequency error, with the TDC saturated, and the narrow gears meet only phase errors.
-    assign full_limit = (gear == 2'd0) ? 4'd3 : 4'd15;
+    // Before lock the integrator holds for at most 6 cycles of a full-scale TDC in the 4 MHz gear and
+    // 15 in the others. A longer hold can park the loop where the fixed pull-in error exactly offsets
+    // a frequency error, with the TDC saturated, and the narrow gears meet only phase errors. A
+    // shorter one winds the integrator up during a pull-in of half a period, and because FINE moves a
+    // cycle after the reading, the phase then runs through the TDC's range and slips. In lock the
+    // 4 MHz gear meets the frequency step of a band-tracking step or a runaway, which the integrator
+    // takes up at once.
+    assign full_limit = (gear != 2'd0) ? 4'd15 : (state == LOCKED) ? 4'd0 : 4'd6;
     assign hold       = full_run < full_limit;
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -596,7 +673,7 @@ module funsync_logic #(
         end else begin
             fine_updated <= filter_update;
             if (filter_update)
-                full_run <= !full_scale ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
+                full_run <= !(full_lead || full_lag) ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
         end
     end
 
@@ -605,12 +682,12 @@ module funsync_logic #(
         .rst_n         (rst_n),
         .update        (filter_update),
         .hold          (hold),
-        .count_error   (count_error),
-        .tdc           (tdc_q),
-        .tdc_gain_next (tdc_gain_next),
-        .phe_full      (PHE_FULL),
-        .kp_next       (kp_next),
-        .ki_next       (ki_next),
+        .phe           (phe),
+        .full_low      (full_lead),
+        .full_high     (full_lag),
+        .phe_full      (phe_full),
+        .kp            (kp_code),
+        .ki            (ki_code),
         .fine_preset   (FINE_MIDDLE),
         .compensate    (1'b1),
         .load          (load_q),
@@ -623,7 +700,7 @@ module funsync_logic #(
     // RUNAWAY
     // The TDC at the same end in two updates in a row, in a lock held for 512 cycles, opens the wide
     // gears as a band step does. It catches a frequency step that tracking did not make, such as
-    // the loop crossing a backward step of the fine bank, before the loss detector's four cycles.
+    // the loop crossing a backward step of the fine bank, before the loss detector's six readings.
     assign runaway = filter_update && lock && count == 9'd511 && tdc_ones == tdc_last &&
                      (tdc_ones == 4'd0 || tdc_ones == 4'd8);
 
@@ -766,69 +843,45 @@ module funsync_logic #(
         .loss        (lock_loss)
     );
 
-    // CARRY-SAVE PRODUCTS
-    // A product that is wanted only some cycles later is first left as a sum word and a carry word,
-    // which takes no carry chain, and the two words are added in the next cycle in three
-    // carry-select parts. Both hold modulo 2^40.
-    function automatic logic [79:0] save_product(input logic [39:0] a, input logic [15:0] b);
-        logic [39:0] sum;
-        logic [39:0] carry;
-        logic [39:0] row;
-        sum   = '0;
-        carry = '0;
-        for (int j = 0; j < 16; j++) begin
-            row   = b[j] ? a << j : '0;
-            {carry, sum} = {((sum & carry) | (sum & row) | (carry & row)) << 1, sum ^ carry ^ row};
-        end
-        save_product = {carry, sum};
-    endfunction
-
-    function automatic logic [39:0] select_sum(input logic [79:0] words);
-        logic [13:0] low;
-        logic [13:0] middle;
-        logic [13:0] middle_carry;
-        logic [13:0] high;
-        logic [13:0] high_carry;
-        logic [13:0] middle_used;
-        low          = {1'b0, words[12:0]} + {1'b0, words[52:40]};
-        middle       = {1'b0, words[25:13]} + {1'b0, words[65:53]};
-        middle_carry = {1'b0, words[25:13]} + {1'b0, words[65:53]} + 14'd1;
-        high         = words[39:26] + words[79:66];
-        high_carry   = words[39:26] + words[79:66] + 14'd1;
-        middle_used  = low[13] ? middle_carry : middle;
-        select_sum   = {middle_used[13] ? high_carry : high, middle_used[12:0], low[12:0]};
-    endfunction
-
     // HOP ARITHMETIC
-    // Integrator change for an FCW change: -dFCW * gain, 0.16 times 8.8 taken to 16.12.
-    logic signed [21:0] fcw_change;
-    logic signed [38:0] hop_product;
+    // Integrator change for an FCW change: -dFCW * gain, 0.12 times 8.4 taken to 16.12. The dropped
+    // bits move the preload by less than 0.2 FINE code. The FCW change and the product are
+    // registered, since GATE and PREPARE read them only after their operands have held for three
+    // edges.
+    logic signed [17:0] fcw_change;
+    logic signed [30:0] hop_product;
     logic signed [27:0] hop_delta;
     logic signed [27:0] hop_landing;
     logic               hop_in_reach;
 
-    assign fcw_change   = $signed({1'b0, fcw_target}) - $signed({1'b0, fcw_work});
-    assign hop_product  = fcw_change * $signed({1'b0, gain});
-    assign hop_delta    = -28'(hop_product >>> 12);
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            fcw_change  <= '0;
+            hop_product <= '0;
+        end else begin
+            fcw_change  <= $signed({1'b0, fcw_target[20:4]}) - $signed({1'b0, fcw_work[20:4]});
+            hop_product <= fcw_change * $signed({1'b0, gain[15:4]});
+        end
+    end
+
+    assign hop_delta    = -28'(hop_product >>> 4);
     assign hop_landing  = integrator + hop_delta;
     assign hop_in_reach = hop_landing <= TRACK_EDGE && hop_landing >= -TRACK_EDGE;
 
     // BAND STEP ESTIMATE
     // From the search counts (edges in 16 cycles times the gain), or 3% of the channel without them.
     // Its operands settle long before a measurement step reads it, so the estimate is formed over
-    // four registers: copies of the operands, the carry-save product, its sum, then the estimate.
-    // The copies load only in MEASURE, where the estimate is read, so that synthesis keeps them
-    // apart from the other copies of the gain and FCW.
+    // four registers: copies of the operands, the product, the default, then the estimate. The
+    // copies load only in MEASURE, where the estimate is read, so that synthesis keeps them apart
+    // from the other copies of the gain and FCW. The default takes FCW in 5.8 and the gain in 8.4,
+    // which moves it by less than 0.1 FINE code.
     logic [15:0] estimate_gain;
-    logic [20:0] estimate_fcw;
+    logic [12:0] estimate_fcw;            // 5.8
     logic [8:0]  estimate_edges;
     logic [24:0] estimate_counts;
-    logic [79:0] estimate_words;            // channel times gain, carry-save
-    logic [22:0] estimate_product;          // bits 17 to 39
-    logic [27:0] estimate_default;          // channel times gain >> 17
+    logic [24:0] estimate_product;          // channel times gain, 2^-12
+    logic [27:0] estimate_default;          // 3.1% of the channel in FINE codes
     logic signed [27:0] band_estimate;
-
-    assign estimate_product = 23'(select_sum(estimate_words) >> 17);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -836,18 +889,18 @@ module funsync_logic #(
             estimate_fcw     <= '0;
             estimate_edges   <= '0;
             estimate_counts  <= '0;
-            estimate_words   <= '0;
+            estimate_product <= '0;
             estimate_default <= '0;
             band_estimate    <= '0;
         end else begin
             if (state == MEASURE) begin
                 estimate_gain  <= gain;
-                estimate_fcw   <= fcw_work;
+                estimate_fcw   <= fcw_work[20:8];
                 estimate_edges <= band_edges;
             end
             estimate_counts  <= estimate_edges * estimate_gain;
-            estimate_words   <= save_product(40'(estimate_fcw), estimate_gain);
-            estimate_default <= 28'(estimate_product);
+            estimate_product <= estimate_fcw * estimate_gain[15:4];
+            estimate_default <= 28'(estimate_product >> 5);
             band_estimate    <= (estimate_edges != 9'd0) ? $signed({3'd0, estimate_counts}) : $signed(estimate_default);
         end
     end
@@ -870,7 +923,7 @@ module funsync_logic #(
     logic        [8:0]  settle_cycles;
 
     assign average_total   = average_sum + 32'(integrator);
-    assign average         = 28'(average_total >>> 3);
+    assign average         = 28'(average_sum >>> 3);
     assign gain_difference = average - base_value;
     assign gain_magnitude  = (gain_difference < 0) ? 28'(-gain_difference) : gain_difference;
     assign gain_low        = cfg_dco_gain >> 1;
@@ -1086,7 +1139,7 @@ module funsync_logic #(
                             cfg_mode    <= mode_synced;
                             mode_next   <= mode_synced;
                         end else if (open_loop) begin
-                            out_en_q <= 1'b1;
+                            out_en_q <= open_out;
                         end else begin
                             if (stored && !band_override && !stored_miss) begin
                                 band_q              <= stored_band;
@@ -1187,11 +1240,13 @@ module funsync_logic #(
                             cal_prepare <= 1'b1;
                         end
 
-                        // Each step settles until the loop has been quiet for 8 cycles, then averages 8
+                        // Each step settles until the loop has been quiet for 8 cycles, then averages 8.
+                        // The first sample is the settling cycle's own, so the sum is a register when
+                        // the step ends.
                         if (settle_ok && needs_average) begin
                             averaging     <= 1'b1;
                             average_count <= '0;
-                            average_sum   <= '0;
+                            average_sum   <= 32'(integrator);
                         end else if (averaging) begin
                             average_sum   <= average_total;
                             average_count <= average_count + 4'd1;
@@ -1332,8 +1387,9 @@ module funsync_logic #(
                     end
 
                     GATE: begin
-                        // OUT_EN has fallen through the gate before any code moves.
-                        if (count >= 9'd2) begin
+                        // OUT_EN has fallen through the gate before any code moves. A mode change
+                        // applies at the second edge, and the hop product follows it two edges later.
+                        if (count >= 9'd4) begin
                             if (measured && hop_in_reach && !(near_integer(fcw_target[15:0]) && !calibration_done)) begin
                                 fcw_next            <= fcw_target;
                                 calibration_channel <= 1'b0;
@@ -1482,12 +1538,30 @@ module funsync_logic #(
     end
 
     // OUTPUTS
-    assign band      = open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
-                       band_pending ? band_target : (seeded && state == START) ? stored_band : band_q;
-    assign fine      = open_loop ? cfg_fine_set :
-                       !parked   ? filter_ahead :
-                       (stored_run || (seeded && state == START)) ? stored_integral[15:8] :
-                       band_override ? cfg_fine_set : 8'd128;
+    // FINE and BAND come from one register, loaded with the codes that the logic takes at each edge,
+    // so the banks never see a glitch and the filter has the whole cycle. A stored start on its own
+    // channel loads the stored codes from the first edge, so that they stand before its code search.
+    logic [4:0] band_out;
+    logic [7:0] fine_out;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            band_out <= BAND_RESET;
+            fine_out <= (MODE_RESET[1] || MODE_RESET[2]) ? FINE_RESET : 8'd128;
+            open_out <= 1'b0;
+        end else begin
+            open_out <= open_loop;
+            band_out <= open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
+                        band_pending ? band_target : seek_early ? stored_band : band_q;
+            fine_out <= open_loop ? cfg_fine_set :
+                        !parked   ? filter_ahead :
+                        (stored_run || seek_early) ? stored_integral[15:8] :
+                        band_override ? cfg_fine_set : 8'd128;
+        end
+    end
+
+    assign band      = band_out;
+    assign fine      = fine_out;
     assign dtc_code  = phase_code;
     assign out_en    = out_en_force || out_en_q;
     assign lock_lost = lock_lost_q;
