@@ -229,7 +229,7 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
 
 A MODE write takes effect on its own load toggle, three to four reference cycles after the rising edge of SCS_N. Bits 3 to 8 apply at once, and the stored bit acts at the next start. A change of integer_n, open_loop or band_override first drops LOCK and OUT_EN, and the new mode applies, moving BAND or FINE, only after OUT_EN has been low for two reference cycles. Leaving open loop or changing band_override then restarts the sequence, and a change of integer_n alone is handled as a channel load.
 
-The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = 5G/16, G/4 and G/8 and KI = G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears (α = KP/G of 0.3125, 0.25 and 0.125 a reference cycle). Each gain is the sum or difference of two powers of two, rounded from the measured gain to within 10%. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
+The loop gains follow the measured DCO gain G (FINE codes per unit of FCW): KP = 5G/16, G/4 and G/8 and KI = G/32, G/32 and G/128 in the 4, 2 and 1 MHz gears (α = KP/G of 0.3125, 0.25 and 0.125 a reference cycle). Each gain is the sum or difference of two powers of two, rounded from the measured gain to within 10%. Until the gain is measured, the 4 MHz gear takes KP = G/4 and KI = G/64 of the reset gain, except on a calibration channel. At every gear change the integrator takes up the change of the proportional term, so FINE does not step.
 
 Register map
 ------------

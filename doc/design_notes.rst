@@ -873,16 +873,60 @@ The band search waits three cycles after each band instead of two, one of them f
      - -2.11
      - 103
      - band register through the track-step select and a 28-bit ripple to ``load_value_q``, 22.09 ns
+   * - b6d4043
+     - 24,281
+     - -1.15
+     - 103
+     - base value through the neighbour test to ``band_target``, 20.85 ns
 
-No pin violates any more. FINE and BAND leave a register at 0.69 ns, and DTC_CODE meets its 12 ns with 3.86 ns to spare. On commit a0307fa the violating endpoints, each family with its worst slack, are ``load_value_q`` (-2.11 ns), the filter's pending change, integrator, modulator and FINE (-1.51 to -0.60 ns), ``band_target``, ``load_q``, ``align_soon``, ``band_pending`` and ``measure_step`` (-1.29 to -0.27 ns), the gain (-0.83 ns) and the output register ``fine_out`` (-0.75 ns). ABC recovers area on every path up to the longest one, so these cluster near the worst, and the 28-bit adder into ``load_value_q`` is laid out as a ripple of ``maj3`` cells at 0.87 ns each. The cell count is still above 15,000. Of about 25,000 generic cells the phase detector's code prediction and TDC table take about 7,900, the calibration about 4,400 and the filter about 4,900; the first two were not changed here.
+No pin violates any more. FINE and BAND leave a register at 0.69 ns, and DTC_CODE meets its 12 ns with 4.46 ns to spare on commit b6d4043. On commit b6d4043 the violating endpoints, each family with its worst slack, are ``band_target`` and ``load_value_q`` from the measurement and tracking arithmetic (-1.15 and -1.13 ns), the filter's pending change, modulator, integrator and FINE (-0.88 to -0.40 ns), the output register ``fine_out`` (-0.56 ns), the gain (-0.53 ns) and the phase detector's code and expected count (-0.42 and -0.25 ns). ABC recovers area on every path up to the longest one, so these cluster near the worst, and on commit a0307fa the 28-bit adder into ``load_value_q`` was laid out as a ripple of ``maj3`` cells at 0.87 ns each. The cell count is still above 15,000. Of about 25,000 generic cells the phase detector's code prediction and TDC table take about 7,900, the calibration about 4,400 and the filter about 4,900; the first two were not changed here.
 
-Checks on commit a0307fa:
+Until the gain is measured, the 4 MHz gear takes KP = G/4 and KI = G/64 of the reset gain, except on a calibration channel (commit b6d4043). At slow the reset gain is 28% high, and with the full gear ``logic_tb``'s busy 12.3 slow case did not lock by 20 µs and left K_REF 17% off (on commit 124fdfa it locked at 16.95 µs). With the stand-ins' narrow TDC and K_REF starting 17% high, the full gear with the added delay hunted across the TDC's range in ACQUIRE, slipped a cycle every few readings and starved the LMS. A hold of three or ten readings, a full-scale error of 0.3 period or of twice the TDC's half range, and slips taken as full scale before lock did not fix it. The gentler gear on a calibration channel too left K_REF 1.10% off on the near-integer case, so a calibration channel keeps the full gear.
 
-- The logic bench (``python3 -m funsync.logic_bench`` with one worker instead of four, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 69.4 CPU s. With ``tests/faults/gear_compensation.patch`` applied to a copy, only ``gear_change`` failed.
-- The band-tracking hits grew with the slower 4 MHz gear and the added delay. The carry steps (band 8 to 7 and 7 to 6) hit 221 to 292 ps with the TDC at an end in three to five cycles, the worst 291.5 ps in ``slew_367``, against 133 to 160 ps and at most one cycle on commit 124fdfa. The other steps hit 43 to 148 ps, and ``supply_drift`` 51 to 151 ps with no cycle at an end. The carry leaves about 8 to 10 FINE codes (3.4 to 3.7 MHz), twice the 1.8 MHz that the plan assumed, because no estimate from the start-up neighbours foresees a carry of the binary bank.
-- ``make test``: pytest, lint, synthesis and the filter, loop, phase, reset and spi benches pass. ``logic_tb`` fails its busy 12.3 slow case, which does not lock by 20 µs and leaves K_REF more than 1% off (on commit 124fdfa it locked at 16.95 µs). With the stand-ins' narrow TDC at slow and K_REF starting 17% high, the 4 MHz gear with the added delay hunts across the TDC's range in ACQUIRE, slips a cycle every few readings and starves the LMS. A hold of three or ten readings, a full-scale error of 0.3 period or of twice the TDC's half range, and slips taken as full scale before lock did not fix it. The other cases locked between 13.19 and 19.98 µs against 13.31 to 19.80 µs on commit 124fdfa.
+Checks on commit b6d4043:
+
+- The logic bench (``python3 -m funsync.logic_bench`` with one worker instead of four, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 68.0 CPU s. With ``tests/faults/gear_compensation.patch`` applied to a copy, only ``gear_change`` failed. The cold starts locked in 14.16 to 17.28 µs and the near-integer channels in 17.02 and 18.98 µs.
+- The band-tracking hits grew with the slower 4 MHz gear and the added delay. The carry steps (band 8 to 7 and 7 to 6) hit 223 to 295 ps with the TDC at an end in three to five cycles, the worst 294.8 ps in ``slew_367``, against 133 to 160 ps and at most one cycle on commit 124fdfa. The other steps hit 36 to 138 ps, and ``supply_drift`` 46 to 154 ps with no cycle at an end. The carry leaves about 8 to 10 FINE codes (3.4 to 3.7 MHz), twice the 1.8 MHz that the plan assumed, because no estimate from the start-up neighbours foresees a carry of the binary bank.
+- ``make test`` passes: pytest, lint, synthesis and the six benches. In ``logic_tb`` the cases locked in 13.21 to 20.58 µs (the start gap, whose bar is 26 µs), busy 12.3 slow at 19.54 µs.
 - ``tests/rtl/loop_tb.sv`` settles within 0.05 period 5 cycles after the 0.3-period step, as its bar asks, and holds for 21 cycles.
-- The model at tt (``signoff sim`` of the ``model`` bench, no mismatch samples, schematic tables) locked on the seven channels in 13.88 to 19.08 µs, the longest on FCW 12.004, against 17.52 µs on commit 124fdfa. It gave a DTC gain error of 0.160% against 0.155%, a worst spur of -37.24 dBc against -38.36 dBc, 87 ps of jitter and no assertion. The lock time leaves 0.92 µs to the 20 µs bar.
+
+The model (``signoff sim`` of the ``model`` bench, no mismatch samples, schematic tables):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 124fdfa
+     - tt, a0307fa
+     - tt, b6d4043
+     - slow, a0307fa
+     - fast, a0307fa
+   * - Lock, worst of seven channels (µs)
+     - 17.52
+     - 19.08
+     - 19.08
+     - 19.30
+     - 18.62
+   * - DTC gain error (%)
+     - 0.155
+     - 0.160
+     - 0.061
+     - 0.281
+     - 0.085
+   * - Worst spur (dBc)
+     - -38.36
+     - -37.24
+     - -37.14
+     - -33.37
+     - -43.23
+   * - Assertions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The longest lock is on FCW 12.004 at tt and slow and on 12.3 at fast. On commit b6d4043 at tt the other six channels locked in 14.10 to 17.44 µs, and FCW 12.004 leaves 0.92 µs to the 20 µs bar. The slow spur misses the specification's -35 dBc. It is the noise threshold on FCW 15.960, with no line above the noise, so the noise near that channel's offset has risen with the lower gain and the added delay of the 4 MHz gear. The clean-clone run of commit 1fca52e gave -39.45 dBc at slow. Slow and fast were not run on commit b6d4043.
 
 Stored-calibration start
 ------------------------
