@@ -879,14 +879,14 @@ The band search waits three cycles after each band instead of two, one of them f
      - 103
      - base value through the neighbour test to ``band_target``, 20.85 ns
 
-No pin violates any more. FINE and BAND leave a register at 0.69 ns, and DTC_CODE meets its 12 ns with 4.46 ns to spare on commit b6d4043. On commit b6d4043 the violating endpoints, each family with its worst slack, are ``band_target`` and ``load_value_q`` from the measurement and tracking arithmetic (-1.15 and -1.13 ns), the filter's pending change, modulator, integrator and FINE (-0.88 to -0.40 ns), the output register ``fine_out`` (-0.56 ns), the gain (-0.53 ns) and the phase detector's code and expected count (-0.42 and -0.25 ns). ABC recovers area on every path up to the longest one, so these cluster near the worst, and on commit a0307fa the 28-bit adder into ``load_value_q`` was laid out as a ripple of ``maj3`` cells at 0.87 ns each. The cell count is still above 15,000. Of about 25,000 generic cells the phase detector's code prediction and TDC table take about 7,900, the calibration about 4,400 and the filter about 4,900; the first two were not changed here.
+No pin violates any more. FINE and BAND leave a register at 0.69 ns, and DTC_CODE meets its 12 ns with 4.46 ns to spare on commit b6d4043. On commit b6d4043 the violating endpoints, each family with its worst slack, are ``band_target`` and ``load_value_q`` from the measurement and tracking arithmetic (-1.15 and -1.13 ns), the filter's pending change, modulator, integrator and FINE (-0.88 to -0.40 ns), the output register ``fine_out`` (-0.56 ns), the gain (-0.53 ns) and the phase detector's code and expected count (-0.42 and -0.25 ns). ABC recovers area on every path up to the longest one, so these cluster near the worst, and on commit a0307fa the 28-bit adder into ``load_value_q`` was laid out as a ripple of ``maj3`` cells at 0.87 ns each. The cell count stays above the goal of 15,000. Of about 25,000 generic cells the phase detector's code prediction and TDC table take about 7,900, the calibration about 4,400 and the filter about 4,900; the first two were not changed here.
 
 Until the gain is measured, the 4 MHz gear takes KP = G/4 and KI = G/64 of the reset gain, except on a calibration channel (commit b6d4043). At slow the reset gain is 28% high, and with the full gear ``logic_tb``'s busy 12.3 slow case did not lock by 20 µs and left K_REF 17% off (on commit 124fdfa it locked at 16.95 µs). With the stand-ins' narrow TDC and K_REF starting 17% high, the full gear with the added delay hunted across the TDC's range in ACQUIRE, slipped a cycle every few readings and starved the LMS. A hold of three or ten readings, a full-scale error of 0.3 period or of twice the TDC's half range, and slips taken as full scale before lock did not fix it. The gentler gear on a calibration channel too left K_REF 1.10% off on the near-integer case, so a calibration channel keeps the full gear.
 
 Checks on commit b6d4043:
 
 - The logic bench (``python3 -m funsync.logic_bench`` with one worker instead of four, tt tables) gave ``failures = 0`` and ``unknown_outputs = 0`` in 68.0 CPU s. With ``tests/faults/gear_compensation.patch`` applied to a copy, only ``gear_change`` failed. The cold starts locked in 14.16 to 17.28 µs and the near-integer channels in 17.02 and 18.98 µs.
-- The band-tracking hits grew with the slower 4 MHz gear and the added delay. The carry steps (band 8 to 7 and 7 to 6) hit 223 to 295 ps with the TDC at an end in three to five cycles, the worst 294.8 ps in ``slew_367``, against 133 to 160 ps and at most one cycle on commit 124fdfa. The other steps hit 36 to 138 ps, and ``supply_drift`` 46 to 154 ps with no cycle at an end. The carry leaves about 8 to 10 FINE codes (3.4 to 3.7 MHz), twice the 1.8 MHz that the plan assumed, because no estimate from the start-up neighbours foresees a carry of the binary bank.
+- The band-tracking hits grew with the slower 4 MHz gear and the added delay. The carry steps (band 8 to 7 and 7 to 6) hit 223 to 295 ps with the TDC at an end in three to five cycles, the worst 294.8 ps in ``slew_367``, against 133 to 160 ps and at most one cycle on commit 124fdfa. The other steps hit 36 to 138 ps, and ``supply_drift`` 46 to 154 ps with no cycle at an end. The carry leaves about 8 to 10 FINE codes (3.4 to 3.7 MHz), twice the 1.8 MHz assumed in the architecture (Logic, Timing), because no estimate from the start-up neighbours foresees a carry of the binary bank.
 - ``make test`` passes: pytest, lint, synthesis and the six benches. In ``logic_tb`` the cases locked in 13.21 to 20.58 µs (the start gap, whose bar is 26 µs), busy 12.3 slow at 19.54 µs.
 - ``tests/rtl/loop_tb.sv`` settles within 0.05 period 5 cycles after the 0.3-period step, as its bar asks, and holds for 21 cycles.
 

@@ -21,8 +21,9 @@ set_false_path -from [get_ports {rst_n por_n}]
 set_input_delay -clock ckr 17.5 [get_ports {tdc[*] vpa[*]}]
 
 # ANALOG OUTPUTS
-# FINE, BAND and DTC_CODE drive the DCO banks and the DTC, which need them 12 ns after CKR, because
-# CKR comes up to 8 ns after FREF at 600 MHz and the slow corner.
+# DTC_CODE must stand still 12 ns after CKR, because CKR comes up to 8 ns after FREF at 600 MHz and
+# the slow corner. FINE and BAND come from a register and are held to the same budget, although a
+# later change only adds loop delay.
 set_output_delay -clock ckr 8 [get_ports {fine[*] band[*] dtc_code[*]}]
 
 # OTHER OUTPUTS
