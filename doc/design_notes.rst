@@ -900,11 +900,13 @@ The model (``signoff sim`` of the ``model`` bench, no mismatch samples, schemati
      - tt, a0307fa
      - tt, b6d4043
      - slow, a0307fa
-     - fast, a0307fa
+     - slow, b6d4043
+     - fast, b6d4043
    * - Lock, worst of seven channels (µs)
      - 17.52
      - 19.08
      - 19.08
+     - 19.30
      - 19.30
      - 18.62
    * - DTC gain error (%)
@@ -912,12 +914,14 @@ The model (``signoff sim`` of the ``model`` bench, no mismatch samples, schemati
      - 0.160
      - 0.061
      - 0.281
+     - 0.004
      - 0.085
    * - Worst spur (dBc)
      - -38.36
      - -37.24
      - -37.14
      - -33.37
+     - -33.52
      - -43.23
    * - Assertions
      - 0
@@ -925,8 +929,9 @@ The model (``signoff sim`` of the ``model`` bench, no mismatch samples, schemati
      - 0
      - 0
      - 0
+     - 0
 
-The longest lock is on FCW 12.004 at tt and slow and on 12.3 at fast. On commit b6d4043 at tt the other six channels locked in 14.10 to 17.44 µs, and FCW 12.004 leaves 0.92 µs to the 20 µs bar. The slow spur misses the specification's -35 dBc. It is the noise threshold on FCW 15.960, with no line above the noise, so the noise near that channel's offset has risen with the lower gain and the added delay of the 4 MHz gear. The clean-clone run of commit 1fca52e gave -39.45 dBc at slow. Slow and fast were not run on commit b6d4043.
+The longest lock is on FCW 12.004 at tt and slow and on 12.3 at fast. A fast run started on commit a0307fa compiled part of its channels after the worktree had moved on, so it is not listed. On commit b6d4043 at tt the other six channels locked in 14.10 to 17.44 µs, and FCW 12.004 leaves 0.92 µs to the 20 µs bar. The slow spur misses the specification's -35 dBc on both commits. On commit a0307fa it is the noise threshold on FCW 15.960, with no line above the noise, so the noise near that channel's offset has risen with the lower gain and the added delay of the 4 MHz gear. The clean-clone run of commit 1fca52e gave -39.45 dBc at slow.
 
 Stored-calibration start
 ------------------------

@@ -61,7 +61,7 @@ module filter_tb;
 
     always #10 ckr = ~ckr;
 
-    // The filter registers its gains, so one edge passes before the first update.
+    // One edge passes after reset before the first update.
     task automatic restart();
         update = 1'b0;
         rst_n = 1'b0;
