@@ -369,7 +369,7 @@ Band tracking
 
 In lock, when FINE (the filter output with its proportional path) comes within 16 codes of either end, BAND steps one band toward the centre and the integrator moves by the band step measured at start-up, with the output on. The loop then runs 16 cycles in the 4 MHz gear and 16 in the 2 MHz gear before it returns to the 1 MHz gear. Each gear change is taken up by the integrator, so FINE does not step with it. Every step is counted in TRACK_COUNT, and no further step is made for 48 cycles. The same window opens, with no band step, when the TDC reads the same end in two updates in a row after LOCK has been high for 512 cycles since the loop entered lock or last realigned, so a frequency step that tracking did not make is pulled in before the loss detector's six cycles.
 
-The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the TDC at an end for at most five cycles after such a step, one fewer than a loss takes. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit a0307fa, tt tables with each corner's DCO gain and pushing):
+The step is measured only from the start-up band to its two neighbours, so a step elsewhere is off by the bank's unevenness, most at a carry of the binary band bank. The wide gears keep the TDC at an end for at most five cycles after such a step, one fewer than a loss takes. The hit is the largest excursion of the model's phase error in the 48 cycles after a step from its mean over the 32 cycles before, taken from the count and the gated CKV edge's delay, because PHE stops at the TDC's ends. In the supply ramps at the stated slew (logic bench, model, commit b6d4043, tt tables with each corner's DCO gain and pushing):
 
 .. list-table::
    :header-rows: 1
@@ -378,13 +378,13 @@ The step is measured only from the start-up band to its two neighbours, so a ste
      - Phase hit (ps)
      - Cycles with the TDC at an end
    * - Bands 11 to 10, 10 to 9, 9 to 8
-     - 43 to 148
+     - 36 to 138
      - at most 2
    * - Bands 8 to 7 (a carry) and 7 to 6
-     - 221 to 292
+     - 223 to 295
      - 3 to 5
 
-The worst phase hit of a band-tracking step is therefore 292 ps (``slew_367``, band 8 to 7), and the phase error stayed within 271 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 51 to 151 ps.
+The worst phase hit of a band-tracking step is therefore 295 ps (``slew_367``, band 8 to 7), and the phase error stayed within 271 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 46 to 154 ps.
 
 Supply pushing and drift
 ------------------------
