@@ -14,6 +14,8 @@ Cw_VBN VBN 0 5f
 * CODES
 * Each code bit is a DC level behind a kit inverter, which gives the pins a real source impedance.
 * The control block sets the levels with alter, so no run needs a reset and a new expansion of the kit.
+* The pulse sources in series with the fine levels stay at zero until the fine scan, where they
+* count the fine code up through all 256 codes.
 Vb0 NB0 0 {vdd}
 Vb1 NB1 0 {vdd}
 Vb2 NB2 0 {vdd}
@@ -24,14 +26,22 @@ XIb1 NB1 0 0 VDD VDD BAND1 sky130_fd_sc_hd__inv_2
 XIb2 NB2 0 0 VDD VDD BAND2 sky130_fd_sc_hd__inv_2
 XIb3 NB3 0 0 VDD VDD BAND3 sky130_fd_sc_hd__inv_2
 XIb4 NB4 0 0 VDD VDD BAND4 sky130_fd_sc_hd__inv_2
-Vf0 NF0 0 {vdd}
-Vf1 NF1 0 {vdd}
-Vf2 NF2 0 {vdd}
-Vf3 NF3 0 {vdd}
-Vf4 NF4 0 {vdd}
-Vf5 NF5 0 {vdd}
-Vf6 NF6 0 {vdd}
-Vf7 NF7 0 {vdd}
+Vf0 NF0 NS0 {vdd}
+Vf1 NF1 NS1 {vdd}
+Vf2 NF2 NS2 {vdd}
+Vf3 NF3 NS3 {vdd}
+Vf4 NF4 NS4 {vdd}
+Vf5 NF5 NS5 {vdd}
+Vf6 NF6 NS6 {vdd}
+Vf7 NF7 NS7 {vdd}
+Vs0 NS0 0 pulse(0 0 1 1p 1p 1 2)
+Vs1 NS1 0 pulse(0 0 1 1p 1p 1 2)
+Vs2 NS2 0 pulse(0 0 1 1p 1p 1 2)
+Vs3 NS3 0 pulse(0 0 1 1p 1p 1 2)
+Vs4 NS4 0 pulse(0 0 1 1p 1p 1 2)
+Vs5 NS5 0 pulse(0 0 1 1p 1p 1 2)
+Vs6 NS6 0 pulse(0 0 1 1p 1p 1 2)
+Vs7 NS7 0 pulse(0 0 1 1p 1p 1 2)
 XIf0 NF0 0 0 VDD VDD FINE0 sky130_fd_sc_hd__inv_1
 XIf1 NF1 0 0 VDD VDD FINE1 sky130_fd_sc_hd__inv_1
 XIf2 NF2 0 0 VDD VDD FINE2 sky130_fd_sc_hd__inv_1
@@ -252,6 +262,86 @@ while band <= last_band
   end
   let band = band + 1
 end
+* FINE SCAN
+* The band nearest 785 MHz steps through every fine code in one run, so each code is read with the
+* history that the loop gives it. Each code is read over five cycles from 2 ns after it is applied
+* and held for 2.5 ns and 6.5 periods of the band's fine-255 run, about 12 ns. The scan starts
+* 60 ns after enable, once the off plates have settled. At 40 steps a cycle two readings of one
+* code scattered by about 0.7 of a fine step, at 20 ps by 0.1 with single misses of 0.6, and at
+* 10 ps by 0.02, so the scan steps 10 ps.
+let band = best_band
+let bit = band - 2*floor(band/2)
+let level = supply*(1 - bit)
+alter vb0 dc = $&level
+let bit = floor(band/2) - 2*floor(band/4)
+let level = supply*(1 - bit)
+alter vb1 dc = $&level
+let bit = floor(band/4) - 2*floor(band/8)
+let level = supply*(1 - bit)
+alter vb2 dc = $&level
+let bit = floor(band/8) - 2*floor(band/16)
+let level = supply*(1 - bit)
+alter vb3 dc = $&level
+let bit = floor(band/16)
+let level = supply*(1 - bit)
+alter vb4 dc = $&level
+alter vf0 dc = $&supply
+alter vf1 dc = $&supply
+alter vf2 dc = $&supply
+alter vf3 dc = $&supply
+alter vf4 dc = $&supply
+alter vf5 dc = $&supply
+alter vf6 dc = $&supply
+alter vf7 dc = $&supply
+let dwell = 2.5e-9 + 6.5*period_fine255[band]
+let scan_start = 60e-9
+let low = -supply
+let pulse_bit = 0
+let weight = 1
+while pulse_bit < 8
+  let delay = scan_start + weight*dwell
+  let width = weight*dwell - 20e-12
+  let cycle_time = 2*weight*dwell
+  if pulse_bit = 0
+    alter @vs0[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 1
+    alter @vs1[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 2
+    alter @vs2[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 3
+    alter @vs3[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 4
+    alter @vs4[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 5
+    alter @vs5[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 6
+    alter @vs6[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  if pulse_bit = 7
+    alter @vs7[pulse] = [ 0 $&low $&delay 20p 20p $&width $&cycle_time ]
+  end
+  let pulse_bit = pulse_bit + 1
+  let weight = 2*weight
+end
+destroy all
+let tstop = scan_start + 256*dwell + 5e-9
+tran 10p $&tstop 0 10p
+let vth = supply/2
+let fine = 0
+while fine < 256
+  let start = scan_start + fine*dwell + 2e-9
+  meas tran tscan trig v(ckv) val=$&vth td=$&start rise=1 targ v(ckv) val=$&vth td=$&start rise=6
+  let freq = 5/tscan
+  echo scan $&band $&fine $&freq >> dco_sweep.txt
+  let fine = fine + 1
+end
+setplot const
 rusage all
 .endc
 

@@ -386,6 +386,37 @@ The step is measured only from the start-up band to its two neighbours, so a ste
 
 The worst phase hit of a band-tracking step is therefore 157 ps (``slew_469``, band 8 to 7), and the phase error stayed within 137 ps of zero through these ramps. On the unscaled tt tables at three times that slew (``supply_drift``) the hits were 60 to 77 ps.
 
+Oscillator banks
+----------------
+
+BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] drives a fine bank of NMOS gates on one ring node. Inside the DCO, FINE[7:4] pass through a thermometer decoder that switches 15 equal units, and FINE[3:0] switch four binary-weighted gates whose weights grow a little faster than binary. Each fine unit thus weighs all lower bits together plus about 1.5 mean steps, so every carry of FINE lowers the frequency. A step with no carry moves it by about 0.45 of a mean step. Off coarse units hold their plates through weak keepers of about 0.5 uA. The figures come from the dco bench on the band nearest 785 MHz (schematic; at slow ``signoff sim``, at tt and fast its deck run by hand).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Mean fine step (MHz)
+     - Smallest carry step (mean steps)
+     - Fine range (band steps)
+   * - tt
+     - 0
+     - 0.466
+     - 1.05
+     - 4.4
+   * - slow
+     - 0
+     - 0.456
+     - 1.07
+     - 3.8
+   * - fast
+     - 0
+     - 0.454
+     - 0.98
+     - 5.2
+
+The highest band at fine code 0 reaches 832, 810 and 858 MHz at tt, slow and fast, and 605 MHz at slow and -40 °C.
+
 Supply pushing and drift
 ------------------------
 
@@ -482,7 +513,7 @@ The logic bench ramps the supply from 1.89 V to 1.71 V after lock, on FCW 15.7 w
      - 75.6
      - 3.1 us in (1.885 V)
 
-At the stated slew LOCK and OUT_EN held through the whole ramp at each DCO gain. The schematic's fine bank has a short MSB, so the frequency rises from FINE 127 to 128 (by 0.55 MHz at band 8 in the tt table, 0.70 MHz at 469 kHz a code), and the sigma-delta's dither between the two codes makes the loop locally unstable there. At 469 kHz a code that crossing drove the TDC to an end 8.9 us into the ramp, and the wide gears opened by the TDC reading pulled the loop past it. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag grows toward its mean of 76 to 80 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.8% of its value before each ramp.
+At the stated slew LOCK and OUT_EN held through the whole ramp at each DCO gain. These runs use the tt table of the earlier fine bank, whose short MSB raised the frequency from FINE 127 to 128 (by 0.55 MHz at band 8, 0.70 MHz at 469 kHz a code), so the sigma-delta's dither between the two codes made the loop locally unstable there. The fine bank that replaced it lowers the frequency at every carry (see Oscillator banks), and the ramps have not been run on its table. At 469 kHz a code that crossing drove the TDC to an end 8.9 us into the ramp, and the wide gears opened by the TDC reading pulled the loop past it. At three times the slew lock is lost within 3 to 4 us of the start of the ramp, as the lag grows toward its mean of 76 to 80 ps. Every loss set LOCK_LOST, and LOCK returned before the end of each ramp. K_REF stayed within 0.8% of its value before each ramp.
 
 Reference loss
 --------------

@@ -875,6 +875,83 @@ The model at tt (``signoff sim signoff/funsync.toml model --corner tt --samples 
 
 The worst channel is 12.004 in both. Each channel locked 0.04 to 0.32 µs later than before, of which 0.08 µs is the wait in START. The rest was not traced, and the DTC gain error and the spur moved within their limits. The stored mode itself is not run by the model bench.
 
+Fine bank and held plates
+-------------------------
+
+The landed fine bank had four binary MOS bits and four binary MIM bits. At tt its bits weighed 1, 1.90, 3.68, 6.90, 14.79, 29.14, 57.97 and 114.21 LSB, so FINE 127 to 128 raised the frequency by 1.17 LSB, and the sigma-delta's dither across that code made the loop locally unstable. The off units of both banks also left their plates floating. A floating plate crept up for 300 to 400 ns after it was cut off, so the frequency at a fixed code moved by 0.2 to 0.25% at slow and depended on earlier codes.
+
+The fine bank is now made of NMOS gates alone, all at 0.5 um length, on R3:
+
+- Bits 0 to 3 weigh 1, 4.5, 9 and 18 units, where a unit is 0.06 um of gate width. Bits 0 and 1 each switch one gate on and a minimum gate off, because they are narrower than a minimum gate.
+- FINE7 to FINE4 drive a thermometer decoder of kit cells inside the cell, and each of its 15 outputs switches one gate of 37 units (2.22 um). The port stays FINE[7:0].
+- Every carry below bit 4 therefore moves 3.5 units and every carry of the upper bits 4.5 units, against a mean step of about 2.3 units, so each carry lowers the frequency by about 1.5 mean steps, and a step with no carry by about 0.45.
+- Each gate's source and drain are driven by an inverter of about one minimum inverter per 0.5 fF of gate.
+
+The coarse bank keeps its MIM units. Each of their plates has a keeper, a 0.42/0.5 um NMOS that mirrors a diode on VK and sinks about 0.5 uA, so an off plate settles within a few cycles.
+
+We tried the following on the way (schematic, runs outside the repository on this branch unless a commit is named). Steps are in mean steps of the bank (LSB), read in one run through all 256 codes at 20 ps steps, which scatter by about 0.3 LSB.
+
+- Fifteen MIM thermometer units of 1.35 um with the four MOS bits at 1, 2.1, 4.2 and 8.4 minimum gates (tt, band 8): the upper carries came out at about 3.6 LSB and the bank's mean step at 0.40 MHz. Units of 1.28 um gave 2.2 to 2.8 LSB at tt but 3.8 to 6.3 LSB at slow, where the MOS bits' ratios had moved.
+- MOS bits made of one wide and one minimum gate each, so that the gate ends cancel, at 1, 4, 8 and 16 times bit 0, with MIM units of 1.31 um: the upper carries were 0.7 to 1.3 LSB at tt, 2.6 to 3.5 at slow and -2.3 to -4.7 at fast. A MIM unit was 1.23 times bits 0 to 3 together at slow and 0.79 times at fast, so no MIM size holds every carry above 1 LSB at all three corners.
+- The same bank with minimum-length MOS thermometer units (8.42 um each): every carry stayed above 0.7 LSB at slow and fast in the noisy reading, but the gates keep 0.8 fF/um when off, and band 2 at slow fell from 802 to 652 MHz. At 0.5 um length and with the minimum gates kept (2.64 um units) the slow corner's highest band reached only 748 MHz. Without the minimum gates, which a 0.5 um gate does not need because its change between on and off grows with its width alone (within 0.03 fF at every corner), the bank above landed.
+- The keepers first sank 0.1 uA from a diode twice their width. A 14 ns reading of one code still fell by 2.1 LSB over the first 80 ns at tt. With 0.5 uA keepers on a diode of their own size the frequency at a fixed code still fell by 0.27% from cycle 12 to 500 ns at slow (band 2, fine 134, 10 ps steps). A diode ten keepers wide, fed about 5 uA, holds their gate node VK against the load of about 100 keeper gates, and the same reading fell by 0.06%, all of it within the first 50 ns. Keepers of 1 uA gave 0.04%, so the keepers' strength is not what remains.
+
+The dco bench now also steps the band nearest 785 MHz through all 256 fine codes in one run, each code held about 11 to 12 ns and read over five cycles at 10 ps steps, and prints the smallest frequency drop over every carry (code 2k-1 to 2k) in mean steps of the bank as ``fine_carry_min_lsb``. The row ``fine_carry`` in ``signoff/funsync.toml`` holds it to at least 1 LSB. The figures below come from the bench with an 11 ns hold on the bank above: ``signoff sim`` at slow, and at tt and fast the deck that ``signoff sim`` writes run by hand with the corner's header, at the corner's own temperature only (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Smallest carry step (``fine_carry_min_lsb``), at code
+     - ≥ 1
+     - 1.054, 248
+     - 1.065, 248
+     - **0.978**, 248
+   * - Mean fine step over the scanned band (MHz)
+     -
+     - 0.466
+     - 0.456
+     - 0.454
+   * - Band nearest 785 MHz at fine 128 and its frequency (MHz)
+     -
+     - 0, 762.8
+     - 0, 742.1
+     - 0, 787.9
+   * - Lowest band frequency, fine 255 (MHz)
+     - ≤ 600
+     - 368.3
+     - 325.4
+     - 420.9
+   * - Highest band frequency, fine 0 (MHz)
+     - ≥ 800
+     - 831.6
+     - 809.7
+     - 857.8
+   * - Least band overlap (%)
+     - ≥ 20
+     - 335.6
+     - 277.5
+     - 418.6
+   * - Ceiling (MHz)
+     - ≤ 1500
+     - 831.6
+     - 809.7
+     - 857.8
+   * - The highest band at -40 °C (MHz)
+     - ≥ 800
+     -
+     - **604.8**
+     -
+
+- Every carry steps down, and the smallest carry is at code 248 at every corner, where the frequency is lowest and a step of one gate moves it least. At fast it misses 1 LSB by 0.02, which stands in the pending list. The carries below bit 4 and at the upper bits run at about 1.5 LSB in the middle of the bank.
+- The off gates load R3 whatever the code. The highest band fell from 1122.8, 981.5 and 1272.4 MHz to 831.6, 809.7 and 857.8 MHz at tt, slow and fast, so 785 MHz now lies in band 0 at every corner and the band plan's upper bands go unused. At slow and -40 °C the top fell from 744.5 to 604.8 MHz. The fine range is 3.4 to 5.2 band steps, more than the three that the plan asks for, so a bank about 20% narrower would give back part of the top and bring the mean step at slow under 0.5 MHz at 800 MHz (0.53 MHz now, scaled from 0.456 MHz at 742 MHz). That has not been run.
+- The drift bench (``make drift``) now also holds one code (fine 134 at the band nearest 800 MHz) for 500 ns at the corner's own temperature and supply and prints the largest change from 50 ns on (``hold_drift_pct``) and the change from cycle 12 (``hold_start_pct``). The same reading, run alone at slow (schematic, 10 ps steps), gave 0.215% and 0.213% on the landed bank (band 3, fine 134), and 0.0006% and -0.065% on this one (band 0, fine 134). The plates now hold from 50 ns on, and the first 50 ns after enable are the keepers' gate node and the plates settling from the operating point. ``make drift`` itself was not run.
+- The scan costs most of the bench: 889 to 952 CPU s a corner here, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C at every corner for ``band_high_cold``.
+
 Crossings
 ---------
 

@@ -44,7 +44,7 @@ Tables from the block runs
 
 All block runs use the corner's header and netlist, one ngspice process at a time, with ``num_threads=1`` and KLU in transient.
 
-- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, and a term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit, and a misfit there above 0.5% fails the run. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
+- DCO. The ring runs at all bank bits off, at each bit alone, and at (31, 255) and (16, 128), each setting from its own operating point and timed from its tenth period. Each bit adds its own share of the period, except that FINE4 to FINE7 alone switch 1, 2, 4 and 8 of the fine bank's 15 equal thermometer units, so they share one unit size fitted to all four runs by least squares. A term in the square of the added period, fitted at (31, 255), takes up the slower edges of a heavily loaded ring. The point (16, 128) checks the fit, and a misfit there above 0.5% fails the run. The ring drives CKV through two inverters, so these runs load CKV with the 37 fF of gates and wire that its output stage was sized for. With the vpa, snapshot, TDC and output buffer themselves on CKV, (16, 128) ran within 0.02% of this at tt, slow and fast, and that run was dropped to save 30 to 50 CPU seconds. Two further runs at (16, 128), 2.5% either side of the corner supply, give the pushing.
 - DTC. The delay of every code comes from the lean delay run in ``funsync/dtc_table.py``. If that module cannot be imported the run fails, because a straight line would carry no INL and so no spur.
 - TDC. A sweep through the snapshot of eleven reference cycles, with CKV 20 ps later each cycle, gives the gate setup, the offset from the CKV edge to the TDC pins and the CKR delay. The TDC alone, with TDC_START and CKVS from kit inverters, then steps CKVS 6 ps later each 1.6 ns cycle over 400 ps, from 40 ps below the highest delay that the snapshot sweep read as code 0, and gives the code edges at its pins. The TDC is the first instance in both decks, because ngspice draws each device's mismatch in netlist order and the two runs of a mismatch sample must simulate the same TDC. The offset leaves out a row whose CKV edge reached the pins more than 20 ps later than the median, because an edge at the gate threshold makes the latch decide late. A sweep of the CKV edge through the snapshot alone would cost about 0.8 CPU s a nanosecond.
 - TDC check. Every reading of the snapshot sweep is compared with the code that the line's edges give at that cycle's own delay at the TDC pins, where the edges were measured. Within one line step (6 ps) of an edge either code is accepted, because the line places each edge half a step from its samples and the two decks drive the TDC through different cells. More than one missed reading fails the run. The bench also prints the readings that the edges, moved by the constant offset, do not give for the CKV edge taken, as the model's offset approximation near the gate setup. These do not fail the run.

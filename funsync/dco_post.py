@@ -11,16 +11,20 @@ GAIN_CODES = (112, 144)      # fine codes around 128 for the fine gain
 
 
 def read_sweep(path):
-    """Return ({(band, fine): hertz}, {(band, fine): watts}) from the deck's sweep file."""
+    """Return ({(band, fine): hertz}, {(band, fine): watts}, {fine: hertz}) from the deck's sweep file.
+
+    The last holds the fine scan, every code of one band read in a single run.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no sweep file, the deck did not run")
-    freqs, powers = {}, {}
+    freqs, powers, scan = {}, {}, {}
+    scan_bands = set()
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 4 or words[0] not in ("freq", "power"):
+            if len(words) != 4 or words[0] not in ("freq", "power", "scan"):
                 raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}")
             try:
                 band, fine, value = int(words[1]), int(words[2]), float(words[3])
@@ -29,11 +33,34 @@ def read_sweep(path):
             # A failed measure leaves a negative or infinite value
             if not 0 < value < 1e12:
                 raise MeasureError(f"{path}:{number}: {words[0]} of band {band} fine {fine} was not measured")
-            (freqs if words[0] == "freq" else powers)[(band, fine)] = value
+            if words[0] == "scan":
+                if fine in scan:
+                    raise MeasureError(f"{path}:{number}: fine code {fine} scanned twice")
+                scan[fine] = value
+                scan_bands.add(band)
+            else:
+                (freqs if words[0] == "freq" else powers)[(band, fine)] = value
     missing = [(b, f) for b in range(BANDS) for f in (0, FINE_TOP) if (b, f) not in freqs]
     if missing:
         raise MeasureError(f"{path}: {len(missing)} band ends missing, first band {missing[0][0]} fine {missing[0][1]}")
-    return freqs, powers
+    if len(scan_bands) > 1:
+        raise MeasureError(f"{path}: the fine scan ran on bands {sorted(scan_bands)}, not one band")
+    missing = [fine for fine in range(FINE_TOP + 1) if fine not in scan]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} codes of the fine scan missing, first {missing[0]}")
+    return freqs, powers, scan
+
+
+def carry_steps(scan):
+    """Frequency drop at each carry of the fine bank, in mean steps of the bank, as {code: steps}.
+
+    A carry is the step from code 2k-1 to 2k, where more than one bit flips. A higher code must
+    lower the frequency, so a step the right way is positive and one the wrong way negative.
+    """
+    mean = abs(scan[0] - scan[FINE_TOP]) / FINE_TOP
+    if not mean > 0:
+        raise MeasureError("the fine scan reads the same frequency at codes 0 and 255")
+    return {code: (scan[code - 1] - scan[code]) / mean for code in range(2, FINE_TOP + 1, 2)}
 
 
 def band_overlaps(freqs):
@@ -87,8 +114,10 @@ def fine_gain(freqs, band):
     return (freqs[(band, low)] - freqs[(band, high)]) / (high - low) / 1e6
 
 
-def figures(freqs, powers):
+def figures(freqs, powers, scan):
     shares = band_overlaps(freqs)
+    carries = carry_steps(scan)
+    worst = min(carries, key=carries.get)
     band, f785 = nearest_band(freqs)
     if (band, 128) not in powers:
         raise MeasureError(f"no power run at band {band}")
@@ -101,6 +130,9 @@ def figures(freqs, powers):
         "power_mw": powers[(band, 128)] * 1e3,
         "band_785": band,
         "f785_mhz": f785 / 1e6,
+        "fine_carry_min_lsb": carries[worst],
+        "fine_carry_worst_code": worst,
+        "fine_lsb_mhz": abs(scan[0] - scan[FINE_TOP]) / FINE_TOP / 1e6,
     }
 
 

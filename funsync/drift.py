@@ -22,6 +22,15 @@ SLOWEST = 300e6             # survey window, below the slowest band 24 of any co
 FASTEST = 1.2e9             # survey step, above band 8 of any corner
 SPREAD = 1.35               # widest change of frequency over temperature and supply
 
+# HOLD AT A FIXED CODE
+# One run at the corner's own temperature and supply, read over twelve cycles from cycle 12 and
+# from each of HOLD_TIMES. At 40 steps a cycle two readings of one code scatter by about 0.03%,
+# so this run steps 10 ps.
+HOLD_FINE = 134
+HOLD_TIMES = (50e-9, 100e-9, 200e-9, 300e-9, 400e-9, 500e-9)
+HOLD_CYCLES = 12
+HOLD_STEP = 10e-12
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -96,7 +105,74 @@ def simulate(corner, name, runs):
     return read_runs(folder / "drift_runs.txt")
 
 
+def hold_control(band, fine, vdd):
+    stop = HOLD_TIMES[-1] + (HOLD_CYCLES + 2) / SLOWEST
+    half = vdd / 2
+    lines = [
+        "set num_threads=1",
+        "option klu",
+        "shell rm -f drift_hold.txt",
+        f"alter vdd dc = {vdd}",
+        f"alter vdco dc = {vdd}",
+        f"alter @ven[pwl] = [ 0 {vdd} 0.5n {vdd} 0.55n 0 ]",
+        *code_levels(band, fine, vdd),
+        f"tran {HOLD_STEP:.4e} {stop:.4e} 0 {HOLD_STEP:.4e}",
+        "let window = -1",
+        f"meas tran window trig v(ckv) val={half} rise={SKIP + 1} targ v(ckv) val={half} rise={SKIP + HOLD_CYCLES + 1}",
+        f"echo hold {band} {fine} 0 $&window >> drift_hold.txt",
+    ]
+    for start in HOLD_TIMES:
+        # a failed measure keeps the value before it
+        lines += [
+            "let window = -1",
+            f"meas tran window trig v(ckv) val={half} td={start:.4e} rise=1 targ v(ckv) val={half} td={start:.4e} rise={HOLD_CYCLES + 1}",
+            f"echo hold {band} {fine} {start:.4e} $&window >> drift_hold.txt",
+        ]
+    return lines + ["rusage all"]
+
+
+def hold(corner, band, fine=HOLD_FINE):
+    """{start: hertz} of one code, from cycle 12 (start 0) and from each of HOLD_TIMES."""
+    text = "\n".join([f"* dco hold at {corner.name}", testbench(corner), ".control",
+                      *hold_control(band, fine, corner.vdd), ".endc", ".end"])
+    folder = run_deck(corner, "hold", text, outputs=["drift_hold.txt"])
+    return read_hold(folder / "drift_hold.txt")
+
+
+def hold_figures(windows):
+    """Largest change from each window to the 500 ns one in %, from 50 ns and from cycle 12."""
+    last = windows[max(windows)]
+    settled = max(abs(frequency / last - 1) for start, frequency in windows.items() if start > 0)
+    return 100 * settled, 100 * (last / windows[0] - 1)
+
+
 # RESULTS
+
+def read_hold(path):
+    """{start: hertz} from the hold run's lines."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the hold file ({error.strerror})") from None
+    windows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 5 or words[0] != "hold":
+                raise ValueError
+            start, duration = float(words[3]), float(words[4])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if not duration > 0:
+            raise MeasureError(f"{path}:{number}: the hold window from {start * 1e9:g} ns was not read")
+        windows[start] = HOLD_CYCLES / duration
+    expected = [0.0] + [round(start, 12) for start in HOLD_TIMES]
+    if sorted(round(start, 12) for start in windows) != expected:
+        raise MeasureError(f"{path}: expected hold windows from cycle 12 and {', '.join(f'{t * 1e9:g}' for t in HOLD_TIMES)} ns")
+    return windows
+
 
 def read_runs(path):
     """{(temp, vdd, band, fine): hertz} from the deck's run lines."""
@@ -197,6 +273,12 @@ def main():
         freqs = simulate(corner, "drift", runs)
         log(table(freqs))
         values = figures(freqs, band_800)
+
+        # HOLD
+        windows = hold(corner, band_800)
+        values["hold_drift_pct"], values["hold_start_pct"] = hold_figures(windows)
+        log("hold at band %d, fine %d: " % (band_800, HOLD_FINE)
+            + ", ".join(f"{start * 1e9:g} ns {frequency / 1e6:.4f} MHz" for start, frequency in sorted(windows.items())))
     except (MeasureError, SimulationError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -93,7 +93,7 @@ def dco_table(frequencies, supply):
 
     Every bank unit hangs its capacitance on the ring, so each bit adds its share of the period,
     and a term in the square of the added period takes up the slower edges of a heavily loaded
-    ring. That term is fitted to (31, 255) and checked at PUSH_CODE. Returns the periods
+    ring. The four upper fine bits count equal thermometer units, which share one fitted size. That term is fitted to (31, 255) and checked at PUSH_CODE. Returns the periods
     (32 x 256, seconds), the misfit at PUSH_CODE, and the pushing in Hz/V at PUSH_CODE.
     """
     frequencies = np.asarray(frequencies, dtype=float)
@@ -108,10 +108,17 @@ def dco_table(frequencies, supply):
     bands = np.arange(32)
     fines = np.arange(256)
 
+    counts = np.array([1.0, 2.0, 4.0, 8.0])
+
     def table(curve):
         added = periods[1:14] - base
         if curve > 0:
             added = (np.sqrt(1 + 4 * curve * added / base) - 1) * base / (2 * curve)
+
+        # FINE4 to FINE7 alone switch 1, 2, 4 and 8 of the bank's equal thermometer units, so
+        # they share one unit, fitted to all four runs by least squares
+        unit = np.dot(added[9:13], counts) / np.dot(counts, counts)
+        added[9:13] = unit * counts
         total = sum(((bands >> bit) & 1)[:, None] * added[bit] for bit in range(5))
         total = total + sum(((fines >> bit) & 1)[None, :] * added[5 + bit] for bit in range(8))
         return base + total + curve * total**2 / base

@@ -25,10 +25,17 @@ def add_presets(freqs, powers, band, f128, f112, f144, watts=1.2e-3):
     powers[(band, 128)] = watts
 
 
-def write(tmp_path, freqs, powers):
+def linear_scan(top=790, lsb=0.4):
+    """A fine bank whose every code lowers the frequency by lsb MHz."""
+    return {fine: (top - lsb * fine) * MHZ for fine in range(256)}
+
+
+def write(tmp_path, freqs, powers, scan=None, band=10):
     path = tmp_path / "dco_sweep.txt"
+    scan = linear_scan() if scan is None else scan
     lines = [f"freq {b} {f} {v:.6E}" for (b, f), v in freqs.items()]
     lines += [f"power {b} {f} {v:.6E}" for (b, f), v in powers.items()]
+    lines += [f"scan {band} {f} {v:.6E}" for f, v in scan.items()]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -48,13 +55,15 @@ def test_linear_plan(tmp_path):
     assert values["power_mw"] == pytest.approx(1.2)
     assert values["band_785"] == 10
     assert values["f785_mhz"] == pytest.approx(785.5)
+    assert values["fine_carry_min_lsb"] == pytest.approx(1)
+    assert values["fine_lsb_mhz"] == pytest.approx(0.4)
 
 
 def test_ceiling_from_any_code():
     freqs, powers = linear_plan(), {}
     add_presets(freqs, powers, 0, 1210, 1220, 1200)
     add_presets(freqs, powers, 10, 785, 791, 779)
-    values = dco_post.figures(freqs, powers)
+    values = dco_post.figures(freqs, powers, linear_scan())
     assert values["ceiling_mhz"] == pytest.approx(1220)
     assert values["fmax_mhz"] == pytest.approx(1000)
 
@@ -117,10 +126,60 @@ def test_gain_from_the_deck_band():
     add_presets(freqs, powers, 11, 770, 776, 764)
     freqs[(10, 128)] = 790 * MHZ
     powers[(10, 128)] = 1.1e-3
-    values = dco_post.figures(freqs, powers)
+    values = dco_post.figures(freqs, powers, linear_scan())
     assert values["band_785"] == 10
     assert values["kdco_fine_mhz"] == pytest.approx(12 / 32)
     assert values["power_mw"] == pytest.approx(1.1)
+
+
+# FINE CARRIES
+
+def stepped_scan(steps):
+    """Frequencies from code 0 at 790 MHz and the drop into each later code, in MHz."""
+    scan, frequency = {0: 790 * MHZ}, 790 * MHZ
+    for fine in range(1, 256):
+        frequency -= steps.get(fine, 0.4) * MHZ
+        scan[fine] = frequency
+    return scan
+
+
+def test_carry_known_answer():
+    # a thermometer carry of 1.5 mean steps and one MOS carry of 2
+    steps = {64: 0.4 * 1.5, 66: 0.8}
+    scan = stepped_scan(steps)
+    mean = (scan[0] - scan[255]) / 255
+    carries = dco_post.carry_steps(scan)
+    assert carries[64] == pytest.approx(0.6 * MHZ / mean)
+    assert carries[66] == pytest.approx(0.8 * MHZ / mean)
+    assert min(carries.values()) == pytest.approx(0.4 * MHZ / mean)
+    assert 65 not in carries
+
+
+def test_carry_the_wrong_way_reads_negative():
+    # the landed binary bank: code 127 to 128 raised the frequency by 1.17 steps
+    scan = stepped_scan({128: -1.17 * 0.4})
+    carries = dco_post.carry_steps(scan)
+    worst = min(carries, key=carries.get)
+    assert worst == 128
+    assert carries[128] < 0
+    assert carries[128] == pytest.approx(-1.17 * 0.4 * MHZ / ((scan[0] - scan[255]) / 255))
+
+
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_scan_in_either_order(tmp_path, order):
+    scan = stepped_scan({32: 0.2, 200: 0.9})
+    codes = sorted(scan, reverse=order == "down")
+    freqs, powers = linear_plan(), {}
+    add_presets(freqs, powers, 10, 785.5, 791.0, 779.0)
+    path = write(tmp_path, freqs, powers, {fine: scan[fine] for fine in codes})
+    values = dco_post.figures(*dco_post.read_sweep(path))
+    assert values["fine_carry_worst_code"] == 32
+    assert values["fine_carry_min_lsb"] == pytest.approx(0.2 * MHZ / ((scan[0] - scan[255]) / 255))
+
+
+def test_flat_scan_fails():
+    with pytest.raises(MeasureError, match="same frequency"):
+        dco_post.carry_steps({fine: 790 * MHZ for fine in range(256)})
 
 
 # BAD INPUT
@@ -145,12 +204,29 @@ def test_failed_measure():
         dco_post.read_sweep(CASES / "sweep_failed_measure.txt")
 
 
+def test_scan_missing_code():
+    with pytest.raises(MeasureError, match="codes of the fine scan missing, first 131"):
+        dco_post.read_sweep(CASES / "scan_missing_code.txt")
+
+
+def test_scan_garbled():
+    with pytest.raises(MeasureError, match="cannot read"):
+        dco_post.read_sweep(CASES / "scan_garbled.txt")
+
+
+def test_scan_on_two_bands(tmp_path):
+    path = write(tmp_path, linear_plan(), {})
+    path.write_text(path.read_text() + "scan 11 0 7.900000E+08\n")
+    with pytest.raises(MeasureError, match="scanned twice"):
+        dco_post.read_sweep(path)
+
+
 def test_no_gain_runs():
     freqs, powers = linear_plan(), {}
     freqs[(10, 128)] = 785 * MHZ
     powers[(10, 128)] = 1.1e-3
     with pytest.raises(MeasureError, match="no band has the fine gain runs"):
-        dco_post.figures(freqs, powers)
+        dco_post.figures(freqs, powers, linear_scan())
 
 
 def test_missing_presets(tmp_path):

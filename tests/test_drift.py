@@ -122,3 +122,62 @@ def test_missing_condition():
 def test_band_order_checked():
     with pytest.raises(MeasureError, match="not slower"):
         drift.nearest_band(500e6, 800e6)
+
+
+# HOLD AT A FIXED CODE
+
+def write_hold(tmp_path, durations):
+    path = tmp_path / "drift_hold.txt"
+    path.write_text("".join(f"hold 1 134 {start:.4e} {duration:.9e}\n" for start, duration in durations.items()))
+    return path
+
+
+def hold_windows(settled=800e6, start=801e6, early=None):
+    """Frequencies of the hold windows: start at cycle 12, settled from 50 ns, early at 50 ns if given."""
+    windows = {0.0: start}
+    windows.update({time: settled for time in drift.HOLD_TIMES})
+    if early is not None:
+        windows[drift.HOLD_TIMES[0]] = early
+    return {time: drift.HOLD_CYCLES / frequency for time, frequency in windows.items()}
+
+
+def test_hold_known_answer(tmp_path):
+    # 0.25% slow at the start, 0.01% fast at 50 ns, settled after
+    windows = drift.read_hold(write_hold(tmp_path, hold_windows(800e6, 798e6, 800.08e6)))
+    settled, start = drift.hold_figures(windows)
+    assert settled == pytest.approx(0.01, rel=1e-6)
+    assert start == pytest.approx(100 * (800 / 798 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("early", [799.6e6, 800.4e6])
+def test_hold_drift_either_way(tmp_path, early):
+    windows = drift.read_hold(write_hold(tmp_path, hold_windows(800e6, 800e6, early)))
+    settled, _ = drift.hold_figures(windows)
+    assert settled == pytest.approx(0.05, rel=1e-6)
+
+
+def test_hold_order_free(tmp_path):
+    durations = hold_windows(800e6, 798e6, 800.08e6)
+    backwards = dict(reversed(list(durations.items())))
+    assert drift.hold_figures(drift.read_hold(write_hold(tmp_path, backwards))) == pytest.approx(
+        drift.hold_figures(drift.read_hold(write_hold(tmp_path, durations))))
+
+
+def test_hold_garbled():
+    with pytest.raises(MeasureError, match="hold_garbled.txt:4"):
+        drift.read_hold(CASES / "hold_garbled.txt")
+
+
+def test_hold_missing_window():
+    with pytest.raises(MeasureError, match="expected hold windows"):
+        drift.read_hold(CASES / "hold_missing_window.txt")
+
+
+def test_hold_failed_measure():
+    with pytest.raises(MeasureError, match="from 500 ns was not read"):
+        drift.read_hold(CASES / "hold_failed_measure.txt")
+
+
+def test_hold_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read the hold file"):
+        drift.read_hold(tmp_path / "none.txt")

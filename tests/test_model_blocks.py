@@ -230,6 +230,25 @@ def test_dco_table_curve():
     assert abs(plain_misfit) < 1e-9
 
 
+def test_dco_table_thermometer_units_equal():
+    # the upper fine bits read 1, 2, 4 and 8 units with a 2% scatter, the lower ones weigh 0.5,
+    # 2.1, 4.2 and 8.4 gates, and a unit is the lower bits plus 2 gates
+    gate, unit = 0.25e-12, 17.2 * 0.25e-12
+    weights = [0.5 * gate, 2.1 * gate, 4.2 * gate, 8.4 * gate, 1.02 * unit, 1.98 * unit, 4.04 * unit, 7.96 * unit]
+    base = 1.2e-9
+
+    def period(band, fine):
+        return base + band * 40e-12 + sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
+    frequencies = [1 / period(band, fine) for band, fine in dco_settings()]
+    frequencies += [frequencies[-1] * 0.99, frequencies[-1] * 1.01]
+    table, _, _ = dco_table(frequencies, 1.8)
+    steps = np.diff(table[8])
+    carries = steps[15::16]
+    assert np.allclose(carries, carries[0])
+    assert carries[0] == pytest.approx(unit - 15.2 * gate, rel=0.01)
+    assert np.all(steps > 0)
+
+
 def test_dco_table_bit_that_speeds_up_fails():
     frequencies, _ = survey()
     frequencies[3] = frequencies[0] * 1.01

@@ -1,6 +1,6 @@
 # Funsync
 
-Funsync is a fractional-N all-digital PLL on SKY130 that makes a 600 to 800 MHz sampling clock for data converters from a 50 MHz reference, at 1.8 V ±5% from -40 to 125 °C. The frequency control word (FCW) runs from 12 to 16 with 16 fractional bits, a 763 Hz step. The phase detector is a DTC-assisted snapshot TDC with phase prediction: the fractional part of the reference accumulator predicts where the next DCO edge falls, a digital-to-time converter (DTC) delays the reference by that fraction, and a short eight-stage flash TDC sees only the residual. The oscillator is a three-stage current-starved ring with switched-capacitor coarse and fine banks, and the loop filter is a digital proportional-integral filter clocked at the reference.
+Funsync is a fractional-N all-digital PLL on SKY130 that makes a 600 to 800 MHz sampling clock for data converters from a 50 MHz reference, at 1.8 V ±5% from -40 to 125 °C. The frequency control word (FCW) runs from 12 to 16 with 16 fractional bits, a 763 Hz step. The phase detector is a DTC-assisted snapshot TDC with phase prediction: the fractional part of the reference accumulator predicts where the next DCO edge falls, a digital-to-time converter (DTC) delays the reference by that fraction, and a short eight-stage flash TDC sees only the residual. The oscillator is a three-stage current-starved ring with a switched MIM coarse bank and a fine bank of switched NMOS gates whose upper bits are thermometer-coded, and the loop filter is a digital proportional-integral filter clocked at the reference.
 
 ```
                  DTC_CODE[8:0]                         TDC[7:0], VPA[4:0], CKR
@@ -47,6 +47,17 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
+The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (schematic; `signoff sim` at slow, its deck run by hand at tt and fast) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Lowest band frequency, fine code 255, MHz | ≤ 600 | 368.3 | 325.4 | 420.9 |
+| Highest band frequency, fine code 0, MHz | ≥ 800 | 831.6 | 809.7 | 857.8 |
+| The same at the slow corner at -40 °C, MHz | ≥ 800 | | **604.8** | |
+| Least overlap of adjacent bands, % | ≥ 20 | 335.6 | 277.5 | 418.6 |
+| Highest frequency at any code, MHz | ≤ 1500 | 831.6 | 809.7 | 857.8 |
+| Smallest carry step of the fine bank, LSB | ≥ 1 | 1.054 | 1.065 | **0.978** |
+
 Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -15.56 ns of setup slack and 236 violating endpoints, on the filter's path to the FINE pins, the measurement average and the hop arithmetic.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 58 reference cycles at every corner, with `funsync_logic` in its stored-calibration start. Its stored BAND, FINE, K_REF, TDC stage and DCO gain come from short block runs at the corner and are the reset values of the logic's registers. From cycle 22 the reference edges come 0.3 DCO period early, and the loop must take out that lag. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
@@ -68,7 +79,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 58 reference cycles at every corner
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and how far fine code 134 of that band moves over 500 ns at the corner's own temperature and supply, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
