@@ -389,7 +389,7 @@ The worst phase hit of a band-tracking step is therefore 157 ps (``slew_469``, b
 Oscillator banks
 ----------------
 
-BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] drives a fine bank of NMOS gates on one ring node. Inside the DCO, FINE[7:4] pass through a thermometer decoder that switches 15 equal units, and FINE[3:0] switch four binary-weighted gates whose weights grow a little faster than binary. Each fine unit thus weighs all lower bits together plus about 1.5 mean steps, so every carry of FINE lowers the frequency. A step with no carry moves it by about 0.45 of a mean step. Off coarse units hold their plates through weak keepers of about 0.5 uA. The figures come from the dco bench on the band nearest 785 MHz (schematic; at slow ``signoff sim``, at tt and fast its deck run by hand).
+BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] drives a fine bank of NMOS gates on one ring node. Inside the DCO, FINE[7:4] pass through a thermometer decoder that switches 15 equal units, and FINE[3:0] switch four binary-weighted gates whose weights grow a little faster than binary. Each fine unit thus weighs all lower bits together plus 1.5 to 2 mean steps, so every carry of FINE lowers the frequency. A step with no carry moves it by about 0.45 of a mean step. Off coarse units hold their plates through weak keepers of about 0.5 uA. The figures come from the dco bench on the band nearest 785 MHz (schematic; at slow ``signoff sim``, at tt and fast its deck run by hand).
 
 .. list-table::
    :header-rows: 1

@@ -884,7 +884,7 @@ The fine bank is now made of NMOS gates alone, all at 0.5 um length, on R3:
 
 - Bits 0 to 3 weigh 1, 4.5, 9 and 18 units, where a unit is 0.06 um of gate width. Bits 0 and 1 each switch one gate on and a minimum gate off, because they are narrower than a minimum gate.
 - FINE7 to FINE4 drive a thermometer decoder of kit cells inside the cell, and each of its 15 outputs switches one gate of 37 units (2.22 um). The port stays FINE[7:0].
-- Every carry below bit 4 therefore moves 3.5 units and every carry of the upper bits 4.5 units, against a mean step of about 2.3 units, so each carry lowers the frequency by about 1.5 mean steps, and a step with no carry by about 0.45.
+- Every carry below bit 4 therefore moves 3.5 units and every carry of the upper bits 4.5 units, against a mean step of about 2.3 units, so a carry lowers the frequency by about 1.5 or 2 mean steps, and a step with no carry by about 0.45.
 - Each gate's source and drain are driven by an inverter of about one minimum inverter per 0.5 fF of gate.
 
 The coarse bank keeps its MIM units. Each of their plates has a keeper, a 0.42/0.5 um NMOS that mirrors a diode on VK and sinks about 0.5 uA, so an off plate settles within a few cycles.
