@@ -950,6 +950,8 @@ The dco bench now also steps the band nearest 785 MHz through all 256 fine codes
 - Every carry steps down, and the smallest carry is at code 248 at every corner, where the frequency is lowest and a step of one gate moves it least. At fast it misses 1 LSB by 0.02, which stands in the pending list. The carries below bit 4 and at the upper bits run at about 1.5 LSB in the middle of the bank.
 - The off gates load R3 whatever the code. The highest band fell from 1122.8, 981.5 and 1272.4 MHz to 831.6, 809.7 and 857.8 MHz at tt, slow and fast, so 785 MHz now lies in band 0 at every corner and the band plan's upper bands go unused. At slow and -40 °C the top fell from 744.5 to 604.8 MHz. The fine range is 3.4 to 5.2 band steps, more than the three that the plan asks for, so a bank about 20% narrower would give back part of the top and bring the mean step at slow under 0.5 MHz at 800 MHz (0.53 MHz now, scaled from 0.456 MHz at 742 MHz). That has not been run.
 - The drift bench (``make drift``) now also holds one code (fine 134 at the band nearest 800 MHz) for 500 ns at the corner's own temperature and supply and prints the largest change from 50 ns on (``hold_drift_pct``) and the change from cycle 12 (``hold_start_pct``). The same reading, run alone at slow (schematic, 10 ps steps), gave 0.215% and 0.213% on the landed bank (band 3, fine 134), and 0.0006% and -0.065% on this one (band 0, fine 134). The plates now hold from 50 ns on, and the first 50 ns after enable are the keepers' gate node and the plates settling from the operating point. ``make drift`` itself was not run.
+- The committed bench holds each code for 2.5 ns and 6.5 periods of the band's fine-255 run, so the reading stays inside its code on slow bands, where the 11 ns hold let the reading at slow and -40 °C (557 MHz) run into the next code. On commit 638279f ``signoff sim`` at slow gave 1.063 LSB at code 248 against 1.065 with the 11 ns hold, and the same band figures (924 CPU s).
+- The model at tt (``signoff sim`` of the ``model`` bench with no mismatch samples, commit 638279f, schematic tables) fitted the DCO table from 403.4 to 922.4 MHz with a misfit of -0.365% at band 16, fine 128, and a pushing of 0.536 GHz/V. It locked in 17.22 us, with a DTC gain error of 0.106%, settling in 8.88 us, a worst spur of -38.38 dBc, 80.17 ps of jitter (87 ps before) and no failed assertion, in 6.48 CPU minutes. The whole loop on transistors was not run on this bank.
 - ``tests/faults/dco_band_swap.patch`` still applies to the new cell (its last context line follows the new fine bank comment). On a copy at slow, the band sweep of the bench alone (the scan left out, schematic) gave a least band overlap of -100% at bands 15 and 16, so ``band_overlap`` still fails under it.
 - The scan costs most of the bench: 889 to 952 CPU s a corner here, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C at every corner for ``band_high_cold``.
 
