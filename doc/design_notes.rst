@@ -953,6 +953,7 @@ The dco bench now also steps the band nearest 785 MHz through all 256 fine codes
 - The committed bench holds each code for 2.5 ns and 6.5 periods of the band's fine-255 run, so the reading stays inside its code on slow bands, where the 11 ns hold let the reading at slow and -40 °C (557 MHz) run into the next code. On commit 638279f ``signoff sim`` at slow gave 1.063 LSB at code 248 against 1.065 with the 11 ns hold, and the same band figures (924 CPU s).
 - The model at tt (``signoff sim`` of the ``model`` bench with no mismatch samples, commit 638279f, schematic tables) fitted the DCO table from 403.4 to 922.4 MHz with a misfit of -0.365% at band 16, fine 128, and a pushing of 0.536 GHz/V. It locked in 17.22 us, with a DTC gain error of 0.106%, settling in 8.88 us, a worst spur of -38.38 dBc, 80.17 ps of jitter (87 ps before) and no failed assertion, in 6.48 CPU minutes. The whole loop on transistors was not run on this bank.
 - ``tests/faults/dco_band_swap.patch`` still applies to the new cell (its last context line follows the new fine bank comment). On a copy at slow, the band sweep of the bench alone (the scan left out, schematic) gave a least band overlap of -100% at bands 15 and 16, so ``band_overlap`` still fails under it.
+- The loop bench's DCO presets (``funsync/loop.py``) take a parabola through fine codes 64, 128 and 192 and then a secant over 16 codes around the estimate. The new bank falls steadily through every code, so neither needed a change, and a secant of 16 codes always spans one upper-bit carry and the average of the lower ones.
 - The scan costs most of the bench: 889 to 952 CPU s a corner here, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C at every corner for ``band_high_cold``.
 
 Crossings
