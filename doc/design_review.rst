@@ -248,5 +248,55 @@ Findings
    * - 47
      - The FINE path cannot meet timing at the slow corner. A quick synthesis of ``funsync_logic`` onto sky130hd at ss, 1.60 V, 100 °C, unplaced and unsized, gave a path of 82 cells from the TDC input register through the TDC-gain multiply and the KP multiply to the FINE pins, arriving at 54.7 ns against a 20 ns period.
      - Serious
-     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. A pipelined datapath for the filter lengthened lock and lost the slew cases. The filter now registers its gains and forms its products by linearity (commit db65240). On commit a39ed70 the FINE pins still miss by 10.03 ns. An output path on the integer parts of the filter terms (commit f031d8c) gained 0.55 ns and failed ``logic_tb``, and was taken back. The speed mapping stretches every path to the longest one in the netlist, so the pins need a path with no smaller slow form (design notes, Logic timing).
-     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369, 192 on db65240, 198 on a39ed70 and 249 on f031d8c), and ``setup_slack`` once the flow is built
+     - In part. The TDC term is a table, and the state machine's arithmetic, the calibration, the dividers and the DTC code prediction hold at most one short carry chain between registers. A pipelined datapath for the filter lengthened lock and lost the slew cases. The filter now registers its gains and forms its products by linearity (commit db65240). On commit a39ed70 the FINE pins still miss by 10.03 ns. An output path on the integer parts of the filter terms (commit f031d8c) gained 0.55 ns and failed ``logic_tb``, and was taken back. FINE and BAND now come from one output register and the gains are two-term shifts and adds (finding 53), so no pin violates on commit b6d4043.
+     - ``make timing`` (outside CI, the flow's ABC speed script: 369 violating endpoints on commit 430005b, 236 on 4676369, 192 on db65240, 198 on a39ed70, 249 on f031d8c and 103 on b6d4043), and ``setup_slack`` once the flow is built
+   * - 48
+     - A load during the stored start left band tracking without steps. Stored start on 15.7 with tt values, a load of 15.75 during its acquisition, then the supply from +30 to +70 mV over 133 µs: the step to band 9 left the integrator 109.6 codes off, and LOCK fell with LOCK_LOST set and the output on.
+     - Serious
+     - The stored registers keep the two band steps measured at a lock (STORED_STEP_UP and STORED_STEP_DOWN), the stored start loads them at its start, and a hop keeps them.
+     - The ``stored_load_ramp`` case of the ``logic`` bench (model)
+   * - 49
+     - A stored start fell back on a channel in reach. With tt stored values and the supply 40 mV higher, FINE swung to 255 in the 4 MHz pull-in, the margin test on FINE fired and the start locked only at 16.16 µs after a band search.
+     - Serious
+     - The stored margin is judged on the integrator, 112 codes from mid-scale.
+     - The ``stored_supply_40`` case of the ``logic`` bench (model), which locks in 2.68 µs
+   * - 50
+     - The 3% band-step estimate is about 87 codes at 600 MHz against a measured step near 64, so a tracking step hits about 730 ps and loses lock with the output on.
+     - Serious
+     - The stored band steps of finding 48, used on every path into the gears. The estimate is formed only in the gain measurement.
+     - The ``stored_relock_12.0`` case of the ``logic`` bench (model): a stored start on 12.0 and a supply fall of 80 mV over 200 µs, with two band steps
+   * - 51
+     - The fine bank steps back at its MSB. At tt FINE 127 to 128 moved the frequency 1.17 LSB the wrong way, and the ΣΔ's dither across that code made the loop locally unstable in the supply ramps.
+     - Serious
+     - A fine bank of 0.5 µm NMOS gates with 15 equal thermometer units on FINE[7:4], decoded inside the DCO. MIM units were tried first and no MIM size held every carry above 1 LSB at all three corners, because the MIM-to-MOS ratio moves from 0.79 to 1.23 between fast and slow.
+     - ``fine_carry`` (``dco.fine_carry_min_lsb`` at every corner: 1.054, 1.065 and 0.978 LSB at tt, slow and fast, the fast figure in ``signoff/pending``)
+   * - 52
+     - Floating plates gave the DCO a memory near the loop's period. Newly cut-off plates charged from 0.09 to 0.26 V over 300 to 400 ns, and at a fixed code the slow DCO drifted 0.25% over 500 ns. The slow loop wandered ±0.03 cycle with a period of about 16 cycles.
+     - Serious
+     - The coarse bank's off plates hold through 0.5 µA keepers, and the fine bank has no floating plate. The model, which has no plate memory, shows no 16-cycle wander at slow on FCW 15.7.
+     - ``make drift`` (``hold_drift_pct``, 0.0006% from 50 to 500 ns at slow) and ``lock_transistors`` at slow
+   * - 53
+     - The FINE path missed timing by 10.6 ns, and two pipeline registers would cost the loop its margin. A register in the filter's middle and another at the pins add 2.2 to 2.45 cycles of delay.
+     - Serious
+     - One register at the FINE and BAND pins, gains as two-term shifts and adds chosen once per gain change, the 4 MHz gear at α = 5/16 and KI = 1/32. The hop product has registers inside GATE's wait.
+     - ``make timing`` (-1.15 ns and 103 violating endpoints on commit b6d4043, no pin violating), the ``logic`` bench, and ``setup_slack`` and ``model_agreement`` once the flow and the ``step`` bench are built
+   * - 54
+     - The new 4 MHz gear lost lock after a tracking step. With α = 5/16 and 1.4 cycles of delay, a residual of 1.8 to 2 MHz after a band step gives three to four TDC end readings.
+     - Minor
+     - Loss of lock takes six bad readings in a row. In lock the 4 MHz gear takes 0.3 period for full scale, and a lead just past the TDC's range counts as full scale.
+     - The ``slew_271``, ``slew_367``, ``slew_469`` and ``supply_drift`` cases of the ``logic`` bench (model)
+   * - 55
+     - The stored start's alignment landed inside the TDC for about one start in six, so the loop pulled in from up to 0.4 cycle before the ``loop`` bench's step.
+     - Minor
+     - The stored start slips its DTC code by six TDC stages a cycle until the TDC reads inside its range, and aligns on that reading.
+     - ``tests/rtl/loop_tb.sv`` (26 start phases, stages of 10 to 60 ps) and ``lock_transistors`` with a 38-cycle run
+   * - 56
+     - The noise budget drops low-pass-filtered white noise, because it reads white noise at 1 GHz only. A 1 MΩ filter resistor's 129 nV/√Hz would be left out.
+     - Minor
+     - Add that noise at baseband through the filter.
+     - Not built yet. It comes with the DCO's bias filters (``jitter`` in ``signoff/pending``)
+   * - 57
+     - A load of the FCW in use gated the output and relocked 7.96 µs later.
+     - Minor
+     - A load that keeps the channel in use only takes the word. After CAL_FAIL such a load still retries the start.
+     - The ``load_same`` and ``no_calibration`` cases of the ``logic`` bench (model)
