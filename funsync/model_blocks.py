@@ -29,8 +29,9 @@ def dco_settings():
 
 
 def dco_guess(band, fine):
-    # a floor for each setting's window, slow corner and a margin included
-    return max(250e6, 0.7 * (1130e6 - 22e6 * band - 0.4e6 * fine))
+    # a floor for each setting's window, from the tt period line of the bank with the slow corner's
+    # stretch and a margin included
+    return max(250e6, 0.75 / (1.20e-9 + 0.0425e-9 * band + 0.00075e-9 * fine))
 
 
 def dco_runs(corner, settings, supplies, load, name):
