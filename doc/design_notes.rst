@@ -343,6 +343,37 @@ Model and noise budget
 - Running the spur channels as one chain of hops carried one channel's calibration into the next (-23.1 dBc on the eighth hop at slow, -49.4 dBc on the same channel reached from 15.7). Each spur channel now has its own run, calibrated on FCW 15.7 and hopped once.
 - An unsettled DTC gain printed the run length of about 100 us, which passed ``dtc_settle``. The calibration runs last 120 us, so an unsettled gain prints 120.
 - The noise budget's first DCO estimate read L(1 MHz) of -40 dBc/Hz, because its fit of the kick steps could not follow the ring's drift over its first 20 periods (about 2.6%). One least-squares fit of all kick steps with a slow drift term brings the residual to 0.007 ps.
+- The model bench at slow failed on the gate fine bank (commit 3a2a51e, ``model: dco_survey: 16 edges at band 8, fine 0``), because the survey sized each run's window from a line of the old bank, whose band 8 ran about 30% faster. The windows now come from the tt period line of the new bank with a 0.75 margin (commit 551f16e). The three corners then gave these figures (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables, tt on 3a2a51e and slow and fast on 551f16e, which differ only in that window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Lock, worst of seven channels (us)
+     - 17.74
+     - 18.18
+     - 18.68
+   * - DTC gain error (%) and settling (us)
+     - 0.178, 9.34
+     - 0.596, 13.24
+     - 0.149, 9.32
+   * - Worst line of the phase spectrum (dBc)
+     - -36.66
+     - -39.71
+     - -37.13
+   * - Jitter (ps)
+     - 80.16
+     -
+     -
+   * - Failed assertions
+     - 0
+     - 0
+     - 0
+
+- The slow spur of -33.5 dBc that the output register gave on the old fine bank (commit b6d4043) was the noise threshold on FCW 15.960, and it is gone with the gate bank, whose carries never step back.
 - At -40 °C ``.noise`` reads the thermal noise of the fully-on DCO enable switch as NaN, the trap that sign-off describes for the 5 V device. The budget leaves such a device out and names it in its output (0.8% of the white noise at tt).
 - The DCO term of the noise budget came out at 90.6 ps at tt (L(1 MHz) -72.3 dBc/Hz), against 6 ps in the plan. About 88% of it is flicker of the bias cell's diode (1 um by 0.5 um, two fingers), mirrored 19 times into every ring stage through an unfiltered VBN. A check from the DCO's gain on VBN (1.77 GHz/V) and the VBN noise (162 nV/rtHz at 1 MHz) gives -73.9 dBc/Hz for the bias alone. Without the bias noise the DCO gives 7.7 ps.
 - The lock figure took the first rise of LOCK, so a loop that dropped out ten cycles later passed ``lock_time``. The bench now takes the last rise after which LOCK never falls and LOCK_LOST never rises, and a hold run lasts until that lock has held 500 cycles (10 µs), 2,500 cycles at most. A channel without such a lock reads its whole run, at least 40 µs, so the row misses. The lock channels now include the near-integer 12.004 and 15.996. With today's logic these lock at 21.50 and 21.20 µs at tt, and the others at 13.42 to 15.88 µs (the model alone at commit 3606151 on the tables of a ``signoff sim`` of the bench at tt, commit a5e80c6, schematic). ``lock_time`` misses until the logic drops the second acquisition after the calibration channel.
