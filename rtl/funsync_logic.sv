@@ -63,6 +63,7 @@ module funsync_logic #(
     // FIXED VALUES
     localparam logic [15:0] PHE_FULL     = 16'd205;                  // 0.2 DCO period, 6.10
     localparam logic [15:0] PHE_FULL_WIDE = 16'd307;                 // 0.3 DCO period, 4 MHz gear
+    localparam logic [15:0] PHE_FULL_NEAR = 16'd154;                 // 0.15 DCO period, stored pull-in
     localparam logic [20:0] QUARTER      = 21'd16384;                // 0.25 in 5.16
     localparam logic [15:0] FINE_MIDDLE  = 16'h8000;                 // 128.0, 8.8
     localparam logic signed [27:0] FINE_REACH = 28'sd491520;         // 120 codes, 16.12
@@ -592,7 +593,7 @@ module funsync_logic #(
     logic [10:0] kp_code;
     logic [10:0] ki_code;
 
-    assign full_gear = measured || calibration_channel;
+    assign full_gear = measured || calibration_channel || seek_early;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -633,9 +634,14 @@ module funsync_logic #(
     logic               full_lead;       // CKV leads past the TDC's range
     logic               full_lag;
     logic        [15:0] phe_full;
+    logic               full_lagged;     // the last full-scale reading was a lag
+    logic               boosted;
+    logic               boost_spent;     // a stored start has braked once
+    logic               brake;
+    logic signed [15:0] brake_error;
 
     assign closed        = !parked && (state == ACQUIRE || state == MEASURE || state == GEARS ||
-                                       state == LOCKED || state == GATE || state == PREPARE);
+                                       state == LOCKED || state == GATE || state == PREPARE || state == START);
     assign filter_update = closed && phe_valid;
     assign track_up      = fine_updated && filter_fine >= FINE_HIGH_EDGE && band_q != 5'd31;
     assign track_down    = fine_updated && filter_fine <= FINE_LOW_EDGE && band_q != 5'd0;
@@ -653,7 +659,9 @@ module funsync_logic #(
     assign slip_lag   = state == LOCKED && count_error == 5'h01 && tdc_ones == 4'd0;
     assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
     assign full_lag   = (full_scale && tdc_ones == 4'd8) || (phe_valid && slip_lag);
-    assign phe_full   = (gear == 2'd0 && state == LOCKED) ? PHE_FULL_WIDE : PHE_FULL;
+    assign boosted    = stored_run && !boost_spent && full_run < 4'd3;
+    assign phe_full   = (gear == 2'd0 && state == LOCKED) ? PHE_FULL_WIDE : boosted ? PHE_FULL_WIDE :
+                        stored_run ? PHE_FULL_NEAR : PHE_FULL;
 
     // PULL-IN HOLD
     // Before lock the integrator holds for at most 6 cycles of a full-scale TDC in the 4 MHz gear and
@@ -666,14 +674,36 @@ module funsync_logic #(
     assign full_limit = (gear != 2'd0) ? 4'd15 : (state == LOCKED) ? 4'd0 : 4'd6;
     assign hold       = full_run < full_limit;
 
+    // STORED PULL-IN
+    // FINE moves 1.15 to 1.4 cycles after a reading, so when a pull-in first reads inside the TDC's
+    // range, the full-scale kicks still to come carry the phase about one more full-scale step,
+    // which at 0.2 period ran through the range. A stored start therefore pulls in with 0.3 period
+    // for the first three readings of a run and 0.15 after, and the first reading back inside takes
+    // twice its error less 1.25 times the full-scale error, with the integrator held. Only the
+    // first run after the start is boosted, so that an overshoot is never met with the boost again.
+    logic signed [15:0] brake_full;
+
+    assign brake       = stored_run && full_run != 4'd0 && !(full_lead || full_lag);
+    assign brake_full  = $signed(phe_full) + $signed(phe_full >> 2);
+    assign brake_error = (phe <<< 1) - (full_lagged ? brake_full : -brake_full);
+
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             full_run     <= '0;
+            full_lagged  <= 1'b0;
+            boost_spent  <= 1'b0;
             fine_updated <= 1'b0;
         end else begin
             fine_updated <= filter_update;
-            if (filter_update)
+            if (filter_update) begin
                 full_run <= !(full_lead || full_lag) ? 4'd0 : (full_run == 4'd15) ? full_run : full_run + 4'd1;
+                if (full_lead || full_lag)
+                    full_lagged <= full_lag;
+            end
+            if (!stored_run)
+                boost_spent <= 1'b0;
+            else if (filter_update && brake)
+                boost_spent <= 1'b1;
         end
     end
 
@@ -681,11 +711,11 @@ module funsync_logic #(
         .ckr           (ckr),
         .rst_n         (rst_n),
         .update        (filter_update),
-        .hold          (hold),
+        .hold          (hold || brake),
         .phe           (phe),
         .full_low      (full_lead),
-        .full_high     (full_lag),
-        .phe_full      (phe_full),
+        .full_high     (full_lag || brake),       // a brake reading enters as a full-scale error of its own
+        .phe_full      (brake ? brake_error : phe_full),
         .kp            (kp_code),
         .ki            (ki_code),
         .fine_preset   (FINE_MIDDLE),
@@ -1030,6 +1060,17 @@ module funsync_logic #(
             end
 
             // Stored start
+            // On its own channel the loop closes at the search's alignment, on the stored integrator,
+            // so that the stored FINE's fraction and the preset error do not run open for the
+            // cycles that START and PREPARE still take.
+            if (seek_early)
+                gain <= stored_gain;
+            if (seek_hit && parked && (seek_early || state == PREPARE)) begin
+                parked       <= 1'b0;
+                load_q       <= 1'b1;
+                load_value_q <= stored_value;
+            end
+
             lock_last <= lock;
             if (stored_run)
                 stored_cycles <= stored_cycles + 9'd1;
@@ -1140,6 +1181,7 @@ module funsync_logic #(
                             mode_next   <= mode_synced;
                         end else if (open_loop) begin
                             out_en_q <= open_out;
+                            parked   <= 1'b1;
                         end else begin
                             if (stored && !band_override && !stored_miss) begin
                                 band_q              <= stored_band;
@@ -1159,6 +1201,7 @@ module funsync_logic #(
                                 else
                                     cal_prepare <= 1'b1;
                             end else if (band_override) begin
+                                parked              <= 1'b1;
                                 band_q              <= cfg_band_set;
                                 fcw_next            <= near_integer(fcw_target[15:0]) ?
                                                        (fcw_target[20:16] < 5'd14 ? fcw_target + QUARTER : fcw_target - QUARTER) :
@@ -1169,6 +1212,7 @@ module funsync_logic #(
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
+                                parked       <= 1'b1;
                             end
                         end
                     end
@@ -1195,7 +1239,7 @@ module funsync_logic #(
                             cal_apply         <= 1'b1;
                             calibrated_before <= calibration_done;
                             fcw_work          <= fcw_next;
-                            load_q       <= 1'b1;
+                            load_q       <= parked || !stored_run;
                             load_value_q <= prepared_value;
                             align_soon   <= 1'b1;
                             state        <= ACQUIRE;
