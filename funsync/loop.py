@@ -12,8 +12,8 @@ F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW = 15.7                  # fractional channel near 800 MHz (785 MHz)
 # The stored start searches the DTC code from the first reference edges and aligns within a TDC
-# stage by cycle 12 at the latest when a stage is at least 21 ps, so the reference edges can move
-# at cycle 13 with no pull-in before them. The 20 held cycles then leave five to settle.
+# stage on a reading no later than cycle 11 when a stage is at least 21 ps, so the reference edges
+# can move at cycle 12 with no pull-in before them. The 20 held cycles then leave six to settle.
 CYCLES = 38                 # reference cycles of the whole-loop run
 T_EN = 1e-9                 # DCO enable edge
 TSTEP = 5e-12
@@ -22,7 +22,7 @@ TMAX = 25e-12               # largest time step, block runs and the whole loop a
 # the snapshot latch and TDC line by tens of picoseconds.
 OPTIONS = ["option method=trap", "option klu"]
 T_REF0 = 8e-9               # first reference rising edge at the source
-STEP_CYCLE = 13             # first reference edge that the source moves
+STEP_CYCLE = 12             # first reference edge that the source moves
 # The edges come earlier, so the DCO lags and the count stays right. A lead beyond the TDC's range
 # reads as a count ahead, which the 4 MHz gear overshoots by a quarter period.
 FREF_STEP = -0.3            # that move, DCO periods at the channel

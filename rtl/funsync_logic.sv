@@ -635,6 +635,7 @@ module funsync_logic #(
     logic               full_lag;
     logic        [15:0] phe_full;
     logic               full_lagged;     // the last full-scale reading was a lag
+    logic               pulling;         // the stored start's acquisition
     logic               boosted;
     logic               boost_spent;     // a stored start has braked once
     logic               brake;
@@ -659,9 +660,10 @@ module funsync_logic #(
     assign slip_lag   = state == LOCKED && count_error == 5'h01 && tdc_ones == 4'd0;
     assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
     assign full_lag   = (full_scale && tdc_ones == 4'd8) || (phe_valid && slip_lag);
-    assign boosted    = stored_run && !boost_spent && full_run < 4'd3;
+    assign pulling    = stored_run && state == ACQUIRE;
+    assign boosted    = pulling && !boost_spent && full_run < 4'd3;
     assign phe_full   = (gear == 2'd0 && state == LOCKED) ? PHE_FULL_WIDE : boosted ? PHE_FULL_WIDE :
-                        stored_run ? PHE_FULL_NEAR : PHE_FULL;
+                        pulling ? PHE_FULL_NEAR : PHE_FULL;
 
     // PULL-IN HOLD
     // Before lock the integrator holds for at most 6 cycles of a full-scale TDC in the 4 MHz gear and
@@ -683,7 +685,7 @@ module funsync_logic #(
     // first run after the start is boosted, so that an overshoot is never met with the boost again.
     logic signed [15:0] brake_full;
 
-    assign brake       = stored_run && full_run != 4'd0 && !(full_lead || full_lag);
+    assign brake       = pulling && full_run != 4'd0 && !(full_lead || full_lag);
     assign brake_full  = $signed(phe_full) + $signed(phe_full >> 2);
     assign brake_error = (phe <<< 1) - (full_lagged ? brake_full : -brake_full);
 

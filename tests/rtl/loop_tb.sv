@@ -12,7 +12,7 @@ module loop_tb #(
     localparam real FCW_REAL   = real'(FCW) / 65536.0;
     localparam real TV         = TREF / FCW_REAL;       // ns, target DCO period
     localparam int  CYCLES     = 38;
-    localparam int  STEP_CYCLE = 13;                    // first FREF edge that comes early
+    localparam int  STEP_CYCLE = 12;                    // first FREF edge that comes early
     localparam real STEP       = 0.3;                   // DCO periods
     localparam real WINDOW     = 0.05;                  // DCO periods
     localparam int  SETTLED    = 10;                    // last cycles that define the settled phase
