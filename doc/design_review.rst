@@ -199,7 +199,7 @@ Findings
      - A stored start removes the phase error that the lock row must correct. The accumulator load nulls PHE, so a ``loop`` run started in that mode would count cycles of a loop that corrected nothing.
      - Serious
      - After the load the bench steps the FREF source by at least a quarter DCO period.
-     - ``lock_transistors``, whose ``loop`` bench moves the reference edges 0.3 DCO period early at cycle 13 and refuses a run whose error there is under a quarter period
+     - ``lock_transistors``, whose ``loop`` bench moves the reference edges 0.3 DCO period early at cycle 12 and refuses a run whose error there is under a quarter period
    * - 38
      - The bias wait predates the filters. With FAST high the bias still charges about 5 pF on VBN and then VBPD, about 0.3 µs at the 25 µA of the cold slow crossing, against a 0.2 µs wait, so the first search count can read a ring still speeding up.
      - Serious

@@ -60,7 +60,7 @@ The DCO's fine bank and plate keepers changed after that run. The `dco` bench on
 
 Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -15.56 ns of setup slack and 236 violating endpoints, on the filter's path to the FINE pins, the measurement average and the hop arithmetic.
 
-The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner, with `funsync_logic` in its stored-calibration start. Its stored BAND, FINE, K_REF, TDC stage and DCO gain come from short block runs at the corner and are the reset values of the logic's registers. The start searches the DTC code until the TDC reads inside its range and aligns there. From cycle 13 the reference edges come 0.3 DCO period early, and the loop must take out that lag. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
+The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner, with `funsync_logic` in its stored-calibration start. Its stored BAND, FINE, K_REF, TDC stage and DCO gain come from short block runs at the corner and are the reset values of the logic's registers. The start searches the DTC code until the TDC reads inside its range and aligns there. From cycle 12 the reference edges come 0.3 DCO period early, and the loop must take out that lag. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
 ![Lock transient](doc/lock_transient.png)
 
