@@ -69,26 +69,28 @@ XMsw3_4 B3_4 BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * unit weights keep their ratios at every corner. At twice minimum length and more a gate changes
 * by 2.1 fF/um between on and off and keeps 1.2 fF/um, against 0.5 and 0.8 fF/um at minimum
 * length, and its change grows with its width alone at every corner. Bits 0 and 1 are narrower
-* than a minimum gate, so each turns one gate on and a minimum gate off. Bits 1 to 3 weigh 4.5,
-* 9 and 18 times bit 0, so every carry below bit 4 lowers the frequency by 3.5 times bit 0.
+* than a minimum gate, so each turns one gate on and a minimum gate off. Bits 1 to 3 weigh 8, 16
+* and 32 times bit 0, so every carry below bit 4 lowers the frequency by 7 times bit 0, about 1.75
+* mean steps, because the steps at the top of the bank shrink to about 0.65 of the mean at fast.
+* An off gate still loads R3 with its overlap, so the bank spans only about 3.5 band steps at slow.
 XMif0p CF0 FINE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=3 ; about one minimum inverter per 0.5 fF of gate
 XMif0n CF0 FINE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 ; as the PMOS
 XMib0p CB0 CF0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=3 ; as for bit 0, for the minimum gate
 XMib0n CB0 CF0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 ; as the PMOS
-XMcf0 CF0 R3 CF0 VSS sky130_fd_pr__nfet_01v8 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54 ; bit 0, 0.06 um over the gate it turns off
+XMcf0 CF0 R3 CF0 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.13 as=0.13 pd=1.48 ps=1.48 ; bit 0, 0.03 um over the gate it turns off
 XMcb0 CB0 R3 CB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, off while the bit is set
 XMif1p CF1 FINE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 ; about one minimum inverter per 0.5 fF of gate
 XMif1n CF1 FINE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; as the PMOS
 XMib1p CB1 CF1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=3 ; as for bit 0, for the minimum gate
 XMib1n CB1 CF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 ; as the PMOS
-XMcf1 CF1 R3 CF1 VSS sky130_fd_pr__nfet_01v8 w=0.69 l=0.5 ad=0.20 as=0.20 pd=1.96 ps=1.96 ; bit 1, 4.5 times bit 0
+XMcf1 CF1 R3 CF1 VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.5 ad=0.19 as=0.19 pd=1.90 ps=1.90 ; bit 1, 8 times bit 0
 XMcb1 CB1 R3 CB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, off while the bit is set
-XMif2p CF2 FINE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 ; about one minimum inverter per 0.5 fF of gate
-XMif2n CF2 FINE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; as the PMOS
-XMcf2 CF2 R3 CF2 VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.5 ad=0.16 as=0.16 pd=1.66 ps=1.66 ; bit 2, 9 times bit 0
-XMif3p CF3 FINE3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=7 ; about one minimum inverter per 0.5 fF of gate
-XMif3n CF3 FINE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=7 ; as the PMOS
-XMcf3 CF3 R3 CF3 VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.5 ad=0.31 as=0.31 pd=2.74 ps=2.74 ; bit 3, 18 times bit 0
+XMif2p CF2 FINE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=3 ; about one minimum inverter per 0.5 fF of gate
+XMif2n CF2 FINE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 ; as the PMOS
+XMcf2 CF2 R3 CF2 VSS sky130_fd_pr__nfet_01v8 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54 ; bit 2, 16 times bit 0
+XMif3p CF3 FINE3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=6 ; about one minimum inverter per 0.5 fF of gate
+XMif3n CF3 FINE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6 ; as the PMOS
+XMcf3 CF3 R3 CF3 VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.5 ad=0.28 as=0.28 pd=2.50 ps=2.50 ; bit 3, 32 times bit 0
 
 * THERMOMETER DECODER
 * FINE7 to FINE4 turn on T1 to T15, Tn high when the four bits read n or more, so each step of
@@ -110,54 +112,54 @@ XDt14 FINE7 FINE6 FINE5 VSS VSS VDD VDD T14 sky130_fd_sc_hd__and3_1 ; as T1
 XDt15 FINE7 FINE6 FINE5 FINE4 VSS VSS VDD VDD T15 sky130_fd_sc_hd__and4_1 ; as T1
 
 * THERMOMETER UNITS
-* Each unit is a gate like bits 2 and 3 and weighs bits 0 to 3 together plus 4.5 times bit 0.
+* Each unit is a gate like bits 2 and 3 and weighs bits 0 to 3 together plus 7 times bit 0.
 * MIM units here moved from 0.79 to 1.23 times bits 0 to 3 together between the fast and slow
 * corners, and carries stepped back by up to 4.7 mean steps at fast.
-XMit1p CT1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit1n CT1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct1 CT1 R3 CT1 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit2p CT2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit2n CT2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct2 CT2 R3 CT2 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit3p CT3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit3n CT3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct3 CT3 R3 CT3 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit4p CT4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit4n CT4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct4 CT4 R3 CT4 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit5p CT5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit5n CT5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct5 CT5 R3 CT5 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit6p CT6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit6n CT6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct6 CT6 R3 CT6 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit7p CT7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit7n CT7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct7 CT7 R3 CT7 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit8p CT8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit8n CT8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct8 CT8 R3 CT8 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit9p CT9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit9n CT9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct9 CT9 R3 CT9 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit10p CT10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit10n CT10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct10 CT10 R3 CT10 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit11p CT11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit11n CT11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct11 CT11 R3 CT11 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit12p CT12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit12n CT12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct12 CT12 R3 CT12 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit13p CT13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit13n CT13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct13 CT13 R3 CT13 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit14p CT14 T14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit14n CT14 T14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct14 CT14 R3 CT14 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
-XMit15p CT15 T15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15 ; about one minimum inverter per 0.5 fF of gate
-XMit15n CT15 T15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15 ; as the PMOS
-XMct15 CT15 R3 CT15 VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.5 ad=0.64 as=0.64 pd=5.02 ps=5.02 ; 37 times bit 0
+XMit1p CT1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit1n CT1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct1 CT1 R3 CT1 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit2p CT2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit2n CT2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct2 CT2 R3 CT2 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit3p CT3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit3n CT3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct3 CT3 R3 CT3 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit4p CT4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit4n CT4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct4 CT4 R3 CT4 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit5p CT5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit5n CT5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct5 CT5 R3 CT5 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit6p CT6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit6n CT6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct6 CT6 R3 CT6 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit7p CT7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit7n CT7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct7 CT7 R3 CT7 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit8p CT8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit8n CT8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct8 CT8 R3 CT8 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit9p CT9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit9n CT9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct9 CT9 R3 CT9 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit10p CT10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit10n CT10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct10 CT10 R3 CT10 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit11p CT11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit11n CT11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct11 CT11 R3 CT11 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit12p CT12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit12n CT12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct12 CT12 R3 CT12 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit13p CT13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit13n CT13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct13 CT13 R3 CT13 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit14p CT14 T14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit14n CT14 T14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct14 CT14 R3 CT14 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
+XMit15p CT15 T15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=13 ; about one minimum inverter per 0.5 fF of gate
+XMit15n CT15 T15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=13 ; as the PMOS
+XMct15 CT15 R3 CT15 VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.5 ad=0.56 as=0.56 pd=4.42 ps=4.42 ; 64 times bit 0
 
 * PLATE KEEPERS
 * Every coarse plate has a keeper that sinks about 0.5 uA, a mirror of the VBPD current. An off plate
