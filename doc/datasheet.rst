@@ -389,7 +389,7 @@ The worst phase hit of a band-tracking step is therefore 157 ps (``slew_469``, b
 Oscillator banks
 ----------------
 
-BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] drives a fine bank of NMOS gates on one ring node. Inside the DCO, FINE[7:4] pass through a thermometer decoder that switches 15 equal units, and FINE[3:0] switch four binary-weighted gates whose weights grow a little faster than binary. Each fine unit thus weighs all lower bits together plus 1.5 to 2 mean steps, so every carry of FINE lowers the frequency. A step with no carry moves it by about 0.45 of a mean step. Off coarse units hold their plates through weak keepers of about 0.5 uA. The figures come from the dco bench on the band nearest 785 MHz (schematic; at slow ``signoff sim``, at tt and fast its deck run by hand).
+BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] drives a fine bank of NMOS gates on one ring node. Inside the DCO, FINE[7:4] pass through a thermometer decoder that switches 15 equal units, and FINE[3:0] switch four gates weighing 1, 8, 16 and 32 times the smallest. Each carry of FINE thus adds 7 times the smallest gate, about 1.75 mean steps, so every carry lowers the frequency, and a step with no carry moves it by about a quarter of a mean step. Off coarse units hold their plates through weak keepers of about 0.5 uA. The figures come from the dco bench on the band nearest 785 MHz (``signoff sim`` on commit 103ef17, schematic). The mean step is also given scaled to 800 MHz by the square of the frequency.
 
 .. list-table::
    :header-rows: 1
@@ -397,25 +397,29 @@ BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] dri
    * - Corner
      - Band
      - Mean fine step (MHz)
+     - Mean fine step at 800 MHz (MHz)
      - Smallest carry step (mean steps)
      - Fine range (band steps)
    * - tt
-     - 0
-     - 0.466
-     - 1.05
-     - 4.4
+     - 3
+     - 0.430
+     - 0.442
+     - 1.20
+     - 4.2
    * - slow
      - 0
-     - 0.456
-     - 1.07
-     - 3.8
+     - 0.425
+     - 0.471
+     - 1.26
+     - 3.4
    * - fast
-     - 0
-     - 0.454
-     - 0.98
-     - 5.2
+     - 9
+     - 0.396
+     - 0.410
+     - 1.21
+     - 5.4
 
-The highest band at fine code 0 reaches 832, 810 and 858 MHz at tt, slow and fast, and 605 MHz at slow and -40 °C.
+The highest band at fine code 0 reaches 939, 822 and 1065 MHz at tt, slow and fast, and 617 MHz at slow and -40 °C.
 
 Supply pushing and drift
 ------------------------

@@ -882,10 +882,12 @@ The landed fine bank had four binary MOS bits and four binary MIM bits. At tt it
 
 The fine bank is now made of NMOS gates alone, all at 0.5 um length, on R3:
 
-- Bits 0 to 3 weigh 1, 4.5, 9 and 18 units, where a unit is 0.06 um of gate width. Bits 0 and 1 each switch one gate on and a minimum gate off, because they are narrower than a minimum gate.
-- FINE7 to FINE4 drive a thermometer decoder of kit cells inside the cell, and each of its 15 outputs switches one gate of 37 units (2.22 um). The port stays FINE[7:0].
-- Every carry below bit 4 therefore moves 3.5 units and every carry of the upper bits 4.5 units, against a mean step of about 2.3 units, so a carry lowers the frequency by about 1.5 or 2 mean steps, and a step with no carry by about 0.45.
+- Bits 0 to 3 weigh 1, 8, 16 and 32 units, where a unit is 0.03 um of gate width. Bits 0 and 1 each switch one gate on and a minimum gate off, because they are narrower than a minimum gate.
+- FINE7 to FINE4 drive a thermometer decoder of kit cells inside the cell, and each of its 15 outputs switches one gate of 64 units (1.92 um). The port stays FINE[7:0].
+- Every carry therefore moves 7 units, against a mean step of about 4 units, so a carry lowers the frequency by about 1.75 mean steps in the middle of the bank, and a step with no carry by about 0.25.
 - Each gate's source and drain are driven by an inverter of about one minimum inverter per 0.5 fF of gate.
+
+An off gate loads R3 with its overlap and fringe capacitance, about 1.2 fF/um, whatever the code. The driver's junctions sit on the gate's source and drain, which the driver holds at a rail, so they do not load R3. The bank is therefore kept no wider than the plan needs, about 3.4 band steps at slow, where the range is least.
 
 The coarse bank keeps its MIM units. Each of their plates has a keeper, a 0.42/0.5 um NMOS that mirrors a diode on VK and sinks about 0.5 uA, so an off plate settles within a few cycles.
 
@@ -896,7 +898,7 @@ We tried the following on the way (schematic, runs outside the repository on thi
 - The same bank with minimum-length MOS thermometer units (8.42 um each): every carry stayed above 0.7 LSB at slow and fast in the noisy reading, but the gates keep 0.8 fF/um when off, and band 2 at slow fell from 802 to 652 MHz. At 0.5 um length and with the minimum gates kept (2.64 um units) the slow corner's highest band reached only 748 MHz. Without the minimum gates, which a 0.5 um gate does not need because its change between on and off grows with its width alone (within 0.03 fF at every corner), the bank above landed.
 - The keepers first sank 0.1 uA from a diode twice their width. A 14 ns reading of one code still fell by 2.1 LSB over the first 80 ns at tt. With 0.5 uA keepers on a diode of their own size the frequency at a fixed code still fell by 0.27% from cycle 12 to 500 ns at slow (band 2, fine 134, 10 ps steps). A diode ten keepers wide, fed about 5 uA, holds their gate node VK against the load of about 100 keeper gates, and the same reading fell by 0.06%, all of it within the first 50 ns. Keepers of 1 uA gave 0.04%, so the keepers' strength is not what remains.
 
-The dco bench now also steps the band nearest 785 MHz through all 256 fine codes in one run, each code held about 11 to 12 ns and read over five cycles at 10 ps steps, and prints the smallest frequency drop over every carry (code 2k-1 to 2k) in mean steps of the bank as ``fine_carry_min_lsb``. The row ``fine_carry`` in ``signoff/funsync.toml`` holds it to at least 1 LSB. The figures below come from the bench with an 11 ns hold on the bank above: ``signoff sim`` at slow, and at tt and fast the deck that ``signoff sim`` writes run by hand with the corner's header, at the corner's own temperature only (schematic).
+The dco bench now also steps the band nearest 785 MHz through all 256 fine codes in one run, each code held for 2.5 ns and 6.5 periods of the band's fine-255 run and read over five cycles at 10 ps steps, and prints the smallest frequency drop over every carry (code 2k-1 to 2k) in mean steps of the bank as ``fine_carry_min_lsb``. The row ``fine_carry`` in ``signoff/funsync.toml`` holds it to at least 1 LSB. The figures below come from ``signoff sim`` of the bench at each corner on commit 103ef17 (schematic). The reruns at -40 °C that ``--corner`` adds were stopped, the one at slow after its band sweep, which gives the last row.
 
 .. list-table::
    :header-rows: 1
@@ -908,53 +910,89 @@ The dco bench now also steps the band nearest 785 MHz through all 256 fine codes
      - fast
    * - Smallest carry step (``fine_carry_min_lsb``), at code
      - ≥ 1
-     - 1.054, 248
-     - 1.065, 248
-     - **0.978**, 248
+     - 1.199, 248
+     - 1.259, 248
+     - 1.211, 208
    * - Mean fine step over the scanned band (MHz)
      -
-     - 0.466
-     - 0.456
-     - 0.454
+     - 0.430
+     - 0.425
+     - 0.396
+   * - The same scaled to 800 MHz (MHz)
+     - ≤ 0.5
+     - 0.442
+     - 0.471
+     - 0.410
+   * - Fine range of the scanned band (band steps)
+     - ≥ 3
+     - 4.20
+     - 3.43
+     - 5.36
    * - Band nearest 785 MHz at fine 128 and its frequency (MHz)
      -
-     - 0, 762.8
-     - 0, 742.1
-     - 0, 787.9
+     - 3, 788.5
+     - 0, 760.2
+     - 9, 786.4
    * - Lowest band frequency, fine 255 (MHz)
      - ≤ 600
-     - 368.3
-     - 325.4
-     - 420.9
+     - 411.0
+     - 331.0
+     - 507.1
    * - Highest band frequency, fine 0 (MHz)
      - ≥ 800
-     - 831.6
-     - 809.7
-     - 857.8
+     - 938.9
+     - 822.4
+     - 1064.6
    * - Least band overlap (%)
      - ≥ 20
-     - 335.6
-     - 277.5
-     - 418.6
+     - 311.6
+     - 242.6
+     - 418.3
    * - Ceiling (MHz)
      - ≤ 1500
-     - 831.6
-     - 809.7
-     - 857.8
+     - 938.9
+     - 822.4
+     - 1064.6
    * - The highest band at -40 °C (MHz)
      - ≥ 800
      -
-     - **604.8**
+     - **616.6**
      -
 
-- Every carry steps down, and the smallest carry is at code 248 at every corner, where the frequency is lowest and a step of one gate moves it least. At fast it misses 1 LSB by 0.02, which stands in the pending list. The carries below bit 4 and at the upper bits run at about 1.5 LSB in the middle of the bank.
-- The off gates load R3 whatever the code. The highest band fell from 1122.8, 981.5 and 1272.4 MHz to 831.6, 809.7 and 857.8 MHz at tt, slow and fast, so 785 MHz now lies in band 0 at every corner and the band plan's upper bands go unused. At slow and -40 °C the top fell from 744.5 to 604.8 MHz. The fine range is 3.4 to 5.2 band steps, more than the three that the plan asks for, so a bank about 20% narrower would give back part of the top and bring the mean step at slow under 0.5 MHz at 800 MHz (0.53 MHz now, scaled from 0.456 MHz at 742 MHz). That has not been run.
+- Every carry steps down by at least 1.2 LSB, and the smallest carries sit near the top of the bank, where the frequency is lowest and a step of one gate moves it least. The mean step scales with the square of the frequency, so the table scales it from the band's fine-128 frequency.
+- The bench took 869, 865 and 880 CPU s at tt, slow and fast, with three to six other ngspice runs sharing the machine.
+- At slow 800 MHz now lies at fine code 42 of band 0 (code 21 before), well clear of the band tracking's margin of 16 codes. At tt and fast 785 MHz lies in bands 3 and 9.
+- A step with no carry moves the frequency by 0.26 to 0.28 LSB on average, with a spread of 0.04 to 0.09 LSB between codes. At fast one such step read backwards, -0.19 LSB from code 136 to 137, against at least 0.07 everywhere else. The short deck below, run on codes 127 to 140 of band 9 at fast, read that step at +0.40 LSB and the next carry at 1.64 against the bench's 2.17, so the bench misread code 137 by about 0.5 LSB. Elsewhere in that range the two agree within 0.15 LSB, which is the bench's real scatter at 10 ps.
+
+The narrower bank came from a short deck of 36 codes (0, 255, and the carries at 2, 16, 128, 184 and 200 to 254, each held 12 ns and read like the bench), at band 0 under the headers that ``signoff sim`` writes for each corner (schematic, outside the repository). At slow it reads the same as the bench to 0.1 MHz on the same cell.
+
+.. list-table:: Short deck at band 0, tt, slow and fast
+   :header-rows: 1
+
+   * - Bank
+     - Top (MHz)
+     - Smallest carry (LSB, code)
+     - Fine range (band steps)
+   * - 1, 4.5, 9, 18 and 37 units of 0.06 um
+     - 920.7, 809.1, 1041.2
+     - 1.009 (216), 1.034 (248), 0.482 (242)
+     - 4.59, 3.87, 5.51
+   * - 1, 8, 16, 32 and 64 units of 0.03 um (commit 103ef17)
+     - 937.2, 821.8, 1061.3
+     - 1.242 (248), 1.251 (248), 1.137 (248)
+     - 4.17, 3.51, 5.02
+
+- The wider carries (7 units against 3.5 and 4.5) lift the smallest carry by about 20%, because the mean step grows with them and the no-carry step shrinks to about a quarter of it. The bank is 13% narrower in gate width, which gave back only 1.6 to 1.9% of the top, because the ring's own nodes carry most of R3's load.
+- The first bank's figures at tt and fast (831.6 and 857.8 MHz at the top, 0.978 LSB at code 248 at fast, the deck run by hand) do not reproduce. The short deck gives 920.7 and 1041.2 MHz for that cell under the same headers, and agrees with ``signoff sim`` on the new bank (937.2 against 938.9 MHz at tt, 1061.3 against 1064.6 at fast). The model at tt on commit 638279f also fitted that bank up to 922.4 MHz. Only the slow figures of the first bank stand.
+
 - The drift bench (``make drift``) now also holds one code (fine 134 at the band nearest 800 MHz) for 500 ns at the corner's own temperature and supply and prints the largest change from 50 ns on (``hold_drift_pct``) and the change from cycle 12 (``hold_start_pct``). The same reading, run alone at slow (schematic, 10 ps steps), gave 0.215% and 0.213% on the landed bank (band 3, fine 134), and 0.0006% and -0.065% on this one (band 0, fine 134). The plates now hold from 50 ns on, and the first 50 ns after enable are the keepers' gate node and the plates settling from the operating point. ``make drift`` itself was not run.
-- The committed bench holds each code for 2.5 ns and 6.5 periods of the band's fine-255 run, so the reading stays inside its code on slow bands, where the 11 ns hold let the reading at slow and -40 °C (557 MHz) run into the next code. On commit 638279f ``signoff sim`` at slow gave 1.063 LSB at code 248 against 1.065 with the 11 ns hold, and the same band figures (924 CPU s).
-- The model at tt (``signoff sim`` of the ``model`` bench with no mismatch samples, commit 638279f, schematic tables) fitted the DCO table from 403.4 to 922.4 MHz with a misfit of -0.365% at band 16, fine 128, and a pushing of 0.536 GHz/V. It locked in 17.22 us, with a DTC gain error of 0.106%, settling in 8.88 us, a worst spur of -38.38 dBc, 80.17 ps of jitter (87 ps before) and no failed assertion, in 6.48 CPU minutes. The whole loop on transistors was not run on this bank.
+- On the first bank, the committed bench holds each code for 2.5 ns and 6.5 periods of the band's fine-255 run, so the reading stays inside its code on slow bands, where the 11 ns hold let the reading at slow and -40 °C (557 MHz) run into the next code. On commit 638279f ``signoff sim`` at slow gave 1.063 LSB at code 248 against 1.065 with the 11 ns hold, and the same band figures (924 CPU s).
+- On the first bank, the model at tt (``signoff sim`` of the ``model`` bench with no mismatch samples, commit 638279f, schematic tables) fitted the DCO table from 403.4 to 922.4 MHz with a misfit of -0.365% at band 16, fine 128, and a pushing of 0.536 GHz/V. It locked in 17.22 us, with a DTC gain error of 0.106%, settling in 8.88 us, a worst spur of -38.38 dBc, 80.17 ps of jitter (87 ps before) and no failed assertion, in 6.48 CPU minutes. The whole loop on transistors was not run on this bank.
+- On the narrower bank (commit 103ef17, same command) the model at tt fitted the DCO table from 411.3 to 938.9 MHz with a misfit of -0.297% at band 16, fine 128, and a pushing of 0.548 GHz/V. It locked in 17.1 us, with a DTC gain error of 0.218%, settling in 9.335 us, a worst spur of -38.73 dBc, 84.44 ps of jitter and no failed assertion, in 7.96 CPU minutes. The whole loop on transistors, ``make drift`` and ``make crossings`` were not run on this bank.
 - ``tests/faults/dco_band_swap.patch`` still applies to the new cell (its last context line follows the new fine bank comment). On a copy at slow, the band sweep of the bench alone (the scan left out, schematic) gave a least band overlap of -100% at bands 15 and 16, so ``band_overlap`` still fails under it.
 - The loop bench's DCO presets (``funsync/loop.py``) take a parabola through fine codes 64, 128 and 192 and then a secant over 16 codes around the estimate. The new bank falls steadily through every code, so neither needed a change, and a secant of 16 codes always spans one upper-bit carry and the average of the lower ones.
-- The scan costs most of the bench: 889 to 952 CPU s a corner here, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C at every corner for ``band_high_cold``.
+- The scan costs most of the bench: 889 to 952 CPU s a corner on the first bank, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C for ``band_high_cold``, in the band-swap fault's reruns and at the crossings, none of which reads the scan.
+- We tried two cheaper scans on the short deck at slow on commit 103ef17, against the same deck at 10 ps (137 CPU s). At 20 ps steps (86 s) the carries moved by up to 0.2 LSB (code 242 from 1.387 to 1.188, code 254 from 1.385 to 1.551). At 10 ps with a 1 ns settle, four cycles read and a 7.5 ns hold (107 s) the smallest carry moved by 0.02 LSB but the unit carries by up to 0.1 LSB (code 128 from 1.765 to 1.667), so the larger code changes had not settled. Both steps at 20 ps with the shorter hold misread two codes. The bench keeps its 10 ps scan. A bench of its own for the scan, with a short band search, would leave it out of the four dco runs of a sign-off that never read it (slow at -40 °C and the fault's three reruns), but not cut the three that do.
 
 Crossings
 ---------

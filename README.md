@@ -47,16 +47,16 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (schematic; `signoff sim` at slow, its deck run by hand at tt and fast) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
+The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Lowest band frequency, fine code 255, MHz | ≤ 600 | 368.3 | 325.4 | 420.9 |
-| Highest band frequency, fine code 0, MHz | ≥ 800 | 831.6 | 809.7 | 857.8 |
-| The same at the slow corner at -40 °C, MHz | ≥ 800 | | **604.8** | |
-| Least overlap of adjacent bands, % | ≥ 20 | 335.6 | 277.5 | 418.6 |
-| Highest frequency at any code, MHz | ≤ 1500 | 831.6 | 809.7 | 857.8 |
-| Smallest carry step of the fine bank, LSB | ≥ 1 | 1.054 | 1.065 | **0.978** |
+| Lowest band frequency, fine code 255, MHz | ≤ 600 | 411.0 | 331.0 | 507.1 |
+| Highest band frequency, fine code 0, MHz | ≥ 800 | 938.9 | 822.4 | 1064.6 |
+| The same at the slow corner at -40 °C, MHz | ≥ 800 | | **616.6** | |
+| Least overlap of adjacent bands, % | ≥ 20 | 311.6 | 242.6 | 418.3 |
+| Highest frequency at any code, MHz | ≤ 1500 | 938.9 | 822.4 | 1064.6 |
+| Smallest carry step of the fine bank, LSB | ≥ 1 | 1.199 | 1.259 | 1.211 |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -15.56 ns of setup slack and 236 violating endpoints, on the filter's path to the FINE pins, the measurement average and the hop arithmetic.
 
