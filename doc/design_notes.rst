@@ -990,6 +990,7 @@ The narrower bank came from a short deck of 36 codes (0, 255, and the carries at
 - On the first bank, the model at tt (``signoff sim`` of the ``model`` bench with no mismatch samples, commit 638279f, schematic tables) fitted the DCO table from 403.4 to 922.4 MHz with a misfit of -0.365% at band 16, fine 128, and a pushing of 0.536 GHz/V. It locked in 17.22 us, with a DTC gain error of 0.106%, settling in 8.88 us, a worst spur of -38.38 dBc, 80.17 ps of jitter (87 ps before) and no failed assertion, in 6.48 CPU minutes. The whole loop on transistors was not run on this bank.
 - On the narrower bank (commit 103ef17, same command) the model at tt fitted the DCO table from 411.3 to 938.9 MHz with a misfit of -0.297% at band 16, fine 128, and a pushing of 0.548 GHz/V. It locked in 17.1 us, with a DTC gain error of 0.218%, settling in 9.335 us, a worst spur of -38.73 dBc, 84.44 ps of jitter and no failed assertion, in 7.96 CPU minutes. The whole loop on transistors, ``make drift`` and ``make crossings`` were not run on this bank.
 - ``tests/faults/dco_band_swap.patch`` still applies to the new cell (its last context line follows the new fine bank comment). On a copy at slow, the band sweep of the bench alone (the scan left out, schematic) gave a least band overlap of -100% at bands 15 and 16, so ``band_overlap`` still fails under it.
+- On commit 103ef17 the patch still applies, and the same check at slow (the scan left out, overlap read from the sweep file) again gave -100% at bands 15 and 16.
 - The loop bench's DCO presets (``funsync/loop.py``) take a parabola through fine codes 64, 128 and 192 and then a secant over 16 codes around the estimate. The new bank falls steadily through every code, so neither needed a change, and a secant of 16 codes always spans one upper-bit carry and the average of the lower ones.
 - The scan costs most of the bench: 889 to 952 CPU s a corner on the first bank, with two runs sharing the machine, against the 3 CPU minutes that the sign-off time budget gives the dco bench. The bench also runs at -40 °C for ``band_high_cold``, in the band-swap fault's reruns and at the crossings, none of which reads the scan.
 - We tried two cheaper scans on the short deck at slow on commit 103ef17, against the same deck at 10 ps (137 CPU s). At 20 ps steps (86 s) the carries moved by up to 0.2 LSB (code 242 from 1.387 to 1.188, code 254 from 1.385 to 1.551). At 10 ps with a 1 ns settle, four cycles read and a 7.5 ns hold (107 s) the smallest carry moved by 0.02 LSB but the unit carries by up to 0.1 LSB (code 128 from 1.765 to 1.667), so the larger code changes had not settled. Both steps at 20 ps with the shorter hold misread two codes. The bench keeps its 10 ps scan. A bench of its own for the scan, with a short band search, would leave it out of the four dco runs of a sign-off that never read it (slow at -40 °C and the fault's three reruns), but not cut the three that do.
