@@ -224,7 +224,7 @@ The mode register (0x04) is zero after reset, which selects normal fractional-N 
      - 0 = 4 MHz, 1 = 2 MHz, 2 = 1 MHz (3 is read as 1 MHz).
    * - 6
      - cal_freeze
-     - K_REF keeps its value, and lock no longer waits for the DTC gain to settle. A busy channel can then lock with a DTC gain up to about 10% off, which the TDC window alone admits.
+     - K_REF keeps its value, and lock no longer waits for the DTC gain to settle. In the model at tt, a busy channel started from reset with cal_freeze and the reset K_REF_PRESET did not lock.
    * - 7
      - out_en_force
      - OUT_EN is held high.
