@@ -35,6 +35,10 @@ MISFIT_LIMIT = 0.005         # of the DCO table at its check code
 MISSED_READINGS = 1          # of the gate sweep, judged at the TDC pins
 GAIN_WINDOW = 64             # loop cycles in each DTC gain estimate
 JITTER_FCW = 15.93
+# Busy channels near an integer and at one half, each started from reset on itself
+RESET_LOCK_CHANNELS = (13.5, 13.96, 15.96)
+RESET_SPUR_CHANNELS = (15.99, 13.02)
+RESET_SETTLE = 250           # cycles after the same-channel load, so that the record starts near 115 us
 # The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
 # L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter: sigma^2 = L(f) f^2 / f0^3.
 DCO_NOISE_DBC = -93.0
@@ -214,19 +218,20 @@ def spur_channels():
     return channels
 
 
-def search_spurs(channel, records):
+def search_spurs(channel, records, name=None):
     """Worst line of the channel's phase spectrum from SPUR_LOW to SPUR_HIGH, logged with the lines
     near it and the lowest frequency that the records resolve."""
+    name = name or f"FCW {channel:.3f}"
     result = model_measure.spur_search(records, SPUR_LOW, SPUR_HIGH)
     if result["low"] > SPUR_LOW * 1.001:
-        log(f"FCW {channel:.3f}: the records resolve lines only from {result['low'] / 1e3:.1f} kHz, "
+        log(f"{name}: the records resolve lines only from {result['low'] / 1e3:.1f} kHz, "
             f"so nothing from {SPUR_LOW / 1e3:g} kHz up to there was searched")
     lines = ", ".join(f"{level:.1f} dBc at {frequency / 1e6:.4f} MHz ({frequency / spur_offset(channel):.2f} "
                       "x offset)" for frequency, level in result["lines"][:4])
-    log(f"FCW {channel:.3f}: {len(result['lines'])} lines above the noise from {result['low'] / 1e3:.1f} kHz "
+    log(f"{name}: {len(result['lines'])} lines above the noise from {result['low'] / 1e3:.1f} kHz "
         f"to {SPUR_HIGH / 1e6:g} MHz" + (f", worst {lines}" if lines else "")
         + f"; the noise could hide a line up to {result['threshold']:.1f} dBc")
-    log(f"FCW {channel:.3f}: spur {result['level']:.1f} dBc, "
+    log(f"{name}: spur {result['level']:.1f} dBc, "
         + ("the noise threshold" if result["frequency"] is None else "its worst line"))
     return result["level"]
 
@@ -243,6 +248,20 @@ def gain_figures(trace, fcw, rise):
     judged = int(np.searchsorted(times, GAIN_TIME, side="right")) - 1
     settled = model_measure.settle_time(times, errors)
     return errors[judged], settled, times[-1]
+
+
+def lock_figure(name, events):
+    """Reset release to a lock that holds HOLD_CYCLES to the end of the run. A channel without one
+    must miss the row, so it reads the whole run."""
+    locked, held = held_lock(events)
+    if locked is None or held < HOLD_CYCLES / F_REF:
+        length = max(events[-1][1][-1] * 1e-9 - T_RELEASE, LOCK_TIMEOUT / F_REF)
+        log(f"{name}: no lock that holds {HOLD_CYCLES} cycles to the end of the run"
+            + ("" if locked is None else f" (the last held {held * 1e6:.2f} us from {locked * 1e6:.2f} us)")
+            + f", read as {length * 1e6:.1f} us")
+        return length
+    log(f"{name}: lock {locked * 1e6:.2f} us, held {held * 1e6:.1f} us to the end of the run")
+    return locked
 
 
 def run_models(corner, tables, rtl):
@@ -263,17 +282,7 @@ def run_models(corner, tables, rtl):
         events, assertions = run_model(binary, tables, out, arguments)
         failures += [f"FCW {fcw:g}: {line}" for line in assertions]
 
-        locked, held = held_lock(events)
-        if locked is None or held < HOLD_CYCLES / F_REF:
-            # a channel without a lock that holds must miss the row, so it reads the whole run
-            length = max(events[-1][1][-1] * 1e-9 - T_RELEASE, LOCK_TIMEOUT / F_REF)
-            log(f"FCW {fcw:g}: no lock that holds {HOLD_CYCLES} cycles to the end of the run"
-                + ("" if locked is None else f" (the last held {held * 1e6:.2f} us from {locked * 1e6:.2f} us)")
-                + f", read as {length * 1e6:.1f} us")
-            lock_times.append(length)
-        else:
-            log(f"FCW {fcw:g}: lock {locked * 1e6:.2f} us, held {held * 1e6:.1f} us to the end of the run")
-            lock_times.append(locked)
+        lock_times.append(lock_figure(f"FCW {fcw:g}", events))
 
         if fcw in CALIBRATION_CHANNELS:
             error, settled, end = gain_figures(out / "trace.txt", fcw, rise)
@@ -281,6 +290,36 @@ def run_models(corner, tables, rtl):
                 + (f"not settled by {end * 1e6:.1f} us" if settled is None else f"within 1% from {settled * 1e6:.2f} us"))
             gain_errors.append(abs(error))
             settle_times.append(end if settled is None else settled)
+
+    # FROM RESET ON THE CHANNEL
+    reset_locks, reset_gains, reset_spurs = [], [], []
+    for fcw in RESET_LOCK_CHANNELS:
+        binary = compile_model(folder, fcw, rtl)
+        out = folder / f"reset_{fcw:g}"
+        events, assertions = run_model(binary, tables, out, [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"])
+        failures += [f"FCW {fcw:g} from reset: {line}" for line in assertions]
+        reset_locks.append(lock_figure(f"FCW {fcw:g} from reset", events))
+
+    # K_REF is read at GAIN_TIME, and a load of the same channel then starts the spur record.
+    for fcw in RESET_SPUR_CHANNELS:
+        binary = compile_model(folder, fcw, rtl)
+        out = folder / f"reset_{fcw:g}"
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "hops.txt").write_text(f"{word(fcw)} {RESET_SETTLE} {SPUR_CYCLES}\n")
+        arguments = [f"+cycles={round(GAIN_TIME * F_REF)}", f"+timeout={LOCK_TIMEOUT}", f"+hops={out / 'hops.txt'}"]
+        events, assertions = run_model(binary, tables, out, arguments)
+        failures += [f"FCW {fcw:.3f} from reset: {line}" for line in assertions]
+        k_ref, read_at = [values for name, values in events if name == "k_ref"][0]
+        reference = model_measure.table_k_ref(rise, fcw)
+        error = 100 * (k_ref / 8 / reference - 1)
+        log(f"FCW {fcw:.3f} from reset: K_REF {k_ref / 8:.1f} at {read_at * 1e-3 - T_RELEASE * 1e6:.1f} us against "
+            f"{reference:.1f} codes a reference period in the DTC table, {error:+.2f}%")
+        reset_gains.append(abs(error))
+        if not lock_kept(events):
+            failures.append(f"FCW {fcw:.3f} from reset: no lock held through the spur record")
+        edges = model_measure.read_edges(out / "ckv_0.txt")
+        log(f"FCW {fcw:.3f} from reset: record from {edges[0] * 1e6 - T_RELEASE * 1e6:.1f} us")
+        reset_spurs.append(search_spurs(fcw, [(edges, word(fcw) / 2**16)], f"FCW {fcw:.3f} from reset"))
 
     # SPURS
     # Each channel has a run of its own that calibrates on FCW 15.7 and then hops once, because
@@ -311,7 +350,9 @@ def run_models(corner, tables, rtl):
             spurs.append(search_spurs(channel, [(edges, word(channel) / 2**16)]))
 
     figures = {"lock_us": max(lock_times) * 1e6, "dtc_gain_error_pct": max(gain_errors),
-               "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs)}
+               "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs),
+               "reset_lock_us": max(reset_locks) * 1e6, "reset_gain_error_pct": max(reset_gains),
+               "reset_spur_dbc": max(reset_spurs)}
     return figures, jitter_spurs, failures
 
 

@@ -215,6 +215,22 @@ def dtc_gain_errors(codes, fcw, delays, window=64, f_ref=F_REF):
     return np.array(errors)
 
 
+def table_k_ref(delays, fcw, f_ref=F_REF):
+    """DTC codes a reference period that the delay table gives on the channel: one DCO period over
+    the slope of the least-squares line through the codes from zero to one DCO period, times FCW."""
+    delays = _vector(delays, "delays")
+    fcw = _scalar(fcw, "fcw")
+    period = 1.0 / (fcw * _scalar(f_ref, "f_ref"))
+    span = delays - delays[0]
+    if not span[-1] >= period:
+        raise MeasureError(f"the delay table spans {span[-1] * 1e9:.3f} ns, short of one DCO period")
+    top = int(np.searchsorted(span, period)) + 1
+    if top < 8 or np.any(np.diff(delays[:top]) <= 0):
+        raise MeasureError("the delay table must rise over at least 8 codes up to one DCO period")
+    slope = np.polyfit(np.arange(top), delays[:top], 1)[0]
+    return period / slope * fcw
+
+
 def settle_time(times, errors, tolerance=1.0):
     """Time after which every error stays within tolerance, or None if the last one is outside."""
     times = _vector(times, "times")

@@ -5,7 +5,7 @@ import pytest
 
 from funsync.measure import MeasureError
 from funsync.model_measure import (dtc_gain_errors, phase_error, read_edges, settle_time, spur_levels,
-                                   spur_search, tone_dbc)
+                                   spur_search, table_k_ref, tone_dbc)
 
 CASES = Path(__file__).parent / "cases"
 F_REF = 50e6
@@ -205,3 +205,19 @@ def test_settle_time():
     assert settle_time(times, [5, 3, 0.5, 2, 0.2, 0.1]) == 4.0
     assert settle_time(times, [0.5, 0.2, 0.1, 0.1, 0.1, 0.1]) == 0.0
     assert settle_time(times, [0.5, 0.2, 0.1, 0.1, 0.1, 3]) is None
+
+
+def test_table_k_ref():
+    # a linear 5 ps table: 20 ns over 5 ps is 4000 codes a reference period on any channel
+    delays = 1e-9 + np.arange(512) * 5e-12
+    assert table_k_ref(delays, 15.99) == pytest.approx(4000, rel=1e-9)
+    assert table_k_ref(delays, 13.02) == pytest.approx(4000, rel=1e-9)
+
+
+def test_table_k_ref_short_or_falling_table():
+    with pytest.raises(MeasureError):
+        table_k_ref(np.arange(100) * 5e-12, 12.0)
+    falling = np.arange(512) * 5e-12
+    falling[20] = falling[10]
+    with pytest.raises(MeasureError):
+        table_k_ref(falling, 15.99)
