@@ -471,6 +471,7 @@ snapshot and tdc
 - The VPA latches are transparent while CKVS is high and take the counter bits as it falls with CKV, half a CKV period after the edge that the counter counted. The bench now prints ``count_margin_ps``, the smallest time over the sweep from the closing of a VPA latch (its enable through half the supply) to the nearest transition of any of the five counter bits. It is 509.7, 449.6 and 555.2 ps at tt, slow and fast (commit 1d66b20, schematic). The row ``snapshot_count_margin`` in ``signoff/funsync.toml`` holds it to at least 100 ps. That covers the latch's setup at every corner, which is 61, 94 and 43 ps at tt, slow and fast for a falling bit (39, 61 and 24 ps for a rising one), from one-off runs of one latch with its enable inverters and four more latches on the enable, the bit stepped in 2.5 ps steps over 400 ps around the close (schematic, not kept). The latch has no hold time, since a bit that switched after the close was never taken.
 - Before that row, a counter clocked half a CKV period late (a planted copy at tt) gave no error, because the samples landed on the counter's transitions but resolved consistently. The same fault is now kept as ``tests/faults/snapshot_late_counter.patch``. On a copy at tt (commit 1d66b20) it gave 0 errors and a count margin of 60.4 ps, and ``snapshot_count_margin`` failed. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught by ``snapshot_timing`` earlier. A ``[[fault]]`` entry runs the snapshot bench again at all three corners in a copy of the project after every row, about 1,400 CPU s (the sum of the three runs below), against 693 s for the three faults listed now, so the patch is not listed there. ``tests/test_snapshot_post.py`` reads the margin from short records of the clean and the planted run instead.
 - We also drove CKV through a copy of the DCO's output stage (the 0.84/0.42 um and 2/1 um inverters of ``circuits/dco.sp``) into the loop's load on CKV, in place of the kit inv_2 into 8 fF (a working version of the deck on commit 8b01953, ``signoff sim`` runs, schematic). CKV then reached its pin 52 and 36 ps later at tt and fast, where the snapshot still counted 0 errors and the count margin fell to 472.7 and 499.3 ps. At slow it counted one error: at 800 MHz a CKV edge 14.5 ps past the gate threshold, just outside the 10 ps decision window, gave a CKVS 20.4 ps late against the 20 ps that the bench allows there, and the count margin fell to 382.1 ps. The copy's input is the bench's 40 ps source edge, sharper than the ring node that drives the stage in the DCO. The deck keeps the inv_2 until that case is understood, and the case stands in ``signoff/pending``.
+- The two CKR retimer flip-flops (``Xretime1`` and ``Xretime2``) have no reset, and the DCO holds CKV low while DCO_EN is low, so a power-up state of 1 lets CKR follow FREF_DLY from reset release. The logic counts its configuration cycles on CKR and starts the band search, or the stored start's DTC code search, without waiting for DCO_EN, so its first step counts with the DCO off. The model's snapshot takes this state from ``RETIME_START``, and the TDC word it holds until the first CKVS from ``TDC_WORD_START``. With the retimers high, the model bench on schematic tables at fast (the runs ``retime_high_12`` and ``retime_high_12.3`` of ``python3 -m funsync.model_bench --tables``, commit d817e11 with these options, model) first locked FCW 12.0 at 46.72 us and held it only 5.87 us to the end of the run, and 12.3 never locked in 52.59 us, against 17.40 and 18.64 us with the retimers low. The two runs alone on schematic tables at slow locked within 0.5 us of their times with the retimers low. In the case ``stored_retime_high`` of ``python3 -m funsync.logic_bench`` (same commit, model, tt tables, TDC word 1) the code search ended on the held word, STORED_MISS rose 0.32 us after reset release and the loop locked at 16.06 us, against 2.66 us with the retimers low. With the TDC word at 0 the same case locked at 2.42 us, because no reading ends the search before the first CKVS. Every run with the retimers high counted 17 CKR edges while DCO_EN was low. The fix is still to come, and the rows ``lock_retime_high`` and ``stored_lock_retime_high`` keep these starts.
 
 dtc
 ~~~

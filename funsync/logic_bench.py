@@ -75,6 +75,7 @@ CASES = {
     "stored_reset": (15.7, 0x100, None),
     "stored_supply_40": (15.7, 0x100, None),
     "stored_load_ramp": (15.7, 0x100, None),
+    "stored_retime_high": (15.7, 0x100, None),
     "stored_relock_12.0": (12.0, 0, None),
     "load_same": (15.7, 0, None),
 }
@@ -94,7 +95,15 @@ STORED = {
     "stored_reset": (0.0, 1.0, None, 0.0),
     "stored_supply_40": (0.0, 1.0, None, 0.040),
     "stored_load_ramp": (0.0, 1.0, None, 0.030),
+    "stored_retime_high": (0.0, 1.0, None, 0.0),
 }
+
+# Stored starts whose snapshot powers up with both CKR retimers high and the TDC outputs at a reading
+# of 1. The code search ends on any TDC word other than all zeros or all ones, and the TDC holds its
+# power-up word until the first CKVS. A start without a lock reads as the whole wait of the case, so
+# that it misses its row.
+RETIME_HIGH = {"stored_retime_high": (("RETIME_START", 1), ("TDC_WORD_START", 1))}
+STORED_WAIT_US = 40.0
 
 
 # SUPPLY SLEW
@@ -345,6 +354,11 @@ def run_case(name, binary, tables, extra, folder):
     return name, count, misses, cpu, float(start.group(1)) if start else None
 
 
+def retime_lock(results):
+    """Worst reset release to LOCK in us over the stored starts with the retimers high."""
+    return max(STORED_WAIT_US if start is None else start for name, _, _, _, start in results if name in RETIME_HIGH)
+
+
 def run(directory, rtl):
     directory.mkdir(parents=True, exist_ok=True)
     periods, delays, blocks = read_tables(TABLES)
@@ -366,6 +380,8 @@ def run(directory, rtl):
     for name, (fcw, mode, variant) in CASES.items():
         folder = directory / "tables" / (f"{variant[0]}_{variant[1]:g}" if variant else "tt")
         parameters, extra = stored_arguments(name, fcw, folder) if name in STORED else ((), [])
+        if name in RETIME_HIGH:
+            parameters += RETIME_HIGH[name]
         arguments[name] = extra
         if (fcw, mode, parameters) not in binaries:
             binaries[fcw, mode, parameters], seconds = compile_bench(directory, fcw, mode, rtl, parameters)
@@ -392,6 +408,7 @@ def run(directory, rtl):
     failed = [name for name, count, _, _, _ in results if count]
     if failed:
         print("failing cases: " + ", ".join(failed))
+    print(f"retime_high_stored_lock_us = {retime_lock(results):.4g}")
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"failures = {failures}")
     return 0

@@ -39,6 +39,9 @@ JITTER_FCW = 15.93
 RESET_LOCK_CHANNELS = (13.5, 13.96, 15.96)
 RESET_SPUR_CHANNELS = (15.99, 13.02)
 RESET_SETTLE = 250           # cycles after the same-channel load, so that the record starts near 115 us
+# Full starts with both CKR retimers of the snapshot powered up high
+RETIME_CHANNELS = (12.0, 12.3)
+RETIME_HIGH = (("RETIME_START", 1),)
 # The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
 # L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter: sigma^2 = L(f) f^2 / f0^3.
 DCO_NOISE_DBC = -93.0
@@ -124,11 +127,15 @@ def word(fcw):
     return int(round(fcw * 2**16))
 
 
+def binary_name(fcw, parameters=()):
+    return "_".join([f"model_{word(fcw)}"] + [f"{name.lower()}_{value}" for name, value in parameters]) + ".vvp"
+
+
 def compile_model(folder, fcw, rtl, parameters=()):
     # the table package comes first, because the logic's own stub or bench may use it
     sources = [str(ROOT / name) for name in MODEL]
     sources += sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
-    binary = folder / f"model_{word(fcw)}.vvp"
+    binary = folder / binary_name(fcw, parameters)
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "funsync_model_tb",
                f"-Pfunsync_model_tb.FCW_RESET={word(fcw)}"]
     command += [f"-Pfunsync_model_tb.{name}={value}" for name, value in parameters] + sources
@@ -291,6 +298,15 @@ def run_models(corner, tables, rtl):
             gain_errors.append(abs(error))
             settle_times.append(end if settled is None else settled)
 
+    # RETIMERS HIGH AT POWER-UP
+    retime_locks = []
+    for fcw in RETIME_CHANNELS:
+        binary = compile_model(folder, fcw, rtl, RETIME_HIGH)
+        out = folder / f"retime_high_{fcw:g}"
+        events, assertions = run_model(binary, tables, out, [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"])
+        failures += [f"FCW {fcw:g} with the retimers high: {line}" for line in assertions]
+        retime_locks.append(lock_figure(f"FCW {fcw:g} with the retimers high", events))
+
     # FROM RESET ON THE CHANNEL
     reset_locks, reset_gains, reset_spurs = [], [], []
     for fcw in RESET_LOCK_CHANNELS:
@@ -352,7 +368,7 @@ def run_models(corner, tables, rtl):
     figures = {"lock_us": max(lock_times) * 1e6, "dtc_gain_error_pct": max(gain_errors),
                "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs),
                "reset_lock_us": max(reset_locks) * 1e6, "reset_gain_error_pct": max(reset_gains),
-               "reset_spur_dbc": max(reset_spurs)}
+               "reset_spur_dbc": max(reset_spurs), "retime_high_lock_us": max(retime_locks) * 1e6}
     return figures, jitter_spurs, failures
 
 

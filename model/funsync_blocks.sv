@@ -176,8 +176,10 @@ endmodule
 
 // SNAPSHOT GATE, CKR RETIMER, VPA SAMPLE AND FLASH TDC
 module funsync_model_snapshot #(
-    parameter real   CKVS_DELAY = 0.05,    // ns, CKV to CKVS
-    parameter real   TDC_DELAY  = 0.15     // ns, CKVS to the TDC outputs
+    parameter real        CKVS_DELAY     = 0.05,  // ns, CKV to CKVS
+    parameter real        TDC_DELAY      = 0.15,  // ns, CKVS to the TDC outputs
+    parameter bit         RETIME_START   = 1'b0,  // power-up state of both CKR retimer flip-flops
+    parameter logic [7:0] TDC_WORD_START = 8'd0   // TDC outputs from power-up to the first CKVS
 ) (
     input  logic       fref_dly,
     input  logic       ckv,
@@ -196,6 +198,7 @@ module funsync_model_snapshot #(
     logic    armed;
     logic    sampling;
     int      retime;           // CKV rising edges since CKVS, 0 when idle
+    int      stale;            // CKV rising edges still due before the retimers drop a high power-up state
 
     function automatic logic [7:0] thermometer(input real delay);
         thermometer = 8'd0;
@@ -213,15 +216,21 @@ module funsync_model_snapshot #(
         gate_delay = 0.0;
         ckr        = 1'b0;
         vpa      = 5'd0;
-        tdc      = 8'd0;
+        tdc      = TDC_WORD_START;
         armed    = 1'b0;
         sampling = 1'b0;
         retime   = 0;
+        stale    = RETIME_START ? 2 : 0;
     end
 
+    // The retimers have no reset and the DCO holds CKV low while it is off, so a high power-up
+    // state lets CKR follow FREF_DLY until two CKV edges have passed. The FREF_DLY path through
+    // the CKR gate is not in the tables, so it takes the retimer's CKR delay.
     always @(posedge fref_dly) begin
         gate_time = $realtime;
         armed     = 1'b1;
+        if (stale > 0)
+            ckr <= #(ckr_delay) 1'b1;
     end
 
     always @(negedge fref_dly) begin
@@ -230,7 +239,15 @@ module funsync_model_snapshot #(
     end
 
     // GATE AND RETIMER
+    // At the first CKV edge the second retimer takes the first one's high state, and at the second
+    // the done flag's low of the first edge, so CKR falls until the gate's own retime raises it.
     always @(posedge ckv) begin
+        if (stale > 0) begin
+            stale = stale - 1;
+            if (stale == 0)
+                ckr <= #(ckr_delay) 1'b0;
+        end
+
         if (retime > 0) begin
             retime = retime + 1;
             if (retime == 3) begin

@@ -9,7 +9,9 @@ module funsync_logic_tb #(
     parameter logic [15:0] K_REF_RESET    = 16'd29408,
     parameter logic [15:0] DCO_GAIN_RESET = 16'd34871,
     parameter logic [15:0] STEP_UP_RESET  = 16'hdff7,
-    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
+    parameter bit          RETIME_START   = 1'b0,
+    parameter logic [7:0]  TDC_WORD_START = 8'd0
 ) ();
 
     localparam real T_REF     = 20.0;       // ns
@@ -42,7 +44,9 @@ module funsync_logic_tb #(
         .K_REF_RESET    (K_REF_RESET),
         .DCO_GAIN_RESET (DCO_GAIN_RESET),
         .STEP_UP_RESET  (STEP_UP_RESET),
-        .STEP_DOWN_RESET (STEP_DOWN_RESET)
+        .STEP_DOWN_RESET (STEP_DOWN_RESET),
+        .RETIME_START   (RETIME_START),
+        .TDC_WORD_START (TDC_WORD_START)
     ) dut (
         .fref          (fref),
         .rst_n         (rst_n),

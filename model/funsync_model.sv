@@ -20,7 +20,9 @@ module funsync_model #(
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
     parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
-    parameter int          FCW_CYCLES      = 16     // reference cycles of the frequency check at OUT_EN
+    parameter int          FCW_CYCLES      = 16,    // reference cycles of the frequency check at OUT_EN
+    parameter bit          RETIME_START    = 1'b0,  // power-up state of the snapshot's CKR retimers
+    parameter logic [7:0]  TDC_WORD_START  = 8'd0   // TDC outputs from power-up to the first CKVS
 ) (
     input  logic        fref,
     input  logic        rst_n,
@@ -119,7 +121,10 @@ module funsync_model #(
         .fref_dly (fref_dly)
     );
 
-    funsync_model_snapshot snapshot (
+    funsync_model_snapshot #(
+        .RETIME_START   (RETIME_START),
+        .TDC_WORD_START (TDC_WORD_START)
+    ) snapshot (
         .fref_dly (fref_dly),
         .ckv      (ckv),
         .count    (count),

@@ -11,7 +11,8 @@ module funsync_model_tb #(
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter real         T_REF           = 20.0,       // ns
     parameter real         T_RELEASE       = 100.0,      // ns, reset release
-    parameter real         T_SCLK          = 100.0       // ns
+    parameter real         T_SCLK          = 100.0,      // ns
+    parameter bit          RETIME_START    = 1'b0
 ) ();
 
     logic        fref;
@@ -37,7 +38,8 @@ module funsync_model_tb #(
         .INTEGRAL_RESET  (INTEGRAL_RESET),
         .K_REF_RESET     (K_REF_RESET),
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
-        .DCO_GAIN_RESET  (DCO_GAIN_RESET)
+        .DCO_GAIN_RESET  (DCO_GAIN_RESET),
+        .RETIME_START    (RETIME_START)
     ) dut (
         .fref          (fref),
         .rst_n         (rst_n),

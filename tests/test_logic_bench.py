@@ -3,9 +3,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from funsync.logic_bench import (K_REF_RESET, T_REF, band_steps, dco_with_gain, dtc_step, mean_gain, parse_case,
-                                 ramp_arguments, read_tables, scale_dtc, step_word, stored_values, supply_slew,
-                                 variant_tables)
+from funsync import logic_bench
+from funsync.logic_bench import (K_REF_RESET, RETIME_HIGH, STORED, STORED_WAIT_US, T_REF, band_steps, dco_with_gain,
+                                 dtc_step, mean_gain, parse_case, ramp_arguments, read_tables, retime_lock, scale_dtc,
+                                 step_word, stored_values, supply_slew, variant_tables)
 from funsync.spice import SimulationError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -172,3 +173,16 @@ def test_stored_values_out_of_range_fails():
     periods, delays = linear_tables()
     with pytest.raises(SimulationError, match="no band reaches"):
         stored_values(periods, delays, 30.0, 610e6)
+
+
+# RETIMERS HIGH
+def test_retime_cases_are_stored_starts_with_the_retimers_high():
+    for name, parameters in RETIME_HIGH.items():
+        assert name in logic_bench.CASES and name in STORED
+        assert dict(parameters)["RETIME_START"] == 1
+
+
+def test_retime_lock_takes_the_worst_and_a_miss_as_the_whole_wait():
+    name = next(iter(RETIME_HIGH))
+    assert retime_lock([(name, 19, [], 1.5, 16.06), ("stored_271", 0, [], 1.5, 2.66)]) == 16.06
+    assert retime_lock([(name, 3, [], 1.5, None)]) == STORED_WAIT_US

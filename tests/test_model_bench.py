@@ -5,8 +5,8 @@ import pytest
 
 import funsync
 from funsync import model_blocks
-from funsync.model_bench import (F_REF, GAIN_TIME, T_RELEASE, gain_figures, held_lock, lock_kept, read_events,
-                                 spur_channels, spur_offset, table_faults, word)
+from funsync.model_bench import (F_REF, GAIN_TIME, RETIME_HIGH, T_RELEASE, binary_name, gain_figures, held_lock,
+                                 lock_kept, read_events, spur_channels, spur_offset, table_faults, word)
 from funsync.spice import SimulationError
 
 START = """fcw_refused 0 1.000000
@@ -155,3 +155,9 @@ def test_spur_channels_and_offsets():
     for channel, offset in zip(channels, np.repeat(offsets, 2)):
         assert spur_offset(channel) == pytest.approx(offset, abs=F_REF / 2**17)
         assert 12 * 2**16 < word(channel) < 16 * 2**16
+
+
+# BINARIES
+def test_binary_names_its_parameters():
+    assert binary_name(12.0) == "model_786432.vvp"
+    assert binary_name(12.0, RETIME_HIGH) == "model_786432_retime_start_1.vvp"
