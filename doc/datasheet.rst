@@ -438,6 +438,8 @@ BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] dri
 
 The highest band at fine code 0 reaches 939, 822 and 1065 MHz at tt, slow and fast, and 617 MHz at slow and -40 °C.
 
+Two more crossings of the supply and temperature range miss the 600 to 800 MHz range as well. With fast devices and low-resistance passives at 1.89 V and 125 °C the lowest band at fine code 255 runs at 637 MHz, and with typical devices at 1.71 V and -40 °C the highest band at fine code 0 reaches only 729 MHz. Adjacent bands still overlap by 531% and 257% of a band step there. These figures come from ``signoff sim`` of the dco bench at each crossing on commit fef78d6 (schematic).
+
 Supply pushing and drift
 ------------------------
 
@@ -595,4 +597,4 @@ The figures come from the sign-off run of commit 1fca52e. Transistor figures are
      - 344 to 982
      - 555 to 1272
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. The band range also misses at two further crossings of supply and temperature (see Oscillator banks). These stand open, with their causes, in the project's pending list.

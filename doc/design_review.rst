@@ -209,7 +209,7 @@ Findings
      - The range misses at both temperature crossings. Slow devices with high-resistance passives at -40 °C reach only 744 MHz. Fast devices with low-resistance passives at 125 °C and 1.89 V gave 700 to 1476 MHz, so 600 MHz is out of reach and the top is 1.6% under the 1500 MHz ceiling.
      - Serious
      - A starving-current trim that moves the current either way from its middle code, set by the band search, and rows at the hot fast crossing.
-     - Not built yet. ``band_high_cold`` (``signoff/pending``) and rows at the hot fast crossing
+     - Not built yet. ``band_high_cold``, ``band_low_hot`` and ``band_high_low_supply`` stand in ``signoff/pending``
    * - 40
      - Band tracking waited for the integrator. During a supply ramp FINE, with its proportional path, reached 255 before the first band step.
      - Minor

@@ -47,13 +47,15 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
+The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps. The rows at the fast corner at 125 °C and at tt with 1.71 V and -40 °C come from `signoff sim` of the dco bench at each crossing on commit fef78d6 (schematic), where adjacent bands overlap by 531% and 257% of a band step.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Lowest band frequency, fine code 255, MHz | ≤ 600 | 411.0 | 331.0 | 507.1 |
+| The same at the fast corner at 125 °C, MHz | ≤ 600 | | | **637.3** |
 | Highest band frequency, fine code 0, MHz | ≥ 800 | 938.9 | 822.4 | 1064.6 |
 | The same at the slow corner at -40 °C, MHz | ≥ 800 | | **616.6** | |
+| The same at tt with 1.71 V and -40 °C, MHz | ≥ 800 | **729.2** | | |
 | Least overlap of adjacent bands, % | ≥ 20 | 311.6 | 242.6 | 418.3 |
 | Highest frequency at any code, MHz | ≤ 1500 | 938.9 | 822.4 | 1064.6 |
 | Smallest carry step of the fine bank, LSB | ≥ 1 | 1.199 | 1.259 | 1.211 |
