@@ -387,7 +387,7 @@ module funsync_logic_tb #(
 
     // A load during start-up. The FCW words go first and the LOAD frame stops before its last edge,
     // which is sent when the sequence reaches the step under test, because a frame lasts 2.5 us.
-    localparam int AT_CALIBRATION = 0;      // calibration channel acquiring
+    localparam int AT_CALIBRATION = 0;      // calibration channel before its gain is measured
     localparam int AT_HOP         = 1;      // gain measured, still on the calibration channel
     localparam int AT_MEASURE     = 2;      // gain measurement with BAND on its upper neighbour
     localparam int AT_GEARS       = 3;
@@ -419,8 +419,8 @@ module funsync_logic_tb #(
 
         forever begin
             @(posedge dut.ckr);
-            if (step == AT_CALIBRATION && dut.logic_top.state == 3'd3 && dut.logic_top.calibration_channel &&
-                !dut.logic_top.measured && dut.logic_top.count >= 9'd100)
+            if (step == AT_CALIBRATION && dut.logic_top.calibration_channel && !dut.logic_top.measured &&
+                ((dut.logic_top.state == 3'd3 && dut.logic_top.count >= 9'd60) || dut.logic_top.state == 3'd4))
                 break;
             if (step == AT_HOP && dut.logic_top.measured && dut.logic_top.fcw_work != FCW_RESET)
                 break;
@@ -448,12 +448,13 @@ module funsync_logic_tb #(
                  word_mhz(word), (load_time - T_RELEASE) / 1000.0, state_at_load, channel_at_load,
                  measured_at_load, measure_at_load);
         case (step)
-            AT_CALIBRATION: where = "on the calibration channel, acquiring";
+            AT_CALIBRATION: where = "on the calibration channel, before its gain is measured";
             AT_HOP:         where = "on the calibration channel after its gain measurement";
             AT_MEASURE:     where = "in the gain measurement on the upper band";
             default:        where = "in the gears";
         endcase
-        check(step == AT_CALIBRATION ? (state_at_load == 3'd3 && channel_at_load && !measured_at_load) :
+        check(step == AT_CALIBRATION ? ((state_at_load == 3'd3 || state_at_load == 3'd4) && channel_at_load &&
+                                        !measured_at_load) :
               step == AT_HOP         ? (measured_at_load && work_at_load != FCW_RESET) :
               step == AT_MEASURE     ? (state_at_load == 3'd4 && measure_at_load == 3'd3) :
                                        state_at_load == 3'd5,

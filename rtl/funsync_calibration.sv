@@ -2,7 +2,8 @@
 module funsync_calibration #(
     parameter logic [15:0] K_REF_LOW  = 16'd16384,  // 2048 codes a reference period, 13.3
     parameter logic [15:0] K_REF_HIGH = 16'd49152,  // 6144
-    parameter int          MEAN_SHIFT = 6           // running means over 2^MEAN_SHIFT reference cycles
+    parameter int          MEAN_SHIFT = 6,          // running means over 2^MEAN_SHIFT reference cycles
+    parameter int          FAST_SHIFT = 4
 ) (
     input  logic               ckr,
     input  logic               rst_n,
@@ -17,6 +18,7 @@ module funsync_calibration #(
     input  logic        [15:0] tdc_gain_seed, // 0.16
     input  logic               enable,        // an update is allowed this cycle
     input  logic               hold_centred,  // freeze while the TDC's mean is off mid-scale
+    input  logic               fast_mean,     // compare with the mean over 2^FAST_SHIFT cycles
     input  logic        [3:0]  step_shift,    // update is K_DTC >> step_shift
     input  logic               sample,        // a phase reading this cycle
     input  logic signed [15:0] phe,           // 6.10, DCO periods
@@ -137,6 +139,27 @@ module funsync_calibration #(
     assign phe_high_carry = phe_kept[PHE_SUM-1:11] + phe_wide[PHE_SUM-1:11] + 1'b1;
     assign tdc_kept   = tdc_sum - (tdc_sum >>> MEAN_SHIFT);
 
+    // A calibration from far off moves the loop's centre faster than the long mean follows, and a
+    // mean left below every reading makes each sign follow the fraction alone. The short mean is
+    // used there instead.
+    localparam int FAST_SUM = 16 + FAST_SHIFT;
+
+    logic signed [FAST_SUM-1:0] fast_sum;
+    logic signed [15:0]         fast_value;
+    logic signed [15:0]         mean;
+
+    assign fast_value = 16'(fast_sum >>> FAST_SHIFT);
+    assign mean       = fast_mean ? fast_value : phe_mean;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            fast_sum <= '0;
+        else if (apply)
+            fast_sum <= '0;
+        else if (sample)
+            fast_sum <= fast_sum - (fast_sum >>> FAST_SHIFT) + FAST_SUM'(phe);
+    end
+
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             phe_sum <= '0;
@@ -175,13 +198,13 @@ module funsync_calibration #(
 
     // The mean and the dead zone are added before the reading arrives, so the reading meets only compares.
     assign dead_zone   = $signed({7'd0, tdc_gain_q[15:7]} + 17'd1);  // half a stage in 6.10, at least 1
-    assign zone_top    = 18'(phe_mean) + 18'(dead_zone);
-    assign zone_bottom = 18'(phe_mean) - 18'(dead_zone);
+    assign zone_top    = 18'(mean) + 18'(dead_zone);
+    assign zone_bottom = 18'(mean) - 18'(dead_zone);
     assign centred   = tdc_sum <= TDC_LIMIT && tdc_sum >= -TDC_LIMIT;
     assign window    = (fraction < 16'h4000) || (fraction >= 16'hc000);
     assign attempt   = enable && window;
     assign update    = attempt && (centred || !hold_centred) && (18'(phe) >= zone_top || 18'(phe) <= zone_bottom);
-    assign increase  = (phe < phe_mean) == fraction[15];
+    assign increase  = (phe < mean) == fraction[15];
     assign at_top    = k_ref_q >= K_REF_HIGH;
     assign at_bottom = k_ref_q <= K_REF_LOW;
     // The failure count takes a band of 1/64 at each limit, because a K_REF held at its limit still

@@ -52,6 +52,7 @@ module funsync_logic #(
     // TIMING IN REFERENCE CYCLES
     localparam logic [8:0] ACQUIRE_CAL   = 9'd200;   // 4 MHz gear with calibration
     localparam logic [8:0] ACQUIRE_PLAIN = 9'd50;
+    localparam logic [8:0] ACQUIRE_SLEWED = 9'd100;  // calibration channel once K_REF has stopped slewing
     localparam logic [8:0] GEAR_2MHZ     = 9'd100;
     localparam logic [8:0] GEAR_1MHZ     = 9'd150;
     localparam logic [8:0] SETTLE        = 9'd12;    // least settling of a gain measurement step
@@ -72,11 +73,16 @@ module funsync_logic #(
     localparam logic [7:0]         FINE_HIGH_EDGE = 8'd239;
 
     function automatic logic near_integer(input logic [15:0] frac);
-        near_integer = frac != 16'd0 && (frac < 16'h0800 || frac > 16'hf800);
+        near_integer = frac != 16'd0 && (frac < 16'h2000 || frac > 16'he000);
     endfunction
 
     function automatic logic busy_fraction(input logic [15:0] frac);
         busy_fraction = frac != 16'd0 && !near_integer(frac);
+    endfunction
+
+    // Within 1/32 of an integer the fraction ramps too slowly for the 1 MHz gear to leave a gain error
+    function automatic logic trackable(input logic [15:0] frac);
+        trackable = frac >= 16'h0800 && frac <= 16'hf800;
     endfunction
 
     // REGISTER BLOCK
@@ -629,6 +635,7 @@ module funsync_logic #(
     logic               hold;
     logic [3:0]         full_run;
     logic [3:0]         full_limit;
+    logic               continuous;      // the phase has been aligned and is followed cycle by cycle
     logic               slip_lead;
     logic               slip_lag;
     logic               full_lead;       // CKV leads past the TDC's range
@@ -650,14 +657,17 @@ module funsync_logic #(
                            (runaway || (!band_override && (track_up || track_down)));
 
     // FULL SCALE
-    // In lock, a lead past the TDC's range moves the snapshot to the next CKV edge, which reads as a
-    // count one high with the TDC at its lagging end, PHE near -0.88 period. Lock keeps the phase
-    // continuous, so that reading is taken as full scale too, because its proportional kick arrives
-    // a cycle late and threw the loop through the range. The 4 MHz gear of a band-tracking step takes
+    // A lead past the TDC's range moves the snapshot to the next CKV edge, which reads as a count one
+    // high with the TDC at its lagging end, PHE near -0.88 period. Once the accumulator is aligned the
+    // phase is continuous, so that reading is taken as full scale too. Read as -0.88 its proportional
+    // kick arrived a cycle late and threw the loop through the range, and with a DTC gain far off
+    // the loop settled with most readings at the lagging end. The 4 MHz gear of a band-tracking step takes
     // 0.3 period for full scale, so that its pull-in rate stays near 0.1 period a cycle as with the
     // earlier gains, and a step that leaves 3.5 MHz keeps its lock.
-    assign slip_lead  = state == LOCKED && count_error == 5'h1f && tdc_ones == 4'd8;
-    assign slip_lag   = state == LOCKED && count_error == 5'h01 && tdc_ones == 4'd0;
+    assign continuous = !stored_run && !parked && (state == ACQUIRE || state == GEARS) ||
+                        state == LOCKED;
+    assign slip_lead  = continuous && count_error == 5'h1f && tdc_ones == 4'd8;
+    assign slip_lag   = continuous && count_error == 5'h01 && tdc_ones == 4'd0;
     assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
     assign full_lag   = (full_scale && tdc_ones == 4'd8) || (phe_valid && slip_lag);
     assign pulling    = stored_run && state == ACQUIRE;
@@ -746,60 +756,99 @@ module funsync_logic #(
     // An integer channel calibrates only while its gain measurement steps FCW by a quarter, so that
     // the uncalibrated DTC does not saturate the TDC during the measurement.
     logic measure_lms;
+    logic measure_quiet;
     logic lms_centred;
 
     assign measure_lms = state == MEASURE && measure_step == 3'd1 && long_step && count < 9'd210 && !averaging;
-    assign lms_enable  = phe_valid && busy_fraction(fcw_work[15:0]) && !cal_freeze && !integer_n &&
-                         (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms);
+    // The calibration channel goes on calibrating through its gain measurement while the loop is quiet
+    assign measure_quiet = state == MEASURE && calibration_channel && quiet >= 5'd8;
+    assign lms_enable  = phe_valid && !cal_freeze && !integer_n &&
+                         ((busy_fraction(fcw_work[15:0]) &&
+                           (state == ACQUIRE || state == GEARS || state == LOCKED || measure_lms || measure_quiet)) ||
+                          (trackable(fcw_work[15:0]) && state == LOCKED));
 
-    // The calibration channel ends its acquisition with the finer steps that other channels take in
-    // the gears, because the near-integer channel that it serves calibrates no further. The finer
-    // steps wait while K_REF still slews (eight updates in a row one way), since at slow it starts
-    // about 36% from its reset value and a fixed schedule caught it mid-slew.
-    logic       stepped;
-    logic       stepped_up;
-    logic       last_up;
-    logic [3:0] run_length;
-    logic       slewing;
-    logic [5:0] refine_count;
-    logic       small_steps;
+    // CALIBRATION CHANNEL STEPS
+    // The calibration channel hands K_REF to a channel that calibrates no further, so its step narrows
+    // only on evidence. From the 40th cycle of each acquisition its updates are judged in blocks that
+    // end after 16 updates or 32 cycles in the update window. A quiet loop makes few updates, so a
+    // block that ends on the window count is short of them. A block with at most 4 more updates one
+    // way than the other is balanced, and one with 10 or more is lopsided. A balanced block moves
+    // from steps of K_DTC/64 to K_DTC/512, and a lopsided one back. K_REF is handed over after a
+    // balanced block on the finer step.
+    logic              stepped;
+    logic              stepped_up;
+    logic              lms_attempt;
+    logic              judging;
+    logic [3:0]        block_updates;
+    logic [4:0]        block_attempts;
+    logic signed [5:0] block_net;      // updates up less updates down
+    logic signed [5:0] net_next;
+    logic              block_end;
+    logic              balanced;
+    logic              lopsided;
+    logic [1:0]        refine;         // steps of K_DTC/64, /256 and /512
+    logic              handover;
+    logic              balanced_run;   // the last block was balanced on the finest step
+    logic [3:0]        cal_shift;
 
-    assign slewing = run_length >= 4'd8;
+    assign lms_attempt = lms_enable && (fraction < 16'h4000 || fraction >= 16'hc000);
+    assign judging     = calibration_channel && lms_attempt && ((state == ACQUIRE && (count >= 9'd40 || measured)) || measure_quiet);
+    assign net_next    = block_net + (!stepped ? 6'sd0 : stepped_up ? 6'sd1 : -6'sd1);
+    assign block_end   = block_attempts == 5'd15 || (stepped && block_updates == 4'd15);
+    assign balanced    = net_next <= 6'sd4 && net_next >= -6'sd4;
+    assign lopsided    = net_next >= 6'sd10 || net_next <= -6'sd10;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            last_up      <= 1'b0;
-            run_length   <= '0;
-            refine_count <= '0;
+            block_updates  <= '0;
+            block_attempts <= '0;
+            block_net      <= '0;
+            refine         <= '0;
+            handover       <= 1'b0;
+            balanced_run   <= 1'b0;
         end else if (cal_apply) begin
-            run_length   <= '0;
-            refine_count <= '0;
-        end else begin
-            if (stepped) begin
-                last_up    <= stepped_up;
-                run_length <= (stepped_up != last_up || run_length == '0) ? 4'd1 :
-                              (run_length == 4'd15) ? run_length : run_length + 4'd1;
+            block_updates  <= '0;
+            block_attempts <= '0;
+            block_net      <= '0;
+            refine         <= '0;
+            handover       <= 1'b0;
+            balanced_run   <= 1'b0;
+        end else if (judging) begin
+            if (block_end) begin
+                block_updates  <= '0;
+                block_attempts <= '0;
+                block_net      <= '0;
+                // A channel that calibrates no further after the hop takes K_REF after a second block
+                balanced_run   <= (balanced && refine == 2'd2) ? 1'b1 : 1'b0;
+                handover       <= balanced && refine == 2'd2 && (balanced_run || trackable(fcw_target[15:0]));
+                if (balanced && refine != 2'd2)
+                    refine <= refine + 2'd1;
+                else if (lopsided && refine != 2'd0)
+                    refine <= refine - 2'd1;
+            end else begin
+                block_updates  <= block_updates + {3'd0, stepped};
+                block_attempts <= block_attempts + 5'd1;
+                block_net      <= net_next;
             end
-            if (state == ACQUIRE && calibration_channel)
-                refine_count <= slewing ? 6'd0 :
-                                ((count >= 9'd120 || measured) && refine_count != 6'd63) ? refine_count + 6'd1 :
-                                refine_count;
         end
     end
 
     assign lms_centred = state == GEARS || state == LOCKED;
-    assign small_steps = !slewing && (measured || refine_count >= 6'd40);
+    assign cal_shift   = (refine == 2'd0) ? 4'd6 : (refine == 2'd1) ? 4'd8 : 4'd9;
 
-    // A quiet loop sits on one TDC code and makes few updates, so a block of 16 can take many
-    // microseconds. The calibration channel also takes K_REF as settled after 63 cycles on its
-    // finer steps with no slew.
     logic channel_settled;
 
-    assign channel_settled = settled || (refine_count == 6'd63 && !slewing);
-    assign lms_shift   = (state == ACQUIRE) ? (calibration_channel ? (small_steps ? 4'd10 : (refine_count != 6'd0) ? 4'd9 : 4'd7) :
+    assign channel_settled = handover;
+    assign lms_shift   = (state == ACQUIRE) ? (calibration_channel ? cal_shift :
                                                                    measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
-                         (state == MEASURE) ? ((count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
+                         (state == MEASURE) ? (calibration_channel ? 4'd9 :
+                                               (count < 9'd80) ? 4'd6 : (count < 9'd160) ? 4'd8 : 4'd9) : 4'd11;
+
+    // A slipped reading enters the calibration at the TDC's other end, as the filter takes it.
+    logic signed [15:0] phe_calibration;
+
+    assign phe_calibration = slip_lead ? -(phe + 16'sd1024) : slip_lag ? -(phe - 16'sd1024) : phe;
 
     funsync_calibration calibration (
         .ckr          (ckr),
@@ -815,9 +864,10 @@ module funsync_logic #(
         .tdc_gain_seed (stored_tdc_gain),
         .enable       (lms_enable),
         .hold_centred (lms_centred),
+        .fast_mean    (calibration_channel),
         .step_shift   (lms_shift),
         .sample       (phe_valid),
-        .phe          (phe),
+        .phe          (phe_calibration),
         .tdc_ones     (tdc_ones),
         .fraction     (fraction),
         .restart      (cal_apply),
@@ -977,6 +1027,7 @@ module funsync_logic #(
     // Once measured, the calibration channel stays only until K_REF has settled. Its acquisition and
     // gain measurement also serve the requested channel, which the hop reaches inside FINE.
     assign acquire_cycles = (measured && calibration_channel) ? 9'd0 :
+                            (calibration_channel && refine != 2'd0) ? ACQUIRE_SLEWED :
                             (busy_fraction(fcw_work[15:0]) && !calibrated_before && !stored_run) ? ACQUIRE_CAL :
                             ACQUIRE_PLAIN;
     assign hop_now        = state == MEASURE && calibration_channel && measure_step == 3'd6 && average_end &&
