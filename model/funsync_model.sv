@@ -147,10 +147,11 @@ module funsync_model #(
         if (vbn_ready !== 1'b1)
             fail("DCO_EN rose before VBN settled");
 
-    // no loop clock without the DCO
+    // no step of the sequence and no alignment without the DCO
+    // CKR itself may run with the DCO off, when the snapshot's retimers power up high.
     always @(posedge ckr)
-        if (dco_en !== 1'b1)
-            fail("CKR edge while DCO_EN is low");
+        if (dco_en !== 1'b1 && (logic_top.state !== 3'd0 || logic_top.seek_found === 1'b1))
+            fail("sequence step or alignment while DCO_EN is low");
 
     // one CKVS edge a reference cycle
     int ckvs_edges;

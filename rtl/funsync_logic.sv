@@ -249,15 +249,25 @@ module funsync_logic #(
     // The register block keeps its values through RST_N, but the synchronisers restart from the reset
     // parameters. START therefore takes FCW and MODE only after four CKR edges, when the register
     // values have passed, and toggles count as events only from then on.
+    // The snapshot's CKR retimers have no reset, and powered up high they let CKR follow the reference
+    // with the DCO off. START therefore also waits until DCO_EN has passed a synchroniser on CKR.
     logic [2:0] restart_count;
     logic       config_ready;
+    logic       dco_seen;
 
-    assign config_ready = restart_count == 3'd4;
+    funsync_sync dco_sync (
+        .clk   (ckr),
+        .rst_n (rst_n),
+        .d     (dco_en),
+        .q     (dco_seen)
+    );
+
+    assign config_ready = restart_count == 3'd4 && dco_seen;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n)
             restart_count <= '0;
-        else if (!config_ready)
+        else if (restart_count != 3'd4)
             restart_count <= restart_count + 3'd1;
     end
 
@@ -507,6 +517,10 @@ module funsync_logic #(
     end
 
     // STORED ALIGNMENT
+    // A reading counts only when the count has moved since the last one. With the DCO still off, CKR
+    // can run from retimers that powered up high, and the TDC then holds its power-up word.
+    logic [4:0] vpa_last;
+
     // A stored start slips the reference accumulator back by six TDC stages a cycle, so the DTC code
     // rises in steps shorter than the seven stages inside the TDC's ends, until the TDC reads inside,
     // and then aligns on that reading. Its first reading is the parked code's. An exact start on its
@@ -518,8 +532,15 @@ module funsync_logic #(
     assign seek_allowed = seek_early || (state == PREPARE && stored_run && seek_channel) ||
                           (state == ACQUIRE && stored_run);
     assign seek_step    = 16'(tdc_gain << 2) + 16'(tdc_gain << 1);
-    assign seek_hit     = seek_q && |tdc_q && !(&tdc_q);
+    assign seek_hit     = seek_q && |tdc_q && !(&tdc_q) && vpa_q != vpa_last;
     assign seek_next    = seek_allowed && !seek_found && (seek_q ? !seek_hit : ((seek_early && seeded) || (state == ACQUIRE && align_soon)));
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)
+            vpa_last <= '0;
+        else
+            vpa_last <= vpa_q;
+    end
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
