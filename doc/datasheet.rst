@@ -85,7 +85,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after three settling cycles each, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
    * - Acquisition, 4 MHz gear
      - 1 to 10 us
-     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
+     - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (2 us on a calibration channel whose K_REF has stopped slewing, 1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
    * - Gain measurement
      - 3 to 5 us
      - FCW is stepped by 0.25 toward mid FINE and back, and BAND to each neighbour and back. Each step waits until the loop has been quiet for 8 cycles and then averages the integrator over 8 cycles. The settled changes give the DCO gain and the two band steps in FINE codes. On an integer channel the stepped FCW is held for 1.2 to 4.5 us, until the loop has been quiet for 16 cycles, and the DTC calibration runs there, because an uncalibrated DTC would saturate the TDC at the stepped fraction and bias the measured gain.
@@ -99,11 +99,15 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 1.3 us
      - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
 
-The loop clock starts with DCO_EN, and the logic waits four of its cycles, until the register values have passed their synchronisers, before the band search begins.
+The snapshot's two CKR retimers have no reset, so CKR either starts with the DCO or, when they power up high, follows the reference from reset release with the DCO off. The logic therefore starts the sequence only after four CKR cycles, when the register values have passed their synchronisers, and once DCO_EN has passed a two-flop synchroniser on CKR. With the retimers low the first condition is the later one.
 
-The DTC calibration stays frozen while the loop runs on an integer channel. A near-integer channel, whose fraction lies within 1/32 of an integer without being on it, runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre). From its 120th cycle that acquisition calibrates with finer steps, but only once K_REF has stopped slewing (eight updates in a row one way restart the count), and K_REF counts as settled for the hop after 63 cycles on the finer steps with no slew. K_DTC for the requested FCW is computed during the last measurement step. Once K_REF has settled, the loop hops to the requested FCW inside FINE with the integrator preloaded, acquires again for about 1 us in the 4 MHz gear and goes on through the gears. The hop adds about 1.5 us to the sequence of a busy channel.
+The DTC calibration stays frozen while the loop runs on an integer channel. Within 1/8 of an integer the DTC code ramps too slowly for the sign-LMS to see a gain error in the 4 MHz gear, because the loop tracks most of the error out. Such a channel runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre) and then hops to the requested FCW inside FINE, with the integrator preloaded. It acquires again for about 1 us in the 4 MHz gear and goes on through the gears. Between 1/32 and 1/8 of an integer the calibration resumes in lock with the 1 MHz gear's steps, and within 1/32 it stays frozen.
 
-The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` on commit dbe424d.
+On the calibration channel the sign-LMS compares PHE with its mean over 16 cycles instead of 64 and starts with steps of K_DTC/64. Its updates are judged in blocks that end after 16 updates or 16 cycles in the update window. A block with at most four more updates one way than the other is balanced and moves to the next finer step (K_DTC/256, then K_DTC/512), and a block with ten or more is lopsided and moves back. The first acquisition ends after 100 cycles once the first balanced block has come, and after 200 otherwise. The calibration goes on at K_DTC/512 through the gain measurement whenever the loop has been quiet for 8 cycles. K_REF is handed over after a balanced block on the finest step, or after two in a row for a fraction within 1/32 of an integer, which calibrates no further. K_DTC for the requested FCW is computed during the last measurement step, and the hop waits until K_REF has been handed over.
+
+From the accumulator load on, a lead past the TDC's range, which the snapshot reads as a count one high with the TDC at its lagging end, is taken as a full-scale lead by the filter and by the calibration. With the reset K_REF_PRESET up to 57% off the DTC's gain, such leads read as -0.88 period otherwise held the loop with most readings at the TDC's lagging end, where the sign of PHE less its mean carries no gain error.
+
+The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 271 to 469 kHz a FINE code), the DTC (LSB of 4 to 7.4 ps) and the snapshot TDC (25 ps stages), with 1 ps rms of jitter on every DCO half period. These are stand-in results, not transistor or model figures, from ``make rtl-test`` (``tests/rtl/logic_tb.sv``) on commit 8b609d3.
 
 .. list-table::
    :header-rows: 1
@@ -111,31 +115,31 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
 
    * - Channel
      - Lock after reset release
-     - K_REF error at 20.5 us
+     - K_REF error at the end of the case
      - Measured DCO gain error
    * - 15.7, 400 kHz, 5 ps
-     - 16.0 us
-     - 0.03%
-     - -0.8%
+     - 17.1 us
+     - 0.13%
+     - 1.5%
    * - 12.3, 469 kHz, 7.4 ps
-     - 19.0 us
-     - 0.00%
-     - -0.1%
+     - 17.2 us
+     - 0.08%
+     - 0.8%
    * - 14.55, 271 kHz, 4 ps
-     - 15.9 us
-     - -0.03%
-     - 0.1%
+     - 17.1 us
+     - -0.29%
+     - -1.1%
    * - 12.0 (integer), 271 kHz, 4 ps
-     - 14.5 us
+     - 16.3 us
      - frozen
-     - -0.9%
+     - 0.2%
    * - 16.0 (integer), 469 kHz, 7.4 ps
-     - 14.9 us
+     - 17.1 us
      - frozen
-     - -1.8%
-   * - 12.004 (near-integer), 400 kHz, 5 ps
-     - 17.6 us
-     - 0.05%
+     - -0.4%
+   * - 12.004 (near an integer), 400 kHz, 5 ps
+     - 18.9 us
+     - 0.02%
      -
 
 Stored-calibration start
@@ -145,7 +149,7 @@ With the stored bit of MODE set, the start after RST_N release reuses the band, 
 
 - The bias wait and the DCO enable run as in the full start.
 - BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them, and BAND and FINE take their stored values from the first reference cycle after reset release. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
-- The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (10 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
+- The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) whose count has moved since the cycle before, the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. A count that has not moved means that the DCO is still off and the TDC holds its power-up word. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (10 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
 - The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
 
 Band tracking works as after a full start, with STORED_STEP_UP and STORED_STEP_DOWN as its band steps. A channel load during the stored start hops as any load does and keeps these steps.
@@ -438,7 +442,7 @@ BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] dri
 
 The highest band at fine code 0 reaches 939, 822 and 1065 MHz at tt, slow and fast, and 617 MHz at slow and -40 °C.
 
-Two more crossings of the supply and temperature range miss the 600 to 800 MHz range as well. With fast devices and low-resistance passives at 1.89 V and 125 °C the lowest band at fine code 255 runs at 637 MHz, and with typical devices at 1.71 V and -40 °C the highest band at fine code 0 reaches only 729 MHz. Adjacent bands still overlap by 531% and 257% of a band step there. These figures come from ``signoff sim`` of the dco bench at each crossing on commit fef78d6 (schematic).
+Two more crossings of the supply and temperature range miss the 600 to 800 MHz range as well. With fast devices and low-resistance passives at 1.89 V and 125 °C the lowest band at fine code 255 runs at 637 MHz, and with typical devices at 1.71 V and -40 °C the highest band at fine code 0 reaches only 729 MHz. Adjacent bands still overlap by 531% and 257% of a band step there. These figures come from ``signoff sim`` of the dco bench at each crossing on commit df2ceb9 (schematic).
 
 Supply pushing and drift
 ------------------------
@@ -546,7 +550,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The figures come from the sign-off run of commit 1fca52e. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop, model and logic figures come from ``signoff sim`` runs of commit 8b609d3 at each corner, the band range from the ``dco`` bench on commit 103ef17, and the mismatch figure from the sign-off run of commit 1fca52e. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -558,19 +562,39 @@ The figures come from the sign-off run of commit 1fca52e. Transistor figures are
      - fast
    * - Lock from reset release, held to the end of the run, worst of FCW 12.0, 12.004, 12.3, 14.55, 15.7, 15.996 and 16.0 (us)
      - model
-     - 17.2
-     - 17.4
-     - 17.3
-   * - DTC gain error at 100 us (%)
+     - 17.5
+     - 17.5
+     - 19.0
+   * - The same, worst of FCW 13.5, 13.96 and 15.96 (us)
      - model
-     - 0.05
-     - 0.11
-     - 0.13
+     - 16.2
+     - 15.8
+     - 18.5
+   * - The same, FCW 12.0 and 12.3 with the CKR retimers powered up high (us)
+     - model
+     - 17.1
+     - 16.0
+     - 17.4
+   * - DTC gain error at 100 us, FCW 15.7 and 12.3 (%)
+     - model
+     - 0.04
+     - 0.72
+     - 0.14
+   * - K_REF against the DTC table at 100 us, FCW 15.99 and 13.02 from reset (%)
+     - model
+     - 0.56
+     - 0.64
+     - 0.47
    * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
-     - -38.3
-     - -39.5
-     - -43.1
+     - -38.0
+     - -39.7
+     - -43.2
+   * - The same, FCW 15.99 and 13.02 from reset (dBc)
+     - model
+     - -37.5
+     - -40.1
+     - -44.3
    * - The same, worst of five mismatch samples (dBc)
      - model
      - -34.6
@@ -578,23 +602,23 @@ The figures come from the sign-off run of commit 1fca52e. Transistor figures are
      -
    * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)
      - model
-     - 87
+     - 84.4
      -
      -
-   * - Whole loop, cycles held within 5% of a period after a start 0.35 to 0.49 cycle late
+   * - Whole loop, cycles held within 5% of a period after a start 0.30 to 0.34 cycle late
      - schematic
-     - 33
-     - 32
-     - 24
+     - 20
+     - 21
+     - 22
    * - Power of the analog blocks in lock (mW)
      - schematic
-     - 2.79
-     - 2.53
-     - 3.12
+     - 2.81
+     - 2.55
+     - 3.16
    * - Band range, fine code 255 to fine code 0 (MHz)
      - schematic
-     - 437 to 1123
-     - 344 to 982
-     - 555 to 1272
+     - 411 to 939
+     - 331 to 822
+     - 507 to 1065
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 744 MHz. The band range also misses at two further crossings of supply and temperature (see Oscillator banks). These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 617 MHz. The band range also misses at two further crossings of supply and temperature (see Oscillator banks). These stand open, with their causes, in the project's pending list.

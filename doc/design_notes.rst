@@ -238,6 +238,7 @@ Logic and stand-ins
 - Setting integer_n while locked changed the target FCW but not the working one, so the lock detector stayed disarmed and the loop never relocked (``mode_moves`` on the logic of commit a5e80c6). A change of integer_n alone is now handled as a channel load, and the same case relocks 10.5 us after the frame.
 - The model's check that OUT_EN rises only with LOCK on the requested FCW would flag open loop, whose output is on by design. The check is skipped while open_loop or out_en_force is set.
 - Under a supply ramp the sign-LMS walked K_REF away with ``settled`` high. A type II loop holds a steady phase error while it follows a frequency ramp, and on FCW 15.7 three in-window cycles in ten have a low fraction and two a high one, so a constant error of one sign pushes K_REF one way. In the logic bench's ``supply_drift`` case (1.89 to 1.71 V in 100 us after lock, model on the tt tables) the landed logic (commit a5e80c6) held a mean lag of 54 ps and K_REF moved 5.4% at worst. The update now takes the sign of PHE less its running mean over 64 reference cycles, makes no update within half a TDC stage of that mean, and in the 2 and 1 MHz gears is frozen while the TDC's own running mean sits more than one stage off mid-scale. K_REF then moved 0.20% at worst in the same case (logic bench on commit c80e655). On the busy cold starts and the ``dco_gain`` cases K_REF ended within 0.31% of the DTC table's value and stayed within 1% from 5.8 to 11.3 us after reset release, with lock at 15.7 to 16.0 us.
+- Busy channels near an integer and at one half missed lock, the DTC gain and the spur from reset (model bench on commit da8d935, schematic tables from its own block runs). At fast FCW 13.96 and 15.96 never locked and 13.5 locked at 21.26 us. At slow 15.99 kept K_REF 11.1% above the DTC table at 100 us, with a line of -18.1 dBc, and 13.02 kept it 2.2% high at -30.5 dBc. K_REF_PRESET is 26% below the fast DTC and 57% above the slow one. With the gain that far off, a lead past the TDC's range read as -0.88 period (a count one high with the TDC at its lagging end), and the loop settled where almost every reading sat at that end. PHE's 64-cycle mean then lay below every reading, so the sign of PHE less its mean followed the fraction alone. The sign-LMS barely moved at fast, ran the wrong way on 13.965 and 15.965, and within about 0.06 of an integer the 4 MHz gear tracked the slow sawtooth out. At slow the calibration channel of 15.99 went to its finer steps while K_REF still slewed, because noise broke every run of eight updates, and its 63-cycle test then passed 11% off. Three changes fix it. From the accumulator load on, such a lead is taken as full scale by the filter and the calibration. Fractions within 1/8 of an integer calibrate on the calibration channel, which compares PHE with a 16-cycle mean and narrows its step only after balanced blocks of updates. Between 1/32 and 1/8 of an integer the calibration resumes in lock. The first attempt, the calibration channel with balanced blocks alone, kept K_REF within 0.6% but locked at 20 to 40 us, and three fast channels ended 10 to 19% off. Full-scale leads alone still left 13.96 unlocked at slow. With all three, 317 channels at each corner (12.004 to 15.996 in 156 steps, 16.0, and 160 drawn with a fixed seed, model alone on the schematic tables of the model bench runs of commit da8d935, logic of commit 8b609d3) locked within 19.86 us, the worst at fast, and K_REF on every fractional channel ended within 0.92% of the table at 100 us. The model bench on commit 8b609d3 (schematic tables, every corner) gave the figures of ``lock_from_reset``, ``dtc_gain_from_reset`` and ``frac_spur_from_reset`` listed in the README.
 - The same freeze in every state stalled the ``no_calibration`` case. With a DTC too short for one DCO period the TDC sits at full scale from the start of acquisition, so the update froze with K_REF in mid-range and the end-of-range count never ran. The freeze is now limited to the narrow gears, where a drift can hold the TDC off-centre, and the count runs on every in-window cycle with K_REF at either end, frozen or not. CAL_FAIL now sets 32.0 us after reset release.
 - Band tracking compared the integrator alone with its edge, so during a supply ramp FINE, which carries the proportional path too, reached 255 before the first band step, and the full-scale hold stopped the integrator just when the TDC saturated. Tracking now compares FINE itself with codes 16 and 239. In ``supply_drift`` the hits of the two steps that followed the start-up band fell from 71 ps to 28 and 29 ps.
 - The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 28 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling.
@@ -471,7 +472,7 @@ snapshot and tdc
 - The VPA latches are transparent while CKVS is high and take the counter bits as it falls with CKV, half a CKV period after the edge that the counter counted. The bench now prints ``count_margin_ps``, the smallest time over the sweep from the closing of a VPA latch (its enable through half the supply) to the nearest transition of any of the five counter bits. It is 509.7, 449.6 and 555.2 ps at tt, slow and fast (commit 1d66b20, schematic). The row ``snapshot_count_margin`` in ``signoff/funsync.toml`` holds it to at least 100 ps. That covers the latch's setup at every corner, which is 61, 94 and 43 ps at tt, slow and fast for a falling bit (39, 61 and 24 ps for a rising one), from one-off runs of one latch with its enable inverters and four more latches on the enable, the bit stepped in 2.5 ps steps over 400 ps around the close (schematic, not kept). The latch has no hold time, since a bit that switched after the close was never taken.
 - Before that row, a counter clocked half a CKV period late (a planted copy at tt) gave no error, because the samples landed on the counter's transitions but resolved consistently. The same fault is now kept as ``tests/faults/snapshot_late_counter.patch``. On a copy at tt (commit 1d66b20) it gave 0 errors and a count margin of 60.4 ps, and ``snapshot_count_margin`` failed. Sampling on the CKVS rise instead of its fall, and a low phase cut to 1.75 periods, were both caught by ``snapshot_timing`` earlier. A ``[[fault]]`` entry runs the snapshot bench again at all three corners in a copy of the project after every row, about 1,400 CPU s (the sum of the three runs below), against 693 s for the three faults listed now, so the patch is not listed there. ``tests/test_snapshot_post.py`` reads the margin from short records of the clean and the planted run instead.
 - We also drove CKV through a copy of the DCO's output stage (the 0.84/0.42 um and 2/1 um inverters of ``circuits/dco.sp``) into the loop's load on CKV, in place of the kit inv_2 into 8 fF (a working version of the deck on commit 8b01953, ``signoff sim`` runs, schematic). CKV then reached its pin 52 and 36 ps later at tt and fast, where the snapshot still counted 0 errors and the count margin fell to 472.7 and 499.3 ps. At slow it counted one error: at 800 MHz a CKV edge 14.5 ps past the gate threshold, just outside the 10 ps decision window, gave a CKVS 20.4 ps late against the 20 ps that the bench allows there, and the count margin fell to 382.1 ps. The copy's input is the bench's 40 ps source edge, sharper than the ring node that drives the stage in the DCO. The deck keeps the inv_2 until that case is understood, and the case stands in ``signoff/pending``.
-- The two CKR retimer flip-flops (``Xretime1`` and ``Xretime2``) have no reset, and the DCO holds CKV low while DCO_EN is low, so a power-up state of 1 lets CKR follow FREF_DLY from reset release. The logic counts its configuration cycles on CKR and starts the band search, or the stored start's DTC code search, without waiting for DCO_EN, so its first step counts with the DCO off. The model's snapshot takes this state from ``RETIME_START``, and the TDC word it holds until the first CKVS from ``TDC_WORD_START``. With the retimers high, the model bench on schematic tables at fast (the runs ``retime_high_12`` and ``retime_high_12.3`` of ``python3 -m funsync.model_bench --tables``, commit d817e11 with these options, model) first locked FCW 12.0 at 46.72 us and held it only 5.87 us to the end of the run, and 12.3 never locked in 52.59 us, against 17.40 and 18.64 us with the retimers low. The two runs alone on schematic tables at slow locked within 0.5 us of their times with the retimers low. In the case ``stored_retime_high`` of ``python3 -m funsync.logic_bench`` (same commit, model, tt tables, TDC word 1) the code search ended on the held word, STORED_MISS rose 0.32 us after reset release and the loop locked at 16.06 us, against 2.66 us with the retimers low. With the TDC word at 0 the same case locked at 2.42 us, because no reading ends the search before the first CKVS. Every run with the retimers high counted 17 CKR edges while DCO_EN was low. The fix is still to come, and the rows ``lock_retime_high`` and ``stored_lock_retime_high`` keep these starts.
+- The two CKR retimer flip-flops (``Xretime1`` and ``Xretime2``) have no reset, and the DCO holds CKV low while DCO_EN is low, so a power-up state of 1 lets CKR follow FREF_DLY from reset release. The logic counted its configuration cycles on CKR and started the band search, or the stored start's DTC code search, without waiting for DCO_EN, so its first step counted with the DCO off. The model's snapshot now takes this state from ``RETIME_START``, and the TDC word it holds until the first CKVS from ``TDC_WORD_START``. With the retimers high, the model bench at fast (commit da8d935 with these options, schematic tables) first locked FCW 12.0 at 46.72 us and held it only 5.87 us to the end of the run, and 12.3 never locked in 52.59 us, against 17.40 and 18.64 us with the retimers low. In the case ``stored_retime_high`` of the ``logic`` bench (tt tables, TDC word 1) the code search ended on the held word, STORED_MISS rose 0.32 us after reset release and the loop locked at 16.06 us, against 2.66 us. The sequence now also waits for DCO_EN through a synchroniser on CKR, and a code search reading counts only when VPA has moved since the cycle before. With the retimers low DCO_EN is seen before the fourth CKR edge, so the start keeps its timing, and ``tests/rtl/loop_tb.sv`` aligned on the same cycle as before. The model's check on CKR with DCO_EN low became a check on a sequence step or an alignment with DCO_EN low. The model bench on commit 8b609d3 gave ``retime_high_lock_us`` of 17.12, 16.02 and 17.38 us at tt, slow and fast, and ``stored_retime_high`` locked at 2.62 us.
 
 dtc
 ~~~

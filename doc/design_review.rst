@@ -300,3 +300,13 @@ Findings
      - Minor
      - A load that keeps the channel in use only takes the word. After CAL_FAIL such a load still retries the start.
      - The ``load_same`` and ``no_calibration`` cases of the ``logic`` bench (model)
+   * - 58
+     - Busy channels near an integer never locked at fast, and near-integer channels kept K_REF 11% high at slow.
+     - Serious
+     - Leads past the TDC count as full scale. Within 1/8 of an integer a calibration channel narrows its step on balanced blocks.
+     - ``lock_from_reset``, ``dtc_gain_from_reset``, ``frac_spur_from_reset``
+   * - 59
+     - CKR retimers powered up high clocked the band search with the DCO off.
+     - Serious
+     - The sequence waits for DCO_EN on CKR, and a code-search reading needs a moving count.
+     - ``lock_retime_high``, ``stored_lock_retime_high``

@@ -25,7 +25,7 @@ Blocks
      - Five-bit count of CKV rising edges, DIV32 its top bit
      -
    * - ``funsync_model_snapshot``
-     - The first CKV edge at least ``setup`` after FREF_DLY passes as CKVS. The TDC reads the number of code edges that this CKV edge has passed. VPA is sampled on the next CKV fall, and CKR rises two CKV edges after CKVS and falls with FREF_DLY
+     - The first CKV edge at least ``setup`` after FREF_DLY passes as CKVS. The TDC reads the number of code edges that this CKV edge has passed. VPA is sampled on the next CKV fall, and CKR rises two CKV edges after CKVS and falls with FREF_DLY. With ``RETIME_START`` at 1 the retimers power up high and CKR follows FREF_DLY until two CKV edges have passed, and the TDC holds ``TDC_WORD_START`` until the first CKVS
      - ``setup``, ``edge1`` to ``edge8``, ``ckr_delay``
 
 The snapshot model passes CKVS a fixed delay after its CKV edge. In the circuit a CKV edge that passes the gate within about 30 ps of its setup makes the latch decide late, and the TDC then reads more than the model gives. In the block runs of the model bench (schematic, listed in the design notes under Model and noise budget) the first cycle past the setup reached the TDC pins about 145 ps later than the others at slow and read code 3 where the model gives 0, and 185 ps later in tt mismatch sample 3, reading code 4. In lock the loop parks CKVS near mid-scale, 130 to 236 ps past the setup, so the locked figures do not depend on this. Near the setup the reading falls as CKV comes later, against the slope that the loop locks on, so that stretch is no lock point. The loop crosses it only during pull-in, and a cycle that lands there can read up to four codes lower in the model than in the circuit.
@@ -71,6 +71,15 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
    * - FCW 15.7
      - 6,000 cycles (120 µs)
      - as 12.3
+   * - FCW 12.0 and 12.3 with the CKR retimers powered up high
+     - as FCW 12.0
+     - ``retime_high_lock_us``
+   * - FCW 13.5, 13.96 and 15.96
+     - as FCW 12.0
+     - ``reset_lock_us``
+   * - FCW 15.99 and 13.02
+     - 5,000 cycles (100 µs), K_REF read over SPI, a load of the same FCW, 250 cycles and a record of 25,050 cycles
+     - ``reset_gain_error_pct``, ``reset_spur_dbc``
    * - FCW 15.7, then one hop, for each spur channel and for 15.93
      - 5,000 cycles (100 µs), the hop over SPI, LOCK, 200 cycles and the record (25,050 cycles on a spur channel, 500 on 15.93)
      - ``spur_dbc``, and the spurs of 15.93 for the noise budget
@@ -81,6 +90,8 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
 A lock counts only if it holds to the end of the run: ``lock_us`` takes the last rise of LOCK after which LOCK never falls and LOCK_LOST never rises, and that lock must have held for 500 cycles. A channel without such a lock reads the whole run, at least 40 µs, so the row misses.
 
 The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
+
+``reset_gain_error_pct`` compares K_REF, read over SPI at 100 µs, with the codes a reference period that the DTC table gives on the channel: one DCO period over the slope of the least-squares line through the codes from zero to one DCO period, times FCW. It needs no busy fraction, so it also serves a channel whose codes ramp too slowly for the gain measured from the codes.
 
 The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for 25,050 reference cycles (501 µs). The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and searched for lines from 10 kHz to 25 MHz, so that FINE's sigma-delta idle tones, TDC limit cycles and folded harmonics count as well as the harmonics of the offset. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc.
 
@@ -134,6 +145,8 @@ The testbench takes these plusargs and parameters, and without them runs as befo
      - CKV and FREF rising edges from the Nth reference cycle after reset release to ``ckv.txt`` and ``fref.txt``
    * - ``MODE_RESET``, ``BAND_RESET``, ``INTEGRAL_RESET``, ``K_REF_RESET``, ``TDC_STAGE_RESET``, ``DCO_GAIN_RESET``
      - reset values of the logic's registers, by default the logic's own
+   * - ``RETIME_START``
+     - 1 powers the snapshot's CKR retimers up high, 0 (the default) low
 
 Logic bench
 -----------
@@ -158,7 +171,7 @@ A case that needs a different block scales the tt tables, either the DTC delay a
      - the same two channels with the DCO gains of the ``dco_gain`` cases
      - as ``near_integer``
    * - ``load_calibration``, ``load_hop``, ``load_measure``, ``load_gears``
-     - a cold start on 12.004, then a load of 12.0 while the calibration channel acquires and again once its gain is measured, of 13.0 in the gain measurement with BAND on its upper neighbour, and of 12.3 in the gears
+     - a cold start on 12.004, then a load of 12.0 before the calibration channel's gain is measured and again once it is, of 13.0 in the gain measurement with BAND on its upper neighbour, and of 12.3 in the gears
      - the load lands in that step, lock within 20 µs of the load (10 µs for the last two, which are hops), LOCK only on the new FCW, OUT_EN low until then, the first lock held with no loss flagged
    * - ``no_calibration``
      - DTC range 0.75 of a period at 15.7

@@ -72,6 +72,8 @@ module funsync_logic #(
     localparam logic [7:0]         FINE_LOW_EDGE  = 8'd16;           // band tracking on FINE itself
     localparam logic [7:0]         FINE_HIGH_EDGE = 8'd239;
 
+    // Within 1/8 of an integer the 4 MHz gear tracks the DTC's slow sawtooth out, so such a channel
+    // calibrates on a calibration channel a quarter away
     function automatic logic near_integer(input logic [15:0] frac);
         near_integer = frac != 16'd0 && (frac < 16'h2000 || frac > 16'he000);
     endfunction
@@ -80,7 +82,7 @@ module funsync_logic #(
         busy_fraction = frac != 16'd0 && !near_integer(frac);
     endfunction
 
-    // Within 1/32 of an integer the fraction ramps too slowly for the 1 MHz gear to leave a gain error
+    // Beyond 1/32 of an integer the 1 MHz gear leaves the calibration a gain error to see in lock
     function automatic logic trackable(input logic [15:0] frac);
         trackable = frac >= 16'h0800 && frac <= 16'hf800;
     endfunction
@@ -679,12 +681,13 @@ module funsync_logic #(
 
     // FULL SCALE
     // A lead past the TDC's range moves the snapshot to the next CKV edge, which reads as a count one
-    // high with the TDC at its lagging end, PHE near -0.88 period. Once the accumulator is aligned the
-    // phase is continuous, so that reading is taken as full scale too. Read as -0.88 its proportional
-    // kick arrived a cycle late and threw the loop through the range, and with a DTC gain far off
-    // the loop settled with most readings at the lagging end. The 4 MHz gear of a band-tracking step takes
-    // 0.3 period for full scale, so that its pull-in rate stays near 0.1 period a cycle as with the
-    // earlier gains, and a step that leaves 3.5 MHz keeps its lock.
+    // high with the TDC at its lagging end, PHE near -0.88 period. From the accumulator load on the
+    // phase is continuous, so that reading is taken as full scale too, except in a stored start's
+    // pull-in, which has rules of its own. Read as -0.88 its proportional kick arrived a cycle late
+    // and threw the loop through the range, and with a DTC gain far off the loop settled with most
+    // readings at the lagging end. The 4 MHz gear of a band-tracking step takes 0.3 period for full
+    // scale, so that its pull-in rate stays near 0.1 period a cycle as with the earlier gains, and a
+    // step that leaves 3.5 MHz keeps its lock.
     assign continuous = !stored_run && !parked && (state == ACQUIRE || state == GEARS) ||
                         state == LOCKED;
     assign slip_lead  = continuous && count_error == 5'h1f && tdc_ones == 4'd8;
@@ -789,13 +792,14 @@ module funsync_logic #(
                           (trackable(fcw_work[15:0]) && state == LOCKED));
 
     // CALIBRATION CHANNEL STEPS
-    // The calibration channel hands K_REF to a channel that calibrates no further, so its step narrows
-    // only on evidence. From the 40th cycle of each acquisition its updates are judged in blocks that
-    // end after 16 updates or 32 cycles in the update window. A quiet loop makes few updates, so a
+    // The calibration channel hands K_REF to a channel that calibrates little or no further, so its
+    // step narrows only on evidence. Its updates are judged in blocks that end after 16 updates or 16
+    // cycles in the update window, from the 40th cycle of the first acquisition, at once in a later
+    // one, and in the gain measurement while the loop is quiet. A quiet loop makes few updates, so a
     // block that ends on the window count is short of them. A block with at most 4 more updates one
-    // way than the other is balanced, and one with 10 or more is lopsided. A balanced block moves
-    // from steps of K_DTC/64 to K_DTC/512, and a lopsided one back. K_REF is handed over after a
-    // balanced block on the finer step.
+    // way than the other is balanced and takes the next finer step, and one with 10 or more is
+    // lopsided and takes the coarser one. K_REF is handed over after a balanced block on the finest
+    // step.
     logic              stepped;
     logic              stepped_up;
     logic              lms_attempt;

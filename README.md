@@ -24,17 +24,7 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`) | schematic | ≥ 20 | 33 | 32 | 24 |
-| Start phase error of that run, DCO cycles | schematic | ≥ 0.25 | 0.44 | 0.49 | 0.35 |
-| Power of every transistor block in lock, mW (`loop.power_mw`) | schematic | ≤ 22 | 2.79 | 2.53 (not judged) | 3.12 (not judged) |
-| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | model | ≤ 20 | 17.22 | 17.36 | 17.32 |
-| DTC gain error at 100 us, % (`model.dtc_gain_error_pct`) | model | ≤ 1 | 0.05 | 0.11 | 0.13 |
-| DTC gain settled within 1%, us (`model.dtc_settle_us`) | model | ≤ 100 | 10.7 | 9.8 | 9.3 |
-| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | model | ≤ -35 | -38.3 | -39.5 | -43.1 |
-| The same over five mismatch samples at tt, dBc | model | ≤ -35 | **-34.6** (sample 5; the others -40.2, -35.2, -37.6 and -41.5) | | |
-| Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | model | ≤ 15 | **87** | | |
-| Failed model assertions (`model.assertions`) | model | 0 | 0 | 0 | 0 |
-| Logic bench failures around the model over 42 cases, and unknown outputs after reset | model, Icarus | 0 | 0 and 0 | | |
+| Worst line of the phase spectrum over the spur channels in five mismatch samples at tt, dBc (`frac_spur_mismatch`) | model | ≤ -35 | **-34.6** (sample 5; the others -40.2, -35.2, -37.6 and -41.5) | | |
 | Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | schematic | ≤ 600 | 436.8 | 343.7 | 554.6 |
 | Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | schematic | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
 | The same at the slow corner at -40 °C, MHz | schematic | ≥ 800 | | **744.5** | |
@@ -47,7 +37,27 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The DCO's fine bank and plate keepers changed after that run. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps. The rows at the fast corner at 125 °C and at tt with 1.71 V and -40 °C come from `signoff sim` of the dco bench at each crossing on commit fef78d6 (schematic), where adjacent bands overlap by 531% and 257% of a band step.
+The logic, the model and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner), the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs) and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`), all on commit 8b609d3, give the rows below.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`, schematic) | ≥ 20 | 20 | 21 | 22 |
+| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.33 | 0.34 | 0.30 |
+| Power of every transistor block in lock, mW (`loop.power_mw`, schematic) | ≤ 22 | 2.81 | 2.55 (not judged) | 3.16 (not judged) |
+| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 17.50 | 17.46 | 19.02 |
+| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 16.24 | 15.80 | 18.50 |
+| The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 17.12 | 16.02 | 17.38 |
+| DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.04 | 0.72 | 0.14 |
+| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.56 | 0.64 | 0.47 |
+| DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 9.8 | 11.7 | 13.8 |
+| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -38.0 | -39.7 | -43.2 |
+| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -37.5 | -40.1 | -44.3 |
+| Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **84.4** | | |
+| Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
+| Logic bench failures around the model over 54 cases, and unknown outputs after reset | 0 | 0 and 0 | | |
+| Stored start with the CKR retimers powered up high, us (`logic.retime_high_stored_lock_us`) | ≤ 20 | 2.62 | | |
+
+The DCO's fine bank and plate keepers changed after the run of commit 1fca52e. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps. The rows at the fast corner at 125 °C and at tt with 1.71 V and -40 °C come from `signoff sim` of the dco bench at each crossing on commit df2ceb9 (schematic), where adjacent bands overlap by 531% and 257% of a band step.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -60,7 +70,7 @@ The DCO's fine bank and plate keepers changed after that run. The `dco` bench on
 | Highest frequency at any code, MHz | ≤ 1500 | 938.9 | 822.4 | 1064.6 |
 | Smallest carry step of the fine bank, LSB | ≥ 1 | 1.199 | 1.259 | 1.211 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -15.56 ns of setup slack and 236 violating endpoints, on the filter's path to the FINE pins, the measurement average and the hop arithmetic.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -3.26 ns of setup slack and 179 violating endpoints on commit 8b609d3, on a path from the TDC register through PHE and the filter's gains to its integrator.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner, with `funsync_logic` in its stored-calibration start. Its stored BAND, FINE, K_REF, TDC stage and DCO gain come from short block runs at the corner and are the reset values of the logic's registers. The start searches the DTC code until the TDC reads inside its range and aligns there. From cycle 12 the reference edges come 0.3 DCO period early, and the loop must take out that lag. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
