@@ -222,11 +222,12 @@ def table_k_ref(delays, fcw, f_ref=F_REF):
     fcw = _scalar(fcw, "fcw")
     period = 1.0 / (fcw * _scalar(f_ref, "f_ref"))
     span = delays - delays[0]
-    if not span[-1] >= period:
-        raise MeasureError(f"the delay table spans {span[-1] * 1e9:.3f} ns, short of one DCO period")
-    top = int(np.searchsorted(span, period)) + 1
-    if top < 8 or np.any(np.diff(delays[:top]) <= 0):
-        raise MeasureError("the delay table must rise over at least 8 codes up to one DCO period")
+    if not np.any(span >= period):
+        raise MeasureError(f"the delay table spans {np.max(span) * 1e9:.3f} ns, short of one DCO period")
+    # Mismatch can make a code step back, so the span is searched for its first code past one period
+    top = int(np.argmax(span >= period)) + 1
+    if top < 8:
+        raise MeasureError("the delay table reaches one DCO period within fewer than 8 codes")
     slope = np.polyfit(np.arange(top), delays[:top], 1)[0]
     return period / slope * fcw
 

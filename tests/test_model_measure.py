@@ -214,10 +214,15 @@ def test_table_k_ref():
     assert table_k_ref(delays, 13.02) == pytest.approx(4000, rel=1e-9)
 
 
-def test_table_k_ref_short_or_falling_table():
+def test_table_k_ref_short_table():
     with pytest.raises(MeasureError):
         table_k_ref(np.arange(100) * 5e-12, 12.0)
-    falling = np.arange(512) * 5e-12
-    falling[20] = falling[10]
     with pytest.raises(MeasureError):
-        table_k_ref(falling, 15.99)
+        table_k_ref(np.arange(512) * 1e-9, 12.0)
+
+
+def test_table_k_ref_code_stepping_back():
+    # one code 2 ps below its neighbour, as mismatch can leave it, moves the fitted slope very little
+    delays = 1e-9 + np.arange(512) * 5e-12
+    delays[160] -= 7e-12
+    assert table_k_ref(delays, 15.99) == pytest.approx(4000, rel=2e-3)
