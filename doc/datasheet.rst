@@ -550,7 +550,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop, model and logic figures come from ``signoff sim`` runs of commit 8b609d3 at each corner, the band range from the ``dco`` bench on commit 103ef17, and the mismatch figure from the sign-off run of commit 1fca52e. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop, model and logic figures come from ``signoff sim`` runs of commit 8b609d3 at each corner, the band range from the ``dco`` bench on commit 103ef17, and the mismatch figure from the clean-clone CI run of commit fe1ecf5, with three of its samples rerun on their own tables. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -597,7 +597,7 @@ The whole-loop, model and logic figures come from ``signoff sim`` runs of commit
      - -44.3
    * - The same, worst of five mismatch samples (dBc)
      - model
-     - -34.6
+     - -33.3
      -
      -
    * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)

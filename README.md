@@ -24,7 +24,6 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Worst line of the phase spectrum over the spur channels in five mismatch samples at tt, dBc (`frac_spur_mismatch`) | model | ≤ -35 | **-34.6** (sample 5; the others -40.2, -35.2, -37.6 and -41.5) | | |
 | Lowest band frequency, fine code 255, MHz (`dco.fmin_mhz`) | schematic | ≤ 600 | 436.8 | 343.7 | 554.6 |
 | Highest band frequency, fine code 0, MHz (`dco.fmax_mhz`) | schematic | ≥ 800 | 1122.8 | 981.5 | 1272.4 |
 | The same at the slow corner at -40 °C, MHz | schematic | ≥ 800 | | **744.5** | |
@@ -53,6 +52,7 @@ The logic, the model and the DCO changed after that run. The whole-loop run on t
 | Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -38.0 | -39.7 | -43.2 |
 | The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -37.5 | -40.1 | -44.3 |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **84.4** | | |
+| The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, samples 2 and 4 from the clean-clone `.ci/run` of commit fe1ecf5, 1, 3 and 5 rerun on its tables) | ≤ -35 | **-33.3** (sample 5; the others -39.4, -35.9, -36.2 and -36.6) | | |
 | Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
 | Logic bench failures around the model over 54 cases, and unknown outputs after reset | 0 | 0 and 0 | | |
 | Stored start with the CKR retimers powered up high, us (`logic.retime_high_stored_lock_us`) | ≤ 20 | 2.62 | | |
