@@ -271,6 +271,14 @@ def lock_figure(name, events):
     return locked
 
 
+def held_run(folder, tables, rtl, fcw, run_name, name, failures, parameters=()):
+    """A run from reset that stops once LOCK has held, its lock figure, and its assertions added to failures."""
+    binary = compile_model(folder, fcw, rtl, parameters)
+    events, assertions = run_model(binary, tables, folder / run_name, [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"])
+    failures += [f"{name}: {line}" for line in assertions]
+    return lock_figure(name, events)
+
+
 def run_models(corner, tables, rtl):
     folder = corner.directory / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -299,22 +307,13 @@ def run_models(corner, tables, rtl):
             settle_times.append(end if settled is None else settled)
 
     # RETIMERS HIGH AT POWER-UP
-    retime_locks = []
-    for fcw in RETIME_CHANNELS:
-        binary = compile_model(folder, fcw, rtl, RETIME_HIGH)
-        out = folder / f"retime_high_{fcw:g}"
-        events, assertions = run_model(binary, tables, out, [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"])
-        failures += [f"FCW {fcw:g} with the retimers high: {line}" for line in assertions]
-        retime_locks.append(lock_figure(f"FCW {fcw:g} with the retimers high", events))
+    retime_locks = [held_run(folder, tables, rtl, fcw, f"retime_high_{fcw:g}", f"FCW {fcw:g} with the retimers high",
+                             failures, RETIME_HIGH) for fcw in RETIME_CHANNELS]
 
     # FROM RESET ON THE CHANNEL
-    reset_locks, reset_gains, reset_spurs = [], [], []
-    for fcw in RESET_LOCK_CHANNELS:
-        binary = compile_model(folder, fcw, rtl)
-        out = folder / f"reset_{fcw:g}"
-        events, assertions = run_model(binary, tables, out, [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"])
-        failures += [f"FCW {fcw:g} from reset: {line}" for line in assertions]
-        reset_locks.append(lock_figure(f"FCW {fcw:g} from reset", events))
+    reset_locks = [held_run(folder, tables, rtl, fcw, f"reset_{fcw:g}", f"FCW {fcw:g} from reset", failures)
+                   for fcw in RESET_LOCK_CHANNELS]
+    reset_gains, reset_spurs = [], []
 
     # K_REF is read at GAIN_TIME, and a load of the same channel then starts the spur record.
     for fcw in RESET_SPUR_CHANNELS:

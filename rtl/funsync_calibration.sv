@@ -31,6 +31,7 @@ module funsync_calibration #(
     output logic        [15:0] tdc_gain_next, // TDC_GAIN after the coming CKR edge
     output logic        [15:0] k_ref,         // 13.3
     output logic               settled,
+    output logic               attempted,     // an update was allowed in the fraction window this cycle
     output logic               stepped,       // K_REF takes an update this cycle
     output logic               stepped_up,    // and it raises K_REF
     output logic               fail
@@ -314,6 +315,7 @@ module funsync_calibration #(
     end
 
     // OUTPUTS
+    assign attempted  = attempt;
     assign stepped    = update;
     assign stepped_up = increase;
     assign k_dtc    = k_dtc_q[23:8];

@@ -688,8 +688,7 @@ module funsync_logic #(
     // readings at the lagging end. The 4 MHz gear of a band-tracking step takes 0.3 period for full
     // scale, so that its pull-in rate stays near 0.1 period a cycle as with the earlier gains, and a
     // step that leaves 3.5 MHz keeps its lock.
-    assign continuous = !stored_run && !parked && (state == ACQUIRE || state == GEARS) ||
-                        state == LOCKED;
+    assign continuous = (!stored_run && !parked && (state == ACQUIRE || state == GEARS)) || state == LOCKED;
     assign slip_lead  = continuous && count_error == 5'h1f && tdc_ones == 4'd8;
     assign slip_lag   = continuous && count_error == 5'h01 && tdc_ones == 4'd0;
     assign full_lead  = (full_scale && tdc_ones == 4'd0) || (phe_valid && slip_lead);
@@ -802,7 +801,7 @@ module funsync_logic #(
     // step.
     logic              stepped;
     logic              stepped_up;
-    logic              lms_attempt;
+    logic              lms_attempt;    // the calibration's fraction window is open to an update
     logic              judging;
     logic [3:0]        block_updates;
     logic [4:0]        block_attempts;
@@ -812,11 +811,10 @@ module funsync_logic #(
     logic              balanced;
     logic              lopsided;
     logic [1:0]        refine;         // steps of K_DTC/64, /256 and /512
-    logic              handover;
+    logic              channel_settled;  // K_REF may be handed over
     logic              balanced_run;   // the last block was balanced on the finest step
     logic [3:0]        cal_shift;
 
-    assign lms_attempt = lms_enable && (fraction < 16'h4000 || fraction >= 16'hc000);
     assign judging     = calibration_channel && lms_attempt && ((state == ACQUIRE && (count >= 9'd40 || measured)) || measure_quiet);
     assign net_next    = block_net + (!stepped ? 6'sd0 : stepped_up ? 6'sd1 : -6'sd1);
     assign block_end   = block_attempts == 5'd15 || (stepped && block_updates == 4'd15);
@@ -829,14 +827,14 @@ module funsync_logic #(
             block_attempts <= '0;
             block_net      <= '0;
             refine         <= '0;
-            handover       <= 1'b0;
+            channel_settled <= 1'b0;
             balanced_run   <= 1'b0;
         end else if (cal_apply) begin
             block_updates  <= '0;
             block_attempts <= '0;
             block_net      <= '0;
             refine         <= '0;
-            handover       <= 1'b0;
+            channel_settled <= 1'b0;
             balanced_run   <= 1'b0;
         end else if (judging) begin
             if (block_end) begin
@@ -845,7 +843,7 @@ module funsync_logic #(
                 block_net      <= '0;
                 // A channel that calibrates no further after the hop takes K_REF after a second block
                 balanced_run   <= (balanced && refine == 2'd2) ? 1'b1 : 1'b0;
-                handover       <= balanced && refine == 2'd2 && (balanced_run || trackable(fcw_target[15:0]));
+                channel_settled <= balanced && refine == 2'd2 && (balanced_run || trackable(fcw_target[15:0]));
                 if (balanced && refine != 2'd2)
                     refine <= refine + 2'd1;
                 else if (lopsided && refine != 2'd0)
@@ -861,9 +859,6 @@ module funsync_logic #(
     assign lms_centred = state == GEARS || state == LOCKED;
     assign cal_shift   = (refine == 2'd0) ? 4'd6 : (refine == 2'd1) ? 4'd8 : 4'd9;
 
-    logic channel_settled;
-
-    assign channel_settled = handover;
     assign lms_shift   = (state == ACQUIRE) ? (calibration_channel ? cal_shift :
                                                                    measured ? 4'd10 : 4'd7) :
                          (state == GEARS)   ? ((gear_sequence == 2'd1) ? 4'd8 : 4'd9) :
@@ -902,6 +897,7 @@ module funsync_logic #(
         .tdc_gain_next (tdc_gain_next),
         .k_ref        (k_ref),
         .settled      (settled),
+        .attempted    (lms_attempt),
         .stepped      (stepped),
         .stepped_up   (stepped_up),
         .fail         (cal_fail)
