@@ -239,6 +239,7 @@ Logic and stand-ins
 - The model's check that OUT_EN rises only with LOCK on the requested FCW would flag open loop, whose output is on by design. The check is skipped while open_loop or out_en_force is set.
 - Under a supply ramp the sign-LMS walked K_REF away with ``settled`` high. A type II loop holds a steady phase error while it follows a frequency ramp, and on FCW 15.7 three in-window cycles in ten have a low fraction and two a high one, so a constant error of one sign pushes K_REF one way. In the logic bench's ``supply_drift`` case (1.89 to 1.71 V in 100 us after lock, model on the tt tables) the landed logic (commit a5e80c6) held a mean lag of 54 ps and K_REF moved 5.4% at worst. The update now takes the sign of PHE less its running mean over 64 reference cycles, makes no update within half a TDC stage of that mean, and in the 2 and 1 MHz gears is frozen while the TDC's own running mean sits more than one stage off mid-scale. K_REF then moved 0.20% at worst in the same case (logic bench on commit c80e655). On the busy cold starts and the ``dco_gain`` cases K_REF ended within 0.31% of the DTC table's value and stayed within 1% from 5.8 to 11.3 us after reset release, with lock at 15.7 to 16.0 us.
 - Busy channels near an integer and at one half missed lock, the DTC gain and the spur from reset (model bench on commit da8d935, schematic tables from its own block runs). At fast FCW 13.96 and 15.96 never locked and 13.5 locked at 21.26 us. At slow 15.99 kept K_REF 11.1% above the DTC table at 100 us, with a line of -18.1 dBc, and 13.02 kept it 2.2% high at -30.5 dBc. K_REF_PRESET is 26% below the fast DTC and 57% above the slow one. With the gain that far off, a lead past the TDC's range read as -0.88 period (a count one high with the TDC at its lagging end), and the loop settled where almost every reading sat at that end. PHE's 64-cycle mean then lay below every reading, so the sign of PHE less its mean followed the fraction alone. The sign-LMS barely moved at fast, ran the wrong way on 13.965 and 15.965, and within about 0.06 of an integer the 4 MHz gear tracked the slow sawtooth out. At slow the calibration channel of 15.99 went to its finer steps while K_REF still slewed, because noise broke every run of eight updates, and its 63-cycle test then passed 11% off. Three changes fix it. From the accumulator load on, such a lead is taken as full scale by the filter and the calibration. Fractions within 1/8 of an integer calibrate on the calibration channel, which compares PHE with a 16-cycle mean and narrows its step only after balanced blocks of updates. Between 1/32 and 1/8 of an integer the calibration resumes in lock. The first attempt, the calibration channel with balanced blocks alone, kept K_REF within 0.6% but locked at 20 to 40 us, and three fast channels ended 10 to 19% off. Full-scale leads alone still left 13.96 unlocked at slow. With all three, 317 channels at each corner (12.004 to 15.996 in 156 steps, 16.0, and 160 drawn with a fixed seed, model alone on the schematic tables of the model bench runs of commit da8d935, logic of commit 8b609d3) locked within 19.86 us, the worst at fast, and K_REF on every fractional channel ended within 0.92% of the table at 100 us. The model bench on commit 8b609d3 (schematic tables, every corner) gave the figures of ``lock_from_reset``, ``dtc_gain_from_reset`` and ``frac_spur_from_reset`` listed in the README.
+- With the shorter first acquisition of the calibration channel, the ``load_calibration`` case of the ``logic`` bench missed its own trigger: its SPI frame ends about 5 us after reset release, when the acquisition had already ended, so the load landed in lock and the check that it lands on the calibration channel failed (a working version of the logic of commit ca400e7, with the case as it stood before that commit). The case now loads at the calibration channel's acquisition from its 60th cycle or at its gain measurement, before the gain is measured, and passes.
 - The same freeze in every state stalled the ``no_calibration`` case. With a DTC too short for one DCO period the TDC sits at full scale from the start of acquisition, so the update froze with K_REF in mid-range and the end-of-range count never ran. The freeze is now limited to the narrow gears, where a drift can hold the TDC off-centre, and the count runs on every in-window cycle with K_REF at either end, frozen or not. CAL_FAIL now sets 32.0 us after reset release.
 - Band tracking compared the integrator alone with its edge, so during a supply ramp FINE, which carries the proportional path too, reached 255 before the first band step, and the full-scale hold stopped the integrator just when the TDC saturated. Tracking now compares FINE itself with codes 16 and 239. In ``supply_drift`` the hits of the two steps that followed the start-up band fell from 71 ps to 28 and 29 ps.
 - The supply slew for one TDC stage of lag is computed in ``funsync/logic_bench.py`` from the pushing, the DCO gain and the 1 MHz gear's integral gain after its measured-gain scaling, and the datasheet gives it (0.58 to 0.60 mV/us). The plan's estimate for this gear was about 92 ps of lag at 1 mV/us, and the logic's own integral gain gives 57 to 59 ps. The ramps at the computed slew (``slew_271``, ``slew_367``, ``slew_469``) lag by 23 to 28 ps, less than the 34 ps computed, because a falling supply keeps FINE between codes 16 and 82, where the DCO gain is higher than at the code where the logic measured it. The ramps raised the bench's own CPU count from about 30 s to 82 s on commit c80e655, inside its 120 s ceiling.
@@ -343,6 +344,7 @@ Model and noise budget
 - An assertion that failed the run wiped every row's figure. The count of failed assertions is now printed as ``model.assertions`` and judged by its own row.
 - Running the spur channels as one chain of hops carried one channel's calibration into the next (-23.1 dBc on the eighth hop at slow, -49.4 dBc on the same channel reached from 15.7). Each spur channel now has its own run, calibrated on FCW 15.7 and hopped once.
 - An unsettled DTC gain printed the run length of about 100 us, which passed ``dtc_settle``. The calibration runs last 120 us, so an unsettled gain prints 120.
+- The reference for ``dtc_gain_from_reset`` first required the DTC table to rise at every code up to one DCO period. In the clean-clone ``.ci/run`` of commit fe1ecf5 mismatch samples 1, 3 and 5 at tt stopped there, because a code fell below its neighbour (by 9.7 ps in sample 1), and ``frac_spur_mismatch`` had no value for them. The fit is a least-squares slope that such a step barely moves, so it now ends at the first code past one period (commit 3e12d77), and the same samples gave -39.39, -36.24 and -33.31 dBc.
 - The noise budget's first DCO estimate read L(1 MHz) of -40 dBc/Hz, because its fit of the kick steps could not follow the ring's drift over its first 20 periods (about 2.6%). One least-squares fit of all kick steps with a slow drift term brings the residual to 0.007 ps.
 - The model bench at slow failed on the gate fine bank (commit 3a2a51e, ``model: dco_survey: 16 edges at band 8, fine 0``), because the survey sized each run's window from a line of the old bank, whose band 8 ran about 30% faster. The windows now come from the tt period line of the new bank with a 0.75 margin (commit 551f16e). The three corners then gave these figures (``signoff sim`` of the ``model`` bench with no mismatch samples, schematic tables, tt on 3a2a51e and slow and fast on 551f16e, which differ only in that window).
 
@@ -1785,3 +1787,61 @@ The clean-clone ``.ci/run`` of commit 1fca52e (empty HOME, ``CI=true``) on the s
      -
 
 The dtc and snapshot benches are now inside their budgets at every corner, and the run fits the hour on this machine. The model runs stay 6 to 32% over a third of the loop run. They took 12 to 15 CPU minutes each here, against 11 to 12 in the run of 84f173d, because with the dtc and snapshot runs shorter more model runs shared the machine at once. The loop still runs 38 cycles at tt and slow until the off bank plates are held.
+
+The clean-clone ``.ci/run`` of commit df9e069 (empty HOME, ``CI=true``) took 3758 s and ended in SIGNOFF OPEN: 1993 s for the rows, 1763 s for the three faults, all caught, and the tests. It runs the ``dco`` bench at three more settings for the crossing rows, and the model bench carries the busy channels from reset and the starts with the retimers high. The table is built as the one above, ngspice's elapsed time summed over a bench's decks where the bench prints no count.
+
+.. list-table:: CPU seconds in the clean-clone run of commit df9e069, schematic
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - ``loop``
+     - 1040 (38 cycles)
+     - 989 (38 cycles)
+     - 1203 (38 cycles)
+     - 30 reference cycles
+   * - ``model``
+     - 497
+     - 354
+     - 371
+     - 347 (a third of the loop run)
+   * - ``model``, mismatch samples 1 to 5
+     - 370, 372, 305, 307, 307
+     -
+     -
+     - 347
+   * - ``dtc``
+     - 116
+     - 142
+     - 132
+     - 824
+   * - ``snapshot``
+     - 248
+     - 231
+     - 337
+     - 794
+   * - ``dco``
+     - 968 (1024 more at 1.71 V and -40 °C)
+     - 932 (1078 more at -40 °C)
+     - 990 (905 more at 125 °C)
+     -
+   * - ``vpa``
+     - 18
+     - 17
+     - 17
+     -
+   * - ``bias``
+     - 1
+     - 1
+     - 1
+     -
+   * - ``logic``
+     - 71
+     -
+     -
+     -
+
+In that run the model runs stand 2 to 43% over a third of the loop run, and the ``loop`` bench still runs 38 cycles against the plan's 30. The ``dco`` bench's fine scan, about 900 to 1080 s a setting, now runs at six settings, which the ``dco_cpu_budget`` row of the pending list counts.
