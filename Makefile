@@ -5,7 +5,7 @@ RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_divider.sv rtl/fun
 	rtl/funsync_search.sv rtl/funsync_lock.sv rtl/funsync_sequencer.sv rtl/funsync_monitor.sv \
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
-.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings plots noise-plot clean drift dtc-sweep \
+.PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings dco-crossings plots noise-plot clean drift dtc-sweep \
 	model-step
 
 # MAIN JOB
@@ -89,6 +89,13 @@ crossings: setup
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || status=1; \
 	done; done; cat build/crossings.log; exit $$status
+
+# The dco bench at the twelve supply and temperature crossings, six at a time
+DCO_CROSSINGS := tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_low_cold ss_low_hot ss_high_cold ss_high_hot \
+	ff_low_cold ff_low_hot ff_high_cold ff_high_hot
+dco-crossings: setup
+	signoff sim benches/crossings.toml dco --corner $(shell echo $(DCO_CROSSINGS) | tr ' ' ',') -j 6 \
+		--out build/signoff/dco_crossings
 
 # No row reads the drift bench, so sign-off leaves it out. Two corners run at a time.
 drift: setup

@@ -9,7 +9,8 @@ Vdd VDD 0 {vdd}
 Ven NEN 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 XIen NEN 0 0 VDD VDD EN sky130_fd_sc_hd__inv_2
 
-Xbias EN VBN VBP VDD 0 bias
+* TRIM at its reset code 1
+Xbias EN 0 0 VDD VBN VBP VDD 0 bias
 Cw_VBN VBN 0 5f
 Cw_VBP VBP 0 2f
 

@@ -1,4 +1,4 @@
-dco band plan: every band at fine codes 0 and 255
+dco band plan: every band at fine codes 0 and 255, at each TRIM code the band search can set
 
 .options method=trap
 
@@ -8,7 +8,15 @@ Vdd VDD 0 {vdd}
 Vdco VDDD 0 {vdd}
 
 * BIAS
-Xbias VDD VBN VBP VDD 0 bias
+* TRIM is a DC level behind a kit inverter like the codes below, at the reset code 1 until the
+* control block steps it.
+Vt0 NT0 0 0
+Vt1 NT1 0 {vdd}
+Vt2 NT2 0 {vdd}
+XIt0 NT0 0 0 VDD VDD TRIM0 sky130_fd_sc_hd__inv_1
+XIt1 NT1 0 0 VDD VDD TRIM1 sky130_fd_sc_hd__inv_1
+XIt2 NT2 0 0 VDD VDD TRIM2 sky130_fd_sc_hd__inv_1
+Xbias VDD TRIM2 TRIM1 TRIM0 VBN VBP VDD 0 bias
 Cw_VBN VBN 0 5f
 
 * CODES
@@ -84,104 +92,233 @@ let cycles = 6
 let steps = 40
 let first = skip + 1
 let last = skip + cycles + 1
-let long_window = 1e-9 + (last + 0.5)/330e6
+let long_window = 1e-9 + (last + 0.5)/200e6
 let period = 0.75e-9
 let window_period = 1.25e-9
 let band_ratio = 1.1
 let fine_ratio = 1.3
-let best_band = 0
-let best_error = 1e12
-let high_freq = 0
 let period_fine0 = vector(32)
 let period_fine255 = vector(32)
 
-* BAND SWEEP
-* A fine-0 run steps at the last band's fine-0 period and a fine-255 run at its own band's.
-* Each window is 1 ns and 18.5 periods, with the period predicted from the last band's ratios
-* plus 1%. The first run assumes 800 MHz. A run whose measure fails is run again with a window
-* long enough for the slowest band at the slow corner (about 340 MHz), so a band plan that is
-* out of order still measures.
-let band = 0
-while band < 32
-  let bit = band - 2*floor(band/2)
-  let level = supply*(1 - bit)
-  alter vb0 dc = $&level
-  let bit = floor(band/2) - 2*floor(band/4)
-  let level = supply*(1 - bit)
-  alter vb1 dc = $&level
-  let bit = floor(band/4) - 2*floor(band/8)
-  let level = supply*(1 - bit)
-  alter vb2 dc = $&level
-  let bit = floor(band/8) - 2*floor(band/16)
-  let level = supply*(1 - bit)
-  alter vb3 dc = $&level
-  let bit = floor(band/16)
-  let level = supply*(1 - bit)
-  alter vb4 dc = $&level
-  let fine = 0
-  while fine < 256
-    let level = supply*(1 - fine/255)
-    alter vf0 dc = $&level
-    alter vf1 dc = $&level
-    alter vf2 dc = $&level
-    alter vf3 dc = $&level
-    alter vf4 dc = $&level
-    alter vf5 dc = $&level
-    alter vf6 dc = $&level
-    alter vf7 dc = $&level
-    if fine = 0
-      if band > 0
-        let period = period_fine0[band-1]
-        let window_period = period*band_ratio
+* TRIM SEARCH
+* The band search steps TRIM up while band 0 at mid FINE stays below the channel and down while
+* band 31 stays above it. These runs step it the same way for channels at 800 and 600 MHz, so
+* the codes from trim_low to trim_high hold every code that a search can leave. The fine runs
+* below take the code that a search for 785 MHz would leave.
+let trim_reset = 1
+let top128 = vector(8)
+let bottom128 = vector(8)
+let trim = trim_reset
+let trim_low = trim_reset
+let trim_high = trim_reset
+let side = 0
+while side < 2
+  let searching = 1
+  while searching > 0
+    let bit = trim - 2*floor(trim/2)
+    let level = supply*(1 - bit)
+    alter vt0 dc = $&level
+    let bit = floor(trim/2) - 2*floor(trim/4)
+    let level = supply*(1 - bit)
+    alter vt1 dc = $&level
+    let bit = floor(trim/4)
+    let level = supply*(1 - bit)
+    alter vt2 dc = $&level
+    let level = supply*side
+    alter vb0 dc = $&level
+    alter vb1 dc = $&level
+    alter vb2 dc = $&level
+    alter vb3 dc = $&level
+    alter vb4 dc = $&level
+    alter vf0 dc = $&supply
+    alter vf1 dc = $&supply
+    alter vf2 dc = $&supply
+    alter vf3 dc = $&supply
+    alter vf4 dc = $&supply
+    alter vf5 dc = $&supply
+    alter vf6 dc = $&supply
+    alter vf7 dc = 0
+    destroy all
+    tran 15p $&long_window 0 15p
+    let vth = supply/2
+    let tend = -1
+    meas tran tend trig v(ckv) val=$&vth rise=$&first targ v(ckv) val=$&vth rise=$&last
+    let freq = cycles/tend
+    set run_freq = $&freq
+    setplot const
+    let freq = $run_freq
+    let band = 31*(1 - side)
+    echo end $&trim $&band 128 $&freq >> dco_sweep.txt
+    let searching = 0
+    if side = 0
+      let bottom128[trim] = freq
+      if freq > 600e6
+        if trim > 0
+          let trim = trim - 1
+          let trim_low = trim
+          let searching = 1
+        end
       end
     else
-      let window_period = period*fine_ratio
-    end
-    let tmax = period/steps
-    let tstop = 1e-9 + (last + 0.5)*window_period
-    let attempt = 0
-    while attempt < 2
-      destroy all
-      tran $&tmax $&tstop 0 $&tmax
-      let vth = supply/2
-      let tsweep = -1
-      meas tran tsweep trig v(ckv) val=$&vth rise=$&first targ v(ckv) val=$&vth rise=$&last
-      let freq = cycles/tsweep
-      set run_freq = $&freq
-      setplot const
-      let freq = $run_freq
-      let attempt = attempt + 1
-      if freq > 0
-        let attempt = 2
-      end
-      let tstop = long_window
-    end
-    echo freq $&band $&fine $&freq >> dco_sweep.txt
-
-    * A run that never measured keeps the last good period, so no later step is invalid.
-    let run_period = period
-    if freq > 0
-      let run_period = 1/freq
-    end
-    if fine = 0
-      let high_freq = freq
-      if band > 0
-        let band_ratio = 1.01*run_period/period_fine0[band-1]
-      end
-      let period = run_period
-      let period_fine0[band] = run_period
-    else
-      let period_fine255[band] = run_period
-      let fine_ratio = 1.01*run_period/period_fine0[band]
-      let middle_error = abs((high_freq + freq)/2 - 785e6)
-      if middle_error < best_error
-        let best_error = middle_error
-        let best_band = band
+      let top128[trim] = freq
+      if freq < 800e6
+        if trim < 7
+          let trim = trim + 1
+          let trim_high = trim
+          let searching = 1
+        end
       end
     end
-    let fine = fine + 255
   end
-  let band = band + 1
+  let trim = trim_reset
+  let side = side + 1
+end
+let fine_trim = trim_reset
+if top128[trim_reset] < 785e6
+  let fine_trim = trim_high
+  let trim = trim_high - 1
+  while trim > trim_reset
+    if top128[trim] >= 785e6
+      let fine_trim = trim
+    end
+    let trim = trim - 1
+  end
+end
+if bottom128[trim_reset] > 785e6
+  let fine_trim = trim_low
+  let trim = trim_low + 1
+  while trim < trim_reset
+    if bottom128[trim] <= 785e6
+      let fine_trim = trim
+    end
+    let trim = trim + 1
+  end
+end
+
+* EVERY TRIM CODE
+* The code of the fine runs goes last, so the band periods and best band left are its own.
+let trim_next = trim_low
+if trim_next = fine_trim
+  let trim_next = trim_next + 1
+end
+let trim_done = 0
+while trim_done = 0
+  let trim = trim_next
+  if trim > trim_high
+    let trim = fine_trim
+    let trim_done = 1
+  end
+  echo trim $&trim >> dco_sweep.txt
+  let bit = trim - 2*floor(trim/2)
+  let level = supply*(1 - bit)
+  alter vt0 dc = $&level
+  let bit = floor(trim/2) - 2*floor(trim/4)
+  let level = supply*(1 - bit)
+  alter vt1 dc = $&level
+  let bit = floor(trim/4)
+  let level = supply*(1 - bit)
+  alter vt2 dc = $&level
+  let period = 0.75e-9
+  let window_period = 1.25e-9
+  let band_ratio = 1.1
+  let fine_ratio = 1.3
+  let best_band = 0
+  let best_error = 1e12
+  let high_freq = 0
+
+  * BAND SWEEP
+  * A fine-0 run steps at the last band's fine-0 period and a fine-255 run at its own band's.
+  * Each window is 1 ns and 18.5 periods, with the period predicted from the last band's ratios
+  * plus 1%. The first run assumes 800 MHz. A run whose measure fails is run again with a window
+  * long enough for the slowest band at TRIM 0 at the slow corner (about 250 MHz), so a band plan that is
+  * out of order still measures.
+  let band = 0
+  while band < 32
+    let bit = band - 2*floor(band/2)
+    let level = supply*(1 - bit)
+    alter vb0 dc = $&level
+    let bit = floor(band/2) - 2*floor(band/4)
+    let level = supply*(1 - bit)
+    alter vb1 dc = $&level
+    let bit = floor(band/4) - 2*floor(band/8)
+    let level = supply*(1 - bit)
+    alter vb2 dc = $&level
+    let bit = floor(band/8) - 2*floor(band/16)
+    let level = supply*(1 - bit)
+    alter vb3 dc = $&level
+    let bit = floor(band/16)
+    let level = supply*(1 - bit)
+    alter vb4 dc = $&level
+    let fine = 0
+    while fine < 256
+      let level = supply*(1 - fine/255)
+      alter vf0 dc = $&level
+      alter vf1 dc = $&level
+      alter vf2 dc = $&level
+      alter vf3 dc = $&level
+      alter vf4 dc = $&level
+      alter vf5 dc = $&level
+      alter vf6 dc = $&level
+      alter vf7 dc = $&level
+      if fine = 0
+        if band > 0
+          let period = period_fine0[band-1]
+          let window_period = period*band_ratio
+        end
+      else
+        let window_period = period*fine_ratio
+      end
+      let tmax = period/steps
+      let tstop = 1e-9 + (last + 0.5)*window_period
+      let attempt = 0
+      while attempt < 2
+        destroy all
+        tran $&tmax $&tstop 0 $&tmax
+        let vth = supply/2
+        let tsweep = -1
+        meas tran tsweep trig v(ckv) val=$&vth rise=$&first targ v(ckv) val=$&vth rise=$&last
+        let freq = cycles/tsweep
+        set run_freq = $&freq
+        setplot const
+        let freq = $run_freq
+        let attempt = attempt + 1
+        if freq > 0
+          let attempt = 2
+        end
+        let tstop = long_window
+      end
+      echo freq $&band $&fine $&freq >> dco_sweep.txt
+
+      * A run that never measured keeps the last good period, so no later step is invalid.
+      let run_period = period
+      if freq > 0
+        let run_period = 1/freq
+      end
+      if fine = 0
+        let high_freq = freq
+        if band > 0
+          let band_ratio = 1.01*run_period/period_fine0[band-1]
+        end
+        let period = run_period
+        let period_fine0[band] = run_period
+      else
+        let period_fine255[band] = run_period
+        let fine_ratio = 1.01*run_period/period_fine0[band]
+        let middle_error = abs((high_freq + freq)/2 - 785e6)
+        if middle_error < best_error
+          let best_error = middle_error
+          let best_band = band
+        end
+      end
+      let fine = fine + 255
+    end
+    let band = band + 1
+  end
+
+  let trim_next = trim_next + 1
+  if trim_next = fine_trim
+    let trim_next = trim_next + 1
+  end
 end
 
 * FINE CODE 128 AROUND 785 MHZ

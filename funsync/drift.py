@@ -60,7 +60,7 @@ def testbench(corner):
         ".options method=trap",
         "Vdd VDD 0 dc 1.8",
         "Vdco VDDD 0 dc 1.8",
-        "Xbias VDD VBN VBP VDD 0 bias",
+        "Xbias VDD 0 0 VDD VBN VBP VDD 0 bias",
         "Cw_VBN VBN 0 5f",
         *codes,
         "Ven NEN 0 pwl(0 1.8 0.5n 1.8 0.55n 0)",

@@ -33,7 +33,8 @@ def linear_scan(top=790, lsb=0.4):
 def write(tmp_path, freqs, powers, scan=None, band=10):
     path = tmp_path / "dco_sweep.txt"
     scan = linear_scan() if scan is None else scan
-    lines = [f"freq {b} {f} {v:.6E}" for (b, f), v in freqs.items()]
+    lines = [f"end 1 31 128 {freqs[(31, 255)]:.6E}", f"end 1 0 128 {freqs[(0, 0)]:.6E}", "trim 1"]
+    lines += [f"freq {b} {f} {v:.6E}" for (b, f), v in freqs.items()]
     lines += [f"power {b} {f} {v:.6E}" for (b, f), v in powers.items()]
     lines += [f"scan {band} {f} {v:.6E}" for f, v in scan.items()]
     path.write_text("\n".join(lines) + "\n")
@@ -63,7 +64,7 @@ def test_ceiling_from_any_code():
     freqs, powers = linear_plan(), {}
     add_presets(freqs, powers, 0, 1210, 1220, 1200)
     add_presets(freqs, powers, 10, 785, 791, 779)
-    values = dco_post.figures(freqs, powers, linear_scan())
+    values = dco_post.plan_figures(freqs, powers, linear_scan())
     assert values["ceiling_mhz"] == pytest.approx(1220)
     assert values["fmax_mhz"] == pytest.approx(1000)
 
@@ -126,7 +127,7 @@ def test_gain_from_the_deck_band():
     add_presets(freqs, powers, 11, 770, 776, 764)
     freqs[(10, 128)] = 790 * MHZ
     powers[(10, 128)] = 1.1e-3
-    values = dco_post.figures(freqs, powers, linear_scan())
+    values = dco_post.plan_figures(freqs, powers, linear_scan())
     assert values["band_785"] == 10
     assert values["kdco_fine_mhz"] == pytest.approx(12 / 32)
     assert values["power_mw"] == pytest.approx(1.1)
@@ -226,7 +227,7 @@ def test_no_gain_runs():
     freqs[(10, 128)] = 785 * MHZ
     powers[(10, 128)] = 1.1e-3
     with pytest.raises(MeasureError, match="no band has the fine gain runs"):
-        dco_post.figures(freqs, powers, linear_scan())
+        dco_post.plan_figures(freqs, powers, linear_scan())
 
 
 def test_missing_presets(tmp_path):
@@ -239,3 +240,84 @@ def test_main_fails_loudly(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dco_post.main(["dco_post"]) == 1
     assert "no sweep file" in capsys.readouterr().err
+
+
+# TRIM CODES
+
+def write_plans(tmp_path, plans, ends, fine_trim):
+    """A sweep file with a band plan at each code of plans, the fine runs last at fine_trim."""
+    path = tmp_path / "dco_sweep.txt"
+    lines = [f"end {t} {b} 128 {v * MHZ:.6E}" for (t, b), v in ends.items()]
+    for trim in [t for t in plans if t != fine_trim] + [fine_trim]:
+        freqs, powers = plans[trim], {}
+        lines.append(f"trim {trim}")
+        if trim == fine_trim:
+            add_presets(freqs, powers, 10, 785.5, 791.0, 779.0)
+            lines += [f"power {b} {f} {v:.6E}" for (b, f), v in powers.items()]
+            lines += [f"scan 10 {f} {v:.6E}" for f, v in linear_scan().items()]
+        lines += [f"freq {b} {f} {v:.6E}" for (b, f), v in freqs.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trim_up_for_a_slow_ring():
+    ends = {(1, 31): 300, (1, 0): 700, (2, 0): 790, (3, 0): 820}
+    assert dco_post.trim_codes({k: v * MHZ for k, v in ends.items()}) == (1, 3, 2)
+
+
+def test_trim_down_for_a_fast_ring():
+    ends = {(1, 31): 650, (1, 0): 1300, (0, 31): 560}
+    assert dco_post.trim_codes({k: v * MHZ for k, v in ends.items()}) == (0, 1, 1)
+
+
+def test_trim_stops_at_the_top_code():
+    ends = {(1, 31): 300, (1, 0): 500}
+    ends.update({(t, 0): 500 + 10 * t for t in range(2, 8)})
+    assert dco_post.trim_codes({k: v * MHZ for k, v in ends.items()}) == (1, 7, 7)
+
+
+def test_trim_search_run_missing():
+    with pytest.raises(MeasureError, match="no TRIM search run at TRIM 2"):
+        dco_post.trim_codes({(1, 31): 300 * MHZ, (1, 0): 700 * MHZ})
+
+
+def test_figures_over_every_code(tmp_path):
+    slow, fast = linear_plan(top=790), linear_plan(step=15, span=20, top=880)
+    ends = {(1, 31): 100, (1, 0): 780, (2, 0): 880}
+    path = write_plans(tmp_path, {1: slow, 2: fast}, ends, fine_trim=2)
+    values = dco_post.figures(*dco_post.read_sweep(path))
+    assert values["fmax_mhz"] == pytest.approx(880)
+    assert values["fmin_mhz"] == pytest.approx(790 - 20 * 31 - 50)
+    # 5 MHz shared over a 15 MHz step at TRIM 2
+    assert values["overlap_pct"] == pytest.approx(100 / 3)
+    assert (values["trim_low"], values["trim_high"], values["trim_785"]) == (1, 2, 2)
+
+
+def test_plans_short_of_the_reach(tmp_path):
+    ends = {(1, 31): 100, (1, 0): 780, (2, 0): 880}
+    path = write_plans(tmp_path, {1: linear_plan(top=790)}, ends, fine_trim=1)
+    with pytest.raises(MeasureError, match="the search reaches 1 to 2"):
+        dco_post.figures(*dco_post.read_sweep(path))
+
+
+def test_fine_runs_at_the_wrong_code(tmp_path):
+    ends = {(1, 31): 100, (1, 0): 780, (2, 0): 880}
+    path = write_plans(tmp_path, {1: linear_plan(top=790), 2: linear_plan(top=880)}, ends, fine_trim=1)
+    with pytest.raises(MeasureError, match="a search for 785 MHz leaves 2"):
+        dco_post.figures(*dco_post.read_sweep(path))
+
+
+def test_scan_outside_the_last_plan(tmp_path):
+    ends = {(1, 31): 100, (1, 0): 780, (2, 0): 880}
+    path = write_plans(tmp_path, {1: linear_plan(top=790), 2: linear_plan(top=880)}, ends, fine_trim=1)
+    text = path.read_text().replace("trim 2\n", "trim 2\nscan 10 3 7.9E+08\n")
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="fine scan outside the last TRIM code"):
+        dco_post.read_sweep(path)
+
+
+def test_run_before_any_code(tmp_path):
+    path = tmp_path / "dco_sweep.txt"
+    path.write_text("freq 0 0 1.0E+09\ntrim 1\n")
+    with pytest.raises(MeasureError, match="before the first TRIM code"):
+        dco_post.read_sweep(path)
