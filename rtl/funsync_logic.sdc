@@ -27,8 +27,9 @@ set_input_delay -clock ckr 17.5 [get_ports {tdc[*] vpa[*]}]
 set_output_delay -clock ckr 8 [get_ports {fine[*] band[*] dtc_code[*]}]
 
 # OTHER OUTPUTS
-# OUT_EN passes the glitch-free gate and the status pins are read slowly, so they get the cycle.
-set_output_delay -clock ckr 0 [get_ports {out_en lock lock_lost cal_fail}]
+# OUT_EN passes the glitch-free gate, TRIM is followed by the bias wait and the status pins are read
+# slowly, so they get the cycle.
+set_output_delay -clock ckr 0 [get_ports {out_en lock lock_lost cal_fail trim[*]}]
 set_output_delay -clock fref 0 [get_ports {bias_en dco_en ref_lost}]
 
 # REGISTER BLOCK

@@ -11,6 +11,7 @@ module funsync_logic #(
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,    // 136.2 FINE codes a unit of FCW, 8.8
     parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,     // stored band steps, -64.07 and 71.38 FINE codes, signed 9.7
     parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
+    parameter logic [2:0]  TRIM_RESET      = 3'd1,       // bias starving-current trim of a full start
     // stored K_DTC and TDC_GAIN of the channel FCW_RESET, as the dividers give them from the values above
     parameter logic [15:0] K_DTC_RESET     = 16'(((44'(K_REF_RESET) << 28) / 44'(FCW_RESET)) >> 8),
     parameter logic [15:0] TDC_GAIN_RESET  = 16'((27'(TDC_STAGE_RESET) << 19) / 27'(K_DTC_RESET))
@@ -28,6 +29,7 @@ module funsync_logic #(
     output logic       sdo,
     output logic       bias_en,
     output logic       dco_en,
+    output logic [2:0] trim,
     output logic [4:0] band,
     output logic [7:0] fine,
     output logic [8:0] dtc_code,
@@ -103,19 +105,22 @@ module funsync_logic #(
     logic [15:0] k_ref_published;
     logic [15:0] track_published;
     logic [15:0] gain_published;
+    logic [2:0]  trim_published;
     logic [4:0]  stored_band_set;
     logic [15:0] stored_integral_set;
     logic [15:0] stored_k_ref_set;
     logic [15:0] stored_gain_set;
     logic [15:0] stored_step_up_set;
     logic [15:0] stored_step_down_set;
-    logic [5:0]  stored_toggles;
+    logic [2:0]  stored_trim_set;
+    logic [6:0]  stored_toggles;
     logic [4:0]  stored_band_published;
     logic [15:0] stored_integral_published;
     logic [15:0] stored_k_ref_published;
     logic [15:0] stored_gain_published;
     logic [15:0] stored_step_up_published;
     logic [15:0] stored_step_down_published;
+    logic [2:0]  stored_trim_published;
 
     funsync_spi #(
         .FCW_RESET       (FCW_RESET),
@@ -128,7 +133,8 @@ module funsync_logic #(
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
         .DCO_GAIN_RESET  (DCO_GAIN_RESET),
         .STEP_UP_RESET   (STEP_UP_RESET),
-        .STEP_DOWN_RESET (STEP_DOWN_RESET)
+        .STEP_DOWN_RESET (STEP_DOWN_RESET),
+        .TRIM_RESET      (TRIM_RESET)
     ) registers (
         .por_n         (por_n),
         .sclk          (sclk),
@@ -153,17 +159,20 @@ module funsync_logic #(
         .stored_gain_set     (stored_gain_set),
         .stored_step_up_set  (stored_step_up_set),
         .stored_step_down_set (stored_step_down_set),
+        .stored_trim_set     (stored_trim_set),
         .stored_toggles      (stored_toggles),
         .status        (status_word),
         .k_ref         (k_ref_published),
         .track_count   (track_published),
         .gain_measured (gain_published),
+        .trim          (trim_published),
         .stored_band     (stored_band_published),
         .stored_integral (stored_integral_published),
         .stored_k_ref    (stored_k_ref_published),
         .stored_gain     (stored_gain_published),
         .stored_step_up  (stored_step_up_published),
-        .stored_step_down (stored_step_down_published)
+        .stored_step_down (stored_step_down_published),
+        .stored_trim      (stored_trim_published)
     );
 
     // SEQUENCER AND MONITOR
@@ -206,6 +215,7 @@ module funsync_logic #(
     logic [15:0] cfg_k_ref;
     logic [7:0]  cfg_tdc_stage;
     logic [15:0] cfg_dco_gain;
+    logic [7:0]  cfg_bias_wait;
     logic [4:0]  cfg_toggles;      // load, clear, gap, SCS_N, mode
 
     funsync_sync #(.WIDTH(21), .RESET(FCW_RESET)) fcw_sync (
@@ -222,6 +232,8 @@ module funsync_logic #(
         .clk (ckr), .rst_n (rst_n), .d (spi_tdc_stage), .q (cfg_tdc_stage));
     funsync_sync #(.WIDTH(16), .RESET(DCO_GAIN_RESET)) gain_sync (
         .clk (ckr), .rst_n (rst_n), .d (spi_dco_gain), .q (cfg_dco_gain));
+    funsync_sync #(.WIDTH(8), .RESET(BIAS_WAIT_RESET)) bias_wait_sync (
+        .clk (ckr), .rst_n (rst_n), .d (spi_bias_wait), .q (cfg_bias_wait));
     funsync_sync #(.WIDTH(5), .RESET(5'b01000)) toggle_sync (
         .clk (ckr), .rst_n (rst_n), .d ({spi_mode_toggle, scs_n, gap_toggle, spi_clear_toggle, spi_load_toggle}),
         .q (cfg_toggles));
@@ -365,12 +377,14 @@ module funsync_logic #(
     logic [15:0] stored_gain;
     logic [15:0] stored_step_up;         // signed 9.7, FINE codes
     logic [15:0] stored_step_down;
+    logic [2:0]  stored_trim;
     logic [15:0] stored_k_dtc;           // 9.7, of the channel stored_fcw
     logic [15:0] stored_tdc_gain;
     logic [20:0] stored_fcw;
     logic        stored_exact;           // stored K_DTC still belongs to the stored K_REF
     logic signed [27:0] stored_value;    // integrator of the stored FINE
     logic        seek_channel;           // the gains and FCW in use are the stored channel's
+    logic        stored_codes;           // START drives the stored codes of its own channel
     logic        seek_early;             // the code search may run in START, on the stored codes
     logic        seek_allowed;
     logic        seeded;                 // the stored gains were seeded at the last edge
@@ -380,6 +394,10 @@ module funsync_logic #(
     logic        seek_hit;
     logic [15:0] seek_step;
 
+    logic [2:0]  trim_q;
+    logic [7:0]  trim_wait;              // CKR cycles of bias wait left after a TRIM change
+    logic        trim_ready;             // TRIM is the stored start's and has settled
+
     logic [20:0] fcw_target;
     logic [20:0] load_target;
     logic        load_moves;             // a new channel, or a retry after CAL_FAIL
@@ -387,6 +405,7 @@ module funsync_logic #(
     assign fcw_target  = integer_n ? {fcw_request[20:16], 16'd0} : fcw_request;
     assign load_target = integer_n ? {cfg_fcw[20:16], 16'd0} : cfg_fcw;
     assign load_moves  = load_event && (load_target != fcw_target || cal_fail);
+    assign trim_ready  = trim_wait == 8'd0 && trim_q == stored_trim;
 
     // MODE CHANGES
     // Bits that move no code apply at the toggle. The others first drop OUT_EN and LOCK and apply
@@ -530,7 +549,8 @@ module funsync_logic #(
     // while START waits for its configuration, from the first reference edge on the stored codes. Any
     // other stored start searches from ACQUIRE.
     assign seek_channel = stored_exact && fcw_target == stored_fcw && fcw_work == stored_fcw;
-    assign seek_early   = state == START && stored && !open_loop && !band_override && !stored_miss && seek_channel;
+    assign stored_codes = state == START && stored && !open_loop && !band_override && !stored_miss && seek_channel;
+    assign seek_early   = stored_codes && trim_ready;
     assign seek_allowed = seek_early || (state == PREPARE && stored_run && seek_channel) ||
                           (state == ACQUIRE && stored_run);
     assign seek_step    = 16'(tdc_gain << 2) + 16'(tdc_gain << 1);
@@ -909,6 +929,8 @@ module funsync_logic #(
     logic [4:0] search_ahead;
     logic [8:0] search_edges;
     logic       search_above;
+    logic       search_up;
+    logic       search_down;
 
     funsync_search search (
         .ckr        (ckr),
@@ -916,6 +938,10 @@ module funsync_logic #(
         .start      (search_start),
         .vpa        (vpa_q),
         .fcw        (fcw_target),
+        .trim       (trim_q),
+        .trim_settled (trim_wait == 8'd0),
+        .trim_up    (search_up),
+        .trim_down  (search_down),
         .done       (search_done),
         .band       (search_band),
         .band_ahead (search_ahead),
@@ -1108,6 +1134,8 @@ module funsync_logic #(
             stored_miss         <= 1'b0;
             stored_cycles       <= '0;
             lock_last           <= 1'b0;
+            trim_q              <= TRIM_RESET;
+            trim_wait           <= '0;
         end else begin
             search_start <= 1'b0;
             cal_prepare  <= 1'b0;
@@ -1121,6 +1149,16 @@ module funsync_logic #(
 
             if (band_pending)
                 band_q <= band_target;
+
+            // Bias trim
+            // The bias wait is reused after every TRIM change, since a step moves the starving
+            // current by less than the start from zero that the wait was measured on.
+            if (trim_wait != 8'd0)
+                trim_wait <= trim_wait - 8'd1;
+            if (state == SEARCH && (search_up || search_down)) begin
+                trim_q    <= search_up ? trim_q + 3'd1 : trim_q - 3'd1;
+                trim_wait <= cfg_bias_wait;
+            end
 
             // Status flags
             if (lock_loss)
@@ -1236,6 +1274,10 @@ module funsync_logic #(
                 stored_run   <= 1'b0;
                 k_ref_stored <= 1'b0;
                 stored_miss  <= 1'b1;
+                if (trim_q != TRIM_RESET) begin
+                    trim_q    <= TRIM_RESET;
+                    trim_wait <= cfg_bias_wait;
+                end
             end else if (vpa_jump) begin
                 state <= LOCKED;
                 count <= '0;
@@ -1258,22 +1300,28 @@ module funsync_logic #(
                             parked   <= 1'b1;
                         end else begin
                             if (stored && !band_override && !stored_miss) begin
-                                band_q              <= stored_band;
-                                gain                <= stored_gain;
-                                step_up             <= 28'($signed(stored_step_up)) <<< 5;
-                                step_down           <= 28'($signed(stored_step_down)) <<< 5;
-                                fcw_next            <= fcw_target;
-                                calibration_channel <= 1'b0;
-                                measured            <= 1'b1;
-                                stored_run          <= 1'b1;
-                                k_ref_stored        <= 1'b1;
-                                stored_cycles       <= '0;
-                                state               <= PREPARE;
-                                // Restarting on the stored channel skips the K_DTC divide
-                                if (stored_exact && fcw_target == stored_fcw)
-                                    cal_seed <= 1'b1;
-                                else
-                                    cal_prepare <= 1'b1;
+                                // STORED_TRIM first, and nothing else until the bias has settled on it
+                                if (trim_q != stored_trim) begin
+                                    trim_q    <= stored_trim;
+                                    trim_wait <= cfg_bias_wait;
+                                end else if (trim_wait == 8'd0) begin
+                                    band_q              <= stored_band;
+                                    gain                <= stored_gain;
+                                    step_up             <= 28'($signed(stored_step_up)) <<< 5;
+                                    step_down           <= 28'($signed(stored_step_down)) <<< 5;
+                                    fcw_next            <= fcw_target;
+                                    calibration_channel <= 1'b0;
+                                    measured            <= 1'b1;
+                                    stored_run          <= 1'b1;
+                                    k_ref_stored        <= 1'b1;
+                                    stored_cycles       <= '0;
+                                    state               <= PREPARE;
+                                    // Restarting on the stored channel skips the K_DTC divide
+                                    if (stored_exact && fcw_target == stored_fcw)
+                                        cal_seed <= 1'b1;
+                                    else
+                                        cal_prepare <= 1'b1;
+                                end
                             end else if (band_override) begin
                                 parked              <= 1'b1;
                                 band_q              <= cfg_band_set;
@@ -1529,17 +1577,17 @@ module funsync_logic #(
     end
 
     // STORED CALIBRATION
-    // Each lock leaves its band, integrator, K_REF, gain and band steps here for a later stored
+    // Each lock leaves its band, integrator, K_REF, gain, band steps and TRIM here for a later stored
     // start, and the converter may write them. These registers and their write toggles are reset
     // only by POR_N, so a write while RST_N is low is taken in the four CKR edges that START waits.
     // A written value has stood for two CKR cycles by the time its toggle has passed three flops,
     // so it is taken straight from the register block.
     logic       stored_capture;
     logic       stored_margin;
-    logic [5:0] stored_synced;
-    logic [5:0] stored_delayed;
-    logic [5:0] stored_last;
-    logic [5:0] stored_write;
+    logic [6:0] stored_synced;
+    logic [6:0] stored_delayed;
+    logic [6:0] stored_last;
+    logic [6:0] stored_write;
 
     // Band step in signed 9.7, held at the ends of its range
     function automatic logic [15:0] step_word(input logic signed [27:0] step);
@@ -1548,7 +1596,7 @@ module funsync_logic #(
         step_word = (shifted > 23'sd32767) ? 16'h7fff : (shifted < -23'sd32768) ? 16'h8000 : 16'(shifted);
     endfunction
 
-    funsync_sync #(.WIDTH(6), .RESET(6'd0)) stored_sync (
+    funsync_sync #(.WIDTH(7), .RESET(7'd0)) stored_sync (
         .clk (ckr), .rst_n (por_n), .d (stored_toggles), .q (stored_synced));
 
     assign stored_write = stored_delayed ^ stored_last;
@@ -1570,6 +1618,7 @@ module funsync_logic #(
             stored_gain     <= DCO_GAIN_RESET;
             stored_step_up  <= STEP_UP_RESET;
             stored_step_down <= STEP_DOWN_RESET;
+            stored_trim     <= TRIM_RESET;
             stored_k_dtc    <= K_DTC_RESET;
             stored_tdc_gain <= TDC_GAIN_RESET;
             stored_fcw      <= FCW_RESET;
@@ -1610,6 +1659,10 @@ module funsync_logic #(
                 stored_step_down <= stored_step_down_set;
             else if (stored_capture)
                 stored_step_down <= step_word(step_down);
+            if (stored_write[6])
+                stored_trim <= stored_trim_set;
+            else if (stored_capture)
+                stored_trim <= trim_q;
         end
     end
 
@@ -1622,6 +1675,7 @@ module funsync_logic #(
             stored_gain_published     <= DCO_GAIN_RESET;
             stored_step_up_published   <= STEP_UP_RESET;
             stored_step_down_published <= STEP_DOWN_RESET;
+            stored_trim_published      <= TRIM_RESET;
         end else if (cfg_toggles[3]) begin
             stored_band_published     <= stored_band;
             stored_integral_published <= stored_integral;
@@ -1629,6 +1683,7 @@ module funsync_logic #(
             stored_gain_published     <= stored_gain;
             stored_step_up_published   <= stored_step_up;
             stored_step_down_published <= stored_step_down;
+            stored_trim_published      <= stored_trim;
         end
     end
 
@@ -1647,11 +1702,13 @@ module funsync_logic #(
             k_ref_published <= '0;
             track_published <= '0;
             gain_published  <= '0;
+            trim_published  <= TRIM_RESET;
         end else if (cfg_toggles[3]) begin
             status_held     <= status_ckr;
             k_ref_published <= k_ref;
             track_published <= track_count;
             gain_published  <= gain;
+            trim_published  <= trim_q;
         end
     end
 
@@ -1670,14 +1727,15 @@ module funsync_logic #(
         end else begin
             open_out <= open_loop;
             band_out <= open_loop ? cfg_band_set : (state == SEARCH) ? search_ahead :
-                        band_pending ? band_target : seek_early ? stored_band : band_q;
+                        band_pending ? band_target : stored_codes ? stored_band : band_q;
             fine_out <= open_loop ? cfg_fine_set :
                         !parked   ? filter_ahead :
-                        (stored_run || seek_early) ? stored_integral[15:8] :
+                        (stored_run || stored_codes) ? stored_integral[15:8] :
                         band_override ? cfg_fine_set : 8'd128;
         end
     end
 
+    assign trim      = trim_q;
     assign band      = band_out;
     assign fine      = fine_out;
     assign dtc_code  = phase_code;

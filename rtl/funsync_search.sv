@@ -5,6 +5,10 @@ module funsync_search (
     input  logic        start,
     input  logic [4:0]  vpa,
     input  logic [20:0] fcw,           // 5.16
+    input  logic [2:0]  trim,          // TRIM in use
+    input  logic        trim_settled,  // the bias has had its wait since the last TRIM change
+    output logic        trim_up,       // TRIM steps at this edge
+    output logic        trim_down,
     output logic        done,          // one cycle, results valid from here on
     output logic [4:0]  band,
     output logic [4:0]  band_ahead,    // BAND after the coming CKR edge
@@ -28,6 +32,9 @@ module funsync_search (
     logic [8:0] count_first;           // 16-cycle count of the last binary step
     logic       fast_first;
     logic [4:0] vpa_last;
+    logic       recount;               // counting the end band again at a new TRIM
+    logic       raised;                // TRIM stepped up in this search
+    logic       lowered;
 
     // COUNT AND DECISION
     // The counts are whole edges, so the count runs fast when it exceeds the integer part of the
@@ -99,8 +106,44 @@ module funsync_search (
     assign step_end       = phase == COUNT && count_left == 5'd1;
     assign band_final     = pick_low ? band_low : band_low + 5'd1;
     assign band_neighbour = (fast && band_q == 5'd31) ? band_q : fast ? band_q + 5'd1 : band_q - 5'd1;
+
+    // TRIM STEPS
+    // A search that ends on band 0 still slow, or on band 31 still fast, steps TRIM toward the
+    // channel and counts the same band again once the bias has settled. Band 0 is the fastest band
+    // and band 31 the slowest, so a recount that is still on the wrong side steps again with no
+    // search. A recount that has crossed the channel keeps the band within half a band step of it,
+    // and otherwise searches again from band 16, since one TRIM step spans several bands. A search
+    // never steps back against an earlier step, so it cannot swing between the two ends.
+    logic        final_count;
+    logic        early_end;            // band 31 still fast at the last binary step
+    logic [4:0]  end_band;
+    logic        end_above;
+    logic        want_up;
+    logic        want_down;
+    logic        step_trim;
+    logic        crossed;
+    logic [24:0] end_error;
+    logic        near_end;
+    logic        restart;
+
+    assign early_end   = level == 3'd0 && !extra && !recount && fast && band_q == 5'd31;
+    assign final_count = recount || extra || early_end;
+    assign end_band    = (extra && !recount) ? band_final : band_q;
+    assign end_above   = (extra && !recount) ? (pick_low ? {count_low, 16'd0} > target : {count_high, 16'd0} > target) :
+                                               fast;
+    assign want_up     = end_band == 5'd0 && !end_above && !lowered && trim != 3'd7;
+    assign want_down   = end_band == 5'd31 && end_above && !raised && trim != 3'd0;
+    assign step_trim   = step_end && final_count && (want_up || want_down);
+    assign trim_up     = step_trim && want_up;
+    assign trim_down   = step_trim && want_down;
+    assign crossed     = (band_q == 5'd0) ? fast : !fast;
+    assign end_error   = ({sum_now, 16'd0} > target) ? {sum_now, 16'd0} - target : target - {sum_now, 16'd0};
+    assign near_end    = end_error <= {1'b0, band_edges, 15'd0};
+    assign restart     = recount && crossed && !near_end;
+
     assign band_ahead     = start ? 5'd16 :
                             !step_end ? band_q :
+                            recount ? (restart ? 5'd16 : band_q) :
                             extra ? band_final :
                             (level == 3'd0) ? band_neighbour : prefix_next | bit_next;
 
@@ -120,6 +163,9 @@ module funsync_search (
             done        <= 1'b0;
             band_edges  <= '0;
             above       <= 1'b0;
+            recount     <= 1'b0;
+            raised      <= 1'b0;
+            lowered     <= 1'b0;
         end else begin
             vpa_last <= vpa;
             done     <= 1'b0;
@@ -131,11 +177,15 @@ module funsync_search (
                 prefix    <= '0;
                 band_q    <= 5'd16;
                 wait_left <= 2'd3;
+                recount   <= 1'b0;
+                raised    <= 1'b0;
+                lowered   <= 1'b0;
             end else begin
                 case (phase)
                     WAIT: begin
-                        wait_left <= wait_left - 2'd1;
-                        if (wait_left == 2'd1) begin
+                        if (wait_left != 2'd1)
+                            wait_left <= wait_left - 2'd1;
+                        if (wait_left == 2'd1 && trim_settled) begin
                             phase      <= COUNT;
                             count_left <= long_count ? 5'd16 : 5'd8;
                             sum        <= '0;
@@ -148,12 +198,33 @@ module funsync_search (
                         if (count_left == 5'd1) begin
                             phase     <= WAIT;
                             wait_left <= 2'd3;
-                            if (extra) begin
+                            if (extra && !recount) begin
+                                band_edges <= (count_low > count_high) ? count_low - count_high : 9'd0;
+                                above      <= end_above;
+                            end
+                            if (step_trim) begin
+                                if (early_end)
+                                    band_edges <= '0;
+                                band_q  <= end_band;
+                                extra   <= 1'b0;
+                                recount <= 1'b1;
+                                raised  <= raised || want_up;
+                                lowered <= lowered || want_down;
+                            end else if (recount) begin
+                                recount <= 1'b0;
+                                if (restart) begin
+                                    level  <= 3'd4;
+                                    prefix <= '0;
+                                    band_q <= 5'd16;
+                                end else begin
+                                    phase <= IDLE;
+                                    done  <= 1'b1;
+                                    above <= fast;
+                                end
+                            end else if (extra) begin
                                 phase      <= IDLE;
                                 done       <= 1'b1;
                                 band_q     <= band_final;
-                                band_edges <= (count_low > count_high) ? count_low - count_high : 9'd0;
-                                above      <= pick_low ? {count_low, 16'd0} > target : {count_high, 16'd0} > target;
                             end else if (level == 3'd0) begin
                                 count_first <= sum_now;
                                 fast_first  <= fast;

@@ -10,7 +10,8 @@ module funsync_spi #(
     parameter logic [7:0]  TDC_STAGE_RESET = 8'd108,
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
-    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
+    parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
+    parameter logic [2:0]  TRIM_RESET      = 3'd1
 ) (
     input  logic        por_n,
     input  logic        sclk,
@@ -37,19 +38,22 @@ module funsync_spi #(
     output logic [15:0] stored_gain_set,
     output logic [15:0] stored_step_up_set,
     output logic [15:0] stored_step_down_set,
-    output logic [5:0]  stored_toggles,   // band, integral, K_REF, gain, step up, step down
+    output logic [2:0]  stored_trim_set,
+    output logic [6:0]  stored_toggles,   // band, integral, K_REF, gain, step up, step down, TRIM
 
     // status, held steady by the loop while SCS_N is low
     input  logic [15:0] status,
     input  logic [15:0] k_ref,
     input  logic [15:0] track_count,
     input  logic [15:0] gain_measured,
+    input  logic [2:0]  trim,
     input  logic [4:0]  stored_band,
     input  logic [15:0] stored_integral,
     input  logic [15:0] stored_k_ref,
     input  logic [15:0] stored_gain,
     input  logic [15:0] stored_step_up,
-    input  logic [15:0] stored_step_down
+    input  logic [15:0] stored_step_down,
+    input  logic [2:0]  stored_trim
 );
 
     localparam logic [20:0] FCW_LOW  = 21'd786432;    // 12.0
@@ -113,6 +117,7 @@ module funsync_spi #(
             stored_gain_set     <= DCO_GAIN_RESET;
             stored_step_up_set  <= STEP_UP_RESET;
             stored_step_down_set <= STEP_DOWN_RESET;
+            stored_trim_set     <= TRIM_RESET;
             stored_toggles      <= '0;
         end else begin
             frame_base <= total;
@@ -166,6 +171,10 @@ module funsync_spi #(
                         stored_step_down_set <= data;
                         stored_toggles[5]    <= !stored_toggles[5];
                     end
+                    7'h1a: begin
+                        stored_trim_set   <= data[2:0];
+                        stored_toggles[6] <= !stored_toggles[6];
+                    end
                     default: ;
                 endcase
             end
@@ -192,6 +201,7 @@ module funsync_spi #(
             7'h09:   read_value = {8'd0, tdc_stage};
             7'h0a:   read_value = dco_gain;
             7'h0b:   read_value = gain_measured;
+            7'h0c:   read_value = {13'd0, trim};
             7'h10:   read_value = status;
             7'h11:   read_value = k_ref;
             7'h12:   read_value = track_count;
@@ -201,6 +211,7 @@ module funsync_spi #(
             7'h17:   read_value = stored_gain;
             7'h18:   read_value = stored_step_up;
             7'h19:   read_value = stored_step_down;
+            7'h1a:   read_value = {13'd0, stored_trim};
             default: read_value = 16'd0;
         endcase
     end

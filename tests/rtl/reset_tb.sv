@@ -19,6 +19,7 @@ module reset_tb;
     logic       sdo;
     logic       bias_en;
     logic       dco_en;
+    logic [2:0] trim;
     logic [4:0] band;
     logic [7:0] fine;
     logic [8:0] dtc_code;
@@ -43,6 +44,7 @@ module reset_tb;
         .sdo         (sdo),
         .bias_en     (bias_en),
         .dco_en      (dco_en),
+        .trim        (trim),
         .band        (band),
         .fine        (fine),
         .dtc_code    (dtc_code),
@@ -89,7 +91,7 @@ module reset_tb;
     // UNKNOWN OUTPUTS
     // Every output is sampled each nanosecond from the moment reset is asserted; an output counts
     // once however often it is unknown.
-    localparam int OUTPUTS = 12;
+    localparam int OUTPUTS = 13;
 
     logic [OUTPUTS-1:0] unknown = '0;
     logic               sampling = 1'b0;
@@ -111,6 +113,7 @@ module reset_tb;
         unknown[9]  |= is_unknown({8'd0, ref_lost});
         unknown[10] |= is_unknown({8'd0, cal_fail});
         unknown[11] |= is_unknown({8'd0, fcw_refused});
+        unknown[12] |= is_unknown({6'd0, trim});
     end
 
     // SPI MASTER
