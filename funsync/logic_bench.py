@@ -8,10 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from funsync.model_blocks import read_ratios
 from funsync.spice import ROOT, SimulationError
 
 TABLES = ROOT / "tests" / "cases" / "model_tt"
-TABLE_FILES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt")
+TABLE_FILES = ("dco_period.txt", "dtc_delay.txt", "blocks.txt", "trim_ratio.txt")
 MODEL = ["model/funsync_blocks.sv", "model/funsync_model.sv", "model/funsync_logic_tb.sv"]
 RESET = ["model/standin.sv", "tests/rtl/reset_tb.sv"]
 T_REF = 20e-9
@@ -78,6 +79,10 @@ CASES = {
     "stored_retime_high": (15.7, 0x100, None),
     "stored_relock_12.0": (12.0, 0, None),
     "load_same": (15.7, 0, None),
+    "trim_up": (16.0, 0, ("dco_scale", 0.75)),
+    "trim_down": (12.0, 0, ("dco_scale", 1.35)),
+    "trim_stored": (16.0, 0, ("dco_scale", 0.75)),
+    "trim_limit": (16.0, 0, ("dco_scale", 0.35)),
 }
 
 
@@ -235,6 +240,7 @@ def read_tables(folder):
         raise SimulationError(f"unreadable table in {folder}: {error}") from None
     if delays.shape != (512, 2):
         raise SimulationError(f"{folder / 'dtc_delay.txt'}: {delays.shape[0]} codes, 512 expected")
+    read_ratios(folder / "trim_ratio.txt")
     return periods, delays, (folder / "blocks.txt").read_text()
 
 
@@ -274,6 +280,9 @@ def variant_tables(periods, delays, blocks, variant, folder):
         # set to a gain that many times the one that value implies.
         wanted = T_REF * 1e9 / K_REF_RESET / value
         delays = scale_dtc(delays, wanted / dtc_step(delays))
+    elif kind == "dco_scale":
+        # Every frequency of the table times value, a slow or fast crossing that TRIM must correct.
+        periods = periods / value
     elif kind == "dco_gain":
         periods = dco_with_gain(periods, value)
         extra.append(f"+kdco_khz={value / 1e3:.3f}")
@@ -283,6 +292,7 @@ def variant_tables(periods, delays, blocks, variant, folder):
     np.savetxt(folder / "dco_period.txt", periods.reshape(-1), fmt="%.9f")
     np.savetxt(folder / "dtc_delay.txt", delays, fmt="%.9f")
     (folder / "blocks.txt").write_text(blocks)
+    (folder / "trim_ratio.txt").write_text((TABLES / "trim_ratio.txt").read_text())
     return extra
 
 

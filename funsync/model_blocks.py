@@ -1,8 +1,10 @@
+import pathlib
+
 import numpy as np
 
 from funsync import measure
 from funsync.loop import OPTIONS, T_REF0, TMAX, TSTEP, log
-from funsync.spice import SimulationError, bus, echoed, run_deck
+from funsync.spice import BIAS, SimulationError, bus, echoed, run_deck, trim_alters, trim_drivers, trim_reset
 
 BAND = bus("BAND", 5)
 FINE = bus("FINE", 8)
@@ -16,6 +18,11 @@ PERIODS = 6
 # themselves on CKV, band 16 and fine 128 ran within 0.02% of this at tt, slow and fast.
 CKV_GATES = "Cckv_gates ckv 0 25f\nCw_ckv ckv 0 12f"
 TDC_STAGES = 8
+# One setting in the middle of the bank serves every band, because TRIM scales the starving
+# current that sets the delay of every stage whatever the bank loads it with. The ends of the bank
+# would double the runs.
+TRIM_CODE = (16, 128)
+TRIM_CODES = 8
 
 
 # DCO
@@ -34,18 +41,22 @@ def dco_guess(band, fine):
     return max(250e6, 0.75 / (1.20e-9 + 0.0425e-9 * band + 0.00075e-9 * fine))
 
 
-def dco_runs(corner, settings, supplies, load, name):
-    """Frequency at each (band, fine) setting and supply."""
+def dco_runs(corner, settings, supplies, load, name, trims=None):
+    """Frequency at each (band, fine) setting, supply and TRIM code (TRIM_RESET unless given)."""
+    reset = trim_reset()
+    trims = [reset] * len(settings) if trims is None else list(trims)
     half = corner.vdd / 2
     sources = []
     for bit, node in enumerate(BAND + FINE):
         sources.append(f"Vc{bit} c_in{bit} 0 dc 0")
         sources.append(f"Xc{bit} c_in{bit} 0 0 vddd vddd {node.lower()} sky130_fd_sc_hd__inv_2")
     control = []
-    for run, ((band, fine), supply) in enumerate(zip(settings, supplies)):
+    for run, ((band, fine), supply, trim) in enumerate(zip(settings, supplies, trims)):
         word = (band << 8) | fine
-        window = (SKIP + PERIODS + 2) / dco_guess(band, fine)
+        # the floor holds for TRIM_RESET and above, and a lower code runs slower
+        window = (SKIP + PERIODS + 2) / dco_guess(band, fine) * (1.0 if trim >= reset else 1.3)
         control += [f"alter @vc{bit}[dc] = {corner.vdd * (1 - ((word >> (12 - bit)) & 1))}" for bit in range(13)]
+        control += trim_alters(trim, corner.vdd)
         control += [f"alter @vdda[dc] = {supply:.4f}"]
         control += [f"tran {TSTEP:.3e} {1e-9 + window:.4e} 0 {TMAX:.3e}", f"wrdata ckv_{run}.txt v(ckv)", "destroy all"]
     text = "\n".join([
@@ -56,7 +67,8 @@ def dco_runs(corner, settings, supplies, load, name):
         "Vbias_en bias_en 0 {vdd}",
         "Ven en_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
-        "Xbias bias_en vbn vbp vdda 0 bias",
+        BIAS,
+        *trim_drivers(reset),
         "Xdco vbn " + " ".join(node.lower() for node in BAND + FINE) + " dco_en ckv vdda 0 dco",
         "\n".join(sources),
         load,
@@ -71,13 +83,13 @@ def dco_runs(corner, settings, supplies, load, name):
     ])
     folder = run_deck(corner, name, text, outputs=[f"ckv_{run}.txt" for run in range(len(settings))])
     frequencies = []
-    for run, ((band, fine), supply) in enumerate(zip(settings, supplies)):
+    for run, ((band, fine), supply, trim) in enumerate(zip(settings, supplies, trims)):
         wave = measure.read_wrdata(folder / f"ckv_{run}.txt")
         edges = measure.crossings(wave["time"], wave["v(ckv)"], half, "rise")
         if len(edges) < SKIP + PERIODS + 1:
-            raise SimulationError(f"{name}: {len(edges)} edges at band {band}, fine {fine}, {supply:.3f} V")
+            raise SimulationError(f"{name}: {len(edges)} edges at band {band}, fine {fine}, {supply:.3f} V, TRIM {trim}")
         frequencies.append(PERIODS / (edges[SKIP + PERIODS] - edges[SKIP]))
-        log(f"dco band {band:2d}, fine {fine:3d}, {supply:.3f} V: {frequencies[-1] / 1e6:8.3f} MHz")
+        log(f"dco band {band:2d}, fine {fine:3d}, {supply:.3f} V, TRIM {trim}: {frequencies[-1] / 1e6:8.3f} MHz")
     return frequencies
 
 
@@ -87,6 +99,45 @@ def dco_survey(corner):
     settings += [PUSH_CODE, PUSH_CODE]
     supplies = [corner.vdd] * (len(settings) - 2) + [corner.vdd * (1 - PUSH_STEP), corner.vdd * (1 + PUSH_STEP)]
     return dco_runs(corner, settings, supplies, CKV_GATES, "dco_survey")
+
+
+def trim_ratios(corner):
+    """Frequency at TRIM_CODE for each TRIM code over that at TRIM_RESET."""
+    frequencies = dco_runs(corner, [TRIM_CODE] * TRIM_CODES, [corner.vdd] * TRIM_CODES, CKV_GATES, "dco_trim",
+                           trims=range(TRIM_CODES))
+    return ratio_table(frequencies, trim_reset())
+
+
+def ratio_table(frequencies, reset):
+    """Ratios of the TRIM runs to the run at code reset, which must rise with the code."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (TRIM_CODES,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise SimulationError(f"trim ratios: expected {TRIM_CODES} positive frequencies")
+    if np.any(np.diff(frequencies) <= 0):
+        worst = int(np.argmin(np.diff(frequencies)))
+        raise SimulationError(f"trim ratios: TRIM {worst + 1} runs no faster than TRIM {worst}")
+    return frequencies / frequencies[reset]
+
+
+def read_ratios(path):
+    """The eight ratios of a trim_ratio.txt, as the model reads them."""
+    ratios = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2 or not fields[0].startswith("trim"):
+                raise ValueError(line)
+            code, ratio = int(fields[0][4:]), float(fields[1])
+        except ValueError:
+            raise SimulationError(f"{path}: line {number} unreadable: {line!r}") from None
+        if not 0 <= code < TRIM_CODES or not ratio > 0 or code in ratios:
+            raise SimulationError(f"{path}: line {number} has TRIM {code} at {ratio}")
+        ratios[code] = ratio
+    if sorted(ratios) != list(range(TRIM_CODES)):
+        raise SimulationError(f"{path}: {len(ratios)} of {TRIM_CODES} TRIM codes")
+    return np.array([ratios[code] for code in range(TRIM_CODES)])
 
 
 def dco_table(frequencies, supply):
@@ -368,7 +419,8 @@ def bias_start(corner):
         "Vdd vdd 0 {vdd}",
         "Ven nen 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
         "Xien nen 0 0 vdd vdd en sky130_fd_sc_hd__inv_2",
-        "Xbias en vbn vbp vdd 0 bias",
+        "Xbias en trim2 trim1 trim0 vbn vbp vdd 0 bias",
+        *trim_drivers(trim_reset(), "vdd"),
         "Cw_vbn vbn 0 5f",
         "Cw_vbp vbp 0 2f",
         "Vstarve nst 0 {vdd/2}",

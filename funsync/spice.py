@@ -86,3 +86,35 @@ def echoed(folder, key):
 
 def bus(name, width):
     return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+TRIM = bus("TRIM", 3)
+
+
+def trim_reset(source=None):
+    """TRIM code of a full start, read from funsync_logic's TRIM_RESET parameter."""
+    source = pathlib.Path(source or ROOT / "rtl" / "funsync_logic.sv")
+    found = re.findall(r"parameter\s+logic\s+\[2:0\]\s+TRIM_RESET\s*=\s*3'd([0-7])\b", source.read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{source}: {len(found)} TRIM_RESET parameters of the form 3'dN, one expected")
+    return int(found[0])
+
+
+def trim_drivers(code, supply="vddd"):
+    """TRIM pins driven with code through kit inverters, as the logic drives them."""
+    lines = []
+    for node in TRIM:
+        bit = (code >> int(node[4:])) & 1
+        level = "0" if bit else "{vdd}"
+        lines.append(f"V{node.lower()}_in {node.lower()}_in 0 dc {level}")
+        lines.append(f"X{node.lower()}_drive {node.lower()}_in 0 0 {supply} {supply} {node.lower()} sky130_fd_sc_hd__inv_2")
+    return lines
+
+
+def trim_alters(code, vdd):
+    """ngspice alter lines that set the trim_drivers sources to code."""
+    return [f"alter @v{node.lower()}_in[dc] = {0.0 if (code >> int(node[4:])) & 1 else vdd}" for node in TRIM]
+
+
+BIAS = "Xbias bias_en trim2 trim1 trim0 vbn vbp vdda 0 bias"
+

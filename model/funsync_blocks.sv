@@ -34,19 +34,45 @@ package funsync_table;
             $fatal(1, "model table %s has no %s", file, key);
     endfunction
 
+    // Ratio of one TRIM code from "trimK ratio" lines, after comment lines that begin with #
+    function automatic real trim_ratio(input int code);
+        integer handle;
+        string  line;
+        int     key;
+        real    value;
+        handle     = open("trim_ratio.txt");
+        trim_ratio = 0.0;
+        while (!$feof(handle)) begin
+            line = "";
+            if ($fgets(line, handle) == 0 || line.len() < 2 || line.substr(0, 0) == "#")
+                continue;
+            if ($sscanf(line, "trim%d %f", key, value) != 2 || value <= 0.0)
+                $fatal(1, "trim_ratio.txt: unreadable line %s", line);
+            if (key == code)
+                trim_ratio = value;
+        end
+        $fclose(handle);
+        if (trim_ratio == 0.0)
+            $fatal(1, "trim_ratio.txt has no TRIM %0d", code);
+    endfunction
+
 endpackage
 
 // BIAS
+// A TRIM change reaches the ring after the whole start time, a bound on the partial change of one step.
 module funsync_model_bias (
-    input  logic bias_en,
-    output logic vbn_ready
+    input  logic       bias_en,
+    input  logic [2:0] trim,
+    output logic       vbn_ready,
+    output logic [2:0] trim_settled
 );
 
     real start;
 
     initial begin
-        start     = funsync_table::scalar("blocks.txt", "bias_start");
-        vbn_ready = 1'b0;
+        start        = funsync_table::scalar("blocks.txt", "bias_start");
+        vbn_ready    = 1'b0;
+        trim_settled = trim;
     end
 
     always @(bias_en)
@@ -55,12 +81,16 @@ module funsync_model_bias (
         else
             vbn_ready <= 1'b0;
 
+    always @(trim)
+        trim_settled <= #(start) trim;
+
 endmodule
 
 
 // DCO
 module funsync_model_dco (
     input  logic       vbn_ready,
+    input  logic [2:0] trim,
     input  logic [4:0] band,
     input  logic [7:0] fine,
     input  logic       en,
@@ -68,6 +98,7 @@ module funsync_model_dco (
 );
 
     real    period [0:8191];   // ns, band-major
+    real    ratio [0:7];       // frequency at each TRIM code over that at the table's own code
     real    pushing;           // Hz/V at the corner supply
     real    jitter;            // ns rms, each period on its own
     real    supply_offset;     // V, set from the testbench for a supply ramp
@@ -80,7 +111,7 @@ module funsync_model_dco (
     function automatic real half_period();
         real frequency;
         real draw;
-        frequency   = 1.0e9 / period[{band, fine}] + pushing * supply_offset;
+        frequency   = ratio[trim] * 1.0e9 / period[{band, fine}] + pushing * supply_offset;
         draw        = real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
         half_period = 0.5e9 / frequency + draw * jitter * 0.7071068;
     endfunction
@@ -91,6 +122,8 @@ module funsync_model_dco (
             if ($fscanf(handle, "%f\n", period[k]) != 1 || period[k] <= 0.0)
                 $fatal(1, "dco_period.txt: line %0d unreadable", k + 1);
         $fclose(handle);
+        for (int k = 0; k < 8; k++)
+            ratio[k] = funsync_table::trim_ratio(k);
         pushing       = funsync_table::scalar("blocks.txt", "pushing");
         jitter        = funsync_table::scalar("blocks.txt", "jitter");
         if (!$value$plusargs("seed=%d", seed))

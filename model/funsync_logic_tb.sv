@@ -1289,6 +1289,124 @@ module funsync_logic_tb #(
         mode_step(8'h00, {FCW_RESET[20:16], 16'h4ccd}, "out of integer-N");
     endtask
 
+    // BIAS TRIM
+    // The cases scale the whole DCO table, so that the end band misses the channel at TRIM_RESET.
+    // The code the search must end on follows from the model's own tables: the first step from
+    // TRIM_RESET at which the end band at mid FINE crosses the channel, or the last code.
+    int          trim_changes;
+    int          trim_reversals;
+    logic [2:0]  trim_last;
+    int          trim_searches;             // band searches begun in this start
+    logic [2:0]  trim_previous;
+
+    initial begin
+        trim_changes   = 0;
+        trim_reversals = 0;
+        trim_searches  = 0;
+        trim_last      = dut.logic_top.TRIM_RESET;
+        trim_previous  = dut.logic_top.TRIM_RESET;
+    end
+
+    always @(posedge dut.ckr) begin
+        if (dut.logic_top.trim !== trim_last && rst_n === 1'b1) begin
+            if (trim_changes > 0 && (dut.logic_top.trim > trim_last) != (trim_last > trim_previous))
+                trim_reversals = trim_reversals + 1;
+            trim_previous = trim_last;
+            trim_changes  = trim_changes + 1;
+            $display("TRIM %0d to %0d at %.2f us after reset release, band %0d", trim_last, dut.logic_top.trim,
+                     ($realtime - released) / 1000.0, dut.logic_top.band);
+        end
+        if (dut.logic_top.search_start === 1'b1)
+            trim_searches = trim_searches + 1;
+        trim_last = dut.logic_top.trim;
+    end
+
+    function automatic logic [2:0] expected_trim(input logic up);
+        real channel;
+        real end_band;
+        int  code;
+        channel  = word_mhz(requested_fcw) * 1.0e6;
+        end_band = 1.0e9 / dut.dco.period[{up ? 5'd0 : 5'd31, 8'd128}];
+        code     = dut.logic_top.TRIM_RESET;
+        if (up)
+            while (code < 7 && dut.dco.ratio[code] * end_band < channel)
+                code = code + 1;
+        else
+            while (code > 0 && dut.dco.ratio[code] * end_band > channel)
+                code = code - 1;
+        expected_trim = 3'(code);
+    endfunction
+
+    task automatic trim_start(input logic up);
+        logic [2:0]  expected;
+        logic [15:0] read;
+        expected = expected_trim(up);
+        wait_lock(1000);
+        $display("TRIM %0d at lock after %0d changes and %0d band searches, %0d expected from the tables, band %0d",
+                 dut.logic_top.trim, trim_changes, trim_searches, expected, dut.logic_top.band);
+        start_checks(20.0);
+        check(dut.logic_top.trim === expected && expected != dut.logic_top.TRIM_RESET,
+              up ? "the search steps TRIM up to the first code that reaches the channel" :
+                   "the search steps TRIM down to the first code that reaches the channel");
+        check(trim_changes == int'(up ? expected - dut.logic_top.TRIM_RESET : dut.logic_top.TRIM_RESET - expected) &&
+              trim_reversals == 0, "TRIM moves one code a step and never back");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0, "lock held for 200 cycles");
+        frequency_check("TRIM start");
+        spi_read(7'h0c, read);
+        check(read == {13'd0, expected}, $sformatf("TRIM reads %0d over SPI", read));
+        spi_read(7'h1a, read);
+        check(read == {13'd0, expected}, $sformatf("STORED_TRIM reads %0d over SPI after the lock", read));
+    endtask
+
+    // The full start steps TRIM, and a stored start after RST_N takes it back from STORED_TRIM.
+    task automatic trim_stored();
+        logic [2:0] expected;
+        int         searched;
+        int         changes;
+        trim_start(1'b1);
+        expected = dut.logic_top.trim;
+        spi_write(7'h04, 16'h0100);
+        rst_n = 1'b0;
+        #(T_RELEASE) rst_n = 1'b1;
+        released  = $realtime;
+        out_time  = -1.0;
+        out_rises = 0;
+        clear_lock_records();
+        changes  = trim_changes;
+        searched = 0;
+        while (lock !== 1'b1 && $realtime - released < 20000.0) begin
+            @(posedge dut.ckr);
+            if (dut.logic_top.state == 3'd1)
+                searched = 1;
+        end
+        $display("stored start with STORED_TRIM %0d: TRIM %0d at lock, %0d TRIM changes", dut.logic_top.stored_trim,
+                 dut.logic_top.trim, trim_changes - changes);
+        start_checks(8.0);
+        check(searched == 0 && dut.logic_top.stored_miss === 1'b0, "stored start needs no band search");
+        check(dut.logic_top.trim === expected, "stored start applies STORED_TRIM");
+        wait_cycles(200);
+        check(lock === 1'b1 && out_en === 1'b1 && lock_lost === 1'b0, "stored lock held for 200 cycles");
+        frequency_check("stored start with TRIM");
+    endtask
+
+    // Even the last code leaves band 0 slow. The search ends on band 0 as it does without a trim, and
+    // the loop never locks, so LOCK and OUT_EN stay low as for any channel out of reach.
+    task automatic trim_limit();
+        logic [15:0] read;
+        while ($realtime - released < 40000.0)
+            @(posedge fref);
+        $display("after 40 us: TRIM %0d, band %0d, state %0d, LOCK rose %0d times, OUT_EN %0d times, CAL_FAIL %b",
+                 dut.logic_top.trim, dut.logic_top.band, dut.logic_top.state, lock_rises, out_rises, cal_fail);
+        check(dut.logic_top.trim === 3'd7 && trim_reversals == 0, "TRIM ends at 7 with no step back");
+        check(trim_searches == 1, "no second band search at the limit");
+        check(lock_rises == 0 && out_rises == 0 && out_en === 1'b0, "no lock and the output stays gated");
+        spi_read(7'h10, read);
+        check(read[12:8] == 5'd0 && read[0] == 1'b0, $sformatf("STATUS reads band %0d and no lock", read[12:8]));
+        spi_read(7'h0c, read);
+        check(read == 16'd7, $sformatf("TRIM reads %0d over SPI", read));
+    endtask
+
     // SCENARIO
     initial begin
         if (!$value$plusargs("case=%s", case_name))
@@ -1362,6 +1480,14 @@ module funsync_logic_tb #(
             stored_relock();
         else if (case_name == "load_same")
             load_same();
+        else if (case_name == "trim_up")
+            trim_start(1'b1);
+        else if (case_name == "trim_down")
+            trim_start(1'b0);
+        else if (case_name == "trim_stored")
+            trim_stored();
+        else if (case_name == "trim_limit")
+            trim_limit();
         else if (case_name.substr(0, 6) == "stored_")
             stored_start(1'b0);
         else

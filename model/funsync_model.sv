@@ -20,6 +20,7 @@ module funsync_model #(
     parameter logic [15:0] DCO_GAIN_RESET  = 16'd34871,
     parameter logic [15:0] STEP_UP_RESET   = 16'hdff7,
     parameter logic [15:0] STEP_DOWN_RESET = 16'd9136,
+    parameter logic [2:0]  TRIM_RESET      = 3'd1,
     parameter int          FCW_CYCLES      = 16,    // reference cycles of the frequency check at OUT_EN
     parameter bit          RETIME_START    = 1'b0,  // power-up state of the snapshot's CKR retimers
     parameter logic [7:0]  TDC_WORD_START  = 8'd0   // TDC outputs from power-up to the first CKVS
@@ -49,6 +50,8 @@ module funsync_model #(
     logic       bias_en;
     logic       dco_en;
     logic       vbn_ready;
+    logic [2:0] trim;
+    logic [2:0] trim_settled;
     logic [7:0] tdc;
     logic [4:0] vpa;
     logic [4:0] count;
@@ -68,7 +71,8 @@ module funsync_model #(
         .TDC_STAGE_RESET (TDC_STAGE_RESET),
         .DCO_GAIN_RESET  (DCO_GAIN_RESET),
         .STEP_UP_RESET   (STEP_UP_RESET),
-        .STEP_DOWN_RESET (STEP_DOWN_RESET)
+        .STEP_DOWN_RESET (STEP_DOWN_RESET),
+        .TRIM_RESET      (TRIM_RESET)
     ) logic_top (
         .fref        (fref),
         .ckr         (ckr),
@@ -83,6 +87,7 @@ module funsync_model #(
         .sdo         (sdo),
         .bias_en     (bias_en),
         .dco_en      (dco_en),
+        .trim        (trim),
         .band        (band),
         .fine        (fine),
         .dtc_code    (dtc_code),
@@ -96,12 +101,15 @@ module funsync_model #(
 
     // ANALOG BLOCKS
     funsync_model_bias bias (
-        .bias_en   (bias_en),
-        .vbn_ready (vbn_ready)
+        .bias_en      (bias_en),
+        .trim         (trim),
+        .vbn_ready    (vbn_ready),
+        .trim_settled (trim_settled)
     );
 
     funsync_model_dco dco (
         .vbn_ready (vbn_ready),
+        .trim      (trim_settled),
         .band      (band),
         .fine      (fine),
         .en        (dco_en),
