@@ -1,4 +1,4 @@
-.subckt funsync_top FREF RST_N BIAS_EN DCO_EN
+.subckt funsync_top FREF RST_N BIAS_EN TRIM2 TRIM1 TRIM0 DCO_EN
 + DTC8 DTC7 DTC6 DTC5 DTC4 DTC3 DTC2 DTC1 DTC0
 + BAND4 BAND3 BAND2 BAND1 BAND0
 + FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
@@ -6,7 +6,7 @@
 + VPA4 VPA3 VPA2 VPA1 VPA0 DIV32 CKOUT VDDA VSS
 
 * BIAS AND OSCILLATOR
-Xbias BIAS_EN VBN VBP VDDA VSS bias
+Xbias BIAS_EN TRIM2 TRIM1 TRIM0 VBN VBP VDDA VSS bias
 Xdco VBN BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
 + DCO_EN CKV VDDA VSS dco
 

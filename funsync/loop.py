@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from funsync import measure
-from funsync.spice import CPU_SECONDS, ROOT, Corner, SimulationError, bus, echoed, run_deck
+from funsync.spice import (BIAS, CPU_SECONDS, ROOT, TRIM, Corner, SimulationError, bus, echoed, run_deck, trim_drivers,
+                           trim_reset)
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
@@ -90,7 +91,8 @@ def dco_survey(corner, settings, name, guess=None, skip=8, periods=6):
         "Vbias_en bias_en 0 {vdd}",
         f"Ven en_n 0 pwl(0 {{vdd}} {T_EN:.3e} {{vdd}} {T_EN + 50e-12:.3e} 0)",
         "Xen en_n 0 0 vddd vddd dco_en sky130_fd_sc_hd__inv_2",
-        "Xbias bias_en vbn vbp vdda 0 bias",
+        BIAS,
+        *trim_drivers(trim_reset()),
         "Xdco vbn " + " ".join(node.lower() for node in BAND + FINE) + " dco_en ckv vdda 0 dco",
         "\n".join(sources),
         ckv_load(corner),
@@ -348,15 +350,15 @@ def names(nodes):
 def loop_circuit(corner, logic, standins):
     """The whole loop: funsync_top on transistors, or single cells with stand-ins for development."""
     codes = names(DTC + BAND + FINE)
-    outputs = ["out_en"] + names(FINE + BAND + DTC)
+    outputs = names(TRIM) + ["out_en"] + names(FINE + BAND + DTC)
     if not standins:
-        top = ("Xtop fref rst_n bias_en dco_en " + " ".join(codes) + " out_en ckr "
+        top = ("Xtop fref rst_n bias_en " + " ".join(names(TRIM)) + " dco_en " + " ".join(codes) + " out_en ckr "
                + " ".join(names(TDC + VPA)) + " div32 ckout vdda 0 funsync_top")
         inputs = ["rst_n", "fref", "ckr", "div32"] + names(VPA + TDC)
         return "\n".join([top, "Cload ckout 0 150f", bridges(corner, logic, inputs, outputs)]), "v(xtop.ckv)"
 
     counts = [f"q{bit}" for bit in range(4, -1, -1)]
-    cells = ["Xbias bias_en vbn vbp vdda 0 bias", "Xoutbuf ckv out_en ckout vdda 0 outbuf", "Cload ckout 0 150f",
+    cells = [BIAS, "Xoutbuf ckv out_en ckout vdda 0 outbuf", "Cload ckout 0 150f",
              "Cw_ckv ckv 0 12f"]
     if "dco" not in standins:
         cells.append("Xdco vbn " + " ".join(names(BAND + FINE)) + " dco_en ckv vdda 0 dco")

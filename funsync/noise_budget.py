@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from funsync import loop, measure
+from funsync import loop, measure, spice
 from funsync.spice import CPU_SECONDS, Corner, SimulationError, echoed, run_deck
 
 # ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
@@ -302,7 +302,8 @@ def dco_circuit(corner, band, fine, enable):
         "Vddd vddd 0 {vdd}",
         "Vbias_en bias_en 0 {vdd}",
         enable,
-        "Xbias bias_en vbn vbp vdda 0 bias",
+        spice.BIAS,
+        *spice.trim_drivers(spice.trim_reset()),
         "Xdco vbn " + " ".join(node.lower() for node in loop.BAND + loop.FINE) + " dco_en ckv vdda 0 dco",
         *code_sources(corner, loop.BAND + loop.FINE, (band << 8) | fine, "c"),
         "Cload_ckv ckv 0 37f",  # 25 fF of vpa, snapshot and tdc gates and 12 fF of wire

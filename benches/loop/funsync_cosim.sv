@@ -14,7 +14,7 @@ module funsync_cosim #(
     parameter logic [15:0] STEP_DOWN_RESET = 16'd9136
 ) (
     input  logic [16:0] din,    // {rst_n, fref, ckr, div32, vpa[4:0], tdc[7:0]}, din[16] first on the d_cosim line
-    output logic [22:0] dout    // {out_en, fine[7:0], band[4:0], dtc_code[8:0]}, dout[22] first
+    output logic [25:0] dout    // {trim[2:0], out_en, fine[7:0], band[4:0], dtc_code[8:0]}, dout[25] first
 );
 
     // The deck drives the bias and DCO enables and reads no status, so those pins stay open.
@@ -45,6 +45,7 @@ module funsync_cosim #(
         .sdo         (),
         .bias_en     (),
         .dco_en      (),
+        .trim        (dout[25:23]),
         .band        (dout[13:9]),
         .fine        (dout[21:14]),
         .dtc_code    (dout[8:0]),

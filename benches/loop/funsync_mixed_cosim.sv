@@ -25,8 +25,8 @@ module funsync_mixed_cosim #(
 ) (
     // {rst_n, fref, ckv, fref_dly, q[4:0], ckr, vpa[4:0], tdc[7:0]}, din[22] first
     input  logic [22:0] din,
-    // {out_en, fine[7:0], band[4:0], dtc_code[8:0], ckv, fref_dly, q[4:0]}, dout[29] first
-    output logic [29:0] dout
+    // {trim[2:0], out_en, fine[7:0], band[4:0], dtc_code[8:0], ckv, fref_dly, q[4:0]}, dout[32] first
+    output logic [32:0] dout
 );
 
     logic       rst_n;
@@ -41,6 +41,7 @@ module funsync_mixed_cosim #(
     logic [4:0] band;
     logic [7:0] fine;
     logic       out_en;
+    logic [2:0] trim;
 
     logic       ckv_standin;
     logic       fref_dly_standin;
@@ -87,6 +88,7 @@ module funsync_mixed_cosim #(
         .sdo         (),
         .bias_en     (),
         .dco_en      (),
+        .trim        (trim),
         .band        (band),
         .fine        (fine),
         .dtc_code    (dtc_code),
@@ -135,6 +137,6 @@ module funsync_mixed_cosim #(
         .tdc       (tdc_standin)
     );
 
-    assign dout = {out_en, fine, band, dtc_code, ckv_standin, fref_dly_standin, count_standin};
+    assign dout = {trim, out_en, fine, band, dtc_code, ckv_standin, fref_dly_standin, count_standin};
 
 endmodule
