@@ -81,7 +81,8 @@ def write_trim(folder, ratios, corner_name):
 
 def measure_trim(corner, folder):
     ratios = model_blocks.trim_ratios(corner)
-    log("trim ratios: " + " ".join(f"{code}:{ratio:.4f}" for code, ratio in enumerate(ratios)))
+    log("trim ratios: " + " ".join(f"{code}:{ratio:.4f}" for code, ratio in enumerate(ratios))
+        + f", {CPU_SECONDS['dco_trim']:.0f} CPU s")
     write_trim(folder, ratios, corner.name)
 
 

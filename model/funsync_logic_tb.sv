@@ -1296,7 +1296,7 @@ module funsync_logic_tb #(
     int          trim_changes;
     int          trim_reversals;
     logic [2:0]  trim_last;
-    int          trim_searches;             // band searches begun in this start
+    int          trim_searches;             // band searches begun, the repeats after a TRIM step included
     logic [2:0]  trim_previous;
 
     initial begin
@@ -1316,7 +1316,8 @@ module funsync_logic_tb #(
             $display("TRIM %0d to %0d at %.2f us after reset release, band %0d", trim_last, dut.logic_top.trim,
                      ($realtime - released) / 1000.0, dut.logic_top.band);
         end
-        if (dut.logic_top.search_start === 1'b1)
+        if (dut.logic_top.search_start === 1'b1 ||
+            (dut.logic_top.search.restart === 1'b1 && dut.logic_top.search.step_end === 1'b1))
             trim_searches = trim_searches + 1;
         trim_last = dut.logic_top.trim;
     end

@@ -122,6 +122,7 @@ module spi_tb;
         expect_read(7'h0a, 16'd34871, "DCO_GAIN");
         expect_read(7'h18, 16'hdff7, "STORED_STEP_UP");
         expect_read(7'h19, 16'd9136, "STORED_STEP_DOWN");
+        expect_read(7'h1a, 16'd1, "STORED_TRIM");
 
         // Write and read back
         write(7'h05, 16'd9);
@@ -132,6 +133,8 @@ module spi_tb;
         write(7'h19, 16'd7040);
         expect_read(7'h18, 16'he480, "STORED_STEP_UP after write");
         expect_read(7'h19, 16'd7040, "STORED_STEP_DOWN after write");
+        write(7'h1a, 16'hfffd);
+        expect_read(7'h1a, 16'd5, "STORED_TRIM after write, bits 2:0 only");
 
         // Garbled frames change nothing
         frame({1'b1, 7'h05, 16'd3}, 23, unused);
@@ -181,6 +184,8 @@ module spi_tb;
         check(data == dut.k_ref, "K_REF readable");
         read(7'h12, data);
         check(data == dut.track_count, "TRACK_COUNT readable");
+        read(7'h0c, data);
+        check(data == {13'd0, dut.trim}, "TRIM readable");
 
         if (failures == 0)
             $display("BENCH PASS");
