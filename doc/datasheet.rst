@@ -48,6 +48,10 @@ The analog part (``funsync_top``) and the logic (``funsync_logic``) are joined b
      - logic to analog
      - no
      - Bias and oscillator enables from the sequencer
+   * - TRIM[2:0]
+     - logic to analog
+     - no
+     - Starving-current trim of the bias, a binary code. A higher code raises the current and so the frequency at every BAND and FINE
    * - BAND[4:0], FINE[7:0]
      - logic to analog
      - no
@@ -82,7 +86,7 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - BIAS_EN rises on the third FREF edge after reset release, once reset has passed the FREF synchroniser, and DCO_EN follows BIAS_WAIT FREF cycles later.
    * - Band search
      - 2.2 us
-     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after three settling cycles each, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel.
+     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after three settling cycles each, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel. TRIM is 1 throughout, unless the end band misses the channel (see Bias trim).
    * - Acquisition, 4 MHz gear
      - 1 to 10 us
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (2 us on a calibration channel whose K_REF has stopped slewing, 1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
@@ -142,19 +146,62 @@ The logic bench runs the logic with behavioural stand-ins for the DCO (gains of 
      - 0.02%
      -
 
+Bias trim
+---------
+
+The bias current falls at the cold slow crossing and rises at the hot fast crossing, so that band 0 may not reach a channel near 800 MHz or band 31 may stay above one near 600 MHz. The band search therefore sets TRIM, the bias's starving-current trim. Every full start (reset release, or a stored start that falls back) begins at TRIM 1, the ``TRIM_RESET`` parameter of ``funsync_logic``. Only the band search changes TRIM, and hops, band tracking and every other step keep it.
+
+- When the search ends on band 0 and band 0 at FINE 128 counts fewer edges than the channel, TRIM steps up by one. When it ends on band 31 and band 31 counts more, TRIM steps down by one.
+- After a step the logic waits BIAS_WAIT reference cycles (10, 0.2 us) for the bias, and at least the three settling cycles of a search step, and then counts the same end band again over 16 cycles. The full bias wait is reused because a step moves the current by less than the start from zero that it was set for.
+- If the end band is still on the wrong side, TRIM steps again. Band 0 is the fastest band and band 31 the slowest, so no search is needed in between.
+- Once the end band has crossed the channel it is kept if its count lies within half a band step of the channel (half the edge difference of the two final neighbours). Otherwise the search runs again from band 16 at the new TRIM, because one step spans several bands. That search may step TRIM further in the same direction, never back.
+- At TRIM 7 (or 0) with the channel still out of reach, the search ends on the end band as it would with no trim, and the start goes on from there.
+
+A search that needs no step takes exactly the cycles that it took before TRIM was added, and every case of the logic bench that needs no step locked at the same time as on commit 0618fb6. Each step adds the bias wait and a 16-cycle count, 0.54 us with the default BIAS_WAIT, and a search that runs again adds about 1.8 us.
+
+The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``python3 -m funsync.logic_bench`` on commit c590758). The ratios of the TRIM codes in these tables are provisional, typed in on the assumption of equal current legs of 15% each and a frequency that follows the current, because the bias has no TRIM legs yet. The codes and times below will move when the ratios come from the bias's own block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Case
+     - TRIM at the end
+     - Lock after reset release
+     - Remark
+   * - FCW 16.0, table scaled by 0.75 (``trim_up``)
+     - 2
+     - 16.32 us
+     - One step up, then a search that ends on band 3. The same channel on the unscaled table locks at 14.72 us
+   * - FCW 12.0, table scaled by 1.35 (``trim_down``)
+     - 0
+     - 17.94 us
+     - One step down, then a search that ends on band 24. The unscaled table locks at 16.18 us
+   * - Stored start after the ``trim_up`` lock (``trim_stored``)
+     - 2
+     - 2.89 us
+     - STORED_TRIM applied, then the bias wait, with no band search
+   * - FCW 16.0, table scaled by 0.35 (``trim_limit``)
+     - 7
+     - none in 40 us
+     - Six steps up at 0.54 us each, band 0 kept
+
+In ``trim_limit`` the channel stays out of reach at TRIM 7, and the logic behaves as it does for any channel out of reach. The loop runs the acquisition, gain measurement and gears on band 0 with FINE against its ends, LOCK and OUT_EN stay low, and STATUS reads band 0. No status bit marks such a channel. From 32 us on the model's gear-change rule fails three times in this case, because FINE moves between its ends at the gear changes, so the case is counted as a failure of the logic bench. The logic without TRIM behaves the same way. On a table scaled by 0.665, which is this case's table at TRIM 7, the logic and model of commit 0618fb6 failed the same rule 21 times in 52 us, from 28.9 us on (model, its cold-start case run on its own with the wait for LOCK lengthened to 45 us).
+
 Stored-calibration start
 ------------------------
 
-With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF, DCO gain and band steps of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the six stored registers back first if POR_N has cleared them. The sequence is as follows.
+With the stored bit of MODE set, the start after RST_N release reuses the band, loop filter integrator, K_REF, DCO gain, band steps and TRIM of an earlier lock instead of measuring them. The converter uses it to relock quickly after a power-down, and it writes the seven stored registers back first if POR_N has cleared them. The sequence is as follows.
 
-- The bias wait and the DCO enable run as in the full start.
+- The bias wait and the DCO enable run as in the full start, at TRIM 1.
+- TRIM takes STORED_TRIM once the configuration has passed its synchronisers. If that changes TRIM, nothing else happens until BIAS_WAIT reference cycles have passed, and BAND, FINE and the code search below start only then. With STORED_TRIM at 1 the start is unchanged.
 - BAND takes STORED_BAND and FINE the integer part of STORED_INTEGRAL. On the channel of the stored lock, K_DTC and the TDC gain are taken as that lock left them, and BAND and FINE take their stored values from the first reference cycle after reset release. On another channel, or after a write of STORED_K_REF, K_DTC is computed from STORED_K_REF with the DTC held at code 0, which takes about 0.5 us.
 - The integrator is loaded from STORED_INTEGRAL. The accumulator is aligned by a search of the DTC code. The first reading is taken at code 0, and every reference cycle after it the code moves FREF_DLY later by six TDC stages, one fewer than the span between the TDC's two ends, so no CKV edge can pass between two readings. At the first reading inside the range (1 to 7) whose count has moved since the cycle before, the accumulator is loaded from VPA and that reading, and the phase error starts within a stage of zero. A count that has not moved means that the DCO is still off and the TDC holds its power-up word. The search ends at most T_DCO/(6 stages) + 2 reference cycles after it starts (10 cycles at 785 MHz with the 24.6 ps stages of the fast corner, 13 at 600 MHz). On the channel of the stored lock it starts at the third CKR cycle after reset release, and otherwise when acquisition starts. The loop acquires in the gear that bits 5:4 of MODE name, with its gains from STORED_GAIN, for at least 50 cycles and until the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles.
 - The loop then enters the lock count in the 1 MHz gear. The stored K_REF counts as settled, so LOCK and OUT_EN rise after 64 quiet cycles, and the DTC calibration goes on in lock.
 
 Band tracking works as after a full start, with STORED_STEP_UP and STORED_STEP_DOWN as its band steps. A channel load during the stored start hops as any load does and keeps these steps.
 
-The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update leaves the loop filter integrator 112 FINE codes or more from mid-scale before lock, the logic sets STORED_MISS (STATUS bit 13) and restarts from the band search with the full start. The margin is judged on the integrator and not on FINE, because FINE also carries the proportional swing of the 4 MHz gear during the pull-in. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
+The stored values may come from another supply or temperature, and the channel may then lie outside FINE's reach in the stored band. If LOCK has not risen within 400 reference cycles (8 us) of the stored start, or if a filter update leaves the loop filter integrator 112 FINE codes or more from mid-scale before lock, the logic sets STORED_MISS (STATUS bit 13), sets TRIM back to 1 and restarts from the band search with the full start. The margin is judged on the integrator and not on FINE, because FINE also carries the proportional swing of the 4 MHz gear during the pull-in. STORED_MISS stays set until a CLEAR write or the next reset, and no stored start is tried while it is set.
 
 The logic bench ran the stored start on FCW 15.7 with stored values taken from the tables, as a lock on them would leave them (model, stand-in tables, ``python3 -m funsync.logic_bench``). The lock times come from commit e6c2e4f, whose stored start searches the DTC code before it aligns, and the K_REF errors from commit 95c2f2c, before the stored K_DTC and the search. The stored gain is 0.90 of FREF over the DCO gain where the loop sits, as the gain measurement leaves it, the stored band steps are the FINE changes that keep the frequency in the neighbouring bands, and the acquisition ran in the 4 MHz gear. The first three rows use the tt tables scaled to each corner's DCO gain, and the others the tt tables themselves.
 
@@ -293,7 +340,7 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - BIAS_WAIT
      - 7:0
      - 10
-     - FREF cycles from BIAS_EN to DCO_EN.
+     - FREF cycles from BIAS_EN to DCO_EN, and reference cycles of wait after every TRIM change.
    * - 0x08
      - K_REF_PRESET
      - 15:0
@@ -314,6 +361,11 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - 15:0
      -
      - Read only. DCO gain in use, in the format of DCO_GAIN.
+   * - 0x0C
+     - TRIM
+     - 2:0
+     -
+     - Read only. Bias trim in use (see Bias trim).
    * - 0x10
      - STATUS
      - 13:0
@@ -364,8 +416,13 @@ A frame is 24 SCLK rising edges in SPI mode 0, MSB first: a write bit, a 7-bit a
      - 15:0
      - 9136
      - Integrator change for BAND - 1 at the last lock, in the format of STORED_STEP_UP (71.38).
+   * - 0x1A
+     - STORED_TRIM
+     - 2:0
+     - 1
+     - TRIM of the last lock, or the value written since.
 
-POR_N resets every register to the value in the table. RST_N leaves the registers as they are, and the loop takes FCW and MODE from them when it starts. The six stored registers are loaded from the loop each time LOCK rises. A written stored value replaces the loop's value a few CKR cycles after the frame, and it reads back from then on. A write while RST_N is low is taken before the following start.
+POR_N resets every register to the value in the table. RST_N leaves the registers as they are, and the loop takes FCW and MODE from them when it starts. The seven stored registers are loaded from the loop each time LOCK rises. A written stored value replaces the loop's value a few CKR cycles after the frame, and it reads back from then on. A write while RST_N is low is taken before the following start.
 
 The state field of STATUS reads 0 before the sequence starts and in open loop, 1 in the band search, 2 while K_DTC is computed for a channel, 3 in acquisition, 4 in the gain measurement, 5 in the 2 and 1 MHz gears, 6 in lock or lock count, and 7 while the output is gated for a channel load or a mode change.
 
