@@ -133,7 +133,7 @@ module funsync_search (
                                                fast;
     assign want_up     = end_band == 5'd0 && !end_above && !lowered && trim != 3'd7;
     assign want_down   = end_band == 5'd31 && end_above && !raised && trim != 3'd0;
-    assign step_trim   = step_end && final_count && (want_up || want_down);
+    assign step_trim   = step_end && final_count && (want_up || want_down) && !start;
     assign trim_up     = step_trim && want_up;
     assign trim_down   = step_trim && want_down;
     assign crossed     = (band_q == 5'd0) ? fast : !fast;
