@@ -80,6 +80,7 @@ CASES = {
     "stored_relock_12.0": (12.0, 0, None),
     "load_same": (15.7, 0, None),
     "trim_up": (16.0, 0, ("dco_scale", 0.75)),
+    "trim_near": (16.0, 0, ("dco_scale", 0.675)),
     "trim_down": (12.0, 0, ("dco_scale", 1.35)),
     "trim_stored": (16.0, 0, ("dco_scale", 0.75)),
     "trim_limit": (16.0, 0, ("dco_scale", 0.35)),

@@ -1481,7 +1481,7 @@ module funsync_logic_tb #(
             stored_relock();
         else if (case_name == "load_same")
             load_same();
-        else if (case_name == "trim_up")
+        else if (case_name == "trim_up" || case_name == "trim_near")
             trim_start(1'b1);
         else if (case_name == "trim_down")
             trim_start(1'b0);

@@ -111,9 +111,11 @@ module funsync_search (
     // A search that ends on band 0 still slow, or on band 31 still fast, steps TRIM toward the
     // channel and counts the same band again once the bias has settled. Band 0 is the fastest band
     // and band 31 the slowest, so a recount that is still on the wrong side steps again with no
-    // search. A recount that has crossed the channel keeps the band within half a band step of it,
-    // and otherwise searches again from band 16, since one TRIM step spans several bands. A search
-    // never steps back against an earlier step, so it cannot swing between the two ends.
+    // search. A recount that has crossed the channel keeps the band if it lies within half a band
+    // step (that of the final neighbours, counted at the TRIM before), and otherwise searches again
+    // from band 16, since one TRIM step spans several bands. A search never steps back against an
+    // earlier step, so it cannot swing between the two ends. The half-step bounds are registered
+    // like the final choice's, to keep the count-to-BAND path short.
     logic        final_count;
     logic        early_end;            // band 31 still fast at the last binary step
     logic [4:0]  end_band;
@@ -122,7 +124,10 @@ module funsync_search (
     logic        want_down;
     logic        step_trim;
     logic        crossed;
-    logic [24:0] end_error;
+    logic signed [26:0] near_top;      // target plus half a band step
+    logic signed [26:0] near_bottom;
+    logic signed [11:0] near_ceil;
+    logic signed [11:0] near_floor;
     logic        near_end;
     logic        restart;
 
@@ -137,9 +142,20 @@ module funsync_search (
     assign trim_up     = step_trim && want_up;
     assign trim_down   = step_trim && want_down;
     assign crossed     = (band_q == 5'd0) ? fast : !fast;
-    assign end_error   = ({sum_now, 16'd0} > target) ? {sum_now, 16'd0} - target : target - {sum_now, 16'd0};
-    assign near_end    = end_error <= {1'b0, band_edges, 15'd0};
+    assign near_top    = $signed({2'd0, target}) + $signed({3'd0, band_edges, 15'd0});
+    assign near_bottom = $signed({2'd0, target}) - $signed({3'd0, band_edges, 15'd0});
+    assign near_end    = $signed({3'd0, sum_now}) >= near_ceil && $signed({3'd0, sum_now}) <= near_floor;
     assign restart     = recount && crossed && !near_end;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            near_ceil  <= '0;
+            near_floor <= '0;
+        end else begin
+            near_ceil  <= 12'((near_bottom + 27'sd65535) >>> 16);
+            near_floor <= 12'(near_top >>> 16);
+        end
+    end
 
     assign band_ahead     = start ? 5'd16 :
                             !step_end ? band_q :

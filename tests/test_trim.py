@@ -124,7 +124,7 @@ def test_trim_cases_need_a_step_on_the_tt_tables():
     periods, _, _ = logic_bench.read_tables(logic_bench.TABLES)
     ratios = read_ratios(logic_bench.TABLES / "trim_ratio.txt")
     frequency = 1e9 / periods
-    for name in ("trim_up", "trim_stored"):
+    for name in ("trim_up", "trim_near", "trim_stored"):
         fcw, _, (_, scale) = logic_bench.CASES[name]
         assert frequency[0, 128] * scale < fcw * 50e6 < frequency[0, 128] * scale * ratios[-1]
     fcw, _, (_, scale) = logic_bench.CASES["trim_down"]
