@@ -154,12 +154,12 @@ The bias current falls at the cold slow crossing and rises at the hot fast cross
 - When the search ends on band 0 and band 0 at FINE 128 counts fewer edges than the channel, TRIM steps up by one. When it ends on band 31 and band 31 counts more, TRIM steps down by one.
 - After a step the logic waits BIAS_WAIT reference cycles (10, 0.2 us) for the bias, and at least the three settling cycles of a search step, and then counts the same end band again over 16 cycles. The full bias wait is reused because a step moves the current by less than the start from zero that it was set for.
 - If the end band is still on the wrong side, TRIM steps again. Band 0 is the fastest band and band 31 the slowest, so no search is needed in between.
-- Once the end band has crossed the channel it is kept if its count lies within half a band step of the channel (half the edge difference of the two final neighbours). Otherwise the search runs again from band 16 at the new TRIM, because one step spans several bands. That search may step TRIM further in the same direction, never back.
+- Once the end band has crossed the channel it is kept if its count lies within half a band step of the channel (half the edge difference of the two final neighbours, counted at the TRIM before the step). Otherwise the search runs again from band 16 at the new TRIM, because one step spans several bands. That search may step TRIM further in the same direction, never back.
 - At TRIM 7 (or 0) with the channel still out of reach, the search ends on the end band as it would with no trim, and the start goes on from there.
 
 A search that needs no step takes exactly the cycles that it took before TRIM was added, and every case of the logic bench that needs no step locked at the same time as on commit 0618fb6. Each step adds the bias wait and a 16-cycle count, 0.54 us with the default BIAS_WAIT, and a search that runs again adds about 1.8 us.
 
-The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``python3 -m funsync.logic_bench`` on commit c590758). The ratios of the TRIM codes in these tables are provisional, typed in on the assumption of equal current legs of 15% each and a frequency that follows the current, because the bias has no TRIM legs yet. The codes and times below will move when the ratios come from the bias's own block runs.
+The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``python3 -m funsync.logic_bench`` on commit 7d7980c). The ratios of the TRIM codes in these tables are provisional, typed in on the assumption of equal current legs of 15% each and a frequency that follows the current, because the bias has no TRIM legs yet. The codes and times below will move when the ratios come from the bias's own block runs.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,10 @@ The logic bench runs these starts on the tt tables with every frequency scaled, 
      - 2
      - 16.32 us
      - One step up, then a search that ends on band 3. The same channel on the unscaled table locks at 14.72 us
+   * - FCW 16.0, table scaled by 0.675 (``trim_near``)
+     - 2
+     - 14.68 us
+     - One step up, and band 0 is kept with no second search
    * - FCW 12.0, table scaled by 1.35 (``trim_down``)
      - 0
      - 17.94 us
