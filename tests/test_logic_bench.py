@@ -186,3 +186,8 @@ def test_retime_lock_takes_the_worst_and_a_miss_as_the_whole_wait():
     name = next(iter(RETIME_HIGH))
     assert retime_lock([(name, 19, [], 1.5, 16.06), ("stored_271", 0, [], 1.5, 2.66)]) == 16.06
     assert retime_lock([(name, 3, [], 1.5, None)]) == STORED_WAIT_US
+
+
+def test_listed_misses_are_cases_with_reasons():
+    assert set(logic_bench.LISTED_MISSES) <= set(logic_bench.CASES)
+    assert all(reason.strip() for reason in logic_bench.LISTED_MISSES.values())

@@ -7,6 +7,7 @@ module logic_harness #(
     parameter real F0       = 1130.0e6,
     parameter real KBAND    = 22.0e6,
     parameter real KDCO     = 0.4e6,
+    parameter real KTRIM    = 0.1,         // share of frequency a TRIM code from the reset code 1
     parameter real D0       = 0.5,
     parameter real LSB      = 0.005,
     parameter real SETUP    = 0.150,
@@ -45,6 +46,7 @@ module logic_harness #(
     logic       dco_en;
     logic [4:0] band;
     logic [7:0] fine;
+    logic [2:0] trim;
     logic [8:0] dtc_code;
     logic       out_en;
     logic       lock;
@@ -79,6 +81,7 @@ module logic_harness #(
         .dco_en      (dco_en),
         .band        (band),
         .fine        (fine),
+        .trim        (trim),
         .dtc_code    (dtc_code),
         .out_en      (out_en),
         .lock        (lock),
@@ -96,7 +99,7 @@ module logic_harness #(
 
     // DCO
     function automatic real half_period();
-        half_period = 0.5e9 / (F0 + drift - KBAND * real'(band) - KDCO * real'(fine));
+        half_period = 0.5e9 / ((F0 + drift - KBAND * real'(band) - KDCO * real'(fine)) * (1.0 + KTRIM * (real'(trim) - 1.0)));
     endfunction
 
     int  seed = SEED;
@@ -262,7 +265,7 @@ module logic_tb;
     logic_harness #(.MODE(8'h02), .BAND_SET(13), .FINE_SET(100)) open_loop (.rst_n(rst_n));
     logic_harness #(.FCW(1028915), .SEED(10)) drift (.rst_n(rst_n));
     logic_harness #(.FCW(786432), .F0(1108.7e6), .KBAND(15.0e6), .SEED(11)) band_high (.rst_n(rst_n));  // 12.0 near band 31
-    logic_harness #(.FCW(1048576), .F0(845.0e6), .SEED(12)) band_low (.rst_n(rst_n));                  // 16.0 below band 0
+    logic_harness #(.FCW(1048576), .F0(845.0e6), .SEED(12)) band_low (.rst_n(rst_n));                  // 16.0 above band 0 at TRIM 1
     logic_harness #(.FCW(1028915), .MODE(8'h01), .SEED(13)) integer_mode (.rst_n(rst_n));             // 15.7 as 15
     logic_harness #(.FCW(1028915), .MODE(8'h04), .BAND_SET(13), .FINE_SET(150), .SEED(14))
         band_override (.rst_n(rst_n));
@@ -308,8 +311,9 @@ module logic_tb;
         start_checks("integer 16 slow", integer_slow.lock_time, integer_slow.out_time, integer_slow.early_outputs, 20000.0);
         start_checks("12.0 band 31", band_high.lock_time, band_high.out_time, band_high.early_outputs, 20000.0);
         start_checks("16.0 band 0", band_low.lock_time, band_low.out_time, band_low.early_outputs, 20000.0);
-        $display("extreme bands: %0d and %0d", band_high.band, band_low.band);
-        check(band_high.band >= 5'd30 && band_low.band == 5'd0, "band search reaches both ends");
+        $display("extreme bands: %0d and %0d at TRIM %0d", band_high.band, band_low.band, band_low.trim);
+        check(band_high.band >= 5'd30, "band search reaches the slow end");
+        check(band_low.trim == 3'd2, "TRIM steps up once for a channel above band 0");
 
         // Modes
         start_checks("integer-N", integer_mode.lock_time, integer_mode.out_time, 0, 20000.0);
