@@ -159,7 +159,7 @@ The bias current falls at the cold slow crossing and rises at the hot fast cross
 
 A search that needs no step takes exactly the cycles that it took before TRIM was added, and every case of the logic bench that needs no step locked at the same time as on commit 0618fb6. Each step adds the bias wait and a 16-cycle count, 0.54 us with the default BIAS_WAIT, and a search that runs again adds about 1.8 us.
 
-The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``python3 -m funsync.logic_bench`` on commit 7d7980c). The ratios of the TRIM codes in these tables are provisional, typed in on the assumption of equal current legs of 15% each and a frequency that follows the current, because the bias has no TRIM legs yet. The codes and times below will move when the ratios come from the bias's own block runs.
+The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``signoff sim`` of the logic bench on commit 608117f). The TRIM ratios of these tables come from the model bench's block runs at tt (1.00 at TRIM 1, 0.69 at TRIM 0, 1.14 at TRIM 2 and 1.32 at TRIM 7, at band 16 and FINE 128).
 
 .. list-table::
    :header-rows: 1
@@ -171,16 +171,16 @@ The logic bench runs these starts on the tt tables with every frequency scaled, 
      - Remark
    * - FCW 16.0, table scaled by 0.75 (``trim_up``)
      - 2
-     - 16.32 us
+     - 17.80 us
      - One step up, then a search that ends on band 3. The same channel on the unscaled table locks at 14.72 us
    * - FCW 16.0, table scaled by 0.675 (``trim_near``)
-     - 2
-     - 14.68 us
-     - One step up, and band 0 is kept with no second search
+     - 3
+     - 16.78 us
+     - Two steps up, then a search that ends on band 1
    * - FCW 12.0, table scaled by 1.35 (``trim_down``)
      - 0
-     - 17.94 us
-     - One step down, then a search that ends on band 24. The unscaled table locks at 16.18 us
+     - 17.04 us
+     - One step down, then a search that ends on band 15. The unscaled table locks at 16.18 us
    * - Stored start after the ``trim_up`` lock (``trim_stored``)
      - 2
      - 2.89 us
@@ -188,9 +188,9 @@ The logic bench runs these starts on the tt tables with every frequency scaled, 
    * - FCW 16.0, table scaled by 0.35 (``trim_limit``)
      - 7
      - none in 40 us
-     - Six steps up at 0.54 us each, band 0 kept
+     - Six steps up at 0.54 us each. Listed as a miss
 
-In ``trim_limit`` the channel stays out of reach at TRIM 7, and the logic behaves as it does for any channel out of reach. The loop runs the acquisition, gain measurement and gears on band 0 with FINE against its ends, LOCK and OUT_EN stay low, and STATUS reads band 0. No status bit marks such a channel. From 32 us on the model's gear-change rule fails three times in this case, because FINE moves between its ends at the gear changes, so the case is counted as a failure of the logic bench. The logic without TRIM behaves the same way. On a table scaled by 0.665, which is this case's table at TRIM 7, the logic and model of commit 0618fb6 failed the same rule 21 times in 52 us, from 28.9 us on (model, its cold-start case run on its own with the wait for LOCK lengthened to 45 us).
+In ``trim_limit`` the channel stays out of reach at TRIM 7, and the logic behaves as it does for any channel out of reach. The loop runs the acquisition, gain measurement and gears with FINE against its ends, band tracking moves it from band 0 to band 1, and LOCK and OUT_EN stay low. No status bit marks such a channel. The case fails its check that STATUS reads band 0, and it is listed as a miss of the logic bench and in the pending list. Its scale lies far beyond every crossing of the specification's ranges, where TRIM 5 at most is needed (Range and trim).
 
 Stored-calibration start
 ------------------------
@@ -501,9 +501,100 @@ BAND selects 32 coarse steps of MIM units on the three ring nodes. FINE[7:0] dri
      - 1.21
      - 5.4
 
-The highest band at fine code 0 reaches 939, 822 and 1065 MHz at tt, slow and fast, and 617 MHz at slow and -40 °C.
+Range and trim
+--------------
 
-Two more crossings of the supply and temperature range miss the 600 to 800 MHz range as well. With fast devices and low-resistance passives at 1.89 V and 125 °C the lowest band at fine code 255 runs at 637 MHz, and with typical devices at 1.71 V and -40 °C the highest band at fine code 0 reaches only 729 MHz. Adjacent bands still overlap by 531% and 257% of a band step there. These figures come from ``signoff sim`` of the dco bench at each crossing on commit df2ceb9 (schematic).
+The ring's range moves with devices, passives, supply and temperature by more than the band plan's margin, so the band search also sets TRIM (see Bias trim). TRIM scales the starving current to (TRIM + 1)/2 times the bias cell's own current, so the reset code 1 gives the band plan above, code 0 half the current and code 7 four times it. The dco bench steps TRIM as a search for channels at 600 and 800 MHz would, from band 31 and band 0 at FINE 128, and reads the band plan at every code in between. The table gives its results at each crossing of the supply and temperature range with each process and its passives (``make dco-crossings`` on commit 667ec51, schematic, and ``signoff sim`` of the dco bench at tt on the same circuits). The lowest frequency is band 31 at FINE 255 at the lowest code, the highest is band 0 at FINE 0 at the highest code, which is also the highest frequency at any code, and the overlap is the least over every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, temperature
+     - TRIM codes
+     - TRIM at 785 MHz
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Least overlap (% of a band step)
+   * - tt, 1.8 V, 27 °C (tt corner)
+     - 1
+     - 1
+     - 408.2
+     - 931.8
+     - 307
+   * - tt, 1.71 V, -40 °C
+     - 1 to 3
+     - 2
+     - 309.9
+     - 916.1
+     - 258
+   * - tt, 1.71 V, 125 °C
+     - 1
+     - 1
+     - 422.2
+     - 927.6
+     - 329
+   * - tt, 1.89 V, -40 °C
+     - 1
+     - 1
+     - 359.6
+     - 867.6
+     - 265
+   * - tt, 1.89 V, 125 °C
+     - 1
+     - 1
+     - 497.0
+     - 1105.2
+     - 370
+   * - ss, 1.71 V, -40 °C
+     - 1 to 5
+     - 4
+     - 228.1
+     - 868.6
+     - 176
+   * - ss, 1.71 V, 125 °C (slow corner)
+     - 1 to 2
+     - 2
+     - 329.7
+     - 875.6
+     - 243
+   * - ss, 1.89 V, -40 °C
+     - 1 to 2
+     - 2
+     - 261.9
+     - 900.3
+     - 183
+   * - ss, 1.89 V, 125 °C
+     - 1
+     - 1
+     - 387.2
+     - 976.3
+     - 272
+   * - ff, 1.71 V, -40 °C
+     - 1
+     - 1
+     - 425.6
+     - 865.9
+     - 372
+   * - ff, 1.71 V, 125 °C
+     - 1
+     - 1
+     - 537.9
+     - 1050.5
+     - 486
+   * - ff, 1.89 V, -40 °C (fast corner)
+     - 1
+     - 1
+     - 501.5
+     - 1050.6
+     - 415
+   * - ff, 1.89 V, 125 °C
+     - 0 to 1
+     - 1
+     - 518.1
+     - 1252.9
+     - 505
+
+Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels near 600 MHz. Each TRIM step costs the start 0.54 us, and a search that runs again after it about 1.8 us more. At the slow corner channels above about 15.2 take one step, and over 117 channels from 12.004 to 16.0 the model locked within 19.90 us (15.97, schematic tables of the model bench on commit 9896852, outside sign-off). The crossings that need several steps have no lock-time row.
 
 Supply pushing and drift
 ------------------------
@@ -611,7 +702,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop, model and logic figures come from ``signoff sim`` runs of commit 8b609d3 at each corner, the band range from the ``dco`` bench on commit 103ef17, and the mismatch figure from the clean-clone CI run of commit fe1ecf5, with three of its samples rerun on their own tables. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop and model figures come from ``signoff sim`` runs of commit 9896852 at each corner, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit fe1ecf5, with three of its samples rerun on their own tables. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -624,38 +715,38 @@ The whole-loop, model and logic figures come from ``signoff sim`` runs of commit
    * - Lock from reset release, held to the end of the run, worst of FCW 12.0, 12.004, 12.3, 14.55, 15.7, 15.996 and 16.0 (us)
      - model
      - 17.5
-     - 17.5
-     - 19.0
+     - 18.5
+     - 19.7
    * - The same, worst of FCW 13.5, 13.96 and 15.96 (us)
      - model
-     - 16.2
-     - 15.8
-     - 18.5
+     - 16.0
+     - 18.6
+     - 19.5
    * - The same, FCW 12.0 and 12.3 with the CKR retimers powered up high (us)
      - model
-     - 17.1
-     - 16.0
      - 17.4
+     - 16.0
+     - 18.0
    * - DTC gain error at 100 us, FCW 15.7 and 12.3 (%)
      - model
-     - 0.04
-     - 0.72
-     - 0.14
+     - 0.13
+     - 0.26
+     - 0.25
    * - K_REF against the DTC table at 100 us, FCW 15.99 and 13.02 from reset (%)
      - model
-     - 0.56
-     - 0.64
-     - 0.47
+     - 0.77
+     - 0.16
+     - 0.35
    * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
-     - -38.0
-     - -39.7
-     - -43.2
+     - -37.1
+     - -38.3
+     - -38.5
    * - The same, FCW 15.99 and 13.02 from reset (dBc)
      - model
-     - -37.5
-     - -40.1
-     - -44.3
+     - -40.0
+     - -39.2
+     - -43.2
    * - The same, worst of five mismatch samples (dBc)
      - model
      - -33.3
@@ -663,23 +754,23 @@ The whole-loop, model and logic figures come from ``signoff sim`` runs of commit
      -
    * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)
      - model
-     - 84.4
+     - 68.6
      -
      -
-   * - Whole loop, cycles held within 5% of a period after a start 0.30 to 0.34 cycle late
+   * - Whole loop, cycles held within 5% of a period after a start 0.28 to 0.32 cycle late
      - schematic
-     - 20
      - 21
-     - 22
+     - 21
+     - 21
    * - Power of the analog blocks in lock (mW)
      - schematic
-     - 2.81
-     - 2.55
-     - 3.16
-   * - Band range, fine code 255 to fine code 0 (MHz)
+     - 2.89
+     - 2.62
+     - 3.23
+   * - Band range, fine code 255 to fine code 0, over the TRIM codes a search can leave (MHz)
      - schematic
-     - 411 to 939
-     - 331 to 822
-     - 507 to 1065
+     - 408 to 932
+     - 330 to 876
+     - 502 to 1051
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and at the slow corner at -40 °C the bands reach only 617 MHz. The band range also misses at two further crossings of supply and temperature (see Oscillator banks). These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and four of 117 channels at the fast corner lock after 20 us (20.26 to 20.80 us at 12.02, 12.03, 12.05 and 13.12, model, outside sign-off). These stand open, with their causes, in the project's pending list.

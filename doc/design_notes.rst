@@ -1357,8 +1357,26 @@ Each block's shortest bench ran once outside CI at four crossings of the specifi
 
 Two cases failed, both at slow devices and high-resistance passives when cold:
 
-- The DCO tops out at 744 MHz, short of 800 MHz. The bias cell's current falls to 25 uA there (75 uA with low-resistance passives), because a resistor-defined reference scales with 1/R and the starved ring slows further with the higher threshold. The plan's remedy for a spread wider than the bands is a starving-current range trim set before the band search. The case is now the row ``band_high_cold`` in ``signoff/funsync.toml`` (the slow corner at -40 C) and stands in the pending list until the trim is built.
+- The DCO tops out at 744 MHz, short of 800 MHz. The bias cell's current falls to 25 uA there (75 uA with low-resistance passives), because a resistor-defined reference scales with 1/R and the starved ring slows further with the higher threshold. The row ``band_high_cold`` in ``signoff/funsync.toml`` holds the case at the slow corner at -40 C, and the starving-current trim below mends it.
 - The counter's first word after reset release settled to 1.52 V at the falling edge that samples it (1.5 GHz, 304 ps after the rising edge, against 261 ps for every later word), one error against the bench's 10% band. The DCO reaches only 744 MHz at this crossing, so 1.5 GHz never clocks the counter there, and the words at 600 and 800 MHz are clean. The case is listed in the pending list and not kept as a row.
+
+Starving-current trim
+---------------------
+
+With the gate fine bank the bands missed 600 to 800 MHz at three crossings of the supply and temperature range (``signoff sim`` of the dco bench on commit df2ceb9, schematic). Band 0 at fine code 0 reached only 616.6 MHz with slow devices and high-resistance passives at 1.71 V and -40 C, and 729.2 MHz with typical devices at 1.71 V and -40 C. Band 31 at fine code 255 stayed at 637.3 MHz with fast devices and low-resistance passives at 1.89 V and 125 C. The cause is the beta multiplier, whose current runs from 26 uA at the first crossing to 86 uA at the last, while the ring's own speed moves the same way.
+
+A scratch deck, not kept, fed the dco from a second diode whose PMOS mirror was swept from 0.5 to 3 times the core current (schematic, on the bias and dco of commit 0618fb6). The lightly starved ring gains much less frequency than current:
+
+- At ss, 1.71 V, -40 C band 0 at fine 0 went from 409 to 872 MHz, but from 617 to 803 MHz for twice the current, about a third as much frequency as current.
+- At ff, 1.89 V, 125 C band 31 at fine 255 fell from 638 to 521 MHz at half the current, and the top of band 0 was 1391 MHz at three times the current.
+
+The bias therefore has an output diode of the same unit as the core diode, fed by (TRIM + 1) half units of the core current through equal switched PMOS legs. TRIM resets to 1, the core current, so that a single step down halves the current, which is all the hot fast crossing needs, and six steps up reach four times it for the cold slow one. The band search steps TRIM when it ends on band 0 still slow or band 31 still fast at FINE 128 (see the datasheet, Bias trim). At TRIM 1 the frequencies came out 0.3 to 1.6% below those of the bias before the trim, from the switch in series with each leg and the second diode (band 0 at fine 0 read 607 MHz against 617 MHz at ss, 1.71 V, -40 C, and 720 against 729 MHz at tt, 1.71 V, -40 C, in the same scratch deck).
+
+The dco bench steps TRIM as a search for channels at 600 and 800 MHz would, sweeps the band plan at every code between, and runs the fine scan at the code a search for 785 MHz leaves. ``make dco-crossings`` on commit 667ec51 gave the table in the datasheet (Oscillator banks). Three findings from that run are in the pending list:
+
+- At tt, 1.71 V, 125 C the fine scan stopped at 2.0 us on a time step too small at the enable source, so the codes above 170 kept the last reading. The band plans of that run had finished.
+- At ss, 1.89 V, -40 C the fine scan at TRIM 2 stepped 0.61 mean steps at the carry into code 196, against the 1 LSB that the row ``fine_carry`` asks at the sign-off corners.
+- At the slow corner the fine scan now runs at TRIM 2, and its least carry step is 1.01 mean steps (code 214), against 1.26 at TRIM 1 before.
 
 Sign-off time
 -------------

@@ -206,10 +206,10 @@ Findings
      - The wait from a bias start measured with the filter load at slow and at that crossing, with twice that as margin, and a first count repeated until two agree.
      - Not built yet. ``bias_start`` with the filter load and ``band_high_cold``
    * - 39
-     - The range misses at both temperature crossings. Slow devices with high-resistance passives at -40 °C reach only 744 MHz. Fast devices with low-resistance passives at 125 °C and 1.89 V gave 700 to 1476 MHz, so 600 MHz is out of reach and the top is 1.6% under the 1500 MHz ceiling.
+     - The range misses at the temperature crossings. Slow devices with high-resistance passives at -40 °C reach only 744 MHz. Fast devices with low-resistance passives at 125 °C and 1.89 V gave 700 to 1476 MHz, so 600 MHz is out of reach and the top is 1.6% under the 1500 MHz ceiling.
      - Serious
-     - A starving-current trim that moves the current either way from its middle code, set by the band search, and rows at the hot fast crossing.
-     - Not built yet. ``band_high_cold``, ``band_low_hot`` and ``band_high_low_supply`` stand in ``signoff/pending``
+     - A starving-current trim of (TRIM + 1) half units of the bias current from reset code 1, stepped by the band search, and rows at the hot fast and cold low-supply typical crossings.
+     - ``band_high_cold``, ``band_low_hot``, ``band_high_low_supply`` and their overlap rows, ``make dco-crossings`` at twelve crossings
    * - 40
      - Band tracking waited for the integrator. During a supply ramp FINE, with its proportional path, reached 255 before the first band step.
      - Minor

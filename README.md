@@ -36,41 +36,41 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The logic, the model and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner), the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs) and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`), all on commit 8b609d3, give the rows below.
+The logic, the model, the bias and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner) and the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs), both on commit 9896852, and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`) on commit 608117f give the rows below.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`, schematic) | ≥ 20 | 20 | 21 | 22 |
-| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.33 | 0.34 | 0.30 |
-| Power of every transistor block in lock, mW (`loop.power_mw`, schematic) | ≤ 22 | 2.81 | 2.55 (not judged) | 3.16 (not judged) |
-| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 17.50 | 17.46 | 19.02 |
-| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 16.24 | 15.80 | 18.50 |
-| The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 17.12 | 16.02 | 17.38 |
-| DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.04 | 0.72 | 0.14 |
-| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.56 | 0.64 | 0.47 |
-| DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 9.8 | 11.7 | 13.8 |
-| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -38.0 | -39.7 | -43.2 |
-| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -37.5 | -40.1 | -44.3 |
-| Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **84.4** | | |
+| Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`, schematic) | ≥ 20 | 21 | 21 | 21 |
+| Start phase error of that run, DCO cycles | ≥ 0.25 | 0.28 | 0.32 | 0.31 |
+| Power of every transistor block in lock, mW (`loop.power_mw`, schematic) | ≤ 22 | 2.89 | 2.62 (not judged) | 3.23 (not judged) |
+| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 17.50 | 18.54 | 19.74 |
+| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 15.96 | 18.58 | 19.50 |
+| The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 17.44 | 16.02 | 18.02 |
+| DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.13 | 0.26 | 0.25 |
+| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.77 | 0.16 | 0.35 |
+| DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 10.7 | 14.0 | 10.1 |
+| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.1 | -38.3 | -38.5 |
+| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -40.0 | -39.2 | -43.2 |
+| Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **68.6** | | |
 | The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, samples 2 and 4 from the clean-clone `.ci/run` of commit fe1ecf5, 1, 3 and 5 rerun on its tables) | ≤ -35 | **-33.3** (sample 5; the others -39.4, -35.9, -36.2 and -36.6) | | |
 | Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
-| Logic bench failures around the model over 54 cases, and unknown outputs after reset | 0 | 0 and 0 | | |
+| Logic bench failures around the model over 59 cases, one of them a listed miss counted apart (`trim_limit`), and unknown outputs after reset | 0 | 0 and 0 | | |
 | Stored start with the CKR retimers powered up high, us (`logic.retime_high_stored_lock_us`) | ≤ 20 | 2.62 | | |
 
-The DCO's fine bank and plate keepers changed after the run of commit 1fca52e. The `dco` bench on the new bank (`signoff sim` at each corner on commit 103ef17, schematic) gives the rows below, and the new row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps. The rows at the fast corner at 125 °C and at tt with 1.71 V and -40 °C come from `signoff sim` of the dco bench at each crossing on commit df2ceb9 (schematic), where adjacent bands overlap by 531% and 257% of a band step.
+The DCO's fine bank, plate keepers and bias trim changed after the run of commit 1fca52e. The `dco` bench reads the band plan at every TRIM code that a band search can leave, and its fine runs at the code that a search for 785 MHz leaves. The tt column comes from `signoff sim` of the dco bench at tt, and the slow and fast columns and the crossing rows from `make dco-crossings`, whose crossings include the slow and fast corners' process, supply, temperature and passives, all on the circuits of commit 667ec51 (schematic). The row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Lowest band frequency, fine code 255, MHz | ≤ 600 | 411.0 | 331.0 | 507.1 |
-| The same at the fast corner at 125 °C, MHz | ≤ 600 | | | **637.3** |
-| Highest band frequency, fine code 0, MHz | ≥ 800 | 938.9 | 822.4 | 1064.6 |
-| The same at the slow corner at -40 °C, MHz | ≥ 800 | | **616.6** | |
-| The same at tt with 1.71 V and -40 °C, MHz | ≥ 800 | **729.2** | | |
-| Least overlap of adjacent bands, % | ≥ 20 | 311.6 | 242.6 | 418.3 |
-| Highest frequency at any code, MHz | ≤ 1500 | 938.9 | 822.4 | 1064.6 |
-| Smallest carry step of the fine bank, LSB | ≥ 1 | 1.199 | 1.259 | 1.211 |
+| Lowest band frequency, fine code 255, MHz | ≤ 600 | 408.2 | 329.7 | 501.5 |
+| The same at the fast corner at 125 °C (TRIM 0 and 1), MHz | ≤ 600 | | | 518.1 |
+| Highest band frequency, fine code 0, MHz | ≥ 800 | 931.8 | 875.6 (TRIM 1 and 2) | 1050.6 |
+| The same at the slow corner at -40 °C (TRIM 1 to 5), MHz | ≥ 800 | | 868.6 | |
+| The same at tt with 1.71 V and -40 °C (TRIM 1 to 3), MHz | ≥ 800 | 916.1 | | |
+| Least overlap of adjacent bands, %, and at the three crossings | ≥ 20 | 307.2 and 257.9 | 242.7 and 176.1 | 414.8 and 504.7 |
+| Highest frequency at any code, MHz | ≤ 1500 | 931.8 | 875.6 | 1050.6 |
+| Smallest carry step of the fine bank, LSB | ≥ 1 | 1.274 | 1.012 (TRIM 2) | 1.179 |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -3.26 ns of setup slack and 179 violating endpoints on commit 8b609d3, on a path from the TDC register through PHE and the filter's gains to its integrator.
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. That run took 3382 s on an 8-core machine and ended in SIGNOFF OPEN, with every failed item on the pending list and all three faults caught. On the worst spur channel of every corner no line stands above the model's noise, so the spur figure there is the highest line that the noise of its record could hide. The model's DCO still carries the plan's assumed noise, not the simulated one. The jitter is dominated by flicker noise of the bias cell reaching the ring through an unfiltered VBN, 68.6 ps at tt on commit 9896852. A ring fed from a filtered tail (commit d6c9f7f) brought the model's jitter to 10.4 ps at tt but limit-cycled in the whole loop at slow, so the landed ring stays for now. The logic does not yet meet timing at the slow corner: `make timing`, unplaced and unsized with the flow's cell mapping, gives -4.77 ns of setup slack and 128 violating endpoints on commit 608117f, on a path from the TDC register through PHE and the filter's gains to its integrator.
 
 The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner, with `funsync_logic` in its stored-calibration start. Its stored BAND, FINE, K_REF, TDC stage and DCO gain come from short block runs at the corner and are the reset values of the logic's registers. The start searches the DTC code until the TDC reads inside its range and aligns there. From cycle 12 the reference edges come 0.3 DCO period early, and the loop must take out that lag. The `release` and `step` whole-loop runs and the OpenROAD flow of the logic are not built yet and stand in `signoff/pending`, together with the DTC layout and its planted fault.
 
@@ -91,7 +91,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and how far fine code 134 of that band moves over 500 ns at the corner's own temperature and supply, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, the dco bench at all twelve crossings of the supply and temperature ranges with `make dco-crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and how far fine code 134 of that band moves over 500 ns at the corner's own temperature and supply, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
