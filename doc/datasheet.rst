@@ -594,7 +594,7 @@ The ring's range moves with devices, passives, supply and temperature by more th
      - 1252.9
      - 505
 
-Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels near 600 MHz. Each TRIM step costs the start 0.54 us, and a search that runs again after it about 1.8 us more. At the slow corner channels above about 15.2 take one step, and over 117 channels from 12.004 to 16.0 the model locked within 19.90 us (15.97, schematic tables of the model bench on commit 9896852, outside sign-off). The crossings that need several steps have no lock-time row.
+Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels near 600 MHz. Each TRIM step costs the start 0.54 us, and a search that runs again after it about 1.8 us more. At the slow corner channels above about 15.2 take one step, and over 117 channels from 12.004 to 16.0 the model locked within 19.90 us (15.97, schematic tables of the model bench on commit 9896852, outside sign-off). The crossings that need several steps have no lock-time row. TRIM is held in lock, so after a lock only band tracking follows the temperature, and a lock taken with a stepped TRIM at one end of the temperature range has not been run across it.
 
 Supply pushing and drift
 ------------------------
@@ -702,7 +702,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop and model figures come from ``signoff sim`` runs of commit 9896852 at each corner, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit fe1ecf5, with three of its samples rerun on their own tables. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop and model figures come from ``signoff sim`` runs of commit 9896852 at each corner, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit 1bb555c. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -749,7 +749,7 @@ The whole-loop and model figures come from ``signoff sim`` runs of commit 989685
      - -43.2
    * - The same, worst of five mismatch samples (dBc)
      - model
-     - -33.3
+     - -31.9
      -
      -
    * - Integrated jitter, 10 kHz to 25 MHz, FCW 15.93 (ps rms, an estimate from simulated device noise)

@@ -52,7 +52,7 @@ The logic, the model, the bias and the DCO changed after that run. The whole-loo
 | Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.1 | -38.3 | -38.5 |
 | The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -40.0 | -39.2 | -43.2 |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **68.6** | | |
-| The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, samples 2 and 4 from the clean-clone `.ci/run` of commit fe1ecf5, 1, 3 and 5 rerun on its tables) | ≤ -35 | **-33.3** (sample 5; the others -39.4, -35.9, -36.2 and -36.6) | | |
+| The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, from the clean-clone `.ci/run` of commit 1bb555c) | ≤ -35 | **-31.9** (sample 2; the others -38.7, -32.8, -40.1 and -35.4) | | |
 | Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
 | Logic bench failures around the model over 59 cases, one of them a listed miss counted apart (`trim_limit`), and unknown outputs after reset | 0 | 0 and 0 | | |
 | Stored start with the CKR retimers powered up high, us (`logic.retime_high_stored_lock_us`) | ≤ 20 | 2.62 | | |
