@@ -101,6 +101,7 @@ def trim_codes(ends):
         target = next((t for t in range(TRIM_RESET + 1, high + 1) if reading(t, 0) >= TARGET), high)
     elif reading(TRIM_RESET, BANDS - 1) > TARGET:
         target = next((t for t in range(TRIM_RESET - 1, low - 1, -1) if reading(t, BANDS - 1) <= TARGET), low)
+    # the end runs at the codes reached, which the loops above skip at codes 0 and 7
     reading(low, BANDS - 1)
     reading(high, 0)
     return low, high, target

@@ -1106,16 +1106,21 @@ module funsync_logic_tb #(
         end
     endtask
 
+    // RST_N PULSE
+    task automatic pulse_reset();
+        rst_n = 1'b0;
+        #(T_RELEASE) rst_n = 1'b1;
+        released  = $realtime;
+        out_time  = -1.0;
+        out_rises = 0;
+        clear_lock_records();
+    endtask
+
     // RST_N falls again while the stored start acquires, and the start begins anew.
     task automatic stored_reset();
         wait (dut.logic_top.state == 3'd3 && dut.logic_top.stored_run === 1'b1);
         wait_cycles(20);
-        rst_n = 1'b0;
-        #(T_RELEASE) rst_n = 1'b1;
-        released = $realtime;
-        out_time = -1.0;
-        out_rises = 0;
-        clear_lock_records();
+        pulse_reset();
         $display("reset at %.2f us, in the stored acquisition", (released - T_RELEASE - T_RELEASE) / 1000.0);
         stored_start(1'b0);
     endtask
@@ -1210,12 +1215,7 @@ module funsync_logic_tb #(
         start_checks(20.0);
         wait_cycles(200);
         spi_write(7'h04, 16'h0100);
-        rst_n = 1'b0;
-        #(T_RELEASE) rst_n = 1'b1;
-        released  = $realtime;
-        out_time  = -1.0;
-        out_rises = 0;
-        clear_lock_records();
+        pulse_reset();
         searched = 0;
         while (lock !== 1'b1 && $realtime - released < 20000.0) begin
             @(posedge dut.ckr);
@@ -1368,12 +1368,7 @@ module funsync_logic_tb #(
         trim_start(1'b1);
         expected = dut.logic_top.trim;
         spi_write(7'h04, 16'h0100);
-        rst_n = 1'b0;
-        #(T_RELEASE) rst_n = 1'b1;
-        released  = $realtime;
-        out_time  = -1.0;
-        out_rises = 0;
-        clear_lock_records();
+        pulse_reset();
         changes  = trim_changes;
         searched = 0;
         while (lock !== 1'b1 && $realtime - released < 20000.0) begin
