@@ -6,7 +6,7 @@ RTL := rtl/funsync_phase.sv rtl/funsync_filter.sv rtl/funsync_divider.sv rtl/fun
 	rtl/funsync_spi.sv rtl/funsync_logic.sv
 
 .PHONY: all loop setup test pytest rtl-test lint synth timing bench signoff crossings dco-crossings plots noise-plot clean drift dtc-sweep \
-	model-step
+	model-step model-crossings
 
 # MAIN JOB
 # The model from reset at one corner, on tables from block runs at that corner
@@ -96,6 +96,12 @@ DCO_CROSSINGS := tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_low_cold ss_
 dco-crossings: setup
 	signoff sim benches/crossings.toml dco --corner $(shell echo $(DCO_CROSSINGS) | tr ' ' ',') -j 6 \
 		--out build/signoff/dco_crossings
+
+# The model from reset on the crossing channels, on tables from block runs at each of the twelve
+# crossings, five at a time; sign-off runs two of them (lock_cold_slow, lock_hot_fast)
+model-crossings: setup
+	signoff sim benches/crossings.toml model_crossing --corner $(shell echo $(DCO_CROSSINGS) | tr ' ' ',') -j 5 \
+		--out build/signoff/model_crossings
 
 # No row reads the drift bench, so sign-off leaves it out. Two corners run at a time.
 drift: setup

@@ -61,8 +61,9 @@ def _delays(measured):
     return delays
 
 
-def fine_part(delays, base, step):
-    """Delay over the fine code 0 of every fine code, from the bank measured at base."""
+def fine_part(delays, base, step, checked=True):
+    """Delay over the fine code 0 of every fine code, from the bank measured at base. Unchecked, the
+    two steps of a bit may lie any distance apart."""
     whole = delays[base + FULL_FINE] - delays[base]
     alone = np.array([delays[base + (1 << bit)] - delays[base] for bit in range(FINE_BITS)])
     cleared = np.array([delays[base + FULL_FINE] - delays[base + FULL_FINE - (1 << bit)]
@@ -75,7 +76,7 @@ def fine_part(delays, base, step):
     # The two steps of one bit differ by the load of the rest of the bank, a fraction of a code step.
     # Bits swapped in either set differ by a whole step or more.
     apart = np.abs(cleared - alone)
-    if np.any(apart > GROSS_MISS * step):
+    if checked and np.any(apart > GROSS_MISS * step):
         bit = int(np.argmax(apart))
         raise MeasureError(f"fine bit {bit} adds {alone[bit] * 1e12:.2f} ps alone and {cleared[bit] * 1e12:.2f} ps "
                            f"cleared from the whole bank, more than {GROSS_MISS:g} of the {step * 1e12:.2f} ps "
@@ -91,7 +92,7 @@ def fine_part(delays, base, step):
     return part
 
 
-def reconstruct(measured):
+def reconstruct(measured, checked=True):
     """Delay of every code from the coarse thermometer steps and the fine bank parts."""
     delays = _delays(measured)
     coarse = np.array([delays[code] for code in COARSE_CODES])
@@ -102,7 +103,7 @@ def reconstruct(measured):
 
     step = (coarse[-1] - coarse[0]) / COARSE_CODES[-1]
     codes = np.arange(CODES)
-    return coarse[codes // COARSE_STEP] + fine_part(delays, FINE_BASE, step)[codes % COARSE_STEP]
+    return coarse[codes // COARSE_STEP] + fine_part(delays, FINE_BASE, step, checked)[codes % COARSE_STEP]
 
 
 def superposition_misses(table, measured):
@@ -173,18 +174,22 @@ def includes(header, netlist):
     ])
 
 
-def run(workdir, header, netlist):
+def run(workdir, header, netlist, checked=True):
     folder = types.SimpleNamespace(directory=pathlib.Path(workdir))
     text = dtc_bench.schedule_deck("* dtc delay table from unit steps", includes(header, netlist), SCHEDULE)
     output = run_deck(folder, RUN_NAME, text, outputs=[dtc_post.WAVE_FILE])
     measured = measure_wave(read_wrdata(output / dtc_post.WAVE_FILE))
-    return reconstruct(measured), measured
+    return reconstruct(measured, checked), measured
 
 
-def delay_table(workdir, header, netlist):
-    """Delay of each of the 512 codes in seconds, from one short run at the corner of header."""
-    table, measured = run(workdir, header, netlist)
-    code, worst = check_superposition(table, measured)
+def delay_table(workdir, header, netlist, checked=True):
+    """Delay of each of the 512 codes in seconds, from one short run at the corner of header. Unchecked,
+    a superposition miss of any size is only reported."""
+    table, measured = run(workdir, header, netlist, checked)
+    if checked:
+        code, worst = check_superposition(table, measured)
+    else:
+        code, worst = max(superposition_misses(table, measured).items(), key=lambda item: abs(item[1]))
     if abs(worst) > REPORTED_MISS:
         print(f"dtc_table: superposition misses code {code} by {worst * 1e12:.2f} ps", file=sys.stderr)
     return [float(delay) for delay in table]

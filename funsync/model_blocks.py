@@ -18,10 +18,12 @@ PERIODS = 6
 # themselves on CKV, band 16 and fine 128 ran within 0.02% of this at tt, slow and fast.
 CKV_GATES = "Cckv_gates ckv 0 25f\nCw_ckv ckv 0 12f"
 TDC_STAGES = 8
-# One setting in the middle of the bank serves every band, because TRIM scales the starving
-# current that sets the delay of every stage whatever the bank loads it with. The ends of the bank
-# would double the runs.
-TRIM_CODE = (16, 128)
+# TRIM scales the starving current of every stage, but its ratio moves with the bank's load: with slow
+# devices at 1.71 V and -40 C TRIM 5 gives 1.44 times the frequency of TRIM 1 at band 0 and 1.51 at
+# band 16, more than a band step apart. So each code is run at four bands with the fine bank at its
+# middle, and the model interpolates in the band between them.
+TRIM_BANDS = (0, 8, 16, 31)
+TRIM_FINE = 128
 TRIM_CODES = 8
 
 
@@ -36,9 +38,9 @@ def dco_settings():
 
 
 def dco_guess(band, fine):
-    # a floor for each setting's window, from the tt period line of the bank with the slow corner's
-    # stretch and a margin included
-    return max(250e6, 0.75 / (1.20e-9 + 0.0425e-9 * band + 0.00075e-9 * fine))
+    # a floor for each setting's window, from the tt period line of the bank with the stretch of slow
+    # devices at 1.71 V and -40 C (band 8, fine 0 below 0.75 of the line) and a margin included
+    return max(200e6, 0.6 / (1.20e-9 + 0.0425e-9 * band + 0.00075e-9 * fine))
 
 
 def dco_runs(corner, settings, supplies, load, name, trims=None):
@@ -53,8 +55,9 @@ def dco_runs(corner, settings, supplies, load, name, trims=None):
     control = []
     for run, ((band, fine), supply, trim) in enumerate(zip(settings, supplies, trims)):
         word = (band << 8) | fine
-        # the floor holds for TRIM_RESET and above, and a lower code runs slower
-        window = (SKIP + PERIODS + 2) / dco_guess(band, fine) * (1.0 if trim >= reset else 1.3)
+        # the floor holds for TRIM_RESET and above, and a lower code runs slower (0.55 of it with slow
+        # devices when hot)
+        window = (SKIP + PERIODS + 2) / dco_guess(band, fine) * (1.0 if trim >= reset else 2.0)
         control += [f"alter @vc{bit}[dc] = {corner.vdd * (1 - ((word >> (12 - bit)) & 1))}" for bit in range(13)]
         control += trim_alters(trim, corner.vdd)
         control += [f"alter @vdda[dc] = {supply:.4f}"]
@@ -102,42 +105,60 @@ def dco_survey(corner):
 
 
 def trim_ratios(corner):
-    """Frequency at TRIM_CODE for each TRIM code over that at TRIM_RESET."""
-    frequencies = dco_runs(corner, [TRIM_CODE] * TRIM_CODES, [corner.vdd] * TRIM_CODES, CKV_GATES, "dco_trim",
-                           trims=range(TRIM_CODES))
-    return ratio_table(frequencies, trim_reset())
+    """Frequency at each of TRIM_BANDS (fine TRIM_FINE) for each TRIM code over that at TRIM_RESET,
+    TRIM_CODES rows of len(TRIM_BANDS)."""
+    settings = [(band, TRIM_FINE) for _ in range(TRIM_CODES) for band in TRIM_BANDS]
+    trims = [code for code in range(TRIM_CODES) for _ in TRIM_BANDS]
+    frequencies = dco_runs(corner, settings, [corner.vdd] * len(settings), CKV_GATES, "dco_trim", trims=trims)
+    return ratio_table(np.reshape(frequencies, (TRIM_CODES, len(TRIM_BANDS))), trim_reset())
 
 
 def ratio_table(frequencies, reset):
-    """Ratios of the TRIM runs to the run at code reset, which must rise with the code."""
+    """Ratios of the TRIM runs to the run at code reset, a row a code and a column a band, which must
+    rise with the code in every column."""
     frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.shape != (TRIM_CODES,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise SimulationError(f"trim ratios: expected {TRIM_CODES} positive frequencies")
-    if np.any(np.diff(frequencies) <= 0):
-        worst = int(np.argmin(np.diff(frequencies)))
-        raise SimulationError(f"trim ratios: TRIM {worst + 1} runs no faster than TRIM {worst}")
+    if frequencies.shape != (TRIM_CODES, len(TRIM_BANDS)) or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise SimulationError(f"trim ratios: expected {TRIM_CODES} by {len(TRIM_BANDS)} positive frequencies")
+    steps = np.diff(frequencies, axis=0)
+    if np.any(steps <= 0):
+        code, column = np.unravel_index(int(np.argmin(steps)), steps.shape)
+        raise SimulationError(f"trim ratios: TRIM {code + 1} runs no faster than TRIM {code} at band "
+                              f"{TRIM_BANDS[column]}")
     return frequencies / frequencies[reset]
 
 
 def read_ratios(path):
-    """The eight ratios of a trim_ratio.txt, as the model reads them."""
+    """The ratios of a trim_ratio.txt as the model reads them: its bands line must give TRIM_BANDS,
+    and each TRIM code has a line of one ratio a band."""
     ratios = {}
+    bands = None
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
         try:
-            if len(fields) != 2 or not fields[0].startswith("trim"):
+            if fields[0] == "bands" and bands is None:
+                bands = tuple(int(field) for field in fields[1:])
+                if bands != TRIM_BANDS:
+                    raise ValueError(line)
+                continue
+            if len(fields) != len(TRIM_BANDS) + 1 or not fields[0].startswith("trim") or bands is None:
                 raise ValueError(line)
-            code, ratio = int(fields[0][4:]), float(fields[1])
+            code, row = int(fields[0][4:]), [float(field) for field in fields[1:]]
         except ValueError:
             raise SimulationError(f"{path}: line {number} unreadable: {line!r}") from None
-        if not 0 <= code < TRIM_CODES or not ratio > 0 or code in ratios:
-            raise SimulationError(f"{path}: line {number} has TRIM {code} at {ratio}")
-        ratios[code] = ratio
+        if not 0 <= code < TRIM_CODES or not all(ratio > 0 for ratio in row) or code in ratios:
+            raise SimulationError(f"{path}: line {number} has TRIM {code} at {row}")
+        ratios[code] = row
     if sorted(ratios) != list(range(TRIM_CODES)):
         raise SimulationError(f"{path}: {len(ratios)} of {TRIM_CODES} TRIM codes")
     return np.array([ratios[code] for code in range(TRIM_CODES)])
+
+
+def trim_scale(ratios, code, band):
+    """The model's frequency factor at a TRIM code and band: linear in the band between TRIM_BANDS."""
+    return float(np.interp(band, TRIM_BANDS, np.asarray(ratios)[code]))
 
 
 def dco_table(frequencies, supply):
@@ -190,17 +211,17 @@ def dco_table(frequencies, supply):
 
 
 # DTC
-def dtc_delays(corner):
+def dtc_delays(corner, checked=True):
     """Rising and falling delay of every code, and where they came from.
 
     Only the rising edge is timed, so the falling edge takes the same table. It sets no more than
-    the fall of CKR.
+    the fall of CKR. Unchecked, the table's superposition miss is reported whatever its size.
     """
     try:
         from funsync import dtc_table
     except ImportError as error:
         raise SimulationError(f"dtc table: the delay run cannot be imported ({error})") from None
-    delays = np.array(dtc_table.delay_table(corner.directory, corner.header, corner.netlist))
+    delays = np.array(dtc_table.delay_table(corner.directory, corner.header, corner.netlist, checked))
     if delays.shape != (CODES,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         raise SimulationError("dtc table: expected 512 positive delays")
 
@@ -221,7 +242,8 @@ def dtc_delays(corner):
 # Otherwise the two runs of a mismatch sample simulate two different TDCs.
 LINE_CYCLE = 1.6e-9
 LINE_STEP = 6e-12
-LINE_CYCLES = 68            # 400 ps, where the eight codes span 180 ps at fast and 306 ps at slow
+LINE_CYCLES = 100           # 600 ps; the eight codes span 180 ps at fast, 306 ps at slow and about 330 ps
+                            # from 160 ps past the start with slow devices at 1.71 V and -40 C
 LINE_LEAD = 30e-12          # the kit inverters add about this much to the source offset
 GATE_STEP = 20e-12
 GATE_FIRST = 70e-12         # the first cycle is dropped, since CKR may rise at power-up

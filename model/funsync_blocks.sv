@@ -34,22 +34,40 @@ package funsync_table;
             $fatal(1, "model table %s has no %s", file, key);
     endfunction
 
-    // Ratio of one TRIM code from "trimK ratio" lines, after comment lines that begin with #
-    function automatic real trim_ratio(input int code);
+    // Bands at which trim_ratio.txt gives each TRIM code's ratio; the model interpolates between them
+    function automatic int trim_band(input int column);
+        trim_band = (column == 0) ? 0 : (column == 1) ? 8 : (column == 2) ? 16 : 31;
+    endfunction
+
+    // Ratio of one TRIM code at TRIM_BANDS[column], from the "trimK r0 r8 r16 r31" lines after a
+    // "bands 0 8 16 31" line and comment lines that begin with #
+    function automatic real trim_ratio(input int code, input int column);
         integer handle;
         string  line;
         int     key;
-        real    value;
+        int     bands [0:3];
+        real    value [0:3];
+        bit     banded;
         handle     = open("trim_ratio.txt");
         trim_ratio = 0.0;
+        banded     = 1'b0;
         while (!$feof(handle)) begin
             line = "";
             if ($fgets(line, handle) == 0 || line.len() < 2 || line.substr(0, 0) == "#")
                 continue;
-            if ($sscanf(line, "trim%d %f", key, value) != 2 || value <= 0.0)
+            if (!banded) begin
+                if ($sscanf(line, "bands %d %d %d %d", bands[0], bands[1], bands[2], bands[3]) != 4 ||
+                    bands[0] != trim_band(0) || bands[1] != trim_band(1) || bands[2] != trim_band(2) ||
+                    bands[3] != trim_band(3))
+                    $fatal(1, "trim_ratio.txt: expected the line bands 0 8 16 31, read %s", line);
+                banded = 1'b1;
+                continue;
+            end
+            if ($sscanf(line, "trim%d %f %f %f %f", key, value[0], value[1], value[2], value[3]) != 5 ||
+                value[0] <= 0.0 || value[1] <= 0.0 || value[2] <= 0.0 || value[3] <= 0.0)
                 $fatal(1, "trim_ratio.txt: unreadable line %s", line);
             if (key == code)
-                trim_ratio = value;
+                trim_ratio = value[column];
         end
         $fclose(handle);
         if (trim_ratio == 0.0)
@@ -98,7 +116,7 @@ module funsync_model_dco (
 );
 
     real    period [0:8191];   // ns, band-major
-    real    ratio [0:7];       // frequency at each TRIM code over that at the table's own code
+    real    ratio [0:7][0:31]; // frequency at each TRIM code and band over that at the table's own code
     real    pushing;           // Hz/V at the corner supply
     real    jitter;            // ns rms, each period on its own
     real    supply_offset;     // V, set from the testbench for a supply ramp
@@ -111,7 +129,7 @@ module funsync_model_dco (
     function automatic real half_period();
         real frequency;
         real draw;
-        frequency   = ratio[trim] * 1.0e9 / period[{band, fine}] + pushing * supply_offset;
+        frequency   = ratio[trim][band] * 1.0e9 / period[{band, fine}] + pushing * supply_offset;
         draw        = real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
         half_period = 0.5e9 / frequency + draw * jitter * 0.7071068;
     endfunction
@@ -122,8 +140,17 @@ module funsync_model_dco (
             if ($fscanf(handle, "%f\n", period[k]) != 1 || period[k] <= 0.0)
                 $fatal(1, "dco_period.txt: line %0d unreadable", k + 1);
         $fclose(handle);
+        // linear in the band between the bands of the table
         for (int k = 0; k < 8; k++)
-            ratio[k] = funsync_table::trim_ratio(k);
+            for (int j = 0; j < 3; j++) begin
+                real low;
+                real high;
+                low  = funsync_table::trim_ratio(k, j);
+                high = funsync_table::trim_ratio(k, j + 1);
+                for (int b = funsync_table::trim_band(j); b <= funsync_table::trim_band(j + 1); b++)
+                    ratio[k][b] = low + (high - low) * real'(b - funsync_table::trim_band(j)) /
+                                  real'(funsync_table::trim_band(j + 1) - funsync_table::trim_band(j));
+            end
         pushing       = funsync_table::scalar("blocks.txt", "pushing");
         jitter        = funsync_table::scalar("blocks.txt", "jitter");
         if (!$value$plusargs("seed=%d", seed))

@@ -1330,10 +1330,10 @@ module funsync_logic_tb #(
         end_band = 1.0e9 / dut.dco.period[{up ? 5'd0 : 5'd31, 8'd128}];
         code     = dut.logic_top.TRIM_RESET;
         if (up)
-            while (code < 7 && dut.dco.ratio[code] * end_band < channel)
+            while (code < 7 && dut.dco.ratio[code][0] * end_band < channel)
                 code = code + 1;
         else
-            while (code > 0 && dut.dco.ratio[code] * end_band > channel)
+            while (code > 0 && dut.dco.ratio[code][31] * end_band > channel)
                 code = code - 1;
         expected_trim = 3'(code);
     endfunction

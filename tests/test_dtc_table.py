@@ -131,6 +131,15 @@ def test_swapped_fine_bits_fail(low, high):
         dtc_table.reconstruct(measured)
 
 
+def test_unchecked_table_takes_bits_apart():
+    # at the crossings the two steps of a fine bit lie further apart than a swap would put them
+    measured = measure(known_table())
+    measured[40], measured[48] = measured[48], measured[40]
+    table = dtc_table.reconstruct(measured, checked=False)
+    assert table.shape == (dtc_table.CODES,)
+    assert np.all(np.isfinite(table))
+
+
 @pytest.mark.parametrize("low, high", [(3, 4), (0, 1)])
 def test_bits_swapped_in_both_sets_miss_the_checks(low, high):
     measured = measure(known_table())

@@ -61,4 +61,4 @@ def test_block_runs_drive_trim_reset():
     assert BIAS in text
     # TRIM_RESET is 1: trim0 high, so its inverter's input is low
     assert "Vtrim0_in trim0_in 0 dc 0" in text and "Vtrim1_in trim1_in 0 dc {vdd}" in text
-    assert model_blocks.TRIM_CODE == (16, 128)
+    assert model_blocks.TRIM_BANDS == (0, 8, 16, 31) and model_blocks.TRIM_FINE == 128
