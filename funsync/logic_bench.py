@@ -89,9 +89,7 @@ CASES = {
 # LISTED MISSES
 # Cases that fail and stay in. Their failures are printed and counted apart from the row's, and each
 # stands in the pending list with its reason.
-LISTED_MISSES = {
-    "trim_limit": "a channel out of reach at TRIM 7 runs band tracking from band 0 to band 1 with no lock and no status flag",
-}
+LISTED_MISSES = {}
 
 
 # STORED STARTS

@@ -954,11 +954,14 @@ module funsync_logic #(
     logic lock_allowed;
     logic lock_loss;
 
-    assign lock_arm     = state == LOCKED && fcw_work == fcw_target;
+    // The detector counts from the 1 MHz gear of GEARS on, and LOCK rises only in LOCKED, so its 64
+    // good readings can be the last ones of the gear.
+    assign lock_arm     = (state == LOCKED || (state == GEARS && gear == 2'd2)) && fcw_work == fcw_target;
     // A frozen calibration counts as settled only once K_REF has settled since reset, so a busy channel
     // never locks on the uncalibrated reset value. A stored start takes its stored K_REF as settled.
-    assign lock_allowed = !cal_fail && (!busy_fraction(fcw_target[15:0]) || integer_n || settled || stored_run ||
-                                        (cal_freeze && calibration_done));
+    assign lock_allowed = state == LOCKED && !cal_fail &&
+                          (!busy_fraction(fcw_target[15:0]) || integer_n || settled || stored_run ||
+                           (cal_freeze && calibration_done));
 
     funsync_lock detector (
         .ckr         (ckr),

@@ -1,4 +1,5 @@
-// Binary band search by counting DCO edges against the reference.
+// Binary band search by counting DCO edges against the reference, after a first count of band 0 that
+// steps TRIM up at once when even the fastest band is slow.
 module funsync_search (
     input  logic        ckr,
     input  logic        rst_n,
@@ -32,6 +33,7 @@ module funsync_search (
     logic [8:0] count_first;           // 16-cycle count of the last binary step
     logic       fast_first;
     logic [4:0] vpa_last;
+    logic       first;                 // the first count, of band 0
     logic       recount;               // counting the end band again at a new TRIM
     logic       raised;                // TRIM stepped up in this search
     logic       lowered;
@@ -108,8 +110,12 @@ module funsync_search (
     assign band_neighbour = (fast && band_q == 5'd31) ? band_q : fast ? band_q + 5'd1 : band_q - 5'd1;
 
     // TRIM STEPS
-    // A search that ends on band 0 still slow, or on band 31 still fast, steps TRIM toward the
-    // channel and counts the same band again once the bias has settled. Band 0 is the fastest band
+    // Every search first counts band 0 for 8 cycles. Band 0 still slow there steps TRIM up before the
+    // binary search, which would only end on band 0 (slow devices at a low supply when cold run every
+    // band below 600 MHz at the reset code); band 0 fast goes on to band 16. A search that ends on
+    // band 31 still fast steps TRIM down and, once the bias has settled, searches again from band 16,
+    // which ends on band 31 again if one step was not enough. A search that ends on band 0 still slow
+    // steps TRIM up and counts the same band again once the bias has settled. Band 0 is the fastest band
     // and band 31 the slowest, so a recount that is still on the wrong side steps again with no
     // search. A recount that has crossed the channel keeps the band if it lies within half a band
     // step (that of the final neighbours, counted at the TRIM before), and otherwise searches again
@@ -132,7 +138,7 @@ module funsync_search (
     logic        restart;
 
     assign early_end   = level == 3'd0 && !extra && !recount && fast && band_q == 5'd31;
-    assign final_count = recount || extra || early_end;
+    assign final_count = recount || extra || early_end || first;
     assign end_band    = (extra && !recount) ? band_final : band_q;
     assign end_above   = (extra && !recount) ? (pick_low ? {count_low, 16'd0} > target : {count_high, 16'd0} > target) :
                                                fast;
@@ -157,9 +163,11 @@ module funsync_search (
         end
     end
 
-    assign band_ahead     = start ? 5'd16 :
+    assign band_ahead     = start ? 5'd0 :
                             !step_end ? band_q :
+                            trim_down ? 5'd16 :
                             recount ? (restart ? 5'd16 : band_q) :
+                            first ? (step_trim ? band_q : 5'd16) :
                             extra ? band_final :
                             (level == 3'd0) ? band_neighbour : prefix_next | bit_next;
 
@@ -180,6 +188,7 @@ module funsync_search (
             band_edges  <= '0;
             above       <= 1'b0;
             recount     <= 1'b0;
+            first       <= 1'b0;
             raised      <= 1'b0;
             lowered     <= 1'b0;
         end else begin
@@ -191,9 +200,10 @@ module funsync_search (
                 level     <= 3'd4;
                 extra     <= 1'b0;
                 prefix    <= '0;
-                band_q    <= 5'd16;
+                band_q    <= 5'd0;
                 wait_left <= 2'd3;
                 recount   <= 1'b0;
+                first     <= 1'b1;
                 raised    <= 1'b0;
                 lowered   <= 1'b0;
             end else begin
@@ -218,14 +228,24 @@ module funsync_search (
                                 band_edges <= (count_low > count_high) ? count_low - count_high : 9'd0;
                                 above      <= end_above;
                             end
-                            if (step_trim) begin
-                                if (early_end)
+                            if (step_trim && want_down) begin
+                                band_edges <= '0;
+                                extra      <= 1'b0;
+                                level      <= 3'd4;
+                                prefix     <= '0;
+                                band_q     <= 5'd16;
+                                lowered    <= 1'b1;
+                            end else if (step_trim) begin
+                                if (first)
                                     band_edges <= '0;
                                 band_q  <= end_band;
                                 extra   <= 1'b0;
+                                first   <= 1'b0;
                                 recount <= 1'b1;
-                                raised  <= raised || want_up;
-                                lowered <= lowered || want_down;
+                                raised  <= 1'b1;
+                            end else if (first) begin
+                                first  <= 1'b0;
+                                band_q <= 5'd16;
                             end else if (recount) begin
                                 recount <= 1'b0;
                                 if (restart) begin
