@@ -85,8 +85,8 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 0.2 us
      - BIAS_EN rises on the third FREF edge after reset release, once reset has passed the FREF synchroniser, and DCO_EN follows BIAS_WAIT FREF cycles later.
    * - Band search
-     - 2.2 us
-     - FINE is held at 128 and the DTC at code 0. Five binary steps count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two, after three settling cycles each, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel. TRIM is 1 throughout, unless the end band misses the channel (see Bias trim).
+     - 2.4 us
+     - FINE is held at 128 and the DTC at code 0. A first count of band 0 over 8 cycles checks that the fastest band reaches the channel. Five binary steps from band 16 then count DCO edges against FCW, over 8 cycles in the first three steps and 16 in the last two. Every count follows three settling cycles, one of them for the BAND output register. The nearer of the two final neighbours is kept, and K_DTC is then computed for the channel. TRIM is 1 throughout, unless an end band misses the channel (see Bias trim).
    * - Acquisition, 4 MHz gear
      - 1 to 10 us
      - The accumulator is loaded from VPA and TDC, so the phase error starts near zero. The DTC calibration runs with its largest step. The step ends after at least 4 us (2 us on a calibration channel whose K_REF has stopped slewing, 1 us on integer channels) once the count has agreed and the TDC has stayed within 2 stages of mid-scale for 16 cycles, and after 10 us at most.
@@ -100,8 +100,8 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      - 3 us
      -
    * - Lock count
-     - 1.3 us
-     - 64 cycles with the count in agreement and the TDC within 2 stages of mid-scale. On a fractional channel the DTC gain must also have settled.
+     - 0 to 1.3 us
+     - 64 cycles in a row with the count in agreement and the TDC within 2 stages of mid-scale, counted from the start of the 1 MHz gear, so LOCK rises as the gear ends when its last 64 readings were good. On a fractional channel the DTC gain must also have settled.
 
 The snapshot's two CKR retimers have no reset, so CKR either starts with the DCO or, when they power up high, follows the reference from reset release with the DCO off. The logic therefore starts the sequence only after four CKR cycles, when the register values have passed their synchronisers, and once DCO_EN has passed a two-flop synchroniser on CKR. With the retimers low the first condition is the later one.
 
@@ -151,15 +151,15 @@ Bias trim
 
 The bias current falls at the cold slow crossing and rises at the hot fast crossing, so that band 0 may not reach a channel near 800 MHz or band 31 may stay above one near 600 MHz. The band search therefore sets TRIM, the bias's starving-current trim. Every full start (reset release, or a stored start that falls back) begins at TRIM 1, the ``TRIM_RESET`` parameter of ``funsync_logic``. Only the band search changes TRIM, and hops, band tracking and every other step keep it.
 
-- When the search ends on band 0 and band 0 at FINE 128 counts fewer edges than the channel, TRIM steps up by one. When it ends on band 31 and band 31 counts more, TRIM steps down by one.
-- After a step the logic waits BIAS_WAIT reference cycles (10, 0.2 us) for the bias, and at least the three settling cycles of a search step, and then counts the same end band again over 16 cycles. The full bias wait is reused because a step moves the current by less than the start from zero that it was set for.
-- If the end band is still on the wrong side, TRIM steps again. Band 0 is the fastest band and band 31 the slowest, so no search is needed in between.
-- Once the end band has crossed the channel it is kept if its count lies within half a band step of the channel (half the edge difference of the two final neighbours, counted at the TRIM before the step). Otherwise the search runs again from band 16 at the new TRIM, because one step spans several bands. That search may step TRIM further in the same direction, never back.
-- At TRIM 7 (or 0) with the channel still out of reach, the search ends on the end band as it would with no trim, and the start goes on from there.
+- Every search first counts band 0, the fastest band, at FINE 128 over 8 cycles. If it counts fewer edges than the channel, TRIM steps up by one, the logic waits BIAS_WAIT reference cycles (10, 0.2 us) for the bias and at least the three settling cycles of a search step, and counts band 0 again over 8 cycles. The full bias wait is reused because a step moves the current by less than the start from zero that it was set for.
+- While band 0 is still slow, TRIM steps again with no search in between. Once band 0 reaches the channel, the binary search runs from band 16 at that TRIM.
+- When the binary search ends on band 31, the slowest band, and band 31 counts more edges than the channel, TRIM steps down by one, and after the bias wait the binary search runs again from band 16, since one step spans several bands. If it ends on band 31 still fast, TRIM steps down again.
+- A search that ends on band 0 still slow (the first count read band 0 just fast enough) steps TRIM up and counts band 0 again over 16 cycles. It keeps band 0 if the count lies within half a band step of the channel (half the edge difference of the two final neighbours), and otherwise searches again from band 16.
+- A search never steps TRIM back against an earlier step. At TRIM 7 (or 0) with the channel still out of reach, the search ends on the end band as it would with no trim, and the start goes on from there.
 
-A search that needs no step takes exactly the cycles that it took before TRIM was added, and every case of the logic bench that needs no step locked at the same time as on commit 0618fb6. Each step adds the bias wait and a 16-cycle count, 0.54 us with the default BIAS_WAIT, and a search that runs again adds about 1.8 us.
+The first count adds 11 cycles (0.22 us) to every search. A step up at the first count adds the bias wait and an 8-cycle count, 0.38 us with the default BIAS_WAIT, and the binary search runs once. A step down adds the bias wait and a second binary search, about 2.0 us.
 
-The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``signoff sim`` of the logic bench on commit 608117f). The TRIM ratios of these tables come from the model bench's block runs at tt (1.00 at TRIM 1, 0.69 at TRIM 0, 1.14 at TRIM 2 and 1.32 at TRIM 7, at band 16 and FINE 128).
+The logic bench runs these starts on the tt tables with every frequency scaled, so that the end band misses the channel at TRIM 1 (model, ``signoff sim`` of the logic bench on commit 69d7d35). The TRIM ratios of these tables come from the model bench's block runs at tt, at bands 0, 8, 16 and 31 and FINE 128 (1.00 at TRIM 1; 0.73 and 0.67 at TRIM 0, 1.12 and 1.15 at TRIM 2 and 1.28 and 1.35 at TRIM 7, at band 0 and band 31).
 
 .. list-table::
    :header-rows: 1
@@ -171,16 +171,16 @@ The logic bench runs these starts on the tt tables with every frequency scaled, 
      - Remark
    * - FCW 16.0, table scaled by 0.75 (``trim_up``)
      - 2
-     - 17.80 us
-     - One step up, then a search that ends on band 3. The same channel on the unscaled table locks at 14.72 us
+     - 13.82 us
+     - One step up at the first count, then a search that ends on band 2. The same channel on the unscaled table locks at 13.72 us
    * - FCW 16.0, table scaled by 0.675 (``trim_near``)
      - 3
-     - 16.78 us
-     - Two steps up, then a search that ends on band 1
+     - 13.58 us
+     - Two steps up at the first count, then a search that ends on band 1
    * - FCW 12.0, table scaled by 1.35 (``trim_down``)
      - 0
-     - 17.04 us
-     - One step down, then a search that ends on band 15. The unscaled table locks at 16.18 us
+     - 16.60 us
+     - One step down, then a search that ends on band 15. The unscaled table locks at 14.90 us
    * - Stored start after the ``trim_up`` lock (``trim_stored``)
      - 2
      - 2.89 us
@@ -188,9 +188,9 @@ The logic bench runs these starts on the tt tables with every frequency scaled, 
    * - FCW 16.0, table scaled by 0.35 (``trim_limit``)
      - 7
      - none in 40 us
-     - Six steps up at 0.54 us each. Listed as a miss
+     - Six steps up at the first count, 0.38 us each
 
-In ``trim_limit`` the channel stays out of reach at TRIM 7, and the logic behaves as it does for any channel out of reach. The loop runs the acquisition, gain measurement and gears with FINE against its ends, band tracking moves it from band 0 to band 1, and LOCK and OUT_EN stay low. No status bit marks such a channel. The case fails its check that STATUS reads band 0, and it is listed as a miss of the logic bench and in the pending list. Its scale lies far beyond every crossing of the specification's ranges, where TRIM 5 at most is needed (Range and trim).
+In ``trim_limit`` the channel stays out of reach at TRIM 7, and the logic behaves as it does for any channel out of reach. The loop runs the acquisition, gain measurement and gears with FINE against its end, BAND stays at 0, and LOCK and OUT_EN stay low (logic bench on commit 69d7d35). No status bit marks such a channel. On the TRIM ratios of band 16 alone and the search before the first count (commit 608117f) band tracking moved the same case from band 0 to band 1. Its scale lies far beyond every crossing of the specification's ranges, where TRIM 5 at most is needed (Range and trim).
 
 Stored-calibration start
 ------------------------
@@ -594,7 +594,54 @@ The ring's range moves with devices, passives, supply and temperature by more th
      - 1252.9
      - 505
 
-Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels near 600 MHz. Each TRIM step costs the start 0.54 us, and a search that runs again after it about 1.8 us more. At the slow corner channels above about 15.2 take one step, and over 117 channels from 12.004 to 16.0 the model locked within 19.90 us (15.97, schematic tables of the model bench on commit 9896852, outside sign-off). The crossings that need several steps have no lock-time row. TRIM is held in lock, so after a lock only band tracking follows the temperature, and a lock taken with a stepped TRIM at one end of the temperature range has not been run across it.
+Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. There band 0 runs below 600 MHz at TRIM 1, so every channel takes at least one step up at the first count of the search. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels below about 13.3, a step down at the end of the search. TRIM is held in lock, so after a lock only band tracking follows the temperature, and a lock taken with a stepped TRIM at one end of the temperature range has not been run across it.
+
+The model locks from reset within 20 us at every crossing. The table gives the worst lock over FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3, from the ``model_crossing`` bench (``make model-crossings`` and, for the two crossings that sign-off holds as ``lock_cold_slow`` and ``lock_hot_fast``, ``signoff sim`` of the bench on commit 69d7d35, tables from schematic block runs at the crossing), and the worst over 117 channels from 12.004 to 16.0 with the same seeds on the same tables (model, outside sign-off). These block runs apply none of the model bench's table checks, and at some crossings the tables miss them (the pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Process, supply, temperature
+     - Four channels, three seeds (us)
+     - 117 channels, three seeds (us)
+   * - tt, 1.71 V, -40 °C
+     - 15.72
+     - 18.96
+   * - tt, 1.71 V, 125 °C
+     - 15.70
+     - 18.92
+   * - tt, 1.89 V, -40 °C
+     - 17.00
+     - 17.14
+   * - tt, 1.89 V, 125 °C
+     - 17.26
+     - 18.06
+   * - ss, 1.71 V, -40 °C, high R and C (``lock_cold_slow``)
+     - 18.32
+     - 18.02
+   * - ss, 1.71 V, 125 °C, high R and C (the slow corner)
+     - 17.52
+     - 19.16
+   * - ss, 1.89 V, -40 °C, high R and C
+     - 17.66
+     - 17.44
+   * - ss, 1.89 V, 125 °C, high R and C
+     - 16.00
+     - 18.28
+   * - ff, 1.71 V, -40 °C, low R and C
+     - 16.76
+     - 17.48
+   * - ff, 1.71 V, 125 °C, low R and C
+     - 16.98
+     - 19.16
+   * - ff, 1.89 V, -40 °C, low R and C (the fast corner)
+     - 18.66
+     - 19.26
+   * - ff, 1.89 V, 125 °C, low R and C (``lock_hot_fast``)
+     - 19.20
+     - 19.20
+
 
 Supply pushing and drift
 ------------------------
@@ -702,7 +749,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop and model figures come from ``signoff sim`` runs of commit 9896852 at each corner, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit 1bb555c. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each corner and the model figures from those of commit 69d7d35, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit 1bb555c. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -714,39 +761,44 @@ The whole-loop and model figures come from ``signoff sim`` runs of commit 989685
      - fast
    * - Lock from reset release, held to the end of the run, worst of FCW 12.0, 12.004, 12.3, 14.55, 15.7, 15.996 and 16.0 (us)
      - model
+     - 15.9
      - 17.5
-     - 18.5
-     - 19.7
+     - 18.2
    * - The same, worst of FCW 13.5, 13.96 and 15.96 (us)
      - model
-     - 16.0
-     - 18.6
-     - 19.5
+     - 15.6
+     - 15.1
+     - 17.1
    * - The same, FCW 12.0 and 12.3 with the CKR retimers powered up high (us)
      - model
-     - 17.4
-     - 16.0
-     - 18.0
+     - 15.9
+     - 15.2
+     - 17.8
+   * - The same, worst over 117 channels from 12.004 to 16.0 and DCO noise seeds 1 to 3 (us, outside sign-off)
+     - model
+     - 16.9
+     - 19.2
+     - 19.3
    * - DTC gain error at 100 us, FCW 15.7 and 12.3 (%)
      - model
-     - 0.13
-     - 0.26
-     - 0.25
+     - 0.23
+     - 0.06
+     - 0.12
    * - K_REF against the DTC table at 100 us, FCW 15.99 and 13.02 from reset (%)
      - model
-     - 0.77
-     - 0.16
-     - 0.35
+     - 0.55
+     - 0.27
+     - 0.14
    * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
-     - -37.1
+     - -37.2
+     - -38.8
      - -38.3
-     - -38.5
    * - The same, FCW 15.99 and 13.02 from reset (dBc)
      - model
+     - -43.3
      - -40.0
-     - -39.2
-     - -43.2
+     - -44.1
    * - The same, worst of five mismatch samples (dBc)
      - model
      - -31.9
@@ -773,4 +825,4 @@ The whole-loop and model figures come from ``signoff sim`` runs of commit 989685
      - 330 to 876
      - 502 to 1051
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification, and four of 117 channels at the fast corner lock after 20 us (20.26 to 20.80 us at 12.02, 12.03, 12.05 and 13.12, model, outside sign-off). These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification. These stand open, with their causes, in the project's pending list.

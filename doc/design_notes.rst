@@ -335,6 +335,7 @@ Logic and stand-ins
 
   Every seed passed with the flag. The moves of 5 to 8 codes come from a first returning reading with the TDC at an end, which leaves the rest of the phase for the loop to pull in, in both logics. The logic landed before the calibration change, which missed with seed 3, was not rerun.
 - The bench took the step hit from PHE, which reads 158 ps at either end of the TDC, so a saturated step read as 184 ps whatever its size. The bench now takes the hit from the model's phase error (the count error plus the delay of the gated CKV edge from the TDC's middle code) and counts the cycles with the TDC at an end.
+- Starts from reset missed 20 us where TRIM steps. With slow devices and passives at 1.71 V and -40 C band 0 runs below 600 MHz at TRIM 1, so every channel ran a full binary search to band 0, a bias wait, a 16-cycle recount and a second search (4.5 us on 12.3 against 1.8 us at tt), and with fast devices at 1.89 V and 125 C the channels below about 13.3 took a recount and a second search after a step down. On the tables of the ``model_crossing`` bench the logic of commit 15eb856 locked at 20.24 us (15.996) and 20.32 us (12.004), and near-integer channels at the fast corner at up to 20.8 us (model). Fix (commit 69d7d35): every search first counts band 0 over 8 cycles and steps TRIM up there with 8-cycle recounts, a step down searches again after the bias wait with no recount, and the lock detector counts its 64 readings from the start of the 1 MHz gear while LOCK still rises only in lock. Over 117 channels and three seeds the worst lock became 18.02 us at the cold slow crossing, 19.20 us at the hot fast one and 19.26 us at the fast corner, and within 19.16 us at every other crossing (model, schematic tables of ``make model-crossings`` and ``signoff sim`` on that commit).
 
 Model and noise budget
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -438,6 +439,8 @@ Model and noise budget
 
 - In samples 2 and 4 of a5e80c6 the gate's TDC read a code high or low 10 to 21 ps from the line's edges, well outside the step. ngspice draws each device's mismatch in netlist order, and the TDC followed the snapshot in the gate deck but only two kit inverters in the line deck, so the two runs of a sample simulated two different TDCs. A deck of one NMOS at 0.9 V gate and drain with the header of sample 2 (seed 2) drew 44.1 µA, 31.6 µA with a second NMOS placed ahead of it, and 44.1 µA with the second placed after it. The TDC is now the first instance of both decks. The nominal corners kept their edges within 0.1 ps of that run, while each sample draws a new snapshot. Every offset miss at 578838b is the first row past the setup, which reached the pins 4 to 185 ps later than the median of the other rows (185 ps in sample 3, reading code 4 where the model gives 0).
 - Where no gate row reads code 0, the line starts 150 ps below the lowest row. In sample 2 at 578838b that start was 211 ps, and the line reached code 8 only in its last two cycles (607 and 613 ps). A TDC slower by a few ps there would stop the run, because a line that does not cross code 8 fails.
+- The model's TRIM ratio was one figure a code at band 16 and FINE 128. With slow devices at 1.71 V and -40 C TRIM 5 gives 1.44 times the frequency of TRIM 1 at band 0 and 1.51 at band 16, more than a band step apart (scratch block runs on the schematic of commit 15eb856), so the model put band 0 4.6% too fast there. ``trim_ratio.txt`` now holds each code at bands 0, 8, 16 and 31, and the DCO model interpolates in the band. The block runs take 220 CPU s against 60 s (commit c124f0a).
+- The block runs of the model bench stopped at the crossings: the DCO survey's window floor was above band 8 at slow devices, 1.71 V and -40 C (441 MHz), the TRIM 0 runs' window was too short there, and the TDC line sweep ended before code 8 at tt, 1.71 V and -40 C (648 ps). The floor and windows were widened and the sweep runs 100 cycles, 600 ps (commit c124f0a).
 
 DTC delay table
 ~~~~~~~~~~~~~~~

@@ -310,3 +310,8 @@ Findings
      - Serious
      - The sequence waits for DCO_EN on CKR, and a code-search reading needs a moving count.
      - ``lock_retime_high``, ``stored_lock_retime_high``
+   * - 60
+     - Every channel took TRIM steps at slow, 1.71 V, -40 C; starts locked up to 20.3 us there and at fast, 1.89 V, 125 C.
+     - Serious
+     - Band 0 counted first; a step down searches at once; lock count in the 1 MHz gear.
+     - ``lock_cold_slow``, ``lock_hot_fast``

@@ -16,8 +16,8 @@ Blocks
      - VBN is ready a fixed time after BIAS_EN rises, and a TRIM change reaches the DCO the same time after it
      - ``bias_start`` in ``blocks.txt``
    * - ``funsync_model_dco``
-     - Runs while DCO_EN and VBN are both up, one period a table look-up at each rising edge, with a seeded random jitter on each half period. The frequency is multiplied by the ratio of the TRIM code in use. A supply offset (``supply_offset``, V) shifts the frequency by the measured pushing, and a one-off ``kick`` (ns) lengthens the next high phase for a forced slip
-     - ``dco_period.txt`` (period of every BAND and FINE at TRIM_RESET), ``trim_ratio.txt`` (frequency at band 16, FINE 128 for each TRIM code over that at TRIM_RESET), ``pushing``, ``jitter``
+     - Runs while DCO_EN and VBN are both up, one period a table look-up at each rising edge, with a seeded random jitter on each half period. The frequency is multiplied by the ratio of the TRIM code in use at its band, linear in the band between the bands of the table. A supply offset (``supply_offset``, V) shifts the frequency by the measured pushing, and a one-off ``kick`` (ns) lengthens the next high phase for a forced slip
+     - ``dco_period.txt`` (period of every BAND and FINE at TRIM_RESET), ``trim_ratio.txt`` (frequency at bands 0, 8, 16 and 31, FINE 128, for each TRIM code over that at TRIM_RESET), ``pushing``, ``jitter``
    * - ``funsync_model_dtc``
      - FREF_DLY follows each FREF edge after the delay of the code that the edge finds
      - ``dtc_delay.txt`` (rising and falling delay of each code)

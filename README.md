@@ -36,25 +36,27 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The logic, the model, the bias and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner) and the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs), both on commit 9896852, and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`) on commit 608117f give the rows below.
+The logic, the model, the bias and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner) on commit 9896852, and the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs), the crossing bench (`signoff sim signoff/funsync.toml model_crossing` at its two rows' corners) and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`) on commit 69d7d35 give the rows below.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`, schematic) | ≥ 20 | 21 | 21 | 21 |
 | Start phase error of that run, DCO cycles | ≥ 0.25 | 0.28 | 0.32 | 0.31 |
 | Power of every transistor block in lock, mW (`loop.power_mw`, schematic) | ≤ 22 | 2.89 | 2.62 (not judged) | 3.23 (not judged) |
-| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 17.50 | 18.54 | 19.74 |
-| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 15.96 | 18.58 | 19.50 |
-| The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 17.44 | 16.02 | 18.02 |
-| DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.13 | 0.26 | 0.25 |
-| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.77 | 0.16 | 0.35 |
-| DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 10.7 | 14.0 | 10.1 |
-| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.1 | -38.3 | -38.5 |
-| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -40.0 | -39.2 | -43.2 |
+| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 15.92 | 17.52 | 18.22 |
+| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 15.62 | 15.08 | 17.14 |
+| The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 15.90 | 15.18 | 17.80 |
+| The same on FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3, slow corner at 1.71 V and -40 °C (`lock_cold_slow`) and fast corner at 1.89 V and 125 °C (`lock_hot_fast`), us (`model_crossing.lock_us`) | ≤ 20 | | 18.32 | 19.20 |
+| Failed model assertions in those runs (`model_crossing.assertions`) | 0 | | 0 | 0 |
+| DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.23 | 0.06 | 0.12 |
+| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.55 | 0.27 | 0.14 |
+| DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 9.9 | 12.6 | 12.0 |
+| Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.2 | -38.8 | -38.3 |
+| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -43.3 | -40.0 | -44.1 |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **68.6** | | |
 | The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, from the clean-clone `.ci/run` of commit 1bb555c) | ≤ -35 | **-31.9** (sample 2; the others -38.7, -32.8, -40.1 and -35.4) | | |
 | Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
-| Logic bench failures around the model over 59 cases, one of them a listed miss counted apart (`trim_limit`), and unknown outputs after reset | 0 | 0 and 0 | | |
+| Logic bench failures around the model over 59 cases, and unknown outputs after reset | 0 | 0 and 0 | | |
 | Stored start with the CKR retimers powered up high, us (`logic.retime_high_stored_lock_us`) | ≤ 20 | 2.62 | | |
 
 The DCO's fine bank, plate keepers and bias trim changed after the run of commit 1fca52e. The `dco` bench reads the band plan at every TRIM code that a band search can leave, and its fine runs at the code that a search for 785 MHz leaves. The tt column comes from `signoff sim` of the dco bench at tt, and the slow and fast columns and the crossing rows from `make dco-crossings`, whose crossings include the slow and fast corners' process, supply, temperature and passives, all on the circuits of commit 667ec51 (schematic). The row `fine_carry` (`dco.fine_carry_min_lsb`, at least 1 LSB) holds the smallest frequency drop over every carry of the fine bank in mean steps.
@@ -91,7 +93,7 @@ The whole-loop run is on FCW 15.7 (785 MHz), 38 reference cycles at every corner
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about eight CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, the dco bench at all twelve crossings of the supply and temperature ranges with `make dco-crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and how far fine code 134 of that band moves over 500 ns at the corner's own temperature and supply, and leaves its tables in build/signoff/drift.
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the real-number model from reset at the typical corner on tables from block runs at that corner, and prints its figures (about twelve CPU minutes). `make loop` runs the whole loop on transistors at the typical corner (about 47 CPU minutes). `make test` installs the Python packages and runs the tests of the measurement code and the logic. `make timing` synthesises the logic onto the slow sky130hd library, unplaced, and prints its worst setup slack and path with OpenSTA. A block bench runs with `make bench BENCH=dco CORNER=slow`, the block benches at the crossings of the ranges with `make crossings`, the dco bench at all twelve crossings of the supply and temperature ranges with `make dco-crossings`, the model from reset on tables from block runs at each of them with `make model-crossings`, and the full sign-off with `make signoff`. `make dtc-sweep CORNER=slow` times every DTC code up to one 800 MHz period past the span, the full sweep that the `dtc` bench samples in segments. `make drift` runs the DCO drift bench, which no row reads, at tt, slow and fast. It prints the supply pushing and the temperature drift at band 8 and at the band nearest 800 MHz, both at fine code 128, and how far fine code 134 of that band moves over 500 ns at the corner's own temperature and supply, and leaves its tables in build/signoff/drift.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
