@@ -111,13 +111,14 @@ def superposition_misses(table, measured):
     return {code: table[code] - measured[code] for code in sorted(measured) if code not in UNIT_CODES}
 
 
-def check_superposition(table, measured):
+def check_superposition(table, measured, checked=True):
+    """The worst miss of the mixed codes, which checked must lie within GROSS_MISS of a mean step."""
     misses = superposition_misses(table, measured)
     if not misses:
         raise MeasureError("no mixed code was measured to check the superposition")
     code, worst = max(misses.items(), key=lambda item: abs(item[1]))
     step = (table[-1] - table[0]) / (CODES - 1)
-    if abs(worst) > GROSS_MISS * step:
+    if checked and abs(worst) > GROSS_MISS * step:
         raise MeasureError(f"the unit steps miss code {code} by {worst * 1e12:.2f} ps, more than {GROSS_MISS:g} "
                            f"of the {step * 1e12:.2f} ps mean step")
     return code, worst
@@ -186,10 +187,7 @@ def delay_table(workdir, header, netlist, checked=True):
     """Delay of each of the 512 codes in seconds, from one short run at the corner of header. Unchecked,
     a superposition miss of any size is only reported."""
     table, measured = run(workdir, header, netlist, checked)
-    if checked:
-        code, worst = check_superposition(table, measured)
-    else:
-        code, worst = max(superposition_misses(table, measured).items(), key=lambda item: abs(item[1]))
+    code, worst = check_superposition(table, measured, checked)
     if abs(worst) > REPORTED_MISS:
         print(f"dtc_table: superposition misses code {code} by {worst * 1e12:.2f} ps", file=sys.stderr)
     return [float(delay) for delay in table]

@@ -427,16 +427,22 @@ def mismatch(corner):
     return header.is_file() and re.search(r"MC_MM_SWITCH\s*=\s*1", header.read_text()) is not None
 
 
-def run(tables=None, rtl=None):
-    corner = Corner()
+def table_folder(corner, tables, checked=True):
+    """The folder of the model's tables: from this corner's block runs, or the given one from an earlier run."""
     folder = corner.directory / "tables"
     if tables is None:
-        measure_tables(corner, folder)
+        measure_tables(corner, folder, checked)
     else:
         folder = pathlib.Path(tables).resolve()
     missing = [name for name in TABLES if not (folder / name).is_file()]
     if missing:
         raise SimulationError(f"tables missing in {folder}: " + ", ".join(missing))
+    return folder
+
+
+def run(tables=None, rtl=None):
+    corner = Corner()
+    folder = table_folder(corner, tables)
 
     figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"))
     # the jitter row is judged at the typical corner alone, without mismatch
@@ -458,18 +464,11 @@ def run(tables=None, rtl=None):
 def run_crossing(tables=None, rtl=None):
     """Lock from reset on the crossing channels, on tables from block runs at this corner."""
     corner = Corner()
-    folder = corner.directory / "tables"
-    if tables is None:
-        # The rows of these runs judge the start sequence, not the linearity of the DTC or the TDC's
-        # edges. The tables' checks are those of the sign-off corners: at the crossings the DTC's unit
-        # steps miss mixed codes by up to two mean steps, and the TDC's edges can miss two readings
-        # of the gate sweep, so a miss is logged, not raised.
-        measure_tables(corner, folder, checked=False)
-    else:
-        folder = pathlib.Path(tables).resolve()
-    missing = [name for name in TABLES if not (folder / name).is_file()]
-    if missing:
-        raise SimulationError(f"tables missing in {folder}: " + ", ".join(missing))
+    # The rows of these runs judge the start sequence, not the linearity of the DTC or the TDC's
+    # edges. The tables' checks are those of the sign-off corners: at the crossings the DTC's unit
+    # steps miss mixed codes by up to two mean steps, and the TDC's edges can miss two readings of
+    # the gate sweep, so a miss is logged, not raised.
+    folder = table_folder(corner, tables, checked=False)
     rtl = pathlib.Path(rtl or ROOT / "rtl")
     models = corner.directory / "model"
     models.mkdir(parents=True, exist_ok=True)

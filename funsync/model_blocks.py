@@ -156,11 +156,6 @@ def read_ratios(path):
     return np.array([ratios[code] for code in range(TRIM_CODES)])
 
 
-def trim_scale(ratios, code, band):
-    """The model's frequency factor at a TRIM code and band: linear in the band between TRIM_BANDS."""
-    return float(np.interp(band, TRIM_BANDS, np.asarray(ratios)[code]))
-
-
 def dco_table(frequencies, supply):
     """Period of every (band, fine) pair from the bank bits, one at a time.
 
