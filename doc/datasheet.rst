@@ -749,7 +749,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each corner and the model figures from those of commit 69d7d35, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit 1bb555c. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each corner and the model figures from those of commit 69d7d35, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), the mismatch figure from the clean-clone CI run of commit 1bb555c, and the DTC gain over noise seeds from model runs outside sign-off on the logic of commit eb935bc and the tables of the model runs of commit 69d7d35. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -789,6 +789,11 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
      - 0.55
      - 0.27
      - 0.14
+   * - The same, FCW 15.99 and 15.996, worst of DCO noise seeds 1 to 16 (%)
+     - model
+     - 1.29
+     - 1.25
+     - 0.59
    * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
      - -37.2
@@ -825,4 +830,4 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
      - 330 to 876
      - 502 to 1051
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter and the spur of one mismatch sample miss the specification. These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter, the spur of one mismatch sample and the DTC gain of channels within 1/32 of an integer on some noise seeds miss the specification. These stand open, with their causes, in the project's pending list.

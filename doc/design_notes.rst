@@ -337,6 +337,35 @@ Logic and stand-ins
 - The bench took the step hit from PHE, which reads 158 ps at either end of the TDC, so a saturated step read as 184 ps whatever its size. The bench now takes the hit from the model's phase error (the count error plus the delay of the gated CKV edge from the TDC's middle code) and counts the cycles with the TDC at an end.
 - Starts from reset missed 20 us where TRIM steps. With slow devices and passives at 1.71 V and -40 C band 0 runs below 600 MHz at TRIM 1, so every channel ran a full binary search to band 0, a bias wait, a 16-cycle recount and a second search (4.5 us on 12.3 against 1.8 us at tt), and with fast devices at 1.89 V and 125 C the channels below about 13.3 took a recount and a second search after a step down. On the tables of the ``model_crossing`` bench the logic of commit 15eb856 locked at 20.24 us (15.996) and 20.32 us (12.004), and near-integer channels at the fast corner at up to 20.8 us (model). Fix (commit 69d7d35): every search first counts band 0 over 8 cycles and steps TRIM up there with 8-cycle recounts, a step down searches again after the bias wait with no recount, and the lock detector counts its 64 readings from the start of the 1 MHz gear while LOCK still rises only in lock. Over 117 channels and three seeds the worst lock became 18.02 us at the cold slow crossing, 19.20 us at the hot fast one and 19.26 us at the fast corner, and within 19.16 us at every other crossing (model, schematic tables of ``make model-crossings`` and ``signoff sim`` on that commit).
 
+Near-integer gain over noise seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. Within 1/32 of an integer K_REF stays as the calibration channel hands it over, and the hand-over missed 1% of the DTC table on some DCO noise seeds. The row ``dtc_gain_seeds`` (FCW 15.99 and 15.996 from reset, seeds 1 to 16, K_REF at 100 us) gives 1.29% at tt (15.996, seed 7), 1.25% at slow (15.996, seed 14) and 0.59% at fast. These are model runs on the logic of commit eb935bc, outside sign-off, on the schematic tables of the model bench's ``signoff sim`` runs of commit 69d7d35. ``dtc_gain_from_reset`` runs one seed and gave 0.55, 0.27 and 0.14% there.
+
+Cause. At the hand-over, 9 to 12 us after reset release, the calibration channel's sign-LMS is still a walk about the table's value.
+
+- With the hand-over switched off, the calibration channel of 15.99 and 15.996 (seeds 1 to 20, slow tables) was 0.40% rms off at 9.5 us, 0.37% at 12 us and 0.27% at 15 us.
+- The walk at K_DTC/512 moves slowly. Its mean over 10 to 15 us was 0.25% rms off, and over 25 to 49 us 0.10%.
+- At slow a TDC stage is 30 to 60 ps against a signal of about 5 ps for a 1% gain error, so most in-window cycles make no update.
+- The runs that miss leave K_DTC/64 up to 3.9% off (slow, 80 runs). The finer steps work that off for the rest of the calibration channel, and a block of three to six updates passes as balanced.
+
+Attempts. Each was one change to the logic of commit eb935bc, run on FCW 12.004, 13.02, 15.99 and 15.996 with seeds 1 to 40. The runs used the slow, fast and tt tables named above and the model_crossing tables at fast, 1.89 V and 125 C from the working tree of commit c124f0a. The worst K_REF error is given in that order. Unchanged, the logic gave 1.25, 1.14, 1.29 and 0.95%, with its slowest locks at 18.16, 19.76, 16.40 and 20.18 us.
+
+- The calibration channel's own step in the gain measurement, instead of K_DTC/512: 1.07, 1.15, 1.29 and 1.14%.
+- K_DTC set to its mean over each balanced block: 1.11, 1.03, 1.55 and 1.52%.
+- A mean from the first turn of the K_DTC/64 walk, taken at the first finer step and at the hand-over, with the previous change: 1.14, 0.99, 1.15 and 1.68%. Locks took up to 24.7 us at fast.
+- Two balanced finest-step blocks that lean the same way widen the step and hold the hand-over: 0.99, 1.14, 1.11 and 0.94%. The slowest lock of each table set took 22.2 to 24.1 us.
+- A quarter-stage dead zone on the calibration channel: 1.30% at slow and 1.00% at fast.
+- The 64-cycle mean once the step has narrowed: 1.27% at slow and 1.14% at fast.
+- A calibration channel 0.1875, 0.2 or 0.22 away instead of 0.25, so that each short run of its fractions meets more DTC codes: 1.30, 0.88, 1.40 and 1.22%; 1.28, 0.84, 1.21 and 0.89%; 1.49, 1.17, 1.04 and 1.38%. At 0.2 the fast corner locked at up to 20.50 us.
+- Three changes were run at slow only, with seeds 1 to 20 unless stated:
+  - K_REF handed over as its running mean since the step left K_DTC/64: 1.84%.
+  - K_REF handed over as its running mean over the last acquisition, alone and with wider finer steps: 1.18 to 1.61% (seeds 1 to 40).
+  - A block balanced only with four or more updates and a net of at most half of them, and lopsided also when all went one way: 1.25%, with 15.996 not locked by 30 us.
+- The calibration resumed in lock within 1/32 as it does from 1/32 to 1/8 (slow, seeds 1 to 12, 100 us): 3.46%. The loop tracks the slow sawtooth out, so the sign-LMS follows the loop's residue instead.
+
+Fix. None is landed. Every seed within 1% needs one of two things: more time on the calibration channel than a lock within 20 us leaves, or a calibration in lock that sees the error the loop tracks out. The row stays in ``signoff/pending``.
+
 Model and noise budget
 ~~~~~~~~~~~~~~~~~~~~~~
 

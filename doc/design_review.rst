@@ -315,3 +315,8 @@ Findings
      - Serious
      - Band 0 counted first; a step down searches at once; lock count in the 1 MHz gear.
      - ``lock_cold_slow``, ``lock_hot_fast``
+   * - 61
+     - Near-integer channels keep a handed-over K_REF up to 1.29% off on some noise seeds.
+     - Serious
+     - Open: needs longer calibration than the lock allows, or calibration in lock.
+     - ``dtc_gain_seeds`` (pending)

@@ -80,6 +80,9 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
    * - FCW 15.99 and 13.02
      - 5,000 cycles (100 µs), K_REF read over SPI, a load of the same FCW, 250 cycles and a record of 25,050 cycles
      - ``reset_gain_error_pct``, ``reset_spur_dbc``
+   * - FCW 15.99 and 15.996, each with DCO noise seeds 1 to 16
+     - 5,000 cycles (100 µs), K_REF read over SPI
+     - ``seed_gain_error_pct``
    * - FCW 15.7, then one hop, for each spur channel and for 15.93
      - 5,000 cycles (100 µs), the hop over SPI, LOCK, 200 cycles and the record (25,050 cycles on a spur channel, 500 on 15.93)
      - ``spur_dbc``, and the spurs of 15.93 for the noise budget
@@ -91,7 +94,7 @@ A lock counts only if it holds to the end of the run: ``lock_us`` takes the last
 
 The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
 
-``reset_gain_error_pct`` compares K_REF, read over SPI at 100 µs, with the codes a reference period that the DTC table gives on the channel: one DCO period over the slope of the least-squares line through the codes from zero to one DCO period, times FCW. It needs no busy fraction, so it also serves a channel whose codes ramp too slowly for the gain measured from the codes.
+``reset_gain_error_pct`` compares K_REF, read over SPI at 100 µs, with the codes a reference period that the DTC table gives on the channel: one DCO period over the slope of the least-squares line through the codes from zero to one DCO period, times FCW. It needs no busy fraction, so it also serves a channel whose codes ramp too slowly for the gain measured from the codes. ``seed_gain_error_pct`` is the worst of the same comparison over the seed runs. Within 1/32 of an integer K_REF is the one that the calibration channel hands over, so it differs from one noise seed to the next. A mismatch sample leaves the seed runs out, since only the spur row is judged on the samples.
 
 The spur channels are 12 + d and 16 - d, with d·50 MHz at 0.2, 0.5, 1, 2 and 5 MHz, rounded to the FCW's 2^-16 step. Each has a run of its own, because a chain of hops carries the calibration state of one channel into the next. In a first version that hopped from channel to channel, FCW 15.96 at slow read -23.1 dBc as the eighth hop and -49.4 dBc when reached straight from 15.7. After the hop the model waits for LOCK and 200 cycles, then records the CKV edges for 25,050 reference cycles (501 µs). The phase error of each edge against the ideal timeline of the channel, less a straight line, is windowed (four-term Blackman-Harris) and searched for lines from 10 kHz to 25 MHz, so that FINE's sigma-delta idle tones, TDC limit cycles and folded harmonics count as well as the harmonics of the offset. A phase tone of peak φ gives a sideband of 20·log10(φ/2) dBc.
 

@@ -39,6 +39,10 @@ JITTER_FCW = 15.93
 RESET_LOCK_CHANNELS = (13.5, 13.96, 15.96)
 RESET_SPUR_CHANNELS = (15.99, 13.02)
 RESET_SETTLE = 250           # cycles after the same-channel load, so that the record starts near 115 us
+# Channels within 1/32 of an integer keep the K_REF that their calibration channel hands over, so
+# their gain at 100 us is judged over DCO noise seeds, each started from reset on itself
+SEED_GAIN_CHANNELS = (15.99, 15.996)
+SEED_GAIN_SEEDS = tuple(range(1, 17))
 # Full starts with both CKR retimers of the snapshot powered up high
 RETIME_CHANNELS = (12.0, 12.3)
 RETIME_HIGH = (("RETIME_START", 1),)
@@ -305,7 +309,7 @@ def held_run(folder, tables, rtl, fcw, run_name, name, failures, parameters=(), 
     return lock_figure(name, events)
 
 
-def run_models(corner, tables, rtl):
+def run_models(corner, tables, rtl, seed_runs=True):
     folder = corner.directory / "model"
     folder.mkdir(parents=True, exist_ok=True)
     rise = np.loadtxt(tables / "dtc_delay.txt", ndmin=2)[:, 0] * 1e-9
@@ -362,6 +366,25 @@ def run_models(corner, tables, rtl):
         log(f"FCW {fcw:.3f} from reset: record from {edges[0] * 1e6 - T_RELEASE * 1e6:.1f} us")
         reset_spurs.append(search_spurs(fcw, [(edges, word(fcw) / 2**16)], f"FCW {fcw:.3f} from reset"))
 
+    # DTC GAIN OVER NOISE SEEDS
+    seed_gains = []
+    for fcw in SEED_GAIN_CHANNELS if seed_runs else ():
+        binary = compile_model(folder, fcw, rtl)
+        reference = model_measure.table_k_ref(rise, fcw)
+        for seed in SEED_GAIN_SEEDS:
+            name = f"FCW {fcw:.3f} from reset, seed {seed}"
+            arguments = [f"+cycles={round(GAIN_TIME * F_REF)}", f"+timeout={LOCK_TIMEOUT}", f"+seed={seed}"]
+            events, assertions = run_model(binary, tables, folder / f"gain_{fcw:g}_seed{seed}", arguments)
+            failures += [f"{name}: {line}" for line in assertions]
+            k_ref, read_at = [values for event, values in events if event == "k_ref"][0]
+            error = 100 * (k_ref / 8 / reference - 1)
+            log(f"{name}: K_REF {k_ref / 8:.1f} at {read_at * 1e-3 - T_RELEASE * 1e6:.1f} us against "
+                f"{reference:.1f} codes a reference period in the DTC table, {error:+.2f}%")
+            seed_gains.append((abs(error), name))
+    if seed_gains:
+        worst = max(seed_gains)
+        log(f"DTC gain over noise seeds: worst {worst[0]:.2f}% on {worst[1]}")
+
     # SPURS
     # Each channel has a run of its own that calibrates on FCW 15.7 and then hops once, because
     # a chain of hops carries the calibration state of one channel into the next.
@@ -394,6 +417,8 @@ def run_models(corner, tables, rtl):
                "dtc_settle_us": max(settle_times) * 1e6, "spur_dbc": max(spurs),
                "reset_lock_us": max(reset_locks) * 1e6, "reset_gain_error_pct": max(reset_gains),
                "reset_spur_dbc": max(reset_spurs), "retime_high_lock_us": max(retime_locks) * 1e6}
+    if seed_gains:
+        figures["seed_gain_error_pct"] = max(seed_gains)[0]
     return figures, jitter_spurs, failures
 
 
@@ -444,8 +469,9 @@ def run(tables=None, rtl=None):
     corner = Corner()
     folder = table_folder(corner, tables)
 
-    figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"))
-    # the jitter row is judged at the typical corner alone, without mismatch
+    # the seed runs are judged without mismatch, and the jitter row at the typical corner alone
+    figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"),
+                                                 seed_runs=not mismatch(corner))
     if corner.name == "tt" and not mismatch(corner):
         value = jitter(corner, folder, jitter_spurs)
         if value is not None:

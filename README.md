@@ -50,6 +50,7 @@ The logic, the model, the bias and the DCO changed after that run. The whole-loo
 | Failed model assertions in those runs (`model_crossing.assertions`) | 0 | | 0 | 0 |
 | DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.23 | 0.06 | 0.12 |
 | K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.55 | 0.27 | 0.14 |
+| The same on FCW 15.99 and 15.996, worst of DCO noise seeds 1 to 16, % (`model.seed_gain_error_pct`; model runs outside sign-off on the logic of commit eb935bc and the tables of those model bench runs) | ≤ 1 | **1.29** | **1.25** | 0.59 |
 | DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 9.9 | 12.6 | 12.0 |
 | Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.2 | -38.8 | -38.3 |
 | The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -43.3 | -40.0 | -44.1 |
