@@ -286,6 +286,16 @@ def gain_figures(trace, fcw, rise):
     return errors[judged], settled, times[-1]
 
 
+def k_ref_error(name, events, rise, fcw):
+    """K_REF read over SPI against the codes a reference period that the DTC table gives on the channel, in %."""
+    k_ref, read_at = [values for event, values in events if event == "k_ref"][0]
+    reference = model_measure.table_k_ref(rise, fcw)
+    error = 100 * (k_ref / 8 / reference - 1)
+    log(f"{name}: K_REF {k_ref / 8:.1f} at {read_at * 1e-3 - T_RELEASE * 1e6:.1f} us against "
+        f"{reference:.1f} codes a reference period in the DTC table, {error:+.2f}%")
+    return error
+
+
 def lock_figure(name, events):
     """Reset release to a lock that holds HOLD_CYCLES to the end of the run. A channel without one
     must miss the row, so it reads the whole run."""
@@ -354,12 +364,7 @@ def run_models(corner, tables, rtl, seed_runs=True):
         arguments = [f"+cycles={round(GAIN_TIME * F_REF)}", f"+timeout={LOCK_TIMEOUT}", f"+hops={out / 'hops.txt'}"]
         events, assertions = run_model(binary, tables, out, arguments)
         failures += [f"FCW {fcw:.3f} from reset: {line}" for line in assertions]
-        k_ref, read_at = [values for name, values in events if name == "k_ref"][0]
-        reference = model_measure.table_k_ref(rise, fcw)
-        error = 100 * (k_ref / 8 / reference - 1)
-        log(f"FCW {fcw:.3f} from reset: K_REF {k_ref / 8:.1f} at {read_at * 1e-3 - T_RELEASE * 1e6:.1f} us against "
-            f"{reference:.1f} codes a reference period in the DTC table, {error:+.2f}%")
-        reset_gains.append(abs(error))
+        reset_gains.append(abs(k_ref_error(f"FCW {fcw:.3f} from reset", events, rise, fcw)))
         if not lock_kept(events):
             failures.append(f"FCW {fcw:.3f} from reset: no lock held through the spur record")
         edges = model_measure.read_edges(out / "ckv_0.txt")
@@ -370,20 +375,12 @@ def run_models(corner, tables, rtl, seed_runs=True):
     seed_gains = []
     for fcw in SEED_GAIN_CHANNELS if seed_runs else ():
         binary = compile_model(folder, fcw, rtl)
-        reference = model_measure.table_k_ref(rise, fcw)
         for seed in SEED_GAIN_SEEDS:
             name = f"FCW {fcw:.3f} from reset, seed {seed}"
             arguments = [f"+cycles={round(GAIN_TIME * F_REF)}", f"+timeout={LOCK_TIMEOUT}", f"+seed={seed}"]
             events, assertions = run_model(binary, tables, folder / f"gain_{fcw:g}_seed{seed}", arguments)
             failures += [f"{name}: {line}" for line in assertions]
-            k_ref, read_at = [values for event, values in events if event == "k_ref"][0]
-            error = 100 * (k_ref / 8 / reference - 1)
-            log(f"{name}: K_REF {k_ref / 8:.1f} at {read_at * 1e-3 - T_RELEASE * 1e6:.1f} us against "
-                f"{reference:.1f} codes a reference period in the DTC table, {error:+.2f}%")
-            seed_gains.append((abs(error), name))
-    if seed_gains:
-        worst = max(seed_gains)
-        log(f"DTC gain over noise seeds: worst {worst[0]:.2f}% on {worst[1]}")
+            seed_gains.append((abs(k_ref_error(name, events, rise, fcw)), name))
 
     # SPURS
     # Each channel has a run of its own that calibrates on FCW 15.7 and then hops once, because
@@ -418,7 +415,9 @@ def run_models(corner, tables, rtl, seed_runs=True):
                "reset_lock_us": max(reset_locks) * 1e6, "reset_gain_error_pct": max(reset_gains),
                "reset_spur_dbc": max(reset_spurs), "retime_high_lock_us": max(retime_locks) * 1e6}
     if seed_gains:
-        figures["seed_gain_error_pct"] = max(seed_gains)[0]
+        worst, name = max(seed_gains)
+        log(f"DTC gain over noise seeds: worst {worst:.2f}% on {name}")
+        figures["seed_gain_error_pct"] = worst
     return figures, jitter_spurs, failures
 
 
@@ -470,9 +469,9 @@ def run(tables=None, rtl=None):
     folder = table_folder(corner, tables)
 
     # the seed runs are judged without mismatch, and the jitter row at the typical corner alone
-    figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"),
-                                                 seed_runs=not mismatch(corner))
-    if corner.name == "tt" and not mismatch(corner):
+    sample = mismatch(corner)
+    figures, jitter_spurs, failures = run_models(corner, folder, pathlib.Path(rtl or ROOT / "rtl"), seed_runs=not sample)
+    if corner.name == "tt" and not sample:
         value = jitter(corner, folder, jitter_spurs)
         if value is not None:
             figures["jitter_ps"] = value
