@@ -49,6 +49,9 @@ RETIME_HIGH = (("RETIME_START", 1),)
 # Starts from reset at the crossings of supply and temperature where the band search steps TRIM farthest
 CROSSING_CHANNELS = (12.004, 12.3, 15.01, 15.996)
 CROSSING_SEEDS = (1, 2, 3)   # of the DCO noise; seed 1 is that of every other run
+# A chip starts with noise of its own each time, so the slowest crossing channel also runs over many seeds
+SEED_LOCK_CHANNEL = 12.004
+SEED_LOCK_SEEDS = tuple(range(1, 41))
 # The DCO's random period jitter is not simulated here. The model takes the plan's DCO budget,
 # L(1 MHz) = -93 dBc/Hz at 796.5 MHz, as white period jitter: sigma^2 = L(f) f^2 / f0^3.
 DCO_NOISE_DBC = -93.0
@@ -160,7 +163,17 @@ def binary_name(fcw, parameters=()):
     return "_".join([f"model_{word(fcw)}"] + [f"{name.lower()}_{value}" for name, value in parameters]) + ".vvp"
 
 
+COMPILED = {}                # binaries of this process, by folder, channel, logic and parameters
+
+
 def compile_model(folder, fcw, rtl, parameters=()):
+    key = (str(folder), word(fcw), str(rtl), tuple(parameters))
+    if key not in COMPILED:
+        COMPILED[key] = compile_binary(folder, fcw, rtl, parameters)
+    return COMPILED[key]
+
+
+def compile_binary(folder, fcw, rtl, parameters=()):
     # the table package comes first, because the logic's own stub or bench may use it
     sources = [str(ROOT / name) for name in MODEL]
     sources += sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
@@ -498,12 +511,18 @@ def run_crossing(tables=None, rtl=None):
     models = corner.directory / "model"
     models.mkdir(parents=True, exist_ok=True)
     failures = []
-    locks = [held_run(models, folder, rtl, fcw, f"reset_{fcw:g}_seed{seed}", f"FCW {fcw:g} from reset, seed {seed}",
-                      failures, seed=seed)
-             for fcw in CROSSING_CHANNELS for seed in CROSSING_SEEDS]
+    runs = sorted({(fcw, seed) for fcw in CROSSING_CHANNELS for seed in CROSSING_SEEDS} |
+                  {(SEED_LOCK_CHANNEL, seed) for seed in SEED_LOCK_SEEDS})
+    locks = {(fcw, seed): held_run(models, folder, rtl, fcw, f"reset_{fcw:g}_seed{seed}",
+                                   f"FCW {fcw:g} from reset, seed {seed}", failures, seed=seed)
+             for fcw, seed in runs}
     for failure in failures:
         log(f"model: {failure}")
-    print(f"lock_us = {max(locks) * 1e6:.4g}")
+    seed_lock, seed = max((locks[SEED_LOCK_CHANNEL, seed], seed) for seed in SEED_LOCK_SEEDS)
+    log(f"FCW {SEED_LOCK_CHANNEL:g} from reset over DCO noise seeds {SEED_LOCK_SEEDS[0]} to {SEED_LOCK_SEEDS[-1]}: "
+        f"worst {seed_lock * 1e6:.2f} us, seed {seed}")
+    print(f"lock_us = {max(locks[fcw, seed] for fcw in CROSSING_CHANNELS for seed in CROSSING_SEEDS) * 1e6:.4g}")
+    print(f"seed_lock_us = {seed_lock * 1e6:.4g}")
     print(f"assertions = {len(failures)}")
     print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
     log("CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU_SECONDS.items()))

@@ -281,7 +281,10 @@ module funsync_calibration #(
     end
 
     // SETTLING
-    // Counted in blocks of 16 updates: settled when the updates changed direction twice or more.
+    // Counted in blocks of 16 updates: settled when the updates changed direction twice or more. At
+    // slow a quiet loop in the narrow gears makes one update every 0.3 to 1 us, so a block can take
+    // several microseconds, and its second turn sets the flag at once; the block's end still clears
+    // it without two turns.
     logic [3:0] window_count;
     logic [3:0] turns;
     logic       last_increase;
@@ -309,6 +312,8 @@ module funsync_calibration #(
                 if (window_count == 4'd15) begin
                     settled <= turns >= 4'd2;
                     turns   <= '0;
+                end else if (have_last && increase != last_increase && turns != 4'd0) begin
+                    settled <= 1'b1;
                 end
             end
         end

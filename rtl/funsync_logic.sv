@@ -812,13 +812,15 @@ module funsync_logic #(
 
     // CALIBRATION CHANNEL STEPS
     // The calibration channel hands K_REF to a channel that calibrates little or no further, so its
-    // step narrows only on evidence. Its updates are judged in blocks that end after 16 updates or 16
-    // cycles in the update window, from the 40th cycle of the first acquisition, at once in a later
-    // one, and in the gain measurement while the loop is quiet. A quiet loop makes few updates, so a
-    // block that ends on the window count is short of them. A block with at most 4 more updates one
-    // way than the other is balanced and takes the next finer step, and one with 10 or more is
-    // lopsided and takes the coarser one. K_REF is handed over after a balanced block on the finest
-    // step.
+    // step narrows only on evidence. Its updates are judged in blocks that end after 16 updates or
+    // 16 cycles in the update window, from the 40th cycle of the first acquisition, at once in a
+    // later one, and in the gain measurement, each only while the loop is quiet. While the loop
+    // still pulls in, readings at one end of the TDC lie on one side of the mean in both fraction
+    // windows, so the updates alternate and their block would count as balanced with K_REF still
+    // far off. A quiet loop makes few updates, so a block that ends on the window count is short of
+    // them. A block with at most 4 more updates one way than the other is balanced and takes the
+    // next finer step, and one with 10 or more is lopsided and takes the coarser one. K_REF is
+    // handed over after a balanced block on the finest step.
     logic              stepped;
     logic              stepped_up;
     logic              lms_attempt;    // the calibration's fraction window is open to an update
@@ -835,7 +837,8 @@ module funsync_logic #(
     logic              balanced_run;   // the last block was balanced on the finest step
     logic [3:0]        cal_shift;
 
-    assign judging     = calibration_channel && lms_attempt && ((state == ACQUIRE && (count >= 9'd40 || measured)) || measure_quiet);
+    assign judging     = calibration_channel && lms_attempt && quiet >= 5'd8 &&
+                         ((state == ACQUIRE && (count >= 9'd40 || measured)) || measure_quiet);
     assign net_next    = block_net + (!stepped ? 6'sd0 : stepped_up ? 6'sd1 : -6'sd1);
     assign block_end   = block_attempts == 5'd15 || (stepped && block_updates == 4'd15);
     assign balanced    = net_next <= 6'sd4 && net_next >= -6'sd4;
