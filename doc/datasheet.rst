@@ -101,13 +101,13 @@ The sequence runs by itself after reset release and reaches lock on the reset FC
      -
    * - Lock count
      - 0 to 1.3 us
-     - 64 cycles in a row with the count in agreement and the TDC within 2 stages of mid-scale, counted from the start of the 1 MHz gear, so LOCK rises as the gear ends when its last 64 readings were good. On a fractional channel the DTC gain must also have settled.
+     - 64 cycles in a row with the count in agreement and the TDC within 2 stages of mid-scale, counted from the start of the 1 MHz gear, so LOCK rises as the gear ends when its last 64 readings were good. On a fractional channel the DTC gain must also have settled: its sign-LMS updates have turned twice within a block of 16, a flag that the end of a block without two turns clears.
 
 The snapshot's two CKR retimers have no reset, so CKR either starts with the DCO or, when they power up high, follows the reference from reset release with the DCO off. The logic therefore starts the sequence only after four CKR cycles, when the register values have passed their synchronisers, and once DCO_EN has passed a two-flop synchroniser on CKR. With the retimers low the first condition is the later one.
 
 The DTC calibration stays frozen while the loop runs on an integer channel. Within 1/8 of an integer the DTC code ramps too slowly for the sign-LMS to see a gain error in the 4 MHz gear, because the loop tracks most of the error out. Such a channel runs its acquisition and gain measurement on a calibration channel at FCW ± 0.25 (toward the band centre) and then hops to the requested FCW inside FINE, with the integrator preloaded. It acquires again for about 1 us in the 4 MHz gear and goes on through the gears. Between 1/32 and 1/8 of an integer the calibration resumes in lock with the 1 MHz gear's steps, and within 1/32 it stays frozen.
 
-On the calibration channel the sign-LMS compares PHE with its mean over 16 cycles instead of 64 and starts with steps of K_DTC/64. Its updates are judged in blocks that end after 16 updates or 16 cycles in the update window. A block with at most four more updates one way than the other is balanced and moves to the next finer step (K_DTC/256, then K_DTC/512), and a block with ten or more is lopsided and moves back. The first acquisition ends after 100 cycles once the first balanced block has come, and after 200 otherwise. The calibration goes on at K_DTC/512 through the gain measurement whenever the loop has been quiet for 8 cycles. K_REF is handed over after a balanced block on the finest step, or after two in a row for a fraction within 1/32 of an integer, which calibrates no further. K_DTC for the requested FCW is computed during the last measurement step, and the hop waits until K_REF has been handed over.
+On the calibration channel the sign-LMS compares PHE with its mean over 16 cycles instead of 64 and starts with steps of K_DTC/64. Its updates are judged, only while the loop has been quiet for 8 cycles, in blocks that end after 16 updates or 16 cycles in the update window. A block with at most four more updates one way than the other is balanced and moves to the next finer step (K_DTC/256, then K_DTC/512), and a block with ten or more is lopsided and moves back. The first acquisition ends after 100 cycles once the first balanced block has come, and after 200 otherwise. The calibration goes on at K_DTC/512 through the gain measurement whenever the loop has been quiet for 8 cycles. K_REF is handed over after a balanced block on the finest step, or after two in a row for a fraction within 1/32 of an integer, which calibrates no further. K_DTC for the requested FCW is computed during the last measurement step, and the hop waits until K_REF has been handed over.
 
 From the accumulator load on, a lead past the TDC's range, which the snapshot reads as a count one high with the TDC at its lagging end, is taken as a full-scale lead by the filter and by the calibration. With the reset K_REF_PRESET up to 57% off the DTC's gain, such leads read as -0.88 period otherwise held the loop with most readings at the TDC's lagging end, where the sign of PHE less its mean carries no gain error.
 
@@ -596,51 +596,89 @@ The ring's range moves with devices, passives, supply and temperature by more th
 
 Slow devices at -40 °C need the most trim, up to TRIM 5 at 1.71 V, because the bias current falls to about 26 uA there and the lightly starved ring gains only about a third as much frequency as current. There band 0 runs below 600 MHz at TRIM 1, so every channel takes at least one step up at the first count of the search. Fast devices at 1.89 V and 125 °C take TRIM 0 for channels below about 13.3, a step down at the end of the search. TRIM is held in lock, so after a lock only band tracking follows the temperature, and a lock taken with a stepped TRIM at one end of the temperature range has not been run across it.
 
-The model locks from reset within 20 us at every crossing. The table gives the worst lock over FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3, from the ``model_crossing`` bench (``make model-crossings`` and, for the two crossings that sign-off holds as ``lock_cold_slow`` and ``lock_hot_fast``, ``signoff sim`` of the bench on commit 69d7d35, tables from schematic block runs at the crossing), and the worst over 117 channels from 12.004 to 16.0 with the same seeds on the same tables (model, outside sign-off). These block runs apply none of the model bench's table checks, and at some crossings the tables miss them (the pending list).
+The model locks from reset within 20 us at every crossing of the supply and temperature range with each process and its passives, on DCO noise seeds 1 to 10 over 117 channels and on seeds 1 to 40 on the slowest channels of each crossing. The table gives, for each crossing:
+
+- the worst lock over FCW 12.004, 12.3, 15.01 and 15.996 with seeds 1 to 3, as ``lock_cold_slow`` and ``lock_hot_fast`` judge it;
+- the worst over 116 channels from 12.004 to 15.996 in equal steps and 16.0, with seeds 1 to 10;
+- the worst over the four to eight slowest channels found in that sweep and in three-seed sweeps of the earlier logic, with seeds 1 to 40, with its channel and seed;
+- the worst of FCW 12.004 with seeds 1 to 40, as ``lock_seeds_hot_fast`` judges it.
+
+These are model runs outside sign-off on the logic of commit 97dc5d7, on the tables of ``make model-crossings`` on commit e3463f0 and of the model bench's ``signoff sim`` runs at tt and fast on that commit (schematic block runs at the crossing). These block runs apply none of the model bench's table checks, and at some crossings the tables miss them (the pending list). Other seeds and channels have not been run, and the slowest lock leaves 0.2 us to the limit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 36 14 14 22 14
 
    * - Process, supply, temperature
-     - Four channels, three seeds (us)
-     - 117 channels, three seeds (us)
+     - Four channels, seeds 1 to 3 (us)
+     - 117 channels, seeds 1 to 10 (us)
+     - Slowest channels, seeds 1 to 40 (us)
+     - FCW 12.004, seeds 1 to 40 (us)
    * - tt, 1.71 V, -40 °C
      - 15.72
-     - 18.96
+     - 18.90
+     - 19.06 (13.3231, seed 34)
+     - 15.56
    * - tt, 1.71 V, 125 °C
      - 15.70
-     - 18.92
+     - 16.60
+     - 17.80 (12.1081, seed 32)
+     - 16.04
    * - tt, 1.89 V, -40 °C
      - 17.00
-     - 17.14
+     - 17.72
+     - 17.74 (12.3511, seed 20)
+     - 16.28
    * - tt, 1.89 V, 125 °C
-     - 17.26
-     - 18.06
-   * - ss, 1.71 V, -40 °C, high R and C (``lock_cold_slow``)
-     - 18.32
-     - 18.02
-   * - ss, 1.71 V, 125 °C, high R and C (the slow corner)
+     - 17.08
+     - 17.58
+     - 17.58 (12.0387, seed 8)
      - 17.52
-     - 19.16
+   * - ss, 1.71 V, -40 °C, high R and C (``lock_cold_slow``)
+     - 17.18
+     - 18.40
+     - 19.80 (14.8852, seed 30)
+     - 17.60
+   * - ss, 1.71 V, 125 °C, high R and C (the slow corner)
+     - 16.86
+     - 17.16
+     - 17.22 (12.4900, seed 11)
+     - 17.20
    * - ss, 1.89 V, -40 °C, high R and C
      - 17.66
-     - 17.44
+     - 19.55
+     - 19.55 (15.8919, seed 3)
+     - 17.20
    * - ss, 1.89 V, 125 °C, high R and C
-     - 16.00
-     - 18.28
+     - 15.78
+     - 18.78
+     - 18.78 (12.4900, seed 4)
+     - 16.28
    * - ff, 1.71 V, -40 °C, low R and C
      - 16.76
-     - 17.48
+     - 19.44
+     - 19.44 (12.4900, seed 8)
+     - 17.56
    * - ff, 1.71 V, 125 °C, low R and C
-     - 16.98
-     - 19.16
+     - 16.68
+     - 18.52
+     - 18.52 (13.0107, seed 4)
+     - 17.54
    * - ff, 1.89 V, -40 °C, low R and C (the fast corner)
-     - 18.66
-     - 19.26
-   * - ff, 1.89 V, 125 °C, low R and C (``lock_hot_fast``)
-     - 19.20
-     - 19.20
+     - 17.54
+     - 19.54
+     - 19.57 (12.4900, seed 26)
+     - 18.98
+   * - ff, 1.89 V, 125 °C, low R and C (``lock_hot_fast``, ``lock_seeds_hot_fast``)
+     - 18.80
+     - 18.98
+     - 19.76 (12.0040, seed 35)
+     - 19.76
+   * - tt, 1.8 V, 27 °C
+     - 16.48
+     - 17.32
+     - 17.54 (12.1081, seed 24)
+     - 16.48
 
 
 Supply pushing and drift
@@ -749,7 +787,7 @@ When FREF stops, CKR stops and every code holds. REF_LOST rises within 16 DIV32 
 Results
 -------
 
-The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each corner and the model figures from those of commit 69d7d35, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), the mismatch figure from the clean-clone CI run of commit 1bb555c, and the DTC gain over noise seeds from model runs outside sign-off on the logic of commit eb935bc and the tables of the model runs of commit 69d7d35. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
+The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each corner, the jitter from the model bench's run of that commit at tt, the band range from the ``dco`` bench on the circuits of commit 667ec51 (Range and trim), and the mismatch figure from the clean-clone CI run of commit 1bb555c. The other model figures come from model bench runs outside sign-off on the logic of commit 97dc5d7 and the tables of the model bench's ``signoff sim`` runs of commit e3463f0, and the 117-channel row from the sweep of Range and trim. Transistor figures are from the schematic, and model figures from the real-number model on tables from schematic block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -762,23 +800,23 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
    * - Lock from reset release, held to the end of the run, worst of FCW 12.0, 12.004, 12.3, 14.55, 15.7, 15.996 and 16.0 (us)
      - model
      - 15.9
-     - 17.5
-     - 18.2
+     - 16.8
+     - 17.3
    * - The same, worst of FCW 13.5, 13.96 and 15.96 (us)
      - model
      - 15.6
-     - 15.1
+     - 16.1
      - 17.1
    * - The same, FCW 12.0 and 12.3 with the CKR retimers powered up high (us)
      - model
      - 15.9
      - 15.2
      - 17.8
-   * - The same, worst over 117 channels from 12.004 to 16.0 and DCO noise seeds 1 to 3 (us, outside sign-off)
+   * - The same, worst over 117 channels from 12.004 to 16.0 and DCO noise seeds 1 to 10 (us, outside sign-off)
      - model
-     - 16.9
-     - 19.2
-     - 19.3
+     - 17.3
+     - 17.2
+     - 19.5
    * - DTC gain error at 100 us, FCW 15.7 and 12.3 (%)
      - model
      - 0.23
@@ -786,14 +824,14 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
      - 0.12
    * - K_REF against the DTC table at 100 us, FCW 15.99 and 13.02 from reset (%)
      - model
-     - 0.55
-     - 0.27
-     - 0.14
+     - 0.08
+     - 0.35
+     - 0.48
    * - The same, FCW 15.99 and 15.996, worst of DCO noise seeds 1 to 16 (%)
      - model
-     - 1.29
-     - 1.25
-     - 0.59
+     - 0.79
+     - 1.10
+     - 0.67
    * - Worst line of the phase spectrum, 10 kHz to 25 MHz, over the spur channels (dBc)
      - model
      - -37.2
@@ -801,9 +839,9 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
      - -38.3
    * - The same, FCW 15.99 and 13.02 from reset (dBc)
      - model
-     - -43.3
-     - -40.0
-     - -44.1
+     - -42.9
+     - -41.1
+     - -44.0
    * - The same, worst of five mismatch samples (dBc)
      - model
      - -31.9
@@ -830,4 +868,4 @@ The whole-loop figures come from ``signoff sim`` runs of commit 9896852 at each 
      - 330 to 876
      - 502 to 1051
 
-On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter, the spur of one mismatch sample and the DTC gain of channels within 1/32 of an integer on some noise seeds miss the specification. These stand open, with their causes, in the project's pending list.
+On the worst spur channel of every corner no line stands above the model's noise, so the figure there is the highest line that the noise of its record could hide. The jitter, the spur of one mismatch sample and the DTC gain at slow of channels within 1/32 of an integer on some noise seeds miss the specification. These stand open, with their causes, in the project's pending list.

@@ -320,3 +320,8 @@ Findings
      - Serious
      - Open: needs longer calibration than the lock allows, or calibration in lock.
      - ``dtc_gain_seeds`` (pending)
+   * - 62
+     - FCW 12.004 at fast, 1.89 V, 125 C locked at 20.18 us on one noise seed of 40; busy channels waited for the settled flag.
+     - Minor
+     - Calibration blocks judged only in a quiet loop; a second turn sets the settled flag.
+     - ``lock_seeds_hot_fast``

@@ -92,6 +92,8 @@ Every run starts from reset, released at 100 ns, with the FCW set by the logic's
 
 A lock counts only if it holds to the end of the run: ``lock_us`` takes the last rise of LOCK after which LOCK never falls and LOCK_LOST never rises, and that lock must have held for 500 cycles. A channel without such a lock reads the whole run, at least 40 µs, so the row misses.
 
+The crossing bench (``python3 -m funsync.model_bench --crossing``) makes its own block runs at its corner and then runs FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3 (``lock_us``) and FCW 12.004 with seeds 1 to 40 (``seed_lock_us``), each as FCW 12.0 above. ``assertions`` counts the failed assertions of all these runs.
+
 The DTC gain is measured from the codes that the logic sends. Between two loop cycles the fraction moves by frac(FCW), or by one less where it wraps, and the DTC must move by the same share of a DCO period the other way. The gain is the least-squares ratio of the delay steps that the table gives to those intended, over 64 cycles. ``dtc_gain_error_pct`` is the error of the last window before 100 µs, and ``dtc_settle_us`` the time from reset release after which every window up to 120 µs stays within 1%. A gain that has not settled by then prints the run length.
 
 ``reset_gain_error_pct`` compares K_REF, read over SPI at 100 µs, with the codes a reference period that the DTC table gives on the channel: one DCO period over the slope of the least-squares line through the codes from zero to one DCO period, times FCW. It needs no busy fraction, so it also serves a channel whose codes ramp too slowly for the gain measured from the codes. ``seed_gain_error_pct`` is the worst of the same comparison over the seed runs. Within 1/32 of an integer K_REF is the one that the calibration channel hands over, so it differs from one noise seed to the next. A mismatch sample leaves the seed runs out, since only the spur row is judged on the samples.

@@ -36,24 +36,25 @@ Every figure below comes from one sign-off run (`signoff run signoff/funsync.tom
 | Counter errors at 600 MHz, 800 MHz and 1.5 GHz (`vpa.errors`) | schematic | 0 | 0 | 0 | 0 |
 | Bias start to within 2%, us (`bias.start_us`) | schematic | ≤ 2 | 0.040 | 0.047 | 0.031 |
 
-The logic, the model, the bias and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner) on commit 9896852, and the model bench (`signoff sim signoff/funsync.toml model` at each corner with no mismatch samples, schematic tables from its own block runs), the crossing bench (`signoff sim signoff/funsync.toml model_crossing` at its two rows' corners) and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`) on commit 69d7d35 give the rows below.
+The logic, the model, the bias and the DCO changed after that run. The whole-loop run on the schematic (`signoff sim signoff/funsync.toml loop` at each corner) and the jitter on commit 9896852, and the logic bench (`signoff sim signoff/funsync.toml logic`, tt tables of `tests/cases/model_tt`) on commit 69d7d35 give the rows below. The other model rows come from runs outside sign-off on the logic of commit 97dc5d7: the model bench (`python3 -m funsync.model_bench --tables`) on the schematic tables of its own `signoff sim` runs of commit e3463f0 (each corner, no mismatch samples), and the crossing rows' channels, seeds and run lengths on the schematic tables of `make model-crossings` on that commit.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Whole loop locked, reference cycles within 5% of a period (`loop.lock_cycles`, schematic) | ≥ 20 | 21 | 21 | 21 |
 | Start phase error of that run, DCO cycles | ≥ 0.25 | 0.28 | 0.32 | 0.31 |
 | Power of every transistor block in lock, mW (`loop.power_mw`, schematic) | ≤ 22 | 2.89 | 2.62 (not judged) | 3.23 (not judged) |
-| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 15.92 | 17.52 | 18.22 |
-| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 15.62 | 15.08 | 17.14 |
+| Lock from reset release that holds to the end of the run, worst of seven channels, us (`model.lock_us`) | ≤ 20 | 15.92 | 16.76 | 17.32 |
+| The same on FCW 13.5, 13.96 and 15.96, us (`model.reset_lock_us`) | ≤ 20 | 15.62 | 16.14 | 17.14 |
 | The same on FCW 12.0 and 12.3 with the CKR retimers powered up high, us (`model.retime_high_lock_us`) | ≤ 20 | 15.90 | 15.18 | 17.80 |
-| The same on FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3, slow corner at 1.71 V and -40 °C (`lock_cold_slow`) and fast corner at 1.89 V and 125 °C (`lock_hot_fast`), us (`model_crossing.lock_us`) | ≤ 20 | | 18.32 | 19.20 |
+| The same on FCW 12.004, 12.3, 15.01 and 15.996 with DCO noise seeds 1 to 3, slow corner at 1.71 V and -40 °C (`lock_cold_slow`) and fast corner at 1.89 V and 125 °C (`lock_hot_fast`), us (`model_crossing.lock_us`) | ≤ 20 | | 17.18 | 18.80 |
+| The same on FCW 12.004 with DCO noise seeds 1 to 40, fast corner at 1.89 V and 125 °C (`lock_seeds_hot_fast`), us (`model_crossing.seed_lock_us`) | ≤ 20 | | | 19.76 |
 | Failed model assertions in those runs (`model_crossing.assertions`) | 0 | | 0 | 0 |
 | DTC gain error at 100 us on FCW 15.7 and 12.3, % (`model.dtc_gain_error_pct`) | ≤ 1 | 0.23 | 0.06 | 0.12 |
-| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.55 | 0.27 | 0.14 |
-| The same on FCW 15.99 and 15.996, worst of DCO noise seeds 1 to 16, % (`model.seed_gain_error_pct`; model runs outside sign-off on the logic of commit eb935bc and the tables of those model bench runs) | ≤ 1 | **1.29** | **1.25** | 0.59 |
+| K_REF against the DTC table at 100 us on FCW 15.99 and 13.02 started from reset, % (`model.reset_gain_error_pct`) | ≤ 1 | 0.08 | 0.35 | 0.48 |
+| The same on FCW 15.99 and 15.996, worst of DCO noise seeds 1 to 16, % (`model.seed_gain_error_pct`) | ≤ 1 | 0.79 | **1.10** | 0.67 |
 | DTC gain settled within 1%, us (`model.dtc_settle_us`) | ≤ 100 | 9.9 | 12.6 | 12.0 |
 | Worst line of the phase spectrum from 10 kHz to 25 MHz over the spur channels, dBc (`model.spur_dbc`) | ≤ -35 | -37.2 | -38.8 | -38.3 |
-| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -43.3 | -40.0 | -44.1 |
+| The same on FCW 15.99 and 13.02 started from reset, dBc (`model.reset_spur_dbc`) | ≤ -35 | -42.9 | -41.1 | -44.0 |
 | Integrated jitter, ps rms (`model.jitter_ps`, an estimate from simulated device noise) | ≤ 15 | **68.6** | | |
 | The same as the spur row over five mismatch samples at tt, dBc (`frac_spur_mismatch`, from the clean-clone `.ci/run` of commit 1bb555c) | ≤ -35 | **-31.9** (sample 2; the others -38.7, -32.8, -40.1 and -35.4) | | |
 | Failed model assertions (`model.assertions`) | 0 | 0 | 0 | 0 |
