@@ -373,18 +373,18 @@ Lock over noise seeds at the crossings
 
 Failure. With fast devices and passives at 1.89 V and 125 C, FCW 12.004 from reset locked at 20.18 us on DCO noise seed 7 of 40, and the slowest channels at other crossings reached 20.38 us (12.0734 at fast, seed 18). These are model runs on the logic of commit e3463f0, outside sign-off, on the tables of ``make model-crossings`` on that commit and of the model bench's ``signoff sim`` runs at tt and fast there (schematic block runs). The row ``lock_hot_fast`` runs seeds 1 to 3 and gave 19.20 us.
 
-Cause 1. The calibration channel judged its blocks of updates while the loop still pulled in. On 12.004 at that crossing K_REF starts 13% low. The TDC then sat at one end in both fraction windows, so for 1.3 to 1.5 us the updates alternated up and down, and K_REF did not move. Their block counted as balanced, and the first acquisition ended at its 100-cycle floor with K_REF 5.5% low (32,035 against about 33,900). The gain measurement then took 4.2 us instead of 3.6, and the second acquisition 2.8 us instead of 0.8.
+Cause 1. The calibration channel judged its blocks of updates while the loop still pulled in. On 12.004 at that crossing K_REF starts 13% low. The TDC then sat at one end in both fraction windows, so for 1.2 to 1.5 us the updates alternated up and down, and K_REF did not move. Their block counted as balanced, and the first acquisition ended at its 100-cycle floor with K_REF 5.5% low (32,035 against about 33,900). The gain measurement then took 4.2 us instead of 3.6, and the second acquisition 2.8 us instead of 0.8.
 
 Fix 1 (commit 97dc5d7). A block is judged only while the loop has been quiet for 8 cycles, as the gain measurement already judged it.
 
-Cause 2. With fix 1, a sweep of 116 channels from 12.004 to 15.996 in equal steps and 16.0, seeds 1 to 10, found busy channels that do not use the calibration channel locking about 5 us after the loop reached LOCKED: 12.3164 at slow (20.14 us), 13.1842 at tt, 1.71 V, 125 C (20.56 us) and 12.6635 at ff, 1.71 V, -40 C (20.58 us). LOCK waits for the calibration's settled flag, which a block of 16 updates with two turns sets. Here the block began in the slew of the acquisition and ran on into the narrow gears. At slow a quiet loop there makes one update every 0.3 to 1 us, so the flag rose only at 20.1 us.
+Cause 2. With fix 1, a sweep of 116 channels from 12.004 to 15.996 in equal steps and 16.0, seeds 1 to 10, found busy channels that do not use the calibration channel locking 3.8 to 5.5 us after the loop reached LOCKED: 12.3164 at slow (20.14 us), 13.1842 at tt, 1.71 V, 125 C (20.56 us) and 12.6635 at ff, 1.71 V, -40 C (20.58 us). LOCK waits for the calibration's settled flag, which a block of 16 updates with two turns sets. Here the block began in the slew of the acquisition and ran on into the narrow gears. At slow a quiet loop there makes two to three updates a microsecond (23 from 10.9 to 20.1 us in the run of 12.3164), so the flag rose only at 20.1 us.
 
 Fix 2 (commit 97dc5d7). The second turn within a block sets the flag at once. The block's end still clears it when the block has fewer than two turns.
 
 Runs on commit 97dc5d7 (model, outside sign-off, the same tables, thirteen sets: tt and the twelve crossings, two of which are the slow and fast corners):
 
 - The sweep above: worst 19.56 us (15.8919 at ss, 1.89 V, -40 C, seed 3), 15,210 runs, no assertion.
-- The four to eight slowest channels of each set, with seeds 1 to 40: worst 19.80 us (14.8852 at ss, 1.71 V, -40 C, seed 30). FCW 12.004 at the hot fast crossing gave 19.76 us (seed 35). The unchanged logic gave 20.38 and 20.18 us on the slowest channels of the same sets.
+- The four to eight slowest channels of each set, with seeds 1 to 40: worst 19.80 us (14.8852 at ss, 1.71 V, -40 C, seed 30). FCW 12.004 at the hot fast crossing gave 19.76 us (seed 35). On four of these channels a set, the unchanged logic gave 20.38 us at fast (12.0734, seed 18) and 20.18 us at the hot fast crossing.
 - ``dtc_gain_seeds``: 0.79, 1.10 and 0.67% at tt, slow and fast, against 1.29, 1.25 and 0.59% before; fix 1 alone gave the same.
 - The model bench on the tables of the model bench's ``signoff sim`` runs of commit e3463f0 kept every row within its limit, with no assertion. ``reset_lock_us`` at slow rose from 15.08 to 16.14 us (13.96 from reset), and ``reset_gain_error_pct`` at fast from 0.14 to 0.48%.
 
