@@ -163,17 +163,7 @@ def binary_name(fcw, parameters=()):
     return "_".join([f"model_{word(fcw)}"] + [f"{name.lower()}_{value}" for name, value in parameters]) + ".vvp"
 
 
-COMPILED = {}                # binaries of this process, by folder, channel, logic and parameters
-
-
 def compile_model(folder, fcw, rtl, parameters=()):
-    key = (str(folder), word(fcw), str(rtl), tuple(parameters))
-    if key not in COMPILED:
-        COMPILED[key] = compile_binary(folder, fcw, rtl, parameters)
-    return COMPILED[key]
-
-
-def compile_binary(folder, fcw, rtl, parameters=()):
     # the table package comes first, because the logic's own stub or bench may use it
     sources = [str(ROOT / name) for name in MODEL]
     sources += sorted(str(path) for path in pathlib.Path(rtl).glob("*.sv"))
@@ -323,11 +313,10 @@ def lock_figure(name, events):
     return locked
 
 
-def held_run(folder, tables, rtl, fcw, run_name, name, failures, parameters=(), seed=None):
+def held_run(binary, tables, out, name, failures, seed=None):
     """A run from reset that stops once LOCK has held, its lock figure, and its assertions added to failures."""
-    binary = compile_model(folder, fcw, rtl, parameters)
     arguments = [f"+hold={HOLD_CYCLES}", f"+timeout={LOCK_TIMEOUT}"] + ([] if seed is None else [f"+seed={seed}"])
-    events, assertions = run_model(binary, tables, folder / run_name, arguments)
+    events, assertions = run_model(binary, tables, out, arguments)
     failures += [f"{name}: {line}" for line in assertions]
     return lock_figure(name, events)
 
@@ -360,12 +349,12 @@ def run_models(corner, tables, rtl, seed_runs=True):
             settle_times.append(end if settled is None else settled)
 
     # RETIMERS HIGH AT POWER-UP
-    retime_locks = [held_run(folder, tables, rtl, fcw, f"retime_high_{fcw:g}", f"FCW {fcw:g} with the retimers high",
-                             failures, RETIME_HIGH) for fcw in RETIME_CHANNELS]
+    retime_locks = [held_run(compile_model(folder, fcw, rtl, RETIME_HIGH), tables, folder / f"retime_high_{fcw:g}",
+                             f"FCW {fcw:g} with the retimers high", failures) for fcw in RETIME_CHANNELS]
 
     # FROM RESET ON THE CHANNEL
-    reset_locks = [held_run(folder, tables, rtl, fcw, f"reset_{fcw:g}", f"FCW {fcw:g} from reset", failures)
-                   for fcw in RESET_LOCK_CHANNELS]
+    reset_locks = [held_run(compile_model(folder, fcw, rtl), tables, folder / f"reset_{fcw:g}", f"FCW {fcw:g} from reset",
+                            failures) for fcw in RESET_LOCK_CHANNELS]
     reset_gains, reset_spurs = [], []
 
     # K_REF is read at GAIN_TIME, and a load of the same channel then starts the spur record.
@@ -513,7 +502,8 @@ def run_crossing(tables=None, rtl=None):
     failures = []
     runs = sorted({(fcw, seed) for fcw in CROSSING_CHANNELS for seed in CROSSING_SEEDS} |
                   {(SEED_LOCK_CHANNEL, seed) for seed in SEED_LOCK_SEEDS})
-    locks = {(fcw, seed): held_run(models, folder, rtl, fcw, f"reset_{fcw:g}_seed{seed}",
+    binaries = {fcw: compile_model(models, fcw, rtl) for fcw in {fcw for fcw, _ in runs}}
+    locks = {(fcw, seed): held_run(binaries[fcw], folder, models / f"reset_{fcw:g}_seed{seed}",
                                    f"FCW {fcw:g} from reset, seed {seed}", failures, seed=seed)
              for fcw, seed in runs}
     for failure in failures:

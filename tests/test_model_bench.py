@@ -162,17 +162,3 @@ def test_binary_names_its_parameters():
     assert binary_name(12.0) == "model_786432.vvp"
     assert binary_name(12.0, RETIME_HIGH) == "model_786432_retime_start_1.vvp"
 
-
-def test_each_binary_is_compiled_once(tmp_path, monkeypatch):
-    from funsync import model_bench
-    built = []
-    monkeypatch.setattr(model_bench, "COMPILED", {})
-    monkeypatch.setattr(model_bench, "compile_binary",
-                        lambda folder, fcw, rtl, parameters=(): built.append((fcw, parameters)) or
-                        folder / binary_name(fcw, parameters))
-    first = model_bench.compile_model(tmp_path, 12.004, "rtl")
-    assert model_bench.compile_model(tmp_path, 12.004, "rtl") == first
-    model_bench.compile_model(tmp_path, 12.004, "rtl", RETIME_HIGH)
-    model_bench.compile_model(tmp_path, 12.3, "rtl")
-    model_bench.compile_model(tmp_path, 12.004, "other")
-    assert built == [(12.004, ()), (12.004, RETIME_HIGH), (12.3, ()), (12.004, ())]
